@@ -1,0 +1,95 @@
+#include "characterise/tables.h"
+#include "core/error.h"
+#include "core/json_file.h"
+
+namespace haste {
+
+const PinData &CellTables::pin(const std::string &name) const
+{
+    for (auto &entry : pins)
+        if (entry.name == name)
+            return entry;
+    throw InputError("tables of " + cell + " at " + corner + " have no pin " + name);
+}
+
+void to_json(nlohmann::json &json, const CellTables &tables)
+{
+    json["cell"] = tables.cell;
+    json["corner"] = tables.corner;
+    json["method"] = tables.method;
+    json["transients"] = tables.transients;
+    json["pins"] = nlohmann::json::array();
+    for (auto &pin : tables.pins)
+        json["pins"].push_back({{"name", pin.name}, {"direction", pin.direction},
+                                {"rise_capacitance", pin.rise_capacitance},
+                                {"fall_capacitance", pin.fall_capacitance}});
+    json["arcs"] = nlohmann::json::array();
+    for (auto &arc : tables.arcs)
+        json["arcs"].push_back({{"pin", arc.pin}, {"related_pin", arc.related_pin},
+                                {"timing_type", arc.timing_type}, {"timing_sense", arc.timing_sense},
+                                {"when", arc.when}, {"tables", arc.tables}, {"energy", arc.energy},
+                                {"side_state", arc.side_state}});
+    json["input_energy"] = nlohmann::json::array();
+    for (auto &entry : tables.input_energy)
+        json["input_energy"].push_back({{"pin", entry.pin}, {"when", entry.when}, {"index", entry.index},
+                                        {"rise_energy", entry.rise_energy}, {"fall_energy", entry.fall_energy}});
+    json["leakage"] = nlohmann::json::array();
+    for (auto &state : tables.leakage)
+        json["leakage"].push_back({{"when", state.when}, {"power", state.power}});
+}
+
+void from_json(const nlohmann::json &json, CellTables &tables)
+{
+    try {
+        tables.cell = json.at("cell");
+        tables.corner = json.at("corner");
+        tables.method = json.at("method");
+        tables.transients = json.at("transients");
+        for (auto &pin : json.at("pins"))
+            tables.pins.push_back({pin.at("name"), pin.at("direction"), pin.at("rise_capacitance"),
+                                   pin.at("fall_capacitance")});
+        for (auto &arc : json.at("arcs")) {
+            ArcData data;
+            data.pin = arc.at("pin");
+            data.related_pin = arc.at("related_pin");
+            data.timing_type = arc.at("timing_type");
+            data.timing_sense = arc.at("timing_sense");
+            data.when = arc.at("when");
+            data.tables = arc.at("tables").get<std::map<std::string, Table2>>();
+            data.energy = arc.at("energy").get<std::map<std::string, Table2>>();
+            data.side_state = arc.at("side_state").get<std::map<std::string, std::vector<std::vector<std::string>>>>();
+            tables.arcs.push_back(data);
+        }
+        for (auto &entry : json.at("input_energy"))
+            tables.input_energy.push_back({entry.at("pin"), entry.at("when"),
+                                           entry.at("index").get<std::vector<double>>(),
+                                           entry.at("rise_energy").get<std::vector<double>>(),
+                                           entry.at("fall_energy").get<std::vector<double>>()});
+        for (auto &state : json.at("leakage"))
+            tables.leakage.push_back({state.at("when"), state.at("power")});
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(std::string("garbled tables file: ") + error.what());
+    }
+}
+
+fs::path tables_file(const Config &config, const std::string &corner, const std::string &cell)
+{
+    return config.build / "tables" / corner / (cell + ".json");
+}
+
+CellTables load_tables(const Config &config, const std::string &corner, const std::string &cell)
+{
+    fs::path file = tables_file(config, corner, cell);
+    try {
+        return read_json(file).get<CellTables>();
+    } catch (const InputError &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+}
+
+void save_tables(const Config &config, const CellTables &tables)
+{
+    write_json(tables_file(config, tables.corner, tables.cell), tables);
+}
+
+}

@@ -1,0 +1,73 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "core/config.h"
+#include "core/table.h"
+
+namespace haste {
+
+// every value in library units: ns, pF, pJ (internal energy), pW (leakage)
+
+struct PinData {
+    std::string name;
+    std::string direction;            // input or output
+    double rise_capacitance = 0;      // inputs only
+    double fall_capacitance = 0;
+};
+
+struct ArcData {
+    std::string pin;                  // output pin
+    std::string related_pin;
+    std::string timing_type;          // combinational, rising_edge, clear, preset, ...
+    std::string timing_sense;         // positive_unate, negative_unate, non_unate
+    std::string when;                 // empty where the arc holds in every state
+    // "cell_rise", "rise_transition", "cell_fall", "fall_transition"
+    std::map<std::string, Table2> tables;
+    // "rise_power", "fall_power": internal energy per output edge
+    std::map<std::string, Table2> energy;
+    // side state that gives each edge's value at each point, as "D=1 GATE=0"
+    std::map<std::string, std::vector<std::vector<std::string>>> side_state;
+};
+
+// internal energy of an input toggle that leaves the outputs still, over input slew
+struct InputEnergy {
+    std::string pin;
+    std::string when;
+    std::vector<double> index;
+    std::vector<double> rise_energy;
+    std::vector<double> fall_energy;
+};
+
+struct LeakageState {
+    std::string when;
+    double power = 0;
+};
+
+struct CellTables {
+    std::string cell;
+    std::string corner;
+    std::vector<PinData> pins;
+    std::vector<ArcData> arcs;
+    std::vector<InputEnergy> input_energy;
+    std::vector<LeakageState> leakage;
+    // how the tables were made, such as "ngspice" or "equation (4) on typ_1p20V_125C"
+    std::string method;
+    long transients = 0;
+
+    const PinData &pin(const std::string &name) const;
+};
+
+void to_json(nlohmann::json &json, const CellTables &tables);
+void from_json(const nlohmann::json &json, CellTables &tables);
+
+fs::path tables_file(const Config &config, const std::string &corner, const std::string &cell);
+CellTables load_tables(const Config &config, const std::string &corner, const std::string &cell);
+void save_tables(const Config &config, const CellTables &tables);
+
+}
