@@ -1,0 +1,232 @@
+#include "core/cell_spec.h"
+#include "core/error.h"
+
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+namespace haste {
+
+namespace {
+
+std::string where(const fs::path &file, const toml::node &node)
+{
+    return file.string() + ":" + std::to_string(node.source().begin.line);
+}
+
+std::string need(const toml::table &table, const char *key, const fs::path &file)
+{
+    auto value = table[key].value<std::string>();
+    if (!value)
+        throw InputError(where(file, table) + ": '" + key + "' is missing or not a string");
+    return *value;
+}
+
+std::vector<std::string> strings(const toml::node_view<const toml::node> &node, const char *key,
+                                 const toml::table &table, const fs::path &file, bool required)
+{
+    std::vector<std::string> out;
+    auto *array = node.as_array();
+    if (!array) {
+        if (required)
+            throw InputError(where(file, table) + ": '" + key + "' must be a list of strings");
+        return out;
+    }
+    for (auto &item : *array) {
+        auto text = item.value<std::string>();
+        if (!text)
+            throw InputError(where(file, item) + ": '" + key + "' holds a value that is not a string");
+        out.push_back(*text);
+    }
+    return out;
+}
+
+Stimulus stimulus(const toml::node_view<const toml::node> &node, const char *key, const toml::table &table,
+                  const fs::path &file)
+{
+    Stimulus steps;
+    for (auto &text : strings(node, key, table, file, true)) {
+        try {
+            steps.push_back(parse_step(text));
+        } catch (const InputError &error) {
+            throw InputError(where(file, table) + ": " + error.what());
+        }
+    }
+    if (steps.empty())
+        throw InputError(where(file, table) + ": '" + key + "' has no steps");
+    return steps;
+}
+
+void check_stimulus(const CellSpec &cell, const Stimulus &steps, const fs::path &file)
+{
+    for (auto &[pin, level] : steps.front()) {
+        (void)level;
+        (void)pin;
+    }
+    for (auto &input : cell.inputs) {
+        bool set = false;
+        for (auto &[pin, level] : steps.front())
+            set = set || pin == input;
+        if (!set)
+            throw InputError(file.string() + ": a stimulus of " + cell.name + " leaves input " + input
+                             + " unset in its first step");
+    }
+    for (auto &step : steps)
+        for (auto &[pin, level] : step) {
+            (void)level;
+            bool known = false;
+            for (auto &input : cell.inputs)
+                known = known || pin == input;
+            if (!known)
+                throw InputError(file.string() + ": a stimulus of " + cell.name + " sets '" + pin
+                                 + "', which is not an input");
+        }
+}
+
+}
+
+Step parse_step(const std::string &text)
+{
+    std::istringstream in(text);
+    std::string word;
+    Step step;
+    while (in >> word) {
+        size_t equals = word.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 2 != word.size()
+            || (word.back() != '0' && word.back() != '1'))
+            throw InputError("step '" + text + "' has '" + word + "', not PIN=0 or PIN=1");
+        step.emplace_back(word.substr(0, equals), word.back() - '0');
+    }
+    if (step.empty())
+        throw InputError("empty step");
+    return step;
+}
+
+std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
+{
+    if (!fs::exists(file))
+        throw InputError(file.string() + ": file not found");
+    toml::table root;
+    try {
+        root = toml::parse_file(file.string());
+    } catch (const toml::parse_error &error) {
+        throw InputError(file.string(), static_cast<int>(error.source().begin.line), std::string(error.description()));
+    }
+
+    std::map<std::string, CellSpec> specs;
+    for (auto &[key, node] : root) {
+        auto *table = node.as_table();
+        if (!table)
+            throw InputError(where(file, node) + ": '" + std::string(key.str()) + "' is not a cell table");
+        CellSpec cell;
+        cell.name = std::string(key.str());
+        const toml::table &t = *table;
+        cell.inputs = strings(t["inputs"], "inputs", t, file, true);
+        cell.outputs = strings(t["outputs"], "outputs", t, file, true);
+        cell.clock_pins = strings(t["clock_pins"], "clock_pins", t, file, false);
+        auto *functions = t["functions"].as_table();
+        if (!functions)
+            throw InputError(where(file, t) + ": cell " + cell.name + " has no 'functions' table");
+        for (auto &[pin, function] : *functions) {
+            auto text = function.value<std::string>();
+            if (!text)
+                throw InputError(where(file, function) + ": function of " + std::string(pin.str()) + " is not a string");
+            cell.functions[std::string(pin.str())] = *text;
+        }
+        if (auto *latch = t["latch"].as_table()) {
+            cell.has_latch = true;
+            auto state = strings((*latch)["state"], "state", *latch, file, true);
+            if (state.size() != 2)
+                throw InputError(where(file, *latch) + ": latch state must name two variables");
+            cell.latch.state = state[0];
+            cell.latch.state_n = state[1];
+            cell.latch.enable = need(*latch, "enable", file);
+            cell.latch.data_in = need(*latch, "data_in", file);
+            cell.latch.clear = (*latch)["clear"].value_or(std::string());
+            cell.latch.preset = (*latch)["preset"].value_or(std::string());
+        }
+        if (auto *arcs = t["arc"].as_array()) {
+            for (auto &item : *arcs) {
+                auto *arc_table = item.as_table();
+                if (!arc_table)
+                    throw InputError(where(file, item) + ": [[arc]] is not a table");
+                ArcSpec arc;
+                arc.pin = need(*arc_table, "pin", file);
+                arc.related_pin = need(*arc_table, "related_pin", file);
+                arc.timing_type = need(*arc_table, "timing_type", file);
+                arc.timing_sense = need(*arc_table, "timing_sense", file);
+                arc.when = (*arc_table)["when"].value_or(std::string());
+                auto *edges = (*arc_table)["edges"].as_array();
+                if (!edges || edges->empty())
+                    throw InputError(where(file, *arc_table) + ": arc has no edges");
+                for (auto &edge_node : *edges) {
+                    auto *edge_table = edge_node.as_table();
+                    if (!edge_table)
+                        throw InputError(where(file, edge_node) + ": edge is not a table");
+                    EdgeSpec edge;
+                    edge.output = need(*edge_table, "output", file);
+                    edge.input = need(*edge_table, "input", file);
+                    for (auto *value : {&edge.output, &edge.input})
+                        if (*value != "rise" && *value != "fall")
+                            throw InputError(where(file, *edge_table) + ": edge '" + *value + "' is not rise or fall");
+                    auto *states = (*edge_table)["states"].as_array();
+                    if (!states || states->empty())
+                        throw InputError(where(file, *edge_table) + ": edge has no states");
+                    for (auto &state : *states) {
+                        toml::table holder;
+                        holder.insert("s", *state.as_array());
+                        edge.states.push_back(stimulus(toml::node_view<const toml::node>(holder["s"].node()), "states", *edge_table, file));
+                    }
+                    arc.edges.push_back(edge);
+                }
+                cell.arcs.push_back(arc);
+            }
+        }
+        if (auto *energies = t["input_energy"].as_array()) {
+            for (auto &item : *energies) {
+                auto *energy_table = item.as_table();
+                if (!energy_table)
+                    throw InputError(where(file, item) + ": [[input_energy]] is not a table");
+                InputEnergySpec energy;
+                energy.pin = need(*energy_table, "pin", file);
+                energy.when = need(*energy_table, "when", file);
+                energy.rise = stimulus((*energy_table)["rise"], "rise", *energy_table, file);
+                energy.fall = stimulus((*energy_table)["fall"], "fall", *energy_table, file);
+                cell.input_energy.push_back(energy);
+            }
+        }
+        if (auto *leakages = t["leakage"].as_array()) {
+            for (auto &item : *leakages) {
+                auto *leakage_table = item.as_table();
+                if (!leakage_table)
+                    throw InputError(where(file, item) + ": [[leakage]] is not a table");
+                cell.leakage.push_back({need(*leakage_table, "when", file),
+                                        stimulus((*leakage_table)["steps"], "steps", *leakage_table, file)});
+            }
+        }
+
+        for (auto &arc : cell.arcs)
+            for (auto &edge : arc.edges)
+                for (auto &state : edge.states)
+                    check_stimulus(cell, state, file);
+        for (auto &energy : cell.input_energy) {
+            check_stimulus(cell, energy.rise, file);
+            check_stimulus(cell, energy.fall, file);
+        }
+        for (auto &leakage : cell.leakage)
+            check_stimulus(cell, leakage.steps, file);
+        specs[cell.name] = cell;
+    }
+    return specs;
+}
+
+CellSpec load_cell_spec(const Config &config, const std::string &cell)
+{
+    auto specs = read_cell_specs(config.cell_functions);
+    auto found = specs.find(cell);
+    if (found == specs.end())
+        throw InputError(config.cell_functions.string() + ": no entry for cell " + cell);
+    return found->second;
+}
+
+}

@@ -1,0 +1,69 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "core/config.h"
+
+namespace haste {
+
+// one step of a stimulus: input levels applied together, such as {{"GATE", 0}, {"D", 1}}
+using Step = std::vector<std::pair<std::string, int>>;
+using Stimulus = std::vector<Step>;
+
+struct EdgeSpec {
+    std::string output;               // rise or fall
+    std::string input;                // rise or fall of the related pin
+    std::vector<Stimulus> states;     // side states; the slowest is kept per point
+};
+
+struct ArcSpec {
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string timing_sense;
+    std::string when;
+    std::vector<EdgeSpec> edges;
+};
+
+struct InputEnergySpec {
+    std::string pin;
+    std::string when;
+    Stimulus rise;                    // the pin rises after these steps
+    Stimulus fall;
+};
+
+struct LeakageSpec {
+    std::string when;
+    Stimulus steps;
+};
+
+struct LatchSpec {
+    std::string state;
+    std::string state_n;
+    std::string enable;
+    std::string data_in;
+    std::string clear;
+    std::string preset;
+};
+
+struct CellSpec {
+    std::string name;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::map<std::string, std::string> functions;
+    std::vector<std::string> clock_pins;
+    bool has_latch = false;
+    LatchSpec latch;
+    std::vector<ArcSpec> arcs;
+    std::vector<InputEnergySpec> input_energy;
+    std::vector<LeakageSpec> leakage;
+};
+
+Step parse_step(const std::string &text);
+std::map<std::string, CellSpec> read_cell_specs(const fs::path &file);
+CellSpec load_cell_spec(const Config &config, const std::string &cell);
+
+}
