@@ -1,0 +1,50 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "characterise/tables.h"
+#include "core/cell_spec.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+
+namespace haste {
+
+struct ArcPoint {
+    double slew = 0;                  // ns, 20% to 80%
+    double load = 0;                  // pF
+};
+
+struct PointResult {
+    double delay = 0;                 // ns
+    double transition = 0;            // ns
+    double energy = 0;                // pJ, internal: supply energy less leakage and the load's C V^2 on a rise
+    int state = 0;                    // index of the side state that gave it
+};
+
+struct EdgeRequest {
+    const ArcSpec *arc = nullptr;
+    const EdgeSpec *edge = nullptr;
+    std::vector<ArcPoint> points;
+    // -1 runs every side state and keeps the slowest per point; otherwise that state alone
+    int state = -1;
+};
+
+// simulates every point of every request on the given subcircuit text; results per request, per point
+std::vector<std::vector<PointResult>> simulate_edges(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                                     const std::string &subckt, const LibertyHeader &header,
+                                                     const std::vector<EdgeRequest> &requests,
+                                                     const std::string &stage);
+
+// pin capacitances, input toggle energies and leakage states, simulated directly on the subcircuit
+void characterise_static(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                         const LibertyHeader &header, CellTables &tables);
+
+// the whole fresh characterisation of one cell: kit grids, refinement, slowest side states, static data
+CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                             const LibertyHeader &header);
+
+// the netlist that characterisation and sign-off both simulate
+fs::path netlist_file(const Config &config, const std::string &corner, const std::string &cell);
+
+}
