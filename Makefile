@@ -1,0 +1,105 @@
+# HASTE: make builds the configured library, make check builds the CI sample and signs it off.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+export PDK_ROOT ?= /opt/pdk
+# the machine's default PDK is another kit, so it is never inherited
+unexport PDK
+
+CMAKE_DIR := build/cmake
+HASTE := $(CMAKE_DIR)/haste
+JOBS ?= $(shell nproc)
+HASTE_RUN = $(HASTE) -j $(JOBS)
+
+.PHONY: all deps tool kit library netlists sample unit check signoff clean
+.DEFAULT_GOAL := all
+
+all: deps tool
+	$(MAKE) --no-print-directory library
+
+deps:
+	scripts/install-deps
+
+tool:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# the rules below need the tool to list the cells and corners
+ifneq ($(wildcard $(HASTE)),)
+CELLS ?= $(shell $(HASTE) list cells)
+FRESH ?= $(shell $(HASTE) list fresh-corners)
+AGED ?= $(shell $(HASTE) list aged-corners)
+endif
+BASE := typ_1p20V_125C
+SAMPLE_CELLS := $(filter-out $(CELLS),sg13g2_inv_1 sg13g2_dlhrq_1)
+
+build/kit.json: config/haste.toml signoff/haste.limits.toml | $(HASTE)
+	$(HASTE) kit
+
+build/stress/%.json: build/kit.json config/stress_states.toml decks/state.sp
+	$(HASTE_RUN) stress $*
+
+# netlist of CELL at CORNER; aged corners need the stress file
+define cell_rules
+build/netlists/$(2)/$(1).sp: build/kit.json $(if $(filter $(2),$(AGED)),build/stress/$(1).json config/bti_coefficients.toml)
+	$(HASTE) shift $(1) --corner $(2)
+endef
+$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call cell_rules,$(cell),$(corner)))))
+
+define fresh_rules
+build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(wildcard decks/*.sp)
+	$(HASTE_RUN) characterise $(1) --corner $(2)
+endef
+$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
+
+# aged tables: sensitivities into OUT (committed sensitivity/ for make, build/sensitivity/ for the sample)
+define aged_rules
+$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp
+	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
+build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp
+	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json
+endef
+SENSITIVITY_DIR ?= sensitivity
+$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
+
+define liberty_rules
+build/liberty/$(2)/cells/$(1).lib: build/tables/$(2)/$(1).json config/cells.toml
+	$(HASTE) liberty $(1) --corner $(2)
+endef
+$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call liberty_rules,$(cell),$(corner)))))
+
+# committed library: per-cell files and the merged file of each corner
+LIBRARY_CELLS = $(foreach corner,$(FRESH) $(AGED),$(foreach cell,$(CELLS),liberty/$(corner)/cells/$(cell).lib))
+liberty/%.lib: build/liberty/%.lib
+	mkdir -p $(dir $@)
+	cp $< $@
+
+library: $(LIBRARY_CELLS)
+	for corner in $(FRESH) $(AGED); do \
+	  $(HASTE) merge --corner $$corner --out liberty/$$corner/sg13g2_haste_$$corner.lib \
+	    $(foreach cell,$(CELLS),liberty/$$corner/cells/$(cell).lib); \
+	done
+
+netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlists/$(corner)/$(cell).sp))
+
+# CI sample: sg13g2_inv_1 at every corner, sg13g2_dlhrq_1 at the aged corner and its base
+SAMPLE := $(foreach corner,$(FRESH) $(AGED),build/liberty/$(corner)/cells/sg13g2_inv_1.lib) \
+	build/liberty/$(BASE)/cells/sg13g2_dlhrq_1.lib $(foreach corner,$(AGED),build/liberty/$(corner)/cells/sg13g2_dlhrq_1.lib)
+
+sample: deps tool
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity netlists $(SAMPLE)
+
+unit: tool
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
+
+signoff:
+	signoff run signoff/haste.toml
+
+check: deps tool
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity netlists $(SAMPLE)
+	signoff run signoff/haste.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,55 @@
+# HASTE
+
+HASTE characterises SG13G2 sequential cells at an end-of-life corner aged by bias temperature instability (BTI) and writes Liberty that OpenSTA and Yosys read. Every number in the written files comes from the project's own ngspice runs of the kit's transistor netlists. The threshold shift of each transistor follows its stress probability through the model of Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Gupta and Sapatnekar), and the aged delay tables follow the sensitivity model of its Section II-B, equation (4).
+
+## Set-up
+
+On a fresh machine two commands do all the set-up and work:
+
+| command | what it does |
+| --- | --- |
+| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, and characterises every configured cell at every corner into `liberty/` and `sensitivity/` |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample and runs `signoff run signoff/haste.toml` whole |
+
+`.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
+
+## Tools
+
+The project uses the machine's own tools, which `scripts/install-deps` checks for but does not install.
+
+| tool | used for |
+| --- | --- |
+| ngspice (with the IHP kit's OSDI models) | every measurement |
+| `sta` (OpenSTA) and `yosys` | reading the written Liberty in tests |
+| `signoff` | the project's sign-off |
+| ihp-sg13g2 under `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, cell list, LEF and the typical Liberty header |
+
+`signoff run signoff/haste.toml` simulates the written models again against the same netlists. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason. The configuration includes `signoff/haste.limits.toml`, a locked copy of the specification's limits.
+
+## Commands
+
+| command | reads | writes |
+| --- | --- | --- |
+| `haste kit` | configured cells, kit cell list, SPICE, LEF, typical Liberty header | `build/kit.json` |
+| `haste stress CELL` | cell netlist, `config/stress_states.toml` | `build/stress/CELL.json` |
+| `haste shift CELL --corner C` | stress file, `config/bti_coefficients.toml` | `build/shift/C/CELL.json`, `build/netlists/C/CELL.sp` |
+| `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates | `build/tables/C/CELL.json` |
+| `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
+| `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
+| `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
+| `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
+| `haste list cells` (or `corners`, `fresh-corners`, `aged-corners`) | configuration | |
+
+Each verb has its own `--help`.
+
+## Corners and cells
+
+The corners are fixed by the locked limits file. Cells that `make` builds are listed in `config/haste.toml`.
+
+| corner | process | vdd (V) | temp (C) | purpose |
+| --- | --- | --- | --- | --- |
+| typ_1p20V_25C | tt | 1.20 | 25 | fresh, compared with the kit's typical library |
+| typ_1p20V_125C | tt | 1.20 | 125 | fresh, the base of the aged corner |
+| aged_10y_125C | tt | 1.20 | 125 | end of life after 10 years of BTI stress at 125 C and 1.20 V |
+
+What is not built yet, and every figure not yet met, stands in `signoff/pending`.
