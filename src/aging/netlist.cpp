@@ -12,8 +12,9 @@ std::string shifted_subckt(const CellNetlist &cell, const std::map<std::string, 
 {
     for (auto &[name, shift] : shifts) {
         cell.device(name);
-        if (!(shift >= 0.0 && shift < 1.0))
-            throw InputError("shift of " + cell.name + " " + name + " is " + std::to_string(shift) + " V, outside 0 to 1 V");
+        // negative values are the lower side of a central difference
+        if (!(shift > -1.0 && shift < 1.0))
+            throw InputError("shift of " + cell.name + " " + name + " is " + std::to_string(shift) + " V, outside -1 to 1 V");
     }
 
     std::ostringstream out;

@@ -57,7 +57,7 @@ void from_json(const nlohmann::json &json, CellTables &tables)
             data.when = arc.at("when");
             data.tables = arc.at("tables").get<std::map<std::string, Table2>>();
             data.energy = arc.at("energy").get<std::map<std::string, Table2>>();
-            data.side_state = arc.at("side_state").get<std::map<std::string, std::vector<std::vector<std::string>>>>();
+            data.side_state = arc.at("side_state").get<std::map<std::string, std::vector<std::vector<int>>>>();
             tables.arcs.push_back(data);
         }
         for (auto &entry : json.at("input_energy"))

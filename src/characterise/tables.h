@@ -31,8 +31,8 @@ struct ArcData {
     std::map<std::string, Table2> tables;
     // "rise_power", "fall_power": internal energy per output edge
     std::map<std::string, Table2> energy;
-    // side state that gives each edge's value at each point, as "D=1 GATE=0"
-    std::map<std::string, std::vector<std::vector<std::string>>> side_state;
+    // per output edge ("rise", "fall"), the index of the side state that gives each point's value
+    std::map<std::string, std::vector<std::vector<int>>> side_state;
 };
 
 // internal energy of an input toggle that leaves the outputs still, over input slew
