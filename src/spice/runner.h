@@ -38,6 +38,7 @@ public:
     // every deck gives its required values or the call throws RunError naming the deck
     std::vector<Measurement> run(const std::vector<Deck> &decks, const std::string &stage);
 
+    const Config &config() const { return config_; }
     long transients_run() const { return transients_run_; }
     long transients_cached() const { return transients_cached_; }
     double seconds() const { return seconds_; }
