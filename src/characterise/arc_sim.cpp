@@ -283,6 +283,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
             for (size_t i = 0; i < energy_slews.size(); ++i) {
                 double ramp = levels.ramp(energy_slews[i], rising);
                 double tstop = stop_time(drive.edge, ramp, smallest_load);
+                size_t first_name = deck.required.size();
                 block << point_start(ramp, smallest_load * 1e-12, tstop);
                 block << energy_measures(i, entry.pin, drive.edge, tstop, deck.required);
                 for (size_t k = 0; k < outputs.size(); ++k) {
@@ -294,9 +295,10 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                           << spice_number(drive.edge) << " to=" << spice_number(tstop) << "\n";
                     deck.required.insert(deck.required.end(), {high, low});
                 }
+                // a measure lives in its own transient's plot, so it is printed before the next one
+                for (size_t k = first_name; k < deck.required.size(); ++k)
+                    block << echo(deck.required[k]);
             }
-            for (auto &name : deck.required)
-                block << echo(name);
             deck.label = spec.name + " " + entry.pin + " " + edge_word(rising) + " input energy " + corner.name;
             deck.tstep = first_tstep;
             deck.transients = static_cast<int>(energy_slews.size());
@@ -328,7 +330,8 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
         }
     }
 
-    // leakage, averaged over the end of a long hold
+    // leakage, averaged over the end of a long hold; stack nodes inside a closed latch drift for microseconds,
+    // so the hold is long, the step is large and the tolerances are tight enough to resolve picoamperes
     tables.leakage.assign(spec.leakage.size(), LeakageState{});
     for (size_t s = 0; s < spec.leakage.size(); ++s) {
         const LeakageSpec &state = spec.leakage[s];
@@ -336,7 +339,8 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
         double tstop = tidy(drive.edge + Timing::leakage_hold);
         std::ostringstream block;
         Deck deck;
-        block << point_start(levels.ramp(smallest_slew, true), smallest_load * 1e-12, tstop);
+        block << "option abstol=1e-15 reltol=1e-5 chgtol=1e-18\n";
+        block << "tran {tstep} " << spice_number(tstop) << "\n";
         block << "meas tran p0 avg i(vvdd) from=" << spice_number(tidy(tstop - Timing::leakage_window))
               << " to=" << spice_number(tstop) << "\n";
         deck.required.push_back("p0");
@@ -349,7 +353,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
         for (auto &name : deck.required)
             block << echo(name);
         deck.label = spec.name + " leakage " + state.when + " " + corner.name;
-        deck.tstep = first_tstep;
+        deck.tstep = Timing::leakage_step;
         deck.text = frame.fill(spec.name + " leakage when " + state.when + ", " + corner.name, drive, "",
                                levels.ramp(smallest_slew, true), smallest_load * 1e-12, block.str());
         std::string label = deck.label;

@@ -36,8 +36,9 @@ struct Timing {
     static constexpr double settle = 1.5e-9;
     static constexpr double settle_per_pf = 20e-9;
     static constexpr double window = 0.2e-9;
-    static constexpr double leakage_hold = 5e-9;
-    static constexpr double leakage_window = 1e-9;
+    static constexpr double leakage_hold = 3e-6;
+    static constexpr double leakage_window = 200e-9;
+    static constexpr double leakage_step = 1e-9;
 };
 
 // input waveforms for a stimulus; the edge pin, if any, ramps from the edge time over haste_ramp
