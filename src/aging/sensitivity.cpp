@@ -1,0 +1,300 @@
+#include "aging/sensitivity.h"
+#include "aging/netlist.h"
+#include "core/error.h"
+
+#include <cmath>
+#include <set>
+
+namespace haste {
+
+namespace {
+
+const char *quantities[] = {"delay", "transition", "energy"};
+
+std::string delay_table(const std::string &output) { return "cell_" + output; }
+std::string transition_table(const std::string &output) { return output + "_transition"; }
+std::string energy_table(const std::string &output) { return output + "_power"; }
+
+size_t find_index(const std::vector<double> &axis, double value)
+{
+    for (size_t i = 0; i < axis.size(); ++i)
+        if (std::fabs(axis[i] - value) <= 1e-9 * std::max(1.0, std::fabs(value)))
+            return i;
+    throw InputError("sub-grid point " + std::to_string(value) + " is not on the base table's grid");
+}
+
+const ArcData &find_arc(const CellTables &tables, const ArcSpec &arc)
+{
+    for (auto &data : tables.arcs)
+        if (data.pin == arc.pin && data.related_pin == arc.related_pin && data.timing_type == arc.timing_type)
+            return data;
+    throw InputError("base tables of " + tables.cell + " have no arc " + arc.related_pin + " to " + arc.pin + " ("
+                     + arc.timing_type + ")");
+}
+
+double value(const PointResult &result, const std::string &quantity)
+{
+    if (quantity == "delay")
+        return result.delay;
+    if (quantity == "transition")
+        return result.transition;
+    return result.energy;
+}
+
+struct Job {
+    const ArcSpec *arc;
+    const EdgeSpec *edge;
+    size_t edge_index;
+    int state;
+    std::vector<std::pair<size_t, size_t>> cells;
+};
+
+}
+
+bool screened_out(double delay_sensitivity, double transition_sensitivity)
+{
+    return std::fabs(delay_sensitivity) * screening_shift < screening_floor
+        && std::fabs(transition_sensitivity) * screening_shift < screening_floor;
+}
+
+std::vector<double> sub_grid(const std::vector<double> &axis)
+{
+    if (axis.size() < 3)
+        throw InputError("a sub-grid needs an axis of three or more points");
+    return {axis.front(), axis[(axis.size() - 1) / 2], axis.back()};
+}
+
+CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                                    const CellTables &base_tables, const LibertyHeader &header)
+{
+    const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
+    if (grid.indices.size() != 2)
+        throw InputError("template TIMING_DELAY_7x7ds1 needs two indices");
+    CellSensitivity result;
+    result.cell = cell.name;
+    result.base = base.name;
+    long transients_before = runner.transients_run();
+
+    // sub-grid and side states of every edge
+    std::vector<Job> jobs;
+    for (auto &arc : spec.arcs) {
+        const ArcData &data = find_arc(base_tables, arc);
+        for (auto &edge : arc.edges) {
+            EdgeSensitivity entry;
+            entry.pin = arc.pin;
+            entry.related_pin = arc.related_pin;
+            entry.timing_type = arc.timing_type;
+            entry.output = edge.output;
+            entry.index1 = sub_grid(grid.indices[0]);
+            entry.index2 = sub_grid(grid.indices[1]);
+            const Table2 &delays = data.tables.at(delay_table(edge.output));
+            const auto &states = data.side_state.at(edge.output);
+            entry.state.assign(3, std::vector<int>(3, 0));
+            for (size_t i = 0; i < 3; ++i)
+                for (size_t j = 0; j < 3; ++j) {
+                    size_t row = find_index(delays.index1, entry.index1[i]);
+                    size_t column = find_index(delays.index2, entry.index2[j]);
+                    entry.state[i][j] = states.at(row).at(column);
+                }
+            result.edges.push_back(entry);
+        }
+    }
+
+    auto points_of = [&](const EdgeSensitivity &entry, const std::vector<std::pair<size_t, size_t>> &cells) {
+        std::vector<ArcPoint> points;
+        for (auto &[i, j] : cells)
+            points.push_back({entry.index1[i], entry.index2[j]});
+        return points;
+    };
+
+    // one request per edge and side state, over the given sub-grid cells
+    auto build_jobs = [&](const std::vector<std::pair<size_t, size_t>> &cells) {
+        std::vector<Job> built;
+        size_t edge_index = 0;
+        for (auto &arc : spec.arcs)
+            for (auto &edge : arc.edges) {
+                std::map<int, Job> by_state;
+                for (auto &cell_index : cells) {
+                    int state = result.edges[edge_index].state[cell_index.first][cell_index.second];
+                    auto &job = by_state[state];
+                    job.arc = &arc;
+                    job.edge = &edge;
+                    job.edge_index = edge_index;
+                    job.state = state;
+                    job.cells.push_back(cell_index);
+                }
+                for (auto &[state, job] : by_state)
+                    built.push_back(job);
+                ++edge_index;
+            }
+        return built;
+    };
+
+    // plus and minus one step on one device, every job
+    auto difference = [&](const Device &device, const std::vector<Job> &batch, const std::string &stage) {
+        std::vector<EdgeRequest> requests;
+        for (auto &job : batch)
+            requests.push_back({job.arc, job.edge, points_of(result.edges[job.edge_index], job.cells), job.state});
+        auto upper = simulate_edges(runner, base, spec, shifted_subckt(cell, {{device.name, sensitivity_step}}),
+                                    header, requests, stage);
+        auto lower = simulate_edges(runner, base, spec, shifted_subckt(cell, {{device.name, -sensitivity_step}}),
+                                    header, requests, stage);
+        // per job, per cell, per quantity
+        std::vector<std::vector<std::map<std::string, double>>> slopes(batch.size());
+        for (size_t k = 0; k < batch.size(); ++k)
+            for (size_t p = 0; p < batch[k].cells.size(); ++p) {
+                std::map<std::string, double> slope;
+                for (auto *quantity : quantities)
+                    slope[quantity] = (value(upper.at(k).at(p), quantity) - value(lower.at(k).at(p), quantity))
+                                    / (2 * sensitivity_step);
+                slopes[k].push_back(slope);
+            }
+        return slopes;
+    };
+
+    std::vector<std::pair<size_t, size_t>> centre = {{1, 1}};
+    std::vector<std::pair<size_t, size_t>> rest;
+    for (size_t i = 0; i < 3; ++i)
+        for (size_t j = 0; j < 3; ++j)
+            if (i != 1 || j != 1)
+                rest.push_back({i, j});
+    std::vector<Job> centre_jobs = build_jobs(centre);
+    std::vector<Job> rest_jobs = build_jobs(rest);
+
+    for (auto &device : cell.devices) {
+        std::string stage = cell.name + " " + device.name + " sensitivity";
+        auto centre_slopes = difference(device, centre_jobs, stage + " (centre)");
+
+        std::set<size_t> kept;
+        for (size_t k = 0; k < centre_jobs.size(); ++k) {
+            auto &entry = result.edges[centre_jobs[k].edge_index];
+            const auto &slope = centre_slopes[k][0];
+            entry.centre[device.name] = slope.at("delay");
+            if (screened_out(slope.at("delay"), slope.at("transition"))) {
+                entry.screened.push_back(device.name);
+                continue;
+            }
+            kept.insert(centre_jobs[k].edge_index);
+            for (auto *quantity : quantities) {
+                Table2 table(entry.index1, entry.index2);
+                table.at(1, 1) = slope.at(quantity);
+                entry.devices[device.name][quantity] = table;
+            }
+        }
+
+        std::vector<Job> batch;
+        for (auto &job : rest_jobs)
+            if (kept.count(job.edge_index))
+                batch.push_back(job);
+        if (batch.empty())
+            continue;
+        auto slopes = difference(device, batch, stage);
+        for (size_t k = 0; k < batch.size(); ++k) {
+            auto &entry = result.edges[batch[k].edge_index];
+            for (size_t p = 0; p < batch[k].cells.size(); ++p)
+                for (auto *quantity : quantities)
+                    entry.devices[device.name][quantity].at(batch[k].cells[p].first, batch[k].cells[p].second)
+                        = slopes[k][p].at(quantity);
+        }
+    }
+    result.transients = runner.transients_run() - transients_before;
+    return result;
+}
+
+CellTables apply_sensitivity(const CellTables &base_tables, const CellSensitivity &sensitivity,
+                             const std::map<std::string, double> &shifts, const std::string &corner)
+{
+    CellTables aged = base_tables;
+    aged.corner = corner;
+    aged.method = "equation (4) on " + base_tables.corner;
+    aged.transients = sensitivity.transients;
+    for (auto &edge : sensitivity.edges)
+        for (auto &[device, tables] : edge.devices)
+            if (!shifts.count(device))
+                throw InputError("no shift for device " + device + " of " + sensitivity.cell);
+
+    for (auto &arc : aged.arcs) {
+        for (auto &edge : sensitivity.edges) {
+            if (edge.pin != arc.pin || edge.related_pin != arc.related_pin || edge.timing_type != arc.timing_type)
+                continue;
+            std::map<std::string, std::map<std::string, Table2> *> targets;
+            std::map<std::string, Table2> *delay_map = &arc.tables;
+            Table2 &delays = delay_map->at(delay_table(edge.output));
+            Table2 &transitions = arc.tables.at(transition_table(edge.output));
+            Table2 *energies = arc.energy.count(energy_table(edge.output)) ? &arc.energy.at(energy_table(edge.output)) : nullptr;
+            for (size_t i = 0; i < delays.index1.size(); ++i)
+                for (size_t j = 0; j < delays.index2.size(); ++j) {
+                    double slew = delays.index1[i];
+                    double load = delays.index2[j];
+                    for (auto &[device, tables] : edge.devices) {
+                        double shift = shifts.at(device);
+                        delays.at(i, j) += tables.at("delay").interpolate(slew, load) * shift;
+                        transitions.at(i, j) += tables.at("transition").interpolate(slew, load) * shift;
+                        if (energies)
+                            energies->at(i, j) += tables.at("energy").interpolate(slew, load) * shift;
+                    }
+                }
+        }
+    }
+    return aged;
+}
+
+void to_json(nlohmann::json &json, const CellSensitivity &sensitivity)
+{
+    json["cell"] = sensitivity.cell;
+    json["corner"] = sensitivity.corner;
+    json["base"] = sensitivity.base;
+    json["command"] = sensitivity.command;
+    json["step_v"] = sensitivity.step;
+    json["transients"] = sensitivity.transients;
+    json["units"] = "ns/V for delay and transition, pJ/V for energy";
+    json["edges"] = nlohmann::json::array();
+    for (auto &edge : sensitivity.edges) {
+        nlohmann::json entry = {{"pin", edge.pin},           {"related_pin", edge.related_pin},
+                                {"timing_type", edge.timing_type}, {"output", edge.output},
+                                {"index_1", edge.index1},    {"index_2", edge.index2},
+                                {"state", edge.state},       {"centre_delay", edge.centre},
+                                {"screened", edge.screened}};
+        entry["devices"] = nlohmann::json::object();
+        for (auto &[device, tables] : edge.devices)
+            for (auto &[quantity, table] : tables)
+                entry["devices"][device][quantity] = table.values;
+        json["edges"].push_back(entry);
+    }
+}
+
+void from_json(const nlohmann::json &json, CellSensitivity &sensitivity)
+{
+    try {
+        sensitivity.cell = json.at("cell");
+        sensitivity.corner = json.at("corner");
+        sensitivity.base = json.at("base");
+        sensitivity.command = json.at("command");
+        sensitivity.step = json.at("step_v");
+        sensitivity.transients = json.at("transients");
+        for (auto &entry : json.at("edges")) {
+            EdgeSensitivity edge;
+            edge.pin = entry.at("pin");
+            edge.related_pin = entry.at("related_pin");
+            edge.timing_type = entry.at("timing_type");
+            edge.output = entry.at("output");
+            edge.index1 = entry.at("index_1").get<std::vector<double>>();
+            edge.index2 = entry.at("index_2").get<std::vector<double>>();
+            edge.state = entry.at("state").get<std::vector<std::vector<int>>>();
+            edge.centre = entry.at("centre_delay").get<std::map<std::string, double>>();
+            edge.screened = entry.at("screened").get<std::vector<std::string>>();
+            for (auto &[device, tables] : entry.at("devices").items())
+                for (auto &[quantity, values] : tables.items()) {
+                    Table2 table(edge.index1, edge.index2);
+                    table.values = values.get<std::vector<std::vector<double>>>();
+                    table.check();
+                    edge.devices[device][quantity] = table;
+                }
+            sensitivity.edges.push_back(edge);
+        }
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(std::string("garbled sensitivity file: ") + error.what());
+    }
+}
+
+}

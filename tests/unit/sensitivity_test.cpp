@@ -1,0 +1,99 @@
+#include <gtest/gtest.h>
+
+#include "aging/sensitivity.h"
+#include "core/error.h"
+
+using namespace haste;
+
+namespace {
+
+CellTables base_tables()
+{
+    CellTables tables;
+    tables.cell = "sg13g2_inv_1";
+    tables.corner = "typ_1p20V_125C";
+    ArcData arc;
+    arc.pin = "Y";
+    arc.related_pin = "A";
+    arc.timing_type = "combinational";
+    arc.timing_sense = "negative_unate";
+    Table2 delay({0.1, 0.2, 0.4}, {0.01, 0.02, 0.04});
+    delay.values = {{0.10, 0.15, 0.25}, {0.12, 0.18, 0.29}, {0.16, 0.23, 0.36}};
+    arc.tables["cell_rise"] = delay;
+    arc.tables["rise_transition"] = delay;
+    arc.energy["rise_power"] = delay;
+    tables.arcs.push_back(arc);
+    return tables;
+}
+
+CellSensitivity sensitivity()
+{
+    CellSensitivity result;
+    result.cell = "sg13g2_inv_1";
+    result.base = "typ_1p20V_125C";
+    EdgeSensitivity edge;
+    edge.pin = "Y";
+    edge.related_pin = "A";
+    edge.timing_type = "combinational";
+    edge.output = "rise";
+    edge.index1 = {0.1, 0.2, 0.4};
+    edge.index2 = {0.01, 0.02, 0.04};
+    // corners all differ, ns/V
+    Table2 pmos(edge.index1, edge.index2);
+    pmos.values = {{1.0, 2.0, 4.0}, {1.5, 2.5, 5.0}, {-0.5, 3.0, 6.0}};
+    Table2 nmos(edge.index1, edge.index2);
+    nmos.values = {{0.1, 0.1, 0.1}, {0.1, 0.1, 0.1}, {0.1, 0.1, 0.1}};
+    edge.devices["XP0"] = {{"delay", pmos}, {"transition", nmos}, {"energy", nmos}};
+    edge.devices["XN0"] = {{"delay", nmos}, {"transition", nmos}, {"energy", nmos}};
+    result.edges.push_back(edge);
+    return result;
+}
+
+}
+
+// equation (4) by hand: D = D0 + 1.5 ns/V * 0.040 V + 0.1 ns/V * 0.010 V at (0.2 ns, 0.01 pF)
+TEST(Sensitivity, EquationFourByHand)
+{
+    CellTables aged = apply_sensitivity(base_tables(), sensitivity(), {{"XP0", 0.040}, {"XN0", 0.010}}, "aged_10y_125C");
+    const Table2 &delay = aged.arcs[0].tables.at("cell_rise");
+    EXPECT_NEAR(delay.at(1, 0), 0.12 + 0.060 + 0.001, 1e-12);
+    EXPECT_NEAR(delay.at(2, 0), 0.16 - 0.020 + 0.001, 1e-12);
+    EXPECT_NEAR(delay.at(2, 2), 0.36 + 0.240 + 0.001, 1e-12);
+    EXPECT_NEAR(aged.arcs[0].tables.at("rise_transition").at(0, 0), 0.10 + 0.1 * 0.050, 1e-12);
+    EXPECT_EQ(aged.corner, "aged_10y_125C");
+}
+
+// base points between sub-grid points take interpolated sensitivities, the last interval included
+TEST(Sensitivity, InterpolatesOffTheSubGrid)
+{
+    CellTables base = base_tables();
+    Table2 &delay = base.arcs[0].tables.at("cell_rise");
+    delay = Table2({0.1, 0.3, 0.4}, {0.01, 0.03, 0.04});
+    delay.values = {{0, 0, 0}, {0, 0, 0}, {0, 0, 0}};
+    base.arcs[0].tables.at("rise_transition") = delay;
+    base.arcs[0].energy.at("rise_power") = delay;
+    CellTables aged = apply_sensitivity(base, sensitivity(), {{"XP0", 1.0}, {"XN0", 0.0}}, "aged_10y_125C");
+    // (0.3, 0.03): halfway in slew's last interval, halfway in load's last interval
+    double low = 0.5 * (2.5 + 5.0);
+    double high = 0.5 * (3.0 + 6.0);
+    EXPECT_NEAR(aged.arcs[0].tables.at("cell_rise").at(1, 1), 0.5 * (low + high), 1e-12);
+}
+
+TEST(Sensitivity, MissingShiftFails)
+{
+    EXPECT_THROW(apply_sensitivity(base_tables(), sensitivity(), {{"XP0", 0.040}}, "aged_10y_125C"), InputError);
+}
+
+TEST(Sensitivity, ScreeningFloorBothSides)
+{
+    // 0.05 ps over 100 mV is 0.5 ps/V
+    EXPECT_TRUE(screened_out(0.49e-3, -0.49e-3));
+    EXPECT_FALSE(screened_out(0.51e-3, 0.0));
+    EXPECT_FALSE(screened_out(0.0, -0.51e-3));
+}
+
+TEST(Sensitivity, GarbledFileFails)
+{
+    nlohmann::json json = {{"cell", "sg13g2_inv_1"}, {"edges", 3}};
+    EXPECT_THROW(json.get<CellSensitivity>(), InputError);
+}
