@@ -7,6 +7,7 @@
 #include <chrono>
 #include <cmath>
 #include <condition_variable>
+#include <csignal>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -18,6 +19,7 @@
 
 #include <fcntl.h>
 #include <sys/file.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -140,7 +142,10 @@ Attempt judge(const Deck &deck, int status, const std::string &output)
         return attempt;
     }
 
-    std::istringstream in(output);
+    // progress lines end in carriage returns, and an error can follow one on the same line
+    std::string lines = output;
+    std::replace(lines.begin(), lines.end(), '\r', '\n');
+    std::istringstream in(lines);
     std::string line;
     while (std::getline(in, line)) {
         std::string text = trim(line);
@@ -173,17 +178,16 @@ Attempt judge(const Deck &deck, int status, const std::string &output)
             attempt.reason = "no value for " + name;
             return attempt;
         }
-    for (auto &[name, value] : attempt.measurement.values) {
-        (void)value;
-        bool known = std::find_if(deck.required.begin(), deck.required.end(), [&](auto &n) { return lower(n) == name; })
-                         != deck.required.end()
-                     || std::find_if(deck.optional.begin(), deck.optional.end(), [&](auto &n) { return lower(n) == name; })
-                            != deck.optional.end();
-        if (!known) {
-            attempt.reason = "unexpected value " + name;
+    std::vector<std::string> declared;
+    for (auto &name : deck.required)
+        declared.push_back(lower(name));
+    for (auto &name : deck.optional)
+        declared.push_back(lower(name));
+    for (auto &entry : attempt.measurement.values)
+        if (std::find(declared.begin(), declared.end(), entry.first) == declared.end()) {
+            attempt.reason = "undeclared value " + entry.first;
             return attempt;
         }
-    }
     attempt.ok = true;
     return attempt;
 }
@@ -207,6 +211,8 @@ int run_process(const std::vector<std::string> &argv, const fs::path &folder, co
     if (child < 0)
         throw RunError(std::string("cannot start ngspice: ") + std::strerror(errno));
     if (child == 0) {
+        // an interrupted haste leaves no ngspice behind
+        prctl(PR_SET_PDEATHSIG, SIGTERM);
         int file = open(output_text.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (file < 0 || chdir(folder_text.c_str()) != 0)
             _exit(126);

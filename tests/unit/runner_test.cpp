@@ -151,6 +151,9 @@ TEST_F(FakeRunner, NgspiceErrorFails)
     EXPECT_THROW(runner.run({deck("error", "* out haste d 1\n* out Error: unknown subckt\n")}, "test"), RunError);
     EXPECT_THROW(runner.run({deck("step", "* out haste d 1\n* out doAnalyses: TRAN:  Timestep too small\n")}, "test"),
                  RunError);
+    EXPECT_THROW(runner.run({deck("after progress", "* out haste d 1\n* out Reference value :  1e-09\rError: bad\n")},
+                            "test"),
+                 RunError);
 }
 
 TEST_F(FakeRunner, UndeclaredValueFails)
