@@ -29,7 +29,7 @@ std::string lower(std::string text)
 
 struct Detail {
     PointResult result;
-    double charge = 0;                // C drawn from the edge pin's source over its swing, magnitude
+    double charge = 0;                // C drawn from the edge pin's source over the edge and settling, magnitude
 };
 
 std::string edge_word(bool rising) { return rising ? "rise" : "fall"; }
@@ -45,8 +45,8 @@ std::string point_start(double ramp, double load, double tstop)
     return out.str();
 }
 
-// supply charge, leakage windows and the edge pin's charge over its swing, named q b e c
-std::string energy_measures(size_t i, const std::string &pin, double edge, double ramp, double tstop,
+// supply charge, leakage windows and the edge pin's charge, named q b e c
+std::string energy_measures(size_t i, const std::string &pin, double edge, double tstop,
                             std::vector<std::string> &names)
 {
     std::ostringstream out;
@@ -56,8 +56,9 @@ std::string energy_measures(size_t i, const std::string &pin, double edge, doubl
         << spice_number(edge) << "\n";
     out << "meas tran " << e << " avg i(vvdd) from=" << spice_number(tidy(tstop - Timing::window)) << " to="
         << spice_number(tstop) << "\n";
+    // through settling, so the charge that the switching cell draws back through its input (Miller) counts
     out << "meas tran " << c << " integ i(v" << lower(pin) << ") from=" << spice_number(edge) << " to="
-        << spice_number(tidy(edge + ramp)) << "\n";
+        << spice_number(tstop) << "\n";
     for (auto &name : {q, b, e, c})
         names.push_back(name);
     return out.str();
@@ -126,7 +127,7 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
             block << "meas tran " << v << " find v(" << out << ") at="
                   << spice_number(tidy(tstop - Timing::window / 2)) << "\n";
             deck.required.insert(deck.required.end(), {d, t, v});
-            block << energy_measures(i, arc.related_pin, drive.edge, ramp, tstop, deck.required);
+            block << energy_measures(i, arc.related_pin, drive.edge, tstop, deck.required);
             for (auto &name : {d, t, v, point_name("q", i), point_name("b", i), point_name("e", i), point_name("c", i)})
                 block << echo(name);
         }
@@ -286,7 +287,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                 double tstop = stop_time(drive.edge, ramp, smallest_load);
                 size_t first_name = deck.required.size();
                 block << point_start(ramp, smallest_load * 1e-12, tstop);
-                block << energy_measures(i, entry.pin, drive.edge, ramp, tstop, deck.required);
+                block << energy_measures(i, entry.pin, drive.edge, tstop, deck.required);
                 for (size_t k = 0; k < outputs.size(); ++k) {
                     std::string high = "h" + std::to_string(i) + "o" + std::to_string(k);
                     std::string low = "l" + std::to_string(i) + "o" + std::to_string(k);
