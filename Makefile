@@ -47,23 +47,23 @@ endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call cell_rules,$(cell),$(corner)))))
 
 define fresh_rules
-build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(wildcard decks/*.sp)
+build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(wildcard decks/*.sp) $(HASTE)
 	$(HASTE_RUN) characterise $(1) --corner $(2)
 endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
 
 # aged tables: sensitivities into OUT (committed sensitivity/ for make, build/sensitivity/ for the sample)
 define aged_rules
-$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp
+$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
-build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp
+build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json
 endef
 SENSITIVITY_DIR ?= sensitivity
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
 
 define liberty_rules
-build/liberty/$(2)/cells/$(1).lib: build/tables/$(2)/$(1).json config/cells.toml
+build/liberty/$(2)/cells/$(1).lib: build/tables/$(2)/$(1).json config/cells.toml $(HASTE)
 	$(HASTE) liberty $(1) --corner $(2)
 endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call liberty_rules,$(cell),$(corner)))))
