@@ -130,25 +130,39 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
         return built;
     };
 
-    // plus and minus one step on one device, every job
-    auto difference = [&](const Device &device, const std::vector<Job> &batch, const std::string &stage) {
+    // plus and minus one step on each listed device, over its jobs, in one batch so that every worker is busy
+    using Slopes = std::vector<std::vector<std::map<std::string, double>>>;
+    auto difference = [&](const std::vector<std::pair<const Device *, std::vector<Job>>> &work, const std::string &stage) {
+        std::vector<Slopes> slopes;
+        if (work.empty())
+            return slopes;
         std::vector<EdgeRequest> requests;
-        for (auto &job : batch)
-            requests.push_back({job.arc, job.edge, points_of(result.edges[job.edge_index], job.cells), job.state});
-        auto upper = simulate_edges(runner, base, spec, shifted_subckt(cell, {{device.name, sensitivity_step}}),
-                                    header, requests, stage);
-        auto lower = simulate_edges(runner, base, spec, shifted_subckt(cell, {{device.name, -sensitivity_step}}),
-                                    header, requests, stage);
-        // per job, per cell, per quantity
-        std::vector<std::vector<std::map<std::string, double>>> slopes(batch.size());
-        for (size_t k = 0; k < batch.size(); ++k)
-            for (size_t p = 0; p < batch[k].cells.size(); ++p) {
-                std::map<std::string, double> slope;
-                for (auto *quantity : quantities)
-                    slope[quantity] = (value(upper.at(k).at(p), quantity) - value(lower.at(k).at(p), quantity))
-                                    / (2 * sensitivity_step);
-                slopes[k].push_back(slope);
+        for (auto &[device, batch] : work)
+            for (double sign : {1.0, -1.0}) {
+                std::string subckt = shifted_subckt(cell, {{device->name, sign * sensitivity_step}});
+                for (auto &job : batch)
+                    requests.push_back({job.arc, job.edge, points_of(result.edges[job.edge_index], job.cells),
+                                        job.state, subckt});
             }
+        auto results = simulate_edges(runner, base, spec, "", header, requests, stage);
+
+        // per device, per job, per cell, per quantity
+        size_t next = 0;
+        for (auto &[device, batch] : work) {
+            size_t upper = next, lower = next + batch.size();
+            next += 2 * batch.size();
+            Slopes device_slopes(batch.size());
+            for (size_t k = 0; k < batch.size(); ++k)
+                for (size_t p = 0; p < batch[k].cells.size(); ++p) {
+                    std::map<std::string, double> slope;
+                    for (auto *quantity : quantities)
+                        slope[quantity] = (value(results.at(upper + k).at(p), quantity)
+                                           - value(results.at(lower + k).at(p), quantity))
+                                        / (2 * sensitivity_step);
+                    device_slopes[k].push_back(slope);
+                }
+            slopes.push_back(device_slopes);
+        }
         return slopes;
     };
 
@@ -161,14 +175,19 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
     std::vector<Job> centre_jobs = build_jobs(centre);
     std::vector<Job> rest_jobs = build_jobs(rest);
 
-    for (auto &device : cell.devices) {
-        std::string stage = cell.name + " " + device.name + " sensitivity";
-        auto centre_slopes = difference(device, centre_jobs, stage + " (centre)");
+    // screening at the centre of every edge
+    std::vector<std::pair<const Device *, std::vector<Job>>> centre_work;
+    for (auto &device : cell.devices)
+        centre_work.push_back({&device, centre_jobs});
+    auto centre_slopes = difference(centre_work, cell.name + " sensitivity centre");
 
+    std::vector<std::pair<const Device *, std::vector<Job>>> rest_work;
+    for (size_t d = 0; d < cell.devices.size(); ++d) {
+        const Device &device = cell.devices[d];
         std::set<size_t> kept;
         for (size_t k = 0; k < centre_jobs.size(); ++k) {
             auto &entry = result.edges[centre_jobs[k].edge_index];
-            const auto &slope = centre_slopes[k][0];
+            const auto &slope = centre_slopes[d][k][0];
             entry.centre[device.name] = slope.at("delay");
             if (screened_out(slope.at("delay"), slope.at("transition"))) {
                 entry.screened.push_back(device.name);
@@ -181,20 +200,24 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
                 entry.devices[device.name][quantity] = table;
             }
         }
-
         std::vector<Job> batch;
         for (auto &job : rest_jobs)
             if (kept.count(job.edge_index))
                 batch.push_back(job);
-        if (batch.empty())
-            continue;
-        auto slopes = difference(device, batch, stage);
+        if (!batch.empty())
+            rest_work.push_back({&device, batch});
+    }
+
+    // the other eight sub-grid points of every edge a device was kept for
+    auto rest_slopes = difference(rest_work, cell.name + " sensitivity");
+    for (size_t w = 0; w < rest_work.size(); ++w) {
+        const auto &[device, batch] = rest_work[w];
         for (size_t k = 0; k < batch.size(); ++k) {
             auto &entry = result.edges[batch[k].edge_index];
             for (size_t p = 0; p < batch[k].cells.size(); ++p)
                 for (auto *quantity : quantities)
-                    entry.devices[device.name][quantity].at(batch[k].cells[p].first, batch[k].cells[p].second)
-                        = slopes[k][p].at(quantity);
+                    entry.devices[device->name][quantity].at(batch[k].cells[p].first, batch[k].cells[p].second)
+                        = rest_slopes[w][k][p].at(quantity);
         }
     }
     result.transients = runner.transients_run() - transients_before;

@@ -177,7 +177,14 @@ std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, cons
                                       const std::string &subckt, const LibertyHeader &header,
                                       const std::vector<EdgeRequest> &requests, const std::string &stage)
 {
-    DeckFrame frame = make_frame(runner.config(), corner, spec, subckt, header);
+    std::map<std::string, DeckFrame> frames;
+    auto frame_of = [&](const EdgeRequest &request) -> const DeckFrame & {
+        const std::string &text = request.subckt.empty() ? subckt : request.subckt;
+        auto found = frames.find(text);
+        if (found == frames.end())
+            found = frames.emplace(text, make_frame(runner.config(), corner, spec, text, header)).first;
+        return found->second;
+    };
     Thresholds levels = read_thresholds(header);
     std::vector<EdgeRun> runs(requests.size());
     for (size_t r = 0; r < requests.size(); ++r) {
@@ -203,7 +210,7 @@ std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, cons
     for (size_t r = 0; r < requests.size(); ++r)
         for (size_t k = 0; k < runs[r].states.size(); ++k)
             if (!requests[r].points.empty())
-                plan_arc(planned, frame, levels, corner, spec, *runs[r].arc, *runs[r].edge, runs[r].states[k],
+                plan_arc(planned, frame_of(requests[r]), levels, corner, spec, *runs[r].arc, *runs[r].edge, runs[r].states[k],
                          requests[r].points, runs[r].details[k]);
     run_planned(runner, planned, stage);
     return runs;
@@ -254,7 +261,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
     std::vector<EdgeRequest> requests;
     for (auto &arc : spec.arcs)
         for (auto &edge : arc.edges)
-            requests.push_back({&arc, &edge, {{smallest_slew, smallest_load}}, -1});
+            requests.push_back({&arc, &edge, {{smallest_slew, smallest_load}}, -1, ""});
     std::vector<EdgeRun> runs = simulate_details(runner, corner, spec, subckt, header, requests, spec.name + " pins");
 
     std::map<std::string, double> rise_capacitance, fall_capacitance;
@@ -402,7 +409,7 @@ CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpe
     GridSimulate simulate = [&](const std::vector<std::vector<ArcPoint>> &wanted) {
         std::vector<EdgeRequest> requests;
         for (size_t g = 0; g < edges.size(); ++g)
-            requests.push_back({edges[g].first, edges[g].second, wanted[g], -1});
+            requests.push_back({edges[g].first, edges[g].second, wanted[g], -1, ""});
         std::string stage = spec.name + (call == 0 ? " grid" : " refine " + std::to_string(call));
         ++call;
         return simulate_edges(runner, corner, spec, subckt, header, requests, stage);

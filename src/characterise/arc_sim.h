@@ -28,6 +28,8 @@ struct EdgeRequest {
     std::vector<ArcPoint> points;
     // -1 runs every side state and keeps the slowest per point; otherwise that state alone
     int state = -1;
+    // a subcircuit of this request's own, such as one device shifted; empty takes the call's
+    std::string subckt;
 };
 
 // simulates every point of every request on the given subcircuit text; results per request, per point

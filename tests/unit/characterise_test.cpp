@@ -110,7 +110,7 @@ TEST(SpiceCharacterise, InverterFallMatchesAHandDeck)
             fall = &edge;
     ASSERT_NE(fall, nullptr);
     std::string subckt = read_text(fs::path(HASTE_SOURCE_DIR) / "tests/cases/inv_1_fresh.sp");
-    auto results = simulate_edges(runner, corner, spec, subckt, kit.header, {{&arc, fall, {{0.6408, 0.3}}, -1}}, "test");
+    auto results = simulate_edges(runner, corner, spec, subckt, kit.header, {{&arc, fall, {{0.6408, 0.3}}, -1, ""}}, "test");
 
     Deck hand;
     hand.label = "hand";
