@@ -26,6 +26,20 @@ bool point_misses(const PointResult &low, const PointResult &high, const PointRe
     return misses(middle.delay, (low.delay + high.delay) / 2) || misses(middle.transition, (low.transition + high.transition) / 2);
 }
 
+// bilinear interpolation at a cell's centre is the mean of its corners
+bool centre_misses(const PointResult &a, const PointResult &b, const PointResult &c, const PointResult &d,
+                   const PointResult &centre)
+{
+    return misses(centre.delay, (a.delay + b.delay + c.delay + d.delay) / 4)
+        || misses(centre.transition, (a.transition + b.transition + c.transition + d.transition) / 4);
+}
+
+void add_once(std::vector<Interval> &intervals, const Interval &interval)
+{
+    if (std::find(intervals.begin(), intervals.end(), interval) == intervals.end())
+        intervals.push_back(interval);
+}
+
 void insert_sorted(std::vector<double> &axis, double value)
 {
     if (std::find(axis.begin(), axis.end(), value) == axis.end())
@@ -95,6 +109,11 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
 
     std::vector<std::vector<Interval>> slew_intervals(count, intervals_of(slews));
     std::vector<std::vector<Interval>> load_intervals(count, intervals_of(loads));
+    // a cell is checked at its centre while either of its intervals is under test
+    auto under_test = [&](size_t g, const Interval &slew, const Interval &load) {
+        return std::find(slew_intervals[g].begin(), slew_intervals[g].end(), slew) != slew_intervals[g].end()
+            || std::find(load_intervals[g].begin(), load_intervals[g].end(), load) != load_intervals[g].end();
+    };
     for (int level = 0; level < levels; ++level) {
         // midpoints of the intervals under test, along every line of the other axis
         std::vector<std::vector<ArcPoint>> checks(count);
@@ -105,6 +124,10 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
             for (auto &[low, high] : load_intervals[g])
                 for (double slew : grids[g].slews)
                     checks[g].push_back({slew, (low + high) / 2});
+            for (auto &[slew_low, slew_high] : intervals_of(grids[g].slews))
+                for (auto &[load_low, load_high] : intervals_of(grids[g].loads))
+                    if (under_test(g, {slew_low, slew_high}, {load_low, load_high}))
+                        checks[g].push_back({(slew_low + slew_high) / 2, (load_low + load_high) / 2});
         }
         fill(checks);
 
@@ -128,6 +151,17 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
                 if (miss)
                     split_loads.push_back({low, high});
             }
+            for (auto &slew : intervals_of(grid.slews))
+                for (auto &load : intervals_of(grid.loads)) {
+                    if (!under_test(g, slew, load))
+                        continue;
+                    const PointResult &centre = grid.at((slew.first + slew.second) / 2, (load.first + load.second) / 2);
+                    if (centre_misses(grid.at(slew.first, load.first), grid.at(slew.first, load.second),
+                                      grid.at(slew.second, load.first), grid.at(slew.second, load.second), centre)) {
+                        add_once(split_slews, slew);
+                        add_once(split_loads, load);
+                    }
+                }
 
             slew_intervals[g].clear();
             for (auto &[low, high] : split_slews) {

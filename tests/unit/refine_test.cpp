@@ -204,3 +204,46 @@ TEST(Slowest, PicksTheLargestDelayInEitherOrder)
     EXPECT_EQ(slowest({point(0.1), point(0.3), point(0.2)}), 1u);
     EXPECT_THROW(slowest({}), RunError);
 }
+
+namespace {
+
+// linear along every grid line, with a bump only at the centre of the cell (1..2, 10..20)
+GridSimulate centre_bump(double bump, std::vector<ArcPoint> &asked)
+{
+    return [bump, &asked](const std::vector<std::vector<ArcPoint>> &wanted) {
+        std::vector<std::vector<PointResult>> results(wanted.size());
+        for (size_t g = 0; g < wanted.size(); ++g)
+            for (auto &p : wanted[g]) {
+                asked.push_back(p);
+                double delay = 0.1 + 0.05 * p.slew + 0.002 * p.load;
+                if (p.slew == 1.5 && p.load == 15.0)
+                    delay += bump;
+                results[g].push_back(point(delay, 0.1));
+            }
+        return results;
+    };
+}
+
+}
+
+TEST(RefineGrid, CellCentreMissSplitsBothIntervals)
+{
+    std::vector<ArcPoint> asked;
+    // corners around the centre give 0.205 ns: 2% is 4.1 ps
+    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0042, asked), 1);
+    EXPECT_TRUE(contains(grids[0].slews, 1.5));
+    EXPECT_TRUE(contains(grids[0].loads, 15.0));
+    EXPECT_FALSE(contains(grids[0].slews, 0.5));
+    EXPECT_FALSE(contains(grids[0].loads, 5.0));
+}
+
+TEST(RefineGrid, CellCentreJustInsideAddsNothing)
+{
+    std::vector<ArcPoint> asked;
+    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0040, asked), 1);
+    EXPECT_EQ(grids[0].slews.size(), 3u);
+    EXPECT_EQ(grids[0].loads.size(), 3u);
+    bool centre_checked = std::any_of(asked.begin(), asked.end(),
+                                      [](const ArcPoint &p) { return p.slew == 1.5 && p.load == 15.0; });
+    EXPECT_TRUE(centre_checked);
+}
