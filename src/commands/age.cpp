@@ -8,6 +8,7 @@
 #include "core/error.h"
 #include "core/json_file.h"
 #include "kit/kit.h"
+#include "report/runtime.h"
 
 namespace haste {
 
@@ -59,6 +60,7 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
         sensitivity.corner = corner.name;
         sensitivity.command = "haste sensitivity " + cell_name + " --corner " + corner.name + " --out " + out;
         write_json(out, sensitivity);
+        record_runtime(config, "sensitivity", cell_name, corner.name, runner);
         std::cout << "haste sensitivity: " << cell_name << " " << corner.name << ": " << runner.transients_run()
                   << " transients (" << runner.transients_cached() << " cached) in " << runner.seconds() << " s\n";
     });
@@ -100,6 +102,7 @@ static RegisterCommand age_command([](CLI::App &app, Options &options) {
         characterise_static(runner, corner, spec, netlist, kit.header, aged);
         aged.transients += runner.transients_run() + runner.transients_cached();
         save_tables(config, aged);
+        record_runtime(config, "age", cell_name, corner.name, runner);
         std::cout << "haste age: " << cell_name << " " << corner.name << ": " << runner.transients_run()
                   << " transients (" << runner.transients_cached() << " cached) in " << runner.seconds() << " s\n";
     });

@@ -8,6 +8,7 @@
 #include "core/cell_spec.h"
 #include "core/error.h"
 #include "kit/kit.h"
+#include "report/runtime.h"
 #include "spice/runner.h"
 
 namespace haste {
@@ -38,6 +39,7 @@ static RegisterCommand characterise_command([](CLI::App &app, Options &options) 
         Runner runner(config);
         CellTables tables = characterise_cell(runner, corner, spec, subckt, kit.header);
         save_tables(config, tables);
+        record_runtime(config, "characterise", cell, corner.name, runner);
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         char wall[32];

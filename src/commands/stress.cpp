@@ -3,6 +3,7 @@
 #include <iostream>
 
 #include "commands/command.h"
+#include "report/runtime.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
 #include "core/json_file.h"
@@ -63,6 +64,7 @@ static RegisterCommand stress_command([](CLI::App &app, Options &options) {
         for (auto &state : states.states)
             weighed.push_back(weigh(cell, stress, levels, state, corner.vdd));
         write_json(stress_file(config, cell.name), stress_record(cell, corner, states, levels, weighed));
+        record_runtime(config, "stress", cell.name, corner.name, runner);
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         char elapsed[32];

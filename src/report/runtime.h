@@ -1,0 +1,20 @@
+#pragma once
+
+#include <string>
+
+#include "core/config.h"
+
+namespace haste {
+
+class Runner;
+
+// appends one line to build/runtime.jsonl for the runtime report
+void record_runtime(const Config &config, const std::string &stage, const std::string &cell,
+                    const std::string &corner, const Runner &runner);
+
+// reports/runtime.md from the recorded lines
+std::string runtime_report(const fs::path &records, const std::string &run);
+
+fs::path runtime_records(const Config &config);
+
+}
