@@ -1,0 +1,61 @@
+Design review
+=============
+
+The findings of the design review of the plan, and the cases filed later against it, with what now covers each. A test named here is a GoogleTest case of ``haste_tests``, run by ``make check``. A part that is not built yet has its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Stack nodes sit mid-rail (net60 of sg13g2_dlhrq_1 near 0.2 V) and stopped the stress enumeration
+     - high
+     - Only nets that drive a gate are judged. Stack nodes are recorded without a probability.
+     - ``SpiceStress.LatchDeviceAlphaByHand`` (the net60 states pass), ``SpiceStress.MidRailGateNetFails`` (a gate net held at vdd/2 fails, naming the net and the state), ``Stress.GateNetJustPastEitherLimitFails``, ``Stress.MidRailNetDrivingNoGateIsNotJudged``
+   * - A bisection trial that fails to capture was counted as a failed run
+     - high
+     - Decks declare required and optional measurements. Trials are judged on voltages at fixed times.
+     - The runner's required and optional values: ``runner_test.cpp``. Constraints are not built yet (``spec:constraints:sg13g2_dlhrq_1``).
+   * - One pass criterion cannot time latch setup, hold, removal or a clock gate's disable
+     - high
+     - A pass criterion for each kind of check.
+     - Not built yet (``spec:constraints:sg13g2_dlhrq_1``)
+   * - A blanket "aged not faster than fresh" gate fails on correct physics (inverter fall at 2.5074 ns and 1 fF: 121.4 ps fresh, 50.4 ps with the PMOS alone shifted)
+     - high
+     - The PMOS sign test uses the rise delay at the smallest slew and largest load. Entries below fresh are reported, not gated.
+     - ``SpiceShift.PmosShiftSlowsInverterRise``, and the fault ``tests/faults/pmos_shift_sign.patch``. The report of entries below fresh is not built yet (``spec:aging:worst_state``).
+   * - Constraint sensitivities by differenced bisections fall below the bracket's resolution
+     - high
+     - Aged constraints by direct bisection. Constraint sensitivities by the implicit derivative of the pass measure.
+     - Not built yet (``spec:constraints:sg13g2_dlhrq_1``)
+   * - Sensitivities at every table point overrun the budget
+     - high
+     - Sensitivities on the 3 by 3 sub-grid, devices screened at its centre, interpolated to every point.
+     - ``Sensitivity.EquationFourByHand``, ``Sensitivity.InterpolatesOffTheSubGrid``, ``Sensitivity.ScreeningFloorBothSides``, and the CI sample's counts in ``reports/runtime.md``
+   * - Grid refinement is certain and was not counted (inverter midpoint at 125 C missed by 13%)
+     - medium
+     - Refinement is counted in the budget. Sensitivities stay on the sub-grid and are interpolated onto added points.
+     - ``RefineMiss.JustOverTwoPercentAndOverOnePicosecondMisses``, ``RefineMiss.JustUnderTwoPercentDoesNot``, ``RefineGrid.MidpointJustOverTheLimitIsAdded``, ``RefineGrid.MidpointJustUnderTheLimitIsNotAdded``
+   * - CI could judge no sequential cell on unseen points
+     - high
+     - Sensitivity tables are committed. The CI sample rebuilds sg13g2_dlhrq_1 at typ_1p20V_125C and aged_10y_125C, and ``[[rebuilt]]`` holds its Liberty.
+     - ``make check`` (the sample and ``signoff run``). The held-out comparison is not built yet (``spec:compare:held_out``).
+   * - A change of sensitivity backend breaks the rebuilt check
+     - medium
+     - The backend is a configuration key, and changing it rebuilds every aged file.
+     - Only the ngspice backend is built, and the configuration refuses any other (``spec:solver``).
+   * - The envelope at alpha = 1 lies far from continuous stress when te equals tox
+     - noted
+     - The BTI report sets the two side by side.
+     - Not built yet (``spec:bti:stepping``)
+   * - Hold and pulse width are tested only where the output stays still, so a late output after a disturbed capture passes
+     - high
+     - Hold and pulse-width trials also run with the output switching, limited to 10% over the relaxed delay. The clock gate's hold needs a whole GCLK pulse.
+     - Held for the plan: on sg13g2_dfrbp_2 at typ_1p20V_25C a stored 0 is not replaced at the plan's hold value (``reports/review_cases.md``). The constraint part is not built yet (``spec:constraints:hold_switching_output``).
+   * - The implicit setup sensitivity holds the 10% delay limit fixed while the 2 ns reference also ages
+     - high
+     - The derivative is taken of the margin tau(T) - 1.1 tau(2 ns), with the reference under the same shifts.
+     - Held for the plan: on sg13g2_dfrbp_2 the plan's form gives +2.09 ps for 40 mV on XP16 against -0.16 ps by direct bisection, and the margin form -0.18 ps (``reports/review_cases.md``). The constraint part is not built yet (``spec:constraints:aged_margin_sensitivity``).

@@ -1,0 +1,83 @@
+Method
+======
+
+Netlists
+--------
+
+``haste shift`` writes the netlist that characterisation and sign-off both simulate, ``build/netlists/CORNER/CELL.sp``. It is the kit's subcircuit with a DC source in series with every transistor gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Source
+     - Effect
+   * - NMOS XN3 on gate net G
+     - ``VBTI_XN3 G XN3_g DC dv``
+     - the device sees Vg - dv
+   * - PMOS XP4 on gate net G
+     - ``VBTI_XP4 XP4_g G DC dv``
+     - the device sees Vg + dv
+
+Fresh corners set every source to 0 V. The aged corner sets each device's envelope shift.
+
+Delay, transition and energy
+----------------------------
+
+Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. Before the measured edge, the other inputs are set by the steps of ``config/cells.toml`` with 20 ps edges, each held for 3 ns.
+
+Every side state that ``config/cells.toml`` lists for an edge is simulated at every point. The slowest state at each point gives the delay, the transition and the energy of that point, and its index is kept in the tables file.
+
+The internal energy of an edge is the energy drawn from VDD from the start of the edge to the end of the transient, less the leakage power over that window and less C_load vdd^2 when the output rises. The rise and fall energies of one arc add up to the energy of a full output cycle beyond leakage and the load's charge. Their split between the edges follows the supply current, so one of them can be slightly negative.
+
+Grids start from the kit's 7 by 7 grid (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). An interval gains its midpoint when bilinear interpolation at that midpoint misses the simulated delay or transition by more than 2% or 1 ps, whichever is larger. Slew intervals are checked at every load and load intervals at every slew. Refinement stops after two levels. All tables of one edge share its grid.
+
+The time step is 5 ps, with one retry at 1.25 ps. A run that ends in an ngspice error or leaves a required measurement missing after the retry fails the command. It is never given a value.
+
+Pin capacitance, leakage and input energy
+-----------------------------------------
+
+Pin capacitance is the charge drawn from the pin's driving source from the start of its edge to the end of the transient, divided by vdd. It is taken from every stimulus that switches the pin, at the smallest slew and load, and the largest value is written for each edge.
+
+Leakage is vdd times the VDD current averaged over the last 200 ns of a 3 us hold in each state of ``config/cells.toml``. ``cell_leakage_power`` is the mean of the states.
+
+Input energy is the internal energy of an input edge that leaves the outputs still, over the slews of the kit's ``passive_POWER_7x1ds1`` index.
+
+Stress and threshold shift
+--------------------------
+
+``haste stress`` enumerates every combination of input levels and stored value in ngspice at the aged corner's conditions. A net that drives a gate and settles between 10% and 90% of vdd fails the run. Nets inside series stacks are recorded and not judged. The probability that a net is high is the weighted sum over the combinations. Input pins are taken as independent of one another and of the stored value. An NMOS is stressed while its gate is high and a PMOS while its gate is low.
+
+The shift of each device follows Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation", with the envelope equation at the lifetime, n = 1/6, and Kv after Bhardwaj et al., "Predictive modeling of the NBTI effect for reliable design", Section 2. The coefficients in ``config/bti_coefficients.toml`` are assumed and not fitted to silicon. The aged netlist takes each device's largest envelope shift over the build states of ``config/stress_states.toml``.
+
+Aged tables
+-----------
+
+The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. Sensitivities are measured on the first, middle and last slew by the first, middle and last load of the kit's grid, and interpolated bilinearly to every point of the refined grid. A device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
+
+Pin capacitance, leakage and input energy of the aged corner are simulated directly on the aged netlist.
+
+Constraints
+-----------
+
+Constraints are not built yet. Each kind of check will have its own pass criterion, judged on the output voltage at fixed times after the reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - The trial passes when
+   * - setup and recovery of a flip-flop
+     - the output reaches the new value, with clock-to-output delay at most 10% over its value at an offset of 2 ns
+   * - setup of a latch on its closing edge
+     - the output holds the new value after the latch closes, with data-to-output delay at most 10% over its transparent value
+   * - setup of a clock gate's enable
+     - the gated clock pulses, with clock-to-output delay at most 10% over its value at an offset of 2 ns
+   * - hold and removal, and a clock gate's disable
+     - the output stays within 10% of its rail from the edge to the end of the next half period, and, with the opposite value stored, the output switches with its delay at most 10% over its value at a long offset
+   * - hold of a clock gate's enable
+     - a whole GCLK pulse is passed
+   * - min pulse width
+     - the output reaches the value that the pulse writes, within 10% of its rail, with its delay at most 10% over its value for a long pulse
+
+The aged sensitivity of a setup or recovery value is the implicit derivative of the margin g = tau(T) - 1.1 tau(2 ns), where tau is the clock-to-output delay and the 2 ns reference is measured under the same shifts: dT/dVth_i = -(dg/dVth_i) / (dg/dT).
