@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool kit library netlists sample unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library netlists sample unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -20,9 +20,21 @@ all: deps tool
 deps:
 	scripts/install-deps
 
+# ccache lets a fault's copy of the tree rebuild only what its patch touches
+export CCACHE_BASEDIR := $(CURDIR)
+CMAKE_FLAGS := -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+
 tool:
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo >/dev/null
+	cmake -S . -B $(CMAKE_DIR) $(CMAKE_FLAGS) >/dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# unit tests of a patched copy, for signoff's [[fault]] entries
+fault-tests:
+	cmake -S . -B build/fault $(CMAKE_FLAGS) >/dev/null
+	cmake --build build/fault -j $(JOBS) --target haste_tests
+
+fault-check: fault-tests
+	build/fault/haste_tests --gtest_filter=$(TEST)
 
 # the rules below need the tool to list the cells and corners
 ifneq ($(wildcard $(HASTE)),)
