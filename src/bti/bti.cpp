@@ -3,7 +3,7 @@
 
 #include <cmath>
 
-#include <toml++/toml.hpp>
+#include "core/toml_file.h"
 
 namespace haste {
 
@@ -75,14 +75,7 @@ BtiCoefficients read_set(const toml::table &root, const std::string &mechanism, 
 
 BtiModel read_bti_model(const fs::path &file)
 {
-    if (!fs::exists(file))
-        throw InputError(file.string() + ": file not found");
-    toml::table root;
-    try {
-        root = toml::parse_file(file.string());
-    } catch (const toml::parse_error &error) {
-        throw InputError(file.string(), static_cast<int>(error.source().begin.line), std::string(error.description()));
-    }
+    toml::table root = read_toml(file);
 
     BtiModel model;
     model.nbti = read_set(root, "nbti", file);

@@ -2,6 +2,7 @@
 #include "characterise/deck.h"
 #include "characterise/refine.h"
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <chrono>
@@ -20,12 +21,6 @@ const size_t points_per_deck = 8;
 std::string point_name(const char *kind, size_t index) { return kind + std::to_string(index); }
 
 std::string echo(const std::string &name) { return "echo \"haste " + name + " $&" + name + "\"\n"; }
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
 
 struct Detail {
     PointResult result;

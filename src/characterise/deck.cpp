@@ -1,5 +1,6 @@
 #include "characterise/deck.h"
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -12,16 +13,6 @@ namespace {
 std::string upper(std::string text)
 {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
-    return text;
-}
-
-std::string replace_all(std::string text, const std::string &from, const std::string &to)
-{
-    size_t at = 0;
-    while ((at = text.find(from, at)) != std::string::npos) {
-        text.replace(at, from.size(), to);
-        at += to.size();
-    }
     return text;
 }
 

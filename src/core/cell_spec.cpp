@@ -3,7 +3,7 @@
 
 #include <sstream>
 
-#include <toml++/toml.hpp>
+#include "core/toml_file.h"
 
 namespace haste {
 
@@ -104,14 +104,7 @@ Step parse_step(const std::string &text)
 
 std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
 {
-    if (!fs::exists(file))
-        throw InputError(file.string() + ": file not found");
-    toml::table root;
-    try {
-        root = toml::parse_file(file.string());
-    } catch (const toml::parse_error &error) {
-        throw InputError(file.string(), static_cast<int>(error.source().begin.line), std::string(error.description()));
-    }
+    toml::table root = read_toml(file);
 
     std::map<std::string, CellSpec> specs;
     for (auto &[key, node] : root) {

@@ -6,23 +6,11 @@
 #include <sstream>
 #include <thread>
 
-#include <toml++/toml.hpp>
+#include "core/toml_file.h"
 
 namespace haste {
 
 namespace {
-
-toml::table parse_toml(const fs::path &file)
-{
-    if (!fs::exists(file))
-        throw InputError(file.string() + ": file not found");
-    try {
-        return toml::parse_file(file.string());
-    } catch (const toml::parse_error &error) {
-        throw InputError(file.string(), static_cast<int>(error.source().begin.line),
-                         std::string(error.description()));
-    }
-}
 
 std::string need_string(const toml::table &table, const char *key, const fs::path &file)
 {
@@ -71,7 +59,7 @@ void write_text(const fs::path &file, const std::string &text)
 
 Config load_config(const fs::path &file)
 {
-    toml::table table = parse_toml(file);
+    toml::table table = read_toml(file);
     Config config;
     config.root = fs::absolute(file).parent_path().parent_path();
     config.build = config.root / "build";
@@ -104,7 +92,7 @@ Config load_config(const fs::path &file)
 
     // corners come from the locked limits file, roles from here
     fs::path limits = config.root / need_string(table, "limits", file);
-    toml::table locked = parse_toml(limits);
+    toml::table locked = read_toml(limits);
     auto *corners = locked["corner"].as_array();
     if (!corners || corners->empty())
         throw InputError(limits.string() + ": no [[corner]] entries");

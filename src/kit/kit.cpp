@@ -1,6 +1,7 @@
 #include "kit/kit.h"
 #include "core/error.h"
 #include "core/json_file.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -9,31 +10,6 @@
 namespace haste {
 
 namespace {
-
-std::string trim(const std::string &text)
-{
-    size_t begin = text.find_first_not_of(" \t\r\n");
-    if (begin == std::string::npos)
-        return "";
-    size_t end = text.find_last_not_of(" \t\r\n");
-    return text.substr(begin, end - begin + 1);
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::vector<std::string> split(const std::string &text)
-{
-    std::istringstream in(text);
-    std::vector<std::string> words;
-    std::string word;
-    while (in >> word)
-        words.push_back(word);
-    return words;
-}
 
 std::vector<double> parse_index(const std::string &text, const fs::path &file, int line)
 {
@@ -131,7 +107,7 @@ std::vector<std::string> read_cell_list(const fs::path &file)
         line = trim(line);
         if (line.empty())
             continue;
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.size() != 1)
             throw InputError(file.string(), number, "expected one cell name, found '" + line + "'");
         names.push_back(words[0]);
@@ -168,7 +144,7 @@ std::map<std::string, CellNetlist> read_subckts(const fs::path &file, const std:
         std::string stripped = trim(text);
         if (stripped.empty() || stripped[0] == '*')
             continue;
-        auto words = split(stripped);
+        auto words = split_words(stripped);
         std::string keyword = lower(words[0]);
         if (keyword == ".subckt") {
             if (current)
@@ -324,7 +300,7 @@ std::map<std::string, double> read_lef_areas(const fs::path &file, const std::ve
     std::string macro;
     while (std::getline(in, line)) {
         ++number;
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.empty())
             continue;
         if (words[0] == "MACRO" && words.size() >= 2) {

@@ -1,5 +1,6 @@
 #include "liberty/liberty.h"
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cstdio>
@@ -11,15 +12,6 @@
 namespace haste {
 
 namespace {
-
-std::string trim(const std::string &text)
-{
-    size_t begin = text.find_first_not_of(" \t\r\n");
-    if (begin == std::string::npos)
-        return "";
-    size_t end = text.find_last_not_of(" \t\r\n");
-    return text.substr(begin, end - begin + 1);
-}
 
 std::string quoted_list(const std::vector<double> &values)
 {

@@ -1,6 +1,7 @@
 #include "spice/runner.h"
 #include "core/error.h"
 #include "core/json_file.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <atomic>
@@ -36,31 +37,6 @@ const char *const template_format = "haste-decks-1";
 
 const double progress_period = 5.0;
 
-std::string trim(const std::string &text)
-{
-    size_t begin = text.find_first_not_of(" \t\r\n");
-    if (begin == std::string::npos)
-        return "";
-    size_t end = text.find_last_not_of(" \t\r\n");
-    return text.substr(begin, end - begin + 1);
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::vector<std::string> split_words(const std::string &text)
-{
-    std::istringstream in(text);
-    std::vector<std::string> words;
-    std::string word;
-    while (in >> word)
-        words.push_back(word);
-    return words;
-}
-
 std::string sha256_hex(const std::string &text)
 {
     unsigned char digest[EVP_MAX_MD_SIZE];
@@ -77,16 +53,6 @@ std::string sha256_hex(const std::string &text)
     for (unsigned int i = 0; i < length; ++i)
         hex << std::hex << std::setw(2) << std::setfill('0') << static_cast<int>(digest[i]);
     return hex.str();
-}
-
-std::string replace_all(std::string text, const std::string &from, const std::string &to)
-{
-    size_t at = 0;
-    while ((at = text.find(from, at)) != std::string::npos) {
-        text.replace(at, from.size(), to);
-        at += to.size();
-    }
-    return text;
 }
 
 bool has_single_thread_line(const std::string &text)

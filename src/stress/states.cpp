@@ -4,24 +4,13 @@
 
 #include <set>
 
-#include <toml++/toml.hpp>
+#include "core/toml_file.h"
 
 namespace haste {
 
 namespace {
 
 const char *const roles[] = {"data", "clock", "scan_enable", "reset", "reset_low", "set", "set_low"};
-
-toml::table parse(const fs::path &file)
-{
-    if (!fs::exists(file))
-        throw InputError(file.string() + ": file not found");
-    try {
-        return toml::parse_file(file.string());
-    } catch (const toml::parse_error &error) {
-        throw InputError(file.string(), static_cast<int>(error.source().begin.line), std::string(error.description()));
-    }
-}
 
 double probability(const toml::table &table, const char *key, const std::string &where)
 {
@@ -77,7 +66,7 @@ double high_probability(const std::string &role, const StressState &state)
 
 StressStates read_stress_states(const fs::path &file)
 {
-    toml::table root = parse(file);
+    toml::table root = read_toml(file);
     StressStates result;
 
     auto assumption = root["assumption"].value<std::string>();
@@ -115,7 +104,7 @@ StressStates read_stress_states(const fs::path &file)
 
 std::map<std::string, CellStress> read_cell_stress(const fs::path &file)
 {
-    toml::table root = parse(file);
+    toml::table root = read_toml(file);
     auto *cells = root["cell"].as_table();
     if (!cells || cells->empty())
         throw InputError(file.string() + ": no [cell.NAME] tables");

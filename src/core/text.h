@@ -1,0 +1,13 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace haste {
+
+std::string trim(const std::string &text);
+std::string lower(std::string text);
+std::vector<std::string> split_words(const std::string &text);
+std::string replace_all(std::string text, const std::string &from, const std::string &to);
+
+}
