@@ -98,7 +98,7 @@ TEST(SpiceCharacterise, InverterFallMatchesAHandDeck)
     Config config = load_config(fs::path(HASTE_SOURCE_DIR) / "config/haste.toml");
     config.build = fs::temp_directory_path() / ("haste_spice_characterise_" + std::to_string(::getpid()));
     config.jobs = 2;
-    Kit kit = load_kit(load_config(fs::path(HASTE_SOURCE_DIR) / "config/haste.toml"));
+    Kit kit = read_kit(load_config(fs::path(HASTE_SOURCE_DIR) / "config/haste.toml"));
     CellSpec spec = read_cell_specs(fs::path(HASTE_SOURCE_DIR) / "config/cells.toml").at("sg13g2_inv_1");
     const Corner &corner = config.corner("typ_1p20V_25C");
     Runner runner(config);
