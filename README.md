@@ -38,6 +38,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
+| `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
 Each verb has its own `--help`.
