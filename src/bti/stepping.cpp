@@ -1,0 +1,175 @@
+#include "bti/stepping.h"
+#include "core/error.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace haste {
+
+namespace {
+
+std::string format(const char *pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string decade(long cycles) { return "10^" + std::to_string(static_cast<int>(std::lround(std::log10(cycles)))); }
+
+double gap_percent(double value, double reference) { return 100 * (value - reference) / reference; }
+
+}
+
+std::vector<SteppedShift> step_cycles(const BtiCoefficients &coefficients, double vstress, double temp, double alpha,
+                                      const std::vector<long> &at)
+{
+    if (!(alpha >= 0 && alpha <= 1))
+        throw InputError("stress probability " + std::to_string(alpha) + " is outside 0 to 1");
+    if (at.empty() || at.front() < 1 || !std::is_sorted(at.begin(), at.end())
+        || std::adjacent_find(at.begin(), at.end()) != at.end())
+        throw InputError("stepping needs rising cycle counts from 1");
+
+    // constants of equations (1) and (2)
+    double root_exponent = 1 / (2 * bti_n);
+    double rate = diffusion_rate(coefficients, temp);
+    double stress_step = kv(coefficients, vstress, temp) * std::sqrt(alpha * coefficients.tclk);
+    double recovery_numerator = 2 * coefficients.xi1 * coefficients.te
+                                + std::sqrt(coefficients.xi2 * rate * (1 - alpha) * coefficients.tclk);
+
+    // equation (1) adds Kv sqrt(alpha Tclk) to the shift's 1/2n power, so the loop carries that power
+    // and not the shift, which keeps each cycle to one square root and one power.
+    std::vector<SteppedShift> results;
+    double root = 0;
+    double peak_root = 0;
+    long cycle = 0;
+    auto next = at.begin();
+    while (next != at.end()) {
+        ++cycle;
+        peak_root = root + stress_step;
+
+        // equation (2) is applied even when the recovery phase has no length (alpha = 1)
+        double elapsed = static_cast<double>(cycle) * coefficients.tclk;
+        double remaining = 1 - recovery_numerator / (2 * coefficients.tox + std::sqrt(rate * elapsed));
+        if (!(remaining >= 0))
+            throw InputError(coefficients.mechanism + " recovery removes more than the whole shift at cycle "
+                             + std::to_string(cycle));
+        root = peak_root * std::pow(remaining, root_exponent);
+
+        if (cycle == *next) {
+            SteppedShift result;
+            result.cycles = cycle;
+            result.elapsed = elapsed;
+            result.shift = std::pow(root, 2 * bti_n);
+            result.peak = std::pow(peak_root, 2 * bti_n);
+            results.push_back(result);
+            ++next;
+        }
+    }
+    return results;
+}
+
+double continuous_shift(const BtiCoefficients &coefficients, double vstress, double temp, double t)
+{
+    return stress_shift(coefficients, vstress, temp, 0, 0, t);
+}
+
+const std::vector<long> &stepping_cycles()
+{
+    static const std::vector<long> cycles = {1000, 10000, 100000, 1000000};
+    return cycles;
+}
+
+const std::vector<double> &stepping_alphas()
+{
+    static const std::vector<double> alphas = {0.1, 0.5, 0.9, 1.0};
+    return alphas;
+}
+
+std::string stepping_report(const fs::path &coefficients_file, const Corner &corner, const std::string &command,
+                            const std::string &commit)
+{
+    if (!corner.aged || !(corner.years > 0))
+        throw InputError("corner " + corner.name + " is not an aged corner with a lifetime");
+    BtiModel model = read_bti_model(coefficients_file);
+    double lifetime = seconds_in_years(corner.years);
+    const std::vector<const BtiCoefficients *> sets = {&model.nbti, &model.pbti};
+
+    std::ostringstream out;
+    out << "# BTI stepping study\n\n"
+        << "The aged corner takes each device's shift from the envelope, equation (3) of \"GNOMO: Greater-than-NOMinal "
+           "Vdd Operation for BTI Mitigation\", Section II-A. This study steps the stress equation (1) and the recovery "
+           "equation (2) of the same section cycle by cycle and sets the result beside the envelope. Each cycle is alpha "
+           "Tclk of stress followed by (1 - alpha) Tclk of recovery, and the time t of equation (2) is counted from the "
+           "start of the first cycle. The stepping runs the stated number of cycles exactly.\n\n"
+        << "The conditions are those of " << corner.name << " (" << format("%.2f", corner.vdd) << " V, "
+        << format("%g", corner.temp) << " C) with Tclk = " << format("%g", model.nbti.tclk) << " s for NBTI and "
+        << format("%g", model.pbti.tclk) << " s for PBTI. The coefficients are those of `"
+        << coefficients_file.filename().string() << "`. " << model.note
+        << ", so the figures compare the equations with one another and say nothing about the silicon.\n\n"
+        << "Generated by `" << command << "` at commit " << commit << ".\n\n";
+
+    out << "## Stepped shift and envelope\n\n"
+        << "The stepped shift is taken at the end of the last recovery, and the peak at the end of the last stress. "
+           "The envelope is equation (3) at the same elapsed time. A gap is the stepped value less the envelope, as a "
+           "percentage of the envelope.\n\n";
+    std::vector<std::string> summary;
+    double largest_peak_gap = 0;
+    for (const BtiCoefficients *set : sets) {
+        std::string mechanism = set->mechanism == "nbti" ? "NBTI" : "PBTI";
+        out << "### " << mechanism << "\n\n"
+            << "| alpha | cycles | elapsed (s) | stepped (mV) | peak (mV) | envelope (mV) | gap (%) | peak gap (%) |\n"
+            << "| ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+        double lowest = HUGE_VAL, highest = -HUGE_VAL;
+        for (double alpha : stepping_alphas()) {
+            for (const SteppedShift &point : step_cycles(*set, corner.vdd, corner.temp, alpha, stepping_cycles())) {
+                double envelope = envelope_shift(*set, corner.vdd, corner.temp, alpha, point.elapsed);
+                double gap = gap_percent(point.shift, envelope);
+                double peak_gap = gap_percent(point.peak, envelope);
+                out << "| " << format("%.1f", alpha) << " | " << decade(point.cycles) << " | "
+                    << format("%.0e", point.elapsed) << " | " << format("%.4g", point.shift * 1e3) << " | "
+                    << format("%.4g", point.peak * 1e3) << " | " << format("%.4g", envelope * 1e3) << " | "
+                    << format("%.2f", gap) << " | " << format("%.1e", peak_gap) << " |\n";
+                largest_peak_gap = std::max(largest_peak_gap, std::fabs(peak_gap));
+                if (point.cycles == stepping_cycles().back()) {
+                    lowest = std::min(lowest, gap);
+                    highest = std::max(highest, gap);
+                }
+            }
+        }
+        out << "\n";
+        if (format("%.1f", lowest) == format("%.1f", highest))
+            summary.push_back(format("%.1f%%", lowest) + " at every alpha for " + mechanism);
+        else
+            summary.push_back("from " + format("%.1f%%", lowest) + " to " + format("%.1f%%", highest) + " for " + mechanism);
+    }
+    out << "At " << decade(stepping_cycles().back()) << " cycles the gap is " << summary[0] << " and " << summary[1]
+        << ". The peak of the last cycle meets the envelope within " << format("%.1e", largest_peak_gap)
+        << "% everywhere, so the envelope follows the peaks and the gap is the last recovery, which leaves the "
+           "fraction 1 - (2 xi1 te + sqrt(xi2 C (1 - alpha) Tclk)) / (2 tox + sqrt(C t)) of the peak. At alpha = 1 the recovery phase has no length, yet equation (2) still removes the fraction "
+           "2 xi1 te / (2 tox + sqrt(C t)) of the shift in every cycle, because its numerator keeps the term 2 xi1 te.\n\n";
+
+    out << "## Envelope at alpha = 1 and continuous stress\n\n"
+        << "Both are taken at the lifetime of " << corner.name << " (" << format("%g", corner.years)
+        << " years). Continuous stress is equation (1) from zero shift over the whole lifetime. The coefficients set te = "
+        << format("%g", model.nbti.te) << " nm and tox = " << format("%g", model.nbti.tox) << " nm.\n\n"
+        << "| mechanism | envelope, alpha = 1 (mV) | continuous stress (mV) | ratio |\n"
+        << "| --- | ---: | ---: | ---: |\n";
+    std::vector<std::string> ratios;
+    for (const BtiCoefficients *set : sets) {
+        std::string mechanism = set->mechanism == "nbti" ? "NBTI" : "PBTI";
+        double envelope = envelope_shift(*set, corner.vdd, corner.temp, 1.0, lifetime);
+        double continuous = continuous_shift(*set, corner.vdd, corner.temp, lifetime);
+        out << "| " << mechanism << " | " << format("%.4g", envelope * 1e3) << " | " << format("%.4g", continuous * 1e3)
+            << " | " << format("%.1f", continuous / envelope) << " |\n";
+        ratios.push_back(format("%.1f", continuous / envelope));
+    }
+    out << "\nContinuous stress gives " << ratios[0] << " times the envelope for NBTI and " << ratios[1]
+        << " times for PBTI. The envelope's beta keeps the same term 2 xi1 te, so at alpha = 1 it still assumes a "
+           "recovery in every cycle, and the ratio depends on te.\n";
+    return out.str();
+}
+
+}
