@@ -1,0 +1,306 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <sstream>
+
+#include "aging/sensitivity.h"
+#include "aging/shift.h"
+#include "aging/worst.h"
+#include "commands/command.h"
+#include "core/error.h"
+#include "core/json_file.h"
+#include "liberty/liberty.h"
+#include "stress/states.h"
+
+namespace haste {
+
+namespace {
+
+// equation (4) at the envelope shifts must give the envelope corner's own tables back
+constexpr double stale_limit = 1e-9; // ns
+
+// few enough below-fresh entries to list one by one
+constexpr size_t listed_entries = 8;
+
+std::string format(const char *pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string relative(const Config &config, const fs::path &file)
+{
+    return fs::absolute(file).lexically_relative(config.root).string();
+}
+
+struct DeviceShifts {
+    std::map<std::string, double> envelope;
+    // state -> device -> shift
+    std::map<std::string, std::map<std::string, double>> per_state;
+};
+
+DeviceShifts read_state_shifts(const fs::path &file, const StressStates &states)
+{
+    nlohmann::json record = read_json(file);
+    DeviceShifts shifts;
+    try {
+        if (!record.at("aged").get<bool>())
+            throw InputError(file.string() + ": not an aged corner's shifts");
+        for (auto &[device, entry] : record.at("devices").items()) {
+            shifts.envelope[device] = entry.at("shift").get<double>();
+            auto &per_state = entry.at("shift_per_state");
+            if (per_state.size() != states.states.size())
+                throw InputError(file.string() + ": " + device + " has shifts for " + std::to_string(per_state.size())
+                                 + " states, not the " + std::to_string(states.states.size()) + " build states");
+            for (auto &state : states.states)
+                shifts.per_state[state.name][device] = per_state.at(state.name).get<double>();
+        }
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+    if (shifts.envelope.empty())
+        throw InputError(file.string() + ": no devices");
+    return shifts;
+}
+
+std::string arc_name(const TableMargin &margin)
+{
+    std::string text = margin.pin + " from " + margin.related_pin + " (" + margin.timing_type + ")";
+    if (!margin.when.empty())
+        text += " when " + margin.when;
+    return text;
+}
+
+std::string pending_key(const std::string &cell, const TableMargin &margin)
+{
+    std::string key = "spec:aging:worst_state:" + cell + "/" + margin.pin + "/" + margin.related_pin + "/" + margin.timing_type;
+    if (!margin.when.empty())
+        key += "/" + margin.when;
+    return key;
+}
+
+std::string report_header()
+{
+    return "# Stress states and the envelope corner\n\n"
+           "The aged corner gives every device its largest shift over the build states of "
+           "`config/stress_states.toml`, although no single state stresses every device that hard at once. Here each "
+           "build state is taken on its own. Its shifts (`shift_per_state` of the shift file) go through equation (4) of "
+           "\"GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation\", Section II-B, on the base tables and the "
+           "committed sensitivities, and the result is compared entry by entry with the aged corner's tables, which are "
+           "equation (4) at the envelope shifts.\n\n"
+           "A margin is the largest value over the build states less the aged corner's value, in ps and as a percentage "
+           "of the aged corner's value. A positive margin means that a single state is slower than the aged corner. Where "
+           "states tie, the first in the list is taken. An "
+           "arc is pending when a margin exceeds 5% or 2 ps, whichever is larger, at any entry. The second table of "
+           "each cell lists the entries of the aged corner that are faster than the fresh base corner, with the "
+           "difference taken as aged less fresh and its percentage of the fresh value. Delay and transition tables are "
+           "covered, energy tables are not. The BTI coefficients behind the shifts are assumed and not fitted to "
+           "silicon.\n\n"
+           "Each section is written by its own `haste states` command, which rewrites that section only.\n";
+}
+
+std::string cell_section(const Config &config, const std::string &cell, const std::string &command,
+                         const std::vector<std::string> &files, const std::string &sensitivity_command,
+                         const StressStates &states, const std::vector<TableMargin> &margins,
+                         std::vector<std::string> &pending)
+{
+    std::ostringstream out;
+    std::string state_list;
+    for (auto &state : states.states)
+        state_list += (state_list.empty() ? "" : ", ") + state.name;
+
+    out << "## " << cell << "\n\n"
+        << "Generated by `" << command << "` at commit " << source_commit(config) << " from `" << files[0] << "`, `"
+        << files[1] << "` (made by `" << sensitivity_command << "`), `" << files[2] << "` and `" << files[3]
+        << "`. The build states are " << state_list
+        << ", and the column of entries counts, in that order, how many entries each state is the slowest at.\n\n";
+
+    out << "### Build states over the aged corner\n\n"
+        << "| arc | table | worst state | largest margin (ps) | there (%) | slew (ns) | load (pF) | largest margin (%) | "
+           "entries per state | entries over bound |\n"
+        << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | --- | ---: |\n";
+    for (auto &margin : margins) {
+        std::string counts;
+        for (auto &[state, count] : margin.worst_entries)
+            counts += (counts.empty() ? "" : " / ") + std::to_string(count);
+        out << "| " << arc_name(margin) << " | " << margin.table << " | " << margin.largest.state << " | "
+            << format("%.3f", margin.largest.size * 1e3) << " | " << format("%.2f", margin.largest.percent) << " | "
+            << format("%g", margin.largest.slew) << " | " << format("%g", margin.largest.load) << " | "
+            << format("%.2f", margin.largest_percent.percent) << " | " << counts << " | " << margin.over_bound.size()
+            << " of " << margin.entries << " |\n";
+    }
+
+    out << "\n### Aged corner below fresh\n\n"
+        << "| arc | table | entries below fresh | largest (ps) | slew (ns) | load (pF) | largest (%) | "
+           "entries (slew ns, load pF: ps) |\n"
+        << "| --- | --- | ---: | ---: | ---: | ---: | ---: | --- |\n";
+    for (auto &margin : margins) {
+        out << "| " << arc_name(margin) << " | " << margin.table << " | " << margin.below_fresh.size() << " of "
+            << margin.entries << " | ";
+        if (margin.below_fresh.empty()) {
+            out << " | | | | |\n";
+            continue;
+        }
+        auto size = std::min_element(margin.below_fresh.begin(), margin.below_fresh.end(),
+                                     [](auto &a, auto &b) { return a.size < b.size; });
+        auto percent = std::min_element(margin.below_fresh.begin(), margin.below_fresh.end(),
+                                        [](auto &a, auto &b) { return a.percent < b.percent; });
+        out << format("%.3f", size->size * 1e3) << " | " << format("%g", size->slew) << " | " << format("%g", size->load)
+            << " | " << format("%.2f", percent->percent) << " | ";
+        if (margin.below_fresh.size() <= listed_entries) {
+            std::string list;
+            for (auto &entry : margin.below_fresh)
+                list += (list.empty() ? "" : ", ") + format("%g", entry.slew) + ", " + format("%g", entry.load) + ": "
+                        + format("%.3f", entry.size * 1e3);
+            out << list;
+        }
+        out << " |\n";
+    }
+
+    // pending, one line per arc with its largest excess over the bound
+    std::vector<std::pair<std::string, std::string>> arcs;
+    for (auto &margin : margins) {
+        if (margin.over_bound.empty())
+            continue;
+        auto excess = [](const EntryFigure &entry) { return entry.size / entry.bound; };
+        auto worst = *std::max_element(margin.over_bound.begin(), margin.over_bound.end(),
+                                       [&](auto &a, auto &b) { return excess(a) < excess(b); });
+        std::string key = pending_key(cell, margin);
+        std::string reason = worst.state + " exceeds the aged corner's " + margin.table + " by "
+                             + format("%.3f", worst.size * 1e3) + " ps (" + format("%.2f", worst.percent) + "%) at slew "
+                             + format("%g", worst.slew) + " ns and load " + format("%g", worst.load) + " pF, over the bound of "
+                             + format("%.3f", worst.bound * 1e3) + " ps, at "
+                             + std::to_string(margin.over_bound.size()) + " of " + std::to_string(margin.entries) + " entries";
+        auto found = std::find_if(arcs.begin(), arcs.end(), [&](auto &arc) { return arc.first == key; });
+        if (found == arcs.end())
+            arcs.emplace_back(key, reason);
+        else
+            found->second += ", and its " + reason.substr(reason.find("exceeds the aged corner's ") + 26);
+    }
+    out << "\n### Pending\n\n";
+    if (arcs.empty()) {
+        out << "No single build state exceeds the aged corner by more than the bound at any entry.\n";
+    } else {
+        out << "These arcs exceed the bound and belong in `signoff/pending`:\n\n```\n";
+        for (auto &[key, reason] : arcs) {
+            std::string line = key + std::string(std::max<size_t>(3, 43 - std::min<size_t>(key.size(), 40)), ' ') + reason;
+            out << line << "\n";
+            pending.push_back(line);
+        }
+        out << "```\n";
+    }
+    return out.str();
+}
+
+// the report with this cell's section replaced, or added at the end
+std::string merged_report(const fs::path &file, const std::string &cell, const std::string &section)
+{
+    std::vector<std::pair<std::string, std::string>> sections;
+    if (fs::exists(file)) {
+        std::istringstream in(read_text(file));
+        std::string line;
+        while (std::getline(in, line)) {
+            if (line.rfind("## ", 0) == 0)
+                sections.emplace_back(line.substr(3), "");
+            if (!sections.empty())
+                sections.back().second += line + "\n";
+        }
+    }
+    auto found = std::find_if(sections.begin(), sections.end(), [&](auto &entry) { return entry.first == cell; });
+    if (found == sections.end())
+        sections.emplace_back(cell, section);
+    else
+        found->second = section;
+
+    std::string text = report_header();
+    for (auto &[name, body] : sections) {
+        std::string trimmed = body;
+        while (!trimmed.empty() && trimmed.back() == '\n')
+            trimmed.pop_back();
+        text += "\n" + trimmed + "\n";
+    }
+    return text;
+}
+
+}
+
+static RegisterCommand states_command([](CLI::App &app, Options &options) {
+    auto *command = app.add_subcommand("states", "compare each build stress state by equation (4) with the aged corner");
+    static std::string cell_name;
+    static std::string corner_name;
+    static std::string sensitivity_path;
+    static std::string out;
+    command->add_option("cell", cell_name, "cell name")->required();
+    command->add_option("--corner", corner_name, "aged corner")->required();
+    command->add_option("--sensitivity", sensitivity_path, "sensitivity file (default: sensitivity/CORNER/CELL.json)");
+    command->add_option("--out", out, "report file (default: reports/stress_states.md)");
+    command->callback([&options] {
+        Config config = options.load();
+        if (!config.has_cell(cell_name))
+            throw InputError("cell " + cell_name + " is not configured");
+        const Corner &corner = config.corner(corner_name);
+        if (!corner.aged)
+            throw InputError("corner " + corner_name + " is not an aged corner");
+
+        std::string line = "haste states " + cell_name + " --corner " + corner.name;
+        fs::path sensitivity_file = config.root / "sensitivity" / corner.name / (cell_name + ".json");
+        if (!sensitivity_path.empty()) {
+            sensitivity_file = sensitivity_path;
+            line += " --sensitivity " + sensitivity_path;
+        }
+        fs::path report = config.root / "reports" / "stress_states.md";
+        if (!out.empty()) {
+            report = out;
+            line += " --out " + out;
+        }
+
+        // inputs
+        StressStates states = read_stress_states(config.stress_states);
+        fs::path shifts_file = shift_file(config, corner.name, cell_name);
+        DeviceShifts shifts = read_state_shifts(shifts_file, states);
+        CellTables base = load_tables(config, corner.base, cell_name);
+        CellTables envelope = load_tables(config, corner.name, cell_name);
+        CellSensitivity sensitivity;
+        try {
+            sensitivity = read_json(sensitivity_file).get<CellSensitivity>();
+        } catch (const InputError &error) {
+            throw InputError(sensitivity_file.string() + ": " + error.what());
+        }
+        if (sensitivity.cell != cell_name || sensitivity.base != corner.base)
+            throw InputError(sensitivity_file.string() + ": made for " + sensitivity.cell + " on " + sensitivity.base
+                             + ", not " + cell_name + " on " + corner.base);
+
+        // the aged corner must be equation (4) of these very inputs, or the margins mean nothing
+        double stale = largest_difference(apply_sensitivity(base, sensitivity, shifts.envelope, corner.name), envelope);
+        if (stale > stale_limit)
+            throw InputError(tables_file(config, corner.name, cell_name).string() + " differs by "
+                             + format("%.3g", stale * 1e3) + " ps from equation (4) of " + sensitivity_file.string()
+                             + " at the shifts of " + shifts_file.string() + "; rebuild it with haste age");
+
+        std::vector<std::pair<std::string, CellTables>> per_state;
+        for (auto &state : states.states)
+            per_state.emplace_back(state.name,
+                                   apply_sensitivity(base, sensitivity, shifts.per_state.at(state.name), corner.name));
+        std::vector<TableMargin> margins = state_margins(base, envelope, per_state);
+
+        std::vector<std::string> files = {relative(config, tables_file(config, corner.base, cell_name)),
+                                          relative(config, sensitivity_file), relative(config, shifts_file),
+                                          relative(config, tables_file(config, corner.name, cell_name))};
+        std::vector<std::string> pending;
+        std::string section = cell_section(config, cell_name, line, files, sensitivity.command, states, margins, pending);
+        write_text(report, merged_report(report, cell_name, section));
+
+        for (auto &margin : margins)
+            std::cout << "haste states: " << cell_name << " " << arc_name(margin) << " " << margin.table << ": worst "
+                      << margin.largest.state << ", margin " << format("%.3f", margin.largest.size * 1e3) << " ps ("
+                      << format("%.2f", margin.largest.percent) << "%), " << margin.below_fresh.size()
+                      << " entries below fresh\n";
+        for (auto &entry : pending)
+            std::cout << "pending: " << entry << "\n";
+        std::cout << "haste states: " << report.string() << "\n";
+    });
+});
+
+}
