@@ -262,9 +262,10 @@ static RegisterCommand states_command([](CLI::App &app, Options &options) {
         DeviceShifts shifts = read_state_shifts(shifts_file, states);
         CellTables base = load_tables(config, corner.base, cell_name);
         CellTables envelope = load_tables(config, corner.name, cell_name);
+        nlohmann::json sensitivity_record = read_json(sensitivity_file);
         CellSensitivity sensitivity;
         try {
-            sensitivity = read_json(sensitivity_file).get<CellSensitivity>();
+            sensitivity = sensitivity_record.get<CellSensitivity>();
         } catch (const InputError &error) {
             throw InputError(sensitivity_file.string() + ": " + error.what());
         }
