@@ -94,4 +94,29 @@ std::vector<StateStress> read_stress_record(const fs::path &file, const CellNetl
     return result;
 }
 
+std::vector<CombinationLevels> read_stress_levels(const fs::path &file, const CellNetlist &cell)
+{
+    nlohmann::json record = read_json(file);
+    std::vector<CombinationLevels> result;
+    try {
+        if (record.at("cell").get<std::string>() != cell.name)
+            throw InputError(file.string() + ": written for cell " + record.at("cell").get<std::string>() + ", not " + cell.name);
+        auto &combinations = record.at("combinations");
+        if (!combinations.is_array() || combinations.empty())
+            throw InputError(file.string() + ": no enumerated combinations");
+        for (auto &item : combinations) {
+            CombinationLevels levels;
+            for (auto &[pin, level] : item.at("pins").items())
+                levels.combination.pins.emplace_back(pin, level.get<int>());
+            if (item.contains("stored"))
+                levels.combination.stored = item.at("stored").get<int>();
+            levels.voltages = item.at("voltages").get<std::map<std::string, double>>();
+            result.push_back(levels);
+        }
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+    return result;
+}
+
 }

@@ -1,0 +1,133 @@
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+
+#include "commands/command.h"
+#include "compare/compare.h"
+#include "core/error.h"
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+#include "report/runtime.h"
+
+namespace haste {
+
+namespace {
+
+const Corner &compared_corner(const Config &config, const std::string &name)
+{
+    if (!name.empty()) {
+        const Corner &corner = config.corner(name);
+        if (!corner.aged)
+            throw InputError("corner " + name + " is not an aged corner");
+        return corner;
+    }
+    for (auto &corner : config.corners)
+        if (corner.aged)
+            return corner;
+    throw InputError("no aged corner is configured");
+}
+
+std::string joined(const std::vector<double> &values)
+{
+    std::string text;
+    for (double value : values) {
+        char entry[32];
+        std::snprintf(entry, sizeof entry, "%g", value);
+        text += (text.empty() ? "" : ",") + std::string(entry);
+    }
+    return text;
+}
+
+void check_axis(const std::vector<double> &values, const std::string &name)
+{
+    if (values.empty())
+        throw InputError("--" + name + " lists no values");
+    for (double value : values)
+        if (!std::isfinite(value) || value <= 0)
+            throw InputError("--" + name + " holds " + std::to_string(value) + ", which is not a positive number");
+}
+
+}
+
+static RegisterCommand compare_command([](CLI::App &app, Options &options) {
+    auto *command = app.add_subcommand(
+        "compare", "compare the aged corner's sensitivity model with direct ngspice runs at held-out states and points");
+    static std::string states_path = "tests/cases/held_out.toml";
+    static std::vector<double> loads;
+    static std::vector<double> slews = {0.5, 1.9};
+    static std::vector<std::string> cells;
+    static std::string corner_name;
+    static std::string sensitivity_dir = "sensitivity";
+    static std::string out = "reports/method_comparison.md";
+    command->add_option("--states", states_path, "held-out stress states")->capture_default_str();
+    command->add_option("--loads", loads, "comparison loads in pF, comma separated")->delimiter(',')->required();
+    command->add_option("--slews", slews, "comparison slews in ns, comma separated")->delimiter(',')->capture_default_str();
+    command->add_option("--cells", cells, "cells to compare (default: the configured cells)");
+    command->add_option("--corner", corner_name, "aged corner (default: the configured one)");
+    command->add_option("--sensitivity-dir", sensitivity_dir, "folder of committed sensitivity files")->capture_default_str();
+    command->add_option("--out", out, "report to write")->capture_default_str();
+    command->callback([&options] {
+        auto start = std::chrono::steady_clock::now();
+        Config config = options.load();
+        const Corner &corner = compared_corner(config, corner_name);
+        check_axis(loads, "loads");
+        check_axis(slews, "slews");
+        std::vector<std::string> compared = cells.empty() ? config.cells : cells;
+        if (compared.empty())
+            throw InputError("no cells to compare");
+        StressStates states = read_held_out(states_path, read_stress_states(config.stress_states));
+        Kit kit = load_kit(config);
+
+        std::vector<ArcPoint> points;
+        for (double slew : slews)
+            for (double load : loads)
+                points.push_back({slew, load});
+
+        ComparisonRun run;
+        run.command = "haste -j " + std::to_string(config.jobs) + " compare --states " + states_path + " --loads "
+                      + joined(loads) + " --slews " + joined(slews) + " --cells";
+        for (auto &cell : compared)
+            run.command += " " + cell;
+        run.command += " --out " + out;
+        run.commit = source_commit(config);
+        run.jobs = config.jobs;
+        run.states = states_path + " (" + std::to_string(states.states.size()) + " states)";
+
+        // every sensitivity file is read before the first run, so a missing one fails at once
+        std::vector<CellSensitivity> sensitivities;
+        for (auto &cell : compared)
+            sensitivities.push_back(
+                read_sensitivity(fs::path(sensitivity_dir) / corner.name / (cell + ".json"), cell, corner));
+
+        std::vector<ComparedPoint> all;
+        for (size_t c = 0; c < compared.size(); ++c) {
+            Runner runner(config);
+            CellComparison result = compare_cell(runner, config, kit, corner, compared[c], states, points, sensitivities[c]);
+            record_runtime(config, "compare", compared[c], corner.name, runner);
+            all.insert(all.end(), result.points.begin(), result.points.end());
+            run.transients += result.transients;
+            run.cached += result.cached;
+        }
+        run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+        write_text(out, comparison_report(all, run));
+        std::vector<size_t> missed = misses(all);
+        for (size_t i : missed) {
+            const ComparedPoint &point = all[i];
+            char line[256];
+            std::snprintf(line, sizeof line, " %s %s, slew %g ns, load %g pF: direct %.2f ps, model %.2f ps, error %.2f ps, bound %.2f ps",
+                          point.output.c_str(), point.quantity.c_str(), point.slew, point.load, point.direct * 1e3,
+                          point.model * 1e3, point.error() * 1e3, point.limit() * 1e3);
+            std::cerr << "haste compare: miss: " << point.arc() << " " << point.state << line << "\n";
+        }
+        std::cout << "haste compare: " << all.size() << " points, " << run.transients << " transients ("
+                  << run.cached << " cached) in " << static_cast<long>(run.seconds) << " s, report " << out << "\n";
+        if (!missed.empty())
+            throw GateMiss(std::to_string(missed.size()) + " of " + std::to_string(all.size())
+                           + " points miss the bound of the sensitivity model");
+        std::cout << "haste compare: every point within the bound\n";
+    });
+});
+
+}

@@ -1,0 +1,423 @@
+#include "compare/compare.h"
+#include "aging/netlist.h"
+#include "aging/shift.h"
+#include "bti/bti.h"
+#include "core/cell_spec.h"
+#include "core/error.h"
+#include "core/json_file.h"
+#include "stress/enumerate.h"
+#include "stress/record.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace haste {
+
+namespace {
+
+const char *const class_order[] = {"combinational", "clock to output", "clear", "preset", "setup", "hold"};
+
+std::string format(const char *pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string number(double value) { return format("%g", value); }
+std::string picoseconds(double ns) { return format("%.2f", ns * 1e3); }
+
+std::string percent(const ComparedPoint &point)
+{
+    if (point.direct == 0)
+        return "n/a";
+    return format("%.2f", 100 * point.error() / point.direct);
+}
+
+const ArcData &find_arc(const CellTables &tables, const ArcSpec &arc)
+{
+    for (auto &data : tables.arcs)
+        if (data.pin == arc.pin && data.related_pin == arc.related_pin && data.timing_type == arc.timing_type)
+            return data;
+    throw InputError("base tables of " + tables.cell + " at " + tables.corner + " have no arc " + arc.related_pin + " to "
+                     + arc.pin + " (" + arc.timing_type + ")");
+}
+
+const EdgeSensitivity &find_edge(const CellSensitivity &sensitivity, const ArcSpec &arc, const EdgeSpec &edge)
+{
+    for (auto &entry : sensitivity.edges)
+        if (entry.pin == arc.pin && entry.related_pin == arc.related_pin && entry.timing_type == arc.timing_type
+            && entry.output == edge.output)
+            return entry;
+    throw InputError("sensitivity file of " + sensitivity.cell + " has no " + edge.output + " edge of " + arc.related_pin
+                     + " to " + arc.pin + " (" + arc.timing_type + ")");
+}
+
+double quantity_of(const PointResult &result, const std::string &quantity)
+{
+    return quantity == "delay" ? result.delay : result.transition;
+}
+
+// one side state's points of one edge: where each point's result will be found
+struct Group {
+    size_t target;
+    int state;
+    std::vector<size_t> points;
+};
+
+struct Target {
+    const ArcSpec *arc;
+    const EdgeSpec *edge;
+    const EdgeSensitivity *sensitivity;
+    std::vector<int> state;            // per comparison point
+};
+
+std::string point_row(const ComparedPoint &point)
+{
+    std::ostringstream row;
+    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity << " | "
+        << number(point.slew) << " | " << number(point.load) << " | " << point.side_state << " | "
+        << picoseconds(point.fresh) << " | " << picoseconds(point.direct) << " | " << picoseconds(point.model) << " | "
+        << picoseconds(point.error()) << " | " << percent(point) << " | " << format("%.2f", point.used()) << " |\n";
+    return row.str();
+}
+
+std::string point_header(const std::string &first)
+{
+    std::string columns = "held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) "
+                          "| direct (ps) | model (ps) | error (ps) | error (%) | of bound";
+    size_t count = 13;
+    if (!first.empty()) {
+        columns = first + " | " + columns;
+        ++count;
+    }
+    std::string rule = "|";
+    for (size_t i = 0; i < count; ++i)
+        rule += " --- |";
+    return "| " + columns + " |\n" + rule + "\n";
+}
+
+}
+
+double Bound::limit(double direct) const { return std::max(relative * std::fabs(direct), absolute); }
+
+std::string arc_class(const std::string &timing_type)
+{
+    if (timing_type == "combinational")
+        return "combinational";
+    if (timing_type == "rising_edge" || timing_type == "falling_edge")
+        return "clock to output";
+    if (timing_type == "clear" || timing_type == "preset")
+        return timing_type;
+    if (timing_type.rfind("setup_", 0) == 0 || timing_type.rfind("recovery_", 0) == 0)
+        return "setup";
+    if (timing_type.rfind("hold_", 0) == 0 || timing_type.rfind("removal_", 0) == 0)
+        return "hold";
+    throw InputError("timing type '" + timing_type + "' has no comparison class");
+}
+
+bool constraint_class(const std::string &name) { return name == "setup" || name == "hold"; }
+
+Bound bound_for(const std::string &name) { return constraint_class(name) ? constraint_bound : timing_bound; }
+
+double ComparedPoint::used() const { return std::fabs(error()) / limit(); }
+
+bool ComparedPoint::passes() const { return std::isfinite(error()) && std::fabs(error()) <= limit(); }
+
+std::string ComparedPoint::arc() const { return cell + " " + related_pin + "-" + pin + " " + timing_type; }
+
+std::map<std::string, size_t> worst_by(const std::vector<ComparedPoint> &points,
+                                       const std::function<std::string(const ComparedPoint &)> &group)
+{
+    std::map<std::string, size_t> worst;
+    for (size_t i = 0; i < points.size(); ++i) {
+        auto found = worst.find(group(points[i]));
+        if (found == worst.end())
+            worst[group(points[i])] = i;
+        else if (points[i].used() > points[found->second].used())
+            found->second = i;
+    }
+    return worst;
+}
+
+std::vector<size_t> misses(const std::vector<ComparedPoint> &points)
+{
+    if (points.empty())
+        throw InputError("no comparison points, so the held-out comparison cannot pass");
+    std::vector<size_t> missed;
+    for (size_t i = 0; i < points.size(); ++i)
+        if (!points[i].passes())
+            missed.push_back(i);
+    return missed;
+}
+
+double equation_four(double fresh, const EdgeSensitivity &edge, const std::string &quantity,
+                     const std::map<std::string, double> &shifts, double slew, double load)
+{
+    double value = fresh;
+    for (auto &[device, tables] : edge.devices) {
+        auto shift = shifts.find(device);
+        if (shift == shifts.end())
+            throw InputError("no shift for device " + device + " of " + edge.related_pin + " to " + edge.pin);
+        auto table = tables.find(quantity);
+        if (table == tables.end())
+            throw InputError("device " + device + " of " + edge.related_pin + " to " + edge.pin + " has no " + quantity
+                             + " sensitivity");
+        value += table->second.interpolate(slew, load) * shift->second;
+    }
+    return value;
+}
+
+size_t nearest_index(const std::vector<double> &axis, double value)
+{
+    if (axis.empty())
+        throw InputError("an empty table axis has no nearest point");
+    size_t best = 0;
+    for (size_t i = 1; i < axis.size(); ++i)
+        if (std::fabs(axis[i] - value) < std::fabs(axis[best] - value))
+            best = i;
+    return best;
+}
+
+StressStates read_held_out(const fs::path &file, const StressStates &build)
+{
+    StressStates held_out = read_stress_states(file);
+    for (auto &state : held_out.states)
+        for (auto &used : build.states) {
+            bool same = state.stored_one == used.stored_one && state.clock_duty == used.clock_duty
+                     && state.data_high == used.data_high && state.reset_or_set_asserted == used.reset_or_set_asserted
+                     && state.scan_enable == used.scan_enable;
+            if (state.name == used.name || same)
+                throw InputError(file.string() + ": state " + state.name + " is the build state " + used.name
+                                 + ", so it is not held out");
+        }
+    return held_out;
+}
+
+std::map<std::string, std::map<std::string, double>> held_out_shifts(const Config &config, const CellNetlist &cell,
+                                                                     const Corner &corner, const StressStates &states)
+{
+    auto roles = read_cell_stress(config.stress_states);
+    const CellStress &stress = find_cell_stress(roles, cell.name, config.stress_states);
+    fs::path file = stress_file(config, cell.name);
+    std::vector<CombinationLevels> levels = read_stress_levels(file, cell);
+
+    // the build states weighed again must give the file's own alphas, or the file is older than the roles
+    StressStates build = read_stress_states(config.stress_states);
+    for (auto &recorded : read_stress_record(file, cell)) {
+        auto state = std::find_if(build.states.begin(), build.states.end(),
+                                  [&](const StressState &entry) { return entry.name == recorded.state; });
+        if (state == build.states.end())
+            throw InputError(file.string() + ": build state " + recorded.state + " is not in "
+                             + config.stress_states.string() + "; run haste stress again");
+        StateStress again = weigh(cell, stress, levels, *state, corner.vdd);
+        for (auto &[device, alpha] : recorded.alpha)
+            if (std::fabs(again.alpha.at(device) - alpha) > 1e-9)
+                throw InputError(file.string() + ": " + device + " in " + recorded.state + " weighs to "
+                                 + std::to_string(again.alpha.at(device)) + ", the file has " + std::to_string(alpha)
+                                 + "; run haste stress again");
+    }
+
+    BtiModel model = read_bti_model(config.bti_coefficients);
+    std::map<std::string, std::map<std::string, double>> result;
+    for (auto &state : states.states) {
+        StateStress weighed = weigh(cell, stress, levels, state, corner.vdd);
+        result[state.name] = aged_shift(cell, corner, {weighed}, model).shifts();
+    }
+    return result;
+}
+
+CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, const Corner &corner)
+{
+    CellSensitivity sensitivity;
+    try {
+        sensitivity = read_json(file).get<CellSensitivity>();
+    } catch (const InputError &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+    if (sensitivity.cell != cell || sensitivity.base != corner.base || sensitivity.corner != corner.name)
+        throw InputError(file.string() + ": made for " + sensitivity.cell + " at " + sensitivity.corner + " on "
+                         + sensitivity.base + ", not " + cell + " at " + corner.name + " on " + corner.base);
+    return sensitivity;
+}
+
+CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
+                            const std::string &cell_name, const StressStates &states,
+                            const std::vector<ArcPoint> &points, const CellSensitivity &sensitivity)
+{
+    if (points.empty())
+        throw InputError("no comparison points for " + cell_name);
+    if (states.states.empty())
+        throw InputError("no held-out states for " + cell_name);
+    const Corner &base = config.corner(corner.base);
+    const CellNetlist &cell = kit.cell(cell_name);
+    CellSpec spec = load_cell_spec(config, cell_name);
+    CellTables base_tables = load_tables(config, base.name, cell_name);
+    auto shifts = held_out_shifts(config, cell, corner, states);
+    long run_before = runner.transients_run();
+    long cached_before = runner.transients_cached();
+
+    // every edge's side state at each point, from the base tables' nearest grid point
+    std::vector<Target> targets;
+    for (auto &arc : spec.arcs) {
+        std::string name = arc_class(arc.timing_type);
+        // constraint sensitivities are compared on their own bound, which is not built yet
+        if (constraint_class(name))
+            throw InputError(cell_name + " " + arc.related_pin + "-" + arc.pin + " is a " + name
+                             + " arc, and haste compare has no constraint comparison yet");
+        const ArcData &data = find_arc(base_tables, arc);
+        for (auto &edge : arc.edges) {
+            Target target{&arc, &edge, &find_edge(sensitivity, arc, edge), {}};
+            const Table2 &delays = data.tables.at("cell_" + edge.output);
+            const auto &side = data.side_state.at(edge.output);
+            for (auto &point : points)
+                target.state.push_back(side.at(nearest_index(delays.index1, point.slew))
+                                           .at(nearest_index(delays.index2, point.load)));
+            targets.push_back(target);
+        }
+    }
+
+    std::vector<Group> groups;
+    for (size_t t = 0; t < targets.size(); ++t) {
+        std::map<int, std::vector<size_t>> by_state;
+        for (size_t p = 0; p < points.size(); ++p)
+            by_state[targets[t].state[p]].push_back(p);
+        for (auto &[state, members] : by_state)
+            groups.push_back({t, state, members});
+    }
+    auto request = [&](const Group &group, const std::string &subckt) {
+        EdgeRequest entry{targets[group.target].arc, targets[group.target].edge, {}, group.state, subckt};
+        for (size_t p : group.points)
+            entry.points.push_back(points[p]);
+        return entry;
+    };
+
+    // fresh base values at the points, then every held-out state on its own shifted netlist
+    std::vector<EdgeRequest> fresh_requests;
+    for (auto &group : groups)
+        fresh_requests.push_back(request(group, ""));
+    auto fresh = simulate_edges(runner, base, spec, shifted_subckt(cell, {}), kit.header, fresh_requests,
+                                cell_name + " compare fresh");
+
+    std::vector<EdgeRequest> aged_requests;
+    for (auto &state : states.states) {
+        std::string subckt = shifted_subckt(cell, shifts.at(state.name));
+        for (auto &group : groups)
+            aged_requests.push_back(request(group, subckt));
+    }
+    auto aged = simulate_edges(runner, corner, spec, "", kit.header, aged_requests, cell_name + " compare aged");
+
+    CellComparison result;
+    for (size_t s = 0; s < states.states.size(); ++s) {
+        const std::string &state = states.states[s].name;
+        for (size_t t = 0; t < targets.size(); ++t)
+            for (size_t p = 0; p < points.size(); ++p)
+                for (const char *quantity : {"delay", "transition"}) {
+                    size_t g = 0, position = 0;
+                    for (; g < groups.size(); ++g)
+                        if (groups[g].target == t) {
+                            auto at = std::find(groups[g].points.begin(), groups[g].points.end(), p);
+                            if (at != groups[g].points.end()) {
+                                position = at - groups[g].points.begin();
+                                break;
+                            }
+                        }
+                    const PointResult &base_value = fresh.at(g).at(position);
+                    const PointResult &direct = aged.at(s * groups.size() + g).at(position);
+                    ComparedPoint point;
+                    point.cell = cell_name;
+                    point.state = state;
+                    point.pin = targets[t].arc->pin;
+                    point.related_pin = targets[t].arc->related_pin;
+                    point.timing_type = targets[t].arc->timing_type;
+                    point.output = targets[t].edge->output;
+                    point.quantity = quantity;
+                    point.slew = points[p].slew;
+                    point.load = points[p].load;
+                    point.side_state = targets[t].state[p];
+                    point.fresh = quantity_of(base_value, quantity);
+                    point.direct = quantity_of(direct, quantity);
+                    point.model = equation_four(point.fresh, *targets[t].sensitivity, quantity, shifts.at(state),
+                                                point.slew, point.load);
+                    result.points.push_back(point);
+                }
+    }
+    result.transients = runner.transients_run() - run_before;
+    result.cached = runner.transients_cached() - cached_before;
+    return result;
+}
+
+std::string comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run)
+{
+    std::vector<size_t> missed = misses(points);
+    std::ostringstream out;
+    out << "# Held-out comparison of the aged corner\n\n";
+    out << "The aged tables are built by equation (4) of \"GNOMO: Greater-than-NOMinal Vdd Operation for BTI "
+           "Mitigation\" (Section II-B) from sensitivities measured on a 3 by 3 sub-grid. This comparison checks that "
+           "model at stress states that the build never used and at slews and loads that lie off every table grid. "
+           "At each point the shifted netlist is simulated directly in ngspice on the side state that is slowest at "
+           "the nearest grid point of the base tables. The model value is the fresh value at the same point and side "
+           "state, also simulated directly at the base corner, plus the sum of each device's interpolated sensitivity "
+           "times its shift, so the comparison judges the sensitivities alone.\n\n";
+    out << "Each device's shift for a held-out state follows from its alpha, weighed from the logic states that "
+           "haste stress enumerated, through the envelope equation at the aged corner's stress conditions and "
+           "lifetime.\n\n";
+
+    out << "| item | value |\n| --- | --- |\n";
+    out << "| command | `" << run.command << "` |\n";
+    out << "| commit | " << run.commit << " |\n";
+    out << "| held-out states | " << run.states << " |\n";
+    out << "| transients | " << run.transients << " run, " << run.cached << " cached |\n";
+    out << "| wall time | " << format("%.0f", run.seconds) << " s with " << run.jobs << " workers |\n";
+    out << "| points | " << points.size() << " |\n";
+    out << "| result | " << (missed.empty() ? "pass" : std::to_string(missed.size()) + " points miss") << " |\n\n";
+
+    out << "## Bound\n\n";
+    out << "A point passes when the model is within " << format("%.0f", timing_bound.relative * 100)
+        << "% of the direct value or " << number(timing_bound.absolute * 1e3)
+        << " ps, whichever is larger, for delay and transition. Setup and hold will be judged within "
+        << format("%.0f", constraint_bound.relative * 100) << "% or " << number(constraint_bound.absolute * 1e3)
+        << " ps once constraint sensitivities are built, and their points will be listed under those classes. Until "
+           "then the comparison holds delay and transition only. The column \"of bound\" is the error divided by the point's bound, and the worst point of a "
+           "group is the one with the largest such fraction.\n\n";
+
+    auto worst_table = [&](const std::map<std::string, size_t> &worst, const std::vector<std::string> &order,
+                           const std::string &first) {
+        out << point_header(first);
+        for (auto &key : order) {
+            auto found = worst.find(key);
+            if (found == worst.end())
+                continue;
+            out << (first.empty() ? "" : "| " + key + " ") << point_row(points[found->second]);
+        }
+        out << "\n";
+    };
+
+    out << "## Worst per arc class\n\n";
+    auto by_class = worst_by(points, [](const ComparedPoint &point) { return arc_class(point.timing_type); });
+    worst_table(by_class, std::vector<std::string>(std::begin(class_order), std::end(class_order)), "class");
+
+    out << "## Worst per arc\n\n";
+    auto by_arc = worst_by(points, [](const ComparedPoint &point) { return point.arc(); });
+    std::vector<std::string> arcs;
+    for (auto &point : points)
+        if (std::find(arcs.begin(), arcs.end(), point.arc()) == arcs.end())
+            arcs.push_back(point.arc());
+    worst_table(by_arc, arcs, "");
+
+    if (!missed.empty()) {
+        out << "## Misses\n\n" << point_header("");
+        for (size_t i : missed)
+            out << point_row(points[i]);
+        out << "\n";
+    }
+
+    out << "## Every point\n\n" << point_header("");
+    for (auto &point : points)
+        out << point_row(point);
+    return out.str();
+}
+
+}

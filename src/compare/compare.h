@@ -1,0 +1,108 @@
+#pragma once
+
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "aging/sensitivity.h"
+#include "characterise/arc_sim.h"
+#include "core/config.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+#include "stress/states.h"
+
+namespace haste {
+
+// a model value that misses its bound; the command exits non-zero
+class GateMiss : public std::runtime_error {
+public:
+    explicit GateMiss(const std::string &message) : std::runtime_error(message) {}
+};
+
+struct Bound {
+    double relative = 0;
+    double absolute = 0;              // ns
+
+    double limit(double direct) const;
+};
+
+const Bound timing_bound{0.05, 0.002};
+// setup and hold, for the constraint sensitivities when they are built
+const Bound constraint_bound{0.05, 0.005};
+
+// combinational, clock to output, clear, preset, and setup or hold for constraint arcs
+std::string arc_class(const std::string &timing_type);
+bool constraint_class(const std::string &name);
+Bound bound_for(const std::string &name);
+
+struct ComparedPoint {
+    std::string cell;
+    std::string state;
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string output;               // rise or fall
+    std::string quantity;             // delay or transition; setup and hold once constraints are compared
+    double slew = 0;                  // ns
+    double load = 0;                  // pF
+    int side_state = 0;
+    double fresh = 0;                 // direct at the base corner, ns
+    double direct = 0;                // direct on the shifted netlist, ns
+    double model = 0;                 // equation (4), ns
+
+    double error() const { return model - direct; }
+    double limit() const { return bound_for(arc_class(timing_type)).limit(direct); }
+    // fraction of the bound taken by the error
+    double used() const;
+    bool passes() const;
+    std::string arc() const;
+};
+
+// per group, the point that takes the largest fraction of its bound; ties keep the first
+std::map<std::string, size_t> worst_by(const std::vector<ComparedPoint> &points,
+                                       const std::function<std::string(const ComparedPoint &)> &group);
+
+// indices of the points that miss; an empty list cannot pass and throws
+std::vector<size_t> misses(const std::vector<ComparedPoint> &points);
+
+// equation (4) at one point: the base value plus each kept device's interpolated sensitivity times its shift
+double equation_four(double fresh, const EdgeSensitivity &edge, const std::string &quantity,
+                     const std::map<std::string, double> &shifts, double slew, double load);
+
+// nearest entry of a sorted axis; a tie takes the lower
+size_t nearest_index(const std::vector<double> &axis, double value);
+
+// held-out states must differ from every build state, by name and by probabilities
+StressStates read_held_out(const fs::path &file, const StressStates &build);
+
+// each held-out state's device shifts, weighed from the cell's enumerated logic states
+std::map<std::string, std::map<std::string, double>> held_out_shifts(const Config &config, const CellNetlist &cell,
+                                                                     const Corner &corner, const StressStates &states);
+
+struct CellComparison {
+    std::vector<ComparedPoint> points;
+    long transients = 0;
+    long cached = 0;
+};
+
+CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
+                            const std::string &cell, const StressStates &states, const std::vector<ArcPoint> &points,
+                            const CellSensitivity &sensitivity);
+
+CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, const Corner &corner);
+
+struct ComparisonRun {
+    std::string command;
+    std::string commit;
+    std::string states;
+    long transients = 0;
+    long cached = 0;
+    int jobs = 0;
+    double seconds = 0;
+};
+
+std::string comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run);
+
+}
