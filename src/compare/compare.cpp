@@ -231,9 +231,10 @@ std::map<std::string, std::map<std::string, double>> held_out_shifts(const Confi
 
 CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, const Corner &corner)
 {
+    nlohmann::json json = read_json(file);
     CellSensitivity sensitivity;
     try {
-        sensitivity = read_json(file).get<CellSensitivity>();
+        sensitivity = json.get<CellSensitivity>();
     } catch (const InputError &error) {
         throw InputError(file.string() + ": " + error.what());
     }
