@@ -12,6 +12,24 @@ const PinData &CellTables::pin(const std::string &name) const
     throw InputError("tables of " + cell + " at " + corner + " have no pin " + name);
 }
 
+void ConstraintTable::check() const
+{
+    if (index1.empty())
+        throw InputError("constraint table has no index_1");
+    for (auto *axis : {&index1, &index2})
+        for (size_t i = 1; i < axis->size(); ++i)
+            if (!((*axis)[i] > (*axis)[i - 1]))
+                throw InputError("constraint table index is not increasing");
+    size_t columns = pulse() ? 1 : index2.size();
+    if (values.size() != index1.size() || state.size() != index1.size())
+        throw InputError("constraint table has " + std::to_string(values.size()) + " rows for "
+                         + std::to_string(index1.size()) + " index_1 points");
+    for (size_t i = 0; i < values.size(); ++i)
+        if (values[i].size() != columns || state[i].size() != columns)
+            throw InputError("constraint table row has " + std::to_string(values[i].size()) + " values for "
+                             + std::to_string(columns) + " columns");
+}
+
 void to_json(nlohmann::json &json, const CellTables &tables)
 {
     json["cell"] = tables.cell;
@@ -36,6 +54,17 @@ void to_json(nlohmann::json &json, const CellTables &tables)
     json["leakage"] = nlohmann::json::array();
     for (auto &state : tables.leakage)
         json["leakage"].push_back({{"when", state.when}, {"power", state.power}});
+    json["constraints"] = nlohmann::json::array();
+    for (auto &constraint : tables.constraints) {
+        nlohmann::json entry = {{"pin", constraint.pin}, {"related_pin", constraint.related_pin},
+                                {"timing_type", constraint.timing_type}, {"corner", constraint.corner}};
+        entry["tables"] = nlohmann::json::object();
+        for (auto &[name, table] : constraint.tables)
+            entry["tables"][name] = {{"index_1", table.index1}, {"index_2", table.index2},
+                                     {"values", table.values}, {"state", table.state}};
+        json["constraints"].push_back(entry);
+    }
+    json["constraint_transients"] = tables.constraint_transients;
 }
 
 void from_json(const nlohmann::json &json, CellTables &tables)
@@ -67,6 +96,27 @@ void from_json(const nlohmann::json &json, CellTables &tables)
                                            entry.at("fall_energy").get<std::vector<double>>()});
         for (auto &state : json.at("leakage"))
             tables.leakage.push_back({state.at("when"), state.at("power")});
+        // files written before the constraints were built have none
+        if (json.contains("constraints")) {
+            for (auto &entry : json.at("constraints")) {
+                ConstraintData constraint;
+                constraint.pin = entry.at("pin");
+                constraint.related_pin = entry.at("related_pin");
+                constraint.timing_type = entry.at("timing_type");
+                constraint.corner = entry.at("corner");
+                for (auto &[name, table] : entry.at("tables").items()) {
+                    ConstraintTable read;
+                    read.index1 = table.at("index_1").get<std::vector<double>>();
+                    read.index2 = table.at("index_2").get<std::vector<double>>();
+                    read.values = table.at("values").get<std::vector<std::vector<double>>>();
+                    read.state = table.at("state").get<std::vector<std::vector<int>>>();
+                    read.check();
+                    constraint.tables[name] = read;
+                }
+                tables.constraints.push_back(constraint);
+            }
+            tables.constraint_transients = json.at("constraint_transients");
+        }
     } catch (const nlohmann::json::exception &error) {
         throw InputError(std::string("garbled tables file: ") + error.what());
     }

@@ -49,6 +49,28 @@ struct LeakageState {
     double power = 0;
 };
 
+// one constraint table; index_2 is empty for a pulse width, whose rows then hold one value each
+struct ConstraintTable {
+    std::vector<double> index1;       // constrained pin slew, ns
+    std::vector<double> index2;       // related pin slew, ns
+    std::vector<std::vector<double>> values;
+    // per point, the index of the stimulus state that gave the value
+    std::vector<std::vector<int>> state;
+
+    bool pulse() const { return index2.empty(); }
+    void check() const;
+};
+
+struct ConstraintData {
+    std::string pin;                  // constrained pin
+    std::string related_pin;
+    std::string timing_type;          // setup_falling, hold_falling, recovery_falling, removal_falling, min_pulse_width
+    // "rise_constraint", "fall_constraint"
+    std::map<std::string, ConstraintTable> tables;
+    // the corner whose netlist was bisected, so that tables copied to another corner are not written
+    std::string corner;
+};
+
 struct CellTables {
     std::string cell;
     std::string corner;
@@ -56,6 +78,8 @@ struct CellTables {
     std::vector<ArcData> arcs;
     std::vector<InputEnergy> input_energy;
     std::vector<LeakageState> leakage;
+    std::vector<ConstraintData> constraints;
+    long constraint_transients = 0;
     // how the tables were made, such as "ngspice" or "equation (4) on typ_1p20V_125C"
     std::string method;
     long transients = 0;

@@ -1,6 +1,7 @@
 #include "core/cell_spec.h"
 #include "core/error.h"
 
+#include <algorithm>
 #include <sstream>
 
 #include "core/toml_file.h"
@@ -83,6 +84,19 @@ void check_stimulus(const CellSpec &cell, const Stimulus &steps, const fs::path 
         }
 }
 
+const char *const constraint_kinds[] = {"setup", "hold", "recovery", "removal"};
+
+}
+
+std::string related_edge(const std::string &timing_type)
+{
+    if (timing_type == "min_pulse_width")
+        return "";
+    for (auto *kind : constraint_kinds)
+        for (auto *edge : {"rising", "falling"})
+            if (timing_type == std::string(kind) + "_" + edge)
+                return std::string(edge) == "rising" ? "rise" : "fall";
+    throw InputError("timing type '" + timing_type + "' is not a setup, hold, recovery, removal or pulse width check");
 }
 
 Step parse_step(const std::string &text)
@@ -197,6 +211,61 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
                                         stimulus((*leakage_table)["steps"], "steps", *leakage_table, file)});
             }
         }
+        if (auto *constraints = t["constraint"].as_array()) {
+            for (auto &item : *constraints) {
+                auto *constraint_table = item.as_table();
+                if (!constraint_table)
+                    throw InputError(where(file, item) + ": [[constraint]] is not a table");
+                ConstraintSpec constraint;
+                constraint.pin = need(*constraint_table, "pin", file);
+                constraint.related_pin = need(*constraint_table, "related_pin", file);
+                constraint.timing_type = need(*constraint_table, "timing_type", file);
+                constraint.output = need(*constraint_table, "output", file);
+                try {
+                    related_edge(constraint.timing_type);
+                } catch (const InputError &error) {
+                    throw InputError(where(file, *constraint_table) + ": " + error.what());
+                }
+                if (constraint.timing_type == "min_pulse_width" && constraint.related_pin != constraint.pin)
+                    throw InputError(where(file, *constraint_table) + ": a pulse width is related to its own pin");
+                if (constraint.timing_type != "min_pulse_width" && constraint.related_pin == constraint.pin)
+                    throw InputError(where(file, *constraint_table) + ": " + constraint.timing_type
+                                     + " needs a related pin other than " + constraint.pin);
+                for (auto *pin : {&constraint.pin, &constraint.related_pin})
+                    if (std::find(cell.inputs.begin(), cell.inputs.end(), *pin) == cell.inputs.end())
+                        throw InputError(where(file, *constraint_table) + ": '" + *pin + "' is not an input");
+                if (std::find(cell.outputs.begin(), cell.outputs.end(), constraint.output) == cell.outputs.end())
+                    throw InputError(where(file, *constraint_table) + ": '" + constraint.output + "' is not an output");
+                auto *edges = (*constraint_table)["edges"].as_array();
+                if (!edges || edges->empty())
+                    throw InputError(where(file, *constraint_table) + ": constraint has no edges");
+                for (auto &edge_node : *edges) {
+                    auto *edge_table = edge_node.as_table();
+                    if (!edge_table)
+                        throw InputError(where(file, edge_node) + ": edge is not a table");
+                    ConstraintEdgeSpec edge;
+                    edge.edge = need(*edge_table, "edge", file);
+                    if (edge.edge != "rise" && edge.edge != "fall")
+                        throw InputError(where(file, *edge_table) + ": edge '" + edge.edge + "' is not rise or fall");
+                    for (auto &other : constraint.edges)
+                        if (other.edge == edge.edge)
+                            throw InputError(where(file, *edge_table) + ": edge " + edge.edge + " is given twice");
+                    auto *states = (*edge_table)["states"].as_array();
+                    if (!states || states->empty())
+                        throw InputError(where(file, *edge_table) + ": edge has no states");
+                    for (auto &state : *states) {
+                        if (!state.as_array())
+                            throw InputError(where(file, state) + ": a state is not a list of steps");
+                        toml::table holder;
+                        holder.insert("s", *state.as_array());
+                        edge.states.push_back(
+                            stimulus(toml::node_view<const toml::node>(holder["s"].node()), "states", *edge_table, file));
+                    }
+                    constraint.edges.push_back(edge);
+                }
+                cell.constraints.push_back(constraint);
+            }
+        }
 
         for (auto &arc : cell.arcs)
             for (auto &edge : arc.edges)
@@ -208,6 +277,10 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
         }
         for (auto &leakage : cell.leakage)
             check_stimulus(cell, leakage.steps, file);
+        for (auto &constraint : cell.constraints)
+            for (auto &edge : constraint.edges)
+                for (auto &state : edge.states)
+                    check_stimulus(cell, state, file);
         specs[cell.name] = cell;
     }
     return specs;

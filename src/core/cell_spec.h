@@ -40,6 +40,20 @@ struct LeakageSpec {
     Stimulus steps;
 };
 
+// a setup, hold, recovery, removal or pulse width check of one input
+struct ConstraintEdgeSpec {
+    std::string edge;                 // rise or fall of the constrained pin; for a pulse, its leading edge
+    std::vector<Stimulus> states;     // steps before the trial; the largest value is kept per point
+};
+
+struct ConstraintSpec {
+    std::string pin;
+    std::string related_pin;          // the pin itself for min_pulse_width
+    std::string timing_type;          // setup_falling, hold_falling, recovery_falling, removal_falling, ...
+    std::string output;               // the output that judges each trial
+    std::vector<ConstraintEdgeSpec> edges;
+};
+
 struct LatchSpec {
     std::string state;
     std::string state_n;
@@ -60,7 +74,11 @@ struct CellSpec {
     std::vector<ArcSpec> arcs;
     std::vector<InputEnergySpec> input_energy;
     std::vector<LeakageSpec> leakage;
+    std::vector<ConstraintSpec> constraints;
 };
+
+// the related pin's edge that a timing type names: rise, fall, or empty for a pulse width
+std::string related_edge(const std::string &timing_type);
 
 Step parse_step(const std::string &text);
 std::map<std::string, CellSpec> read_cell_specs(const fs::path &file);

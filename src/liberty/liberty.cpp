@@ -1,5 +1,6 @@
 #include "liberty/liberty.h"
 #include "core/error.h"
+#include "constraints/constrain.h"
 #include "core/text.h"
 
 #include <algorithm>
@@ -282,6 +283,11 @@ std::string library_header(const LibertyHeader &kit, const Corner &corner, const
 
     for (const char *name : {delay_template, power_template, input_power_template})
         write_template(out, kit.find_template(name));
+    // constraint templates where the kit has them; a cell with constraints needs them
+    for (const char *name : {constraint_template, pulse_template})
+        for (auto &entry : kit.templates)
+            if (entry.name == name)
+                write_template(out, entry);
     return out.str();
 }
 
@@ -383,6 +389,33 @@ std::string cell_group(const LibertyHeader &kit, const CellSpec &spec, const Cel
     for (auto &entry : tables.input_energy)
         if (!contains(spec.inputs, entry.pin))
             throw InputError(where + ": input energy of " + entry.pin + ", which is not an input of the cell");
+    for (auto &constraint : tables.constraints) {
+        std::string name = where + " " + constraint.timing_type + " of " + constraint.pin;
+        if (!contains(spec.inputs, constraint.pin) || !contains(spec.inputs, constraint.related_pin))
+            throw InputError(name + ": " + constraint.pin + " or " + constraint.related_pin + " is not an input");
+        if (constraint.corner != tables.corner)
+            throw InputError(name + ": bisected at " + constraint.corner + ", not at " + tables.corner
+                             + "; run haste constrain at this corner");
+        bool pulse = constraint.timing_type == "min_pulse_width";
+        const char *template_name = pulse ? pulse_template : constraint_template;
+        const LibertyTemplate &grid = kit.find_template(template_name);
+        if (grid.variables.size() != (pulse ? 1u : 2u))
+            throw InputError(std::string("the kit's template ") + template_name + " has "
+                             + std::to_string(grid.variables.size()) + " variables");
+        if (constraint.tables.empty())
+            throw InputError(name + ": no tables");
+        for (auto &[key, table] : constraint.tables) {
+            if (key != "rise_constraint" && key != "fall_constraint")
+                throw InputError(name + ": unknown constraint table '" + key + "'");
+            if (table.pulse() != pulse)
+                throw InputError(name + ": " + key + " has " + (pulse ? "two indices" : "one index"));
+            try {
+                table.check();
+            } catch (const InputError &error) {
+                throw InputError(name + ": " + key + ": " + error.what());
+            }
+        }
+    }
 
     std::ostringstream out;
     out << "  cell (" << spec.name << ") {\n";
@@ -442,6 +475,31 @@ std::string cell_group(const LibertyHeader &kit, const CellSpec &spec, const Cel
                 out << table_group("fall_power", input_power_template, entry.index, entry.fall_energy, "        ");
             } catch (const InputError &error) {
                 throw InputError(name + ": " + error.what());
+            }
+            out << "      }\n";
+        }
+        for (auto &constraint : tables.constraints) {
+            if (constraint.pin != input)
+                continue;
+            bool pulse = constraint.timing_type == "min_pulse_width";
+            out << "      timing () {\n";
+            out << "        related_pin : \"" << constraint.related_pin << "\";\n";
+            out << "        timing_type : " << constraint.timing_type << ";\n";
+            for (const char *key : {"rise_constraint", "fall_constraint"}) {
+                auto found = constraint.tables.find(key);
+                if (found == constraint.tables.end())
+                    continue;
+                const ConstraintTable &table = found->second;
+                if (pulse) {
+                    std::vector<double> values;
+                    for (auto &row : table.values)
+                        values.push_back(row.at(0));
+                    out << table_group(key, pulse_template, table.index1, values, "        ");
+                } else {
+                    Table2 written(table.index1, table.index2);
+                    written.values = table.values;
+                    out << table_group(key, constraint_template, written, "        ");
+                }
             }
             out << "      }\n";
         }

@@ -1,0 +1,16 @@
+{{title}}
+{{corner}}
+.param haste_cload={{cload}} {{params}}
+
+{{subckt}}
+X1 {{ports}} {{cell}}
+VVDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+{{sources}}
+{{loads}}
+
+.control
+set num_threads=1
+{{points}}
+.endc
+.end

@@ -1,0 +1,98 @@
+#include <chrono>
+#include <cstdio>
+#include <iostream>
+
+#include "characterise/arc_sim.h"
+#include "characterise/tables.h"
+#include "commands/command.h"
+#include "constraints/constrain.h"
+#include "constraints/sensitivity.h"
+#include "core/cell_spec.h"
+#include "core/error.h"
+#include "core/json_file.h"
+#include "kit/kit.h"
+#include "report/runtime.h"
+#include "spice/runner.h"
+
+namespace haste {
+
+static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
+    auto *command = app.add_subcommand("constrain", "bisect one cell's setup, hold, recovery, removal and pulse widths "
+                                                    "at one corner into its tables");
+    static std::string cell;
+    static std::string corner_name;
+    command->add_option("cell", cell, "cell name")->required();
+    command->add_option("--corner", corner_name, "corner name")->required();
+    command->callback([&options] {
+        auto start = std::chrono::steady_clock::now();
+        Config config = options.load();
+        if (!config.has_cell(cell))
+            throw InputError("cell '" + cell + "' is not configured in " + options.config);
+        const Corner &corner = config.corner(corner_name);
+        Kit kit = load_kit(config);
+        CellSpec spec = load_cell_spec(config, cell);
+
+        // an aged corner is bisected directly on its own netlist
+        fs::path netlist = netlist_file(config, corner.name, cell);
+        if (!fs::exists(netlist))
+            throw InputError(netlist.string() + ": file not found; run 'haste shift " + cell + " --corner "
+                             + corner.name + "' first");
+        CellTables tables = load_tables(config, corner.name, cell);
+        if (tables.cell != cell || tables.corner != corner.name)
+            throw InputError(tables_file(config, corner.name, cell).string() + ": holds " + tables.cell + " at "
+                             + tables.corner);
+
+        Runner runner(config);
+        tables.constraints = characterise_constraints(runner, corner, spec, read_text(netlist), kit.header);
+        tables.constraint_transients = runner.transients_run() + runner.transients_cached();
+        save_tables(config, tables);
+        record_runtime(config, "constrain", cell, corner.name, runner);
+
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        char wall[32];
+        std::snprintf(wall, sizeof wall, "%.1f", seconds);
+        std::cout << "haste constrain: " << cell << " at " << corner.name << ", " << tables.constraint_transients
+                  << " transients (" << runner.transients_cached() << " cached) in " << wall << " s, written to "
+                  << tables_file(config, corner.name, cell).string() << "\n";
+    });
+});
+
+static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options &options) {
+    auto *command = app.add_subcommand("constraint-sensitivity",
+                                       "implicit constraint sensitivities to each device's threshold on the aged "
+                                       "corner's base");
+    static std::string cell_name;
+    static std::string corner_name;
+    static std::string out;
+    command->add_option("cell", cell_name, "cell name")->required();
+    command->add_option("--corner", corner_name, "aged corner")->required();
+    command->add_option("--out", out, "constraint sensitivity file to write")->required();
+    command->callback([&options] {
+        auto start = std::chrono::steady_clock::now();
+        Config config = options.load();
+        const Corner &corner = config.corner(corner_name);
+        if (!corner.aged)
+            throw InputError("corner " + corner.name + " is not an aged corner");
+        const Corner &base = config.corner(corner.base);
+        Kit kit = load_kit(config);
+        CellSpec spec = load_cell_spec(config, cell_name);
+        CellTables base_tables = load_tables(config, base.name, cell_name);
+
+        Runner runner(config);
+        ConstraintSensitivity sensitivity
+            = measure_constraint_sensitivity(runner, base, spec, kit.cell(cell_name), base_tables, kit.header);
+        sensitivity.corner = corner.name;
+        sensitivity.command = "haste constraint-sensitivity " + cell_name + " --corner " + corner.name + " --out " + out;
+        write_json(out, sensitivity);
+        record_runtime(config, "constraint-sensitivity", cell_name, corner.name, runner);
+
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        char wall[32];
+        std::snprintf(wall, sizeof wall, "%.1f", seconds);
+        std::cout << "haste constraint-sensitivity: " << cell_name << " " << corner.name << ": "
+                  << sensitivity.transients << " transients (" << runner.transients_cached() << " cached) in " << wall
+                  << " s, written to " << out << "\n";
+    });
+});
+
+}

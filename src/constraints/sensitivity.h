@@ -1,0 +1,61 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "characterise/tables.h"
+#include "core/cell_spec.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+
+namespace haste {
+
+// central difference step on the offset or pulse width, seconds
+constexpr double offset_step = 2e-12;
+
+// implicit sensitivities of one constraint table on the first and last slew of each axis, in ns/V
+struct ConstraintSlopes {
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string table;                // rise_constraint or fall_constraint
+    std::string margin;               // "delay" (tau - 1.1 tau_ref, s) or "output" (distance from the rail less 10%, V)
+    std::vector<double> index1;
+    std::vector<double> index2;       // empty for a pulse width
+    std::vector<std::vector<double>> offset;      // the base value, ns
+    std::vector<std::vector<int>> state;
+    std::vector<std::vector<double>> margin_slope;  // dg/dT, per ns
+    std::map<std::string, std::vector<std::vector<double>>> devices;
+    // dT/dVth of every device at the first point, screened ones included
+    std::map<std::string, double> first;
+    std::vector<std::string> screened;
+};
+
+struct ConstraintSensitivity {
+    std::string cell;
+    std::string corner;
+    std::string base;
+    std::string command;
+    std::vector<ConstraintSlopes> tables;
+    long transients = 0;
+};
+
+// dT/dVth = -(dg/dVth) / (dg/dT), from central differences of the margin at the bisected offset
+double implicit_slope(double margin_slope_vth, double margin_slope_offset, const std::string &what);
+
+ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec,
+                                                     const CellNetlist &cell, const CellTables &base_tables,
+                                                     const LibertyHeader &header);
+
+// equation (4) for a constraint: the base table's value plus the sum of slope times shift, in ns
+double constraint_at(const CellTables &base_tables, const ConstraintSensitivity &sensitivity, const std::string &pin,
+                     const std::string &timing_type, const std::string &table, double constrained_slew,
+                     double related_slew, const std::map<std::string, double> &shifts);
+
+void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity);
+void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity);
+
+}

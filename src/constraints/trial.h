@@ -1,0 +1,62 @@
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "constraints/criteria.h"
+#include "core/cell_spec.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+
+namespace haste {
+
+// trial timing in seconds
+struct TrialTiming {
+    // the output is judged until 2 ns after the last edge has finished
+    static constexpr double half_period = 2e-9;
+    // the reference offset or pulse width, lengthened where the ramps would not otherwise be 1 ns apart
+    static constexpr double reference = 2e-9;
+    static constexpr double clearance = 1e-9;
+    // a capture is judged over the last nanosecond of the window
+    static constexpr double settled = 1e-9;
+    static constexpr double before = 0.1e-9;
+    static constexpr double tail = 0.1e-9;
+};
+
+// pwl points of one trial after the steps: time in s, level as a fraction of vdd
+struct Layout {
+    std::vector<std::pair<double, double>> constrained;
+    std::vector<std::pair<double, double>> related;     // empty for a pulse
+    double window_start = 0;
+    double window_end = 0;
+    double stop = 0;
+};
+
+// the trial's edges, the first ramp starting at start; ramps are full 0 to vdd times in s
+Layout lay_out(Check check, bool constrained_rises, bool related_rises, double constrained_ramp, double related_ramp,
+               double offset, double start);
+
+double reference_offset(Check check, double constrained_ramp, double related_ramp);
+
+// the start bracket of a check's offset
+std::pair<double, double> start_offsets(Check check);
+
+struct TrialRequest {
+    const ConstraintSpec *constraint = nullptr;
+    size_t edge = 0;
+    size_t state = 0;
+    double constrained_slew = 0;      // ns
+    double related_slew = 0;          // ns; ignored for a pulse
+    double offset = 0;                // s
+    std::string subckt;               // empty takes the call's
+};
+
+// runs every trial in one batch, packed into decks of trials that share their stimulus
+std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                                    const LibertyHeader &header, const std::vector<TrialRequest> &requests,
+                                    const std::string &stage);
+
+std::string trial_label(const CellSpec &spec, const TrialRequest &request);
+
+}
