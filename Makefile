@@ -11,11 +11,12 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library netlists sample unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
 	$(MAKE) --no-print-directory library
+	$(MAKE) --no-print-directory reports
 
 deps:
 	scripts/install-deps
@@ -98,8 +99,21 @@ netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlis
 SAMPLE := $(foreach corner,$(FRESH) $(AGED),build/liberty/$(corner)/cells/sg13g2_inv_1.lib) \
 	build/liberty/$(BASE)/cells/sg13g2_dlhrq_1.lib $(foreach corner,$(AGED),build/liberty/$(corner)/cells/sg13g2_dlhrq_1.lib)
 
+# the sub-make lists the cells and corners once the tool exists
 sample: deps tool
-	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity netlists $(SAMPLE)
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
+
+sample-build: netlists $(SAMPLE)
+
+# held-out comparison of the aged corner's sensitivity model, a gate
+COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9
+compare:
+	$(HASTE_RUN) compare $(COMPARE_ARGS) --out reports/method_comparison.md
+
+# short reports that need no new transients
+reports:
+	$(HASTE) bti --out reports/bti_stepping.md
+	for cell in $(CELLS); do $(HASTE) states $$cell --corner $(AGED); done
 
 unit: tool
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
@@ -110,7 +124,8 @@ signoff:
 check: deps tool
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity netlists $(SAMPLE)
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
+	$(MAKE) --no-print-directory compare
 	signoff run signoff/haste.toml
 
 clean:

@@ -26,7 +26,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - A blanket "aged not faster than fresh" gate fails on correct physics (inverter fall at 2.5074 ns and 1 fF: 121.4 ps fresh, 50.4 ps with the PMOS alone shifted)
      - high
      - The PMOS sign test uses the rise delay at the smallest slew and largest load. Entries below fresh are reported, not gated.
-     - ``SpiceShift.PmosShiftSlowsInverterRise``, and the fault ``tests/faults/pmos_shift_sign.patch``. The report of entries below fresh is not built yet (``spec:aging:worst_state``).
+     - ``SpiceShift.PmosShiftSlowsInverterRise``, and the fault ``tests/faults/pmos_shift_sign.patch``. Entries below fresh are listed in ``reports/stress_states.md`` (``haste states``).
    * - Constraint sensitivities by differenced bisections fall below the bracket's resolution
      - high
      - Aged constraints by direct bisection. Constraint sensitivities by the implicit derivative of the pass measure.
@@ -42,7 +42,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - CI could judge no sequential cell on unseen points
      - high
      - Sensitivity tables are committed. The CI sample rebuilds sg13g2_dlhrq_1 at typ_1p20V_125C and aged_10y_125C, and ``[[rebuilt]]`` holds its Liberty.
-     - ``make check`` (the sample and ``signoff run``). The held-out comparison is not built yet (``spec:compare:held_out``).
+     - ``make check``: the sample, the comparison gate ``make compare`` (``reports/method_comparison.md``) and ``signoff run``
    * - A change of sensitivity backend breaks the rebuilt check
      - medium
      - The backend is a configuration key, and changing it rebuilds every aged file.
@@ -50,7 +50,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - The envelope at alpha = 1 lies far from continuous stress when te equals tox
      - noted
      - The BTI report sets the two side by side.
-     - Not built yet (``spec:bti:stepping``)
+     - ``reports/bti_stepping.md`` (``haste bti``) and ``Stepping.HandSteppedThreeCycles``
    * - Hold and pulse width are tested only where the output stays still, so a late output after a disturbed capture passes
      - high
      - Hold and pulse-width trials also run with the output switching, limited to 10% over the relaxed delay. The clock gate's hold needs a whole GCLK pulse.

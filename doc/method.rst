@@ -57,6 +57,15 @@ The aged delay, transition and energy tables follow equation (4) of the GNOMO pa
 
 Pin capacitance, leakage and input energy of the aged corner are simulated directly on the aged netlist.
 
+Checks of the aged model
+------------------------
+
+``haste compare`` judges the sensitivity model at stress states that the build never used (``tests/cases/held_out.toml``) and at slews and loads off every table grid, one of each in its axis's last interval. Each device's shift for a held-out state follows from its alpha, weighed from the enumerated logic states. The shifted netlist is simulated directly, and the model value is a direct fresh simulation at the same point plus the sum of each device's interpolated sensitivity times its shift. A point passes within 5% or 2 ps, whichever is larger, for delay and transition, and within 5 ps for setup and hold. ``make check`` runs it as a gate.
+
+``haste states`` evaluates equation (4) at each build state's own shifts and reports, per arc, the worst state and its margin over the aged corner, and every aged entry below its fresh value. A single state that exceeds the aged corner by more than 5% or 2 ps puts the arc on the pending list.
+
+``haste bti`` steps the stress and recovery equations cycle by cycle for 10^3 to 10^6 cycles and sets the result beside the envelope equation, and the envelope at alpha = 1 beside continuous stress over the lifetime. Its gaps are reported, never used as a pass mark.
+
 Constraints
 -----------
 

@@ -379,7 +379,7 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
     out << "A point passes when the model is within " << format("%.0f", timing_bound.relative * 100)
         << "% of the direct value or " << number(timing_bound.absolute * 1e3)
         << " ps, whichever is larger, for delay and transition. Setup and hold will be judged within "
-        << format("%.0f", constraint_bound.relative * 100) << "% or " << number(constraint_bound.absolute * 1e3)
+        << number(constraint_bound.absolute * 1e3)
         << " ps once constraint sensitivities are built, and their points will be listed under those classes. Until "
            "then the comparison holds delay and transition only. The column \"of bound\" is the error divided by the point's bound, and the worst point of a "
            "group is the one with the largest such fraction.\n\n";

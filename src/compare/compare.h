@@ -29,8 +29,8 @@ struct Bound {
 };
 
 const Bound timing_bound{0.05, 0.002};
-// setup and hold, for the constraint sensitivities when they are built
-const Bound constraint_bound{0.05, 0.005};
+// setup and hold: a flat 5 ps, for the constraint sensitivities when they are built
+const Bound constraint_bound{0.0, 0.005};
 
 // combinational, clock to output, clear, preset, and setup or hold for constraint arcs
 std::string arc_class(const std::string &timing_type);

@@ -63,6 +63,10 @@ TEST(Compare, ConstraintsTakeFivePicoseconds)
     EXPECT_EQ(arc_class("removal_rising"), "hold");
     EXPECT_TRUE(point(0.020, 0.02499, "hold_falling").passes());
     EXPECT_FALSE(point(0.020, 0.02501, "hold_falling").passes());
+    // a flat 5 ps: no 5% term, so a 200 ps setup may not be 6 ps off
+    EXPECT_TRUE(point(0.200, 0.20499, "setup_falling").passes());
+    EXPECT_FALSE(point(0.200, 0.20501, "setup_falling").passes());
+    EXPECT_FALSE(point(0.200, 0.19499, "setup_falling").passes());
     EXPECT_EQ(arc_class("rising_edge"), "clock to output");
     EXPECT_EQ(arc_class("clear"), "clear");
     EXPECT_THROW(arc_class("min_pulse_width"), InputError);

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up and work:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, and characterises every configured cell at every corner into `liberty/` and `sensitivity/` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample and runs `signoff run signoff/haste.toml` whole |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison gate (`make compare`) and runs `signoff run signoff/haste.toml` whole |
 
 `.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
@@ -38,6 +38,9 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
+| `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
+| `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
+| `haste compare --states FILE --loads LIST [--slews LIST]` | held-out states, committed sensitivities | `reports/method_comparison.md`; exits non-zero on a miss |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
