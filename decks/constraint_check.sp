@@ -1,0 +1,28 @@
+{{title}}
+{{corner}}
+* stimulus timing and load of a constraint check; haste check-constraints reads these values from here
+.param check_step_hold=3n check_step_edge=20p check_half_period=2n check_settle=1n
++ check_reference=2n check_clearance=1n check_sample=100p check_tail=100p check_load=1f
+
+{{subckt}}
+X1 {{ports}} {{cell}}
+VVDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+{{sources}}
+CLOAD {{output}} 0 {check_load}
+
+.control
+set num_threads=1
+tran {tstep} {{stop}}
+meas tran check_start find v({{output}}) at={{sample}}
+meas tran check_high max v({{output}}) from={{window_start}} to={{window_end}}
+meas tran check_low min v({{output}}) from={{window_start}} to={{window_end}}
+meas tran check_final find v({{output}}) at={{window_end}}
+meas tran check_delay trig v({{pin}}) val={{pin_level}} td={{trial_start}} {{pin_edge}}=1 targ v({{output}}) val={{output_level}} td={{trial_start}} cross=1
+echo "haste check_start $&check_start"
+echo "haste check_high $&check_high"
+echo "haste check_low $&check_low"
+echo "haste check_final $&check_final"
+echo "haste check_delay $&check_delay"
+.endc
+.end

@@ -1,0 +1,529 @@
+#include "verify/constraint_check.h"
+#include "core/error.h"
+#include "core/text.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace haste::verify {
+
+namespace {
+
+// the project's time step; the Runner retries at a quarter of it
+const double time_step = 5e-12;
+
+bool starts_with(const std::string &text, const std::string &prefix) { return text.rfind(prefix, 0) == 0; }
+
+bool ends_with(const std::string &text, const std::string &suffix)
+{
+    return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
+bool related_rises(const std::string &timing_type)
+{
+    if (ends_with(timing_type, "_rising"))
+        return true;
+    if (ends_with(timing_type, "_falling"))
+        return false;
+    throw InputError("timing type " + timing_type + " names no related edge");
+}
+
+CheckDefinition define(const std::string &pin, const std::string &related, const std::string &type,
+                       const std::string &table, std::vector<CheckState> states)
+{
+    CheckDefinition check;
+    check.name = {"", pin, related, type, table};
+    check.output = "Q";
+    check.pin_rises = table == "rise_constraint";
+    check.states = std::move(states);
+    return check;
+}
+
+std::vector<CheckDefinition> latch_checks()
+{
+    // transparent with GATE and RESET_B high, cleared with RESET_B low, closed on the falling GATE
+    auto levels = [](int reset_b, int gate, int d) -> Levels {
+        return {{"RESET_B", reset_b}, {"GATE", gate}, {"D", d}};
+    };
+    CheckState transparent_0{{levels(1, 1, 0)}, 0};
+    CheckState transparent_1{{levels(1, 1, 1)}, 1};
+    CheckState cleared{{levels(0, 1, 1)}, 0};
+    CheckState closed_0_d_1{{levels(1, 1, 0), {{"GATE", 0}}, {{"D", 1}}}, 0};
+    CheckState closed_1_d_0{{levels(1, 1, 1), {{"GATE", 0}}, {{"D", 0}}}, 1};
+    CheckState closed_1_d_1{{levels(1, 1, 1), {{"GATE", 0}}}, 1};
+
+    return {
+        define("D", "GATE", "setup_falling", "rise_constraint", {transparent_0}),
+        define("D", "GATE", "setup_falling", "fall_constraint", {transparent_1}),
+        define("D", "GATE", "hold_falling", "rise_constraint", {transparent_0}),
+        define("D", "GATE", "hold_falling", "fall_constraint", {transparent_1}),
+        define("RESET_B", "GATE", "recovery_falling", "rise_constraint", {cleared}),
+        define("RESET_B", "GATE", "removal_falling", "rise_constraint", {cleared}),
+        define("GATE", "GATE", "min_pulse_width", "rise_constraint", {closed_0_d_1, closed_1_d_0}),
+        define("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", {closed_1_d_1, closed_1_d_0}),
+    };
+}
+
+std::vector<std::string> subckt_ports(const std::string &subckt, const std::string &cell)
+{
+    std::istringstream in(subckt);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::vector<std::string> words = split_words(line);
+        if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == cell)
+            return std::vector<std::string>(words.begin() + 2, words.end());
+    }
+    throw InputError("no subcircuit " + cell + " in the netlist");
+}
+
+std::string pwl(const std::vector<std::pair<double, double>> &points, double vdd)
+{
+    std::string text;
+    for (auto &[time, level] : points)
+        text += (text.empty() ? "" : " ") + spice_number(time) + " " + spice_number(level * vdd);
+    return "pwl(" + text + ")";
+}
+
+std::string fill(std::string text, const std::map<std::string, std::string> &values)
+{
+    for (auto &[key, value] : values)
+        text = replace_all(text, "{{" + key + "}}", value);
+    size_t left = text.find("{{");
+    if (left != std::string::npos)
+        throw InputError("decks/constraint_check.sp: nothing fills " + text.substr(left, text.find("}}", left) + 2 - left));
+    return text;
+}
+
+double ramp_of(double slew_ns) { return slew_ns * 1e-9 / slew_share; }
+
+struct Planned {
+    size_t check = 0;
+    size_t state = 0;
+    enum Kind { above, below, reference } kind = above;
+};
+
+}
+
+Criterion criterion_of(const std::string &timing_type)
+{
+    if (starts_with(timing_type, "setup_") || starts_with(timing_type, "recovery_"))
+        return Criterion::capture;
+    if (starts_with(timing_type, "hold_") || starts_with(timing_type, "removal_"))
+        return Criterion::keep;
+    if (timing_type == "min_pulse_width")
+        return Criterion::pulse;
+    throw InputError("no pass criterion for timing type " + timing_type);
+}
+
+double spice_value(const std::string &text)
+{
+    const char *begin = text.c_str();
+    char *end = nullptr;
+    double value = std::strtod(begin, &end);
+    if (end == begin)
+        throw InputError("'" + text + "' is not a number");
+    std::string suffix = lower(end);
+    static const std::vector<std::pair<std::string, double>> scales = {
+        {"meg", 1e6}, {"mil", 25.4e-6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3},
+        {"u", 1e-6},  {"n", 1e-9},      {"p", 1e-12}, {"f", 1e-15}, {"a", 1e-18},
+    };
+    double scale = 1;
+    for (auto &[name, factor] : scales)
+        if (starts_with(suffix, name)) {
+            scale = factor;
+            suffix = suffix.substr(name.size());
+            break;
+        }
+    // a unit may follow the scale, as in 20ps
+    for (char c : suffix)
+        if (!std::isalpha(static_cast<unsigned char>(c)))
+            throw InputError("'" + text + "' is not a number");
+    if (!std::isfinite(value * scale))
+        throw InputError("'" + text + "' is not a number");
+    return value * scale;
+}
+
+DeckTiming read_deck_timing(const std::string &deck_text)
+{
+    std::map<std::string, double> found;
+    std::istringstream in(deck_text);
+    std::string line;
+    bool in_param = false;
+    while (std::getline(in, line)) {
+        std::string text = trim(line);
+        std::string head = lower(text.substr(0, 6));
+        if (head == ".param")
+            text = text.substr(6);
+        else if (in_param && starts_with(text, "+"))
+            text = text.substr(1);
+        else {
+            in_param = false;
+            continue;
+        }
+        in_param = true;
+        for (auto &word : split_words(text)) {
+            size_t equals = word.find('=');
+            if (equals == std::string::npos)
+                throw InputError("decks/constraint_check.sp: '" + word + "' in a .param line is not name=value");
+            found[lower(word.substr(0, equals))] = spice_value(word.substr(equals + 1));
+        }
+    }
+
+    DeckTiming timing;
+    std::vector<std::pair<const char *, double *>> wanted = {
+        {"check_step_hold", &timing.step_hold}, {"check_step_edge", &timing.step_edge},
+        {"check_half_period", &timing.half_period}, {"check_settle", &timing.settle},
+        {"check_reference", &timing.reference}, {"check_clearance", &timing.clearance},
+        {"check_sample", &timing.sample}, {"check_tail", &timing.tail}, {"check_load", &timing.load},
+    };
+    for (auto &[name, slot] : wanted) {
+        auto entry = found.find(name);
+        if (entry == found.end() || !(entry->second > 0))
+            throw InputError(std::string("decks/constraint_check.sp: no positive .param ") + name);
+        *slot = entry->second;
+    }
+    if (timing.settle > timing.half_period || timing.step_edge >= timing.step_hold)
+        throw InputError("decks/constraint_check.sp: the settle window or the step edge is too long");
+    return timing;
+}
+
+std::vector<CheckDefinition> check_definitions(const std::string &cell)
+{
+    if (cell == "sg13g2_inv_1")
+        return {};
+    if (cell == "sg13g2_dlhrq_1")
+        return latch_checks();
+    throw InputError("no constraint checks are defined for cell " + cell);
+}
+
+void check_start(const TrialWave &wave, int stored, double vdd, const std::string &what)
+{
+    if (!std::isfinite(wave.start) || std::fabs(wave.start - stored * vdd) > rail_limit * vdd)
+        throw RunError(what + ": the output is at " + std::to_string(wave.start) + " V before the trial, not at "
+                       + std::to_string(stored * vdd) + " V");
+}
+
+bool passes(Criterion criterion, const TrialWave &wave, int stored, double vdd, double reference_delay)
+{
+    int target = criterion == Criterion::keep ? stored : 1 - stored;
+    double rail = target * vdd;
+    for (double level : {wave.high, wave.low, wave.final})
+        if (!std::isfinite(level) || std::fabs(level - rail) > rail_limit * vdd)
+            return false;
+    if (criterion == Criterion::keep)
+        return true;
+    if (!(reference_delay > 0))
+        throw InputError("a capture or pulse trial needs a positive reference delay");
+    return wave.delay && *wave.delay <= delay_limit * reference_delay;
+}
+
+double reference_offset(const DeckTiming &timing, Criterion criterion, double pin_ramp, double related_ramp)
+{
+    if (criterion == Criterion::capture)
+        return std::max(timing.reference, (pin_ramp + related_ramp) / 2 + timing.clearance);
+    if (criterion == Criterion::pulse)
+        return std::max(timing.reference, pin_ramp + timing.clearance);
+    throw InputError("a hold or removal check has no reference trial");
+}
+
+TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check, size_t state, double pin_ramp,
+                          double related_ramp, double offset)
+{
+    if (state >= check.states.size() || check.states[state].steps.empty())
+        throw InputError(check.name.text() + ": no state " + std::to_string(state));
+    if (!(pin_ramp > 0) || !(related_ramp > 0))
+        throw InputError(check.name.text() + ": ramps must be positive");
+    const std::vector<Levels> &steps = check.states[state].steps;
+
+    // the state's steps, each held for a step time
+    TrialLayout layout;
+    std::map<std::string, int> level;
+    for (auto &[pin, value] : steps[0]) {
+        layout.waves.push_back({pin, {{0.0, static_cast<double>(value)}}});
+        level[pin] = value;
+    }
+    auto wave_of = [&](const std::string &pin) -> std::vector<std::pair<double, double>> & {
+        for (auto &entry : layout.waves)
+            if (entry.first == pin)
+                return entry.second;
+        throw InputError(check.name.text() + ": the first step does not set " + pin);
+    };
+    for (size_t k = 1; k < steps.size(); ++k)
+        for (auto &[pin, value] : steps[k]) {
+            auto &wave = wave_of(pin);
+            if (level[pin] == value)
+                continue;
+            double at = static_cast<double>(k) * timing.step_hold;
+            wave.push_back({at, static_cast<double>(level[pin])});
+            wave.push_back({at + timing.step_edge, static_cast<double>(value)});
+            level[pin] = value;
+        }
+    double start = static_cast<double>(steps.size()) * timing.step_hold;
+    layout.trial_start = start;
+
+    const std::string &pin = check.name.pin;
+    double from = check.pin_rises ? 0 : 1, to = 1 - from;
+    auto &pin_wave = wave_of(pin);
+    if (level[pin] != from)
+        throw InputError(check.name.text() + ": " + pin + " is not at " + std::to_string(int(from)) + " before its edge");
+
+    double last = 0;
+    Criterion criterion = criterion_of(check.name.timing_type);
+    if (criterion == Criterion::pulse) {
+        double lead = start + pin_ramp / 2;
+        double trail = lead + offset;
+        if (offset <= 0) {
+            // no 50% crossing at all
+            last = start + pin_ramp;
+        } else if (offset > pin_ramp) {
+            pin_wave.insert(pin_wave.end(), {{start, from}, {start + pin_ramp, to}, {trail - pin_ramp / 2, to},
+                                             {trail + pin_ramp / 2, from}});
+            last = trail + pin_ramp / 2;
+        } else {
+            // a pulse shorter than its ramp turns back on the same slope, keeping its 50% points the width apart
+            double peak = from + (to - from) * (0.5 + offset / (2 * pin_ramp));
+            pin_wave.insert(pin_wave.end(), {{start, from}, {lead + offset / 2, peak}, {trail + pin_ramp / 2, from}});
+            last = trail + pin_ramp / 2;
+        }
+        layout.window_end = last + timing.half_period;
+        layout.window_start = layout.window_end - timing.settle;
+    } else {
+        const std::string &related = check.name.related_pin;
+        bool rises = related_rises(check.name.timing_type);
+        double related_from = rises ? 0 : 1;
+        auto &related_wave = wave_of(related);
+        if (level[related] != related_from)
+            throw InputError(check.name.text() + ": " + related + " is not at " + std::to_string(int(related_from))
+                             + " before its edge");
+
+        // setup and recovery put the constrained edge first, hold and removal the related edge
+        bool first = criterion == Criterion::capture;
+        double related_mid = start + std::max(related_ramp / 2, first ? offset + pin_ramp / 2 : pin_ramp / 2 - offset);
+        double pin_mid = first ? related_mid - offset : related_mid + offset;
+        pin_wave.insert(pin_wave.end(), {{pin_mid - pin_ramp / 2, from}, {pin_mid + pin_ramp / 2, to}});
+        related_wave.insert(related_wave.end(),
+                            {{related_mid - related_ramp / 2, related_from}, {related_mid + related_ramp / 2, 1 - related_from}});
+        last = std::max(pin_mid + pin_ramp / 2, related_mid + related_ramp / 2);
+        layout.window_end = last + timing.half_period;
+        layout.window_start = first ? layout.window_end - timing.settle : start;
+    }
+    layout.stop = layout.window_end + timing.tail;
+
+    for (auto &[name, wave] : layout.waves)
+        for (size_t k = 1; k < wave.size(); ++k)
+            if (!(wave[k].first > wave[k - 1].first))
+                throw InputError(check.name.text() + ": the waveform of " + name + " does not move forward in time");
+    return layout;
+}
+
+bool PointResult::passes_above() const
+{
+    return !states.empty() && std::all_of(states.begin(), states.end(), [](auto &state) { return state.above; });
+}
+
+bool PointResult::fails_below() const
+{
+    return std::any_of(states.begin(), states.end(), [](auto &state) { return !state.below; });
+}
+
+std::vector<PointResult> check_cell(Runner &runner, const LibertyGroup &library, const CheckRequest &request)
+{
+    std::vector<CheckDefinition> checks = check_definitions(request.cell);
+
+    // the library must hold exactly the tables that are checked
+    std::set<std::string> expected;
+    for (auto &check : checks) {
+        check.name.cell = request.cell;
+        expected.insert(check.name.text());
+    }
+    for (auto &name : constraint_tables_of(library, request.cell))
+        if (!expected.count(name.text()))
+            throw InputError(library.source + ": " + name.text() + " is written but has no check");
+    if (checks.empty())
+        return {};
+    return check_tables(runner, library, request, checks);
+}
+
+std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
+                                      std::vector<CheckDefinition> checks)
+{
+    const Corner &corner = request.corner;
+    double vdd = corner.vdd;
+    if (checks.empty())
+        throw InputError(request.cell + ": no constraint tables to check");
+    for (auto &check : checks)
+        check.name.cell = request.cell;
+
+    std::string deck_text = read_text(request.deck);
+    DeckTiming timing = read_deck_timing(deck_text);
+    std::vector<std::string> ports = subckt_ports(request.subckt, request.cell);
+    std::string port_list;
+    for (auto &port : ports)
+        port_list += (port_list.empty() ? "" : " ") + port;
+
+    std::vector<PointResult> points;
+    std::vector<Deck> decks;
+    std::vector<Planned> plan;
+    std::vector<std::pair<double, double>> ramps;
+    for (size_t c = 0; c < checks.size(); ++c) {
+        const CheckDefinition &check = checks[c];
+        ConstraintTableRead table = find_constraint_table(library, check.name);
+        Criterion criterion = criterion_of(check.name.timing_type);
+        bool pulse = criterion == Criterion::pulse;
+        if (pulse != table.index2.empty())
+            throw InputError(library.source + ": " + check.name.text() + " has "
+                             + (pulse ? "two indices" : "one index"));
+        size_t column = pulse ? 0 : request.column;
+        if (request.row >= table.index1.size() || (!pulse && column >= table.index2.size()))
+            throw InputError(library.source + ": " + check.name.text() + " has no point "
+                             + std::to_string(request.row) + "," + std::to_string(request.column));
+
+        PointResult point;
+        point.name = check.name;
+        point.row = request.row;
+        point.column = column;
+        point.pin_slew = table.index1[request.row];
+        point.related_slew = pulse ? point.pin_slew : table.index2[column];
+        point.written = table.values[request.row][column];
+        point.states.resize(check.states.size());
+        points.push_back(point);
+
+        double pin_ramp = ramp_of(point.pin_slew), related_ramp = ramp_of(point.related_slew);
+        ramps.push_back({pin_ramp, related_ramp});
+        for (size_t s = 0; s < check.states.size(); ++s) {
+            std::vector<std::pair<Planned::Kind, double>> trials = {
+                {Planned::above, point.written * 1e-9 + check_margin},
+                {Planned::below, point.written * 1e-9 - check_margin},
+            };
+            if (criterion != Criterion::keep)
+                trials.push_back({Planned::reference, reference_offset(timing, criterion, pin_ramp, related_ramp)});
+
+            for (auto &[kind, offset] : trials) {
+                TrialLayout layout = lay_out_trial(timing, check, s, pin_ramp, related_ramp, offset);
+                std::set<std::string> driven;
+                std::string sources;
+                for (auto &[pin, wave] : layout.waves) {
+                    if (std::find(ports.begin(), ports.end(), pin) == ports.end())
+                        throw InputError(check.name.text() + ": " + pin + " is not a port of the subcircuit");
+                    driven.insert(pin);
+                    sources += "V" + pin + " " + pin + " 0 " + pwl(wave, vdd) + "\n";
+                }
+                for (auto &port : ports)
+                    if (port != "VDD" && port != "VSS" && port != check.output && !driven.count(port))
+                        throw InputError(check.name.text() + ": port " + port + " is not driven");
+
+                const char *kind_name = kind == Planned::above ? "above" : kind == Planned::below ? "below" : "reference";
+                std::string label = request.cell + " " + check.name.pin + " " + check.name.timing_type + " "
+                                    + check.name.table + " state " + std::to_string(s) + " " + kind_name + " "
+                                    + corner.name;
+                Deck deck;
+                deck.label = "check " + label;
+                deck.tstep = time_step;
+                deck.required = {"check_start", "check_high", "check_low", "check_final"};
+                deck.optional = {"check_delay"};
+                deck.text = fill(deck_text, {
+                    {"title", "* haste check-constraints " + label + ", offset " + spice_number(offset)},
+                    {"corner", corner_header(corner)},
+                    {"subckt", request.subckt},
+                    {"ports", port_list},
+                    {"cell", request.cell},
+                    {"vdd", spice_number(vdd)},
+                    {"sources", sources},
+                    {"output", lower(check.output)},
+                    {"stop", spice_number(layout.stop)},
+                    {"sample", spice_number(layout.trial_start - timing.sample)},
+                    {"window_start", spice_number(layout.window_start)},
+                    {"window_end", spice_number(layout.window_end)},
+                    {"pin", lower(check.name.pin)},
+                    {"pin_level", spice_number(0.5 * vdd)},
+                    {"pin_edge", check.pin_rises ? "rise" : "fall"},
+                    {"trial_start", spice_number(layout.trial_start)},
+                    {"output_level", spice_number(0.5 * vdd)},
+                });
+                decks.push_back(deck);
+                plan.push_back({c, s, kind});
+            }
+        }
+    }
+
+    std::vector<Measurement> measured = runner.run(decks, request.cell + " constraint check " + corner.name);
+    std::vector<TrialWave> waves;
+    for (size_t k = 0; k < measured.size(); ++k) {
+        TrialWave wave;
+        wave.start = measured[k].at("check_start");
+        wave.high = measured[k].at("check_high");
+        wave.low = measured[k].at("check_low");
+        wave.final = measured[k].at("check_final");
+        if (measured[k].has("check_delay"))
+            wave.delay = measured[k].at("check_delay");
+        const CheckDefinition &check = checks[plan[k].check];
+        check_start(wave, check.states[plan[k].state].stored, vdd, decks[k].label);
+        waves.push_back(wave);
+    }
+
+    // reference delays first; a reference trial that does not switch fails the run
+    for (size_t k = 0; k < plan.size(); ++k) {
+        if (plan[k].kind != Planned::reference)
+            continue;
+        const CheckDefinition &check = checks[plan[k].check];
+        int stored = check.states[plan[k].state].stored;
+        TrialWave wave = waves[k];
+        if (!wave.delay || !(*wave.delay > 0))
+            throw RunError(decks[k].label + ": the output does not switch at the reference offset");
+        if (!passes(criterion_of(check.name.timing_type), wave, stored, vdd, *wave.delay))
+            throw RunError(decks[k].label + ": the output does not settle at the other rail at the reference offset");
+        points[plan[k].check].states[plan[k].state].reference = *wave.delay;
+    }
+    for (size_t k = 0; k < plan.size(); ++k) {
+        if (plan[k].kind == Planned::reference)
+            continue;
+        const CheckDefinition &check = checks[plan[k].check];
+        StateVerdict &verdict = points[plan[k].check].states[plan[k].state];
+        Criterion criterion = criterion_of(check.name.timing_type);
+        double reference = verdict.reference.value_or(0.0);
+        bool pass = passes(criterion, waves[k], check.states[plan[k].state].stored, vdd, reference);
+        if (plan[k].kind == Planned::above) {
+            verdict.above = pass;
+            verdict.delay_above = waves[k].delay;
+        } else {
+            verdict.below = pass;
+            verdict.delay_below = waves[k].delay;
+        }
+    }
+    return points;
+}
+
+std::string describe(const PointResult &point)
+{
+    auto ps = [](std::optional<double> seconds) {
+        if (!seconds)
+            return std::string("none");
+        std::ostringstream out;
+        out.precision(1);
+        out << std::fixed << *seconds * 1e12;
+        return out.str();
+    };
+    std::ostringstream out;
+    out << point.name.cell << " " << point.name.pin << " " << point.name.timing_type << " " << point.name.table
+        << " at " << point.pin_slew;
+    if (point.name.timing_type != "min_pulse_width")
+        out << "/" << point.related_slew;
+    out << " ns: written " << point.written << " ns, +0.5 ps " << (point.passes_above() ? "passes" : "FAILS")
+        << ", -0.5 ps " << (point.fails_below() ? "fails" : "PASSES") << (point.ok() ? "" : ", WRONG");
+    for (size_t s = 0; s < point.states.size(); ++s) {
+        const StateVerdict &state = point.states[s];
+        out << "\n    state " << s << ": +0.5 ps " << (state.above ? "pass" : "fail") << ", -0.5 ps "
+            << (state.below ? "pass" : "fail");
+        if (state.reference)
+            out << ", delay " << ps(state.delay_above) << " / " << ps(state.delay_below) << " ps against "
+                << ps(state.reference) << " ps reference";
+    }
+    return out.str();
+}
+
+}

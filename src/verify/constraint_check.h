@@ -1,0 +1,134 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "core/config.h"
+#include "spice/runner.h"
+#include "verify/liberty_reader.h"
+
+namespace haste::verify {
+
+// written value plus and minus this must pass and fail
+constexpr double check_margin = 0.5e-12;
+
+// the pass criteria of doc/method.rst
+constexpr double rail_limit = 0.1;    // of vdd
+constexpr double delay_limit = 1.1;   // of the reference delay
+
+// 20% to 80% of a straight ramp
+constexpr double slew_share = 0.6;
+
+enum class Criterion { capture, keep, pulse };
+
+Criterion criterion_of(const std::string &timing_type);
+
+// timing and load named in decks/constraint_check.sp, in seconds and farads
+struct DeckTiming {
+    double step_hold = 0;
+    double step_edge = 0;
+    double half_period = 0;
+    double settle = 0;
+    double reference = 0;
+    double clearance = 0;
+    double sample = 0;
+    double tail = 0;
+    double load = 0;
+};
+
+DeckTiming read_deck_timing(const std::string &deck_text);
+
+// a SPICE number with an optional scale suffix, such as 20p or 1.5meg
+double spice_value(const std::string &text);
+
+// input levels set together; the first step sets every input
+using Levels = std::vector<std::pair<std::string, int>>;
+
+struct CheckState {
+    std::vector<Levels> steps;
+    int stored = 0;                   // output level that the steps leave
+};
+
+struct CheckDefinition {
+    TableName name;                   // cell left empty
+    std::string output;
+    bool pin_rises = false;           // constrained edge, or the leading edge of a pulse
+    std::vector<CheckState> states;   // the written value is the largest over these
+};
+
+// the checks of a cell; empty for a cell without constraints, an error for an unknown cell
+std::vector<CheckDefinition> check_definitions(const std::string &cell);
+
+// output levels of one trial in volts, and the delay in seconds
+struct TrialWave {
+    double start = 0;                 // just before the trial's first edge
+    double high = 0;                  // over the judged window
+    double low = 0;
+    double final = 0;                 // at the end of the window
+    std::optional<double> delay;      // constrained (or leading) edge to the output's first crossing
+};
+
+// the output must start within the rail limit of the stored level, else the state was not set up
+void check_start(const TrialWave &wave, int stored, double vdd, const std::string &what);
+
+bool passes(Criterion criterion, const TrialWave &wave, int stored, double vdd, double reference_delay);
+
+// piecewise-linear inputs of one trial and its measurement times, in seconds and fractions of vdd
+struct TrialLayout {
+    std::vector<std::pair<std::string, std::vector<std::pair<double, double>>>> waves;
+    double trial_start = 0;
+    double window_start = 0;
+    double window_end = 0;
+    double stop = 0;
+};
+
+// offset is constrained minus related 50% point for setup and recovery, its reverse for hold and removal,
+// and the 50% to 50% width for a pulse; ramps are whole 0 to vdd times
+TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check, size_t state, double pin_ramp,
+                          double related_ramp, double offset);
+
+double reference_offset(const DeckTiming &timing, Criterion criterion, double pin_ramp, double related_ramp);
+
+struct StateVerdict {
+    bool above = false;               // passes at written + margin
+    bool below = false;               // passes at written - margin
+    std::optional<double> reference;  // s
+    std::optional<double> delay_above;
+    std::optional<double> delay_below;
+};
+
+struct PointResult {
+    TableName name;
+    size_t row = 0;
+    size_t column = 0;
+    double pin_slew = 0;              // ns
+    double related_slew = 0;          // ns; the pin's own for a pulse
+    double written = 0;               // ns
+    std::vector<StateVerdict> states;
+
+    bool passes_above() const;        // every state passes
+    bool fails_below() const;         // some state fails
+    bool ok() const { return passes_above() && fails_below(); }
+};
+
+struct CheckRequest {
+    Corner corner;
+    std::string cell;
+    std::string subckt;               // the netlist that holds the cell's subcircuit
+    fs::path deck;                    // decks/constraint_check.sp
+    size_t row = 0;
+    size_t column = 0;
+};
+
+// every constraint table that the cell's checks name, at one grid point; the library must hold exactly those
+std::vector<PointResult> check_cell(Runner &runner, const LibertyGroup &library, const CheckRequest &request);
+
+// the given checks only, at one grid point
+std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
+                                      std::vector<CheckDefinition> checks);
+
+std::string describe(const PointResult &point);
+
+}

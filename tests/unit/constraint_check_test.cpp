@@ -1,0 +1,332 @@
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include "core/error.h"
+#include "core/text.h"
+#include "kit/kit.h"
+#include "spice/runner.h"
+#include "verify/constraint_check.h"
+#include "verify/liberty_reader.h"
+
+using namespace haste;
+using namespace haste::verify;
+
+namespace {
+
+const fs::path source = HASTE_SOURCE_DIR;
+
+fs::path cases() { return source / "tests/cases/constraint_check"; }
+
+std::string written_text() { return read_text(cases() / "setup_written.lib"); }
+
+TableName setup_rise() { return {"sg13g2_dlhrq_1", "D", "GATE", "setup_falling", "rise_constraint"}; }
+
+const double vdd = 1.2;
+const double tiny = 1e-6;
+
+TrialWave settled(double level, std::optional<double> delay = std::nullopt)
+{
+    TrialWave wave;
+    wave.start = 0;
+    wave.high = wave.low = wave.final = level;
+    wave.delay = delay;
+    return wave;
+}
+
+// the time at which a piecewise-linear wave first crosses half of vdd
+double half_crossing(const std::vector<std::pair<double, double>> &wave, size_t from = 0)
+{
+    for (size_t k = from + 1; k < wave.size(); ++k) {
+        double a = wave[k - 1].second - 0.5, b = wave[k].second - 0.5;
+        if (a * b < 0 || b == 0)
+            return wave[k - 1].first + (wave[k].first - wave[k - 1].first) * a / (a - b);
+    }
+    return -1;
+}
+
+const std::vector<std::pair<double, double>> &wave_of(const TrialLayout &layout, const std::string &pin)
+{
+    for (auto &entry : layout.waves)
+        if (entry.first == pin)
+            return entry.second;
+    throw std::runtime_error("no wave for " + pin);
+}
+
+CheckDefinition definition(const std::string &pin, const std::string &type, const std::string &table)
+{
+    for (auto &check : check_definitions("sg13g2_dlhrq_1"))
+        if (check.name.pin == pin && check.name.timing_type == type && check.name.table == table)
+            return check;
+    throw std::runtime_error("no definition");
+}
+
+}
+
+TEST(ConstraintCheckLiberty, ReadsTheWrittenSetupTable)
+{
+    LibertyGroup library = read_liberty(cases() / "setup_written.lib");
+    ConstraintTableRead table = find_constraint_table(library, setup_rise());
+    ASSERT_EQ(table.index1.size(), 4u);
+    ASSERT_EQ(table.index2.size(), 4u);
+    EXPECT_DOUBLE_EQ(table.index1[1], 0.51636);
+    EXPECT_DOUBLE_EQ(table.values[0][0], 0.0989);
+    EXPECT_DOUBLE_EQ(table.values[3][3], 0.2937);
+    TableName fall = setup_rise();
+    fall.table = "fall_constraint";
+    EXPECT_DOUBLE_EQ(find_constraint_table(library, fall).values[0][1], -0.0506);
+    EXPECT_EQ(constraint_tables_of(library, "sg13g2_dlhrq_1").size(), 2u);
+}
+
+TEST(ConstraintCheckLiberty, ReadsAOneIndexTable)
+{
+    std::string text = R"(library (l) {
+  time_unit : "1ns";
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  cell (c) {
+    pin (GATE) {
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.08, 0.2, 0.4, 0.7" );
+        }
+      }
+    }
+  }
+})";
+    LibertyGroup library = parse_liberty(text, "inline");
+    ConstraintTableRead table = find_constraint_table(library, {"c", "GATE", "GATE", "min_pulse_width", "rise_constraint"});
+    EXPECT_TRUE(table.index2.empty());
+    ASSERT_EQ(table.values.size(), 4u);
+    EXPECT_DOUBLE_EQ(table.values[2][0], 0.4);
+
+    std::string short_row = replace_all(text, "0.08, 0.2, 0.4, 0.7", "0.08, 0.2, 0.4");
+    EXPECT_THROW(find_constraint_table(parse_liberty(short_row, "inline"),
+                                       {"c", "GATE", "GATE", "min_pulse_width", "rise_constraint"}),
+                 InputError);
+}
+
+TEST(ConstraintCheckLiberty, MissingFileFails)
+{
+    EXPECT_THROW(read_liberty(cases() / "no_such_file.lib"), InputError);
+}
+
+TEST(ConstraintCheckLiberty, MissingGroupFails)
+{
+    LibertyGroup library = read_liberty(cases() / "setup_written.lib");
+    TableName hold = setup_rise();
+    hold.timing_type = "hold_falling";
+    EXPECT_THROW(find_constraint_table(library, hold), InputError);
+    TableName other_cell = setup_rise();
+    other_cell.cell = "sg13g2_dfrbp_1";
+    EXPECT_THROW(find_constraint_table(library, other_cell), InputError);
+    TableName other_related = setup_rise();
+    other_related.related_pin = "RESET_B";
+    EXPECT_THROW(find_constraint_table(library, other_related), InputError);
+
+    std::string text = written_text();
+    size_t begin = text.find("        fall_constraint");
+    size_t end = text.find("        }\n", begin) + 10;
+    std::string no_fall = text.substr(0, begin) + text.substr(end);
+    TableName fall = setup_rise();
+    fall.table = "fall_constraint";
+    EXPECT_NO_THROW(find_constraint_table(parse_liberty(no_fall, "no_fall"), setup_rise()));
+    EXPECT_THROW(find_constraint_table(parse_liberty(no_fall, "no_fall"), fall), InputError);
+
+    // a cell whose checks name groups that the library does not hold fails before any run
+    Config config = load_config(source / "config/haste.toml");
+    CheckRequest request;
+    request.corner = config.corner("typ_1p20V_125C");
+    request.cell = "sg13g2_dlhrq_1";
+    request.deck = source / "decks/constraint_check.sp";
+    config.build = fs::temp_directory_path() / ("haste_check_missing_" + std::to_string(::getpid()));
+    Runner runner(config);
+    EXPECT_THROW(check_cell(runner, library, request), InputError);
+    fs::remove_all(config.build);
+}
+
+TEST(ConstraintCheckLiberty, GarbledTableFails)
+{
+    std::string text = written_text();
+    std::vector<std::pair<std::string, std::string>> garbles = {
+        {"\"0.0989, 0.0934, 0.1405, 0.2288\"", "\"0.0989, 0.0934, 0.1405\""},
+        {"\"0.0989, 0.0934, 0.1405, 0.2288\"", "\"0.0989, 0.0934, x, 0.2288\""},
+        {"\"0.0989, 0.0934, 0.1405, 0.2288\", \\\n            \"0.1943, 0.1713, 0.1912, 0.2378\", \\\n",
+         "\"0.0989, 0.0934, 0.1405, 0.2288\", \\\n"},
+        {"index_2 (\"0.0186, 0.51636, 1.263, 2.5074\");\n          values ( \"0.0989",
+         "index_2 (\"0.0186, 1.263, 0.51636, 2.5074\");\n          values ( \"0.0989"},
+        {"time_unit : \"1ns\";", "time_unit : \"1ps\";"},
+        {"variable_1 : constrained_pin_transition;", "variable_1 : related_pin_transition;"},
+        {"\"0.0989, 0.0934, 0.1405, 0.2288\"", "\"0.0989, 0.0934, 0.1405, 0.2288"},
+        {"          index_1 (\"0.0186, 0.51636, 1.263, 2.5074\");\n          index_2 (\"0.0186, 0.51636, 1.263, 2.5074\");\n"
+         "          values ( \"0.0989",
+         "          index_2 (\"0.0186, 0.51636, 1.263, 2.5074\");\n          values ( \"0.0989"},
+    };
+    for (auto &[from, to] : garbles) {
+        ASSERT_NE(text.find(from), std::string::npos) << from;
+        std::string garbled = replace_all(text, from, to);
+        EXPECT_THROW(find_constraint_table(parse_liberty(garbled, "garbled"), setup_rise()), InputError) << to;
+    }
+    EXPECT_THROW(parse_liberty(text.substr(0, text.rfind('}')), "unclosed"), InputError);
+    EXPECT_THROW(parse_liberty(replace_all(text, "timing_type : setup_falling;", "timing_type setup_falling;"), "colon"),
+                 InputError);
+}
+
+TEST(ConstraintCheck, DeckNamesItsTiming)
+{
+    DeckTiming timing = read_deck_timing(read_text(source / "decks/constraint_check.sp"));
+    EXPECT_DOUBLE_EQ(timing.half_period, 2e-9);
+    EXPECT_DOUBLE_EQ(timing.reference, 2e-9);
+    EXPECT_DOUBLE_EQ(timing.settle, 1e-9);
+    EXPECT_DOUBLE_EQ(timing.load, 1e-15);
+    EXPECT_DOUBLE_EQ(timing.step_edge, 20e-12);
+    EXPECT_THROW(read_deck_timing(".param check_step_hold=3n\n"), InputError);
+
+    EXPECT_DOUBLE_EQ(spice_value("20p"), 20e-12);
+    EXPECT_DOUBLE_EQ(spice_value("1.5meg"), 1.5e6);
+    EXPECT_DOUBLE_EQ(spice_value("3ns"), 3e-9);
+    EXPECT_THROW(spice_value("n3"), InputError);
+    EXPECT_THROW(spice_value("3n5"), InputError);
+}
+
+TEST(ConstraintCheck, CriterionOfEachTimingType)
+{
+    EXPECT_EQ(criterion_of("setup_falling"), Criterion::capture);
+    EXPECT_EQ(criterion_of("recovery_rising"), Criterion::capture);
+    EXPECT_EQ(criterion_of("hold_falling"), Criterion::keep);
+    EXPECT_EQ(criterion_of("removal_falling"), Criterion::keep);
+    EXPECT_EQ(criterion_of("min_pulse_width"), Criterion::pulse);
+    EXPECT_THROW(criterion_of("skew_falling"), InputError);
+    EXPECT_TRUE(check_definitions("sg13g2_inv_1").empty());
+    EXPECT_EQ(check_definitions("sg13g2_dlhrq_1").size(), 8u);
+    EXPECT_THROW(check_definitions("sg13g2_dfrbp_1"), InputError);
+}
+
+TEST(ConstraintCheck, CaptureJustPastEachLimit)
+{
+    double reference = 100e-12;
+    for (Criterion criterion : {Criterion::capture, Criterion::pulse}) {
+        // from 0 to vdd
+        EXPECT_TRUE(passes(criterion, settled(0.9 * vdd + tiny, 100e-12), 0, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(0.9 * vdd - tiny, 100e-12), 0, vdd, reference));
+        EXPECT_TRUE(passes(criterion, settled(1.1 * vdd - tiny, 100e-12), 0, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(1.1 * vdd + tiny, 100e-12), 0, vdd, reference));
+        // from vdd to 0
+        EXPECT_TRUE(passes(criterion, settled(0.1 * vdd - tiny, 100e-12), 1, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(0.1 * vdd + tiny, 100e-12), 1, vdd, reference));
+        EXPECT_TRUE(passes(criterion, settled(-0.1 * vdd + tiny, 100e-12), 1, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(-0.1 * vdd - tiny, 100e-12), 1, vdd, reference));
+
+        // delay at most 10% over the reference
+        EXPECT_TRUE(passes(criterion, settled(vdd, 1.1 * reference - 1e-18), 0, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(vdd, 1.1 * reference + 1e-18), 0, vdd, reference));
+        EXPECT_TRUE(passes(criterion, settled(0, 1.1 * reference - 1e-18), 1, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(0, 1.1 * reference + 1e-18), 1, vdd, reference));
+        EXPECT_FALSE(passes(criterion, settled(vdd), 0, vdd, reference));
+        EXPECT_THROW(passes(criterion, settled(vdd, 1e-12), 0, vdd, 0.0), InputError);
+
+        // a dip inside the window fails even when the end is on the rail
+        TrialWave dip = settled(vdd, 100e-12);
+        dip.low = 0.9 * vdd - tiny;
+        EXPECT_FALSE(passes(criterion, dip, 0, vdd, reference));
+    }
+}
+
+TEST(ConstraintCheck, KeepJustPastEachLimit)
+{
+    EXPECT_TRUE(passes(Criterion::keep, settled(0.1 * vdd - tiny), 0, vdd, 0.0));
+    EXPECT_FALSE(passes(Criterion::keep, settled(0.1 * vdd + tiny), 0, vdd, 0.0));
+    EXPECT_TRUE(passes(Criterion::keep, settled(-0.1 * vdd + tiny), 0, vdd, 0.0));
+    EXPECT_FALSE(passes(Criterion::keep, settled(-0.1 * vdd - tiny), 0, vdd, 0.0));
+    EXPECT_TRUE(passes(Criterion::keep, settled(0.9 * vdd + tiny), 1, vdd, 0.0));
+    EXPECT_FALSE(passes(Criterion::keep, settled(0.9 * vdd - tiny), 1, vdd, 0.0));
+    EXPECT_TRUE(passes(Criterion::keep, settled(1.1 * vdd - tiny), 1, vdd, 0.0));
+    EXPECT_FALSE(passes(Criterion::keep, settled(1.1 * vdd + tiny), 1, vdd, 0.0));
+
+    // a glitch that returns to the rail still fails
+    TrialWave glitch = settled(0);
+    glitch.high = 0.1 * vdd + tiny;
+    EXPECT_FALSE(passes(Criterion::keep, glitch, 0, vdd, 0.0));
+
+    TrialWave between = settled(0);
+    between.start = 0.5 * vdd;
+    EXPECT_THROW(check_start(between, 0, vdd, "between"), RunError);
+    between.start = 0.1 * vdd - tiny;
+    EXPECT_NO_THROW(check_start(between, 0, vdd, "low"));
+    EXPECT_THROW(check_start(between, 1, vdd, "low"), RunError);
+}
+
+TEST(ConstraintCheck, TrialEdgesAreTheOffsetApart)
+{
+    DeckTiming timing = read_deck_timing(read_text(source / "decks/constraint_check.sp"));
+    double pin_ramp = 0.0186e-9 / 0.6, related_ramp = 1.263e-9 / 0.6;
+
+    CheckDefinition setup = definition("D", "setup_falling", "rise_constraint");
+    for (double offset : {0.1e-9, -0.2e-9, 3e-9}) {
+        TrialLayout layout = lay_out_trial(timing, setup, 0, pin_ramp, related_ramp, offset);
+        double d = half_crossing(wave_of(layout, "D")), gate = half_crossing(wave_of(layout, "GATE"));
+        EXPECT_NEAR(gate - d, offset, 1e-15);
+        EXPECT_GE(wave_of(layout, "D")[1].first, layout.trial_start - 1e-15);
+        EXPECT_NEAR(layout.window_end - layout.window_start, 1e-9, 1e-15);
+    }
+
+    CheckDefinition hold = definition("D", "hold_falling", "fall_constraint");
+    TrialLayout layout = lay_out_trial(timing, hold, 0, pin_ramp, related_ramp, -0.05e-9);
+    EXPECT_NEAR(half_crossing(wave_of(layout, "D")) - half_crossing(wave_of(layout, "GATE")), -0.05e-9, 1e-15);
+    EXPECT_NEAR(layout.window_start, layout.trial_start, 1e-15);
+    EXPECT_NEAR(wave_of(layout, "D").back().second, 0.0, 0.0);
+
+    // a pulse wider and narrower than its ramp, after the steps that store the opposite of D
+    CheckDefinition pulse = definition("GATE", "min_pulse_width", "rise_constraint");
+    double ramp = 0.51636e-9 / 0.6;
+    for (double width : {2 * ramp, 0.4 * ramp}) {
+        TrialLayout trial = lay_out_trial(timing, pulse, 0, ramp, ramp, width);
+        const auto &gate = wave_of(trial, "GATE");
+        size_t first = gate.size() - (width > ramp ? 4 : 3);
+        double lead = half_crossing(gate, first);
+        size_t peak = first + (width > ramp ? 2 : 1);
+        EXPECT_NEAR(half_crossing(gate, peak) - lead, width, 1e-15);
+        EXPECT_NEAR(trial.trial_start, 3 * timing.step_hold, 1e-15);
+    }
+}
+
+// the real setup value at the smallest slews passes, and its double and its negative are caught
+TEST(SpiceConstraintCheck, DoubledOrNegatedSetupIsCaught)
+{
+    Config config = load_config(source / "config/haste.toml");
+    config.build = fs::temp_directory_path() / ("haste_spice_constraint_check_" + std::to_string(::getpid()));
+    config.jobs = 2;
+    Kit kit = read_kit(load_config(source / "config/haste.toml"));
+    Runner runner(config);
+
+    CheckRequest request;
+    request.corner = config.corner("typ_1p20V_125C");
+    request.cell = "sg13g2_dlhrq_1";
+    request.subckt = kit.cell("sg13g2_dlhrq_1").subckt;
+    request.deck = source / "decks/constraint_check.sp";
+    CheckDefinition setup = definition("D", "setup_falling", "rise_constraint");
+
+    auto run = [&](const char *name) {
+        auto results = check_tables(runner, read_liberty(cases() / name), request, {setup});
+        EXPECT_EQ(results.size(), 1u);
+        return results.at(0);
+    };
+    PointResult written = run("setup_written.lib");
+    PointResult doubled = run("setup_doubled.lib");
+    PointResult negated = run("setup_negated.lib");
+    fs::remove_all(config.build);
+
+    EXPECT_DOUBLE_EQ(written.written, 0.0989);
+    EXPECT_TRUE(written.ok()) << describe(written);
+    EXPECT_DOUBLE_EQ(doubled.written, 2 * 0.0989);
+    EXPECT_TRUE(doubled.passes_above());
+    EXPECT_FALSE(doubled.fails_below()) << describe(doubled);
+    EXPECT_DOUBLE_EQ(negated.written, -0.0989);
+    EXPECT_FALSE(negated.passes_above()) << describe(negated);
+    EXPECT_FALSE(negated.ok());
+}
