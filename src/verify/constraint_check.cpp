@@ -369,7 +369,6 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
     std::vector<PointResult> points;
     std::vector<Deck> decks;
     std::vector<Planned> plan;
-    std::vector<std::pair<double, double>> ramps;
     for (size_t c = 0; c < checks.size(); ++c) {
         const CheckDefinition &check = checks[c];
         ConstraintTableRead table = find_constraint_table(library, check.name);
@@ -394,7 +393,6 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
         points.push_back(point);
 
         double pin_ramp = ramp_of(point.pin_slew), related_ramp = ramp_of(point.related_slew);
-        ramps.push_back({pin_ramp, related_ramp});
         for (size_t s = 0; s < check.states.size(); ++s) {
             std::vector<std::pair<Planned::Kind, double>> trials = {
                 {Planned::above, point.written * 1e-9 + check_margin},
