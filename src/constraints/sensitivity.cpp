@@ -135,12 +135,19 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
         }
     }
 
-    auto margin = [&](const Point &point, const TrialValues &trial, const TrialValues *reference) {
-        std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name;
+    auto margin = [&](const Point &point, const TrialValues &trial, const TrialValues *reference,
+                      const std::string &device) {
+        std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name + " " + device;
         if (point.check == Check::keep)
             return keep_margin(trial, vdd, what);
         if (!reference || !reference->delay)
             throw RunError(what + ": the reference trial gave no delay");
+        // past a capture cliff the output never switches, and the delay margin has no value to difference
+        int rail = 1 - start_rail(trial, vdd, what);
+        if (distance_from_rail(trial, rail, vdd) > rail_fraction * vdd)
+            throw RunError(what + ": under a " + spice_number(sensitivity_step * 1e3)
+                           + " mV shift the output no longer switches at the bisected offset, so the delay margin "
+                             "has no central difference there");
         return delay_margin(trial, *reference->delay, what);
     };
 
@@ -179,9 +186,9 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
             double per_ns = (later - earlier) / (2 * offset_step * 1e9);
             std::map<std::string, double> device_slopes;
             for (auto *device : devices) {
-                double upper = margin(*point, values[next], timed ? &values[next + 1] : nullptr);
+                double upper = margin(*point, values[next], timed ? &values[next + 1] : nullptr, device->name);
                 next += timed ? 2 : 1;
-                double lower = margin(*point, values[next], timed ? &values[next + 1] : nullptr);
+                double lower = margin(*point, values[next], timed ? &values[next + 1] : nullptr, device->name);
                 next += timed ? 2 : 1;
                 double per_volt = (upper - lower) / (2 * sensitivity_step);
                 device_slopes[device->name] = implicit_slope(per_volt, per_ns, what + " " + device->name);
