@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare check-constraints reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -44,6 +44,8 @@ FRESH ?= $(shell $(HASTE) list fresh-corners)
 AGED ?= $(shell $(HASTE) list aged-corners)
 endif
 BASE := typ_1p20V_125C
+# the independent constraint check's deck makes no table
+DECKS := $(filter-out decks/constraint_check.sp,$(wildcard decks/*.sp))
 SAMPLE_CELLS := $(filter-out $(CELLS),sg13g2_inv_1 sg13g2_dlhrq_1)
 
 build/kit.json: config/haste.toml signoff/haste.limits.toml | $(HASTE)
@@ -60,8 +62,9 @@ endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call cell_rules,$(cell),$(corner)))))
 
 define fresh_rules
-build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(wildcard decks/*.sp) $(HASTE)
+build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(DECKS) $(HASTE)
 	$(HASTE_RUN) characterise $(1) --corner $(2)
+	$(HASTE_RUN) constrain $(1) --corner $(2)
 endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
 
@@ -71,6 +74,7 @@ $(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).
 	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
 build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json
+	$(HASTE_RUN) constrain $(1) --corner $(2)
 endef
 SENSITIVITY_DIR ?= sensitivity
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
@@ -110,6 +114,12 @@ COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --sle
 compare:
 	$(HASTE_RUN) compare $(COMPARE_ARGS) --out reports/method_comparison.md
 
+# every written constraint simulated 0.5 ps either side of its value, by decks of its own; a gate
+check-constraints:
+	for corner in $(FRESH) $(AGED); do \
+	  $(HASTE_RUN) check-constraints --corner $$corner --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS); \
+	done
+
 # short reports that need no new transients
 reports:
 	$(HASTE) bti --out reports/bti_stepping.md
@@ -125,7 +135,7 @@ check: deps tool
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
-	$(MAKE) --no-print-directory compare
+	$(MAKE) --no-print-directory compare check-constraints
 	signoff run signoff/haste.toml
 
 clean:

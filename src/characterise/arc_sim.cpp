@@ -8,6 +8,7 @@
 #include <chrono>
 #include <cmath>
 #include <iostream>
+#include <numeric>
 #include <sstream>
 
 namespace haste {
@@ -93,7 +94,6 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
     bool input_rises = edge.input == "rise";
     bool output_rises = edge.output == "rise";
     double vdd = frame.vdd;
-    Drive drive = make_drive(spec, edge.states[state], arc.related_pin, input_rises, vdd);
     std::string in = lower(arc.related_pin), out = lower(arc.pin);
     std::string in_dir = edge_word(input_rises), out_dir = edge_word(output_rises);
     double in_level = (input_rises ? levels.input_rise : levels.input_fall) * vdd;
@@ -101,13 +101,23 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
     double first = (output_rises ? levels.lower_rise : levels.upper_fall) * vdd;
     double second = (output_rises ? levels.upper_rise : levels.lower_fall) * vdd;
     std::string label = arc_label(spec, arc, edge, state, corner);
-    std::string td = spice_number(drive.edge);
 
-    for (size_t begin = 0; begin < points.size(); begin += points_per_deck) {
-        size_t end = std::min(points.size(), begin + points_per_deck);
+    // decks take points of like load, because the set-up steps are held for the deck's largest load
+    std::vector<size_t> order(points.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].load < points[b].load; });
+
+    for (size_t begin = 0; begin < order.size(); begin += points_per_deck) {
+        size_t end = std::min(order.size(), begin + points_per_deck);
+        double largest_load = 0;
+        for (size_t k = begin; k < end; ++k)
+            largest_load = std::max(largest_load, points[order[k]].load);
+        Drive drive = make_drive(spec, edge.states[state], arc.related_pin, input_rises, vdd, largest_load);
+        std::string td = spice_number(drive.edge);
         std::ostringstream block;
         Deck deck;
-        for (size_t i = begin; i < end; ++i) {
+        for (size_t k = begin; k < end; ++k) {
+            size_t i = order[k];
             double ramp = levels.ramp(points[i].slew, input_rises);
             double load = points[i].load * 1e-12;
             double tstop = stop_time(drive.edge, ramp, points[i].load);
@@ -121,9 +131,11 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
                   << out_dir << "=1\n";
             block << "meas tran " << v << " find v(" << out << ") at="
                   << spice_number(tidy(tstop - Timing::window / 2)) << "\n";
-            deck.required.insert(deck.required.end(), {d, t, v});
+            std::string p = point_name("p", i);
+            block << "meas tran " << p << " find v(" << out << ") at=" << td << "\n";
+            deck.required.insert(deck.required.end(), {d, t, v, p});
             block << energy_measures(i, arc.related_pin, drive.edge, tstop, deck.required);
-            for (auto &name : {d, t, v, point_name("q", i), point_name("b", i), point_name("e", i), point_name("c", i)})
+            for (auto &name : {d, t, v, p, point_name("q", i), point_name("b", i), point_name("e", i), point_name("c", i)})
                 block << echo(name);
         }
         deck.label = label + " points " + std::to_string(begin) + "-" + std::to_string(end - 1);
@@ -131,16 +143,25 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
         deck.transients = static_cast<int>(end - begin);
         deck.text = frame.fill(spec.name + " " + arc.related_pin + " to " + arc.pin + " " + edge.output + ", state "
                                    + std::to_string(state) + ", " + corner.name,
-                               drive, arc.pin, levels.ramp(points[begin].slew, input_rises), points[begin].load * 1e-12,
-                               block.str());
+                               drive, arc.pin, levels.ramp(points[order[begin]].slew, input_rises),
+                               points[order[begin]].load * 1e-12, block.str());
 
         double edge_time = drive.edge;
         std::string deck_label = deck.label;
-        planned.push_back({deck, [&details, &points, &levels, begin, end, vdd, edge_time, input_rises, output_rises,
+        std::vector<size_t> chunk(order.begin() + begin, order.begin() + end);
+        planned.push_back({deck, [&details, &points, &levels, chunk, vdd, edge_time, input_rises, output_rises,
                                   deck_label, state](const Measurement &values) {
-                               for (size_t i = begin; i < end; ++i) {
+                               for (size_t i : chunk) {
                                    double ramp = levels.ramp(points[i].slew, input_rises);
                                    double tstop = stop_time(edge_time, ramp, points[i].load);
+                                   double before = values.at(point_name("p", i));
+                                   bool ready = output_rises ? before <= 0.1 * vdd : before >= 0.9 * vdd;
+                                   if (!ready)
+                                       throw RunError(deck_label + ": output at " + spice_number(before)
+                                                      + " V when the edge starts, at slew "
+                                                      + spice_number(points[i].slew) + " ns, load "
+                                                      + spice_number(points[i].load)
+                                                      + " pF, not within 10% of the rail it leaves");
                                    double final_level = values.at(point_name("v", i));
                                    bool settled = output_rises ? final_level >= 0.9 * vdd : final_level <= 0.1 * vdd;
                                    if (!settled)
@@ -280,7 +301,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                                        std::vector<double>(energy_slews.size())});
         size_t target = tables.input_energy.size() - 1;
         for (bool rising : {true, false}) {
-            Drive drive = make_drive(spec, rising ? entry.rise : entry.fall, entry.pin, rising, vdd);
+            Drive drive = make_drive(spec, rising ? entry.rise : entry.fall, entry.pin, rising, vdd, smallest_load);
             std::vector<std::string> outputs = spec.outputs;
             std::ostringstream block;
             Deck deck;
@@ -339,7 +360,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
     tables.leakage.assign(spec.leakage.size(), LeakageState{});
     for (size_t s = 0; s < spec.leakage.size(); ++s) {
         const LeakageSpec &state = spec.leakage[s];
-        Drive drive = make_drive(spec, state.steps, "", true, vdd);
+        Drive drive = make_drive(spec, state.steps, "", true, vdd, smallest_load);
         double tstop = tidy(drive.edge + Timing::leakage_hold);
         std::ostringstream block;
         Deck deck;

@@ -50,8 +50,12 @@ Thresholds read_thresholds(const LibertyHeader &header)
     return levels;
 }
 
-Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd)
+double step_hold(double load) { return tidy(Timing::step_hold + Timing::step_hold_per_pf * load); }
+
+Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd,
+                 double load)
 {
+    double hold = step_hold(load);
     if (steps.empty())
         throw InputError(spec.name + ": a stimulus needs at least one step");
     for (auto &step : steps)
@@ -70,7 +74,7 @@ Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string 
     if (!edge_pin.empty() && !is_input(spec, edge_pin))
         throw InputError(spec.name + ": edge pin '" + edge_pin + "' is not an input");
 
-    drive.edge = tidy(Timing::first_hold + Timing::step_hold * static_cast<double>(steps.size() - 1));
+    drive.edge = tidy(Timing::first_hold + hold * static_cast<double>(steps.size() - 1));
     std::ostringstream sources;
     for (auto &pin : spec.inputs) {
         int level = 0;
@@ -86,7 +90,7 @@ Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string 
             }
             if (found->second == level)
                 continue;
-            double start = tidy(Timing::first_hold + Timing::step_hold * static_cast<double>(k - 1));
+            double start = tidy(Timing::first_hold + hold * static_cast<double>(k - 1));
             points << " " << spice_number(start) << " " << spice_number(level * vdd) << " "
                    << spice_number(tidy(start + Timing::step_edge)) << " " << spice_number(found->second * vdd);
             level = found->second;

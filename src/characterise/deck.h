@@ -31,7 +31,9 @@ double tidy(double seconds);
 // stimulus timing in seconds
 struct Timing {
     static constexpr double first_hold = 1e-9;
-    static constexpr double step_hold = 3e-9;
+    // a set-up step is held long enough for the output to settle into its load
+    static constexpr double step_hold = 0.6e-9;
+    static constexpr double step_hold_per_pf = 10e-9;
     static constexpr double step_edge = 20e-12;
     static constexpr double settle = 1.5e-9;
     static constexpr double settle_per_pf = 20e-9;
@@ -48,7 +50,10 @@ struct Drive {
     std::map<std::string, int> levels;    // every input's level after the steps
 };
 
-Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd);
+// each set-up step held for step_hold plus step_hold_per_pf times the largest load (pF)
+Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd,
+                 double load);
+double step_hold(double load);
 
 // a deck and the code that reads its values
 struct PlannedDeck {

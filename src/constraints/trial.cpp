@@ -172,7 +172,7 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
         if (!request.constraint)
             throw InputError(spec.name + ": a trial names no constraint");
         shapes.push_back(shape_of(request));
-        drives.push_back(make_drive(spec, *shapes.back().steps, "", true, vdd));
+        drives.push_back(make_drive(spec, *shapes.back().steps, "", true, vdd, load * 1e12));
         layouts.push_back(layout_of(request, shapes.back(), levels, drives.back().edge));
         std::ostringstream key;
         key << request.subckt << '\0' << request.constraint << ' ' << request.edge << ' ' << request.state << ' '

@@ -50,38 +50,41 @@ TEST(Drive, StepsThenTheMeasuredEdge)
     CellSpec spec = latch();
     // GATE to Q rise: transparent with D low, close, raise D, then open
     const Stimulus &steps = spec.arcs.at(1).edges.at(0).states.at(0);
-    Drive drive = make_drive(spec, steps, "GATE", true, 1.2);
-    EXPECT_DOUBLE_EQ(drive.edge, 7e-9);
+    // 0.3 pF holds each step 0.6 ns + 10 ns/pF x 0.3 pF = 3.6 ns
+    Drive drive = make_drive(spec, steps, "GATE", true, 1.2, 0.3);
+    EXPECT_DOUBLE_EQ(drive.edge, 8.2e-9);
     EXPECT_EQ(drive.levels.at("GATE"), 0);
     EXPECT_EQ(drive.levels.at("D"), 1);
     EXPECT_EQ(drive.levels.at("RESET_B"), 1);
-    EXPECT_NE(drive.sources.find("VGATE GATE 0 pwl(0 1.2 1e-09 1.2 1.02e-09 0 7e-09 0 {7e-09+haste_ramp} 1.2)"),
+    EXPECT_NE(drive.sources.find("VGATE GATE 0 pwl(0 1.2 1e-09 1.2 1.02e-09 0 8.2e-09 0 {8.2e-09+haste_ramp} 1.2)"),
               std::string::npos);
-    EXPECT_NE(drive.sources.find("VD D 0 pwl(0 0 4e-09 0 4.02e-09 1.2)"), std::string::npos);
+    EXPECT_NE(drive.sources.find("VD D 0 pwl(0 0 4.6e-09 0 4.62e-09 1.2)"), std::string::npos);
+    // 1 fF holds each step 0.61 ns
+    EXPECT_DOUBLE_EQ(make_drive(spec, steps, "GATE", true, 1.2, 0.001).edge, 2.22e-9);
     EXPECT_NE(drive.sources.find("VRESET_B RESET_B 0 pwl(0 1.2)"), std::string::npos);
 }
 
 TEST(Drive, FirstStepMustSetEveryInput)
 {
     CellSpec spec = latch();
-    EXPECT_THROW(make_drive(spec, {{{"GATE", 1}, {"D", 0}}}, "D", true, 1.2), InputError);
+    EXPECT_THROW(make_drive(spec, {{{"GATE", 1}, {"D", 0}}}, "D", true, 1.2, 0.001), InputError);
 }
 
 TEST(Drive, EdgeFromTheLevelItEndsAtFails)
 {
     CellSpec spec = latch();
     Stimulus steps = {{{"RESET_B", 1}, {"GATE", 1}, {"D", 1}}};
-    EXPECT_THROW(make_drive(spec, steps, "D", true, 1.2), InputError);
-    EXPECT_NO_THROW(make_drive(spec, steps, "D", false, 1.2));
+    EXPECT_THROW(make_drive(spec, steps, "D", true, 1.2, 0.001), InputError);
+    EXPECT_NO_THROW(make_drive(spec, steps, "D", false, 1.2, 0.001));
 }
 
 TEST(Drive, UnknownPinFails)
 {
     CellSpec spec = latch();
     Stimulus steps = {{{"RESET_B", 1}, {"GATE", 1}, {"D", 1}}, {{"CLK", 0}}};
-    EXPECT_THROW(make_drive(spec, steps, "D", false, 1.2), InputError);
+    EXPECT_THROW(make_drive(spec, steps, "D", false, 1.2, 0.001), InputError);
     Stimulus plain = {{{"RESET_B", 1}, {"GATE", 1}, {"D", 1}}};
-    EXPECT_THROW(make_drive(spec, plain, "Q", false, 1.2), InputError);
+    EXPECT_THROW(make_drive(spec, plain, "Q", false, 1.2, 0.001), InputError);
 }
 
 TEST(NetlistFile, UnderTheCornerOfTheBuild)
