@@ -18,11 +18,11 @@ The findings of the design review of the plan, and the cases filed later against
    * - A bisection trial that fails to capture was counted as a failed run
      - high
      - Decks declare required and optional measurements. Trials are judged on voltages at fixed times.
-     - The runner's required and optional values: ``runner_test.cpp``. Constraints are not built yet (``spec:constraints:sg13g2_dlhrq_1``).
+     - The runner's required and optional values (``runner_test.cpp``), ``Bisection.StartBracketNeedsExactlyOnePassingEnd``, ``SpiceConstraint.LatchSetupPassesEarlyAndFailsLate``
    * - One pass criterion cannot time latch setup, hold, removal or a clock gate's disable
      - high
      - A pass criterion for each kind of check.
-     - Not built yet (``spec:constraints:sg13g2_dlhrq_1``)
+     - ``Criteria.CheckFollowsTheTimingType``, ``Criteria.DelayPushOutJustPastTenPercent``, ``Criteria.KeepWithinTenPercentOfTheRail``, and ``make check-constraints`` (``SpiceConstraintCheck.DoubledOrNegatedSetupIsCaught``)
    * - A blanket "aged not faster than fresh" gate fails on correct physics (inverter fall at 2.5074 ns and 1 fF: 121.4 ps fresh, 50.4 ps with the PMOS alone shifted)
      - high
      - The PMOS sign test uses the rise delay at the smallest slew and largest load. Entries below fresh are reported, not gated.
@@ -30,7 +30,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - Constraint sensitivities by differenced bisections fall below the bracket's resolution
      - high
      - Aged constraints by direct bisection. Constraint sensitivities by the implicit derivative of the pass measure.
-     - Not built yet (``spec:constraints:sg13g2_dlhrq_1``)
+     - Aged constraints: ``haste constrain`` on the aged netlist. ``ConstraintSensitivity.ImplicitSlopeAndItsFlatMarginFail``. The sensitivities stop at a capture cliff and are not written yet (``spec:constraints:aged_margin_sensitivity``).
    * - Sensitivities at every table point overrun the budget
      - high
      - Sensitivities on the 3 by 3 sub-grid, devices screened at its centre, interpolated to every point.

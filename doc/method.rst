@@ -69,24 +69,32 @@ Checks of the aged model
 Constraints
 -----------
 
-Constraints are not built yet. Each kind of check will have its own pass criterion, judged on the output voltage at fixed times after the reference edge.
+``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. The start bracket is 6.5536 ns wide, and 16 halvings leave 0.1 ps, of which the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
+
+Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - The trial passes when
-   * - setup and recovery of a flip-flop
-     - the output reaches the new value, with clock-to-output delay at most 10% over its value at an offset of 2 ns
    * - setup of a latch on its closing edge
-     - the output holds the new value after the latch closes, with data-to-output delay at most 10% over its transparent value
-   * - setup of a clock gate's enable
-     - the gated clock pulses, with clock-to-output delay at most 10% over its value at an offset of 2 ns
-   * - hold and removal, and a clock gate's disable
-     - the output stays within 10% of its rail from the edge to the end of the next half period, and, with the opposite value stored, the output switches with its delay at most 10% over its value at a long offset
-   * - hold of a clock gate's enable
-     - a whole GCLK pulse is passed
+     - the output holds the new value over the last 1 ns of the window, within 10% of the rail, and its delay from the data edge is at most 10% over the reference
+   * - recovery of a latch's reset
+     - the output reaches the value that the data writes and holds it over the last 1 ns of the window, with its delay from the reset edge at most 10% over the reference
+   * - hold and removal
+     - the output stays within 10% of its rail from the start of the first ramp to the end of the window
    * - min pulse width
-     - the output reaches the value that the pulse writes, within 10% of its rail, with its delay at most 10% over its value for a long pulse
+     - the output reaches the value that the pulse writes and holds it over the last 1 ns of the window, within 10% of the rail, with its delay at most 10% over that of the reference pulse
+   * - setup and recovery of a flip-flop, setup of a clock gate's enable (not built yet)
+     - the output reaches the new value (the gated clock pulses), with clock-to-output delay at most 10% over its value at an offset of 2 ns
+   * - hold and removal of a flip-flop (not built yet)
+     - as above, and also, with the opposite value stored, the output switches with its delay at most 10% over its value at a long offset
+   * - hold of a clock gate's enable (not built yet)
+     - a whole GCLK pulse is passed
 
-The aged sensitivity of a setup or recovery value is the implicit derivative of the margin g = tau(T) - 1.1 tau(2 ns), where tau is the clock-to-output delay and the 2 ns reference is measured under the same shifts: dT/dVth_i = -(dg/dVth_i) / (dg/dT).
+The second rule for a flip-flop's hold does not apply to a transparent latch, whose output follows its data until the close.
+
+``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, in a deck of its own (``decks/constraint_check.sp``) written apart from the bisection's. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
+
+The constraint sensitivity model is the implicit derivative of the margin g = tau(T) - 1.1 tau(2 ns) at the bisected offset T, where the 2 ns reference is measured under the same shifts: dT/dVth_i = -(dg/dVth_i) / (dg/dT). It is built for the held-out comparison, not for the aged Liberty. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, a shift of 20 mV stops the capture altogether, so the margin has no derivative there. Until a continuous measure serves such points, the constraint sensitivities are not written and the comparison holds delay and transition only.

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up and work:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, and characterises every configured cell at every corner into `liberty/` and `sensitivity/` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison gate (`make compare`) and runs `signoff run signoff/haste.toml` whole |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison and constraint gates (`make compare check-constraints`) and runs `signoff run signoff/haste.toml` whole |
 
 `.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
@@ -34,6 +34,8 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste stress CELL` | cell netlist, `config/stress_states.toml` | `build/stress/CELL.json` |
 | `haste shift CELL --corner C` | stress file, `config/bti_coefficients.toml` | `build/shift/C/CELL.json`, `build/netlists/C/CELL.sp` |
 | `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates | `build/tables/C/CELL.json` |
+| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml` | setup, hold, recovery, removal and pulse widths added to the tables |
+| `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
 | `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
