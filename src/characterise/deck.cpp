@@ -50,7 +50,10 @@ Thresholds read_thresholds(const LibertyHeader &header)
     return levels;
 }
 
-double step_hold(double load) { return tidy(Timing::step_hold + Timing::step_hold_per_pf * load); }
+double step_hold(double load)
+{
+    return tidy(std::max(Timing::step_hold, Timing::step_hold_floor + Timing::step_hold_per_pf * load));
+}
 
 Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd,
                  double load)

@@ -31,8 +31,10 @@ double tidy(double seconds);
 // stimulus timing in seconds
 struct Timing {
     static constexpr double first_hold = 1e-9;
-    // a set-up step is held long enough for the output to settle into its load
-    static constexpr double step_hold = 0.6e-9;
+    // a set-up step is held until the latch's inner nodes and the output in its load have settled;
+    // 0.6 ns moved the latch's GATE pulse width by 0.7 ps against a 3 ns hold
+    static constexpr double step_hold = 3e-9;
+    static constexpr double step_hold_floor = 0.6e-9;
     static constexpr double step_hold_per_pf = 10e-9;
     static constexpr double step_edge = 20e-12;
     static constexpr double settle = 1.5e-9;
@@ -50,7 +52,7 @@ struct Drive {
     std::map<std::string, int> levels;    // every input's level after the steps
 };
 
-// each set-up step held for step_hold plus step_hold_per_pf times the largest load (pF)
+// each set-up step held for step_hold, or longer where the largest load (pF) needs it
 Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin, bool rising, double vdd,
                  double load);
 double step_hold(double load);

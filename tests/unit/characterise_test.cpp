@@ -50,7 +50,7 @@ TEST(Drive, StepsThenTheMeasuredEdge)
     CellSpec spec = latch();
     // GATE to Q rise: transparent with D low, close, raise D, then open
     const Stimulus &steps = spec.arcs.at(1).edges.at(0).states.at(0);
-    // 0.3 pF holds each step 0.6 ns + 10 ns/pF x 0.3 pF = 3.6 ns
+    // 0.3 pF holds each step 0.6 ns + 10 ns/pF x 0.3 pF = 3.6 ns, more than the 3 ns floor
     Drive drive = make_drive(spec, steps, "GATE", true, 1.2, 0.3);
     EXPECT_DOUBLE_EQ(drive.edge, 8.2e-9);
     EXPECT_EQ(drive.levels.at("GATE"), 0);
@@ -59,8 +59,10 @@ TEST(Drive, StepsThenTheMeasuredEdge)
     EXPECT_NE(drive.sources.find("VGATE GATE 0 pwl(0 1.2 1e-09 1.2 1.02e-09 0 8.2e-09 0 {8.2e-09+haste_ramp} 1.2)"),
               std::string::npos);
     EXPECT_NE(drive.sources.find("VD D 0 pwl(0 0 4.6e-09 0 4.62e-09 1.2)"), std::string::npos);
-    // 1 fF holds each step 0.61 ns
-    EXPECT_DOUBLE_EQ(make_drive(spec, steps, "GATE", true, 1.2, 0.001).edge, 2.22e-9);
+    // 1 fF and 0.24 pF hold each step 3 ns, 0.25 pF 3.1 ns
+    EXPECT_DOUBLE_EQ(make_drive(spec, steps, "GATE", true, 1.2, 0.001).edge, 7e-9);
+    EXPECT_DOUBLE_EQ(make_drive(spec, steps, "GATE", true, 1.2, 0.24).edge, 7e-9);
+    EXPECT_DOUBLE_EQ(make_drive(spec, steps, "GATE", true, 1.2, 0.25).edge, 7.2e-9);
     EXPECT_NE(drive.sources.find("VRESET_B RESET_B 0 pwl(0 1.2)"), std::string::npos);
 }
 
