@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 5c78e14, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -56,6 +56,16 @@ library (sg13g2_haste_typ_1p20V_125C) {
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_dlhrq_1) {
     area : 27.216;
@@ -132,6 +142,46 @@ library (sg13g2_haste_typ_1p20V_125C) {
           values ( "0.00496653, 0.00495692, 0.00522208, 0.00594496, 0.00764443, 0.0113585, 0.0191554" );
         }
       }
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.0989, 0.0934, 0.1405, 0.2288", \
+            "0.1943, 0.1713, 0.1912, 0.2378", \
+            "0.2597, 0.2255, 0.2314, 0.2583", \
+            "0.3312, 0.2882, 0.2822, 0.2937" );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.0578, -0.0506, -0.1148, -0.1816", \
+            "0.1442, 0.0325, -0.0356, -0.1075", \
+            "0.1952, 0.0792, 0.0076, -0.0681", \
+            "0.2418, 0.1215, 0.0463, -0.033" );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "-0.0929, -0.0634, -0.0451, -0.0203", \
+            "-0.1897, -0.1551, -0.1376, -0.1132", \
+            "-0.2555, -0.2145, -0.1958, -0.1717", \
+            "-0.3272, -0.2801, -0.2586, -0.234" );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "-0.0486, 0.0568, 0.1227, 0.1946", \
+            "-0.1377, -0.0279, 0.0409, 0.1148", \
+            "-0.1892, -0.0749, -0.0031, 0.0736", \
+            "-0.236, -0.1173, -0.0422, 0.0376" );
+        }
+      }
     }
     pin (GATE) {
       direction : input;
@@ -153,6 +203,14 @@ library (sg13g2_haste_typ_1p20V_125C) {
           values ( "0.00963, 0.00959973, 0.00994972, 0.0108881, 0.0130659, 0.0178138, 0.0277787" );
         }
       }
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.0809, 0.2158, 0.2956, 0.3535" );
+        }
+      }
     }
     pin (RESET_B) {
       direction : input;
@@ -171,6 +229,38 @@ library (sg13g2_haste_typ_1p20V_125C) {
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( "0.00216808, 0.00209587, 0.00208452, 0.00207594, 0.00206863, 0.0020611, 0.00205084" );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : recovery_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "-0.0098, -0.0992, -0.1539, -0.2108", \
+            "0.051, -0.0517, -0.1239, -0.2052", \
+            "0.0947, -0.0085, -0.083, -0.1683", \
+            "0.1468, 0.0442, -0.0315, -0.1185" );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : removal_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.0221, 0.126, 0.2007, 0.2892", \
+            "-0.0351, 0.0726, 0.1508, 0.2416", \
+            "-0.0783, 0.0284, 0.1068, 0.1982", \
+            "-0.127, -0.0215, 0.0569, 0.1482" );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( "0.0774, 0.2338, 0.3256, 0.417" );
         }
       }
     }
@@ -240,16 +330,16 @@ library (sg13g2_haste_typ_1p20V_125C) {
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.164628, 0.205994, 0.239458, 0.284537, 0.358353, 0.481579, 0.686732, 1.02852", \
-            "0.179405, 0.22077, 0.254244, 0.299323, 0.373145, 0.496365, 0.701519, 1.04331", \
-            "0.192194, 0.233561, 0.267029, 0.312108, 0.385932, 0.509153, 0.714307, 1.0561", \
-            "0.211753, 0.25312, 0.286586, 0.331666, 0.405491, 0.528715, 0.73387, 1.07566", \
-            "0.239432, 0.280794, 0.314266, 0.359348, 0.433172, 0.556399, 0.761557, 1.10335", \
-            "0.276544, 0.317953, 0.351427, 0.396512, 0.470345, 0.59358, 0.798744, 1.14054", \
-            "0.302288, 0.343756, 0.377238, 0.422329, 0.496169, 0.619408, 0.824579, 1.16638", \
-            "0.321876, 0.363424, 0.396908, 0.442006, 0.515849, 0.639099, 0.844274, 1.18608", \
-            "0.350305, 0.392019, 0.425535, 0.470651, 0.544513, 0.66777, 0.872954, 1.21477", \
-            "0.370181, 0.412045, 0.445591, 0.490725, 0.564596, 0.687859, 0.89305, 1.23487" );
+          values ( "0.164628, 0.205994, 0.239458, 0.284537, 0.358353, 0.481579, 0.686732, 1.02843", \
+            "0.179405, 0.22077, 0.254244, 0.299323, 0.373145, 0.496365, 0.701519, 1.04322", \
+            "0.192194, 0.233561, 0.267029, 0.312108, 0.385932, 0.509153, 0.714307, 1.05601", \
+            "0.211753, 0.25312, 0.286586, 0.331666, 0.405491, 0.528715, 0.73387, 1.07557", \
+            "0.239432, 0.280794, 0.314266, 0.359348, 0.433172, 0.556399, 0.761557, 1.10326", \
+            "0.276544, 0.317953, 0.351427, 0.396512, 0.470345, 0.59358, 0.798744, 1.14045", \
+            "0.302288, 0.343756, 0.377238, 0.422329, 0.496169, 0.619408, 0.824579, 1.16628", \
+            "0.321876, 0.363424, 0.396908, 0.442006, 0.515849, 0.639099, 0.844173, 1.18598", \
+            "0.350305, 0.392019, 0.425535, 0.470651, 0.544513, 0.66777, 0.872954, 1.21466", \
+            "0.370181, 0.412045, 0.445591, 0.490725, 0.564596, 0.687859, 0.892942, 1.23476" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
@@ -268,14 +358,14 @@ library (sg13g2_haste_typ_1p20V_125C) {
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.165435, 0.200385, 0.228584, 0.266655, 0.329101, 0.433407, 0.607106, 0.896511", \
-            "0.181067, 0.215984, 0.244193, 0.282261, 0.344705, 0.449014, 0.622712, 0.912117", \
-            "0.194455, 0.229391, 0.25759, 0.295664, 0.358106, 0.462415, 0.636114, 0.925519", \
-            "0.2138, 0.248735, 0.276935, 0.315008, 0.377449, 0.481759, 0.655457, 0.944862", \
-            "0.240051, 0.274985, 0.303199, 0.341264, 0.403713, 0.508019, 0.681716, 0.971122", \
-            "0.273163, 0.308085, 0.336299, 0.374361, 0.436808, 0.541113, 0.714813, 1.00422", \
-            "0.311292, 0.346234, 0.374435, 0.412507, 0.474947, 0.579256, 0.752954, 1.04236", \
-            "0.349887, 0.384846, 0.413044, 0.45112, 0.513562, 0.617868, 0.791568, 1.08097" );
+          values ( "0.165435, 0.200385, 0.228584, 0.266655, 0.329101, 0.433407, 0.607106, 0.896427", \
+            "0.181067, 0.215984, 0.244193, 0.282261, 0.344705, 0.449014, 0.622712, 0.912036", \
+            "0.194455, 0.229391, 0.25759, 0.295664, 0.358106, 0.462415, 0.636114, 0.925445", \
+            "0.2138, 0.248735, 0.276935, 0.315008, 0.377449, 0.481759, 0.655457, 0.9448", \
+            "0.240051, 0.274985, 0.303199, 0.341264, 0.403713, 0.508019, 0.681716, 0.97108", \
+            "0.273163, 0.308085, 0.336299, 0.374361, 0.436808, 0.541113, 0.714813, 1.00421", \
+            "0.311292, 0.346234, 0.374435, 0.412507, 0.474947, 0.579256, 0.752984, 1.04239", \
+            "0.349887, 0.384846, 0.413044, 0.45112, 0.513562, 0.617868, 0.791631, 1.08104" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -297,23 +387,23 @@ library (sg13g2_haste_typ_1p20V_125C) {
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.06322, 0.0829647, 0.0990659, 0.128865, 0.148891, 0.158722, 0.168452, 0.200117, 0.231354, 0.33548, 0.509012, 0.798311", \
-            "0.0783047, 0.0979751, 0.11408, 0.143928, 0.163967, 0.173803, 0.183538, 0.215206, 0.246456, 0.350605, 0.524159, 0.813469", \
-            "0.0931953, 0.112794, 0.128904, 0.15877, 0.178807, 0.188639, 0.198371, 0.230044, 0.2613, 0.365477, 0.539049, 0.828374", \
-            "0.105843, 0.126086, 0.142275, 0.17214, 0.192145, 0.201965, 0.211686, 0.243335, 0.274585, 0.378777, 0.552364, 0.841698", \
-            "0.116353, 0.137476, 0.154017, 0.183949, 0.203906, 0.213704, 0.223407, 0.255021, 0.286261, 0.390449, 0.564039, 0.853377", \
-            "0.12554, 0.147414, 0.164273, 0.194521, 0.214441, 0.224215, 0.233898, 0.265463, 0.296686, 0.400856, 0.574441, 0.863779", \
-            "0.13365, 0.15631, 0.173463, 0.20397, 0.223963, 0.233719, 0.243379, 0.274895, 0.306091, 0.410237, 0.583811, 0.873142", \
-            "0.140993, 0.1644, 0.181842, 0.21255, 0.232577, 0.242361, 0.25204, 0.283515, 0.314684, 0.418801, 0.592363, 0.881687", \
-            "0.147709, 0.17184, 0.189571, 0.220478, 0.240507, 0.250284, 0.259959, 0.291476, 0.322626, 0.426707, 0.600253, 0.88957", \
-            "0.159673, 0.185232, 0.203537, 0.234833, 0.254857, 0.264612, 0.274262, 0.305743, 0.336943, 0.44099, 0.6145, 0.903798", \
-            "0.170401, 0.197081, 0.215934, 0.24761, 0.267621, 0.277353, 0.286979, 0.318389, 0.349549, 0.453661, 0.627131, 0.916409", \
-            "0.180061, 0.207756, 0.227139, 0.259176, 0.27917, 0.288877, 0.298476, 0.329828, 0.360942, 0.46507, 0.63853, 0.927785", \
-            "0.18889, 0.217487, 0.237392, 0.269772, 0.289745, 0.299427, 0.309002, 0.340291, 0.371364, 0.47542, 0.648943, 0.938176", \
-            "0.204523, 0.23479, 0.255661, 0.288676, 0.308591, 0.318226, 0.327757, 0.358921, 0.389923, 0.493845, 0.667449, 0.956645", \
-            "0.218195, 0.249918, 0.271677, 0.305247, 0.325105, 0.334692, 0.344176, 0.375236, 0.406166, 0.509969, 0.683483, 0.972779", \
-            "0.230418, 0.263404, 0.285995, 0.320051, 0.339839, 0.349381, 0.358827, 0.38978, 0.420647, 0.524337, 0.697773, 0.987142", \
-            "0.241476, 0.275628, 0.298968, 0.333437, 0.353165, 0.362667, 0.372074, 0.402933, 0.433734, 0.53732, 0.710679, 1.00066", \
+          values ( "0.06322, 0.0829647, 0.0990659, 0.128865, 0.148891, 0.158722, 0.168452, 0.200117, 0.231354, 0.33548, 0.509012, 0.798319", \
+            "0.0783047, 0.0979751, 0.11408, 0.143928, 0.163967, 0.173803, 0.183538, 0.215206, 0.246456, 0.350605, 0.524159, 0.813477", \
+            "0.0931953, 0.112794, 0.128904, 0.15877, 0.178807, 0.188639, 0.198371, 0.230044, 0.2613, 0.365477, 0.539049, 0.828382", \
+            "0.105843, 0.126086, 0.142275, 0.17214, 0.192145, 0.201965, 0.211686, 0.243335, 0.274585, 0.378777, 0.552364, 0.841707", \
+            "0.116353, 0.137476, 0.154017, 0.183949, 0.203906, 0.213704, 0.223407, 0.255021, 0.286261, 0.390449, 0.564039, 0.853386", \
+            "0.12554, 0.147414, 0.164273, 0.194521, 0.214441, 0.224215, 0.233898, 0.265463, 0.296686, 0.400856, 0.574441, 0.86379", \
+            "0.13365, 0.15631, 0.173463, 0.20397, 0.223963, 0.233719, 0.243379, 0.274895, 0.306091, 0.410237, 0.583811, 0.873154", \
+            "0.140993, 0.1644, 0.181842, 0.21255, 0.232577, 0.242361, 0.25204, 0.283515, 0.314684, 0.418801, 0.592363, 0.8817", \
+            "0.147709, 0.17184, 0.189571, 0.220478, 0.240507, 0.250284, 0.259959, 0.291476, 0.322626, 0.426707, 0.600253, 0.889583", \
+            "0.159673, 0.185232, 0.203537, 0.234833, 0.254857, 0.264612, 0.274262, 0.305743, 0.336943, 0.44099, 0.6145, 0.903813", \
+            "0.170401, 0.197081, 0.215934, 0.24761, 0.267621, 0.277353, 0.286979, 0.318389, 0.349549, 0.453661, 0.627131, 0.916426", \
+            "0.180061, 0.207756, 0.227139, 0.259176, 0.27917, 0.288877, 0.298476, 0.329828, 0.360942, 0.46507, 0.63853, 0.927804", \
+            "0.18889, 0.217487, 0.237392, 0.269772, 0.289745, 0.299427, 0.309002, 0.340291, 0.371364, 0.47542, 0.648943, 0.938197", \
+            "0.204523, 0.23479, 0.255661, 0.288676, 0.308591, 0.318226, 0.327757, 0.358921, 0.389923, 0.493845, 0.667449, 0.956669", \
+            "0.218195, 0.249918, 0.271677, 0.305247, 0.325105, 0.334692, 0.344176, 0.375236, 0.406166, 0.509969, 0.683483, 0.972807", \
+            "0.230418, 0.263404, 0.285995, 0.320051, 0.339839, 0.349381, 0.358827, 0.38978, 0.420647, 0.524337, 0.697773, 0.987172", \
+            "0.241476, 0.275628, 0.298968, 0.333437, 0.353165, 0.362667, 0.372074, 0.402933, 0.433734, 0.53732, 0.710713, 1.00066", \
             "0.261002, 0.297126, 0.321813, 0.356968, 0.376556, 0.385977, 0.395312, 0.425993, 0.456684, 0.562183, 0.736928, 1.02699", \
             "0.277849, 0.315704, 0.341548, 0.377199, 0.396648, 0.405998, 0.41527, 0.44658, 0.47887, 0.585358, 0.760722, 1.05103", \
             "0.292748, 0.332095, 0.358902, 0.394934, 0.414261, 0.423547, 0.433066, 0.466552, 0.49917, 0.606415, 0.782579, 1.07336", \
@@ -377,28 +467,28 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0178778, 0.0180924, 0.0182133, 0.0182974, 0.0183634, 0.018414, 0.0184495, 0.018454", \
-            "0.0176378, 0.0178524, 0.0179734, 0.0180574, 0.0181234, 0.0181748, 0.0182095, 0.0182146", \
-            "0.0176554, 0.0178677, 0.0179884, 0.0180729, 0.0181388, 0.0181901, 0.0182263, 0.018232", \
-            "0.0179413, 0.0181511, 0.0182712, 0.0183554, 0.0184223, 0.018474, 0.0185108, 0.018518", \
-            "0.0188627, 0.0190667, 0.0191856, 0.0192702, 0.019338, 0.019391, 0.019429, 0.0194405", \
-            "0.0211716, 0.0213647, 0.0214807, 0.0215658, 0.0216351, 0.0216898, 0.0217309, 0.0217493", \
-            "0.0237116, 0.0238912, 0.0240045, 0.0240898, 0.0241611, 0.0242179, 0.0242615, 0.0242845", \
-            "0.0263557, 0.0265208, 0.0266318, 0.0267171, 0.0267898, 0.026847, 0.0268927, 0.0269205", \
-            "0.0317836, 0.0319292, 0.0320357, 0.0321207, 0.0321947, 0.0322547, 0.0323025, 0.0323361", \
-            "0.0373074, 0.0374326, 0.037535, 0.0376191, 0.0376944, 0.0377558, 0.037804, 0.0378411" );
+          values ( "0.0178778, 0.0180924, 0.0182133, 0.0182974, 0.0183634, 0.018414, 0.0184495, 0.0184265", \
+            "0.0176378, 0.0178524, 0.0179734, 0.0180574, 0.0181234, 0.0181748, 0.0182095, 0.0182038", \
+            "0.0176554, 0.0178677, 0.0179884, 0.0180729, 0.0181388, 0.0181901, 0.0182263, 0.0182237", \
+            "0.0179413, 0.0181511, 0.0182712, 0.0183554, 0.0184223, 0.018474, 0.0185108, 0.0185121", \
+            "0.0188627, 0.0190667, 0.0191856, 0.0192702, 0.019338, 0.019391, 0.019429, 0.0194359", \
+            "0.0211716, 0.0213647, 0.0214807, 0.0215658, 0.0216351, 0.0216898, 0.0217309, 0.0217449", \
+            "0.0237116, 0.0238912, 0.0240045, 0.0240898, 0.0241611, 0.0242179, 0.0242615, 0.0242815", \
+            "0.0263557, 0.0265208, 0.0266318, 0.0267171, 0.0267898, 0.026847, 0.0268902, 0.0269188", \
+            "0.0317836, 0.0319292, 0.0320357, 0.0321207, 0.0321947, 0.0322547, 0.0323025, 0.0323335", \
+            "0.0373074, 0.0374326, 0.037535, 0.0376191, 0.0376944, 0.0377558, 0.0378022, 0.0378388" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0184473, 0.0187949, 0.0189132, 0.0189851, 0.0190401, 0.0190839, 0.0191203, 0.0191512", \
-            "0.0182903, 0.0186395, 0.0187578, 0.0188298, 0.0188848, 0.0189288, 0.0189653, 0.0189963", \
-            "0.018389, 0.0187353, 0.0188534, 0.0189258, 0.0189804, 0.0190248, 0.0190613, 0.0190924", \
-            "0.0187548, 0.0190999, 0.0192176, 0.0192898, 0.0193449, 0.0193887, 0.0194253, 0.0194563", \
-            "0.0197149, 0.0200634, 0.0201812, 0.0202527, 0.0203073, 0.020351, 0.0203874, 0.0204182", \
-            "0.0219619, 0.0223044, 0.0224215, 0.0224921, 0.0225459, 0.0225887, 0.0226245, 0.022655", \
-            "0.0268002, 0.0271446, 0.0272604, 0.0273294, 0.0273814, 0.0274226, 0.027457, 0.0274862", \
-            "0.0368462, 0.0371839, 0.0372977, 0.0373644, 0.0374138, 0.0374522, 0.0374841, 0.0375113" );
+          values ( "0.0184473, 0.0187949, 0.0189132, 0.0189851, 0.0190401, 0.0190839, 0.0191203, 0.019122", \
+            "0.0182903, 0.0186395, 0.0187578, 0.0188298, 0.0188848, 0.0189288, 0.0189653, 0.0189839", \
+            "0.018389, 0.0187353, 0.0188534, 0.0189258, 0.0189804, 0.0190248, 0.0190613, 0.0190831", \
+            "0.0187548, 0.0190999, 0.0192176, 0.0192898, 0.0193449, 0.0193887, 0.0194253, 0.019451", \
+            "0.0197149, 0.0200634, 0.0201812, 0.0202527, 0.0203073, 0.020351, 0.0203874, 0.0204163", \
+            "0.0219619, 0.0223044, 0.0224215, 0.0224921, 0.0225459, 0.0225887, 0.0226245, 0.0226544", \
+            "0.0268002, 0.0271446, 0.0272604, 0.0273294, 0.0273814, 0.0274226, 0.0274569, 0.027487", \
+            "0.0368462, 0.0371839, 0.0372977, 0.0373644, 0.0374138, 0.0374522, 0.03749, 0.037518" );
         }
       }
       internal_power () {
@@ -406,23 +496,23 @@ library (sg13g2_haste_typ_1p20V_125C) {
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.00985651, 0.0176898, 0.0178109, 0.0179125, 0.0179469, 0.0179593, 0.0179699, 0.017995, 0.0180121, 0.0180455, 0.0180735, 0.0180974", \
-            "0.00972888, 0.0174473, 0.0175684, 0.0176852, 0.0177276, 0.0177432, 0.0177564, 0.0177887, 0.0178098, 0.0178514, 0.0178845, 0.0179114", \
-            "0.00977817, 0.0173355, 0.0174471, 0.0175709, 0.0176192, 0.0176376, 0.0176532, 0.0176923, 0.017718, 0.0177686, 0.0178078, 0.0178387", \
-            "0.00991802, 0.0173199, 0.0174186, 0.0175388, 0.0175895, 0.0176094, 0.0176262, 0.0176685, 0.0176979, 0.0177545, 0.0177983, 0.0178322", \
-            "0.0101148, 0.0173642, 0.0174491, 0.0175627, 0.0176133, 0.0176336, 0.017651, 0.0176955, 0.0177267, 0.0177876, 0.0178351, 0.0178716", \
-            "0.0103264, 0.0174571, 0.017528, 0.0176332, 0.0176829, 0.017703, 0.0177206, 0.0177659, 0.0177984, 0.0178627, 0.017913, 0.0179517", \
-            "0.0105551, 0.0175889, 0.0176466, 0.0177432, 0.0177913, 0.0178108, 0.0178284, 0.017874, 0.0179072, 0.0179737, 0.0180265, 0.018067", \
-            "0.0107987, 0.0177486, 0.0177952, 0.0178822, 0.0179279, 0.017947, 0.0179641, 0.0180096, 0.018043, 0.0181111, 0.0181658, 0.0182079", \
-            "0.0110561, 0.017929, 0.0179638, 0.0180414, 0.0180846, 0.018103, 0.0181197, 0.0181644, 0.0181977, 0.0182669, 0.018323, 0.0183665", \
-            "0.011589, 0.0183302, 0.0183426, 0.0184015, 0.0184391, 0.0184557, 0.0184711, 0.0185135, 0.0185462, 0.018616, 0.0186742, 0.0187198", \
-            "0.018944, 0.0187676, 0.0187587, 0.0187989, 0.0188305, 0.0188451, 0.0188589, 0.0188982, 0.0189294, 0.0189985, 0.0190579, 0.0191051", \
-            "0.0194547, 0.0192263, 0.0191972, 0.019219, 0.0192444, 0.0192568, 0.019269, 0.0193046, 0.019334, 0.0194013, 0.0194611, 0.0195094", \
-            "0.0199759, 0.0196982, 0.0196497, 0.0196535, 0.0196724, 0.0196827, 0.0196931, 0.0197248, 0.0197519, 0.0198167, 0.0198762, 0.0199251", \
-            "0.021033, 0.020663, 0.0205776, 0.0205462, 0.0205526, 0.0205582, 0.0205647, 0.0205877, 0.02061, 0.0206679, 0.0207256, 0.020775", \
+          values ( "0.00985651, 0.0176898, 0.0178109, 0.0179125, 0.0179469, 0.0179593, 0.0179699, 0.017995, 0.0180121, 0.0180455, 0.0180735, 0.0180971", \
+            "0.00972888, 0.0174473, 0.0175684, 0.0176852, 0.0177276, 0.0177432, 0.0177564, 0.0177887, 0.0178098, 0.0178514, 0.0178845, 0.01791", \
+            "0.00977817, 0.0173355, 0.0174471, 0.0175709, 0.0176192, 0.0176376, 0.0176532, 0.0176923, 0.017718, 0.0177686, 0.0178078, 0.0178375", \
+            "0.00991802, 0.0173199, 0.0174186, 0.0175388, 0.0175895, 0.0176094, 0.0176262, 0.0176685, 0.0176979, 0.0177545, 0.0177983, 0.0178312", \
+            "0.0101148, 0.0173642, 0.0174491, 0.0175627, 0.0176133, 0.0176336, 0.017651, 0.0176955, 0.0177267, 0.0177876, 0.0178351, 0.0178707", \
+            "0.0103264, 0.0174571, 0.017528, 0.0176332, 0.0176829, 0.017703, 0.0177206, 0.0177659, 0.0177984, 0.0178627, 0.017913, 0.017951", \
+            "0.0105551, 0.0175889, 0.0176466, 0.0177432, 0.0177913, 0.0178108, 0.0178284, 0.017874, 0.0179072, 0.0179737, 0.0180265, 0.0180662", \
+            "0.0107987, 0.0177486, 0.0177952, 0.0178822, 0.0179279, 0.017947, 0.0179641, 0.0180096, 0.018043, 0.0181111, 0.0181658, 0.0182071", \
+            "0.0110561, 0.017929, 0.0179638, 0.0180414, 0.0180846, 0.018103, 0.0181197, 0.0181644, 0.0181977, 0.0182669, 0.018323, 0.0183657", \
+            "0.011589, 0.0183302, 0.0183426, 0.0184015, 0.0184391, 0.0184557, 0.0184711, 0.0185135, 0.0185462, 0.018616, 0.0186742, 0.0187192", \
+            "0.018944, 0.0187676, 0.0187587, 0.0187989, 0.0188305, 0.0188451, 0.0188589, 0.0188982, 0.0189294, 0.0189985, 0.0190579, 0.0191046", \
+            "0.0194547, 0.0192263, 0.0191972, 0.019219, 0.0192444, 0.0192568, 0.019269, 0.0193046, 0.019334, 0.0194013, 0.0194611, 0.019509", \
+            "0.0199759, 0.0196982, 0.0196497, 0.0196535, 0.0196724, 0.0196827, 0.0196931, 0.0197248, 0.0197519, 0.0198167, 0.0198762, 0.0199248", \
+            "0.021033, 0.020663, 0.0205776, 0.0205462, 0.0205526, 0.0205582, 0.0205647, 0.0205877, 0.02061, 0.0206679, 0.0207256, 0.0207748", \
             "0.0220971, 0.0216412, 0.0215209, 0.021456, 0.0214496, 0.0214506, 0.0214532, 0.0214673, 0.0214838, 0.0215336, 0.0215882, 0.0216376", \
-            "0.0231599, 0.0226236, 0.0224701, 0.0223729, 0.0223542, 0.0223506, 0.0223494, 0.0223544, 0.0223654, 0.0224066, 0.0224583, 0.0225089", \
-            "0.0242166, 0.0236057, 0.0234207, 0.0232928, 0.0232623, 0.0232543, 0.0232494, 0.0232456, 0.0232511, 0.0232846, 0.0233344, 0.017557", \
+            "0.0231599, 0.0226236, 0.0224701, 0.0223729, 0.0223542, 0.0223506, 0.0223494, 0.0223544, 0.0223654, 0.0224066, 0.0224583, 0.0225091", \
+            "0.0242166, 0.0236057, 0.0234207, 0.0232928, 0.0232623, 0.0232543, 0.0232494, 0.0232456, 0.0232511, 0.0232846, 0.0233347, 0.017557", \
             "0.0263062, 0.0255579, 0.0253126, 0.0251255, 0.0250716, 0.0250548, 0.0250424, 0.0250201, 0.0250136, 0.0196811, 0.0197237, 0.0197696", \
             "0.0283582, 0.0274863, 0.0271847, 0.0269413, 0.0268645, 0.0268389, 0.0268188, 0.0219432, 0.0219334, 0.0219397, 0.0219719, 0.0220129", \
             "0.0303737, 0.0293899, 0.0290359, 0.0287393, 0.0286407, 0.0286065, 0.0242974, 0.0242556, 0.0242355, 0.0242229, 0.0242433, 0.0242782", \

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_125C at commit 5c78e14, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -56,6 +56,16 @@ library (sg13g2_haste_typ_1p20V_125C) {
   power_lut_template (passive_POWER_7x1ds1) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
