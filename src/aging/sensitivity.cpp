@@ -240,9 +240,7 @@ CellTables apply_sensitivity(const CellTables &base_tables, const CellSensitivit
         for (auto &edge : sensitivity.edges) {
             if (edge.pin != arc.pin || edge.related_pin != arc.related_pin || edge.timing_type != arc.timing_type)
                 continue;
-            std::map<std::string, std::map<std::string, Table2> *> targets;
-            std::map<std::string, Table2> *delay_map = &arc.tables;
-            Table2 &delays = delay_map->at(delay_table(edge.output));
+            Table2 &delays = arc.tables.at(delay_table(edge.output));
             Table2 &transitions = arc.tables.at(transition_table(edge.output));
             Table2 *energies = arc.energy.count(energy_table(edge.output)) ? &arc.energy.at(energy_table(edge.output)) : nullptr;
             for (size_t i = 0; i < delays.index1.size(); ++i)

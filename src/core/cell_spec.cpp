@@ -60,10 +60,6 @@ Stimulus stimulus(const toml::node_view<const toml::node> &node, const char *key
 
 void check_stimulus(const CellSpec &cell, const Stimulus &steps, const fs::path &file)
 {
-    for (auto &[pin, level] : steps.front()) {
-        (void)level;
-        (void)pin;
-    }
     for (auto &input : cell.inputs) {
         bool set = false;
         for (auto &[pin, level] : steps.front())
