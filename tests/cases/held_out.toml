@@ -1,4 +1,4 @@
-# Held-out stress states, read only by haste compare. Every combination of the held-out
+# Held-out stress states, read only by haste compare and its tests. Every combination of the held-out
 # stored, clock and data probabilities is listed. Pin roles come from config/stress_states.toml.
 
 assumption = "input pins are independent of one another and of the stored value"
