@@ -8,6 +8,7 @@ VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{sources}}
 {{loads}}
+{{state}}
 
 .control
 set num_threads=1

@@ -82,7 +82,7 @@ std::string arc_label(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &
 // decks for the given points of one arc edge in one side state; results land in details[point]
 void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const Thresholds &levels, const Corner &corner,
               const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state,
-              const std::vector<ArcPoint> &points, std::vector<Detail> &details)
+              const std::vector<ArcPoint> &points, Setup setup, std::vector<Detail> &details)
 {
     if (edge.input != "rise" && edge.input != "fall")
         throw InputError(spec.name + ": input edge '" + edge.input + "' is neither rise nor fall");
@@ -112,7 +112,7 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
         double largest_load = 0;
         for (size_t k = begin; k < end; ++k)
             largest_load = std::max(largest_load, points[order[k]].load);
-        Drive drive = make_drive(spec, edge.states[state], arc.related_pin, input_rises, vdd, largest_load);
+        Drive drive = frame.drive(setup, spec, edge.states[state], arc.related_pin, input_rises, largest_load);
         std::string td = spice_number(drive.edge);
         std::ostringstream block;
         Deck deck;
@@ -137,6 +137,7 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
             block << energy_measures(i, arc.related_pin, drive.edge, tstop, deck.required);
             for (auto &name : {d, t, v, p, point_name("q", i), point_name("b", i), point_name("e", i), point_name("c", i)})
                 block << echo(name);
+            block << frame.state_measures(drive, i, deck);
         }
         deck.label = label + " points " + std::to_string(begin) + "-" + std::to_string(end - 1);
         deck.tstep = first_tstep;
@@ -150,8 +151,9 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
         std::string deck_label = deck.label;
         std::vector<size_t> chunk(order.begin() + begin, order.begin() + end);
         planned.push_back({deck, [&details, &points, &levels, chunk, vdd, edge_time, input_rises, output_rises,
-                                  deck_label, state](const Measurement &values) {
+                                  deck_label, state, drive](const Measurement &values) {
                                for (size_t i : chunk) {
+                                   check_drive(drive, values, i, vdd, deck_label);
                                    double ramp = levels.ramp(points[i].slew, input_rises);
                                    double tstop = stop_time(edge_time, ramp, points[i].load);
                                    double before = values.at(point_name("p", i));
@@ -227,7 +229,7 @@ std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, cons
         for (size_t k = 0; k < runs[r].states.size(); ++k)
             if (!requests[r].points.empty())
                 plan_arc(planned, frame_of(requests[r]), levels, corner, spec, *runs[r].arc, *runs[r].edge, runs[r].states[k],
-                         requests[r].points, runs[r].details[k]);
+                         requests[r].points, requests[r].setup, runs[r].details[k]);
     run_planned(runner, planned, stage);
     return runs;
 }
@@ -301,7 +303,8 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                                        std::vector<double>(energy_slews.size())});
         size_t target = tables.input_energy.size() - 1;
         for (bool rising : {true, false}) {
-            Drive drive = make_drive(spec, rising ? entry.rise : entry.fall, entry.pin, rising, vdd, smallest_load);
+            Drive drive = frame.drive(Setup::operating_point, spec, rising ? entry.rise : entry.fall, entry.pin, rising,
+                                      smallest_load);
             std::vector<std::string> outputs = spec.outputs;
             std::ostringstream block;
             Deck deck;
@@ -323,6 +326,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                 // a measure lives in its own transient's plot, so it is printed before the next one
                 for (size_t k = first_name; k < deck.required.size(); ++k)
                     block << echo(deck.required[k]);
+                block << frame.state_measures(drive, i, deck);
             }
             deck.label = spec.name + " " + entry.pin + " " + edge_word(rising) + " input energy " + corner.name;
             deck.tstep = first_tstep;
@@ -333,10 +337,11 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
             std::string label = deck.label;
             double edge_time = drive.edge;
             std::string pin = entry.pin;
-            planned.push_back({deck, [&, target, label, edge_time, rising, pin, outputs](const Measurement &values) {
+            planned.push_back({deck, [&, target, label, edge_time, rising, pin, outputs, drive](const Measurement &values) {
                                    InputEnergy &entry_tables = tables.input_energy[target];
                                    std::vector<double> &energy = rising ? entry_tables.rise_energy : entry_tables.fall_energy;
                                    for (size_t i = 0; i < energy_slews.size(); ++i) {
+                                       check_drive(drive, values, i, vdd, label);
                                        for (size_t k = 0; k < outputs.size(); ++k) {
                                            double swing = values.at("h" + std::to_string(i) + "o" + std::to_string(k))
                                                           - values.at("l" + std::to_string(i) + "o" + std::to_string(k));
@@ -355,41 +360,28 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
         }
     }
 
-    // leakage, averaged over the end of a long hold; stack nodes inside a closed latch drift for microseconds,
-    // so the hold is long, the step is large and the tolerances are tight enough to resolve picoamperes
+    // leakage at the operating point, which holds every stack node at its final level; the tolerances resolve
+    // picoamperes
     tables.leakage.assign(spec.leakage.size(), LeakageState{});
     for (size_t s = 0; s < spec.leakage.size(); ++s) {
         const LeakageSpec &state = spec.leakage[s];
-        Drive drive = make_drive(spec, state.steps, "", true, vdd, smallest_load);
-        double tstop = tidy(drive.edge + Timing::leakage_hold);
+        Drive drive = frame.drive(Setup::operating_point, spec, state.steps, "", true, smallest_load);
         std::ostringstream block;
         Deck deck;
-        block << "option abstol=1e-15 reltol=1e-5 chgtol=1e-18\n";
-        block << "tran {tstep} " << spice_number(tstop) << "\n";
-        block << "meas tran p0 avg i(vvdd) from=" << spice_number(tidy(tstop - Timing::leakage_window))
-              << " to=" << spice_number(tstop) << "\n";
+        block << "option abstol=1e-15 reltol=1e-5\n";
+        block << "op\n";
+        block << "let p0 = i(vvdd)\n";
+        block << echo("p0");
         deck.required.push_back("p0");
-        for (size_t k = 0; k < spec.outputs.size(); ++k) {
-            std::string name = "v0o" + std::to_string(k);
-            block << "meas tran " << name << " find v(" << lower(spec.outputs[k]) << ") at="
-                  << spice_number(tidy(tstop - Timing::window / 2)) << "\n";
-            deck.required.push_back(name);
-        }
-        for (auto &name : deck.required)
-            block << echo(name);
+        block << frame.state_measures(drive, 0, deck, false);
         deck.label = spec.name + " leakage " + state.when + " " + corner.name;
-        deck.tstep = Timing::leakage_step;
+        deck.transients = 0;
         deck.text = frame.fill(spec.name + " leakage when " + state.when + ", " + corner.name, drive, "",
                                levels.ramp(smallest_slew, true), smallest_load * 1e-12, block.str());
         std::string label = deck.label;
         std::string when = state.when;
-        planned.push_back({deck, [&, s, label, when](const Measurement &values) {
-                               for (size_t k = 0; k < spec.outputs.size(); ++k) {
-                                   double level = values.at("v0o" + std::to_string(k));
-                                   if (level > 0.1 * vdd && level < 0.9 * vdd)
-                                       throw RunError(label + ": output " + spec.outputs[k] + " rests at "
-                                                      + spice_number(level) + " V, between the rails");
-                               }
+        planned.push_back({deck, [&, s, label, when, drive](const Measurement &values) {
+                               check_drive(drive, values, 0, vdd, label);
                                tables.leakage[s] = {when, -values.at("p0") * vdd * 1e12};
                            }});
     }

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/deck.h"
 #include "characterise/tables.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
@@ -30,6 +31,7 @@ struct EdgeRequest {
     int state = -1;
     // a subcircuit of this request's own, such as one device shifted; empty takes the call's
     std::string subckt;
+    Setup setup = Setup::operating_point;
 };
 
 // simulates every point of every request on the given subcircuit text; results per request, per point

@@ -112,6 +112,25 @@ Drive make_drive(const CellSpec &spec, const Stimulus &steps, const std::string 
     return drive;
 }
 
+Drive settled_drive(const CellSpec &spec, const CellNetlist &cell, const Stimulus &steps, const std::string &edge_pin,
+                    bool rising, double vdd)
+{
+    Drive drive = make_drive(spec, steps, edge_pin, rising, vdd, 0.0);
+    drive.edge = Timing::quiet;
+    drive.state = operating_state(cell, spec.outputs, steps);
+    std::ostringstream sources;
+    for (auto &pin : spec.inputs) {
+        int level = drive.levels.at(pin);
+        sources << "V" << pin << " " << pin << " 0 pwl(0 " << spice_number(level * vdd);
+        if (pin == edge_pin)
+            sources << " " << spice_number(drive.edge) << " " << spice_number(level * vdd) << " {"
+                    << spice_number(drive.edge) << "+haste_ramp} " << spice_number((rising ? 1 : 0) * vdd);
+        sources << ")\n";
+    }
+    drive.sources = sources.str();
+    return drive;
+}
+
 DeckFrame make_frame(const Config &config, const Corner &corner, const CellSpec &spec, const std::string &subckt,
                      const LibertyHeader &header)
 {
@@ -142,6 +161,7 @@ DeckFrame make_frame(const Config &config, const Corner &corner, const CellSpec 
     }
     if (!found)
         throw InputError("netlist of " + spec.name + " has no .subckt " + spec.name);
+    frame.netlist = netlist_of(subckt, spec.name);
     for (auto &port : frame.ports) {
         bool known = upper(port) == "VDD" || upper(port) == "VSS" || is_input(spec, port)
                      || std::find(spec.outputs.begin(), spec.outputs.end(), port) != spec.outputs.end();
@@ -155,6 +175,32 @@ DeckFrame make_frame(const Config &config, const Corner &corner, const CellSpec 
         if (std::find(frame.ports.begin(), frame.ports.end(), pin) == frame.ports.end())
             throw InputError(spec.name + ": output " + pin + " is not a port of the netlist");
     return frame;
+}
+
+Drive DeckFrame::drive(Setup setup, const CellSpec &spec, const Stimulus &steps, const std::string &edge_pin,
+                       bool rising, double load) const
+{
+    if (setup == Setup::stepped)
+        return make_drive(spec, steps, edge_pin, rising, vdd, load);
+    return settled_drive(spec, netlist, steps, edge_pin, rising, vdd);
+}
+
+std::string DeckFrame::state_measures(const Drive &drive, size_t point, Deck &deck, bool transient) const
+{
+    if (!drive.state)
+        return "";
+    std::vector<std::string> names;
+    std::string text = haste::state_measures(netlist, *drive.state, point, names, transient);
+    for (auto &name : names)
+        text += "echo \"haste " + name + " $&" + name + "\"\n";
+    deck.required.insert(deck.required.end(), names.begin(), names.end());
+    return text;
+}
+
+void check_drive(const Drive &drive, const Measurement &values, size_t point, double vdd, const std::string &label)
+{
+    if (drive.state)
+        check_state(*drive.state, values, point, vdd, label);
 }
 
 std::string DeckFrame::fill(const std::string &title, const Drive &drive, const std::string &loaded_output, double ramp,
@@ -185,6 +231,7 @@ std::string DeckFrame::fill(const std::string &title, const Drive &drive, const 
     text = replace_all(text, "{{vdd}}", spice_number(vdd));
     text = replace_all(text, "{{sources}}", drive.sources);
     text = replace_all(text, "{{loads}}", loads.str());
+    text = replace_all(text, "{{state}}", drive.state ? nodeset_line(netlist, *drive.state, vdd) : "");
     text = replace_all(text, "{{points}}", points);
     return text;
 }

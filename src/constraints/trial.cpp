@@ -162,24 +162,6 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
     double load = header.find_template("TIMING_DELAY_7x7ds1").indices.at(1).at(0) * 1e-12;
     std::string template_text = read_text(runner.config().root / "decks" / "constraint.sp");
 
-    // trials that share a stimulus and a point count go into the same decks
-    std::map<std::string, std::vector<size_t>> groups;
-    std::vector<Shape> shapes;
-    std::vector<Layout> layouts;
-    std::vector<Drive> drives;
-    for (size_t r = 0; r < requests.size(); ++r) {
-        const TrialRequest &request = requests[r];
-        if (!request.constraint)
-            throw InputError(spec.name + ": a trial names no constraint");
-        shapes.push_back(shape_of(request));
-        drives.push_back(make_drive(spec, *shapes.back().steps, "", true, vdd, load * 1e12));
-        layouts.push_back(layout_of(request, shapes.back(), levels, drives.back().edge));
-        std::ostringstream key;
-        key << request.subckt << '\0' << request.constraint << ' ' << request.edge << ' ' << request.state << ' '
-            << layouts.back().constrained.size() << ' ' << layouts.back().related.size();
-        groups[key.str()].push_back(r);
-    }
-
     std::map<std::string, DeckFrame> frames;
     auto frame_of = [&](const std::string &text) -> const DeckFrame & {
         auto found = frames.find(text);
@@ -189,6 +171,26 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
         }
         return found->second;
     };
+
+    // trials that share a stimulus, a set-up and a point count go into the same decks
+    std::map<std::string, std::vector<size_t>> groups;
+    std::vector<Shape> shapes;
+    std::vector<Layout> layouts;
+    std::vector<Drive> drives;
+    for (size_t r = 0; r < requests.size(); ++r) {
+        const TrialRequest &request = requests[r];
+        if (!request.constraint)
+            throw InputError(spec.name + ": a trial names no constraint");
+        shapes.push_back(shape_of(request));
+        const DeckFrame &frame = frame_of(request.subckt.empty() ? subckt : request.subckt);
+        drives.push_back(frame.drive(request.setup, spec, *shapes.back().steps, "", true, load * 1e12));
+        layouts.push_back(layout_of(request, shapes.back(), levels, drives.back().edge));
+        std::ostringstream key;
+        key << request.subckt << '\0' << request.constraint << ' ' << request.edge << ' ' << request.state << ' '
+            << static_cast<int>(request.setup) << ' ' << layouts.back().constrained.size() << ' '
+            << layouts.back().related.size();
+        groups[key.str()].push_back(r);
+    }
 
     std::vector<TrialValues> results(requests.size());
     std::vector<PlannedDeck> planned;
@@ -257,6 +259,7 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
                 }
                 for (auto &name : printed)
                     block << echo(name);
+                block << frame_of(first.subckt.empty() ? subckt : first.subckt).state_measures(drive, i, deck);
             }
             deck.label = what + " trials " + std::to_string(begin) + "-" + std::to_string(end - 1);
             deck.tstep = first_tstep;
@@ -270,8 +273,10 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
 
             std::vector<size_t> slots(members.begin() + static_cast<long>(begin), members.begin() + static_cast<long>(end));
             bool timed = shape.check != Check::keep;
-            planned.push_back({deck, [&results, slots, timed](const Measurement &values) {
+            std::string deck_label = deck.label;
+            planned.push_back({deck, [&results, slots, timed, drive, vdd, deck_label](const Measurement &values) {
                                    for (size_t i = 0; i < slots.size(); ++i) {
+                                       check_drive(drive, values, i, vdd, deck_label);
                                        TrialValues &trial = results[slots[i]];
                                        trial.before = values.at(name_of("b", i));
                                        trial.high = values.at(name_of("h", i));

@@ -4,6 +4,7 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/deck.h"
 #include "constraints/criteria.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
@@ -50,6 +51,7 @@ struct TrialRequest {
     double related_slew = 0;          // ns; ignored for a pulse
     double offset = 0;                // s
     std::string subckt;               // empty takes the call's
+    Setup setup = Setup::operating_point;
 };
 
 // runs every trial in one batch, packed into decks of trials that share their stimulus

@@ -119,7 +119,13 @@ std::vector<std::string> read_cell_list(const fs::path &file)
 
 std::map<std::string, CellNetlist> read_subckts(const fs::path &file, const std::vector<std::string> &names)
 {
-    std::istringstream in(read_text(file));
+    return parse_subckts(read_text(file), file, names);
+}
+
+std::map<std::string, CellNetlist> parse_subckts(const std::string &text_in, const fs::path &file,
+                                                 const std::vector<std::string> &names)
+{
+    std::istringstream in(text_in);
     std::map<std::string, CellNetlist> found;
     std::string line;
     int number = 0;

@@ -62,6 +62,9 @@ struct Kit {
 
 std::vector<std::string> read_cell_list(const fs::path &file);
 std::map<std::string, CellNetlist> read_subckts(const fs::path &file, const std::vector<std::string> &names);
+// the same from text; file names the text's origin in errors
+std::map<std::string, CellNetlist> parse_subckts(const std::string &text, const fs::path &file,
+                                                 const std::vector<std::string> &names);
 LibertyHeader read_liberty_header(const fs::path &file);
 std::map<std::string, double> read_lef_areas(const fs::path &file, const std::vector<std::string> &names);
 
