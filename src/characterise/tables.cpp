@@ -28,6 +28,28 @@ void ConstraintTable::check() const
         if (values[i].size() != columns || state[i].size() != columns)
             throw InputError("constraint table row has " + std::to_string(values[i].size()) + " values for "
                              + std::to_string(columns) + " columns");
+
+    if (state_values.empty())
+        throw InputError("constraint table keeps no values per stimulus state");
+    for (auto &own : state_values) {
+        if (own.size() != index1.size())
+            throw InputError("constraint table state has " + std::to_string(own.size()) + " rows for "
+                             + std::to_string(index1.size()) + " index_1 points");
+        for (auto &row : own)
+            if (row.size() != columns)
+                throw InputError("constraint table state row has " + std::to_string(row.size()) + " values for "
+                                 + std::to_string(columns) + " columns");
+    }
+    for (size_t i = 0; i < values.size(); ++i)
+        for (size_t j = 0; j < columns; ++j) {
+            int chosen = state[i][j];
+            if (chosen < 0 || static_cast<size_t>(chosen) >= state_values.size())
+                throw InputError("constraint table names state " + std::to_string(chosen) + " but keeps "
+                                 + std::to_string(state_values.size()));
+            if (state_values[chosen][i][j] != values[i][j])
+                throw InputError("constraint table value " + std::to_string(values[i][j]) + " is not that of its state "
+                                 + std::to_string(chosen));
+        }
 }
 
 void to_json(nlohmann::json &json, const CellTables &tables)
@@ -61,7 +83,8 @@ void to_json(nlohmann::json &json, const CellTables &tables)
         entry["tables"] = nlohmann::json::object();
         for (auto &[name, table] : constraint.tables)
             entry["tables"][name] = {{"index_1", table.index1}, {"index_2", table.index2},
-                                     {"values", table.values}, {"state", table.state}};
+                                     {"values", table.values}, {"state", table.state},
+                                     {"state_values", table.state_values}};
         json["constraints"].push_back(entry);
     }
     json["constraint_transients"] = tables.constraint_transients;
@@ -110,6 +133,7 @@ void from_json(const nlohmann::json &json, CellTables &tables)
                     read.index2 = table.at("index_2").get<std::vector<double>>();
                     read.values = table.at("values").get<std::vector<std::vector<double>>>();
                     read.state = table.at("state").get<std::vector<std::vector<int>>>();
+                    read.state_values = table.at("state_values").get<std::vector<std::vector<std::vector<double>>>>();
                     read.check();
                     constraint.tables[name] = read;
                 }

@@ -56,6 +56,8 @@ struct ConstraintTable {
     std::vector<std::vector<double>> values;
     // per point, the index of the stimulus state that gave the value
     std::vector<std::vector<int>> state;
+    // every stimulus state's own values, by state, row and column; an aged corner starts from them
+    std::vector<std::vector<std::vector<double>>> state_values;
 
     bool pulse() const { return index2.empty(); }
     void check() const;

@@ -172,12 +172,15 @@ std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corne
             size_t columns = pulse ? 1 : table.index2.size();
             table.values.assign(table.index1.size(), std::vector<double>(columns));
             table.state.assign(table.index1.size(), std::vector<int>(columns));
+            table.state_values.assign(constraint.edges[e].states.size(), table.values);
             for (size_t i = 0; i < table.index1.size(); ++i)
                 for (size_t j = 0; j < columns; ++j) {
                     auto &entries = found.at({&constraint, e, i, j});
                     std::vector<double> values;
-                    for (auto &entry : entries)
+                    for (auto &entry : entries) {
                         values.push_back(entry.first);
+                        table.state_values.at(entry.second)[i][j] = entry.first;
+                    }
                     auto [value, index] = largest(values);
                     table.values[i][j] = value;
                     table.state[i][j] = static_cast<int>(entries[index].second);

@@ -239,20 +239,62 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
     tables.cell = "c";
     tables.corner = "typ_1p20V_25C";
     ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_25C"};
-    data.tables["rise_constraint"] = {{0.1, 0.2}, {0.1, 0.2}, {{1, 2}, {3, 4}}, {{0, 0}, {0, 1}}};
+    data.tables["rise_constraint"] = {{0.1, 0.2},
+                                      {0.1, 0.2},
+                                      {{1, 2}, {3, 4}},
+                                      {{0, 0}, {0, 1}},
+                                      {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
     tables.constraints.push_back(data);
     tables.constraint_transients = 7;
     nlohmann::json json = tables;
     CellTables read = json.get<CellTables>();
     ASSERT_EQ(read.constraints.size(), 1u);
-    EXPECT_EQ(read.constraints[0].tables.at("rise_constraint").values, data.tables["rise_constraint"].values);
-    EXPECT_EQ(read.constraints[0].tables.at("rise_constraint").state[1][1], 1);
+    const ConstraintTable &table = read.constraints[0].tables.at("rise_constraint");
+    EXPECT_EQ(table.values, data.tables["rise_constraint"].values);
+    EXPECT_EQ(table.state[1][1], 1);
+    EXPECT_EQ(table.state_values, data.tables["rise_constraint"].state_values);
     EXPECT_EQ(read.constraint_transients, 7);
 
-    json["constraints"][0]["tables"]["rise_constraint"]["values"][1] = {3};
-    EXPECT_THROW(json.get<CellTables>(), InputError);
+    nlohmann::json garbled = json;
+    garbled["constraints"][0]["tables"]["rise_constraint"]["values"][1] = {3};
+    EXPECT_THROW(garbled.get<CellTables>(), InputError);
     json.erase("constraints");
     EXPECT_TRUE(json.get<CellTables>().constraints.empty());
+}
+
+TEST(ConstraintTables, GarbledOrMissingStateValuesFail)
+{
+    CellTables tables;
+    tables.cell = "c";
+    tables.corner = "typ_1p20V_25C";
+    ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_25C"};
+    data.tables["rise_constraint"] = {{0.1, 0.2},
+                                      {0.1, 0.2},
+                                      {{1, 2}, {3, 4}},
+                                      {{0, 0}, {0, 1}},
+                                      {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
+    tables.constraints.push_back(data);
+    nlohmann::json json = tables;
+    ASSERT_NO_THROW(json.get<CellTables>());
+    auto read_with = [&](const nlohmann::json &entry) {
+        nlohmann::json changed = json;
+        if (entry.is_null())
+            changed["constraints"][0]["tables"]["rise_constraint"].erase("state_values");
+        else
+            changed["constraints"][0]["tables"]["rise_constraint"]["state_values"] = entry;
+        return changed.get<CellTables>();
+    };
+
+    // missing, empty, a short row, a missing row, a value that is not its state's
+    EXPECT_THROW(read_with(nullptr), InputError);
+    EXPECT_THROW(read_with(nlohmann::json::array()), InputError);
+    EXPECT_THROW(read_with({{{1, 2}, {3}}, {{0.7, 1.5}, {2.5, 4}}}), InputError);
+    EXPECT_THROW(read_with({{{1, 2}}, {{0.7, 1.5}, {2.5, 4}}}), InputError);
+    EXPECT_THROW(read_with({{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 3.9}}}), InputError);
+    // state 1 is named but only state 0 is kept
+    EXPECT_THROW(read_with({{{1, 2}, {3, 4}}}), InputError);
+    EXPECT_THROW(read_with("garbled"), InputError);
+    EXPECT_NO_THROW(read_with({{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}, {{0, 0}, {0, 0}}}));
 }
 
 // the latch captures D well before the close and misses it after; one deck of three trials
@@ -299,7 +341,11 @@ TEST(ConstraintSensitivity, EquationFourAtAnyShift)
     base.cell = "c";
     base.corner = "typ_1p20V_125C";
     ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_125C"};
-    data.tables["rise_constraint"] = {{0.1, 0.3}, {0.1, 0.3}, {{0.05, 0.07}, {0.09, 0.11}}, {{0, 0}, {0, 0}}};
+    data.tables["rise_constraint"] = {{0.1, 0.3},
+                                      {0.1, 0.3},
+                                      {{0.05, 0.07}, {0.09, 0.11}},
+                                      {{0, 0}, {0, 0}},
+                                      {{{0.05, 0.07}, {0.09, 0.11}}}};
     base.constraints.push_back(data);
 
     ConstraintSensitivity sensitivity;
@@ -347,9 +393,13 @@ CellTables latch_tables(const std::string &corner)
     CellTables tables = read_json(source / "tests/cases/liberty/sg13g2_dlhrq_1.json").get<CellTables>();
     tables.corner = corner;
     std::vector<double> slews = {0.0186, 0.51636, 1.263, 2.5074};
-    ConstraintTable grid{slews, slews, std::vector<std::vector<double>>(4, {0.1, -0.02, 0.3, 0.4}),
-                         std::vector<std::vector<int>>(4, std::vector<int>(4, 0))};
-    ConstraintTable pulse{slews, {}, {{0.1}, {0.5}, {1.1}, {2.2}}, {{0}, {1}, {0}, {0}}};
+    std::vector<std::vector<double>> values(4, {0.1, -0.02, 0.3, 0.4});
+    ConstraintTable grid{slews, slews, values, std::vector<std::vector<int>>(4, std::vector<int>(4, 0)), {values}};
+    ConstraintTable pulse{slews,
+                          {},
+                          {{0.1}, {0.5}, {1.1}, {2.2}},
+                          {{0}, {1}, {0}, {0}},
+                          {{{0.1}, {0.4}, {1.1}, {2.2}}, {{0.05}, {0.5}, {1.0}, {2.1}}}};
     tables.constraints.push_back({"D", "GATE", "setup_falling", {{"rise_constraint", grid}, {"fall_constraint", grid}}, corner});
     tables.constraints.push_back({"D", "GATE", "hold_falling", {{"rise_constraint", grid}, {"fall_constraint", grid}}, corner});
     tables.constraints.push_back({"RESET_B", "GATE", "recovery_falling", {{"rise_constraint", grid}}, corner});
