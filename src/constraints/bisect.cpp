@@ -1,9 +1,38 @@
 #include "constraints/bisect.h"
 #include "core/error.h"
 
+#include <algorithm>
 #include <cmath>
 
 namespace haste {
+
+namespace {
+
+std::string in_ns(double seconds) { return std::to_string(seconds * 1e9); }
+
+// a bisection in progress; while widening, only the kept end of the bracket is known
+struct Search {
+    Bracket bracket;
+    bool widening = false;
+    bool downward = false;            // two passes: the boundary lies below the kept end
+    double kept = 0;
+    double distance = widening_step;
+    double limit = 0;                 // the full bracket's end on the widening side
+
+    bool open() const { return widening || !bracket.resolved(); }
+    double next() const { return downward ? std::max(limit, kept - distance) : std::min(limit, kept + distance); }
+};
+
+std::vector<bool> judged(const BatchJudge &judge, const std::vector<Trial> &trials)
+{
+    std::vector<bool> verdicts = judge(trials);
+    if (verdicts.size() != trials.size())
+        throw RunError("bisection: " + std::to_string(verdicts.size()) + " verdicts for " + std::to_string(trials.size())
+                       + " trials");
+    return verdicts;
+}
+
+}
 
 double Bracket::width() const { return std::fabs(pass - fail); }
 
@@ -15,49 +44,101 @@ void Bracket::record(double at, bool passed)
         fail = at;
 }
 
+// the relative slack lets 16 halvings of the full bracket count as resolved in spite of rounding
+bool Bracket::resolved() const { return width() <= bisection_resolution * (1 + 1e-6); }
+
 Bracket start_bracket(double low, double high, bool low_passes, bool high_passes, const std::string &what)
 {
     if (low_passes == high_passes)
         throw RunError(what + ": " + (low_passes ? "both ends" : "neither end") + " of the start bracket "
-                       + std::to_string(low * 1e9) + " to " + std::to_string(high * 1e9) + " ns pass"
-                       + (low_passes ? "" : "es"));
+                       + in_ns(low) + " to " + in_ns(high) + " ns pass" + (low_passes ? "" : "es"));
     Bracket bracket;
     bracket.pass = low_passes ? low : high;
     bracket.fail = low_passes ? high : low;
     return bracket;
 }
 
-std::vector<Bracket> bisect_all(const std::vector<BisectionStart> &starts, int steps, const BatchJudge &judge)
+std::pair<double, double> predicted_bracket(double prediction, double low, double high)
 {
-    std::vector<double> ends;
-    for (auto &start : starts) {
+    double centre = std::clamp(prediction, low, high);
+    return {std::max(low, centre - prediction_margin), std::min(high, centre + prediction_margin)};
+}
+
+std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge)
+{
+    if (starts.empty())
+        return {};
+
+    // both ends of every start bracket
+    std::vector<Trial> trials;
+    for (size_t k = 0; k < starts.size(); ++k) {
+        const BisectionStart &start = starts[k];
         if (!(start.high > start.low))
             throw InputError(start.what + ": the start bracket is empty");
-        ends.push_back(start.low);
-        ends.push_back(start.high);
+        if (start.prediction && !std::isfinite(*start.prediction))
+            throw InputError(start.what + ": the predicted offset is not a number");
+        auto [low, high] = start.prediction ? predicted_bracket(*start.prediction, start.low, start.high)
+                                            : std::make_pair(start.low, start.high);
+        trials.push_back({k, low});
+        trials.push_back({k, high});
     }
-    std::vector<bool> verdicts = judge(ends);
-    if (verdicts.size() != ends.size())
-        throw RunError("bisection: " + std::to_string(verdicts.size()) + " verdicts for " + std::to_string(ends.size())
-                       + " trials");
+    std::vector<bool> verdicts = judged(judge, trials);
 
-    std::vector<Bracket> brackets;
-    for (size_t k = 0; k < starts.size(); ++k)
-        brackets.push_back(start_bracket(starts[k].low, starts[k].high, verdicts[2 * k], verdicts[2 * k + 1],
-                                         starts[k].what));
+    std::vector<BisectionResult> results(starts.size());
+    std::vector<Search> searches(starts.size());
+    for (size_t k = 0; k < starts.size(); ++k) {
+        const BisectionStart &start = starts[k];
+        double low = trials[2 * k].offset, high = trials[2 * k + 1].offset;
+        bool low_passes = verdicts[2 * k], high_passes = verdicts[2 * k + 1];
+        Search &search = searches[k];
+        results[k].predicted = start.prediction.has_value();
+        if (!start.prediction || low_passes != high_passes) {
+            search.bracket = start_bracket(low, high, low_passes, high_passes, start.what);
+            results[k].held = results[k].predicted;
+            continue;
+        }
 
-    for (int step = 0; step < steps && !brackets.empty(); ++step) {
-        std::vector<double> middles;
-        for (auto &bracket : brackets)
-            middles.push_back(bracket.middle());
-        verdicts = judge(middles);
-        if (verdicts.size() != middles.size())
-            throw RunError("bisection: " + std::to_string(verdicts.size()) + " verdicts for "
-                           + std::to_string(middles.size()) + " trials");
-        for (size_t k = 0; k < brackets.size(); ++k)
-            brackets[k].record(middles[k], verdicts[k]);
+        // a miss keeps the end nearer the boundary and widens from it
+        search.widening = true;
+        search.downward = low_passes;
+        search.kept = search.downward ? low : high;
+        search.limit = search.downward ? start.low : start.high;
+        search.bracket.record(search.kept, low_passes);
+        if (search.kept == search.limit)
+            throw RunError(start.what + ": the boundary lies beyond the full bracket, whose end at "
+                           + in_ns(search.limit) + " ns " + (low_passes ? "passes" : "fails"));
     }
-    return brackets;
+
+    // one batch per step of every open bracket
+    for (;;) {
+        trials.clear();
+        for (size_t k = 0; k < searches.size(); ++k)
+            if (searches[k].open())
+                trials.push_back({k, searches[k].widening ? searches[k].next() : searches[k].bracket.middle()});
+        if (trials.empty())
+            break;
+        verdicts = judged(judge, trials);
+
+        for (size_t t = 0; t < trials.size(); ++t) {
+            Search &search = searches[trials[t].start];
+            double offset = trials[t].offset;
+            search.bracket.record(offset, verdicts[t]);
+            if (!search.widening)
+                continue;
+            if (verdicts[t] != search.downward) {
+                search.widening = false;
+                continue;
+            }
+            if (offset == search.limit)
+                throw RunError(starts[trials[t].start].what + ": the boundary lies beyond the full bracket, whose end at "
+                               + in_ns(offset) + " ns " + (verdicts[t] ? "passes" : "fails"));
+            search.distance *= 2;
+        }
+    }
+
+    for (size_t k = 0; k < searches.size(); ++k)
+        results[k].bracket = searches[k].bracket;
+    return results;
 }
 
 }

@@ -1,15 +1,20 @@
 #pragma once
 
 #include <functional>
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace haste {
 
 // 16 halvings of a 6.5536 ns bracket end 0.1 ps apart
-constexpr int bisection_steps = 16;
 constexpr double bisection_span = 6.5536e-9;
 constexpr double bisection_resolution = 0.1e-12;
+
+// a predicted bracket runs 50 ps either side of the prediction, and a miss widens by 100 ps, 200 ps, ...
+constexpr double prediction_margin = 50e-12;
+constexpr double widening_step = 100e-12;
 
 struct Bracket {
     double pass = 0;
@@ -18,21 +23,41 @@ struct Bracket {
     double width() const;
     double middle() const { return 0.5 * (pass + fail); }
     void record(double at, bool passed);
+    // no wider than the resolution, give or take rounding
+    bool resolved() const;
 };
 
 // exactly one end of the start bracket must pass
 Bracket start_bracket(double low, double high, bool low_passes, bool high_passes, const std::string &what);
 
-// judges every offset of one batch; one verdict per offset, in order
-using BatchJudge = std::function<std::vector<bool>(const std::vector<double> &offsets)>;
+// the start bracket around a prediction, clamped into the full bracket low to high
+std::pair<double, double> predicted_bracket(double prediction, double low, double high);
 
 struct BisectionStart {
-    double low = 0;
+    double low = 0;                   // full bracket, s
     double high = 0;
+    std::optional<double> prediction; // s; without one the full bracket is bisected
     std::string what;                 // names the table point in errors
 };
 
-// one batch for both ends of every bracket, then one per step; each result is the passing end
-std::vector<Bracket> bisect_all(const std::vector<BisectionStart> &starts, int steps, const BatchJudge &judge);
+// one offset to judge for the start of the given index
+struct Trial {
+    size_t start = 0;
+    double offset = 0;
+};
+
+// judges every trial of one batch; one verdict per trial, in order
+using BatchJudge = std::function<std::vector<bool>(const std::vector<Trial> &trials)>;
+
+struct BisectionResult {
+    Bracket bracket;
+    bool predicted = false;
+    // the predicted bracket held the boundary at the first try
+    bool held = false;
+};
+
+// every start is bisected together, one batch per step, until each bracket is resolved
+// a predicted bracket that misses is widened on the rule that trials pass at large offsets
+std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge);
 
 }

@@ -130,29 +130,27 @@ std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corne
     std::vector<BisectionStart> starts;
     for (auto &job : jobs) {
         auto [low, high] = start_offsets(check_of(job.constraint->timing_type));
-        starts.push_back({low, high, trial_label(spec, job.at(0)) + " " + corner.name});
+        starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
     }
-    int call = 0;
-    BatchJudge judge = [&](const std::vector<double> &offsets) {
-        size_t per_job = offsets.size() == 2 * jobs.size() ? 2 : 1;
+    int batch = 0;
+    BatchJudge judge = [&](const std::vector<Trial> &trials) {
         std::vector<TrialRequest> requests;
         std::vector<size_t> job_of;
-        for (size_t t = 0; t < offsets.size(); ++t) {
-            job_of.push_back(t / per_job);
-            requests.push_back(jobs[t / per_job].at(offsets[t]));
+        for (auto &trial : trials) {
+            job_of.push_back(trial.start);
+            requests.push_back(jobs.at(trial.start).at(trial.offset));
         }
-        std::string stage = spec.name + (call == 0 ? " constraint ends" : " bisection " + std::to_string(call));
-        ++call;
+        std::string stage = spec.name + " bisection " + std::to_string(++batch);
         return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, stage), references,
                             corner.vdd, spec);
     };
-    std::vector<Bracket> brackets = bisect_all(starts, bisection_steps, judge);
+    std::vector<BisectionResult> results = bisect_all(starts, judge);
 
     // the largest value over the states at every point
     std::map<std::tuple<const ConstraintSpec *, size_t, size_t, size_t>, std::vector<std::pair<double, size_t>>> found;
     for (size_t k = 0; k < jobs.size(); ++k)
         found[{jobs[k].constraint, jobs[k].edge, jobs[k].row, jobs[k].column}].push_back(
-            {brackets[k].pass * 1e9, jobs[k].state});
+            {results[k].bracket.pass * 1e9, jobs[k].state});
 
     const LibertyTemplate &grid = header.find_template(constraint_template);
     const LibertyTemplate &pulse_grid = header.find_template(pulse_template);

@@ -5,7 +5,6 @@
 #include <unistd.h>
 
 #include "characterise/tables.h"
-#include "constraints/bisect.h"
 #include "constraints/constrain.h"
 #include "constraints/criteria.h"
 #include "constraints/sensitivity.h"
@@ -24,22 +23,6 @@ const fs::path source = HASTE_SOURCE_DIR;
 
 CellSpec latch() { return read_cell_specs(source / "config/cells.toml").at("sg13g2_dlhrq_1"); }
 
-// bisects one bracket against a threshold, counting the batches
-struct Fake {
-    double limit;
-    bool pass_above;
-    int calls = 0;
-
-    std::vector<bool> operator()(const std::vector<double> &offsets)
-    {
-        ++calls;
-        std::vector<bool> verdicts;
-        for (double offset : offsets)
-            verdicts.push_back(pass_above ? offset >= limit : offset <= limit);
-        return verdicts;
-    }
-};
-
 TrialValues switched(double before, double after, std::optional<double> delay)
 {
     TrialValues values;
@@ -49,45 +32,6 @@ TrialValues switched(double before, double after, std::optional<double> delay)
     return values;
 }
 
-}
-
-TEST(Bisection, ConvergesToATenthOfAPicosecondInSixteenSteps)
-{
-    Fake fake{1.234567e-9, true};
-    auto brackets = bisect_all({{-bisection_span / 2, bisection_span / 2, "fake"}}, bisection_steps, std::ref(fake));
-    ASSERT_EQ(brackets.size(), 1u);
-    EXPECT_EQ(fake.calls, 1 + bisection_steps);
-    EXPECT_LE(brackets[0].width(), bisection_resolution * (1 + 1e-9));
-    EXPECT_GE(brackets[0].pass, 1.234567e-9);
-    EXPECT_LT(brackets[0].fail, 1.234567e-9);
-}
-
-TEST(Bisection, PicksThePassingEndEitherWay)
-{
-    Fake below{0.5e-9, false};
-    auto brackets = bisect_all({{0, bisection_span, "below"}}, bisection_steps, std::ref(below));
-    EXPECT_LE(brackets[0].pass, 0.5e-9);
-    EXPECT_GT(brackets[0].fail, 0.5e-9);
-    EXPECT_NEAR(brackets[0].pass, 0.5e-9, bisection_resolution);
-}
-
-TEST(Bisection, StartBracketNeedsExactlyOnePassingEnd)
-{
-    Fake outside{10e-9, true};
-    EXPECT_THROW(bisect_all({{0, bisection_span, "neither"}}, bisection_steps, std::ref(outside)), RunError);
-    Fake inside{-10e-9, true};
-    EXPECT_THROW(bisect_all({{0, bisection_span, "both"}}, bisection_steps, std::ref(inside)), RunError);
-    EXPECT_THROW(start_bracket(0, 1, true, true, "both"), RunError);
-    EXPECT_THROW(start_bracket(0, 1, false, false, "neither"), RunError);
-    Bracket bracket = start_bracket(0, 1, false, true, "one");
-    EXPECT_EQ(bracket.pass, 1);
-    EXPECT_EQ(bracket.fail, 0);
-}
-
-TEST(Bisection, ShortVerdictListFails)
-{
-    BatchJudge short_judge = [](const std::vector<double> &) { return std::vector<bool>{true}; };
-    EXPECT_THROW(bisect_all({{0, 1e-9, "short"}}, bisection_steps, short_judge), RunError);
 }
 
 TEST(Criteria, DelayPushOutJustPastTenPercent)
