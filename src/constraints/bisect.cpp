@@ -23,6 +23,12 @@ struct Search {
     double next() const { return downward ? std::max(limit, kept - distance) : std::min(limit, kept + distance); }
 };
 
+RunError beyond_full_bracket(const std::string &what, double end, bool passes)
+{
+    return RunError(what + ": the boundary lies beyond the full bracket, whose end at " + in_ns(end) + " ns "
+                    + (passes ? "passes" : "fails"));
+}
+
 std::vector<bool> judged(const BatchJudge &judge, const std::vector<Trial> &trials)
 {
     std::vector<bool> verdicts = judge(trials);
@@ -105,8 +111,7 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
         search.limit = search.downward ? start.low : start.high;
         search.bracket.record(search.kept, low_passes);
         if (search.kept == search.limit)
-            throw RunError(start.what + ": the boundary lies beyond the full bracket, whose end at "
-                           + in_ns(search.limit) + " ns " + (low_passes ? "passes" : "fails"));
+            throw beyond_full_bracket(start.what, search.limit, low_passes);
     }
 
     // one batch per step of every open bracket
@@ -130,8 +135,7 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
                 continue;
             }
             if (offset == search.limit)
-                throw RunError(starts[trials[t].start].what + ": the boundary lies beyond the full bracket, whose end at "
-                               + in_ns(offset) + " ns " + (verdicts[t] ? "passes" : "fails"));
+                throw beyond_full_bracket(starts[trials[t].start].what, offset, verdicts[t]);
             search.distance *= 2;
         }
     }
