@@ -88,6 +88,8 @@ void to_json(nlohmann::json &json, const CellTables &tables)
         json["constraints"].push_back(entry);
     }
     json["constraint_transients"] = tables.constraint_transients;
+    json["predicted_brackets"] = tables.predicted_brackets;
+    json["held_brackets"] = tables.held_brackets;
 }
 
 void from_json(const nlohmann::json &json, CellTables &tables)
@@ -140,6 +142,8 @@ void from_json(const nlohmann::json &json, CellTables &tables)
                 tables.constraints.push_back(constraint);
             }
             tables.constraint_transients = json.at("constraint_transients");
+            tables.predicted_brackets = json.at("predicted_brackets");
+            tables.held_brackets = json.at("held_brackets");
         }
     } catch (const nlohmann::json::exception &error) {
         throw InputError(std::string("garbled tables file: ") + error.what());

@@ -82,6 +82,9 @@ struct CellTables {
     std::vector<LeakageState> leakage;
     std::vector<ConstraintData> constraints;
     long constraint_transients = 0;
+    // constraint bisections that started from a predicted bracket, and those whose bracket held the boundary
+    long predicted_brackets = 0;
+    long held_brackets = 0;
     // how the tables were made, such as "ngspice" or "equation (4) on typ_1p20V_125C"
     std::string method;
     long transients = 0;

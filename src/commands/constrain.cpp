@@ -1,6 +1,7 @@
 #include <chrono>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 
 #include "characterise/arc_sim.h"
 #include "characterise/tables.h"
@@ -42,8 +43,17 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
             throw InputError(tables_file(config, corner.name, cell).string() + ": holds " + tables.cell + " at "
                              + tables.corner);
 
+        // an aged corner starts every bisection from its base corner's value in the same state
+        std::optional<CellTables> base;
+        if (corner.aged)
+            base = load_tables(config, corner.base, cell);
+
         Runner runner(config);
-        tables.constraints = characterise_constraints(runner, corner, spec, read_text(netlist), kit.header);
+        ConstraintRun run = characterise_constraints(runner, corner, spec, read_text(netlist), kit.header,
+                                                     base ? &*base : nullptr);
+        tables.constraints = run.constraints;
+        tables.predicted_brackets = run.predicted_brackets;
+        tables.held_brackets = run.held_brackets;
         tables.constraint_transients = runner.transients_run() + runner.transients_cached();
         save_tables(config, tables);
         record_runtime(config, "constrain", cell, corner.name, runner);
@@ -52,8 +62,9 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
         char wall[32];
         std::snprintf(wall, sizeof wall, "%.1f", seconds);
         std::cout << "haste constrain: " << cell << " at " << corner.name << ", " << tables.constraint_transients
-                  << " transients (" << runner.transients_cached() << " cached) in " << wall << " s, written to "
-                  << tables_file(config, corner.name, cell).string() << "\n";
+                  << " transients (" << runner.transients_cached() << " cached), " << tables.held_brackets << " of "
+                  << tables.predicted_brackets << " predicted brackets held the boundary, in " << wall
+                  << " s, written to " << tables_file(config, corner.name, cell).string() << "\n";
     });
 });
 

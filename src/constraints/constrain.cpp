@@ -3,7 +3,10 @@
 #include "constraints/bisect.h"
 #include "core/error.h"
 
+#include <algorithm>
+#include <cmath>
 #include <map>
+#include <stdexcept>
 #include <tuple>
 
 namespace haste {
@@ -118,12 +121,146 @@ std::pair<double, size_t> largest(const std::vector<double> &candidates)
     return {candidates[best], best};
 }
 
-std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                                     const std::string &subckt, const LibertyHeader &header)
+namespace {
+
+using TableKey = std::tuple<const ConstraintSpec *, size_t, size_t>;
+
+TableKey table_of(const ConstraintJob &job) { return {job.constraint, job.edge, job.state}; }
+
+bool same_slew(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(b)); }
+
+}
+
+std::optional<double> grid_prediction(const std::vector<std::vector<std::optional<double>>> &done, size_t row,
+                                      size_t column)
 {
+    auto value = [&](size_t i, size_t j) {
+        if (i >= done.size() || j >= done[i].size() || !done[i][j])
+            throw std::logic_error("point (" + std::to_string(row) + ", " + std::to_string(column)
+                                   + ") is predicted before point (" + std::to_string(i) + ", " + std::to_string(j)
+                                   + ") is bisected");
+        return *done[i][j];
+    };
+    if (row == 0 && column == 0)
+        return std::nullopt;
+    if (row == 0)
+        return value(0, column - 1);
+    if (column == 0)
+        return value(row - 1, 0);
+    return value(row, column - 1) + value(row - 1, column) - value(row - 1, column - 1);
+}
+
+std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, const CellTables &base)
+{
+    std::vector<double> predictions;
+    for (auto &job : jobs) {
+        const ConstraintSpec &constraint = *job.constraint;
+        const ConstraintEdgeSpec &edge = constraint.edges.at(job.edge);
+        std::string name = constraint_table_name(edge);
+        std::string what = base.cell + " at " + base.corner + ": " + name + " of " + constraint.timing_type + " on "
+                           + constraint.pin;
+
+        const ConstraintTable *table = nullptr;
+        for (auto &data : base.constraints) {
+            if (data.pin != constraint.pin || data.related_pin != constraint.related_pin
+                || data.timing_type != constraint.timing_type)
+                continue;
+            if (data.corner != base.corner)
+                throw InputError(what + " was bisected at " + data.corner + "; run haste constrain at " + base.corner);
+            auto found = data.tables.find(name);
+            if (found != data.tables.end())
+                table = &found->second;
+        }
+        if (!table)
+            throw InputError(what + ": no such table; run haste constrain at " + base.corner);
+
+        bool pulse = check_of(constraint.timing_type) == Check::pulse;
+        if (table->pulse() != pulse || job.row >= table->index1.size()
+            || !same_slew(table->index1[job.row], job.constrained_slew)
+            || (!pulse
+                && (job.column >= table->index2.size() || !same_slew(table->index2[job.column], job.related_slew))))
+            throw InputError(what + ": the table is not on the kit's constraint grid");
+        if (table->state_values.size() != edge.states.size())
+            throw InputError(what + ": values of " + std::to_string(table->state_values.size())
+                             + " stimulus states for the " + std::to_string(edge.states.size())
+                             + " of config/cells.toml");
+        predictions.push_back(table->state_values[job.state].at(job.row).at(job.column) * 1e-9);
+    }
+    return predictions;
+}
+
+std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
+                                         const std::vector<BisectionStart> &starts, const CellTables *base,
+                                         const BatchJudge &judge)
+{
+    if (starts.size() != jobs.size())
+        throw std::logic_error(std::to_string(starts.size()) + " bisection starts for " + std::to_string(jobs.size())
+                               + " jobs");
+
+    // aged corners in a single wave
+    if (base) {
+        std::vector<double> predictions = base_predictions(jobs, *base);
+        std::vector<BisectionStart> predicted = starts;
+        for (size_t k = 0; k < jobs.size(); ++k)
+            predicted[k].prediction = predictions[k];
+        return bisect_all(predicted, judge);
+    }
+
+    // bisected points of every table
+    std::map<TableKey, std::vector<std::vector<std::optional<double>>>> done;
+    size_t waves = 0;
+    for (auto &job : jobs) {
+        auto &grid = done[table_of(job)];
+        if (grid.size() <= job.row)
+            grid.resize(job.row + 1);
+        if (grid[job.row].size() <= job.column)
+            grid[job.row].resize(job.column + 1);
+        waves = std::max(waves, job.row + job.column + 1);
+    }
+
+    std::vector<BisectionResult> results(jobs.size());
+    for (size_t wave = 0; wave < waves; ++wave) {
+        std::vector<size_t> members;
+        std::vector<BisectionStart> wave_starts;
+        for (size_t k = 0; k < jobs.size(); ++k) {
+            const ConstraintJob &job = jobs[k];
+            if (job.row + job.column != wave)
+                continue;
+            members.push_back(k);
+            wave_starts.push_back(starts[k]);
+            wave_starts.back().prediction = grid_prediction(done.at(table_of(job)), job.row, job.column);
+        }
+        BatchJudge wave_judge = [&](const std::vector<Trial> &trials) {
+            std::vector<Trial> named = trials;
+            for (auto &trial : named)
+                trial.start = members.at(trial.start);
+            return judge(named);
+        };
+        std::vector<BisectionResult> finished = bisect_all(wave_starts, wave_judge);
+        for (size_t m = 0; m < members.size(); ++m) {
+            const ConstraintJob &job = jobs[members[m]];
+            results[members[m]] = finished[m];
+            done.at(table_of(job))[job.row][job.column] = finished[m].bracket.pass;
+        }
+    }
+    return results;
+}
+
+ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base)
+{
+    if (corner.aged && !base)
+        throw InputError(corner.name + " is aged, so its constraints need the tables of " + corner.base);
+    if (!corner.aged && base)
+        throw InputError(corner.name + " is fresh, so its constraints take no base tables");
+    if (base && (base->cell != spec.name || base->corner != corner.base))
+        throw InputError("the base tables of " + spec.name + " at " + corner.name + " hold " + base->cell + " at "
+                         + base->corner);
+
+    ConstraintRun run;
     std::vector<ConstraintJob> jobs = constraint_jobs(spec, header);
     if (jobs.empty())
-        return {};
+        return run;
     std::vector<double> references
         = reference_delays(runner, corner, spec, subckt, header, jobs, spec.name + " constraint references");
 
@@ -144,17 +281,11 @@ std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corne
         return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, stage), references,
                             corner.vdd, spec);
     };
-    std::vector<BisectionResult> results = bisect_all(starts, judge);
+    std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge);
 
-    // the largest value over the states at every point
-    std::map<std::tuple<const ConstraintSpec *, size_t, size_t, size_t>, std::vector<std::pair<double, size_t>>> found;
-    for (size_t k = 0; k < jobs.size(); ++k)
-        found[{jobs[k].constraint, jobs[k].edge, jobs[k].row, jobs[k].column}].push_back(
-            {results[k].bracket.pass * 1e9, jobs[k].state});
-
+    // empty tables on the kit's grids
     const LibertyTemplate &grid = header.find_template(constraint_template);
     const LibertyTemplate &pulse_grid = header.find_template(pulse_template);
-    std::vector<ConstraintData> result;
     for (auto &constraint : spec.constraints) {
         ConstraintData data;
         data.pin = constraint.pin;
@@ -162,7 +293,7 @@ std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corne
         data.timing_type = constraint.timing_type;
         data.corner = corner.name;
         bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        for (size_t e = 0; e < constraint.edges.size(); ++e) {
+        for (auto &edge : constraint.edges) {
             ConstraintTable table;
             table.index1 = pulse ? pulse_grid.indices[0] : grid.indices[0];
             if (!pulse)
@@ -170,25 +301,36 @@ std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corne
             size_t columns = pulse ? 1 : table.index2.size();
             table.values.assign(table.index1.size(), std::vector<double>(columns));
             table.state.assign(table.index1.size(), std::vector<int>(columns));
-            table.state_values.assign(constraint.edges[e].states.size(), table.values);
-            for (size_t i = 0; i < table.index1.size(); ++i)
-                for (size_t j = 0; j < columns; ++j) {
-                    auto &entries = found.at({&constraint, e, i, j});
-                    std::vector<double> values;
-                    for (auto &entry : entries) {
-                        values.push_back(entry.first);
-                        table.state_values.at(entry.second)[i][j] = entry.first;
-                    }
-                    auto [value, index] = largest(values);
+            table.state_values.assign(edge.states.size(), table.values);
+            data.tables[constraint_table_name(edge)] = table;
+        }
+        run.constraints.push_back(data);
+    }
+
+    // every state's value, then the largest over the states
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        const ConstraintJob &job = jobs[k];
+        size_t index = static_cast<size_t>(job.constraint - spec.constraints.data());
+        ConstraintTable &table
+            = run.constraints.at(index).tables.at(constraint_table_name(job.constraint->edges[job.edge]));
+        table.state_values.at(job.state).at(job.row).at(job.column) = results[k].bracket.pass * 1e9;
+        run.predicted_brackets += results[k].predicted;
+        run.held_brackets += results[k].held;
+    }
+    for (auto &data : run.constraints)
+        for (auto &[name, table] : data.tables) {
+            for (size_t i = 0; i < table.values.size(); ++i)
+                for (size_t j = 0; j < table.values[i].size(); ++j) {
+                    std::vector<double> candidates;
+                    for (auto &own : table.state_values)
+                        candidates.push_back(own[i][j]);
+                    auto [value, state] = largest(candidates);
                     table.values[i][j] = value;
-                    table.state[i][j] = static_cast<int>(entries[index].second);
+                    table.state[i][j] = static_cast<int>(state);
                 }
             table.check();
-            data.tables[constraint_table_name(constraint.edges[e])] = table;
         }
-        result.push_back(data);
-    }
-    return result;
+    return run;
 }
 
 }

@@ -1,9 +1,11 @@
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "characterise/tables.h"
+#include "constraints/bisect.h"
 #include "constraints/trial.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
@@ -43,9 +45,32 @@ std::vector<bool> judge_trials(const std::vector<ConstraintJob> &jobs, const std
                                const std::vector<TrialValues> &values, const std::vector<double> &references,
                                double vdd, const CellSpec &spec);
 
+// prediction of a point from the bisected points of its own table, s
+// inside the table it is v(i, j-1) + v(i-1, j) - v(i-1, j-1), on the first row or column the one neighbour, and
+// point (0, 0) has none
+std::optional<double> grid_prediction(const std::vector<std::vector<std::optional<double>>> &done, size_t row,
+                                      size_t column);
+
+// every job's value in its own stimulus state on the base corner, s
+std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, const CellTables &base);
+
+// bisects every job, the judge's trials naming jobs by index
+// without base tables each table goes in waves of row + column, all tables together, predicted from the waves before
+// with them every point is predicted from the base, all in one wave
+std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
+                                         const std::vector<BisectionStart> &starts, const CellTables *base,
+                                         const BatchJudge &judge);
+
+struct ConstraintRun {
+    std::vector<ConstraintData> constraints;
+    long predicted_brackets = 0;
+    long held_brackets = 0;
+};
+
 // bisected constraints of every table on the given subcircuit; the largest value over the states is kept
-std::vector<ConstraintData> characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                                     const std::string &subckt, const LibertyHeader &header);
+// an aged corner needs its base corner's tables, and a fresh corner takes none
+ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base);
 
 // the largest of the candidates and its index; ties keep the first
 std::pair<double, size_t> largest(const std::vector<double> &candidates);

@@ -190,6 +190,8 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
                                       {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
     tables.constraints.push_back(data);
     tables.constraint_transients = 7;
+    tables.predicted_brackets = 30;
+    tables.held_brackets = 26;
     nlohmann::json json = tables;
     CellTables read = json.get<CellTables>();
     ASSERT_EQ(read.constraints.size(), 1u);
@@ -198,10 +200,17 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
     EXPECT_EQ(table.state[1][1], 1);
     EXPECT_EQ(table.state_values, data.tables["rise_constraint"].state_values);
     EXPECT_EQ(read.constraint_transients, 7);
+    EXPECT_EQ(read.predicted_brackets, 30);
+    EXPECT_EQ(read.held_brackets, 26);
 
     nlohmann::json garbled = json;
     garbled["constraints"][0]["tables"]["rise_constraint"]["values"][1] = {3};
     EXPECT_THROW(garbled.get<CellTables>(), InputError);
+    for (std::string key : {"predicted_brackets", "held_brackets"}) {
+        garbled = json;
+        garbled.erase(key);
+        EXPECT_THROW(garbled.get<CellTables>(), InputError) << key;
+    }
     json.erase("constraints");
     EXPECT_TRUE(json.get<CellTables>().constraints.empty());
 }
