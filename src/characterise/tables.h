@@ -56,6 +56,8 @@ struct ConstraintTable {
     std::vector<std::vector<double>> values;
     // per point, the index of the stimulus state that gave the value
     std::vector<std::vector<int>> state;
+    // every stimulus state's own values, by state, row and column; an aged corner starts from them
+    std::vector<std::vector<std::vector<double>>> state_values;
 
     bool pulse() const { return index2.empty(); }
     void check() const;
@@ -80,6 +82,9 @@ struct CellTables {
     std::vector<LeakageState> leakage;
     std::vector<ConstraintData> constraints;
     long constraint_transients = 0;
+    // constraint bisections that started from a predicted bracket, and those whose bracket held the boundary
+    long predicted_brackets = 0;
+    long held_brackets = 0;
     // how the tables were made, such as "ngspice" or "equation (4) on typ_1p20V_125C"
     std::string method;
     long transients = 0;

@@ -5,7 +5,6 @@
 #include <unistd.h>
 
 #include "characterise/tables.h"
-#include "constraints/bisect.h"
 #include "constraints/constrain.h"
 #include "constraints/criteria.h"
 #include "constraints/sensitivity.h"
@@ -24,22 +23,6 @@ const fs::path source = HASTE_SOURCE_DIR;
 
 CellSpec latch() { return read_cell_specs(source / "config/cells.toml").at("sg13g2_dlhrq_1"); }
 
-// bisects one bracket against a threshold, counting the batches
-struct Fake {
-    double limit;
-    bool pass_above;
-    int calls = 0;
-
-    std::vector<bool> operator()(const std::vector<double> &offsets)
-    {
-        ++calls;
-        std::vector<bool> verdicts;
-        for (double offset : offsets)
-            verdicts.push_back(pass_above ? offset >= limit : offset <= limit);
-        return verdicts;
-    }
-};
-
 TrialValues switched(double before, double after, std::optional<double> delay)
 {
     TrialValues values;
@@ -49,45 +32,6 @@ TrialValues switched(double before, double after, std::optional<double> delay)
     return values;
 }
 
-}
-
-TEST(Bisection, ConvergesToATenthOfAPicosecondInSixteenSteps)
-{
-    Fake fake{1.234567e-9, true};
-    auto brackets = bisect_all({{-bisection_span / 2, bisection_span / 2, "fake"}}, bisection_steps, std::ref(fake));
-    ASSERT_EQ(brackets.size(), 1u);
-    EXPECT_EQ(fake.calls, 1 + bisection_steps);
-    EXPECT_LE(brackets[0].width(), bisection_resolution * (1 + 1e-9));
-    EXPECT_GE(brackets[0].pass, 1.234567e-9);
-    EXPECT_LT(brackets[0].fail, 1.234567e-9);
-}
-
-TEST(Bisection, PicksThePassingEndEitherWay)
-{
-    Fake below{0.5e-9, false};
-    auto brackets = bisect_all({{0, bisection_span, "below"}}, bisection_steps, std::ref(below));
-    EXPECT_LE(brackets[0].pass, 0.5e-9);
-    EXPECT_GT(brackets[0].fail, 0.5e-9);
-    EXPECT_NEAR(brackets[0].pass, 0.5e-9, bisection_resolution);
-}
-
-TEST(Bisection, StartBracketNeedsExactlyOnePassingEnd)
-{
-    Fake outside{10e-9, true};
-    EXPECT_THROW(bisect_all({{0, bisection_span, "neither"}}, bisection_steps, std::ref(outside)), RunError);
-    Fake inside{-10e-9, true};
-    EXPECT_THROW(bisect_all({{0, bisection_span, "both"}}, bisection_steps, std::ref(inside)), RunError);
-    EXPECT_THROW(start_bracket(0, 1, true, true, "both"), RunError);
-    EXPECT_THROW(start_bracket(0, 1, false, false, "neither"), RunError);
-    Bracket bracket = start_bracket(0, 1, false, true, "one");
-    EXPECT_EQ(bracket.pass, 1);
-    EXPECT_EQ(bracket.fail, 0);
-}
-
-TEST(Bisection, ShortVerdictListFails)
-{
-    BatchJudge short_judge = [](const std::vector<double> &) { return std::vector<bool>{true}; };
-    EXPECT_THROW(bisect_all({{0, 1e-9, "short"}}, bisection_steps, short_judge), RunError);
 }
 
 TEST(Criteria, DelayPushOutJustPastTenPercent)
@@ -239,20 +183,71 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
     tables.cell = "c";
     tables.corner = "typ_1p20V_25C";
     ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_25C"};
-    data.tables["rise_constraint"] = {{0.1, 0.2}, {0.1, 0.2}, {{1, 2}, {3, 4}}, {{0, 0}, {0, 1}}};
+    data.tables["rise_constraint"] = {{0.1, 0.2},
+                                      {0.1, 0.2},
+                                      {{1, 2}, {3, 4}},
+                                      {{0, 0}, {0, 1}},
+                                      {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
     tables.constraints.push_back(data);
     tables.constraint_transients = 7;
+    tables.predicted_brackets = 30;
+    tables.held_brackets = 26;
     nlohmann::json json = tables;
     CellTables read = json.get<CellTables>();
     ASSERT_EQ(read.constraints.size(), 1u);
-    EXPECT_EQ(read.constraints[0].tables.at("rise_constraint").values, data.tables["rise_constraint"].values);
-    EXPECT_EQ(read.constraints[0].tables.at("rise_constraint").state[1][1], 1);
+    const ConstraintTable &table = read.constraints[0].tables.at("rise_constraint");
+    EXPECT_EQ(table.values, data.tables["rise_constraint"].values);
+    EXPECT_EQ(table.state[1][1], 1);
+    EXPECT_EQ(table.state_values, data.tables["rise_constraint"].state_values);
     EXPECT_EQ(read.constraint_transients, 7);
+    EXPECT_EQ(read.predicted_brackets, 30);
+    EXPECT_EQ(read.held_brackets, 26);
 
-    json["constraints"][0]["tables"]["rise_constraint"]["values"][1] = {3};
-    EXPECT_THROW(json.get<CellTables>(), InputError);
+    nlohmann::json garbled = json;
+    garbled["constraints"][0]["tables"]["rise_constraint"]["values"][1] = {3};
+    EXPECT_THROW(garbled.get<CellTables>(), InputError);
+    for (std::string key : {"predicted_brackets", "held_brackets"}) {
+        garbled = json;
+        garbled.erase(key);
+        EXPECT_THROW(garbled.get<CellTables>(), InputError) << key;
+    }
     json.erase("constraints");
     EXPECT_TRUE(json.get<CellTables>().constraints.empty());
+}
+
+TEST(ConstraintTables, GarbledOrMissingStateValuesFail)
+{
+    CellTables tables;
+    tables.cell = "c";
+    tables.corner = "typ_1p20V_25C";
+    ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_25C"};
+    data.tables["rise_constraint"] = {{0.1, 0.2},
+                                      {0.1, 0.2},
+                                      {{1, 2}, {3, 4}},
+                                      {{0, 0}, {0, 1}},
+                                      {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
+    tables.constraints.push_back(data);
+    nlohmann::json json = tables;
+    ASSERT_NO_THROW(json.get<CellTables>());
+    auto read_with = [&](const nlohmann::json &entry) {
+        nlohmann::json changed = json;
+        if (entry.is_null())
+            changed["constraints"][0]["tables"]["rise_constraint"].erase("state_values");
+        else
+            changed["constraints"][0]["tables"]["rise_constraint"]["state_values"] = entry;
+        return changed.get<CellTables>();
+    };
+
+    // missing, empty, a short row, a missing row, a value that is not its state's
+    EXPECT_THROW(read_with(nullptr), InputError);
+    EXPECT_THROW(read_with(nlohmann::json::array()), InputError);
+    EXPECT_THROW(read_with({{{1, 2}, {3}}, {{0.7, 1.5}, {2.5, 4}}}), InputError);
+    EXPECT_THROW(read_with({{{1, 2}}, {{0.7, 1.5}, {2.5, 4}}}), InputError);
+    EXPECT_THROW(read_with({{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 3.9}}}), InputError);
+    // state 1 is named but only state 0 is kept
+    EXPECT_THROW(read_with({{{1, 2}, {3, 4}}}), InputError);
+    EXPECT_THROW(read_with("garbled"), InputError);
+    EXPECT_NO_THROW(read_with({{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}, {{0, 0}, {0, 0}}}));
 }
 
 // the latch captures D well before the close and misses it after; one deck of three trials
@@ -299,7 +294,11 @@ TEST(ConstraintSensitivity, EquationFourAtAnyShift)
     base.cell = "c";
     base.corner = "typ_1p20V_125C";
     ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_125C"};
-    data.tables["rise_constraint"] = {{0.1, 0.3}, {0.1, 0.3}, {{0.05, 0.07}, {0.09, 0.11}}, {{0, 0}, {0, 0}}};
+    data.tables["rise_constraint"] = {{0.1, 0.3},
+                                      {0.1, 0.3},
+                                      {{0.05, 0.07}, {0.09, 0.11}},
+                                      {{0, 0}, {0, 0}},
+                                      {{{0.05, 0.07}, {0.09, 0.11}}}};
     base.constraints.push_back(data);
 
     ConstraintSensitivity sensitivity;
@@ -347,9 +346,13 @@ CellTables latch_tables(const std::string &corner)
     CellTables tables = read_json(source / "tests/cases/liberty/sg13g2_dlhrq_1.json").get<CellTables>();
     tables.corner = corner;
     std::vector<double> slews = {0.0186, 0.51636, 1.263, 2.5074};
-    ConstraintTable grid{slews, slews, std::vector<std::vector<double>>(4, {0.1, -0.02, 0.3, 0.4}),
-                         std::vector<std::vector<int>>(4, std::vector<int>(4, 0))};
-    ConstraintTable pulse{slews, {}, {{0.1}, {0.5}, {1.1}, {2.2}}, {{0}, {1}, {0}, {0}}};
+    std::vector<std::vector<double>> values(4, {0.1, -0.02, 0.3, 0.4});
+    ConstraintTable grid{slews, slews, values, std::vector<std::vector<int>>(4, std::vector<int>(4, 0)), {values}};
+    ConstraintTable pulse{slews,
+                          {},
+                          {{0.1}, {0.5}, {1.1}, {2.2}},
+                          {{0}, {1}, {0}, {0}},
+                          {{{0.1}, {0.4}, {1.1}, {2.2}}, {{0.05}, {0.5}, {1.0}, {2.1}}}};
     tables.constraints.push_back({"D", "GATE", "setup_falling", {{"rise_constraint", grid}, {"fall_constraint", grid}}, corner});
     tables.constraints.push_back({"D", "GATE", "hold_falling", {{"rise_constraint", grid}, {"fall_constraint", grid}}, corner});
     tables.constraints.push_back({"RESET_B", "GATE", "recovery_falling", {{"rise_constraint", grid}}, corner});
