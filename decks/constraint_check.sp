@@ -1,8 +1,8 @@
 {{title}}
 {{corner}}
 * stimulus timing and load of a constraint check; haste check-constraints reads these values from here
-.param check_step_hold=3n check_step_edge=20p check_half_period=2n check_settle=1n
-+ check_reference=2n check_clearance=1n check_sample=100p check_tail=100p check_load=1f
+.param check_quiet=0.25n check_half_period=2n check_settle=1n
++ check_reference=2n check_clearance=1n check_sample=0.1n check_tail=100p check_load=1f
 
 {{subckt}}
 X1 {{ports}} {{cell}}
@@ -10,6 +10,7 @@ VVDD VDD 0 {{vdd}}
 VVSS VSS 0 0
 {{sources}}
 CLOAD {{output}} 0 {check_load}
+{{state}}
 
 .control
 set num_threads=1
@@ -24,5 +25,6 @@ echo "haste check_high $&check_high"
 echo "haste check_low $&check_low"
 echo "haste check_final $&check_final"
 echo "haste check_delay $&check_delay"
+{{state_measures}}
 .endc
 .end

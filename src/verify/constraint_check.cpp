@@ -176,8 +176,7 @@ DeckTiming read_deck_timing(const std::string &deck_text)
 
     DeckTiming timing;
     std::vector<std::pair<const char *, double *>> wanted = {
-        {"check_step_hold", &timing.step_hold}, {"check_step_edge", &timing.step_edge},
-        {"check_half_period", &timing.half_period}, {"check_settle", &timing.settle},
+        {"check_quiet", &timing.quiet}, {"check_half_period", &timing.half_period}, {"check_settle", &timing.settle},
         {"check_reference", &timing.reference}, {"check_clearance", &timing.clearance},
         {"check_sample", &timing.sample}, {"check_tail", &timing.tail}, {"check_load", &timing.load},
     };
@@ -187,8 +186,11 @@ DeckTiming read_deck_timing(const std::string &deck_text)
             throw InputError(std::string("decks/constraint_check.sp: no positive .param ") + name);
         *slot = entry->second;
     }
-    if (timing.settle > timing.half_period || timing.step_edge >= timing.step_hold)
-        throw InputError("decks/constraint_check.sp: the settle window or the step edge is too long");
+    if (timing.settle > timing.half_period)
+        throw InputError("decks/constraint_check.sp: the settle window is longer than the half period");
+    if (timing.sample >= timing.quiet)
+        throw InputError("decks/constraint_check.sp: check_sample must be shorter than check_quiet, so that the "
+                         "output is sampled after time zero and before the trial");
     return timing;
 }
 
@@ -240,11 +242,11 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
         throw InputError(check.name.text() + ": ramps must be positive");
     const std::vector<Levels> &steps = check.states[state].steps;
 
-    // the state's steps, each held for a step time
+    // every input at its level after the steps, from time zero
     TrialLayout layout;
     std::map<std::string, int> level;
     for (auto &[pin, value] : steps[0]) {
-        layout.waves.push_back({pin, {{0.0, static_cast<double>(value)}}});
+        layout.waves.push_back({pin, {}});
         level[pin] = value;
     }
     auto wave_of = [&](const std::string &pin) -> std::vector<std::pair<double, double>> & {
@@ -255,15 +257,13 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
     };
     for (size_t k = 1; k < steps.size(); ++k)
         for (auto &[pin, value] : steps[k]) {
-            auto &wave = wave_of(pin);
-            if (level[pin] == value)
-                continue;
-            double at = static_cast<double>(k) * timing.step_hold;
-            wave.push_back({at, static_cast<double>(level[pin])});
-            wave.push_back({at + timing.step_edge, static_cast<double>(value)});
+            if (!level.count(pin))
+                throw InputError(check.name.text() + ": the first step does not set " + pin);
             level[pin] = value;
         }
-    double start = static_cast<double>(steps.size()) * timing.step_hold;
+    for (auto &[pin, wave] : layout.waves)
+        wave.push_back({0.0, static_cast<double>(level[pin])});
+    double start = timing.quiet;
     layout.trial_start = start;
 
     const std::string &pin = check.name.pin;
@@ -349,6 +349,85 @@ std::vector<PointResult> check_cell(Runner &runner, const LibertyGroup &library,
     return check_tables(runner, library, request, checks);
 }
 
+CheckFrame check_frame(const CheckRequest &request)
+{
+    CheckFrame frame;
+    frame.template_text = read_text(request.deck);
+    frame.timing = read_deck_timing(frame.template_text);
+    frame.corner = request.corner;
+    frame.cell = request.cell;
+    frame.subckt = request.subckt;
+    frame.ports = subckt_ports(request.subckt, request.cell);
+    frame.netlist = netlist_of(request.subckt, request.cell);
+    return frame;
+}
+
+OperatingState operating_state_of(const CheckFrame &frame, const CheckDefinition &check, size_t state)
+{
+    if (state >= check.states.size())
+        throw InputError(check.name.text() + ": no state " + std::to_string(state));
+    Stimulus steps;
+    for (auto &levels : check.states[state].steps)
+        steps.push_back(Step(levels.begin(), levels.end()));
+    return operating_state(frame.netlist, {check.output}, steps);
+}
+
+Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const OperatingState &state,
+                const TrialLayout &layout, const std::string &label, double offset)
+{
+    double vdd = frame.corner.vdd;
+    std::set<std::string> driven;
+    std::string sources;
+    for (auto &[pin, wave] : layout.waves) {
+        if (std::find(frame.ports.begin(), frame.ports.end(), pin) == frame.ports.end())
+            throw InputError(check.name.text() + ": " + pin + " is not a port of the subcircuit");
+        driven.insert(pin);
+        sources += "V" + pin + " " + pin + " 0 " + pwl(wave, vdd) + "\n";
+    }
+    for (auto &port : frame.ports)
+        if (port != "VDD" && port != "VSS" && port != check.output && !driven.count(port))
+            throw InputError(check.name.text() + ": port " + port + " is not driven");
+    std::string port_list;
+    for (auto &port : frame.ports)
+        port_list += (port_list.empty() ? "" : " ") + port;
+
+    Deck deck;
+    deck.label = "check " + label;
+    deck.tstep = time_step;
+    deck.required = {"check_start", "check_high", "check_low", "check_final"};
+    deck.optional = {"check_delay"};
+
+    // the operating point's nets at time zero
+    std::vector<std::string> names;
+    std::string measures = state_measures(frame.netlist, state, 0, names);
+    for (auto &name : names)
+        measures += "echo \"haste " + name + " $&" + name + "\"\n";
+    deck.required.insert(deck.required.end(), names.begin(), names.end());
+
+    deck.text = fill(frame.template_text, {
+        {"title", "* haste check-constraints " + label + ", offset " + spice_number(offset)},
+        {"corner", corner_header(frame.corner)},
+        {"subckt", frame.subckt},
+        {"ports", port_list},
+        {"cell", frame.cell},
+        {"vdd", spice_number(vdd)},
+        {"sources", sources},
+        {"output", lower(check.output)},
+        {"state", nodeset_line(frame.netlist, state, vdd)},
+        {"stop", spice_number(layout.stop)},
+        {"sample", spice_number(layout.trial_start - frame.timing.sample)},
+        {"window_start", spice_number(layout.window_start)},
+        {"window_end", spice_number(layout.window_end)},
+        {"pin", lower(check.name.pin)},
+        {"pin_level", spice_number(0.5 * vdd)},
+        {"pin_edge", check.pin_rises ? "rise" : "fall"},
+        {"trial_start", spice_number(layout.trial_start)},
+        {"output_level", spice_number(0.5 * vdd)},
+        {"state_measures", measures},
+    });
+    return deck;
+}
+
 std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
                                       std::vector<CheckDefinition> checks)
 {
@@ -359,14 +438,11 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
     for (auto &check : checks)
         check.name.cell = request.cell;
 
-    std::string deck_text = read_text(request.deck);
-    DeckTiming timing = read_deck_timing(deck_text);
-    std::vector<std::string> ports = subckt_ports(request.subckt, request.cell);
-    std::string port_list;
-    for (auto &port : ports)
-        port_list += (port_list.empty() ? "" : " ") + port;
+    CheckFrame frame = check_frame(request);
+    const DeckTiming &timing = frame.timing;
 
     std::vector<PointResult> points;
+    std::vector<std::vector<OperatingState>> operating(checks.size());
     std::vector<Deck> decks;
     std::vector<Planned> plan;
     for (size_t c = 0; c < checks.size(); ++c) {
@@ -394,6 +470,7 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
 
         double pin_ramp = ramp_of(point.pin_slew), related_ramp = ramp_of(point.related_slew);
         for (size_t s = 0; s < check.states.size(); ++s) {
+            operating[c].push_back(operating_state_of(frame, check, s));
             std::vector<std::pair<Planned::Kind, double>> trials = {
                 {Planned::above, point.written * 1e-9 + check_margin},
                 {Planned::below, point.written * 1e-9 - check_margin},
@@ -403,47 +480,11 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
 
             for (auto &[kind, offset] : trials) {
                 TrialLayout layout = lay_out_trial(timing, check, s, pin_ramp, related_ramp, offset);
-                std::set<std::string> driven;
-                std::string sources;
-                for (auto &[pin, wave] : layout.waves) {
-                    if (std::find(ports.begin(), ports.end(), pin) == ports.end())
-                        throw InputError(check.name.text() + ": " + pin + " is not a port of the subcircuit");
-                    driven.insert(pin);
-                    sources += "V" + pin + " " + pin + " 0 " + pwl(wave, vdd) + "\n";
-                }
-                for (auto &port : ports)
-                    if (port != "VDD" && port != "VSS" && port != check.output && !driven.count(port))
-                        throw InputError(check.name.text() + ": port " + port + " is not driven");
-
                 const char *kind_name = kind == Planned::above ? "above" : kind == Planned::below ? "below" : "reference";
                 std::string label = request.cell + " " + check.name.pin + " " + check.name.timing_type + " "
                                     + check.name.table + " state " + std::to_string(s) + " " + kind_name + " "
                                     + corner.name;
-                Deck deck;
-                deck.label = "check " + label;
-                deck.tstep = time_step;
-                deck.required = {"check_start", "check_high", "check_low", "check_final"};
-                deck.optional = {"check_delay"};
-                deck.text = fill(deck_text, {
-                    {"title", "* haste check-constraints " + label + ", offset " + spice_number(offset)},
-                    {"corner", corner_header(corner)},
-                    {"subckt", request.subckt},
-                    {"ports", port_list},
-                    {"cell", request.cell},
-                    {"vdd", spice_number(vdd)},
-                    {"sources", sources},
-                    {"output", lower(check.output)},
-                    {"stop", spice_number(layout.stop)},
-                    {"sample", spice_number(layout.trial_start - timing.sample)},
-                    {"window_start", spice_number(layout.window_start)},
-                    {"window_end", spice_number(layout.window_end)},
-                    {"pin", lower(check.name.pin)},
-                    {"pin_level", spice_number(0.5 * vdd)},
-                    {"pin_edge", check.pin_rises ? "rise" : "fall"},
-                    {"trial_start", spice_number(layout.trial_start)},
-                    {"output_level", spice_number(0.5 * vdd)},
-                });
-                decks.push_back(deck);
+                decks.push_back(trial_deck(frame, check, operating[c][s], layout, label, offset));
                 plan.push_back({c, s, kind});
             }
         }
@@ -460,6 +501,7 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
         if (measured[k].has("check_delay"))
             wave.delay = measured[k].at("check_delay");
         const CheckDefinition &check = checks[plan[k].check];
+        check_state(operating[plan[k].check][plan[k].state], measured[k], 0, vdd, decks[k].label);
         check_start(wave, check.states[plan[k].state].stored, vdd, decks[k].label);
         waves.push_back(wave);
     }

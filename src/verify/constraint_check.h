@@ -5,6 +5,7 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/state.h"
 #include "core/config.h"
 #include "spice/runner.h"
 #include "verify/liberty_reader.h"
@@ -27,13 +28,12 @@ Criterion criterion_of(const std::string &timing_type);
 
 // timing and load named in decks/constraint_check.sp, in seconds and farads
 struct DeckTiming {
-    double step_hold = 0;
-    double step_edge = 0;
+    double quiet = 0;                 // from time zero to the trial's first edge
     double half_period = 0;
     double settle = 0;
     double reference = 0;
     double clearance = 0;
-    double sample = 0;
+    double sample = 0;                // before the trial, inside the quiet time
     double tail = 0;
     double load = 0;
 };
@@ -46,6 +46,7 @@ double spice_value(const std::string &text);
 // input levels set together; the first step sets every input
 using Levels = std::vector<std::pair<std::string, int>>;
 
+// the inputs sit at their levels after the steps from time zero, and the deck sets the rest by its operating point
 struct CheckState {
     std::vector<Levels> steps;
     int stored = 0;                   // output level that the steps leave
@@ -121,6 +122,26 @@ struct CheckRequest {
     size_t row = 0;
     size_t column = 0;
 };
+
+// the parts of every trial deck of one cell and corner
+struct CheckFrame {
+    std::string template_text;        // decks/constraint_check.sp
+    DeckTiming timing;
+    Corner corner;
+    std::string cell;
+    std::string subckt;
+    std::vector<std::string> ports;
+    CellNetlist netlist;              // as its devices see it
+};
+
+CheckFrame check_frame(const CheckRequest &request);
+
+// the DC operating point that sets a state; the check's output is among the expected nets
+OperatingState operating_state_of(const CheckFrame &frame, const CheckDefinition &check, size_t state);
+
+// one trial; the deck requires the output's values and every expected net of the operating point
+Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const OperatingState &state,
+                const TrialLayout &layout, const std::string &label, double offset);
 
 // every constraint table that the cell's checks name, at one grid point; the library must hold exactly those
 std::vector<PointResult> check_cell(Runner &runner, const LibertyGroup &library, const CheckRequest &request);

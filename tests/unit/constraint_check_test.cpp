@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <unistd.h>
 
 #include "core/error.h"
@@ -184,8 +186,24 @@ TEST(ConstraintCheck, DeckNamesItsTiming)
     EXPECT_DOUBLE_EQ(timing.reference, 2e-9);
     EXPECT_DOUBLE_EQ(timing.settle, 1e-9);
     EXPECT_DOUBLE_EQ(timing.load, 1e-15);
-    EXPECT_DOUBLE_EQ(timing.step_edge, 20e-12);
-    EXPECT_THROW(read_deck_timing(".param check_step_hold=3n\n"), InputError);
+    EXPECT_DOUBLE_EQ(timing.quiet, 0.25e-9);
+    EXPECT_DOUBLE_EQ(timing.sample, 0.1e-9);
+    EXPECT_THROW(read_deck_timing(".param check_quiet=0.25n\n"), InputError);
+
+    // each parameter missing, and a sample that reaches back to time zero or past it
+    std::string params = ".param check_quiet=0.25n check_half_period=2n check_settle=1n\n"
+                         "+ check_reference=2n check_clearance=1n check_sample=0.1n check_tail=100p check_load=1f\n";
+    EXPECT_NO_THROW(read_deck_timing(params));
+    for (auto name : {"check_quiet", "check_half_period", "check_settle", "check_reference", "check_clearance",
+                      "check_sample", "check_tail", "check_load"}) {
+        size_t at = params.find(name);
+        ASSERT_NE(at, std::string::npos) << name;
+        std::string missing = params.substr(0, at) + "other" + params.substr(at + std::string(name).size());
+        EXPECT_THROW(read_deck_timing(missing), InputError) << name;
+    }
+    EXPECT_THROW(read_deck_timing(replace_all(params, "check_sample=0.1n", "check_sample=0.25n")), InputError);
+    EXPECT_THROW(read_deck_timing(replace_all(params, "check_sample=0.1n", "check_sample=0.3n")), InputError);
+    EXPECT_NO_THROW(read_deck_timing(replace_all(params, "check_sample=0.1n", "check_sample=0.249n")));
 
     EXPECT_DOUBLE_EQ(spice_value("20p"), 20e-12);
     EXPECT_DOUBLE_EQ(spice_value("1.5meg"), 1.5e6);
@@ -266,7 +284,22 @@ TEST(ConstraintCheck, TrialEdgesAreTheOffsetApart)
     DeckTiming timing = read_deck_timing(read_text(source / "decks/constraint_check.sp"));
     double pin_ramp = 0.0186e-9 / 0.6, related_ramp = 1.263e-9 / 0.6;
 
+    // the inputs stand at their levels from time zero, and the trial starts after the quiet time
     CheckDefinition setup = definition("D", "setup_falling", "rise_constraint");
+    TrialLayout quiet = lay_out_trial(timing, setup, 0, pin_ramp, related_ramp, 0.1e-9);
+    EXPECT_DOUBLE_EQ(quiet.trial_start, 0.25e-9);
+    EXPECT_GT(quiet.trial_start - timing.sample, 0.0);
+    ASSERT_EQ(quiet.waves.size(), 3u);
+    for (auto &[pin, wave] : quiet.waves) {
+        EXPECT_EQ(wave.front().first, 0.0) << pin;
+        if (wave.size() > 1) {
+            EXPECT_GE(wave[1].first, quiet.trial_start - 1e-15) << pin;
+        }
+    }
+    EXPECT_EQ(wave_of(quiet, "RESET_B"), (std::vector<std::pair<double, double>>{{0.0, 1.0}}));
+    EXPECT_EQ(wave_of(quiet, "GATE").front().second, 1.0);
+    EXPECT_EQ(wave_of(quiet, "D").front().second, 0.0);
+
     for (double offset : {0.1e-9, -0.2e-9, 3e-9}) {
         TrialLayout layout = lay_out_trial(timing, setup, 0, pin_ramp, related_ramp, offset);
         double d = half_crossing(wave_of(layout, "D")), gate = half_crossing(wave_of(layout, "GATE"));
@@ -291,7 +324,52 @@ TEST(ConstraintCheck, TrialEdgesAreTheOffsetApart)
         double lead = half_crossing(gate, first);
         size_t peak = first + (width > ramp ? 2 : 1);
         EXPECT_NEAR(half_crossing(gate, peak) - lead, width, 1e-15);
-        EXPECT_NEAR(trial.trial_start, 3 * timing.step_hold, 1e-15);
+        EXPECT_DOUBLE_EQ(trial.trial_start, timing.quiet);
+        EXPECT_EQ(gate.front(), (std::pair<double, double>{0.0, 0.0}));
+        EXPECT_EQ(wave_of(trial, "D"), (std::vector<std::pair<double, double>>{{0.0, 1.0}}));
+        EXPECT_EQ(wave_of(trial, "RESET_B"), (std::vector<std::pair<double, double>>{{0.0, 1.0}}));
+    }
+}
+
+// both pulse-width states of the latch close it, one storing 0 and one storing 1
+TEST(ConstraintCheck, DeckSetsTheLatchLoopByNodeset)
+{
+    Config config = load_config(source / "config/haste.toml");
+    Kit kit = read_kit(config);
+    CheckRequest request;
+    request.corner = config.corner("typ_1p20V_125C");
+    request.cell = "sg13g2_dlhrq_1";
+    request.subckt = kit.cell("sg13g2_dlhrq_1").subckt;
+    request.deck = source / "decks/constraint_check.sp";
+    CheckFrame frame = check_frame(request);
+    double supply = request.corner.vdd;
+
+    CheckDefinition pulse = definition("GATE", "min_pulse_width", "rise_constraint");
+    ASSERT_EQ(pulse.states.size(), 2u);
+    for (size_t s = 0; s < pulse.states.size(); ++s) {
+        int stored = pulse.states[s].stored;
+        OperatingState state = operating_state_of(frame, pulse, s);
+        EXPECT_EQ(state.expected.at("Q"), stored);
+        TrialLayout layout = lay_out_trial(frame.timing, pulse, s, 0.031e-9, 0.031e-9, 0.1e-9);
+        Deck deck = trial_deck(frame, pulse, state, layout, "nodeset", 0.1e-9);
+
+        std::string text = deck.text;
+        size_t at = text.find("\n.nodeset ");
+        ASSERT_NE(at, std::string::npos) << text;
+        std::string line = text.substr(at + 1, text.find('\n', at + 1) - at - 1);
+        std::vector<std::string> words = split_words(line);
+        EXPECT_NE(std::find(words.begin(), words.end(), "v(x1.qint)=" + spice_number(stored * supply)), words.end())
+            << line;
+        EXPECT_NE(std::find(words.begin(), words.end(), "v(x1.qint_b)=" + spice_number((1 - stored) * supply)),
+                  words.end())
+            << line;
+        EXPECT_LT(at, text.find("\n.control"));
+
+        // the operating point is measured at time zero and echoed, and every such value is required
+        EXPECT_NE(text.find("meas tran s0n0 find "), std::string::npos);
+        EXPECT_NE(text.find("echo \"haste s0n0 $&s0n0\""), std::string::npos);
+        EXPECT_NE(std::find(deck.required.begin(), deck.required.end(), "s0n0"), deck.required.end());
+        EXPECT_EQ(deck.required.size(), 4 + state.expected.size());
     }
 }
 
