@@ -95,6 +95,6 @@ Each kind of check has its own pass criterion. The judged window ends 2 ns after
 
 The second rule for a flip-flop's hold does not apply to a transparent latch, whose output follows its data until the close.
 
-``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, in a deck of its own (``decks/constraint_check.sp``) written apart from the bisection's. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
+``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
 
 The constraint sensitivity model is the implicit derivative of the margin g = tau(T) - 1.1 tau(2 ns) at the bisected offset T, where the 2 ns reference is measured under the same shifts: dT/dVth_i = -(dg/dVth_i) / (dg/dT). It is built for the held-out comparison, not for the aged Liberty. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, a shift of 20 mV stops the capture altogether, so the margin has no derivative there. Until a continuous measure serves such points, the constraint sensitivities are not written and the comparison holds delay and transition only.
