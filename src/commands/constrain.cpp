@@ -56,7 +56,8 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
         tables.held_brackets = run.held_brackets;
         tables.constraint_transients = runner.transients_run() + runner.transients_cached();
         save_tables(config, tables);
-        record_runtime(config, "constrain", cell, corner.name, runner);
+        record_runtime(config, "constrain", cell, corner.name, runner,
+                       BracketCount{tables.predicted_brackets, tables.held_brackets});
 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         char wall[32];

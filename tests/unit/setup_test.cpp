@@ -83,9 +83,11 @@ both_setups(Bench &bench, const CellSpec &spec, const std::string &subckt, const
 
 double allowed(double stepped) { return std::max(0.01 * std::fabs(stepped), 0.5e-3); }
 
-// bisected values of constraint jobs in the given set-up, from the full bracket, in one batch per step
+// bisected values of constraint jobs in the given set-up, in one batch per step, from the full bracket or from
+// 50 ps either side of a prediction
 std::vector<double> bisected(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                             const LibertyHeader &header, const std::vector<ConstraintJob> &jobs, Setup setup)
+                             const LibertyHeader &header, const std::vector<ConstraintJob> &jobs, Setup setup,
+                             const std::vector<double> &predictions = {})
 {
     Thresholds levels = read_thresholds(header);
     std::vector<double> references(jobs.size(), 0.0);
@@ -96,7 +98,10 @@ std::vector<double> bisected(Runner &runner, const Corner &corner, const CellSpe
         const ConstraintJob &job = jobs[k];
         Check check = check_of(job.constraint->timing_type);
         auto [low, high] = start_offsets(check);
-        starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0))});
+        std::optional<double> prediction;
+        if (!predictions.empty())
+            prediction = predictions.at(k);
+        starts.push_back({low, high, prediction, trial_label(spec, job.at(0))});
         if (check == Check::keep)
             continue;
         bool rises = job.constraint->edges[job.edge].edge == "rise";
@@ -178,7 +183,7 @@ void compare_constraints(const std::string &name, bool pulses, size_t count)
             jobs.push_back(job);
     ASSERT_EQ(jobs.size(), count);
     auto settled = bisected(runner, corner, spec, subckt, bench.kit.header, jobs, Setup::operating_point);
-    auto stepped = bisected(runner, corner, spec, subckt, bench.kit.header, jobs, Setup::stepped);
+    auto stepped = bisected(runner, corner, spec, subckt, bench.kit.header, jobs, Setup::stepped, settled);
     for (size_t k = 0; k < jobs.size(); ++k)
         EXPECT_NEAR(settled[k], stepped[k], bisection_resolution * (1 + 1e-6)) << trial_label(spec, jobs[k].at(0));
 }
