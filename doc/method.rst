@@ -24,7 +24,7 @@ Fresh corners set every source to 0 V. The aged corner sets each device's envelo
 Delay, transition and energy
 ----------------------------
 
-Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. Before the measured edge, the other inputs are set by the steps of ``config/cells.toml`` with 20 ps edges, each held for 3 ns.
+Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. The steps of ``config/cells.toml`` give the state in which the edge is measured, and the deck sets that state by its DC operating point (below). The measured edge starts 0.25 ns after time zero.
 
 Every side state that ``config/cells.toml`` lists for an edge is simulated at every point. The slowest state at each point gives the delay, the transition and the energy of that point, and its index is kept in the tables file.
 
@@ -34,12 +34,37 @@ Grids start from the kit's 7 by 7 grid (slew 0.0186 to 2.5074 ns, load 0.001 to 
 
 The time step is 5 ps, with one retry at 1.25 ps. A run that ends in an ngspice error or leaves a required measurement missing after the retry fails the command. It is never given a value.
 
+State by operating point
+------------------------
+
+A sequential cell's stored value and side state are not written through its pins. Every input sits at its level after the steps from time zero, and the storage loops are set by ``.nodeset`` so that the operating point lands on the side that the steps leave. No ``uic`` is used, so every transient starts from a converged operating point and stack nodes start at their DC levels.
+
+The storage loops come from the netlist. A net that drives a gate drives the outputs of its stages, which are the non-stack nets reached from that gate's devices through stack nets (internal nets that drive no gate). A storage loop is a strongly connected set of two or more such nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Storage loops
+   * - sg13g2_inv_1
+     - none
+   * - sg13g2_dlhrq_1
+     - qint_b and qint
+   * - sg13g2_dfrbp_2
+     - net2 and net5 (slave), net6 and net4 (master)
+
+The level of each net after the steps comes from a switch-level evaluation of the netlist. Each step fixes its pins, the nets outside the loops settle first with the loops held, and then the loops follow, so that the two phases of a local clock never overlap. A net that reaches a rail or a driven input only through conducting devices takes that level, an undriven net keeps its last level, and anything else is unknown. Steps that leave a gate-driving net or an output unknown are refused. Every net of every loop gets its level as a ``.nodeset``.
+
+At time zero of every transient, and after the operating point of a leakage deck, every net that drives a gate and every output must lie within 10% of the rail that the evaluation gives it. Stack nets are not judged. A miss fails the run and names each net, its voltage and the steps. A loop left halfway can still show a clean output through two inverting stages, so the outputs alone are not judged.
+
+``SpiceSetup.*`` compares this set-up with the former one, in which each step was written through the pins with 20 ps edges and held 3 ns. Delays and transitions of every arc edge and side state of sg13g2_dlhrq_1, and CLK to Q and Q_N of sg13g2_dfrbp_2 for both stored values, agree within 1% or 0.5 ps. Setup, hold, recovery and removal of sg13g2_dlhrq_1 at the smallest slews agree within one bracket step (0.1 ps). Its pulse widths differ by 0.4 to 1.7 ps, and 30 ns holds bring the largest difference down to 0.7 ps, so the stepped decks had not settled. That difference is a listed miss in ``signoff/pending``.
+
 Pin capacitance, leakage and input energy
 -----------------------------------------
 
 Pin capacitance is the charge drawn from the pin's driving source from the start of its edge to the end of the transient, divided by vdd. It is taken from every stimulus that switches the pin, at the smallest slew and load, and the largest value is written for each edge.
 
-Leakage is vdd times the VDD current averaged over the last 200 ns of a 3 us hold in each state of ``config/cells.toml``. ``cell_leakage_power`` is the mean of the states.
+Leakage is vdd times the VDD current at the DC operating point of each state of ``config/cells.toml``. ``cell_leakage_power`` is the mean of the states.
 
 Input energy is the internal energy of an input edge that leaves the outputs still, over the slews of the kit's ``passive_POWER_7x1ds1`` index.
 
@@ -69,7 +94,7 @@ Checks of the aged model
 Constraints
 -----------
 
-``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. The start bracket is 6.5536 ns wide, and 16 halvings leave 0.1 ps, of which the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
+``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
 
 Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 
