@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 61482d1, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -77,7 +77,7 @@ library (sg13g2_haste_aged_10y_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 8030.85;
+    cell_leakage_power : 8031.49;
     leakage_power () {
       when : "RESET_B&GATE&D&Q";
       value : 9353.82;
@@ -88,7 +88,7 @@ library (sg13g2_haste_aged_10y_125C) {
     }
     leakage_power () {
       when : "RESET_B&!GATE&D&Q";
-      value : 9127.4;
+      value : 9133.78;
     }
     leakage_power () {
       when : "RESET_B&!GATE&!D&Q";
@@ -100,7 +100,7 @@ library (sg13g2_haste_aged_10y_125C) {
     }
     leakage_power () {
       when : "RESET_B&!GATE&!D&!Q";
-      value : 7198.92;
+      value : 7198.93;
     }
     leakage_power () {
       when : "!RESET_B&GATE&D&!Q";
@@ -127,19 +127,19 @@ library (sg13g2_haste_aged_10y_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00277517;
-      rise_capacitance : 0.00277341;
-      fall_capacitance : 0.00277694;
+      capacitance : 0.00275332;
+      rise_capacitance : 0.00274915;
+      fall_capacitance : 0.00275749;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!GATE&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00159652, 0.00153036, 0.00171367, 0.00225884, 0.00355625, 0.0064137, 0.0124504" );
+          values ( "0.00131833, 0.00122566, 0.00141179, 0.00195434, 0.00325402, 0.00612152, 0.0121793" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00489762, 0.00481979, 0.00499528, 0.00551784, 0.00678842, 0.00962266, 0.0156476" );
+          values ( "0.00494683, 0.00488025, 0.00505793, 0.00558074, 0.00684966, 0.00967929, 0.0156965" );
         }
       }
       timing () {
@@ -148,18 +148,18 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.1053, 0.0905, 0.1268, 0.1972", \
-            "0.2004, 0.1688, 0.1788, 0.2089", \
-            "0.2584, 0.2158, 0.2124, 0.2239", \
-            "0.3143, 0.2623, 0.2475, 0.2443" );
+          values ( "0.105345, 0.0905016, 0.12683, 0.19724", \
+            "0.200365, 0.168822, 0.178783, 0.208861", \
+            "0.258373, 0.215892, 0.212474, 0.2239", \
+            "0.31433, 0.262279, 0.247533, 0.244213" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0595, -0.0639, -0.1449, -0.2363", \
-            "0.1623, 0.0357, -0.0493, -0.146", \
-            "0.2325, 0.1013, 0.0126, -0.088", \
-            "0.3078, 0.1718, 0.0793, -0.0252" );
+          values ( "0.0594602, -0.0638797, -0.144837, -0.236341", \
+            "0.162292, 0.0357297, -0.0493289, -0.146009", \
+            "0.232507, 0.101257, 0.0125852, -0.0880008", \
+            "0.3078, 0.171765, 0.0792844, -0.0252078" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0987, -0.0591, -0.0277, 0.0182", \
-            "-0.1953, -0.1509, -0.1205, -0.0751", \
-            "-0.2538, -0.2029, -0.1715, -0.1265", \
-            "-0.3099, -0.2523, -0.2182, -0.173" );
+          values ( "-0.0986617, -0.0591109, -0.0277633, 0.0181352", \
+            "-0.195244, -0.150908, -0.120537, -0.0750289", \
+            "-0.25374, -0.202861, -0.171513, -0.126494", \
+            "-0.309892, -0.252275, -0.218193, -0.172978" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0494, 0.0706, 0.1533, 0.2503", \
-            "-0.1553, -0.0308, 0.0548, 0.1536", \
-            "-0.2263, -0.0969, -0.0081, 0.0936", \
-            "-0.3021, -0.1678, -0.0755, 0.0295" );
+          values ( "-0.0493813, 0.0706383, 0.153353, 0.250228", \
+            "-0.155338, -0.0308266, 0.0547203, 0.153646", \
+            "-0.226334, -0.0969398, -0.00807266, 0.0935875", \
+            "-0.302116, -0.167838, -0.0754555, 0.029525" );
         }
       }
     }
@@ -187,20 +187,20 @@ library (sg13g2_haste_aged_10y_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00319951;
-      rise_capacitance : 0.00319678;
-      fall_capacitance : 0.00320223;
+      capacitance : 0.00317428;
+      rise_capacitance : 0.00316935;
+      fall_capacitance : 0.00317921;
       clock : true;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00521205, 0.00504085, 0.00524332, 0.00589289, 0.00751078, 0.0111324, 0.0188365" );
+          values ( "0.00584299, 0.00565376, 0.00585364, 0.00650252, 0.00812186, 0.0117486, 0.0194608" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00956344, 0.00942406, 0.00966533, 0.0103331, 0.0119527, 0.0155564, 0.0232379" );
+          values ( "0.00954507, 0.00942042, 0.00966339, 0.010332, 0.0119513, 0.0155562, 0.0232376" );
         }
       }
       timing () {
@@ -208,7 +208,7 @@ library (sg13g2_haste_aged_10y_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0855, 0.2179, 0.2866, 0.3201" );
+          values ( "0.0834969, 0.216407, 0.284083, 0.316309" );
         }
       }
     }
@@ -216,19 +216,19 @@ library (sg13g2_haste_aged_10y_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00304391;
-      rise_capacitance : 0.00268533;
-      fall_capacitance : 0.00340248;
+      capacitance : 0.00301511;
+      rise_capacitance : 0.00265333;
+      fall_capacitance : 0.00337689;
       max_transition : 2.5074;
       internal_power () {
         when : "!GATE&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "-0.0020509, -0.00204679, -0.00204687, -0.00204727, -0.00204732, -0.00204731, -0.00204716" );
+          values ( "-0.00202343, -0.00204156, -0.00204396, -0.00204569, -0.00204648, -0.00204689, -0.00204694" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00214721, 0.00207844, 0.00206805, 0.00206031, 0.00205371, 0.00204684, 0.00203725" );
+          values ( "0.00212856, 0.00207536, 0.00206675, 0.00206019, 0.00205464, 0.00204933, 0.00204337" );
         }
       }
       timing () {
@@ -237,10 +237,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0106, -0.1141, -0.1849, -0.2659", \
-            "0.0518, -0.0654, -0.154, -0.2596", \
-            "0.0927, -0.025, -0.1158, -0.2256", \
-            "0.1408, 0.024, -0.0678, -0.1791" );
+          values ( "-0.0106789, -0.114195, -0.184898, -0.265855", \
+            "0.0517234, -0.0653664, -0.153941, -0.259605", \
+            "0.0926414, -0.0250344, -0.115855, -0.225523", \
+            "0.140786, 0.0239891, -0.0678078, -0.179136" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0244, 0.1433, 0.2349, 0.3481", \
-            "-0.0343, 0.0884, 0.1834, 0.2989", \
-            "-0.0757, 0.046, 0.1413, 0.2576", \
-            "-0.1214, -0.0012, 0.0939, 0.21" );
+          values ( "0.0243461, 0.143291, 0.234893, 0.348077", \
+            "-0.0343453, 0.0884086, 0.183428, 0.298858", \
+            "-0.0757516, 0.0460258, 0.141338, 0.257549", \
+            "-0.121357, -0.00123984, 0.0938773, 0.209991" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_aged_10y_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0804, 0.2513, 0.3499, 0.4572" );
+          values ( "0.0808273, 0.252116, 0.350652, 0.458464" );
         }
       }
     }
@@ -328,56 +328,58 @@ library (sg13g2_haste_aged_10y_125C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.17359, 0.217478, 0.253464, 0.302056, 0.381682, 0.514539, 0.735743, 1.10419", \
-            "0.18848, 0.232366, 0.268361, 0.316952, 0.396581, 0.529431, 0.750636, 1.11909", \
-            "0.201383, 0.24527, 0.281257, 0.329846, 0.409475, 0.542326, 0.76353, 1.13198", \
-            "0.221167, 0.265052, 0.301035, 0.349622, 0.429246, 0.5621, 0.783304, 1.15175", \
-            "0.249298, 0.293173, 0.329158, 0.37774, 0.457353, 0.590208, 0.811414, 1.17986", \
-            "0.283875, 0.327796, 0.363782, 0.412366, 0.491986, 0.624849, 0.846062, 1.21451", \
-            "0.307087, 0.351066, 0.387059, 0.435647, 0.515271, 0.64814, 0.86936, 1.23781", \
-            "0.324143, 0.3682, 0.404194, 0.452788, 0.532413, 0.665293, 0.886417, 1.25497", \
-            "0.347507, 0.391729, 0.427752, 0.476361, 0.556, 0.688889, 0.910125, 1.27859", \
-            "0.362318, 0.406688, 0.442739, 0.491364, 0.571007, 0.703902, 0.92504, 1.29362" );
+          values ( "0.171454, 0.21538, 0.251356, 0.299934, 0.379543, 0.512392, 0.733594, 1.10213", \
+            "0.186351, 0.230281, 0.266264, 0.31484, 0.394444, 0.527295, 0.748495, 1.11703", \
+            "0.199241, 0.243174, 0.279159, 0.327737, 0.407343, 0.540193, 0.761393, 1.12993", \
+            "0.218981, 0.262915, 0.298901, 0.347484, 0.427097, 0.559947, 0.781147, 1.14968", \
+            "0.246998, 0.290937, 0.326921, 0.375516, 0.45515, 0.588004, 0.809204, 1.17774", \
+            "0.266206, 0.310161, 0.346142, 0.394734, 0.474364, 0.607227, 0.828431, 1.19696", \
+            "0.281384, 0.325356, 0.361335, 0.409929, 0.48956, 0.622422, 0.843632, 1.21217", \
+            "0.304356, 0.348392, 0.384375, 0.432972, 0.512606, 0.645479, 0.866695, 1.23524", \
+            "0.321162, 0.36529, 0.401292, 0.449892, 0.529529, 0.662406, 0.88363, 1.25219", \
+            "0.344174, 0.388465, 0.424489, 0.473102, 0.552731, 0.685628, 0.906864, 1.27543", \
+            "0.358673, 0.403131, 0.439183, 0.487809, 0.567449, 0.70035, 0.921596, 1.29018" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0238567, 0.0694682, 0.117346, 0.185973, 0.300952, 0.493895, 0.815849, 1.35251", \
-            "0.0239464, 0.0695135, 0.117387, 0.185998, 0.30094, 0.493905, 0.815846, 1.35251", \
-            "0.0240627, 0.0695835, 0.117437, 0.186023, 0.300938, 0.493906, 0.815847, 1.35251", \
-            "0.0242233, 0.069705, 0.11753, 0.186078, 0.300941, 0.493907, 0.815847, 1.35251", \
-            "0.0245003, 0.0699083, 0.117695, 0.186209, 0.300962, 0.493904, 0.815844, 1.3525", \
-            "0.0244794, 0.0699397, 0.117691, 0.1862, 0.300956, 0.493905, 0.815847, 1.3525", \
-            "0.0246136, 0.0700013, 0.117712, 0.186203, 0.300961, 0.493897, 0.815845, 1.3525", \
-            "0.0248662, 0.0700887, 0.117758, 0.186213, 0.300975, 0.4939, 0.815846, 1.35251", \
-            "0.0252352, 0.0702526, 0.117847, 0.186238, 0.300988, 0.493913, 0.81585, 1.35252", \
-            "0.0254659, 0.0703628, 0.117887, 0.18629, 0.301034, 0.493917, 0.815844, 1.35252" );
+          values ( "0.0249237, 0.0702724, 0.117966, 0.186336, 0.300945, 0.493908, 0.815853, 1.35252", \
+            "0.0247173, 0.0701925, 0.117911, 0.18633, 0.300951, 0.493895, 0.815849, 1.35252", \
+            "0.0246692, 0.0701334, 0.117868, 0.186309, 0.300947, 0.493894, 0.815845, 1.35251", \
+            "0.0245857, 0.070056, 0.117802, 0.186266, 0.30094, 0.493889, 0.81584, 1.35251", \
+            "0.0245665, 0.0699568, 0.117708, 0.18616, 0.300928, 0.49388, 0.815833, 1.35251", \
+            "0.0246837, 0.0700198, 0.11774, 0.186185, 0.300931, 0.493877, 0.815834, 1.35251", \
+            "0.0248004, 0.0700873, 0.117779, 0.186203, 0.300932, 0.493881, 0.815828, 1.35251", \
+            "0.0250796, 0.0702319, 0.117867, 0.186244, 0.300944, 0.493887, 0.815835, 1.35251", \
+            "0.0252993, 0.0703706, 0.117956, 0.186299, 0.300947, 0.493893, 0.815839, 1.35252", \
+            "0.025888, 0.0706961, 0.118165, 0.186425, 0.301, 0.4939, 0.815846, 1.35252", \
+            "0.0262975, 0.070972, 0.11836, 0.186542, 0.301035, 0.493923, 0.815849, 1.35252" );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.173567, 0.209167, 0.238016, 0.276992, 0.340934, 0.447396, 0.624688, 0.919996", \
-            "0.189334, 0.2249, 0.253759, 0.292731, 0.356671, 0.463135, 0.640426, 0.935738", \
-            "0.202857, 0.238442, 0.26729, 0.306267, 0.370204, 0.476669, 0.653961, 0.94928", \
-            "0.22247, 0.258053, 0.286901, 0.325876, 0.38981, 0.496276, 0.673567, 0.968898", \
-            "0.249258, 0.284839, 0.313699, 0.352664, 0.416602, 0.523064, 0.700355, 0.995708", \
-            "0.279348, 0.314917, 0.343777, 0.38274, 0.446676, 0.553138, 0.730432, 1.02582", \
-            "0.31144, 0.347028, 0.375876, 0.414849, 0.478779, 0.585245, 0.762569, 1.05797", \
-            "0.337959, 0.373565, 0.402411, 0.441389, 0.505323, 0.611787, 0.789147, 1.08455" );
+          values ( "0.171876, 0.20752, 0.236376, 0.275356, 0.339298, 0.445764, 0.623058, 0.918454", \
+            "0.187653, 0.223299, 0.252163, 0.291132, 0.35508, 0.461543, 0.638834, 0.93423", \
+            "0.201286, 0.23691, 0.265773, 0.304745, 0.368685, 0.47515, 0.652442, 0.947837", \
+            "0.221062, 0.256684, 0.285544, 0.324512, 0.388446, 0.494911, 0.672203, 0.9676", \
+            "0.248162, 0.28379, 0.312642, 0.351608, 0.415529, 0.521993, 0.699287, 0.994685", \
+            "0.278748, 0.314386, 0.343242, 0.382196, 0.446123, 0.552584, 0.729878, 1.02528", \
+            "0.311689, 0.347336, 0.376177, 0.415144, 0.479062, 0.585526, 0.762819, 1.05822", \
+            "0.339402, 0.375067, 0.403916, 0.442874, 0.506798, 0.613258, 0.790547, 1.08594" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0196818, 0.053794, 0.0898647, 0.141534, 0.22818, 0.374293, 0.618008, 1.02425", \
-            "0.0194253, 0.05381, 0.0898435, 0.141543, 0.228193, 0.374291, 0.61801, 1.02425", \
-            "0.0194637, 0.0537712, 0.0898218, 0.141519, 0.228192, 0.374296, 0.618011, 1.02425", \
-            "0.0193477, 0.053712, 0.0897744, 0.141492, 0.228195, 0.374297, 0.618011, 1.02425", \
-            "0.0193426, 0.0535682, 0.0896572, 0.141419, 0.228184, 0.374299, 0.618008, 1.02424", \
-            "0.0191914, 0.0535923, 0.0896638, 0.141448, 0.2282, 0.374302, 0.618013, 1.02424", \
-            "0.0192429, 0.0536265, 0.0897111, 0.141455, 0.228204, 0.374303, 0.618016, 1.02425", \
-            "0.0194319, 0.0536615, 0.0897485, 0.141478, 0.228205, 0.374309, 0.618022, 1.02426" );
+          values ( "0.0195167, 0.0538541, 0.0898691, 0.141542, 0.228179, 0.374282, 0.618, 1.02424", \
+            "0.0195403, 0.0538155, 0.0898028, 0.14153, 0.228181, 0.374276, 0.617999, 1.02423", \
+            "0.0194212, 0.0537747, 0.0898015, 0.141515, 0.22819, 0.374286, 0.618005, 1.02424", \
+            "0.0193241, 0.0536957, 0.0897416, 0.141482, 0.228199, 0.374294, 0.61801, 1.02424", \
+            "0.0191487, 0.0534906, 0.0896279, 0.141393, 0.22821, 0.374316, 0.618022, 1.02425", \
+            "0.0192048, 0.05354, 0.0895937, 0.141412, 0.228216, 0.374313, 0.618022, 1.02425", \
+            "0.019231, 0.0535341, 0.0896327, 0.141405, 0.228212, 0.374312, 0.618021, 1.02425", \
+            "0.0193623, 0.0535295, 0.0896296, 0.141397, 0.228194, 0.374305, 0.618014, 1.02425" );
         }
       }
       timing () {
@@ -387,52 +389,52 @@ library (sg13g2_haste_aged_10y_125C) {
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0652353, 0.0852972, 0.101716, 0.132149, 0.152617, 0.162669, 0.17262, 0.205016, 0.236984, 0.343262, 0.520382, 0.815669", \
-            "0.0809482, 0.100939, 0.117365, 0.147854, 0.16834, 0.178399, 0.188357, 0.220764, 0.252753, 0.359055, 0.536198, 0.831498", \
-            "0.0964671, 0.11639, 0.132824, 0.163338, 0.183826, 0.193884, 0.203842, 0.236261, 0.268264, 0.374595, 0.551758, 0.847075", \
-            "0.109738, 0.130309, 0.146825, 0.177345, 0.197806, 0.207854, 0.217803, 0.250206, 0.282211, 0.388558, 0.565737, 0.861067", \
-            "0.120872, 0.142325, 0.159197, 0.189791, 0.210209, 0.220237, 0.23017, 0.262546, 0.294549, 0.400893, 0.578076, 0.873412", \
-            "0.130685, 0.152893, 0.170086, 0.201002, 0.221388, 0.231395, 0.24131, 0.273645, 0.305638, 0.411965, 0.589145, 0.884485", \
-            "0.13942, 0.162418, 0.179909, 0.211091, 0.231554, 0.241545, 0.25144, 0.283734, 0.315707, 0.422011, 0.599182, 0.894518", \
-            "0.147389, 0.171137, 0.18892, 0.22031, 0.240812, 0.250834, 0.26075, 0.29301, 0.324965, 0.431241, 0.6084, 0.903734", \
-            "0.154731, 0.179206, 0.197282, 0.228878, 0.249386, 0.259403, 0.269318, 0.301628, 0.333571, 0.439812, 0.616957, 0.912286", \
-            "0.167339, 0.193251, 0.211909, 0.243911, 0.264427, 0.274428, 0.284324, 0.316618, 0.348631, 0.454825, 0.631913, 0.92719", \
-            "0.178711, 0.205753, 0.224968, 0.257367, 0.277882, 0.287866, 0.297744, 0.329987, 0.36198, 0.468226, 0.645253, 0.940476", \
-            "0.189015, 0.217081, 0.236834, 0.269612, 0.290122, 0.300087, 0.309944, 0.342149, 0.374116, 0.480366, 0.657361, 0.952528", \
-            "0.198489, 0.227465, 0.247749, 0.280887, 0.301388, 0.311334, 0.321173, 0.353335, 0.385281, 0.491446, 0.668483, 0.963595", \
-            "0.215409, 0.246072, 0.267339, 0.301147, 0.321614, 0.331525, 0.341332, 0.37341, 0.405325, 0.51133, 0.688406, 0.983413", \
-            "0.230368, 0.262504, 0.284677, 0.319075, 0.339509, 0.349384, 0.359156, 0.391169, 0.423052, 0.528913, 0.705857, 1.0009", \
-            "0.243878, 0.277295, 0.300317, 0.335235, 0.355623, 0.365466, 0.375212, 0.407158, 0.439018, 0.54474, 0.721564, 1.01661", \
-            "0.256223, 0.290823, 0.314611, 0.349977, 0.37033, 0.380144, 0.389863, 0.421755, 0.453589, 0.559182, 0.735921, 1.03144", \
-            "0.278323, 0.31493, 0.3401, 0.376221, 0.396482, 0.406239, 0.415911, 0.447705, 0.479508, 0.586964, 0.764969, 1.06047", \
-            "0.297744, 0.336116, 0.362478, 0.399165, 0.419335, 0.429045, 0.438678, 0.471181, 0.504663, 0.613057, 0.791597, 1.0872", \
-            "0.315217, 0.355116, 0.382476, 0.419612, 0.439709, 0.44938, 0.459283, 0.494042, 0.527932, 0.637032, 0.816288, 1.11222", \
-            "0.331116, 0.372383, 0.400651, 0.438119, 0.458137, 0.468727, 0.479813, 0.51516, 0.549471, 0.65931, 0.839389, 1.13587" );
+          values ( "0.0652353, 0.0853593, 0.101785, 0.132226, 0.152706, 0.162764, 0.17272, 0.205128, 0.237101, 0.34338, 0.520501, 0.81578", \
+            "0.0809482, 0.101, 0.117433, 0.14793, 0.168429, 0.178494, 0.188458, 0.220877, 0.252872, 0.359174, 0.536317, 0.831611", \
+            "0.0964671, 0.116453, 0.132894, 0.163417, 0.183918, 0.193982, 0.203946, 0.236378, 0.268385, 0.374716, 0.55188, 0.847189", \
+            "0.109738, 0.13038, 0.146902, 0.177432, 0.197907, 0.207961, 0.217916, 0.25033, 0.28234, 0.388688, 0.565867, 0.861188", \
+            "0.120872, 0.14241, 0.159286, 0.189891, 0.210322, 0.220357, 0.230295, 0.262683, 0.29469, 0.401034, 0.578218, 0.873545", \
+            "0.130685, 0.152987, 0.170186, 0.201114, 0.221515, 0.231528, 0.241448, 0.273795, 0.305794, 0.41212, 0.5893, 0.884629", \
+            "0.13942, 0.162523, 0.18002, 0.211218, 0.231696, 0.241693, 0.251593, 0.283898, 0.315876, 0.42218, 0.59935, 0.894676", \
+            "0.147389, 0.171254, 0.189043, 0.22045, 0.240969, 0.250997, 0.260918, 0.293189, 0.32515, 0.431424, 0.608583, 0.903903", \
+            "0.154731, 0.179333, 0.197415, 0.229029, 0.249556, 0.259581, 0.269501, 0.30182, 0.33377, 0.440009, 0.617154, 0.912468", \
+            "0.167446, 0.193398, 0.212064, 0.244089, 0.264625, 0.274634, 0.284535, 0.316839, 0.348856, 0.455048, 0.632136, 0.927395", \
+            "0.178841, 0.205923, 0.225143, 0.257572, 0.278107, 0.288098, 0.297982, 0.330236, 0.362232, 0.468476, 0.645501, 0.940706", \
+            "0.189163, 0.217272, 0.237032, 0.269842, 0.290375, 0.300346, 0.310208, 0.342422, 0.374393, 0.48064, 0.657633, 0.952781", \
+            "0.198652, 0.227675, 0.247967, 0.281142, 0.301667, 0.31162, 0.321464, 0.353634, 0.385583, 0.491745, 0.66878, 0.96387", \
+            "0.215611, 0.246317, 0.267597, 0.301455, 0.321947, 0.331862, 0.341674, 0.37376, 0.405676, 0.511679, 0.688752, 0.983733", \
+            "0.230617, 0.262788, 0.284976, 0.319431, 0.339891, 0.349773, 0.359549, 0.391568, 0.423451, 0.529308, 0.706248, 1.00126", \
+            "0.244157, 0.277623, 0.300651, 0.335638, 0.356055, 0.365903, 0.375651, 0.407603, 0.439461, 0.545179, 0.722, 1.01701", \
+            "0.256542, 0.291181, 0.31499, 0.350432, 0.370807, 0.380626, 0.390347, 0.422242, 0.454075, 0.559664, 0.736365, 1.03145", \
+            "0.278715, 0.315361, 0.340545, 0.376757, 0.397044, 0.406807, 0.416479, 0.448275, 0.480075, 0.586971, 0.764977, 1.06047", \
+            "0.298214, 0.336624, 0.36299, 0.399779, 0.419976, 0.429689, 0.439321, 0.471187, 0.504668, 0.613062, 0.791602, 1.0872", \
+            "0.315756, 0.355678, 0.38306, 0.420304, 0.440418, 0.450092, 0.459688, 0.494047, 0.527935, 0.637035, 0.81629, 1.11222", \
+            "0.331733, 0.373014, 0.401296, 0.438876, 0.458909, 0.468736, 0.479821, 0.515164, 0.549471, 0.65931, 0.839389, 1.13587" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0181201, 0.0371943, 0.0557386, 0.0931653, 0.118846, 0.131613, 0.144448, 0.186947, 0.229632, 0.373746, 0.616646, 1.02273", \
-            "0.0182923, 0.0372384, 0.0558869, 0.0931922, 0.118804, 0.131608, 0.144397, 0.186895, 0.229584, 0.373726, 0.616647, 1.02273", \
-            "0.0186584, 0.0375992, 0.0559489, 0.0931626, 0.118772, 0.131519, 0.14434, 0.186817, 0.229499, 0.373683, 0.616635, 1.02273", \
-            "0.0203671, 0.0386836, 0.0566049, 0.0933053, 0.118764, 0.131513, 0.144294, 0.186732, 0.229408, 0.373637, 0.616633, 1.02272", \
-            "0.0222913, 0.0403168, 0.0578349, 0.0937764, 0.118957, 0.131599, 0.144327, 0.186664, 0.229315, 0.373593, 0.616625, 1.02272", \
-            "0.0238808, 0.0420394, 0.0592152, 0.0945415, 0.119459, 0.132009, 0.144599, 0.186688, 0.229247, 0.373564, 0.616623, 1.02273", \
-            "0.0253557, 0.0435078, 0.0605303, 0.0953447, 0.120002, 0.132452, 0.145012, 0.186929, 0.229332, 0.373521, 0.616614, 1.02272", \
-            "0.0266615, 0.0449145, 0.0617865, 0.0961759, 0.120553, 0.132944, 0.145401, 0.187154, 0.229474, 0.373506, 0.616613, 1.02272", \
-            "0.0278777, 0.0463183, 0.0629763, 0.0969097, 0.121118, 0.133408, 0.145782, 0.18737, 0.229605, 0.37357, 0.616609, 1.02273", \
-            "0.0301232, 0.0491113, 0.0653599, 0.0982392, 0.122052, 0.13421, 0.146499, 0.187739, 0.229785, 0.373652, 0.616561, 1.02267", \
-            "0.0344584, 0.0517723, 0.0675584, 0.0995642, 0.122936, 0.134903, 0.14701, 0.188034, 0.229915, 0.373707, 0.61663, 1.02263", \
-            "0.0366847, 0.0541716, 0.0697748, 0.100806, 0.123755, 0.135533, 0.147544, 0.188216, 0.230023, 0.373736, 0.616678, 1.02258", \
-            "0.0387623, 0.0565207, 0.0718512, 0.102016, 0.12453, 0.136154, 0.148025, 0.188378, 0.230014, 0.373759, 0.616711, 1.02262", \
-            "0.0426256, 0.0609177, 0.0757195, 0.104274, 0.125998, 0.137313, 0.148876, 0.188638, 0.229999, 0.373756, 0.616734, 1.02269", \
-            "0.0461441, 0.0648358, 0.0792474, 0.106358, 0.127329, 0.138333, 0.149681, 0.188852, 0.229946, 0.37364, 0.616737, 1.02271", \
-            "0.0494123, 0.0685707, 0.0825758, 0.108249, 0.128559, 0.139304, 0.150394, 0.189058, 0.229908, 0.373497, 0.616714, 1.02272", \
-            "0.0524387, 0.0720158, 0.0856102, 0.110041, 0.129669, 0.140169, 0.151031, 0.189238, 0.229842, 0.373357, 0.616655, 1.02648", \
-            "0.0579829, 0.0782797, 0.0910432, 0.113223, 0.131681, 0.141678, 0.152173, 0.189484, 0.229714, 0.382162, 0.623321, 1.02755", \
-            "0.0630666, 0.0839214, 0.0958901, 0.116035, 0.133444, 0.143032, 0.15311, 0.203643, 0.24375, 0.384943, 0.625351, 1.02898", \
-            "0.0677481, 0.0890226, 0.100254, 0.118531, 0.134957, 0.144173, 0.169878, 0.207778, 0.247447, 0.388028, 0.627845, 1.03061", \
-            "0.0721329, 0.0937553, 0.104142, 0.120736, 0.136311, 0.163803, 0.174607, 0.211958, 0.251193, 0.39128, 0.630698, 1.03267" );
+          values ( "0.0181201, 0.0372252, 0.0557679, 0.0932043, 0.11889, 0.131662, 0.144494, 0.186993, 0.229677, 0.373766, 0.616653, 1.02274", \
+            "0.0182923, 0.0372738, 0.0559108, 0.0932324, 0.118851, 0.131655, 0.144442, 0.18694, 0.229627, 0.373748, 0.616655, 1.02274", \
+            "0.0186584, 0.0376297, 0.0559702, 0.0932003, 0.118818, 0.131566, 0.144389, 0.186865, 0.229544, 0.373704, 0.616643, 1.02273", \
+            "0.0203671, 0.0387097, 0.0566302, 0.0933491, 0.118809, 0.131563, 0.144342, 0.18678, 0.229454, 0.373659, 0.616641, 1.02273", \
+            "0.0222913, 0.0403409, 0.0578619, 0.0938223, 0.119002, 0.131652, 0.144377, 0.186713, 0.22936, 0.373612, 0.616633, 1.02273", \
+            "0.0238808, 0.0420785, 0.0592417, 0.0945854, 0.119508, 0.132058, 0.144653, 0.186736, 0.22929, 0.373584, 0.616629, 1.02274", \
+            "0.0253557, 0.0435442, 0.0605691, 0.0953982, 0.120053, 0.132509, 0.145065, 0.186981, 0.229379, 0.37354, 0.616621, 1.02273", \
+            "0.0266615, 0.0449708, 0.061826, 0.0962307, 0.120615, 0.133003, 0.145457, 0.187207, 0.22952, 0.373526, 0.616619, 1.02273", \
+            "0.0278777, 0.046368, 0.0630195, 0.096971, 0.121183, 0.13347, 0.145841, 0.187424, 0.229651, 0.373588, 0.616615, 1.02273", \
+            "0.0320338, 0.0491584, 0.0654107, 0.0983085, 0.122116, 0.134281, 0.146565, 0.187799, 0.229835, 0.373671, 0.616566, 1.02267", \
+            "0.0345428, 0.0518345, 0.0676074, 0.0996408, 0.123018, 0.13498, 0.147091, 0.188104, 0.229968, 0.373724, 0.616634, 1.02262", \
+            "0.0367811, 0.0542379, 0.0698477, 0.100905, 0.123841, 0.135619, 0.147631, 0.188291, 0.230075, 0.373755, 0.616683, 1.02258", \
+            "0.0388615, 0.0565819, 0.0719355, 0.102125, 0.124624, 0.136256, 0.148119, 0.188456, 0.230072, 0.373778, 0.616716, 1.02262", \
+            "0.0427422, 0.0610008, 0.0758313, 0.104383, 0.126109, 0.137415, 0.148986, 0.18871, 0.23005, 0.373772, 0.616739, 1.02268", \
+            "0.0462714, 0.0649374, 0.0793776, 0.106507, 0.127449, 0.138453, 0.149799, 0.188946, 0.229999, 0.373654, 0.616741, 1.02271", \
+            "0.0495648, 0.0686831, 0.0827208, 0.10841, 0.128702, 0.139433, 0.150529, 0.189139, 0.229958, 0.373512, 0.616718, 1.02272", \
+            "0.0526007, 0.0721518, 0.085784, 0.110208, 0.129831, 0.140312, 0.151171, 0.189335, 0.229903, 0.373366, 0.616659, 1.02648", \
+            "0.0581606, 0.0784206, 0.0912346, 0.113435, 0.131845, 0.141848, 0.15234, 0.189578, 0.22976, 0.382165, 0.623323, 1.02755", \
+            "0.0632802, 0.08408, 0.096112, 0.116266, 0.133639, 0.143198, 0.153278, 0.203655, 0.243752, 0.384945, 0.625352, 1.02898", \
+            "0.0679525, 0.0892161, 0.100483, 0.118759, 0.13517, 0.14437, 0.154156, 0.20779, 0.247449, 0.388029, 0.627845, 1.03061", \
+            "0.0723408, 0.0939503, 0.104403, 0.120971, 0.136541, 0.163834, 0.174634, 0.211972, 0.251193, 0.39128, 0.630698, 1.03267" );
         }
       }
       internal_power () {
@@ -440,55 +442,56 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0155336, 0.0157567, 0.0158881, 0.0159889, 0.0160827, 0.0161335, 0.0161691, 0.0161712", \
-            "0.0153304, 0.0155546, 0.015686, 0.0157865, 0.0158811, 0.0159331, 0.015968, 0.0159723", \
-            "0.0153397, 0.0155646, 0.0156961, 0.0157969, 0.0158915, 0.0159427, 0.0159794, 0.0159836", \
-            "0.0154774, 0.0157015, 0.0158331, 0.0159341, 0.0160293, 0.0160816, 0.0161182, 0.0161259", \
-            "0.0159869, 0.016202, 0.0163338, 0.0164354, 0.0165317, 0.0165843, 0.0166231, 0.0166357", \
-            "0.0171657, 0.017383, 0.0175141, 0.0176159, 0.0177124, 0.0177659, 0.0178073, 0.0178268", \
-            "0.0199143, 0.0201246, 0.020253, 0.0203547, 0.0204524, 0.0205076, 0.0205512, 0.0205811", \
-            "0.0259295, 0.0261187, 0.0262432, 0.026345, 0.0264444, 0.0265018, 0.0265494, 0.0265907" );
+          values ( "0.0155566, 0.0157797, 0.0159111, 0.0160119, 0.0161057, 0.0161577, 0.0161937, 0.0161979", \
+            "0.0153377, 0.0155619, 0.0156933, 0.0157938, 0.0158884, 0.0159404, 0.0159757, 0.0159807", \
+            "0.0153442, 0.015569, 0.0157004, 0.0158012, 0.0158958, 0.0159475, 0.0159845, 0.0159891", \
+            "0.0154798, 0.0157039, 0.0158355, 0.0159366, 0.0160317, 0.0160839, 0.0161205, 0.0161283", \
+            "0.0159882, 0.0162033, 0.016335, 0.0164366, 0.016533, 0.0165863, 0.0166247, 0.0166353", \
+            "0.0171654, 0.0173845, 0.0175152, 0.0176169, 0.0177135, 0.0177669, 0.0178079, 0.0178267", \
+            "0.0199156, 0.0201251, 0.0202535, 0.0203552, 0.020453, 0.0205077, 0.020551, 0.0205803", \
+            "0.0259318, 0.0261191, 0.0262438, 0.0263457, 0.0264453, 0.0265026, 0.02655, 0.026591" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0194862, 0.0198396, 0.0199605, 0.0200351, 0.0200951, 0.0201391, 0.0201764, 0.0202088", \
-            "0.0193114, 0.0196628, 0.019784, 0.0198585, 0.0199199, 0.0199635, 0.0200009, 0.0200333", \
-            "0.0193119, 0.0196593, 0.01978, 0.0198553, 0.0199161, 0.0199601, 0.0199975, 0.0200302", \
-            "0.019435, 0.0197849, 0.019907, 0.0199826, 0.0200442, 0.0200887, 0.0201261, 0.0201588", \
-            "0.0199134, 0.020263, 0.0203855, 0.0204626, 0.0205261, 0.0205704, 0.020608, 0.0206406", \
-            "0.0210763, 0.0214197, 0.021542, 0.0216198, 0.0216837, 0.0217281, 0.0217654, 0.0217978", \
-            "0.023803, 0.0241361, 0.0242589, 0.024338, 0.0244035, 0.0244479, 0.024485, 0.0245169", \
-            "0.029805, 0.0301078, 0.0302313, 0.0303134, 0.0303818, 0.0304268, 0.0304632, 0.0304943" );
+          values ( "0.019468, 0.0198216, 0.0199424, 0.0200173, 0.0200773, 0.020121, 0.020158, 0.0201897", \
+            "0.0193055, 0.0196571, 0.0197782, 0.0198527, 0.0199138, 0.0199577, 0.0199947, 0.0200265", \
+            "0.019309, 0.0196555, 0.0197764, 0.0198519, 0.0199129, 0.0199567, 0.0199938, 0.0200257", \
+            "0.019432, 0.0197833, 0.0199055, 0.0199811, 0.0200427, 0.020087, 0.0201243, 0.0201565", \
+            "0.0199122, 0.0202619, 0.0203845, 0.0204616, 0.0205251, 0.0205695, 0.0206069, 0.0206395", \
+            "0.0210792, 0.0214182, 0.0215407, 0.0216182, 0.0216821, 0.0217265, 0.0217637, 0.0217961", \
+            "0.0238062, 0.0241356, 0.0242584, 0.0243373, 0.0244021, 0.0244466, 0.0244836, 0.0245156", \
+            "0.029807, 0.0301096, 0.0302325, 0.0303137, 0.0303805, 0.0304255, 0.0304622, 0.0304934" );
         }
       }
       internal_power () {
         related_pin : "GATE";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0176854, 0.017911, 0.018043, 0.0181426, 0.0182342, 0.0182827, 0.0183148, 0.0182859", \
-            "0.0173707, 0.0175964, 0.0177285, 0.0178281, 0.0179198, 0.0179692, 0.0180006, 0.0179895", \
-            "0.0173136, 0.0175371, 0.017669, 0.017769, 0.0178607, 0.0179102, 0.0179433, 0.0179356", \
-            "0.0174513, 0.0176724, 0.0178037, 0.0179037, 0.0179965, 0.0180466, 0.0180807, 0.0180776", \
-            "0.0180751, 0.0182905, 0.018421, 0.0185214, 0.0186156, 0.0186675, 0.0187037, 0.0187075", \
-            "0.0196788, 0.0198841, 0.0200122, 0.0201141, 0.0202114, 0.0202653, 0.0203051, 0.0203169", \
-            "0.0215143, 0.0217068, 0.0218329, 0.021936, 0.0220368, 0.0220932, 0.022136, 0.0221547", \
-            "0.0234539, 0.0236326, 0.023757, 0.0238611, 0.0239649, 0.024022, 0.0240649, 0.0240932", \
-            "0.0274729, 0.0276333, 0.0277547, 0.0278603, 0.0279685, 0.0280291, 0.0280778, 0.0281103", \
-            "0.0315877, 0.0317291, 0.0318477, 0.0319544, 0.032067, 0.0321296, 0.032178, 0.032218" );
+          values ( "0.0175432, 0.0177713, 0.0179046, 0.0180039, 0.018099, 0.0181474, 0.018182, 0.0181849", \
+            "0.0172324, 0.0174598, 0.017593, 0.017694, 0.0177875, 0.0178378, 0.0178717, 0.0178755", \
+            "0.0171769, 0.0174015, 0.0175352, 0.0176358, 0.0177291, 0.0177803, 0.0178146, 0.0178193", \
+            "0.017314, 0.0175361, 0.0176684, 0.0177694, 0.0178637, 0.0179149, 0.0179514, 0.0179581", \
+            "0.0179411, 0.018156, 0.0182872, 0.0183884, 0.0184837, 0.0185358, 0.0185753, 0.0185863", \
+            "0.0186984, 0.0189094, 0.019039, 0.0191406, 0.0192376, 0.0192921, 0.0193318, 0.0193475", \
+            "0.0195486, 0.0197513, 0.0198801, 0.0199829, 0.0200814, 0.0201372, 0.0201794, 0.0201984", \
+            "0.0213878, 0.0215769, 0.0217035, 0.0218074, 0.0219092, 0.0219674, 0.0220116, 0.0220389", \
+            "0.0233275, 0.0235062, 0.023631, 0.0237357, 0.0238398, 0.0238998, 0.023948, 0.0239802", \
+            "0.0273552, 0.0275123, 0.0276338, 0.02774, 0.0278492, 0.0279117, 0.0279636, 0.028004", \
+            "0.0314752, 0.0316126, 0.0317311, 0.031838, 0.03195, 0.0320159, 0.0320696, 0.032116" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.018301, 0.0186496, 0.0187689, 0.0188423, 0.0188996, 0.018942, 0.0189762, 0.0189741", \
-            "0.0180754, 0.0184256, 0.0185451, 0.0186185, 0.018676, 0.0187186, 0.0187531, 0.018768", \
-            "0.0181055, 0.0184529, 0.0185721, 0.0186461, 0.0187032, 0.0187463, 0.0187809, 0.0187993", \
-            "0.0183352, 0.0186815, 0.0188004, 0.0188742, 0.0189321, 0.0189748, 0.0190095, 0.0190323", \
-            "0.019022, 0.0193719, 0.019491, 0.0195644, 0.0196221, 0.019665, 0.0197, 0.0197267", \
-            "0.0206354, 0.0209797, 0.0210986, 0.0211718, 0.0212298, 0.0212718, 0.0213061, 0.0213335", \
-            "0.0242077, 0.0245549, 0.0246735, 0.0247464, 0.0248047, 0.0248449, 0.0248775, 0.0249046", \
-            "0.0317218, 0.0320641, 0.0321826, 0.0322559, 0.0323161, 0.0323531, 0.0323885, 0.0324127" );
+          values ( "0.0181544, 0.0185031, 0.0186232, 0.018697, 0.0187567, 0.0188009, 0.0188389, 0.0188721", \
+            "0.0179352, 0.0182862, 0.0184063, 0.0184813, 0.0185402, 0.0185849, 0.0186228, 0.0186562", \
+            "0.0179746, 0.018321, 0.0184419, 0.0185161, 0.0185751, 0.0186206, 0.0186587, 0.0186919", \
+            "0.0182216, 0.0185652, 0.0186853, 0.0187603, 0.0188201, 0.0188648, 0.0189029, 0.0189362", \
+            "0.0189404, 0.0192836, 0.0194037, 0.0194784, 0.0195385, 0.019583, 0.0196209, 0.0196541", \
+            "0.0205787, 0.0209253, 0.0210446, 0.0211189, 0.0211786, 0.0212224, 0.0212596, 0.0212922", \
+            "0.0242063, 0.0245487, 0.0246675, 0.0247409, 0.0248002, 0.0248423, 0.024878, 0.0249097", \
+            "0.0317618, 0.0321109, 0.0322289, 0.0323017, 0.0323608, 0.0324, 0.0324333, 0.0324629" );
         }
       }
       internal_power () {
@@ -496,27 +499,27 @@ library (sg13g2_haste_aged_10y_125C) {
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.00979853, 0.0176308, 0.0177509, 0.0178505, 0.0178835, 0.0178952, 0.0179051, 0.0179278, 0.0179427, 0.017976, 0.0180038, 0.018027", \
-            "0.00962018, 0.0173391, 0.0174607, 0.0175785, 0.0176216, 0.0176376, 0.0176512, 0.0176846, 0.017707, 0.0177485, 0.0177816, 0.0178072", \
-            "0.00961875, 0.0171781, 0.0172917, 0.0174196, 0.0174707, 0.0174906, 0.0175076, 0.0175513, 0.0175817, 0.0176324, 0.0176718, 0.0177018", \
-            "0.00970827, 0.0171137, 0.0172159, 0.0173433, 0.0173988, 0.0174212, 0.0174404, 0.0174909, 0.0175285, 0.0175852, 0.0176294, 0.0176629", \
-            "0.00985475, 0.0171091, 0.0171991, 0.0173228, 0.0173805, 0.0174043, 0.0174252, 0.0174812, 0.0175241, 0.0175854, 0.0176334, 0.0176699", \
-            "0.0100158, 0.0171531, 0.0172305, 0.0173488, 0.0174077, 0.0174323, 0.0174545, 0.017515, 0.0175625, 0.0176272, 0.0176782, 0.0177174", \
-            "0.010194, 0.0172358, 0.0173016, 0.0174143, 0.0174737, 0.0174989, 0.0175221, 0.0175862, 0.017638, 0.0177051, 0.0177587, 0.0178", \
-            "0.0103871, 0.0173466, 0.0174027, 0.0175089, 0.017568, 0.0175938, 0.0176175, 0.0176851, 0.0177405, 0.0178093, 0.017865, 0.0179081", \
-            "0.0105939, 0.0174779, 0.0175239, 0.0176237, 0.0176823, 0.0177085, 0.0177328, 0.0178031, 0.017862, 0.017932, 0.0179892, 0.018034", \
-            "0.0110354, 0.0177875, 0.0178105, 0.017891, 0.0179436, 0.0179677, 0.0179905, 0.0180576, 0.0181151, 0.0181863, 0.0182469, 0.0182958", \
-            "0.0182991, 0.018133, 0.0181346, 0.0181956, 0.0182417, 0.0182636, 0.0182846, 0.0183479, 0.018403, 0.0184742, 0.0185371, 0.0185895", \
-            "0.0187184, 0.0185, 0.018481, 0.018523, 0.0185623, 0.0185818, 0.0186009, 0.0186597, 0.0187123, 0.0187824, 0.0188467, 0.0189022", \
-            "0.0191482, 0.0188802, 0.0188415, 0.0188647, 0.0188971, 0.0189142, 0.0189313, 0.0189854, 0.0190348, 0.0191031, 0.0191683, 0.0192264", \
-            "0.0200228, 0.0196617, 0.0195854, 0.019572, 0.0195909, 0.0196029, 0.0196157, 0.0196595, 0.0197025, 0.0197651, 0.0198307, 0.0198931", \
-            "0.0209042, 0.0204567, 0.0203447, 0.0202965, 0.0203017, 0.0203085, 0.0203169, 0.0203501, 0.0203859, 0.0204418, 0.0205065, 0.0205727", \
-            "0.0217845, 0.0212558, 0.0211099, 0.021028, 0.0210199, 0.0210217, 0.0210258, 0.0210484, 0.021077, 0.0211256, 0.0211897, 0.021261", \
-            "0.0226586, 0.0220546, 0.0218765, 0.0217626, 0.0217418, 0.0217386, 0.0217386, 0.0217508, 0.0217723, 0.0218145, 0.0218791, 0.0161257", \
-            "0.024383, 0.0236403, 0.0234006, 0.0232246, 0.0231785, 0.0231655, 0.023157, 0.0231475, 0.0231538, 0.0178327, 0.0178943, 0.0179718", \
-            "0.0260698, 0.0252021, 0.0249047, 0.0246697, 0.0245987, 0.0245761, 0.0245589, 0.0196928, 0.0196928, 0.0197131, 0.0197687, 0.0198487", \
-            "0.0277201, 0.0267392, 0.0263879, 0.026097, 0.0260023, 0.0259701, 0.0216629, 0.0216276, 0.0216139, 0.021618, 0.0216662, 0.0217476", \
-            "0.0293354, 0.0282504, 0.027849, 0.0275053, 0.0273877, 0.0236597, 0.0236348, 0.0235812, 0.0235538, 0.0235412, 0.0235811, 0.0236629" );
+          values ( "0.00977909, 0.0176435, 0.0177625, 0.0178607, 0.0178928, 0.017904, 0.0179135, 0.0179348, 0.0179482, 0.0179749, 0.0179944, 0.0180088", \
+            "0.00961393, 0.0173638, 0.017485, 0.0176014, 0.0176437, 0.0176592, 0.0176727, 0.0177042, 0.0177258, 0.0177606, 0.0177854, 0.0178036", \
+            "0.00961544, 0.017207, 0.01732, 0.0174463, 0.0174966, 0.017516, 0.0175326, 0.0175749, 0.0176043, 0.0176489, 0.0176802, 0.0177027", \
+            "0.00970501, 0.0171431, 0.0172448, 0.017371, 0.0174256, 0.0174474, 0.0174663, 0.0175159, 0.0175521, 0.0176027, 0.0176389, 0.0176652", \
+            "0.00985274, 0.0171404, 0.0172298, 0.0173523, 0.0174092, 0.0174324, 0.017453, 0.0175079, 0.0175497, 0.0176049, 0.0176452, 0.0176741", \
+            "0.0100141, 0.0171847, 0.0172615, 0.0173785, 0.0174366, 0.0174608, 0.0174827, 0.017542, 0.0175885, 0.0176472, 0.0176906, 0.0177221", \
+            "0.0101927, 0.0172678, 0.0173328, 0.0174444, 0.0175028, 0.0175278, 0.0175505, 0.0176137, 0.0176644, 0.0177255, 0.0177715, 0.0178053", \
+            "0.0103859, 0.0173786, 0.0174341, 0.0175389, 0.0175972, 0.0176227, 0.0176461, 0.0177125, 0.0177672, 0.0178299, 0.0178782, 0.0179138", \
+            "0.0105928, 0.0175095, 0.0175547, 0.0176534, 0.0177112, 0.017737, 0.017761, 0.0178303, 0.0178884, 0.0179524, 0.0180022, 0.0180398", \
+            "0.0179291, 0.0178193, 0.0178416, 0.0179208, 0.0179726, 0.0179963, 0.0180188, 0.0180849, 0.0181413, 0.0182069, 0.0182602, 0.0183018", \
+            "0.01833, 0.018165, 0.0181658, 0.0182254, 0.0182706, 0.0182922, 0.0183128, 0.0183749, 0.0184292, 0.0184933, 0.0185504, 0.0185956", \
+            "0.0187499, 0.0185323, 0.0185124, 0.0185528, 0.0185914, 0.0186105, 0.0186292, 0.0186867, 0.0187383, 0.0188028, 0.0188601, 0.0189083", \
+            "0.0191813, 0.0189127, 0.0188731, 0.0188946, 0.0189263, 0.0189428, 0.0189594, 0.0190123, 0.0190608, 0.0191234, 0.0191817, 0.0192325", \
+            "0.0200565, 0.0196947, 0.0196174, 0.0196023, 0.0196201, 0.0196316, 0.0196439, 0.0196863, 0.0197281, 0.0197855, 0.0198442, 0.0198995", \
+            "0.0209384, 0.0204902, 0.020377, 0.0203268, 0.0203308, 0.0203372, 0.020345, 0.0203768, 0.0204113, 0.0204619, 0.02052, 0.020579", \
+            "0.0218192, 0.0212898, 0.0211425, 0.0210584, 0.0210492, 0.0210503, 0.021054, 0.0210748, 0.0211018, 0.0211455, 0.0212029, 0.0212671", \
+            "0.0226938, 0.0220891, 0.0219095, 0.021793, 0.0217709, 0.0217673, 0.0217665, 0.0217769, 0.0217969, 0.0218339, 0.0218919, 0.0161286", \
+            "0.0244195, 0.0236756, 0.0234342, 0.0232556, 0.0232079, 0.0231943, 0.023185, 0.0231736, 0.023178, 0.0178348, 0.0178965, 0.0179739", \
+            "0.0261072, 0.0252385, 0.0249392, 0.024701, 0.0246283, 0.0246049, 0.0245869, 0.0196948, 0.0196942, 0.0197146, 0.0197702, 0.0198502", \
+            "0.0277586, 0.0267765, 0.0264232, 0.0261288, 0.0260322, 0.025999, 0.0259727, 0.0216291, 0.0216145, 0.0216188, 0.0216669, 0.0217483", \
+            "0.0293747, 0.0282888, 0.0278851, 0.0275376, 0.0274179, 0.0236621, 0.0236368, 0.0235823, 0.0235538, 0.0235412, 0.0235811, 0.0236628" );
         }
       }
     }

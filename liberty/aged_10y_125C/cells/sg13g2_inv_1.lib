@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_inv_1 --corner aged_10y_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_inv_1 --corner aged_10y_125C at commit 61482d1, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -90,9 +90,9 @@ library (sg13g2_haste_aged_10y_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0037013;
-      rise_capacitance : 0.00369194;
-      fall_capacitance : 0.00371066;
+      capacitance : 0.00367329;
+      rise_capacitance : 0.00366125;
+      fall_capacitance : 0.00368532;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -227,60 +227,60 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
-          values ( "0.00421793, 0.00450872, 0.00460693, 0.00468431, 0.00470949, 0.0047259, 0.00474281, 0.00475395, 0.00476249, 0.00476779, 0.00477121, 0.00476974, 0.00474633", \
-            "0.00420469, 0.00436679, 0.00447569, 0.00458561, 0.00462733, 0.00465669, 0.0046903, 0.00471443, 0.00473203, 0.00474292, 0.00475246, 0.00475712, 0.004743", \
-            "0.00423517, 0.00430359, 0.00439665, 0.00451258, 0.00456281, 0.00460021, 0.00464596, 0.00468031, 0.00470517, 0.00472045, 0.00473491, 0.00474331, 0.00473856", \
-            "0.0042754, 0.00428586, 0.00435181, 0.00445863, 0.00451162, 0.00455356, 0.0046075, 0.00465003, 0.00467831, 0.00469677, 0.00471736, 0.00472829, 0.00473167", \
-            "0.00433777, 0.00429333, 0.00433025, 0.00442148, 0.0044735, 0.00451723, 0.00457659, 0.00462551, 0.00465625, 0.0046779, 0.00469981, 0.00471448, 0.00472598", \
-            "0.00441527, 0.00431957, 0.0043272, 0.00439848, 0.0044471, 0.00449069, 0.00455314, 0.00460672, 0.00463908, 0.00466031, 0.00468592, 0.00470192, 0.00472027", \
-            "0.00449839, 0.00435709, 0.00433806, 0.00438712, 0.00443055, 0.00447254, 0.00453629, 0.00459345, 0.00462431, 0.00464751, 0.00467444, 0.00469176, 0.00471465", \
-            "0.00458768, 0.00440097, 0.00436213, 0.00438608, 0.00442275, 0.00446195, 0.00452532, 0.00458486, 0.00461433, 0.00463712, 0.00466416, 0.0046828, 0.00471018", \
-            "0.00468289, 0.00445313, 0.00439267, 0.00439308, 0.00442252, 0.0044582, 0.00452023, 0.00458131, 0.00460796, 0.00462913, 0.00465627, 0.00467624, 0.00470811", \
-            "0.00488351, 0.00457492, 0.00447438, 0.00442821, 0.00444153, 0.0044684, 0.00452492, 0.00458707, 0.00460593, 0.00462266, 0.00464763, 0.00466786, 0.00470513", \
-            "0.00509566, 0.00471555, 0.00457624, 0.00448555, 0.00448202, 0.00449865, 0.00454737, 0.00460832, 0.0046159, 0.00462699, 0.00464739, 0.00466548, 0.0047057", \
-            "0.00531596, 0.0048701, 0.00469347, 0.00456184, 0.00454086, 0.00454641, 0.00458565, 0.00464361, 0.00463786, 0.00464092, 0.00465435, 0.00467029, 0.00471115", \
-            "0.00554263, 0.00503594, 0.00482401, 0.00465217, 0.00461411, 0.00460834, 0.00463702, 0.00469114, 0.00466943, 0.00466445, 0.0046697, 0.0046811, 0.00472014", \
-            "0.00600161, 0.00537848, 0.00509484, 0.00483332, 0.00475392, 0.00471664, 0.00470839, 0.00473795, 0.00468444, 0.00465955, 0.00464725, 0.00465075, 0.00469218", \
-            "0.00647476, 0.00574827, 0.00539783, 0.0050513, 0.00493212, 0.00486382, 0.00481769, 0.00482124, 0.00473305, 0.00468585, 0.00465119, 0.00464319, 0.00467978", \
-            "0.006958, 0.00613857, 0.00572553, 0.00529797, 0.00513997, 0.00504172, 0.00495819, 0.00493489, 0.00480926, 0.00473734, 0.00467673, 0.00465482, 0.00468174", \
-            "0.00744888, 0.0065452, 0.0060734, 0.00556792, 0.00537277, 0.00524518, 0.0051246, 0.00507422, 0.00490947, 0.00481164, 0.00472266, 0.00468444, 0.00469568", \
-            "0.00844635, 0.007395, 0.0068154, 0.00616391, 0.00589735, 0.0057131, 0.00552045, 0.00541625, 0.00517373, 0.00501925, 0.00486873, 0.00479305, 0.00475961", \
-            "0.00945974, 0.00828261, 0.00760612, 0.00681858, 0.00648444, 0.00624618, 0.00598411, 0.00582739, 0.00550638, 0.00529407, 0.00507718, 0.00495922, 0.00486902", \
-            "0.0104844, 0.00919745, 0.00843404, 0.00751933, 0.00712098, 0.00683111, 0.006502, 0.00629422, 0.00589424, 0.00562407, 0.00533961, 0.00517576, 0.00501914", \
-            "0.0115174, 0.0101335, 0.00929112, 0.00825765, 0.00779808, 0.00745851, 0.00706478, 0.00680725, 0.00633129, 0.00600208, 0.00564764, 0.00543668, 0.00520396", \
-            "0.0136016, 0.0120525, 0.011072, 0.00982295, 0.00924911, 0.00881579, 0.00829916, 0.00794634, 0.0073206, 0.00687689, 0.00638007, 0.00607004, 0.00567414", \
-            "0.0157026, 0.0140167, 0.012919, 0.0114797, 0.0108013, 0.0102812, 0.00964911, 0.00920603, 0.00843591, 0.0078801, 0.00724327, 0.00683295, 0.00625803", \
-            "0.0178153, 0.0160132, 0.0148141, 0.013206, 0.0124322, 0.0118313, 0.0110905, 0.010562, 0.00965201, 0.0089877, 0.00821326, 0.0077014, 0.00694127", \
-            "0.0199367, 0.0180342, 0.0167461, 0.0149872, 0.014126, 0.0134499, 0.012607, 0.0119971, 0.0109521, 0.0101817, 0.00927324, 0.00866101, 0.00771189" );
+          values ( "0.00420067, 0.00449306, 0.00459139, 0.00466903, 0.00469421, 0.00471075, 0.00472779, 0.00473895, 0.00474823, 0.00475235, 0.0047558, 0.00475554, 0.00473103", \
+            "0.0041962, 0.00435905, 0.00446807, 0.00457836, 0.00462009, 0.00464922, 0.00468309, 0.00470711, 0.00472496, 0.00473587, 0.00474544, 0.00474892, 0.00473613", \
+            "0.0042296, 0.00429848, 0.00439167, 0.0045076, 0.00455797, 0.00459537, 0.00464114, 0.00467563, 0.0046993, 0.00471579, 0.00473028, 0.0047387, 0.00473402", \
+            "0.00427114, 0.00428207, 0.00434802, 0.00445497, 0.00450785, 0.0045498, 0.00460387, 0.00464642, 0.00467484, 0.00469331, 0.00471392, 0.00472487, 0.00472832", \
+            "0.0043345, 0.00429038, 0.00432742, 0.00441854, 0.00447069, 0.00451432, 0.00457381, 0.00462274, 0.00465397, 0.00467443, 0.00469756, 0.00471224, 0.00472261", \
+            "0.00441255, 0.00431709, 0.00432484, 0.00439614, 0.00444477, 0.00448836, 0.00455084, 0.00460455, 0.0046368, 0.00465804, 0.00468367, 0.00469968, 0.00471812", \
+            "0.00449582, 0.00435473, 0.0043357, 0.0043849, 0.00442833, 0.00447033, 0.0045341, 0.00459127, 0.00462202, 0.00464524, 0.00467218, 0.00468951, 0.00471244", \
+            "0.00458566, 0.00439908, 0.00436037, 0.00438433, 0.00442102, 0.00446022, 0.00452361, 0.00458316, 0.00461325, 0.00463484, 0.00466189, 0.00468174, 0.00470915", \
+            "0.00468109, 0.00445148, 0.00439103, 0.00439145, 0.0044209, 0.00445671, 0.00451876, 0.00457985, 0.00460687, 0.00462804, 0.00465519, 0.00467517, 0.00470586", \
+            "0.00488198, 0.0045735, 0.00447297, 0.00442682, 0.00444026, 0.00446715, 0.0045238, 0.00458586, 0.00460483, 0.00462156, 0.00464654, 0.00466677, 0.00470404", \
+            "0.00509452, 0.00471449, 0.00457518, 0.00448462, 0.00448099, 0.00449775, 0.00454648, 0.00460734, 0.00461479, 0.00462588, 0.00464628, 0.00466436, 0.00470458", \
+            "0.00531484, 0.00486915, 0.00469252, 0.00456091, 0.00453995, 0.00454563, 0.00458477, 0.00464286, 0.00463675, 0.0046398, 0.00465442, 0.00466915, 0.00470998", \
+            "0.00554158, 0.00503498, 0.00482318, 0.00465123, 0.00461319, 0.00460755, 0.00463613, 0.00469027, 0.00466951, 0.00466333, 0.00466856, 0.00467994, 0.00471894", \
+            "0.00600081, 0.00537776, 0.00509412, 0.00483274, 0.00475323, 0.00471609, 0.00470774, 0.00473744, 0.00468452, 0.00465962, 0.00464731, 0.0046508, 0.00469218", \
+            "0.00647405, 0.00574754, 0.00539711, 0.00505061, 0.00493144, 0.00486327, 0.00481728, 0.00482085, 0.00473193, 0.00468472, 0.00465005, 0.00464204, 0.00467978", \
+            "0.00695739, 0.00613796, 0.00572505, 0.00529739, 0.00513964, 0.00504129, 0.00495777, 0.0049345, 0.00480934, 0.00473622, 0.00467559, 0.00465367, 0.00468054", \
+            "0.00744833, 0.0065447, 0.00607279, 0.00556758, 0.00537244, 0.00524475, 0.00512431, 0.00507395, 0.00490955, 0.00481051, 0.00472152, 0.00468449, 0.00469448", \
+            "0.00844591, 0.00739474, 0.00681503, 0.00616356, 0.00589689, 0.00571278, 0.00552016, 0.0054161, 0.00517381, 0.00501813, 0.00486879, 0.0047931, 0.00475961", \
+            "0.00945934, 0.00828222, 0.00760586, 0.00681823, 0.0064841, 0.00624598, 0.00598393, 0.00582724, 0.00550526, 0.00529294, 0.00507723, 0.00495926, 0.00486899", \
+            "0.010484, 0.00919718, 0.00843366, 0.00751909, 0.00712076, 0.0068309, 0.00650182, 0.00629407, 0.00589432, 0.00562415, 0.00533847, 0.00517581, 0.00501794", \
+            "0.0115171, 0.0101333, 0.00929085, 0.0082574, 0.00779773, 0.0074583, 0.0070646, 0.0068071, 0.00633137, 0.00600215, 0.0056465, 0.00543552, 0.00520396", \
+            "0.0136013, 0.0120522, 0.0110718, 0.00982281, 0.00924887, 0.00881557, 0.00829898, 0.00794619, 0.00732068, 0.00687696, 0.00638013, 0.00607009, 0.00567414", \
+            "0.0157024, 0.0140165, 0.0129188, 0.0114795, 0.0108012, 0.0102811, 0.00964892, 0.009206, 0.00843599, 0.00787897, 0.00724333, 0.00683299, 0.00625803", \
+            "0.0178151, 0.016013, 0.0148139, 0.0132059, 0.0124321, 0.0118311, 0.0110904, 0.0105619, 0.0096521, 0.00898657, 0.00821332, 0.00770144, 0.00694127", \
+            "0.0199364, 0.018034, 0.0167459, 0.014987, 0.0141259, 0.0134498, 0.0126069, 0.0119971, 0.0109522, 0.0101818, 0.0092733, 0.00866105, 0.00771189" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
-          values ( "-0.00119018, -0.000889724, -0.000795923, -0.000727868, -0.000708223, -0.000697059, -0.00068713, -0.000682893, -0.00067403, -0.000668787, -0.000663763, -0.000661002, -0.000658688, -0.000657765", \
-            "-0.00126464, -0.00104762, -0.000932725, -0.000827786, -0.000791201, -0.000767122, -0.000741104, -0.000724279, -0.000707486, -0.000697001, -0.00068612, -0.000679336, -0.000672231, -0.000667723", \
-            "-0.0012689, -0.00112864, -0.00102112, -0.000903213, -0.000856651, -0.000823777, -0.000785495, -0.000758267, -0.000735643, -0.000721088, -0.000705485, -0.000695321, -0.000684037, -0.00067624", \
-            "-0.00122952, -0.00116317, -0.00107529, -0.000959027, -0.000907513, -0.000868986, -0.000821556, -0.00078581, -0.000759128, -0.000741559, -0.000722229, -0.000709262, -0.00069436, -0.000683647", \
-            "-0.0011701, -0.00116842, -0.0011051, -0.000999027, -0.000946107, -0.000904314, -0.000850303, -0.000807588, -0.00077847, -0.000758838, -0.00073673, -0.000721522, -0.000703561, -0.00069023", \
-            "-0.00109535, -0.00115342, -0.001116, -0.00102534, -0.000973678, -0.000930539, -0.000872023, -0.000823727, -0.000793582, -0.0007728, -0.000748784, -0.000731857, -0.000711345, -0.000695727", \
-            "-0.00101304, -0.00112401, -0.00111216, -0.00104019, -0.000991717, -0.000948691, -0.000887358, -0.000834619, -0.000804684, -0.000783417, -0.000758278, -0.000740115, -0.000717553, -0.000699937", \
-            "-0.000923388, -0.00108347, -0.0010961, -0.00104492, -0.00100109, -0.000959347, -0.000896593, -0.000840445, -0.000811715, -0.000790682, -0.000765135, -0.000746181, -0.000722032, -0.000702712", \
-            "-0.000828349, -0.00103427, -0.00107084, -0.00104155, -0.00100341, -0.000963867, -0.000900956, -0.000842116, -0.000815597, -0.000795437, -0.000770152, -0.000750826, -0.000725501, -0.000704737", \
-            "-0.000626306, -0.000914978, -0.000997137, -0.00101309, -0.000988641, -0.000955613, -0.000894998, -0.000832997, -0.000813378, -0.000796636, -0.000773683, -0.000754771, -0.000728335, -0.000705433", \
-            "-0.000411738, -0.000774759, -0.00089931, -0.000960614, -0.000951641, -0.000927048, -0.000871606, -0.000808683, -0.000798724, -0.000787322, -0.000768846, -0.00075175, -0.000725696, -0.00070161", \
-            "-0.000188852, -0.000619127, -0.000783375, -0.000889071, -0.000896502, -0.000881567, -0.00083333, -0.000771205, -0.000773138, -0.00076869, -0.00075655, -0.000742518, -0.000718212, -0.000693821", \
-            "4.10405e-05, -0.000451013, -0.000652616, -0.000801457, -0.000825654, -0.000821147, -0.00078152, -0.000721531, -0.000737156, -0.000741033, -0.000736849, -0.000726996, -0.000705677, -0.000681793", \
-            "0.000502204, -0.000106213, -0.000383319, -0.000627154, -0.00069378, -0.000720121, -0.000715113, -0.000676842, -0.000721332, -0.00074245, -0.000753708, -0.000750532, -0.000730835, -0.000702515", \
-            "0.000977476, 0.000267168, -7.92154e-05, -0.000412768, -0.000521028, -0.000578639, -0.000610208, -0.000596141, -0.000673521, -0.000715319, -0.000746472, -0.000753255, -0.000739032, -0.000708913", \
-            "0.00146294, 0.000662141, 0.000251717, -0.000166984, -0.000315679, -0.000404295, -0.000473207, -0.000484764, -0.000597752, -0.000662767, -0.000717309, -0.000736744, -0.000731271, -0.000701664", \
-            "0.00195594, 0.0010738, 0.000603896, 0.000104134, -8.37154e-05, -0.000202811, -0.000309179, -0.000347138, -0.000497545, -0.000587655, -0.000668348, -0.000702664, -0.000708743, -0.000681678", \
-            "0.00295757, 0.00193418, 0.00135707, 0.000706099, 0.000443599, 0.00026558, 8.53185e-05, -6.20488e-06, -0.000234501, -0.000378556, -0.000517623, -0.000586934, -0.000622995, -0.000606175", \
-            "0.00397483, 0.00283173, 0.0021603, 0.00137074, 0.00103798, 0.000803721, 0.000551685, 0.000406845, 9.88171e-05, -0.000102242, -0.000305314, -0.00041486, -0.000488183, -0.00048732", \
-            "0.00500308, 0.00375631, 0.00300099, 0.00208398, 0.00168492, 0.00139697, 0.00107557, 0.000878394, 0.000490365, 0.00023076, -3.98681e-05, -0.000193355, -0.000309477, -0.000329128", \
-            "0.00603945, 0.00470143, 0.00387079, 0.00283621, 0.00237451, 0.00203527, 0.00164695, 0.00139869, 0.000931174, 0.000612401, 0.000272025, 7.19763e-05, -9.11866e-05, -0.000135031", \
-            "0.00812955, 0.006637, 0.00567589, 0.00443163, 0.00385481, 0.0034197, 0.00290455, 0.00255822, 0.00193477, 0.00149775, 0.00101471, 0.000716559, 0.000450288, 0.000349628", \
-            "0.0102359, 0.00861633, 0.00754531, 0.00611939, 0.00543961, 0.00491701, 0.00428393, 0.003845, 0.00307055, 0.00251701, 0.00189024, 0.00149043, 0.00111323, 0.000947668", \
-            "0.0123533, 0.0106266, 0.00946121, 0.00787607, 0.00710395, 0.0065015, 0.00575896, 0.00523274, 0.00431253, 0.0036451, 0.00287562, 0.00237287, 0.00188024, 0.00164435", \
-            "0.0144789, 0.0126603, 0.0114123, 0.00968618, 0.00883094, 0.00815558, 0.00731159, 0.00670324, 0.00564254, 0.00486414, 0.00395402, 0.00334828, 0.00273784, 0.00242803" );
+          values ( "-0.00116571, -0.000867888, -0.00077461, -0.000706901, -0.000687359, -0.000676258, -0.000666394, -0.000662195, -0.000653372, -0.000648146, -0.000643122, -0.000640361, -0.000638056, -0.000637143", \
+            "-0.00125271, -0.00103698, -0.000922261, -0.000817625, -0.000781017, -0.000756915, -0.000731018, -0.000714149, -0.000697407, -0.00068693, -0.000676072, -0.000669302, -0.000662207, -0.000657679", \
+            "-0.00126101, -0.0011216, -0.00101424, -0.000896443, -0.000849913, -0.000817059, -0.000778798, -0.000751597, -0.000728966, -0.000714423, -0.000698828, -0.000688668, -0.000677388, -0.000669595", \
+            "-0.00122355, -0.0011579, -0.00107011, -0.000953916, -0.000902395, -0.000863882, -0.000816487, -0.000780748, -0.000754075, -0.000736513, -0.000717193, -0.000704232, -0.000689334, -0.000678623", \
+            "-0.00116545, -0.00116422, -0.00110101, -0.000995013, -0.000942116, -0.000900338, -0.000846339, -0.000803626, -0.000774527, -0.000754898, -0.000732795, -0.000717591, -0.000699624, -0.000686296", \
+            "-0.00109148, -0.00114995, -0.00111259, -0.00102199, -0.000970356, -0.000927228, -0.000868724, -0.000820435, -0.000790297, -0.000769521, -0.000745508, -0.000728585, -0.000708076, -0.000692461", \
+            "-0.00100957, -0.0011209, -0.00110913, -0.0010372, -0.000988741, -0.000945721, -0.000884394, -0.00083166, -0.000801728, -0.000780464, -0.000755328, -0.000737167, -0.000714607, -0.000696979", \
+            "-0.000920473, -0.00108086, -0.00109356, -0.00104242, -0.000998607, -0.000956868, -0.000894121, -0.000837978, -0.000809253, -0.000788225, -0.000762683, -0.000743731, -0.000719574, -0.000700255", \
+            "-0.00082577, -0.00103196, -0.00106858, -0.00103932, -0.0010012, -0.000961661, -0.000898758, -0.000839924, -0.00081341, -0.000793253, -0.00076797, -0.000748647, -0.000723325, -0.000702561", \
+            "-0.000624166, -0.000913037, -0.000995266, -0.00101125, -0.000986817, -0.000953794, -0.000893176, -0.000831179, -0.000811564, -0.000794824, -0.000771874, -0.000752964, -0.000726525, -0.00070363", \
+            "-0.000410012, -0.000773178, -0.00089777, -0.000959123, -0.000950156, -0.00092556, -0.000870134, -0.00080721, -0.000797258, -0.000785858, -0.000767385, -0.00075029, -0.000724238, -0.000700152", \
+            "-0.000187292, -0.000617732, -0.000782013, -0.000887731, -0.000895168, -0.000880242, -0.000832001, -0.000769884, -0.000771817, -0.00076737, -0.000755232, -0.000741202, -0.000716896, -0.000692505", \
+            "4.24412e-05, -0.000449759, -0.000651389, -0.000800249, -0.000824451, -0.000819948, -0.000780325, -0.000720337, -0.000735961, -0.000739839, -0.000735657, -0.000725803, -0.000704484, -0.000680604", \
+            "0.00050332, -0.000105213, -0.000382343, -0.000626194, -0.00069283, -0.000719174, -0.000714169, -0.0006759, -0.000720392, -0.000741512, -0.000752771, -0.000749594, -0.000729898, -0.000701577", \
+            "0.000978472, 0.000268088, -7.83166e-05, -0.000411902, -0.000520166, -0.00057777, -0.000609343, -0.000595276, -0.000672657, -0.000714457, -0.000745609, -0.000752393, -0.000738172, -0.00070805", \
+            "0.00146375, 0.000662861, 0.000252425, -0.000166278, -0.000314973, -0.000403597, -0.000472511, -0.000484074, -0.000597061, -0.000662076, -0.000716618, -0.000736053, -0.000730578, -0.00070097", \
+            "0.00195669, 0.00107446, 0.000604544, 0.000104772, -8.30826e-05, -0.000202181, -0.000308549, -0.000346511, -0.000496918, -0.000587028, -0.000667721, -0.000702037, -0.000708113, -0.000681048", \
+            "0.00295816, 0.0019347, 0.00135756, 0.00070659, 0.00044409, 0.00026607, 8.58032e-05, -5.72088e-06, -0.000234016, -0.000378072, -0.000517137, -0.000586448, -0.000622508, -0.000605687", \
+            "0.00397534, 0.00283219, 0.00216074, 0.00137118, 0.00103842, 0.000804151, 0.000552113, 0.000407272, 9.92468e-05, -0.000101814, -0.000304884, -0.00041443, -0.000487752, -0.000486886", \
+            "0.00500351, 0.0037567, 0.00300138, 0.00208435, 0.00168528, 0.00139734, 0.00107594, 0.000878749, 0.000490721, 0.000231117, -3.95063e-05, -0.000192993, -0.000309112, -0.00032876", \
+            "0.00603982, 0.00470176, 0.00387111, 0.00283653, 0.00237483, 0.00203558, 0.00164727, 0.00139899, 0.000931481, 0.000612709, 0.000272334, 7.22879e-05, -9.08695e-05, -0.000134711", \
+            "0.00812985, 0.00663726, 0.00567616, 0.00443189, 0.00385506, 0.00341996, 0.00290479, 0.00255846, 0.00193502, 0.00149799, 0.00101496, 0.000716811, 0.000450543, 0.000349887", \
+            "0.0102362, 0.00861644, 0.00754553, 0.0061196, 0.00543981, 0.00491722, 0.00428414, 0.00384519, 0.00307076, 0.00251722, 0.00189045, 0.00149063, 0.00111344, 0.000947893", \
+            "0.0123536, 0.0106268, 0.00946145, 0.00787625, 0.00710412, 0.00650169, 0.00575914, 0.00523291, 0.0043127, 0.00364527, 0.0028758, 0.00237304, 0.00188043, 0.00164454", \
+            "0.0144791, 0.0126605, 0.0114125, 0.00968642, 0.00883118, 0.00815582, 0.00731175, 0.0067034, 0.00564268, 0.0048643, 0.00395419, 0.00334844, 0.002738, 0.00242821" );
         }
       }
     }

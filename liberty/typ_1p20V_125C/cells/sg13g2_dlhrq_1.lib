@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 61482d1, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -77,7 +77,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 13869;
+    cell_leakage_power : 13869.1;
     leakage_power () {
       when : "RESET_B&GATE&D&Q";
       value : 15547;
@@ -88,7 +88,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
     }
     leakage_power () {
       when : "RESET_B&!GATE&D&Q";
-      value : 15274.1;
+      value : 15274.4;
     }
     leakage_power () {
       when : "RESET_B&!GATE&!D&Q";
@@ -127,19 +127,19 @@ library (sg13g2_haste_typ_1p20V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279646;
-      rise_capacitance : 0.00279444;
-      fall_capacitance : 0.00279848;
+      capacitance : 0.00277428;
+      rise_capacitance : 0.00277006;
+      fall_capacitance : 0.0027785;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!GATE&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00159675, 0.00159628, 0.00187331, 0.00261708, 0.00434065, 0.00807215, 0.0158726" );
+          values ( "0.00131655, 0.00128917, 0.00156567, 0.00230929, 0.00403707, 0.00778181, 0.0156075" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00496653, 0.00495692, 0.00522208, 0.00594496, 0.00764443, 0.0113585, 0.0191554" );
+          values ( "0.0050128, 0.00501466, 0.00528108, 0.00600439, 0.00770193, 0.0114111, 0.0192002" );
         }
       }
       timing () {
@@ -148,18 +148,18 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0989, 0.0934, 0.1405, 0.2288", \
-            "0.1943, 0.1713, 0.1912, 0.2378", \
-            "0.2597, 0.2255, 0.2314, 0.2583", \
-            "0.3312, 0.2882, 0.2822, 0.2937" );
+          values ( "0.0989, 0.0933336, 0.140502, 0.228783", \
+            "0.19431, 0.171361, 0.191185, 0.237767", \
+            "0.259642, 0.22556, 0.23142, 0.258275", \
+            "0.331224, 0.288158, 0.282201, 0.293724" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0578, -0.0506, -0.1148, -0.1816", \
-            "0.1442, 0.0325, -0.0356, -0.1075", \
-            "0.1952, 0.0792, 0.0076, -0.0681", \
-            "0.2418, 0.1215, 0.0463, -0.033" );
+          values ( "0.0578, -0.0505984, -0.114856, -0.181555", \
+            "0.144226, 0.032507, -0.035657, -0.107532", \
+            "0.195202, 0.0792844, 0.00750703, -0.0680789", \
+            "0.241784, 0.121472, 0.0462766, -0.0330203" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0929, -0.0634, -0.0451, -0.0203", \
-            "-0.1897, -0.1551, -0.1376, -0.1132", \
-            "-0.2555, -0.2145, -0.1958, -0.1717", \
-            "-0.3272, -0.2801, -0.2586, -0.234" );
+          values ( "-0.0929, -0.0634078, -0.0450484, -0.0203414", \
+            "-0.189677, -0.155107, -0.137627, -0.113213", \
+            "-0.255498, -0.214482, -0.19583, -0.171709", \
+            "-0.327275, -0.280107, -0.258623, -0.234013" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0486, 0.0568, 0.1227, 0.1946", \
-            "-0.1377, -0.0279, 0.0409, 0.1148", \
-            "-0.1892, -0.0749, -0.0031, 0.0736", \
-            "-0.236, -0.1173, -0.0422, 0.0376" );
+          values ( "-0.0486, 0.0567711, 0.122689, 0.194564", \
+            "-0.137663, -0.0278969, 0.0408531, 0.114877", \
+            "-0.189225, -0.0749672, -0.00309219, 0.073568", \
+            "-0.236002, -0.11735, -0.0422523, 0.0376305" );
         }
       }
     }
@@ -187,20 +187,20 @@ library (sg13g2_haste_typ_1p20V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00322187;
-      rise_capacitance : 0.00321917;
-      fall_capacitance : 0.00322457;
+      capacitance : 0.00319661;
+      rise_capacitance : 0.00319168;
+      fall_capacitance : 0.00320155;
       clock : true;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00522577, 0.00513759, 0.0054607, 0.00637683, 0.00855581, 0.0133271, 0.023332" );
+          values ( "0.00589667, 0.00579044, 0.00611175, 0.00702681, 0.00920674, 0.0139806, 0.0239885" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00963, 0.00959973, 0.00994972, 0.0108881, 0.0130659, 0.0178138, 0.0277787" );
+          values ( "0.00961162, 0.00959684, 0.00994777, 0.010887, 0.0130663, 0.0178134, 0.0277785" );
         }
       }
       timing () {
@@ -208,7 +208,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0809, 0.2158, 0.2956, 0.3535" );
+          values ( "0.0792, 0.214454, 0.293263, 0.349805" );
         }
       }
     }
@@ -216,19 +216,19 @@ library (sg13g2_haste_typ_1p20V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00306033;
-      rise_capacitance : 0.00269929;
-      fall_capacitance : 0.00342136;
+      capacitance : 0.00303151;
+      rise_capacitance : 0.00266727;
+      fall_capacitance : 0.00339574;
       max_transition : 2.5074;
       internal_power () {
         when : "!GATE&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "-0.0020639, -0.00206029, -0.00206037, -0.00206077, -0.0020608, -0.00206077, -0.00206055" );
+          values ( "-0.00203645, -0.00205505, -0.00205746, -0.00205919, -0.00205997, -0.00206035, -0.00206034" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00216808, 0.00209587, 0.00208452, 0.00207594, 0.00206863, 0.0020611, 0.00205084" );
+          values ( "0.00214939, 0.00209274, 0.00208318, 0.00207578, 0.0020695, 0.00206353, 0.00205688" );
         }
       }
       timing () {
@@ -237,10 +237,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0098, -0.0992, -0.1539, -0.2108", \
-            "0.051, -0.0517, -0.1239, -0.2052", \
-            "0.0947, -0.0085, -0.083, -0.1683", \
-            "0.1468, 0.0442, -0.0315, -0.1185" );
+          values ( "-0.0098, -0.0992531, -0.153941, -0.210777", \
+            "0.0510398, -0.0516945, -0.123863, -0.20521", \
+            "0.0946922, -0.00853047, -0.0830422, -0.168296", \
+            "0.146743, 0.0442039, -0.0314797, -0.118491" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0221, 0.126, 0.2007, 0.2892", \
-            "-0.0351, 0.0726, 0.1508, 0.2416", \
-            "-0.0783, 0.0284, 0.1068, 0.1982", \
-            "-0.127, -0.0215, 0.0569, 0.1482" );
+          values ( "0.0221, 0.126006, 0.200811, 0.289287", \
+            "-0.0351266, 0.0725883, 0.150811, 0.241631", \
+            "-0.0783883, 0.0284477, 0.106866, 0.198174", \
+            "-0.126923, -0.0214547, 0.0568656, 0.148174" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0774, 0.2338, 0.3256, 0.417" );
+          values ( "0.0778, 0.234538, 0.326335, 0.41823" );
         }
       }
     }
@@ -328,56 +328,58 @@ library (sg13g2_haste_typ_1p20V_125C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.164628, 0.205994, 0.239458, 0.284537, 0.358353, 0.481579, 0.686732, 1.02843", \
-            "0.179405, 0.22077, 0.254244, 0.299323, 0.373145, 0.496365, 0.701519, 1.04322", \
-            "0.192194, 0.233561, 0.267029, 0.312108, 0.385932, 0.509153, 0.714307, 1.05601", \
-            "0.211753, 0.25312, 0.286586, 0.331666, 0.405491, 0.528715, 0.73387, 1.07557", \
-            "0.239432, 0.280794, 0.314266, 0.359348, 0.433172, 0.556399, 0.761557, 1.10326", \
-            "0.276544, 0.317953, 0.351427, 0.396512, 0.470345, 0.59358, 0.798744, 1.14045", \
-            "0.302288, 0.343756, 0.377238, 0.422329, 0.496169, 0.619408, 0.824579, 1.16628", \
-            "0.321876, 0.363424, 0.396908, 0.442006, 0.515849, 0.639099, 0.844173, 1.18598", \
-            "0.350305, 0.392019, 0.425535, 0.470651, 0.544513, 0.66777, 0.872954, 1.21466", \
-            "0.370181, 0.412045, 0.445591, 0.490725, 0.564596, 0.687859, 0.892942, 1.23476" );
+          values ( "0.162661, 0.204076, 0.237541, 0.282621, 0.356445, 0.479666, 0.684819, 1.02661", \
+            "0.177453, 0.218871, 0.252342, 0.297419, 0.371236, 0.494458, 0.699611, 1.0414", \
+            "0.190238, 0.231658, 0.26513, 0.310207, 0.384024, 0.507246, 0.712399, 1.05419", \
+            "0.20977, 0.251189, 0.28466, 0.329739, 0.403558, 0.526781, 0.731936, 1.07373", \
+            "0.237369, 0.278789, 0.312254, 0.35734, 0.43117, 0.554399, 0.759556, 1.10135", \
+            "0.257846, 0.299283, 0.332746, 0.377831, 0.45166, 0.574897, 0.780057, 1.12185", \
+            "0.274293, 0.315748, 0.34921, 0.394299, 0.468132, 0.591367, 0.796532, 1.13833", \
+            "0.2998, 0.341321, 0.37479, 0.419885, 0.493727, 0.616972, 0.822141, 1.16394", \
+            "0.319141, 0.360757, 0.394247, 0.439348, 0.513199, 0.636447, 0.841622, 1.18343", \
+            "0.347223, 0.389007, 0.422524, 0.467645, 0.5415, 0.664764, 0.869947, 1.21176", \
+            "0.366792, 0.408748, 0.442298, 0.487439, 0.561316, 0.684582, 0.889771, 1.23159" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0236148, 0.0659081, 0.110468, 0.174473, 0.281809, 0.462426, 0.763836, 1.26626", \
-            "0.0236377, 0.0658983, 0.110465, 0.174471, 0.281796, 0.462435, 0.763834, 1.26626", \
-            "0.0236873, 0.0659131, 0.110472, 0.174468, 0.281793, 0.462436, 0.763835, 1.26626", \
-            "0.0237155, 0.0659252, 0.110478, 0.174469, 0.281794, 0.462436, 0.763835, 1.26626", \
-            "0.0237267, 0.0659088, 0.11047, 0.17449, 0.281812, 0.462431, 0.763833, 1.26626", \
-            "0.0237567, 0.0659831, 0.110501, 0.174505, 0.281812, 0.462437, 0.763838, 1.26626", \
-            "0.0239417, 0.0660877, 0.110557, 0.174532, 0.281823, 0.462433, 0.763838, 1.26626", \
-            "0.0242451, 0.066218, 0.110638, 0.174566, 0.281843, 0.46244, 0.763841, 1.26626", \
-            "0.0247157, 0.0664677, 0.110797, 0.174639, 0.281867, 0.462462, 0.763849, 1.26627", \
-            "0.0250481, 0.0666638, 0.110907, 0.174739, 0.281925, 0.462475, 0.763848, 1.26627" );
+          values ( "0.0237572, 0.0659496, 0.110487, 0.174461, 0.281799, 0.462435, 0.763836, 1.26626", \
+            "0.0236028, 0.0659133, 0.110467, 0.174478, 0.281809, 0.462426, 0.763835, 1.26626", \
+            "0.0236068, 0.0658977, 0.110459, 0.17448, 0.281808, 0.462428, 0.763833, 1.26626", \
+            "0.0236265, 0.0659067, 0.110463, 0.174483, 0.281809, 0.462429, 0.763833, 1.26626", \
+            "0.0238146, 0.065981, 0.110508, 0.17447, 0.281811, 0.462434, 0.763837, 1.26626", \
+            "0.0239118, 0.0660276, 0.110528, 0.174487, 0.281815, 0.462431, 0.763838, 1.26626", \
+            "0.0240086, 0.0660788, 0.110554, 0.174497, 0.281817, 0.462435, 0.763832, 1.26626", \
+            "0.0242479, 0.0661907, 0.110616, 0.174523, 0.28183, 0.462442, 0.763839, 1.26626", \
+            "0.0244278, 0.0662968, 0.11068, 0.174563, 0.281834, 0.462449, 0.763843, 1.26627", \
+            "0.0249367, 0.0665569, 0.110838, 0.174658, 0.281889, 0.462457, 0.76385, 1.26627", \
+            "0.0252665, 0.0667675, 0.110982, 0.174744, 0.281926, 0.462482, 0.763853, 1.26627" );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.165435, 0.200385, 0.228584, 0.266655, 0.329101, 0.433407, 0.607106, 0.896427", \
-            "0.181067, 0.215984, 0.244193, 0.282261, 0.344705, 0.449014, 0.622712, 0.912036", \
-            "0.194455, 0.229391, 0.25759, 0.295664, 0.358106, 0.462415, 0.636114, 0.925445", \
-            "0.2138, 0.248735, 0.276935, 0.315008, 0.377449, 0.481759, 0.655457, 0.9448", \
-            "0.240051, 0.274985, 0.303199, 0.341264, 0.403713, 0.508019, 0.681716, 0.97108", \
-            "0.273163, 0.308085, 0.336299, 0.374361, 0.436808, 0.541113, 0.714813, 1.00421", \
-            "0.311292, 0.346234, 0.374435, 0.412507, 0.474947, 0.579256, 0.752984, 1.04239", \
-            "0.349887, 0.384846, 0.413044, 0.45112, 0.513562, 0.617868, 0.791631, 1.08104" );
+          values ( "0.164152, 0.199144, 0.227349, 0.265421, 0.327863, 0.432172, 0.605871, 0.895276", \
+            "0.179777, 0.214773, 0.242987, 0.28105, 0.3435, 0.447807, 0.621503, 0.910908", \
+            "0.193259, 0.228234, 0.256448, 0.294516, 0.356961, 0.461269, 0.634967, 0.924371", \
+            "0.212735, 0.24771, 0.275924, 0.313991, 0.376436, 0.480744, 0.654442, 0.943847", \
+            "0.239232, 0.274218, 0.302429, 0.340501, 0.402945, 0.507252, 0.680951, 0.970357", \
+            "0.272745, 0.307742, 0.335956, 0.374017, 0.436466, 0.540771, 0.71447, 1.00388", \
+            "0.311535, 0.346541, 0.374741, 0.412815, 0.475256, 0.579563, 0.753263, 1.04267", \
+            "0.350946, 0.38597, 0.414178, 0.452244, 0.514692, 0.618997, 0.792694, 1.0821" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0188211, 0.0523024, 0.0877422, 0.138533, 0.223726, 0.367022, 0.606042, 1.00446", \
-            "0.0186027, 0.0523496, 0.0877452, 0.138556, 0.223737, 0.367019, 0.606044, 1.00446", \
-            "0.0186792, 0.0523419, 0.0877477, 0.138547, 0.223735, 0.367023, 0.606044, 1.00446", \
-            "0.0186389, 0.0523446, 0.0877484, 0.138549, 0.223735, 0.367022, 0.606044, 1.00446", \
-            "0.0187857, 0.052325, 0.0877276, 0.138534, 0.223718, 0.36702, 0.606041, 1.00446", \
-            "0.01862, 0.0523371, 0.0877248, 0.138557, 0.223733, 0.367022, 0.606044, 1.00446", \
-            "0.0186426, 0.0523474, 0.0877533, 0.138552, 0.223737, 0.367022, 0.606044, 1.00446", \
-            "0.0187739, 0.0523347, 0.0877529, 0.138551, 0.223737, 0.367025, 0.606044, 1.00446" );
+          values ( "0.0186694, 0.0523756, 0.0877594, 0.138553, 0.223736, 0.367022, 0.606044, 1.00446", \
+            "0.0187417, 0.0523763, 0.087723, 0.138558, 0.223733, 0.367012, 0.60604, 1.00445", \
+            "0.0186713, 0.0523748, 0.0877516, 0.13856, 0.223737, 0.367017, 0.606043, 1.00446", \
+            "0.0186709, 0.0523738, 0.087751, 0.13856, 0.223737, 0.367017, 0.606043, 1.00446", \
+            "0.0186896, 0.0523253, 0.0877564, 0.138538, 0.223728, 0.367023, 0.606043, 1.00446", \
+            "0.0187447, 0.0523742, 0.0877222, 0.138558, 0.223736, 0.367021, 0.606044, 1.00446", \
+            "0.0187688, 0.0523673, 0.0877612, 0.138552, 0.223736, 0.367023, 0.606044, 1.00446", \
+            "0.018896, 0.0523606, 0.0877581, 0.138547, 0.223725, 0.367022, 0.606041, 1.00446" );
         }
       }
       timing () {
@@ -387,52 +389,52 @@ library (sg13g2_haste_typ_1p20V_125C) {
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.06322, 0.0829647, 0.0990659, 0.128865, 0.148891, 0.158722, 0.168452, 0.200117, 0.231354, 0.33548, 0.509012, 0.798319", \
-            "0.0783047, 0.0979751, 0.11408, 0.143928, 0.163967, 0.173803, 0.183538, 0.215206, 0.246456, 0.350605, 0.524159, 0.813477", \
-            "0.0931953, 0.112794, 0.128904, 0.15877, 0.178807, 0.188639, 0.198371, 0.230044, 0.2613, 0.365477, 0.539049, 0.828382", \
-            "0.105843, 0.126086, 0.142275, 0.17214, 0.192145, 0.201965, 0.211686, 0.243335, 0.274585, 0.378777, 0.552364, 0.841707", \
-            "0.116353, 0.137476, 0.154017, 0.183949, 0.203906, 0.213704, 0.223407, 0.255021, 0.286261, 0.390449, 0.564039, 0.853386", \
-            "0.12554, 0.147414, 0.164273, 0.194521, 0.214441, 0.224215, 0.233898, 0.265463, 0.296686, 0.400856, 0.574441, 0.86379", \
-            "0.13365, 0.15631, 0.173463, 0.20397, 0.223963, 0.233719, 0.243379, 0.274895, 0.306091, 0.410237, 0.583811, 0.873154", \
-            "0.140993, 0.1644, 0.181842, 0.21255, 0.232577, 0.242361, 0.25204, 0.283515, 0.314684, 0.418801, 0.592363, 0.8817", \
-            "0.147709, 0.17184, 0.189571, 0.220478, 0.240507, 0.250284, 0.259959, 0.291476, 0.322626, 0.426707, 0.600253, 0.889583", \
-            "0.159673, 0.185232, 0.203537, 0.234833, 0.254857, 0.264612, 0.274262, 0.305743, 0.336943, 0.44099, 0.6145, 0.903813", \
-            "0.170401, 0.197081, 0.215934, 0.24761, 0.267621, 0.277353, 0.286979, 0.318389, 0.349549, 0.453661, 0.627131, 0.916426", \
-            "0.180061, 0.207756, 0.227139, 0.259176, 0.27917, 0.288877, 0.298476, 0.329828, 0.360942, 0.46507, 0.63853, 0.927804", \
-            "0.18889, 0.217487, 0.237392, 0.269772, 0.289745, 0.299427, 0.309002, 0.340291, 0.371364, 0.47542, 0.648943, 0.938197", \
-            "0.204523, 0.23479, 0.255661, 0.288676, 0.308591, 0.318226, 0.327757, 0.358921, 0.389923, 0.493845, 0.667449, 0.956669", \
-            "0.218195, 0.249918, 0.271677, 0.305247, 0.325105, 0.334692, 0.344176, 0.375236, 0.406166, 0.509969, 0.683483, 0.972807", \
-            "0.230418, 0.263404, 0.285995, 0.320051, 0.339839, 0.349381, 0.358827, 0.38978, 0.420647, 0.524337, 0.697773, 0.987172", \
-            "0.241476, 0.275628, 0.298968, 0.333437, 0.353165, 0.362667, 0.372074, 0.402933, 0.433734, 0.53732, 0.710713, 1.00066", \
-            "0.261002, 0.297126, 0.321813, 0.356968, 0.376556, 0.385977, 0.395312, 0.425993, 0.456684, 0.562183, 0.736928, 1.02699", \
-            "0.277849, 0.315704, 0.341548, 0.377199, 0.396648, 0.405998, 0.41527, 0.44658, 0.47887, 0.585358, 0.760722, 1.05103", \
-            "0.292748, 0.332095, 0.358902, 0.394934, 0.414261, 0.423547, 0.433066, 0.466552, 0.49917, 0.606415, 0.782579, 1.07336", \
-            "0.306073, 0.346753, 0.374434, 0.410728, 0.429928, 0.440109, 0.450786, 0.484781, 0.51774, 0.625775, 0.802847, 1.09432" );
+          values ( "0.06322, 0.0830259, 0.0991332, 0.128938, 0.148975, 0.158811, 0.168546, 0.200221, 0.231461, 0.335587, 0.509119, 0.798417", \
+            "0.0783047, 0.0980353, 0.114146, 0.144, 0.164051, 0.173892, 0.183632, 0.21531, 0.246564, 0.350712, 0.524265, 0.813575", \
+            "0.0931953, 0.112856, 0.128972, 0.158845, 0.178893, 0.188731, 0.198468, 0.230151, 0.261409, 0.365586, 0.539158, 0.828481", \
+            "0.105843, 0.126156, 0.14235, 0.172223, 0.19224, 0.202065, 0.211791, 0.243449, 0.274702, 0.378894, 0.55248, 0.841813", \
+            "0.116353, 0.137559, 0.154103, 0.184044, 0.204013, 0.213817, 0.223524, 0.255147, 0.286389, 0.390577, 0.564166, 0.853503", \
+            "0.12554, 0.147507, 0.164371, 0.194628, 0.214561, 0.224341, 0.234027, 0.265602, 0.296828, 0.400997, 0.574581, 0.863918", \
+            "0.13365, 0.156414, 0.173572, 0.204092, 0.224098, 0.233859, 0.243523, 0.275047, 0.306245, 0.410391, 0.583964, 0.873295", \
+            "0.140993, 0.164515, 0.181962, 0.212684, 0.232726, 0.242516, 0.252199, 0.283681, 0.314853, 0.418968, 0.592529, 0.881852", \
+            "0.147709, 0.171965, 0.189701, 0.220624, 0.240669, 0.250453, 0.260132, 0.291655, 0.322808, 0.426887, 0.600433, 0.889748", \
+            "0.159779, 0.185377, 0.203688, 0.235005, 0.255047, 0.264809, 0.274463, 0.305951, 0.337152, 0.441197, 0.614706, 0.904002", \
+            "0.170529, 0.197248, 0.216105, 0.247808, 0.267838, 0.277576, 0.287207, 0.318625, 0.349785, 0.453895, 0.627363, 0.916639", \
+            "0.180206, 0.207944, 0.227332, 0.259399, 0.279415, 0.289127, 0.298731, 0.330089, 0.361204, 0.465329, 0.638787, 0.928041", \
+            "0.189051, 0.217694, 0.237605, 0.27002, 0.290016, 0.299704, 0.309284, 0.340578, 0.371652, 0.475705, 0.649225, 0.938457", \
+            "0.204721, 0.23503, 0.255913, 0.288976, 0.308915, 0.318554, 0.328089, 0.35926, 0.390261, 0.494181, 0.667781, 0.956975", \
+            "0.218439, 0.250195, 0.271969, 0.305596, 0.325479, 0.335072, 0.34456, 0.375624, 0.406553, 0.510352, 0.683862, 0.973156", \
+            "0.23069, 0.263725, 0.286322, 0.320446, 0.340262, 0.349809, 0.359257, 0.390215, 0.42108, 0.524765, 0.698198, 0.987564", \
+            "0.241787, 0.275977, 0.299338, 0.333883, 0.353633, 0.36314, 0.372549, 0.40341, 0.43421, 0.537792, 0.711148, 1.00066", \
+            "0.261383, 0.297546, 0.322248, 0.357494, 0.377109, 0.386536, 0.395871, 0.426556, 0.457244, 0.562183, 0.736928, 1.02699", \
+            "0.278305, 0.316198, 0.342047, 0.377802, 0.397279, 0.406632, 0.415904, 0.44658, 0.47887, 0.585358, 0.760722, 1.05103", \
+            "0.29327, 0.332641, 0.359472, 0.395614, 0.41496, 0.42425, 0.433462, 0.466552, 0.49917, 0.606415, 0.782579, 1.07336", \
+            "0.30667, 0.347366, 0.375063, 0.411472, 0.43069, 0.440109, 0.450786, 0.484781, 0.51774, 0.625775, 0.802847, 1.09432" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0178395, 0.0365381, 0.0547067, 0.0913821, 0.11654, 0.129045, 0.141618, 0.183252, 0.225072, 0.366404, 0.604669, 1.00303", \
-            "0.0179897, 0.0365626, 0.0548379, 0.0913967, 0.116489, 0.129033, 0.141562, 0.1832, 0.225029, 0.366389, 0.604673, 1.00303", \
-            "0.0183338, 0.0369038, 0.0548827, 0.0913549, 0.116448, 0.128937, 0.141499, 0.183122, 0.22495, 0.366351, 0.604664, 1.00303", \
-            "0.0200207, 0.0379688, 0.0555218, 0.0914854, 0.116431, 0.128923, 0.141448, 0.183037, 0.224865, 0.366309, 0.604664, 1.00302", \
-            "0.0219231, 0.0395826, 0.0567348, 0.0919443, 0.116615, 0.129002, 0.141475, 0.182969, 0.224777, 0.36627, 0.604659, 1.00302", \
-            "0.0234907, 0.0412858, 0.058098, 0.0926972, 0.117108, 0.129405, 0.141742, 0.182994, 0.224715, 0.366245, 0.60466, 1.00303", \
-            "0.0249437, 0.0427347, 0.0593961, 0.0934882, 0.117643, 0.129841, 0.14215, 0.183235, 0.224806, 0.366207, 0.604654, 1.00302", \
-            "0.0262276, 0.0441219, 0.0606352, 0.0943072, 0.118185, 0.130326, 0.142533, 0.18346, 0.224953, 0.366197, 0.604656, 1.00302", \
-            "0.0274219, 0.0455062, 0.0618079, 0.0950288, 0.118741, 0.130783, 0.142909, 0.183676, 0.22509, 0.366265, 0.604655, 1.00303", \
-            "0.0296081, 0.048251, 0.0641543, 0.096343, 0.119675, 0.131592, 0.143641, 0.184086, 0.225336, 0.36641, 0.604665, 1.00302", \
-            "0.0338841, 0.0508637, 0.0663155, 0.0976527, 0.120559, 0.132293, 0.144167, 0.184421, 0.225532, 0.366529, 0.604793, 1.00303", \
-            "0.0360511, 0.0532147, 0.0684946, 0.098879, 0.121378, 0.132931, 0.144716, 0.184644, 0.225706, 0.366621, 0.604899, 1.00303", \
-            "0.0380695, 0.0555155, 0.0705337, 0.100074, 0.122153, 0.133559, 0.145213, 0.184846, 0.225763, 0.366707, 0.60499, 1.00312", \
-            "0.0418144, 0.0598161, 0.0743275, 0.102301, 0.123621, 0.134734, 0.146094, 0.185187, 0.22588, 0.36683, 0.60513, 1.00329", \
-            "0.0452145, 0.0636378, 0.0777809, 0.104355, 0.124952, 0.135769, 0.14693, 0.185483, 0.225958, 0.36684, 0.60525, 1.00341", \
-            "0.0483643, 0.0672762, 0.0810348, 0.106215, 0.126182, 0.136755, 0.147673, 0.18577, 0.226052, 0.366823, 0.605343, 1.00352", \
-            "0.0512723, 0.0706249, 0.0839947, 0.107976, 0.127292, 0.137635, 0.148341, 0.186031, 0.226118, 0.366809, 0.605401, 1.00738", \
-            "0.0565797, 0.0766959, 0.0892787, 0.111097, 0.129304, 0.139175, 0.149544, 0.186439, 0.226253, 0.375866, 0.612301, 1.00866", \
-            "0.0614266, 0.0821447, 0.0939767, 0.113848, 0.131067, 0.140559, 0.150542, 0.20076, 0.240552, 0.378899, 0.614564, 1.01029", \
-            "0.0658713, 0.087053, 0.0981912, 0.116283, 0.13258, 0.141731, 0.167371, 0.205057, 0.244513, 0.382236, 0.617291, 1.01212", \
-            "0.0700193, 0.0915928, 0.101931, 0.118427, 0.133934, 0.161391, 0.172161, 0.2094, 0.248522, 0.385741, 0.620378, 1.01438" );
+          values ( "0.0178395, 0.0365684, 0.0547349, 0.0914189, 0.116581, 0.129091, 0.141661, 0.183293, 0.22511, 0.366418, 0.604669, 1.00303", \
+            "0.0179897, 0.0365974, 0.0548606, 0.0914346, 0.116533, 0.129076, 0.141603, 0.18324, 0.225066, 0.366404, 0.604674, 1.00303", \
+            "0.0183338, 0.0369337, 0.0549028, 0.0913901, 0.11649, 0.12898, 0.141544, 0.183165, 0.224988, 0.366365, 0.604665, 1.00302", \
+            "0.0200207, 0.0379943, 0.0555458, 0.0915266, 0.116473, 0.12897, 0.141492, 0.183079, 0.224903, 0.366324, 0.604666, 1.00302", \
+            "0.0219231, 0.0396061, 0.0567604, 0.0919875, 0.116657, 0.129051, 0.141521, 0.183012, 0.224815, 0.366282, 0.604661, 1.00302", \
+            "0.0234907, 0.0413242, 0.0581231, 0.0927383, 0.117154, 0.12945, 0.141791, 0.183035, 0.22475, 0.366258, 0.604661, 1.00303", \
+            "0.0249437, 0.0427703, 0.0594334, 0.0935388, 0.11769, 0.129894, 0.142198, 0.18328, 0.224844, 0.366219, 0.604656, 1.00302", \
+            "0.0262276, 0.0441774, 0.0606732, 0.094359, 0.118243, 0.13038, 0.142584, 0.183506, 0.224991, 0.366209, 0.604657, 1.00303", \
+            "0.0274219, 0.0455551, 0.0618496, 0.0950869, 0.118802, 0.13084, 0.142962, 0.183723, 0.225127, 0.366276, 0.604656, 1.00303", \
+            "0.0315163, 0.0482951, 0.0642016, 0.0964077, 0.119733, 0.131658, 0.143701, 0.184138, 0.225377, 0.366422, 0.604666, 1.00302", \
+            "0.0339637, 0.0509208, 0.066359, 0.0977232, 0.120634, 0.132363, 0.144241, 0.184483, 0.225577, 0.366539, 0.604792, 1.00302", \
+            "0.0361403, 0.0532737, 0.0685601, 0.0989709, 0.121456, 0.133009, 0.144796, 0.184711, 0.22575, 0.366633, 0.6049, 1.00303", \
+            "0.0381591, 0.0555673, 0.0706087, 0.100174, 0.122238, 0.133653, 0.145298, 0.184916, 0.225813, 0.366719, 0.604991, 1.00312", \
+            "0.0419166, 0.0598854, 0.0744262, 0.102398, 0.123721, 0.134825, 0.146194, 0.185251, 0.225923, 0.36684, 0.605131, 1.00328", \
+            "0.0453226, 0.0637212, 0.0778941, 0.104489, 0.125059, 0.135876, 0.147036, 0.185568, 0.226005, 0.366849, 0.60525, 1.00341", \
+            "0.0484928, 0.0673662, 0.081159, 0.106358, 0.126309, 0.13687, 0.147795, 0.185841, 0.226096, 0.366833, 0.605344, 1.00352", \
+            "0.0514055, 0.0707341, 0.0841439, 0.108123, 0.127436, 0.137762, 0.148466, 0.186118, 0.226173, 0.366814, 0.605403, 1.00738", \
+            "0.056719, 0.0768014, 0.0894378, 0.111283, 0.129446, 0.139325, 0.149693, 0.186522, 0.226295, 0.375866, 0.612301, 1.00866", \
+            "0.0615922, 0.0822592, 0.0941585, 0.114047, 0.131235, 0.140702, 0.150689, 0.20076, 0.240552, 0.378899, 0.614564, 1.01029", \
+            "0.066018, 0.0871938, 0.0983727, 0.116473, 0.132762, 0.1419, 0.151625, 0.205057, 0.244513, 0.382236, 0.617291, 1.01212", \
+            "0.0701599, 0.0917264, 0.102136, 0.118618, 0.134128, 0.161391, 0.172161, 0.2094, 0.248522, 0.385741, 0.620378, 1.01438" );
         }
       }
       internal_power () {
@@ -440,55 +442,56 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0157174, 0.0159295, 0.0160498, 0.0161352, 0.0162035, 0.0162576, 0.0162985, 0.0163095", \
-            "0.0155653, 0.0157784, 0.0158985, 0.0159835, 0.0160524, 0.0161075, 0.0161475, 0.0161603", \
-            "0.0156257, 0.0158393, 0.0159595, 0.0160446, 0.0161132, 0.0161673, 0.0162089, 0.0162212", \
-            "0.0158647, 0.0160773, 0.0161974, 0.0162824, 0.0163511, 0.016406, 0.016447, 0.016462", \
-            "0.0165778, 0.0167809, 0.0169008, 0.0169857, 0.0170545, 0.0171091, 0.0171514, 0.0171696", \
-            "0.0182717, 0.0184769, 0.018596, 0.0186809, 0.0187496, 0.0188047, 0.0188489, 0.0188729", \
-            "0.0220494, 0.0222475, 0.0223635, 0.0224481, 0.0225175, 0.0225735, 0.0226186, 0.0226508", \
-            "0.030123, 0.0302995, 0.0304112, 0.0304952, 0.0305651, 0.0306218, 0.0306682, 0.0307075" );
+          values ( "0.0157406, 0.0159526, 0.016073, 0.0161583, 0.0162267, 0.0162816, 0.0163225, 0.0163347", \
+            "0.0155727, 0.0157858, 0.015906, 0.015991, 0.0160598, 0.0161147, 0.0161547, 0.0161675", \
+            "0.0156303, 0.0158438, 0.0159639, 0.016049, 0.0161177, 0.0161721, 0.0162137, 0.016226", \
+            "0.0158673, 0.0160799, 0.0161999, 0.0162851, 0.0163537, 0.0164084, 0.0164494, 0.0164644", \
+            "0.0165791, 0.0167823, 0.0169021, 0.016987, 0.0170559, 0.0171115, 0.0171538, 0.0171708", \
+            "0.0182713, 0.0184784, 0.0185971, 0.0186819, 0.0187506, 0.0188059, 0.0188501, 0.0188741", \
+            "0.0220506, 0.0222477, 0.0223639, 0.0224483, 0.0225177, 0.0225735, 0.0226186, 0.0226508", \
+            "0.0301249, 0.0302994, 0.0304112, 0.0304952, 0.0305651, 0.0306218, 0.0306682, 0.0307075" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0196909, 0.0200421, 0.0201609, 0.0202325, 0.0202876, 0.0203322, 0.0203706, 0.0204048", \
-            "0.019569, 0.0199181, 0.020037, 0.0201083, 0.0201644, 0.0202086, 0.020247, 0.0202811", \
-            "0.0196225, 0.0199674, 0.0200855, 0.0201574, 0.0202125, 0.0202571, 0.0202956, 0.0203299", \
-            "0.0198505, 0.0201975, 0.0203169, 0.0203886, 0.0204437, 0.0204888, 0.0205272, 0.0205615", \
-            "0.0205396, 0.0208857, 0.0210048, 0.0210771, 0.0211326, 0.0211774, 0.0212159, 0.0212501", \
-            "0.0222181, 0.0225579, 0.0226766, 0.0227493, 0.0228049, 0.0228499, 0.0228881, 0.0229221", \
-            "0.025975, 0.0263042, 0.0264232, 0.0264968, 0.0265533, 0.0265983, 0.0266363, 0.0266699", \
-            "0.0340374, 0.0343357, 0.0344548, 0.0345307, 0.0345888, 0.0346344, 0.0346719, 0.0347048" );
+          values ( "0.0196728, 0.0200241, 0.0201428, 0.0202145, 0.0202695, 0.0203141, 0.0203525, 0.0203867", \
+            "0.0195632, 0.0199124, 0.0200311, 0.0201023, 0.020158, 0.0202027, 0.0202411, 0.0202753", \
+            "0.0196196, 0.0199635, 0.0200819, 0.0201538, 0.0202091, 0.0202537, 0.0202921, 0.0203262", \
+            "0.0198475, 0.020196, 0.0203153, 0.0203869, 0.020442, 0.020487, 0.0205255, 0.0205597", \
+            "0.0205385, 0.0208846, 0.0210037, 0.021076, 0.0211315, 0.0211764, 0.0212148, 0.021249", \
+            "0.0222205, 0.022556, 0.0226749, 0.0227475, 0.0228032, 0.0228482, 0.0228865, 0.0229205", \
+            "0.0259766, 0.0263024, 0.0264216, 0.0264955, 0.026552, 0.0265971, 0.026635, 0.0266686", \
+            "0.0340357, 0.0343345, 0.0344537, 0.0345297, 0.0345878, 0.0346335, 0.0346711, 0.034704" );
         }
       }
       internal_power () {
         related_pin : "GATE";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0178778, 0.0180924, 0.0182133, 0.0182974, 0.0183634, 0.018414, 0.0184495, 0.0184265", \
-            "0.0176378, 0.0178524, 0.0179734, 0.0180574, 0.0181234, 0.0181748, 0.0182095, 0.0182038", \
-            "0.0176554, 0.0178677, 0.0179884, 0.0180729, 0.0181388, 0.0181901, 0.0182263, 0.0182237", \
-            "0.0179413, 0.0181511, 0.0182712, 0.0183554, 0.0184223, 0.018474, 0.0185108, 0.0185121", \
-            "0.0188627, 0.0190667, 0.0191856, 0.0192702, 0.019338, 0.019391, 0.019429, 0.0194359", \
-            "0.0211716, 0.0213647, 0.0214807, 0.0215658, 0.0216351, 0.0216898, 0.0217309, 0.0217449", \
-            "0.0237116, 0.0238912, 0.0240045, 0.0240898, 0.0241611, 0.0242179, 0.0242615, 0.0242815", \
-            "0.0263557, 0.0265208, 0.0266318, 0.0267171, 0.0267898, 0.026847, 0.0268902, 0.0269188", \
-            "0.0317836, 0.0319292, 0.0320357, 0.0321207, 0.0321947, 0.0322547, 0.0323025, 0.0323335", \
-            "0.0373074, 0.0374326, 0.037535, 0.0376191, 0.0376944, 0.0377558, 0.0378022, 0.0378388" );
+          values ( "0.0177404, 0.0179567, 0.0180782, 0.0181612, 0.0182292, 0.0182797, 0.0183176, 0.0183261", \
+            "0.0175037, 0.0177194, 0.0178409, 0.0179255, 0.017992, 0.0180442, 0.0180813, 0.0180904", \
+            "0.0175223, 0.0177353, 0.0178572, 0.0179414, 0.0180078, 0.0180608, 0.0180982, 0.018108", \
+            "0.0178066, 0.018017, 0.0181377, 0.0182223, 0.0182897, 0.0183425, 0.0183817, 0.0183929", \
+            "0.0187291, 0.0189324, 0.019052, 0.019137, 0.0192055, 0.0192588, 0.0193004, 0.0193147", \
+            "0.0198392, 0.0200383, 0.020156, 0.020241, 0.0203105, 0.020366, 0.0204074, 0.0204259", \
+            "0.0210423, 0.0212328, 0.0213493, 0.0214351, 0.0215054, 0.021562, 0.0216055, 0.0216267", \
+            "0.0235865, 0.0237627, 0.0238766, 0.0239626, 0.0240348, 0.0240934, 0.0241381, 0.0241663", \
+            "0.0262311, 0.0263964, 0.0265079, 0.0265938, 0.026667, 0.0267269, 0.0267749, 0.0268067", \
+            "0.0316689, 0.0318113, 0.0319182, 0.0320041, 0.0320796, 0.0321411, 0.0321913, 0.0322288", \
+            "0.0371989, 0.0373204, 0.0374231, 0.037508, 0.0375835, 0.0376475, 0.0376981, 0.0377391" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0184473, 0.0187949, 0.0189132, 0.0189851, 0.0190401, 0.0190839, 0.0191203, 0.019122", \
-            "0.0182903, 0.0186395, 0.0187578, 0.0188298, 0.0188848, 0.0189288, 0.0189653, 0.0189839", \
-            "0.018389, 0.0187353, 0.0188534, 0.0189258, 0.0189804, 0.0190248, 0.0190613, 0.0190831", \
-            "0.0187548, 0.0190999, 0.0192176, 0.0192898, 0.0193449, 0.0193887, 0.0194253, 0.019451", \
-            "0.0197149, 0.0200634, 0.0201812, 0.0202527, 0.0203073, 0.020351, 0.0203874, 0.0204163", \
-            "0.0219619, 0.0223044, 0.0224215, 0.0224921, 0.0225459, 0.0225887, 0.0226245, 0.0226544", \
-            "0.0268002, 0.0271446, 0.0272604, 0.0273294, 0.0273814, 0.0274226, 0.0274569, 0.027487", \
-            "0.0368462, 0.0371839, 0.0372977, 0.0373644, 0.0374138, 0.0374522, 0.03749, 0.037518" );
+          values ( "0.0183385, 0.0186858, 0.0188046, 0.0188766, 0.0189333, 0.0189783, 0.0190177, 0.0190531", \
+            "0.0181865, 0.018536, 0.0186548, 0.0187278, 0.0187836, 0.0188291, 0.0188684, 0.0189039", \
+            "0.018293, 0.0186379, 0.0187574, 0.0188296, 0.0188853, 0.0189316, 0.018971, 0.0190064", \
+            "0.0186734, 0.0190154, 0.0191339, 0.0192066, 0.0192627, 0.0193082, 0.0193476, 0.0193831", \
+            "0.01966, 0.0200013, 0.0201194, 0.0201915, 0.0202472, 0.0202925, 0.0203316, 0.020367", \
+            "0.0219273, 0.0222716, 0.0223887, 0.02246, 0.0225147, 0.0225593, 0.0225977, 0.0226325", \
+            "0.0268116, 0.0271513, 0.0272672, 0.0273369, 0.0273899, 0.0274328, 0.0274698, 0.0275036", \
+            "0.0368805, 0.0372258, 0.03734, 0.0374074, 0.0374577, 0.0374978, 0.0375323, 0.0375642" );
         }
       }
       internal_power () {
@@ -496,27 +499,27 @@ library (sg13g2_haste_typ_1p20V_125C) {
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.0351, 0.039, 0.0519, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.00985651, 0.0176898, 0.0178109, 0.0179125, 0.0179469, 0.0179593, 0.0179699, 0.017995, 0.0180121, 0.0180455, 0.0180735, 0.0180971", \
-            "0.00972888, 0.0174473, 0.0175684, 0.0176852, 0.0177276, 0.0177432, 0.0177564, 0.0177887, 0.0178098, 0.0178514, 0.0178845, 0.01791", \
-            "0.00977817, 0.0173355, 0.0174471, 0.0175709, 0.0176192, 0.0176376, 0.0176532, 0.0176923, 0.017718, 0.0177686, 0.0178078, 0.0178375", \
-            "0.00991802, 0.0173199, 0.0174186, 0.0175388, 0.0175895, 0.0176094, 0.0176262, 0.0176685, 0.0176979, 0.0177545, 0.0177983, 0.0178312", \
-            "0.0101148, 0.0173642, 0.0174491, 0.0175627, 0.0176133, 0.0176336, 0.017651, 0.0176955, 0.0177267, 0.0177876, 0.0178351, 0.0178707", \
-            "0.0103264, 0.0174571, 0.017528, 0.0176332, 0.0176829, 0.017703, 0.0177206, 0.0177659, 0.0177984, 0.0178627, 0.017913, 0.017951", \
-            "0.0105551, 0.0175889, 0.0176466, 0.0177432, 0.0177913, 0.0178108, 0.0178284, 0.017874, 0.0179072, 0.0179737, 0.0180265, 0.0180662", \
-            "0.0107987, 0.0177486, 0.0177952, 0.0178822, 0.0179279, 0.017947, 0.0179641, 0.0180096, 0.018043, 0.0181111, 0.0181658, 0.0182071", \
-            "0.0110561, 0.017929, 0.0179638, 0.0180414, 0.0180846, 0.018103, 0.0181197, 0.0181644, 0.0181977, 0.0182669, 0.018323, 0.0183657", \
-            "0.011589, 0.0183302, 0.0183426, 0.0184015, 0.0184391, 0.0184557, 0.0184711, 0.0185135, 0.0185462, 0.018616, 0.0186742, 0.0187192", \
-            "0.018944, 0.0187676, 0.0187587, 0.0187989, 0.0188305, 0.0188451, 0.0188589, 0.0188982, 0.0189294, 0.0189985, 0.0190579, 0.0191046", \
-            "0.0194547, 0.0192263, 0.0191972, 0.019219, 0.0192444, 0.0192568, 0.019269, 0.0193046, 0.019334, 0.0194013, 0.0194611, 0.019509", \
-            "0.0199759, 0.0196982, 0.0196497, 0.0196535, 0.0196724, 0.0196827, 0.0196931, 0.0197248, 0.0197519, 0.0198167, 0.0198762, 0.0199248", \
-            "0.021033, 0.020663, 0.0205776, 0.0205462, 0.0205526, 0.0205582, 0.0205647, 0.0205877, 0.02061, 0.0206679, 0.0207256, 0.0207748", \
-            "0.0220971, 0.0216412, 0.0215209, 0.021456, 0.0214496, 0.0214506, 0.0214532, 0.0214673, 0.0214838, 0.0215336, 0.0215882, 0.0216376", \
-            "0.0231599, 0.0226236, 0.0224701, 0.0223729, 0.0223542, 0.0223506, 0.0223494, 0.0223544, 0.0223654, 0.0224066, 0.0224583, 0.0225091", \
-            "0.0242166, 0.0236057, 0.0234207, 0.0232928, 0.0232623, 0.0232543, 0.0232494, 0.0232456, 0.0232511, 0.0232846, 0.0233347, 0.017557", \
-            "0.0263062, 0.0255579, 0.0253126, 0.0251255, 0.0250716, 0.0250548, 0.0250424, 0.0250201, 0.0250136, 0.0196811, 0.0197237, 0.0197696", \
-            "0.0283582, 0.0274863, 0.0271847, 0.0269413, 0.0268645, 0.0268389, 0.0268188, 0.0219432, 0.0219334, 0.0219397, 0.0219719, 0.0220129", \
-            "0.0303737, 0.0293899, 0.0290359, 0.0287393, 0.0286407, 0.0286065, 0.0242974, 0.0242556, 0.0242355, 0.0242229, 0.0242433, 0.0242782", \
-            "0.0323541, 0.0312677, 0.0308649, 0.0305183, 0.0303988, 0.0266697, 0.0266439, 0.026587, 0.0265563, 0.0265243, 0.0265319, 0.0265599" );
+          values ( "0.00983704, 0.0177021, 0.0178217, 0.017921, 0.0179539, 0.0179655, 0.0179754, 0.017998, 0.0180127, 0.0180396, 0.0180591, 0.0180738", \
+            "0.0097226, 0.0174715, 0.0175918, 0.0177063, 0.0177473, 0.0177621, 0.017775, 0.0178042, 0.0178237, 0.0178585, 0.0178832, 0.0179013", \
+            "0.00977483, 0.0173639, 0.0174745, 0.0175958, 0.0176427, 0.0176603, 0.0176753, 0.0177119, 0.0177355, 0.01778, 0.0178111, 0.0178332", \
+            "0.00991474, 0.0173489, 0.0174466, 0.0175648, 0.0176139, 0.0176329, 0.017649, 0.0176893, 0.0177164, 0.0177668, 0.0178026, 0.0178282", \
+            "0.0101128, 0.0173949, 0.0174788, 0.0175903, 0.0176396, 0.017659, 0.0176757, 0.017718, 0.0177471, 0.0178019, 0.0178417, 0.0178697", \
+            "0.0103247, 0.0174882, 0.017558, 0.017661, 0.0177093, 0.0177286, 0.0177456, 0.0177887, 0.017819, 0.0178774, 0.0179201, 0.0179503", \
+            "0.0105538, 0.0176204, 0.0176769, 0.0177714, 0.0178179, 0.0178369, 0.0178537, 0.0178972, 0.0179282, 0.0179888, 0.0180339, 0.0180661", \
+            "0.0107975, 0.0177801, 0.0178256, 0.0179103, 0.0179546, 0.017973, 0.0179894, 0.0180327, 0.0180642, 0.0181263, 0.0181735, 0.0182073", \
+            "0.0110549, 0.01796, 0.0179937, 0.0180692, 0.0181109, 0.0181286, 0.0181446, 0.0181871, 0.0182186, 0.0182818, 0.0183305, 0.0183659", \
+            "0.0184824, 0.0183614, 0.0183726, 0.0184293, 0.0184656, 0.0184815, 0.0184961, 0.0185364, 0.018567, 0.0186312, 0.0186821, 0.0187198", \
+            "0.0189745, 0.0187987, 0.0187888, 0.0188267, 0.0188568, 0.0188708, 0.0188839, 0.0189211, 0.0189504, 0.0190125, 0.0190661, 0.0191055", \
+            "0.0194857, 0.0192576, 0.0192273, 0.0192468, 0.0192708, 0.0192826, 0.019294, 0.0193275, 0.0193551, 0.0194168, 0.0194695, 0.0195101", \
+            "0.0200082, 0.0197295, 0.0196799, 0.0196812, 0.0196989, 0.0197085, 0.0197181, 0.0197478, 0.019773, 0.0198322, 0.0198849, 0.0199262", \
+            "0.0210656, 0.0206945, 0.0206079, 0.0205742, 0.0205791, 0.0205841, 0.0205898, 0.0206109, 0.0206312, 0.0206839, 0.0207347, 0.0207768", \
+            "0.0221297, 0.021673, 0.0215513, 0.0214839, 0.021476, 0.0214764, 0.0214783, 0.0214905, 0.0215052, 0.0215497, 0.0215977, 0.0216399", \
+            "0.0231928, 0.0226555, 0.0225005, 0.0224008, 0.0223807, 0.0223764, 0.0223746, 0.0223776, 0.0223866, 0.0224229, 0.022468, 0.0225116", \
+            "0.0242496, 0.0236378, 0.0234512, 0.0233206, 0.0232888, 0.0232802, 0.0232745, 0.0232688, 0.0232725, 0.0233008, 0.0233443, 0.0175568", \
+            "0.0263396, 0.0255902, 0.0253433, 0.0251537, 0.0250983, 0.0250809, 0.0250678, 0.0250437, 0.0250353, 0.0196807, 0.0197234, 0.0197692", \
+            "0.0283918, 0.0275191, 0.0272158, 0.0269696, 0.0268913, 0.0268651, 0.0268444, 0.021943, 0.0219332, 0.0219396, 0.0219718, 0.0220128", \
+            "0.0304076, 0.0294231, 0.0290672, 0.0287679, 0.0286678, 0.0286329, 0.0286049, 0.0242555, 0.0242352, 0.0242228, 0.024243, 0.0242781", \
+            "0.0323882, 0.0313012, 0.0308966, 0.0305472, 0.0304261, 0.0266696, 0.0266436, 0.0265869, 0.0265562, 0.0265242, 0.0265318, 0.0265598" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_125C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_125C at commit 54414de, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -90,9 +90,9 @@ library (sg13g2_haste_typ_1p20V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00372735;
-      rise_capacitance : 0.00371926;
-      fall_capacitance : 0.00373543;
+      capacitance : 0.00369933;
+      rise_capacitance : 0.00368858;
+      fall_capacitance : 0.00371008;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -227,60 +227,60 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.3");
-          values ( "0.00425821, 0.00454831, 0.00464584, 0.00472186, 0.00474609, 0.00476155, 0.00477689, 0.00478647, 0.00479572, 0.00480174, 0.00480636, 0.00480607, 0.00478665", \
-            "0.00428434, 0.00444336, 0.00454917, 0.00465291, 0.00469033, 0.00471539, 0.00474189, 0.00475891, 0.00477644, 0.00478727, 0.0047967, 0.00480125, 0.00478677", \
-            "0.00435419, 0.00441712, 0.00450469, 0.00460963, 0.00465221, 0.00468196, 0.00471505, 0.00473675, 0.00476077, 0.0047752, 0.00478825, 0.00479523, 0.00478578", \
-            "0.0044338, 0.00443636, 0.00449441, 0.00458543, 0.00462741, 0.00465836, 0.0046941, 0.00471843, 0.00474509, 0.00476192, 0.00477979, 0.00478801, 0.00478234", \
-            "0.00453554, 0.0044808, 0.00450741, 0.00457803, 0.0046157, 0.00464508, 0.0046807, 0.00470588, 0.00473421, 0.00475345, 0.00477134, 0.00478199, 0.0047801", \
-            "0.00465211, 0.00454372, 0.00453865, 0.00458455, 0.0046155, 0.0046414, 0.00467462, 0.00469896, 0.00472813, 0.00474618, 0.00476648, 0.00477717, 0.00477782", \
-            "0.0047743, 0.00461793, 0.00458382, 0.00460272, 0.00462514, 0.00464612, 0.00467514, 0.00469756, 0.00472446, 0.0047437, 0.00476403, 0.00477474, 0.00477562", \
-            "0.00490266, 0.00469849, 0.00464218, 0.0046312, 0.00464354, 0.00465841, 0.00468154, 0.00470084, 0.00472558, 0.00474363, 0.00476277, 0.00477352, 0.00477457", \
-            "0.00503695, 0.00478733, 0.00470702, 0.00466772, 0.0046695, 0.00467753, 0.00469383, 0.00470916, 0.0047303, 0.00474596, 0.00476391, 0.00477469, 0.00477592", \
-            "0.00531601, 0.00498277, 0.00485758, 0.00476212, 0.00474111, 0.00473365, 0.00473339, 0.00473877, 0.00475055, 0.00476021, 0.00477339, 0.00478184, 0.00477981", \
-            "0.00560661, 0.00519706, 0.00502831, 0.00487873, 0.00483419, 0.00480982, 0.00479072, 0.00478385, 0.0047828, 0.00478526, 0.00479128, 0.00479498, 0.00478726", \
-            "0.00590535, 0.00542526, 0.00521439, 0.00501429, 0.00494564, 0.0049035, 0.00486388, 0.00484298, 0.00482704, 0.00481991, 0.00481636, 0.00481532, 0.00479957", \
-            "0.00621046, 0.00566475, 0.0054138, 0.0051639, 0.00507148, 0.00501134, 0.00495012, 0.00491434, 0.00488089, 0.00486416, 0.00484984, 0.00484165, 0.00481544", \
-            "0.00683616, 0.00617059, 0.00584452, 0.00549814, 0.00535965, 0.00526327, 0.00515729, 0.00508911, 0.00501858, 0.00497666, 0.00493599, 0.00491111, 0.00485796", \
-            "0.00747601, 0.00670368, 0.00630741, 0.00586923, 0.00568622, 0.00555408, 0.00540238, 0.00530036, 0.00518987, 0.00512036, 0.00504853, 0.00500336, 0.00491604", \
-            "0.00812595, 0.00725729, 0.00679502, 0.006269, 0.00604242, 0.00587561, 0.00567867, 0.00554196, 0.00538875, 0.00528926, 0.00518267, 0.0051148, 0.00498848", \
-            "0.00878353, 0.00782722, 0.00730279, 0.00669205, 0.00642359, 0.00622269, 0.00598087, 0.00580925, 0.00561164, 0.00548095, 0.00533721, 0.00524422, 0.0050729", \
-            "0.0101141, 0.00900331, 0.00836428, 0.00759394, 0.00724461, 0.00697759, 0.00664805, 0.00640695, 0.00612102, 0.00592314, 0.00570027, 0.00555225, 0.00527765", \
-            "0.0114606, 0.0102172, 0.0094745, 0.00855452, 0.00812814, 0.00779765, 0.00738302, 0.00707376, 0.0066988, 0.00643253, 0.00612571, 0.00591784, 0.00552789", \
-            "0.0128183, 0.0114583, 0.0106219, 0.00956117, 0.00906112, 0.00866954, 0.00817224, 0.00779626, 0.00733177, 0.00699711, 0.00660515, 0.0063338, 0.00581883", \
-            "0.0141844, 0.0127207, 0.0117985, 0.0106054, 0.0100347, 0.00958392, 0.00900633, 0.00856495, 0.00801395, 0.00760969, 0.00713017, 0.00679413, 0.00614448", \
-            "0.0169347, 0.0152923, 0.0142184, 0.0127825, 0.0120786, 0.0115151, 0.0107834, 0.0102154, 0.0094935, 0.00895365, 0.00829659, 0.00782634, 0.00689632", \
-            "0.0197019, 0.0179091, 0.0167043, 0.015051, 0.0142236, 0.0135545, 0.012676, 0.0119864, 0.0110991, 0.010426, 0.00959379, 0.00898807, 0.00776186", \
-            "0.0224808, 0.0205581, 0.0192385, 0.0173892, 0.0164474, 0.0156786, 0.01466, 0.0138537, 0.0128054, 0.0120028, 0.0109978, 0.0102554, 0.00872674", \
-            "0.0252684, 0.0232317, 0.0218094, 0.0197822, 0.0187341, 0.0178712, 0.0167191, 0.0158002, 0.0145958, 0.0136659, 0.0124917, 0.0116138, 0.00977901" );
+          values ( "0.00424089, 0.00453259, 0.00463024, 0.0047065, 0.00473073, 0.00474631, 0.00476177, 0.00477135, 0.00478132, 0.00478614, 0.00479076, 0.00479167, 0.00477105", \
+            "0.0042758, 0.00443556, 0.00454149, 0.00464559, 0.00468301, 0.00470783, 0.00473457, 0.00475147, 0.00476924, 0.00478007, 0.0047895, 0.00479285, 0.00477962", \
+            "0.00434858, 0.00441196, 0.00449965, 0.00460459, 0.00464729, 0.00467704, 0.00471013, 0.00473195, 0.00475477, 0.0047704, 0.00478345, 0.00479043, 0.00478098", \
+            "0.0044295, 0.00443252, 0.00449057, 0.00458171, 0.00462357, 0.00465452, 0.00469038, 0.00471471, 0.00474149, 0.00475832, 0.00477619, 0.00478441, 0.00477874", \
+            "0.00453224, 0.0044778, 0.00450453, 0.00457503, 0.00461282, 0.00464208, 0.00467782, 0.004703, 0.00473181, 0.00474985, 0.00476894, 0.00477959, 0.0047765", \
+            "0.00464936, 0.0045412, 0.00453625, 0.00458215, 0.0046131, 0.004639, 0.00467222, 0.00469668, 0.00472573, 0.00474378, 0.00476408, 0.00477477, 0.00477546", \
+            "0.00477171, 0.00461553, 0.00458142, 0.00460044, 0.00462286, 0.00464384, 0.00467286, 0.00469528, 0.00472206, 0.0047413, 0.00476163, 0.00477234, 0.00477322", \
+            "0.00490062, 0.00469657, 0.00464038, 0.0046294, 0.00464174, 0.00465661, 0.00467974, 0.00469904, 0.00472438, 0.00474123, 0.00476037, 0.00477232, 0.00477337", \
+            "0.00503512, 0.00478565, 0.00470534, 0.00466604, 0.00466782, 0.00467597, 0.00469227, 0.0047076, 0.0047291, 0.00474476, 0.00476271, 0.00477349, 0.00477352", \
+            "0.00531447, 0.00498133, 0.00485614, 0.00476068, 0.00473979, 0.00473233, 0.00473219, 0.00473745, 0.00474935, 0.00475901, 0.00477219, 0.00478064, 0.00477861", \
+            "0.00560546, 0.00519598, 0.00502723, 0.00487777, 0.00483311, 0.00480886, 0.00478976, 0.00478277, 0.0047816, 0.00478406, 0.00479008, 0.00479378, 0.00478606", \
+            "0.00590424, 0.0054243, 0.00521343, 0.00501333, 0.00494468, 0.00490266, 0.00486292, 0.00484214, 0.00482584, 0.00481871, 0.00481636, 0.00481412, 0.00479837", \
+            "0.00620943, 0.00566379, 0.00541296, 0.00516294, 0.00507052, 0.0050105, 0.00494916, 0.00491338, 0.00488089, 0.00486296, 0.00484864, 0.00484045, 0.00481424", \
+            "0.00683536, 0.00616987, 0.0058438, 0.00549754, 0.00535893, 0.00526267, 0.00515657, 0.00508851, 0.00501858, 0.00497666, 0.00493599, 0.00491111, 0.00485796", \
+            "0.00747531, 0.00670296, 0.00630669, 0.00586851, 0.0056855, 0.00555348, 0.0054019, 0.00529988, 0.00518867, 0.00511916, 0.00504733, 0.00500216, 0.00491604", \
+            "0.00812536, 0.00725669, 0.00679454, 0.0062684, 0.00604206, 0.00587513, 0.00567819, 0.00554148, 0.00538875, 0.00528806, 0.00518147, 0.0051136, 0.00498728", \
+            "0.00878301, 0.00782674, 0.00730219, 0.00669169, 0.00642323, 0.00622221, 0.00598051, 0.00580889, 0.00561164, 0.00547975, 0.00533601, 0.00524422, 0.0050717", \
+            "0.0101137, 0.00900307, 0.00836392, 0.00759358, 0.00724413, 0.00697723, 0.00664769, 0.00640671, 0.00612102, 0.00592194, 0.00570027, 0.00555225, 0.00527765", \
+            "0.0114602, 0.0102168, 0.00947426, 0.00855416, 0.00812778, 0.00779741, 0.00738278, 0.00707352, 0.0066976, 0.00643133, 0.00612571, 0.00591783, 0.00552787", \
+            "0.012818, 0.0114581, 0.0106216, 0.00956093, 0.00906088, 0.0086693, 0.008172, 0.00779602, 0.00733177, 0.00699711, 0.00660395, 0.0063338, 0.00581763", \
+            "0.0141841, 0.0127205, 0.0117982, 0.0106051, 0.0100343, 0.00958368, 0.00900609, 0.00856471, 0.00801395, 0.00760969, 0.00712897, 0.00679293, 0.00614448", \
+            "0.0169345, 0.015292, 0.0142182, 0.0127824, 0.0120783, 0.0115149, 0.0107831, 0.0102151, 0.0094935, 0.00895365, 0.00829659, 0.00782634, 0.00689632", \
+            "0.0197018, 0.0179089, 0.0167042, 0.0150509, 0.0142235, 0.0135544, 0.0126757, 0.0119863, 0.0110991, 0.0104248, 0.00959379, 0.00898807, 0.00776186", \
+            "0.0224807, 0.020558, 0.0192383, 0.0173891, 0.0164473, 0.0156783, 0.0146599, 0.0138536, 0.0128054, 0.0120016, 0.0109978, 0.0102554, 0.00872674", \
+            "0.0252682, 0.0232316, 0.0218093, 0.0197821, 0.018734, 0.017871, 0.016719, 0.0158, 0.0145958, 0.0136659, 0.0124917, 0.0116138, 0.00977901" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
-          values ( "-0.00122788, -0.000925253, -0.000829285, -0.000756894, -0.000734229, -0.000720046, -0.000705123, -0.000695891, -0.000686286, -0.000680301, -0.00067404, -0.000670041, -0.000665666, -0.000662681", \
-            "-0.00126419, -0.00104751, -0.000932957, -0.000828702, -0.000792595, -0.000768993, -0.000743764, -0.000727728, -0.000710826, -0.000700231, -0.000689168, -0.000682201, -0.000674792, -0.00066998", \
-            "-0.00123029, -0.00109289, -0.000988218, -0.000876021, -0.000833432, -0.000804533, -0.000772823, -0.000752166, -0.000730066, -0.000716034, -0.000701304, -0.000692011, -0.000682181, -0.000675838", \
-            "-0.00115277, -0.00109178, -0.00100926, -0.000903726, -0.000859682, -0.000828625, -0.00079355, -0.000770159, -0.000744634, -0.000728221, -0.000710818, -0.000699778, -0.000688088, -0.000680587", \
-            "-0.00105519, -0.00106138, -0.00100594, -0.000915617, -0.000873664, -0.000842838, -0.000806964, -0.000782387, -0.000755059, -0.000737216, -0.00071809, -0.000705864, -0.000692873, -0.000684511", \
-            "-0.000942587, -0.00101103, -0.000983968, -0.000914035, -0.000876812, -0.00084811, -0.00081347, -0.000789051, -0.000761322, -0.000742958, -0.00072297, -0.000710072, -0.000696274, -0.00068737", \
-            "-0.000822418, -0.000946246, -0.000947249, -0.00090099, -0.000870428, -0.000845309, -0.00081359, -0.000790466, -0.000763576, -0.000745354, -0.00072529, -0.000712203, -0.000698099, -0.000688942", \
-            "-0.000694911, -0.000870338, -0.00089832, -0.000877828, -0.000855382, -0.000835011, -0.00080761, -0.000786815, -0.000761759, -0.000744398, -0.000724973, -0.000712141, -0.000698196, -0.000689078", \
-            "-0.000562016, -0.000785771, -0.000840179, -0.000846566, -0.000833279, -0.000818578, -0.000796758, -0.00077901, -0.000756793, -0.000740934, -0.000722817, -0.00071066, -0.000697283, -0.000688466", \
-            "-0.000283965, -0.000595477, -0.000700475, -0.000762107, -0.000769471, -0.000768256, -0.000760253, -0.000750866, -0.000736808, -0.000725628, -0.000711945, -0.000702303, -0.000691317, -0.000683865", \
-            "6.61022e-06, -0.000384251, -0.000536644, -0.00065363, -0.000683436, -0.000697622, -0.000706314, -0.000707525, -0.000704389, -0.00069981, -0.000692705, -0.00068698, -0.000679879, -0.000674745", \
-            "0.000305504, -0.000157613, -0.000354705, -0.000526086, -0.000579262, -0.000610072, -0.000637491, -0.000651021, -0.000661037, -0.000664674, -0.000666006, -0.000665448, -0.000663596, -0.000661659", \
-            "0.000611404, 8.15067e-05, -0.000157941, -0.00038247, -0.000459378, -0.000507584, -0.000555134, -0.000582321, -0.000607291, -0.000620513, -0.000631902, -0.000637623, -0.000642261, -0.000644335", \
-            "0.00123892, 0.000588983, 0.000270353, -5.65301e-05, -0.000180992, -0.00026517, -0.000355815, -0.000413197, -0.000472325, -0.00050808, -0.000543734, -0.000564954, -0.000585917, -0.000598257", \
-            "0.00188055, 0.00112504, 0.000733453, 0.000309493, 0.000138272, 1.76993e-05, -0.000117999, -0.000208061, -0.000305372, -0.0003671, -0.000431471, -0.000471471, -0.000512611, -0.000537854", \
-            "0.00253237, 0.00168269, 0.00122338, 0.000706915, 0.000490133, 0.00033343, 0.000151913, 2.77508e-05, -0.000110461, -0.000200699, -0.00029728, -0.000358754, -0.000423347, -0.000463805", \
-            "0.00319173, 0.00225702, 0.00173456, 0.00112967, 0.000868609, 0.000676302, 0.000448853, 0.000289812, 0.000108888, -1.1738e-05, -0.000143292, -0.000228469, -0.000319316, -0.000377019", \
-            "0.00452574, 0.00344244, 0.00280541, 0.00203462, 0.00168867, 0.00142719, 0.00110892, 0.000879375, 0.000609987, 0.000424839, 0.000217285, 7.94867e-05, -7.07196e-05, -0.000168045", \
-            "0.0058754, 0.00466503, 0.00392633, 0.00300224, 0.00257579, 0.00224784, 0.00184085, 0.00154105, 0.00118136, 0.000928631, 0.000639446, 0.000443787, 0.000226941, 8.4282e-05", \
-            "0.00723604, 0.00591465, 0.00508472, 0.00401847, 0.00351547, 0.00312358, 0.0026303, 0.00226123, 0.00181096, 0.00148911, 0.00111474, 0.000857518, 0.000568496, 0.000375946", \
-            "0.0086048, 0.00718481, 0.0062722, 0.00507368, 0.0044978, 0.00404439, 0.00346724, 0.00303016, 0.00248982, 0.00209823, 0.00163649, 0.00131507, 0.000949635, 0.000703514", \
-            "0.0113597, 0.00977046, 0.00871267, 0.00727506, 0.00656359, 0.00599383, 0.00525597, 0.00468695, 0.00396953, 0.00343853, 0.00279888, 0.00234411, 0.00181681, 0.00145512", \
-            "0.0141308, 0.0123999, 0.0112175, 0.00956879, 0.00873387, 0.00805613, 0.00716649, 0.00647099, 0.00558142, 0.00491276, 0.00409411, 0.00350243, 0.00280545, 0.0023201", \
-            "0.016913, 0.0150602, 0.0137687, 0.0119314, 0.0109837, 0.0102056, 0.00917265, 0.00835599, 0.00729951, 0.0064958, 0.0054992, 0.00476932, 0.00389816, 0.00328372", \
-            "0.0197034, 0.017744, 0.0163552, 0.0143475, 0.0132962, 0.0124247, 0.0112564, 0.0103238, 0.00910562, 0.0081698, 0.0069973, 0.00612918, 0.00508145, 0.00433434" );
+          values ( "-0.00120341, -0.000903425, -0.000807979, -0.000735935, -0.000713373, -0.000699252, -0.000684394, -0.000675201, -0.000665636, -0.000659667, -0.000653405, -0.000649407, -0.000645039, -0.000642063", \
+            "-0.00125227, -0.00103687, -0.0009225, -0.000818549, -0.000782418, -0.000758793, -0.000733685, -0.000717604, -0.000700753, -0.000690167, -0.000679126, -0.000672173, -0.000664774, -0.000659941", \
+            "-0.00122241, -0.00108585, -0.000981347, -0.000869258, -0.000826701, -0.000797821, -0.000766131, -0.000745502, -0.000723395, -0.000709376, -0.000694652, -0.000685365, -0.000675538, -0.000669198", \
+            "-0.00114681, -0.00108651, -0.00100409, -0.000898621, -0.00085457, -0.000823528, -0.000788488, -0.000765103, -0.000739587, -0.000723181, -0.000705787, -0.000694754, -0.000683067, -0.000675567", \
+            "-0.00105055, -0.0010572, -0.00100185, -0.000911609, -0.000869679, -0.000838868, -0.000803007, -0.000778431, -0.000751121, -0.000733281, -0.00071416, -0.000701937, -0.00068894, -0.000680581", \
+            "-0.000938721, -0.00100756, -0.000980567, -0.000910698, -0.000873496, -0.000844804, -0.000810176, -0.000785764, -0.000758043, -0.000739683, -0.000719699, -0.000706804, -0.000693009, -0.000684108", \
+            "-0.000818955, -0.000943144, -0.000944228, -0.00089801, -0.000867457, -0.000842343, -0.000810631, -0.000787512, -0.000760625, -0.000742406, -0.000722344, -0.000709259, -0.000695157, -0.000685988", \
+            "-0.000692001, -0.000867738, -0.000895784, -0.000875333, -0.000852899, -0.000832537, -0.000805143, -0.000784353, -0.000759301, -0.000741946, -0.000722525, -0.000709696, -0.000695741, -0.000686626", \
+            "-0.000559441, -0.000783471, -0.000837926, -0.000844344, -0.00083107, -0.000816376, -0.000794565, -0.000776822, -0.000754609, -0.000738753, -0.000720639, -0.000708484, -0.000695109, -0.000686293", \
+            "-0.000281828, -0.000593539, -0.000698608, -0.000760268, -0.00076765, -0.000766439, -0.000758434, -0.00074905, -0.000734997, -0.000723819, -0.000710139, -0.000700498, -0.00068951, -0.000682064", \
+            "8.33386e-06, -0.000382673, -0.000535106, -0.000652141, -0.000681953, -0.000696136, -0.000704844, -0.000706054, -0.000702925, -0.000698348, -0.000691246, -0.000685522, -0.000678423, -0.00067329", \
+            "0.000307062, -0.00015622, -0.000353344, -0.000524747, -0.000577929, -0.000608748, -0.000636162, -0.000649701, -0.000659717, -0.000663355, -0.00066469, -0.000664132, -0.000662281, -0.000660345", \
+            "0.000612804, 8.27606e-05, -0.000156714, -0.000381263, -0.000458176, -0.000506385, -0.000553938, -0.000581127, -0.000606095, -0.000619319, -0.000630711, -0.000636432, -0.00064107, -0.000643147", \
+            "0.00124004, 0.000589982, 0.000271329, -5.55694e-05, -0.000180043, -0.000264223, -0.000354871, -0.000412255, -0.000471384, -0.000507142, -0.000542797, -0.000564017, -0.000584981, -0.000597321", \
+            "0.00188155, 0.00112596, 0.000734352, 0.00031036, 0.000139134, 1.85684e-05, -0.000117133, -0.000207195, -0.000304507, -0.000366237, -0.000430608, -0.000470609, -0.000511752, -0.000536994", \
+            "0.00253318, 0.00168341, 0.00122409, 0.000707621, 0.00049084, 0.000334129, 0.00015261, 2.8442e-05, -0.000109768, -0.000200008, -0.000296589, -0.000358064, -0.000422656, -0.000463114", \
+            "0.00319247, 0.00225768, 0.00173521, 0.00113031, 0.000869243, 0.000676933, 0.000449484, 0.000290441, 0.000109517, -1.11106e-05, -0.000142665, -0.000227842, -0.000318687, -0.000376392", \
+            "0.00452633, 0.00344297, 0.00280591, 0.00203511, 0.00168916, 0.00142769, 0.0011094, 0.000879862, 0.000610474, 0.000425325, 0.000217772, 7.99728e-05, -7.02341e-05, -0.00016756", \
+            "0.00587591, 0.00466549, 0.00392678, 0.00300268, 0.00257623, 0.00224827, 0.00184128, 0.00154149, 0.00118179, 0.000929062, 0.000639877, 0.000444217, 0.000227371, 8.47118e-05", \
+            "0.00723647, 0.00591504, 0.0050851, 0.00401884, 0.00351583, 0.00312396, 0.00263068, 0.00226159, 0.00181132, 0.00148947, 0.00111511, 0.00085788, 0.000568859, 0.000376308", \
+            "0.00860517, 0.00718514, 0.00627252, 0.005074, 0.00449813, 0.0040447, 0.00346757, 0.00303047, 0.00249014, 0.00209854, 0.0016368, 0.00131539, 0.00094995, 0.000703828", \
+            "0.01136, 0.00977072, 0.00871294, 0.00727533, 0.00656384, 0.00599409, 0.00525623, 0.0046872, 0.00396978, 0.00343879, 0.00279913, 0.00234436, 0.00181706, 0.00145537", \
+            "0.0141311, 0.0124, 0.0112177, 0.00956901, 0.00873408, 0.00805635, 0.00716671, 0.00647119, 0.00558163, 0.00491297, 0.00409433, 0.00350264, 0.00280565, 0.00232031", \
+            "0.0169133, 0.0150605, 0.013769, 0.0119316, 0.0109839, 0.0102058, 0.00917284, 0.00835617, 0.00729969, 0.00649598, 0.00549938, 0.0047695, 0.00389834, 0.0032839", \
+            "0.0197036, 0.0177442, 0.0163554, 0.0143478, 0.0132964, 0.012425, 0.0112566, 0.0103239, 0.00910578, 0.00816996, 0.00699747, 0.00612935, 0.00508161, 0.00433451" );
         }
       }
     }

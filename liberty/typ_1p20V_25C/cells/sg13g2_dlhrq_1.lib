@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 54414de, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -77,7 +77,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 342.205;
+    cell_leakage_power : 342.827;
     leakage_power () {
       when : "RESET_B&GATE&D&Q";
       value : 346.613;
@@ -88,19 +88,19 @@ library (sg13g2_haste_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "RESET_B&!GATE&D&Q";
-      value : 355.726;
+      value : 355.336;
     }
     leakage_power () {
       when : "RESET_B&!GATE&!D&Q";
-      value : 358.129;
+      value : 354.503;
     }
     leakage_power () {
       when : "RESET_B&!GATE&D&!Q";
-      value : 376.508;
+      value : 375.269;
     }
     leakage_power () {
       when : "RESET_B&!GATE&!D&!Q";
-      value : 314.359;
+      value : 325.832;
     }
     leakage_power () {
       when : "!RESET_B&GATE&D&!Q";
@@ -112,7 +112,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "!RESET_B&!GATE&D&!Q";
-      value : 379.313;
+      value : 379.314;
     }
     leakage_power () {
       when : "!RESET_B&!GATE&!D&!Q";
@@ -127,19 +127,19 @@ library (sg13g2_haste_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00280037;
-      rise_capacitance : 0.0027984;
-      fall_capacitance : 0.00280233;
+      capacitance : 0.00277821;
+      rise_capacitance : 0.00277408;
+      fall_capacitance : 0.00278233;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!GATE&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00157976, 0.00143017, 0.00149437, 0.00177388, 0.00249765, 0.00417173, 0.00782718" );
+          values ( "0.00129428, 0.00110958, 0.00118035, 0.00145714, 0.00218098, 0.00386237, 0.00753577" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.0048243, 0.00468588, 0.00476524, 0.00505229, 0.00578712, 0.00748062, 0.0111674" );
+          values ( "0.00491199, 0.00478425, 0.00486686, 0.0051544, 0.00588835, 0.00757775, 0.0112567" );
         }
       }
       timing () {
@@ -148,18 +148,18 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0962, 0.0936, 0.1443, 0.2367", \
-            "0.2082, 0.1858, 0.2073, 0.2555", \
-            "0.2858, 0.2509, 0.259, 0.2879", \
-            "0.3706, 0.3249, 0.3217, 0.3363" );
+          values ( "0.0962, 0.0935633, 0.144247, 0.23663", \
+            "0.208212, 0.185751, 0.207333, 0.255477", \
+            "0.285848, 0.250887, 0.258993, 0.287899", \
+            "0.370516, 0.324911, 0.321688, 0.336337" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0532, -0.068, -0.1381, -0.208", \
-            "0.1581, 0.0332, -0.0408, -0.1159", \
-            "0.2226, 0.0926, 0.0148, -0.0637", \
-            "0.2844, 0.1489, 0.0672, -0.0151" );
+          values ( "0.0532, -0.0679914, -0.138011, -0.207933", \
+            "0.158083, 0.0331805, -0.040843, -0.115843", \
+            "0.222536, 0.0925555, 0.0148211, -0.0636945", \
+            "0.28445, 0.148903, 0.0672625, -0.0151594" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0899, -0.0579, -0.0377, -0.0147", \
-            "-0.2036, -0.1672, -0.1489, -0.126", \
-            "-0.2819, -0.2386, -0.2204, -0.1985", \
-            "-0.3671, -0.3163, -0.2964, -0.2752" );
+          values ( "-0.0899, -0.0578687, -0.0377516, -0.014607", \
+            "-0.20367, -0.167146, -0.148884, -0.126033", \
+            "-0.28199, -0.23863, -0.220369, -0.198494", \
+            "-0.367048, -0.316365, -0.296443, -0.275252" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0435, 0.0746, 0.1469, 0.2229", \
-            "-0.1514, -0.0284, 0.0463, 0.1237", \
-            "-0.2165, -0.0883, -0.0104, 0.0695", \
-            "-0.2786, -0.1449, -0.0634, 0.0197" );
+          values ( "-0.0435, 0.0745664, 0.146832, 0.222906", \
+            "-0.15141, -0.0284609, 0.0462461, 0.123688", \
+            "-0.216449, -0.0883242, -0.0103945, 0.0694883", \
+            "-0.278559, -0.144867, -0.0634219, 0.0196836" );
         }
       }
     }
@@ -187,20 +187,20 @@ library (sg13g2_haste_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00322749;
-      rise_capacitance : 0.00322563;
-      fall_capacitance : 0.00322934;
+      capacitance : 0.00320198;
+      rise_capacitance : 0.00319779;
+      fall_capacitance : 0.00320616;
       clock : true;
       max_transition : 2.5074;
       internal_power () {
         when : "RESET_B&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00521707, 0.00491846, 0.00497105, 0.00527822, 0.00615208, 0.00823155, 0.0128331" );
+          values ( "0.0057652, 0.00544974, 0.00549969, 0.00580519, 0.00667947, 0.00876373, 0.0133758" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00953692, 0.00931094, 0.00939818, 0.00973416, 0.0106363, 0.0127361, 0.0173596" );
+          values ( "0.00951829, 0.00930694, 0.00939622, 0.00973305, 0.0106351, 0.0127355, 0.0173593" );
         }
       }
       timing () {
@@ -208,7 +208,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.079, 0.2496, 0.3605, 0.4577" );
+          values ( "0.0762, 0.247587, 0.356864, 0.451981" );
         }
       }
     }
@@ -216,19 +216,19 @@ library (sg13g2_haste_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00304732;
-      rise_capacitance : 0.00269391;
-      fall_capacitance : 0.00340073;
+      capacitance : 0.00301834;
+      rise_capacitance : 0.00266163;
+      fall_capacitance : 0.00337506;
       max_transition : 2.5074;
       internal_power () {
         when : "!GATE&!D&!Q";
         rise_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "-0.00206078, -0.00205417, -0.00205418, -0.0020546, -0.00205465, -0.0020547, -0.00205473" );
+          values ( "-0.00203298, -0.00204888, -0.00205125, -0.00205299, -0.00205381, -0.00205428, -0.00205452" );
         }
         fall_power (passive_POWER_7x1ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          values ( "0.00208422, 0.00205848, 0.00205644, 0.00205524, 0.00205405, 0.00205243, 0.00204901" );
+          values ( "0.00206539, 0.00205531, 0.00205505, 0.00205498, 0.00205472, 0.00205438, 0.00205386" );
         }
       }
       timing () {
@@ -237,10 +237,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0094, -0.1107, -0.1702, -0.2295", \
-            "0.0686, -0.0477, -0.1254, -0.2087", \
-            "0.114, -0.0028, -0.0827, -0.1705", \
-            "0.1712, 0.0554, -0.0255, -0.1145" );
+          values ( "-0.0094, -0.11067, -0.170142, -0.22942", \
+            "0.0686273, -0.0477789, -0.125318, -0.208716", \
+            "0.114037, -0.00285703, -0.0826422, -0.170435", \
+            "0.171166, 0.0553461, -0.0255133, -0.114478" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0222, 0.14, 0.2199, 0.309", \
-            "-0.0526, 0.0694, 0.1524, 0.2435", \
-            "-0.0997, 0.0212, 0.1053, 0.1984", \
-            "-0.1562, -0.0372, 0.0468, 0.1399" );
+          values ( "0.0222, 0.140071, 0.219954, 0.309016", \
+            "-0.0526047, 0.069368, 0.152473, 0.243489", \
+            "-0.099675, 0.0212234, 0.105305, 0.198372", \
+            "-0.156218, -0.037175, 0.0468094, 0.139876" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0766, 0.266, 0.3738, 0.4826" );
+          values ( "0.0775, 0.267637, 0.376523, 0.485312" );
         }
       }
     }
@@ -309,18 +309,18 @@ library (sg13g2_haste_typ_1p20V_25C) {
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( "0.157952, 0.215168, 0.249749, 0.306478, 0.401237, 0.559037, 0.821959", \
             "0.188584, 0.245801, 0.280383, 0.337111, 0.431871, 0.589671, 0.852592", \
-            "0.20992, 0.26716, 0.301747, 0.358479, 0.453238, 0.61104, 0.873962", \
+            "0.209921, 0.26716, 0.301747, 0.358479, 0.453239, 0.61104, 0.873962", \
             "0.239402, 0.296633, 0.331222, 0.387955, 0.482715, 0.640517, 0.903439", \
-            "0.278736, 0.33597, 0.370558, 0.42729, 0.522052, 0.679854, 0.942777", \
-            "0.329385, 0.386685, 0.42128, 0.47802, 0.572786, 0.730588, 0.993512", \
-            "0.391243, 0.448698, 0.48331, 0.540066, 0.634837, 0.792644, 1.05557" );
+            "0.278736, 0.33597, 0.370558, 0.42729, 0.522053, 0.679854, 0.942777", \
+            "0.329385, 0.386685, 0.42128, 0.47802, 0.572786, 0.730588, 0.993513", \
+            "0.391243, 0.448698, 0.48331, 0.540066, 0.634838, 0.792644, 1.05557" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( "0.0164378, 0.0786808, 0.124182, 0.200372, 0.328466, 0.542132, 0.898281", \
             "0.0164121, 0.0786684, 0.124171, 0.20037, 0.328466, 0.542133, 0.898279", \
-            "0.0162541, 0.0787192, 0.124198, 0.200357, 0.328455, 0.542128, 0.898283", \
+            "0.0162542, 0.0787192, 0.124198, 0.200357, 0.328455, 0.542128, 0.898283", \
             "0.0163482, 0.0787237, 0.124197, 0.200358, 0.328455, 0.542128, 0.898283", \
             "0.0164795, 0.0786868, 0.124183, 0.200359, 0.328457, 0.542129, 0.898284", \
             "0.0165637, 0.0787268, 0.124208, 0.200379, 0.328467, 0.542132, 0.898282", \
@@ -334,58 +334,58 @@ library (sg13g2_haste_typ_1p20V_25C) {
         cell_rise (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.161474, 0.20024, 0.232278, 0.275748, 0.347047, 0.466113, 0.664365, 0.994625", \
-            "0.177927, 0.216683, 0.248731, 0.292194, 0.363496, 0.48256, 0.680811, 1.01107", \
-            "0.192525, 0.231281, 0.263317, 0.306787, 0.378086, 0.497154, 0.695408, 1.02567", \
-            "0.204877, 0.243631, 0.275668, 0.319137, 0.390437, 0.509505, 0.70776, 1.03802", \
-            "0.215643, 0.254407, 0.286446, 0.329913, 0.401215, 0.520283, 0.718536, 1.0488", \
-            "0.23408, 0.272828, 0.304879, 0.348339, 0.419646, 0.538713, 0.736967, 1.06723", \
-            "0.24972, 0.28847, 0.320514, 0.363981, 0.435287, 0.554357, 0.752612, 1.08288", \
-            "0.27582, 0.314589, 0.346629, 0.390095, 0.4614, 0.580477, 0.778737, 1.109", \
-            "0.297354, 0.336139, 0.368167, 0.411643, 0.482953, 0.602031, 0.800295, 1.13056", \
-            "0.331982, 0.370798, 0.402836, 0.446309, 0.517629, 0.636714, 0.83498, 1.16525", \
-            "0.359452, 0.398318, 0.430355, 0.473837, 0.545161, 0.664255, 0.862476, 1.1928", \
-            "0.401701, 0.440683, 0.47275, 0.516231, 0.587573, 0.706673, 0.904959, 1.23523", \
-            "0.433658, 0.472758, 0.504852, 0.548345, 0.619698, 0.738807, 0.937038, 1.26738" );
+          values ( "0.158374, 0.197239, 0.229298, 0.272755, 0.34406, 0.463121, 0.661375, 0.991684", \
+            "0.174804, 0.213692, 0.245734, 0.289205, 0.360501, 0.479568, 0.67782, 1.00813", \
+            "0.189406, 0.22827, 0.260335, 0.303793, 0.375096, 0.494158, 0.692409, 1.02272", \
+            "0.20175, 0.240616, 0.272678, 0.316136, 0.38744, 0.506503, 0.704754, 1.03506", \
+            "0.212505, 0.251375, 0.283426, 0.326888, 0.398191, 0.517256, 0.715512, 1.04582", \
+            "0.230869, 0.269772, 0.301811, 0.345282, 0.416583, 0.535651, 0.733906, 1.06422", \
+            "0.246478, 0.285369, 0.317413, 0.360884, 0.432187, 0.551259, 0.749516, 1.07983", \
+            "0.272473, 0.311373, 0.343409, 0.386884, 0.458194, 0.577265, 0.775526, 1.10584", \
+            "0.293874, 0.332762, 0.364813, 0.408276, 0.479596, 0.598674, 0.796935, 1.12725", \
+            "0.328118, 0.367078, 0.399115, 0.442598, 0.513916, 0.633005, 0.831272, 1.16159", \
+            "0.355221, 0.39422, 0.42628, 0.469754, 0.541087, 0.660178, 0.858455, 1.18878", \
+            "0.396745, 0.435898, 0.467982, 0.511465, 0.582812, 0.701914, 0.900201, 1.23053", \
+            "0.428104, 0.467391, 0.499496, 0.542995, 0.614353, 0.733465, 0.93176, 1.2621" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0213018, 0.0616486, 0.104632, 0.166051, 0.268704, 0.441174, 0.72887, 1.20841", \
-            "0.0213692, 0.0616162, 0.104638, 0.166043, 0.268701, 0.441179, 0.72887, 1.20841", \
-            "0.0211431, 0.0616682, 0.104608, 0.166049, 0.268703, 0.441181, 0.728869, 1.20841", \
-            "0.0211637, 0.0616727, 0.104606, 0.166049, 0.268703, 0.441182, 0.728869, 1.20841", \
-            "0.0213457, 0.0616499, 0.104639, 0.166051, 0.268704, 0.441174, 0.72887, 1.20841", \
-            "0.0213823, 0.0616639, 0.104639, 0.166038, 0.268697, 0.441181, 0.728869, 1.20841", \
-            "0.0213963, 0.0616537, 0.104638, 0.166053, 0.268705, 0.441178, 0.72887, 1.20841", \
-            "0.0214453, 0.0616623, 0.104617, 0.166058, 0.268706, 0.441178, 0.728871, 1.20841", \
-            "0.0213836, 0.0617099, 0.104654, 0.166063, 0.268694, 0.441184, 0.728866, 1.20841", \
-            "0.0216156, 0.0617509, 0.104695, 0.166071, 0.26871, 0.441184, 0.728868, 1.20841", \
-            "0.0216129, 0.0618519, 0.104701, 0.16609, 0.268716, 0.441186, 0.728871, 1.20841", \
-            "0.0220729, 0.0620281, 0.104781, 0.166128, 0.268727, 0.441193, 0.72887, 1.20841", \
-            "0.0224218, 0.0621751, 0.104896, 0.166173, 0.268747, 0.441201, 0.728876, 1.20841" );
+          values ( "0.0212966, 0.0617392, 0.104615, 0.166044, 0.268696, 0.441183, 0.728865, 1.20841", \
+            "0.0212507, 0.0617225, 0.104629, 0.166054, 0.268704, 0.441181, 0.728869, 1.20841", \
+            "0.0214063, 0.0617226, 0.104646, 0.166035, 0.268694, 0.441182, 0.728868, 1.20841", \
+            "0.021418, 0.0617212, 0.104649, 0.166037, 0.268695, 0.441182, 0.728868, 1.20841", \
+            "0.0213027, 0.0617449, 0.104612, 0.16605, 0.2687, 0.441183, 0.728867, 1.20841", \
+            "0.0213884, 0.0617292, 0.104656, 0.16606, 0.268707, 0.441177, 0.72887, 1.20841", \
+            "0.021422, 0.0617506, 0.104642, 0.166061, 0.268706, 0.441182, 0.728869, 1.20841", \
+            "0.0213644, 0.0617644, 0.104654, 0.166046, 0.268695, 0.441185, 0.728866, 1.20841", \
+            "0.0214777, 0.0618102, 0.104651, 0.166058, 0.268707, 0.441179, 0.72887, 1.20841", \
+            "0.0216395, 0.0618512, 0.104708, 0.166085, 0.268714, 0.441181, 0.728872, 1.20841", \
+            "0.0218706, 0.0619611, 0.104727, 0.166094, 0.268712, 0.441188, 0.728867, 1.20841", \
+            "0.0223029, 0.0621451, 0.10484, 0.166146, 0.268732, 0.441195, 0.728871, 1.20841", \
+            "0.0226911, 0.0623107, 0.104945, 0.166207, 0.268762, 0.441205, 0.728876, 1.20842" );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.160357, 0.217854, 0.252442, 0.309175, 0.403934, 0.561734, 0.824605", \
-            "0.19281, 0.250291, 0.284873, 0.341603, 0.436362, 0.594161, 0.857039", \
-            "0.215724, 0.273231, 0.307813, 0.364548, 0.459306, 0.617104, 0.879992", \
-            "0.248235, 0.305706, 0.34029, 0.397016, 0.491777, 0.649579, 0.91248", \
-            "0.290828, 0.348325, 0.382912, 0.439644, 0.534401, 0.692203, 0.955128", \
-            "0.342731, 0.40024, 0.434825, 0.491559, 0.586318, 0.744148, 1.00707", \
-            "0.401337, 0.458865, 0.493449, 0.550183, 0.644941, 0.802795, 1.06572" );
+          values ( "0.158062, 0.215683, 0.250266, 0.306994, 0.401754, 0.559553, 0.822474", \
+            "0.190581, 0.248226, 0.282812, 0.339547, 0.434306, 0.592105, 0.855027", \
+            "0.213762, 0.271396, 0.305982, 0.362709, 0.457468, 0.61527, 0.878191", \
+            "0.246648, 0.3043, 0.338883, 0.395612, 0.490371, 0.648171, 0.911092", \
+            "0.290016, 0.34765, 0.382236, 0.438964, 0.533723, 0.691523, 0.954446", \
+            "0.343093, 0.400749, 0.435332, 0.492066, 0.586824, 0.744622, 1.00754", \
+            "0.403591, 0.461233, 0.495819, 0.552545, 0.647304, 0.805105, 1.06803" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0166729, 0.0787598, 0.124211, 0.200361, 0.328455, 0.542127, 0.898283", \
-            "0.0167895, 0.0787185, 0.124193, 0.200374, 0.328466, 0.542133, 0.898281", \
-            "0.0167219, 0.0787514, 0.124212, 0.20037, 0.328462, 0.542127, 0.898284", \
-            "0.0167781, 0.0787374, 0.124198, 0.200365, 0.328462, 0.542131, 0.898282", \
-            "0.0166664, 0.07876, 0.124212, 0.200376, 0.328465, 0.542131, 0.898282", \
-            "0.0167274, 0.078763, 0.124216, 0.200367, 0.328458, 0.542125, 0.898284", \
-            "0.0167471, 0.0787625, 0.124221, 0.200376, 0.328464, 0.542129, 0.898284" );
+          values ( "0.0169176, 0.0787304, 0.124193, 0.200374, 0.328466, 0.542133, 0.898279", \
+            "0.0168659, 0.0787813, 0.12422, 0.200367, 0.328458, 0.542125, 0.898284", \
+            "0.0168336, 0.0787709, 0.124207, 0.200364, 0.328461, 0.54213, 0.898282", \
+            "0.0168641, 0.0787333, 0.124201, 0.200375, 0.328466, 0.542132, 0.898281", \
+            "0.0168029, 0.0787767, 0.124212, 0.200375, 0.328464, 0.542129, 0.898283", \
+            "0.0168912, 0.078779, 0.124223, 0.200373, 0.328462, 0.542127, 0.898284", \
+            "0.0169122, 0.0787641, 0.124203, 0.200376, 0.328467, 0.542132, 0.898281" );
         }
       }
       timing () {
@@ -394,49 +394,49 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_type : clear;
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0756, 0.0864, 0.0972, 0.108, 0.18, 0.3");
-          values ( "0.0627102, 0.0808661, 0.0956201, 0.122965, 0.159292, 0.216454, 0.2401, 0.263728, 0.287357, 0.310992, 0.468617, 0.73144", \
-            "0.0792202, 0.0973034, 0.112071, 0.139474, 0.175813, 0.232992, 0.256643, 0.280277, 0.303915, 0.327552, 0.485193, 0.748025", \
-            "0.0956545, 0.113716, 0.128498, 0.155951, 0.192287, 0.249473, 0.273132, 0.296779, 0.320421, 0.344063, 0.501728, 0.764574", \
-            "0.110383, 0.128831, 0.143686, 0.171156, 0.207458, 0.264626, 0.288296, 0.311945, 0.33559, 0.359238, 0.51692, 0.779777", \
-            "0.122887, 0.142172, 0.157296, 0.184825, 0.22105, 0.278181, 0.301849, 0.325502, 0.34915, 0.372797, 0.530489, 0.793353", \
-            "0.143729, 0.164549, 0.180318, 0.208446, 0.244603, 0.301604, 0.32526, 0.348903, 0.372545, 0.396192, 0.553874, 0.816737", \
-            "0.160844, 0.183202, 0.199563, 0.228178, 0.264462, 0.3214, 0.345034, 0.368662, 0.392292, 0.415931, 0.573585, 0.836436", \
-            "0.175543, 0.199345, 0.216326, 0.245438, 0.281712, 0.338671, 0.362305, 0.385918, 0.409538, 0.433165, 0.590785, 0.85362", \
-            "0.188505, 0.213665, 0.231253, 0.260864, 0.297115, 0.353969, 0.377621, 0.401279, 0.424912, 0.448529, 0.606111, 0.868928", \
-            "0.20004, 0.226553, 0.244769, 0.274878, 0.311098, 0.367847, 0.391476, 0.415114, 0.438761, 0.462422, 0.619999, 0.882795", \
-            "0.210551, 0.238356, 0.257153, 0.287762, 0.32394, 0.380592, 0.404195, 0.427815, 0.451451, 0.475098, 0.632738, 0.895514", \
-            "0.22928, 0.259306, 0.279278, 0.310841, 0.346933, 0.403392, 0.426957, 0.450543, 0.47415, 0.497777, 0.655488, 0.918245", \
-            "0.245716, 0.277625, 0.298709, 0.331184, 0.367172, 0.423457, 0.446983, 0.470539, 0.494122, 0.517731, 0.675362, 0.938225", \
-            "0.260409, 0.293996, 0.316096, 0.349432, 0.385295, 0.441421, 0.464906, 0.488439, 0.512004, 0.535591, 0.693154, 0.956099", \
-            "0.2737, 0.308807, 0.331875, 0.365972, 0.401728, 0.457705, 0.481159, 0.504663, 0.52821, 0.551783, 0.70931, 0.972208", \
-            "0.297155, 0.334911, 0.359726, 0.395132, 0.43065, 0.48636, 0.509758, 0.53322, 0.556728, 0.580271, 0.737664, 1.00051", \
-            "0.317476, 0.357487, 0.383836, 0.420281, 0.455577, 0.511052, 0.5344, 0.55782, 0.581296, 0.604817, 0.762111, 1.0249", \
-            "0.335457, 0.377458, 0.40517, 0.442453, 0.477506, 0.532773, 0.556072, 0.579458, 0.602906, 0.626402, 0.783611, 1.04638", \
-            "0.351637, 0.395377, 0.424342, 0.462257, 0.497103, 0.552179, 0.575435, 0.598888, 0.622793, 0.646656, 0.805192, 1.06855" );
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0627102, 0.0809963, 0.0957625, 0.123115, 0.159496, 0.216693, 0.311231, 0.468854, 0.731667", \
+            "0.0792202, 0.0974328, 0.112213, 0.139623, 0.176017, 0.233231, 0.327791, 0.485428, 0.748253", \
+            "0.0956545, 0.113847, 0.128642, 0.156102, 0.192494, 0.249715, 0.344304, 0.501965, 0.764802", \
+            "0.110383, 0.128974, 0.143839, 0.17132, 0.207679, 0.26488, 0.359491, 0.51717, 0.780018", \
+            "0.122887, 0.14234, 0.15747, 0.18501, 0.221294, 0.278458, 0.373073, 0.530761, 0.793615", \
+            "0.143729, 0.16476, 0.18054, 0.208684, 0.244902, 0.301932, 0.396519, 0.554198, 0.81705", \
+            "0.160844, 0.183456, 0.19983, 0.228468, 0.264826, 0.321787, 0.416316, 0.573967, 0.836804", \
+            "0.175543, 0.19964, 0.216636, 0.24578, 0.282135, 0.33912, 0.433609, 0.591224, 0.854045", \
+            "0.188505, 0.214, 0.231604, 0.261257, 0.297598, 0.354477, 0.44903, 0.606607, 0.869407", \
+            "0.200064, 0.226932, 0.245158, 0.275322, 0.31164, 0.368409, 0.462979, 0.620551, 0.883328", \
+            "0.210712, 0.23877, 0.257584, 0.28826, 0.324541, 0.381213, 0.475712, 0.633346, 0.896099", \
+            "0.229635, 0.25979, 0.279779, 0.31144, 0.347647, 0.404123, 0.498499, 0.656205, 0.918936", \
+            "0.246139, 0.278192, 0.299291, 0.331888, 0.368001, 0.424297, 0.518562, 0.676187, 0.93902", \
+            "0.260893, 0.29464, 0.316744, 0.35024, 0.386239, 0.442373, 0.536533, 0.694085, 0.956999", \
+            "0.274266, 0.309519, 0.332596, 0.366885, 0.402783, 0.458764, 0.55283, 0.710319, 0.973211", \
+            "0.29784, 0.335767, 0.360598, 0.396267, 0.431922, 0.487633, 0.581526, 0.738906, 1.00171", \
+            "0.318294, 0.35846, 0.384841, 0.421636, 0.457052, 0.512523, 0.606266, 0.76355, 1.02629", \
+            "0.336426, 0.378559, 0.406317, 0.443962, 0.479174, 0.534433, 0.628038, 0.785233, 1.04791", \
+            "0.352747, 0.396622, 0.425614, 0.463969, 0.49895, 0.554013, 0.647491, 0.805192, 1.06855" );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0756, 0.0864, 0.0972, 0.108, 0.18, 0.3");
-          values ( "0.0161748, 0.0330326, 0.0496933, 0.0828585, 0.127601, 0.201877, 0.233155, 0.26456, 0.296104, 0.327783, 0.540701, 0.896813", \
-            "0.0161293, 0.0331181, 0.0497494, 0.0828379, 0.127558, 0.20182, 0.233112, 0.26453, 0.296078, 0.327756, 0.540696, 0.896813", \
-            "0.0163179, 0.0333289, 0.0498269, 0.0828144, 0.127479, 0.201726, 0.233036, 0.264473, 0.296038, 0.327721, 0.540698, 0.896812", \
-            "0.0177565, 0.034007, 0.0501388, 0.0828334, 0.127387, 0.201651, 0.232949, 0.264389, 0.295982, 0.327689, 0.540698, 0.89681", \
-            "0.0191911, 0.035547, 0.0511266, 0.0831579, 0.127387, 0.201547, 0.232857, 0.26433, 0.295932, 0.327647, 0.540695, 0.89681", \
-            "0.0222134, 0.0383465, 0.0536431, 0.0845686, 0.127977, 0.201527, 0.232753, 0.264205, 0.295835, 0.327582, 0.540691, 0.89681", \
-            "0.0247472, 0.0410931, 0.0560553, 0.0862012, 0.128797, 0.201819, 0.232947, 0.264321, 0.295898, 0.327607, 0.540688, 0.89681", \
-            "0.0271798, 0.0438593, 0.0584689, 0.0876636, 0.129645, 0.202083, 0.233152, 0.2645, 0.296049, 0.327743, 0.540693, 0.896811", \
-            "0.029431, 0.0464063, 0.0608116, 0.0891084, 0.130302, 0.20233, 0.233321, 0.264635, 0.296169, 0.327864, 0.540818, 0.896812", \
-            "0.031438, 0.0489079, 0.0630977, 0.090484, 0.130923, 0.202516, 0.233455, 0.264747, 0.296277, 0.327969, 0.54093, 0.896815", \
-            "0.0334474, 0.051347, 0.0652811, 0.091873, 0.131579, 0.202627, 0.233562, 0.264834, 0.296368, 0.328066, 0.541022, 0.896917", \
-            "0.0395635, 0.0557998, 0.0696263, 0.0945291, 0.132759, 0.202794, 0.233602, 0.264884, 0.296461, 0.328202, 0.541172, 0.897081", \
-            "0.0430235, 0.0599858, 0.0736018, 0.0969755, 0.13386, 0.202935, 0.233649, 0.264886, 0.296455, 0.328205, 0.541297, 0.897212", \
-            "0.0461803, 0.0639592, 0.0773595, 0.0992523, 0.134893, 0.20307, 0.233704, 0.264919, 0.29646, 0.328193, 0.541409, 0.897318", \
-            "0.0491742, 0.0675857, 0.080863, 0.101413, 0.135804, 0.203185, 0.23374, 0.264927, 0.296457, 0.328196, 0.541444, 0.897415", \
-            "0.0545853, 0.0742415, 0.0871009, 0.105208, 0.137411, 0.203345, 0.233789, 0.264946, 0.296473, 0.328207, 0.541442, 0.89757", \
-            "0.0595306, 0.0801537, 0.0926168, 0.108536, 0.138766, 0.203471, 0.233834, 0.264952, 0.296481, 0.328221, 0.541441, 0.897656", \
-            "0.0640051, 0.0855751, 0.0975079, 0.111429, 0.139886, 0.203584, 0.233878, 0.264986, 0.296499, 0.328231, 0.541448, 0.903011", \
-            "0.0681268, 0.090541, 0.101909, 0.113972, 0.140823, 0.203682, 0.233914, 0.27826, 0.308834, 0.339751, 0.549736, 0.903844" );
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0161748, 0.0330937, 0.0497289, 0.0829388, 0.127701, 0.201973, 0.327823, 0.540704, 0.896812", \
+            "0.0161293, 0.0331862, 0.0497915, 0.0829224, 0.127661, 0.201917, 0.327797, 0.540698, 0.896813", \
+            "0.0163179, 0.0333956, 0.0498749, 0.082902, 0.127585, 0.201824, 0.327757, 0.5407, 0.896812", \
+            "0.0177565, 0.034086, 0.0501688, 0.0829158, 0.127488, 0.201745, 0.327725, 0.5407, 0.89681", \
+            "0.0191911, 0.0356232, 0.0511764, 0.0832529, 0.127499, 0.201639, 0.327681, 0.540697, 0.89681", \
+            "0.0222134, 0.038455, 0.0536888, 0.0846833, 0.128084, 0.201621, 0.327614, 0.540693, 0.896809", \
+            "0.0247472, 0.0411725, 0.0561039, 0.0863119, 0.12893, 0.201922, 0.327636, 0.54069, 0.896809", \
+            "0.0271798, 0.0439734, 0.0585443, 0.087807, 0.129794, 0.202202, 0.327772, 0.540692, 0.896812", \
+            "0.029431, 0.0465424, 0.0609065, 0.0892732, 0.130476, 0.202454, 0.327897, 0.540816, 0.896812", \
+            "0.0338643, 0.0490641, 0.0632041, 0.0906885, 0.131117, 0.202653, 0.327992, 0.540928, 0.896816", \
+            "0.0359763, 0.0514834, 0.0653806, 0.0920695, 0.131782, 0.202766, 0.328094, 0.541023, 0.896914", \
+            "0.0398595, 0.0559765, 0.0697779, 0.0947888, 0.133015, 0.202941, 0.328232, 0.541171, 0.897081", \
+            "0.0433934, 0.0602072, 0.0737881, 0.0972937, 0.134163, 0.203096, 0.32823, 0.5413, 0.89721", \
+            "0.0465696, 0.0641355, 0.077602, 0.0996473, 0.135202, 0.203241, 0.328222, 0.541406, 0.897319", \
+            "0.049621, 0.0677967, 0.0811544, 0.101838, 0.136157, 0.20335, 0.328227, 0.541447, 0.897414", \
+            "0.055096, 0.0744904, 0.0875152, 0.105737, 0.137855, 0.203537, 0.328225, 0.54144, 0.89757", \
+            "0.0600567, 0.0804616, 0.0930974, 0.109132, 0.139261, 0.203662, 0.328239, 0.541443, 0.897652", \
+            "0.064592, 0.0858856, 0.0980894, 0.112093, 0.140411, 0.203793, 0.328246, 0.541447, 0.897641", \
+            "0.0687586, 0.0908967, 0.102552, 0.114731, 0.141433, 0.20386, 0.328262, 0.549736, 0.903844" );
         }
       }
       internal_power () {
@@ -444,28 +444,28 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0153938, 0.015697, 0.0158257, 0.0159108, 0.0159747, 0.016021, 0.016053, 0.016071", \
-            "0.0151743, 0.0154779, 0.0156066, 0.0156913, 0.0157561, 0.0158023, 0.0158344, 0.0158515", \
-            "0.0151469, 0.0154487, 0.0155772, 0.0156624, 0.0157262, 0.015772, 0.0158054, 0.0158228", \
-            "0.0151554, 0.015455, 0.0155836, 0.0156688, 0.0157327, 0.0157789, 0.0158125, 0.0158302", \
-            "0.0151811, 0.0154844, 0.0156129, 0.0156981, 0.0157619, 0.0158086, 0.0158412, 0.0158604", \
-            "0.0154175, 0.0157168, 0.0158451, 0.0159302, 0.0159942, 0.0160404, 0.0160748, 0.0160942", \
-            "0.0160985, 0.0163918, 0.0165197, 0.0166048, 0.0166688, 0.0167155, 0.0167506, 0.0167727", \
-            "0.0168802, 0.0171737, 0.0173006, 0.0173858, 0.0174505, 0.0174975, 0.017532, 0.0175573", \
-            "0.0177204, 0.0180121, 0.0181382, 0.0182234, 0.0182886, 0.018336, 0.0183722, 0.0183978", \
-            "0.0195038, 0.0197876, 0.0199127, 0.0199983, 0.0200645, 0.0201131, 0.0201497, 0.0201774", \
-            "0.0213638, 0.0216408, 0.0217649, 0.021851, 0.0219182, 0.0219686, 0.0220055, 0.0220341" );
+          values ( "0.0154168, 0.0157201, 0.0158487, 0.0159338, 0.0159977, 0.016045, 0.0160782, 0.0160962", \
+            "0.015182, 0.0154856, 0.0156143, 0.015699, 0.0157633, 0.0158095, 0.0158428, 0.0158599", \
+            "0.0151513, 0.0154531, 0.0155816, 0.015667, 0.0157308, 0.0157768, 0.0158102, 0.0158276", \
+            "0.0151589, 0.0154584, 0.0155868, 0.0156722, 0.0157361, 0.0157825, 0.0158161, 0.0158338", \
+            "0.0151834, 0.0154868, 0.0156154, 0.0157006, 0.0157644, 0.015811, 0.0158436, 0.0158628", \
+            "0.015419, 0.0157181, 0.0158464, 0.0159315, 0.0159955, 0.0160416, 0.016076, 0.0160954", \
+            "0.0160956, 0.0163924, 0.0165202, 0.0166053, 0.0166693, 0.0167167, 0.0167506, 0.0167727", \
+            "0.0168787, 0.0171752, 0.0173019, 0.0173871, 0.0174518, 0.0174987, 0.0175344, 0.0175585", \
+            "0.0177218, 0.018013, 0.0181394, 0.0182245, 0.0182896, 0.0183372, 0.0183734, 0.018399", \
+            "0.0195018, 0.0197872, 0.0199123, 0.019998, 0.020064, 0.0201131, 0.0201485, 0.0201774", \
+            "0.0213611, 0.0216414, 0.0217655, 0.0218515, 0.0219187, 0.0219686, 0.0220055, 0.0220341" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0194105, 0.0199435, 0.0200068, 0.0200536, 0.0200895, 0.0201206, 0.0201498", \
-            "0.0191826, 0.0197189, 0.0197822, 0.0198282, 0.0198642, 0.0198953, 0.0199244", \
-            "0.0192285, 0.0197628, 0.0198271, 0.0198735, 0.0199095, 0.0199406, 0.0199699", \
-            "0.0194587, 0.0199905, 0.0200551, 0.0201016, 0.0201378, 0.020169, 0.0201984", \
-            "0.0201246, 0.0206562, 0.0207216, 0.0207686, 0.0208051, 0.0208363, 0.0208656", \
-            "0.0217436, 0.0222728, 0.0223399, 0.0223883, 0.0224255, 0.0224569, 0.0224861", \
-            "0.025395, 0.0259099, 0.0259804, 0.0260313, 0.0260696, 0.0261011, 0.0261299" );
+          values ( "0.0193925, 0.0199255, 0.0199887, 0.0200356, 0.0200707, 0.0201018, 0.0201311", \
+            "0.0191807, 0.0197159, 0.0197791, 0.0198247, 0.019861, 0.0198919, 0.0199212", \
+            "0.0192253, 0.0197607, 0.0198251, 0.0198714, 0.0199074, 0.0199386, 0.0199678", \
+            "0.0194576, 0.0199894, 0.020054, 0.0201005, 0.0201367, 0.0201679, 0.0201972", \
+            "0.0201262, 0.0206532, 0.0207187, 0.0207659, 0.0208024, 0.0208336, 0.020863", \
+            "0.0217511, 0.0222701, 0.0223371, 0.0223852, 0.0224221, 0.0224534, 0.0224826", \
+            "0.0254011, 0.0259068, 0.0259772, 0.0260281, 0.0260663, 0.0260978, 0.0261266" );
         }
       }
       internal_power () {
@@ -473,56 +473,56 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.017614, 0.0179184, 0.0180487, 0.0181341, 0.0181963, 0.0182403, 0.018269, 0.0182568", \
-            "0.0172752, 0.0175788, 0.0177091, 0.0177942, 0.0178566, 0.0179003, 0.0179303, 0.017934", \
-            "0.0171578, 0.0174591, 0.0175891, 0.0176747, 0.0177368, 0.0177811, 0.0178112, 0.0178188", \
-            "0.0171433, 0.0174454, 0.0175749, 0.0176601, 0.0177227, 0.0177663, 0.0177966, 0.0178069", \
-            "0.0171377, 0.0174401, 0.0175695, 0.0176548, 0.0177177, 0.0177624, 0.0177928, 0.0178034", \
-            "0.0172291, 0.017533, 0.0176621, 0.0177476, 0.0178112, 0.0178563, 0.017887, 0.0179008", \
-            "0.0173812, 0.0176739, 0.0178025, 0.0178881, 0.0179518, 0.0179972, 0.0180294, 0.0180415", \
-            "0.0177597, 0.0180556, 0.0181824, 0.0182678, 0.0183327, 0.0183787, 0.0184125, 0.0184295", \
-            "0.0182168, 0.0185071, 0.0186333, 0.0187194, 0.018785, 0.0188333, 0.0188663, 0.0188859", \
-            "0.0192461, 0.0195275, 0.019652, 0.0197389, 0.019807, 0.0198566, 0.0198926, 0.0199143", \
-            "0.0203687, 0.0206422, 0.0207653, 0.0208531, 0.0209228, 0.0209744, 0.0210116, 0.021038", \
-            "0.0227732, 0.0230298, 0.0231507, 0.0232396, 0.0233128, 0.0233695, 0.0234103, 0.0234412", \
-            "0.0252909, 0.025537, 0.0256561, 0.0257459, 0.0258217, 0.0258804, 0.0259255, 0.0259592" );
+          values ( "0.0174241, 0.0177282, 0.0178594, 0.0179445, 0.0180076, 0.0180514, 0.0180835, 0.0181005", \
+            "0.0170872, 0.0173911, 0.0175222, 0.0176081, 0.0176704, 0.0177151, 0.0177461, 0.0177634", \
+            "0.0169685, 0.0172722, 0.0174037, 0.0174889, 0.0175512, 0.0175972, 0.0176283, 0.017646", \
+            "0.016946, 0.0172516, 0.0173818, 0.0174672, 0.0175301, 0.0175754, 0.0176066, 0.0176245", \
+            "0.0169459, 0.0172481, 0.0173783, 0.0174639, 0.0175271, 0.0175727, 0.0176053, 0.0176223", \
+            "0.0170341, 0.0173379, 0.017468, 0.0175538, 0.0176178, 0.0176633, 0.0176973, 0.0177162", \
+            "0.0171817, 0.0174776, 0.0176069, 0.0176928, 0.0177572, 0.0178032, 0.0178375, 0.0178571", \
+            "0.0175665, 0.0178601, 0.0179875, 0.0180736, 0.0181393, 0.0181874, 0.0182221, 0.0182431", \
+            "0.0180218, 0.0183097, 0.0184369, 0.0185239, 0.0185907, 0.01864, 0.0186763, 0.0186997", \
+            "0.0190526, 0.0193313, 0.0194565, 0.0195445, 0.019614, 0.0196651, 0.0197033, 0.0197311", \
+            "0.0201797, 0.0204479, 0.0205718, 0.0206607, 0.0207322, 0.020786, 0.0208271, 0.0208566", \
+            "0.0225872, 0.0228396, 0.0229611, 0.0230516, 0.0231267, 0.0231849, 0.0232291, 0.0232646", \
+            "0.0251104, 0.0253508, 0.0254704, 0.0255619, 0.0256399, 0.0257011, 0.0257495, 0.0257863" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0182297, 0.0187666, 0.018831, 0.0188768, 0.0189117, 0.0189404, 0.0189386", \
-            "0.0179624, 0.0184934, 0.0185577, 0.0186035, 0.0186388, 0.0186676, 0.0186861", \
-            "0.0180361, 0.018575, 0.0186393, 0.0186851, 0.0187202, 0.0187491, 0.0187709", \
-            "0.0183757, 0.0189075, 0.0189716, 0.0190174, 0.0190522, 0.0190809, 0.0191022", \
-            "0.0192588, 0.0197951, 0.0198587, 0.0199038, 0.0199381, 0.0199665, 0.0199895", \
-            "0.0213543, 0.0218901, 0.0219527, 0.0219969, 0.0220303, 0.0220561, 0.0220812", \
-            "0.0259823, 0.026516, 0.0265773, 0.02662, 0.0266517, 0.0266772, 0.026701" );
+          values ( "0.0180292, 0.0185618, 0.018628, 0.0186737, 0.0187115, 0.0187426, 0.0187719", \
+            "0.0177784, 0.018306, 0.0183704, 0.0184169, 0.018454, 0.0184851, 0.0185143", \
+            "0.0178764, 0.0184098, 0.0184742, 0.0185206, 0.0185575, 0.0185886, 0.0186179", \
+            "0.018237, 0.0187757, 0.0188404, 0.0188872, 0.0189236, 0.0189548, 0.0189841", \
+            "0.0191875, 0.019719, 0.019783, 0.019829, 0.019865, 0.0198957, 0.0199247", \
+            "0.021353, 0.0218812, 0.0219443, 0.0219895, 0.0220243, 0.0220543, 0.0220827", \
+            "0.0260464, 0.0265767, 0.0266384, 0.0266819, 0.0267151, 0.0267435, 0.0267705" );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
-          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.0756, 0.0864, 0.0972, 0.108, 0.18, 0.3");
-          values ( "0.00965975, 0.0175316, 0.017657, 0.0177557, 0.0178084, 0.0178461, 0.0178556, 0.0178634, 0.0178699, 0.0178753, 0.0179006, 0.0179255", \
-            "0.00948369, 0.0172369, 0.0173638, 0.0174814, 0.0175482, 0.0175964, 0.0176097, 0.0176205, 0.0176278, 0.0176347, 0.017665, 0.0176918", \
-            "0.00941365, 0.0170202, 0.0171472, 0.0172776, 0.0173601, 0.0174227, 0.0174388, 0.0174516, 0.0174618, 0.0174705, 0.0175077, 0.0175389", \
-            "0.00941772, 0.0168798, 0.017002, 0.0171364, 0.0172282, 0.0173005, 0.0173189, 0.0173335, 0.0173456, 0.0173559, 0.0173987, 0.0174336", \
-            "0.00947319, 0.0167954, 0.0169115, 0.0170465, 0.0171433, 0.0172224, 0.0172429, 0.0172592, 0.0172727, 0.0172841, 0.0173317, 0.0173698", \
-            "0.00960924, 0.0167376, 0.016839, 0.0169705, 0.0170723, 0.0171602, 0.0171835, 0.0172023, 0.0172179, 0.0172311, 0.017286, 0.0173298", \
-            "0.00979476, 0.0167795, 0.0168706, 0.0169947, 0.0170975, 0.0171903, 0.0172156, 0.017236, 0.0172531, 0.0172676, 0.0173283, 0.0173758", \
-            "0.00999995, 0.0168788, 0.0169583, 0.0170752, 0.0171767, 0.0172722, 0.0172986, 0.0173203, 0.0173385, 0.0173539, 0.017419, 0.0174702", \
-            "0.0102248, 0.0170154, 0.0170845, 0.0171934, 0.0172929, 0.0173895, 0.0174167, 0.0174392, 0.0174581, 0.0174744, 0.0175431, 0.0175975", \
-            "0.0104644, 0.0171777, 0.0172368, 0.0173378, 0.0174343, 0.0175312, 0.0175589, 0.017582, 0.0176016, 0.0176184, 0.0176899, 0.0177472", \
-            "0.0107129, 0.0173583, 0.0174079, 0.0175009, 0.0175941, 0.0176904, 0.0177184, 0.0177419, 0.0177618, 0.017779, 0.0178531, 0.0179127", \
-            "0.0178134, 0.0177551, 0.017787, 0.0178644, 0.0179501, 0.0180439, 0.0180721, 0.0180959, 0.0181164, 0.018134, 0.0182116, 0.018275", \
-            "0.0182873, 0.0181818, 0.0181971, 0.0182595, 0.0183372, 0.0184272, 0.018455, 0.0184789, 0.0184995, 0.0185174, 0.0185971, 0.0186635", \
-            "0.0187773, 0.0186261, 0.0186255, 0.0186733, 0.0187426, 0.0188282, 0.0188553, 0.0188789, 0.0188992, 0.0189173, 0.0189984, 0.019067", \
-            "0.0192756, 0.0190807, 0.0190649, 0.0190983, 0.0191594, 0.01924, 0.0192664, 0.0192893, 0.0193095, 0.0193274, 0.01941, 0.0194793", \
-            "0.0202865, 0.0200066, 0.0199616, 0.0199674, 0.0200117, 0.0200813, 0.0201055, 0.0201271, 0.0201464, 0.0201637, 0.0202448, 0.0203174", \
-            "0.0213027, 0.0209419, 0.0208688, 0.0208483, 0.0208757, 0.0209337, 0.0209556, 0.0209754, 0.0209933, 0.0210097, 0.021089, 0.0211626", \
-            "0.0223173, 0.0218791, 0.0217787, 0.0217327, 0.0217436, 0.0217896, 0.0218087, 0.0218266, 0.0218432, 0.0218585, 0.0219349, 0.0162679", \
-            "0.0233268, 0.0228146, 0.0226875, 0.0226167, 0.0226115, 0.0226454, 0.0226616, 0.0171544, 0.017172, 0.0171882, 0.0172691, 0.0173453" );
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.00964016, 0.0176163, 0.0177404, 0.0178366, 0.0178873, 0.0179201, 0.0179439, 0.0179611, 0.0179748", \
+            "0.00947735, 0.0173323, 0.0174593, 0.0175736, 0.0176394, 0.0176841, 0.0177156, 0.0177379, 0.0177546", \
+            "0.00941069, 0.0171178, 0.0172442, 0.0173721, 0.0174524, 0.0175115, 0.017553, 0.0175823, 0.0176036", \
+            "0.00941472, 0.0169776, 0.017099, 0.0172318, 0.0173209, 0.0173894, 0.0174391, 0.0174741, 0.0174992", \
+            "0.00947115, 0.0168951, 0.0170102, 0.0171435, 0.0172378, 0.0173131, 0.0173692, 0.0174088, 0.017437", \
+            "0.00960796, 0.0168374, 0.016938, 0.0170679, 0.0171671, 0.0172512, 0.0173165, 0.0173636, 0.0173973", \
+            "0.00979358, 0.016878, 0.0169681, 0.0170905, 0.0171909, 0.01728, 0.0173516, 0.0174046, 0.0174426", \
+            "0.00999905, 0.0169775, 0.017056, 0.0171712, 0.0172703, 0.017362, 0.0174382, 0.0174959, 0.0175374", \
+            "0.010224, 0.0171137, 0.0171819, 0.0172891, 0.0173861, 0.0174791, 0.0175585, 0.0176198, 0.0176646", \
+            "0.0172603, 0.0172758, 0.0173341, 0.0174333, 0.0175274, 0.0176204, 0.0177022, 0.0177666, 0.0178141", \
+            "0.0174655, 0.0174562, 0.0175049, 0.0175961, 0.0176869, 0.0177795, 0.0178629, 0.0179297, 0.0179794", \
+            "0.0179108, 0.0178526, 0.0178836, 0.0179591, 0.0180423, 0.0181326, 0.0182176, 0.0182879, 0.0183416", \
+            "0.0183848, 0.0182794, 0.0182936, 0.0183541, 0.0184293, 0.0185158, 0.0186009, 0.0186737, 0.0187304", \
+            "0.0188752, 0.0187237, 0.0187221, 0.0187678, 0.0188346, 0.0189167, 0.0190008, 0.019075, 0.019134", \
+            "0.0193742, 0.0191788, 0.0191617, 0.019193, 0.0192515, 0.0193286, 0.019411, 0.0194859, 0.0195467", \
+            "0.020386, 0.0201055, 0.0200591, 0.0200626, 0.0201042, 0.0201704, 0.0202479, 0.0203226, 0.0203857", \
+            "0.0214038, 0.0210419, 0.0209671, 0.020944, 0.0209688, 0.0210233, 0.0210944, 0.0211675, 0.0212318", \
+            "0.0224199, 0.0219803, 0.0218779, 0.021829, 0.0218372, 0.0218796, 0.0219438, 0.0220141, 0.0220788", \
+            "0.0234307, 0.0229169, 0.0227877, 0.0227137, 0.0227056, 0.0227359, 0.0227924, 0.017269, 0.0173451" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_25C at commit 0aeac8a, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_inv_1 --corner typ_1p20V_25C at commit 54414de, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -90,9 +90,9 @@ library (sg13g2_haste_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00372573;
-      rise_capacitance : 0.003714;
-      fall_capacitance : 0.00373745;
+      capacitance : 0.00369765;
+      rise_capacitance : 0.00368321;
+      fall_capacitance : 0.0037121;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -227,60 +227,60 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
-          values ( "0.0042219, 0.00452608, 0.00462616, 0.00470438, 0.00472934, 0.00474541, 0.0047616, 0.00477191, 0.00478184, 0.00478898, 0.00479468, 0.0047987, 0.00479945, 0.00479565", \
-            "0.00420348, 0.00439876, 0.00451419, 0.00462602, 0.00466634, 0.00469321, 0.004722, 0.00474046, 0.00476024, 0.00477218, 0.00478509, 0.00479152, 0.0047959, 0.00479572", \
-            "0.00422527, 0.00433972, 0.00444651, 0.00456806, 0.00461653, 0.00465037, 0.00468792, 0.00471274, 0.00473984, 0.00475658, 0.00477429, 0.00478433, 0.00479235, 0.00479343", \
-            "0.00423244, 0.00431668, 0.00440547, 0.00452318, 0.00457489, 0.00461245, 0.00465563, 0.00468502, 0.00471704, 0.00473858, 0.0047611, 0.00477355, 0.0047852, 0.00478872", \
-            "0.00426806, 0.00431259, 0.00438195, 0.00449042, 0.00454213, 0.00458124, 0.00462791, 0.00466042, 0.00469663, 0.00472178, 0.0047467, 0.00476277, 0.00477685, 0.00478281", \
-            "0.00430936, 0.00432399, 0.00437211, 0.00446798, 0.00451777, 0.00455676, 0.00460487, 0.0046393, 0.00467863, 0.00470618, 0.00473471, 0.00475318, 0.0047697, 0.00477688", \
-            "0.00435601, 0.00434391, 0.00437223, 0.0044537, 0.00450001, 0.0045378, 0.00458579, 0.00462118, 0.00466303, 0.00469178, 0.00472271, 0.0047424, 0.00476254, 0.00477099", \
-            "0.00440845, 0.00436683, 0.00438315, 0.00444685, 0.00448825, 0.00452376, 0.00457043, 0.00460594, 0.00464863, 0.00467858, 0.00471192, 0.00473402, 0.00475419, 0.00476387", \
-            "0.0044627, 0.00439443, 0.0043973, 0.00444517, 0.00448153, 0.00451416, 0.00455879, 0.00459381, 0.00463663, 0.00466778, 0.00470232, 0.00472563, 0.00474824, 0.00475916", \
-            "0.0045803, 0.00446067, 0.00444002, 0.00445621, 0.00448104, 0.00450648, 0.00454486, 0.00457701, 0.00461863, 0.00464978, 0.00468673, 0.00471126, 0.00473633, 0.00474973", \
-            "0.00470457, 0.00453914, 0.00449474, 0.00448117, 0.004494, 0.00451139, 0.00454162, 0.00456933, 0.00460782, 0.00463778, 0.00467474, 0.00470049, 0.00472681, 0.00474028", \
-            "0.00483532, 0.00462662, 0.00455845, 0.00451872, 0.00451884, 0.00452735, 0.00454798, 0.00457004, 0.00460302, 0.00463178, 0.00466635, 0.00469212, 0.0047185, 0.00473446", \
-            "0.00497009, 0.00472094, 0.00463033, 0.00456444, 0.00455219, 0.00455171, 0.00456213, 0.00457772, 0.00460542, 0.00462937, 0.00466275, 0.00468615, 0.00471378, 0.00472862", \
-            "0.00525124, 0.00492601, 0.00479317, 0.00467639, 0.00464027, 0.00462154, 0.00461037, 0.0046112, 0.00462341, 0.00463897, 0.00466397, 0.0046838, 0.00470915, 0.00472413", \
-            "0.00554341, 0.0051474, 0.0049752, 0.00480947, 0.00475066, 0.00471369, 0.0046802, 0.00466519, 0.00465941, 0.00466417, 0.00467718, 0.00469225, 0.0047117, 0.00472443", \
-            "0.00584375, 0.0053814, 0.00517175, 0.00495862, 0.00487737, 0.00482325, 0.00476744, 0.00473598, 0.004711, 0.00470256, 0.00470239, 0.00471029, 0.00472264, 0.00473191", \
-            "0.00615044, 0.00562571, 0.00537995, 0.0051211, 0.00501837, 0.00494684, 0.00486883, 0.00482046, 0.00477459, 0.00475296, 0.0047384, 0.00473673, 0.00473958, 0.00474419", \
-            "0.00677753, 0.00613762, 0.00582321, 0.00547748, 0.00533228, 0.00522715, 0.00510546, 0.00502348, 0.00493658, 0.00488375, 0.00483681, 0.0048124, 0.00479384, 0.00478431", \
-            "0.00741855, 0.00667497, 0.0062954, 0.00586639, 0.00568062, 0.00554262, 0.0053782, 0.00526275, 0.00513337, 0.00504934, 0.00496522, 0.00491566, 0.00487086, 0.00484478", \
-            "0.00806976, 0.00723176, 0.00679039, 0.00628122, 0.00605597, 0.00588616, 0.00567951, 0.00553106, 0.00535896, 0.00524253, 0.00511883, 0.00504291, 0.00496827, 0.00492322", \
-            "0.00872864, 0.00780414, 0.00730362, 0.00671705, 0.00645352, 0.00625251, 0.0060047, 0.00582337, 0.00560855, 0.00545972, 0.00529643, 0.00519175, 0.00508365, 0.00501722", \
-            "0.0100634, 0.00898504, 0.00837459, 0.00763934, 0.00730214, 0.00704089, 0.00671268, 0.0064669, 0.00616772, 0.0059541, 0.00570803, 0.00554341, 0.00536475, 0.00525073", \
-            "0.0114144, 0.0102025, 0.00949177, 0.00861564, 0.00820751, 0.0078883, 0.00748221, 0.0071738, 0.0067905, 0.00651208, 0.00618322, 0.00595625, 0.00570219, 0.00553452", \
-            "0.0127769, 0.0114471, 0.0106445, 0.00963465, 0.00915813, 0.00878264, 0.00830095, 0.00793121, 0.00746607, 0.00712285, 0.00671, 0.00641947, 0.00608757, 0.00586381", \
-            "0.014148, 0.0127126, 0.0118255, 0.0106887, 0.0101459, 0.00971585, 0.00916036, 0.00873087, 0.00818485, 0.00777803, 0.00728238, 0.00692708, 0.00651492, 0.00623262" );
+          values ( "0.00420459, 0.00451024, 0.00461056, 0.00468902, 0.0047141, 0.00473017, 0.00474636, 0.00475667, 0.00476744, 0.00477338, 0.00478028, 0.0047831, 0.00478385, 0.00478125", \
+            "0.00419488, 0.00439108, 0.00450639, 0.00461858, 0.0046589, 0.00468565, 0.00471468, 0.00473302, 0.00475304, 0.00476498, 0.00477669, 0.00478432, 0.0047887, 0.00478734", \
+            "0.00421964, 0.00433456, 0.00444147, 0.00456302, 0.00461161, 0.00464545, 0.004683, 0.00470782, 0.00473504, 0.00475178, 0.00476949, 0.00477953, 0.00478755, 0.00478863", \
+            "0.00422813, 0.00431284, 0.00440163, 0.00451934, 0.00457105, 0.00460861, 0.00465191, 0.0046813, 0.00471344, 0.00473498, 0.0047563, 0.00476995, 0.0047816, 0.00478512", \
+            "0.00426476, 0.00430959, 0.00437895, 0.00448742, 0.00453925, 0.00457836, 0.00462503, 0.00465754, 0.00469423, 0.00471818, 0.0047443, 0.00476037, 0.00477445, 0.00477921", \
+            "0.00430661, 0.00432147, 0.00436971, 0.00446558, 0.00451537, 0.00455436, 0.00460247, 0.0046369, 0.00467623, 0.00470378, 0.00473231, 0.00475078, 0.0047673, 0.0047745", \
+            "0.00435342, 0.00434151, 0.00436995, 0.00445142, 0.00449773, 0.0045354, 0.00458351, 0.0046189, 0.00466063, 0.00468938, 0.00472031, 0.0047412, 0.00476014, 0.00476859", \
+            "0.00440641, 0.00436503, 0.00438123, 0.00444505, 0.00448645, 0.00452196, 0.00456863, 0.00460414, 0.00464743, 0.00467738, 0.00471072, 0.00473162, 0.00475299, 0.00476267", \
+            "0.00446087, 0.00439275, 0.00439574, 0.00444361, 0.00447997, 0.0045126, 0.00455723, 0.00459213, 0.00463543, 0.00466658, 0.00470112, 0.00472323, 0.00474704, 0.00475796", \
+            "0.00457875, 0.00445923, 0.0044387, 0.00445477, 0.00447972, 0.00450516, 0.00454354, 0.00457569, 0.00461743, 0.00464858, 0.00468553, 0.00471006, 0.00473513, 0.00474733", \
+            "0.00470342, 0.00453806, 0.00449366, 0.00448021, 0.00449292, 0.00451043, 0.00454054, 0.00456825, 0.00460662, 0.00463658, 0.00467354, 0.00469929, 0.00472561, 0.00474028", \
+            "0.0048342, 0.00462566, 0.00455749, 0.00451776, 0.00451788, 0.00452639, 0.00454702, 0.00456908, 0.00460302, 0.00463058, 0.00466515, 0.00469092, 0.0047185, 0.00473326", \
+            "0.00496904, 0.00471998, 0.00462937, 0.00456348, 0.00455123, 0.00455075, 0.00456117, 0.00457676, 0.00460422, 0.00462817, 0.00466155, 0.00468495, 0.00471258, 0.00472862", \
+            "0.00525044, 0.00492517, 0.00479245, 0.00467567, 0.00463955, 0.00462082, 0.00460965, 0.00461048, 0.00462221, 0.00463777, 0.00466277, 0.0046838, 0.00470795, 0.00472293", \
+            "0.00554271, 0.0051468, 0.0049746, 0.00480863, 0.00474994, 0.00471321, 0.00467972, 0.00466471, 0.00465821, 0.00466297, 0.00467718, 0.00469105, 0.0047105, 0.00472443", \
+            "0.00584315, 0.00538092, 0.00517115, 0.00495814, 0.00487713, 0.00482277, 0.00476684, 0.00473538, 0.0047098, 0.00470136, 0.00470239, 0.00470909, 0.00472144, 0.00473071", \
+            "0.00614994, 0.00562511, 0.00537935, 0.00512074, 0.00501777, 0.00494636, 0.00486847, 0.0048201, 0.00477459, 0.00475176, 0.0047384, 0.00473553, 0.00473958, 0.00474299", \
+            "0.00677711, 0.00613738, 0.00582285, 0.005477, 0.00533192, 0.00522667, 0.00510522, 0.00502312, 0.00493658, 0.00488375, 0.00483561, 0.0048112, 0.00479264, 0.00478431", \
+            "0.00741819, 0.00667461, 0.00629516, 0.00586615, 0.00568026, 0.00554238, 0.00537796, 0.00526251, 0.00513217, 0.00504934, 0.00496402, 0.00491566, 0.00486966, 0.00484477", \
+            "0.00806944, 0.0072314, 0.00679003, 0.00628098, 0.00605573, 0.0058858, 0.00567927, 0.00553082, 0.00535776, 0.00524253, 0.00511883, 0.00504291, 0.00496707, 0.00492322", \
+            "0.00872838, 0.00780378, 0.0073035, 0.00671681, 0.00645328, 0.00625227, 0.00600446, 0.00582313, 0.00560855, 0.00545972, 0.00529643, 0.00519175, 0.00508365, 0.00501722", \
+            "0.0100632, 0.0089848, 0.00837447, 0.00763922, 0.0073019, 0.00704077, 0.00671244, 0.00646678, 0.00616652, 0.0059541, 0.00570803, 0.00554341, 0.00536475, 0.00525073", \
+            "0.0114142, 0.0102024, 0.00949165, 0.00861552, 0.00820739, 0.00788806, 0.00748209, 0.00717356, 0.0067905, 0.00651208, 0.00618322, 0.00595625, 0.00570219, 0.00553452", \
+            "0.0127768, 0.011447, 0.0106443, 0.00963453, 0.00915801, 0.00878252, 0.00830083, 0.00793109, 0.00746607, 0.00712285, 0.00671, 0.00641947, 0.00608757, 0.00586381", \
+            "0.0141478, 0.0127125, 0.0118254, 0.0106887, 0.0101458, 0.00971573, 0.00916024, 0.00873063, 0.00818485, 0.00777803, 0.00728118, 0.00692708, 0.00651492, 0.00623262" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966, 0.11595, 0.1353, 0.15465, 0.174, 0.21285, 0.2517, 0.29055, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.0312, 0.039, 0.0519, 0.0648, 0.0864, 0.108, 0.144, 0.18, 0.24, 0.3");
-          values ( "-0.00126313, -0.000942462, -0.000847536, -0.000777946, -0.000756491, -0.000743194, -0.000729336, -0.000720857, -0.000712169, -0.000706879, -0.000701532, -0.000698297, -0.000695041, -0.000693077", \
-            "-0.00134347, -0.0010836, -0.000959636, -0.000851279, -0.00081463, -0.000790922, -0.000765835, -0.000750048, -0.000733599, -0.00072344, -0.000713063, -0.000706733, -0.000700323, -0.000696467", \
-            "-0.00137536, -0.00117037, -0.00104356, -0.00091611, -0.000869378, -0.000838117, -0.000804267, -0.000782484, -0.000759454, -0.000745042, -0.000730183, -0.000721043, -0.000711733, -0.000706061", \
-            "-0.00136991, -0.00121546, -0.00109798, -0.000964571, -0.000911863, -0.000875485, -0.000835131, -0.000808631, -0.000780128, -0.000762071, -0.000743261, -0.000731601, -0.000719649, -0.000712351", \
-            "-0.00134529, -0.00123668, -0.00113437, -0.00100306, -0.000947342, -0.000907695, -0.000862689, -0.000832501, -0.000799525, -0.000778365, -0.000756102, -0.000742189, -0.000727853, -0.000719031", \
-            "-0.00130885, -0.0012418, -0.00115644, -0.00103219, -0.000975735, -0.000934366, -0.00088626, -0.000853343, -0.000816826, -0.000793089, -0.000767865, -0.000751973, -0.000735483, -0.000725294", \
-            "-0.00126829, -0.00123612, -0.00116756, -0.00105355, -0.000998073, -0.000956187, -0.00090628, -0.000871448, -0.000832178, -0.000806316, -0.000778557, -0.000760926, -0.000742518, -0.000731086", \
-            "-0.00122011, -0.00122247, -0.00116954, -0.001068, -0.00101479, -0.000973361, -0.00092275, -0.000886726, -0.000845416, -0.000817851, -0.00078796, -0.000768815, -0.000748713, -0.000736158", \
-            "-0.00117, -0.00120238, -0.00116508, -0.00107716, -0.00102718, -0.000986987, -0.000936643, -0.00090002, -0.00085734, -0.000828467, -0.000796829, -0.000776394, -0.000754781, -0.000741221", \
-            "-0.00105986, -0.00114773, -0.00114008, -0.00108113, -0.00103972, -0.00100387, -0.000956297, -0.000920096, -0.000876374, -0.000845939, -0.000811849, -0.000789437, -0.000765422, -0.000750186", \
-            "-0.000941054, -0.00107881, -0.00109864, -0.00106928, -0.00103818, -0.00100837, -0.000965922, -0.000931872, -0.000889081, -0.000858352, -0.000823101, -0.000799485, -0.000773811, -0.000757339", \
-            "-0.000815135, -0.00099974, -0.0010453, -0.00104518, -0.00102539, -0.00100275, -0.000967151, -0.000936614, -0.000896385, -0.000866449, -0.000831184, -0.000807065, -0.000780434, -0.000763139", \
-            "-0.000684022, -0.000912513, -0.00098228, -0.00101084, -0.00100282, -0.000988113, -0.000960591, -0.000934649, -0.000898331, -0.000870123, -0.000835862, -0.00081188, -0.000784941, -0.000767211", \
-            "-0.000408931, -0.000719595, -0.000834706, -0.000918506, -0.000934527, -0.000936926, -0.000928121, -0.000913735, -0.000888463, -0.000866068, -0.000836473, -0.000814481, -0.000788709, -0.000771197", \
-            "-0.000121684, -0.000508289, -0.000665786, -0.000801998, -0.000841971, -0.000862201, -0.00087408, -0.000873416, -0.000862367, -0.000848277, -0.000826305, -0.00080829, -0.000785812, -0.000769847", \
-            "0.000174689, -0.000282741, -0.000480547, -0.000666934, -0.00073041, -0.000768599, -0.000802149, -0.000816533, -0.00082195, -0.000818062, -0.000806106, -0.00079375, -0.000776436, -0.000763217", \
-            "0.000477999, -4.59017e-05, -0.000282432, -0.000517193, -0.000603608, -0.000659674, -0.000715341, -0.000745609, -0.00076906, -0.00077683, -0.000776832, -0.000771569, -0.000761057, -0.000751666", \
-            "0.00109973, 0.000454134, 0.000143878, -0.000183413, -0.000314198, -0.000405341, -0.000505476, -0.000568753, -0.000631242, -0.000665409, -0.00069378, -0.000706182, -0.000713425, -0.000714517", \
-            "0.00173664, 0.000981833, 0.000601917, 0.000186142, 1.26452e-05, -0.000112632, -0.000256875, -0.000353814, -0.000457591, -0.000520877, -0.000581945, -0.000615626, -0.000645178, -0.000660012", \
-            "0.00238455, 0.00153076, 0.0010848, 0.00058364, 0.000368729, 0.000210178, 2.24766e-05, -0.000108187, -0.000254316, -0.000348357, -0.000445082, -0.000502737, -0.000558229, -0.000589508", \
-            "0.00304075, 0.0020965, 0.00158787, 0.00100392, 0.000748639, 0.00055755, 0.000327088, 0.000162886, -2.60405e-05, -0.000151816, -0.000286236, -0.000369895, -0.000454209, -0.00050419", \
-            "0.00437134, 0.00326671, 0.00264199, 0.00189941, 0.00156588, 0.00131152, 0.000997456, 0.000767068, 0.000492378, 0.000301655, 8.80369e-05, -5.18695e-05, -0.000200373, -0.000293174", \
-            "0.00571934, 0.00447561, 0.00374575, 0.0028532, 0.00244419, 0.0021285, 0.00173302, 0.00143773, 0.00107788, 0.000821489, 0.000525866, 0.00032606, 0.000107153, -3.40017e-05", \
-            "0.00707965, 0.00571314, 0.0048875, 0.00385325, 0.0033712, 0.00299579, 0.00252077, 0.00216176, 0.0017177, 0.00139565, 0.0010167, 0.000754822, 0.000461333, 0.000267779", \
-            "0.00844909, 0.00697271, 0.0060592, 0.00489108, 0.0043384, 0.00390476, 0.00335179, 0.00293011, 0.00240287, 0.00201546, 0.00155268, 0.00122745, 0.000856542, 0.000607594" );
+          values ( "-0.00123868, -0.000920428, -0.000825987, -0.000756726, -0.000735356, -0.000722116, -0.000708317, -0.000699873, -0.000691221, -0.000685937, -0.00068059, -0.000677355, -0.000674106, -0.000672151", \
+            "-0.00133153, -0.00107285, -0.00094907, -0.000840988, -0.000804316, -0.000780586, -0.000755608, -0.000739784, -0.000723379, -0.000713234, -0.000702879, -0.000696559, -0.000690159, -0.000686278", \
+            "-0.00136746, -0.00116327, -0.00103661, -0.000909261, -0.000862558, -0.000831315, -0.000797484, -0.000775725, -0.000752689, -0.000738287, -0.000723434, -0.000714299, -0.000704992, -0.000699323", \
+            "-0.00136394, -0.00121014, -0.00109276, -0.000959402, -0.000906688, -0.000870322, -0.000829999, -0.000803507, -0.00077501, -0.000756963, -0.000738162, -0.000726507, -0.000714559, -0.000707261", \
+            "-0.00134065, -0.00123245, -0.00113023, -0.000999002, -0.000943302, -0.000903669, -0.000858676, -0.000828488, -0.000795528, -0.000774373, -0.000752115, -0.000738205, -0.00072386, -0.000715041", \
+            "-0.00130497, -0.00123829, -0.001153, -0.0010288, -0.000972373, -0.000931014, -0.000882919, -0.000850009, -0.000813498, -0.000789764, -0.000764546, -0.000748656, -0.000732168, -0.000721981", \
+            "-0.00126482, -0.001233, -0.00116451, -0.00105053, -0.000995063, -0.000953181, -0.00090328, -0.000868451, -0.000829185, -0.000803326, -0.000775569, -0.000757939, -0.000739532, -0.000728086", \
+            "-0.0012172, -0.00121984, -0.00116698, -0.00106547, -0.00101228, -0.000970853, -0.000920249, -0.000884229, -0.000842924, -0.000815364, -0.000785477, -0.000766335, -0.000746222, -0.000733668", \
+            "-0.00116742, -0.00120006, -0.0011628, -0.00107491, -0.00102494, -0.000984755, -0.000934418, -0.000897799, -0.000855123, -0.000826254, -0.00079462, -0.000774186, -0.000752575, -0.000739016", \
+            "-0.00105772, -0.00114578, -0.00113819, -0.00107927, -0.00103788, -0.00100203, -0.000954451, -0.000918254, -0.000874535, -0.000844105, -0.000810017, -0.000787606, -0.000763587, -0.000748357", \
+            "-0.000939327, -0.00107721, -0.00109708, -0.00106777, -0.00103667, -0.00100687, -0.00096443, -0.000930379, -0.000887594, -0.000856867, -0.00082162, -0.000798006, -0.000772332, -0.000755861", \
+            "-0.000813574, -0.000998335, -0.00104392, -0.00104383, -0.00102403, -0.00100141, -0.000965805, -0.000935276, -0.000895047, -0.000865112, -0.000829848, -0.000805731, -0.0007791, -0.000761806", \
+            "-0.000682621, -0.000911248, -0.000981041, -0.00100962, -0.00100161, -0.000986898, -0.000959379, -0.000933437, -0.00089712, -0.000868913, -0.000834652, -0.000810671, -0.000783732, -0.000766005", \
+            "-0.000407811, -0.000718587, -0.000833719, -0.000917533, -0.000933566, -0.000935965, -0.000927162, -0.00091278, -0.000887509, -0.000865115, -0.000835521, -0.000813529, -0.000787759, -0.000770246", \
+            "-0.000120678, -0.000507358, -0.000664875, -0.00080112, -0.000841098, -0.000861319, -0.000873202, -0.000872535, -0.00086149, -0.0008474, -0.000825429, -0.000807415, -0.00078494, -0.000768973", \
+            "0.000175514, -0.000282015, -0.000479834, -0.000666219, -0.000729691, -0.00076789, -0.000801442, -0.000815833, -0.000821248, -0.000817361, -0.000805405, -0.000793049, -0.000775734, -0.000762515", \
+            "0.000478743, -4.52337e-05, -0.000281784, -0.000516545, -0.000602966, -0.000659033, -0.0007147, -0.000744969, -0.000768422, -0.000776193, -0.000776196, -0.000770933, -0.000760417, -0.000751027", \
+            "0.0011003, 0.000454651, 0.000144378, -0.000182909, -0.000313701, -0.000404847, -0.000504982, -0.000568259, -0.000630749, -0.000664916, -0.000693288, -0.00070569, -0.000712933, -0.000714025", \
+            "0.00173715, 0.000982286, 0.000602363, 0.000186592, 1.30927e-05, -0.00011219, -0.000256433, -0.000353376, -0.000457153, -0.00052044, -0.00058151, -0.000615191, -0.000644742, -0.000659576", \
+            "0.00238498, 0.00153116, 0.00108518, 0.000584014, 0.000369102, 0.000210549, 2.2846e-05, -0.000107818, -0.000253948, -0.00034799, -0.000444715, -0.000502368, -0.000557861, -0.000589141", \
+            "0.00304112, 0.00209683, 0.0015882, 0.00100424, 0.000748962, 0.000557871, 0.000327409, 0.000163208, -2.57203e-05, -0.000151496, -0.000285916, -0.000369574, -0.00045389, -0.000503871", \
+            "0.00437166, 0.00326698, 0.00264225, 0.00189967, 0.00156615, 0.00131179, 0.000997716, 0.000767328, 0.000492637, 0.000301914, 8.82957e-05, -5.1611e-05, -0.000200115, -0.000292915", \
+            "0.00571959, 0.00447583, 0.00374598, 0.00285342, 0.0024444, 0.00212871, 0.00173324, 0.00143794, 0.00107809, 0.000821705, 0.000526084, 0.000326276, 0.00010737, -3.37856e-05", \
+            "0.00707986, 0.00571335, 0.00488769, 0.00385344, 0.00337139, 0.00299599, 0.00252097, 0.00216194, 0.00171788, 0.00139583, 0.00101689, 0.000755007, 0.000461519, 0.000267964", \
+            "0.00844928, 0.00697288, 0.00605937, 0.00489124, 0.00433857, 0.00390493, 0.00335195, 0.00293027, 0.00240302, 0.00201563, 0.00155285, 0.00122762, 0.000856706, 0.000607757" );
         }
       }
     }
