@@ -18,24 +18,6 @@ bool contains(const std::vector<std::string> &list, const std::string &item)
     return std::find(list.begin(), list.end(), item) != list.end();
 }
 
-// ports first, then the nets of each device in netlist order
-std::vector<std::string> nets_in_order(const CellNetlist &cell)
-{
-    std::vector<std::string> nets;
-    auto add = [&](const std::string &net) {
-        if (!supply(net) && !contains(nets, net))
-            nets.push_back(net);
-    };
-    for (auto &port : cell.ports)
-        add(port);
-    for (auto &device : cell.devices) {
-        add(device.drain);
-        add(device.gate);
-        add(device.source);
-    }
-    return nets;
-}
-
 std::string describe(const Stimulus &steps)
 {
     std::string text;
@@ -117,7 +99,7 @@ std::vector<std::string> stack_nets(const CellNetlist &cell)
 {
     std::vector<std::string> gates = cell.gate_nets();
     std::vector<std::string> stack;
-    for (auto &net : nets_in_order(cell))
+    for (auto &net : cell.nets())
         if (!contains(cell.ports, net) && !contains(gates, net))
             stack.push_back(net);
     return stack;
@@ -161,7 +143,7 @@ std::map<std::string, std::vector<std::string>> stage_outputs(const CellNetlist 
 std::vector<StorageLoop> storage_loops(const CellNetlist &cell)
 {
     std::map<std::string, std::vector<std::string>> edges = stage_outputs(cell);
-    std::vector<std::string> order = nets_in_order(cell);
+    std::vector<std::string> order = cell.nets();
 
     // strongly connected components (Tarjan)
     std::map<std::string, int> index, low;
@@ -223,7 +205,7 @@ std::vector<StorageLoop> storage_loops(const CellNetlist &cell)
 
 std::map<std::string, int> switch_levels(const CellNetlist &cell, const Stimulus &steps)
 {
-    std::vector<std::string> nets = nets_in_order(cell);
+    std::vector<std::string> nets = cell.nets();
     std::set<std::string> fixed;
     std::map<std::string, int> levels;
     for (auto &net : nets)

@@ -121,6 +121,23 @@ std::pair<double, size_t> largest(const std::vector<double> &candidates)
     return {candidates[best], best};
 }
 
+void take_largest_states(std::vector<ConstraintData> &constraints)
+{
+    for (auto &data : constraints)
+        for (auto &[name, table] : data.tables) {
+            for (size_t i = 0; i < table.values.size(); ++i)
+                for (size_t j = 0; j < table.values[i].size(); ++j) {
+                    std::vector<double> candidates;
+                    for (auto &own : table.state_values)
+                        candidates.push_back(own[i][j]);
+                    auto [value, state] = largest(candidates);
+                    table.values[i][j] = value;
+                    table.state[i][j] = static_cast<int>(state);
+                }
+            table.check();
+        }
+}
+
 namespace {
 
 using TableKey = std::tuple<const ConstraintSpec *, size_t, size_t>;
@@ -317,19 +334,7 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
         run.predicted_brackets += results[k].predicted;
         run.held_brackets += results[k].held;
     }
-    for (auto &data : run.constraints)
-        for (auto &[name, table] : data.tables) {
-            for (size_t i = 0; i < table.values.size(); ++i)
-                for (size_t j = 0; j < table.values[i].size(); ++j) {
-                    std::vector<double> candidates;
-                    for (auto &own : table.state_values)
-                        candidates.push_back(own[i][j]);
-                    auto [value, state] = largest(candidates);
-                    table.values[i][j] = value;
-                    table.state[i][j] = static_cast<int>(state);
-                }
-            table.check();
-        }
+    take_largest_states(run.constraints);
     return run;
 }
 

@@ -75,4 +75,7 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
 // the largest of the candidates and its index; ties keep the first
 std::pair<double, size_t> largest(const std::vector<double> &candidates);
 
+// each table's written values and states from the largest of its states' own values
+void take_largest_states(std::vector<ConstraintData> &constraints);
+
 }

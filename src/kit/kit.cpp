@@ -54,6 +54,23 @@ std::vector<std::string> CellNetlist::gate_nets() const
     return nets;
 }
 
+std::vector<std::string> CellNetlist::nets() const
+{
+    std::vector<std::string> found;
+    auto add = [&](const std::string &net) {
+        if (net != "VDD" && net != "VSS" && std::find(found.begin(), found.end(), net) == found.end())
+            found.push_back(net);
+    };
+    for (auto &port : ports)
+        add(port);
+    for (auto &device : devices) {
+        add(device.drain);
+        add(device.gate);
+        add(device.source);
+    }
+    return found;
+}
+
 const Device &CellNetlist::device(const std::string &device_name) const
 {
     for (auto &device : devices)

@@ -31,6 +31,8 @@ struct CellNetlist {
 
     std::vector<std::string> signal_ports() const;
     std::vector<std::string> gate_nets() const;
+    // every net but the supplies, ports first, then in device order
+    std::vector<std::string> nets() const;
     const Device &device(const std::string &name) const;
 };
 

@@ -93,22 +93,7 @@ std::vector<Combination> combinations(const CellNetlist &cell, const CellStress 
     return result;
 }
 
-std::vector<std::string> probed_nets(const CellNetlist &cell)
-{
-    std::vector<std::string> nets;
-    auto add = [&](const std::string &net) {
-        if (!supply(net) && std::find(nets.begin(), nets.end(), net) == nets.end())
-            nets.push_back(net);
-    };
-    for (auto &port : cell.ports)
-        add(port);
-    for (auto &device : cell.devices) {
-        add(device.drain);
-        add(device.gate);
-        add(device.source);
-    }
-    return nets;
-}
+std::vector<std::string> probed_nets(const CellNetlist &cell) { return cell.nets(); }
 
 Deck state_deck(const std::string &deck_template, const CellNetlist &cell, const CellStress &stress,
                 const Combination &combination, const Corner &corner)

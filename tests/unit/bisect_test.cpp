@@ -316,19 +316,7 @@ CellTables base_tables(const CellSpec &spec, const std::vector<ConstraintJob> &j
                                      .tables.at(constraint_table_name(job.constraint->edges[job.edge]));
         table.state_values.at(job.state).at(job.row).at(job.column) = boundary_ns(spec, job);
     }
-    for (auto &data : base.constraints)
-        for (auto &[name, table] : data.tables) {
-            for (size_t i = 0; i < table.values.size(); ++i)
-                for (size_t j = 0; j < table.values[i].size(); ++j) {
-                    std::vector<double> candidates;
-                    for (auto &own : table.state_values)
-                        candidates.push_back(own[i][j]);
-                    auto [value, state] = largest(candidates);
-                    table.values[i][j] = value;
-                    table.state[i][j] = static_cast<int>(state);
-                }
-            table.check();
-        }
+    take_largest_states(base.constraints);
     return base;
 }
 

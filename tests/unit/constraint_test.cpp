@@ -177,7 +177,10 @@ TEST(ConstraintSpec, GarbledEntriesFail)
     fs::remove(file);
 }
 
-TEST(ConstraintTables, RoundTripAndGarbledFail)
+namespace {
+
+// one 2 by 2 setup table of two states, the written values the larger of the two
+CellTables two_state_tables()
 {
     CellTables tables;
     tables.cell = "c";
@@ -189,6 +192,15 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
                                       {{0, 0}, {0, 1}},
                                       {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
     tables.constraints.push_back(data);
+    return tables;
+}
+
+}
+
+TEST(ConstraintTables, RoundTripAndGarbledFail)
+{
+    CellTables tables = two_state_tables();
+    const ConstraintData &data = tables.constraints.at(0);
     tables.constraint_transients = 7;
     tables.predicted_brackets = 30;
     tables.held_brackets = 26;
@@ -196,9 +208,9 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
     CellTables read = json.get<CellTables>();
     ASSERT_EQ(read.constraints.size(), 1u);
     const ConstraintTable &table = read.constraints[0].tables.at("rise_constraint");
-    EXPECT_EQ(table.values, data.tables["rise_constraint"].values);
+    EXPECT_EQ(table.values, data.tables.at("rise_constraint").values);
     EXPECT_EQ(table.state[1][1], 1);
-    EXPECT_EQ(table.state_values, data.tables["rise_constraint"].state_values);
+    EXPECT_EQ(table.state_values, data.tables.at("rise_constraint").state_values);
     EXPECT_EQ(read.constraint_transients, 7);
     EXPECT_EQ(read.predicted_brackets, 30);
     EXPECT_EQ(read.held_brackets, 26);
@@ -217,16 +229,8 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
 
 TEST(ConstraintTables, GarbledOrMissingStateValuesFail)
 {
-    CellTables tables;
-    tables.cell = "c";
-    tables.corner = "typ_1p20V_25C";
-    ConstraintData data{"D", "G", "setup_falling", {}, "typ_1p20V_25C"};
-    data.tables["rise_constraint"] = {{0.1, 0.2},
-                                      {0.1, 0.2},
-                                      {{1, 2}, {3, 4}},
-                                      {{0, 0}, {0, 1}},
-                                      {{{1, 2}, {3, 0.5}}, {{0.7, 1.5}, {2.5, 4}}}};
-    tables.constraints.push_back(data);
+    CellTables tables = two_state_tables();
+    const ConstraintData &data = tables.constraints.at(0);
     nlohmann::json json = tables;
     ASSERT_NO_THROW(json.get<CellTables>());
     auto read_with = [&](const nlohmann::json &entry) {
