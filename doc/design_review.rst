@@ -59,11 +59,11 @@ The findings of the design review of the plan, and the cases filed later against
      - high
      - The derivative is taken of the margin tau(T) - 1.1 tau(2 ns), with the reference under the same shifts.
      - Held for the plan: on sg13g2_dfrbp_2 the plan's form gives +2.09 ps for 40 mV on XP16 against -0.16 ps by direct bisection, and the margin form -0.18 ps (``reports/review_cases.md``). The constraint part is not built yet (``spec:constraints:aged_margin_sensitivity``).
-   * - A storage loop left halfway by its node set still shows a clean output through two inverting stages (sg13g2_dfrbp_2, net5 at 0.592 V, Q at 4.7 mV, CLK to Q 44% fast)
+   * - A storage loop left halfway by its node set still shows a clean output through two inverting stages (in the design review's runs of sg13g2_dfrbp_2, net5 at 0.592 V, Q at 4.7 mV, CLK to Q 44% fast)
      - high
      - Storage loops are found in the netlist and every net of each loop gets a ``.nodeset`` from the switch-level levels of the steps. At the operating point every net that drives a gate and every output must lie within 10% of its rail, and a miss names the nets and the state.
      - ``StorageLoops.LatchLoopFromItsNetlist``, ``StorageLoops.FlipFlopMasterAndSlave``, ``SwitchLevels.*``, ``OperatingState.NetJustPastTenPercentFails``, ``SpiceSetup.HalfwayLatchLoopFailsTheRun`` and ``SpiceSetup.HalfwayFlipFlopLoopFailsTheRun`` (loops planted at vdd/2 must fail the run)
-   * - ``.ic`` with ``uic`` starts from node voltages that disagree (qint_b of sg13g2_dlhrq_1 jumps from 0 to 0.97 V as the cell powers up)
+   * - ``.ic`` with ``uic`` starts from node voltages that disagree (in the design review's runs, qint_b of sg13g2_dlhrq_1 jumps from 0 to 0.97 V as the cell powers up)
      - medium
      - ``.nodeset`` without ``uic``, so the transient starts from a converged operating point.
      - ``OperatingState.NodesetOnEveryLoopNetAndExpectedOutputs`` (the deck line), and the operating point check of every deck
@@ -75,7 +75,7 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - The target is 30 minutes on 2 cores of the developers' machine.
      - The CI wall time in ``reports/runtime.md``; a miss stands in ``signoff/pending`` (``spec:budget:ci_wall_time``)
-   * - Longer holds cannot decide which set-up had not settled (CLK to Q of sg13g2_dfrbp_2: 219.02 ps from the operating point, 219.48 ps after 3 ns holds, 219.31 ps after 10 ns holds)
+   * - Longer holds cannot decide which set-up had not settled (in the design review's runs, CLK to Q of sg13g2_dfrbp_2 is 219.02 ps from the operating point, 219.48 ps after 3 ns holds and 219.31 ps after 10 ns holds)
      - low
      - The two set-ups must agree within 1% or 0.5 ps for delays and transitions and within one bracket step for constraints, with the flip-flop's CLK to Q and CLK to Q_N among the points.
      - ``SpiceSetup.LatchArcsAgreeWithSteppedDecks``, ``SpiceSetup.FlipFlopClockToOutputAgreesWithSteppedDecks``, ``SpiceSetup.LatchConstraintsAgreeWithSteppedDecks``. The latch's pulse widths miss by up to 1.7 ps and are a listed miss (``listed_miss.SpiceSetup.LatchPulseWidthsAgreeWithSteppedDecks``, ``spec:setup:stepped_pulse_width``).
