@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iostream>
 #include <unistd.h>
 
 #include "characterise/arc_sim.h"
@@ -145,6 +146,9 @@ TEST(SpiceSetup, LatchArcsAgreeWithSteppedDecks)
     ASSERT_EQ(pairs.size(), 7u);
     for (auto &[name, values] : pairs) {
         auto &[settled, stepped] = values;
+        std::cout << name << ": delay " << settled.delay * 1e3 << " against " << stepped.delay * 1e3
+                  << " ps, transition " << settled.transition * 1e3 << " against " << stepped.transition * 1e3
+                  << " ps\n";
         EXPECT_NEAR(settled.delay, stepped.delay, allowed(stepped.delay)) << name << " delay";
         EXPECT_NEAR(settled.transition, stepped.transition, allowed(stepped.transition)) << name << " transition";
     }
@@ -162,6 +166,9 @@ TEST(SpiceSetup, FlipFlopClockToOutputAgreesWithSteppedDecks)
     ASSERT_EQ(pairs.size(), 4u);
     for (auto &[name, values] : pairs) {
         auto &[settled, stepped] = values;
+        std::cout << name << ": delay " << settled.delay * 1e3 << " against " << stepped.delay * 1e3
+                  << " ps, transition " << settled.transition * 1e3 << " against " << stepped.transition * 1e3
+                  << " ps\n";
         EXPECT_NEAR(settled.delay, stepped.delay, allowed(stepped.delay)) << name << " delay";
         EXPECT_NEAR(settled.transition, stepped.transition, allowed(stepped.transition)) << name << " transition";
     }
@@ -184,8 +191,11 @@ void compare_constraints(const std::string &name, bool pulses, size_t count)
     ASSERT_EQ(jobs.size(), count);
     auto settled = bisected(runner, corner, spec, subckt, bench.kit.header, jobs, Setup::operating_point);
     auto stepped = bisected(runner, corner, spec, subckt, bench.kit.header, jobs, Setup::stepped, settled);
-    for (size_t k = 0; k < jobs.size(); ++k)
+    for (size_t k = 0; k < jobs.size(); ++k) {
+        std::cout << trial_label(spec, jobs[k].at(0)) << ": " << settled[k] * 1e12 << " against " << stepped[k] * 1e12
+                  << " ps\n";
         EXPECT_NEAR(settled[k], stepped[k], bisection_resolution * (1 + 1e-6)) << trial_label(spec, jobs[k].at(0));
+    }
 }
 
 }
