@@ -17,7 +17,7 @@ namespace {
 
 // 5 ps keeps delays within 0.2 ps of a 1 ps run on dlhrq_1 at a fifth of the time
 const double first_tstep = 5e-12;
-const size_t points_per_deck = 8;
+const size_t points_per_deck = 16;
 
 std::string point_name(const char *kind, size_t index) { return kind + std::to_string(index); }
 
@@ -102,7 +102,8 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
     double second = (output_rises ? levels.upper_rise : levels.lower_fall) * vdd;
     std::string label = arc_label(spec, arc, edge, state, corner);
 
-    // decks take points of like load, because the set-up steps are held for the deck's largest load
+    // decks take points of like load, so that a stepped deck holds its set-up steps no longer than its largest load
+    // needs
     std::vector<size_t> order(points.size());
     std::iota(order.begin(), order.end(), 0);
     std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return points[a].load < points[b].load; });

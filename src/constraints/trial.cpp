@@ -14,7 +14,7 @@ namespace {
 
 // 5 ps as for the arcs, with the Runner's retry at a quarter of it
 const double first_tstep = 5e-12;
-const size_t trials_per_deck = 8;
+const size_t trials_per_deck = 16;
 
 std::string echo(const std::string &name) { return "echo \"haste " + name + " $&" + name + "\"\n"; }
 
