@@ -57,7 +57,7 @@ The level of each net after the steps comes from a switch-level evaluation of th
 
 At time zero of every transient, and after the operating point of a leakage deck, every net that drives a gate and every output must lie within 10% of the rail that the evaluation gives it. Stack nets are not judged. A miss fails the run and names each net, its voltage and the steps. A loop left halfway can still show a clean output through two inverting stages, so the outputs alone are not judged.
 
-``SpiceSetup.*`` compares this set-up with the former one, in which each step was written through the pins with 20 ps edges and held 3 ns. Delays and transitions of every arc edge and side state of sg13g2_dlhrq_1, and CLK to Q and Q_N of sg13g2_dfrbp_2 for both stored values, agree within 1% or 0.5 ps. Setup, hold, recovery and removal of sg13g2_dlhrq_1 at the smallest slews agree within one bracket step (0.1 ps). Its pulse widths differ by 0.4 to 1.7 ps, and 30 ns holds bring the largest difference down to 0.7 ps, so the stepped decks had not settled. That difference is a listed miss in ``signoff/pending``.
+``SpiceSetup.*`` compares this set-up with the former one, in which each step was written through the pins with 20 ps edges and held 3 ns. Delays and transitions of every arc edge and side state of sg13g2_dlhrq_1, and CLK to Q and Q_N of sg13g2_dfrbp_2 for both stored values, agree within 1% or 0.5 ps. Setup, hold, recovery and removal of sg13g2_dlhrq_1 at the smallest slews agree within one bracket step (0.1 ps). Its pulse widths differ by 0.4 to 1.7 ps (``SpiceSetup.LatchPulseWidthsAgreeWithSteppedDecks`` at commit 54414de, GATE pulse of state 0: 79.2 ps from the operating point, 80.9 ps stepped). The same test with the set-up steps held 30 ns, run once in a scratch build that was not kept, left a largest difference of 0.7 ps, so the stepped decks had not settled. That difference is a listed miss in ``signoff/pending``.
 
 Pin capacitance, leakage and input energy
 -----------------------------------------
