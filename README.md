@@ -34,7 +34,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste stress CELL` | cell netlist, `config/stress_states.toml` | `build/stress/CELL.json` |
 | `haste shift CELL --corner C` | stress file, `config/bti_coefficients.toml` | `build/shift/C/CELL.json`, `build/netlists/C/CELL.sp` |
 | `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates | `build/tables/C/CELL.json` |
-| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml` | setup, hold, recovery, removal and pulse widths added to the tables |
+| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each bisection started from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
 | `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
