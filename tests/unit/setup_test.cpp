@@ -84,6 +84,18 @@ both_setups(Bench &bench, const CellSpec &spec, const std::string &subckt, const
 
 double allowed(double stepped) { return std::max(0.01 * std::fabs(stepped), 0.5e-3); }
 
+void expect_agreement(const std::vector<std::pair<std::string, std::pair<PointResult, PointResult>>> &pairs)
+{
+    for (auto &[name, values] : pairs) {
+        auto &[settled, stepped] = values;
+        std::cout << name << ": delay " << settled.delay * 1e3 << " against " << stepped.delay * 1e3
+                  << " ps, transition " << settled.transition * 1e3 << " against " << stepped.transition * 1e3
+                  << " ps\n";
+        EXPECT_NEAR(settled.delay, stepped.delay, allowed(stepped.delay)) << name << " delay";
+        EXPECT_NEAR(settled.transition, stepped.transition, allowed(stepped.transition)) << name << " transition";
+    }
+}
+
 // bisected values of constraint jobs in the given set-up, in one batch per step, from the full bracket or from
 // 50 ps either side of a prediction
 std::vector<double> bisected(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
@@ -144,14 +156,7 @@ TEST(SpiceSetup, LatchArcsAgreeWithSteppedDecks)
     const Corner &corner = bench.config.corner("typ_1p20V_125C");
     auto pairs = both_setups(bench, spec, bench.kit.cell(spec.name).subckt, corner, {0.174, 0.0234});
     ASSERT_EQ(pairs.size(), 7u);
-    for (auto &[name, values] : pairs) {
-        auto &[settled, stepped] = values;
-        std::cout << name << ": delay " << settled.delay * 1e3 << " against " << stepped.delay * 1e3
-                  << " ps, transition " << settled.transition * 1e3 << " against " << stepped.transition * 1e3
-                  << " ps\n";
-        EXPECT_NEAR(settled.delay, stepped.delay, allowed(stepped.delay)) << name << " delay";
-        EXPECT_NEAR(settled.transition, stepped.transition, allowed(stepped.transition)) << name << " transition";
-    }
+    expect_agreement(pairs);
 }
 
 // CLK to Q and Q_N for both stored values, from the kit's netlist of sg13g2_dfrbp_2
@@ -164,14 +169,7 @@ TEST(SpiceSetup, FlipFlopClockToOutputAgreesWithSteppedDecks)
     const Corner &corner = bench.config.corner("typ_1p20V_125C");
     auto pairs = both_setups(bench, spec, cell.subckt, corner, {0.174, 0.0234});
     ASSERT_EQ(pairs.size(), 4u);
-    for (auto &[name, values] : pairs) {
-        auto &[settled, stepped] = values;
-        std::cout << name << ": delay " << settled.delay * 1e3 << " against " << stepped.delay * 1e3
-                  << " ps, transition " << settled.transition * 1e3 << " against " << stepped.transition * 1e3
-                  << " ps\n";
-        EXPECT_NEAR(settled.delay, stepped.delay, allowed(stepped.delay)) << name << " delay";
-        EXPECT_NEAR(settled.transition, stepped.transition, allowed(stepped.transition)) << name << " transition";
-    }
+    expect_agreement(pairs);
 }
 
 namespace {
