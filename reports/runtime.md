@@ -5,38 +5,20 @@ Each row is one stage of one cell. Seconds are the ngspice pool's wall time. A c
 
 | stage | cell | corner | transients run | cached | seconds | workers | brackets held |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| characterise | sg13g2_inv_1 | typ_1p20V_25C | 1252 | 0 | 15.6 | 7 |  |
-| constrain | sg13g2_inv_1 | typ_1p20V_25C | 0 | 0 | 0.0 | 7 |  |
-| characterise | sg13g2_dlhrq_1 | typ_1p20V_25C | 2202 | 0 | 111.6 | 7 |  |
-| constrain | sg13g2_dlhrq_1 | typ_1p20V_25C | 1513 | 0 | 108.5 | 7 |  |
-| characterise | sg13g2_inv_1 | typ_1p20V_125C | 1202 | 0 | 9.9 | 7 |  |
-| constrain | sg13g2_inv_1 | typ_1p20V_125C | 0 | 0 | 0.0 | 7 |  |
-| characterise | sg13g2_dlhrq_1 | typ_1p20V_125C | 0 | 2314 | 0.1 | 7 |  |
-| constrain | sg13g2_dlhrq_1 | typ_1p20V_125C | 1387 | 120 | 91.6 | 7 |  |
-| stress | sg13g2_inv_1 | aged_10y_125C | 2 | 0 | 0.2 | 7 |  |
-| sensitivity | sg13g2_inv_1 | aged_10y_125C | 72 | 0 | 1.0 | 7 |  |
-| age | sg13g2_inv_1 | aged_10y_125C | 2 | 0 | 0.2 | 7 |  |
-| constrain | sg13g2_inv_1 | aged_10y_125C | 0 | 0 | 0.0 | 7 |  |
-| stress | sg13g2_dlhrq_1 | aged_10y_125C | 16 | 0 | 1.7 | 7 |  |
-| sensitivity | sg13g2_dlhrq_1 | aged_10y_125C | 1384 | 0 | 70.1 | 7 |  |
-| age | sg13g2_dlhrq_1 | aged_10y_125C | 49 | 0 | 2.3 | 7 |  |
-| constrain | sg13g2_dlhrq_1 | aged_10y_125C | 1423 | 0 | 74.5 | 7 |  |
-| compare | sg13g2_inv_1 | aged_10y_125C | 108 | 0 | 1.9 | 5 |  |
-| compare | sg13g2_dlhrq_1 | aged_10y_125C | 270 | 0 | 22.3 | 5 |  |
-| characterise | sg13g2_inv_1 | typ_1p20V_25C | 1216 | 36 | 8.6 | 8 |  |
-| constrain | sg13g2_inv_1 | typ_1p20V_25C | 0 | 0 | 0.0 | 8 | 0 of 0 |
-| characterise | sg13g2_dlhrq_1 | typ_1p20V_25C | 2088 | 114 | 85.3 | 8 |  |
-| constrain | sg13g2_dlhrq_1 | typ_1p20V_25C | 48 | 1465 | 8.0 | 8 | 60 of 102 |
-| characterise | sg13g2_inv_1 | typ_1p20V_125C | 1168 | 34 | 9.9 | 8 |  |
-| constrain | sg13g2_inv_1 | typ_1p20V_125C | 0 | 0 | 0.0 | 8 | 0 of 0 |
-| characterise | sg13g2_dlhrq_1 | typ_1p20V_125C | 2176 | 138 | 86.9 | 8 |  |
-| constrain | sg13g2_dlhrq_1 | typ_1p20V_125C | 48 | 1459 | 7.2 | 8 | 65 of 102 |
-| sensitivity | sg13g2_inv_1 | aged_10y_125C | 0 | 72 | 0.0 | 8 |  |
-| age | sg13g2_inv_1 | aged_10y_125C | 0 | 2 | 0.0 | 8 |  |
-| constrain | sg13g2_inv_1 | aged_10y_125C | 0 | 0 | 0.0 | 8 | 0 of 0 |
-| sensitivity | sg13g2_dlhrq_1 | aged_10y_125C | 0 | 1384 | 0.1 | 8 |  |
-| age | sg13g2_dlhrq_1 | aged_10y_125C | 0 | 49 | 0.0 | 8 |  |
-| constrain | sg13g2_dlhrq_1 | aged_10y_125C | 1200 | 223 | 79.2 | 8 | 97 of 112 |
-| compare | sg13g2_inv_1 | aged_10y_125C | 0 | 108 | 0.0 | 8 |  |
-| compare | sg13g2_dlhrq_1 | aged_10y_125C | 0 | 270 | 0.0 | 8 |  |
-| total | | | 18826 | 7788 | 796.6 | | 222 of 316 |
+| stress | sg13g2_inv_1 | aged_10y_125C | 2 | 0 | 0.2 | 2 |  |
+| stress | sg13g2_dlhrq_1 | aged_10y_125C | 16 | 0 | 4.9 | 2 |  |
+| characterise | sg13g2_inv_1 | typ_1p20V_25C | 1252 | 0 | 30.1 | 2 |  |
+| constrain | sg13g2_inv_1 | typ_1p20V_25C | 0 | 0 | 0.0 | 2 | 0 of 0 |
+| characterise | sg13g2_inv_1 | typ_1p20V_125C | 1202 | 0 | 27.9 | 2 |  |
+| constrain | sg13g2_inv_1 | typ_1p20V_125C | 0 | 0 | 0.0 | 2 | 0 of 0 |
+| sensitivity | sg13g2_inv_1 | aged_10y_125C | 72 | 0 | 2.7 | 2 |  |
+| age | sg13g2_inv_1 | aged_10y_125C | 2 | 0 | 0.4 | 2 |  |
+| constrain | sg13g2_inv_1 | aged_10y_125C | 0 | 0 | 0.0 | 2 | 0 of 0 |
+| characterise | sg13g2_dlhrq_1 | typ_1p20V_125C | 2314 | 0 | 353.2 | 2 |  |
+| constrain | sg13g2_dlhrq_1 | typ_1p20V_125C | 1507 | 0 | 310.5 | 2 | 65 of 102 |
+| sensitivity | sg13g2_dlhrq_1 | aged_10y_125C | 1384 | 0 | 239.0 | 2 |  |
+| age | sg13g2_dlhrq_1 | aged_10y_125C | 49 | 0 | 5.5 | 2 |  |
+| constrain | sg13g2_dlhrq_1 | aged_10y_125C | 1423 | 0 | 199.4 | 2 | 97 of 112 |
+| compare | sg13g2_inv_1 | aged_10y_125C | 108 | 0 | 4.0 | 2 |  |
+| compare | sg13g2_dlhrq_1 | aged_10y_125C | 270 | 0 | 45.8 | 2 |  |
+| total | | | 9601 | 0 | 1223.7 | | 162 of 214 |
