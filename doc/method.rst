@@ -26,6 +26,8 @@ Delay, transition and energy
 
 Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. The steps of ``config/cells.toml`` give the state in which the edge is measured, and the deck sets that state by its DC operating point (below). The measured edge starts 0.25 ns after time zero.
 
+An arc that holds only in some states carries its ``when`` condition into Liberty. The latch's reset release, RESET_B rising with GATE and D high so that Q rises, is written as a ``combinational_rise`` timing group, ``positive_unate``, with ``when : "GATE&D"``, beside the ``clear`` group of the same pin.
+
 Every side state that ``config/cells.toml`` lists for an edge is simulated at every point. The slowest state at each point gives the delay, the transition and the energy of that point, and its index is kept in the tables file.
 
 The internal energy of an edge is the energy drawn from VDD from the start of the edge to the end of the transient, less the leakage power over that window and less C_load vdd^2 when the output rises. The rise and fall energies of one arc add up to the energy of a full output cycle beyond leakage and the load's charge. Their split between the edges follows the supply current, so one of them can be slightly negative.

@@ -105,7 +105,7 @@ double Bound::limit(double direct) const { return std::max(relative * std::fabs(
 
 std::string arc_class(const std::string &timing_type)
 {
-    if (timing_type == "combinational")
+    if (timing_type == "combinational" || timing_type == "combinational_rise" || timing_type == "combinational_fall")
         return "combinational";
     if (timing_type == "rising_edge" || timing_type == "falling_edge")
         return "clock to output";

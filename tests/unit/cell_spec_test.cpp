@@ -11,7 +11,11 @@ TEST(CellSpec, ReadsTheProjectCells)
     const CellSpec &latch = specs.at("sg13g2_dlhrq_1");
     ASSERT_TRUE(latch.has_latch);
     EXPECT_EQ(latch.latch.clear, "!RESET_B");
-    ASSERT_EQ(latch.arcs.size(), 3u);
+    ASSERT_EQ(latch.arcs.size(), 4u);
+    const ArcSpec &release = latch.arcs[3];
+    EXPECT_EQ(release.related_pin, "RESET_B");
+    EXPECT_EQ(release.timing_type, "combinational_rise");
+    EXPECT_EQ(release.when, "GATE&D");
     const ArcSpec &clear = latch.arcs[2];
     EXPECT_EQ(clear.related_pin, "RESET_B");
     ASSERT_EQ(clear.edges.at(0).states.size(), 3u);

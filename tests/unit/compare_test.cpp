@@ -72,6 +72,16 @@ TEST(Compare, ConstraintsTakeFivePicoseconds)
     EXPECT_THROW(arc_class("min_pulse_width"), InputError);
 }
 
+// the latch's reset release is a combinational arc with a when condition, so it takes the delay bound
+TEST(Compare, ResetReleaseIsCombinational)
+{
+    EXPECT_EQ(arc_class("combinational_rise"), "combinational");
+    EXPECT_EQ(arc_class("combinational_fall"), "combinational");
+    EXPECT_TRUE(point(0.200, 0.20999, "combinational_rise").passes());
+    EXPECT_FALSE(point(0.200, 0.21001, "combinational_rise").passes());
+    EXPECT_THROW(arc_class("combinational_risen"), InputError);
+}
+
 TEST(Compare, NanModelMisses)
 {
     EXPECT_FALSE(point(0.100, std::nan("")).passes());
