@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 61482d1, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit d2fab84, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -216,8 +216,8 @@ library (sg13g2_haste_aged_10y_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00301511;
-      rise_capacitance : 0.00265333;
+      capacitance : 0.00339237;
+      rise_capacitance : 0.00340786;
       fall_capacitance : 0.00337689;
       max_transition : 2.5074;
       internal_power () {
@@ -437,6 +437,60 @@ library (sg13g2_haste_aged_10y_125C) {
             "0.0723408, 0.0939503, 0.104403, 0.120971, 0.136541, 0.163834, 0.174634, 0.211972, 0.251193, 0.39128, 0.630698, 1.03267" );
         }
       }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        when : "GATE&D";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0853925, 0.109367, 0.128758, 0.16467, 0.213192, 0.292753, 0.425565, 0.646744, 1.01526", \
+            "0.0916389, 0.115583, 0.134959, 0.170865, 0.21939, 0.298951, 0.431772, 0.652954, 1.02148", \
+            "0.0973247, 0.121209, 0.140582, 0.176477, 0.225008, 0.304572, 0.437409, 0.658599, 1.02713", \
+            "0.108524, 0.132282, 0.151609, 0.187484, 0.236027, 0.31561, 0.448469, 0.669679, 1.03822", \
+            "0.118685, 0.142769, 0.16211, 0.198003, 0.246541, 0.326115, 0.458989, 0.680214, 1.04877", \
+            "0.127543, 0.152275, 0.171867, 0.207798, 0.256335, 0.335906, 0.468794, 0.69003, 1.0586", \
+            "0.142932, 0.168744, 0.188782, 0.225185, 0.273822, 0.353339, 0.486226, 0.707469, 1.07605", \
+            "0.15616, 0.183034, 0.203474, 0.24011, 0.288991, 0.368582, 0.501447, 0.722682, 1.09127", \
+            "0.167225, 0.195165, 0.216049, 0.252988, 0.301914, 0.381737, 0.514572, 0.735756, 1.10428", \
+            "0.177241, 0.206215, 0.227554, 0.264824, 0.313835, 0.393665, 0.526661, 0.747784, 1.11624", \
+            "0.186464, 0.216413, 0.238229, 0.275874, 0.32501, 0.404828, 0.537974, 0.759041, 1.12742", \
+            "0.195042, 0.225918, 0.248221, 0.286272, 0.335564, 0.415409, 0.54857, 0.769694, 1.138", \
+            "0.210668, 0.243266, 0.266531, 0.305452, 0.355146, 0.435143, 0.568251, 0.78957, 1.15772", \
+            "0.224687, 0.258853, 0.283064, 0.322908, 0.373088, 0.453359, 0.586514, 0.807873, 1.176", \
+            "0.237497, 0.273057, 0.298167, 0.33896, 0.389675, 0.470309, 0.603634, 0.824939, 1.19314", \
+            "0.249266, 0.286102, 0.312095, 0.35385, 0.40514, 0.48619, 0.619792, 0.841126, 1.2094", \
+            "0.270455, 0.309568, 0.337167, 0.380842, 0.433353, 0.515342, 0.649713, 0.8714, 1.23959", \
+            "0.289249, 0.330299, 0.359366, 0.404933, 0.458719, 0.541713, 0.677024, 0.899426, 1.26765", \
+            "0.306194, 0.348974, 0.379395, 0.426789, 0.481891, 0.565926, 0.702248, 0.925618, 1.29419", \
+            "0.321733, 0.366067, 0.397719, 0.446866, 0.503305, 0.588403, 0.725759, 0.950248, 1.31946" );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0232017, 0.046077, 0.0692836, 0.117402, 0.186083, 0.300899, 0.493883, 0.815841, 1.35252", \
+            "0.0231892, 0.0460653, 0.0692633, 0.117392, 0.18607, 0.300892, 0.493875, 0.815838, 1.35252", \
+            "0.0231997, 0.0460769, 0.0693048, 0.117405, 0.186055, 0.300886, 0.493864, 0.815836, 1.35251", \
+            "0.0232742, 0.0461861, 0.0693685, 0.117413, 0.186016, 0.300862, 0.49386, 0.815828, 1.35252", \
+            "0.0242815, 0.0466146, 0.0695595, 0.117447, 0.18605, 0.300856, 0.493842, 0.815812, 1.35251", \
+            "0.0255816, 0.0478583, 0.0704307, 0.117812, 0.186107, 0.300857, 0.493832, 0.815807, 1.35251", \
+            "0.0275958, 0.0499088, 0.0722121, 0.119024, 0.186795, 0.301034, 0.493813, 0.815786, 1.3525", \
+            "0.0295931, 0.0520063, 0.0738954, 0.120227, 0.187563, 0.301522, 0.493935, 0.81577, 1.3525", \
+            "0.0318332, 0.0540647, 0.0756162, 0.121332, 0.188306, 0.301887, 0.494185, 0.815701, 1.35243", \
+            "0.0338565, 0.0562449, 0.0774386, 0.122506, 0.189011, 0.302262, 0.494383, 0.815824, 1.35235", \
+            "0.035815, 0.0583308, 0.0792786, 0.123741, 0.189712, 0.302649, 0.494579, 0.815971, 1.35228", \
+            "0.0375401, 0.0603841, 0.0811301, 0.125048, 0.190498, 0.303083, 0.494781, 0.816095, 1.35229", \
+            "0.0409865, 0.064285, 0.0848594, 0.127862, 0.192293, 0.303925, 0.495279, 0.816329, 1.35251", \
+            "0.0440239, 0.0680441, 0.0884616, 0.130806, 0.194325, 0.305043, 0.49595, 0.816622, 1.35267", \
+            "0.0469112, 0.0715752, 0.0920338, 0.133776, 0.196561, 0.306421, 0.496671, 0.817043, 1.35283", \
+            "0.0495947, 0.0748855, 0.095444, 0.136773, 0.198891, 0.307994, 0.497626, 0.817617, 1.35305", \
+            "0.054761, 0.0811045, 0.102033, 0.14277, 0.203742, 0.311548, 0.500122, 0.81921, 1.35378", \
+            "0.0594191, 0.0868044, 0.108255, 0.148677, 0.208713, 0.315402, 0.503208, 0.821338, 1.35502", \
+            "0.0637373, 0.0921116, 0.114105, 0.154455, 0.213713, 0.319429, 0.50667, 0.824059, 1.35679", \
+            "0.0678747, 0.097091, 0.119644, 0.160125, 0.218719, 0.323535, 0.510357, 0.82725, 1.359" );
+        }
+      }
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1) {
@@ -520,6 +574,34 @@ library (sg13g2_haste_aged_10y_125C) {
             "0.0261072, 0.0252385, 0.0249392, 0.024701, 0.0246283, 0.0246049, 0.0245869, 0.0196948, 0.0196942, 0.0197146, 0.0197702, 0.0198502", \
             "0.0277586, 0.0267765, 0.0264232, 0.0261288, 0.0260322, 0.025999, 0.0259727, 0.0216291, 0.0216145, 0.0216188, 0.0216669, 0.0217483", \
             "0.0293747, 0.0282888, 0.0278851, 0.0275376, 0.0274179, 0.0236621, 0.0236368, 0.0235823, 0.0235538, 0.0235412, 0.0235811, 0.0236628" );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "GATE&D";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.00702141, 0.00719405, 0.00731596, 0.00744142, 0.00752183, 0.00758992, 0.00762083, 0.00763753, 0.00762653", \
+            "0.00687537, 0.00704485, 0.00716307, 0.00728905, 0.00737303, 0.00744582, 0.00747736, 0.00749555, 0.00748635", \
+            "0.00679412, 0.00695529, 0.00706946, 0.00719657, 0.00728531, 0.00736425, 0.0073999, 0.00741958, 0.00741219", \
+            "0.00671365, 0.00684216, 0.00694713, 0.00707517, 0.0071722, 0.00726305, 0.00730508, 0.00733012, 0.00732752", \
+            "0.00670144, 0.00680003, 0.00689482, 0.00702062, 0.0071229, 0.00722355, 0.00727061, 0.00730097, 0.00730193", \
+            "0.00675463, 0.00681417, 0.00689997, 0.0070222, 0.00712807, 0.00723684, 0.00728893, 0.00732221, 0.00732793", \
+            "0.00692999, 0.00694587, 0.00700771, 0.00711913, 0.00722856, 0.00735039, 0.00740931, 0.00744964, 0.00746129", \
+            "0.00720175, 0.00716872, 0.00721632, 0.00731488, 0.00742394, 0.00755534, 0.00761844, 0.00766462, 0.00768232", \
+            "0.00750323, 0.00742778, 0.00745812, 0.00754366, 0.00764882, 0.00778442, 0.00784917, 0.00790192, 0.00792565", \
+            "0.00785204, 0.00773756, 0.00775245, 0.00782474, 0.00792551, 0.00806376, 0.00813027, 0.00818597, 0.0082169", \
+            "0.00823555, 0.00808416, 0.00808503, 0.00814491, 0.00824082, 0.00838052, 0.00844736, 0.00850598, 0.00854286", \
+            "0.00864363, 0.00845811, 0.00844604, 0.00849411, 0.00858504, 0.00872594, 0.00879202, 0.00885235, 0.00889513", \
+            "0.00951074, 0.00926138, 0.00922572, 0.00925268, 0.00933376, 0.00947587, 0.0095379, 0.00960278, 0.00965359", \
+            "0.0104218, 0.0101132, 0.0100563, 0.010064, 0.0101363, 0.0102791, 0.0103365, 0.0104023, 0.0104597", \
+            "0.0113596, 0.0109961, 0.0109193, 0.0109093, 0.0109735, 0.0111165, 0.0111688, 0.0112341, 0.011298", \
+            "0.0123156, 0.0119005, 0.0118049, 0.0117783, 0.0118347, 0.0119783, 0.0120238, 0.0120887, 0.0121576", \
+            "0.0142647, 0.0137536, 0.013623, 0.0135655, 0.0136074, 0.0137522, 0.0137854, 0.0138458, 0.0139242", \
+            "0.016246, 0.0156484, 0.0154847, 0.015399, 0.0154277, 0.0155739, 0.0155927, 0.0156483, 0.0157333", \
+            "0.0182489, 0.0175721, 0.0173769, 0.0172647, 0.0172813, 0.017429, 0.0174335, 0.0174844, 0.017572", \
+            "0.0202668, 0.0195174, 0.0192919, 0.0191545, 0.0191598, 0.0193095, 0.0192996, 0.0193433, 0.0194356" );
         }
       }
     }

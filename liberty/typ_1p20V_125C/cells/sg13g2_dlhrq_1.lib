@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 61482d1, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit d2fab84, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -216,8 +216,8 @@ library (sg13g2_haste_typ_1p20V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00303151;
-      rise_capacitance : 0.00266727;
+      capacitance : 0.00340975;
+      rise_capacitance : 0.00342377;
       fall_capacitance : 0.00339574;
       max_transition : 2.5074;
       internal_power () {
@@ -437,6 +437,60 @@ library (sg13g2_haste_typ_1p20V_125C) {
             "0.0701599, 0.0917264, 0.102136, 0.118618, 0.134128, 0.161391, 0.172161, 0.2094, 0.248522, 0.385741, 0.620378, 1.01438" );
         }
       }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        when : "GATE&D";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0814473, 0.104166, 0.1223, 0.1557, 0.200723, 0.274496, 0.39768, 0.602811, 0.944587", \
+            "0.0875086, 0.110198, 0.12832, 0.161717, 0.206748, 0.280529, 0.403721, 0.608855, 0.950632", \
+            "0.0930092, 0.115641, 0.133761, 0.167151, 0.212193, 0.285986, 0.409193, 0.614334, 0.956115", \
+            "0.103838, 0.126347, 0.144425, 0.177802, 0.222866, 0.296694, 0.419923, 0.625081, 0.966872", \
+            "0.113632, 0.13647, 0.154566, 0.187968, 0.233037, 0.306873, 0.430115, 0.635286, 0.977089", \
+            "0.122123, 0.145613, 0.163963, 0.19741, 0.242487, 0.316337, 0.439592, 0.644772, 0.986579", \
+            "0.136774, 0.161351, 0.180154, 0.214088, 0.259285, 0.333114, 0.456365, 0.661549, 1.00336", \
+            "0.149264, 0.174911, 0.194123, 0.228304, 0.273765, 0.3477, 0.470927, 0.676099, 1.01791", \
+            "0.16029, 0.187004, 0.206661, 0.241146, 0.286654, 0.360825, 0.48404, 0.68919, 1.03099", \
+            "0.170268, 0.198015, 0.218128, 0.252946, 0.298541, 0.372722, 0.496116, 0.701236, 1.04302", \
+            "0.179452, 0.208175, 0.228766, 0.26396, 0.309682, 0.383855, 0.507417, 0.71251, 1.05427", \
+            "0.187991, 0.217642, 0.238721, 0.274322, 0.320203, 0.394405, 0.518, 0.72318, 1.06491", \
+            "0.203539, 0.234914, 0.256956, 0.29343, 0.339717, 0.414078, 0.537656, 0.743091, 1.08477", \
+            "0.217481, 0.250425, 0.273414, 0.310815, 0.357591, 0.432233, 0.555894, 0.761428, 1.10318", \
+            "0.230213, 0.264553, 0.288442, 0.326795, 0.374111, 0.449122, 0.572989, 0.778529, 1.12046", \
+            "0.241904, 0.277522, 0.302296, 0.341613, 0.389508, 0.464943, 0.589121, 0.79475, 1.13685", \
+            "0.262938, 0.300835, 0.327218, 0.368462, 0.417585, 0.493973, 0.618992, 0.825093, 1.16731", \
+            "0.281577, 0.321414, 0.349268, 0.392409, 0.442816, 0.520222, 0.646253, 0.853189, 1.19564", \
+            "0.298367, 0.339937, 0.369148, 0.414122, 0.465853, 0.544313, 0.671427, 0.87945, 1.22244", \
+            "0.313751, 0.356878, 0.387322, 0.434055, 0.487131, 0.566668, 0.694887, 0.904149, 1.24798" );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0223975, 0.0436638, 0.0652613, 0.110162, 0.17436, 0.281763, 0.462417, 0.763826, 1.26626", \
+            "0.0224017, 0.0436679, 0.0652561, 0.110165, 0.174359, 0.281764, 0.462416, 0.763827, 1.26626", \
+            "0.0224288, 0.0436954, 0.0653127, 0.110192, 0.174355, 0.281766, 0.462411, 0.76383, 1.26625", \
+            "0.0225365, 0.0438363, 0.0654065, 0.110227, 0.174339, 0.281757, 0.46242, 0.76383, 1.26626", \
+            "0.0235769, 0.0442963, 0.0656275, 0.110288, 0.174395, 0.281767, 0.462416, 0.763823, 1.26625", \
+            "0.02491, 0.0455715, 0.0665286, 0.11068, 0.174475, 0.281784, 0.462419, 0.763827, 1.26625", \
+            "0.0269904, 0.0476852, 0.0683702, 0.111946, 0.175208, 0.281992, 0.462426, 0.763823, 1.26625", \
+            "0.029054, 0.0498459, 0.0701136, 0.113203, 0.176022, 0.282511, 0.462574, 0.763825, 1.26625", \
+            "0.0312825, 0.0519036, 0.0718447, 0.11434, 0.176828, 0.282989, 0.46293, 0.76385, 1.26625", \
+            "0.0332941, 0.0540831, 0.0736774, 0.115546, 0.177596, 0.283478, 0.463234, 0.764067, 1.26625", \
+            "0.035241, 0.0561684, 0.0755277, 0.116813, 0.178359, 0.283978, 0.463536, 0.764309, 1.26625", \
+            "0.0369545, 0.058221, 0.0773895, 0.118152, 0.179208, 0.284525, 0.463845, 0.764527, 1.26634", \
+            "0.0403776, 0.0621206, 0.0811394, 0.121031, 0.181129, 0.285594, 0.464555, 0.764949, 1.2667", \
+            "0.0433918, 0.0658783, 0.0847622, 0.124039, 0.183286, 0.286938, 0.465438, 0.76543, 1.26701", \
+            "0.0462558, 0.0694081, 0.088355, 0.127074, 0.185648, 0.288543, 0.466371, 0.76604, 1.26732", \
+            "0.0489161, 0.0727171, 0.0917858, 0.130135, 0.188103, 0.290342, 0.467538, 0.766802, 1.26769", \
+            "0.0540359, 0.0789334, 0.0984163, 0.136261, 0.193205, 0.294349, 0.470458, 0.768771, 1.26872", \
+            "0.0586475, 0.0846306, 0.104679, 0.142297, 0.198427, 0.298656, 0.473969, 0.771276, 1.27025", \
+            "0.0629192, 0.0899352, 0.11057, 0.148204, 0.203678, 0.303136, 0.477855, 0.774374, 1.27232", \
+            "0.0670101, 0.0949119, 0.11615, 0.154003, 0.208935, 0.307695, 0.481966, 0.777941, 1.27483" );
+        }
+      }
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1) {
@@ -520,6 +574,34 @@ library (sg13g2_haste_typ_1p20V_125C) {
             "0.0283918, 0.0275191, 0.0272158, 0.0269696, 0.0268913, 0.0268651, 0.0268444, 0.021943, 0.0219332, 0.0219396, 0.0219718, 0.0220128", \
             "0.0304076, 0.0294231, 0.0290672, 0.0287679, 0.0286678, 0.0286329, 0.0286049, 0.0242555, 0.0242352, 0.0242228, 0.024243, 0.0242781", \
             "0.0323882, 0.0313012, 0.0308966, 0.0305472, 0.0304261, 0.0266696, 0.0266436, 0.0265869, 0.0265562, 0.0265242, 0.0265318, 0.0265598" );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "GATE&D";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.56295, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.00712108, 0.00728898, 0.00740615, 0.00752214, 0.00758935, 0.00763561, 0.0076691, 0.00769008, 0.00768623", \
+            "0.0069941, 0.00715835, 0.00727133, 0.00738686, 0.00745625, 0.00750494, 0.00753894, 0.00756123, 0.00755887", \
+            "0.00693192, 0.00708736, 0.0071958, 0.00731146, 0.00738424, 0.00743679, 0.00747479, 0.00749839, 0.00749754", \
+            "0.00688958, 0.00701137, 0.00710962, 0.00722422, 0.00730254, 0.00736244, 0.0074066, 0.0074352, 0.00743852", \
+            "0.0069152, 0.0070061, 0.00709319, 0.00720358, 0.00728442, 0.00734959, 0.00739856, 0.00743211, 0.00743838", \
+            "0.00700624, 0.00705709, 0.00713421, 0.00723908, 0.00732075, 0.00738952, 0.00744331, 0.00747941, 0.00748984", \
+            "0.00725757, 0.00726279, 0.00731397, 0.00740408, 0.00748384, 0.00755657, 0.00761674, 0.00765916, 0.00767431", \
+            "0.0076053, 0.00755964, 0.00759461, 0.00766791, 0.00774179, 0.00781501, 0.00787894, 0.00792647, 0.00794644", \
+            "0.00801931, 0.00792988, 0.00794624, 0.00800382, 0.00807003, 0.00814122, 0.0082059, 0.00825852, 0.00828205", \
+            "0.00848065, 0.00835084, 0.00835039, 0.00839202, 0.00845008, 0.00851768, 0.00858323, 0.00863733, 0.00866558", \
+            "0.00897669, 0.00880862, 0.0087928, 0.00881931, 0.00886874, 0.00893156, 0.00899654, 0.00905209, 0.00908382", \
+            "0.00949731, 0.00929374, 0.00926364, 0.00927563, 0.00931631, 0.00937411, 0.00943744, 0.00949321, 0.00952837", \
+            "0.0105893, 0.0103192, 0.0102628, 0.0102482, 0.0102715, 0.0103181, 0.0103756, 0.0104329, 0.0104712", \
+            "0.0117252, 0.0113932, 0.0113128, 0.0112736, 0.0112806, 0.0113153, 0.0113665, 0.0114218, 0.0114617", \
+            "0.0128878, 0.0124982, 0.0123952, 0.012333, 0.0123243, 0.0123469, 0.012391, 0.0124429, 0.0124844", \
+            "0.0140687, 0.0136247, 0.0135003, 0.013416, 0.013392, 0.0134027, 0.0134383, 0.0134868, 0.0135284", \
+            "0.0164674, 0.0159221, 0.0157572, 0.0156313, 0.0155777, 0.0155647, 0.0155845, 0.0156225, 0.0156637", \
+            "0.0188985, 0.0182612, 0.0180579, 0.0178928, 0.017811, 0.0177745, 0.0177763, 0.0178037, 0.0178416", \
+            "0.021351, 0.0206292, 0.0203889, 0.0201866, 0.0200777, 0.0200177, 0.0200017, 0.0200184, 0.0200491", \
+            "0.0238187, 0.0230188, 0.0227428, 0.0225045, 0.0223691, 0.0222863, 0.0222524, 0.0222559, 0.0222814" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 54414de, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit d2fab84, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -216,8 +216,8 @@ library (sg13g2_haste_typ_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00301834;
-      rise_capacitance : 0.00266163;
+      capacitance : 0.00340366;
+      rise_capacitance : 0.00343226;
       fall_capacitance : 0.00337506;
       max_transition : 2.5074;
       internal_power () {
@@ -439,6 +439,58 @@ library (sg13g2_haste_typ_1p20V_25C) {
             "0.0687586, 0.0908967, 0.102552, 0.114731, 0.141433, 0.20386, 0.328262, 0.549736, 0.903844" );
         }
       }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        when : "GATE&D";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0792656, 0.100462, 0.117613, 0.149619, 0.193021, 0.264281, 0.383307, 0.581538, 0.911833", \
+            "0.0864271, 0.107607, 0.124748, 0.156751, 0.200166, 0.271431, 0.390463, 0.588694, 0.918991", \
+            "0.0929306, 0.114073, 0.131202, 0.163199, 0.206625, 0.277902, 0.396946, 0.595184, 0.925484", \
+            "0.105682, 0.126734, 0.143842, 0.175841, 0.21929, 0.290596, 0.409665, 0.60792, 0.938233", \
+            "0.117628, 0.13885, 0.155964, 0.187968, 0.23143, 0.302757, 0.421847, 0.620118, 0.950441", \
+            "0.128279, 0.150093, 0.167338, 0.199377, 0.24284, 0.314181, 0.433285, 0.63157, 0.961901", \
+            "0.146816, 0.169679, 0.18733, 0.219735, 0.263245, 0.334578, 0.453687, 0.651981, 0.982322", \
+            "0.162616, 0.186531, 0.20454, 0.237117, 0.280892, 0.352251, 0.471346, 0.669637, 0.999978", \
+            "0.176384, 0.201425, 0.219806, 0.252586, 0.296383, 0.367968, 0.487034, 0.685309, 1.01564", \
+            "0.188673, 0.214804, 0.233575, 0.266598, 0.310418, 0.382035, 0.501226, 0.699474, 1.02979", \
+            "0.209912, 0.238252, 0.257874, 0.291437, 0.335355, 0.406918, 0.526325, 0.724582, 1.05486", \
+            "0.228162, 0.258558, 0.279092, 0.313284, 0.357361, 0.428892, 0.548224, 0.74671, 1.07693", \
+            "0.244402, 0.27668, 0.29816, 0.333076, 0.377369, 0.448905, 0.568174, 0.766745, 1.097", \
+            "0.259166, 0.293203, 0.315621, 0.351322, 0.39589, 0.467478, 0.586701, 0.785203, 1.11562", \
+            "0.272803, 0.308463, 0.331802, 0.36834, 0.413241, 0.484914, 0.604124, 0.802575, 1.13312", \
+            "0.297563, 0.336072, 0.361172, 0.399466, 0.445161, 0.517145, 0.63642, 0.834811, 1.16534", \
+            "0.319686, 0.360644, 0.387391, 0.427508, 0.474141, 0.546557, 0.666042, 0.864472, 1.19493", \
+            "0.339766, 0.38289, 0.411156, 0.453099, 0.500774, 0.573733, 0.693538, 0.892124, 1.22256", \
+            "0.358221, 0.403268, 0.432954, 0.476683, 0.525487, 0.599062, 0.719274, 0.918145, 1.24863" );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0204121, 0.0404649, 0.0612894, 0.104441, 0.165966, 0.268668, 0.441174, 0.72886, 1.2084", \
+            "0.0204666, 0.0403706, 0.0612633, 0.104462, 0.165963, 0.268669, 0.441173, 0.728864, 1.2084", \
+            "0.0204449, 0.0403655, 0.0612554, 0.104465, 0.165965, 0.26867, 0.441172, 0.728864, 1.2084", \
+            "0.0204649, 0.0404041, 0.0612653, 0.104469, 0.165967, 0.268671, 0.441171, 0.728865, 1.2084", \
+            "0.0212711, 0.0407299, 0.0614286, 0.104517, 0.165978, 0.268672, 0.441171, 0.728864, 1.2084", \
+            "0.0222357, 0.041686, 0.0620092, 0.104691, 0.16602, 0.268671, 0.441173, 0.728861, 1.2084", \
+            "0.0242474, 0.0434847, 0.0635004, 0.105649, 0.1665, 0.268774, 0.441177, 0.728863, 1.2084", \
+            "0.0263823, 0.0453607, 0.0649133, 0.106649, 0.167142, 0.269185, 0.441243, 0.728863, 1.2084", \
+            "0.0284991, 0.047208, 0.066355, 0.10752, 0.167761, 0.269562, 0.441544, 0.728867, 1.2084", \
+            "0.0303886, 0.0491555, 0.0678859, 0.108421, 0.168329, 0.269936, 0.441805, 0.729023, 1.2084", \
+            "0.0343823, 0.0530446, 0.0710415, 0.110419, 0.169399, 0.270649, 0.442273, 0.72943, 1.20845", \
+            "0.0378661, 0.0569179, 0.0744317, 0.112554, 0.170605, 0.271194, 0.442702, 0.729773, 1.20877", \
+            "0.041082, 0.0606395, 0.0777717, 0.114857, 0.171977, 0.27183, 0.443127, 0.730079, 1.20904", \
+            "0.0439727, 0.0642918, 0.0810964, 0.117366, 0.1735, 0.272581, 0.443441, 0.730374, 1.20928", \
+            "0.0468122, 0.0677016, 0.0844878, 0.119886, 0.17513, 0.27344, 0.443827, 0.730673, 1.20951", \
+            "0.0518089, 0.074073, 0.0909353, 0.125182, 0.178765, 0.275506, 0.444836, 0.731283, 1.20994", \
+            "0.0563961, 0.0799024, 0.0970604, 0.130502, 0.182684, 0.277952, 0.446191, 0.731966, 1.21043", \
+            "0.0605159, 0.0853606, 0.102929, 0.135899, 0.186832, 0.280718, 0.447851, 0.732927, 1.21104", \
+            "0.0644221, 0.0903778, 0.108477, 0.141227, 0.191129, 0.283706, 0.449793, 0.734149, 1.2117" );
+        }
+      }
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1) {
@@ -523,6 +575,33 @@ library (sg13g2_haste_typ_1p20V_25C) {
             "0.0214038, 0.0210419, 0.0209671, 0.020944, 0.0209688, 0.0210233, 0.0210944, 0.0211675, 0.0212318", \
             "0.0224199, 0.0219803, 0.0218779, 0.021829, 0.0218372, 0.0218796, 0.0219438, 0.0220141, 0.0220788", \
             "0.0234307, 0.0229169, 0.0227877, 0.0227137, 0.0227056, 0.0227359, 0.0227924, 0.017269, 0.0173451" );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        when : "GATE&D";
+        rise_power (POWER_7x7ds1) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.40725, 0.4851, 0.6408, 0.79635, 0.9519, 1.10745, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
+          index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.00699327, 0.00721881, 0.00734851, 0.00747058, 0.0075371, 0.00757876, 0.0076049, 0.00762009, 0.00762261", \
+            "0.00687493, 0.00709548, 0.00722074, 0.00734173, 0.00741065, 0.00745508, 0.00748243, 0.00749767, 0.00750149", \
+            "0.00680877, 0.00702411, 0.00714445, 0.0072652, 0.00733701, 0.00738517, 0.00741517, 0.00743404, 0.00743799", \
+            "0.00672813, 0.00691952, 0.00703363, 0.00715596, 0.0072345, 0.00729095, 0.0073289, 0.00735144, 0.0073592", \
+            "0.00668232, 0.00684945, 0.00695685, 0.00707884, 0.00716197, 0.00722481, 0.00726806, 0.00729546, 0.00730703", \
+            "0.00668083, 0.00682024, 0.00692225, 0.00704294, 0.00712908, 0.00719686, 0.00724554, 0.00727662, 0.00729081", \
+            "0.00669108, 0.00681104, 0.00689518, 0.00701121, 0.00710099, 0.00717626, 0.0072328, 0.00727242, 0.00729067", \
+            "0.00675443, 0.00684086, 0.00691949, 0.00702679, 0.00711684, 0.00719682, 0.00725953, 0.0073041, 0.00732887", \
+            "0.00684854, 0.00691022, 0.00697806, 0.00707901, 0.00716716, 0.0072497, 0.00731737, 0.00736688, 0.00739576", \
+            "0.00696986, 0.00700917, 0.00706753, 0.00716058, 0.00724659, 0.00733023, 0.00740155, 0.00745599, 0.00748775", \
+            "0.00727874, 0.00727635, 0.00731816, 0.00739574, 0.00747518, 0.00755839, 0.00763456, 0.00769402, 0.00773272", \
+            "0.00765199, 0.0076139, 0.00764119, 0.00770487, 0.00777652, 0.00785688, 0.00793467, 0.0079991, 0.00804342", \
+            "0.00807369, 0.00800277, 0.00801734, 0.00806842, 0.00813242, 0.00820872, 0.0082863, 0.00835326, 0.0084031", \
+            "0.00853087, 0.00842941, 0.00843246, 0.00847203, 0.00852872, 0.00860036, 0.00867629, 0.00874576, 0.00879863", \
+            "0.00901466, 0.00888413, 0.00887649, 0.00890538, 0.00895524, 0.00902197, 0.00909625, 0.009167, 0.00922281", \
+            "0.0100363, 0.00985064, 0.0098238, 0.00983326, 0.00987028, 0.00992792, 0.00999731, 0.0100682, 0.0101272", \
+            "0.0111044, 0.0108668, 0.0108222, 0.010814, 0.0108392, 0.010888, 0.0109523, 0.0110209, 0.0110817", \
+            "0.0122018, 0.0119143, 0.0118532, 0.0118285, 0.0118424, 0.0118826, 0.0119409, 0.0120071, 0.0120696", \
+            "0.0133193, 0.0129839, 0.0129071, 0.0128667, 0.0128698, 0.0129016, 0.0129547, 0.0130185, 0.0130801" );
         }
       }
     }

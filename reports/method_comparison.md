@@ -6,12 +6,12 @@ Each device's shift for a held-out state follows from its alpha, weighed from th
 
 | item | value |
 | --- | --- |
-| command | `haste -j 5 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
-| commit | fb28ebe |
+| command | `haste -j 6 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
+| commit | d2fab84 |
 | held-out states | tests/cases/held_out.toml (8 states) |
-| transients | 378 run, 0 cached |
-| wall time | 24 s with 5 workers |
-| points | 672 |
+| transients | 0 run, 432 cached |
+| wall time | 0 s with 6 workers |
+| points | 768 |
 | result | pass |
 
 ## Bound
@@ -34,6 +34,7 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | fall | delay | 1.9 | 0.004 | 0 | 340.69 | 407.97 | 404.74 | -3.23 | -0.79 | 0.16 |
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | 0.004 | 0 | 347.02 | 342.63 | 339.42 | -3.21 | -0.94 | 0.19 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.004 | 0 | 74.14 | 76.68 | 75.92 | -0.77 | -1.00 | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 317.62 | 314.87 | -2.75 | -0.87 | 0.17 |
 
 ## Every point
 
@@ -291,6 +292,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.72 | 198.06 | 0.34 | 0.17 | 0.03 |
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1017.13 | 1014.99 | -2.14 | -0.21 | 0.04 |
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 928.92 | 928.15 | -0.76 | -0.08 | 0.02 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 196.94 | 195.66 | -1.27 | -0.65 | 0.13 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.36 | 46.52 | 0.17 | 0.36 | 0.07 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 349.42 | 347.87 | -1.55 | -0.44 | 0.09 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 235.82 | 234.91 | -0.90 | -0.38 | 0.08 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1021.13 | 1016.61 | -4.52 | -0.44 | 0.09 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1210.92 | 1206.33 | -4.59 | -0.38 | 0.08 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 315.72 | 313.14 | -2.58 | -0.82 | 0.16 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.57 | 75.40 | -0.17 | -0.23 | 0.05 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 494.78 | 492.84 | -1.94 | -0.39 | 0.08 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 251.64 | 251.50 | -0.14 | -0.05 | 0.01 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1171.47 | 1166.68 | -4.79 | -0.41 | 0.08 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1214.75 | 1209.73 | -5.02 | -0.41 | 0.08 |
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 305.61 | 303.74 | -1.87 | -0.61 | 0.12 |
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.25 | 36.18 | -0.07 | -0.20 | 0.04 |
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 453.72 | 451.18 | -2.54 | -0.56 | 0.11 |
@@ -351,6 +364,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.53 | 197.88 | 0.35 | 0.18 | 0.04 |
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1015.99 | 1013.88 | -2.11 | -0.21 | 0.04 |
 | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 927.76 | 927.04 | -0.72 | -0.08 | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.48 | 196.17 | -1.31 | -0.66 | 0.13 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.43 | 46.65 | 0.22 | 0.48 | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 351.04 | 349.34 | -1.70 | -0.48 | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 237.47 | 236.34 | -1.13 | -0.47 | 0.09 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1028.25 | 1022.85 | -5.40 | -0.52 | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1219.63 | 1213.91 | -5.72 | -0.47 | 0.09 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 316.78 | 314.09 | -2.69 | -0.85 | 0.17 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.68 | 75.48 | -0.20 | -0.27 | 0.05 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 496.76 | 494.70 | -2.06 | -0.41 | 0.08 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 253.16 | 252.86 | -0.29 | -0.12 | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1178.94 | 1173.31 | -5.63 | -0.48 | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1223.44 | 1217.28 | -6.16 | -0.50 | 0.10 |
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 301.40 | 299.39 | -2.01 | -0.67 | 0.13 |
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.03 | 35.98 | -0.05 | -0.13 | 0.02 |
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 448.23 | 445.72 | -2.52 | -0.56 | 0.11 |
@@ -411,6 +436,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.73 | 198.07 | 0.34 | 0.17 | 0.03 |
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1017.22 | 1015.08 | -2.14 | -0.21 | 0.04 |
 | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 929.00 | 928.23 | -0.77 | -0.08 | 0.02 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 196.88 | 195.61 | -1.27 | -0.64 | 0.13 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.35 | 46.51 | 0.16 | 0.35 | 0.07 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 349.23 | 347.70 | -1.53 | -0.44 | 0.09 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 235.63 | 234.75 | -0.89 | -0.38 | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1020.32 | 1015.89 | -4.43 | -0.43 | 0.09 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1209.93 | 1205.45 | -4.48 | -0.37 | 0.07 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 315.61 | 313.04 | -2.57 | -0.81 | 0.16 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.56 | 75.39 | -0.17 | -0.23 | 0.05 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 494.55 | 492.63 | -1.92 | -0.39 | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 251.47 | 251.35 | -0.12 | -0.05 | 0.01 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1170.62 | 1165.92 | -4.70 | -0.40 | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1213.77 | 1208.86 | -4.91 | -0.40 | 0.08 |
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 305.99 | 304.07 | -1.91 | -0.62 | 0.12 |
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.29 | 36.24 | -0.05 | -0.13 | 0.02 |
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 454.44 | 451.81 | -2.63 | -0.58 | 0.12 |
@@ -471,6 +508,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.42 | 197.78 | 0.35 | 0.18 | 0.04 |
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1015.42 | 1013.32 | -2.10 | -0.21 | 0.04 |
 | stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 927.13 | 926.44 | -0.69 | -0.07 | 0.01 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.64 | 196.32 | -1.32 | -0.67 | 0.13 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.45 | 46.69 | 0.24 | 0.52 | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 351.53 | 349.78 | -1.75 | -0.50 | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 237.97 | 236.77 | -1.20 | -0.50 | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1030.41 | 1024.72 | -5.69 | -0.55 | 0.11 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1222.26 | 1216.17 | -6.09 | -0.50 | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 317.11 | 314.39 | -2.72 | -0.86 | 0.17 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.70 | 75.50 | -0.20 | -0.27 | 0.05 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 497.36 | 495.26 | -2.09 | -0.42 | 0.08 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 253.62 | 253.27 | -0.35 | -0.14 | 0.03 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1181.20 | 1175.29 | -5.91 | -0.50 | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1226.06 | 1219.54 | -6.52 | -0.53 | 0.11 |
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 301.79 | 299.77 | -2.02 | -0.67 | 0.13 |
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.18 | 36.17 | -0.01 | -0.03 | 0.00 |
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 450.00 | 447.30 | -2.70 | -0.60 | 0.12 |
@@ -531,6 +580,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.50 | 197.85 | 0.35 | 0.18 | 0.04 |
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1015.83 | 1013.72 | -2.11 | -0.21 | 0.04 |
 | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 927.58 | 926.87 | -0.71 | -0.08 | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.52 | 196.21 | -1.31 | -0.66 | 0.13 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.43 | 46.66 | 0.23 | 0.49 | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 351.19 | 349.47 | -1.72 | -0.49 | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 237.62 | 236.47 | -1.15 | -0.48 | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1028.93 | 1023.44 | -5.49 | -0.53 | 0.11 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1220.46 | 1214.62 | -5.84 | -0.48 | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 316.88 | 314.18 | -2.70 | -0.85 | 0.17 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.69 | 75.48 | -0.21 | -0.27 | 0.05 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 496.94 | 494.87 | -2.07 | -0.42 | 0.08 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 253.30 | 252.99 | -0.31 | -0.12 | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1179.65 | 1173.93 | -5.72 | -0.48 | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1224.26 | 1217.99 | -6.27 | -0.51 | 0.10 |
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 306.00 | 304.11 | -1.89 | -0.62 | 0.12 |
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.35 | 36.30 | -0.05 | -0.14 | 0.02 |
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 454.94 | 452.26 | -2.68 | -0.59 | 0.12 |
@@ -591,6 +652,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.19 | 197.54 | 0.35 | 0.18 | 0.04 |
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1014.13 | 1012.07 | -2.06 | -0.20 | 0.04 |
 | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 925.70 | 925.06 | -0.64 | -0.07 | 0.01 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.88 | 196.55 | -1.33 | -0.67 | 0.13 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.47 | 46.74 | 0.27 | 0.58 | 0.12 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 352.24 | 350.41 | -1.83 | -0.52 | 0.10 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 238.67 | 237.37 | -1.30 | -0.54 | 0.11 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1033.47 | 1027.38 | -6.09 | -0.59 | 0.12 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1226.01 | 1219.39 | -6.62 | -0.54 | 0.11 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 317.59 | 314.84 | -2.75 | -0.87 | 0.17 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.72 | 75.52 | -0.20 | -0.26 | 0.05 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 498.22 | 496.08 | -2.14 | -0.43 | 0.09 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 254.27 | 253.84 | -0.43 | -0.17 | 0.03 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1184.43 | 1178.11 | -6.32 | -0.53 | 0.11 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1229.79 | 1222.73 | -7.06 | -0.57 | 0.11 |
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 301.82 | 299.78 | -2.04 | -0.68 | 0.14 |
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.12 | 36.12 | -0.00 | -0.01 | 0.00 |
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 449.60 | 446.94 | -2.66 | -0.59 | 0.12 |
@@ -651,6 +724,18 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.60 | 197.94 | 0.35 | 0.18 | 0.04 |
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1016.40 | 1014.28 | -2.12 | -0.21 | 0.04 |
 | stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 928.19 | 927.45 | -0.73 | -0.08 | 0.02 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.32 | 196.02 | -1.30 | -0.66 | 0.13 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.41 | 46.61 | 0.20 | 0.44 | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 350.58 | 348.93 | -1.65 | -0.47 | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 237.00 | 235.94 | -1.06 | -0.45 | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1026.27 | 1021.12 | -5.15 | -0.50 | 0.10 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1217.20 | 1211.80 | -5.40 | -0.44 | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 316.48 | 313.82 | -2.66 | -0.84 | 0.17 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.65 | 75.45 | -0.20 | -0.26 | 0.05 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 496.21 | 494.18 | -2.02 | -0.41 | 0.08 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 252.73 | 252.49 | -0.24 | -0.10 | 0.02 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1176.86 | 1171.46 | -5.40 | -0.46 | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1221.02 | 1215.19 | -5.83 | -0.48 | 0.10 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.004 | 0 | 292.22 | 306.23 | 304.31 | -1.93 | -0.63 | 0.13 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.5 | 0.004 | 0 | 34.59 | 36.35 | 36.32 | -0.03 | -0.08 | 0.01 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 D-Q combinational | rise | delay | 0.5 | 0.05 | 0 | 429.90 | 455.20 | 452.48 | -2.72 | -0.60 | 0.12 |
@@ -711,3 +796,15 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.05 | 2 | 195.21 | 197.17 | 197.52 | 0.35 | 0.18 | 0.04 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | 0.27 | 2 | 979.64 | 1014.04 | 1011.98 | -2.06 | -0.20 | 0.04 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.27 | 2 | 911.28 | 925.59 | 924.96 | -0.64 | -0.07 | 0.01 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.004 | 0 | 188.78 | 197.89 | 196.56 | -1.33 | -0.67 | 0.13 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.004 | 0 | 45.30 | 46.47 | 46.74 | 0.27 | 0.58 | 0.12 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.05 | 0 | 332.43 | 352.28 | 350.44 | -1.83 | -0.52 | 0.10 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.05 | 0 | 222.60 | 238.71 | 237.40 | -1.30 | -0.55 | 0.11 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.5 | 0.27 | 0 | 959.78 | 1033.64 | 1027.52 | -6.12 | -0.59 | 0.12 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.5 | 0.27 | 0 | 1140.64 | 1226.21 | 1219.56 | -6.65 | -0.54 | 0.11 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 317.62 | 314.87 | -2.75 | -0.87 | 0.17 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.004 | 0 | 74.01 | 75.72 | 75.53 | -0.20 | -0.26 | 0.05 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.05 | 0 | 477.40 | 498.27 | 496.12 | -2.15 | -0.43 | 0.09 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 254.31 | 253.87 | -0.43 | -0.17 | 0.03 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1184.60 | 1178.26 | -6.34 | -0.53 | 0.11 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1229.99 | 1222.90 | -7.09 | -0.58 | 0.12 |
