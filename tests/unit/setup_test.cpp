@@ -155,7 +155,7 @@ TEST(SpiceSetup, LatchArcsAgreeWithSteppedDecks)
     CellSpec spec = latch();
     const Corner &corner = bench.config.corner("typ_1p20V_125C");
     auto pairs = both_setups(bench, spec, bench.kit.cell(spec.name).subckt, corner, {0.174, 0.0234});
-    ASSERT_EQ(pairs.size(), 7u);
+    ASSERT_EQ(pairs.size(), 8u);
     expect_agreement(pairs);
 }
 
