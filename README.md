@@ -62,19 +62,19 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 6954758. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 8d3703f. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
-| signoff arcs items | 156 of 156 pass |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
+| signoff arcs items | 168 of 168 pass |
 | median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.20% (limit 25%) |
 | median error of constraints against the kit (not judged) | 10.4% |
 | worst delay or slew error against ngspice, typ_1p20V_25C | 2.71% (0.44 ps), dlhrq_1 GATE to Q fall transition |
 | worst, typ_1p20V_125C | 1.20% (2.74 ps), dlhrq_1 D to Q rise delay between grid points |
 | worst, aged_10y_125C | 2.44% (7.05 ps), dlhrq_1 GATE to Q fall delay between grid points |
-| held-out comparison (`make compare`, 672 points) | pass; worst 3.63% (5.35 ps), inv_1 fall delay at 1.9 ns and 4 fF |
+| held-out comparison (`make compare`, 768 points) | pass; worst 3.63% (5.35 ps), inv_1 fall delay at 1.9 ns and 4 fF |
 | constraint check (`make check-constraints`, 24 points) | pass at every corner |
-| ngspice time of the CI sample | 1223.7 s in 9601 transients, 48.7% of the 2513.1 s at 206d2ac (`reports/runtime.md`) |
+| ngspice time of the CI sample | 1286.0 s in 10,232 transients (`reports/runtime.md`), against 2513.1 s in 10,875 at 206d2ac; without the reset-release arc, 1223.7 s at 6954758 |
 | predicted constraint brackets that held the boundary | 162 of 214 (65 of 102 at typ_1p20V_125C, 97 of 112 at aged_10y_125C) |
-| CI wall time on 2 cores | 26.0 min (`make check` 1562 s) |
+| CI wall time on 2 cores | 26.3 min (`make check` 1577 s) |
