@@ -77,4 +77,4 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 | constraint check (`make check-constraints`, 24 points) | pass at every corner |
 | ngspice time of the CI sample | 1286.0 s in 10,232 transients (`reports/runtime.md`), against 2513.1 s in 10,875 at 206d2ac; without the reset-release arc, 1223.7 s at 6954758 |
 | predicted constraint brackets that held the boundary | 162 of 214 (65 of 102 at typ_1p20V_125C, 97 of 112 at aged_10y_125C) |
-| CI wall time on 2 cores | 26.3 min (`make check` 1577 s) |
+| CI wall time on 2 cores | 26.3 min (`make check` 1577 s); 30.3 min in a later run at bed90e6 with the same transients (`signoff/pending`) |
