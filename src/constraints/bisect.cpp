@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 namespace haste {
 
@@ -13,13 +14,15 @@ std::string in_ns(double seconds) { return std::to_string(seconds * 1e9); }
 // a bisection in progress; while widening, only the kept end of the bracket is known
 struct Search {
     Bracket bracket;
+    double resolution = bisection_resolution;
     bool widening = false;
+    bool to_full = false;             // the next batch tries both ends of the full bracket
     bool downward = false;            // two passes: the boundary lies below the kept end
     double kept = 0;
     double distance = widening_step;
     double limit = 0;                 // the full bracket's end on the widening side
 
-    bool open() const { return widening || !bracket.resolved(); }
+    bool open() const { return widening || to_full || !bracket.resolved(resolution); }
     double next() const { return downward ? std::max(limit, kept - distance) : std::min(limit, kept + distance); }
 };
 
@@ -51,7 +54,7 @@ void Bracket::record(double at, bool passed)
 }
 
 // the relative slack lets 16 halvings of the full bracket count as resolved in spite of rounding
-bool Bracket::resolved() const { return width() <= bisection_resolution * (1 + 1e-6); }
+bool Bracket::resolved(double resolution) const { return width() <= resolution * (1 + 1e-6); }
 
 Bracket start_bracket(double low, double high, bool low_passes, bool high_passes, const std::string &what)
 {
@@ -64,16 +67,19 @@ Bracket start_bracket(double low, double high, bool low_passes, bool high_passes
     return bracket;
 }
 
-std::pair<double, double> predicted_bracket(double prediction, double low, double high)
+std::pair<double, double> predicted_bracket(double prediction, double low, double high, double margin)
 {
     double centre = std::clamp(prediction, low, high);
-    return {std::max(low, centre - prediction_margin), std::min(high, centre + prediction_margin)};
+    return {std::max(low, centre - margin), std::min(high, centre + margin)};
 }
 
-std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge)
+std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge,
+                                        const BisectionRule &rule)
 {
     if (starts.empty())
         return {};
+    if (!(rule.margin > 0) || !(rule.resolution > 0))
+        throw std::logic_error("a bisection rule needs a positive margin and resolution");
 
     // both ends of every start bracket
     std::vector<Trial> trials;
@@ -83,7 +89,7 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
             throw InputError(start.what + ": the start bracket is empty");
         if (start.prediction && !std::isfinite(*start.prediction))
             throw InputError(start.what + ": the predicted offset is not a number");
-        auto [low, high] = start.prediction ? predicted_bracket(*start.prediction, start.low, start.high)
+        auto [low, high] = start.prediction ? predicted_bracket(*start.prediction, start.low, start.high, rule.margin)
                                             : std::make_pair(start.low, start.high);
         trials.push_back({k, low});
         trials.push_back({k, high});
@@ -97,10 +103,15 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
         double low = trials[2 * k].offset, high = trials[2 * k + 1].offset;
         bool low_passes = verdicts[2 * k], high_passes = verdicts[2 * k + 1];
         Search &search = searches[k];
+        search.resolution = rule.resolution;
         results[k].predicted = start.prediction.has_value();
         if (!start.prediction || low_passes != high_passes) {
             search.bracket = start_bracket(low, high, low_passes, high_passes, start.what);
             results[k].held = results[k].predicted;
+            continue;
+        }
+        if (rule.widen_to_full) {
+            search.to_full = true;
             continue;
         }
 
@@ -117,9 +128,16 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
     // one batch per step of every open bracket
     for (;;) {
         trials.clear();
-        for (size_t k = 0; k < searches.size(); ++k)
-            if (searches[k].open())
+        for (size_t k = 0; k < searches.size(); ++k) {
+            if (!searches[k].open())
+                continue;
+            if (searches[k].to_full) {
+                trials.push_back({k, starts[k].low});
+                trials.push_back({k, starts[k].high});
+            } else {
                 trials.push_back({k, searches[k].widening ? searches[k].next() : searches[k].bracket.middle()});
+            }
+        }
         if (trials.empty())
             break;
         verdicts = judged(judge, trials);
@@ -127,6 +145,14 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
         for (size_t t = 0; t < trials.size(); ++t) {
             Search &search = searches[trials[t].start];
             double offset = trials[t].offset;
+            if (search.to_full) {
+                search.bracket = start_bracket(offset, trials[t + 1].offset, verdicts[t], verdicts[t + 1],
+                                               starts[trials[t].start].what + " (the full bracket, after the bracket "
+                                                                              "around the prediction missed)");
+                search.to_full = false;
+                ++t;
+                continue;
+            }
             search.bracket.record(offset, verdicts[t]);
             if (!search.widening)
                 continue;

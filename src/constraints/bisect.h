@@ -24,14 +24,27 @@ struct Bracket {
     double middle() const { return 0.5 * (pass + fail); }
     void record(double at, bool passed);
     // no wider than the resolution, give or take rounding
-    bool resolved() const;
+    bool resolved(double resolution = bisection_resolution) const;
 };
 
 // exactly one end of the start bracket must pass
 Bracket start_bracket(double low, double high, bool low_passes, bool high_passes, const std::string &what);
 
 // the start bracket around a prediction, clamped into the full bracket low to high
-std::pair<double, double> predicted_bracket(double prediction, double low, double high);
+std::pair<double, double> predicted_bracket(double prediction, double low, double high,
+                                            double margin = prediction_margin);
+
+// how a bisection starts from a prediction, widens and stops
+struct BisectionRule {
+    double margin = prediction_margin;          // half width of a predicted start bracket, s
+    double resolution = bisection_resolution;   // s
+    // a predicted bracket that does not hold one pass and one fail gives way to the full bracket at once, which
+    // must; otherwise it widens from its nearer end by 100 ps, 200 ps, ...
+    bool widen_to_full = false;
+};
+
+// a differenced constraint sensitivity: 5 ps either side of the base value, halved to 0.01 ps
+constexpr BisectionRule differenced_rule{5e-12, 0.01e-12, true};
 
 struct BisectionStart {
     double low = 0;                   // full bracket, s
@@ -57,7 +70,9 @@ struct BisectionResult {
 };
 
 // every start is bisected together, one batch per step, until each bracket is resolved
-// a predicted bracket that misses is widened on the rule that trials pass at large offsets
-std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge);
+// a predicted bracket that misses is widened on the rule that trials pass at large offsets, or replaced by the full
+// bracket where the rule says so
+std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &starts, const BatchJudge &judge,
+                                        const BisectionRule &rule = {});
 
 }

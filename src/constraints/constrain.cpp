@@ -56,6 +56,34 @@ std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHe
     return jobs;
 }
 
+namespace {
+
+// the trial at a job's reference offset, or none for a keep job
+std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Thresholds &levels,
+                                              const std::string &subckt)
+{
+    Check check = check_of(job.constraint->timing_type);
+    if (check == Check::keep)
+        return std::nullopt;
+    bool rises = job.constraint->edges[job.edge].edge == "rise";
+    bool related_rises = related_edge(job.constraint->timing_type) == "rise";
+    double ramp = levels.ramp(job.constrained_slew, rises);
+    double related_ramp = check == Check::pulse ? ramp : levels.ramp(job.related_slew, related_rises);
+    return job.at(reference_offset(check, ramp, related_ramp), subckt);
+}
+
+// the reference delay, whose output must switch
+double reference_delay(const TrialValues &trial, const TrialRequest &request, double vdd, const std::string &what)
+{
+    int rail = 1 - start_rail(trial, vdd, what);
+    if (distance_from_rail(trial, rail, vdd) > rail_fraction * vdd || !trial.delay)
+        throw RunError(what + ": the output does not switch at the reference offset of "
+                       + spice_number(request.offset * 1e9) + " ns");
+    return *trial.delay;
+}
+
+}
+
 std::vector<double> reference_delays(Runner &runner, const Corner &corner, const CellSpec &spec,
                                      const std::string &subckt, const LibertyHeader &header,
                                      const std::vector<ConstraintJob> &jobs, const std::string &stage)
@@ -63,31 +91,18 @@ std::vector<double> reference_delays(Runner &runner, const Corner &corner, const
     Thresholds levels = read_thresholds(header);
     std::vector<TrialRequest> requests;
     std::vector<size_t> job_of;
-    for (size_t k = 0; k < jobs.size(); ++k) {
-        const ConstraintJob &job = jobs[k];
-        Check check = check_of(job.constraint->timing_type);
-        if (check == Check::keep)
-            continue;
-        bool rises = job.constraint->edges[job.edge].edge == "rise";
-        bool related_rises = related_edge(job.constraint->timing_type) == "rise";
-        double ramp = levels.ramp(job.constrained_slew, rises);
-        double related_ramp = check == Check::pulse ? ramp : levels.ramp(job.related_slew, related_rises);
-        requests.push_back(job.at(reference_offset(check, ramp, related_ramp)));
-        job_of.push_back(k);
-    }
+    for (size_t k = 0; k < jobs.size(); ++k)
+        if (auto request = reference_request(jobs[k], levels, "")) {
+            requests.push_back(*request);
+            job_of.push_back(k);
+        }
     std::vector<double> references(jobs.size(), 0.0);
     if (requests.empty())
         return references;
     std::vector<TrialValues> values = run_trials(runner, corner, spec, subckt, header, requests, stage);
-    for (size_t r = 0; r < requests.size(); ++r) {
-        std::string what = trial_label(spec, requests[r]) + " " + corner.name + " reference";
-        const TrialValues &trial = values[r];
-        int rail = 1 - start_rail(trial, corner.vdd, what);
-        if (distance_from_rail(trial, rail, corner.vdd) > rail_fraction * corner.vdd || !trial.delay)
-            throw RunError(what + ": the output does not switch at the reference offset of "
-                           + spice_number(requests[r].offset * 1e9) + " ns");
-        references[job_of[r]] = *trial.delay;
-    }
+    for (size_t r = 0; r < requests.size(); ++r)
+        references[job_of[r]] = reference_delay(values.at(r), requests[r], corner.vdd,
+                                                trial_label(spec, requests[r]) + " " + corner.name + " reference");
     return references;
 }
 
@@ -261,6 +276,50 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
         }
     }
     return results;
+}
+
+std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                           const std::string &subckt, const LibertyHeader &header,
+                                           const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
+                                           const std::string &stage)
+{
+    if (entries.empty())
+        return {};
+    Thresholds levels = read_thresholds(header);
+    std::vector<ConstraintJob> jobs;
+    std::vector<BisectionStart> starts;
+    std::vector<TrialRequest> reference_requests;
+    std::vector<size_t> referenced;
+    for (size_t k = 0; k < entries.size(); ++k) {
+        jobs.push_back(entries[k].job);
+        starts.push_back(entries[k].start);
+        if (auto request = reference_request(entries[k].job, levels, entries[k].subckt)) {
+            reference_requests.push_back(*request);
+            referenced.push_back(k);
+        }
+    }
+    std::vector<double> references(entries.size(), 0.0);
+    if (!reference_requests.empty()) {
+        std::vector<TrialValues> values
+            = run_trials(runner, corner, spec, subckt, header, reference_requests, stage + " references");
+        for (size_t r = 0; r < referenced.size(); ++r)
+            references[referenced[r]] = reference_delay(values.at(r), reference_requests[r], corner.vdd,
+                                                        entries[referenced[r]].start.what + " reference");
+    }
+
+    int batch = 0;
+    BatchJudge judge = [&](const std::vector<Trial> &trials) {
+        std::vector<TrialRequest> requests;
+        std::vector<size_t> job_of;
+        for (auto &trial : trials) {
+            job_of.push_back(trial.start);
+            requests.push_back(jobs.at(trial.start).at(trial.offset, entries.at(trial.start).subckt));
+        }
+        std::string name = stage + " bisection " + std::to_string(++batch);
+        return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, name), references,
+                            corner.vdd, spec);
+    };
+    return bisect_all(starts, judge, rule);
 }
 
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,

@@ -61,6 +61,20 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
                                          const std::vector<BisectionStart> &starts, const CellTables *base,
                                          const BatchJudge &judge);
 
+// one bisection of a job on a subcircuit of its own ("" takes the call's), from its own start
+struct PlacedBisection {
+    ConstraintJob job;
+    std::string subckt;
+    BisectionStart start;
+};
+
+// bisects every entry together under the rule, each capture or pulse judged against a reference delay measured on
+// its own subcircuit
+std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                           const std::string &subckt, const LibertyHeader &header,
+                                           const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
+                                           const std::string &stage);
+
 struct ConstraintRun {
     std::vector<ConstraintData> constraints;
     long predicted_brackets = 0;

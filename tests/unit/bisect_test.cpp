@@ -216,6 +216,83 @@ TEST(Bisection, MissPastTheFullBracketFails)
         EXPECT_GE(trial.offset, 0);
 }
 
+TEST(DifferencedBisection, FivePicosecondsEitherSideHalvedToAHundredth)
+{
+    // 10 ps halved ten times is 9.8 fs
+    Boundary fake{{1.00337e-9}};
+    auto results = bisect_all({{capture_low, capture_high, 1e-9, "smooth"}}, std::ref(fake), differenced_rule);
+    ASSERT_EQ(results.size(), 1u);
+    ASSERT_EQ(fake.batches.at(0).size(), 2u);
+    EXPECT_NEAR(fake.batches[0][0].offset, 0.995e-9, 1e-18);
+    EXPECT_NEAR(fake.batches[0][1].offset, 1.005e-9, 1e-18);
+    EXPECT_EQ(fake.trials, 2 + 10);
+    EXPECT_TRUE(results[0].held);
+    EXPECT_LE(results[0].bracket.width(), 0.01e-12);
+    EXPECT_GE(results[0].bracket.pass, 1.00337e-9);
+    EXPECT_LT(results[0].bracket.fail, 1.00337e-9);
+    EXPECT_FALSE(results[0].bracket.resolved(0.001e-12));
+}
+
+TEST(DifferencedBisection, AMissGoesToTheFullBracketAtOnce)
+{
+    // two passes and two fails of the 10 ps bracket, each replaced by both ends of the full bracket in one batch
+    for (double boundary : {0.98e-9, 1.2e-9}) {
+        Boundary fake{{boundary}};
+        auto results = bisect_all({{capture_low, capture_high, 1e-9, "cliff"}}, std::ref(fake), differenced_rule);
+        ASSERT_GE(fake.batches.size(), 2u);
+        ASSERT_EQ(fake.batches[1].size(), 2u);
+        EXPECT_EQ(fake.batches[1][0].offset, capture_low);
+        EXPECT_EQ(fake.batches[1][1].offset, capture_high);
+        // 6.5536 ns to 0.01 ps is 20 halvings
+        EXPECT_EQ(fake.trials, 2 + 2 + 20);
+        EXPECT_FALSE(results[0].held);
+        EXPECT_LE(results[0].bracket.width(), 0.01e-12);
+        EXPECT_GE(results[0].bracket.pass, boundary);
+        EXPECT_LT(results[0].bracket.fail, boundary);
+    }
+}
+
+TEST(DifferencedBisection, FullBracketWithTwoPassesOrTwoFailsFails)
+{
+    auto message = [](double boundary, bool above) -> std::string {
+        Boundary fake{{boundary}, above};
+        try {
+            bisect_all({{capture_low, capture_high, 1e-9, "setup D fall (3, 3) XP5 +20 mV"}}, std::ref(fake),
+                       differenced_rule);
+        } catch (const RunError &error) {
+            return error.what();
+        }
+        return "no error";
+    };
+    // every offset passes, then none does
+    std::string passes = message(-4e-9, true);
+    std::string fails = message(4e-9, true);
+    EXPECT_NE(passes.find("XP5 +20 mV"), std::string::npos) << passes;
+    EXPECT_NE(passes.find("both ends"), std::string::npos) << passes;
+    EXPECT_NE(passes.find("full bracket"), std::string::npos) << passes;
+    EXPECT_NE(fails.find("neither end"), std::string::npos) << fails;
+}
+
+TEST(DifferencedBisection, FailedRunFails)
+{
+    // on the start pair, on the full bracket and while halving
+    for (int failing : {1, 2, 3}) {
+        Boundary fake{{1.2e-9}};
+        int calls = 0;
+        BatchJudge judge = [&](const std::vector<Trial> &trials) {
+            if (++calls == failing)
+                throw RunError("deck 3 of XP5 +20 mV: ngspice exited with status 1");
+            return fake(trials);
+        };
+        try {
+            bisect_all({{capture_low, capture_high, 1e-9, "cliff"}}, judge, differenced_rule);
+            ADD_FAILURE() << "no error on batch " << failing;
+        } catch (const RunError &error) {
+            EXPECT_NE(std::string(error.what()).find("ngspice exited"), std::string::npos);
+        }
+    }
+}
+
 TEST(Bisection, JudgeErrorPropagates)
 {
     // on the start pair, while widening and while halving

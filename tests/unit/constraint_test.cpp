@@ -230,7 +230,6 @@ TEST(ConstraintTables, RoundTripAndGarbledFail)
 TEST(ConstraintTables, GarbledOrMissingStateValuesFail)
 {
     CellTables tables = two_state_tables();
-    const ConstraintData &data = tables.constraints.at(0);
     nlohmann::json json = tables;
     ASSERT_NO_THROW(json.get<CellTables>());
     auto read_with = [&](const nlohmann::json &entry) {
