@@ -11,11 +11,11 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare check-constraints reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare check-constraints reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
-	$(MAKE) --no-print-directory library
+	$(MAKE) --no-print-directory library constraint-sensitivity
 	$(MAKE) --no-print-directory reports
 
 deps:
@@ -42,6 +42,7 @@ ifneq ($(wildcard $(HASTE)),)
 CELLS ?= $(shell $(HASTE) list cells)
 FRESH ?= $(shell $(HASTE) list fresh-corners)
 AGED ?= $(shell $(HASTE) list aged-corners)
+CONSTRAINED ?= $(shell $(HASTE) list constrained-cells)
 endif
 BASE := typ_1p20V_125C
 # the independent constraint check's deck makes no table
@@ -79,6 +80,13 @@ endef
 SENSITIVITY_DIR ?= sensitivity
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
 
+# constraint sensitivities of the aged corner, committed and never rebuilt in CI
+define constraint_sensitivity_rules
+sensitivity/$(2)/$(1).constraints.json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp $(HASTE)
+	$(HASTE_RUN) constraint-sensitivity $(1) --corner $(2) --out $$@
+endef
+$(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),$(eval $(call constraint_sensitivity_rules,$(cell),$(corner)))))
+
 define liberty_rules
 build/liberty/$(2)/cells/$(1).lib: build/tables/$(2)/$(1).json config/cells.toml $(HASTE)
 	$(HASTE) liberty $(1) --corner $(2)
@@ -96,6 +104,8 @@ library: $(LIBRARY_CELLS)
 	  $(HASTE) merge --corner $$corner --out liberty/$$corner/sg13g2_haste_$$corner.lib \
 	    $(foreach cell,$(CELLS),liberty/$$corner/cells/$(cell).lib); \
 	done
+
+constraint-sensitivity: $(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),sensitivity/$(corner)/$(cell).constraints.json))
 
 netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlists/$(corner)/$(cell).sp))
 

@@ -71,8 +71,8 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
 
 static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("constraint-sensitivity",
-                                       "implicit constraint sensitivities to each device's threshold on the aged "
-                                       "corner's base");
+                                       "constraint sensitivities to each device's threshold on the aged corner's "
+                                       "base, implicit or differenced at a capture cliff");
     static std::string cell_name;
     static std::string corner_name;
     static std::string out;
@@ -101,7 +101,11 @@ static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options 
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         char wall[32];
         std::snprintf(wall, sizeof wall, "%.1f", seconds);
+        long points = 0;
+        for (auto &slopes : sensitivity.tables)
+            points += static_cast<long>(slopes.form.size() * slopes.form.at(0).size());
         std::cout << "haste constraint-sensitivity: " << cell_name << " " << corner.name << ": "
+                  << sensitivity.differenced_points << " of " << points << " sub-grid points differenced, "
                   << sensitivity.transients << " transients (" << runner.transients_cached() << " cached) in " << wall
                   << " s, written to " << out << "\n";
     });

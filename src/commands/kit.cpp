@@ -1,6 +1,7 @@
 #include <iostream>
 
 #include "commands/command.h"
+#include "core/cell_spec.h"
 #include "core/error.h"
 #include "core/json_file.h"
 #include "kit/kit.h"
@@ -20,18 +21,22 @@ static RegisterCommand kit_command([](CLI::App &app, Options &options) {
 static RegisterCommand list_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("list", "print the configured cells or corners, one a line");
     static std::string what;
-    command->add_option("what", what, "cells, corners, fresh-corners or aged-corners")->required();
+    command->add_option("what", what, "cells, constrained-cells, corners, fresh-corners or aged-corners")->required();
     command->callback([&options] {
         Config config = options.load();
         if (what == "cells") {
             for (auto &cell : config.cells)
                 std::cout << cell << "\n";
+        } else if (what == "constrained-cells") {
+            for (auto &cell : config.cells)
+                if (!load_cell_spec(config, cell).constraints.empty())
+                    std::cout << cell << "\n";
         } else if (what == "corners" || what == "fresh-corners" || what == "aged-corners") {
             for (auto &corner : config.corners)
                 if (what == "corners" || (what == "aged-corners") == corner.aged)
                     std::cout << corner.name << "\n";
         } else {
-            throw InputError("haste list takes cells, corners, fresh-corners or aged-corners, not '" + what + "'");
+            throw InputError("haste list takes cells, constrained-cells, corners, fresh-corners or aged-corners, not '" + what + "'");
         }
     });
 });

@@ -56,9 +56,6 @@ std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHe
     return jobs;
 }
 
-namespace {
-
-// the trial at a job's reference offset, or none for a keep job
 std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Thresholds &levels,
                                               const std::string &subckt)
 {
@@ -72,7 +69,6 @@ std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Th
     return job.at(reference_offset(check, ramp, related_ramp), subckt);
 }
 
-// the reference delay, whose output must switch
 double reference_delay(const TrialValues &trial, const TrialRequest &request, double vdd, const std::string &what)
 {
     int rail = 1 - start_rail(trial, vdd, what);
@@ -80,8 +76,6 @@ double reference_delay(const TrialValues &trial, const TrialRequest &request, do
         throw RunError(what + ": the output does not switch at the reference offset of "
                        + spice_number(request.offset * 1e9) + " ns");
     return *trial.delay;
-}
-
 }
 
 std::vector<double> reference_delays(Runner &runner, const Corner &corner, const CellSpec &spec,

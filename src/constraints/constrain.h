@@ -40,6 +40,13 @@ std::vector<double> reference_delays(Runner &runner, const Corner &corner, const
                                      const std::string &subckt, const LibertyHeader &header,
                                      const std::vector<ConstraintJob> &jobs, const std::string &stage);
 
+// the trial at a job's reference offset on the given subcircuit, or none for a keep job
+std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Thresholds &levels,
+                                              const std::string &subckt);
+
+// the reference trial's delay; its output must switch
+double reference_delay(const TrialValues &trial, const TrialRequest &request, double vdd, const std::string &what);
+
 // whether each trial passes its job's criterion
 std::vector<bool> judge_trials(const std::vector<ConstraintJob> &jobs, const std::vector<size_t> &job_of,
                                const std::vector<TrialValues> &values, const std::vector<double> &references,

@@ -8,6 +8,8 @@
 #include "core/error.h"
 #include "core/table.h"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <set>
 
@@ -40,25 +42,39 @@ size_t position(const std::vector<double> &axis, double value)
     throw InputError("sub-grid slew " + std::to_string(value) + " is not on the table's index");
 }
 
+// why a trial leaves the margin without a derivative, or nothing when it has one
+std::string cliff(Check check, const TrialValues &trial, double vdd, const std::string &what)
+{
+    int rail = start_rail(trial, vdd, what);
+    if (check == Check::keep)
+        return distance_from_rail(trial, rail, vdd) > 0.5 * vdd
+                   ? what + ": the output crosses half the supply, so the stored value flips"
+                   : "";
+    if (distance_from_rail(trial, 1 - rail, vdd) > rail_fraction * vdd || !trial.delay)
+        return what + ": the output no longer switches at the bisected offset";
+    return "";
+}
+
+std::string shifted_name(const std::string &what, const std::string &device, double sign)
+{
+    return what + " " + device + (sign > 0 ? " +" : " -") + spice_number(sensitivity_step * 1e3) + " mV";
+}
+
+const Device &find_device(const CellNetlist &cell, const std::string &name)
+{
+    for (auto &device : cell.devices)
+        if (device.name == name)
+            return device;
+    throw InputError(cell.name + " has no device " + name);
+}
+
 // one sub-grid point of one table
 struct Point {
     size_t table;
     size_t row;
     size_t column;
-    ConstraintJob job;
-    double offset;                    // s
-    Check check;
-    double reference_offset;          // s, capture and pulse only
+    SlopePoint at;
 };
-
-// the trials that one point needs on one subcircuit: the trial, and the reference where the margin is a delay
-void add_trials(std::vector<TrialRequest> &requests, const Point &point, double offset, const std::string &subckt,
-                bool with_reference)
-{
-    requests.push_back(point.job.at(offset, subckt));
-    if (with_reference)
-        requests.push_back(point.job.at(point.reference_offset, subckt));
-}
 
 }
 
@@ -67,6 +83,118 @@ double implicit_slope(double margin_slope_vth, double margin_slope_offset, const
     if (!std::isfinite(margin_slope_offset) || margin_slope_offset == 0)
         throw RunError(what + ": the margin does not change with the offset, so the constraint has no slope");
     return -margin_slope_vth / margin_slope_offset;
+}
+
+std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, const CellSpec &spec,
+                                         const CellNetlist &cell, const LibertyHeader &header,
+                                         const std::vector<SlopePoint> &points, const std::string &stage)
+{
+    Thresholds levels = read_thresholds(header);
+    double vdd = base.vdd;
+    std::string fresh = shifted_subckt(cell, {});
+
+    // two offset steps, then each device at plus and minus one step with its own reference where the margin is a delay
+    std::vector<TrialRequest> requests;
+    for (auto &point : points) {
+        requests.push_back(point.job.at(point.offset + offset_step, fresh));
+        requests.push_back(point.job.at(point.offset - offset_step, fresh));
+        for (auto &name : point.devices) {
+            find_device(cell, name);
+            for (double sign : {1.0, -1.0}) {
+                std::string subckt = shifted_subckt(cell, {{name, sign * sensitivity_step}});
+                requests.push_back(point.job.at(point.offset, subckt));
+                if (auto reference = reference_request(point.job, levels, subckt))
+                    requests.push_back(*reference);
+            }
+        }
+    }
+    std::vector<TrialValues> values = run_trials(runner, base, spec, "", header, requests, stage);
+
+    std::vector<PointSlopes> slopes(points.size());
+    size_t next = 0;
+    for (size_t p = 0; p < points.size(); ++p) {
+        const SlopePoint &point = points[p];
+        PointSlopes &entry = slopes[p];
+        Check check = check_of(point.job.constraint->timing_type);
+        bool timed = check != Check::keep;
+        std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name;
+        auto note = [&](const std::string &reason) {
+            if (entry.refusal.empty())
+                entry.refusal = reason;
+        };
+
+        // the reference is the same on both sides of the offset, so dg/dT is the delay's own slope
+        const TrialValues &later = values.at(next), &earlier = values.at(next + 1);
+        next += 2;
+        std::string step = spice_number(offset_step * 1e12) + " ps";
+        note(cliff(check, later, vdd, what + " " + step + " later"));
+        note(cliff(check, earlier, vdd, what + " " + step + " earlier"));
+        if (entry.refusal.empty()) {
+            double upper = timed ? *later.delay : keep_margin(later, vdd, what);
+            double lower = timed ? *earlier.delay : keep_margin(earlier, vdd, what);
+            entry.margin_slope = (upper - lower) / (2 * offset_step * 1e9);
+            if (!std::isfinite(entry.margin_slope) || entry.margin_slope == 0)
+                note(what + ": the margin does not change with the offset");
+        }
+
+        for (auto &name : point.devices) {
+            std::array<double, 2> side{};
+            for (size_t k = 0; k < 2; ++k) {
+                std::string shifted = shifted_name(what, name, k == 0 ? 1.0 : -1.0);
+                const TrialValues &trial = values.at(next);
+                size_t reference = next + 1;
+                next += timed ? 2 : 1;
+                std::string reason = cliff(check, trial, vdd, shifted);
+                note(reason);
+                if (!reason.empty())
+                    continue;
+                if (!timed)
+                    side[k] = keep_margin(trial, vdd, shifted);
+                else
+                    side[k] = delay_margin(trial,
+                                           reference_delay(values.at(reference), requests.at(reference), vdd,
+                                                           shifted + " reference"),
+                                           shifted);
+            }
+            if (entry.refusal.empty())
+                entry.slopes[name] = implicit_slope((side[0] - side[1]) / (2 * sensitivity_step), entry.margin_slope,
+                                                    what + " " + name);
+        }
+        if (!entry.refusal.empty())
+            entry.slopes.clear();
+    }
+    return slopes;
+}
+
+std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, const Corner &base,
+                                                              const CellSpec &spec, const CellNetlist &cell,
+                                                              const LibertyHeader &header,
+                                                              const std::vector<SlopePoint> &points,
+                                                              const std::string &stage)
+{
+    std::vector<PlacedBisection> entries;
+    for (auto &point : points) {
+        auto [low, high] = start_offsets(check_of(point.job.constraint->timing_type));
+        std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name;
+        for (auto &name : point.devices) {
+            find_device(cell, name);
+            for (double sign : {1.0, -1.0})
+                entries.push_back({point.job, shifted_subckt(cell, {{name, sign * sensitivity_step}}),
+                                   {low, high, point.offset, shifted_name(what, name, sign)}});
+        }
+    }
+    std::vector<BisectionResult> results
+        = bisect_placed(runner, base, spec, "", header, entries, differenced_rule, stage);
+
+    std::vector<std::map<std::string, double>> slopes(points.size());
+    size_t next = 0;
+    for (size_t p = 0; p < points.size(); ++p)
+        for (auto &name : points[p].devices) {
+            double upper = results.at(next).bracket.pass, lower = results.at(next + 1).bracket.pass;
+            next += 2;
+            slopes[p][name] = (upper - lower) * 1e9 / (2 * sensitivity_step);
+        }
+    return slopes;
 }
 
 ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec,
@@ -79,8 +207,6 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
     result.cell = cell.name;
     result.base = base.name;
     long transients_before = runner.transients_run() + runner.transients_cached();
-    Thresholds levels = read_thresholds(header);
-    double vdd = base.vdd;
 
     // sub-grid of every table: first and last slew of each axis
     std::vector<Point> points;
@@ -94,8 +220,7 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
             slopes.related_pin = data.related_pin;
             slopes.timing_type = data.timing_type;
             slopes.table = name;
-            Check check = check_of(data.timing_type);
-            slopes.margin = check == Check::keep ? "output" : "delay";
+            slopes.margin = check_of(data.timing_type) == Check::keep ? "output" : "delay";
             slopes.index1 = {table.index1.front(), table.index1.back()};
             if (!table.pulse())
                 slopes.index2 = {table.index2.front(), table.index2.back()};
@@ -103,30 +228,22 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
             slopes.offset.assign(2, std::vector<double>(columns));
             slopes.state.assign(2, std::vector<int>(columns));
             slopes.margin_slope.assign(2, std::vector<double>(columns));
+            slopes.form.assign(2, std::vector<std::string>(columns));
+            slopes.refusal.assign(2, std::vector<std::string>(columns));
             size_t e = edge_index(constraint, name);
-            bool rises = constraint.edges[e].edge == "rise";
-            bool related_rises = related_edge(constraint.timing_type) == "rise";
             for (size_t i = 0; i < 2; ++i)
                 for (size_t j = 0; j < columns; ++j) {
                     size_t row = position(table.index1, slopes.index1[i]);
                     size_t column = table.pulse() ? 0 : position(table.index2, slopes.index2[j]);
-                    Point point;
-                    point.table = result.tables.size();
-                    point.row = i;
-                    point.column = j;
-                    point.job.constraint = &constraint;
-                    point.job.edge = e;
-                    point.job.state = static_cast<size_t>(table.state.at(row).at(column));
-                    point.job.constrained_slew = slopes.index1[i];
-                    point.job.related_slew = table.pulse() ? slopes.index1[i] : slopes.index2[j];
-                    point.offset = table.values.at(row).at(column) * 1e-9;
-                    point.check = check;
-                    if (check != Check::keep) {
-                        double ramp = levels.ramp(point.job.constrained_slew, rises);
-                        double related_ramp
-                            = check == Check::pulse ? ramp : levels.ramp(point.job.related_slew, related_rises);
-                        point.reference_offset = reference_offset(check, ramp, related_ramp);
-                    }
+                    Point point{result.tables.size(), i, j, {}};
+                    point.at.job.constraint = &constraint;
+                    point.at.job.edge = e;
+                    point.at.job.state = static_cast<size_t>(table.state.at(row).at(column));
+                    point.at.job.row = row;
+                    point.at.job.column = column;
+                    point.at.job.constrained_slew = slopes.index1[i];
+                    point.at.job.related_slew = table.pulse() ? slopes.index1[i] : slopes.index2[j];
+                    point.at.offset = table.values.at(row).at(column) * 1e-9;
                     slopes.offset[i][j] = table.values.at(row).at(column);
                     slopes.state[i][j] = table.state.at(row).at(column);
                     points.push_back(point);
@@ -135,90 +252,55 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
         }
     }
 
-    auto margin = [&](const Point &point, const TrialValues &trial, const TrialValues *reference,
-                      const std::string &device) {
-        std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name + " " + device;
-        if (point.check == Check::keep)
-            return keep_margin(trial, vdd, what);
-        if (!reference || !reference->delay)
-            throw RunError(what + ": the reference trial gave no delay");
-        // past a capture cliff the output never switches, and the delay margin has no value to difference
-        int rail = 1 - start_rail(trial, vdd, what);
-        if (distance_from_rail(trial, rail, vdd) > rail_fraction * vdd)
-            throw RunError(what + ": under a " + spice_number(sensitivity_step * 1e3)
-                           + " mV shift the output no longer switches at the bisected offset, so the delay margin "
-                             "has no central difference there");
-        return delay_margin(trial, *reference->delay, what);
-    };
-
-    // dg/dT and dT/dVth of each listed device at each listed point, in one batch
-    using Work = std::vector<std::pair<const Point *, std::vector<const Device *>>>;
-    auto measure = [&](const Work &work, const std::string &stage) {
-        std::vector<TrialRequest> requests;
-        std::string fresh = shifted_subckt(cell, {});
-        for (auto &[point, devices] : work) {
-            requests.push_back(point->job.at(point->offset + offset_step, fresh));
-            requests.push_back(point->job.at(point->offset - offset_step, fresh));
-            for (auto *device : devices)
-                for (double sign : {1.0, -1.0})
-                    add_trials(requests, *point, point->offset,
-                               shifted_subckt(cell, {{device->name, sign * sensitivity_step}}),
-                               point->check != Check::keep);
-        }
-        std::vector<TrialValues> values = run_trials(runner, base, spec, "", header, requests, stage);
-
-        std::vector<std::pair<double, std::map<std::string, double>>> slopes;
-        size_t next = 0;
-        for (auto &[point, devices] : work) {
-            std::string what = trial_label(spec, point->job.at(point->offset)) + " " + base.name;
-            bool timed = point->check != Check::keep;
-            // the reference is the same on both sides of the offset, so dg/dT is the delay's own slope
-            auto measured = [&](const TrialValues &trial) {
-                if (!timed)
-                    return keep_margin(trial, vdd, what);
-                if (!trial.delay)
-                    throw RunError(what + ": no delay " + spice_number(offset_step * 1e12) + " ps from the bisected offset");
-                return *trial.delay;
-            };
-            double later = measured(values[next]);
-            double earlier = measured(values[next + 1]);
-            next += 2;
-            double per_ns = (later - earlier) / (2 * offset_step * 1e9);
-            std::map<std::string, double> device_slopes;
-            for (auto *device : devices) {
-                double upper = margin(*point, values[next], timed ? &values[next + 1] : nullptr, device->name);
-                next += timed ? 2 : 1;
-                double lower = margin(*point, values[next], timed ? &values[next + 1] : nullptr, device->name);
-                next += timed ? 2 : 1;
-                double per_volt = (upper - lower) / (2 * sensitivity_step);
-                device_slopes[device->name] = implicit_slope(per_volt, per_ns, what + " " + device->name);
+    // the implicit form where it stands, the differenced form where it refuses
+    auto measure = [&](const std::vector<Point *> &work, const std::string &stage) {
+        std::vector<SlopePoint> at;
+        for (auto *point : work)
+            at.push_back(point->at);
+        std::vector<PointSlopes> slopes = implicit_slopes(runner, base, spec, cell, header, at, stage);
+        std::vector<SlopePoint> refused;
+        std::vector<size_t> refused_index;
+        for (size_t w = 0; w < work.size(); ++w)
+            if (!slopes[w].refusal.empty()) {
+                refused.push_back(at[w]);
+                refused_index.push_back(w);
             }
-            slopes.push_back({per_ns, device_slopes});
+        auto differenced = differenced_slopes(runner, base, spec, cell, header, refused, "differenced " + stage);
+        for (size_t r = 0; r < refused.size(); ++r)
+            slopes[refused_index[r]].slopes = differenced[r];
+
+        for (size_t w = 0; w < work.size(); ++w) {
+            ConstraintSlopes &table = result.tables[work[w]->table];
+            size_t i = work[w]->row, j = work[w]->column;
+            table.margin_slope[i][j] = slopes[w].margin_slope;
+            table.form[i][j] = slopes[w].refusal.empty() ? "implicit" : "differenced";
+            table.refusal[i][j] = slopes[w].refusal;
+            result.differenced_points += !slopes[w].refusal.empty();
         }
         return slopes;
     };
 
     // screening at the first point of every table
-    std::vector<const Device *> all;
+    std::vector<std::string> all;
     for (auto &device : cell.devices)
-        all.push_back(&device);
-    Work first_work, rest_work;
+        all.push_back(device.name);
+    std::vector<Point *> first_work, rest_work;
     for (auto &point : points)
-        if (point.row == 0 && point.column == 0)
-            first_work.push_back({&point, all});
-    auto first_slopes = measure(first_work, cell.name + " constraint sensitivity first points");
+        if (point.row == 0 && point.column == 0) {
+            point.at.devices = all;
+            first_work.push_back(&point);
+        }
+    auto first = measure(first_work, cell.name + " constraint sensitivity first points");
     std::vector<std::set<std::string>> kept(result.tables.size());
     for (size_t w = 0; w < first_work.size(); ++w) {
-        const Point &point = *first_work[w].first;
-        ConstraintSlopes &slopes = result.tables[point.table];
-        slopes.margin_slope[0][0] = first_slopes[w].first;
-        for (auto &[device, slope] : first_slopes[w].second) {
+        ConstraintSlopes &slopes = result.tables[first_work[w]->table];
+        for (auto &[device, slope] : first[w].slopes) {
             slopes.first[device] = slope;
             if (screened_out(slope, 0.0)) {
                 slopes.screened.push_back(device);
                 continue;
             }
-            kept[point.table].insert(device);
+            kept[first_work[w]->table].insert(device);
             slopes.devices[device].assign(slopes.offset.size(), std::vector<double>(slopes.offset[0].size()));
             slopes.devices[device][0][0] = slope;
         }
@@ -228,20 +310,15 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
     for (auto &point : points) {
         if (point.row == 0 && point.column == 0)
             continue;
-        std::vector<const Device *> devices;
-        for (auto &device : cell.devices)
-            if (kept[point.table].count(device.name))
-                devices.push_back(&device);
-        rest_work.push_back({&point, devices});
+        for (auto &device : all)
+            if (kept[point.table].count(device))
+                point.at.devices.push_back(device);
+        rest_work.push_back(&point);
     }
-    auto rest_slopes = measure(rest_work, cell.name + " constraint sensitivity");
-    for (size_t w = 0; w < rest_work.size(); ++w) {
-        const Point &point = *rest_work[w].first;
-        ConstraintSlopes &slopes = result.tables[point.table];
-        slopes.margin_slope[point.row][point.column] = rest_slopes[w].first;
-        for (auto &[device, slope] : rest_slopes[w].second)
-            slopes.devices[device][point.row][point.column] = slope;
-    }
+    auto rest = measure(rest_work, cell.name + " constraint sensitivity");
+    for (size_t w = 0; w < rest_work.size(); ++w)
+        for (auto &[device, slope] : rest[w].slopes)
+            result.tables[rest_work[w]->table].devices[device][rest_work[w]->row][rest_work[w]->column] = slope;
     result.transients = runner.transients_run() + runner.transients_cached() - transients_before;
     return result;
 }
@@ -287,6 +364,34 @@ double constraint_at(const CellTables &base_tables, const ConstraintSensitivity 
                      + " on " + pin);
 }
 
+namespace {
+
+// a margin slope that is not a number is written as null
+nlohmann::json with_nulls(const std::vector<std::vector<double>> &values)
+{
+    nlohmann::json rows = nlohmann::json::array();
+    for (auto &row : values) {
+        nlohmann::json entries = nlohmann::json::array();
+        for (double value : row)
+            entries.push_back(std::isfinite(value) ? nlohmann::json(value) : nlohmann::json());
+        rows.push_back(entries);
+    }
+    return rows;
+}
+
+std::vector<std::vector<double>> without_nulls(const nlohmann::json &rows)
+{
+    std::vector<std::vector<double>> values;
+    for (auto &row : rows) {
+        values.emplace_back();
+        for (auto &entry : row)
+            values.back().push_back(entry.is_null() ? std::nan("") : entry.get<double>());
+    }
+    return values;
+}
+
+}
+
 void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)
 {
     json["cell"] = sensitivity.cell;
@@ -295,6 +400,10 @@ void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)
     json["command"] = sensitivity.command;
     json["step_v"] = sensitivity_step;
     json["offset_step_ns"] = offset_step * 1e9;
+    json["differenced"] = {{"step_v", sensitivity_step},
+                           {"start_ps", differenced_rule.margin * 1e12},
+                           {"resolution_ps", differenced_rule.resolution * 1e12},
+                           {"points", sensitivity.differenced_points}};
     json["transients"] = sensitivity.transients;
     json["units"] = "offset in ns, dT/dVth in ns/V, margin slope per ns of offset (s/ns for delay, V/ns for output)";
     json["tables"] = nlohmann::json::array();
@@ -308,7 +417,9 @@ void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)
                                   {"index_2", slopes.index2},
                                   {"offset", slopes.offset},
                                   {"state", slopes.state},
-                                  {"margin_slope", slopes.margin_slope},
+                                  {"margin_slope", with_nulls(slopes.margin_slope)},
+                                  {"form", slopes.form},
+                                  {"refusal", slopes.refusal},
                                   {"devices", slopes.devices},
                                   {"first_point", slopes.first},
                                   {"screened", slopes.screened}});
@@ -322,6 +433,7 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
         sensitivity.base = json.at("base");
         sensitivity.command = json.at("command");
         sensitivity.transients = json.at("transients");
+        sensitivity.differenced_points = json.at("differenced").at("points");
         for (auto &entry : json.at("tables")) {
             ConstraintSlopes slopes;
             slopes.pin = entry.at("pin");
@@ -333,7 +445,9 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
             slopes.index2 = entry.at("index_2").get<std::vector<double>>();
             slopes.offset = entry.at("offset").get<std::vector<std::vector<double>>>();
             slopes.state = entry.at("state").get<std::vector<std::vector<int>>>();
-            slopes.margin_slope = entry.at("margin_slope").get<std::vector<std::vector<double>>>();
+            slopes.margin_slope = without_nulls(entry.at("margin_slope"));
+            slopes.form = entry.at("form").get<std::vector<std::vector<std::string>>>();
+            slopes.refusal = entry.at("refusal").get<std::vector<std::vector<std::string>>>();
             slopes.devices = entry.at("devices").get<std::map<std::string, std::vector<std::vector<double>>>>();
             slopes.first = entry.at("first_point").get<std::map<std::string, double>>();
             slopes.screened = entry.at("screened").get<std::vector<std::string>>();
@@ -345,6 +459,15 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
                 if (!shaped)
                     throw InputError("constraint sensitivity of " + device + " does not fit its sub-grid");
             }
+            bool named = slopes.form.size() == slopes.index1.size();
+            for (auto &row : slopes.form) {
+                named = named && row.size() == columns;
+                for (auto &form : row)
+                    named = named && (form == "implicit" || form == "differenced");
+            }
+            if (!named)
+                throw InputError("the forms of " + slopes.table + " of " + slopes.timing_type + " on " + slopes.pin
+                                 + " are not one of implicit or differenced at every sub-grid point");
             sensitivity.tables.push_back(slopes);
         }
     } catch (const nlohmann::json::exception &error) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <map>
 #include <string>
 #include <vector>
@@ -7,6 +8,7 @@
 #include <nlohmann/json.hpp>
 
 #include "characterise/tables.h"
+#include "constraints/constrain.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
@@ -27,7 +29,10 @@ struct ConstraintSlopes {
     std::vector<double> index2;       // empty for a pulse width
     std::vector<std::vector<double>> offset;      // the base value, ns
     std::vector<std::vector<int>> state;
-    std::vector<std::vector<double>> margin_slope;  // dg/dT, per ns
+    std::vector<std::vector<double>> margin_slope;  // dg/dT, per ns; not a number where a trial crossed a cliff
+    // "implicit", or "differenced" where the implicit form refused for the reason given
+    std::vector<std::vector<std::string>> form;
+    std::vector<std::vector<std::string>> refusal;
     std::map<std::string, std::vector<std::vector<double>>> devices;
     // dT/dVth of every device at the first point, screened ones included
     std::map<std::string, double> first;
@@ -40,10 +45,38 @@ struct ConstraintSensitivity {
     std::string base;
     std::string command;
     std::vector<ConstraintSlopes> tables;
+    long differenced_points = 0;
     long transients = 0;
 };
 
+// one sub-grid point: its job in the state that sets the constraint, the bisected offset and the devices to measure
+struct SlopePoint {
+    ConstraintJob job;
+    double offset = 0;                // s
+    std::vector<std::string> devices;
+};
+
+struct PointSlopes {
+    double margin_slope = std::nan("");           // dg/dT, per ns
+    std::map<std::string, double> slopes;         // dT/dVth, ns/V
+    std::string refusal;                          // why the implicit form does not stand, empty where it does
+};
+
+// the implicit form at every point, in one batch; where a trial crosses a cliff the point has its reason and no slopes
+std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, const CellSpec &spec,
+                                         const CellNetlist &cell, const LibertyHeader &header,
+                                         const std::vector<SlopePoint> &points, const std::string &stage);
+
+// the differenced form: two direct bisections under differenced_rule at plus and minus one step on each device
+std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, const Corner &base,
+                                                              const CellSpec &spec, const CellNetlist &cell,
+                                                              const LibertyHeader &header,
+                                                              const std::vector<SlopePoint> &points,
+                                                              const std::string &stage);
+
 // dT/dVth = -(dg/dVth) / (dg/dT), from central differences of the margin at the bisected offset
+// where a shifted trial crosses a capture cliff the margin has no derivative, and the slope is instead the difference
+// of two direct bisections at plus and minus one step, under differenced_rule
 double implicit_slope(double margin_slope_vth, double margin_slope_offset, const std::string &what);
 
 ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec,

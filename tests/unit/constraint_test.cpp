@@ -313,6 +313,9 @@ TEST(ConstraintSensitivity, EquationFourAtAnyShift)
     slopes.index1 = {0.1, 0.3};
     slopes.index2 = {0.1, 0.3};
     slopes.devices["XP1"] = {{0.2, 0.2}, {0.4, 0.4}};
+    slopes.margin_slope = {{-0.5, -0.4}, {-0.3, NAN}};
+    slopes.form = {{"implicit", "implicit"}, {"implicit", "differenced"}};
+    slopes.refusal = {{"", ""}, {"", "the output no longer switches"}};
     sensitivity.tables.push_back(slopes);
 
     EXPECT_NEAR(constraint_at(base, sensitivity, "D", "setup_falling", "rise_constraint", 0.2, 0.2, {{"XP1", 0.05}}),
@@ -324,7 +327,20 @@ TEST(ConstraintSensitivity, EquationFourAtAnyShift)
                  InputError);
 
     nlohmann::json json = sensitivity;
-    EXPECT_EQ(json.get<ConstraintSensitivity>().tables.at(0).devices.at("XP1"), slopes.devices.at("XP1"));
+    ConstraintSlopes read = json.get<ConstraintSensitivity>().tables.at(0);
+    EXPECT_EQ(read.devices.at("XP1"), slopes.devices.at("XP1"));
+    EXPECT_EQ(read.form, slopes.form);
+    EXPECT_EQ(read.refusal, slopes.refusal);
+    EXPECT_DOUBLE_EQ(read.margin_slope[1][0], -0.3);
+    EXPECT_TRUE(std::isnan(read.margin_slope[1][1]));
+    for (nlohmann::json form : {nlohmann::json("bisected"), nlohmann::json()}) {
+        nlohmann::json garbled = json;
+        garbled["tables"][0]["form"][0][1] = form;
+        EXPECT_THROW(garbled.get<ConstraintSensitivity>(), InputError);
+    }
+    nlohmann::json short_form = json;
+    short_form["tables"][0]["form"][1] = {"implicit"};
+    EXPECT_THROW(short_form.get<ConstraintSensitivity>(), InputError);
     json["tables"][0]["devices"]["XP1"][1] = {0.4};
     EXPECT_THROW(json.get<ConstraintSensitivity>(), InputError);
     json.erase("tables");
