@@ -60,6 +60,21 @@ void add_trials(std::vector<TrialRequest> &requests, const Point &point, double 
         requests.push_back(point.job.at(point.reference_offset, subckt));
 }
 
+// bilinear over a table or its sub-grid, linear down the rows of a pulse width
+double lookup(const std::vector<double> &index1, const std::vector<double> &index2,
+              const std::vector<std::vector<double>> &values, double constrained_slew, double related_slew)
+{
+    if (index2.empty()) {
+        std::vector<double> column;
+        for (auto &row : values)
+            column.push_back(row.at(0));
+        return interpolate_linear(index1, column, constrained_slew);
+    }
+    Table2 grid(index1, index2);
+    grid.values = values;
+    return grid.interpolate(constrained_slew, related_slew);
+}
+
 }
 
 double implicit_slope(double margin_slope_vth, double margin_slope_offset, const std::string &what)
@@ -246,23 +261,30 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
     return result;
 }
 
+double constraint_shift(const ConstraintSensitivity &sensitivity, const std::string &pin, const std::string &timing_type,
+                        const std::string &table, double constrained_slew, double related_slew,
+                        const std::map<std::string, double> &shifts)
+{
+    for (auto &slopes : sensitivity.tables) {
+        if (slopes.pin != pin || slopes.timing_type != timing_type || slopes.table != table)
+            continue;
+        double sum = 0;
+        for (auto &[device, values] : slopes.devices) {
+            auto shift = shifts.find(device);
+            if (shift == shifts.end())
+                throw InputError("no shift for device " + device + " of " + sensitivity.cell);
+            sum += lookup(slopes.index1, slopes.index2, values, constrained_slew, related_slew) * shift->second;
+        }
+        return sum;
+    }
+    throw InputError("the constraint sensitivities of " + sensitivity.cell + " have no " + table + " of " + timing_type
+                     + " on " + pin);
+}
+
 double constraint_at(const CellTables &base_tables, const ConstraintSensitivity &sensitivity, const std::string &pin,
                      const std::string &timing_type, const std::string &table, double constrained_slew,
                      double related_slew, const std::map<std::string, double> &shifts)
 {
-    auto lookup = [&](const std::vector<double> &index1, const std::vector<double> &index2,
-                      const std::vector<std::vector<double>> &values) {
-        if (index2.empty()) {
-            std::vector<double> column;
-            for (auto &row : values)
-                column.push_back(row.at(0));
-            return interpolate_linear(index1, column, constrained_slew);
-        }
-        Table2 grid(index1, index2);
-        grid.values = values;
-        return grid.interpolate(constrained_slew, related_slew);
-    };
-
     const ConstraintTable *base = nullptr;
     for (auto &data : base_tables.constraints)
         if (data.pin == pin && data.timing_type == timing_type && data.tables.count(table))
@@ -270,21 +292,8 @@ double constraint_at(const CellTables &base_tables, const ConstraintSensitivity 
     if (!base)
         throw InputError(base_tables.cell + " at " + base_tables.corner + " has no " + table + " of " + timing_type
                          + " on " + pin);
-    double value = lookup(base->index1, base->index2, base->values);
-
-    for (auto &slopes : sensitivity.tables) {
-        if (slopes.pin != pin || slopes.timing_type != timing_type || slopes.table != table)
-            continue;
-        for (auto &[device, values] : slopes.devices) {
-            auto shift = shifts.find(device);
-            if (shift == shifts.end())
-                throw InputError("no shift for device " + device + " of " + sensitivity.cell);
-            value += lookup(slopes.index1, slopes.index2, values) * shift->second;
-        }
-        return value;
-    }
-    throw InputError("the constraint sensitivities of " + sensitivity.cell + " have no " + table + " of " + timing_type
-                     + " on " + pin);
+    return lookup(base->index1, base->index2, base->values, constrained_slew, related_slew)
+         + constraint_shift(sensitivity, pin, timing_type, table, constrained_slew, related_slew, shifts);
 }
 
 void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)

@@ -50,7 +50,12 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
                                                      const CellNetlist &cell, const CellTables &base_tables,
                                                      const LibertyHeader &header);
 
-// equation (4) for a constraint: the base table's value plus the sum of slope times shift, in ns
+// sum over devices of the bilinear slope at the point times the device's shift, in ns
+double constraint_shift(const ConstraintSensitivity &sensitivity, const std::string &pin, const std::string &timing_type,
+                        const std::string &table, double constrained_slew, double related_slew,
+                        const std::map<std::string, double> &shifts);
+
+// equation (4) for a constraint: the base table's value plus constraint_shift, in ns
 double constraint_at(const CellTables &base_tables, const ConstraintSensitivity &sensitivity, const std::string &pin,
                      const std::string &timing_type, const std::string &table, double constrained_slew,
                      double related_slew, const std::map<std::string, double> &shifts);
