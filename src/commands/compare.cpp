@@ -2,9 +2,11 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 
 #include "commands/command.h"
 #include "compare/compare.h"
+#include "core/cell_spec.h"
 #include "core/error.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
@@ -57,12 +59,16 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     static std::vector<double> loads;
     static std::vector<double> slews = {0.5, 1.9};
     static std::vector<std::string> cells;
+    static std::vector<std::string> constraint_state_names;
     static std::string corner_name;
     static std::string sensitivity_dir = "sensitivity";
     static std::string out = "reports/method_comparison.md";
     command->add_option("--states", states_path, "held-out stress states")->capture_default_str();
     command->add_option("--loads", loads, "comparison loads in pF, comma separated")->delimiter(',')->required();
     command->add_option("--slews", slews, "comparison slews in ns, comma separated")->delimiter(',')->capture_default_str();
+    command->add_option("--constraint-states", constraint_state_names,
+                        "held-out states in which constraints are compared, comma separated (default: every one)")
+        ->delimiter(',');
     command->add_option("--cells", cells, "cells to compare (default: the configured cells)");
     command->add_option("--corner", corner_name, "aged corner (default: the configured one)");
     command->add_option("--sensitivity-dir", sensitivity_dir, "folder of committed sensitivity files")->capture_default_str();
@@ -77,6 +83,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         if (compared.empty())
             throw InputError("no cells to compare");
         StressStates states = read_held_out(states_path, read_stress_states(config.stress_states));
+        StressStates constraint_states = select_states(states, constraint_state_names);
         Kit kit = load_kit(config);
 
         std::vector<ArcPoint> points;
@@ -89,25 +96,51 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
                       + joined(loads) + " --slews " + joined(slews) + " --cells";
         for (auto &cell : compared)
             run.command += " " + cell;
+        if (!constraint_state_names.empty()) {
+            run.command += " --constraint-states ";
+            for (size_t i = 0; i < constraint_state_names.size(); ++i)
+                run.command += (i ? "," : "") + constraint_state_names[i];
+        }
+        if (sensitivity_dir != "sensitivity")
+            run.command += " --sensitivity-dir " + sensitivity_dir;
         run.command += " --out " + out;
         run.commit = source_commit(config);
         run.jobs = config.jobs;
         run.states = states_path + " (" + std::to_string(states.states.size()) + " states)";
+        for (auto &state : constraint_states.states)
+            run.constraint_states += (run.constraint_states.empty() ? "" : ", ") + state.name;
 
         // every sensitivity file is read before the first run, so a missing one fails at once
         std::vector<CellSensitivity> sensitivities;
-        for (auto &cell : compared)
-            sensitivities.push_back(
-                read_sensitivity(fs::path(sensitivity_dir) / corner.name / (cell + ".json"), cell, corner));
+        std::vector<std::optional<ConstraintSensitivity>> constraint_sensitivities;
+        for (auto &cell : compared) {
+            fs::path folder = fs::path(sensitivity_dir) / corner.name;
+            sensitivities.push_back(read_sensitivity(folder / (cell + ".json"), cell, corner));
+            CellSpec spec = load_cell_spec(config, cell);
+            constraint_sensitivities.emplace_back();
+            if (!compared_constraints(spec).empty())
+                constraint_sensitivities.back()
+                    = read_constraint_sensitivity(folder / (cell + ".constraints.json"), spec, corner);
+        }
 
         std::vector<ComparedPoint> all;
-        for (size_t c = 0; c < compared.size(); ++c) {
-            Runner runner(config);
-            CellComparison result = compare_cell(runner, config, kit, corner, compared[c], states, points, sensitivities[c]);
-            record_runtime(config, "compare", compared[c], corner.name, runner);
+        auto add = [&](const CellComparison &result) {
             all.insert(all.end(), result.points.begin(), result.points.end());
             run.transients += result.transients;
             run.cached += result.cached;
+        };
+        for (size_t c = 0; c < compared.size(); ++c) {
+            Runner runner(config);
+            add(compare_cell(runner, config, kit, corner, compared[c], states, points, sensitivities[c]));
+            record_runtime(config, "compare", compared[c], corner.name, runner);
+            if (!constraint_sensitivities[c])
+                continue;
+            Runner constraint_runner(config);
+            CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
+                                                        constraint_states, slews, *constraint_sensitivities[c]);
+            add(result);
+            record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner,
+                           BracketCount{result.predicted_brackets, result.held_brackets});
         }
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
@@ -115,10 +148,15 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         std::vector<size_t> missed = misses(all);
         for (size_t i : missed) {
             const ComparedPoint &point = all[i];
+            char where[96];
+            if (point.constraint())
+                std::snprintf(where, sizeof where, "slews %g/%g ns", point.slew, point.related_slew);
+            else
+                std::snprintf(where, sizeof where, "slew %g ns, load %g pF", point.slew, point.load);
             char line[256];
-            std::snprintf(line, sizeof line, " %s %s, slew %g ns, load %g pF: direct %.2f ps, model %.2f ps, error %.2f ps, bound %.2f ps",
-                          point.output.c_str(), point.quantity.c_str(), point.slew, point.load, point.direct * 1e3,
-                          point.model * 1e3, point.error() * 1e3, point.limit() * 1e3);
+            std::snprintf(line, sizeof line, " %s %s, %s: direct %.2f ps, model %.2f ps, error %.2f ps, bound %.2f ps",
+                          point.output.c_str(), point.quantity.c_str(), where, point.direct * 1e3, point.model * 1e3,
+                          point.error() * 1e3, point.limit() * 1e3);
             std::cerr << "haste compare: miss: " << point.arc() << " " << point.state << line << "\n";
         }
         std::cout << "haste compare: " << all.size() << " points, " << run.transients << " transients ("

@@ -2,6 +2,7 @@
 #include "aging/netlist.h"
 #include "aging/shift.h"
 #include "bti/bti.h"
+#include "constraints/constrain.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
 #include "core/json_file.h"
@@ -29,8 +30,11 @@ std::string format(const char *pattern, double value)
 std::string number(double value) { return format("%g", value); }
 std::string picoseconds(double ns) { return format("%.2f", ns * 1e3); }
 
+// a constraint's bound is flat, and its value may be near zero or negative, so it has no percentage
 std::string percent(const ComparedPoint &point)
 {
+    if (point.constraint())
+        return "-";
     if (point.direct == 0)
         return "n/a";
     return format("%.2f", 100 * point.error() / point.direct);
@@ -74,29 +78,109 @@ struct Target {
     std::vector<int> state;            // per comparison point
 };
 
+std::string table_rule(size_t columns)
+{
+    std::string rule = "|";
+    for (size_t i = 0; i < columns; ++i)
+        rule += " --- |";
+    return rule + "\n";
+}
+
+std::string result_cells(const ComparedPoint &point)
+{
+    return picoseconds(point.fresh) + " | " + picoseconds(point.direct) + " | " + picoseconds(point.model) + " | "
+         + picoseconds(point.error()) + " | " + percent(point) + " | " + format("%.2f", point.used()) + " |\n";
+}
+
+// delay, transition and constraint points side by side, for the worst points and the misses
 std::string point_row(const ComparedPoint &point)
 {
     std::ostringstream row;
     row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity << " | "
-        << number(point.slew) << " | " << number(point.load) << " | " << point.side_state << " | "
-        << picoseconds(point.fresh) << " | " << picoseconds(point.direct) << " | " << picoseconds(point.model) << " | "
-        << picoseconds(point.error()) << " | " << percent(point) << " | " << format("%.2f", point.used()) << " |\n";
+        << number(point.slew) << " | " << (point.constraint() ? number(point.related_slew) : "-") << " | "
+        << (point.constraint() ? "-" : number(point.load)) << " | " << point.side_state << " | "
+        << result_cells(point);
     return row.str();
 }
 
 std::string point_header(const std::string &first)
 {
-    std::string columns = "held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) "
-                          "| direct (ps) | model (ps) | error (ps) | error (%) | of bound";
-    size_t count = 13;
+    std::string columns = "held-out state | arc | edge | quantity | slew (ns) | related slew (ns) | load (pF) | side "
+                          "state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound";
+    size_t count = 14;
     if (!first.empty()) {
         columns = first + " | " + columns;
         ++count;
     }
-    std::string rule = "|";
-    for (size_t i = 0; i < count; ++i)
-        rule += " --- |";
-    return "| " + columns + " |\n" + rule + "\n";
+    return "| " + columns + " |\n" + table_rule(count);
+}
+
+std::string timing_row(const ComparedPoint &point)
+{
+    std::ostringstream row;
+    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity << " | "
+        << number(point.slew) << " | " << number(point.load) << " | " << point.side_state << " | "
+        << result_cells(point);
+    return row.str();
+}
+
+std::string timing_header()
+{
+    return "| held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) "
+           "| model (ps) | error (ps) | error (%) | of bound |\n"
+         + table_rule(13);
+}
+
+std::string constraint_row(const ComparedPoint &point)
+{
+    std::ostringstream row;
+    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << number(point.slew) << " | "
+        << number(point.related_slew) << " | " << point.side_state << " | " << picoseconds(point.direct - point.fresh)
+        << " | " << result_cells(point);
+    return row.str();
+}
+
+std::string constraint_header()
+{
+    return "| held-out state | arc | constrained edge | constrained slew (ns) | related slew (ns) | stimulus state "
+           "| direct - fresh (ps) | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |\n"
+         + table_rule(13);
+}
+
+// one table of a compared constraint at one pair of slews
+struct ConstraintTarget {
+    const ConstraintSpec *constraint;
+    size_t edge;
+    std::string table;
+    double constrained_slew;
+    double related_slew;
+};
+
+// the base value of one stimulus state at a point, bilinear in the state's own table, ns
+double base_state_value(const CellTables &base, const ConstraintTarget &target, size_t state)
+{
+    const ConstraintSpec &constraint = *target.constraint;
+    std::string what = base.cell + " at " + base.corner + ": " + target.table + " of " + constraint.timing_type
+                     + " on " + constraint.pin;
+    for (auto &data : base.constraints) {
+        if (data.pin != constraint.pin || data.related_pin != constraint.related_pin
+            || data.timing_type != constraint.timing_type)
+            continue;
+        if (data.corner != base.corner)
+            throw InputError(what + " was bisected at " + data.corner + "; run haste constrain at " + base.corner);
+        auto found = data.tables.find(target.table);
+        if (found == data.tables.end())
+            break;
+        const ConstraintTable &table = found->second;
+        if (table.state_values.size() != constraint.edges.at(target.edge).states.size())
+            throw InputError(what + ": values of " + std::to_string(table.state_values.size())
+                             + " stimulus states for the " + std::to_string(constraint.edges[target.edge].states.size())
+                             + " of config/cells.toml");
+        Table2 grid(table.index1, table.index2);
+        grid.values = table.state_values.at(state);
+        return grid.interpolate(target.constrained_slew, target.related_slew);
+    }
+    throw InputError(what + ": no such table; run haste constrain at " + base.corner);
 }
 
 }
@@ -244,6 +328,65 @@ CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, 
     return sensitivity;
 }
 
+StressStates select_states(const StressStates &held_out, const std::vector<std::string> &names)
+{
+    if (names.empty())
+        return held_out;
+    std::string known;
+    for (auto &state : held_out.states)
+        known += (known.empty() ? "" : ", ") + state.name;
+    for (auto &name : names) {
+        auto found = std::find_if(held_out.states.begin(), held_out.states.end(),
+                                  [&](const StressState &state) { return state.name == name; });
+        if (found == held_out.states.end())
+            throw InputError("'" + name + "' is not a held-out state; the held-out states are " + known);
+    }
+    StressStates chosen = held_out;
+    chosen.states.clear();
+    for (auto &state : held_out.states)
+        if (std::find(names.begin(), names.end(), state.name) != names.end())
+            chosen.states.push_back(state);
+    return chosen;
+}
+
+std::vector<const ConstraintSpec *> compared_constraints(const CellSpec &spec)
+{
+    std::vector<const ConstraintSpec *> compared;
+    for (auto &constraint : spec.constraints)
+        if (check_of(constraint.timing_type) != Check::pulse)
+            compared.push_back(&constraint);
+    return compared;
+}
+
+ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const CellSpec &spec, const Corner &corner)
+{
+    if (!fs::exists(file))
+        throw InputError(file.string() + ": no constraint sensitivity file, which " + spec.name
+                         + " needs for its setup, hold, recovery and removal");
+    nlohmann::json json = read_json(file);
+    ConstraintSensitivity sensitivity;
+    try {
+        sensitivity = json.get<ConstraintSensitivity>();
+    } catch (const InputError &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+    if (sensitivity.cell != spec.name || sensitivity.base != corner.base || sensitivity.corner != corner.name)
+        throw InputError(file.string() + ": made for " + sensitivity.cell + " at " + sensitivity.corner + " on "
+                         + sensitivity.base + ", not " + spec.name + " at " + corner.name + " on " + corner.base);
+    for (auto *constraint : compared_constraints(spec))
+        for (auto &edge : constraint->edges) {
+            std::string table = constraint_table_name(edge);
+            auto same = [&](const ConstraintSlopes &slopes) {
+                return slopes.pin == constraint->pin && slopes.related_pin == constraint->related_pin
+                    && slopes.timing_type == constraint->timing_type && slopes.table == table;
+            };
+            if (std::none_of(sensitivity.tables.begin(), sensitivity.tables.end(), same))
+                throw InputError(file.string() + ": no " + table + " of " + constraint->timing_type + " on "
+                                 + constraint->pin);
+        }
+    return sensitivity;
+}
+
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                             const std::string &cell_name, const StressStates &states,
                             const std::vector<ArcPoint> &points, const CellSensitivity &sensitivity)
@@ -264,10 +407,9 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
     std::vector<Target> targets;
     for (auto &arc : spec.arcs) {
         std::string name = arc_class(arc.timing_type);
-        // constraint sensitivities are compared on their own bound, which is not built yet
         if (constraint_class(name))
             throw InputError(cell_name + " " + arc.related_pin + "-" + arc.pin + " is a " + name
-                             + " arc, and haste compare has no constraint comparison yet");
+                             + " arc among the delay arcs; constraints belong under [[" + cell_name + ".constraint]]");
         const ArcData &data = find_arc(base_tables, arc);
         for (auto &edge : arc.edges) {
             Target target{&arc, &edge, &find_edge(sensitivity, arc, edge), {}};
@@ -350,9 +492,126 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
     return result;
 }
 
+CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
+                                   const std::string &cell_name, const StressStates &states,
+                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity)
+{
+    if (states.states.empty())
+        throw InputError("no held-out states for the constraints of " + cell_name);
+    if (slews.empty())
+        throw InputError("no comparison slews for the constraints of " + cell_name);
+    const Corner &base = config.corner(corner.base);
+    const CellNetlist &cell = kit.cell(cell_name);
+    CellSpec spec = load_cell_spec(config, cell_name);
+    CellTables base_tables = load_tables(config, base.name, cell_name);
+    auto shifts = held_out_shifts(config, cell, corner, states);
+    long run_before = runner.transients_run();
+    long cached_before = runner.transients_cached();
+
+    std::vector<ConstraintTarget> targets;
+    for (auto *constraint : compared_constraints(spec))
+        for (size_t e = 0; e < constraint->edges.size(); ++e)
+            for (double constrained_slew : slews)
+                for (double related_slew : slews)
+                    targets.push_back({constraint, e, constraint_table_name(constraint->edges[e]), constrained_slew,
+                                       related_slew});
+    if (targets.empty())
+        throw InputError(cell_name + " has no setup, hold, recovery or removal to compare");
+
+    // shift sums first, so that a gap in the sensitivities fails before any run
+    std::vector<std::vector<double>> moved(states.states.size());
+    for (size_t s = 0; s < states.states.size(); ++s)
+        for (auto &target : targets)
+            moved[s].push_back(constraint_shift(sensitivity, target.constraint->pin, target.constraint->timing_type,
+                                                target.table, target.constrained_slew, target.related_slew,
+                                                shifts.at(states.states[s].name)));
+
+    // fresh: every stimulus state of each point on the unshifted netlist
+    std::vector<PlacedBisection> fresh_entries;
+    std::vector<size_t> first_entry;
+    for (size_t t = 0; t < targets.size(); ++t) {
+        const ConstraintTarget &target = targets[t];
+        first_entry.push_back(fresh_entries.size());
+        auto [low, high] = start_offsets(check_of(target.constraint->timing_type));
+        for (size_t k = 0; k < target.constraint->edges[target.edge].states.size(); ++k) {
+            ConstraintJob job;
+            job.constraint = target.constraint;
+            job.edge = target.edge;
+            job.state = k;
+            job.row = t;
+            job.constrained_slew = target.constrained_slew;
+            job.related_slew = target.related_slew;
+            double prediction = base_state_value(base_tables, target, k) * 1e-9;
+            fresh_entries.push_back({job, "", {low, high, prediction, trial_label(spec, job.at(0)) + " " + base.name}});
+        }
+    }
+    first_entry.push_back(fresh_entries.size());
+    auto fresh = bisect_placed(runner, base, spec, shifted_subckt(cell, {}), kit.header, fresh_entries, BisectionRule{},
+                               cell_name + " compare constraints fresh");
+
+    // aged: each held-out state's netlist, each stimulus state predicted from its own fresh value and the shift sum
+    std::vector<PlacedBisection> aged_entries;
+    for (size_t s = 0; s < states.states.size(); ++s) {
+        std::string subckt = shifted_subckt(cell, shifts.at(states.states[s].name));
+        for (size_t t = 0; t < targets.size(); ++t)
+            for (size_t e = first_entry[t]; e < first_entry[t + 1]; ++e) {
+                PlacedBisection entry = fresh_entries[e];
+                entry.subckt = subckt;
+                entry.start.prediction = fresh[e].bracket.pass + moved[s][t] * 1e-9;
+                entry.start.what = trial_label(spec, entry.job.at(0)) + " " + corner.name + " " + states.states[s].name;
+                aged_entries.push_back(entry);
+            }
+    }
+    auto aged = bisect_placed(runner, corner, spec, "", kit.header, aged_entries, BisectionRule{},
+                              cell_name + " compare constraints aged");
+
+    CellComparison result;
+    for (auto *results : {&fresh, &aged})
+        for (auto &bisection : *results) {
+            result.predicted_brackets += bisection.predicted;
+            result.held_brackets += bisection.held;
+        }
+
+    // the largest over the stimulus states, as the tables keep it
+    auto largest_of = [](const std::vector<BisectionResult> &results, size_t begin, size_t end) {
+        std::vector<double> values;
+        for (size_t e = begin; e < end; ++e)
+            values.push_back(results[e].bracket.pass * 1e9);
+        return largest(values);
+    };
+    for (size_t s = 0; s < states.states.size(); ++s)
+        for (size_t t = 0; t < targets.size(); ++t) {
+            const ConstraintTarget &target = targets[t];
+            size_t block = s * fresh_entries.size();
+            auto fresh_value = largest_of(fresh, first_entry[t], first_entry[t + 1]);
+            auto direct_value = largest_of(aged, block + first_entry[t], block + first_entry[t + 1]);
+            ComparedPoint point;
+            point.cell = cell_name;
+            point.state = states.states[s].name;
+            point.pin = target.constraint->pin;
+            point.related_pin = target.constraint->related_pin;
+            point.timing_type = target.constraint->timing_type;
+            point.output = target.constraint->edges[target.edge].edge;
+            point.quantity = "constraint";
+            point.slew = target.constrained_slew;
+            point.related_slew = target.related_slew;
+            point.side_state = static_cast<int>(direct_value.second);
+            point.fresh = fresh_value.first;
+            point.direct = direct_value.first;
+            point.model = point.fresh + moved[s][t];
+            result.points.push_back(point);
+        }
+    result.transients = runner.transients_run() - run_before;
+    result.cached = runner.transients_cached() - cached_before;
+    return result;
+}
+
 std::string comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run)
 {
     std::vector<size_t> missed = misses(points);
+    auto is_constraint = [](const ComparedPoint &point) { return point.constraint(); };
+    bool constraints = std::any_of(points.begin(), points.end(), is_constraint);
+    bool timing = !std::all_of(points.begin(), points.end(), is_constraint);
     std::ostringstream out;
     out << "# Held-out comparison of the aged corner\n\n";
     out << "The aged tables are built by equation (4) of \"GNOMO: Greater-than-NOMinal Vdd Operation for BTI "
@@ -362,6 +621,20 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
            "the nearest grid point of the base tables. The model value is the fresh value at the same point and side "
            "state, also simulated directly at the base corner, plus the sum of each device's interpolated sensitivity "
            "times its shift, so the comparison judges the sensitivities alone.\n\n";
+    if (constraints)
+        out << "Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn "
+               "from the comparison slews. The fresh value is a bisection of the offset at the base corner on the "
+               "unshifted netlist, started "
+            << number(prediction_margin * 1e12)
+            << " ps either side of the base tables' bilinear value at the point, widened in doubling steps where that "
+               "bracket misses, and halved to "
+            << number(bisection_resolution * 1e12)
+            << " ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged "
+               "corner, started from the fresh value plus the model's shift. Both are bisected in every stimulus state "
+               "of the table's edge and the largest is kept, as in the written tables. The model value is the fresh "
+               "value plus the sum of each device's constraint sensitivity (dT/dVth, bilinear on its 2 by 2 sub-grid "
+               "of first and last slews) times its shift. Constraints are compared only in the held-out states listed "
+               "as constraint states below.\n\n";
     out << "Each device's shift for a held-out state follows from its alpha, weighed from the logic states that "
            "haste stress enumerated, through the envelope equation at the aged corner's stress conditions and "
            "lifetime.\n\n";
@@ -370,19 +643,20 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
     out << "| command | `" << run.command << "` |\n";
     out << "| commit | " << run.commit << " |\n";
     out << "| held-out states | " << run.states << " |\n";
+    out << "| constraint states | " << (constraints ? run.constraint_states : "none compared") << " |\n";
     out << "| transients | " << run.transients << " run, " << run.cached << " cached |\n";
     out << "| wall time | " << format("%.0f", run.seconds) << " s with " << run.jobs << " workers |\n";
     out << "| points | " << points.size() << " |\n";
     out << "| result | " << (missed.empty() ? "pass" : std::to_string(missed.size()) + " points miss") << " |\n\n";
 
     out << "## Bound\n\n";
-    out << "A point passes when the model is within " << format("%.0f", timing_bound.relative * 100)
+    out << "A delay or transition passes when the model is within " << format("%.0f", timing_bound.relative * 100)
         << "% of the direct value or " << number(timing_bound.absolute * 1e3)
-        << " ps, whichever is larger, for delay and transition. Setup and hold will be judged within "
+        << " ps, whichever is larger. A constraint passes when the model is within "
         << number(constraint_bound.absolute * 1e3)
-        << " ps once constraint sensitivities are built, and their points will be listed under those classes. Until "
-           "then the comparison holds delay and transition only. The column \"of bound\" is the error divided by the point's bound, and the worst point of a "
-           "group is the one with the largest such fraction.\n\n";
+        << " ps of the direct value, with no relative term. Recovery is judged with setup and removal with hold. "
+           "The column \"of bound\" is the error divided by the point's bound, and the worst point of a group is the "
+           "one with the largest such fraction.\n\n";
 
     auto worst_table = [&](const std::map<std::string, size_t> &worst, const std::vector<std::string> &order,
                            const std::string &first) {
@@ -415,9 +689,21 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
         out << "\n";
     }
 
-    out << "## Every point\n\n" << point_header("");
-    for (auto &point : points)
-        out << point_row(point);
+    if (timing) {
+        out << "## Delay and transition points\n\n" << timing_header();
+        for (auto &point : points)
+            if (!point.constraint())
+                out << timing_row(point);
+    }
+    if (constraints) {
+        out << (timing ? "\n" : "") << "## Constraint points\n\n";
+        out << "The stimulus state is the one that gave the direct value. The column \"direct - fresh\" is the aging "
+               "shift of the constraint itself.\n\n"
+            << constraint_header();
+        for (auto &point : points)
+            if (point.constraint())
+                out << constraint_row(point);
+    }
     return out.str();
 }
 

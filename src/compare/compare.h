@@ -8,6 +8,8 @@
 
 #include "aging/sensitivity.h"
 #include "characterise/arc_sim.h"
+#include "constraints/sensitivity.h"
+#include "core/cell_spec.h"
 #include "core/config.h"
 #include "kit/kit.h"
 #include "spice/runner.h"
@@ -29,7 +31,7 @@ struct Bound {
 };
 
 const Bound timing_bound{0.05, 0.002};
-// setup and hold: a flat 5 ps, for the constraint sensitivities when they are built
+// setup and hold: a flat 5 ps
 const Bound constraint_bound{0.0, 0.005};
 
 // combinational, clock to output, clear, preset, and setup or hold for constraint arcs
@@ -44,14 +46,16 @@ struct ComparedPoint {
     std::string related_pin;
     std::string timing_type;
     std::string output;               // rise or fall
-    std::string quantity;             // delay or transition; setup and hold once constraints are compared
-    double slew = 0;                  // ns
-    double load = 0;                  // pF
-    int side_state = 0;
+    std::string quantity;             // delay, transition, or constraint
+    double slew = 0;                  // ns; the constrained pin's slew for a constraint
+    double related_slew = 0;          // ns, constraints only
+    double load = 0;                  // pF, delay and transition only
+    int side_state = 0;               // for a constraint, the stimulus state that gave the direct value
     double fresh = 0;                 // direct at the base corner, ns
     double direct = 0;                // direct on the shifted netlist, ns
     double model = 0;                 // equation (4), ns
 
+    bool constraint() const { return quantity == "constraint"; }
     double error() const { return model - direct; }
     double limit() const { return bound_for(arc_class(timing_type)).limit(direct); }
     // fraction of the bound taken by the error
@@ -85,6 +89,8 @@ struct CellComparison {
     std::vector<ComparedPoint> points;
     long transients = 0;
     long cached = 0;
+    long predicted_brackets = 0;
+    long held_brackets = 0;
 };
 
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
@@ -93,10 +99,25 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
 
 CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, const Corner &corner);
 
+// the named held-out states in the file's order; an empty list takes them all
+StressStates select_states(const StressStates &held_out, const std::vector<std::string> &names);
+
+// setup, hold, recovery and removal; pulse widths are not compared
+std::vector<const ConstraintSpec *> compared_constraints(const CellSpec &spec);
+
+// cell, corner and base must match the run, and every compared table must have slopes
+ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const CellSpec &spec, const Corner &corner);
+
+// every compared table at each pair of slews, fresh and in each state bisected directly in every stimulus state
+CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
+                                   const std::string &cell, const StressStates &states,
+                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity);
+
 struct ComparisonRun {
     std::string command;
     std::string commit;
     std::string states;
+    std::string constraint_states;
     long transients = 0;
     long cached = 0;
     int jobs = 0;
