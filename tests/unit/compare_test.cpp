@@ -167,6 +167,247 @@ TEST(Compare, NearestGridPoint)
     EXPECT_EQ(nearest_index({1.0, 3.0}, 2.0), 0u);
 }
 
+ComparedPoint constraint_point(double direct, double model, const std::string &timing_type)
+{
+    ComparedPoint made = point(direct, model, timing_type);
+    made.pin = "D";
+    made.quantity = "constraint";
+    made.slew = 0.5;
+    made.related_slew = 1.9;
+    return made;
+}
+
+// flat 5 ps, at a positive and at a negative constraint, for both classes and all four kinds
+TEST(CompareConstraints, FivePicosecondsBothSides)
+{
+    for (std::string timing_type : {"setup_falling", "recovery_falling", "hold_falling", "removal_falling"})
+        for (double direct : {0.120, -0.080}) {
+            SCOPED_TRACE(timing_type + " at " + std::to_string(direct));
+            EXPECT_TRUE(constraint_point(direct, direct + 0.00499, timing_type).passes());
+            EXPECT_FALSE(constraint_point(direct, direct + 0.00501, timing_type).passes());
+            EXPECT_TRUE(constraint_point(direct, direct - 0.00499, timing_type).passes());
+            EXPECT_FALSE(constraint_point(direct, direct - 0.00501, timing_type).passes());
+        }
+    EXPECT_EQ(arc_class("recovery_falling"), "setup");
+    EXPECT_EQ(arc_class("hold_falling"), "hold");
+}
+
+// 2 by 2 sub-grids whose corners all differ, read at (0.2, 0.8), a quarter along one axis and three quarters along the other
+TEST(CompareConstraints, ModelByHand)
+{
+    ConstraintSensitivity sensitivity;
+    sensitivity.cell = "sg13g2_dlhrq_1";
+    auto slopes = [](const std::string &timing_type, const std::string &table, std::vector<std::vector<double>> pmos,
+                     std::vector<std::vector<double>> nmos) {
+        ConstraintSlopes made;
+        made.pin = "D";
+        made.related_pin = "GATE";
+        made.timing_type = timing_type;
+        made.table = table;
+        made.index1 = {0.1, 0.5};
+        made.index2 = {0.2, 1.0};
+        made.devices["XP1"] = pmos;
+        made.devices["XN2"] = nmos;
+        return made;
+    };
+    sensitivity.tables.push_back(slopes("setup_falling", "fall_constraint", {{9, 9}, {9, 9}}, {{9, 9}, {9, 9}}));
+    sensitivity.tables.push_back(slopes("setup_falling", "rise_constraint", {{1, 2}, {3, 5}}, {{-0.5, 0.25}, {0.75, -1}}));
+    sensitivity.tables.push_back(slopes("hold_falling", "rise_constraint", {{7, 7}, {7, 7}}, {{7, 7}, {7, 7}}));
+    std::map<std::string, double> shifts = {{"XP1", 0.04}, {"XN2", 0.01}};
+
+    // XP1 2.4375 ns/V x 40 mV, XN2 -0.09375 ns/V x 10 mV
+    double shift = constraint_shift(sensitivity, "D", "setup_falling", "rise_constraint", 0.2, 0.8, shifts);
+    EXPECT_NEAR(shift, 0.0965625, 1e-12);
+    EXPECT_NEAR(0.1 + shift, 0.1965625, 1e-12);
+
+    // the base table's own value at the same point is 0.14875 ns
+    CellTables base;
+    base.cell = "sg13g2_dlhrq_1";
+    base.corner = "typ_1p20V_125C";
+    ConstraintData data;
+    data.pin = "D";
+    data.related_pin = "GATE";
+    data.timing_type = "setup_falling";
+    data.corner = base.corner;
+    ConstraintTable table;
+    table.index1 = {0.1, 0.5};
+    table.index2 = {0.2, 1.0};
+    table.values = {{0.08, 0.12}, {0.16, 0.30}};
+    data.tables["rise_constraint"] = table;
+    base.constraints.push_back(data);
+    EXPECT_NEAR(constraint_at(base, sensitivity, "D", "setup_falling", "rise_constraint", 0.2, 0.8, shifts), 0.2453125,
+                1e-12);
+
+    EXPECT_THROW(constraint_shift(sensitivity, "D", "setup_falling", "rise_constraint", 0.2, 0.8, {{"XP1", 0.04}}),
+                 InputError);
+    EXPECT_THROW(constraint_shift(sensitivity, "D", "hold_falling", "fall_constraint", 0.2, 0.8, shifts), InputError);
+}
+
+// a constraint 4 ps off a 1 ps value takes 0.8 of its 5 ps bound; on the delay bound it would take 2
+TEST(CompareConstraints, WorstAmongTimingPointsBothOrders)
+{
+    ComparedPoint delay = point(0.100, 0.1045);
+    ComparedPoint transition = point(0.020, 0.0217);
+    transition.quantity = "transition";
+    ComparedPoint setup = constraint_point(0.001, 0.005, "setup_falling");
+    ComparedPoint hold = constraint_point(-0.080, -0.0848, "hold_falling");
+    auto everything = [](const ComparedPoint &) { return std::string("all"); };
+    auto by_class = [](const ComparedPoint &entry) { return arc_class(entry.timing_type); };
+
+    // 0.9, 0.85, 0.8 and 0.96 of their bounds
+    auto first = worst_by({delay, transition, setup, hold}, everything);
+    EXPECT_EQ(first.at("all"), 3u);
+    auto second = worst_by({hold, setup, transition, delay}, everything);
+    EXPECT_EQ(second.at("all"), 0u);
+
+    auto without_hold = worst_by({setup, transition, delay}, everything);
+    EXPECT_EQ(without_hold.at("all"), 2u);
+    auto reversed = worst_by({delay, transition, setup}, everything);
+    EXPECT_EQ(reversed.at("all"), 0u);
+
+    auto classes = worst_by({delay, setup, transition, hold}, by_class);
+    EXPECT_EQ(classes.at("setup"), 1u);
+    EXPECT_EQ(classes.at("hold"), 3u);
+    EXPECT_EQ(classes.at("combinational"), 0u);
+}
+
+TEST(CompareConstraints, ReportListsConstraintPointsApart)
+{
+    ComparedPoint delay = point(0.100, 0.101);
+    delay.state = "stored_0p3_clock_0p4_data_0p2";
+    ComparedPoint setup = constraint_point(0.0611, 0.0598, "setup_falling");
+    setup.state = delay.state;
+    setup.fresh = 0.0577;
+    ComparisonRun run;
+    run.constraint_states = delay.state;
+    std::string report = comparison_report({delay, setup}, run);
+    EXPECT_NE(report.find("| setup | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | "
+                          "constraint | 0.5 | 1.9 | - |"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("## Constraint points"), std::string::npos);
+    EXPECT_NE(report.find("| constraint states | stored_0p3_clock_0p4_data_0p2 |"), std::string::npos);
+    // direct - fresh 3.40 ps, error -1.30 ps
+    EXPECT_NE(report.find("| rise | 0.5 | 1.9 | 0 | 3.40 | 57.70 | 61.10 | 59.80 | -1.30 | - | 0.26 |"),
+              std::string::npos)
+        << report;
+    EXPECT_EQ(report.find("once built"), std::string::npos);
+}
+
+namespace {
+
+const CellSpec &latch_spec()
+{
+    static std::map<std::string, CellSpec> specs = read_cell_specs(root() / "config/cells.toml");
+    return specs.at("sg13g2_dlhrq_1");
+}
+
+Corner aged_corner()
+{
+    Corner corner;
+    corner.name = "aged_10y_125C";
+    corner.aged = true;
+    corner.base = "typ_1p20V_125C";
+    return corner;
+}
+
+// a file with an empty sub-grid table for every compared table of the latch
+nlohmann::json latch_sensitivity(const std::string &cell, const std::string &corner)
+{
+    ConstraintSensitivity sensitivity;
+    sensitivity.cell = cell;
+    sensitivity.corner = corner;
+    sensitivity.base = "typ_1p20V_125C";
+    sensitivity.command = "test";
+    for (auto *constraint : compared_constraints(latch_spec()))
+        for (auto &edge : constraint->edges) {
+            ConstraintSlopes slopes;
+            slopes.pin = constraint->pin;
+            slopes.related_pin = constraint->related_pin;
+            slopes.timing_type = constraint->timing_type;
+            slopes.table = edge.edge + "_constraint";
+            slopes.index1 = {0.0186, 2.5074};
+            slopes.index2 = {0.0186, 2.5074};
+            sensitivity.tables.push_back(slopes);
+        }
+    return sensitivity;
+}
+
+std::string read_error(const fs::path &file)
+{
+    try {
+        read_constraint_sensitivity(file, latch_spec(), aged_corner());
+    } catch (const InputError &error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}
+
+TEST(CompareConstraints, PulseWidthsAreNotCompared)
+{
+    std::vector<std::string> kinds;
+    for (auto *constraint : compared_constraints(latch_spec()))
+        kinds.push_back(constraint->timing_type);
+    EXPECT_EQ(kinds, (std::vector<std::string>{"setup_falling", "hold_falling", "recovery_falling", "removal_falling"}));
+}
+
+TEST(CompareConstraints, SensitivityFileMustMatch)
+{
+    fs::path folder = scratch("CompareConstraints.SensitivityFileMustMatch");
+    write_json(folder / "good.json", latch_sensitivity("sg13g2_dlhrq_1", "aged_10y_125C"));
+    EXPECT_EQ(read_constraint_sensitivity(folder / "good.json", latch_spec(), aged_corner()).tables.size(), 6u);
+
+    std::string missing = read_error(folder / "missing.json");
+    EXPECT_NE(missing.find("missing.json: no constraint sensitivity file"), std::string::npos) << missing;
+
+    std::ofstream(folder / "syntax.json") << "{\"cell\": \"sg13g2_dlhrq_1\", \"tables\": [";
+    std::string syntax = read_error(folder / "syntax.json");
+    EXPECT_NE(syntax.find("syntax.json"), std::string::npos) << syntax;
+    EXPECT_NE(syntax.find("parse"), std::string::npos) << syntax;
+
+    nlohmann::json no_devices = latch_sensitivity("sg13g2_dlhrq_1", "aged_10y_125C");
+    no_devices["tables"][0].erase("devices");
+    write_json(folder / "no_devices.json", no_devices);
+    std::string garbled = read_error(folder / "no_devices.json");
+    EXPECT_NE(garbled.find("garbled constraint sensitivity file"), std::string::npos) << garbled;
+
+    write_json(folder / "other_cell.json", latch_sensitivity("sg13g2_dfrbp_2", "aged_10y_125C"));
+    std::string cell = read_error(folder / "other_cell.json");
+    EXPECT_NE(cell.find("made for sg13g2_dfrbp_2"), std::string::npos) << cell;
+
+    write_json(folder / "other_corner.json", latch_sensitivity("sg13g2_dlhrq_1", "typ_1p20V_125C"));
+    std::string corner = read_error(folder / "other_corner.json");
+    EXPECT_NE(corner.find("at typ_1p20V_125C"), std::string::npos) << corner;
+
+    nlohmann::json short_file = latch_sensitivity("sg13g2_dlhrq_1", "aged_10y_125C");
+    short_file["tables"].erase(short_file["tables"].size() - 1);
+    write_json(folder / "short.json", short_file);
+    std::string gap = read_error(folder / "short.json");
+    EXPECT_NE(gap.find("no rise_constraint of removal_falling on RESET_B"), std::string::npos) << gap;
+}
+
+TEST(CompareConstraints, ConstraintStatesByName)
+{
+    StressStates held_out = read_held_out(root() / "tests/cases/held_out.toml", build_states());
+    EXPECT_EQ(select_states(held_out, {}).states.size(), 8u);
+
+    StressStates chosen = select_states(held_out, {"stored_0p75_clock_0p6_data_0p8", "stored_0p3_clock_0p4_data_0p2"});
+    ASSERT_EQ(chosen.states.size(), 2u);
+    EXPECT_EQ(chosen.states[0].name, "stored_0p3_clock_0p4_data_0p2");
+    EXPECT_EQ(chosen.states[1].name, "stored_0p75_clock_0p6_data_0p8");
+
+    try {
+        select_states(held_out, {"stored_0p3_clock_0p4_data_0p2", "stored_0p5_clock_0p5_data_0p5"});
+        ADD_FAILURE() << "an unknown state was taken";
+    } catch (const InputError &error) {
+        EXPECT_NE(std::string(error.what()).find("'stored_0p5_clock_0p5_data_0p5' is not a held-out state"),
+                  std::string::npos)
+            << error.what();
+    }
+}
+
 // one held-out state at one point, fresh and aged in ngspice, against the committed sensitivities
 TEST(SpiceCompare, InverterHeldOutPoint)
 {
