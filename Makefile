@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare check-constraints reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library netlists sample sample-build compare compare-full check-constraints reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -111,7 +111,14 @@ sample-build: netlists $(SAMPLE)
 
 # held-out comparison of the aged corner's sensitivity model, a gate
 COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9
+# each held-out state adds a bisection per constraint point, so CI compares constraints in two of the eight
+COMPARE_CONSTRAINT_STATES := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
 compare:
+	$(HASTE_RUN) compare $(COMPARE_ARGS) --constraint-states $(COMPARE_CONSTRAINT_STATES) \
+	  --out build/reports/method_comparison.md
+
+# constraints in every held-out state, into the committed report
+compare-full:
 	$(HASTE_RUN) compare $(COMPARE_ARGS) --out reports/method_comparison.md
 
 # every written constraint simulated 0.5 ps either side of its value, by decks of its own; a gate

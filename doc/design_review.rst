@@ -42,7 +42,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - CI could judge no sequential cell on unseen points
      - high
      - Sensitivity tables are committed. The CI sample rebuilds sg13g2_dlhrq_1 at typ_1p20V_125C and aged_10y_125C, and ``[[rebuilt]]`` holds its Liberty.
-     - ``make check``: the sample, the comparison gate ``make compare`` (``reports/method_comparison.md``) and ``signoff run``
+     - ``make check``: the sample, the comparison gate ``make compare`` (``build/reports/method_comparison.md``, with ``make compare-full`` for the committed ``reports/method_comparison.md``) and ``signoff run``
    * - A change of sensitivity backend breaks the rebuilt check
      - medium
      - The backend is a configuration key, and changing it rebuilds every aged file.

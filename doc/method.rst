@@ -89,6 +89,8 @@ Checks of the aged model
 
 ``haste compare`` judges the sensitivity model at stress states that the build never used (``tests/cases/held_out.toml``) and at slews and loads off every table grid, one of each in its axis's last interval. Each device's shift for a held-out state follows from its alpha, weighed from the enumerated logic states. The shifted netlist is simulated directly, and the model value is a direct fresh simulation at the same point plus the sum of each device's interpolated sensitivity times its shift. A point passes within 5% or 2 ps, whichever is larger, for delay and transition, and within 5 ps for setup and hold. ``make check`` runs it as a gate.
 
+Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, bilinear on its 2 by 2 sub-grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
+
 ``haste states`` evaluates equation (4) at each build state's own shifts and reports, per arc, the worst state and its margin over the aged corner, and every aged entry below its fresh value. A single state that exceeds the aged corner by more than 5% or 2 ps puts the arc on the pending list.
 
 ``haste bti`` steps the stress and recovery equations cycle by cycle for 10^3 to 10^6 cycles and sets the result beside the envelope equation, and the envelope at alpha = 1 beside continuous stress over the lifetime. Its gaps are reported, never used as a pass mark.

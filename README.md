@@ -42,7 +42,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
-| `haste compare --states FILE --loads LIST [--slews LIST]` | held-out states, committed sensitivities | `reports/method_comparison.md`; exits non-zero on a miss |
+| `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
