@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <cstdio>
 #include <set>
 
 namespace haste {
@@ -93,6 +94,19 @@ double lookup(const std::vector<double> &index1, const std::vector<double> &inde
 
 }
 
+std::string linear_range(double slope, const std::string &what)
+{
+    double moved = std::fabs(slope * sensitivity_step) * 1e-9;
+    if (moved <= offset_step)
+        return "";
+    char reason[160];
+    std::snprintf(reason, sizeof reason,
+                  ": the implicit slope of %.4g ps/V moves the offset by %.4g ps under %g mV, past the %g ps over "
+                  "which dg/dT was measured",
+                  slope * 1e3, moved * 1e12, sensitivity_step * 1e3, offset_step * 1e12);
+    return what + reason;
+}
+
 double implicit_slope(double margin_slope_vth, double margin_slope_offset, const std::string &what)
 {
     if (!std::isfinite(margin_slope_offset) || margin_slope_offset == 0)
@@ -171,9 +185,12 @@ std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, con
                                                            shifted + " reference"),
                                            shifted);
             }
-            if (entry.refusal.empty())
-                entry.slopes[name] = implicit_slope((side[0] - side[1]) / (2 * sensitivity_step), entry.margin_slope,
-                                                    what + " " + name);
+            if (!entry.refusal.empty())
+                continue;
+            double slope = implicit_slope((side[0] - side[1]) / (2 * sensitivity_step), entry.margin_slope,
+                                          what + " " + name);
+            note(linear_range(slope, what + " " + name));
+            entry.slopes[name] = slope;
         }
         if (!entry.refusal.empty())
             entry.slopes.clear();

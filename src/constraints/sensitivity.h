@@ -62,7 +62,8 @@ struct PointSlopes {
     std::string refusal;                          // why the implicit form does not stand, empty where it does
 };
 
-// the implicit form at every point, in one batch; where a trial crosses a cliff the point has its reason and no slopes
+// the implicit form at every point, in one batch; where a trial crosses a cliff or a slope leaves its linear range
+// the point has its reason and no slopes
 std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, const CellSpec &spec,
                                          const CellNetlist &cell, const LibertyHeader &header,
                                          const std::vector<SlopePoint> &points, const std::string &stage);
@@ -73,6 +74,10 @@ std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, co
                                                               const LibertyHeader &header,
                                                               const std::vector<SlopePoint> &points,
                                                               const std::string &stage);
+
+// the implicit form linearises the margin over the offset step alone, so a slope whose 20 mV step moves the offset
+// further than that is refused with this reason; empty where it stands
+std::string linear_range(double slope, const std::string &what);
 
 // dT/dVth = -(dg/dVth) / (dg/dT), from central differences of the margin at the bisected offset
 // where a shifted trial crosses a capture cliff the margin has no derivative, and the slope is instead the difference

@@ -291,6 +291,17 @@ TEST(ConstraintSensitivity, ImplicitSlopeAndItsFlatMarginFail)
     EXPECT_THROW(implicit_slope(1e-11, NAN, "t"), RunError);
 }
 
+TEST(ConstraintSensitivity, ImplicitSlopeStaysWithinTheOffsetStep)
+{
+    // 100 ps/V moves the offset by 2 ps under 20 mV, the whole offset step
+    EXPECT_EQ(linear_range(0.0999, "XP4"), "");
+    EXPECT_EQ(linear_range(-0.0999, "XP4"), "");
+    std::string past = linear_range(0.1001, "XP4");
+    EXPECT_NE(past.find("XP4"), std::string::npos);
+    EXPECT_NE(past.find("2.002 ps"), std::string::npos) << past;
+    EXPECT_NE(linear_range(-2.1, "XP0").find("42 ps"), std::string::npos);
+}
+
 TEST(ConstraintSensitivity, EquationFourAtAnyShift)
 {
     CellTables base;
