@@ -33,8 +33,8 @@ The findings of the design review of the plan, and the cases filed later against
      - Aged constraints: ``haste constrain`` on the aged netlist. ``ConstraintSensitivity.ImplicitSlopeAndItsFlatMarginFail``
    * - The implicit constraint sensitivity has no derivative where 20 mV stops the capture (setup of D falling, both slews 2.5074 ns, typ_1p20V_125C)
      - high
-     - The implicit form refuses a point whose trials cross a cliff, and that point takes two direct bisections at plus and minus 20 mV from 5 ps either side of the base value, halved to 0.01 ps. The file names the form of each point.
-     - ``SpiceConstraintSlope.ImplicitAgreesWithDifferencedAtASmoothPoint`` (D rising at 18.6 ps, XP4, within 1 ps/V), ``SpiceConstraintSlope.CliffPointRefusesTheImplicitForm`` (XN4 at the cliff point), ``SpiceConstraintSlope.FailedRunFails``, ``DifferencedBisection.*`` (two passes, two fails and a failed run on the full bracket), ``ConstraintSensitivity.EquationFourAtAnyShift`` (forms read back, a garbled form fails), and the held-out gate ``make compare``
+     - The implicit form refuses a point whose trials cross a cliff, or whose slope times 20 mV moves the offset past the 2 ps step that dg/dT was measured over. That point takes two direct bisections at plus and minus 20 mV from 5 ps either side of the base value, halved to 0.01 ps. The file names the form of each point.
+     - ``SpiceConstraintSlope.ImplicitAgreesWithDifferencedAtASmoothPoint`` (D rising at 18.6 ps, XP4, within 1 ps/V), ``SpiceConstraintSlope.CliffPointRefusesTheImplicitForm`` (XN4 at the cliff point), ``SpiceConstraintSlope.FailedRunFails``, ``DifferencedBisection.*`` (two passes, two fails and a failed run on the full bracket), ``ConstraintSensitivity.ImplicitSlopeStaysWithinTheOffsetStep``, ``ConstraintSensitivity.EquationFourAtAnyShift`` (forms read back, a garbled form fails), and the held-out gate ``make compare``
    * - Sensitivities at every table point overrun the budget
      - high
      - Sensitivities on the 3 by 3 sub-grid, devices screened at its centre, interpolated to every point.

@@ -35,14 +35,6 @@ size_t edge_index(const ConstraintSpec &constraint, const std::string &table)
     throw InputError(constraint.pin + " " + constraint.timing_type + " has no " + table);
 }
 
-size_t position(const std::vector<double> &axis, double value)
-{
-    for (size_t i = 0; i < axis.size(); ++i)
-        if (std::fabs(axis[i] - value) <= 1e-9 * std::max(1.0, std::fabs(value)))
-            return i;
-    throw InputError("sub-grid slew " + std::to_string(value) + " is not on the table's index");
-}
-
 // why a trial leaves the margin without a derivative, or nothing when it has one
 std::string cliff(Check check, const TrialValues &trial, double vdd, const std::string &what)
 {
@@ -240,7 +232,7 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
     result.base = base.name;
     long transients_before = runner.transients_run() + runner.transients_cached();
 
-    // sub-grid of every table: first and last slew of each axis
+    // every point of every table's own grid
     std::vector<Point> points;
     for (auto &data : base_tables.constraints) {
         if (data.corner != base.name)
@@ -253,31 +245,27 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
             slopes.timing_type = data.timing_type;
             slopes.table = name;
             slopes.margin = check_of(data.timing_type) == Check::keep ? "output" : "delay";
-            slopes.index1 = {table.index1.front(), table.index1.back()};
-            if (!table.pulse())
-                slopes.index2 = {table.index2.front(), table.index2.back()};
-            size_t columns = table.pulse() ? 1 : 2;
-            slopes.offset.assign(2, std::vector<double>(columns));
-            slopes.state.assign(2, std::vector<int>(columns));
-            slopes.margin_slope.assign(2, std::vector<double>(columns));
-            slopes.form.assign(2, std::vector<std::string>(columns));
-            slopes.refusal.assign(2, std::vector<std::string>(columns));
+            slopes.index1 = table.index1;
+            slopes.index2 = table.index2;
+            size_t rows = table.index1.size();
+            size_t columns = table.pulse() ? 1 : table.index2.size();
+            slopes.offset = table.values;
+            slopes.state = table.state;
+            slopes.margin_slope.assign(rows, std::vector<double>(columns));
+            slopes.form.assign(rows, std::vector<std::string>(columns));
+            slopes.refusal.assign(rows, std::vector<std::string>(columns));
             size_t e = edge_index(constraint, name);
-            for (size_t i = 0; i < 2; ++i)
+            for (size_t i = 0; i < rows; ++i)
                 for (size_t j = 0; j < columns; ++j) {
-                    size_t row = position(table.index1, slopes.index1[i]);
-                    size_t column = table.pulse() ? 0 : position(table.index2, slopes.index2[j]);
                     Point point{result.tables.size(), i, j, {}};
                     point.at.job.constraint = &constraint;
                     point.at.job.edge = e;
-                    point.at.job.state = static_cast<size_t>(table.state.at(row).at(column));
-                    point.at.job.row = row;
-                    point.at.job.column = column;
-                    point.at.job.constrained_slew = slopes.index1[i];
-                    point.at.job.related_slew = table.pulse() ? slopes.index1[i] : slopes.index2[j];
-                    point.at.offset = table.values.at(row).at(column) * 1e-9;
-                    slopes.offset[i][j] = table.values.at(row).at(column);
-                    slopes.state[i][j] = table.state.at(row).at(column);
+                    point.at.job.state = static_cast<size_t>(table.state.at(i).at(j));
+                    point.at.job.row = i;
+                    point.at.job.column = j;
+                    point.at.job.constrained_slew = table.index1[i];
+                    point.at.job.related_slew = table.pulse() ? table.index1[i] : table.index2[j];
+                    point.at.offset = table.values.at(i).at(j) * 1e-9;
                     points.push_back(point);
                 }
             result.tables.push_back(slopes);
@@ -312,35 +300,51 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
         return slopes;
     };
 
-    // screening at the first point of every table
+    // screening at the first and last point of every table, where the slews are smallest and largest
     std::vector<std::string> all;
     for (auto &device : cell.devices)
         all.push_back(device.name);
-    std::vector<Point *> first_work, rest_work;
+    auto screening = [&](const Point &point) {
+        const ConstraintSlopes &slopes = result.tables[point.table];
+        bool first = point.row == 0 && point.column == 0;
+        bool last = point.row + 1 == slopes.offset.size() && point.column + 1 == slopes.offset[0].size();
+        return first || last;
+    };
+    std::vector<Point *> screen_work, rest_work;
     for (auto &point : points)
-        if (point.row == 0 && point.column == 0) {
+        if (screening(point)) {
             point.at.devices = all;
-            first_work.push_back(&point);
+            screen_work.push_back(&point);
         }
-    auto first = measure(first_work, cell.name + " constraint sensitivity first points");
+    auto screened = measure(screen_work, cell.name + " constraint sensitivity screening points");
     std::vector<std::set<std::string>> kept(result.tables.size());
-    for (size_t w = 0; w < first_work.size(); ++w) {
-        ConstraintSlopes &slopes = result.tables[first_work[w]->table];
-        for (auto &[device, slope] : first[w].slopes) {
-            slopes.first[device] = slope;
-            if (screened_out(slope, 0.0)) {
+    for (size_t w = 0; w < screen_work.size(); ++w) {
+        ConstraintSlopes &slopes = result.tables[screen_work[w]->table];
+        bool first = screen_work[w]->row == 0;
+        for (auto &[device, slope] : screened[w].slopes) {
+            (first ? slopes.first : slopes.last)[device] = slope;
+            if (!screened_out(slope, 0.0))
+                kept[screen_work[w]->table].insert(device);
+        }
+    }
+    for (size_t t = 0; t < result.tables.size(); ++t) {
+        ConstraintSlopes &slopes = result.tables[t];
+        for (auto &device : all) {
+            if (!kept[t].count(device)) {
                 slopes.screened.push_back(device);
                 continue;
             }
-            kept[first_work[w]->table].insert(device);
             slopes.devices[device].assign(slopes.offset.size(), std::vector<double>(slopes.offset[0].size()));
-            slopes.devices[device][0][0] = slope;
         }
     }
+    for (size_t w = 0; w < screen_work.size(); ++w)
+        for (auto &[device, slope] : screened[w].slopes)
+            if (kept[screen_work[w]->table].count(device))
+                result.tables[screen_work[w]->table].devices[device][screen_work[w]->row][screen_work[w]->column] = slope;
 
     // the other points for the devices kept
     for (auto &point : points) {
-        if (point.row == 0 && point.column == 0)
+        if (screening(point))
             continue;
         for (auto &device : all)
             if (kept[point.table].count(device))
@@ -448,6 +452,7 @@ void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)
                                   {"refusal", slopes.refusal},
                                   {"devices", slopes.devices},
                                   {"first_point", slopes.first},
+                                  {"last_point", slopes.last},
                                   {"screened", slopes.screened}});
 }
 
@@ -476,6 +481,7 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
             slopes.refusal = entry.at("refusal").get<std::vector<std::vector<std::string>>>();
             slopes.devices = entry.at("devices").get<std::map<std::string, std::vector<std::vector<double>>>>();
             slopes.first = entry.at("first_point").get<std::map<std::string, double>>();
+            slopes.last = entry.at("last_point").get<std::map<std::string, double>>();
             slopes.screened = entry.at("screened").get<std::vector<std::string>>();
             size_t columns = slopes.index2.empty() ? 1 : slopes.index2.size();
             for (auto &[device, values] : slopes.devices) {

@@ -18,7 +18,7 @@ namespace haste {
 // central difference step on the offset or pulse width, seconds
 constexpr double offset_step = 2e-12;
 
-// implicit sensitivities of one constraint table on the first and last slew of each axis, in ns/V
+// sensitivities of one constraint table at every point of its grid, in ns/V
 struct ConstraintSlopes {
     std::string pin;
     std::string related_pin;
@@ -34,8 +34,9 @@ struct ConstraintSlopes {
     std::vector<std::vector<std::string>> form;
     std::vector<std::vector<std::string>> refusal;
     std::map<std::string, std::vector<std::vector<double>>> devices;
-    // dT/dVth of every device at the first point, screened ones included
+    // dT/dVth of every device at the first and last points, screened ones included
     std::map<std::string, double> first;
+    std::map<std::string, double> last;
     std::vector<std::string> screened;
 };
 

@@ -328,6 +328,9 @@ nlohmann::json latch_sensitivity(const std::string &cell, const std::string &cor
             slopes.table = edge.edge + "_constraint";
             slopes.index1 = {0.0186, 2.5074};
             slopes.index2 = {0.0186, 2.5074};
+            slopes.form = {{"implicit", "differenced"}, {"differenced", "differenced"}};
+            slopes.refusal = {{"", "cliff"}, {"cliff", "cliff"}};
+            slopes.margin_slope = {{-0.5, NAN}, {NAN, NAN}};
             sensitivity.tables.push_back(slopes);
         }
     return sensitivity;

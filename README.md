@@ -8,7 +8,7 @@ On a fresh machine two commands do all the set-up and work:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, and characterises every configured cell at every corner into `liberty/` and `sensitivity/` |
+| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, and runs the held-out comparison in every held-out state into `reports/method_comparison.md` |
 | `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison and constraint gates (`make compare check-constraints`) and runs `signoff run signoff/haste.toml` whole |
 
 `.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
@@ -37,6 +37,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each bisection started from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
 | `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
+| `haste constraint-sensitivity CELL --corner C --out FILE` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table, implicit or differenced at each sub-grid point |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
@@ -44,7 +45,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
 | `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
-| `haste list cells` (or `corners`, `fresh-corners`, `aged-corners`) | configuration | |
+| `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
 Each verb has its own `--help`.
 
