@@ -105,7 +105,7 @@ static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options 
         for (auto &slopes : sensitivity.tables)
             points += static_cast<long>(slopes.form.size() * slopes.form.at(0).size());
         std::cout << "haste constraint-sensitivity: " << cell_name << " " << corner.name << ": "
-                  << sensitivity.differenced_points << " of " << points << " sub-grid points differenced, "
+                  << sensitivity.differenced_points << " of " << points << " points differenced, "
                   << sensitivity.transients << " transients (" << runner.transients_cached() << " cached) in " << wall
                   << " s, written to " << out << "\n";
     });

@@ -632,8 +632,8 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
             << " ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged "
                "corner, started from the fresh value plus the model's shift. Both are bisected in every stimulus state "
                "of the table's edge and the largest is kept, as in the written tables. The model value is the fresh "
-               "value plus the sum of each device's constraint sensitivity (dT/dVth, bilinear on its 2 by 2 sub-grid "
-               "of first and last slews) times its shift. Constraints are compared only in the held-out states listed "
+               "value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the "
+               "table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed "
                "as constraint states below.\n\n";
     out << "Each device's shift for a held-out state follows from its alpha, weighed from the logic states that "
            "haste stress enumerated, through the envelope equation at the aged corner's stress conditions and "

@@ -61,7 +61,7 @@ const Device &find_device(const CellNetlist &cell, const std::string &name)
     throw InputError(cell.name + " has no device " + name);
 }
 
-// one sub-grid point of one table
+// one point of one table
 struct Point {
     size_t table;
     size_t row;
@@ -69,7 +69,7 @@ struct Point {
     SlopePoint at;
 };
 
-// bilinear over a table or its sub-grid, linear down the rows of a pulse width
+// bilinear over a table, linear down the rows of a pulse width
 double lookup(const std::vector<double> &index1, const std::vector<double> &index2,
               const std::vector<std::vector<double>> &values, double constrained_slew, double related_slew)
 {
@@ -489,7 +489,7 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
                 for (auto &row : values)
                     shaped = shaped && row.size() == columns;
                 if (!shaped)
-                    throw InputError("constraint sensitivity of " + device + " does not fit its sub-grid");
+                    throw InputError("constraint sensitivity of " + device + " does not fit its table grid");
             }
             bool named = slopes.form.size() == slopes.index1.size();
             for (auto &row : slopes.form) {
@@ -499,7 +499,7 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
             }
             if (!named)
                 throw InputError("the forms of " + slopes.table + " of " + slopes.timing_type + " on " + slopes.pin
-                                 + " are not one of implicit or differenced at every sub-grid point");
+                                 + " are not one of implicit or differenced at every point");
             sensitivity.tables.push_back(slopes);
         }
     } catch (const nlohmann::json::exception &error) {

@@ -50,7 +50,7 @@ struct ConstraintSensitivity {
     long transients = 0;
 };
 
-// one sub-grid point: its job in the state that sets the constraint, the bisected offset and the devices to measure
+// one table point: its job in the state that sets the constraint, the bisected offset and the devices to measure
 struct SlopePoint {
     ConstraintJob job;
     double offset = 0;                // s

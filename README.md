@@ -37,7 +37,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each bisection started from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
 | `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
-| `haste constraint-sensitivity CELL --corner C --out FILE` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table, implicit or differenced at each sub-grid point |
+| `haste constraint-sensitivity CELL --corner C --out FILE` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table, implicit or differenced at each point of the table's grid |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
