@@ -126,6 +126,6 @@ The second rule for a flip-flop's hold does not apply to a transparent latch, wh
 
 ``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
 
-Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own points every constraint was within 2 ps. Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
+Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 
 A latch's push-out limit lies close to the point where it stops capturing at all, so a shift of 20 mV or a step of 2 ps often takes a trial across that cliff. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, for example, 20 mV on XN4 stops the capture at the bisected offset. The implicit form refuses a point when any of its trials crosses a cliff: a capture or pulse whose output no longer settles within 10% of the new rail, or a hold or removal whose output passes half the supply. It also refuses a point where a device's slope times 20 mV moves the offset by more than the 2 ps over which dg/dT was measured, because the margin is then linearised far outside the range it was sampled in. At 2.5074 ns slews the input stage's devices reach about 2 ns/V. In runs at commit ea596b6, before this rule, the implicit slopes there were 15 to 30% larger than the differenced ones (XP0 at the setup of D rising, both slews 2.5074 ns: -2107 against -1753 ps/V), and ``haste compare --slews 0.0186,2.5074`` in the state stored_0p3_clock_0p4_data_0p2 missed by 12.3 ps at that point and by 19.7 ps at the recovery point (0.0186, 2.5074 ns), both of them implicit points. At such a point every device takes the differenced form instead, two direct bisections at plus and minus 20 mV on its source, each started from 5 ps either side of the base value and halved to 0.01 ps. A start bracket that does not hold one pass and one fail gives way to the full bracket, which must. The slope's resolution is 0.01 ps over 40 mV, 0.25 ps/V. The file names the form of each point and the reason for each refusal. The files are committed as ``sensitivity/C/CELL.constraints.json`` and are rebuilt by ``make``, never by ``make check``.

@@ -2,41 +2,50 @@
 
 The aged tables are built by equation (4) of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Section II-B) from sensitivities measured on a 3 by 3 sub-grid. This comparison checks that model at stress states that the build never used and at slews and loads that lie off every table grid. At each point the shifted netlist is simulated directly in ngspice on the side state that is slowest at the nearest grid point of the base tables. The model value is the fresh value at the same point and side state, also simulated directly at the base corner, plus the sum of each device's interpolated sensitivity times its shift, so the comparison judges the sensitivities alone.
 
+Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection of the offset at the base corner on the unshifted netlist, started 50 ps either side of the base tables' bilinear value at the point, widened in doubling steps where that bracket misses, and halved to 0.1 ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Both are bisected in every stimulus state of the table's edge and the largest is kept, as in the written tables. The model value is the fresh value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed as constraint states below.
+
 Each device's shift for a held-out state follows from its alpha, weighed from the logic states that haste stress enumerated, through the envelope equation at the aged corner's stress conditions and lifetime.
 
 | item | value |
 | --- | --- |
-| command | `haste -j 6 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
-| commit | d2fab84 |
+| command | `haste -j 8 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
+| commit | 4fb62f5 |
 | held-out states | tests/cases/held_out.toml (8 states) |
-| transients | 0 run, 432 cached |
-| wall time | 0 s with 6 workers |
-| points | 768 |
+| constraint states | stored_0p3_clock_0p4_data_0p2, stored_0p3_clock_0p4_data_0p8, stored_0p3_clock_0p6_data_0p2, stored_0p3_clock_0p6_data_0p8, stored_0p75_clock_0p4_data_0p2, stored_0p75_clock_0p4_data_0p8, stored_0p75_clock_0p6_data_0p2, stored_0p75_clock_0p6_data_0p8 |
+| transients | 2304 run, 828 cached |
+| wall time | 147 s with 8 workers |
+| points | 960 |
 | result | pass |
 
 ## Bound
 
-A point passes when the model is within 5% of the direct value or 2 ps, whichever is larger, for delay and transition. Setup and hold will be judged within 5 ps once constraint sensitivities are built, and their points will be listed under those classes. Until then the comparison holds delay and transition only. The column "of bound" is the error divided by the point's bound, and the worst point of a group is the one with the largest such fraction.
+A delay or transition passes when the model is within 5% of the direct value or 2 ps, whichever is larger. A constraint passes when the model is within 5 ps of the direct value, with no relative term. Recovery is judged with setup and removal with hold. The column "of bound" is the error divided by the point's bound, and the worst point of a group is the one with the largest such fraction.
 
 ## Worst per arc class
 
-| class | held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| combinational | stored_0p3_clock_0p4_data_0p2 | sg13g2_inv_1 A-Y combinational | fall | delay | 1.9 | 0.004 | 0 | 173.23 | 147.43 | 142.07 | -5.35 | -3.63 | 0.73 |
-| clock to output | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | 0.004 | 0 | 347.02 | 342.63 | 339.42 | -3.21 | -0.94 | 0.19 |
-| clear | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.004 | 0 | 74.14 | 76.68 | 75.92 | -0.77 | -1.00 | 0.20 |
+| class | held-out state | arc | edge | quantity | slew (ns) | related slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| combinational | stored_0p3_clock_0p4_data_0p2 | sg13g2_inv_1 A-Y combinational | fall | delay | 1.9 | - | 0.004 | 0 | 173.23 | 147.43 | 142.07 | -5.35 | -3.63 | 0.73 |
+| clock to output | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | - | 0.004 | 0 | 347.02 | 342.63 | 339.42 | -3.21 | -0.94 | 0.19 |
+| clear | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | - | 0.004 | 0 | 74.14 | 76.68 | 75.92 | -0.77 | -1.00 | 0.20 |
+| setup | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.66 | 229.08 | 227.03 | -2.05 | - | 0.41 |
+| hold | stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 128.99 | 180.37 | 178.61 | -1.76 | - | 0.35 |
 
 ## Worst per arc
 
-| held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_inv_1 A-Y combinational | fall | delay | 1.9 | 0.004 | 0 | 173.23 | 147.43 | 142.07 | -5.35 | -3.63 | 0.73 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | fall | delay | 1.9 | 0.004 | 0 | 340.69 | 407.97 | 404.74 | -3.23 | -0.79 | 0.16 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | 0.004 | 0 | 347.02 | 342.63 | 339.42 | -3.21 | -0.94 | 0.19 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | 0.004 | 0 | 74.14 | 76.68 | 75.92 | -0.77 | -1.00 | 0.20 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.004 | 0 | 306.19 | 317.62 | 314.87 | -2.75 | -0.87 | 0.17 |
+| held-out state | arc | edge | quantity | slew (ns) | related slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_inv_1 A-Y combinational | fall | delay | 1.9 | - | 0.004 | 0 | 173.23 | 147.43 | 142.07 | -5.35 | -3.63 | 0.73 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 D-Q combinational | fall | delay | 1.9 | - | 0.004 | 0 | 340.69 | 407.97 | 404.74 | -3.23 | -0.79 | 0.16 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | - | 0.004 | 0 | 347.02 | 342.63 | 339.42 | -3.21 | -0.94 | 0.19 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 1.9 | - | 0.004 | 0 | 74.14 | 76.68 | 75.92 | -0.77 | -1.00 | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | - | 0.004 | 0 | 306.19 | 317.62 | 314.87 | -2.75 | -0.87 | 0.17 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.66 | 229.08 | 227.03 | -2.05 | - | 0.41 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | constraint | 1.9 | 0.5 | - | 0 | -251.48 | -224.22 | -222.66 | 1.56 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | constraint | 1.9 | 1.9 | - | 0 | -102.31 | -151.33 | -149.96 | 1.37 | - | 0.27 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 128.99 | 180.37 | 178.61 | -1.76 | - | 0.35 |
 
-## Every point
+## Delay and transition points
 
 | held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -808,3 +817,202 @@ A point passes when the model is within 5% of the direct value or 2 ps, whicheve
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.05 | 0 | 240.60 | 254.31 | 253.87 | -0.43 | -0.17 | 0.03 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 1.9 | 0.27 | 0 | 1111.42 | 1184.60 | 1178.26 | -6.34 | -0.53 | 0.11 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | 0.27 | 0 | 1145.42 | 1229.99 | 1222.90 | -7.09 | -0.58 | 0.12 |
+
+## Constraint points
+
+The stimulus state is the one that gave the direct value. The column "direct - fresh" is the aging shift of the constraint itself.
+
+| held-out state | arc | constrained edge | constrained slew (ns) | related slew (ns) | stimulus state | direct - fresh (ps) | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -5.00 | 169.53 | 164.54 | 163.66 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -25.01 | 213.38 | 188.37 | 187.29 | -1.07 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -25.18 | 260.34 | 235.16 | 233.40 | -1.76 | - | 0.35 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -43.16 | 266.66 | 223.49 | 221.54 | -1.95 | - | 0.39 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.34 | 33.15 | 37.49 | 37.39 | -0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.76 | -77.11 | -104.88 | -104.00 | 0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.55 | 106.23 | 149.77 | 148.50 | -1.27 | - | 0.25 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.92 | -13.19 | -2.27 | -2.46 | -0.20 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 7.08 | -153.91 | -146.83 | -146.24 | 0.59 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 33.06 | -122.96 | -89.90 | -89.70 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 27.26 | -251.48 | -224.22 | -222.66 | 1.56 | - | 0.31 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.95 | -217.84 | -164.89 | -163.82 | 1.07 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.22 | -28.42 | -32.65 | -32.55 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.87 | 83.35 | 111.22 | 110.34 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.73 | -101.96 | -145.68 | -144.51 | 1.17 | - | 0.23 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -11.15 | 17.73 | 6.58 | 6.67 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.66 | -50.68 | -65.34 | -65.14 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -46.09 | -169.79 | -215.88 | -214.71 | 1.17 | - | 0.23 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -19.77 | 22.72 | 2.96 | 3.25 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -51.05 | -102.31 | -153.37 | -152.10 | 1.27 | - | 0.25 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.68 | 71.59 | 88.27 | 87.78 | -0.49 | - | 0.10 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.74 | 201.74 | 250.48 | 249.02 | -1.46 | - | 0.29 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 20.23 | -1.76 | 18.48 | 17.89 | -0.59 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 52.48 | 128.99 | 181.47 | 179.81 | -1.66 | - | 0.33 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.41 | 169.53 | 168.12 | 167.44 | -0.68 | - | 0.14 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.19 | 213.38 | 191.19 | 190.32 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -11.00 | 260.34 | 249.34 | 247.88 | -1.46 | - | 0.29 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.78 | 266.66 | 235.87 | 234.50 | -1.37 | - | 0.27 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.11 | 33.15 | 32.04 | 32.14 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -33.05 | -77.11 | -110.17 | -109.09 | 1.07 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 25.90 | 106.23 | 132.13 | 131.35 | -0.78 | - | 0.16 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.50 | -13.19 | -19.69 | -19.49 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 3.00 | -153.91 | -150.91 | -150.42 | 0.49 | - | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.72 | -122.96 | -94.24 | -94.15 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.59 | -251.48 | -238.89 | -237.62 | 1.27 | - | 0.25 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.90 | -217.84 | -179.94 | -179.06 | 0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.33 | -28.42 | -27.09 | -27.19 | -0.10 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.34 | 83.35 | 116.69 | 115.62 | -1.07 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.95 | -101.96 | -127.91 | -127.13 | 0.78 | - | 0.16 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.54 | 17.73 | 24.27 | 23.98 | -0.29 | - | 0.06 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.26 | -50.68 | -64.94 | -64.65 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.46 | -169.79 | -215.25 | -214.08 | 1.17 | - | 0.23 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.87 | 22.72 | 3.85 | 4.14 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -50.01 | -102.31 | -152.33 | -151.06 | 1.27 | - | 0.25 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.12 | 71.59 | 87.71 | 87.22 | -0.49 | - | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.10 | 201.74 | 249.84 | 248.27 | -1.56 | - | 0.31 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.21 | -1.76 | 17.46 | 16.87 | -0.59 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.38 | 128.99 | 180.37 | 178.61 | -1.76 | - | 0.35 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.28 | 169.53 | 166.25 | 165.37 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.34 | 213.38 | 194.04 | 192.87 | -1.17 | - | 0.23 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.35 | 260.34 | 236.99 | 235.14 | -1.86 | - | 0.37 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.57 | 266.66 | 229.08 | 227.03 | -2.05 | - | 0.41 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.17 | 33.15 | 39.32 | 39.12 | -0.20 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.16 | -77.11 | -99.27 | -98.59 | 0.68 | - | 0.14 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.27 | 106.23 | 151.50 | 150.23 | -1.27 | - | 0.25 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.42 | -13.19 | 3.23 | 2.94 | -0.29 | - | 0.06 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.26 | -153.91 | -148.65 | -147.96 | 0.68 | - | 0.14 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.40 | -122.96 | -95.56 | -95.17 | 0.39 | - | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.54 | -251.48 | -225.94 | -224.38 | 1.56 | - | 0.31 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.36 | -217.84 | -170.48 | -169.21 | 1.27 | - | 0.25 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -6.05 | -28.42 | -34.47 | -34.28 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.36 | 83.35 | 105.71 | 104.93 | -0.78 | - | 0.16 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.55 | -101.96 | -147.50 | -146.23 | 1.27 | - | 0.25 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.75 | 17.73 | 0.98 | 1.27 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -13.02 | -50.68 | -63.69 | -63.50 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.56 | -169.79 | -210.35 | -209.37 | 0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.04 | 22.72 | 4.68 | 4.88 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -45.50 | -102.31 | -147.81 | -146.74 | 1.07 | - | 0.21 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.94 | 71.59 | 86.53 | 86.14 | -0.39 | - | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 43.28 | 201.74 | 245.02 | 243.65 | -1.37 | - | 0.27 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.62 | -1.76 | 16.87 | 16.28 | -0.59 | - | 0.12 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 47.05 | 128.99 | 176.03 | 174.47 | -1.56 | - | 0.31 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.46 | 169.53 | 169.99 | 169.21 | -0.78 | - | 0.16 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.47 | 213.38 | 196.91 | 195.94 | -0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.17 | 260.34 | 251.17 | 249.71 | -1.46 | - | 0.29 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -25.10 | 266.66 | 241.55 | 240.09 | -1.46 | - | 0.29 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.64 | 33.15 | 33.79 | 33.79 | -0.00 | - | 0.00 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.49 | -77.11 | -104.61 | -103.73 | 0.88 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.60 | 106.23 | 133.83 | 132.95 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.08 | -13.19 | -14.27 | -14.18 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 1.07 | -153.91 | -152.83 | -152.25 | 0.59 | - | 0.12 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.88 | -122.96 | -100.08 | -99.78 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.65 | -251.48 | -240.83 | -239.47 | 1.37 | - | 0.27 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 32.23 | -217.84 | -185.61 | -184.63 | 0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.40 | -28.42 | -28.83 | -28.83 | 0.00 | - | 0.00 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.90 | 83.35 | 111.25 | 110.27 | -0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.65 | -101.96 | -129.61 | -128.73 | 0.88 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.04 | 17.73 | 18.77 | 18.67 | -0.10 | - | 0.02 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.28 | -50.68 | -62.96 | -62.76 | 0.20 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.65 | -169.79 | -209.44 | -208.46 | 0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.81 | 22.72 | 5.92 | 6.21 | 0.29 | - | 0.06 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.07 | -102.31 | -146.38 | -145.21 | 1.17 | - | 0.23 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.10 | 71.59 | 85.69 | 85.30 | -0.39 | - | 0.08 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.18 | 201.74 | 243.92 | 242.55 | -1.37 | - | 0.27 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.10 | -1.76 | 15.35 | 14.76 | -0.59 | - | 0.12 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 45.27 | 128.99 | 174.26 | 172.70 | -1.56 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -4.86 | 169.53 | 164.67 | 163.79 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -24.94 | 213.38 | 188.45 | 187.37 | -1.07 | - | 0.21 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -24.96 | 260.34 | 235.38 | 233.63 | -1.76 | - | 0.35 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -42.96 | 266.66 | 223.69 | 221.74 | -1.95 | - | 0.39 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.17 | 33.15 | 37.32 | 37.22 | -0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.85 | -77.11 | -104.97 | -104.09 | 0.88 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.30 | 106.23 | 149.53 | 148.26 | -1.27 | - | 0.25 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.75 | -13.19 | -2.44 | -2.63 | -0.20 | - | 0.04 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 6.84 | -153.91 | -147.07 | -146.48 | 0.59 | - | 0.12 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 32.69 | -122.96 | -90.27 | -90.07 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 26.98 | -251.48 | -224.50 | -222.93 | 1.56 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.57 | -217.84 | -165.27 | -164.20 | 1.07 | - | 0.21 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.03 | -28.42 | -32.46 | -32.36 | 0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 28.00 | 83.35 | 111.35 | 110.47 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.47 | -101.96 | -145.42 | -144.25 | 1.17 | - | 0.23 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -10.96 | 17.73 | 6.77 | 6.87 | 0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.20 | -50.68 | -64.87 | -64.58 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.41 | -169.79 | -215.20 | -214.03 | 1.17 | - | 0.23 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.76 | 22.72 | 3.97 | 4.26 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -49.92 | -102.31 | -152.23 | -150.96 | 1.27 | - | 0.25 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.05 | 71.59 | 87.64 | 87.15 | -0.49 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.04 | 201.74 | 249.77 | 248.21 | -1.56 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.09 | -1.76 | 17.33 | 16.74 | -0.59 | - | 0.12 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.26 | 128.99 | 180.25 | 178.49 | -1.76 | - | 0.35 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.29 | 169.53 | 168.25 | 167.56 | -0.68 | - | 0.14 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.07 | 213.38 | 191.31 | 190.43 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -10.89 | 260.34 | 249.45 | 248.09 | -1.37 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.58 | 266.66 | 236.07 | 234.70 | -1.37 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.33 | 33.15 | 31.82 | 31.92 | 0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -33.18 | -77.11 | -110.29 | -109.22 | 1.07 | - | 0.21 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 25.59 | 106.23 | 131.82 | 131.03 | -0.78 | - | 0.16 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.82 | -13.19 | -20.01 | -19.71 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 2.76 | -153.91 | -151.15 | -150.66 | 0.49 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.32 | -122.96 | -94.64 | -94.54 | 0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.31 | -251.48 | -239.17 | -237.90 | 1.27 | - | 0.25 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.49 | -217.84 | -180.35 | -179.47 | 0.88 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.56 | -28.42 | -26.86 | -26.96 | -0.10 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.50 | 83.35 | 116.86 | 115.78 | -1.07 | - | 0.21 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.63 | -101.96 | -127.59 | -126.81 | 0.78 | - | 0.16 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.78 | 17.73 | 24.51 | 24.22 | -0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -13.75 | -50.68 | -64.42 | -64.13 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -44.86 | -169.79 | -214.65 | -213.48 | 1.17 | - | 0.23 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -17.88 | 22.72 | 4.85 | 5.14 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -49.02 | -102.31 | -151.33 | -149.96 | 1.37 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 15.47 | 71.59 | 87.06 | 86.57 | -0.49 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 47.26 | 201.74 | 249.00 | 247.44 | -1.56 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.17 | -1.76 | 16.42 | 15.73 | -0.68 | - | 0.14 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 50.07 | 128.99 | 179.06 | 177.30 | -1.76 | - | 0.35 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.19 | 169.53 | 166.35 | 165.47 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.29 | 213.38 | 194.09 | 192.92 | -1.17 | - | 0.23 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.19 | 260.34 | 237.15 | 235.30 | -1.86 | - | 0.37 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.43 | 266.66 | 229.22 | 227.17 | -2.05 | - | 0.41 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.06 | 33.15 | 39.21 | 39.01 | -0.20 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.21 | -77.11 | -99.33 | -98.64 | 0.68 | - | 0.14 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.11 | 106.23 | 151.34 | 150.07 | -1.27 | - | 0.25 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.31 | -13.19 | 3.12 | 2.83 | -0.29 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.09 | -153.91 | -148.82 | -148.13 | 0.68 | - | 0.14 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.14 | -122.96 | -95.82 | -95.43 | 0.39 | - | 0.08 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.35 | -251.48 | -226.13 | -224.57 | 1.56 | - | 0.31 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.10 | -217.84 | -170.75 | -169.48 | 1.27 | - | 0.25 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -5.92 | -28.42 | -34.35 | -34.15 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.45 | 83.35 | 105.80 | 105.02 | -0.78 | - | 0.16 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.37 | -101.96 | -147.33 | -146.06 | 1.27 | - | 0.25 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.62 | 17.73 | 1.11 | 1.41 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.61 | -50.68 | -63.29 | -63.09 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.07 | -169.79 | -209.86 | -208.88 | 0.98 | - | 0.20 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -17.33 | 22.72 | 5.40 | 5.59 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.69 | -102.31 | -147.01 | -145.93 | 1.07 | - | 0.21 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.50 | 71.59 | 86.09 | 85.70 | -0.39 | - | 0.08 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.72 | 201.74 | 244.46 | 243.09 | -1.37 | - | 0.27 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.81 | -1.76 | 16.06 | 15.47 | -0.59 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 46.12 | 128.99 | 175.11 | 173.54 | -1.56 | - | 0.31 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.54 | 169.53 | 170.07 | 169.29 | -0.78 | - | 0.16 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.38 | 213.38 | 197.00 | 196.02 | -0.98 | - | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.02 | 260.34 | 251.32 | 249.85 | -1.46 | - | 0.29 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -24.96 | 266.66 | 241.69 | 240.23 | -1.46 | - | 0.29 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.47 | 33.15 | 33.62 | 33.62 | -0.00 | - | 0.00 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.58 | -77.11 | -104.70 | -103.82 | 0.88 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.37 | 106.23 | 133.60 | 132.72 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.25 | -13.19 | -14.44 | -14.34 | 0.10 | - | 0.02 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 0.91 | -153.91 | -153.00 | -152.42 | 0.59 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.60 | -122.96 | -100.36 | -100.07 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.45 | -251.48 | -241.03 | -239.66 | 1.37 | - | 0.27 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 31.94 | -217.84 | -185.90 | -184.92 | 0.98 | - | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.24 | -28.42 | -28.66 | -28.66 | 0.00 | - | 0.00 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 28.02 | 83.35 | 111.37 | 110.39 | -0.98 | - | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.42 | -101.96 | -129.38 | -128.50 | 0.88 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.21 | 17.73 | 18.94 | 18.85 | -0.10 | - | 0.02 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -11.93 | -50.68 | -62.60 | -62.41 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.33 | -169.79 | -209.13 | -208.05 | 1.07 | - | 0.21 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.11 | 22.72 | 6.61 | 6.90 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -43.31 | -102.31 | -145.63 | -144.45 | 1.17 | - | 0.23 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 13.64 | 71.59 | 85.23 | 84.84 | -0.39 | - | 0.08 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 41.60 | 201.74 | 243.33 | 241.97 | -1.37 | - | 0.27 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 16.31 | -1.76 | 14.55 | 13.97 | -0.59 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 44.36 | 128.99 | 173.35 | 171.79 | -1.56 | - | 0.31 |
