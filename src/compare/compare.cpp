@@ -159,28 +159,10 @@ struct ConstraintTarget {
 // the base value of one stimulus state at a point, bilinear in the state's own table, ns
 double base_state_value(const CellTables &base, const ConstraintTarget &target, size_t state)
 {
-    const ConstraintSpec &constraint = *target.constraint;
-    std::string what = base.cell + " at " + base.corner + ": " + target.table + " of " + constraint.timing_type
-                     + " on " + constraint.pin;
-    for (auto &data : base.constraints) {
-        if (data.pin != constraint.pin || data.related_pin != constraint.related_pin
-            || data.timing_type != constraint.timing_type)
-            continue;
-        if (data.corner != base.corner)
-            throw InputError(what + " was bisected at " + data.corner + "; run haste constrain at " + base.corner);
-        auto found = data.tables.find(target.table);
-        if (found == data.tables.end())
-            break;
-        const ConstraintTable &table = found->second;
-        if (table.state_values.size() != constraint.edges.at(target.edge).states.size())
-            throw InputError(what + ": values of " + std::to_string(table.state_values.size())
-                             + " stimulus states for the " + std::to_string(constraint.edges[target.edge].states.size())
-                             + " of config/cells.toml");
-        Table2 grid(table.index1, table.index2);
-        grid.values = table.state_values.at(state);
-        return grid.interpolate(target.constrained_slew, target.related_slew);
-    }
-    throw InputError(what + ": no such table; run haste constrain at " + base.corner);
+    const ConstraintTable &table = base_table(base, *target.constraint, target.edge);
+    Table2 grid(table.index1, table.index2);
+    grid.values = table.state_values.at(state);
+    return grid.interpolate(target.constrained_slew, target.related_slew);
 }
 
 }

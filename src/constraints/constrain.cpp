@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <memory>
 #include <stdexcept>
 #include <tuple>
 
@@ -176,41 +177,48 @@ std::optional<double> grid_prediction(const std::vector<std::vector<std::optiona
     return value(row, column - 1) + value(row - 1, column) - value(row - 1, column - 1);
 }
 
+const ConstraintTable &base_table(const CellTables &base, const ConstraintSpec &constraint, size_t edge)
+{
+    const ConstraintEdgeSpec &spec = constraint.edges.at(edge);
+    std::string name = constraint_table_name(spec);
+    std::string what = base.cell + " at " + base.corner + ": " + name + " of " + constraint.timing_type + " on "
+                       + constraint.pin;
+
+    const ConstraintTable *table = nullptr;
+    for (auto &data : base.constraints) {
+        if (data.pin != constraint.pin || data.related_pin != constraint.related_pin
+            || data.timing_type != constraint.timing_type)
+            continue;
+        if (data.corner != base.corner)
+            throw InputError(what + " was bisected at " + data.corner + "; run haste constrain at " + base.corner);
+        auto found = data.tables.find(name);
+        if (found != data.tables.end())
+            table = &found->second;
+    }
+    if (!table)
+        throw InputError(what + ": no such table; run haste constrain at " + base.corner);
+    if (table->state_values.size() != spec.states.size())
+        throw InputError(what + ": values of " + std::to_string(table->state_values.size())
+                         + " stimulus states for the " + std::to_string(spec.states.size())
+                         + " of config/cells.toml");
+    return *table;
+}
+
 std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, const CellTables &base)
 {
     std::vector<double> predictions;
     for (auto &job : jobs) {
         const ConstraintSpec &constraint = *job.constraint;
-        const ConstraintEdgeSpec &edge = constraint.edges.at(job.edge);
-        std::string name = constraint_table_name(edge);
-        std::string what = base.cell + " at " + base.corner + ": " + name + " of " + constraint.timing_type + " on "
-                           + constraint.pin;
-
-        const ConstraintTable *table = nullptr;
-        for (auto &data : base.constraints) {
-            if (data.pin != constraint.pin || data.related_pin != constraint.related_pin
-                || data.timing_type != constraint.timing_type)
-                continue;
-            if (data.corner != base.corner)
-                throw InputError(what + " was bisected at " + data.corner + "; run haste constrain at " + base.corner);
-            auto found = data.tables.find(name);
-            if (found != data.tables.end())
-                table = &found->second;
-        }
-        if (!table)
-            throw InputError(what + ": no such table; run haste constrain at " + base.corner);
-
+        const ConstraintTable &table = base_table(base, constraint, job.edge);
         bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        if (table->pulse() != pulse || job.row >= table->index1.size()
-            || !same_slew(table->index1[job.row], job.constrained_slew)
+        if (table.pulse() != pulse || job.row >= table.index1.size()
+            || !same_slew(table.index1[job.row], job.constrained_slew)
             || (!pulse
-                && (job.column >= table->index2.size() || !same_slew(table->index2[job.column], job.related_slew))))
-            throw InputError(what + ": the table is not on the kit's constraint grid");
-        if (table->state_values.size() != edge.states.size())
-            throw InputError(what + ": values of " + std::to_string(table->state_values.size())
-                             + " stimulus states for the " + std::to_string(edge.states.size())
-                             + " of config/cells.toml");
-        predictions.push_back(table->state_values[job.state].at(job.row).at(job.column) * 1e-9);
+                && (job.column >= table.index2.size() || !same_slew(table.index2[job.column], job.related_slew))))
+            throw InputError(base.cell + " at " + base.corner + ": " + constraint_table_name(constraint.edges[job.edge])
+                             + " of " + constraint.timing_type + " on " + constraint.pin
+                             + ": the table is not on the kit's constraint grid");
+        predictions.push_back(table.state_values[job.state].at(job.row).at(job.column) * 1e-9);
     }
     return predictions;
 }
@@ -272,6 +280,31 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
     return results;
 }
 
+namespace {
+
+// each batch of trials in one call of run_trials, each job on its own subcircuit ("" takes the call's)
+BatchJudge trial_judge(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                       const LibertyHeader &header, const std::vector<ConstraintJob> &jobs,
+                       const std::vector<std::string> &subckts, const std::vector<double> &references,
+                       const std::string &stage)
+{
+    auto batch = std::make_shared<int>(0);
+    return [&runner, &corner, &spec, subckt, &header, jobs, subckts, references, stage,
+            batch](const std::vector<Trial> &trials) {
+        std::vector<TrialRequest> requests;
+        std::vector<size_t> job_of;
+        for (auto &trial : trials) {
+            job_of.push_back(trial.start);
+            requests.push_back(jobs.at(trial.start).at(trial.offset, subckts.at(trial.start)));
+        }
+        std::string name = stage + " bisection " + std::to_string(++*batch);
+        return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, name), references,
+                            corner.vdd, spec);
+    };
+}
+
+}
+
 std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
                                            const std::string &subckt, const LibertyHeader &header,
                                            const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
@@ -301,19 +334,10 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
                                                         entries[referenced[r]].start.what + " reference");
     }
 
-    int batch = 0;
-    BatchJudge judge = [&](const std::vector<Trial> &trials) {
-        std::vector<TrialRequest> requests;
-        std::vector<size_t> job_of;
-        for (auto &trial : trials) {
-            job_of.push_back(trial.start);
-            requests.push_back(jobs.at(trial.start).at(trial.offset, entries.at(trial.start).subckt));
-        }
-        std::string name = stage + " bisection " + std::to_string(++batch);
-        return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, name), references,
-                            corner.vdd, spec);
-    };
-    return bisect_all(starts, judge, rule);
+    std::vector<std::string> subckts;
+    for (auto &entry : entries)
+        subckts.push_back(entry.subckt);
+    return bisect_all(starts, trial_judge(runner, corner, spec, subckt, header, jobs, subckts, references, stage), rule);
 }
 
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
@@ -339,18 +363,8 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
         auto [low, high] = start_offsets(check_of(job.constraint->timing_type));
         starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
     }
-    int batch = 0;
-    BatchJudge judge = [&](const std::vector<Trial> &trials) {
-        std::vector<TrialRequest> requests;
-        std::vector<size_t> job_of;
-        for (auto &trial : trials) {
-            job_of.push_back(trial.start);
-            requests.push_back(jobs.at(trial.start).at(trial.offset));
-        }
-        std::string stage = spec.name + " bisection " + std::to_string(++batch);
-        return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, stage), references,
-                            corner.vdd, spec);
-    };
+    BatchJudge judge = trial_judge(runner, corner, spec, subckt, header, jobs, std::vector<std::string>(jobs.size()),
+                                   references, spec.name);
     std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge);
 
     // empty tables on the kit's grids

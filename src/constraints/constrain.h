@@ -58,6 +58,9 @@ std::vector<bool> judge_trials(const std::vector<ConstraintJob> &jobs, const std
 std::optional<double> grid_prediction(const std::vector<std::vector<std::optional<double>>> &done, size_t row,
                                       size_t column);
 
+// a constraint table of the base corner's tables, with a value table for each stimulus state of its edge
+const ConstraintTable &base_table(const CellTables &base, const ConstraintSpec &constraint, size_t edge);
+
 // every job's value in its own stimulus state on the base corner, s
 std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, const CellTables &base);
 
