@@ -63,7 +63,7 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 8d3703f. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 36cfd94. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
@@ -74,8 +74,10 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 | worst delay or slew error against ngspice, typ_1p20V_25C | 2.71% (0.44 ps), dlhrq_1 GATE to Q fall transition |
 | worst, typ_1p20V_125C | 1.20% (2.74 ps), dlhrq_1 D to Q rise delay between grid points |
 | worst, aged_10y_125C | 2.44% (7.05 ps), dlhrq_1 GATE to Q fall delay between grid points |
-| held-out comparison (`make compare`, 768 points) | pass; worst 3.63% (5.35 ps), inv_1 fall delay at 1.9 ns and 4 fF |
+| held-out comparison (`make compare`, 816 points: delay and transition in 8 held-out states, constraints in 2) | pass; worst 3.63% (5.35 ps), inv_1 fall delay at 1.9 ns and 4 fF; worst constraint -2.05 ps of 5 ps |
+| held-out comparison of every state (`make compare-full` at 4fb62f5, 960 points, `reports/method_comparison.md`) | pass; worst setup -2.05 ps, hold 1.56 ps, recovery 1.37 ps, removal -1.76 ps |
+| constraint sensitivities of sg13g2_dlhrq_1 (`make` at 4fb62f5) | 104 table points, 101 in the differenced form, 59,068 transients |
 | constraint check (`make check-constraints`, 24 points) | pass at every corner |
-| ngspice time of the CI sample | 1286.0 s in 10,232 transients (`reports/runtime.md`), against 2513.1 s in 10,875 at 206d2ac; without the reset-release arc, 1223.7 s at 6954758 |
-| predicted constraint brackets that held the boundary | 162 of 214 (65 of 102 at typ_1p20V_125C, 97 of 112 at aged_10y_125C) |
-| CI wall time on 2 cores | 26.3 min (`make check` 1577 s); 30.3 min in a later run at bed90e6 with the same transients (`signoff/pending`) |
+| ngspice time of the CI sample | 2206.4 s in 11,132 transients (`reports/runtime.md`), of which the constraint comparison took 268.8 s in 900; the same 10,232 other transients took 1286.0 s at 8d3703f, so this run was about 1.5 times slower stage for stage |
+| predicted constraint brackets that held the boundary | 234 of 286 (65 of 102 at typ_1p20V_125C, 97 of 112 at aged_10y_125C, 72 of 72 in the comparison) |
+| CI wall time on 2 cores | 46.0 min (`make check` 2759 s) at 36cfd94; 26.3 min at 8d3703f before the constraint comparison (`signoff/pending`) |
