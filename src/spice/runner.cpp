@@ -259,11 +259,18 @@ Attempt run_deck(const Deck &deck, const fs::path &folder, const std::vector<std
     for (int trial = 0; trial < 2; ++trial) {
         std::string text = replace_all(deck.text, "{tstep}", spice_number(tstep));
         write_text(folder / "deck.sp", text);
+        for (auto &name : deck.files)
+            fs::remove(folder / name);
         std::vector<std::string> argv = prefix;
         argv.insert(argv.end(), {"ngspice", "-b", "deck.sp"});
         int status = run_process(argv, folder, environment, folder / "deck.out");
         std::string output = fs::exists(folder / "deck.out") ? read_text(folder / "deck.out") : "";
         attempt = judge(deck, status, output);
+        for (auto &name : deck.files)
+            if (attempt.ok && !fs::exists(folder / name)) {
+                attempt.ok = false;
+                attempt.reason = "no file " + name;
+            }
         if (attempt.ok)
             return attempt;
         if (trial == 1) {
@@ -274,6 +281,24 @@ Attempt run_deck(const Deck &deck, const fs::path &folder, const std::vector<std
         tstep /= 4;
     }
     return attempt;
+}
+
+fs::path kept_file(const Deck &deck, const fs::path &cache, const std::string &key, const std::string &name)
+{
+    return (deck.file_folder.empty() ? cache : deck.file_folder) / (key + "." + name);
+}
+
+// moves a finished deck's file to where it is kept; a concurrent reader sees the old file or the whole new one
+void keep_file(const fs::path &from, const fs::path &to)
+{
+    fs::create_directories(to.parent_path());
+    fs::path part = to;
+    part += ".part" + std::to_string(::getpid());
+    std::error_code error;
+    fs::rename(from, part, error);
+    if (error)
+        fs::copy_file(from, part, fs::copy_options::overwrite_existing);
+    fs::rename(part, to);
 }
 
 }
@@ -315,7 +340,8 @@ std::vector<Measurement> Runner::run(const std::vector<Deck> &decks, const std::
     long total = 0, cached = 0;
     for (size_t i = 0; i < decks.size(); ++i) {
         total += decks[i].transients;
-        fs::path file = cache / (key_of(decks[i]) + ".json");
+        std::string key = key_of(decks[i]);
+        fs::path file = cache / (key + ".json");
         if (fs::exists(file)) {
             try {
                 nlohmann::json json = read_json(file);
@@ -324,6 +350,10 @@ std::vector<Measurement> Runner::run(const std::vector<Deck> &decks, const std::
                 measurement.cached = true;
                 bool complete = std::all_of(decks[i].required.begin(), decks[i].required.end(),
                                             [&](auto &name) { return measurement.has(name); });
+                for (auto &name : decks[i].files) {
+                    measurement.files[name] = kept_file(decks[i], cache, key, name);
+                    complete = complete && fs::exists(measurement.files[name]);
+                }
                 if (complete) {
                     results[i] = measurement;
                     cached += decks[i].transients;
@@ -372,9 +402,14 @@ std::vector<Measurement> Runner::run(const std::vector<Deck> &decks, const std::
             Attempt attempt;
             try {
                 attempt = run_deck(deck, folder, prefix, environment, config_.build / "failed");
-                if (attempt.ok)
-                    write_json(cache / (key_of(deck) + ".json"),
-                               {{"label", deck.label}, {"values", attempt.measurement.values}});
+                if (attempt.ok) {
+                    std::string key = key_of(deck);
+                    for (auto &name : deck.files) {
+                        attempt.measurement.files[name] = kept_file(deck, cache, key, name);
+                        keep_file(folder / name, attempt.measurement.files[name]);
+                    }
+                    write_json(cache / (key + ".json"), {{"label", deck.label}, {"values", attempt.measurement.values}});
+                }
             } catch (const std::exception &error) {
                 attempt.ok = false;
                 attempt.reason = error.what();

@@ -20,10 +20,16 @@ struct Deck {
     std::vector<std::string> optional;
     // transients in the deck, for progress and the totals
     int transients = 1;
+    // files the deck writes in its run folder, kept as <deck hash>.<name> in file_folder (the cache when empty);
+    // a cache entry stands only while its files do
+    std::vector<std::string> files;
+    fs::path file_folder;
 };
 
 struct Measurement {
     std::map<std::string, double> values;
+    // where each of the deck's files is kept
+    std::map<std::string, fs::path> files;
     bool cached = false;
 
     bool has(const std::string &name) const;

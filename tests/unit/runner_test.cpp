@@ -10,7 +10,7 @@ using namespace haste;
 
 namespace {
 
-// prints the deck's "* out" lines, exits with its "* exit" code and counts its runs
+// prints the deck's "* out" lines, writes its "* file NAME TEXT" lines, exits with its "* exit" code and counts its runs
 const char *fake_ngspice = R"(#!/bin/sh
 if [ "$1" = "-v" ]; then
   echo "** ngspice-45 : fake for tests"
@@ -19,6 +19,7 @@ fi
 here=$(dirname "$0")
 echo run >> "$here/runs"
 sed -n 's/^\* out //p' "$2"
+sed -n 's/^\* file //p' "$2" | while read -r name text; do echo "$text" > "$name"; done
 if [ "$PDK" = "nokit" ] && [ "$PDK_ROOT" = "$FAKE_ROOT" ]; then echo "haste kit 1"; fi
 code=$(sed -n 's/^\* exit //p' "$2")
 exit ${code:-0}
@@ -187,6 +188,40 @@ TEST_F(FakeRunner, CacheHitReturnsTheSameValuesWithoutRunning)
     cached.tstep = 2e-12;
     runner.run({cached}, "test");
     EXPECT_EQ(runs(), 2);
+}
+
+TEST_F(FakeRunner, KeepsTheFilesOfADeckWithItsCacheEntry)
+{
+    Runner runner(config);
+    Deck sweep = deck("sweep", "* out haste d 1\n* file sweep.raw table\n");
+    sweep.files = {"sweep.raw"};
+    sweep.file_folder = root / "tables";
+    auto first = runner.run({sweep}, "test");
+    fs::path kept = first[0].files.at("sweep.raw");
+    EXPECT_EQ(kept.parent_path(), root / "tables");
+    EXPECT_EQ(read_text(kept), "table\n");
+    EXPECT_FALSE(fs::exists(config.build / "runs/w0/sweep.raw"));
+
+    auto second = runner.run({sweep}, "test");
+    EXPECT_EQ(runs(), 1);
+    EXPECT_TRUE(second[0].cached);
+    EXPECT_EQ(second[0].files.at("sweep.raw"), kept);
+
+    // a lost file is made again
+    fs::remove(kept);
+    EXPECT_FALSE(runner.run({sweep}, "test")[0].cached);
+    EXPECT_EQ(runs(), 2);
+    EXPECT_TRUE(fs::exists(kept));
+
+    Deck lost = deck("lost", "* out haste d 1\n");
+    lost.files = {"sweep.raw"};
+    try {
+        runner.run({lost}, "test");
+        FAIL() << "a deck without its file passed";
+    } catch (const RunError &error) {
+        EXPECT_NE(std::string(error.what()).find("no file sweep.raw"), std::string::npos) << error.what();
+    }
+    EXPECT_EQ(runs(), 4);
 }
 
 TEST_F(FakeRunner, ManyDecksKeepTheirOrder)
