@@ -45,8 +45,8 @@ AGED ?= $(shell $(HASTE) list aged-corners)
 CONSTRAINED ?= $(shell $(HASTE) list constrained-cells)
 endif
 BASE := typ_1p20V_125C
-# the independent constraint check's deck makes no table
-DECKS := $(filter-out decks/constraint_check.sp,$(wildcard decks/*.sp))
+# the independent constraint check's deck and the solver's device tables make no characterised table
+DECKS := $(filter-out decks/constraint_check.sp decks/device_table.sp,$(wildcard decks/*.sp))
 SAMPLE_CELLS := $(filter-out $(CELLS),sg13g2_inv_1 sg13g2_dlhrq_1)
 
 build/kit.json: config/haste.toml signoff/haste.limits.toml | $(HASTE)
