@@ -15,6 +15,8 @@ namespace haste::solver {
 namespace {
 
 const double edge_tolerance = 1e-9;
+// quantities a point, padded to an even count
+constexpr int lanes = quantity_count + 1;
 const double bias_tolerance = 1e-6;
 const char *const axis_names[3] = {"vgs", "vds", "vbs"};
 
@@ -125,6 +127,30 @@ Piece piece(const std::array<double, 4> &f, const Stencil &at, bool weights)
         for (int k = 0; k < 4; ++k)
             result.weight[k] = (k == 1 ? at.h00 : 0) + (k == 2 ? at.h01 : 0) + at.h10 * low[k] + at.h11 * high[k];
     return result;
+}
+
+// values of the same cubic for every quantity at once, nodes in rows of lanes; both means are computed
+// and one chosen, so that the loops vectorise (the file is built with -fno-trapping-math for that)
+void pieces(const double *f0, const double *f1, const double *f2, const double *f3, const Stencil &at, double *out)
+{
+    double d0[lanes], d1[lanes], value[lanes];
+    for (int q = 0; q < lanes; ++q) {
+        double below = f1[q] - f0[q], middle = f2[q] - f1[q], above = f3[q] - f2[q];
+        double low = below * middle, high = middle * above;
+        double low_mean = 2 * low / (below + middle), high_mean = 2 * high / (middle + above);
+        d0[q] = low > 0 ? low_mean : 0.0;
+        d1[q] = high > 0 ? high_mean : 0.0;
+    }
+    if (!at.before)
+        for (int q = 0; q < lanes; ++q)
+            d0[q] = at.after ? end_slope(f2[q] - f1[q], f3[q] - f2[q]).value : f2[q] - f1[q];
+    if (!at.after)
+        for (int q = 0; q < lanes; ++q)
+            d1[q] = at.before ? end_slope(f2[q] - f1[q], f1[q] - f0[q]).value : f2[q] - f1[q];
+    double h00 = at.h00, h10 = at.h10, h01 = at.h01, h11 = at.h11;
+    for (int q = 0; q < lanes; ++q)
+        value[q] = h00 * f1[q] + h10 * d0[q] + h01 * f2[q] + h11 * d1[q];
+    std::copy(value, value + lanes, out);
 }
 
 std::string volts(double value)
@@ -245,12 +271,16 @@ DeviceTable::DeviceTable(std::string name, bool pmos, TableGrid grid, std::vecto
         throw InputError(name_ + ": a table of " + std::to_string(grid_.points()) + " points needs "
                          + std::to_string(grid_.points() * quantity_count) + " values, not "
                          + std::to_string(values_.size()));
+    std::vector<double> padded(static_cast<size_t>(grid_.points()) * lanes);
+    for (long p = 0; p < grid_.points(); ++p)
+        std::copy_n(values_.begin() + p * quantity_count, quantity_count, padded.begin() + p * lanes);
+    values_ = std::move(padded);
 }
 
 double DeviceTable::node(int gate, int drain, int bulk, Quantity quantity) const
 {
     long point = (static_cast<long>(bulk) * grid_.drain.count + drain) * grid_.gate.count + gate;
-    return values_[static_cast<size_t>(point * quantity_count + static_cast<int>(quantity))];
+    return values_[static_cast<size_t>(point * lanes + static_cast<int>(quantity))];
 }
 
 TablePoint DeviceTable::lookup(double vgs, double vds, double vbs) const
@@ -273,46 +303,51 @@ TablePoint DeviceTable::lookup(double vgs, double vds, double vbs) const
     }
     const Stencil &gate = at[0], &drain = at[1], &bulk = at[2];
 
-    std::array<std::array<size_t, 4>, 4> rows{};
+    // every quantity, gate lines first, then drain, then bulk
+    double lines[4][4][lanes], planes[4][lanes], result[lanes];
+    const double *nodes[4][4][4];
     for (int kb = 0; kb < 4; ++kb)
-        for (int kd = 0; kd < 4; ++kd)
-            rows[kb][kd] = static_cast<size_t>((static_cast<long>(bulk.nodes[kb]) * grid_.drain.count
-                                                + drain.nodes[kd]) * grid_.gate.count);
+        for (int kd = 0; kd < 4; ++kd) {
+            size_t row = static_cast<size_t>(bulk.nodes[kb] * grid_.drain.count + drain.nodes[kd]) * grid_.gate.count;
+            for (int kg = 0; kg < 4; ++kg)
+                nodes[kb][kd][kg] = &values_[(row + static_cast<size_t>(gate.nodes[kg])) * lanes];
+            pieces(nodes[kb][kd][0], nodes[kb][kd][1], nodes[kb][kd][2], nodes[kb][kd][3], gate, lines[kb][kd]);
+        }
+    for (int kb = 0; kb < 4; ++kb)
+        pieces(lines[kb][0], lines[kb][1], lines[kb][2], lines[kb][3], drain, planes[kb]);
+    pieces(planes[0], planes[1], planes[2], planes[3], bulk, result);
 
     TablePoint point;
-    for (int q = 0; q < quantity_count; ++q) {
-        bool slopes = q == static_cast<int>(Quantity::ids);
-        std::array<double, 4> planes{}, plane_drain{}, plane_gate{};
-        for (int kb = 0; kb < 4; ++kb) {
-            std::array<double, 4> lines{}, line_gate{};
-            for (int kd = 0; kd < 4; ++kd) {
-                std::array<double, 4> f;
-                for (int kg = 0; kg < 4; ++kg)
-                    f[kg] = values_[(rows[kb][kd] + static_cast<size_t>(gate.nodes[kg])) * quantity_count + q];
-                Piece along_gate = piece(f, gate, false);
-                lines[kd] = along_gate.value;
-                line_gate[kd] = along_gate.slope;
-            }
-            Piece along_drain = piece(lines, drain, slopes);
-            planes[kb] = along_drain.value;
-            plane_drain[kb] = along_drain.slope;
-            if (slopes)
-                for (int kd = 0; kd < 4; ++kd)
-                    plane_gate[kb] += along_drain.weight[kd] * line_gate[kd];
+    std::copy(result, result + quantity_count, point.values.begin());
+
+    // ids again with its slopes, through the weights of each stage
+    std::array<double, 4> plane_values{}, plane_drain{}, plane_gate{};
+    for (int kb = 0; kb < 4; ++kb) {
+        std::array<double, 4> line_values{}, line_gate{};
+        for (int kd = 0; kd < 4; ++kd) {
+            std::array<double, 4> f;
+            for (int kg = 0; kg < 4; ++kg)
+                f[kg] = *nodes[kb][kd][kg];
+            Piece along_gate = piece(f, gate, false);
+            line_values[kd] = along_gate.value;
+            line_gate[kd] = along_gate.slope;
         }
-        Piece along_bulk = piece(planes, bulk, slopes);
-        point.values[q] = along_bulk.value;
-        if (slopes) {
-            double by_gate = 0, by_drain = 0;
-            for (int kb = 0; kb < 4; ++kb) {
-                by_gate += along_bulk.weight[kb] * plane_gate[kb];
-                by_drain += along_bulk.weight[kb] * plane_drain[kb];
-            }
-            // per grid step in the table's own polarity, to per volt as the device sees it
-            point.ids_slope = {sign * by_gate / grid_.gate.step, sign * by_drain / grid_.drain.step,
-                               sign * along_bulk.slope / grid_.bulk.step};
-        }
+        Piece along_drain = piece(line_values, drain, true);
+        plane_values[kb] = along_drain.value;
+        plane_drain[kb] = along_drain.slope;
+        for (int kd = 0; kd < 4; ++kd)
+            plane_gate[kb] += along_drain.weight[kd] * line_gate[kd];
     }
+    Piece along_bulk = piece(plane_values, bulk, true);
+    double by_gate = 0, by_drain = 0;
+    for (int kb = 0; kb < 4; ++kb) {
+        by_gate += along_bulk.weight[kb] * plane_gate[kb];
+        by_drain += along_bulk.weight[kb] * plane_drain[kb];
+    }
+    point.values[static_cast<int>(Quantity::ids)] = along_bulk.value;
+    // per grid step in the table's own polarity, to per volt as the device sees it
+    point.ids_slope = {sign * by_gate / grid_.gate.step, sign * by_drain / grid_.drain.step,
+                       sign * along_bulk.slope / grid_.bulk.step};
     return point;
 }
 
