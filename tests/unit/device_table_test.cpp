@@ -85,9 +85,16 @@ TEST(DeviceTable, MonotoneCubicGivesHandValues)
     DeviceTable table = synthetic(small_grid(), f);
     double y = 0.137, z = -0.083, linear = 2 * y + 4 * z;
 
-    EXPECT_NEAR(ids_at(table, -0.15, y, z), 0.0625 + 0.5 - 0.125 * 4 / 3 + linear, 1e-12);
-    EXPECT_NEAR(ids_at(table, -0.05, y, z), 11.0 / 6 + linear, 1e-12);
-    EXPECT_NEAR(ids_at(table, 0.15, y, z), 7.7 + linear, 1e-12);
+    struct Hand {
+        double vgs, value;
+    };
+    for (Hand hand : {Hand{-0.15, 0.0625 + 0.5 - 0.125 * 4 / 3}, Hand{-0.05, 11.0 / 6}, Hand{0.15, 7.7}}) {
+        TablePoint point = table.lookup(hand.vgs, y, z);
+        EXPECT_NEAR(point[Quantity::ids], hand.value + linear, 1e-12) << hand.vgs;
+        // the capacitances go through the same cubic, computed apart from ids
+        EXPECT_NEAR(point[Quantity::cgg], hand.value + linear + 1, 1e-12) << hand.vgs;
+        EXPECT_NEAR(point[Quantity::cjd], hand.value + linear + 20, 1e-12) << hand.vgs;
+    }
     // per step -1.5*1 - 0.25*4/3 + 1.5*3 - 0.25*8/3 = 2, over a 0.1 V step
     EXPECT_NEAR(table.lookup(-0.05, y, z).ids_slope[0], 20.0, 1e-9);
 }
@@ -107,10 +114,13 @@ TEST(DeviceTable, MonotoneDataDoesNotOvershoot)
         for (int k = 0; k <= 500; ++k) {
             double v[3] = {0.21, 0.33, 0.42};
             v[axis] = 0.5 * k / 500;
-            double value = ids_at(table, v[0], v[1], v[2]);
+            TablePoint point = table.lookup(v[0], v[1], v[2]);
+            double value = point[Quantity::ids];
             EXPECT_GE(value, 0.0) << "axis " << axis << " at " << v[axis];
             EXPECT_LE(value, 1.02) << "axis " << axis << " at " << v[axis];
             EXPECT_GE(value, previous) << "axis " << axis << " at " << v[axis];
+            EXPECT_GE(point[Quantity::cgsol], 17.0) << "axis " << axis << " at " << v[axis];
+            EXPECT_LE(point[Quantity::cgsol], 18.02) << "axis " << axis << " at " << v[axis];
             previous = value;
         }
         // below the jump the node slopes are 0.01 and the harmonic mean 2*0.01*0.98/0.99 per step
