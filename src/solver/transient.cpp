@@ -371,15 +371,7 @@ Result transient(const Circuit &circuit, const Options &options)
         double when = lands ? next : last.time + step;
         Rule rule = steps == 0 ? Rule::euler : Rule::trapezoid;
 
-        // first guess by extrapolating the last two points
-        auto guess = [&](double at, const Point &from) {
-            Eigen::VectorXd x = from.voltage;
-            if (segment.size() >= 2 && &from == &last) {
-                const Point &before = segment[segment.size() - 2];
-                double ratio = (at - last.time) / (last.time - before.time);
-                for (size_t node : unknowns)
-                    x[node] += ratio * (last.voltage[node] - before.voltage[node]);
-            }
+        auto with_sources = [&](Eigen::VectorXd x, double at) {
             for (auto &source : circuit.sources)
                 x[source.node] = source.wave.at(at);
             return x;
@@ -389,12 +381,13 @@ Result transient(const Circuit &circuit, const Options &options)
         double growth = 2;
         Eigen::VectorXd halves;
         if (rule == Rule::euler) {
-            Point middle = {last.time + step / 2, guess(last.time + step / 2, last), {}};
-            bool solved = engine.newton(middle.voltage, unknowns, rule, step / 2, last.voltage, last.capacitive, worst);
+            double half_time = last.time + step / 2;
+            Eigen::VectorXd middle = with_sources(last.voltage, half_time);
+            bool solved = engine.newton(middle, unknowns, rule, step / 2, last.voltage, last.capacitive, worst);
             if (solved) {
-                middle.capacitive = engine.capacitive();
-                halves = guess(when, middle);
-                solved = engine.newton(halves, unknowns, rule, step / 2, middle.voltage, middle.capacitive, worst);
+                Eigen::VectorXd middle_capacitive = engine.capacitive();
+                halves = with_sources(middle, when);
+                solved = engine.newton(halves, unknowns, rule, step / 2, middle, middle_capacitive, worst);
             }
             if (!solved) {
                 ++engine.statistics.failures;
@@ -404,7 +397,15 @@ Result transient(const Circuit &circuit, const Options &options)
             }
         }
 
-        Eigen::VectorXd x = guess(when, last);
+        // first guess by extrapolating the last two points
+        Eigen::VectorXd x = last.voltage;
+        if (segment.size() >= 2) {
+            const Point &before = segment[segment.size() - 2];
+            double ratio = step / (last.time - before.time);
+            for (size_t node : unknowns)
+                x[node] += ratio * (last.voltage[node] - before.voltage[node]);
+        }
+        x = with_sources(x, when);
         if (!engine.newton(x, unknowns, rule, step, last.voltage, last.capacitive, worst)) {
             ++engine.statistics.failures;
             cut_or_fail(failure_cut, when, "no convergence");

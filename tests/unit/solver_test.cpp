@@ -8,6 +8,7 @@
 #include "solver/transient.h"
 #include "verify/constraint_check.h"
 
+#include <chrono>
 #include <cmath>
 #include <iostream>
 #include <regex>
@@ -388,7 +389,8 @@ TEST(Solver, GateOffsetMovesSwitchingPoint)
     EXPECT_NEAR(switching_point(-0.04, 0), vdd / 2 - 0.02, 1e-5);
 }
 
-// behind 10 kOhm and 10 fF the node reaches 0.6 V at 200 ps + tau ln(0.7585 / 0.6), 223.44 ps
+// behind 10 kOhm and 10 fF the node reaches 0.6 V at 200 ps + tau ln(0.7585 / 0.6), 223.45 ps; the solver's own
+// error on this circuit stays under 0.4 mV (as RcStepFollowsExponential prints), 0.07 ps at the crossing's 6 mV/ps
 TEST(Solver, NanCurrentFailsNamingNodeAndTime)
 {
     const double tau = 100e-12;
@@ -409,7 +411,7 @@ TEST(Solver, NanCurrentFailsNamingNodeAndTime)
     } catch (const RunError &error) {
         std::string message = error.what();
         EXPECT_NE(message.find("node x "), std::string::npos) << message;
-        EXPECT_NEAR(named_time(message), expected, 0.05) << message;
+        EXPECT_NEAR(named_time(message), expected, 0.1) << message;
     }
 }
 
@@ -532,11 +534,51 @@ TEST(SolverNetlist, KitLatchOpensOnGate)
     ASSERT_TRUE(timing.delay && timing.transition);
     EXPECT_GT(*timing.delay, 0);
 
-    const Statistics &cost = result.statistics;
-    std::cout << "dlhrq_1 opening edge: " << circuit.devices.size() << " devices, " << cost.time_points
-              << " time points, " << cost.iterations << " iterations, " << cost.evaluations << " evaluations, "
-              << cost.rejected << " rejected, " << cost.failures << " failures, " << cost.clamped << " clamped, "
-              << cost.seconds * 1e6 / cost.time_points << " us per point, " << cost.seconds * 1e9 / cost.evaluations
-              << " ns per evaluation; delay " << *timing.delay * 1e12 << " ps, transition "
-              << *timing.transition * 1e12 << " ps\n";
+    EXPECT_NEAR(*timing.delay, 125.8e-12, 0.5e-12);
+}
+
+// solver time per device evaluation and per time point on the latch, over repeated runs; the square-law device's own
+// time is measured apart, so that the rest is the solver's
+TEST(SolverCost, KitLatchTimePerEvaluationAndPoint)
+{
+    CellNetlist cell = kit_cell("sg13g2_dlhrq_1");
+    CellSpec spec = read_cell_specs(project / "config/cells.toml").at(cell.name);
+    Drive drive = settled_drive(spec, cell, spec.arcs[1].edges[0].states[0], "GATE", true, vdd);
+    Circuit circuit = testbench(bench_of(frame_of(cell, vdd), drive, "Q", 0.1e-9, 5e-15), cell.subckt, cell.name, sized);
+    Options options;
+    options.stop = 2e-9;
+
+    const int runs = 20;
+    Statistics total;
+    std::vector<double> first;
+    for (int run = 0; run < runs; ++run) {
+        Result result = transient(circuit, options);
+        if (first.empty())
+            first = result.waveform("Q").value;
+        else
+            ASSERT_EQ(result.waveform("Q").value, first);
+        total.seconds += result.statistics.seconds;
+        total.evaluations += result.statistics.evaluations;
+        total.time_points += result.statistics.time_points;
+        total.iterations += result.statistics.iterations;
+    }
+
+    Bias bias;
+    bias.voltage = {0.7, 0.4, 0.0, 0.0};
+    const int repeats = 200000;
+    double sink = 0;
+    auto start = std::chrono::steady_clock::now();
+    for (int k = 0; k < repeats; ++k) {
+        bias.voltage[drain] = 0.4 + 1e-9 * (k % 7);
+        sink += circuit.devices[k % circuit.devices.size()].device->evaluate(bias).current[drain];
+    }
+    double device = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count() / repeats;
+    EXPECT_TRUE(std::isfinite(sink));
+
+    double per_evaluation = total.seconds / static_cast<double>(total.evaluations);
+    std::cout << "dlhrq_1 opening edge, " << runs << " runs: " << total.time_points / runs << " time points, "
+              << total.iterations / runs << " iterations, " << total.evaluations / runs << " evaluations per run; "
+              << total.seconds / runs * 1e3 << " ms per run, " << total.seconds / static_cast<double>(total.time_points) * 1e6
+              << " us per time point, " << per_evaluation * 1e9 << " ns per evaluation, of which the device "
+              << device * 1e9 << " ns\n";
 }
