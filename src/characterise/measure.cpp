@@ -58,19 +58,30 @@ std::optional<double> crossing(const Waveform &wave, double level, Direction dir
     check(wave);
     if (count < 1)
         throw InputError("a crossing is counted from 1");
+
+    // samples before `after` are skipped, and the first one after it only sets which side the signal is on
     int seen = 0;
-    for (size_t k = 1; k < wave.time.size(); ++k) {
-        double before = wave.value[k - 1], now = wave.value[k];
-        bool rises = before < level && now >= level;
-        bool falls = before > level && now <= level;
-        bool passes = direction == Direction::rise ? rises : direction == Direction::fall ? falls : rises || falls;
-        if (!passes)
+    bool started = false, above = false;
+    for (size_t k = 0; k < wave.time.size(); ++k) {
+        if (wave.time[k] < after)
             continue;
-        double when = wave.time[k - 1] + (level - before) * (wave.time[k] - wave.time[k - 1]) / (now - before);
-        if (when < after)
+        double now = wave.value[k];
+        if (!started) {
+            started = true;
+            above = !(now < level);
             continue;
-        if (++seen == count)
-            return when;
+        }
+        bool rises = !above && now >= level;
+        bool falls = above && now <= level;
+        if (!rises && !falls)
+            continue;
+        above = rises;
+        if (direction == Direction::rise ? !rises : direction == Direction::fall ? !falls : false)
+            continue;
+        if (++seen == count) {
+            double before = wave.value[k - 1];
+            return wave.time[k - 1] + (level - before) * (wave.time[k] - wave.time[k - 1]) / (now - before);
+        }
     }
     return std::nullopt;
 }

@@ -18,8 +18,8 @@ struct Waveform {
 
 enum class Direction { rise, fall, cross };
 
-// the count-th pass through level in the given direction at or after time `after`, interpolated linearly between
-// samples as ngspice's trig and targ do; none when the signal never gets there
+// the count-th pass through level in the given direction, counted as ngspice's trig and targ count with td=after:
+// from the samples at or after `after`, the time interpolated linearly between samples; none when it never passes
 std::optional<double> crossing(const Waveform &wave, double level, Direction direction, double after, int count = 1);
 
 double maximum(const Waveform &wave, double from, double to);

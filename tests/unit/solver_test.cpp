@@ -456,6 +456,9 @@ TEST(Measure, DelayAndTransitionOfSampledEdges)
 
     EXPECT_NEAR(*crossing(output, 0.6, Direction::fall, 0), 0.3e-9 + 0.6 / 1.1 * 0.01e-9, 1e-18);
     EXPECT_FALSE(crossing(output, 0.6, Direction::rise, 2.5e-9));
+    // a pass that straddles `after` is not counted, as with ngspice's td
+    EXPECT_NEAR(*crossing(output, 0.6, Direction::rise, 0.315e-9), 2.025e-9, 1e-18);
+    EXPECT_NEAR(*crossing(output, 0.6, Direction::cross, 0, 3), 1.15e-9, 1e-18);
     EXPECT_NEAR(integral(input, 0, 1.1e-9), 0.06e-9, 1e-21);
     EXPECT_NEAR(output.at(1.15e-9), 0.6, 1e-12);
 }
