@@ -42,6 +42,7 @@ public:
     }
 
     Statistics statistics;
+    double time = 0;                  // of the point being solved, for errors
 
     const std::vector<size_t> &unknowns() const { return unknowns_; }
     const Eigen::VectorXd &total() const { return total_; }
@@ -55,6 +56,7 @@ public:
 
 private:
     void assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale);
+    DeviceState evaluate(const Placed &placed, const Bias &bias, bool charge);
 
     const Circuit &circuit_;
     Options options_;
@@ -66,6 +68,16 @@ private:
     Eigen::MatrixXd jacobian_;
     Eigen::PartialPivLU<Eigen::MatrixXd> lu_;
 };
+
+DeviceState Engine::evaluate(const Placed &placed, const Bias &bias, bool charge)
+{
+    ++statistics.evaluations;
+    try {
+        return placed.device->evaluate(bias);
+    } catch (const std::exception &error) {
+        throw RunError(std::string(error.what()) + (charge ? ", at " + time_text(time) : ", at the operating point"));
+    }
+}
 
 void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale)
 {
@@ -80,8 +92,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
             rows[k] = row_[nodes[k]];
             bias.voltage[k] = x[nodes[k]];
         }
-        DeviceState state = placed.device->evaluate(bias);
-        ++statistics.evaluations;
+        DeviceState state = evaluate(placed, bias, charge);
         for (size_t i = 0; i < 4; ++i) {
             current_[nodes[i]] += state.current[i];
             if (rows[i] < 0)
@@ -97,8 +108,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
         Bias middle;
         for (size_t k = 0; k < 4; ++k)
             middle.voltage[k] = (x[nodes[k]] + previous[nodes[k]]) / 2;
-        DeviceState at_middle = placed.device->evaluate(middle);
-        ++statistics.evaluations;
+        DeviceState at_middle = evaluate(placed, middle, charge);
         for (size_t i = 0; i < 4; ++i)
             for (size_t j = 0; j < 4; ++j) {
                 double c = at_middle.capacitance[i][j];
@@ -369,6 +379,7 @@ Result transient(const Circuit &circuit, const Options &options)
         else if (remaining - step < step / 4)
             step = remaining / 2;
         double when = lands ? next : last.time + step;
+        engine.time = when;
         Rule rule = steps == 0 ? Rule::euler : Rule::trapezoid;
 
         auto with_sources = [&](Eigen::VectorXd x, double at) {

@@ -153,6 +153,23 @@ private:
     double level_;
 };
 
+// a device whose table ends at a drain voltage, as a tabulated transistor's does
+class Bounded : public solver::Device {
+public:
+    explicit Bounded(double limit) : limit_(limit) {}
+    const std::string &name() const override { return name_; }
+    DeviceState evaluate(const Bias &bias) const override
+    {
+        if (bias.voltage[drain] > limit_)
+            throw RunError("device T1 at vds " + std::to_string(bias.voltage[drain]) + " V, outside its table");
+        return {};
+    }
+
+private:
+    std::string name_ = "T1";
+    double limit_;
+};
+
 // a current that pulls its drain towards a level from both sides and jumps there, so no step can cross it
 class Sliding : public solver::Device {
 public:
@@ -432,6 +449,32 @@ TEST(Solver, DiscontinuousCurrentFailsNamingNodeAndTime)
         std::string message = error.what();
         EXPECT_NE(message.find("node x "), std::string::npos) << message;
         EXPECT_NEAR(named_time(message), 600, 0.01) << message;
+    }
+}
+
+// an error from a device keeps its text and gains the time of the point being tried
+TEST(Solver, DeviceErrorNamesTheTime)
+{
+    Circuit circuit;
+    circuit.add(std::make_unique<CurrentSource>(10e-6), {"0", "x", "0", "0"});
+    circuit.add_capacitor("x", "0", 10e-15);
+    circuit.add(std::make_unique<Bounded>(0.6), {"0", "x", "0", "0"});
+    Options options;
+    options.stop = 1e-9;
+    options.gmin = 0;
+    options.operating_point = false;
+    try {
+        transient(circuit, options);
+        FAIL() << "a bias outside the table passed";
+    } catch (const RunError &error) {
+        std::string message = error.what();
+        std::smatch found;
+        ASSERT_TRUE(std::regex_search(message, found, std::regex("^device T1 at vds ([0-9.]+) V, outside its table")))
+            << message;
+        // the node rises at 1 V/ns, so the time of the point tried is its voltage over that slope
+        double volts = std::stod(found[1]);
+        EXPECT_GT(volts, 0.6);
+        EXPECT_NEAR(named_time(message), volts * 1000, 1e-3) << message;
     }
 }
 
