@@ -357,6 +357,12 @@ Result transient(const Circuit &circuit, const Options &options)
     double opening = std::min(options.first_step, longest);
     double step = opening;
     size_t steps = 0;                 // accepted since the last breakpoint
+    double located = 0;               // the next step, when it is placed on a watched level
+    int locating = 0;
+
+    std::vector<std::pair<size_t, double>> watched;
+    for (auto &level : options.levels)
+        watched.emplace_back(circuit.find(level.node), level.volts);
 
     auto cut_or_fail = [&](double factor, double when, const std::string &what) {
         step *= factor;
@@ -368,16 +374,21 @@ Result transient(const Circuit &circuit, const Options &options)
     while (segment.back().time < options.stop) {
         const Point &last = segment.back();
         double next = *breakpoints.upper_bound(last.time);
-        // the two trapezoidal steps after the Euler step have no history to judge them, so they keep its length
-        if (steps < 3)
-            step = opening;
-        step = std::min(step, longest);
         double remaining = next - last.time;
+        if (located > 0) {
+            step = located;
+            located = 0;
+        } else {
+            // the two trapezoidal steps after the Euler step have no history to judge them, so they keep its length
+            if (steps < 3)
+                step = opening;
+            step = std::min(step, longest);
+            if (step < remaining * (1 - 1e-9) && remaining - step < step / 4)
+                step = remaining / 2;
+        }
         bool lands = step >= remaining * (1 - 1e-9);
         if (lands)
             step = remaining;
-        else if (remaining - step < step / 4)
-            step = remaining / 2;
         double when = lands ? next : last.time + step;
         engine.time = when;
         Rule rule = steps == 0 ? Rule::euler : Rule::trapezoid;
@@ -461,6 +472,23 @@ Result transient(const Circuit &circuit, const Options &options)
             if (rule == Rule::trapezoid)
                 growth = std::min(2.0, factor);
         }
+
+        // a pass through a watched level is tried again as a point of its own, a few times at most
+        if (locating < 4) {
+            double earliest = when;
+            for (auto &[node, level] : watched) {
+                double before = last.voltage[node] - level, after = x[node] - level;
+                if (before * after < 0 && std::fabs(before) > crossing_tolerance && std::fabs(after) > crossing_tolerance)
+                    earliest = std::min(earliest, last.time + step * before / (before - after));
+            }
+            if (earliest < when && earliest - last.time > options.min_step) {
+                located = earliest - last.time;
+                ++locating;
+                ++engine.statistics.located;
+                continue;
+            }
+        }
+        locating = 0;
 
         record(when, x, engine.total());
         segment.push_back({when, x, engine.capacitive()});

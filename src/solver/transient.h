@@ -14,6 +14,14 @@ constexpr double residual_tolerance = 1e-9;   // A
 constexpr double update_limit = 0.2;          // V, a larger update is clamped
 constexpr int iteration_limit = 20;
 
+// a time point is placed within this of every pass through a watched level
+constexpr double crossing_tolerance = 1e-3;   // V
+
+struct Level {
+    std::string node;
+    double volts = 0;
+};
+
 struct Options {
     double stop = 0;                  // s
     double max_step = 0;              // s; 0 takes stop / 50
@@ -22,6 +30,8 @@ struct Options {
     double lte_tolerance = 1e-4;      // V, truncation error allowed in one step at any node
     double gmin = 1e-12;              // S from every solved node to ground
     bool operating_point = true;      // false starts from the nodeset and 0 V elsewhere, as ngspice's uic
+    // measured thresholds; a crossing measured by linear interpolation then loses nothing to a long step
+    std::vector<Level> levels;
 };
 
 struct Statistics {
@@ -31,6 +41,7 @@ struct Statistics {
     long iterations = 0;
     long clamped = 0;                 // node updates clamped to 0.2 V
     long evaluations = 0;             // Device::evaluate calls
+    long located = 0;                 // steps shortened onto a watched level
     double seconds = 0;
 };
 

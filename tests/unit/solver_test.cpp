@@ -558,7 +558,8 @@ TEST(SolverNetlist, BenchTakesTheDeckStimulus)
     EXPECT_TRUE(written.nodeset.empty());
 }
 
-// the kit latch with square-law devices: the operating point holds the stored 0 and the opening edge writes D
+// the kit latch with square-law devices: the operating point holds the stored 0 and the opening edge writes D; with
+// the output's thresholds watched, a hundredfold tighter step control moves delay and transition by under 0.05 ps
 TEST(SolverNetlist, KitLatchOpensOnGate)
 {
     CellNetlist cell = kit_cell("sg13g2_dlhrq_1");
@@ -569,6 +570,7 @@ TEST(SolverNetlist, KitLatchOpensOnGate)
     Circuit circuit = testbench(bench, cell.subckt, cell.name, sized);
     Options options;
     options.stop = 2e-9;
+    options.levels = {{"Q", 0.2 * vdd}, {"Q", 0.5 * vdd}, {"Q", 0.8 * vdd}};
     Result result = transient(circuit, options);
 
     for (auto &[net, level] : drive.state->expected)
@@ -576,11 +578,40 @@ TEST(SolverNetlist, KitLatchOpensOnGate)
     Waveform q = result.waveform("Q");
     EXPECT_LT(q.at(Timing::quiet), 0.01);
     EXPECT_GT(q.value.back(), 0.99 * vdd);
+    EXPECT_EQ(result.statistics.located, 3);
     EdgeTiming timing = edge_timing(result.waveform("GATE"), q, Thresholds(), vdd, true, true, drive.edge);
     ASSERT_TRUE(timing.delay && timing.transition);
-    EXPECT_GT(*timing.delay, 0);
 
-    EXPECT_NEAR(*timing.delay, 125.8e-12, 0.5e-12);
+    options.lte_tolerance /= 100;
+    Result fine = transient(circuit, options);
+    EdgeTiming reference = edge_timing(fine.waveform("GATE"), fine.waveform("Q"), Thresholds(), vdd, true, true, drive.edge);
+    ASSERT_TRUE(reference.delay && reference.transition);
+    std::cout << "dlhrq_1 opening edge: delay " << *timing.delay * 1e12 << " ps, transition " << *timing.transition * 1e12
+              << " ps in " << result.time.size() << " points; " << *reference.delay * 1e12 << " ps and "
+              << *reference.transition * 1e12 << " ps in " << fine.time.size() << "\n";
+    EXPECT_NEAR(*timing.delay, *reference.delay, 0.05e-12);
+    EXPECT_NEAR(*timing.transition, *reference.transition, 0.05e-12);
+}
+
+// a watched level gets a time point within the crossing tolerance, and only where the node passes it
+TEST(Solver, WatchedLevelsArePlacedOnTheWaveform)
+{
+    Circuit circuit;
+    circuit.drive("in", {{{0.0, 0.0}, {100e-12, 0.0}, {110e-12, 1.0}}});
+    circuit.add(std::make_unique<Resistor>(10e3), {"0", "in", "x", "0"});
+    circuit.add_capacitor("x", "0", 10e-15);
+    Options options;
+    options.stop = 1e-9;
+    options.levels = {{"x", 0.2}, {"x", 0.5}, {"x", 0.8}, {"x", 1.5}};
+    Result result = transient(circuit, options);
+
+    Waveform x = result.waveform("x");
+    for (double level : {0.2, 0.5, 0.8}) {
+        auto nearest = std::min_element(x.value.begin(), x.value.end(),
+                                        [&](double a, double b) { return std::fabs(a - level) < std::fabs(b - level); });
+        EXPECT_LE(std::fabs(*nearest - level), crossing_tolerance) << level;
+    }
+    EXPECT_EQ(result.statistics.located, 3);
 }
 
 // solver time per device evaluation and per time point on the latch, over repeated runs; the square-law device's own
@@ -593,6 +624,7 @@ TEST(SolverCost, KitLatchTimePerEvaluationAndPoint)
     Circuit circuit = testbench(bench_of(frame_of(cell, vdd), drive, "Q", 0.1e-9, 5e-15), cell.subckt, cell.name, sized);
     Options options;
     options.stop = 2e-9;
+    options.levels = {{"Q", 0.2 * vdd}, {"Q", 0.5 * vdd}, {"Q", 0.8 * vdd}};
 
     const int runs = 20;
     Statistics total;
