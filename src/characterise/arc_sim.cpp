@@ -68,11 +68,6 @@ double internal_energy(const Measurement &values, size_t i, double vdd, double e
     return (supplied - leakage * (tstop - edge) - charged_load * vdd * vdd) * 1e12;
 }
 
-double stop_time(double edge, double ramp, double load)
-{
-    return tidy(edge + ramp + Timing::settle + Timing::settle_per_pf * load);
-}
-
 std::string arc_label(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state, const Corner &corner)
 {
     return spec.name + " " + arc.related_pin + "-" + arc.pin + " " + edge.output + " state " + std::to_string(state) + " "
@@ -235,6 +230,11 @@ std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, cons
     return runs;
 }
 
+}
+
+double stop_time(double edge, double ramp, double load)
+{
+    return tidy(edge + ramp + Timing::settle + Timing::settle_per_pf * load);
 }
 
 size_t slowest(const std::vector<PointResult> &candidates)

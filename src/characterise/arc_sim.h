@@ -34,6 +34,9 @@ struct EdgeRequest {
     Setup setup = Setup::operating_point;
 };
 
+// end of one point's transient in s: edge time and full ramp in s, then settling for the load in pF
+double stop_time(double edge, double ramp, double load);
+
 // simulates every point of every request on the given subcircuit text; results per request, per point
 std::vector<std::vector<PointResult>> simulate_edges(Runner &runner, const Corner &corner, const CellSpec &spec,
                                                      const std::string &subckt, const LibertyHeader &header,

@@ -1,0 +1,38 @@
+#pragma once
+
+#include <string>
+
+#include "characterise/arc_sim.h"
+#include "characterise/deck.h"
+#include "core/cell_spec.h"
+#include "solver/circuit.h"
+#include "solver/device_table.h"
+#include "solver/transient.h"
+
+namespace haste::solver {
+
+// an aged corner's netlist carries its shifts as VBTI_ sources on the base corner's devices, so it takes the base's
+// tables
+const Corner &table_corner(const Config &config, const Corner &corner);
+
+// device tables of every geometry of a cell, swept at the corner that table_corner gives
+TableSet cell_tables(Runner &runner, const Corner &corner, const CellNetlist &cell, const TableGrid &grid = full_grid());
+
+// a TabulatedDevice for every kit instance, its VBTI_ value as its gate shift
+DeviceFactory tabulated_factory(const TableSet &tables);
+
+struct EdgeSolution {
+    double delay = 0;                 // ns
+    double transition = 0;            // ns, derated as the tables are
+    // the node furthest outside the rails over the whole run, and by how much (V, positive outside)
+    std::string excursion_node;
+    double excursion = 0;
+    double excursion_level = 0;       // V, that node's extreme voltage
+    Statistics statistics;
+};
+
+// one point of an arc edge in one side state, on the testbench that decks/transient.sp builds for it
+EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
+                        const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory);
+
+}
