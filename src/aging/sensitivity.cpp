@@ -15,14 +15,6 @@ std::string delay_table(const std::string &output) { return "cell_" + output; }
 std::string transition_table(const std::string &output) { return output + "_transition"; }
 std::string energy_table(const std::string &output) { return output + "_power"; }
 
-size_t find_index(const std::vector<double> &axis, double value)
-{
-    for (size_t i = 0; i < axis.size(); ++i)
-        if (std::fabs(axis[i] - value) <= 1e-9 * std::max(1.0, std::fabs(value)))
-            return i;
-    throw InputError("sub-grid point " + std::to_string(value) + " is not on the base table's grid");
-}
-
 const ArcData &find_arc(const CellTables &tables, const ArcSpec &arc)
 {
     for (auto &data : tables.arcs)
@@ -64,6 +56,26 @@ std::vector<double> sub_grid(const std::vector<double> &axis)
     return {axis.front(), axis[(axis.size() - 1) / 2], axis.back()};
 }
 
+size_t find_index(const std::vector<double> &axis, double value)
+{
+    for (size_t i = 0; i < axis.size(); ++i)
+        if (std::fabs(axis[i] - value) <= 1e-9 * std::max(1.0, std::fabs(value)))
+            return i;
+    throw InputError("sub-grid point " + std::to_string(value) + " is not on the base table's grid");
+}
+
+std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::string &output,
+                                              const std::vector<double> &slews, const std::vector<double> &loads)
+{
+    const Table2 &delays = data.tables.at(delay_table(output));
+    const auto &states = data.side_state.at(output);
+    std::vector<std::vector<int>> picked(slews.size(), std::vector<int>(loads.size(), 0));
+    for (size_t i = 0; i < slews.size(); ++i)
+        for (size_t j = 0; j < loads.size(); ++j)
+            picked[i][j] = states.at(find_index(delays.index1, slews[i])).at(find_index(delays.index2, loads[j]));
+    return picked;
+}
+
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header)
 {
@@ -87,15 +99,7 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
             entry.output = edge.output;
             entry.index1 = sub_grid(grid.indices[0]);
             entry.index2 = sub_grid(grid.indices[1]);
-            const Table2 &delays = data.tables.at(delay_table(edge.output));
-            const auto &states = data.side_state.at(edge.output);
-            entry.state.assign(3, std::vector<int>(3, 0));
-            for (size_t i = 0; i < 3; ++i)
-                for (size_t j = 0; j < 3; ++j) {
-                    size_t row = find_index(delays.index1, entry.index1[i]);
-                    size_t column = find_index(delays.index2, entry.index2[j]);
-                    entry.state[i][j] = states.at(row).at(column);
-                }
+            entry.state = sub_grid_states(data, edge.output, entry.index1, entry.index2);
             result.edges.push_back(entry);
         }
     }

@@ -51,6 +51,13 @@ bool screened_out(double delay_sensitivity, double transition_sensitivity);
 // first, middle and last entries of an axis
 std::vector<double> sub_grid(const std::vector<double> &axis);
 
+// position of a value on a table axis; throws when the axis lacks it
+size_t find_index(const std::vector<double> &axis, double value);
+
+// the side state that the tables chose at each sub-grid point of one output edge
+std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::string &output,
+                                              const std::vector<double> &slews, const std::vector<double> &loads);
+
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header);
 
