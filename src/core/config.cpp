@@ -90,6 +90,18 @@ Config load_config(const fs::path &file)
         config.cells.push_back(*name);
     }
 
+    if (auto *solver = table["solver"].as_table()) {
+        auto *unserved = (*solver)["unserved"].as_array();
+        if (!unserved)
+            throw InputError(file.string() + ": [solver] needs a list 'unserved', empty when every arc edge is served");
+        for (auto &entry : *unserved) {
+            auto name = entry.value<std::string>();
+            if (!name)
+                throw InputError(file.string() + ": solver.unserved holds a value that is not an arc edge name");
+            config.solver_unserved.push_back(*name);
+        }
+    }
+
     // corners come from the locked limits file, roles from here
     fs::path limits = config.root / need_string(table, "limits", file);
     toml::table locked = read_toml(limits);

@@ -31,6 +31,8 @@ struct Config {
     std::vector<Corner> corners;
     std::string header_liberty;
     std::string backend;
+    // arc edges that the transient solver does not serve, as "CELL RELATED-PIN TIMING_TYPE EDGE"
+    std::vector<std::string> solver_unserved;
     fs::path bti_coefficients;
     fs::path stress_states;
     fs::path cell_functions;

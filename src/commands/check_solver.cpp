@@ -1,0 +1,106 @@
+#include <chrono>
+#include <iostream>
+#include <set>
+
+#include "characterise/arc_sim.h"
+#include "commands/command.h"
+#include "compare/compare.h"
+#include "core/cell_spec.h"
+#include "core/error.h"
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+#include "report/runtime.h"
+#include "solver/gate.h"
+
+namespace haste {
+
+static RegisterCommand check_solver_command([](CLI::App &app, Options &options) {
+    auto *command = app.add_subcommand("check-solver",
+                                       "compare the transient solver with ngspice on the 3 by 3 sub-grid of every arc "
+                                       "edge, fresh and aged; exits non-zero on a miss of a served arc edge");
+    static std::vector<std::string> cells;
+    static std::vector<std::string> corner_names;
+    static std::string out = "reports/solver.md";
+    command->add_option("--cells", cells, "cells to check (default: the configured cells)");
+    command->add_option("--corner", corner_names,
+                        "corners to check (default: every aged corner and its base); an aged corner is checked "
+                        "against direct ngspice runs of its netlist");
+    command->add_option("--out", out, "report to write")->capture_default_str();
+    command->callback([&options] {
+        auto start = std::chrono::steady_clock::now();
+        Config config = options.load();
+        std::vector<std::string> checked = cells.empty() ? config.cells : cells;
+        std::vector<const Corner *> corners;
+        for (auto &name : corner_names)
+            corners.push_back(&config.corner(name));
+        if (corners.empty())
+            for (auto &corner : config.corners)
+                if (corner.aged) {
+                    corners.push_back(&config.corner(corner.base));
+                    corners.push_back(&corner);
+                }
+        if (corners.empty())
+            throw InputError("no corner to check: give --corner or configure an aged corner");
+        Kit kit = load_kit(config);
+
+        // every unserved name must be an arc edge of a configured cell
+        std::set<std::string> unserved(config.solver_unserved.begin(), config.solver_unserved.end());
+        std::set<std::string> known;
+        for (auto &cell : config.cells) {
+            CellSpec spec = load_cell_spec(config, cell);
+            for (auto &arc : spec.arcs)
+                for (auto &edge : arc.edges)
+                    known.insert(solver::edge_name(cell, arc, edge));
+        }
+        for (auto &name : unserved)
+            if (!known.count(name))
+                throw InputError("config/haste.toml: solver.unserved names '" + name + "', which is no arc edge");
+
+        solver::GateRun run;
+        for (const Corner *corner : corners) {
+            for (auto &cell : checked) {
+                Runner runner(config);
+                solver::GateCell gate;
+                gate.corner = corner;
+                gate.spec = load_cell_spec(config, cell);
+                gate.subckt = read_text(netlist_file(config, corner->name, cell));
+                gate.tables = load_tables(config, corner->aged ? corner->base : corner->name, cell);
+                gate.direct = corner->aged;
+                size_t first = run.points.size();
+                solver::check_cell(runner, kit.header, gate, unserved, config.jobs, run);
+                for (size_t k = first; k < run.points.size(); ++k)
+                    std::cout << solver::describe(run.points[k]) << "\n";
+                record_runtime(config, "check-solver", cell, corner->name, runner);
+            }
+        }
+
+        solver::GateReport about;
+        about.command = "haste -j " + std::to_string(config.jobs) + " check-solver --cells";
+        for (auto &cell : checked)
+            about.command += " " + cell;
+        for (auto *corner : corners)
+            about.command += " --corner " + corner->name;
+        about.command += " --out " + out;
+        about.commit = source_commit(config);
+        about.jobs = config.jobs;
+        about.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        write_text(out, solver::gate_report(run, about));
+
+        size_t missed = 0, unserved_missed = 0;
+        for (auto &point : run.points)
+            if (!point.passes())
+                ++(point.served ? missed : unserved_missed);
+        std::cout << "haste check-solver: " << run.points.size() / 2 << " points, " << run.solver_transients
+                  << " solver transients in " << static_cast<long>(run.solver_seconds) << " s, "
+                  << run.spice_transients << " ngspice transients (" << run.spice_cached << " cached), report " << out
+                  << "\n";
+        if (unserved_missed)
+            std::cout << "haste check-solver: " << unserved_missed << " values of unserved arc edges miss the bound\n";
+        if (missed)
+            throw GateMiss(std::to_string(missed) + " of " + std::to_string(run.points.size())
+                           + " values of served arc edges miss the solver's bound");
+        std::cout << "haste check-solver: every served arc edge within the bound\n";
+    });
+});
+
+}

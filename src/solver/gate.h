@@ -1,0 +1,83 @@
+#pragma once
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "characterise/tables.h"
+#include "core/cell_spec.h"
+#include "kit/kit.h"
+#include "solver/arc.h"
+#include "spice/runner.h"
+
+namespace haste::solver {
+
+// "sg13g2_dlhrq_1 RESET_B-Q clear fall": how config/haste.toml names an arc edge that the solver does not serve
+std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge);
+
+// one quantity at one sub-grid point of one arc edge
+struct GatePoint {
+    std::string corner;
+    std::string cell;
+    std::string pin;
+    std::string related_pin;
+    std::string timing_type;
+    std::string output;               // rise or fall
+    std::string quantity;             // delay or transition
+    double slew = 0;                  // ns
+    double load = 0;                  // pF
+    int side_state = 0;
+    double reference = 0;             // ngspice, ns
+    double solver = 0;                // ns
+    std::string failure;              // why the solver gave no value
+    bool served = true;
+    std::string excursion_node;
+    double excursion = 0;             // V outside the rails
+    double excursion_level = 0;       // V
+    double seconds = 0;               // solver time of the point's transient
+    long evaluations = 0;
+
+    std::string edge() const { return cell + " " + related_pin + "-" + pin + " " + timing_type + " " + output; }
+    double error() const { return solver - reference; }
+    double limit() const;
+    bool passes() const;
+    double used() const { return std::fabs(error()) / limit(); }
+};
+
+// where the reference of each sub-grid point comes from: the corner's tables, or direct ngspice runs of its netlist
+struct GateCell {
+    const Corner *corner = nullptr;
+    CellSpec spec;
+    std::string subckt;
+    CellTables tables;                // the corner's tables, or the base's for an aged corner, for side states
+    bool direct = false;
+};
+
+struct GateRun {
+    std::vector<GatePoint> points;
+    long solver_transients = 0;
+    double solver_seconds = 0;        // summed over workers
+    std::map<std::string, double> table_seconds;         // per cell
+    std::map<std::string, long> table_decks;             // per cell, swept and not cached
+    long spice_transients = 0;
+    long spice_cached = 0;
+};
+
+// every arc edge at the 3 by 3 sub-grid of the kit's delay grid, solved on jobs threads and compared
+void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cell, const std::set<std::string> &unserved,
+                int jobs, GateRun &run);
+
+struct GateReport {
+    std::string command;
+    std::string commit;
+    int jobs = 0;
+    double seconds = 0;
+};
+
+std::string gate_report(const GateRun &run, const GateReport &about);
+
+// one line per point, as the command prints them
+std::string describe(const GatePoint &point);
+
+}
