@@ -42,6 +42,8 @@ std::string format(const char *pattern, double value)
 
 std::string ps(double ns) { return format("%.2f", ns * 1e3); }
 
+std::string values(size_t count) { return std::to_string(count) + (count == 1 ? " value" : " values"); }
+
 }
 
 std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge)
@@ -223,10 +225,8 @@ std::string gate_report(const GateRun &run, const GateReport &about)
             << format("%.1f", seconds) << " s |\n";
     out << "| wall time | " << format("%.0f", about.seconds) << " s with " << about.jobs << " workers |\n";
     out << "| result | "
-        << (missed_served ? "fail, " + std::to_string(missed_served) + " values of served arc edges miss"
-                          : std::string("pass"))
-        << (missed > missed_served ? ", " + std::to_string(missed - missed_served) + " values of unserved arc edges miss"
-                                   : std::string(""))
+        << (missed_served ? "fail, " + values(missed_served) + " of served arc edges miss" : std::string("pass"))
+        << (missed > missed_served ? ", " + values(missed - missed_served) + " of unserved arc edges miss" : std::string(""))
         << " |\n\n";
 
     // worst by fraction of the bound
