@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints check-solver reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -137,6 +137,10 @@ check-constraints:
 	  $(HASTE_RUN) check-constraints --corner $$corner --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS); \
 	done
 
+# the transient solver against the base tables and direct runs of the aged netlists, on the 3 by 3 sub-grid; a gate
+check-solver:
+	$(HASTE_RUN) check-solver --out build/reports/solver.md
+
 # short reports that need no new transients
 reports:
 	$(HASTE) bti --out reports/bti_stepping.md
@@ -152,7 +156,7 @@ check: deps tool
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
-	$(MAKE) --no-print-directory compare check-constraints
+	$(MAKE) --no-print-directory compare check-constraints check-solver
 	signoff run signoff/haste.toml
 
 clean:
