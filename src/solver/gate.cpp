@@ -121,6 +121,7 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
     TableSet tables = cell_tables(runner, corner, frame.netlist);
     run.table_seconds[spec.name] += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     run.table_decks[spec.name] += runner.transients_run() - swept_before;
+    run.table_geometries[spec.name] = static_cast<long>(tables.size());
     DeviceFactory factory = tabulated_factory(tables);
 
     // every point on its own circuit, shared tables
@@ -150,6 +151,11 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
         const EdgeSolution &solution = solutions[k];
         run.solver_transients += 1;
         run.solver_seconds += solution.statistics.seconds;
+        SolverCost &cost = run.cost[spec.name];
+        cost.transients += 1;
+        cost.seconds += solution.statistics.seconds;
+        cost.evaluations += solution.statistics.evaluations;
+        cost.time_points += solution.statistics.time_points;
         for (const char *quantity : {"delay", "transition"}) {
             GatePoint point;
             point.corner = corner.name;
@@ -219,10 +225,17 @@ std::string gate_report(const GateRun &run, const GateReport &about)
     out << "| solver transients | " << run.solver_transients << " in " << format("%.1f", run.solver_seconds)
         << " s, " << format("%.0f", 1e3 * run.solver_seconds / std::max(1L, run.solver_transients))
         << " ms each on average |\n";
+    for (auto &[cell, cost] : run.cost) {
+        double count = static_cast<double>(std::max(1L, cost.transients));
+        out << "| solver transient of " << cell << " | " << format("%.1f", 1e3 * cost.seconds / count) << " ms, "
+            << format("%.0f", cost.time_points / count) << " time points, " << format("%.0f", cost.evaluations / count)
+            << " device evaluations (mean of " << cost.transients << ") |\n";
+    }
     out << "| ngspice transients | " << run.spice_transients << " run, " << run.spice_cached << " cached |\n";
     for (auto &[cell, seconds] : run.table_seconds)
-        out << "| device tables of " << cell << " | " << run.table_decks.at(cell) << " geometries swept in "
-            << format("%.1f", seconds) << " s |\n";
+        out << "| device tables of " << cell << " | " << run.table_decks.at(cell) << " of "
+            << run.table_geometries.at(cell) << " geometries swept, the rest cached, in " << format("%.1f", seconds)
+            << " s |\n";
     out << "| wall time | " << format("%.0f", about.seconds) << " s with " << about.jobs << " workers |\n";
     out << "| result | "
         << (missed_served ? "fail, " + values(missed_served) + " of served arc edges miss" : std::string("pass"))

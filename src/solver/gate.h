@@ -54,12 +54,21 @@ struct GateCell {
     bool direct = false;
 };
 
+struct SolverCost {
+    long transients = 0;
+    double seconds = 0;               // summed over workers
+    long evaluations = 0;
+    long time_points = 0;
+};
+
 struct GateRun {
     std::vector<GatePoint> points;
     long solver_transients = 0;
     double solver_seconds = 0;        // summed over workers
+    std::map<std::string, SolverCost> cost;              // per cell
     std::map<std::string, double> table_seconds;         // per cell
     std::map<std::string, long> table_decks;             // per cell, swept and not cached
+    std::map<std::string, long> table_geometries;        // per cell
     long spice_transients = 0;
     long spice_cached = 0;
 };

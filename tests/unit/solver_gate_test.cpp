@@ -72,6 +72,7 @@ TEST(SolverGate, ReportKeepsTheWorstShareOfTheBound)
                   point("clear", 0.100, 0.1062, false), point("clear", 0.100, 0.1001)};
     run.table_seconds["sg13g2_dlhrq_1"] = 30;
     run.table_decks["sg13g2_dlhrq_1"] = 8;
+    run.table_geometries["sg13g2_dlhrq_1"] = 8;
     GateReport about;
     about.command = "haste check-solver";
     about.commit = "0000000";

@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up and work:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, and runs the held-out comparison in every held-out state into `reports/method_comparison.md` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison and constraint gates (`make compare check-constraints`) and runs `signoff run signoff/haste.toml` whole |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates (`make compare check-constraints check-solver`) and runs `signoff run signoff/haste.toml` whole |
 
 `.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
@@ -44,6 +44,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
 | `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
+| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver against the base tables and direct runs of the aged netlist on the 3 by 3 sub-grid, `reports/solver.md`; exits non-zero on a miss of an arc edge that the solver serves |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
