@@ -31,6 +31,10 @@ public:
     virtual ~Device() = default;
     virtual const std::string &name() const = 0;
     virtual DeviceState evaluate(const Bias &bias) const = 0;
+    // the solver takes the currents at a time point and the capacitances at a step's midpoint, so a device may fill
+    // only those parts; both default to the whole evaluation
+    virtual DeviceState currents(const Bias &bias) const { return evaluate(bias); }
+    virtual DeviceState capacitances(const Bias &bias) const { return evaluate(bias); }
 };
 
 }

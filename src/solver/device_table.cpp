@@ -285,6 +285,21 @@ double DeviceTable::node(int gate, int drain, int bulk, Quantity quantity) const
 
 TablePoint DeviceTable::lookup(double vgs, double vds, double vbs) const
 {
+    return interpolate(vgs, vds, vbs, true, true);
+}
+
+TablePoint DeviceTable::current(double vgs, double vds, double vbs) const
+{
+    return interpolate(vgs, vds, vbs, false, true);
+}
+
+TablePoint DeviceTable::charge(double vgs, double vds, double vbs) const
+{
+    return interpolate(vgs, vds, vbs, true, false);
+}
+
+TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool capacitances, bool ids) const
+{
     double sign = pmos_ ? -1 : 1;
     const Axis *axes[3] = {&grid_.gate, &grid_.drain, &grid_.bulk};
     double biases[3] = {vgs, vds, vbs};
@@ -303,22 +318,29 @@ TablePoint DeviceTable::lookup(double vgs, double vds, double vbs) const
     }
     const Stencil &gate = at[0], &drain = at[1], &bulk = at[2];
 
-    // every quantity, gate lines first, then drain, then bulk
-    double lines[4][4][lanes], planes[4][lanes], result[lanes];
     const double *nodes[4][4][4];
     for (int kb = 0; kb < 4; ++kb)
         for (int kd = 0; kd < 4; ++kd) {
             size_t row = static_cast<size_t>(bulk.nodes[kb] * grid_.drain.count + drain.nodes[kd]) * grid_.gate.count;
             for (int kg = 0; kg < 4; ++kg)
                 nodes[kb][kd][kg] = &values_[(row + static_cast<size_t>(gate.nodes[kg])) * lanes];
-            pieces(nodes[kb][kd][0], nodes[kb][kd][1], nodes[kb][kd][2], nodes[kb][kd][3], gate, lines[kb][kd]);
         }
-    for (int kb = 0; kb < 4; ++kb)
-        pieces(lines[kb][0], lines[kb][1], lines[kb][2], lines[kb][3], drain, planes[kb]);
-    pieces(planes[0], planes[1], planes[2], planes[3], bulk, result);
-
     TablePoint point;
-    std::copy(result, result + quantity_count, point.values.begin());
+
+    // every quantity, gate lines first, then drain, then bulk
+    if (capacitances) {
+        double lines[4][4][lanes], planes[4][lanes], result[lanes];
+        for (int kb = 0; kb < 4; ++kb)
+            for (int kd = 0; kd < 4; ++kd)
+                pieces(nodes[kb][kd][0], nodes[kb][kd][1], nodes[kb][kd][2], nodes[kb][kd][3], gate, lines[kb][kd]);
+        for (int kb = 0; kb < 4; ++kb)
+            pieces(lines[kb][0], lines[kb][1], lines[kb][2], lines[kb][3], drain, planes[kb]);
+        pieces(planes[0], planes[1], planes[2], planes[3], bulk, result);
+        std::copy(result, result + quantity_count, point.values.begin());
+        point.values[static_cast<int>(Quantity::ids)] = 0;
+    }
+    if (!ids)
+        return point;
 
     // ids again with its slopes, through the weights of each stage
     std::array<double, 4> plane_values{}, plane_drain{}, plane_gate{};

@@ -93,9 +93,15 @@ public:
 
     // biases in volts as the device sees them (negative vgs turns a PMOS on); throws BiasError outside the grid
     TablePoint lookup(double vgs, double vds, double vbs) const;
+    // ids and its slopes alone, the capacitances left at zero
+    TablePoint current(double vgs, double vds, double vbs) const;
+    // the capacitances alone, ids and its slopes left at zero
+    TablePoint charge(double vgs, double vds, double vbs) const;
     double node(int gate, int drain, int bulk, Quantity quantity) const;
 
 private:
+    TablePoint interpolate(double vgs, double vds, double vbs, bool capacitances, bool ids) const;
+
     std::string name_;
     bool pmos_;
     TableGrid grid_;

@@ -35,7 +35,13 @@ TabulatedDevice::TabulatedDevice(std::string name, std::shared_ptr<const DeviceT
         throw InputError(name_ + ": its two tables are of different polarity");
 }
 
-DeviceState TabulatedDevice::evaluate(const Bias &bias) const
+DeviceState TabulatedDevice::evaluate(const Bias &bias) const { return state(bias, true, true); }
+
+DeviceState TabulatedDevice::currents(const Bias &bias) const { return state(bias, true, false); }
+
+DeviceState TabulatedDevice::capacitances(const Bias &bias) const { return state(bias, false, true); }
+
+DeviceState TabulatedDevice::state(const Bias &bias, bool currents, bool capacitances) const
 {
     const auto &v = bias.voltage;
     double polarity = forward_->pmos() ? -1 : 1;
@@ -51,7 +57,10 @@ DeviceState TabulatedDevice::evaluate(const Bias &bias) const
     double vs = v[at[source]];
     TablePoint point;
     try {
-        point = table.lookup(channel_gate - vs, v[at[drain]] - vs, v[bulk] - vs);
+        double vgs = channel_gate - vs, vds = v[at[drain]] - vs, vbs = v[bulk] - vs;
+        point = !capacitances ? table.current(vgs, vds, vbs)
+              : !currents     ? table.charge(vgs, vds, vbs)
+                              : table.lookup(vgs, vds, vbs);
     } catch (const BiasError &error) {
         const char *names[2][3] = {{"vgs", "vds", "vbs"}, {"vgd", "vsd", "vbd"}};
         std::string message = name_ + ": " + names[reversed][error.axis] + " = " + volts(error.voltage) + " V";
@@ -62,19 +71,23 @@ DeviceState TabulatedDevice::evaluate(const Bias &bias) const
     }
 
     DeviceState state;
-    double current = polarity * point[Quantity::ids];
-    state.current[at[drain]] = current;
-    state.current[at[source]] = -current;
+    if (currents) {
+        double current = polarity * point[Quantity::ids];
+        state.current[at[drain]] = current;
+        state.current[at[source]] = -current;
 
-    std::array<double, 4> by{};
-    by[gate] = polarity * point.ids_slope[0];
-    by[drain] = polarity * point.ids_slope[1];
-    by[bulk] = polarity * point.ids_slope[2];
-    by[source] = -(by[gate] + by[drain] + by[bulk]);
-    for (int j = 0; j < 4; ++j) {
-        state.conductance[at[drain]][at[j]] = by[j];
-        state.conductance[at[source]][at[j]] = -by[j];
+        std::array<double, 4> by{};
+        by[gate] = polarity * point.ids_slope[0];
+        by[drain] = polarity * point.ids_slope[1];
+        by[bulk] = polarity * point.ids_slope[2];
+        by[source] = -(by[gate] + by[drain] + by[bulk]);
+        for (int j = 0; j < 4; ++j) {
+            state.conductance[at[drain]][at[j]] = by[j];
+            state.conductance[at[source]][at[j]] = -by[j];
+        }
     }
+    if (!capacitances)
+        return state;
 
     // the model gives dQx/dVx on the diagonal and -dQx/dVy off it
     const Quantity intrinsic[4][4] = {{Quantity::cgg, Quantity::cgd, Quantity::cgs, Quantity::cgb},

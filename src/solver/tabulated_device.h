@@ -21,9 +21,13 @@ public:
 
     const std::string &name() const override { return name_; }
     DeviceState evaluate(const Bias &bias) const override;
+    DeviceState currents(const Bias &bias) const override;
+    DeviceState capacitances(const Bias &bias) const override;
     double shift() const { return shift_; }
 
 private:
+    DeviceState state(const Bias &bias, bool currents, bool capacitances) const;
+
     std::string name_;
     std::shared_ptr<const DeviceTable> forward_, reverse_;
     double shift_;

@@ -56,7 +56,7 @@ public:
 
 private:
     void assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale);
-    DeviceState evaluate(const Placed &placed, const Bias &bias, bool charge);
+    DeviceState evaluate(const Placed &placed, const Bias &bias, bool charge, bool middle);
 
     const Circuit &circuit_;
     Options options_;
@@ -69,11 +69,11 @@ private:
     Eigen::PartialPivLU<Eigen::MatrixXd> lu_;
 };
 
-DeviceState Engine::evaluate(const Placed &placed, const Bias &bias, bool charge)
+DeviceState Engine::evaluate(const Placed &placed, const Bias &bias, bool charge, bool middle)
 {
     ++statistics.evaluations;
     try {
-        return placed.device->evaluate(bias);
+        return middle ? placed.device->capacitances(bias) : placed.device->currents(bias);
     } catch (const std::exception &error) {
         throw RunError(std::string(error.what()) + (charge ? ", at " + time_text(time) : ", at the operating point"));
     }
@@ -92,7 +92,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
             rows[k] = row_[nodes[k]];
             bias.voltage[k] = x[nodes[k]];
         }
-        DeviceState state = evaluate(placed, bias, charge);
+        DeviceState state = evaluate(placed, bias, charge, false);
         for (size_t i = 0; i < 4; ++i) {
             current_[nodes[i]] += state.current[i];
             if (rows[i] < 0)
@@ -108,7 +108,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
         Bias middle;
         for (size_t k = 0; k < 4; ++k)
             middle.voltage[k] = (x[nodes[k]] + previous[nodes[k]]) / 2;
-        DeviceState at_middle = evaluate(placed, middle, charge);
+        DeviceState at_middle = evaluate(placed, middle, charge, true);
         for (size_t i = 0; i < 4; ++i)
             for (size_t j = 0; j < 4; ++j) {
                 double c = at_middle.capacitance[i][j];

@@ -40,7 +40,7 @@ struct Statistics {
     long failures = 0;                // time points whose Newton iteration failed
     long iterations = 0;
     long clamped = 0;                 // node updates clamped to 0.2 V
-    long evaluations = 0;             // Device::evaluate calls
+    long evaluations = 0;             // device calls, for currents or for capacitances
     long located = 0;                 // steps shortened onto a watched level
     double seconds = 0;
 };

@@ -268,6 +268,37 @@ TEST(TabulatedDevice, SwappedSourceAndDrainSwapsCurrentsAndCapacitances)
     EXPECT_DOUBLE_EQ(asymmetric.evaluate(backward).current[source], mirror->lookup(0.8, 0.6, -0.15)[Quantity::ids]);
 }
 
+// the solver's two partial calls give exactly their parts of the whole evaluation, in both directions and shifted
+TEST(TabulatedDevice, CurrentsAndCapacitancesAreTheirPartsOfTheWhole)
+{
+    TableGrid grid;
+    grid.gate = {-0.4, 0.1, 15};
+    grid.drain = {0.0, 0.1, 9};
+    grid.bulk = {-0.6, 0.15, 5};
+    Function f = [](double x, double y, double z) { return 1 + x + 2 * y * y + 0.3 * z + x * y * z; };
+    auto table = std::make_shared<const DeviceTable>(synthetic(grid, f, true));
+    TabulatedDevice device("XP0", table, table, 0.04);
+
+    Bias forward, backward;
+    forward.voltage = {0.37, 0.55, 1.1, 1.15};
+    backward.voltage = {0.37, 1.1, 0.55, 1.15};
+    for (const Bias &bias : {forward, backward}) {
+        DeviceState whole = device.evaluate(bias), currents = device.currents(bias),
+                    capacitances = device.capacitances(bias);
+        EXPECT_NE(whole.current[drain], 0.0);
+        for (int i = 0; i < 4; ++i) {
+            EXPECT_EQ(currents.current[i], whole.current[i]) << i;
+            EXPECT_EQ(capacitances.current[i], 0.0) << i;
+            for (int j = 0; j < 4; ++j) {
+                EXPECT_EQ(currents.conductance[i][j], whole.conductance[i][j]) << i << " " << j;
+                EXPECT_EQ(currents.capacitance[i][j], 0.0) << i << " " << j;
+                EXPECT_EQ(capacitances.capacitance[i][j], whole.capacitance[i][j]) << i << " " << j;
+                EXPECT_EQ(capacitances.conductance[i][j], 0.0) << i << " " << j;
+            }
+        }
+    }
+}
+
 TEST(TabulatedDevice, ShiftsWeakenNmosAndPmosAlike)
 {
     TableGrid grid;
