@@ -1,0 +1,62 @@
+# Transient solver against ngspice
+
+The solver's delay and transition are compared with ngspice at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid) for every arc edge, in the side state that the base tables chose there. At the fresh corner the reference is the characterised table. On the aged netlist it is a direct ngspice run of that netlist at each point, because the aged tables come from equation (4). Both simulate the same testbench, and both are measured by the same code.
+
+A point passes when the solver is within 5% of ngspice or 2 ps, whichever is larger. An arc edge with a point outside the bound is not served by the solver and is listed in config/haste.toml and signoff/pending with its error. A miss on a served arc edge fails the check.
+
+| item | value |
+| --- | --- |
+| command | `haste -j 2 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
+| commit | 5b7b917 |
+| points | 144 (288 values) |
+| solver transients | 144 in 4.8 s, 33 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 43.4 ms, 179 time points, 23109 device evaluations (mean of 108) |
+| solver transient of sg13g2_inv_1 | 1.9 ms, 101 time points, 1042 device evaluations (mean of 36) |
+| ngspice transients | 72 run, 0 cached |
+| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 46.0 s |
+| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 15.7 s |
+| wall time | 81 s with 2 workers |
+| result | pass |
+
+## Worst per arc class
+
+| class | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | error (ps) | error (%) | of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clear | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 18.23 | 17.65 | -0.58 | -3.19 | 0.29 |
+| clear | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 17.84 | 17.34 | -0.50 | -2.78 | 0.25 |
+| clock to output | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.51 | 18.92 | -0.59 | -3.00 | 0.29 |
+| clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
+| combinational | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
+| combinational | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
+
+## Worst per arc edge
+
+| served | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | error (ps) | error (%) | of bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 2.5074 | 0.001 | 24.62 | 24.17 | -0.45 | -1.81 | 0.22 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 2.5074 | 0.001 | 23.87 | 23.40 | -0.46 | -1.95 | 0.23 |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.51 | 18.92 | -0.59 | -3.00 | 0.29 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | rise | transition | 0.3294 | 0.001 | 24.70 | 24.21 | -0.49 | -1.97 | 0.24 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | rise | transition | 0.0186 | 0.001 | 23.76 | 23.27 | -0.49 | -2.07 | 0.25 |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 18.23 | 17.65 | -0.58 | -3.19 | 0.29 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 17.84 | 17.34 | -0.50 | -2.78 | 0.25 |
+| yes | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.3294 | 0.001 | 29.84 | 29.43 | -0.41 | -1.37 | 0.20 |
+| yes | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 22.40 | 22.02 | -0.38 | -1.69 | 0.19 |
+| yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.82 | 9.24 | -0.58 | -5.89 | 0.29 |
+| yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.62 | 9.19 | -0.43 | -4.47 | 0.21 |
+| yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.41 | 12.12 | -0.29 | -2.36 | 0.15 |
+| yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.29 | 11.69 | -0.59 | -4.84 | 0.30 |
+
+## Largest excursion past the rails
+
+The device tables run 0.5 V past each rail in vgs and vds and to 0.4 V of forward body bias. The largest excursion of any node over every run of a cell shows the margin left.
+
+| corner | cell | node | voltage (V) | outside the rails (V) | arc edge | slew (ns) | load (pF) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| aged_10y_125C | sg13g2_dlhrq_1 | qint | 1.451 | 0.251 | RESET_B-Q clear fall | 0.0186 | 0.3 |
+| aged_10y_125C | sg13g2_inv_1 | Y | 1.319 | 0.119 | A-Y combinational fall | 0.0186 | 0.001 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 | qint | 1.445 | 0.245 | RESET_B-Q clear fall | 0.0186 | 0.3 |
+| typ_1p20V_125C | sg13g2_inv_1 | Y | 1.311 | 0.111 | A-Y combinational fall | 0.0186 | 0.001 |
