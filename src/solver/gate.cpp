@@ -274,7 +274,10 @@ std::string gate_report(const GateRun &run, const GateReport &about)
 
     out << "## Worst per arc class\n\n";
     out << "| class" << header << rule;
-    for (auto &[key, k] : worst([](const GatePoint &point) { return arc_class(point.timing_type) + " " + point.corner; })) {
+    auto by_class = [](const GatePoint &point) {
+        return arc_class(point.timing_type) + " " + point.corner + " " + point.quantity;
+    };
+    for (auto &[key, k] : worst(by_class)) {
         out << "| " << arc_class(run.points[k].timing_type) << " | ";
         row(run.points[k]);
     }
