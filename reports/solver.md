@@ -7,26 +7,32 @@ A point passes when the solver is within 5% of ngspice or 2 ps, whichever is lar
 | item | value |
 | --- | --- |
 | command | `haste -j 2 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
-| commit | 5b7b917 |
+| commit | 59238e4 |
 | points | 144 (288 values) |
-| solver transients | 144 in 4.8 s, 33 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 43.4 ms, 179 time points, 23109 device evaluations (mean of 108) |
-| solver transient of sg13g2_inv_1 | 1.9 ms, 101 time points, 1042 device evaluations (mean of 36) |
+| solver transients | 144 in 4.5 s, 31 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 40.8 ms, 179 time points, 23109 device evaluations (mean of 108) |
+| solver transient of sg13g2_inv_1 | 2.2 ms, 101 time points, 1042 device evaluations (mean of 36) |
 | ngspice transients | 72 run, 0 cached |
-| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 46.0 s |
-| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 15.7 s |
-| wall time | 81 s with 2 workers |
+| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 42.1 s |
+| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 14.1 s |
+| wall time | 76 s with 2 workers |
 | result | pass |
 
 ## Worst per arc class
 
 | class | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | error (ps) | error (%) | of bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clear | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 65.27 | 65.16 | -0.12 | -0.18 | 0.04 |
 | clear | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 18.23 | 17.65 | -0.58 | -3.19 | 0.29 |
+| clear | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 63.22 | 63.08 | -0.14 | -0.23 | 0.05 |
 | clear | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 17.84 | 17.34 | -0.50 | -2.78 | 0.25 |
+| clock to output | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 172.31 | 171.63 | -0.68 | -0.40 | 0.08 |
 | clock to output | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.51 | 18.92 | -0.59 | -3.00 | 0.29 |
+| clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 163.45 | -0.70 | -0.43 | 0.09 |
 | clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
+| combinational | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 56.05 | 55.79 | -0.25 | -0.45 | 0.09 |
 | combinational | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
+| combinational | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 57.57 | 57.30 | -0.27 | -0.47 | 0.09 |
 | combinational | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
 
 ## Worst per arc edge
