@@ -176,8 +176,6 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
             point.excursion_node = solution.excursion_node;
             point.excursion = solution.excursion;
             point.excursion_level = solution.excursion_level;
-            point.seconds = solution.statistics.seconds;
-            point.evaluations = solution.statistics.evaluations;
             run.points.push_back(point);
         }
     }

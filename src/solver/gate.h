@@ -35,8 +35,6 @@ struct GatePoint {
     std::string excursion_node;
     double excursion = 0;             // V outside the rails
     double excursion_level = 0;       // V
-    double seconds = 0;               // solver time of the point's transient
-    long evaluations = 0;
 
     std::string edge() const { return cell + " " + related_pin + "-" + pin + " " + timing_type + " " + output; }
     double error() const { return solver - reference; }
