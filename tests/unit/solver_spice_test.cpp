@@ -196,7 +196,7 @@ TEST(SpiceSolver, LatchDataFallRunsToCompletion)
 }
 
 // the aged inverter's rise, led by its PMOS shift, against ngspice on the same netlist at the slowest slew and the
-// smallest load, where 45 mV on the PMOS moves the delay by tens of picoseconds
+// smallest load, where the shifts take the delay from 80 ps fresh to about 147 ps
 TEST(SpiceSolver, AgedInverterRiseDelayMatchesNgspice)
 {
     Setting setting("SpiceSolver.AgedInverterRiseDelayMatchesNgspice");
