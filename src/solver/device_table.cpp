@@ -17,6 +17,8 @@ namespace {
 const double edge_tolerance = 1e-9;
 // quantities a point, padded to an even count
 constexpr int lanes = quantity_count + 1;
+// a stored point holds its values, then their node slopes along vgs
+constexpr int stride = 2 * lanes;
 const double bias_tolerance = 1e-6;
 const char *const axis_names[3] = {"vgs", "vds", "vbs"};
 
@@ -153,6 +155,14 @@ void pieces(const double *f0, const double *f1, const double *f2, const double *
     std::copy(value, value + lanes, out);
 }
 
+// pieces along vgs, from the node slopes stored with the table
+void along_gate(const double *low, const double *high, const Stencil &at, double *out)
+{
+    double h00 = at.h00, h10 = at.h10, h01 = at.h01, h11 = at.h11;
+    for (int q = 0; q < lanes; ++q)
+        out[q] = h00 * low[q] + h10 * low[lanes + q] + h01 * high[q] + h11 * high[lanes + q];
+}
+
 std::string volts(double value)
 {
     char text[32];
@@ -271,16 +281,40 @@ DeviceTable::DeviceTable(std::string name, bool pmos, TableGrid grid, std::vecto
         throw InputError(name_ + ": a table of " + std::to_string(grid_.points()) + " points needs "
                          + std::to_string(grid_.points() * quantity_count) + " values, not "
                          + std::to_string(values_.size()));
-    std::vector<double> padded(static_cast<size_t>(grid_.points()) * lanes);
+    std::vector<double> padded(static_cast<size_t>(grid_.points()) * stride);
     for (long p = 0; p < grid_.points(); ++p)
-        std::copy_n(values_.begin() + p * quantity_count, quantity_count, padded.begin() + p * lanes);
+        std::copy_n(values_.begin() + p * quantity_count, quantity_count, padded.begin() + p * stride);
     values_ = std::move(padded);
+
+    // node slopes along vgs, worked with the very arithmetic of pieces so that a lookup matches it bit for bit;
+    // this doubles the table's memory (about 88 MB a geometry) and takes 16 of the 21 cubics of a lookup off its divisions
+    int count = grid_.gate.count;
+    for (long line = 0; line < grid_.points() / count; ++line) {
+        double *first = &values_[static_cast<size_t>(line * count) * stride];
+        auto value = [&](int node, int q) { return first[static_cast<size_t>(node) * stride + q]; };
+        for (int node = 0; node < count; ++node)
+            for (int q = 0; q < lanes; ++q) {
+                double slope;
+                if (count == 2) {
+                    slope = value(1, q) - value(0, q);
+                } else if (node == 0) {
+                    slope = end_slope(value(1, q) - value(0, q), value(2, q) - value(1, q)).value;
+                } else if (node == count - 1) {
+                    slope = end_slope(value(node, q) - value(node - 1, q), value(node - 1, q) - value(node - 2, q)).value;
+                } else {
+                    double below = value(node, q) - value(node - 1, q), above = value(node + 1, q) - value(node, q);
+                    double product = below * above;
+                    slope = product > 0 ? 2 * product / (below + above) : 0.0;
+                }
+                first[static_cast<size_t>(node) * stride + lanes + q] = slope;
+            }
+    }
 }
 
 double DeviceTable::node(int gate, int drain, int bulk, Quantity quantity) const
 {
     long point = (static_cast<long>(bulk) * grid_.drain.count + drain) * grid_.gate.count + gate;
-    return values_[static_cast<size_t>(point * lanes + static_cast<int>(quantity))];
+    return values_[static_cast<size_t>(point * stride + static_cast<int>(quantity))];
 }
 
 TablePoint DeviceTable::lookup(double vgs, double vds, double vbs) const
@@ -318,12 +352,13 @@ TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool cap
     }
     const Stencil &gate = at[0], &drain = at[1], &bulk = at[2];
 
-    const double *nodes[4][4][4];
+    // the two vgs nodes of the interval on each of the 16 lines
+    const double *nodes[4][4][2];
     for (int kb = 0; kb < 4; ++kb)
         for (int kd = 0; kd < 4; ++kd) {
             size_t row = static_cast<size_t>(bulk.nodes[kb] * grid_.drain.count + drain.nodes[kd]) * grid_.gate.count;
-            for (int kg = 0; kg < 4; ++kg)
-                nodes[kb][kd][kg] = &values_[(row + static_cast<size_t>(gate.nodes[kg])) * lanes];
+            for (int kg = 0; kg < 2; ++kg)
+                nodes[kb][kd][kg] = &values_[(row + static_cast<size_t>(gate.nodes[kg + 1])) * stride];
         }
     TablePoint point;
 
@@ -332,7 +367,7 @@ TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool cap
         double lines[4][4][lanes], planes[4][lanes], result[lanes];
         for (int kb = 0; kb < 4; ++kb)
             for (int kd = 0; kd < 4; ++kd)
-                pieces(nodes[kb][kd][0], nodes[kb][kd][1], nodes[kb][kd][2], nodes[kb][kd][3], gate, lines[kb][kd]);
+                along_gate(nodes[kb][kd][0], nodes[kb][kd][1], gate, lines[kb][kd]);
         for (int kb = 0; kb < 4; ++kb)
             pieces(lines[kb][0], lines[kb][1], lines[kb][2], lines[kb][3], drain, planes[kb]);
         pieces(planes[0], planes[1], planes[2], planes[3], bulk, result);
@@ -347,12 +382,11 @@ TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool cap
     for (int kb = 0; kb < 4; ++kb) {
         std::array<double, 4> line_values{}, line_gate{};
         for (int kd = 0; kd < 4; ++kd) {
-            std::array<double, 4> f;
-            for (int kg = 0; kg < 4; ++kg)
-                f[kg] = *nodes[kb][kd][kg];
-            Piece along_gate = piece(f, gate, false);
-            line_values[kd] = along_gate.value;
-            line_gate[kd] = along_gate.slope;
+            const double *low = nodes[kb][kd][0], *high = nodes[kb][kd][1];
+            int ids = static_cast<int>(Quantity::ids);
+            double f1 = low[ids], d1 = low[lanes + ids], f2 = high[ids], d2 = high[lanes + ids];
+            line_values[kd] = gate.h00 * f1 + gate.h10 * d1 + gate.h01 * f2 + gate.h11 * d2;
+            line_gate[kd] = gate.g00 * f1 + gate.g10 * d1 + gate.g01 * f2 + gate.g11 * d2;
         }
         Piece along_drain = piece(line_values, drain, true);
         plane_values[kb] = along_drain.value;
