@@ -76,7 +76,7 @@ std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::st
     return picked;
 }
 
-CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header)
 {
     const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
@@ -84,8 +84,7 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
         throw InputError("template TIMING_DELAY_7x7ds1 needs two indices");
     CellSensitivity result;
     result.cell = cell.name;
-    result.base = base.name;
-    long transients_before = runner.transients_run();
+    result.base = base_tables.corner;
 
     // sub-grid and side states of every edge
     std::vector<Job> jobs;
@@ -148,7 +147,7 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
                     requests.push_back({job.arc, job.edge, points_of(result.edges[job.edge_index], job.cells),
                                         job.state, subckt});
             }
-        auto results = simulate_edges(runner, base, spec, "", header, requests, stage);
+        auto results = simulate(requests, stage);
 
         // per device, per job, per cell, per quantity
         size_t next = 0;
@@ -224,6 +223,18 @@ CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const Ce
                         = rest_slopes[w][k][p].at(quantity);
         }
     }
+    return result;
+}
+
+CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                                    const CellTables &base_tables, const LibertyHeader &header)
+{
+    long transients_before = runner.transients_run();
+    auto simulate = [&](const std::vector<EdgeRequest> &requests, const std::string &stage) {
+        return simulate_edges(runner, base, spec, "", header, requests, stage);
+    };
+    CellSensitivity result = measure_sensitivity(simulate, spec, cell, base_tables, header);
+    result.base = base.name;
     result.transients = runner.transients_run() - transients_before;
     return result;
 }

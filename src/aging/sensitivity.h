@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -58,6 +59,15 @@ size_t find_index(const std::vector<double> &axis, double value);
 std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::string &output,
                                               const std::vector<double> &slews, const std::vector<double> &loads);
 
+// one batch of requests, each on its own shifted subcircuit, with results per request and per point
+using EdgeSimulator = std::function<std::vector<std::vector<PointResult>>(const std::vector<EdgeRequest> &requests,
+                                                                          const std::string &stage)>;
+
+// screening at the sub-grid's centre, then the other eight points for every kept device, in two batches
+CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                                    const CellTables &base_tables, const LibertyHeader &header);
+
+// the same in ngspice decks at the base corner
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header);
 

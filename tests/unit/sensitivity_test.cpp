@@ -1,7 +1,10 @@
 #include <gtest/gtest.h>
 
 #include "aging/sensitivity.h"
+#include "core/cell_spec.h"
 #include "core/error.h"
+#include "kit/kit.h"
+#include "solver/circuit.h"
 
 using namespace haste;
 
@@ -96,4 +99,55 @@ TEST(Sensitivity, GarbledFileFails)
 {
     nlohmann::json json = {{"cell", "sg13g2_inv_1"}, {"edges", 3}};
     EXPECT_THROW(json.get<CellSensitivity>(), InputError);
+}
+
+// a simulator whose delay moves by 2 ns/V with XP0 on the rise and by nothing with XN0 on either edge: XN0 is screened
+// out at both centres and XP0 on the fall, and only XP0's rise is measured at the eight other points
+TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
+{
+    const fs::path project = HASTE_SOURCE_DIR;
+    Config config = load_config(project / "config/haste.toml");
+    CellNetlist cell = read_subckts(config.cell_spice(), {"sg13g2_inv_1"}).at("sg13g2_inv_1");
+    CellSpec spec = read_cell_specs(project / "config/cells.toml").at(cell.name);
+    LibertyHeader header;
+    header.templates.push_back({"lu_table_template", "TIMING_DELAY_7x7ds1", {}, {{0.1, 0.2, 0.4}, {0.01, 0.02, 0.04}}});
+    CellTables base = base_tables();
+    Table2 fall = base.arcs[0].tables.at("cell_rise");
+    base.arcs[0].tables["cell_fall"] = fall;
+    for (const char *output : {"rise", "fall"})
+        base.arcs[0].side_state[output] = std::vector<std::vector<int>>(3, std::vector<int>(3, 0));
+
+    std::vector<std::vector<EdgeRequest>> batches;
+    auto simulate = [&](const std::vector<EdgeRequest> &requests, const std::string &) {
+        batches.push_back(requests);
+        std::vector<std::vector<PointResult>> results;
+        for (auto &request : requests) {
+            double shift = solver::gate_shifts(request.subckt, cell.name).at("XP0");
+            double slope = request.edge->output == "rise" ? 2.0 : 0.0;
+            std::vector<PointResult> points;
+            for (auto &point : request.points)
+                points.push_back({point.slew + slope * shift, 0.01, 0.0, request.state});
+            results.push_back(points);
+        }
+        return results;
+    };
+    CellSensitivity measured = measure_sensitivity(simulate, spec, cell, base, header);
+
+    ASSERT_EQ(batches.size(), 2u);
+    EXPECT_EQ(batches[0].size(), 8u);
+    for (auto &request : batches[0])
+        EXPECT_EQ(request.points.size(), 1u);
+    ASSERT_EQ(batches[1].size(), 2u);
+    for (auto &request : batches[1]) {
+        EXPECT_EQ(request.edge->output, "rise");
+        EXPECT_EQ(request.points.size(), 8u);
+    }
+    for (auto &edge : measured.edges) {
+        bool rise = edge.output == "rise";
+        EXPECT_EQ(edge.devices.count("XP0"), rise ? 1u : 0u) << edge.output;
+        EXPECT_EQ(edge.devices.count("XN0"), 0u) << edge.output;
+        if (rise)
+            EXPECT_NEAR(edge.devices.at("XP0").at("delay").at(2, 0), 2.0, 1e-9);
+    }
+    EXPECT_EQ(measured.base, "typ_1p20V_125C");
 }
