@@ -108,4 +108,39 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
     return solution;
 }
 
+std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
+                                                  const std::string &subckt, const LibertyHeader &header,
+                                                  const std::vector<EdgeRequest> &requests,
+                                                  const DeviceFactory &factory, Statistics *total)
+{
+    Thresholds levels = read_thresholds(header);
+    std::vector<std::vector<PointResult>> results;
+    for (auto &request : requests) {
+        if (request.state < 0)
+            throw InputError(spec.name + " " + request.arc->related_pin + "-" + request.arc->pin + " "
+                             + request.edge->output + ": the solver takes one side state a request");
+        if (request.setup != Setup::operating_point)
+            throw InputError(spec.name + ": the solver starts from the operating point alone");
+        DeckFrame frame = make_frame(config, corner, spec, request.subckt.empty() ? subckt : request.subckt, header);
+        std::vector<PointResult> points;
+        for (auto &point : request.points) {
+            EdgeSolution solution = solve_edge(frame, levels, spec, *request.arc, *request.edge,
+                                               static_cast<size_t>(request.state), point, factory);
+            points.push_back({solution.delay, solution.transition, NAN, request.state});
+            if (total) {
+                total->time_points += solution.statistics.time_points;
+                total->rejected += solution.statistics.rejected;
+                total->failures += solution.statistics.failures;
+                total->iterations += solution.statistics.iterations;
+                total->clamped += solution.statistics.clamped;
+                total->evaluations += solution.statistics.evaluations;
+                total->located += solution.statistics.located;
+                total->seconds += solution.statistics.seconds;
+            }
+        }
+        results.push_back(points);
+    }
+    return results;
+}
+
 }

@@ -35,4 +35,11 @@ struct EdgeSolution {
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory);
 
+// simulate_edges in the solver, for requests of one side state each; a request without a subcircuit of its own takes
+// subckt, and energy is left NaN because the solver does not integrate the supply
+std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
+                                                  const std::string &subckt, const LibertyHeader &header,
+                                                  const std::vector<EdgeRequest> &requests,
+                                                  const DeviceFactory &factory, Statistics *total = nullptr);
+
 }
