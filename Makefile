@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints check-solver reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints check-solver bench-solver reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -140,6 +140,12 @@ check-constraints:
 # the transient solver against the base tables and direct runs of the aged netlists, on the 3 by 3 sub-grid; a gate
 check-solver:
 	$(HASTE_RUN) check-solver --out build/reports/solver.md
+
+# the solver's speed against ngspice on sg13g2_dlhrq_1's sensitivity sweep, into the speed section of the solver
+# report; about 12 minutes, so make check leaves it out; BENCH_CPU pins both timed halves to one core
+bench-solver:
+	$(HASTE_RUN) bench-solver sg13g2_dlhrq_1 --corner $(firstword $(AGED)) $(if $(BENCH_CPU),--cpu $(BENCH_CPU)) \
+	  --out reports/solver.md
 
 # short reports that need no new transients
 reports:

@@ -10,7 +10,9 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/runtime.h"
+#include "report/sections.h"
 #include "solver/gate.h"
+#include "solver/speed.h"
 
 namespace haste {
 
@@ -84,7 +86,14 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         about.commit = source_commit(config);
         about.jobs = config.jobs;
         about.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        write_text(out, solver::gate_report(run, about));
+        // the speed section is bench-solver's, kept as it stands
+        std::string report = solver::gate_report(run, about);
+        if (fs::exists(out)) {
+            std::string speed = markdown_section(read_text(out), solver::speed_heading);
+            if (!speed.empty())
+                report = with_section(report, solver::speed_heading, speed, solver::gate_edge_heading);
+        }
+        write_text(out, report);
 
         size_t missed = 0, unserved_missed = 0;
         for (auto &point : run.points)

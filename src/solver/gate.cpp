@@ -215,6 +215,8 @@ std::string gate_report(const GateRun &run, const GateReport &about)
     out << "A point passes when the solver is within 5% of ngspice or 2 ps, whichever is larger. An arc edge with a "
            "point outside the bound is not served by the solver and is listed in config/haste.toml and signoff/pending "
            "with its error. A miss on a served arc edge fails the check.\n\n";
+    out << "This file is written by `haste check-solver`, whose command is in the table below, except for the speed "
+           "section, which `haste bench-solver` writes and the check carries over.\n\n";
 
     out << "| item | value |\n| --- | --- |\n";
     out << "| command | `" << about.command << "` |\n";
@@ -280,7 +282,7 @@ std::string gate_report(const GateRun &run, const GateReport &about)
         row(run.points[k]);
     }
 
-    out << "\n## Worst per arc edge\n\n";
+    out << "\n" << gate_edge_heading << "\n\n";
     out << "| served" << header << rule;
     for (auto &[key, k] : worst([](const GatePoint &point) { return point.edge() + " " + point.corner; })) {
         out << "| " << (run.points[k].served ? "yes" : "no") << " | ";

@@ -83,6 +83,7 @@ struct GateReport {
 };
 
 std::string gate_report(const GateRun &run, const GateReport &about);
+constexpr const char *gate_edge_heading = "## Worst per arc edge";
 
 // one line per point, as the command prints them
 std::string describe(const GatePoint &point);

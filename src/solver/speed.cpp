@@ -1,0 +1,261 @@
+#include "solver/speed.h"
+#include "aging/sensitivity.h"
+#include "characterise/arc_sim.h"
+#include "compare/compare.h"
+#include "core/error.h"
+#include "solver/arc.h"
+#include "solver/circuit.h"
+#include "solver/gate.h"
+
+#include <sched.h>
+
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <sstream>
+
+namespace haste::solver {
+
+namespace {
+
+struct Batch {
+    std::vector<EdgeRequest> requests;
+    std::vector<std::vector<PointResult>> results;
+};
+
+double load_average()
+{
+    std::ifstream in("/proc/loadavg");
+    double minute = -1;
+    if (!(in >> minute))
+        return -1;
+    return minute;
+}
+
+void pin(int cpu)
+{
+    cpu_set_t set;
+    CPU_ZERO(&set);
+    CPU_SET(cpu, &set);
+    if (sched_setaffinity(0, sizeof set, &set) != 0)
+        throw InputError("cannot pin the timed halves to core " + std::to_string(cpu) + ": " + std::strerror(errno));
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+std::string format(const char *pattern, double value)
+{
+    char text[40];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string load_text(const SpeedHalf &half)
+{
+    if (half.load_before < 0 || half.load_after < 0)
+        return "unknown";
+    return format("%.2f", half.load_before) + " to " + format("%.2f", half.load_after);
+}
+
+}
+
+double SpeedPoint::used(bool delay) const
+{
+    return std::fabs(error(delay)) / timing_bound.limit(reference(delay));
+}
+
+long SpeedRun::failures() const
+{
+    long count = 0;
+    for (auto &point : points)
+        count += point.failure.empty() ? 0 : 1;
+    return count;
+}
+
+const SpeedPoint *SpeedRun::worst(bool delay) const
+{
+    const SpeedPoint *found = nullptr;
+    for (auto &point : points)
+        if (point.failure.empty() && (!found || point.used(delay) > found->used(delay)))
+            found = &point;
+    return found;
+}
+
+long SpeedRun::outside_bound() const
+{
+    long count = 0;
+    for (auto &point : points)
+        if (point.failure.empty() && (point.used(true) > 1 || point.used(false) > 1))
+            ++count;
+    return count;
+}
+
+SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                   const CellTables &base_tables, const LibertyHeader &header, int table_jobs, int cpu)
+{
+    SpeedRun run;
+    run.cell = cell.name;
+    run.corner = base.name;
+    run.cpu = cpu;
+    run.table_jobs = table_jobs;
+
+    // device tables, before the clock
+    Config sweeping = config;
+    sweeping.jobs = table_jobs;
+    Runner table_runner(sweeping);
+    auto start = std::chrono::steady_clock::now();
+    TableSet tables = cell_tables(table_runner, base, cell);
+    run.table_seconds = seconds_since(start);
+    run.table_geometries = static_cast<long>(tables.size());
+    run.tables_swept = table_runner.transients_run();
+    DeviceFactory factory = tabulated_factory(tables);
+
+    if (cpu >= 0)
+        pin(cpu);
+    Config single = config;
+    single.jobs = 1;
+
+    // ngspice half, recording every batch that the sweep asks for
+    std::vector<Batch> batches;
+    Runner runner(single);
+    auto recording = [&](const std::vector<EdgeRequest> &requests, const std::string &stage) {
+        auto results = simulate_edges(runner, base, spec, "", header, requests, stage);
+        batches.push_back({requests, results});
+        return results;
+    };
+    run.spice.load_before = load_average();
+    start = std::chrono::steady_clock::now();
+    measure_sensitivity(recording, spec, cell, base_tables, header);
+    run.spice.seconds = seconds_since(start);
+    run.spice.load_after = load_average();
+    run.spice.transients = runner.transients_run();
+    if (runner.transients_cached() > 0)
+        throw InputError(std::to_string(runner.transients_cached()) + " ngspice transients came from the cache in "
+                         + config.build.string() + "; the benchmark needs a fresh build folder");
+
+    // solver half, the same requests in the same order
+    std::vector<std::vector<std::vector<PointResult>>> solved(batches.size());
+    std::vector<std::vector<std::string>> failed(batches.size());
+    run.solver.load_before = load_average();
+    start = std::chrono::steady_clock::now();
+    for (size_t b = 0; b < batches.size(); ++b)
+        for (auto &request : batches[b].requests) {
+            try {
+                solved[b].push_back(
+                    solve_edges(single, base, spec, "", header, {request}, factory, &run.statistics).at(0));
+                failed[b].emplace_back();
+            } catch (const std::exception &error) {
+                solved[b].emplace_back(request.points.size());
+                failed[b].push_back(error.what());
+            }
+            run.solver.transients += static_cast<long>(request.points.size());
+        }
+    run.solver.seconds = seconds_since(start);
+    run.solver.load_after = load_average();
+
+    for (size_t b = 0; b < batches.size(); ++b)
+        for (size_t r = 0; r < batches[b].requests.size(); ++r) {
+            const EdgeRequest &request = batches[b].requests[r];
+            std::string device;
+            double shift = 0;
+            for (auto &[name, volts] : gate_shifts(request.subckt, cell.name))
+                if (volts != 0) {
+                    device = name;
+                    shift = volts;
+                }
+            for (size_t p = 0; p < request.points.size(); ++p) {
+                SpeedPoint point;
+                point.edge = edge_name(cell.name, *request.arc, *request.edge);
+                point.device = device;
+                point.shift = shift;
+                point.state = request.state;
+                point.slew = request.points[p].slew;
+                point.load = request.points[p].load;
+                point.spice_delay = batches[b].results.at(r).at(p).delay;
+                point.spice_transition = batches[b].results.at(r).at(p).transition;
+                point.solver_delay = solved[b][r].at(p).delay;
+                point.solver_transition = solved[b][r].at(p).transition;
+                point.failure = failed[b][r];
+                run.points.push_back(point);
+            }
+        }
+    return run;
+}
+
+std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
+{
+    std::ostringstream out;
+    out << speed_heading << "\n\n";
+    out << "This section is written by `haste bench-solver` alone, and `haste check-solver` carries it over unchanged. "
+           "It times the list of transients that `haste sensitivity` runs for "
+        << run.cell << " at " << run.corner
+        << ": every device at plus and minus 20 mV at the centre of the 3 by 3 sub-grid of every arc edge, then every "
+           "device kept by the screening at the other eight points, each in the side state of the base tables. The "
+           "list runs once in ngspice decks and once in the solver, one after the other on one core with one worker "
+           "each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables "
+           "are swept before the clock starts. The goal is a ratio of "
+        << format("%.0f", speed_goal) << ".\n\n";
+
+    auto per_transient = [](const SpeedHalf &half) {
+        return format("%.1f", half.seconds) + " s, " + format("%.1f", 1e3 * half.seconds / std::max(1L, half.transients))
+             + " ms a transient";
+    };
+    double count = static_cast<double>(std::max(1L, run.solver.transients));
+    out << "| item | value |\n| --- | --- |\n";
+    out << "| command | `" << about.command << "` |\n";
+    out << "| commit | " << about.commit << " |\n";
+    out << "| machine | " << (about.machine.empty() ? "unknown" : about.machine)
+        << (run.cpu >= 0 ? ", timed halves on core " + std::to_string(run.cpu) : std::string(", timed halves not pinned"))
+        << " |\n";
+    out << "| load average (1 min) | ngspice half " << load_text(run.spice) << ", solver half " << load_text(run.solver)
+        << " |\n";
+    out << "| device tables | " << run.tables_swept << " of " << run.table_geometries << " geometries swept in "
+        << format("%.1f", run.table_seconds) << " s with " << run.table_jobs << " workers, before the clock |\n";
+    out << "| transients | " << run.spice.transients << " in ngspice, " << run.solver.transients << " in the solver |\n";
+    out << "| ngspice | " << per_transient(run.spice) << " |\n";
+    out << "| solver | " << per_transient(run.solver) << ", " << format("%.0f", run.statistics.time_points / count)
+        << " time points and " << format("%.0f", run.statistics.evaluations / count) << " device evaluations each |\n";
+    out << "| ratio | " << format("%.1f", run.ratio()) << " (goal " << format("%.0f", speed_goal) << ") |\n";
+    for (bool delay : {true, false}) {
+        const SpeedPoint *point = run.worst(delay);
+        out << "| worst " << (delay ? "delay" : "transition") << " difference | ";
+        if (point)
+            out << format("%.2f", 1e3 * point->error(delay)) << " ps ("
+                << format("%.2f", 100 * point->error(delay) / point->reference(delay)) << "% of "
+                << format("%.2f", 1e3 * point->reference(delay)) << " ps, " << format("%.2f", point->used(delay))
+                << " of the gate's bound), " << point->edge << " at " << format("%g", point->slew) << " ns and "
+                << format("%g", point->load) << " pF, " << point->device << " at " << format("%+.0f", 1e3 * point->shift)
+                << " mV";
+        else
+            out << "none";
+        out << " |\n";
+    }
+    out << "| outside the gate's bound | " << run.outside_bound() << " of " << run.points.size()
+        << " transients (not a gate) |\n";
+    out << "| solver failures | " << run.failures() << " |\n";
+    return out.str();
+}
+
+std::string machine_text()
+{
+    std::ifstream in("/proc/cpuinfo");
+    std::string line, model;
+    int cores = 0;
+    while (std::getline(in, line)) {
+        if (line.rfind("processor", 0) == 0)
+            ++cores;
+        size_t colon = line.find(':');
+        if (model.empty() && line.rfind("model name", 0) == 0 && colon != std::string::npos)
+            model = line.substr(colon + 2);
+    }
+    if (!cores)
+        return model;
+    return std::to_string(cores) + " cores" + (model.empty() ? "" : ", " + model);
+}
+
+}

@@ -1,0 +1,83 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "characterise/tables.h"
+#include "core/cell_spec.h"
+#include "kit/kit.h"
+#include "solver/transient.h"
+
+namespace haste::solver {
+
+// one transient of the sweep as ngspice and the solver measured it, ns
+struct SpeedPoint {
+    std::string edge;                 // as edge_name gives it
+    std::string device;               // the device whose VBTI_ source is set
+    double shift = 0;                 // V
+    int state = 0;
+    double slew = 0;                  // ns
+    double load = 0;                  // pF
+    double spice_delay = 0;
+    double spice_transition = 0;
+    double solver_delay = 0;
+    double solver_transition = 0;
+    std::string failure;              // why the solver gave no value
+
+    double error(bool delay) const { return delay ? solver_delay - spice_delay : solver_transition - spice_transition; }
+    double reference(bool delay) const { return delay ? spice_delay : spice_transition; }
+    // share of the gate's bound, 5% or 2 ps
+    double used(bool delay) const;
+};
+
+struct SpeedHalf {
+    long transients = 0;
+    double seconds = 0;               // wall time
+    double load_before = -1;          // one-minute load average of the machine, -1 where unknown
+    double load_after = -1;
+};
+
+struct SpeedRun {
+    std::string cell;
+    std::string corner;               // the base corner, where the sweep runs
+    int cpu = -1;                     // the core of the timed halves, -1 when not pinned
+    int table_jobs = 0;
+    long table_geometries = 0;
+    long tables_swept = 0;
+    double table_seconds = 0;
+    SpeedHalf spice;
+    SpeedHalf solver;
+    Statistics statistics;            // of the solver half
+    std::vector<SpeedPoint> points;
+
+    double ratio() const { return spice.seconds / solver.seconds; }
+    long failures() const;
+    // the point of the largest share of the bound, for delay or transition; null when every point failed
+    const SpeedPoint *worst(bool delay) const;
+    long outside_bound() const;
+};
+
+// the delay sensitivity sweep that haste sensitivity runs for a cell at its base corner, timed in ngspice and then in
+// the solver with one worker each; the device tables and every ngspice deck go to config.build, so a fresh folder
+// there makes every deck run, and the tables are swept with table_jobs workers before the clock starts; cpu >= 0
+// pins both timed halves to that core
+SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                   const CellTables &base_tables, const LibertyHeader &header, int table_jobs, int cpu);
+
+struct SpeedAbout {
+    std::string command;
+    std::string commit;
+    std::string machine;
+};
+
+constexpr const char *speed_heading = "## Speed against ngspice";
+// the goal for the ratio of ngspice's wall time to the solver's
+constexpr double speed_goal = 20;
+
+// the report section, from its heading to its last line
+std::string speed_section(const SpeedRun &run, const SpeedAbout &about);
+
+// "8 cores, AMD EPYC" from /proc/cpuinfo, or empty
+std::string machine_text();
+
+}
