@@ -286,8 +286,8 @@ DeviceTable::DeviceTable(std::string name, bool pmos, TableGrid grid, std::vecto
         std::copy_n(values_.begin() + p * quantity_count, quantity_count, padded.begin() + p * stride);
     values_ = std::move(padded);
 
-    // node slopes along vgs, worked with the very arithmetic of pieces so that a lookup matches it bit for bit;
-    // this doubles the table's memory (about 88 MB a geometry) and takes 16 of the 21 cubics of a lookup off its divisions
+    // node slopes along vgs, worked with the very arithmetic of pieces so that a lookup matches it bit for bit; this
+    // doubles the memory of a table (to about 100 MB a geometry) and takes the divisions out of 16 of a lookup's 21 cubics
     int count = grid_.gate.count;
     for (long line = 0; line < grid_.points() / count; ++line) {
         double *first = &values_[static_cast<size_t>(line * count) * stride];
@@ -308,6 +308,14 @@ DeviceTable::DeviceTable(std::string name, bool pmos, TableGrid grid, std::vecto
                 }
                 first[static_cast<size_t>(node) * stride + lanes + q] = slope;
             }
+    }
+
+    // ids and its vgs slope once more, side by side, for the current lookups
+    currents_.resize(static_cast<size_t>(grid_.points()) * 2);
+    int ids = static_cast<int>(Quantity::ids);
+    for (size_t p = 0; p < static_cast<size_t>(grid_.points()); ++p) {
+        currents_[2 * p] = values_[p * stride + ids];
+        currents_[2 * p + 1] = values_[p * stride + lanes + ids];
     }
 }
 
@@ -335,31 +343,28 @@ TablePoint DeviceTable::charge(double vgs, double vds, double vbs) const
 TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool capacitances, bool ids) const
 {
     double sign = pmos_ ? -1 : 1;
-    const Axis *axes[3] = {&grid_.gate, &grid_.drain, &grid_.bulk};
-    double biases[3] = {vgs, vds, vbs};
-    std::array<Stencil, 3> at;
-    for (int a = 0; a < 3; ++a) {
-        const Axis &axis = *axes[a];
-        double voltage = sign * biases[a];
+    auto inside = [&](int index, const Axis &axis, double bias) {
+        double voltage = sign * bias;
         if (!(voltage >= axis.first - edge_tolerance && voltage <= axis.last() + edge_tolerance)) {
             double low = std::min(sign * axis.first, sign * axis.last());
             double high = std::max(sign * axis.first, sign * axis.last());
-            throw BiasError(std::string(axis_names[a]) + " = " + volts(biases[a]) + " V is outside the table of "
-                                + name_ + ", " + volts(low) + " to " + volts(high) + " V",
-                            a, biases[a], low, high);
+            throw BiasError(std::string(axis_names[index]) + " = " + volts(bias) + " V is outside the table of " + name_
+                                + ", " + volts(low) + " to " + volts(high) + " V",
+                            index, bias, low, high);
         }
-        at[a] = stencil(axis, voltage);
-    }
-    const Stencil &gate = at[0], &drain = at[1], &bulk = at[2];
+        return voltage;
+    };
+    // stencils are built in place, because copying them stalled every lookup on store forwarding
+    const Stencil gate = stencil(grid_.gate, inside(0, grid_.gate, vgs));
+    const Stencil drain = stencil(grid_.drain, inside(1, grid_.drain, vds));
+    const Stencil bulk = stencil(grid_.bulk, inside(2, grid_.bulk, vbs));
 
-    // the two vgs nodes of the interval on each of the 16 lines
-    const double *nodes[4][4][2];
+    // the first vgs node of the interval on each of the 16 lines
+    size_t first[4][4];
     for (int kb = 0; kb < 4; ++kb)
-        for (int kd = 0; kd < 4; ++kd) {
-            size_t row = static_cast<size_t>(bulk.nodes[kb] * grid_.drain.count + drain.nodes[kd]) * grid_.gate.count;
-            for (int kg = 0; kg < 2; ++kg)
-                nodes[kb][kd][kg] = &values_[(row + static_cast<size_t>(gate.nodes[kg + 1])) * stride];
-        }
+        for (int kd = 0; kd < 4; ++kd)
+            first[kb][kd] = static_cast<size_t>(bulk.nodes[kb] * grid_.drain.count + drain.nodes[kd]) * grid_.gate.count
+                          + static_cast<size_t>(gate.nodes[1]);
     TablePoint point;
 
     // every quantity, gate lines first, then drain, then bulk
@@ -367,7 +372,8 @@ TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool cap
         double lines[4][4][lanes], planes[4][lanes], result[lanes];
         for (int kb = 0; kb < 4; ++kb)
             for (int kd = 0; kd < 4; ++kd)
-                along_gate(nodes[kb][kd][0], nodes[kb][kd][1], gate, lines[kb][kd]);
+                along_gate(&values_[first[kb][kd] * stride], &values_[(first[kb][kd] + 1) * stride], gate,
+                           lines[kb][kd]);
         for (int kb = 0; kb < 4; ++kb)
             pieces(lines[kb][0], lines[kb][1], lines[kb][2], lines[kb][3], drain, planes[kb]);
         pieces(planes[0], planes[1], planes[2], planes[3], bulk, result);
@@ -382,9 +388,8 @@ TablePoint DeviceTable::interpolate(double vgs, double vds, double vbs, bool cap
     for (int kb = 0; kb < 4; ++kb) {
         std::array<double, 4> line_values{}, line_gate{};
         for (int kd = 0; kd < 4; ++kd) {
-            const double *low = nodes[kb][kd][0], *high = nodes[kb][kd][1];
-            int ids = static_cast<int>(Quantity::ids);
-            double f1 = low[ids], d1 = low[lanes + ids], f2 = high[ids], d2 = high[lanes + ids];
+            const double *at = &currents_[first[kb][kd] * 2];
+            double f1 = at[0], d1 = at[1], f2 = at[2], d2 = at[3];
             line_values[kd] = gate.h00 * f1 + gate.h10 * d1 + gate.h01 * f2 + gate.h11 * d2;
             line_gate[kd] = gate.g00 * f1 + gate.g10 * d1 + gate.g01 * f2 + gate.g11 * d2;
         }

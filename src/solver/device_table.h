@@ -106,6 +106,7 @@ private:
     bool pmos_;
     TableGrid grid_;
     std::vector<double> values_;
+    std::vector<double> currents_;
 };
 
 // a binary ngspice raw file of the device table deck; a garbled or short file throws naming it
