@@ -104,16 +104,15 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
     run.cpu = cpu;
     run.table_jobs = table_jobs;
 
-    // device tables, before the clock
+    // device tables, swept before the clock and read again only for the solver half, so that the ngspice half forks
+    // from a process without them in memory
     Config sweeping = config;
     sweeping.jobs = table_jobs;
     Runner table_runner(sweeping);
     auto start = std::chrono::steady_clock::now();
-    TableSet tables = cell_tables(table_runner, base, cell);
+    run.table_geometries = static_cast<long>(cell_tables(table_runner, base, cell).size());
     run.table_seconds = seconds_since(start);
-    run.table_geometries = static_cast<long>(tables.size());
     run.tables_swept = table_runner.transients_run();
-    DeviceFactory factory = tabulated_factory(tables);
 
     if (cpu >= 0)
         pin(cpu);
@@ -139,6 +138,7 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
                          + config.build.string() + "; the benchmark needs a fresh build folder");
 
     // solver half, the same requests in the same order
+    DeviceFactory factory = tabulated_factory(cell_tables(table_runner, base, cell));
     std::vector<std::vector<std::vector<PointResult>>> solved(batches.size());
     std::vector<std::vector<std::string>> failed(batches.size());
     run.solver.load_before = load_average();
