@@ -146,8 +146,9 @@ TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
         bool rise = edge.output == "rise";
         EXPECT_EQ(edge.devices.count("XP0"), rise ? 1u : 0u) << edge.output;
         EXPECT_EQ(edge.devices.count("XN0"), 0u) << edge.output;
-        if (rise)
+        if (rise) {
             EXPECT_NEAR(edge.devices.at("XP0").at("delay").at(2, 0), 2.0, 1e-9);
+        }
     }
     EXPECT_EQ(measured.base, "typ_1p20V_125C");
 }
