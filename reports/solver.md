@@ -4,18 +4,20 @@ The solver's delay and transition are compared with ngspice at the nine points o
 
 A point passes when the solver is within 5% of ngspice or 2 ps, whichever is larger. An arc edge with a point outside the bound is not served by the solver and is listed in config/haste.toml and signoff/pending with its error. A miss on a served arc edge fails the check.
 
+This file is written by `haste check-solver`, whose command is in the table below, except for the speed section, which `haste bench-solver` writes and the check carries over.
+
 | item | value |
 | --- | --- |
 | command | `haste -j 2 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
-| commit | 59238e4 |
+| commit | 3fefa4d |
 | points | 144 (288 values) |
-| solver transients | 144 in 4.5 s, 31 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 40.8 ms, 179 time points, 23109 device evaluations (mean of 108) |
-| solver transient of sg13g2_inv_1 | 2.2 ms, 101 time points, 1042 device evaluations (mean of 36) |
+| solver transients | 144 in 3.0 s, 21 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 26.9 ms, 179 time points, 23109 device evaluations (mean of 108) |
+| solver transient of sg13g2_inv_1 | 1.6 ms, 101 time points, 1042 device evaluations (mean of 36) |
 | ngspice transients | 72 run, 0 cached |
-| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 42.1 s |
-| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 14.1 s |
-| wall time | 76 s with 2 workers |
+| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 50.9 s |
+| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 17.2 s |
+| wall time | 88 s with 2 workers |
 | result | pass |
 
 ## Worst per arc class
