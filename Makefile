@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints check-solver bench-solver reports unit check signoff clean
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -45,8 +45,8 @@ AGED ?= $(shell $(HASTE) list aged-corners)
 CONSTRAINED ?= $(shell $(HASTE) list constrained-cells)
 endif
 BASE := typ_1p20V_125C
-# the independent constraint check's deck makes no table
-DECKS := $(filter-out decks/constraint_check.sp,$(wildcard decks/*.sp))
+# the independent constraint check's deck and the solver's device tables make no characterised table
+DECKS := $(filter-out decks/constraint_check.sp decks/device_table.sp,$(wildcard decks/*.sp))
 SAMPLE_CELLS := $(filter-out $(CELLS),sg13g2_inv_1 sg13g2_dlhrq_1)
 
 build/kit.json: config/haste.toml signoff/haste.limits.toml | $(HASTE)
@@ -137,6 +137,16 @@ check-constraints:
 	  $(HASTE_RUN) check-constraints --corner $$corner --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS); \
 	done
 
+# the transient solver against the base tables and direct runs of the aged netlists, on the 3 by 3 sub-grid; a gate
+check-solver:
+	$(HASTE_RUN) check-solver --out build/reports/solver.md
+
+# the solver's speed against ngspice on sg13g2_dlhrq_1's sensitivity sweep, into the speed section of the solver
+# report; about 12 minutes, so make check leaves it out; BENCH_CPU pins both timed halves to one core
+bench-solver:
+	$(HASTE_RUN) bench-solver sg13g2_dlhrq_1 --corner $(firstword $(AGED)) $(if $(BENCH_CPU),--cpu $(BENCH_CPU)) \
+	  --out reports/solver.md
+
 # short reports that need no new transients
 reports:
 	$(HASTE) bti --out reports/bti_stepping.md
@@ -152,7 +162,7 @@ check: deps tool
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
-	$(MAKE) --no-print-directory compare check-constraints
+	$(MAKE) --no-print-directory compare check-constraints check-solver
 	signoff run signoff/haste.toml
 
 clean:
