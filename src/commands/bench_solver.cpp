@@ -84,7 +84,9 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
                   << " workers, before the clock\n";
         std::cout << "haste bench-solver: ngspice " << run.spice.transients << " transients in "
                   << seconds_text(run.spice.seconds) << ", solver " << run.solver.transients << " in "
-                  << seconds_text(run.solver.seconds) << ", ratio " << run.ratio() << "\n";
+                  << seconds_text(run.solver.seconds) << ", ratio " << run.ratio() << " (processor time "
+                  << seconds_text(run.spice.processor_seconds) << " and " << seconds_text(run.solver.processor_seconds)
+                  << ", ratio " << run.processor_ratio() << ")\n";
         for (bool delay : {true, false})
             if (const solver::SpeedPoint *worst = run.worst(delay))
                 std::cout << "haste bench-solver: worst " << (delay ? "delay" : "transition") << " difference "

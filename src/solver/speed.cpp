@@ -8,6 +8,7 @@
 #include "solver/gate.h"
 
 #include <sched.h>
+#include <sys/resource.h>
 
 #include <chrono>
 #include <cmath>
@@ -32,6 +33,20 @@ double load_average()
     if (!(in >> minute))
         return -1;
     return minute;
+}
+
+// user and system seconds of this process and of its children that have been waited for
+double processor_time()
+{
+    double total = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        if (getrusage(who, &usage) != 0)
+            return -1;
+        total += usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec
+               + 1e-6 * usage.ru_stime.tv_usec;
+    }
+    return total;
 }
 
 void pin(int cpu)
@@ -128,9 +143,11 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
         return results;
     };
     run.spice.load_before = load_average();
+    double processor = processor_time();
     start = std::chrono::steady_clock::now();
     measure_sensitivity(recording, spec, cell, base_tables, header);
     run.spice.seconds = seconds_since(start);
+    run.spice.processor_seconds = processor_time() - processor;
     run.spice.load_after = load_average();
     run.spice.transients = runner.transients_run();
     if (runner.transients_cached() > 0)
@@ -142,6 +159,7 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
     std::vector<std::vector<std::vector<PointResult>>> solved(batches.size());
     std::vector<std::vector<std::string>> failed(batches.size());
     run.solver.load_before = load_average();
+    processor = processor_time();
     start = std::chrono::steady_clock::now();
     for (size_t b = 0; b < batches.size(); ++b)
         for (auto &request : batches[b].requests) {
@@ -156,8 +174,10 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
             run.solver.transients += static_cast<long>(request.points.size());
         }
     run.solver.seconds = seconds_since(start);
+    run.solver.processor_seconds = processor_time() - processor;
     run.solver.load_after = load_average();
 
+    // both halves point by point
     for (size_t b = 0; b < batches.size(); ++b)
         for (size_t r = 0; r < batches[b].requests.size(); ++r) {
             const EdgeRequest &request = batches[b].requests[r];
@@ -198,12 +218,17 @@ std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
            "device kept by the screening at the other eight points, each in the side state of the base tables. The "
            "list runs once in ngspice decks and once in the solver, one after the other on one core with one worker "
            "each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables "
-           "are swept before the clock starts. The goal is a ratio of "
-        << format("%.0f", speed_goal) << ".\n\n";
+           "are swept before the clock starts. The goal is a ratio of wall times of "
+        << format("%.0f", speed_goal)
+        << ". Other work on the machine slows either half by its time slices, which the processor times leave out, "
+           "so both are given with the load average over each half.\n\n";
 
     auto per_transient = [](const SpeedHalf &half) {
-        return format("%.1f", half.seconds) + " s, " + format("%.1f", 1e3 * half.seconds / std::max(1L, half.transients))
-             + " ms a transient";
+        std::string text = format("%.1f", half.seconds) + " s, "
+                         + format("%.1f", 1e3 * half.seconds / std::max(1L, half.transients)) + " ms a transient";
+        if (half.processor_seconds >= 0)
+            text += ", " + format("%.1f", half.processor_seconds) + " s of processor time";
+        return text;
     };
     double count = static_cast<double>(std::max(1L, run.solver.transients));
     out << "| item | value |\n| --- | --- |\n";
@@ -220,7 +245,9 @@ std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
     out << "| ngspice | " << per_transient(run.spice) << " |\n";
     out << "| solver | " << per_transient(run.solver) << ", " << format("%.0f", run.statistics.time_points / count)
         << " time points and " << format("%.0f", run.statistics.evaluations / count) << " device evaluations each |\n";
-    out << "| ratio | " << format("%.1f", run.ratio()) << " (goal " << format("%.0f", speed_goal) << ") |\n";
+    out << "| ratio of wall times | " << format("%.1f", run.ratio()) << " (goal " << format("%.0f", speed_goal) << ") |\n";
+    if (run.spice.processor_seconds > 0 && run.solver.processor_seconds > 0)
+        out << "| ratio of processor times | " << format("%.1f", run.processor_ratio()) << " |\n";
     for (bool delay : {true, false}) {
         const SpeedPoint *point = run.worst(delay);
         out << "| worst " << (delay ? "delay" : "transition") << " difference | ";

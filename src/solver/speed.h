@@ -35,6 +35,7 @@ struct SpeedHalf {
     double seconds = 0;               // wall time
     double load_before = -1;          // one-minute load average of the machine, -1 where unknown
     double load_after = -1;
+    double processor_seconds = -1;    // user and system time of haste and its ngspice children, -1 where unknown
 };
 
 struct SpeedRun {
@@ -51,6 +52,8 @@ struct SpeedRun {
     std::vector<SpeedPoint> points;
 
     double ratio() const { return spice.seconds / solver.seconds; }
+    // the same in processor time, which time slices taken by other work on the core leave out
+    double processor_ratio() const { return spice.processor_seconds / solver.processor_seconds; }
     long failures() const;
     // the point of the largest share of the bound, for delay or transition; null when every point failed
     const SpeedPoint *worst(bool delay) const;

@@ -36,8 +36,8 @@ SpeedRun speed_run_by_hand()
     run.table_geometries = 8;
     run.tables_swept = 8;
     run.table_seconds = 61.2;
-    run.spice = {3, 1.2, 2.0, 2.5};
-    run.solver = {3, 0.05, 2.5, 2.5};
+    run.spice = {3, 1.2, 2.0, 2.5, 1.1};
+    run.solver = {3, 0.05, 2.5, 2.5, 0.05};
     run.points = {point(0.200, 0.2040, 0.020, 0.0203), point(0.100, 0.0985, 0.020, 0.0215),
                   point(0.300, 0.3000, 0.030, 0.0300)};
     run.points[2].failure = "XP3: vbs = 0.45 V is outside its table";
@@ -51,6 +51,7 @@ TEST(SolverSpeed, WorstDifferenceAndRatio)
 {
     SpeedRun run = speed_run_by_hand();
     EXPECT_NEAR(run.ratio(), 24.0, 1e-12);
+    EXPECT_NEAR(run.processor_ratio(), 22.0, 1e-12);
     EXPECT_EQ(run.failures(), 1);
 
     const SpeedPoint *delay = run.worst(true);
@@ -73,10 +74,10 @@ TEST(SolverSpeed, SectionNamesItsRunAndGoal)
                      "a7293da", "8 cores, AMD EPYC"};
     std::string section = speed_section(speed_run_by_hand(), about);
     EXPECT_EQ(section.rfind(speed_heading, 0), 0u);
-    for (const char *expected : {"| ratio | 24.0 (goal 20) |", "| commit | a7293da |", "timed halves on core 7",
+    for (const char *expected : {"| ratio of wall times | 24.0 (goal 20) |", "| ratio of processor times | 22.0 |", "| commit | a7293da |", "timed halves on core 7",
                                  "| load average (1 min) | ngspice half 2.00 to 2.50, solver half 2.50 to 2.50 |",
                                  "8 of 8 geometries swept in 61.2 s with 6 workers, before the clock",
-                                 "| ngspice | 1.2 s, 400.0 ms a transient |", "| solver failures | 1 |",
+                                 "| ngspice | 1.2 s, 400.0 ms a transient, 1.1 s of processor time |", "| solver failures | 1 |",
                                  "bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7"})
         EXPECT_NE(section.find(expected), std::string::npos) << expected;
 }
