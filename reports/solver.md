@@ -37,6 +37,27 @@ This file is written by `haste check-solver`, whose command is in the table belo
 | combinational | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 57.57 | 57.30 | -0.27 | -0.47 | 0.09 |
 | combinational | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
 
+## Speed against ngspice
+
+This section is written by `haste bench-solver` alone, and `haste check-solver` carries it over unchanged. It times the list of transients that `haste sensitivity` runs for sg13g2_dlhrq_1 at typ_1p20V_125C: every device at plus and minus 20 mV at the centre of the 3 by 3 sub-grid of every arc edge, then every device kept by the screening at the other eight points, each in the side state of the base tables. The list runs once in ngspice decks and once in the solver, one after the other on one core with one worker each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables are swept before the clock starts. The goal is a ratio of wall times of 20. Other work on the machine slows either half by its time slices, which the processor times leave out, so both are given with the load average over each half.
+
+| item | value |
+| --- | --- |
+| command | `haste -j 6 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md` |
+| commit | 5cd5516 |
+| machine | 8 cores, AMD EPYC, timed halves on core 7 |
+| load average (1 min) | ngspice half 1.71 to 4.63, solver half 4.63 to 4.23 |
+| device tables | 8 of 8 geometries swept in 28.4 s with 6 workers, before the clock |
+| transients | 1584 in ngspice, 1584 in the solver |
+| ngspice | 833.4 s, 526.1 ms a transient, 831.9 s of processor time |
+| solver | 42.8 s, 27.0 ms a transient, 42.8 s of processor time, 181 time points and 23464 device evaluations each |
+| ratio of wall times | 19.5 (goal 20) |
+| ratio of processor times | 19.4 |
+| worst delay difference | -0.72 ps (-0.44% of 163.00 ps, 0.09 of the gate's bound), sg13g2_dlhrq_1 GATE-Q rising_edge fall at 0.0186 ns and 0.001 pF, XP1 at -20 mV |
+| worst transition difference | -0.64 ps (-3.34% of 19.21 ps, 0.32 of the gate's bound), sg13g2_dlhrq_1 D-Q combinational fall at 2.5074 ns and 0.001 pF, XP7 at +20 mV |
+| outside the gate's bound | 0 of 1584 transients (not a gate) |
+| solver failures | 0 |
+
 ## Worst per arc edge
 
 | served | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | error (ps) | error (%) | of bound |
