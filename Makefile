@@ -142,7 +142,7 @@ check-solver:
 	$(HASTE_RUN) check-solver --out build/reports/solver.md
 
 # the solver's speed against ngspice on sg13g2_dlhrq_1's sensitivity sweep, into the speed section of the solver
-# report; about 12 minutes, so make check leaves it out; BENCH_CPU pins both timed halves to one core
+# report; about 15 minutes, so make check leaves it out; BENCH_CPU pins both timed halves to one core
 bench-solver:
 	$(HASTE_RUN) bench-solver sg13g2_dlhrq_1 --corner $(firstword $(AGED)) $(if $(BENCH_CPU),--cpu $(BENCH_CPU)) \
 	  --out reports/solver.md

@@ -61,9 +61,8 @@ struct SpeedRun {
 };
 
 // the delay sensitivity sweep that haste sensitivity runs for a cell at its base corner, timed in ngspice and then in
-// the solver with one worker each; the device tables and every ngspice deck go to config.build, so a fresh folder
-// there makes every deck run, and the tables are swept with table_jobs workers before the clock starts; cpu >= 0
-// pins both timed halves to that core
+// the solver with one worker each. Tables and decks go to config.build, which must be fresh for every deck to run.
+// The tables are swept with table_jobs workers before the clock starts, and a cpu of 0 or more pins both halves.
 SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                    const CellTables &base_tables, const LibertyHeader &header, int table_jobs, int cpu);
 
