@@ -44,7 +44,8 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
 | `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
-| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver against the base tables and direct runs of the aged netlist on the 3 by 3 sub-grid, `reports/solver.md`; exits non-zero on a miss of an arc edge that the solver serves |
+| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver against the base tables and direct runs of the aged netlist on the 3 by 3 sub-grid, `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge that the solver serves |
+| `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
