@@ -129,3 +129,186 @@ The second rule for a flip-flop's hold does not apply to a transparent latch, wh
 Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own points every constraint was within 2 ps. Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 
 A latch's push-out limit lies close to the point where it stops capturing at all, so a shift of 20 mV or a step of 2 ps often takes a trial across that cliff. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, for example, 20 mV on XN4 stops the capture at the bisected offset. The implicit form refuses a point when any of its trials crosses a cliff: a capture or pulse whose output no longer settles within 10% of the new rail, or a hold or removal whose output passes half the supply. It also refuses a point where a device's slope times 20 mV moves the offset by more than the 2 ps over which dg/dT was measured, because the margin is then linearised far outside the range it was sampled in. At 2.5074 ns slews the input stage's devices reach about 2 ns/V. In runs at commit ea596b6, before this rule, the implicit slopes there were 15 to 30% larger than the differenced ones (XP0 at the setup of D rising, both slews 2.5074 ns: -2107 against -1753 ps/V), and ``haste compare --slews 0.0186,2.5074`` in the state stored_0p3_clock_0p4_data_0p2 missed by 12.3 ps at that point and by 19.7 ps at the recovery point (0.0186, 2.5074 ns), both of them implicit points. At such a point every device takes the differenced form instead, two direct bisections at plus and minus 20 mV on its source, each started from 5 ps either side of the base value and halved to 0.01 ps. A start bracket that does not hold one pass and one fail gives way to the full bracket, which must. The slope's resolution is 0.01 ps over 40 mV, 0.25 ps/V. The file names the form of each point and the reason for each refusal. The files are committed as ``sensitivity/C/CELL.constraints.json`` and are rebuilt by ``make``, never by ``make check``.
+
+Transient solver
+----------------
+
+``src/solver`` is a transient simulator for one cell on the testbench of one deck point. It reads the netlist that the decks simulate, with its ``VBTI_`` sources, and takes its transistors from tables swept in ngspice. Its purpose is to make the sensitivity sweeps and constraint bisections cheap. No value from it is written to a library yet, and ``haste check-solver`` compares it with ngspice on every sampled point.
+
+Device tables
+~~~~~~~~~~~~~
+
+Each distinct device geometry of a cell (model, w, l, ng and the junction areas and perimeters that the kit netlist gives) is swept once by ``decks/device_table.sp``, in a single ngspice ``dc`` sweep of the kit's ``sg13_lv_nmos`` or ``sg13_lv_pmos`` subcircuit at the corner's temperature. The deck is cached by its hash like every other deck and keeps its raw file under ``build/device_tables/CORNER``. An aged corner takes the tables of its base corner, because its shifts enter as gate offsets (below). A geometry whose source and drain junctions differ is also swept mirrored, for the times when the circuit drives it backwards.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis of an NMOS table
+     - Range (V)
+     - Step (mV)
+     - Points
+   * - vgs
+     - -1.7 to 1.7
+     - 25
+     - 137
+   * - vds
+     - 0 to 1.7
+     - 25
+     - 69
+   * - vbs
+     - -1.7 to 0.4
+     - 75
+     - 29
+
+A PMOS table has the same grid with every voltage negated. A device is turned round when the circuit reverses its vds, so that its table always sees vds of its own sign. Each geometry thus has 274,017 points, and the grid reaches 0.5 V past each rail and 0.4 V of forward body bias, because internal nodes leave the rails during edges. In the design review's runs net89 of sg13g2_dlhrq_1 dipped to -0.17 V during a D fall with GATE high, and ``reports/solver.md`` gives the largest excursion that the gate's own runs reach.
+
+Every point holds the quantities that the kit's PSP model reports at that bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Use
+   * - ``ids``
+     - drain current, and through the interpolant its three derivatives for the Jacobian
+   * - ``cgg`` to ``cbb`` (16 terms)
+     - intrinsic capacitance matrix
+   * - ``cgsol``, ``cgdol``
+     - gate overlap and fringe capacitance to source and drain
+   * - ``cjs``, ``cjd``
+     - junction capacitance of source and drain to bulk
+
+The overlap terms are not part of ``cgg`` and make up most of the gate capacitance of a device that is off (the PMOS of sg13g2_inv_1 off has ``cgg`` 0.14 fF and ``cgsol`` plus ``cgdol`` 1.06 fF in the design review's runs). The overlap and junction terms are applied as two-terminal capacitances, which swap with source and drain when a device is turned round.
+
+Values between points come from a monotone piecewise cubic in each axis, along vgs, then vds, then vbs. Node slopes are the harmonic mean of the two neighbouring secants (Fritsch and Butland), zero at an extremum, with a limited three-point slope at each end of an axis. The interpolant has a continuous first derivative, so Newton's method sees no step in a conductance, and it never overshoots between points. The node slopes along vgs are worked out once when a table is read and stored beside its values, which takes the divisions out of 16 of the 21 cubics of a lookup and does not change its result. A table then takes about 100 MB of memory.
+
+A bias outside the table stops the run with an error that names the device, the bias (vgs, vds or vbs, or vgd, vsd or vbd for a device turned round), its value with any gate shift included, and the table's range. A table is never clamped, because a clamped value would hide a wrong bias.
+
+Circuit and integration
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit is the cell's subcircuit on the stimulus of the deck point that it stands for. It has the same input ramps, side-state levels, ``.nodeset`` and load capacitor as ``decks/transient.sp``, and the grid's first load on every output that is not measured. A ``VBTI_`` source of value dv is not a node of its own. It becomes an offset of its device's gate voltage, vg - dv for an NMOS and vg + dv for a PMOS, in the current and the capacitance lookups alike.
+
+Node voltages are solved by modified nodal analysis with a dense LU factorisation (Eigen), and every time point is solved by Newton's method. Charge is integrated by the trapezoidal rule, with each device's capacitance matrix taken at the midpoint of the step, so that the charge of a linear capacitor is exact. Every corner of every source and the stop time are breakpoints. The step after a breakpoint is a backward-Euler step, judged by two half steps, to damp the ringing of the trapezoidal rule. A trapezoidal step is judged by h^3 v'''/12, with v''' from the third divided difference of the last four points. A step whose error is above the tolerance is refused and cut to 0.9 r^(-1/3) of itself (at least a quarter), where r is the error over the tolerance, and an accepted step may grow by up to that factor, at most twice. A step that passes a measured threshold of the output is taken again so that a time point lands within 1 mV of that level, so a crossing loses nothing to linear interpolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+   * - Newton update at every node, for convergence
+     - below 10 uV
+   * - current residual at every node, for convergence at the same iterate
+     - below 1 nA
+   * - node update in one iteration (a larger one is clamped and counted)
+     - 0.2 V
+   * - Newton iterations before a failure, after which the step is cut to one eighth
+     - 20
+   * - truncation error in one step at any node
+     - 0.1 mV
+   * - longest step
+     - the stop time / 50
+   * - longest step after a breakpoint, kept for the next two steps
+     - 1 ps
+   * - shortest step before the run fails, naming the node and the time
+     - 1e-18 s
+   * - conductance from every solved node to ground
+     - 1 pS
+
+The iterate whose residual was checked is the one kept, so that its capacitive currents stand. The operating point at time zero is found by Newton's method from zero volts, with every source and every nodeset value raised together from zero to their full values. The raise starts in steps of 10%, doubles after each success up to 50% and falls to a quarter after each failure, and the run fails naming the node when a step falls below 0.01%. The nodeset is then released and Newton's method runs once more over every node. The solver checks the initial state as the deck does (every net that drives a gate and every output within 10% of its rail), and the output must lie within 10% of the rail it leaves when the edge starts and of the rail it reaches at the end.
+
+Delay and transition of a solver run are measured by ``edge_timing`` in ``src/characterise/measure.cpp``, which reads a waveform as the decks' ``meas`` lines read theirs in ngspice. It uses the same thresholds and slew derate, and it counts each crossing from the first sample after the edge time, as ngspice counts crossings after ``td``. The decks themselves still measure in ngspice, so ``edge_timing`` is the solver's copy of those rules, and ``Measure.DelayAndTransitionOfSampledEdges`` checks it on sampled edges.
+
+The gate
+~~~~~~~~
+
+``haste check-solver`` runs every arc edge of sg13g2_inv_1 and sg13g2_dlhrq_1 at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid), in the side state that the base tables chose at each point, at typ_1p20V_125C and on the aged netlist of aged_10y_125C. At typ_1p20V_125C the reference is the characterised table. The aged tables come from equation (4), so the aged reference is a direct ngspice run of the aged netlist at each point, nine transients per arc edge, cached by deck hash. A delay or transition passes within 5% of ngspice or 2 ps, whichever is larger. ``make check`` runs the gate.
+
+An arc edge that the solver cannot meet is listed under ``[solver] unserved`` in ``config/haste.toml`` and stands in ``signoff/pending`` with its measured error. The check still runs it and prints its error, and nothing that the solver makes is used for it. A miss on any other arc edge makes the check exit non-zero. The list is empty, so every arc edge of both cells is served.
+
+The run of ``haste -j 2 check-solver`` at commit 3fefa4d, from an empty cache on 2 cores, wrote the committed ``reports/solver.md``. Every one of its 144 points (288 values) passed, in 88 s. It swept eight device tables (the two of sg13g2_inv_1 in 17.2 s, and the other six of sg13g2_dlhrq_1 in 50.9 s, two at a time) and ran the 72 aged reference transients in ngspice. A solver transient of sg13g2_dlhrq_1 took 26.9 ms on average, with 179 time points and 23,109 device evaluations. The table gives the worst point of each arc class and quantity over both corners, as a share of its bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Quantity
+     - Worst point
+     - ngspice (ps)
+     - Solver (ps)
+     - Share of the bound
+   * - combinational
+     - delay
+     - sg13g2_inv_1 A to Y fall, 0.3294 ns, 1 fF, typ_1p20V_125C
+     - 57.57
+     - 57.30
+     - 0.09
+   * - combinational
+     - transition
+     - sg13g2_dlhrq_1 D to Q fall, 0.3294 ns, 1 fF, typ_1p20V_125C
+     - 18.41
+     - 17.78
+     - 0.31
+   * - clock to output
+     - delay
+     - sg13g2_dlhrq_1 GATE to Q fall, 0.0186 ns, 1 fF, typ_1p20V_125C
+     - 164.15
+     - 163.45
+     - 0.09
+   * - clock to output
+     - transition
+     - sg13g2_dlhrq_1 GATE to Q fall, 2.5074 ns, 1 fF, typ_1p20V_125C
+     - 18.90
+     - 18.29
+     - 0.31
+   * - clear
+     - delay
+     - sg13g2_dlhrq_1 RESET_B to Q fall, 0.0186 ns, 1 fF, typ_1p20V_125C
+     - 63.22
+     - 63.08
+     - 0.05
+   * - clear
+     - transition
+     - sg13g2_dlhrq_1 RESET_B to Q fall, 0.0186 ns, 1 fF, aged_10y_125C
+     - 18.23
+     - 17.65
+     - 0.29
+
+The largest excursion in that run was qint of sg13g2_dlhrq_1 at 1.451 V, 0.251 V above the supply, in the aged RESET_B to Q fall at 0.0186 ns and 0.3 pF. The table reaches 0.5 V past the rail.
+
+``tests/faults/solver_pmos_offset_sign.patch`` is a planted fault that applies every gate offset with the NMOS sign, so that a PMOS shift makes its device stronger. Its ``[[fault]]`` entry in ``signoff/haste.toml`` runs ``SpiceSolver.AgedInverterRiseDelayMatchesNgspice``, the aged inverter's rise at 2.5074 ns and 1 fF against ngspice on the same netlist, and expects it to fail. ``TabulatedDevice.ShiftsWeakenNmosAndPmosAlike`` fails on the same patch.
+
+Speed
+~~~~~
+
+``haste bench-solver`` (``make bench-solver``) times the list of transients that ``haste sensitivity`` runs for a cell at the aged corner's base, once in ngspice decks and once in the solver. The list comes from the sensitivity sweep itself. The ngspice half runs the sweep and records every batch of requests that it makes, screening every device at the centre of the sub-grid and then measuring each kept device at the other eight points, at plus and minus 20 mV. The solver half runs the same requests in the same order. Each half has one worker, and ``--cpu`` pins both to the same core. The ngspice half runs in a new build folder, removed afterwards, so that no deck comes from the cache, and the command stops if one does. The device tables are swept into that folder before the clock starts and are read again only for the solver half. The command writes its own section of ``reports/solver.md``, which ``haste check-solver`` keeps. That section also gives the solver's largest difference from ngspice over the list, which is not a gate. The goal is a ratio of wall times of at least 20.
+
+The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=6 BENCH_CPU=7`` at commit 5cd5516, which ran ``haste -j 6 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - transients
+     - 1584 in each half
+   * - device tables
+     - 8 geometries swept in 28.4 s with 6 workers, before the clock
+   * - ngspice half
+     - 833.4 s, 526 ms a transient
+   * - solver half
+     - 42.8 s, 27.0 ms a transient (181 time points and 23,464 device evaluations on average)
+   * - ratio of wall times
+     - 19.5, against the goal of 20
+   * - ratio of processor times
+     - 19.4
+   * - load average over each half
+     - 1.71 to 4.63 (ngspice), 4.63 to 4.23 (solver)
+   * - worst delay difference
+     - -0.72 ps of 163.00 ps (0.09 of the gate's bound), GATE to Q fall at 0.0186 ns and 1 fF, XP1 at -20 mV
+   * - worst transition difference
+     - -0.64 ps of 19.21 ps (0.32 of the gate's bound), D to Q fall at 2.5074 ns and 1 fF, XP7 at +20 mV
+
+The ratio is below the goal and stands in ``signoff/pending`` as ``spec:solver:speed_ratio``. The processor times lie within 0.2% of the wall times in the committed run, so no time was lost there to other work on the core. Both halves still vary from run to run on this machine. Two earlier runs of the same command, whose sections were not committed and which measured wall time only, gave a ratio of 22.7 at commit 3c77594 (886.5 s against 39.1 s, with load averages between 1.0 and 2.1) and 16.0 at 30b551a (785.3 s against 49.1 s, with load averages of 6.2 to 6.8 over the solver half).
+
+Most of a solver transient is spent in table lookups. Storing the node slopes along vgs with each table, building the stencils in place and reading ids from a compact copy changed no value of the gate, and a solver transient of sg13g2_dlhrq_1 in the gate's cold runs on 2 cores went from 40.8 ms at commit 59238e4 to 26.9 ms at 3fefa4d.
