@@ -83,3 +83,23 @@ The findings of the design review of the plan, and the cases filed later against
      - low
      - The two set-ups must agree within 1% or 0.5 ps for delays and transitions and within one bracket step for constraints, with the flip-flop's CLK to Q and CLK to Q_N among the points.
      - ``SpiceSetup.LatchArcsAgreeWithSteppedDecks``, ``SpiceSetup.FlipFlopClockToOutputAgreesWithSteppedDecks``, ``SpiceSetup.LatchConstraintsAgreeWithSteppedDecks``. The latch's pulse widths miss by up to 1.7 ps and are a listed miss (``listed_miss.SpiceSetup.LatchPulseWidthsAgreeWithSteppedDecks``, ``spec:setup:stepped_pulse_width``).
+   * - The device tables left out the gate overlap and fringe capacitances ``cgsol`` and ``cgdol``, most of an off device's gate capacitance (PMOS of sg13g2_inv_1 off: ``cgg`` 0.14 fF, the overlap terms 1.06 fF), which in the solver review's runs took the D to Q rise of sg13g2_dlhrq_1 from 183 ps to 68 ps
+     - high
+     - ``cgsol`` and ``cgdol`` are saved by the same sweep as the other quantities and applied as two-terminal capacitances that swap with source and drain.
+     - ``SpiceSolver.InverterInputChargeMatchesLibertyPinCapacitance`` (input charge of sg13g2_inv_1 over a full swing within 5% of the pin capacitance in its Liberty), ``SpiceDeviceTable.InverterDevicesMatchNgspiceOffTheGrid``, ``TabulatedDevice.SwappedSourceAndDrainSwapsCurrentsAndCapacitances``, and ``make check-solver`` on every D to Q point
+   * - The device tables ended 0.1 V past the rails, and every D edge of the latch left them (net89 of sg13g2_dlhrq_1 dips to -0.17 V during a D fall with GATE high, and reversed devices see 0.17 V of forward body bias)
+     - high
+     - vgs and vds run 0.5 V past each rail and vbs to 0.4 V of forward bias. A bias outside a table stops the run, naming the device and the voltage. The largest excursion at the gate's points is reported.
+     - ``SpiceSolver.LatchDataFallRunsToCompletion``, ``DeviceTable.BiasJustPastTheEdgeFailsNamingDeviceAndVoltage``, and the excursion table of ``reports/solver.md`` (at commit 3fefa4d the largest is qint of sg13g2_dlhrq_1 at 1.451 V, 0.251 V above the supply)
+   * - A bound of 10% on each solver sensitivity admits aged errors twice the entry's bound (inverter fall at 2.5074 ns and 1 fF: 8.7 ps against 4.0 ps)
+     - medium
+     - The sensitivity gate sums abs(S_solver - S_ngspice) times each device's largest shift over the build and held-out states at every sub-grid point, within half of the entry's bound.
+     - Issue 10, which builds solver sensitivities and this gate. No solver sensitivity is used until then (``spec:solver``).
+   * - The fast path could not cut the sensitivity rows twentyfold as planned (two solver bisections from the full bracket cost 40 transients per device, and the gate's own ngspice sensitivities stayed in the count)
+     - medium
+     - Solver bisections start from plus and minus 5 ps around the ngspice offset. The ngspice reference sensitivities are committed and measured again only when their deck hash changes. The speed goal is a ratio of 20 on sg13g2_dlhrq_1's sensitivity sweep.
+     - ``make bench-solver`` at commit 5cd5516 (``reports/solver.md``) measured a ratio of 19.5 on sg13g2_dlhrq_1's sensitivity sweep, below the goal of 20, which stands in ``signoff/pending`` (``spec:solver:speed_ratio``). Issue 10 builds the narrow bisections and the committed reference sensitivities.
+   * - The aged half of the gate compared the solver with equation (4) instead of ngspice, so it charged a perfect solver with the model's curvature (inverter rise at 2.5074 ns and 1 fF: 147.1 ps direct, 145.7 ps by equation (4)) and missed the sub-grid's edge midpoints
+     - medium
+     - The aged half runs the aged netlist directly in ngspice at each of the nine sub-grid points of every arc edge, cached by deck hash.
+     - ``make check-solver`` (at commit 3fefa4d, 72 direct aged runs, every point within its bound and the worst at 0.31 of it), ``SpiceSolver.AgedInverterRiseDelayMatchesNgspice``, and the planted fault ``tests/faults/solver_pmos_offset_sign.patch``, which that test catches
