@@ -284,7 +284,7 @@ OperatingState operating_state(const CellNetlist &cell, const std::vector<std::s
     return state;
 }
 
-CellNetlist netlist_of(const std::string &subckt, const std::string &cell)
+CellNetlist netlist_of(const std::string &subckt, const std::string &cell, std::map<std::string, double> *shifts)
 {
     // VBTI_<device> a b: the device's gate is whichever end is not the cell's own net
     std::vector<std::vector<std::string>> sources;
@@ -313,13 +313,24 @@ CellNetlist netlist_of(const std::string &subckt, const std::string &cell)
         for (auto &device : netlist.devices) {
             if (device.name != name)
                 continue;
-            if (device.gate == words[1])
+            // the inner end is the device's own gate, and the channel sees the inner voltage
+            double inner_above_outer = 1;
+            if (device.gate == words[1]) {
                 device.gate = words[2];
-            else if (device.gate == words[2])
+            } else if (device.gate == words[2]) {
                 device.gate = words[1];
-            else
+                inner_above_outer = -1;
+            } else {
                 break;
+            }
             folded = true;
+            if (shifts) {
+                size_t at = words.size() > 4 && lower(words[3]) == "dc" ? 4 : 3;
+                if (words.size() <= at)
+                    throw InputError("subcircuit " + cell + ": " + words[0] + " has no value");
+                inner_above_outer *= spice_value(words[at]);
+                (*shifts)[name] = device.pmos ? inner_above_outer : -inner_above_outer;
+            }
         }
         if (!folded)
             throw InputError("subcircuit " + cell + ": " + words[0] + " is not in series with the gate of " + name);

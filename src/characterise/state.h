@@ -39,8 +39,10 @@ struct OperatingState {
 OperatingState operating_state(const CellNetlist &cell, const std::vector<std::string> &outputs,
                                const Stimulus &steps);
 
-// the cell as its devices see it; the series threshold sources of a shifted netlist are folded away
-CellNetlist netlist_of(const std::string &subckt, const std::string &cell);
+// the cell as its devices see it; the series threshold sources of a shifted netlist are folded away, and each one's
+// dv as its device sees it (positive weakens) goes into shifts when given
+CellNetlist netlist_of(const std::string &subckt, const std::string &cell,
+                       std::map<std::string, double> *shifts = nullptr);
 
 // ngspice's name of a net of instance X1
 std::string probe_of(const CellNetlist &cell, const std::string &net);

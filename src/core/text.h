@@ -10,4 +10,7 @@ std::string lower(std::string text);
 std::vector<std::string> split_words(const std::string &text);
 std::string replace_all(std::string text, const std::string &from, const std::string &to);
 
+// a SPICE number with an optional scale suffix, such as 20p or 1.5meg
+double spice_value(const std::string &text);
+
 }

@@ -21,8 +21,8 @@ double pwl_number(const std::string &word, double ramp)
     const std::string shifted = "+haste_ramp}";
     if (word.size() > shifted.size() + 1 && word.front() == '{'
         && word.compare(word.size() - shifted.size(), shifted.size(), shifted) == 0)
-        return verify::spice_value(word.substr(1, word.size() - shifted.size() - 1)) + ramp;
-    return verify::spice_value(word);
+        return spice_value(word.substr(1, word.size() - shifted.size() - 1)) + ramp;
+    return spice_value(word);
 }
 
 }

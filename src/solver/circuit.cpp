@@ -2,7 +2,6 @@
 #include "characterise/state.h"
 #include "core/error.h"
 #include "core/text.h"
-#include "verify/constraint_check.h"
 
 #include <algorithm>
 #include <cmath>
@@ -79,49 +78,16 @@ void Circuit::set_nodeset(const std::string &name, double volts) { nodeset[node(
 
 std::map<std::string, double> gate_shifts(const std::string &subckt, const std::string &cell)
 {
-    std::vector<std::vector<std::string>> sources;
-    std::ostringstream devices;
-    std::istringstream in(subckt);
-    std::string line;
-    while (std::getline(in, line)) {
-        std::vector<std::string> words = split_words(trim(line));
-        if (!words.empty() && words[0].rfind("VBTI_", 0) == 0)
-            sources.push_back(words);
-        else
-            devices << line << "\n";
-    }
-    std::map<std::string, CellNetlist> found = parse_subckts(devices.str(), "subcircuit of " + cell, {cell});
-    if (!found.count(cell))
-        throw InputError("the subcircuit text holds no .subckt " + cell);
-    const CellNetlist &plain = found.at(cell);
-
     std::map<std::string, double> shifts;
-    for (auto &words : sources) {
-        std::string name = words[0].substr(5);
-        size_t at = words.size() > 4 && lower(words[3]) == "dc" ? 4 : 3;
-        if (words.size() <= at)
-            throw InputError("subcircuit " + cell + ": " + words[0] + " has no value");
-        double value = verify::spice_value(words[at]);
-        const haste::Device &device = plain.device(name);
-
-        // the inner end is the device's own gate; the channel sees the inner voltage
-        double inner_above_outer;
-        if (words[1] == device.gate)
-            inner_above_outer = value;
-        else if (words[2] == device.gate)
-            inner_above_outer = -value;
-        else
-            throw InputError("subcircuit " + cell + ": " + words[0] + " is not in series with the gate of " + name);
-        shifts[name] = device.pmos ? inner_above_outer : -inner_above_outer;
-    }
+    netlist_of(subckt, cell, &shifts);
     return shifts;
 }
 
 CellNetlist add_cell(Circuit &circuit, const std::string &subckt, const std::string &cell,
                      const DeviceFactory &factory)
 {
-    CellNetlist netlist = netlist_of(subckt, cell);
-    std::map<std::string, double> shifts = gate_shifts(subckt, cell);
+    std::map<std::string, double> shifts;
+    CellNetlist netlist = netlist_of(subckt, cell, &shifts);
     for (auto &device : netlist.devices) {
         auto found = shifts.find(device.name);
         double shift = found == shifts.end() ? 0.0 : found->second;

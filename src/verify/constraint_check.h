@@ -40,9 +40,6 @@ struct DeckTiming {
 
 DeckTiming read_deck_timing(const std::string &deck_text);
 
-// a SPICE number with an optional scale suffix, such as 20p or 1.5meg
-double spice_value(const std::string &text);
-
 // input levels set together; the first step sets every input
 using Levels = std::vector<std::pair<std::string, int>>;
 

@@ -197,9 +197,9 @@ std::unique_ptr<solver::Device> sized(const haste::Device &instance, double shif
         size_t equals = word.find('=');
         std::string key = lower(word.substr(0, equals));
         if (key == "w")
-            width = verify::spice_value(word.substr(equals + 1));
+            width = spice_value(word.substr(equals + 1));
         else if (key == "l")
-            length = verify::spice_value(word.substr(equals + 1));
+            length = spice_value(word.substr(equals + 1));
     }
     auto device = std::make_unique<SquareLaw>(instance.name, instance.pmos, shift);
     device->beta = (instance.pmos ? 40e-6 : 100e-6) * width / length;
