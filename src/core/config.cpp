@@ -69,9 +69,9 @@ Config load_config(const fs::path &file)
     config.pdk_root = pdk_root && *pdk_root ? fs::path(pdk_root) : fs::path("/opt/pdk");
     config.header_liberty = need_string(table, "header_liberty", file);
     config.reference_cell = need_string(table, "reference_cell", file);
-    config.backend = table["backend"].value_or(std::string("ngspice"));
-    if (config.backend != "ngspice")
-        throw InputError(file.string() + ": backend '" + config.backend + "' is not built; use ngspice");
+    config.backend = need_string(table, "backend", file);
+    if (config.backend != "ngspice" && config.backend != "solver")
+        throw InputError(file.string() + ": backend '" + config.backend + "' is neither ngspice nor solver");
     config.jobs = static_cast<int>(table["jobs"].value_or(int64_t(0)));
     if (config.jobs <= 0)
         config.jobs = std::max(1u, std::thread::hardware_concurrency());

@@ -30,6 +30,7 @@ struct Config {
     std::string reference_cell;
     std::vector<Corner> corners;
     std::string header_liberty;
+    // sensitivity backend, ngspice or solver
     std::string backend;
     // arc edges that the transient solver does not serve, as "CELL RELATED-PIN TIMING_TYPE EDGE"
     std::vector<std::string> solver_unserved;
