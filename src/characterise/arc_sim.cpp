@@ -1,5 +1,6 @@
 #include "characterise/arc_sim.h"
 #include "characterise/deck.h"
+#include "characterise/measure.h"
 #include "characterise/refine.h"
 #include "core/error.h"
 #include "core/text.h"
@@ -60,12 +61,10 @@ std::string energy_measures(size_t i, const std::string &pin, double edge, doubl
     return out.str();
 }
 
-// internal energy in pJ: supply energy over the window less leakage, less the load's C V^2 when it charges
 double internal_energy(const Measurement &values, size_t i, double vdd, double edge, double tstop, double charged_load)
 {
-    double supplied = -values.at(point_name("q", i)) * vdd;
-    double leakage = -vdd * (values.at(point_name("b", i)) + values.at(point_name("e", i))) / 2;
-    return (supplied - leakage * (tstop - edge) - charged_load * vdd * vdd) * 1e12;
+    SupplyCharge supply{values.at(point_name("q", i)), values.at(point_name("b", i)), values.at(point_name("e", i))};
+    return internal_energy(supply, vdd, edge, tstop, charged_load);
 }
 
 std::string arc_label(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state, const Corner &corner)
@@ -186,17 +185,19 @@ struct EdgeRun {
     std::vector<std::vector<Detail>> details;     // per state, per point
 };
 
-// every requested edge in every requested state, one batch of decks
-std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, const CellSpec &spec,
+using DeckBatch = std::function<void(std::vector<PlannedDeck> &planned)>;
+
+// every requested edge in every requested state, one batch of decks handed to run
+std::vector<EdgeRun> simulate_details(const Config &config, const Corner &corner, const CellSpec &spec,
                                       const std::string &subckt, const LibertyHeader &header,
-                                      const std::vector<EdgeRequest> &requests, const std::string &stage)
+                                      const std::vector<EdgeRequest> &requests, const DeckBatch &run)
 {
     std::map<std::string, DeckFrame> frames;
     auto frame_of = [&](const EdgeRequest &request) -> const DeckFrame & {
         const std::string &text = request.subckt.empty() ? subckt : request.subckt;
         auto found = frames.find(text);
         if (found == frames.end())
-            found = frames.emplace(text, make_frame(runner.config(), corner, spec, text, header)).first;
+            found = frames.emplace(text, make_frame(config, corner, spec, text, header)).first;
         return found->second;
     };
     Thresholds levels = read_thresholds(header);
@@ -226,10 +227,43 @@ std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, cons
             if (!requests[r].points.empty())
                 plan_arc(planned, frame_of(requests[r]), levels, corner, spec, *runs[r].arc, *runs[r].edge, runs[r].states[k],
                          requests[r].points, requests[r].setup, runs[r].details[k]);
-    run_planned(runner, planned, stage);
+    run(planned);
     return runs;
 }
 
+std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                      const std::string &subckt, const LibertyHeader &header,
+                                      const std::vector<EdgeRequest> &requests, const std::string &stage)
+{
+    return simulate_details(runner.config(), corner, spec, subckt, header, requests,
+                            [&](std::vector<PlannedDeck> &planned) { run_planned(runner, planned, stage); });
+}
+
+}
+
+double internal_energy(const SupplyCharge &supply, double vdd, double edge, double tstop, double charged_load)
+{
+    double supplied = -supply.charge * vdd;
+    double leakage = -vdd * (supply.before + supply.after) / 2;
+    return (supplied - leakage * (tstop - edge) - charged_load * vdd * vdd) * 1e12;
+}
+
+SupplyCharge supply_charge(const Waveform &current, double edge, double tstop)
+{
+    return {integral(current, edge, tstop), average(current, tidy(edge - Timing::window), edge),
+            average(current, tidy(tstop - Timing::window), tstop)};
+}
+
+std::vector<Deck> edge_decks(const Config &config, const Corner &corner, const CellSpec &spec,
+                             const std::string &subckt, const LibertyHeader &header,
+                             const std::vector<EdgeRequest> &requests)
+{
+    std::vector<Deck> decks;
+    simulate_details(config, corner, spec, subckt, header, requests, [&](std::vector<PlannedDeck> &planned) {
+        for (auto &entry : planned)
+            decks.push_back(entry.deck);
+    });
+    return decks;
 }
 
 double stop_time(double edge, double ramp, double load)

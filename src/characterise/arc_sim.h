@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "characterise/deck.h"
+#include "characterise/measure.h"
 #include "characterise/tables.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
@@ -33,6 +34,25 @@ struct EdgeRequest {
     std::string subckt;
     Setup setup = Setup::operating_point;
 };
+
+// supply current over one point as the decks measure it, in ngspice's sign (negative while the supply delivers): the
+// charge from the edge to the stop, and the averages over the windows before the edge and at the stop
+struct SupplyCharge {
+    double charge = 0;                // C
+    double before = 0;                // A
+    double after = 0;                 // A
+};
+
+// internal energy in pJ: supply energy over the point less leakage, less the load's C V^2 (F) when it charges
+double internal_energy(const SupplyCharge &supply, double vdd, double edge, double tstop, double charged_load);
+
+// the same windows on a sampled supply current; times in s
+SupplyCharge supply_charge(const Waveform &current, double edge, double tstop);
+
+// the decks that simulate_edges would run for the requests, planned and not run
+std::vector<Deck> edge_decks(const Config &config, const Corner &corner, const CellSpec &spec,
+                             const std::string &subckt, const LibertyHeader &header,
+                             const std::vector<EdgeRequest> &requests);
 
 // end of one point's transient in s: edge time and full ramp in s, then settling for the load in pF
 double stop_time(double edge, double ramp, double load);

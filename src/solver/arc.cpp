@@ -1,10 +1,14 @@
 #include "solver/arc.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "solver/bench.h"
 #include "solver/tabulated_device.h"
 
 #include <algorithm>
+#include <atomic>
 #include <cmath>
+#include <map>
+#include <thread>
 
 namespace haste::solver {
 
@@ -90,9 +94,19 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
     if (!timing.delay || !timing.transition)
         throw RunError(label + ": the solver's output never passes its thresholds");
 
+    // supply energy over the same windows as the deck's
+    auto supply = std::find_if(frame.ports.begin(), frame.ports.end(), [](const std::string &port) {
+        return lower(port) == "vdd";
+    });
+    if (supply == frame.ports.end())
+        throw InputError(spec.name + " has no VDD port");
+    double charged = output_rises ? point.load * 1e-12 : 0.0;
+
     EdgeSolution solution;
     solution.delay = *timing.delay * 1e9;
     solution.transition = *timing.transition * 1e9 / levels.derate;
+    solution.energy = internal_energy(supply_charge(result.current(*supply), drive.edge, options.stop), vdd,
+                                      drive.edge, options.stop, charged);
     solution.statistics = result.statistics;
     for (size_t node = 1; node < result.names.size(); ++node) {
         auto [low, high] = std::minmax_element(result.voltage[node].begin(), result.voltage[node].end());
@@ -111,35 +125,69 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
 std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
                                                   const std::string &subckt, const LibertyHeader &header,
                                                   const std::vector<EdgeRequest> &requests,
-                                                  const DeviceFactory &factory, Statistics *total)
+                                                  const DeviceFactory &factory, Statistics *total, int jobs)
 {
     Thresholds levels = read_thresholds(header);
-    std::vector<std::vector<PointResult>> results;
-    for (auto &request : requests) {
+    std::map<std::string, DeckFrame> frames;
+    std::vector<const DeckFrame *> frame_of;
+    std::vector<std::pair<size_t, size_t>> items;
+    std::vector<std::vector<PointResult>> results(requests.size());
+    for (size_t r = 0; r < requests.size(); ++r) {
+        const EdgeRequest &request = requests[r];
         if (request.state < 0)
             throw InputError(spec.name + " " + request.arc->related_pin + "-" + request.arc->pin + " "
                              + request.edge->output + ": the solver takes one side state a request");
         if (request.setup != Setup::operating_point)
             throw InputError(spec.name + ": the solver starts from the operating point alone");
-        DeckFrame frame = make_frame(config, corner, spec, request.subckt.empty() ? subckt : request.subckt, header);
-        std::vector<PointResult> points;
-        for (auto &point : request.points) {
-            EdgeSolution solution = solve_edge(frame, levels, spec, *request.arc, *request.edge,
-                                               static_cast<size_t>(request.state), point, factory);
-            points.push_back({solution.delay, solution.transition, NAN, request.state});
-            if (total) {
-                total->time_points += solution.statistics.time_points;
-                total->rejected += solution.statistics.rejected;
-                total->failures += solution.statistics.failures;
-                total->iterations += solution.statistics.iterations;
-                total->clamped += solution.statistics.clamped;
-                total->evaluations += solution.statistics.evaluations;
-                total->located += solution.statistics.located;
-                total->seconds += solution.statistics.seconds;
+        const std::string &text = request.subckt.empty() ? subckt : request.subckt;
+        auto found = frames.find(text);
+        if (found == frames.end())
+            found = frames.emplace(text, make_frame(config, corner, spec, text, header)).first;
+        frame_of.push_back(&found->second);
+        results[r].resize(request.points.size());
+        for (size_t p = 0; p < request.points.size(); ++p)
+            items.emplace_back(r, p);
+    }
+
+    // every point on its own circuit; the first failure in request order is thrown once the workers stop
+    std::vector<Statistics> statistics(items.size());
+    std::vector<std::string> failures(items.size());
+    std::atomic<size_t> next{0};
+    auto work = [&] {
+        for (size_t k = next++; k < items.size(); k = next++) {
+            auto [r, p] = items[k];
+            const EdgeRequest &request = requests[r];
+            try {
+                EdgeSolution solution = solve_edge(*frame_of[r], levels, spec, *request.arc, *request.edge,
+                                                   static_cast<size_t>(request.state), request.points[p], factory);
+                results[r][p] = {solution.delay, solution.transition, solution.energy, request.state};
+                statistics[k] = solution.statistics;
+            } catch (const std::exception &error) {
+                failures[k] = error.what();
             }
         }
-        results.push_back(points);
-    }
+    };
+    std::vector<std::thread> workers;
+    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(items.size())); ++w)
+        workers.emplace_back(work);
+    work();
+    for (auto &worker : workers)
+        worker.join();
+    for (auto &failure : failures)
+        if (!failure.empty())
+            throw RunError(failure);
+
+    if (total)
+        for (auto &entry : statistics) {
+            total->time_points += entry.time_points;
+            total->rejected += entry.rejected;
+            total->failures += entry.failures;
+            total->iterations += entry.iterations;
+            total->clamped += entry.clamped;
+            total->evaluations += entry.evaluations;
+            total->located += entry.located;
+            total->seconds += entry.seconds;
+        }
     return results;
 }
 

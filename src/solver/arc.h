@@ -24,6 +24,7 @@ DeviceFactory tabulated_factory(const TableSet &tables);
 struct EdgeSolution {
     double delay = 0;                 // ns
     double transition = 0;            // ns, derated as the tables are
+    double energy = 0;                // pJ, internal, as the deck's
     // the node furthest outside the rails over the whole run, and by how much (V, positive outside)
     std::string excursion_node;
     double excursion = 0;
@@ -35,11 +36,12 @@ struct EdgeSolution {
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory);
 
-// simulate_edges in the solver, for requests of one side state each; a request without a subcircuit of its own takes
-// subckt, and energy is left NaN because the solver does not integrate the supply
+// simulate_edges in the solver, for requests of one side state each, on jobs threads; a request without a subcircuit of
+// its own takes subckt
 std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
                                                   const std::string &subckt, const LibertyHeader &header,
                                                   const std::vector<EdgeRequest> &requests,
-                                                  const DeviceFactory &factory, Statistics *total = nullptr);
+                                                  const DeviceFactory &factory, Statistics *total = nullptr,
+                                                  int jobs = 1);
 
 }

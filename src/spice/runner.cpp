@@ -32,28 +32,7 @@ namespace haste {
 
 namespace {
 
-// bump when the decks' text or what they print changes meaning, so old cache entries stop matching
-const char *const template_format = "haste-decks-1";
-
 const double progress_period = 5.0;
-
-std::string sha256_hex(const std::string &text)
-{
-    unsigned char digest[EVP_MAX_MD_SIZE];
-    unsigned int length = 0;
-    EVP_MD_CTX *context = EVP_MD_CTX_new();
-    if (!context || EVP_DigestInit_ex(context, EVP_sha256(), nullptr) != 1
-        || EVP_DigestUpdate(context, text.data(), text.size()) != 1
-        || EVP_DigestFinal_ex(context, digest, &length) != 1) {
-        EVP_MD_CTX_free(context);
-        throw RunError("SHA-256 of a deck failed");
-    }
-    EVP_MD_CTX_free(context);
-    std::ostringstream hex;
-    for (unsigned int i = 0; i < length; ++i)
-        hex << std::hex << std::setw(2) << std::setfill('0') << static_cast<int>(digest[i]);
-    return hex.str();
-}
 
 bool has_single_thread_line(const std::string &text)
 {
@@ -301,6 +280,27 @@ void keep_file(const fs::path &from, const fs::path &to)
     fs::rename(part, to);
 }
 
+}
+
+// bump when the decks' text or what they print changes meaning, so old cache entries stop matching
+const char *const template_format = "haste-decks-1";
+
+std::string sha256_hex(const std::string &text)
+{
+    unsigned char digest[EVP_MAX_MD_SIZE];
+    unsigned int length = 0;
+    EVP_MD_CTX *context = EVP_MD_CTX_new();
+    if (!context || EVP_DigestInit_ex(context, EVP_sha256(), nullptr) != 1
+        || EVP_DigestUpdate(context, text.data(), text.size()) != 1
+        || EVP_DigestFinal_ex(context, digest, &length) != 1) {
+        EVP_MD_CTX_free(context);
+        throw RunError("SHA-256 of a deck failed");
+    }
+    EVP_MD_CTX_free(context);
+    std::ostringstream hex;
+    for (unsigned int i = 0; i < length; ++i)
+        hex << std::hex << std::setw(2) << std::setfill('0') << static_cast<int>(digest[i]);
+    return hex.str();
 }
 
 bool Measurement::has(const std::string &name) const { return values.count(lower(name)) != 0; }

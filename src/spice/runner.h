@@ -58,6 +58,11 @@ private:
     double seconds_ = 0;
 };
 
+// the format version in every deck's cache key
+extern const char *const template_format;
+
+std::string sha256_hex(const std::string &text);
+
 // a number as ngspice reads it, with enough digits to round-trip
 std::string spice_number(double value);
 

@@ -223,3 +223,32 @@ TEST(SpiceSolver, AgedInverterRiseDelayMatchesNgspice)
               << solution.delay * 1e3 << " ps\n";
     EXPECT_NEAR(solution.delay, spice, std::max(0.05 * spice, 0.002));
 }
+
+// internal energy of both inverter edges, from the supply over the deck's windows, against ngspice's own decks; at
+// this point the rise draws about 4.5 fJ and the fall about -1.1 fJ, so a factor of 2 or a swapped edge is far past the
+// 0.1 fJ or 5% allowed
+TEST(SpiceSolver, InverterEnergyMatchesNgspice)
+{
+    Setting setting("SpiceSolver.InverterEnergyMatchesNgspice");
+    const Corner &corner = setting.config.corner("typ_1p20V_125C");
+    const CellNetlist &cell = setting.kit.cell("sg13g2_inv_1");
+    CellSpec spec = load_cell_spec(setting.config, cell.name);
+    Runner runner(setting.config);
+    DeviceFactory factory = tabulated_factory(cell_tables(runner, corner, cell, inverter_grid()));
+
+    std::string subckt = shifted_subckt(cell, {});
+    const ArcSpec &arc = spec.arcs.at(0);
+    ArcPoint point{0.0966, 0.0066};
+    std::vector<EdgeRequest> requests;
+    for (auto &edge : arc.edges)
+        requests.push_back({&arc, &edge, {point}, 0, ""});
+    auto spice = simulate_edges(runner, corner, spec, subckt, setting.kit.header, requests, "inverter energy");
+    auto solved = solve_edges(setting.config, corner, spec, subckt, setting.kit.header, requests, factory);
+    for (size_t e = 0; e < arc.edges.size(); ++e) {
+        double reference = spice.at(e).at(0).energy, energy = solved.at(e).at(0).energy;
+        std::cout << "sg13g2_inv_1 " << arc.edges[e].output << " energy at 0.0966 ns and 0.0066 pF: ngspice "
+                  << reference * 1e3 << " fJ, solver " << energy * 1e3 << " fJ\n";
+        EXPECT_NEAR(energy, reference, std::max(0.05 * std::fabs(reference), 0.1e-3)) << arc.edges[e].output;
+    }
+    EXPECT_GT(std::fabs(spice.at(0).at(0).energy - spice.at(1).at(0).energy), 2e-3);
+}
