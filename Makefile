@@ -11,11 +11,11 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity netlists sample sample-build compare compare-full check-constraints check-solver bench-solver reports unit check signoff clean
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver bench-solver reports unit check signoff clean FORCE
 .DEFAULT_GOAL := all
 
 all: deps tool
-	$(MAKE) --no-print-directory library constraint-sensitivity
+	$(MAKE) --no-print-directory library constraint-sensitivity sensitivity-reference
 	$(MAKE) --no-print-directory reports compare-full
 
 deps:
@@ -69,9 +69,17 @@ build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(DEC
 endef
 $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
 
+# the sensitivity backend of config/haste.toml, rewritten only when it changes, so that a change rebuilds every
+# sensitivity table and aged file
+BACKEND_STAMP := build/backend
+$(BACKEND_STAMP): FORCE | $(HASTE)
+	@mkdir -p $(dir $@); key=$$($(HASTE) list backend); \
+	  if [ "$$(cat $@ 2>/dev/null)" != "$$key" ]; then echo "$$key" > $@; fi
+FORCE:
+
 # aged tables: sensitivities into OUT (committed sensitivity/ for make, build/sensitivity/ for the sample)
 define aged_rules
-$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp $(HASTE)
+$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp $(HASTE) $(BACKEND_STAMP)
 	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
 build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json
@@ -82,7 +90,7 @@ $(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call a
 
 # constraint sensitivities of the aged corner, committed and never rebuilt in CI
 define constraint_sensitivity_rules
-sensitivity/$(2)/$(1).constraints.json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp $(HASTE)
+sensitivity/$(2)/$(1).constraints.json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp $(HASTE) $(BACKEND_STAMP)
 	$(HASTE_RUN) constraint-sensitivity $(1) --corner $(2) --out $$@
 endef
 $(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),$(eval $(call constraint_sensitivity_rules,$(cell),$(corner)))))
@@ -106,6 +114,13 @@ library: $(LIBRARY_CELLS)
 	done
 
 constraint-sensitivity: $(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),sensitivity/$(corner)/$(cell).constraints.json))
+
+# ngspice sensitivities that check-solver compares the solver's with, measured again only when their decks change
+sensitivity-reference: $(foreach cell,$(CELLS),build/tables/$(BASE)/$(cell).json)
+	for cell in $(CELLS); do \
+	  $(HASTE_RUN) sensitivity $$cell --corner $(firstword $(AGED)) --backend ngspice --unless-current \
+	    --out tests/cases/sensitivity_reference/$$cell.json; \
+	done
 
 netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlists/$(corner)/$(cell).sp))
 

@@ -1,7 +1,9 @@
 #include "aging/sensitivity.h"
 #include "aging/netlist.h"
 #include "core/error.h"
+#include "solver/circuit.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -43,6 +45,12 @@ struct Job {
 
 }
 
+const std::vector<std::string> &sensitivity_backends()
+{
+    static const std::vector<std::string> known = {"ngspice", "solver"};
+    return known;
+}
+
 bool screened_out(double delay_sensitivity, double transition_sensitivity)
 {
     return std::fabs(delay_sensitivity) * screening_shift < screening_floor
@@ -77,7 +85,7 @@ std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::st
 }
 
 CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
-                                    const CellTables &base_tables, const LibertyHeader &header)
+                                    const CellTables &base_tables, const LibertyHeader &header, const EdgeFilter &wanted)
 {
     const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
     if (grid.indices.size() != 2)
@@ -91,11 +99,14 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
     for (auto &arc : spec.arcs) {
         const ArcData &data = find_arc(base_tables, arc);
         for (auto &edge : arc.edges) {
+            if (wanted && !wanted(arc, edge))
+                continue;
             EdgeSensitivity entry;
             entry.pin = arc.pin;
             entry.related_pin = arc.related_pin;
             entry.timing_type = arc.timing_type;
             entry.output = edge.output;
+            entry.backend = "ngspice";
             entry.index1 = sub_grid(grid.indices[0]);
             entry.index2 = sub_grid(grid.indices[1]);
             entry.state = sub_grid_states(data, edge.output, entry.index1, entry.index2);
@@ -116,6 +127,8 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
         size_t edge_index = 0;
         for (auto &arc : spec.arcs)
             for (auto &edge : arc.edges) {
+                if (wanted && !wanted(arc, edge))
+                    continue;
                 std::map<int, Job> by_state;
                 for (auto &cell_index : cells) {
                     int state = result.edges[edge_index].state[cell_index.first][cell_index.second];
@@ -226,6 +239,164 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
     return result;
 }
 
+std::vector<EdgeSensitivity> table_grid_edges(const CellSpec &spec, const CellTables &base_tables,
+                                              const EdgeFilter &wanted)
+{
+    std::vector<EdgeSensitivity> edges;
+    for (auto &arc : spec.arcs) {
+        const ArcData &data = find_arc(base_tables, arc);
+        for (auto &edge : arc.edges) {
+            if (wanted && !wanted(arc, edge))
+                continue;
+            const Table2 &delays = data.tables.at(delay_table(edge.output));
+            EdgeSensitivity entry;
+            entry.pin = arc.pin;
+            entry.related_pin = arc.related_pin;
+            entry.timing_type = arc.timing_type;
+            entry.output = edge.output;
+            entry.backend = "solver";
+            entry.index1 = delays.index1;
+            entry.index2 = delays.index2;
+            entry.state = data.side_state.at(edge.output);
+            if (entry.state.size() != entry.index1.size()
+                || std::any_of(entry.state.begin(), entry.state.end(),
+                               [&](const std::vector<int> &row) { return row.size() != entry.index2.size(); }))
+                throw InputError("base tables of " + base_tables.cell + ": the side states of " + arc.related_pin
+                                 + " to " + arc.pin + " " + edge.output + " do not match its delay table's grid");
+            edges.push_back(entry);
+        }
+    }
+    return edges;
+}
+
+void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                         std::vector<EdgeSensitivity> &edges, const std::string &stage)
+{
+    // one group per edge and side state
+    std::vector<Job> groups;
+    for (size_t e = 0; e < edges.size(); ++e) {
+        const EdgeSensitivity &entry = edges[e];
+        const ArcSpec *arc = nullptr;
+        const EdgeSpec *edge = nullptr;
+        for (auto &candidate : spec.arcs)
+            if (candidate.pin == entry.pin && candidate.related_pin == entry.related_pin
+                && candidate.timing_type == entry.timing_type)
+                for (auto &output : candidate.edges)
+                    if (output.output == entry.output) {
+                        arc = &candidate;
+                        edge = &output;
+                    }
+        if (!arc)
+            throw InputError(spec.name + " has no arc edge " + entry.related_pin + " to " + entry.pin + " "
+                             + entry.timing_type + " " + entry.output);
+        std::map<int, Job> by_state;
+        for (size_t i = 0; i < entry.index1.size(); ++i)
+            for (size_t j = 0; j < entry.index2.size(); ++j) {
+                int state = entry.state.at(i).at(j);
+                Job &job = by_state[state];
+                job.arc = arc;
+                job.edge = edge;
+                job.edge_index = e;
+                job.state = state;
+                job.cells.push_back({i, j});
+            }
+        for (auto &[state, job] : by_state)
+            groups.push_back(job);
+    }
+
+    std::vector<EdgeRequest> requests;
+    for (auto &device : cell.devices)
+        for (double sign : {1.0, -1.0}) {
+            std::string subckt = shifted_subckt(cell, {{device.name, sign * sensitivity_step}});
+            for (auto &job : groups) {
+                EdgeRequest request{job.arc, job.edge, {}, job.state, subckt};
+                for (auto &[i, j] : job.cells)
+                    request.points.push_back({edges[job.edge_index].index1[i], edges[job.edge_index].index2[j]});
+                requests.push_back(request);
+            }
+        }
+    auto results = simulate(requests, stage);
+
+    for (size_t d = 0; d < cell.devices.size(); ++d) {
+        const std::string &device = cell.devices[d].name;
+        for (auto &entry : edges)
+            for (auto *quantity : quantities)
+                entry.devices[device][quantity] = Table2(entry.index1, entry.index2);
+        for (size_t g = 0; g < groups.size(); ++g) {
+            const auto &upper = results.at((2 * d) * groups.size() + g);
+            const auto &lower = results.at((2 * d + 1) * groups.size() + g);
+            auto &entry = edges[groups[g].edge_index];
+            for (size_t p = 0; p < groups[g].cells.size(); ++p)
+                for (auto *quantity : quantities)
+                    entry.devices[device][quantity].at(groups[g].cells[p].first, groups[g].cells[p].second)
+                        = (value(upper.at(p), quantity) - value(lower.at(p), quantity)) / (2 * sensitivity_step);
+        }
+    }
+}
+
+CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimulator &solver, const EdgeFilter &by_spice,
+                                    const CellSpec &spec, const CellNetlist &cell, const CellTables &base_tables,
+                                    const LibertyHeader &header)
+{
+    if (!solver)
+        return measure_sensitivity(spice, spec, cell, base_tables, header);
+
+    auto by_solver = [&](const ArcSpec &arc, const EdgeSpec &edge) { return !by_spice || !by_spice(arc, edge); };
+    bool any_spice = false;
+    for (auto &arc : spec.arcs)
+        for (auto &edge : arc.edges)
+            any_spice = any_spice || !by_solver(arc, edge);
+    CellSensitivity result;
+    if (any_spice)
+        result = measure_sensitivity(spice, spec, cell, base_tables, header, [&](const ArcSpec &arc, const EdgeSpec &edge) {
+            return !by_solver(arc, edge);
+        });
+    result.cell = cell.name;
+    result.base = base_tables.corner;
+    std::vector<EdgeSensitivity> solved = table_grid_edges(spec, base_tables, by_solver);
+    measure_every_point(solver, spec, cell, solved, cell.name + " solver sensitivity");
+
+    // spec order, each edge from its own backend
+    std::vector<EdgeSensitivity> merged;
+    auto same = [](const EdgeSensitivity &entry, const ArcSpec &arc, const EdgeSpec &edge) {
+        return entry.pin == arc.pin && entry.related_pin == arc.related_pin && entry.timing_type == arc.timing_type
+            && entry.output == edge.output;
+    };
+    for (auto &arc : spec.arcs)
+        for (auto &edge : arc.edges)
+            for (auto *list : {&result.edges, &solved})
+                for (auto &entry : *list)
+                    if (same(entry, arc, edge))
+                        merged.push_back(entry);
+    result.edges = merged;
+    return result;
+}
+
+std::string sensitivity_deck_hash(const Config &config, const Corner &base, const CellSpec &spec,
+                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header)
+{
+    // a slope of 1 ns/V on every device keeps each one past the screening, so the second batch holds every device
+    std::vector<std::vector<EdgeRequest>> batches;
+    auto recording = [&](const std::vector<EdgeRequest> &requests, const std::string &) {
+        batches.push_back(requests);
+        std::vector<std::vector<PointResult>> results;
+        for (auto &request : requests) {
+            double moved = 0;
+            for (auto &[device, volts] : solver::gate_shifts(request.subckt, cell.name))
+                moved += volts;
+            results.emplace_back(request.points.size(), PointResult{moved, moved, moved, request.state});
+        }
+        return results;
+    };
+    measure_sensitivity(recording, spec, cell, base_tables, header);
+
+    std::string joined = read_text(config.kit_versions()) + '\0' + template_format;
+    for (auto &batch : batches)
+        for (auto &deck : edge_decks(config, base, spec, "", header, batch))
+            joined += '\0' + deck.text + '\0' + spice_number(deck.tstep);
+    return sha256_hex(joined);
+}
+
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header)
 {
@@ -283,11 +454,15 @@ void to_json(nlohmann::json &json, const CellSensitivity &sensitivity)
     json["command"] = sensitivity.command;
     json["step_v"] = sensitivity.step;
     json["transients"] = sensitivity.transients;
+    json["solver_transients"] = sensitivity.solver_transients;
+    if (!sensitivity.deck_hash.empty())
+        json["deck_hash"] = sensitivity.deck_hash;
     json["units"] = "ns/V for delay and transition, pJ/V for energy";
     json["edges"] = nlohmann::json::array();
     for (auto &edge : sensitivity.edges) {
         nlohmann::json entry = {{"pin", edge.pin},           {"related_pin", edge.related_pin},
                                 {"timing_type", edge.timing_type}, {"output", edge.output},
+                                {"backend", edge.backend},
                                 {"index_1", edge.index1},    {"index_2", edge.index2},
                                 {"state", edge.state},       {"centre_delay", edge.centre},
                                 {"screened", edge.screened}};
@@ -308,12 +483,21 @@ void from_json(const nlohmann::json &json, CellSensitivity &sensitivity)
         sensitivity.command = json.at("command");
         sensitivity.step = json.at("step_v");
         sensitivity.transients = json.at("transients");
+        sensitivity.solver_transients = json.value("solver_transients", 0L);
+        sensitivity.deck_hash = json.value("deck_hash", std::string());
         for (auto &entry : json.at("edges")) {
             EdgeSensitivity edge;
             edge.pin = entry.at("pin");
             edge.related_pin = entry.at("related_pin");
             edge.timing_type = entry.at("timing_type");
             edge.output = entry.at("output");
+            std::string where = edge.related_pin + " to " + edge.pin + " " + edge.output;
+            if (!entry.contains("backend"))
+                throw InputError("edge " + where + " names no backend");
+            edge.backend = entry.at("backend");
+            const auto &known = sensitivity_backends();
+            if (std::find(known.begin(), known.end(), edge.backend) == known.end())
+                throw InputError("edge " + where + " has backend '" + edge.backend + "', neither ngspice nor solver");
             edge.index1 = entry.at("index_1").get<std::vector<double>>();
             edge.index2 = entry.at("index_2").get<std::vector<double>>();
             edge.state = entry.at("state").get<std::vector<std::vector<int>>>();

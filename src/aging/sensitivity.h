@@ -27,6 +27,8 @@ struct EdgeSensitivity {
     std::string related_pin;
     std::string timing_type;
     std::string output;
+    // "ngspice" on the 3 by 3 sub-grid with screening, "solver" at every point of the base table's own grid
+    std::string backend;
     std::vector<double> index1;
     std::vector<double> index2;
     std::vector<std::vector<int>> state;
@@ -45,7 +47,12 @@ struct CellSensitivity {
     double step = sensitivity_step;
     std::vector<EdgeSensitivity> edges;
     long transients = 0;
+    long solver_transients = 0;
+    // SHA-256 of every deck that the ngspice sweep can run for the cell, with no device screened out
+    std::string deck_hash;
 };
+
+const std::vector<std::string> &sensitivity_backends();
 
 bool screened_out(double delay_sensitivity, double transition_sensitivity);
 
@@ -63,9 +70,29 @@ std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::st
 using EdgeSimulator = std::function<std::vector<std::vector<PointResult>>(const std::vector<EdgeRequest> &requests,
                                                                           const std::string &stage)>;
 
-// screening at the sub-grid's centre, then the other eight points for every kept device, in two batches
+using EdgeFilter = std::function<bool(const ArcSpec &arc, const EdgeSpec &edge)>;
+
+// screening at the sub-grid's centre, then the other eight points for every kept device, in two batches; only the
+// edges that wanted takes, every edge without it
 CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
-                                    const CellTables &base_tables, const LibertyHeader &header);
+                                    const CellTables &base_tables, const LibertyHeader &header,
+                                    const EdgeFilter &wanted = {});
+
+// edges of the wanted arcs on the base tables' own grids and side states, with no sensitivities yet
+std::vector<EdgeSensitivity> table_grid_edges(const CellSpec &spec, const CellTables &base_tables,
+                                              const EdgeFilter &wanted);
+
+// every device plus and minus one step at every point of each edge's grid, in one batch, with no screening
+void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                         std::vector<EdgeSensitivity> &edges, const std::string &stage);
+
+// the solver's edges at every table point, and the edges that by_spice takes on the sub-grid in ngspice
+CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimulator &solver, const EdgeFilter &by_spice,
+                                    const CellSpec &spec, const CellNetlist &cell, const CellTables &base_tables,
+                                    const LibertyHeader &header);
+
+std::string sensitivity_deck_hash(const Config &config, const Corner &base, const CellSpec &spec,
+                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header);
 
 // the same in ngspice decks at the base corner
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,

@@ -1,6 +1,7 @@
 #include "aging/shift.h"
 #include "aging/netlist.h"
 #include "core/error.h"
+#include "core/json_file.h"
 
 namespace haste {
 
@@ -118,6 +119,20 @@ nlohmann::json shift_record(const CellShift &shift)
 fs::path shift_file(const Config &config, const std::string &corner, const std::string &cell)
 {
     return config.build / "shift" / corner / (cell + ".json");
+}
+
+std::map<std::string, double> read_shift_file(const Config &config, const std::string &corner, const CellNetlist &cell)
+{
+    fs::path file = shift_file(config, corner, cell.name);
+    nlohmann::json record = read_json(file);
+    std::map<std::string, double> shifts;
+    try {
+        for (auto &device : cell.devices)
+            shifts[device.name] = record.at("devices").at(device.name).at("shift").get<double>();
+    } catch (const nlohmann::json::exception &error) {
+        throw InputError(file.string() + ": " + error.what());
+    }
+    return shifts;
 }
 
 fs::path aged_netlist_file(const Config &config, const std::string &corner, const std::string &cell)

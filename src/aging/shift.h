@@ -47,6 +47,8 @@ std::pair<std::string, double> largest_shift(const std::vector<std::pair<std::st
 nlohmann::json shift_record(const CellShift &shift);
 
 fs::path shift_file(const Config &config, const std::string &corner, const std::string &cell);
+// every device's shift as the corner's netlist applies it
+std::map<std::string, double> read_shift_file(const Config &config, const std::string &corner, const CellNetlist &cell);
 fs::path aged_netlist_file(const Config &config, const std::string &corner, const std::string &cell);
 
 // the netlist file: a comment line naming the command, then the shifted subcircuit

@@ -1,4 +1,7 @@
+#include <algorithm>
+#include <chrono>
 #include <iostream>
+#include <set>
 
 #include "aging/sensitivity.h"
 #include "aging/shift.h"
@@ -9,6 +12,8 @@
 #include "core/json_file.h"
 #include "kit/kit.h"
 #include "report/runtime.h"
+#include "solver/arc.h"
+#include "solver/gate.h"
 
 namespace haste {
 
@@ -22,20 +27,6 @@ const Corner &aged_corner(const Config &config, const std::string &name)
     return corner;
 }
 
-std::map<std::string, double> read_shifts(const Config &config, const std::string &corner, const CellNetlist &cell)
-{
-    fs::path file = shift_file(config, corner, cell.name);
-    nlohmann::json record = read_json(file);
-    std::map<std::string, double> shifts;
-    try {
-        for (auto &device : cell.devices)
-            shifts[device.name] = record.at("devices").at(device.name).at("shift").get<double>();
-    } catch (const nlohmann::json::exception &error) {
-        throw InputError(file.string() + ": " + error.what());
-    }
-    return shifts;
-}
-
 }
 
 static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
@@ -43,26 +34,84 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
     static std::string cell_name;
     static std::string corner_name;
     static std::string out;
+    static std::string backend;
+    static bool unless_current = false;
     command->add_option("cell", cell_name, "cell name")->required();
     command->add_option("--corner", corner_name, "aged corner")->required();
     command->add_option("--out", out, "sensitivity file to write")->required();
+    command->add_option("--backend", backend, "ngspice or solver (default: the configured backend)");
+    command->add_flag("--unless-current", unless_current,
+                      "leave an ngspice file as it stands when its deck hash matches the decks of today");
     command->callback([&options] {
+        auto start = std::chrono::steady_clock::now();
         Config config = options.load();
+        if (!backend.empty())
+            config.backend = backend;
+        if (config.backend != "ngspice" && config.backend != "solver")
+            throw InputError("--backend '" + config.backend + "' is neither ngspice nor solver");
         const Corner &corner = aged_corner(config, corner_name);
         const Corner &base = config.corner(corner.base);
         Kit kit = load_kit(config);
         CellSpec spec = load_cell_spec(config, cell_name);
+        const CellNetlist &cell = kit.cell(cell_name);
         CellTables base_tables = load_tables(config, base.name, cell_name);
+        std::string deck_hash = sensitivity_deck_hash(config, base, spec, cell, base_tables, kit.header);
+
+        if (unless_current) {
+            if (config.backend != "ngspice")
+                throw InputError("--unless-current keeps ngspice files only");
+            if (fs::exists(out)) {
+                CellSensitivity kept = read_json(out).get<CellSensitivity>();
+                bool spice = std::all_of(kept.edges.begin(), kept.edges.end(),
+                                         [](const EdgeSensitivity &edge) { return edge.backend == "ngspice"; });
+                if (spice && kept.deck_hash == deck_hash) {
+                    std::cout << "haste sensitivity: " << out << " is current (deck hash " << deck_hash.substr(0, 12)
+                              << ")\n";
+                    return;
+                }
+            }
+        }
 
         Runner runner(config);
-        CellSensitivity sensitivity
-            = measure_sensitivity(runner, base, spec, kit.cell(cell_name), base_tables, kit.header);
+        auto spice = [&](const std::vector<EdgeRequest> &requests, const std::string &stage) {
+            return simulate_edges(runner, base, spec, "", kit.header, requests, stage);
+        };
+
+        // the solver's edges and the unserved ones that stay in ngspice
+        EdgeSimulator solve;
+        solver::DeviceFactory factory;
+        solver::Statistics statistics;
+        long solved = 0;
+        long swept = 0;
+        if (config.backend == "solver") {
+            factory = solver::tabulated_factory(solver::cell_tables(runner, base, cell));
+            swept = runner.transients_run();
+            solve = [&](const std::vector<EdgeRequest> &requests, const std::string &) {
+                for (auto &request : requests)
+                    solved += static_cast<long>(request.points.size());
+                return solver::solve_edges(config, base, spec, "", kit.header, requests, factory, &statistics,
+                                           config.jobs);
+            };
+        }
+        std::set<std::string> unserved(config.solver_unserved.begin(), config.solver_unserved.end());
+        auto by_spice = [&](const ArcSpec &arc, const EdgeSpec &edge) {
+            return unserved.count(solver::edge_name(cell_name, arc, edge)) > 0;
+        };
+        CellSensitivity sensitivity = measure_sensitivity(spice, solve, by_spice, spec, cell, base_tables, kit.header);
+        sensitivity.base = base.name;
         sensitivity.corner = corner.name;
-        sensitivity.command = "haste sensitivity " + cell_name + " --corner " + corner.name + " --out " + out;
+        sensitivity.transients = runner.transients_run() - swept;
+        sensitivity.solver_transients = solved;
+        sensitivity.deck_hash = deck_hash;
+        sensitivity.command = "haste sensitivity " + cell_name + " --corner " + corner.name
+                              + (backend.empty() ? "" : " --backend " + backend) + " --out " + out;
         write_json(out, sensitivity);
         record_runtime(config, "sensitivity", cell_name, corner.name, runner);
-        std::cout << "haste sensitivity: " << cell_name << " " << corner.name << ": " << runner.transients_run()
-                  << " transients (" << runner.transients_cached() << " cached) in " << runner.seconds() << " s\n";
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        std::cout << "haste sensitivity: " << cell_name << " " << corner.name << " (" << config.backend << "): "
+                  << sensitivity.transients << " ngspice transients (" << runner.transients_cached() << " cached), "
+                  << solved << " solver transients (" << static_cast<long>(statistics.seconds) << " s over "
+                  << config.jobs << " workers), " << static_cast<long>(seconds) << " s in all\n";
     });
 });
 
@@ -91,7 +140,7 @@ static RegisterCommand age_command([](CLI::App &app, Options &options) {
             throw InputError(sensitivity_path + ": made for " + sensitivity.cell + " on " + sensitivity.base + ", not "
                              + cell_name + " on " + corner.base);
 
-        CellTables aged = apply_sensitivity(base_tables, sensitivity, read_shifts(config, corner.name, cell), corner.name);
+        CellTables aged = apply_sensitivity(base_tables, sensitivity, read_shift_file(config, corner.name, cell), corner.name);
 
         // pin capacitance, input energy and leakage come straight from the aged netlist
         Runner runner(config);

@@ -152,3 +152,118 @@ TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
     }
     EXPECT_EQ(measured.base, "typ_1p20V_125C");
 }
+
+namespace {
+
+// inv_1's arc with a base grid of four slews, one more than the header's sub-grid, and a simulator per backend
+struct TwoBackends {
+    CellNetlist cell;
+    CellSpec spec;
+    LibertyHeader header;
+    CellTables base;
+
+    TwoBackends()
+    {
+        const fs::path project = HASTE_SOURCE_DIR;
+        Config config = load_config(project / "config/haste.toml");
+        cell = read_subckts(config.cell_spice(), {"sg13g2_inv_1"}).at("sg13g2_inv_1");
+        spec = read_cell_specs(project / "config/cells.toml").at(cell.name);
+        header.templates.push_back(
+            {"lu_table_template", "TIMING_DELAY_7x7ds1", {}, {{0.1, 0.2, 0.4}, {0.01, 0.02, 0.04}}});
+        base = base_tables();
+        Table2 grid({0.1, 0.15, 0.2, 0.4}, {0.01, 0.02, 0.04});
+        grid.values.assign(4, std::vector<double>(3, 0.1));
+        for (const char *output : {"rise", "fall"}) {
+            base.arcs[0].tables["cell_" + std::string(output)] = grid;
+            base.arcs[0].tables[std::string(output) + "_transition"] = grid;
+            base.arcs[0].energy[std::string(output) + "_power"] = grid;
+            base.arcs[0].side_state[output] = std::vector<std::vector<int>>(4, std::vector<int>(3, 0));
+        }
+    }
+
+    // delay moves by slope ns/V with XP0 on both edges
+    EdgeSimulator simulator(double slope) const
+    {
+        return [this, slope](const std::vector<EdgeRequest> &requests, const std::string &) {
+            std::vector<std::vector<PointResult>> results;
+            for (auto &request : requests) {
+                double shift = solver::gate_shifts(request.subckt, cell.name).at("XP0");
+                std::vector<PointResult> points;
+                for (auto &point : request.points)
+                    points.push_back({point.slew + slope * shift, 0.01, 0.0, request.state});
+                results.push_back(points);
+            }
+            return results;
+        };
+    }
+
+    CellSensitivity measure(double spice_slope, double solver_slope, const std::string &by_spice) const
+    {
+        return measure_sensitivity(simulator(spice_slope), simulator(solver_slope),
+                                   [&](const ArcSpec &, const EdgeSpec &edge) { return edge.output == by_spice; },
+                                   spec, cell, base, header);
+    }
+};
+
+const EdgeSensitivity &edge_of(const CellSensitivity &sensitivity, const std::string &output)
+{
+    for (auto &edge : sensitivity.edges)
+        if (edge.output == output)
+            return edge;
+    throw InputError("no " + output + " edge");
+}
+
+}
+
+// ngspice's 3 ns/V against the solver's 2 ns/V, then the other way round: each edge keeps its own backend's value,
+// the ngspice edge on the 3 by 3 sub-grid and the solver's on the base table's four slews
+TEST(Sensitivity, EachEdgeKeepsItsOwnBackendBothOrders)
+{
+    TwoBackends setting;
+    for (auto [spice_slope, solver_slope] : {std::pair{3.0, 2.0}, std::pair{2.0, 3.0}})
+        for (const char *by_spice : {"rise", "fall"}) {
+            CellSensitivity measured = setting.measure(spice_slope, solver_slope, by_spice);
+            ASSERT_EQ(measured.edges.size(), 2u);
+            for (const char *output : {"rise", "fall"}) {
+                const EdgeSensitivity &edge = edge_of(measured, output);
+                bool spice = std::string(output) == by_spice;
+                EXPECT_EQ(edge.backend, spice ? "ngspice" : "solver") << output;
+                EXPECT_EQ(edge.index1.size(), spice ? 3u : 4u) << output;
+                const Table2 &delay = edge.devices.at("XP0").at("delay");
+                for (auto &row : delay.values)
+                    for (double value : row)
+                        EXPECT_NEAR(value, spice ? spice_slope : solver_slope, 1e-9) << output;
+                // the solver measures every device at every point, screening none
+                EXPECT_EQ(edge.devices.count("XN0"), spice ? 0u : 1u) << output;
+            }
+
+            // equation (4) reads each edge on its own grid
+            CellTables aged = apply_sensitivity(setting.base, measured, {{"XP0", 0.010}, {"XN0", 0.0}}, "aged");
+            for (const char *output : {"rise", "fall"}) {
+                double slope = std::string(output) == by_spice ? spice_slope : solver_slope;
+                EXPECT_NEAR(aged.arcs[0].tables.at("cell_" + std::string(output)).at(1, 1), 0.1 + slope * 0.010,
+                            1e-9);
+            }
+        }
+}
+
+TEST(Sensitivity, EdgeBackendMissingOrUnknownFails)
+{
+    TwoBackends setting;
+    nlohmann::json json = setting.measure(3.0, 2.0, "rise");
+    EXPECT_NO_THROW(json.get<CellSensitivity>());
+    EXPECT_EQ(edge_of(json.get<CellSensitivity>(), "fall").backend, "solver");
+
+    nlohmann::json missing = json;
+    missing["edges"][0].erase("backend");
+    EXPECT_THROW(missing.get<CellSensitivity>(), InputError);
+
+    nlohmann::json unknown = json;
+    unknown["edges"][1]["backend"] = "made_up_backend";
+    try {
+        unknown.get<CellSensitivity>();
+        FAIL() << "an unknown backend was read";
+    } catch (const InputError &error) {
+        EXPECT_NE(std::string(error.what()).find("made_up_backend"), std::string::npos) << error.what();
+    }
+}
