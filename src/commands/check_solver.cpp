@@ -11,7 +11,10 @@
 #include "liberty/liberty.h"
 #include "report/runtime.h"
 #include "report/sections.h"
+#include "aging/sensitivity.h"
+#include "aging/shift.h"
 #include "solver/gate.h"
+#include "solver/sensitivity_gate.h"
 #include "solver/speed.h"
 
 namespace haste {
@@ -19,7 +22,8 @@ namespace haste {
 static RegisterCommand check_solver_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("check-solver",
                                        "compare the transient solver with ngspice on the 3 by 3 sub-grid of every arc "
-                                       "edge, fresh and aged; exits non-zero on a miss of a served arc edge");
+                                       "edge, fresh and aged, and its sensitivities with ngspice's reference files; "
+                                       "exits non-zero on a miss of a served arc edge");
     static std::vector<std::string> cells;
     static std::vector<std::string> corner_names;
     static std::string out = "reports/solver.md";
@@ -76,6 +80,35 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
             }
         }
 
+        // sensitivities of every checked cell at each aged corner, against ngspice's reference files
+        solver::SensitivityGateRun sensitivities;
+        StressStates held_out = read_held_out(config.root / "tests/cases/held_out.toml",
+                                              read_stress_states(config.stress_states));
+        for (const Corner *corner : corners) {
+            if (!corner->aged)
+                continue;
+            const Corner &base = config.corner(corner->base);
+            for (auto &cell : checked) {
+                Runner runner(config);
+                solver::SensitivityGateCell gate;
+                gate.base = &base;
+                gate.spec = load_cell_spec(config, cell);
+                gate.cell = kit.cell(cell);
+                gate.base_tables = load_tables(config, base.name, cell);
+                std::string deck_hash
+                    = sensitivity_deck_hash(config, base, gate.spec, gate.cell, gate.base_tables, kit.header);
+                gate.reference = solver::read_reference(config.root / solver::reference_folder / (cell + ".json"), cell,
+                                                        *corner, deck_hash);
+                gate.largest_shift = solver::largest_shifts(read_shift_file(config, corner->name, gate.cell),
+                                                            held_out_shifts(config, gate.cell, *corner, held_out));
+                size_t first = sensitivities.points.size();
+                solver::check_sensitivity(runner, kit.header, gate, unserved, config.jobs, sensitivities);
+                for (size_t k = first; k < sensitivities.points.size(); ++k)
+                    std::cout << solver::describe(sensitivities.points[k]) << "\n";
+                record_runtime(config, "check-solver sensitivity", cell, corner->name, runner);
+            }
+        }
+
         solver::GateReport about;
         about.command = "haste -j " + std::to_string(config.jobs) + " check-solver --cells";
         for (auto &cell : checked)
@@ -88,6 +121,8 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         about.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         // the speed section is bench-solver's, kept as it stands
         std::string report = solver::gate_report(run, about);
+        if (!sensitivities.points.empty())
+            report += "\n" + solver::sensitivity_section(sensitivities);
         if (fs::exists(out)) {
             std::string speed = markdown_section(read_text(out), solver::speed_heading);
             if (!speed.empty())
@@ -103,11 +138,25 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
                   << " solver transients in " << static_cast<long>(run.solver_seconds) << " s, "
                   << run.spice_transients << " ngspice transients (" << run.spice_cached << " cached), report " << out
                   << "\n";
+        size_t sensitivity_missed = 0, sensitivity_unserved_missed = 0;
+        for (auto &point : sensitivities.points)
+            if (!point.passes())
+                ++(point.served ? sensitivity_missed : sensitivity_unserved_missed);
+        long sensitivity_transients = 0;
+        for (auto &[cell, count] : sensitivities.transients)
+            sensitivity_transients += count;
+        std::cout << "haste check-solver: " << sensitivities.points.size() / 2 << " sensitivity points, "
+                  << sensitivity_transients << " solver transients\n";
         if (unserved_missed)
             std::cout << "haste check-solver: " << unserved_missed << " values of unserved arc edges miss the bound\n";
-        if (missed)
+        if (sensitivity_unserved_missed)
+            std::cout << "haste check-solver: " << sensitivity_unserved_missed
+                      << " sensitivity values of unserved arc edges miss half the bound\n";
+        if (missed || sensitivity_missed)
             throw GateMiss(std::to_string(missed) + " of " + std::to_string(run.points.size())
-                           + " values of served arc edges miss the solver's bound");
+                           + " values and " + std::to_string(sensitivity_missed) + " of "
+                           + std::to_string(sensitivities.points.size())
+                           + " sensitivity values of served arc edges miss the solver's bound");
         std::cout << "haste check-solver: every served arc edge within the bound\n";
     });
 });

@@ -1,0 +1,152 @@
+#include <gtest/gtest.h>
+
+#include "core/error.h"
+#include "core/json_file.h"
+#include "solver/sensitivity_gate.h"
+
+using namespace haste;
+using namespace haste::solver;
+
+namespace {
+
+// inv_1's two devices at 11 and 45 mV
+const std::map<std::string, double> shifts = {{"XN0", 0.011}, {"XP0", 0.045}};
+
+SensitivityPoint point_of(double entry, double error)
+{
+    SensitivityPoint point;
+    point.cell = "sg13g2_inv_1";
+    point.pin = "Y";
+    point.related_pin = "A";
+    point.timing_type = "combinational";
+    point.output = "fall";
+    point.quantity = "delay";
+    point.entry = entry;
+    point.error = error;
+    return point;
+}
+
+fs::path scratch(const std::string &name)
+{
+    fs::path folder = fs::path(HASTE_SOURCE_DIR) / "build/tests/SensitivityGate";
+    fs::create_directories(folder);
+    return folder / name;
+}
+
+Corner aged()
+{
+    Corner corner;
+    corner.name = "aged_10y_125C";
+    corner.aged = true;
+    corner.base = "typ_1p20V_125C";
+    return corner;
+}
+
+nlohmann::json reference_file(const std::string &hash)
+{
+    nlohmann::json edge = {{"pin", "Y"},           {"related_pin", "A"},       {"timing_type", "combinational"},
+                           {"output", "fall"},     {"backend", "ngspice"},     {"index_1", {0.1, 0.2, 0.4}},
+                           {"index_2", {0.01, 0.02, 0.04}}, {"state", {{0, 0, 0}, {0, 0, 0}, {0, 0, 0}}},
+                           {"centre_delay", nlohmann::json::object()},        {"screened", nlohmann::json::array()},
+                           {"devices", nlohmann::json::object()}};
+    return {{"cell", "sg13g2_inv_1"}, {"corner", "aged_10y_125C"}, {"base", "typ_1p20V_125C"},
+            {"command", "haste sensitivity"}, {"step_v", 0.02}, {"transients", 0}, {"deck_hash", hash},
+            {"edges", {edge}}};
+}
+
+}
+
+// an 80 ps entry has a 4 ps bound, so 2 ps for the sensitivities: 0.05 ns/V on XN0 gives 0.55 ps, and XP0's
+// difference of 32 or 32.5 ps/V brings the sum to 1.99 or 2.01 ps
+TEST(SensitivityGate, SumByHandEachSideOfHalfTheBound)
+{
+    std::map<std::string, double> solver = {{"XN0", 2.00}, {"XP0", -1.4}};
+    std::string device;
+    double inside = sensitivity_error(solver, {{"XN0", 2.05}, {"XP0", -1.4 + 0.0320}}, shifts, &device);
+    EXPECT_NEAR(inside, 0.00199, 1e-12);
+    EXPECT_EQ(device, "XP0");
+    EXPECT_TRUE(point_of(0.080, inside).passes());
+
+    double past = sensitivity_error(solver, {{"XN0", 2.05}, {"XP0", -1.4 - 0.0325}}, shifts);
+    EXPECT_NEAR(past, 0.0020125, 1e-12);
+    EXPECT_FALSE(point_of(0.080, past).passes());
+    EXPECT_NEAR(point_of(0.080, past).used(), 1.00625, 1e-9);
+}
+
+// below 40 ps the 2 ps floor holds, so half of it is 1 ps
+TEST(SensitivityGate, FloorOfTwoPicoseconds)
+{
+    EXPECT_NEAR(point_of(0.020, 0).limit(), 0.001, 1e-15);
+    EXPECT_TRUE(point_of(0.020, 0.00099).passes());
+    EXPECT_FALSE(point_of(0.020, 0.00101).passes());
+}
+
+// a device screened out of the reference counts as 0 there, and a device with no shift fails
+TEST(SensitivityGate, ScreenedDeviceCountsAsZero)
+{
+    EXPECT_NEAR(sensitivity_error({{"XN0", 0.1}, {"XP0", 1.0}}, {{"XP0", 1.0}}, shifts), 0.1 * 0.011, 1e-15);
+    EXPECT_NEAR(sensitivity_error({{"XP0", 1.0}}, {{"XN0", -0.1}, {"XP0", 1.0}}, shifts), 0.1 * 0.011, 1e-15);
+    EXPECT_THROW(sensitivity_error({{"XP9", 1.0}}, {}, shifts), InputError);
+}
+
+TEST(SensitivityGate, NotANumberFails)
+{
+    EXPECT_THROW(sensitivity_error({{"XP0", NAN}}, {{"XP0", 1.0}}, shifts), RunError);
+    EXPECT_FALSE(point_of(0.080, NAN).passes());
+}
+
+// the largest shift of each device, whichever side holds it
+TEST(SensitivityGate, LargestShiftBothOrders)
+{
+    auto largest = largest_shifts({{"XN0", 0.011}, {"XP0", 0.030}}, {{"a", {{"XN0", 0.009}, {"XP0", 0.045}}}});
+    EXPECT_DOUBLE_EQ(largest.at("XN0"), 0.011);
+    EXPECT_DOUBLE_EQ(largest.at("XP0"), 0.045);
+    largest = largest_shifts({{"XN0", 0.009}, {"XP0", 0.045}}, {{"a", {{"XN0", 0.011}, {"XP0", 0.030}}}});
+    EXPECT_DOUBLE_EQ(largest.at("XN0"), 0.011);
+    EXPECT_DOUBLE_EQ(largest.at("XP0"), 0.045);
+    EXPECT_THROW(largest_shifts({{"XN0", 0.01}}, {{"a", {{"XP0", 0.02}}}}), InputError);
+}
+
+// the worst of two points in each order, by share of the bound and not by error
+TEST(SensitivityGate, WorstPickBothOrders)
+{
+    SensitivityPoint small = point_of(0.020, 0.0008);     // 0.8 of 1 ps
+    SensitivityPoint large = point_of(0.200, 0.0030);     // 0.6 of 5 ps
+    auto by_edge = [](const SensitivityPoint &point) { return point.edge(); };
+    EXPECT_EQ(worst_sensitivity({small, large}, by_edge).begin()->second, 0u);
+    EXPECT_EQ(worst_sensitivity({large, small}, by_edge).begin()->second, 1u);
+    SensitivityPoint failed = point_of(0.200, NAN);
+    EXPECT_EQ(worst_sensitivity({small, failed}, by_edge).begin()->second, 1u);
+}
+
+TEST(SensitivityGate, StaleReferenceHashFails)
+{
+    fs::path file = scratch("stale.json");
+    write_json(file, reference_file("0123456789abcdef"));
+    EXPECT_NO_THROW(read_reference(file, "sg13g2_inv_1", aged(), "0123456789abcdef"));
+    try {
+        read_reference(file, "sg13g2_inv_1", aged(), "fedcba9876543210");
+        FAIL() << "a stale reference was read";
+    } catch (const InputError &error) {
+        EXPECT_NE(std::string(error.what()).find("make sensitivity-reference"), std::string::npos) << error.what();
+    }
+}
+
+TEST(SensitivityGate, ReferenceWithoutHashOrFileFails)
+{
+    fs::path file = scratch("no_hash.json");
+    nlohmann::json json = reference_file("0123");
+    json.erase("deck_hash");
+    write_json(file, json);
+    EXPECT_THROW(read_reference(file, "sg13g2_inv_1", aged(), "0123"), InputError);
+    EXPECT_THROW(read_reference(scratch("absent.json"), "sg13g2_inv_1", aged(), "0123"), InputError);
+}
+
+TEST(SensitivityGate, ReferenceFromTheSolverFails)
+{
+    fs::path file = scratch("solver.json");
+    nlohmann::json json = reference_file("0123");
+    json["edges"][0]["backend"] = "solver";
+    write_json(file, json);
+    EXPECT_THROW(read_reference(file, "sg13g2_inv_1", aged(), "0123"), InputError);
+}
