@@ -267,3 +267,39 @@ TEST(Sensitivity, EdgeBackendMissingOrUnknownFails)
         EXPECT_NE(std::string(error.what()).find("made_up_backend"), std::string::npos) << error.what();
     }
 }
+
+// the deck hash of the ngspice sweep repeats for the same inputs and moves with the corner, a device parameter or the
+// threshold of the slew measure
+TEST(Sensitivity, DeckHashFollowsTheDecks)
+{
+    const fs::path project = HASTE_SOURCE_DIR;
+    Config config = load_config(project / "config/haste.toml");
+    Kit kit = read_kit(config);
+    CellNetlist cell = kit.cell("sg13g2_inv_1");
+    CellSpec spec = load_cell_spec(config, cell.name);
+    const LibertyTemplate &grid = kit.header.find_template("TIMING_DELAY_7x7ds1");
+    CellTables base = base_tables();
+    Table2 table(grid.indices.at(0), grid.indices.at(1));
+    table.values.assign(table.index1.size(), std::vector<double>(table.index2.size(), 0.1));
+    for (const char *output : {"rise", "fall"}) {
+        base.arcs[0].tables["cell_" + std::string(output)] = table;
+        base.arcs[0].tables[std::string(output) + "_transition"] = table;
+        base.arcs[0].energy[std::string(output) + "_power"] = table;
+        base.arcs[0].side_state[output] = std::vector<std::vector<int>>(7, std::vector<int>(7, 0));
+    }
+    const Corner &corner = config.corner("typ_1p20V_125C");
+    std::string first = sensitivity_deck_hash(config, corner, spec, cell, base, kit.header);
+    EXPECT_EQ(first.size(), 64u);
+    EXPECT_EQ(sensitivity_deck_hash(config, corner, spec, cell, base, kit.header), first);
+    EXPECT_NE(sensitivity_deck_hash(config, config.corner("typ_1p20V_25C"), spec, cell, base, kit.header), first);
+
+    CellNetlist wider = cell;
+    wider.devices.at(0).parameters += " m=2";
+    EXPECT_NE(sensitivity_deck_hash(config, corner, spec, wider, base, kit.header), first);
+
+    LibertyHeader moved = kit.header;
+    for (auto &[key, value] : moved.attributes)
+        if (key == "slew_upper_threshold_pct_rise")
+            value = "70";
+    EXPECT_NE(sensitivity_deck_hash(config, corner, spec, cell, base, moved), first);
+}
