@@ -87,32 +87,10 @@ std::vector<std::vector<int>> sub_grid_states(const ArcData &data, const std::st
 CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
                                     const CellTables &base_tables, const LibertyHeader &header, const EdgeFilter &wanted)
 {
-    const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
-    if (grid.indices.size() != 2)
-        throw InputError("template TIMING_DELAY_7x7ds1 needs two indices");
     CellSensitivity result;
     result.cell = cell.name;
     result.base = base_tables.corner;
-
-    // sub-grid and side states of every edge
-    std::vector<Job> jobs;
-    for (auto &arc : spec.arcs) {
-        const ArcData &data = find_arc(base_tables, arc);
-        for (auto &edge : arc.edges) {
-            if (wanted && !wanted(arc, edge))
-                continue;
-            EdgeSensitivity entry;
-            entry.pin = arc.pin;
-            entry.related_pin = arc.related_pin;
-            entry.timing_type = arc.timing_type;
-            entry.output = edge.output;
-            entry.backend = "ngspice";
-            entry.index1 = sub_grid(grid.indices[0]);
-            entry.index2 = sub_grid(grid.indices[1]);
-            entry.state = sub_grid_states(data, edge.output, entry.index1, entry.index2);
-            result.edges.push_back(entry);
-        }
-    }
+    result.edges = sub_grid_edges(spec, base_tables, header, wanted);
 
     auto points_of = [&](const EdgeSensitivity &entry, const std::vector<std::pair<size_t, size_t>> &cells) {
         std::vector<ArcPoint> points;
@@ -265,6 +243,28 @@ std::vector<EdgeSensitivity> table_grid_edges(const CellSpec &spec, const CellTa
                                  + " to " + arc.pin + " " + edge.output + " do not match its delay table's grid");
             edges.push_back(entry);
         }
+    }
+    return edges;
+}
+
+std::vector<EdgeSensitivity> sub_grid_edges(const CellSpec &spec, const CellTables &base_tables,
+                                            const LibertyHeader &header, const EdgeFilter &wanted)
+{
+    const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
+    if (grid.indices.size() != 2)
+        throw InputError("template TIMING_DELAY_7x7ds1 needs two indices");
+    std::vector<double> slews = sub_grid(grid.indices[0]);
+    std::vector<double> loads = sub_grid(grid.indices[1]);
+    std::vector<EdgeSensitivity> edges = table_grid_edges(spec, base_tables, wanted);
+    for (auto &entry : edges) {
+        std::vector<std::vector<int>> states(slews.size(), std::vector<int>(loads.size()));
+        for (size_t i = 0; i < slews.size(); ++i)
+            for (size_t j = 0; j < loads.size(); ++j)
+                states[i][j] = entry.state.at(find_index(entry.index1, slews[i])).at(find_index(entry.index2, loads[j]));
+        entry.backend = "ngspice";
+        entry.index1 = slews;
+        entry.index2 = loads;
+        entry.state = states;
     }
     return edges;
 }

@@ -82,6 +82,10 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
 std::vector<EdgeSensitivity> table_grid_edges(const CellSpec &spec, const CellTables &base_tables,
                                               const EdgeFilter &wanted);
 
+// the same on the 3 by 3 sub-grid of the kit's delay grid, in the side states that the base tables chose there
+std::vector<EdgeSensitivity> sub_grid_edges(const CellSpec &spec, const CellTables &base_tables,
+                                            const LibertyHeader &header, const EdgeFilter &wanted);
+
 // every device plus and minus one step at every point of each edge's grid, in one batch, with no screening
 void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
                          std::vector<EdgeSensitivity> &edges, const std::string &stage);

@@ -130,32 +130,26 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         }
         write_text(out, report);
 
-        size_t missed = 0, unserved_missed = 0;
-        for (auto &point : run.points)
-            if (!point.passes())
-                ++(point.served ? missed : unserved_missed);
+        solver::MissCount values = solver::count_misses(run.points);
+        solver::MissCount slopes = solver::count_misses(sensitivities.points);
+        long sensitivity_transients = 0;
+        for (auto &[cell, count] : sensitivities.transients)
+            sensitivity_transients += count;
         std::cout << "haste check-solver: " << run.points.size() / 2 << " points, " << run.solver_transients
                   << " solver transients in " << static_cast<long>(run.solver_seconds) << " s, "
                   << run.spice_transients << " ngspice transients (" << run.spice_cached << " cached), report " << out
                   << "\n";
-        size_t sensitivity_missed = 0, sensitivity_unserved_missed = 0;
-        for (auto &point : sensitivities.points)
-            if (!point.passes())
-                ++(point.served ? sensitivity_missed : sensitivity_unserved_missed);
-        long sensitivity_transients = 0;
-        for (auto &[cell, count] : sensitivities.transients)
-            sensitivity_transients += count;
         std::cout << "haste check-solver: " << sensitivities.points.size() / 2 << " sensitivity points, "
                   << sensitivity_transients << " solver transients\n";
-        if (unserved_missed)
-            std::cout << "haste check-solver: " << unserved_missed << " values of unserved arc edges miss the bound\n";
-        if (sensitivity_unserved_missed)
-            std::cout << "haste check-solver: " << sensitivity_unserved_missed
+        if (values.all > values.served)
+            std::cout << "haste check-solver: " << values.all - values.served
+                      << " values of unserved arc edges miss the bound\n";
+        if (slopes.all > slopes.served)
+            std::cout << "haste check-solver: " << slopes.all - slopes.served
                       << " sensitivity values of unserved arc edges miss half the bound\n";
-        if (missed || sensitivity_missed)
-            throw GateMiss(std::to_string(missed) + " of " + std::to_string(run.points.size())
-                           + " values and " + std::to_string(sensitivity_missed) + " of "
-                           + std::to_string(sensitivities.points.size())
+        if (values.served || slopes.served)
+            throw GateMiss(std::to_string(values.served) + " of " + std::to_string(run.points.size()) + " values and "
+                           + std::to_string(slopes.served) + " of " + std::to_string(sensitivities.points.size())
                            + " sensitivity values of served arc edges miss the solver's bound");
         std::cout << "haste check-solver: every served arc edge within the bound\n";
     });

@@ -199,12 +199,7 @@ std::string describe(const GatePoint &point)
 std::string gate_report(const GateRun &run, const GateReport &about)
 {
     std::ostringstream out;
-    size_t missed = 0, missed_served = 0;
-    for (auto &point : run.points)
-        if (!point.passes()) {
-            ++missed;
-            missed_served += point.served ? 1 : 0;
-        }
+    auto [missed, missed_served] = count_misses(run.points);
 
     out << "# Transient solver against ngspice\n\n";
     out << "The solver's delay and transition are compared with ngspice at the nine points of the 3 by 3 sub-grid "

@@ -16,9 +16,8 @@ namespace haste::solver {
 // "sg13g2_dlhrq_1 RESET_B-Q clear fall": how config/haste.toml names an arc edge that the solver does not serve
 std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge);
 
-// one quantity at one sub-grid point of one arc edge
-struct GatePoint {
-    std::string corner;
+// one quantity at one point of one arc edge
+struct EdgePoint {
     std::string cell;
     std::string pin;
     std::string related_pin;
@@ -28,15 +27,37 @@ struct GatePoint {
     double slew = 0;                  // ns
     double load = 0;                  // pF
     int side_state = 0;
+    bool served = true;
+
+    std::string edge() const { return cell + " " + related_pin + "-" + pin + " " + timing_type + " " + output; }
+};
+
+struct MissCount {
+    size_t all = 0;
+    size_t served = 0;
+};
+
+template <typename Point>
+MissCount count_misses(const std::vector<Point> &points)
+{
+    MissCount count;
+    for (auto &point : points)
+        if (!point.passes()) {
+            ++count.all;
+            count.served += point.served ? 1 : 0;
+        }
+    return count;
+}
+
+struct GatePoint : EdgePoint {
+    std::string corner;
     double reference = 0;             // ngspice, ns
     double solver = 0;                // ns
     std::string failure;              // why the solver gave no value
-    bool served = true;
     std::string excursion_node;
     double excursion = 0;             // V outside the rails
     double excursion_level = 0;       // V
 
-    std::string edge() const { return cell + " " + related_pin + "-" + pin + " " + timing_type + " " + output; }
     double error() const { return solver - reference; }
     double limit() const;
     bool passes() const;

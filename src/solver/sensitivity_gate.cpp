@@ -114,21 +114,9 @@ void check_sensitivity(Runner &runner, const LibertyHeader &header, const Sensit
 {
     const Corner &base = *cell.base;
     const CellSpec &spec = cell.spec;
-    const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
-    std::vector<double> slews = sub_grid(grid.indices.at(0));
-    std::vector<double> loads = sub_grid(grid.indices.at(1));
 
     // the sub-grid of every arc edge in the base tables' side states, as the reference was measured
-    std::vector<EdgeSensitivity> edges = table_grid_edges(spec, cell.base_tables, {});
-    for (auto &edge : edges) {
-        std::vector<std::vector<int>> states(3, std::vector<int>(3));
-        for (size_t i = 0; i < 3; ++i)
-            for (size_t j = 0; j < 3; ++j)
-                states[i][j] = edge.state.at(find_index(edge.index1, slews[i])).at(find_index(edge.index2, loads[j]));
-        edge.index1 = slews;
-        edge.index2 = loads;
-        edge.state = states;
-    }
+    std::vector<EdgeSensitivity> edges = sub_grid_edges(spec, cell.base_tables, header, {});
 
     DeviceFactory factory = tabulated_factory(cell_tables(runner, base, cell.cell));
     Statistics statistics;
@@ -219,12 +207,7 @@ std::string describe(const SensitivityPoint &point)
 std::string sensitivity_section(const SensitivityGateRun &run)
 {
     std::ostringstream out;
-    size_t missed = 0, missed_served = 0;
-    for (auto &point : run.points)
-        if (!point.passes()) {
-            ++missed;
-            missed_served += point.served ? 1 : 0;
-        }
+    auto [missed, missed_served] = count_misses(run.points);
 
     out << sensitivity_heading << "\n\n";
     out << "At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted by plus and minus 20 mV "

@@ -10,6 +10,7 @@
 #include "characterise/tables.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
+#include "solver/gate.h"
 #include "spice/runner.h"
 
 namespace haste::solver {
@@ -30,23 +31,11 @@ double sensitivity_error(const std::map<std::string, double> &solver, const std:
 std::map<std::string, double> largest_shifts(const std::map<std::string, double> &build,
                                              const std::map<std::string, std::map<std::string, double>> &held_out);
 
-// one quantity at one sub-grid point of one arc edge
-struct SensitivityPoint {
-    std::string cell;
-    std::string pin;
-    std::string related_pin;
-    std::string timing_type;
-    std::string output;               // rise or fall
-    std::string quantity;             // delay or transition
-    double slew = 0;                  // ns
-    double load = 0;                  // pF
-    int side_state = 0;
+struct SensitivityPoint : EdgePoint {
     double entry = 0;                 // base table, ns
     double error = 0;                 // ns, sensitivity_error
     std::string device;               // of the largest term
-    bool served = true;
 
-    std::string edge() const { return cell + " " + related_pin + "-" + pin + " " + timing_type + " " + output; }
     double limit() const;
     double used() const { return error / limit(); }
     bool passes() const;
