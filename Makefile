@@ -115,11 +115,13 @@ library: $(LIBRARY_CELLS)
 
 constraint-sensitivity: $(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),sensitivity/$(corner)/$(cell).constraints.json))
 
-# ngspice sensitivities that check-solver compares the solver's with, measured again only when their decks change
+# ngspice sensitivities that check-solver compares the solver's with, measured again only when their decks change;
+# the step is the gate's reference_time_step, a tenth of the characterisation decks' own
+REFERENCE_TIME_STEP_PS := 0.5
 sensitivity-reference: $(foreach cell,$(CELLS),build/tables/$(BASE)/$(cell).json)
 	for cell in $(CELLS); do \
-	  $(HASTE_RUN) sensitivity $$cell --corner $(firstword $(AGED)) --backend ngspice --unless-current \
-	    --out tests/cases/sensitivity_reference/$$cell.json; \
+	  $(HASTE_RUN) sensitivity $$cell --corner $(firstword $(AGED)) --backend ngspice \
+	    --time-step $(REFERENCE_TIME_STEP_PS) --unless-current --out tests/cases/sensitivity_reference/$$cell.json; \
 	done
 
 netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlists/$(corner)/$(cell).sp))

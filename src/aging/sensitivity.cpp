@@ -373,7 +373,8 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimula
 }
 
 std::string sensitivity_deck_hash(const Config &config, const Corner &base, const CellSpec &spec,
-                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header)
+                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header,
+                                  double time_step)
 {
     // a slope of 1 ns/V on every device keeps each one past the screening, so the second batch holds every device
     std::vector<std::vector<EdgeRequest>> batches;
@@ -392,7 +393,7 @@ std::string sensitivity_deck_hash(const Config &config, const Corner &base, cons
 
     std::string joined = read_text(config.kit_versions()) + '\0' + template_format;
     for (auto &batch : batches)
-        for (auto &deck : edge_decks(config, base, spec, "", header, batch))
+        for (auto &deck : edge_decks(config, base, spec, "", header, batch, time_step))
             joined += '\0' + deck.text + '\0' + spice_number(deck.tstep);
     return sha256_hex(joined);
 }
@@ -453,6 +454,7 @@ void to_json(nlohmann::json &json, const CellSensitivity &sensitivity)
     json["base"] = sensitivity.base;
     json["command"] = sensitivity.command;
     json["step_v"] = sensitivity.step;
+    json["time_step_s"] = sensitivity.time_step;
     json["transients"] = sensitivity.transients;
     json["solver_transients"] = sensitivity.solver_transients;
     if (!sensitivity.deck_hash.empty())
@@ -482,6 +484,7 @@ void from_json(const nlohmann::json &json, CellSensitivity &sensitivity)
         sensitivity.base = json.at("base");
         sensitivity.command = json.at("command");
         sensitivity.step = json.at("step_v");
+        sensitivity.time_step = json.at("time_step_s");
         sensitivity.transients = json.at("transients");
         sensitivity.solver_transients = json.value("solver_transients", 0L);
         sensitivity.deck_hash = json.value("deck_hash", std::string());

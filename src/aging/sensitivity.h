@@ -45,10 +45,12 @@ struct CellSensitivity {
     std::string base;
     std::string command;
     double step = sensitivity_step;
+    // first ngspice step of its decks, s
+    double time_step = deck_time_step;
     std::vector<EdgeSensitivity> edges;
     long transients = 0;
     long solver_transients = 0;
-    // SHA-256 of every deck that the ngspice sweep can run for the cell, with no device screened out
+    // SHA-256 of every deck that the ngspice sweep can run for the cell at its time step, with no device screened out
     std::string deck_hash;
 };
 
@@ -96,7 +98,8 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimula
                                     const LibertyHeader &header);
 
 std::string sensitivity_deck_hash(const Config &config, const Corner &base, const CellSpec &spec,
-                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header);
+                                  const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header,
+                                  double time_step = deck_time_step);
 
 // the same in ngspice decks at the base corner
 CellSensitivity measure_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,

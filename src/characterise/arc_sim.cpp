@@ -16,8 +16,6 @@ namespace haste {
 
 namespace {
 
-// 5 ps keeps delays within 0.2 ps of a 1 ps run on dlhrq_1 at a fifth of the time
-const double first_tstep = 5e-12;
 const size_t points_per_deck = 16;
 
 std::string point_name(const char *kind, size_t index) { return kind + std::to_string(index); }
@@ -76,7 +74,7 @@ std::string arc_label(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &
 // decks for the given points of one arc edge in one side state; results land in details[point]
 void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const Thresholds &levels, const Corner &corner,
               const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state,
-              const std::vector<ArcPoint> &points, Setup setup, std::vector<Detail> &details)
+              const std::vector<ArcPoint> &points, Setup setup, double time_step, std::vector<Detail> &details)
 {
     if (edge.input != "rise" && edge.input != "fall")
         throw InputError(spec.name + ": input edge '" + edge.input + "' is neither rise nor fall");
@@ -135,7 +133,7 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
             block << frame.state_measures(drive, i, deck);
         }
         deck.label = label + " points " + std::to_string(begin) + "-" + std::to_string(end - 1);
-        deck.tstep = first_tstep;
+        deck.tstep = time_step;
         deck.transients = static_cast<int>(end - begin);
         deck.text = frame.fill(spec.name + " " + arc.related_pin + " to " + arc.pin + " " + edge.output + ", state "
                                    + std::to_string(state) + ", " + corner.name,
@@ -190,7 +188,8 @@ using DeckBatch = std::function<void(std::vector<PlannedDeck> &planned)>;
 // every requested edge in every requested state, one batch of decks handed to run
 std::vector<EdgeRun> simulate_details(const Config &config, const Corner &corner, const CellSpec &spec,
                                       const std::string &subckt, const LibertyHeader &header,
-                                      const std::vector<EdgeRequest> &requests, const DeckBatch &run)
+                                      const std::vector<EdgeRequest> &requests, double time_step,
+                                      const DeckBatch &run)
 {
     std::map<std::string, DeckFrame> frames;
     auto frame_of = [&](const EdgeRequest &request) -> const DeckFrame & {
@@ -226,16 +225,17 @@ std::vector<EdgeRun> simulate_details(const Config &config, const Corner &corner
         for (size_t k = 0; k < runs[r].states.size(); ++k)
             if (!requests[r].points.empty())
                 plan_arc(planned, frame_of(requests[r]), levels, corner, spec, *runs[r].arc, *runs[r].edge, runs[r].states[k],
-                         requests[r].points, requests[r].setup, runs[r].details[k]);
+                         requests[r].points, requests[r].setup, time_step, runs[r].details[k]);
     run(planned);
     return runs;
 }
 
 std::vector<EdgeRun> simulate_details(Runner &runner, const Corner &corner, const CellSpec &spec,
                                       const std::string &subckt, const LibertyHeader &header,
-                                      const std::vector<EdgeRequest> &requests, const std::string &stage)
+                                      const std::vector<EdgeRequest> &requests, const std::string &stage,
+                                      double time_step = deck_time_step)
 {
-    return simulate_details(runner.config(), corner, spec, subckt, header, requests,
+    return simulate_details(runner.config(), corner, spec, subckt, header, requests, time_step,
                             [&](std::vector<PlannedDeck> &planned) { run_planned(runner, planned, stage); });
 }
 
@@ -256,10 +256,10 @@ SupplyCharge supply_charge(const Waveform &current, double edge, double tstop)
 
 std::vector<Deck> edge_decks(const Config &config, const Corner &corner, const CellSpec &spec,
                              const std::string &subckt, const LibertyHeader &header,
-                             const std::vector<EdgeRequest> &requests)
+                             const std::vector<EdgeRequest> &requests, double time_step)
 {
     std::vector<Deck> decks;
-    simulate_details(config, corner, spec, subckt, header, requests, [&](std::vector<PlannedDeck> &planned) {
+    simulate_details(config, corner, spec, subckt, header, requests, time_step, [&](std::vector<PlannedDeck> &planned) {
         for (auto &entry : planned)
             decks.push_back(entry.deck);
     });
@@ -285,9 +285,9 @@ size_t slowest(const std::vector<PointResult> &candidates)
 std::vector<std::vector<PointResult>> simulate_edges(Runner &runner, const Corner &corner, const CellSpec &spec,
                                                      const std::string &subckt, const LibertyHeader &header,
                                                      const std::vector<EdgeRequest> &requests,
-                                                     const std::string &stage)
+                                                     const std::string &stage, double time_step)
 {
-    std::vector<EdgeRun> runs = simulate_details(runner, corner, spec, subckt, header, requests, stage);
+    std::vector<EdgeRun> runs = simulate_details(runner, corner, spec, subckt, header, requests, stage, time_step);
     std::vector<std::vector<PointResult>> results(requests.size());
     for (size_t r = 0; r < requests.size(); ++r)
         for (size_t p = 0; p < requests[r].points.size(); ++p) {
@@ -364,7 +364,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
                 block << frame.state_measures(drive, i, deck);
             }
             deck.label = spec.name + " " + entry.pin + " " + edge_word(rising) + " input energy " + corner.name;
-            deck.tstep = first_tstep;
+            deck.tstep = deck_time_step;
             deck.transients = static_cast<int>(energy_slews.size());
             deck.text = frame.fill(spec.name + " " + entry.pin + " " + edge_word(rising) + " with outputs still, "
                                        + corner.name,

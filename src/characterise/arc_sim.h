@@ -35,6 +35,10 @@ struct EdgeRequest {
     Setup setup = Setup::operating_point;
 };
 
+// first ngspice step of every arc and input energy deck in s; 5 ps keeps delays within 0.2 ps of a 1 ps run on
+// dlhrq_1 at a fifth of the time
+constexpr double deck_time_step = 5e-12;
+
 // supply current over one point as the decks measure it, in ngspice's sign (negative while the supply delivers): the
 // charge from the edge to the stop, and the averages over the windows before the edge and at the stop
 struct SupplyCharge {
@@ -52,16 +56,17 @@ SupplyCharge supply_charge(const Waveform &current, double edge, double tstop);
 // the decks that simulate_edges would run for the requests, planned and not run
 std::vector<Deck> edge_decks(const Config &config, const Corner &corner, const CellSpec &spec,
                              const std::string &subckt, const LibertyHeader &header,
-                             const std::vector<EdgeRequest> &requests);
+                             const std::vector<EdgeRequest> &requests, double time_step = deck_time_step);
 
 // end of one point's transient in s: edge time and full ramp in s, then settling for the load in pF
 double stop_time(double edge, double ramp, double load);
 
-// simulates every point of every request on the given subcircuit text; results per request, per point
+// simulates every point of every request on the given subcircuit text, each deck from time_step (s); results per
+// request, per point
 std::vector<std::vector<PointResult>> simulate_edges(Runner &runner, const Corner &corner, const CellSpec &spec,
                                                      const std::string &subckt, const LibertyHeader &header,
                                                      const std::vector<EdgeRequest> &requests,
-                                                     const std::string &stage);
+                                                     const std::string &stage, double time_step = deck_time_step);
 
 // pin capacitances, input toggle energies and leakage states, simulated directly on the subcircuit
 void characterise_static(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,

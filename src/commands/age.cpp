@@ -1,7 +1,9 @@
 #include <algorithm>
 #include <chrono>
+#include <cmath>
 #include <iostream>
 #include <set>
+#include <sstream>
 
 #include "aging/sensitivity.h"
 #include "aging/shift.h"
@@ -35,11 +37,15 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
     static std::string corner_name;
     static std::string out;
     static std::string backend;
+    static double time_step_ps = 0;
+    static CLI::Option *time_step_given = nullptr;
     static bool unless_current = false;
     command->add_option("cell", cell_name, "cell name")->required();
     command->add_option("--corner", corner_name, "aged corner")->required();
     command->add_option("--out", out, "sensitivity file to write")->required();
     command->add_option("--backend", backend, "ngspice or solver (default: the configured backend)");
+    time_step_given = command->add_option("--time-step", time_step_ps,
+                        "first ngspice step of the sensitivity decks in ps (default: the characterisation decks' 5 ps)");
     command->add_flag("--unless-current", unless_current,
                       "leave an ngspice file as it stands when its deck hash matches the decks of today");
     command->callback([&options] {
@@ -49,13 +55,23 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
             config.backend = backend;
         if (config.backend != "ngspice" && config.backend != "solver")
             throw InputError("--backend '" + config.backend + "' is neither ngspice nor solver");
+        double time_step = deck_time_step;
+        std::string time_step_option;
+        if (time_step_given->count()) {
+            if (!(time_step_ps > 0) || !std::isfinite(time_step_ps))
+                throw InputError("--time-step takes a positive step in ps");
+            time_step = time_step_ps * 1e-12;
+            std::ostringstream text;
+            text << " --time-step " << time_step_ps;
+            time_step_option = text.str();
+        }
         const Corner &corner = aged_corner(config, corner_name);
         const Corner &base = config.corner(corner.base);
         Kit kit = load_kit(config);
         CellSpec spec = load_cell_spec(config, cell_name);
         const CellNetlist &cell = kit.cell(cell_name);
         CellTables base_tables = load_tables(config, base.name, cell_name);
-        std::string deck_hash = sensitivity_deck_hash(config, base, spec, cell, base_tables, kit.header);
+        std::string deck_hash = sensitivity_deck_hash(config, base, spec, cell, base_tables, kit.header, time_step);
 
         if (unless_current) {
             if (config.backend != "ngspice")
@@ -74,7 +90,7 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
 
         Runner runner(config);
         auto spice = [&](const std::vector<EdgeRequest> &requests, const std::string &stage) {
-            return simulate_edges(runner, base, spec, "", kit.header, requests, stage);
+            return simulate_edges(runner, base, spec, "", kit.header, requests, stage, time_step);
         };
 
         // the solver's edges and the unserved ones that stay in ngspice
@@ -102,14 +118,16 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
         sensitivity.corner = corner.name;
         sensitivity.transients = runner.transients_run() - swept;
         sensitivity.solver_transients = solved;
+        sensitivity.time_step = time_step;
         sensitivity.deck_hash = deck_hash;
         sensitivity.command = "haste sensitivity " + cell_name + " --corner " + corner.name
-                              + (backend.empty() ? "" : " --backend " + backend) + " --out " + out;
+                              + (backend.empty() ? "" : " --backend " + backend) + time_step_option + " --out " + out;
         write_json(out, sensitivity);
         record_runtime(config, "sensitivity", cell_name, corner.name, runner);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         std::cout << "haste sensitivity: " << cell_name << " " << corner.name << " (" << config.backend << "): "
-                  << sensitivity.transients << " ngspice transients (" << runner.transients_cached() << " cached), "
+                  << sensitivity.transients << " ngspice transients from " << time_step * 1e12 << " ps steps ("
+                  << runner.transients_cached() << " cached), "
                   << solved << " solver transients (" << static_cast<long>(statistics.seconds) << " s over "
                   << config.jobs << " workers), " << static_cast<long>(seconds) << " s in all\n";
     });

@@ -268,8 +268,20 @@ TEST(Sensitivity, EdgeBackendMissingOrUnknownFails)
     }
 }
 
-// the deck hash of the ngspice sweep repeats for the same inputs and moves with the corner, a device parameter or the
-// threshold of the slew measure
+// the time step is written, read back exactly, and required
+TEST(Sensitivity, TimeStepRoundTripAndMissingFails)
+{
+    TwoBackends setting;
+    nlohmann::json json = setting.measure(3.0, 2.0, "rise");
+    EXPECT_DOUBLE_EQ(json.at("time_step_s").get<double>(), deck_time_step);
+    json["time_step_s"] = 0.5e-12;
+    EXPECT_EQ(json.get<CellSensitivity>().time_step, 0.5e-12);
+    json.erase("time_step_s");
+    EXPECT_THROW(json.get<CellSensitivity>(), InputError);
+}
+
+// the deck hash of the ngspice sweep repeats for the same inputs and moves with the corner, a device parameter, the
+// threshold of the slew measure or the time step
 TEST(Sensitivity, DeckHashFollowsTheDecks)
 {
     const fs::path project = HASTE_SOURCE_DIR;
@@ -302,4 +314,34 @@ TEST(Sensitivity, DeckHashFollowsTheDecks)
         if (key == "slew_upper_threshold_pct_rise")
             value = "70";
     EXPECT_NE(sensitivity_deck_hash(config, corner, spec, cell, base, moved), first);
+
+    EXPECT_EQ(sensitivity_deck_hash(config, corner, spec, cell, base, kit.header, deck_time_step), first);
+    std::string finer = sensitivity_deck_hash(config, corner, spec, cell, base, kit.header, 0.5e-12);
+    EXPECT_NE(finer, first);
+    EXPECT_NE(sensitivity_deck_hash(config, corner, spec, cell, base, kit.header, 0.1e-12), finer);
+}
+
+// a finer step changes only the decks' first step, and the characterisation decks keep their 5 ps
+TEST(Sensitivity, TimeStepLeavesTheDeckTextAlone)
+{
+    const fs::path project = HASTE_SOURCE_DIR;
+    Config config = load_config(project / "config/haste.toml");
+    Kit kit = read_kit(config);
+    CellSpec spec = load_cell_spec(config, "sg13g2_inv_1");
+    const Corner &corner = config.corner("typ_1p20V_125C");
+    std::vector<EdgeRequest> requests;
+    for (auto &arc : spec.arcs)
+        for (auto &edge : arc.edges)
+            requests.push_back({&arc, &edge, {{0.0624, 0.01}, {1.9, 0.04}}, 0, ""});
+    const std::string &subckt = kit.cell("sg13g2_inv_1").subckt;
+    std::vector<Deck> coarse = edge_decks(config, corner, spec, subckt, kit.header, requests);
+    std::vector<Deck> fine = edge_decks(config, corner, spec, subckt, kit.header, requests, 0.5e-12);
+    ASSERT_EQ(coarse.size(), fine.size());
+    ASSERT_FALSE(coarse.empty());
+    for (size_t k = 0; k < coarse.size(); ++k) {
+        EXPECT_EQ(coarse[k].tstep, 5e-12);
+        EXPECT_EQ(fine[k].tstep, 0.5e-12);
+        EXPECT_EQ(coarse[k].text, fine[k].text);
+        EXPECT_NE(coarse[k].text.find("tran {tstep} "), std::string::npos);
+    }
 }
