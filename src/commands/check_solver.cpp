@@ -95,8 +95,10 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
                 gate.spec = load_cell_spec(config, cell);
                 gate.cell = kit.cell(cell);
                 gate.base_tables = load_tables(config, base.name, cell);
-                std::string deck_hash
-                    = sensitivity_deck_hash(config, base, gate.spec, gate.cell, gate.base_tables, kit.header);
+                auto deck_hash = [&](double time_step) {
+                    return sensitivity_deck_hash(config, base, gate.spec, gate.cell, gate.base_tables, kit.header,
+                                                 time_step);
+                };
                 gate.reference = solver::read_reference(config.root / solver::reference_folder / (cell + ".json"), cell,
                                                         *corner, deck_hash);
                 gate.largest_shift = solver::largest_shifts(read_shift_file(config, corner->name, gate.cell),
@@ -147,10 +149,13 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         if (slopes.all > slopes.served)
             std::cout << "haste check-solver: " << slopes.all - slopes.served
                       << " sensitivity values of unserved arc edges miss half the bound\n";
-        if (values.served || slopes.served)
+        if (values.served || slopes.served) {
+            std::string failed = solver::served_failure(sensitivities.points);
             throw GateMiss(std::to_string(values.served) + " of " + std::to_string(run.points.size()) + " values and "
                            + std::to_string(slopes.served) + " of " + std::to_string(sensitivities.points.size())
-                           + " sensitivity values of served arc edges miss the solver's bound");
+                           + " sensitivity values of served arc edges miss the solver's bound"
+                           + (failed.empty() ? "" : "; first solver failure on a served edge: " + failed));
+        }
         std::cout << "haste check-solver: every served arc edge within the bound\n";
     });
 });

@@ -125,7 +125,8 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
 std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
                                                   const std::string &subckt, const LibertyHeader &header,
                                                   const std::vector<EdgeRequest> &requests,
-                                                  const DeviceFactory &factory, Statistics *total, int jobs)
+                                                  const DeviceFactory &factory, Statistics *total, int jobs,
+                                                  std::vector<std::vector<std::string>> *failed)
 {
     Thresholds levels = read_thresholds(header);
     std::map<std::string, DeckFrame> frames;
@@ -149,7 +150,8 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
             items.emplace_back(r, p);
     }
 
-    // every point on its own circuit; the first failure in request order is thrown once the workers stop
+    // every point on its own circuit; without failed, the first failure in request order is thrown once the workers
+    // stop
     std::vector<Statistics> statistics(items.size());
     std::vector<std::string> failures(items.size());
     std::atomic<size_t> next{0};
@@ -173,9 +175,20 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
     work();
     for (auto &worker : workers)
         worker.join();
-    for (auto &failure : failures)
-        if (!failure.empty())
-            throw RunError(failure);
+    if (failed) {
+        failed->assign(requests.size(), {});
+        for (size_t r = 0; r < requests.size(); ++r)
+            (*failed)[r].resize(requests[r].points.size());
+    }
+    for (size_t k = 0; k < items.size(); ++k) {
+        if (failures[k].empty())
+            continue;
+        if (!failed)
+            throw RunError(failures[k]);
+        auto [r, p] = items[k];
+        results[r][p] = {NAN, NAN, NAN, requests[r].state};
+        (*failed)[r][p] = failures[k];
+    }
 
     if (total)
         for (auto &entry : statistics) {

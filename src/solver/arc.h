@@ -37,11 +37,13 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory);
 
 // simulate_edges in the solver, for requests of one side state each, on jobs threads; a request without a subcircuit of
-// its own takes subckt
+// its own takes subckt. With failed, a point that the solver cannot finish gets NaN values and its reason there, per
+// request and point, instead of a throw.
 std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Corner &corner, const CellSpec &spec,
                                                   const std::string &subckt, const LibertyHeader &header,
                                                   const std::vector<EdgeRequest> &requests,
                                                   const DeviceFactory &factory, Statistics *total = nullptr,
-                                                  int jobs = 1);
+                                                  int jobs = 1,
+                                                  std::vector<std::vector<std::string>> *failed = nullptr);
 
 }
