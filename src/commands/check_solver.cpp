@@ -13,6 +13,7 @@
 #include "report/sections.h"
 #include "aging/sensitivity.h"
 #include "aging/shift.h"
+#include "solver/constraint_gate.h"
 #include "solver/gate.h"
 #include "solver/sensitivity_gate.h"
 #include "solver/speed.h"
@@ -22,8 +23,9 @@ namespace haste {
 static RegisterCommand check_solver_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("check-solver",
                                        "compare the transient solver with ngspice on the 3 by 3 sub-grid of every arc "
-                                       "edge, fresh and aged, and its sensitivities with ngspice's reference files; "
-                                       "exits non-zero on a miss of a served arc edge");
+                                       "edge and at the grid corners of every constraint table, fresh and aged, and "
+                                       "its sensitivities with ngspice's reference files; exits non-zero on a miss of "
+                                       "a served arc edge or constraint check");
     static std::vector<std::string> cells;
     static std::vector<std::string> corner_names;
     static std::string out = "reports/solver.md";
@@ -61,8 +63,22 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         for (auto &name : unserved)
             if (!known.count(name))
                 throw InputError("config/haste.toml: solver.unserved names '" + name + "', which is no arc edge");
+        std::set<std::string> unserved_checks(config.solver_unserved_constraints.begin(),
+                                              config.solver_unserved_constraints.end());
+        std::set<std::string> known_checks;
+        for (auto &cell : config.cells) {
+            CellSpec spec = load_cell_spec(config, cell);
+            for (auto &constraint : spec.constraints)
+                for (auto &edge : constraint.edges)
+                    known_checks.insert(solver::check_name(cell, constraint, edge));
+        }
+        for (auto &name : unserved_checks)
+            if (!known_checks.count(name))
+                throw InputError("config/haste.toml: solver.unserved_constraints names '" + name
+                                 + "', which is no constraint check");
 
         solver::GateRun run;
+        solver::ConstraintGateRun constraints;
         for (const Corner *corner : corners) {
             for (auto &cell : checked) {
                 Runner runner(config);
@@ -76,6 +92,19 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
                 solver::check_cell(runner, kit.header, gate, unserved, config.jobs, run);
                 for (size_t k = first; k < run.points.size(); ++k)
                     std::cout << solver::describe(run.points[k]) << "\n";
+
+                // constraints against the corner's own written tables
+                if (!gate.spec.constraints.empty()) {
+                    CellTables written = load_tables(config, corner->name, cell);
+                    DeckFrame frame = make_frame(config, *corner, gate.spec, gate.subckt, kit.header);
+                    solver::DeviceFactory factory
+                        = solver::tabulated_factory(solver::cell_tables(runner, *corner, frame.netlist));
+                    size_t from = constraints.points.size();
+                    solver::check_constraints(config, *corner, kit.header, gate.spec, gate.subckt, written, factory,
+                                              unserved_checks, config.jobs, constraints);
+                    for (size_t k = from; k < constraints.points.size(); ++k)
+                        std::cout << solver::describe(constraints.points[k]) << "\n";
+                }
                 record_runtime(config, "check-solver", cell, corner->name, runner);
             }
         }
@@ -125,6 +154,8 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
         std::string report = solver::gate_report(run, about);
         if (!sensitivities.points.empty())
             report += "\n" + solver::sensitivity_section(sensitivities);
+        if (!constraints.points.empty())
+            report += "\n" + solver::constraint_section(constraints);
         if (fs::exists(out)) {
             std::string speed = markdown_section(read_text(out), solver::speed_heading);
             if (!speed.empty())
@@ -143,20 +174,29 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
                   << "\n";
         std::cout << "haste check-solver: " << sensitivities.points.size() / 2 << " sensitivity points, "
                   << sensitivity_transients << " solver transients\n";
+        solver::MissCount checks = solver::count_misses(constraints.points);
+        std::cout << "haste check-solver: " << constraints.points.size() << " constraint points, "
+                  << constraints.cost->transients << " solver transients in "
+                  << static_cast<long>(constraints.cost->statistics.seconds) << " s\n";
         if (values.all > values.served)
             std::cout << "haste check-solver: " << values.all - values.served
                       << " values of unserved arc edges miss the bound\n";
         if (slopes.all > slopes.served)
             std::cout << "haste check-solver: " << slopes.all - slopes.served
                       << " sensitivity values of unserved arc edges miss half the bound\n";
-        if (values.served || slopes.served) {
+        if (checks.all > checks.served)
+            std::cout << "haste check-solver: " << checks.all - checks.served
+                      << " points of unserved constraint checks miss the bound\n";
+        if (values.served || slopes.served || checks.served) {
             std::string failed = solver::served_failure(sensitivities.points);
             throw GateMiss(std::to_string(values.served) + " of " + std::to_string(run.points.size()) + " values and "
                            + std::to_string(slopes.served) + " of " + std::to_string(sensitivities.points.size())
-                           + " sensitivity values of served arc edges miss the solver's bound"
+                           + " sensitivity values of served arc edges, and " + std::to_string(checks.served) + " of "
+                           + std::to_string(constraints.points.size())
+                           + " points of served constraint checks, miss the solver's bound"
                            + (failed.empty() ? "" : "; first solver failure on a served edge: " + failed));
         }
-        std::cout << "haste check-solver: every served arc edge within the bound\n";
+        std::cout << "haste check-solver: every served arc edge and constraint check within the bound\n";
     });
 });
 

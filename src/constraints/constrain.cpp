@@ -79,9 +79,9 @@ double reference_delay(const TrialValues &trial, const TrialRequest &request, do
     return *trial.delay;
 }
 
-std::vector<double> reference_delays(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                     const std::string &subckt, const LibertyHeader &header,
-                                     const std::vector<ConstraintJob> &jobs, const std::string &stage)
+std::vector<double> reference_delays(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
+                                     const LibertyHeader &header, const std::vector<ConstraintJob> &jobs,
+                                     const std::string &stage)
 {
     Thresholds levels = read_thresholds(header);
     std::vector<TrialRequest> requests;
@@ -94,7 +94,7 @@ std::vector<double> reference_delays(Runner &runner, const Corner &corner, const
     std::vector<double> references(jobs.size(), 0.0);
     if (requests.empty())
         return references;
-    std::vector<TrialValues> values = run_trials(runner, corner, spec, subckt, header, requests, stage);
+    std::vector<TrialValues> values = simulate(requests, stage);
     for (size_t r = 0; r < requests.size(); ++r)
         references[job_of[r]] = reference_delay(values.at(r), requests[r], corner.vdd,
                                                 trial_label(spec, requests[r]) + " " + corner.name + " reference");
@@ -282,15 +282,13 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
 
 namespace {
 
-// each batch of trials in one call of run_trials, each job on its own subcircuit ("" takes the call's)
-BatchJudge trial_judge(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                       const LibertyHeader &header, const std::vector<ConstraintJob> &jobs,
-                       const std::vector<std::string> &subckts, const std::vector<double> &references,
-                       const std::string &stage)
+// each batch of trials in one call of the simulator, each job on its own subcircuit ("" takes the simulator's)
+BatchJudge trial_judge(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
+                       const std::vector<ConstraintJob> &jobs, const std::vector<std::string> &subckts,
+                       const std::vector<double> &references, const std::string &stage)
 {
     auto batch = std::make_shared<int>(0);
-    return [&runner, &corner, &spec, subckt, &header, jobs, subckts, references, stage,
-            batch](const std::vector<Trial> &trials) {
+    return [simulate, &corner, &spec, jobs, subckts, references, stage, batch](const std::vector<Trial> &trials) {
         std::vector<TrialRequest> requests;
         std::vector<size_t> job_of;
         for (auto &trial : trials) {
@@ -298,17 +296,15 @@ BatchJudge trial_judge(Runner &runner, const Corner &corner, const CellSpec &spe
             requests.push_back(jobs.at(trial.start).at(trial.offset, subckts.at(trial.start)));
         }
         std::string name = stage + " bisection " + std::to_string(++*batch);
-        return judge_trials(jobs, job_of, run_trials(runner, corner, spec, subckt, header, requests, name), references,
-                            corner.vdd, spec);
+        return judge_trials(jobs, job_of, simulate(requests, name), references, corner.vdd, spec);
     };
 }
 
 }
 
-std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                           const std::string &subckt, const LibertyHeader &header,
-                                           const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
-                                           const std::string &stage)
+std::vector<BisectionResult> bisect_placed(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
+                                           const LibertyHeader &header, const std::vector<PlacedBisection> &entries,
+                                           const BisectionRule &rule, const std::string &stage)
 {
     if (entries.empty())
         return {};
@@ -327,8 +323,7 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
     }
     std::vector<double> references(entries.size(), 0.0);
     if (!reference_requests.empty()) {
-        std::vector<TrialValues> values
-            = run_trials(runner, corner, spec, subckt, header, reference_requests, stage + " references");
+        std::vector<TrialValues> values = simulate(reference_requests, stage + " references");
         for (size_t r = 0; r < referenced.size(); ++r)
             references[referenced[r]] = reference_delay(values.at(r), reference_requests[r], corner.vdd,
                                                         entries[referenced[r]].start.what + " reference");
@@ -337,7 +332,15 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
     std::vector<std::string> subckts;
     for (auto &entry : entries)
         subckts.push_back(entry.subckt);
-    return bisect_all(starts, trial_judge(runner, corner, spec, subckt, header, jobs, subckts, references, stage), rule);
+    return bisect_all(starts, trial_judge(simulate, corner, spec, jobs, subckts, references, stage), rule);
+}
+
+std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
+                                           const std::string &subckt, const LibertyHeader &header,
+                                           const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
+                                           const std::string &stage)
+{
+    return bisect_placed(spice_trials(runner, corner, spec, subckt, header), corner, spec, header, entries, rule, stage);
 }
 
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
@@ -355,16 +358,17 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
     std::vector<ConstraintJob> jobs = constraint_jobs(spec, header);
     if (jobs.empty())
         return run;
+    TrialSimulator simulate = spice_trials(runner, corner, spec, subckt, header);
     std::vector<double> references
-        = reference_delays(runner, corner, spec, subckt, header, jobs, spec.name + " constraint references");
+        = reference_delays(simulate, corner, spec, header, jobs, spec.name + " constraint references");
 
     std::vector<BisectionStart> starts;
     for (auto &job : jobs) {
         auto [low, high] = start_offsets(check_of(job.constraint->timing_type));
         starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
     }
-    BatchJudge judge = trial_judge(runner, corner, spec, subckt, header, jobs, std::vector<std::string>(jobs.size()),
-                                   references, spec.name);
+    BatchJudge judge
+        = trial_judge(simulate, corner, spec, jobs, std::vector<std::string>(jobs.size()), references, spec.name);
     std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge);
 
     // empty tables on the kit's grids

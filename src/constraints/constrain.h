@@ -36,9 +36,9 @@ std::string constraint_table_name(const ConstraintEdgeSpec &edge);
 std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header);
 
 // reference delay of every capture and pulse job; keep jobs get none
-std::vector<double> reference_delays(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                     const std::string &subckt, const LibertyHeader &header,
-                                     const std::vector<ConstraintJob> &jobs, const std::string &stage);
+std::vector<double> reference_delays(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
+                                     const LibertyHeader &header, const std::vector<ConstraintJob> &jobs,
+                                     const std::string &stage);
 
 // the trial at a job's reference offset on the given subcircuit, or none for a keep job
 std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Thresholds &levels,
@@ -80,6 +80,11 @@ struct PlacedBisection {
 
 // bisects every entry together under the rule, each capture or pulse judged against a reference delay measured on
 // its own subcircuit
+std::vector<BisectionResult> bisect_placed(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
+                                           const LibertyHeader &header, const std::vector<PlacedBisection> &entries,
+                                           const BisectionRule &rule, const std::string &stage);
+
+// the same in ngspice decks, the entries without a subcircuit of their own on subckt
 std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner, const CellSpec &spec,
                                            const std::string &subckt, const LibertyHeader &header,
                                            const std::vector<PlacedBisection> &entries, const BisectionRule &rule,

@@ -190,7 +190,7 @@ std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, con
     return slopes;
 }
 
-std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, const Corner &base,
+std::vector<std::map<std::string, double>> differenced_slopes(const TrialSimulator &simulate, const Corner &base,
                                                               const CellSpec &spec, const CellNetlist &cell,
                                                               const LibertyHeader &header,
                                                               const std::vector<SlopePoint> &points,
@@ -207,8 +207,7 @@ std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, co
                                    {low, high, point.offset, shifted_name(what, name, sign)}});
         }
     }
-    std::vector<BisectionResult> results
-        = bisect_placed(runner, base, spec, "", header, entries, differenced_rule, stage);
+    std::vector<BisectionResult> results = bisect_placed(simulate, base, spec, header, entries, differenced_rule, stage);
 
     std::vector<std::map<std::string, double>> slopes(points.size());
     size_t next = 0;
@@ -221,16 +220,71 @@ std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, co
     return slopes;
 }
 
+std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, const Corner &base,
+                                                              const CellSpec &spec, const CellNetlist &cell,
+                                                              const LibertyHeader &header,
+                                                              const std::vector<SlopePoint> &points,
+                                                              const std::string &stage)
+{
+    return differenced_slopes(spice_trials(runner, base, spec, "", header), base, spec, cell, header, points, stage);
+}
+
+SlopeMeasure spice_slopes(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                          const LibertyHeader &header)
+{
+    return [&runner, &base, &spec, &cell, &header](const std::vector<SlopePoint> &points, const std::string &stage) {
+        std::vector<PointSlopes> slopes = implicit_slopes(runner, base, spec, cell, header, points, stage);
+        std::vector<SlopePoint> refused;
+        std::vector<size_t> refused_index;
+        for (size_t p = 0; p < points.size(); ++p)
+            if (!slopes[p].refusal.empty()) {
+                refused.push_back(points[p]);
+                refused_index.push_back(p);
+            }
+        auto differenced = differenced_slopes(runner, base, spec, cell, header, refused, "differenced " + stage);
+        for (size_t r = 0; r < refused.size(); ++r) {
+            slopes[refused_index[r]].slopes = differenced[r];
+            slopes[refused_index[r]].differenced = true;
+        }
+        return slopes;
+    };
+}
+
+SlopeMeasure solver_slopes(const TrialSimulator &simulate, const Corner &base, const CellSpec &spec,
+                           const CellNetlist &cell, const LibertyHeader &header)
+{
+    return [simulate, &base, &spec, &cell, &header](const std::vector<SlopePoint> &points, const std::string &stage) {
+        auto differenced = differenced_slopes(simulate, base, spec, cell, header, points, stage);
+        std::vector<PointSlopes> slopes(points.size());
+        for (size_t p = 0; p < points.size(); ++p) {
+            slopes[p].slopes = differenced[p];
+            slopes[p].differenced = true;
+        }
+        return slopes;
+    };
+}
+
 ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec,
                                                      const CellNetlist &cell, const CellTables &base_tables,
                                                      const LibertyHeader &header)
+{
+    long before = runner.transients_run() + runner.transients_cached();
+    ConstraintSensitivity result = measure_constraint_sensitivity(spice_slopes(runner, base, spec, cell, header),
+                                                                  "ngspice", base, cell, spec, base_tables);
+    result.transients = runner.transients_run() + runner.transients_cached() - before;
+    return result;
+}
+
+ConstraintSensitivity measure_constraint_sensitivity(const SlopeMeasure &measure_points, const std::string &backend,
+                                                     const Corner &base, const CellNetlist &cell, const CellSpec &spec,
+                                                     const CellTables &base_tables)
 {
     if (base_tables.constraints.empty())
         throw InputError(base_tables.cell + " at " + base_tables.corner + " has no constraints; run haste constrain first");
     ConstraintSensitivity result;
     result.cell = cell.name;
     result.base = base.name;
-    long transients_before = runner.transients_run() + runner.transients_cached();
+    result.backend = backend;
 
     // every point of every table's own grid
     std::vector<Point> points;
@@ -272,30 +326,21 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
         }
     }
 
-    // the implicit form where it stands, the differenced form where it refuses
     auto measure = [&](const std::vector<Point *> &work, const std::string &stage) {
         std::vector<SlopePoint> at;
         for (auto *point : work)
             at.push_back(point->at);
-        std::vector<PointSlopes> slopes = implicit_slopes(runner, base, spec, cell, header, at, stage);
-        std::vector<SlopePoint> refused;
-        std::vector<size_t> refused_index;
-        for (size_t w = 0; w < work.size(); ++w)
-            if (!slopes[w].refusal.empty()) {
-                refused.push_back(at[w]);
-                refused_index.push_back(w);
-            }
-        auto differenced = differenced_slopes(runner, base, spec, cell, header, refused, "differenced " + stage);
-        for (size_t r = 0; r < refused.size(); ++r)
-            slopes[refused_index[r]].slopes = differenced[r];
-
+        std::vector<PointSlopes> slopes = measure_points(at, stage);
+        if (slopes.size() != work.size())
+            throw RunError(stage + ": slopes of " + std::to_string(slopes.size()) + " points for "
+                           + std::to_string(work.size()));
         for (size_t w = 0; w < work.size(); ++w) {
             ConstraintSlopes &table = result.tables[work[w]->table];
             size_t i = work[w]->row, j = work[w]->column;
             table.margin_slope[i][j] = slopes[w].margin_slope;
-            table.form[i][j] = slopes[w].refusal.empty() ? "implicit" : "differenced";
+            table.form[i][j] = slopes[w].differenced ? "differenced" : "implicit";
             table.refusal[i][j] = slopes[w].refusal;
-            result.differenced_points += !slopes[w].refusal.empty();
+            result.differenced_points += slopes[w].differenced;
         }
         return slopes;
     };
@@ -355,7 +400,6 @@ ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corne
     for (size_t w = 0; w < rest_work.size(); ++w)
         for (auto &[device, slope] : rest[w].slopes)
             result.tables[rest_work[w]->table].devices[device][rest_work[w]->row][rest_work[w]->column] = slope;
-    result.transients = runner.transients_run() + runner.transients_cached() - transients_before;
     return result;
 }
 
@@ -428,6 +472,7 @@ void to_json(nlohmann::json &json, const ConstraintSensitivity &sensitivity)
     json["corner"] = sensitivity.corner;
     json["base"] = sensitivity.base;
     json["command"] = sensitivity.command;
+    json["backend"] = sensitivity.backend;
     json["step_v"] = sensitivity_step;
     json["offset_step_ns"] = offset_step * 1e9;
     json["differenced"] = {{"step_v", sensitivity_step},
@@ -463,6 +508,13 @@ void from_json(const nlohmann::json &json, ConstraintSensitivity &sensitivity)
         sensitivity.corner = json.at("corner");
         sensitivity.base = json.at("base");
         sensitivity.command = json.at("command");
+        if (!json.contains("backend"))
+            throw InputError("constraint sensitivity file of " + sensitivity.cell
+                             + " names no backend; measure it again with haste constraint-sensitivity");
+        sensitivity.backend = json.at("backend");
+        if (!known_backend(sensitivity.backend))
+            throw InputError("constraint sensitivity file of " + sensitivity.cell + " names backend '"
+                             + sensitivity.backend + "', which is neither ngspice nor solver");
         sensitivity.transients = json.at("transients");
         sensitivity.differenced_points = json.at("differenced").at("points");
         for (auto &entry : json.at("tables")) {

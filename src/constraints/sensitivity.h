@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cmath>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -17,6 +18,9 @@ namespace haste {
 
 // central difference step on the offset or pulse width, seconds
 constexpr double offset_step = 2e-12;
+
+// the simulators that a sensitivity file can come from
+inline bool known_backend(const std::string &name) { return name == "ngspice" || name == "solver"; }
 
 // sensitivities of one constraint table at every point of its grid, in ns/V
 struct ConstraintSlopes {
@@ -45,6 +49,7 @@ struct ConstraintSensitivity {
     std::string corner;
     std::string base;
     std::string command;
+    std::string backend;              // ngspice or solver
     std::vector<ConstraintSlopes> tables;
     long differenced_points = 0;
     long transients = 0;
@@ -61,7 +66,12 @@ struct PointSlopes {
     double margin_slope = std::nan("");           // dg/dT, per ns
     std::map<std::string, double> slopes;         // dT/dVth, ns/V
     std::string refusal;                          // why the implicit form does not stand, empty where it does
+    bool differenced = false;
 };
+
+// the slopes of every point of one batch
+using SlopeMeasure
+    = std::function<std::vector<PointSlopes>(const std::vector<SlopePoint> &points, const std::string &stage)>;
 
 // the implicit form at every point, in one batch; where a trial crosses a cliff or a slope leaves its linear range
 // the point has its reason and no slopes
@@ -70,6 +80,11 @@ std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, con
                                          const std::vector<SlopePoint> &points, const std::string &stage);
 
 // the differenced form: two direct bisections under differenced_rule at plus and minus one step on each device
+std::vector<std::map<std::string, double>> differenced_slopes(const TrialSimulator &simulate, const Corner &base,
+                                                              const CellSpec &spec, const CellNetlist &cell,
+                                                              const LibertyHeader &header,
+                                                              const std::vector<SlopePoint> &points,
+                                                              const std::string &stage);
 std::vector<std::map<std::string, double>> differenced_slopes(Runner &runner, const Corner &base,
                                                               const CellSpec &spec, const CellNetlist &cell,
                                                               const LibertyHeader &header,
@@ -85,6 +100,20 @@ std::string linear_range(double slope, const std::string &what);
 // of two direct bisections at plus and minus one step, under differenced_rule
 double implicit_slope(double margin_slope_vth, double margin_slope_offset, const std::string &what);
 
+// ngspice: the implicit form, and the differenced form in ngspice where the implicit one refuses
+SlopeMeasure spice_slopes(Runner &runner, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
+                          const LibertyHeader &header);
+// the solver: the differenced form at every point
+SlopeMeasure solver_slopes(const TrialSimulator &simulate, const Corner &base, const CellSpec &spec,
+                           const CellNetlist &cell, const LibertyHeader &header);
+
+// every point of every table, the devices screened at each table's first and last points; transients are left
+// for the caller to count
+ConstraintSensitivity measure_constraint_sensitivity(const SlopeMeasure &measure_points, const std::string &backend,
+                                                     const Corner &base, const CellNetlist &cell, const CellSpec &spec,
+                                                     const CellTables &base_tables);
+
+// the ngspice backend, its transients counted
 ConstraintSensitivity measure_constraint_sensitivity(Runner &runner, const Corner &base, const CellSpec &spec,
                                                      const CellNetlist &cell, const CellTables &base_tables,
                                                      const LibertyHeader &header);

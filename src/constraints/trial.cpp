@@ -25,8 +25,8 @@ std::string param_name(char side, size_t point, char part)
     return std::string("haste_") + side + std::to_string(point) + part;
 }
 
-// the pwl of one pin gains the trial's points as parameters
-void append_points(std::string &sources, const std::string &pin, char side, size_t count)
+// the pwl of one pin gains the trial's points, each pair of words as given
+void append_points(std::string &sources, const std::string &pin, const std::string &added)
 {
     std::string head = "V" + pin + " " + pin + " 0 pwl(";
     size_t line = sources.find(head);
@@ -35,41 +35,23 @@ void append_points(std::string &sources, const std::string &pin, char side, size
     size_t close = sources.find(")\n", line);
     if (close == std::string::npos)
         throw InputError("the source of pin " + pin + " does not close");
-    std::string added;
-    for (size_t k = 0; k < count; ++k)
-        added += " {" + param_name(side, k, 't') + "} {" + param_name(side, k, 'v') + "}";
     sources.insert(close, added);
 }
 
-struct Shape {
-    Check check;
-    bool constrained_rises;
-    bool related_rises;
-    const Stimulus *steps;
-};
-
-Shape shape_of(const TrialRequest &request)
+std::string point_params(char side, size_t count)
 {
-    const ConstraintSpec &constraint = *request.constraint;
-    if (request.edge >= constraint.edges.size() || request.state >= constraint.edges[request.edge].states.size())
-        throw InputError(constraint.pin + " " + constraint.timing_type + " has no edge " + std::to_string(request.edge)
-                         + " state " + std::to_string(request.state));
-    const ConstraintEdgeSpec &edge = constraint.edges[request.edge];
-    Shape shape;
-    shape.check = check_of(constraint.timing_type);
-    shape.constrained_rises = edge.edge == "rise";
-    shape.related_rises = related_edge(constraint.timing_type) == "rise";
-    shape.steps = &edge.states[request.state];
-    return shape;
+    std::string added;
+    for (size_t k = 0; k < count; ++k)
+        added += " {" + param_name(side, k, 't') + "} {" + param_name(side, k, 'v') + "}";
+    return added;
 }
 
-Layout layout_of(const TrialRequest &request, const Shape &shape, const Thresholds &levels, double start)
+std::string point_numbers(const std::vector<std::pair<double, double>> &points, double vdd)
 {
-    double constrained_ramp = levels.ramp(request.constrained_slew, shape.constrained_rises);
-    double related_ramp = shape.check == Check::pulse ? constrained_ramp
-                                                      : levels.ramp(request.related_slew, shape.related_rises);
-    return lay_out(shape.check, shape.constrained_rises, shape.related_rises, constrained_ramp, related_ramp,
-                   request.offset, start);
+    std::string added;
+    for (auto &[time, level] : points)
+        added += " " + spice_number(time) + " " + spice_number(level * vdd);
+    return added;
 }
 
 }
@@ -151,15 +133,67 @@ std::string trial_label(const CellSpec &spec, const TrialRequest &request)
     return label;
 }
 
-std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                                    const LibertyHeader &header, const std::vector<TrialRequest> &requests,
-                                    const std::string &stage)
+double trial_load(const LibertyHeader &header)
+{
+    return header.find_template("TIMING_DELAY_7x7ds1").indices.at(1).at(0) * 1e-12;
+}
+
+Thresholds trial_thresholds(const LibertyHeader &header)
 {
     Thresholds levels = read_thresholds(header);
     if (levels.output_rise != levels.output_fall)
         throw InputError("constraint trials need one output threshold for both edges");
+    return levels;
+}
+
+TrialPlan plan_trial(const DeckFrame &frame, const CellSpec &spec, const TrialRequest &request,
+                     const Thresholds &levels, double load, const std::string &what)
+{
+    if (!request.constraint)
+        throw InputError(spec.name + ": a trial names no constraint");
+    const ConstraintSpec &constraint = *request.constraint;
+    if (request.edge >= constraint.edges.size() || request.state >= constraint.edges[request.edge].states.size())
+        throw InputError(constraint.pin + " " + constraint.timing_type + " has no edge " + std::to_string(request.edge)
+                         + " state " + std::to_string(request.state));
+    const ConstraintEdgeSpec &edge = constraint.edges[request.edge];
+    TrialPlan plan;
+    plan.check = check_of(constraint.timing_type);
+    plan.constrained_rises = edge.edge == "rise";
+    plan.related_rises = related_edge(constraint.timing_type) == "rise";
+    plan.drive = frame.drive(request.setup, spec, edge.states[request.state], "", true, load * 1e12);
+
+    double constrained_ramp = levels.ramp(request.constrained_slew, plan.constrained_rises);
+    double related_ramp = plan.check == Check::pulse ? constrained_ramp
+                                                     : levels.ramp(request.related_slew, plan.related_rises);
+    plan.layout = lay_out(plan.check, plan.constrained_rises, plan.related_rises, constrained_ramp, related_ramp,
+                          request.offset, plan.drive.edge);
+    plan.in_level = (plan.constrained_rises ? levels.input_rise : levels.input_fall) * frame.vdd;
+    plan.out_level = levels.output_rise * frame.vdd;
+    plan.before = tidy(plan.drive.edge - TrialTiming::before);
+
+    if (plan.drive.levels.at(constraint.pin) != (plan.constrained_rises ? 0 : 1))
+        throw InputError(what + ": " + constraint.pin + " does not end its steps at the level its edge leaves");
+    if (plan.check != Check::pulse && plan.drive.levels.at(constraint.related_pin) != (plan.related_rises ? 0 : 1))
+        throw InputError(what + ": " + constraint.related_pin + " does not end its steps at the level its edge leaves");
+    return plan;
+}
+
+std::string trial_sources(const TrialPlan &plan, const ConstraintSpec &constraint, double vdd)
+{
+    std::string sources = plan.drive.sources;
+    append_points(sources, constraint.pin, point_numbers(plan.layout.constrained, vdd));
+    if (plan.check != Check::pulse)
+        append_points(sources, constraint.related_pin, point_numbers(plan.layout.related, vdd));
+    return sources;
+}
+
+std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                                    const LibertyHeader &header, const std::vector<TrialRequest> &requests,
+                                    const std::string &stage)
+{
+    Thresholds levels = trial_thresholds(header);
     double vdd = corner.vdd;
-    double load = header.find_template("TIMING_DELAY_7x7ds1").indices.at(1).at(0) * 1e-12;
+    double load = trial_load(header);
     std::string template_text = read_text(runner.config().root / "decks" / "constraint.sp");
 
     std::map<std::string, DeckFrame> frames;
@@ -174,21 +208,15 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
 
     // trials that share a stimulus, a set-up and a point count go into the same decks
     std::map<std::string, std::vector<size_t>> groups;
-    std::vector<Shape> shapes;
-    std::vector<Layout> layouts;
-    std::vector<Drive> drives;
+    std::vector<TrialPlan> plans;
     for (size_t r = 0; r < requests.size(); ++r) {
         const TrialRequest &request = requests[r];
-        if (!request.constraint)
-            throw InputError(spec.name + ": a trial names no constraint");
-        shapes.push_back(shape_of(request));
         const DeckFrame &frame = frame_of(request.subckt.empty() ? subckt : request.subckt);
-        drives.push_back(frame.drive(request.setup, spec, *shapes.back().steps, "", true, load * 1e12));
-        layouts.push_back(layout_of(request, shapes.back(), levels, drives.back().edge));
+        plans.push_back(plan_trial(frame, spec, request, levels, load, trial_label(spec, request) + " " + corner.name));
         std::ostringstream key;
         key << request.subckt << '\0' << request.constraint << ' ' << request.edge << ' ' << request.state << ' '
-            << static_cast<int>(request.setup) << ' ' << layouts.back().constrained.size() << ' '
-            << layouts.back().related.size();
+            << static_cast<int>(request.setup) << ' ' << plans.back().layout.constrained.size() << ' '
+            << plans.back().layout.related.size();
         groups[key.str()].push_back(r);
     }
 
@@ -200,27 +228,20 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
             size_t end = std::min(members.size(), begin + trials_per_deck);
             const TrialRequest &first = requests[members[begin]];
             const ConstraintSpec &constraint = *first.constraint;
-            const Shape &shape = shapes[members[begin]];
-            Drive drive = drives[members[begin]];
+            const TrialPlan &plan = plans[members[begin]];
+            Drive drive = plan.drive;
             std::string what = trial_label(spec, first) + " " + corner.name;
 
-            if (drive.levels.at(constraint.pin) != (shape.constrained_rises ? 0 : 1))
-                throw InputError(what + ": " + constraint.pin + " does not end its steps at the level its edge leaves");
-            if (shape.check != Check::pulse && drive.levels.at(constraint.related_pin) != (shape.related_rises ? 0 : 1))
-                throw InputError(what + ": " + constraint.related_pin
-                                 + " does not end its steps at the level its edge leaves");
-            append_points(drive.sources, constraint.pin, 'c', layouts[members[begin]].constrained.size());
-            if (shape.check != Check::pulse)
-                append_points(drive.sources, constraint.related_pin, 'r', layouts[members[begin]].related.size());
+            append_points(drive.sources, constraint.pin, point_params('c', plan.layout.constrained.size()));
+            if (plan.check != Check::pulse)
+                append_points(drive.sources, constraint.related_pin, point_params('r', plan.layout.related.size()));
 
             std::string out = lower(constraint.output), in = lower(constraint.pin);
-            double in_level = (shape.constrained_rises ? levels.input_rise : levels.input_fall) * vdd;
-            double out_level = levels.output_rise * vdd;
             std::ostringstream block, params;
             Deck deck;
             for (size_t m = begin; m < end; ++m) {
                 size_t i = m - begin;
-                const Layout &layout = layouts[members[m]];
+                const Layout &layout = plans[members[m]].layout;
                 std::ostringstream assign;
                 auto set = [&](char side, const std::vector<std::pair<double, double>> &points) {
                     for (size_t k = 0; k < points.size(); ++k) {
@@ -241,19 +262,19 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
 
                 std::string b = name_of("b", i), h = name_of("h", i), l = name_of("l", i), e = name_of("e", i);
                 std::string from = spice_number(layout.window_start), to = spice_number(layout.window_end);
-                block << "meas tran " << b << " find v(" << out << ") at="
-                      << spice_number(tidy(drive.edge - TrialTiming::before)) << "\n";
+                block << "meas tran " << b << " find v(" << out << ") at=" << spice_number(plan.before) << "\n";
                 block << "meas tran " << h << " max v(" << out << ") from=" << from << " to=" << to << "\n";
                 block << "meas tran " << l << " min v(" << out << ") from=" << from << " to=" << to << "\n";
                 block << "meas tran " << e << " find v(" << out << ") at=" << to << "\n";
                 deck.required.insert(deck.required.end(), {b, h, l, e});
                 std::vector<std::string> printed = {b, h, l, e};
-                if (shape.check != Check::keep) {
+                if (plan.check != Check::keep) {
                     std::string d = name_of("d", i);
                     std::string td = spice_number(drive.edge);
-                    block << "meas tran " << d << " trig v(" << in << ") val=" << spice_number(in_level) << " td=" << td
-                          << " " << (shape.constrained_rises ? "rise" : "fall") << "=1 targ v(" << out
-                          << ") val=" << spice_number(out_level) << " td=" << td << " cross=1\n";
+                    block << "meas tran " << d << " trig v(" << in << ") val=" << spice_number(plan.in_level)
+                          << " td=" << td
+                          << " " << (plan.constrained_rises ? "rise" : "fall") << "=1 targ v(" << out
+                          << ") val=" << spice_number(plan.out_level) << " td=" << td << " cross=1\n";
                     deck.optional.push_back(d);
                     printed.push_back(d);
                 }
@@ -272,7 +293,7 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
                                     "{{params}}", params.str());
 
             std::vector<size_t> slots(members.begin() + static_cast<long>(begin), members.begin() + static_cast<long>(end));
-            bool timed = shape.check != Check::keep;
+            bool timed = plan.check != Check::keep;
             std::string deck_label = deck.label;
             planned.push_back({deck, [&results, slots, timed, drive, vdd, deck_label](const Measurement &values) {
                                    for (size_t i = 0; i < slots.size(); ++i) {
@@ -290,6 +311,15 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
     }
     run_planned(runner, planned, stage);
     return results;
+}
+
+TrialSimulator spice_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                            const LibertyHeader &header)
+{
+    return [&runner, &corner, &spec, subckt, &header](const std::vector<TrialRequest> &requests,
+                                                      const std::string &stage) {
+        return run_trials(runner, corner, spec, subckt, header, requests, stage);
+    };
 }
 
 }

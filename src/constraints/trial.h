@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -54,11 +55,41 @@ struct TrialRequest {
     Setup setup = Setup::operating_point;
 };
 
+// the load on the constrained output, F, and the thresholds, which must give one output level for both edges
+double trial_load(const LibertyHeader &header);
+Thresholds trial_thresholds(const LibertyHeader &header);
+
+// one trial on a frame: the drive before the trial's own points are added, its layout and its measure levels
+struct TrialPlan {
+    Check check = Check::capture;
+    bool constrained_rises = false;
+    bool related_rises = false;
+    Drive drive;
+    Layout layout;
+    double in_level = 0;              // V, the constrained pin's threshold that starts the delay
+    double out_level = 0;             // V
+    double before = 0;                // s, where the output's level before the trial is taken
+};
+
+TrialPlan plan_trial(const DeckFrame &frame, const CellSpec &spec, const TrialRequest &request,
+                     const Thresholds &levels, double load, const std::string &what);
+
+// the drive's sources with the trial's points written as the numbers that the deck's parameters take
+std::string trial_sources(const TrialPlan &plan, const ConstraintSpec &constraint, double vdd);
+
 // runs every trial in one batch, packed into decks of trials that share their stimulus
 std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
                                     const LibertyHeader &header, const std::vector<TrialRequest> &requests,
                                     const std::string &stage);
 
 std::string trial_label(const CellSpec &spec, const TrialRequest &request);
+
+// one batch of trials, results in request order, from ngspice decks or the solver
+using TrialSimulator
+    = std::function<std::vector<TrialValues>(const std::vector<TrialRequest> &requests, const std::string &stage)>;
+
+// run_trials on the given subcircuit, which a request without its own takes
+TrialSimulator spice_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                            const LibertyHeader &header);
 
 }

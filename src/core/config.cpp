@@ -91,15 +91,22 @@ Config load_config(const fs::path &file)
     }
 
     if (auto *solver = table["solver"].as_table()) {
-        auto *unserved = (*solver)["unserved"].as_array();
-        if (!unserved)
-            throw InputError(file.string() + ": [solver] needs a list 'unserved', empty when every arc edge is served");
-        for (auto &entry : *unserved) {
-            auto name = entry.value<std::string>();
-            if (!name)
-                throw InputError(file.string() + ": solver.unserved holds a value that is not an arc edge name");
-            config.solver_unserved.push_back(*name);
-        }
+        auto names = [&](const std::string &key, const std::string &every, const std::string &one,
+                         std::vector<std::string> &into) {
+            auto *list = (*solver)[key].as_array();
+            if (!list)
+                throw InputError(file.string() + ": [solver] needs a list '" + key + "', empty when every " + every
+                                 + " is served");
+            for (auto &entry : *list) {
+                auto name = entry.value<std::string>();
+                if (!name)
+                    throw InputError(file.string() + ": solver." + key + " holds a value that is not " + one);
+                into.push_back(*name);
+            }
+        };
+        names("unserved", "arc edge", "an arc edge name", config.solver_unserved);
+        names("unserved_constraints", "constraint check", "a constraint check name",
+              config.solver_unserved_constraints);
     }
 
     // corners come from the locked limits file, roles from here

@@ -34,6 +34,8 @@ struct Config {
     std::string backend;
     // arc edges that the transient solver does not serve, as "CELL RELATED-PIN TIMING_TYPE EDGE"
     std::vector<std::string> solver_unserved;
+    // constraint checks that it does not serve, as "CELL PIN TIMING_TYPE TABLE"
+    std::vector<std::string> solver_unserved_constraints;
     fs::path bti_coefficients;
     fs::path stress_states;
     fs::path cell_functions;

@@ -38,6 +38,31 @@ DeviceFactory tabulated_factory(const TableSet &tables)
     };
 }
 
+void check_start(const Drive &drive, const Result &result, double vdd, const std::string &label)
+{
+    if (!drive.state)
+        return;
+    for (auto &[net, level] : drive.state->expected) {
+        double voltage = result.waveform(net).value.front();
+        double distance = level ? vdd - voltage : voltage;
+        if (!(distance <= 0.1 * vdd))
+            throw RunError(label + ": " + net + " at " + spice_number(voltage) + " V for " + std::to_string(level)
+                           + " at the operating point, with " + drive.state->text);
+    }
+}
+
+void add_statistics(Statistics &total, const Statistics &one)
+{
+    total.time_points += one.time_points;
+    total.rejected += one.rejected;
+    total.failures += one.failures;
+    total.iterations += one.iterations;
+    total.clamped += one.clamped;
+    total.evaluations += one.evaluations;
+    total.located += one.located;
+    total.seconds += one.seconds;
+}
+
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory)
 {
@@ -72,14 +97,7 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
     }
 
     // the same checks as the deck's: initial state, output on its rail before the edge and settled at the end
-    if (drive.state)
-        for (auto &[net, level] : drive.state->expected) {
-            double voltage = result.waveform(net).value.front();
-            double distance = level ? vdd - voltage : voltage;
-            if (!(distance <= 0.1 * vdd))
-                throw RunError(label + ": " + net + " at " + spice_number(voltage) + " V for " + std::to_string(level)
-                               + " at the operating point, with " + drive.state->text);
-        }
+    check_start(drive, result, vdd, label);
     Waveform output = result.waveform(arc.pin);
     double before = output.at(drive.edge);
     if (!(output_rises ? before <= 0.1 * vdd : before >= 0.9 * vdd))
@@ -191,16 +209,8 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
     }
 
     if (total)
-        for (auto &entry : statistics) {
-            total->time_points += entry.time_points;
-            total->rejected += entry.rejected;
-            total->failures += entry.failures;
-            total->iterations += entry.iterations;
-            total->clamped += entry.clamped;
-            total->evaluations += entry.evaluations;
-            total->located += entry.located;
-            total->seconds += entry.seconds;
-        }
+        for (auto &entry : statistics)
+            add_statistics(*total, entry);
     return results;
 }
 

@@ -21,6 +21,11 @@ TableSet cell_tables(Runner &runner, const Corner &corner, const CellNetlist &ce
 // a TabulatedDevice for every kit instance, its VBTI_ value as its gate shift
 DeviceFactory tabulated_factory(const TableSet &tables);
 
+// the operating point at time zero shows the state that the drive expects, as the deck checks it
+void check_start(const Drive &drive, const Result &result, double vdd, const std::string &label);
+
+void add_statistics(Statistics &total, const Statistics &one);
+
 struct EdgeSolution {
     double delay = 0;                 // ns
     double transition = 0;            // ns, derated as the tables are
