@@ -13,6 +13,8 @@
 #include "core/json_file.h"
 #include "kit/kit.h"
 #include "report/runtime.h"
+#include "solver/arc.h"
+#include "solver/trial.h"
 #include "spice/runner.h"
 
 namespace haste {
@@ -76,9 +78,11 @@ static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options 
     static std::string cell_name;
     static std::string corner_name;
     static std::string out;
+    static std::string backend;
     command->add_option("cell", cell_name, "cell name")->required();
     command->add_option("--corner", corner_name, "aged corner")->required();
     command->add_option("--out", out, "constraint sensitivity file to write")->required();
+    command->add_option("--backend", backend, "ngspice or solver (default: the backend of config/haste.toml)");
     command->callback([&options] {
         auto start = std::chrono::steady_clock::now();
         Config config = options.load();
@@ -90,11 +94,28 @@ static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options 
         CellSpec spec = load_cell_spec(config, cell_name);
         CellTables base_tables = load_tables(config, base.name, cell_name);
 
+        std::string chosen = backend.empty() ? config.backend : backend;
+        if (!known_backend(chosen))
+            throw InputError("backend '" + chosen + "' is neither ngspice nor solver");
+
         Runner runner(config);
-        ConstraintSensitivity sensitivity
-            = measure_constraint_sensitivity(runner, base, spec, kit.cell(cell_name), base_tables, kit.header);
+        const CellNetlist &cell = kit.cell(cell_name);
+        ConstraintSensitivity sensitivity;
+        if (chosen == "solver") {
+            // every bisection in the solver, on the base corner's device tables
+            solver::DeviceFactory factory = solver::tabulated_factory(solver::cell_tables(runner, base, cell));
+            auto cost = std::make_shared<solver::TrialCost>();
+            TrialSimulator simulate
+                = solver::solver_trials(config, base, spec, cell.subckt, kit.header, factory, config.jobs, cost);
+            sensitivity = measure_constraint_sensitivity(solver_slopes(simulate, base, spec, cell, kit.header),
+                                                         "solver", base, cell, spec, base_tables);
+            sensitivity.transients = cost->transients;
+        } else {
+            sensitivity = measure_constraint_sensitivity(runner, base, spec, cell, base_tables, kit.header);
+        }
         sensitivity.corner = corner.name;
-        sensitivity.command = "haste constraint-sensitivity " + cell_name + " --corner " + corner.name + " --out " + out;
+        sensitivity.command = "haste constraint-sensitivity " + cell_name + " --corner " + corner.name
+                              + (backend.empty() ? "" : " --backend " + backend) + " --out " + out;
         write_json(out, sensitivity);
         record_runtime(config, "constraint-sensitivity", cell_name, corner.name, runner);
 
@@ -106,7 +127,8 @@ static RegisterCommand constraint_sensitivity_command([](CLI::App &app, Options 
             points += static_cast<long>(slopes.form.size() * slopes.form.at(0).size());
         std::cout << "haste constraint-sensitivity: " << cell_name << " " << corner.name << ": "
                   << sensitivity.differenced_points << " of " << points << " points differenced, "
-                  << sensitivity.transients << " transients (" << runner.transients_cached() << " cached) in " << wall
+                  << sensitivity.transients << " " << sensitivity.backend << " transients ("
+                  << runner.transients_cached() << " ngspice cached) in " << wall
                   << " s, written to " << out << "\n";
     });
 });

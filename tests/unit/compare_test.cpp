@@ -319,6 +319,7 @@ nlohmann::json latch_sensitivity(const std::string &cell, const std::string &cor
     sensitivity.corner = corner;
     sensitivity.base = "typ_1p20V_125C";
     sensitivity.command = "test";
+    sensitivity.backend = "ngspice";
     for (auto *constraint : compared_constraints(latch_spec()))
         for (auto &edge : constraint->edges) {
             ConstraintSlopes slopes;

@@ -317,6 +317,7 @@ TEST(ConstraintSensitivity, EquationFourAtAnyShift)
 
     ConstraintSensitivity sensitivity;
     sensitivity.cell = "c";
+    sensitivity.backend = "ngspice";
     ConstraintSlopes slopes;
     slopes.pin = "D";
     slopes.timing_type = "setup_falling";
