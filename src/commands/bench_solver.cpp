@@ -26,8 +26,9 @@ std::string seconds_text(double seconds)
 
 static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("bench-solver",
-                                       "time a cell's delay sensitivity sweep in ngspice and in the transient solver, "
-                                       "one worker each, and write the speed section of the solver report");
+                                       "time a cell's delay sensitivity sweep and one constraint bisection of each kind "
+                                       "in ngspice and in the transient solver, one worker each, and write the speed "
+                                       "section of the solver report");
     static std::string cell_name;
     static std::string corner_name;
     static std::string scratch;
@@ -93,6 +94,14 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
                           << 1e3 * worst->error(delay) << " ps of " << 1e3 * worst->reference(delay) << " ps, "
                           << worst->edge << " at " << worst->slew << " ns and " << worst->load << " pF, "
                           << worst->device << " " << 1e3 * worst->shift << " mV\n";
+        for (auto &speed : run.constraints)
+            std::cout << "haste bench-solver: " << speed.kind << " bisection, ngspice " << speed.spice.transients
+                      << " trials in " << seconds_text(speed.spice.seconds) << ", solver " << speed.solver.transients
+                      << " in " << seconds_text(speed.solver.seconds) << ", values " << 1e3 * speed.spice_value
+                      << " and " << 1e3 * speed.solver_value << " ps" << (speed.failure.empty() ? "" : ", failed: ")
+                      << speed.failure << "\n";
+        if (!run.constraints.empty())
+            std::cout << "haste bench-solver: constraint bisections ratio " << run.constraint_ratio() << "\n";
         std::cout << "haste bench-solver: " << run.failures() << " solver failures, report " << out << "\n";
     });
 });

@@ -2,10 +2,13 @@
 #include "aging/sensitivity.h"
 #include "characterise/arc_sim.h"
 #include "compare/compare.h"
+#include "constraints/constrain.h"
 #include "core/error.h"
 #include "solver/arc.h"
 #include "solver/circuit.h"
+#include "solver/constraint_gate.h"
 #include "solver/gate.h"
+#include "solver/trial.h"
 
 #include <sched.h>
 #include <sys/resource.h>
@@ -15,6 +18,7 @@
 #include <cstdio>
 #include <cstring>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 namespace haste::solver {
@@ -77,6 +81,16 @@ std::string load_text(const SpeedHalf &half)
     return format("%.2f", half.load_before) + " to " + format("%.2f", half.load_after);
 }
 
+std::string kind_of(const std::string &timing_type)
+{
+    for (const char *kind : {"setup", "hold", "recovery", "removal"})
+        if (timing_type.rfind(std::string(kind) + "_", 0) == 0)
+            return kind;
+    if (timing_type == "min_pulse_width")
+        return "pulse width";
+    throw InputError("no kind of check for timing type '" + timing_type + "'");
+}
+
 }
 
 double SpeedPoint::used(bool delay) const
@@ -108,6 +122,73 @@ long SpeedRun::outside_bound() const
         if (point.failure.empty() && (point.used(true) > 1 || point.used(false) > 1))
             ++count;
     return count;
+}
+
+double SpeedRun::constraint_ratio() const
+{
+    double spice = 0, solver = 0;
+    for (auto &speed : constraints)
+        if (speed.failure.empty()) {
+            spice += speed.spice.seconds;
+            solver += speed.solver.seconds;
+        }
+    return spice / solver;
+}
+
+std::vector<ConstraintSpeed> constraint_speed(const Config &config, const Corner &base, const CellSpec &spec,
+                                              const CellNetlist &cell, const LibertyHeader &header,
+                                              const DeviceFactory &factory)
+{
+    Config single = config;
+    single.jobs = 1;
+    std::vector<ConstraintSpeed> timed;
+    std::set<std::string> kinds;
+    for (auto &job : constraint_jobs(spec, header)) {
+        Check check = check_of(job.constraint->timing_type);
+        if (job.edge != 0 || job.state != 0 || job.row != 1 || job.column != (check == Check::pulse ? 0u : 1u))
+            continue;
+        ConstraintSpeed speed;
+        speed.kind = kind_of(job.constraint->timing_type);
+        if (!kinds.insert(speed.kind).second)
+            continue;
+        const ConstraintEdgeSpec &edge = job.constraint->edges[job.edge];
+        speed.check = check_name(spec.name, *job.constraint, edge);
+        speed.constrained_slew = job.constrained_slew;
+        speed.related_slew = check == Check::pulse ? 0.0 : job.related_slew;
+        auto [low, high] = start_offsets(check);
+        std::string what = trial_label(spec, job.at(0)) + " " + base.name + " speed";
+        std::vector<PlacedBisection> entries = {{job, "", {low, high, std::nullopt, what}}};
+
+        auto half = [&](const TrialSimulator &simulate, SpeedHalf &timing, double &value) {
+            timing.load_before = load_average();
+            double processor = processor_time();
+            auto start = std::chrono::steady_clock::now();
+            try {
+                value = bisect_placed(simulate, base, spec, header, entries, BisectionRule{}, what).at(0).bracket.pass
+                      * 1e9;
+            } catch (const RunError &error) {
+                if (speed.failure.empty())
+                    speed.failure = error.what();
+            }
+            timing.seconds = seconds_since(start);
+            timing.processor_seconds = processor_time() - processor;
+            timing.load_after = load_average();
+        };
+
+        Runner runner(single);
+        half(spice_trials(runner, base, spec, cell.subckt, header), speed.spice, speed.spice_value);
+        speed.spice.transients = runner.transients_run();
+        if (runner.transients_cached() > 0)
+            throw InputError(std::to_string(runner.transients_cached()) + " ngspice trials came from the cache in "
+                             + config.build.string() + "; the benchmark needs a fresh build folder");
+
+        auto cost = std::make_shared<TrialCost>();
+        half(solver_trials(single, base, spec, cell.subckt, header, factory, 1, cost), speed.solver,
+             speed.solver_value);
+        speed.solver.transients = cost->transients;
+        timed.push_back(speed);
+    }
+    return timed;
 }
 
 SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
@@ -176,6 +257,8 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
     run.solver.seconds = seconds_since(start);
     run.solver.processor_seconds = processor_time() - processor;
     run.solver.load_after = load_average();
+
+    run.constraints = constraint_speed(single, base, spec, cell, header, factory);
 
     // both halves point by point
     for (size_t b = 0; b < batches.size(); ++b)
@@ -265,6 +348,34 @@ std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
     out << "| outside the gate's bound | " << run.outside_bound() << " of " << run.points.size()
         << " transients (not a gate) |\n";
     out << "| solver failures | " << run.failures() << " |\n";
+    if (run.constraints.empty())
+        return out.str();
+
+    out << "| ratio of wall times, constraint bisections | " << format("%.1f", run.constraint_ratio())
+        << " (sensitivity sweep " << format("%.1f", run.ratio()) << ") |\n";
+    out << "| ngspice runs that the gate still needs | device tables, " << run.tables_swept << " of "
+        << run.table_geometries << " geometries in " << format("%.1f", run.table_seconds)
+        << " s above, and the direct runs of each aged netlist that the gate's table lists |\n\n";
+
+    out << "One bisection of each kind of check is timed after the sweep, at the second slew of each axis of its grid in "
+           "its first stimulus state, from the full bracket to 0.1 ps with its reference trial. Each runs in ngspice "
+           "decks of one trial each, as the bisection asks for them, and then in the solver, one worker each.\n\n";
+    out << "| kind | check | slews (ns) | ngspice trials | ngspice (s) | solver trials | solver (s) | ratio | "
+           "ngspice (ps) | solver (ps) |\n";
+    out << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    for (auto &speed : run.constraints) {
+        out << "| " << speed.kind << " | " << speed.check << " | " << format("%g", speed.constrained_slew);
+        if (speed.kind != "pulse width")
+            out << "/" << format("%g", speed.related_slew);
+        out << " | " << speed.spice.transients << " | " << format("%.2f", speed.spice.seconds) << " | "
+            << speed.solver.transients << " | " << format("%.2f", speed.solver.seconds) << " | "
+            << format("%.1f", speed.spice.seconds / speed.solver.seconds) << " | ";
+        if (speed.failure.empty())
+            out << format("%.2f", 1e3 * speed.spice_value) << " | " << format("%.2f", 1e3 * speed.solver_value)
+                << " |\n";
+        else
+            out << "failed (" << speed.failure << ") | |\n";
+    }
     return out.str();
 }
 

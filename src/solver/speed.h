@@ -6,6 +6,7 @@
 #include "characterise/tables.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
+#include "solver/circuit.h"
 #include "solver/transient.h"
 
 namespace haste::solver {
@@ -38,6 +39,19 @@ struct SpeedHalf {
     double processor_seconds = -1;    // user and system time of haste and its ngspice children, -1 where unknown
 };
 
+// one constraint bisection from the full bracket, reference trial included, timed in both backends
+struct ConstraintSpeed {
+    std::string kind;                 // setup, hold, recovery, removal or pulse width
+    std::string check;                // as check_name gives it
+    double constrained_slew = 0;      // ns
+    double related_slew = 0;          // ns, 0 for a pulse width
+    SpeedHalf spice;
+    SpeedHalf solver;
+    double spice_value = 0;           // ns
+    double solver_value = 0;          // ns
+    std::string failure;              // why either half gave no value
+};
+
 struct SpeedRun {
     std::string cell;
     std::string corner;               // the base corner, where the sweep runs
@@ -50,6 +64,7 @@ struct SpeedRun {
     SpeedHalf solver;
     Statistics statistics;            // of the solver half
     std::vector<SpeedPoint> points;
+    std::vector<ConstraintSpeed> constraints;
 
     double ratio() const { return spice.seconds / solver.seconds; }
     // the same in processor time, which time slices taken by other work on the core leave out
@@ -58,6 +73,8 @@ struct SpeedRun {
     // the point of the largest share of the bound, for delay or transition; null when every point failed
     const SpeedPoint *worst(bool delay) const;
     long outside_bound() const;
+    // ngspice's wall time over the solver's, summed over the constraint bisections that both halves finished
+    double constraint_ratio() const;
 };
 
 // the delay sensitivity sweep that haste sensitivity runs for a cell at its base corner, timed in ngspice and then in
@@ -65,6 +82,12 @@ struct SpeedRun {
 // The tables are swept with table_jobs workers before the clock starts, and a cpu of 0 or more pins both halves.
 SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spec, const CellNetlist &cell,
                    const CellTables &base_tables, const LibertyHeader &header, int table_jobs, int cpu);
+
+// one bisection of each kind of check at the second row and column of its grid in its first stimulus state, in
+// ngspice and then in the solver with one worker each; config.build must be fresh, as for speed_run
+std::vector<ConstraintSpeed> constraint_speed(const Config &config, const Corner &base, const CellSpec &spec,
+                                              const CellNetlist &cell, const LibertyHeader &header,
+                                              const DeviceFactory &factory);
 
 struct SpeedAbout {
     std::string command;
