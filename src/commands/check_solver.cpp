@@ -51,31 +51,28 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
             throw InputError("no corner to check: give --corner or configure an aged corner");
         Kit kit = load_kit(config);
 
-        // every unserved name must be an arc edge of a configured cell
+        // every unserved name must be an arc edge or a constraint check of a configured cell
         std::set<std::string> unserved(config.solver_unserved.begin(), config.solver_unserved.end());
-        std::set<std::string> known;
+        std::set<std::string> unserved_checks(config.solver_unserved_constraints.begin(),
+                                              config.solver_unserved_constraints.end());
+        std::set<std::string> known, known_checks;
         for (auto &cell : config.cells) {
             CellSpec spec = load_cell_spec(config, cell);
             for (auto &arc : spec.arcs)
                 for (auto &edge : arc.edges)
                     known.insert(solver::edge_name(cell, arc, edge));
-        }
-        for (auto &name : unserved)
-            if (!known.count(name))
-                throw InputError("config/haste.toml: solver.unserved names '" + name + "', which is no arc edge");
-        std::set<std::string> unserved_checks(config.solver_unserved_constraints.begin(),
-                                              config.solver_unserved_constraints.end());
-        std::set<std::string> known_checks;
-        for (auto &cell : config.cells) {
-            CellSpec spec = load_cell_spec(config, cell);
             for (auto &constraint : spec.constraints)
                 for (auto &edge : constraint.edges)
                     known_checks.insert(solver::check_name(cell, constraint, edge));
         }
-        for (auto &name : unserved_checks)
-            if (!known_checks.count(name))
-                throw InputError("config/haste.toml: solver.unserved_constraints names '" + name
-                                 + "', which is no constraint check");
+        auto check_names = [](const std::set<std::string> &names, const std::set<std::string> &known_names,
+                              const std::string &key, const std::string &what) {
+            for (auto &name : names)
+                if (!known_names.count(name))
+                    throw InputError("config/haste.toml: solver." + key + " names '" + name + "', which is no " + what);
+        };
+        check_names(unserved, known, "unserved", "arc edge");
+        check_names(unserved_checks, known_checks, "unserved_constraints", "constraint check");
 
         solver::GateRun run;
         solver::ConstraintGateRun constraints;

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <unistd.h>
 
 #include "core/error.h"
 #include "kit/kit.h"
@@ -80,4 +81,33 @@ TEST(Kit, GarbledConfigurationNamesFileAndLine)
 TEST(Kit, MissingFileFails)
 {
     EXPECT_THROW(read_cell_list(source / "tests/cases/kit/absent.celllist"), InputError);
+}
+
+// the unserved constraint checks are a list of names; without it, or with a value that is no name, the file fails
+TEST(Kit, SolverConstraintListMustBeNames)
+{
+    fs::path folder = fs::temp_directory_path() / ("haste_solver_list_" + std::to_string(::getpid()));
+    fs::create_directories(folder / "config");
+    std::string text = read_text(source / "config/haste.toml");
+    std::string limits = "limits = \"signoff/haste.limits.toml\"";
+    ASSERT_NE(text.find(limits), std::string::npos);
+    text.replace(text.find(limits), limits.size(),
+                 "limits = \"" + fs::absolute(source / "signoff/haste.limits.toml").string() + "\"");
+    std::string list = "unserved_constraints = []";
+    ASSERT_NE(text.find(list), std::string::npos);
+    auto load_with = [&](const std::string &line) {
+        std::string changed = text;
+        changed.replace(changed.find(list), list.size(), line);
+        write_text(folder / "config/haste.toml", changed);
+        return load_config(folder / "config/haste.toml");
+    };
+
+    Config named = load_with("unserved_constraints = [\"sg13g2_dlhrq_1 D setup_falling rise_constraint\"]");
+    EXPECT_EQ(named.solver_unserved_constraints,
+              std::vector<std::string>{"sg13g2_dlhrq_1 D setup_falling rise_constraint"});
+    std::string missing = message_of([&] { load_with(""); });
+    EXPECT_NE(missing.find("'unserved_constraints'"), std::string::npos) << missing;
+    std::string number = message_of([&] { load_with("unserved_constraints = [3]"); });
+    EXPECT_NE(number.find("not a constraint check name"), std::string::npos) << number;
+    fs::remove_all(folder);
 }
