@@ -81,6 +81,13 @@ void check_constraints(const Config &config, const Corner &corner, const Liberty
                 bool corner_column = job.column == columns.front() || job.column == columns.back();
                 if (!corner_row || !corner_column)
                     continue;
+                bool on_grid = job.row < reference.index1.size()
+                            && std::fabs(reference.index1[job.row] - job.constrained_slew) <= 1e-9
+                            && (reference.pulse()
+                                || (job.column < reference.index2.size()
+                                    && std::fabs(reference.index2[job.column] - job.related_slew) <= 1e-9));
+                if (!on_grid)
+                    throw InputError(name + " at " + corner.name + ": the written table is not on the kit's grid");
                 auto [low, high] = start_offsets(check_of(constraint.timing_type));
                 entries.push_back({job, "", {low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name}});
             }
