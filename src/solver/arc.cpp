@@ -63,6 +63,21 @@ void add_statistics(Statistics &total, const Statistics &one)
     total.seconds += one.seconds;
 }
 
+void in_parallel(size_t count, int jobs, const std::function<void(size_t)> &work)
+{
+    std::atomic<size_t> next{0};
+    auto worker = [&] {
+        for (size_t k = next++; k < count; k = next++)
+            work(k);
+    };
+    std::vector<std::thread> workers;
+    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(count)); ++w)
+        workers.emplace_back(worker);
+    worker();
+    for (auto &thread : workers)
+        thread.join();
+}
+
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory)
 {
@@ -172,27 +187,18 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
     // stop
     std::vector<Statistics> statistics(items.size());
     std::vector<std::string> failures(items.size());
-    std::atomic<size_t> next{0};
-    auto work = [&] {
-        for (size_t k = next++; k < items.size(); k = next++) {
-            auto [r, p] = items[k];
-            const EdgeRequest &request = requests[r];
-            try {
-                EdgeSolution solution = solve_edge(*frame_of[r], levels, spec, *request.arc, *request.edge,
-                                                   static_cast<size_t>(request.state), request.points[p], factory);
-                results[r][p] = {solution.delay, solution.transition, solution.energy, request.state};
-                statistics[k] = solution.statistics;
-            } catch (const std::exception &error) {
-                failures[k] = error.what();
-            }
+    in_parallel(items.size(), jobs, [&](size_t k) {
+        auto [r, p] = items[k];
+        const EdgeRequest &request = requests[r];
+        try {
+            EdgeSolution solution = solve_edge(*frame_of[r], levels, spec, *request.arc, *request.edge,
+                                               static_cast<size_t>(request.state), request.points[p], factory);
+            results[r][p] = {solution.delay, solution.transition, solution.energy, request.state};
+            statistics[k] = solution.statistics;
+        } catch (const std::exception &error) {
+            failures[k] = error.what();
         }
-    };
-    std::vector<std::thread> workers;
-    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(items.size())); ++w)
-        workers.emplace_back(work);
-    work();
-    for (auto &worker : workers)
-        worker.join();
+    });
     if (failed) {
         failed->assign(requests.size(), {});
         for (size_t r = 0; r < requests.size(); ++r)

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 
 #include "characterise/arc_sim.h"
@@ -25,6 +26,9 @@ DeviceFactory tabulated_factory(const TableSet &tables);
 void check_start(const Drive &drive, const Result &result, double vdd, const std::string &label);
 
 void add_statistics(Statistics &total, const Statistics &one);
+
+// work(k) for every k below count, on up to jobs threads that take the next k as each finishes
+void in_parallel(size_t count, int jobs, const std::function<void(size_t)> &work);
 
 struct EdgeSolution {
     double delay = 0;                 // ns

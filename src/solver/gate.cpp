@@ -4,12 +4,10 @@
 #include "core/error.h"
 
 #include <algorithm>
-#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
-#include <thread>
 
 namespace haste::solver {
 
@@ -127,24 +125,15 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
     // every point on its own circuit, shared tables
     std::vector<EdgeSolution> solutions(targets.size());
     std::vector<std::string> failures(targets.size());
-    std::atomic<size_t> next{0};
-    auto work = [&] {
-        for (size_t k = next++; k < targets.size(); k = next++) {
-            const Target &target = targets[k];
-            try {
-                solutions[k] = solve_edge(frame, levels, spec, *target.arc, *target.edge,
-                                          static_cast<size_t>(target.state), target.point, factory);
-            } catch (const std::exception &error) {
-                failures[k] = error.what();
-            }
+    in_parallel(targets.size(), jobs, [&](size_t k) {
+        const Target &target = targets[k];
+        try {
+            solutions[k] = solve_edge(frame, levels, spec, *target.arc, *target.edge, static_cast<size_t>(target.state),
+                                      target.point, factory);
+        } catch (const std::exception &error) {
+            failures[k] = error.what();
         }
-    };
-    std::vector<std::thread> workers;
-    for (int w = 1; w < std::max(1, jobs); ++w)
-        workers.emplace_back(work);
-    work();
-    for (auto &worker : workers)
-        worker.join();
+    });
 
     for (size_t k = 0; k < targets.size(); ++k) {
         const Target &target = targets[k];

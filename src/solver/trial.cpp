@@ -4,9 +4,7 @@
 #include "solver/bench.h"
 
 #include <algorithm>
-#include <atomic>
 #include <map>
-#include <thread>
 
 namespace haste::solver {
 
@@ -69,25 +67,16 @@ std::vector<TrialValues> solve_trials(const Config &config, const Corner &corner
 
     std::vector<TrialSolution> solutions(requests.size());
     std::vector<std::string> failures(requests.size());
-    std::atomic<size_t> next{0};
-    auto work = [&] {
-        for (size_t k = next++; k < requests.size(); k = next++) {
-            const TrialRequest &request = requests[k];
-            const DeckFrame &frame = frames.at(request.subckt.empty() ? subckt : request.subckt);
-            try {
-                solutions[k] = solve_trial(frame, levels, spec, request, load, factory,
-                                           trial_label(spec, request) + " " + corner.name);
-            } catch (const std::exception &error) {
-                failures[k] = error.what();
-            }
+    in_parallel(requests.size(), jobs, [&](size_t k) {
+        const TrialRequest &request = requests[k];
+        const DeckFrame &frame = frames.at(request.subckt.empty() ? subckt : request.subckt);
+        try {
+            solutions[k] = solve_trial(frame, levels, spec, request, load, factory,
+                                       trial_label(spec, request) + " " + corner.name);
+        } catch (const std::exception &error) {
+            failures[k] = error.what();
         }
-    };
-    std::vector<std::thread> workers;
-    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(requests.size())); ++w)
-        workers.emplace_back(work);
-    work();
-    for (auto &worker : workers)
-        worker.join();
+    });
 
     std::vector<TrialValues> values;
     for (size_t k = 0; k < requests.size(); ++k) {
