@@ -2,6 +2,7 @@
 #include "constraints/bisect.h"
 #include "constraints/constrain.h"
 #include "core/error.h"
+#include "solver/gate.h"
 
 #include <cmath>
 #include <cstdio>
@@ -10,15 +11,6 @@
 namespace haste::solver {
 
 namespace {
-
-std::string format(const char *pattern, double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string ps(double ns) { return format("%.2f", ns * 1e3); }
 
 const ConstraintTable &written_table(const CellTables &written, const ConstraintSpec &constraint,
                                      const std::string &name)

@@ -31,18 +31,18 @@ struct Target {
     double transition = 0;
 };
 
+std::string values(size_t count) { return std::to_string(count) + (count == 1 ? " value" : " values"); }
+
+}
+
 std::string format(const char *pattern, double value)
 {
-    char text[32];
+    char text[40];
     std::snprintf(text, sizeof text, pattern, value);
     return text;
 }
 
 std::string ps(double ns) { return format("%.2f", ns * 1e3); }
-
-std::string values(size_t count) { return std::to_string(count) + (count == 1 ? " value" : " values"); }
-
-}
 
 std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge)
 {

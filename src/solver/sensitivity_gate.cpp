@@ -14,15 +14,6 @@ namespace haste::solver {
 
 namespace {
 
-std::string format(const char *pattern, double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string ps(double ns) { return format("%.2f", ns * 1e3); }
-
 const EdgeSensitivity &reference_edge(const CellSensitivity &reference, const EdgeSensitivity &edge)
 {
     for (auto &entry : reference.edges)

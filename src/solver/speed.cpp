@@ -67,13 +67,6 @@ double seconds_since(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-std::string format(const char *pattern, double value)
-{
-    char text[40];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 std::string load_text(const SpeedHalf &half)
 {
     if (half.load_before < 0 || half.load_after < 0)
