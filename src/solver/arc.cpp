@@ -38,6 +38,46 @@ DeviceFactory tabulated_factory(const TableSet &tables)
     };
 }
 
+void check_start(const Drive &drive, const Result &result, double vdd, const std::string &label)
+{
+    if (!drive.state)
+        return;
+    for (auto &[net, level] : drive.state->expected) {
+        double voltage = result.waveform(net).value.front();
+        double distance = level ? vdd - voltage : voltage;
+        if (!(distance <= 0.1 * vdd))
+            throw RunError(label + ": " + net + " at " + spice_number(voltage) + " V for " + std::to_string(level)
+                           + " at the operating point, with " + drive.state->text);
+    }
+}
+
+void add_statistics(Statistics &total, const Statistics &one)
+{
+    total.time_points += one.time_points;
+    total.rejected += one.rejected;
+    total.failures += one.failures;
+    total.iterations += one.iterations;
+    total.clamped += one.clamped;
+    total.evaluations += one.evaluations;
+    total.located += one.located;
+    total.seconds += one.seconds;
+}
+
+void in_parallel(size_t count, int jobs, const std::function<void(size_t)> &work)
+{
+    std::atomic<size_t> next{0};
+    auto worker = [&] {
+        for (size_t k = next++; k < count; k = next++)
+            work(k);
+    };
+    std::vector<std::thread> workers;
+    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(count)); ++w)
+        workers.emplace_back(worker);
+    worker();
+    for (auto &thread : workers)
+        thread.join();
+}
+
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory)
 {
@@ -72,14 +112,7 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
     }
 
     // the same checks as the deck's: initial state, output on its rail before the edge and settled at the end
-    if (drive.state)
-        for (auto &[net, level] : drive.state->expected) {
-            double voltage = result.waveform(net).value.front();
-            double distance = level ? vdd - voltage : voltage;
-            if (!(distance <= 0.1 * vdd))
-                throw RunError(label + ": " + net + " at " + spice_number(voltage) + " V for " + std::to_string(level)
-                               + " at the operating point, with " + drive.state->text);
-        }
+    check_start(drive, result, vdd, label);
     Waveform output = result.waveform(arc.pin);
     double before = output.at(drive.edge);
     if (!(output_rises ? before <= 0.1 * vdd : before >= 0.9 * vdd))
@@ -154,27 +187,18 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
     // stop
     std::vector<Statistics> statistics(items.size());
     std::vector<std::string> failures(items.size());
-    std::atomic<size_t> next{0};
-    auto work = [&] {
-        for (size_t k = next++; k < items.size(); k = next++) {
-            auto [r, p] = items[k];
-            const EdgeRequest &request = requests[r];
-            try {
-                EdgeSolution solution = solve_edge(*frame_of[r], levels, spec, *request.arc, *request.edge,
-                                                   static_cast<size_t>(request.state), request.points[p], factory);
-                results[r][p] = {solution.delay, solution.transition, solution.energy, request.state};
-                statistics[k] = solution.statistics;
-            } catch (const std::exception &error) {
-                failures[k] = error.what();
-            }
+    in_parallel(items.size(), jobs, [&](size_t k) {
+        auto [r, p] = items[k];
+        const EdgeRequest &request = requests[r];
+        try {
+            EdgeSolution solution = solve_edge(*frame_of[r], levels, spec, *request.arc, *request.edge,
+                                               static_cast<size_t>(request.state), request.points[p], factory);
+            results[r][p] = {solution.delay, solution.transition, solution.energy, request.state};
+            statistics[k] = solution.statistics;
+        } catch (const std::exception &error) {
+            failures[k] = error.what();
         }
-    };
-    std::vector<std::thread> workers;
-    for (int w = 1; w < std::min<int>(std::max(1, jobs), static_cast<int>(items.size())); ++w)
-        workers.emplace_back(work);
-    work();
-    for (auto &worker : workers)
-        worker.join();
+    });
     if (failed) {
         failed->assign(requests.size(), {});
         for (size_t r = 0; r < requests.size(); ++r)
@@ -191,16 +215,8 @@ std::vector<std::vector<PointResult>> solve_edges(const Config &config, const Co
     }
 
     if (total)
-        for (auto &entry : statistics) {
-            total->time_points += entry.time_points;
-            total->rejected += entry.rejected;
-            total->failures += entry.failures;
-            total->iterations += entry.iterations;
-            total->clamped += entry.clamped;
-            total->evaluations += entry.evaluations;
-            total->located += entry.located;
-            total->seconds += entry.seconds;
-        }
+        for (auto &entry : statistics)
+            add_statistics(*total, entry);
     return results;
 }
 
