@@ -94,12 +94,20 @@ The findings of the design review of the plan, and the cases filed later against
    * - A bound of 10% on each solver sensitivity admits aged errors twice the entry's bound (inverter fall at 2.5074 ns and 1 fF: 8.7 ps against 4.0 ps)
      - medium
      - The sensitivity gate sums abs(S_solver - S_ngspice) times each device's largest shift over the build and held-out states at every sub-grid point, within half of the entry's bound.
-     - Issue 10, which builds solver sensitivities and this gate. No solver sensitivity is used until then (``spec:solver``).
+     - The sensitivity part of ``make check-solver`` (every point within half its bound), ``SensitivityGate.SumByHandEachSideOfHalfTheBound``, ``SensitivityGate.FloorOfTwoPicoseconds``, ``SensitivityGate.ScreenedDeviceCountsAsZero``, ``SensitivityGate.LargestShiftBothOrders``, ``SensitivityGate.WorstPickBothOrders``
    * - The fast path could not cut the sensitivity rows twentyfold as planned (two solver bisections from the full bracket cost 40 transients per device, and the gate's own ngspice sensitivities stayed in the count)
      - medium
      - Solver bisections start from plus and minus 5 ps around the ngspice offset. The ngspice reference sensitivities are committed and measured again only when their deck hash changes. The speed goal is a ratio of 20 on sg13g2_dlhrq_1's sensitivity sweep.
-     - ``make bench-solver`` at commit 5cd5516 (``reports/solver.md``) measured a ratio of 19.5 on sg13g2_dlhrq_1's sensitivity sweep, below the goal of 20, which stands in ``signoff/pending`` (``spec:solver:speed_ratio``). Issue 10 builds the narrow bisections and the committed reference sensitivities.
+     - ``make bench-solver`` (``reports/solver.md``, the speed section), ``SensitivityGate.StaleReferenceHashFails``, ``SensitivityGate.ReferenceWithoutHashOrFileFails``, ``Sensitivity.DeckHashFollowsTheDecks``, ``SolverBisection.SyntheticBoundaryWithinOneStep``
    * - The aged half of the gate compared the solver with equation (4) instead of ngspice, so it charged a perfect solver with the model's curvature (inverter rise at 2.5074 ns and 1 fF: 147.1 ps direct, 145.7 ps by equation (4)) and missed the sub-grid's edge midpoints
      - medium
      - The aged half runs the aged netlist directly in ngspice at each of the nine sub-grid points of every arc edge, cached by deck hash.
      - ``make check-solver`` (at commit 3fefa4d, 72 direct aged runs, every point within its bound and the worst at 0.31 of it), ``SpiceSolver.AgedInverterRiseDelayMatchesNgspice``, and the planted fault ``tests/faults/solver_pmos_offset_sign.patch``, which that test catches
+   * - The characterisation decks' 5 ps first step leaves about 0.2 ps of step noise in a short transition, about 5 ps/V over a 40 mV difference, and the sensitivity gate missed three short transitions of sg13g2_dlhrq_1 against that reference (1.13 to 1.17 of the half bound)
+     - medium
+     - The reference sensitivities are measured from 0.5 ps steps, which agree with 0.1 ps steps within 0.06 ps/V. The step is recorded in each reference file and folded into its deck hash. The production decks keep 5 ps.
+     - ``SensitivityGate.ReferenceTimeStep``, ``Sensitivity.TimeStepLeavesTheDeckTextAlone``, and the sensitivity part of ``make check-solver``
+   * - Interpolating the sensitivities across the 3 by 3 sub-grid was the largest error of the aged corner (sg13g2_inv_1 fall at 1.9 ns and 4 fF: PMOS -1038 ps/V interpolated against -953 ps/V measured there, 5.35 ps of held-out error)
+     - medium
+     - The solver backend differences every device at every point of each table's own refined grid, and each edge of a sensitivity file names its backend.
+     - ``make compare`` and ``make compare-full`` (``reports/method_comparison.md``), ``Sensitivity.EachEdgeKeepsItsOwnBackendBothOrders``, ``Sensitivity.EdgeBackendMissingOrUnknownFails``, ``Config.UnknownBackendFailsNamingIt``

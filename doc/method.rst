@@ -80,7 +80,7 @@ The shift of each device follows Section II-A of "GNOMO: Greater-than-NOMinal Vd
 Aged tables
 -----------
 
-The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. Sensitivities are measured on the first, middle and last slew by the first, middle and last load of the kit's grid, and interpolated bilinearly to every point of the refined grid. A device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
+The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. The ``backend`` key of ``config/haste.toml`` says where the differences run, and it is ``solver``. The solver runs every device at every point of each table's own refined grid, and equation (4) interpolates the result bilinearly between those points only. The ``ngspice`` backend measures on the first, middle and last slew by the first, middle and last load of the kit's grid and interpolates to every other point. Under it a device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. An arc edge listed under ``[solver] unserved`` is measured by ngspice on the sub-grid under either key. Each edge of a sensitivity file names its backend, and a file whose edge has no backend or an unknown one is refused. A change of the key rebuilds every sensitivity table and every aged file, through a stamp of the key that the Makefile's sensitivity rules depend on. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
 
 Pin capacitance, leakage and input energy of the aged corner are simulated directly on the aged netlist.
 
@@ -128,12 +128,12 @@ The second rule for a flip-flop's hold does not apply to a transparent latch, wh
 
 Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 
-A latch's push-out limit lies close to the point where it stops capturing at all, so a shift of 20 mV or a step of 2 ps often takes a trial across that cliff. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, for example, 20 mV on XN4 stops the capture at the bisected offset. The implicit form refuses a point when any of its trials crosses a cliff: a capture or pulse whose output no longer settles within 10% of the new rail, or a hold or removal whose output passes half the supply. It also refuses a point where a device's slope times 20 mV moves the offset by more than the 2 ps over which dg/dT was measured, because the margin is then linearised far outside the range it was sampled in. At 2.5074 ns slews the input stage's devices reach about 2 ns/V. In runs at commit ea596b6, before this rule, the implicit slopes there were 15 to 30% larger than the differenced ones (XP0 at the setup of D rising, both slews 2.5074 ns: -2107 against -1753 ps/V), and ``haste compare --slews 0.0186,2.5074`` in the state stored_0p3_clock_0p4_data_0p2 missed by 12.3 ps at that point and by 19.7 ps at the recovery point (0.0186, 2.5074 ns), both of them implicit points. At such a point every device takes the differenced form instead, two direct bisections at plus and minus 20 mV on its source, each started from 5 ps either side of the base value and halved to 0.01 ps. A start bracket that does not hold one pass and one fail gives way to the full bracket, which must. The slope's resolution is 0.01 ps over 40 mV, 0.25 ps/V. The file names the form of each point and the reason for each refusal. The files are committed as ``sensitivity/C/CELL.constraints.json`` and are rebuilt by ``make``, never by ``make check``.
+A latch's push-out limit lies close to the point where it stops capturing at all, so a shift of 20 mV or a step of 2 ps often takes a trial across that cliff. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, for example, 20 mV on XN4 stops the capture at the bisected offset. The implicit form refuses a point when any of its trials crosses a cliff: a capture or pulse whose output no longer settles within 10% of the new rail, or a hold or removal whose output passes half the supply. It also refuses a point where a device's slope times 20 mV moves the offset by more than the 2 ps over which dg/dT was measured, because the margin is then linearised far outside the range it was sampled in. At 2.5074 ns slews the input stage's devices reach about 2 ns/V. In runs at commit ea596b6, before this rule, the implicit slopes there were 15 to 30% larger than the differenced ones (XP0 at the setup of D rising, both slews 2.5074 ns: -2107 against -1753 ps/V), and ``haste compare --slews 0.0186,2.5074`` in the state stored_0p3_clock_0p4_data_0p2 missed by 12.3 ps at that point and by 19.7 ps at the recovery point (0.0186, 2.5074 ns), both of them implicit points. At such a point every device takes the differenced form instead, two direct bisections at plus and minus 20 mV on its source, each started from 5 ps either side of the base value and halved to 0.01 ps. A start bracket that does not hold one pass and one fail gives way to the full bracket, which must. The slope's resolution is 0.01 ps over 40 mV, 0.25 ps/V. The file names the form of each point and the reason for each refusal. Under the ``solver`` backend every point takes the differenced form, with both bisections run in the solver from 5 ps either side of the ngspice base value, so a capture cliff is an ordinary bracket there. The solver judges its trials with the same criteria code as the decks. The file records its backend, and a file without one or with an unknown one is refused. The files are committed as ``sensitivity/C/CELL.constraints.json`` and are rebuilt by ``make``, never by ``make check``.
 
 Transient solver
 ----------------
 
-``src/solver`` is a transient simulator for one cell on the testbench of one deck point. It reads the netlist that the decks simulate, with its ``VBTI_`` sources, and takes its transistors from tables swept in ngspice. Its purpose is to make the sensitivity sweeps and constraint bisections cheap. No value from it is written to a library yet, and ``haste check-solver`` compares it with ngspice on every sampled point.
+``src/solver`` is a transient simulator for one cell on the testbench of one deck point. It reads the netlist that the decks simulate, with its ``VBTI_`` sources, and takes its transistors from tables swept in ngspice. It measures the sensitivities of the aged corner, and ``haste check-solver`` compares it with ngspice on every sampled point. Fresh tables, D0 and the aged constraints stay ngspice values.
 
 Device tables
 ~~~~~~~~~~~~~

@@ -1,6 +1,6 @@
 # HASTE
 
-HASTE characterises SG13G2 sequential cells at an end-of-life corner aged by bias temperature instability (BTI) and writes Liberty that OpenSTA and Yosys read. Every number in the written files comes from the project's own ngspice runs of the kit's transistor netlists. The threshold shift of each transistor follows its stress probability through the model of Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Gupta and Sapatnekar), and the aged delay tables follow the sensitivity model of its Section II-B, equation (4).
+HASTE characterises SG13G2 sequential cells at an end-of-life corner aged by bias temperature instability (BTI) and writes Liberty that OpenSTA and Yosys read. Every number in the written files comes from the project's own ngspice runs of the kit's transistor netlists, except the aged corner's sensitivities, which come from the project's own transient solver on device tables swept in ngspice and are gated against ngspice. The threshold shift of each transistor follows its stress probability through the model of Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Gupta and Sapatnekar), and the aged delay tables follow the sensitivity model of its Section II-B, equation (4).
 
 ## Set-up
 
@@ -8,7 +8,7 @@ On a fresh machine two commands do all the set-up and work:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, and runs the held-out comparison in every held-out state into `reports/method_comparison.md` |
+| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), and runs the held-out comparison in every held-out state into `reports/method_comparison.md` |
 | `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates (`make compare check-constraints check-solver`) and runs `signoff run signoff/haste.toml` whole |
 
 `.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
@@ -36,16 +36,16 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates | `build/tables/C/CELL.json` |
 | `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each bisection started from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
-| `haste sensitivity CELL --corner C --out FILE` | fresh netlist of the aged corner's base | sensitivity table |
-| `haste constraint-sensitivity CELL --corner C --out FILE` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table, implicit or differenced at each point of the table's grid |
+| `haste sensitivity CELL --corner C --out FILE [--backend B] [--time-step PS] [--unless-current]` | fresh netlist of the aged corner's base, device tables for the solver | sensitivity table; the solver backend measures every point of each table's grid, ngspice the 3 by 3 sub-grid |
+| `haste constraint-sensitivity CELL --corner C --out FILE [--backend B]` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table at each point of the table's grid, differenced in the solver, or implicit or differenced in ngspice |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
 | `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
-| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver against the base tables and direct runs of the aged netlist on the 3 by 3 sub-grid, `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge that the solver serves |
-| `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
+| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver's delays, transitions and sensitivities on the 3 by 3 sub-grid and its constraints at the corners of each constraint grid, against the base tables, direct runs of the aged netlist and `tests/cases/sensitivity_reference`, into `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge or check that the solver serves |
+| `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner and one constraint bisection of each kind, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
 | `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
 | `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`) | configuration | |
 
