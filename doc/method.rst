@@ -278,12 +278,105 @@ The largest excursion in that run was qint of sg13g2_dlhrq_1 at 1.451 V, 0.251 V
 
 ``tests/faults/solver_pmos_offset_sign.patch`` is a planted fault that applies every gate offset with the NMOS sign, so that a PMOS shift makes its device stronger. Its ``[[fault]]`` entry in ``signoff/haste.toml`` runs ``SpiceSolver.AgedInverterRiseDelayMatchesNgspice``, the aged inverter's rise at 2.5074 ns and 1 fF against ngspice on the same netlist, and expects it to fail. ``TabulatedDevice.ShiftsWeakenNmosAndPmosAlike`` fails on the same patch.
 
+Sensitivities and constraints in the solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate has two more parts, run by the same command. The first compares the solver's sensitivities with ngspice's. At every point of the 3 by 3 sub-grid of every arc edge the solver differences every device by plus and minus 20 mV, and the error of the point is the sum over devices of the difference from the ngspice sensitivity times the device's largest shift over the aged corner's netlist and the held-out states. It must stay within half of the entry's bound, max(5% of the base table's entry, 2 ps), for delay and transition. The other half is left for the curvature of equation (4). A uniform bound per sensitivity is not used, because 10% on each of the inverter's two devices moves its slowest fall entry by 8.7 ps against a bound of 4 ps. A device screened out of the reference counts as 0 there.
+
+The ngspice sensitivities are committed under ``tests/cases/sensitivity_reference``. They are written by ``make sensitivity-reference`` (part of ``make``, not of ``make check``), which runs ``haste sensitivity --backend ngspice --time-step 0.5`` and skips a cell whose file is current. Each file records a hash of every deck that its sweep can run, and the gate fails, naming that target, when the hash of today's decks differs. The reference decks start from a 0.5 ps step instead of the characterisation decks' 5 ps. With 5 ps, a short transition carries about 0.2 ps of step noise, which a 40 mV difference turns into about 5 ps/V. At sg13g2_dlhrq_1's D to Q rise at 2.5074 ns and 1 fF the transition sensitivities of XN2, XP3 and XP9 were 5.15, -4.54 and 5.21 ps/V from 5 ps steps, 0.19, 0.22 and 10.68 ps/V from 0.5 ps steps and 0.24, 0.26 and 10.65 ps/V from 0.1 ps steps, against the solver's 0.2, 0.2 and 10.5 ps/V. Against the 5 ps reference the gate missed three short transitions of sg13g2_dlhrq_1 by 1.13 to 1.17 of the half bound.
+
+The second part bisects every constraint check of sg13g2_dlhrq_1 (setup, hold, recovery, removal and pulse width) in the solver at the four corners of its table's grid (the two ends of a pulse-width table), from the full bracket of 6.5536 ns to 0.1 ps, in every stimulus state, and keeps the largest as the written table does. It compares the result with the written constraint at typ_1p20V_125C and, on the aged netlist, at aged_10y_125C, whose constraints are ngspice bisections of that netlist. The bound is 5 ps. The solver's trial runs the stimulus, load and measures of ``decks/constraint.sp``, and the same criteria code judges its waveform and ngspice's.
+
+A check or arc edge that the solver cannot meet is listed under ``[solver] unserved_constraints`` or ``[solver] unserved`` and stands in ``signoff/pending`` with its error. Both lists are empty.
+
+The run of ``haste -j 5 check-solver`` at commit 959b708 that wrote ``reports/solver.md`` passed in every part. Its sensitivity part solved 2232 transients at 72 points (144 values), with no solver failure, and its constraint part bisected 56 points in 1192 solver transients (39.2 s summed over workers). The tables give the worst of each arc class and each check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc class
+     - Worst sensitivity point
+     - Error (ps)
+     - Half bound (ps)
+     - Share
+   * - combinational
+     - sg13g2_dlhrq_1 RESET_B to Q rise transition, 0.0186 ns, 64.8 fF
+     - 0.37
+     - 7.04
+     - 0.05
+   * - clock to output
+     - sg13g2_dlhrq_1 GATE to Q fall transition, 0.3294 ns, 64.8 fF
+     - 0.18
+     - 5.59
+     - 0.03
+   * - clear
+     - sg13g2_dlhrq_1 RESET_B to Q fall transition, 0.3294 ns, 0.3 pF
+     - 0.62
+     - 25.08
+     - 0.02
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Worst at typ_1p20V_125C (ps)
+     - Worst at aged_10y_125C (ps)
+   * - setup (D rise, slews 0.0186 and 2.5074 ns)
+     - +1.32
+     - +1.46
+   * - hold
+     - +0.67
+     - +0.52
+   * - recovery
+     - +0.58
+     - +0.55
+   * - removal
+     - +0.52
+     - +0.46
+   * - pulse width
+     - -0.43
+     - -0.46
+
+``make`` (JOBS=7) at commit 2a22123, the first with the solver as the default backend, rebuilt the sensitivity files. sg13g2_inv_1 took 2700 solver transients and sg13g2_dlhrq_1 28,480 (98 s with 7 workers, 626 s summed over them), against 72 and 1584 ngspice transients on the sub-grid. The constraint sensitivities of sg13g2_dlhrq_1 took 54,652 solver transients in 247.6 s, every one of its 104 points differenced. The held-out comparison of the same run (``make compare-full``, 960 points, ``reports/method_comparison.md``) passed, and the table sets its worst of each class beside the run at commit 4fb62f5 with ngspice sensitivities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - ngspice sensitivities (4fb62f5)
+     - Solver sensitivities (2a22123)
+   * - combinational
+     - -5.35 ps, 0.73 of the bound (sg13g2_inv_1 fall delay, 1.9 ns, 4 fF)
+     - -1.62 ps, 0.22 of the bound (same point)
+   * - clock to output
+     - -3.21 ps, 0.19
+     - -2.07 ps, 0.12
+   * - clear
+     - -0.77 ps, 0.20
+     - -1.11 ps, 0.07
+   * - setup
+     - -2.05 ps
+     - -1.95 ps
+   * - hold
+     - +1.56 ps
+     - +1.46 ps
+   * - recovery
+     - +1.37 ps
+     - +1.27 ps
+   * - removal
+     - -1.76 ps
+     - -1.76 ps
+
+At sg13g2_inv_1's fall at 1.9 ns and 4 fF the PMOS sensitivity is now -966 ps/V from the refined grid, against -1038 ps/V interpolated from the sub-grid.
+
 Speed
 ~~~~~
 
-``haste bench-solver`` (``make bench-solver``) times the list of transients that ``haste sensitivity`` runs for a cell at the aged corner's base, once in ngspice decks and once in the solver. The list comes from the sensitivity sweep itself. The ngspice half runs the sweep and records every batch of requests that it makes, screening every device at the centre of the sub-grid and then measuring each kept device at the other eight points, at plus and minus 20 mV. The solver half runs the same requests in the same order. Each half has one worker, and ``--cpu`` pins both to the same core. The ngspice half runs in a new build folder, removed afterwards, so that no deck comes from the cache, and the command stops if one does. The device tables are swept into that folder before the clock starts and are read again only for the solver half. The command writes its own section of ``reports/solver.md``, which ``haste check-solver`` keeps. That section also gives the solver's largest difference from ngspice over the list, which is not a gate. The goal is a ratio of wall times of at least 20.
+``haste bench-solver`` (``make bench-solver``) times the list of transients that ``haste sensitivity`` runs under the ngspice backend for a cell at the aged corner's base, once in ngspice decks and once in the solver. The list comes from the sensitivity sweep itself. The ngspice half runs the sweep and records every batch of requests that it makes, screening every device at the centre of the sub-grid and then measuring each kept device at the other eight points, at plus and minus 20 mV. The solver half runs the same requests in the same order. Each half has one worker, and ``--cpu`` pins both to the same core. The ngspice half runs in a new build folder, removed afterwards, so that no deck comes from the cache, and the command stops if one does. The device tables are swept into that folder before the clock starts and are read again only for the solver half. The command writes its own section of ``reports/solver.md``, which ``haste check-solver`` keeps. That section also gives the solver's largest difference from ngspice over the list, which is not a gate. The goal is a ratio of wall times of at least 20.
 
-The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=6 BENCH_CPU=7`` at commit 5cd5516, which ran ``haste -j 6 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md``.
+After the sweep the command times one bisection of each kind of check (setup, hold, recovery, removal and pulse width) at the second slew of each axis of its grid, in its first stimulus state, from the full bracket to 0.1 ps with its reference trial, once in ngspice decks of one trial each and once in the solver. The ngspice runs that the gate still needs, the device tables and the direct runs of the aged netlists, are shown apart.
+
+The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=5 BENCH_CPU=7`` at commit 959b708, which ran ``haste -j 5 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md`` while CI ran on cores 0 and 1.
 
 .. list-table::
    :header-rows: 1
@@ -293,22 +386,26 @@ The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=6 BENCH
    * - transients
      - 1584 in each half
    * - device tables
-     - 8 geometries swept in 28.4 s with 6 workers, before the clock
+     - 8 geometries swept in 24.7 s with 5 workers, before the clock
    * - ngspice half
-     - 833.4 s, 526 ms a transient
+     - 670.5 s, 423 ms a transient
    * - solver half
-     - 42.8 s, 27.0 ms a transient (181 time points and 23,464 device evaluations on average)
-   * - ratio of wall times
-     - 19.5, against the goal of 20
+     - 35.1 s, 22.2 ms a transient (181 time points and 23,464 device evaluations on average)
+   * - ratio of wall times, sensitivity sweep
+     - 19.1, against the goal of 20
    * - ratio of processor times
-     - 19.4
+     - 19.1
    * - load average over each half
-     - 1.71 to 4.63 (ngspice), 4.63 to 4.23 (solver)
+     - 3.63 to 3.02 (ngspice), 3.01 (solver)
+   * - constraint bisections
+     - 93 trials in 41.1 s in ngspice and 93 in 2.5 s in the solver, a ratio of 16.3 (12.9 for setup, 13.4 hold, 18.8 recovery, 21.7 removal, 19.1 pulse width), every value within 0.2 ps of ngspice's
    * - worst delay difference
      - -0.72 ps of 163.00 ps (0.09 of the gate's bound), GATE to Q fall at 0.0186 ns and 1 fF, XP1 at -20 mV
    * - worst transition difference
      - -0.64 ps of 19.21 ps (0.32 of the gate's bound), D to Q fall at 2.5074 ns and 1 fF, XP7 at +20 mV
 
-The ratio is below the goal and stands in ``signoff/pending`` as ``spec:solver:speed_ratio``. The processor times lie within 0.2% of the wall times in the committed run, so no time was lost there to other work on the core. Both halves still vary from run to run on this machine. Two earlier runs of the same command, whose sections were not committed and which measured wall time only, gave a ratio of 22.7 at commit 3c77594 (886.5 s against 39.1 s, with load averages between 1.0 and 2.1) and 16.0 at 30b551a (785.3 s against 49.1 s, with load averages of 6.2 to 6.8 over the solver half).
+The ratio is below the goal and stands in ``signoff/pending`` as ``spec:solver:speed_ratio``. Both halves vary from run to run on this machine. Earlier runs of the same command, whose sections were not committed, gave a ratio of 22.7 at commit 3c77594 (886.5 s against 39.1 s, with load averages between 1.0 and 2.1), 16.0 at 30b551a (785.3 s against 49.1 s, with load averages of 6.2 to 6.8 over the solver half) and 19.5 at 5cd5516 (833.4 s against 42.8 s). A scratch run on core 3 while the constraint part was built gave 21.8 for the sweep and 16.7 for the bisections.
+
+The solver backend does not run this list. It differences every device at every point of each table's grid, 28,480 transients for sg13g2_dlhrq_1 against the list's 1584, so the stage buys accuracy with the speed and costs about as much wall time as the ngspice sub-grid did.
 
 Most of a solver transient is spent in table lookups. Storing the node slopes along vgs with each table, building the stencils in place and reading ids from a compact copy changed no value of the gate, and a solver transient of sg13g2_dlhrq_1 in the gate's cold runs on 2 cores went from 40.8 ms at commit 59238e4 to 26.9 ms at 3fefa4d.

@@ -8,16 +8,16 @@ This file is written by `haste check-solver`, whose command is in the table belo
 
 | item | value |
 | --- | --- |
-| command | `haste -j 2 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
-| commit | 3fefa4d |
+| command | `haste -j 5 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
+| commit | 959b708 |
 | points | 144 (288 values) |
-| solver transients | 144 in 3.0 s, 21 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 26.9 ms, 179 time points, 23109 device evaluations (mean of 108) |
-| solver transient of sg13g2_inv_1 | 1.6 ms, 101 time points, 1042 device evaluations (mean of 36) |
-| ngspice transients | 72 run, 0 cached |
-| device tables of sg13g2_dlhrq_1 | 6 of 8 geometries swept, the rest cached, in 50.9 s |
-| device tables of sg13g2_inv_1 | 2 of 2 geometries swept, the rest cached, in 17.2 s |
-| wall time | 88 s with 2 workers |
+| solver transients | 144 in 2.6 s, 18 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 23.9 ms, 179 time points, 23109 device evaluations (mean of 108) |
+| solver transient of sg13g2_inv_1 | 1.1 ms, 101 time points, 1042 device evaluations (mean of 36) |
+| ngspice transients | 0 run, 72 cached |
+| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 5.1 s |
+| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 1.6 s |
+| wall time | 38 s with 5 workers |
 | result | pass |
 
 ## Worst per arc class
@@ -43,20 +43,32 @@ This section is written by `haste bench-solver` alone, and `haste check-solver` 
 
 | item | value |
 | --- | --- |
-| command | `haste -j 6 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md` |
-| commit | 5cd5516 |
+| command | `haste -j 5 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md` |
+| commit | 959b708 |
 | machine | 8 cores, AMD EPYC, timed halves on core 7 |
-| load average (1 min) | ngspice half 1.71 to 4.63, solver half 4.63 to 4.23 |
-| device tables | 8 of 8 geometries swept in 28.4 s with 6 workers, before the clock |
+| load average (1 min) | ngspice half 3.63 to 3.02, solver half 3.01 to 3.01 |
+| device tables | 8 of 8 geometries swept in 24.7 s with 5 workers, before the clock |
 | transients | 1584 in ngspice, 1584 in the solver |
-| ngspice | 833.4 s, 526.1 ms a transient, 831.9 s of processor time |
-| solver | 42.8 s, 27.0 ms a transient, 42.8 s of processor time, 181 time points and 23464 device evaluations each |
-| ratio of wall times | 19.5 (goal 20) |
-| ratio of processor times | 19.4 |
+| ngspice | 670.5 s, 423.3 ms a transient, 669.8 s of processor time |
+| solver | 35.1 s, 22.2 ms a transient, 35.1 s of processor time, 181 time points and 23464 device evaluations each |
+| ratio of wall times | 19.1 (goal 20) |
+| ratio of processor times | 19.1 |
 | worst delay difference | -0.72 ps (-0.44% of 163.00 ps, 0.09 of the gate's bound), sg13g2_dlhrq_1 GATE-Q rising_edge fall at 0.0186 ns and 0.001 pF, XP1 at -20 mV |
 | worst transition difference | -0.64 ps (-3.34% of 19.21 ps, 0.32 of the gate's bound), sg13g2_dlhrq_1 D-Q combinational fall at 2.5074 ns and 0.001 pF, XP7 at +20 mV |
 | outside the gate's bound | 0 of 1584 transients (not a gate) |
 | solver failures | 0 |
+| ratio of wall times, constraint bisections | 16.3 (sensitivity sweep 19.1) |
+| ngspice runs that the gate still needs | device tables, 8 of 8 geometries in 24.7 s above, and the direct runs of each aged netlist that the gate's table lists |
+
+One bisection of each kind of check is timed after the sweep, at the second slew of each axis of its grid in its first stimulus state, from the full bracket to 0.1 ps with its reference trial. Each runs in ngspice decks of one trial each, as the bisection asks for them, and then in the solver, one worker each.
+
+| kind | check | slews (ns) | ngspice trials | ngspice (s) | solver trials | solver (s) | ratio | ngspice (ps) | solver (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| setup | sg13g2_dlhrq_1 D setup_falling rise_constraint | 0.51636/0.51636 | 19 | 9.21 | 19 | 0.71 | 12.9 | 171.30 | 171.20 |
+| hold | sg13g2_dlhrq_1 D hold_falling rise_constraint | 0.51636/0.51636 | 18 | 8.00 | 18 | 0.60 | 13.4 | -155.10 | -155.00 |
+| recovery | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | 0.51636/0.51636 | 19 | 7.85 | 19 | 0.42 | 18.8 | -51.70 | -51.80 |
+| removal | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | 0.51636/0.51636 | 18 | 7.18 | 18 | 0.33 | 21.7 | 72.60 | 72.70 |
+| pulse width | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | 0.51636 | 19 | 8.86 | 19 | 0.46 | 19.1 | 214.40 | 214.20 |
 
 ## Worst per arc edge
 
@@ -89,3 +101,70 @@ The device tables run 0.5 V past each rail in vgs and vds and to 0.4 V of forwar
 | aged_10y_125C | sg13g2_inv_1 | Y | 1.319 | 0.119 | A-Y combinational fall | 0.0186 | 0.001 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 | qint | 1.445 | 0.245 | RESET_B-Q clear fall | 0.0186 | 0.3 |
 | typ_1p20V_125C | sg13g2_inv_1 | Y | 1.311 | 0.111 | A-Y combinational fall | 0.0186 | 0.001 |
+
+## Sensitivities against ngspice
+
+At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted by plus and minus 20 mV in the solver and the central differences are compared with ngspice's reference sensitivities in tests/cases/sensitivity_reference, measured from 0.5 ps steps. The error of a point is the sum over devices of the difference times the device's largest shift over the aged corner's netlist and the held-out states. It must stay within half of the entry's bound, 5% of the base table's entry or 2 ps, whichever is larger. A device screened out of the reference counts as 0 there. A miss on a served arc edge fails the check.
+
+| item | value |
+| --- | --- |
+| points | 72 (144 values) |
+| solver failures | 0 values |
+| solver transients of sg13g2_dlhrq_1 | 2160 in 48.8 s |
+| solver transients of sg13g2_inv_1 | 72 in 0.1 s |
+| result | pass |
+
+### Worst per arc class
+
+| class | cell | arc | edge | quantity | slew (ns) | load (pF) | entry (ps) | error (ps) | largest term | half bound (ps) | of half bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| clear | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 63.22 | 0.02 | XP3 | 1.58 | 0.01 |
+| clear | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | transition | 0.3294 | 0.3 | 1003.03 | 0.62 | XP6 | 25.08 | 0.02 |
+| clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 0.05 | XP3 | 4.10 | 0.01 |
+| clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
+| combinational | sg13g2_inv_1 | A-Y combinational | rise | delay | 0.3294 | 0.001 | 53.38 | 0.02 | XP0 | 1.33 | 0.01 |
+| combinational | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.37 | XP7 | 7.04 | 0.05 |
+
+### Worst per arc edge
+
+| served | cell | arc | edge | quantity | slew (ns) | load (pF) | entry (ps) | error (ps) | largest term | half bound (ps) | of half bound |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| yes | sg13g2_dlhrq_1 | D-Q combinational | fall | transition | 2.5074 | 0.0648 | 223.76 | 0.21 | XP4 | 5.59 | 0.04 |
+| yes | sg13g2_dlhrq_1 | D-Q combinational | rise | transition | 0.0186 | 0.3 | 1266.26 | 0.62 | XP9 | 31.66 | 0.02 |
+| yes | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
+| yes | sg13g2_dlhrq_1 | GATE-Q rising_edge | rise | transition | 2.5074 | 0.0648 | 281.93 | 0.14 | XP3 | 7.05 | 0.02 |
+| yes | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | transition | 0.3294 | 0.3 | 1003.03 | 0.62 | XP6 | 25.08 | 0.02 |
+| yes | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.37 | XP7 | 7.04 | 0.05 |
+| yes | sg13g2_inv_1 | A-Y combinational | fall | transition | 0.3294 | 0.0648 | 237.50 | 0.03 | XP0 | 5.94 | 0.01 |
+| yes | sg13g2_inv_1 | A-Y combinational | rise | delay | 0.3294 | 0.001 | 53.38 | 0.02 | XP0 | 1.33 | 0.01 |
+
+## Constraints
+
+Every constraint table is bisected in the solver at the four corners of its grid (the two ends of a pulse width's grid), from the full bracket to 0.1 ps in every stimulus state, with the pass criteria and trials of the ngspice decks. The largest value over the states is kept, as the written tables keep it, and is compared with the written constraint of the corner. On the aged netlist that is a direct ngspice bisection of the same netlist. A point passes within 5 ps. A check with a point outside the bound is not served by the solver and is listed in config/haste.toml (solver.unserved_constraints) and in signoff/pending with its error.
+
+| item | value |
+| --- | --- |
+| points | 56 |
+| solver transients | 1192 in 39.2 s, summed over workers |
+| result | pass |
+
+### Worst per check
+
+| corner | check | served | slews (ns) | ngspice (ps) | solver (ps) | error (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -302.12 | -301.60 | 0.52 |
+| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -309.89 | -309.40 | 0.49 |
+| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 307.80 | 307.20 | -0.60 |
+| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 197.24 | 198.70 | 1.46 |
+| aged_10y_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 316.31 | 315.90 | -0.41 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 458.46 | 458.00 | -0.46 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -265.85 | -265.30 | 0.55 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -121.36 | -120.90 | 0.46 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -236.00 | -235.40 | 0.60 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -327.27 | -326.60 | 0.67 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 241.78 | 241.30 | -0.48 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 228.78 | 230.10 | 1.32 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 349.81 | 349.40 | -0.41 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 418.23 | 417.80 | -0.43 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -210.78 | -210.20 | 0.58 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -126.92 | -126.40 | 0.52 |
