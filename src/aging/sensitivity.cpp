@@ -17,15 +17,6 @@ std::string delay_table(const std::string &output) { return "cell_" + output; }
 std::string transition_table(const std::string &output) { return output + "_transition"; }
 std::string energy_table(const std::string &output) { return output + "_power"; }
 
-const ArcData &find_arc(const CellTables &tables, const ArcSpec &arc)
-{
-    for (auto &data : tables.arcs)
-        if (data.pin == arc.pin && data.related_pin == arc.related_pin && data.timing_type == arc.timing_type)
-            return data;
-    throw InputError("base tables of " + tables.cell + " have no arc " + arc.related_pin + " to " + arc.pin + " ("
-                     + arc.timing_type + ")");
-}
-
 double value(const PointResult &result, const std::string &quantity)
 {
     if (quantity == "delay")
@@ -222,7 +213,7 @@ std::vector<EdgeSensitivity> table_grid_edges(const CellSpec &spec, const CellTa
 {
     std::vector<EdgeSensitivity> edges;
     for (auto &arc : spec.arcs) {
-        const ArcData &data = find_arc(base_tables, arc);
+        const ArcData &data = base_tables.arc(arc.pin, arc.related_pin, arc.timing_type);
         for (auto &edge : arc.edges) {
             if (wanted && !wanted(arc, edge))
                 continue;

@@ -14,6 +14,17 @@
 
 namespace haste {
 
+void check_edge(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state)
+{
+    if (edge.input != "rise" && edge.input != "fall")
+        throw InputError(spec.name + ": input edge '" + edge.input + "' is neither rise nor fall");
+    if (edge.output != "rise" && edge.output != "fall")
+        throw InputError(spec.name + ": output edge '" + edge.output + "' is neither rise nor fall");
+    if (state >= edge.states.size())
+        throw InputError(spec.name + " " + arc.related_pin + "-" + arc.pin + " " + edge.output + " has no state "
+                         + std::to_string(state));
+}
+
 namespace {
 
 const size_t points_per_deck = 16;
@@ -76,13 +87,7 @@ void plan_arc(std::vector<PlannedDeck> &planned, const DeckFrame &frame, const T
               const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state,
               const std::vector<ArcPoint> &points, Setup setup, double time_step, std::vector<Detail> &details)
 {
-    if (edge.input != "rise" && edge.input != "fall")
-        throw InputError(spec.name + ": input edge '" + edge.input + "' is neither rise nor fall");
-    if (edge.output != "rise" && edge.output != "fall")
-        throw InputError(spec.name + ": output edge '" + edge.output + "' is neither rise nor fall");
-    if (state >= edge.states.size())
-        throw InputError(spec.name + " " + arc.related_pin + "-" + arc.pin + " " + edge.output + " has no state "
-                         + std::to_string(state));
+    check_edge(spec, arc, edge, state);
     bool input_rises = edge.input == "rise";
     bool output_rises = edge.output == "rise";
     double vdd = frame.vdd;

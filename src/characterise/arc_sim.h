@@ -35,6 +35,9 @@ struct EdgeRequest {
     Setup setup = Setup::operating_point;
 };
 
+// an edge's input and output are each rise or fall, and the state is one of its side states
+void check_edge(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge, size_t state);
+
 // first ngspice step of every arc and input energy deck in s; 5 ps keeps delays within 0.2 ps of a 1 ps run on
 // dlhrq_1 at a fifth of the time
 constexpr double deck_time_step = 5e-12;

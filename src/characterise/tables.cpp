@@ -12,6 +12,16 @@ const PinData &CellTables::pin(const std::string &name) const
     throw InputError("tables of " + cell + " at " + corner + " have no pin " + name);
 }
 
+const ArcData &CellTables::arc(const std::string &pin, const std::string &related_pin,
+                               const std::string &timing_type) const
+{
+    for (auto &data : arcs)
+        if (data.pin == pin && data.related_pin == related_pin && data.timing_type == timing_type)
+            return data;
+    throw InputError("tables of " + cell + " at " + corner + " have no arc " + related_pin + " to " + pin + " ("
+                     + timing_type + ")");
+}
+
 void ConstraintTable::check() const
 {
     if (index1.empty())

@@ -90,6 +90,7 @@ struct CellTables {
     long transients = 0;
 
     const PinData &pin(const std::string &name) const;
+    const ArcData &arc(const std::string &pin, const std::string &related_pin, const std::string &timing_type) const;
 };
 
 void to_json(nlohmann::json &json, const CellTables &tables);

@@ -40,15 +40,6 @@ std::string percent(const ComparedPoint &point)
     return format("%.2f", 100 * point.error() / point.direct);
 }
 
-const ArcData &find_arc(const CellTables &tables, const ArcSpec &arc)
-{
-    for (auto &data : tables.arcs)
-        if (data.pin == arc.pin && data.related_pin == arc.related_pin && data.timing_type == arc.timing_type)
-            return data;
-    throw InputError("base tables of " + tables.cell + " at " + tables.corner + " have no arc " + arc.related_pin + " to "
-                     + arc.pin + " (" + arc.timing_type + ")");
-}
-
 const EdgeSensitivity &find_edge(const CellSensitivity &sensitivity, const ArcSpec &arc, const EdgeSpec &edge)
 {
     for (auto &entry : sensitivity.edges)
@@ -392,7 +383,7 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
         if (constraint_class(name))
             throw InputError(cell_name + " " + arc.related_pin + "-" + arc.pin + " is a " + name
                              + " arc among the delay arcs; constraints belong under [[" + cell_name + ".constraint]]");
-        const ArcData &data = find_arc(base_tables, arc);
+        const ArcData &data = base_tables.arc(arc.pin, arc.related_pin, arc.timing_type);
         for (auto &edge : arc.edges) {
             Target target{&arc, &edge, &find_edge(sensitivity, arc, edge), {}};
             const Table2 &delays = data.tables.at("cell_" + edge.output);

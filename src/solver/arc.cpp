@@ -81,9 +81,7 @@ void in_parallel(size_t count, int jobs, const std::function<void(size_t)> &work
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
                         const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory)
 {
-    if (state >= edge.states.size())
-        throw InputError(spec.name + " " + arc.related_pin + "-" + arc.pin + " " + edge.output + " has no state "
-                         + std::to_string(state));
+    check_edge(spec, arc, edge, state);
     bool input_rises = edge.input == "rise";
     bool output_rises = edge.output == "rise";
     double vdd = frame.vdd;

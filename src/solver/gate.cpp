@@ -13,15 +13,6 @@ namespace haste::solver {
 
 namespace {
 
-const ArcData &arc_data(const CellTables &tables, const ArcSpec &arc)
-{
-    for (auto &data : tables.arcs)
-        if (data.pin == arc.pin && data.related_pin == arc.related_pin && data.timing_type == arc.timing_type)
-            return data;
-    throw InputError("tables of " + tables.cell + " at " + tables.corner + " have no arc " + arc.related_pin + " to "
-                     + arc.pin + " (" + arc.timing_type + ")");
-}
-
 struct Target {
     const ArcSpec *arc = nullptr;
     const EdgeSpec *edge = nullptr;
@@ -67,7 +58,7 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
     // sub-grid points in the side state that the tables chose
     std::vector<Target> targets;
     for (auto &arc : spec.arcs) {
-        const ArcData &data = arc_data(cell.tables, arc);
+        const ArcData &data = cell.tables.arc(arc.pin, arc.related_pin, arc.timing_type);
         for (auto &edge : arc.edges) {
             auto states = sub_grid_states(data, edge.output, slews, loads);
             const Table2 &delays = data.tables.at("cell_" + edge.output);
