@@ -12,20 +12,6 @@ namespace haste::solver {
 
 namespace {
 
-const ConstraintTable &written_table(const CellTables &written, const ConstraintSpec &constraint,
-                                     const std::string &name)
-{
-    for (auto &data : written.constraints)
-        if (data.pin == constraint.pin && data.related_pin == constraint.related_pin
-            && data.timing_type == constraint.timing_type) {
-            auto found = data.tables.find(name);
-            if (found != data.tables.end())
-                return found->second;
-        }
-    throw InputError("tables of " + written.cell + " at " + written.corner + " have no " + name + " of "
-                     + constraint.timing_type + " on " + constraint.pin);
-}
-
 // first and last index of an axis
 std::vector<size_t> ends(size_t count) { return count > 1 ? std::vector<size_t>{0, count - 1} : std::vector<size_t>{0}; }
 
@@ -60,7 +46,7 @@ void check_constraints(const Config &config, const Corner &corner, const Liberty
         for (size_t e = 0; e < constraint.edges.size(); ++e) {
             const ConstraintEdgeSpec &edge = constraint.edges[e];
             std::string name = check_name(spec.name, constraint, edge);
-            const ConstraintTable &reference = written_table(written, constraint, constraint_table_name(edge));
+            const ConstraintTable &reference = base_table(written, constraint, e);
             std::vector<size_t> rows = ends(reference.index1.size());
             std::vector<size_t> columns = ends(reference.pulse() ? 1 : reference.index2.size());
 

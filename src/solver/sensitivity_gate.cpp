@@ -123,12 +123,7 @@ void judge_sensitivity(const CellSpec &spec, const CellTables &base_tables, cons
 {
     for (auto &edge : edges) {
         const EdgeSensitivity &reference = reference_edge(reference_file, edge);
-        const ArcData *data = nullptr;
-        for (auto &arc : base_tables.arcs)
-            if (arc.pin == edge.pin && arc.related_pin == edge.related_pin && arc.timing_type == edge.timing_type)
-                data = &arc;
-        if (!data)
-            throw InputError("base tables of " + spec.name + " have no arc " + edge.related_pin + " to " + edge.pin);
+        const ArcData &data = base_tables.arc(edge.pin, edge.related_pin, edge.timing_type);
         std::string name;
         for (auto &arc : spec.arcs)
             for (auto &output : arc.edges)
@@ -144,7 +139,7 @@ void judge_sensitivity(const CellSpec &spec, const CellTables &base_tables, cons
                 for (const char *quantity : {"delay", "transition"}) {
                     std::string table = std::string(quantity) == "delay" ? "cell_" + edge.output
                                                                           : edge.output + "_transition";
-                    const Table2 &entries = data->tables.at(table);
+                    const Table2 &entries = data.tables.at(table);
                     size_t row = find_index(reference.index1, edge.index1[i]);
                     size_t column = find_index(reference.index2, edge.index2[j]);
 
