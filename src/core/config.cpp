@@ -1,6 +1,7 @@
 #include "core/config.h"
 #include "core/error.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -107,6 +108,7 @@ Config load_config(const fs::path &file)
         names("unserved", "arc edge", "an arc edge name", config.solver_unserved);
         names("unserved_constraints", "constraint check", "a constraint check name",
               config.solver_unserved_constraints);
+        names("corners", "corner", "a corner name", config.solver_corners);
     }
 
     // corners come from the locked limits file, roles from here
@@ -148,6 +150,14 @@ Config load_config(const fs::path &file)
             throw InputError(file.string() + ": base corner '" + base + "' differs from '" + aged
                              + "' in process, voltage or temperature");
     }
+    for (auto &name : config.solver_corners) {
+        if (std::count(config.solver_corners.begin(), config.solver_corners.end(), name) > 1)
+            throw InputError(file.string() + ": solver.corners names " + name + " twice");
+        const Corner &corner = config.corner(name);
+        if (corner.aged && !config.solver_covers(corner.base))
+            throw InputError(file.string() + ": solver.corners names the aged corner " + name
+                             + " without its base " + corner.base);
+    }
     return config;
 }
 
@@ -165,6 +175,22 @@ bool Config::has_cell(const std::string &name) const
         if (cell == name)
             return true;
     return false;
+}
+
+bool Config::solver_covers(const std::string &name) const
+{
+    return std::find(solver_corners.begin(), solver_corners.end(), name) != solver_corners.end();
+}
+
+bool Config::serves_edge(const std::string &edge_name) const
+{
+    return std::find(solver_unserved.begin(), solver_unserved.end(), edge_name) == solver_unserved.end();
+}
+
+bool Config::serves_check(const std::string &check_name) const
+{
+    return std::find(solver_unserved_constraints.begin(), solver_unserved_constraints.end(), check_name)
+        == solver_unserved_constraints.end();
 }
 
 fs::path Config::kit_dir() const { return pdk_root / kit; }

@@ -36,6 +36,8 @@ struct Config {
     std::vector<std::string> solver_unserved;
     // constraint checks that it does not serve, as "CELL PIN TIMING_TYPE TABLE"
     std::vector<std::string> solver_unserved_constraints;
+    // corners where the solver chooses grids and brackets bisections, each covered by check-solver
+    std::vector<std::string> solver_corners;
     fs::path bti_coefficients;
     fs::path stress_states;
     fs::path cell_functions;
@@ -44,6 +46,10 @@ struct Config {
 
     const Corner &corner(const std::string &name) const;
     bool has_cell(const std::string &name) const;
+    // the solver chooses grids and brackets at this corner
+    bool solver_covers(const std::string &corner) const;
+    bool serves_edge(const std::string &edge_name) const;
+    bool serves_check(const std::string &check_name) const;
 
     fs::path kit_dir() const;
     fs::path cell_spice() const;

@@ -15,7 +15,8 @@ namespace haste {
 fs::path runtime_records(const Config &config) { return config.build / "runtime.jsonl"; }
 
 void record_runtime(const Config &config, const std::string &stage, const std::string &cell,
-                    const std::string &corner, const Runner &runner, const std::optional<BracketCount> &brackets)
+                    const std::string &corner, const Runner &runner, const std::optional<BracketCount> &brackets,
+                    const std::optional<SolverWork> &solver)
 {
     fs::create_directories(config.build);
     std::ofstream out(runtime_records(config), std::ios::app);
@@ -31,6 +32,11 @@ void record_runtime(const Config &config, const std::string &stage, const std::s
     if (brackets) {
         line["predicted_brackets"] = brackets->predicted;
         line["held_brackets"] = brackets->held;
+        line["solver_failures"] = brackets->solver_failures;
+    }
+    if (solver) {
+        line["solver_transients"] = solver->transients;
+        line["solver_seconds"] = solver->seconds;
     }
     out << line.dump() << "\n";
 }

@@ -53,3 +53,31 @@ TEST(Config, MissingBackendFails)
     std::string message = failure(configuration("missing", ""));
     EXPECT_NE(message.find("backend"), std::string::npos) << message;
 }
+
+TEST(Config, SolverCornersAreConfiguredCorners)
+{
+    Config config = load_config(configuration("solver_corners", "backend = \"solver\""));
+    EXPECT_TRUE(config.solver_covers("typ_1p20V_25C"));
+    EXPECT_TRUE(config.solver_covers("aged_10y_125C"));
+    EXPECT_FALSE(config.solver_covers("nokit_corner"));
+}
+
+TEST(Config, UnknownSolverCornerFailsNamingIt)
+{
+    fs::path file = configuration("solver_corner_unknown", "backend = \"solver\"");
+    std::string text = std::regex_replace(read_text(file), std::regex("corners = \\[[^\\]]*\\]"),
+                                          "corners = [\"typ_1p20V_25C\", \"made_up_corner\"]");
+    write_text(file, text);
+    std::string message = failure(file);
+    EXPECT_NE(message.find("made_up_corner"), std::string::npos) << message;
+}
+
+TEST(Config, AgedSolverCornerNeedsItsBase)
+{
+    fs::path file = configuration("solver_corner_base", "backend = \"solver\"");
+    std::string text = std::regex_replace(read_text(file), std::regex("corners = \\[[^\\]]*\\]"),
+                                          "corners = [\"typ_1p20V_25C\", \"aged_10y_125C\"]");
+    write_text(file, text);
+    std::string message = failure(file);
+    EXPECT_NE(message.find("typ_1p20V_125C"), std::string::npos) << message;
+}
