@@ -439,7 +439,7 @@ void characterise_static(Runner &runner, const Corner &corner, const CellSpec &s
 }
 
 CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                             const LibertyHeader &header)
+                             const LibertyHeader &header, const GridProbe &probe)
 {
     long transients_before = runner.transients_run() + runner.transients_cached();
     CellTables tables;
@@ -448,21 +448,10 @@ CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpe
     tables.method = "ngspice";
 
     const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
-    std::vector<std::pair<const ArcSpec *, const EdgeSpec *>> edges;
-    for (auto &arc : spec.arcs)
-        for (auto &edge : arc.edges)
-            edges.push_back({&arc, &edge});
-
-    int call = 0;
-    GridSimulate simulate = [&](const std::vector<std::vector<ArcPoint>> &wanted) {
-        std::vector<EdgeRequest> requests;
-        for (size_t g = 0; g < edges.size(); ++g)
-            requests.push_back({edges[g].first, edges[g].second, wanted[g], -1, ""});
-        std::string stage = spec.name + (call == 0 ? " grid" : " refine " + std::to_string(call));
-        ++call;
+    EdgeBatch spice = [&](const std::vector<EdgeRequest> &requests, const std::string &stage) {
         return simulate_edges(runner, corner, spec, subckt, header, requests, stage);
     };
-    std::vector<RefinedGrid> grids = refine_grids(grid.indices.at(0), grid.indices.at(1), edges.size(), simulate);
+    std::vector<EdgeGrid> grids = edge_grids(spec, grid.indices.at(0), grid.indices.at(1), spice, probe);
 
     for (auto &arc : spec.arcs) {
         ArcData data;
@@ -471,11 +460,11 @@ CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpe
         data.timing_type = arc.timing_type;
         data.timing_sense = arc.timing_sense;
         data.when = arc.when;
-        for (size_t g = 0; g < edges.size(); ++g) {
-            if (edges[g].first != &arc)
+        for (auto &entry : grids) {
+            if (entry.arc != &arc)
                 continue;
-            const EdgeSpec &edge = *edges[g].second;
-            const RefinedGrid &refined = grids[g];
+            const EdgeSpec &edge = *entry.edge;
+            const RefinedGrid &refined = entry.grid;
             Table2 delay(refined.slews, refined.loads), transition(refined.slews, refined.loads),
                 energy(refined.slews, refined.loads);
             std::vector<std::vector<int>> states(refined.slews.size(), std::vector<int>(refined.loads.size()));
@@ -491,6 +480,7 @@ CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpe
             data.tables[edge.output + "_transition"] = transition;
             data.energy[edge.output + "_power"] = energy;
             data.side_state[edge.output] = states;
+            data.grid_chosen_by[edge.output] = entry.chosen_by;
         }
         tables.arcs.push_back(data);
     }

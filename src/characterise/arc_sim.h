@@ -75,9 +75,12 @@ std::vector<std::vector<PointResult>> simulate_edges(Runner &runner, const Corne
 void characterise_static(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
                          const LibertyHeader &header, CellTables &tables);
 
-// the whole fresh characterisation of one cell: kit grids, refinement, slowest side states, static data
+struct GridProbe;
+
+// the whole fresh characterisation of one cell: kit grids, refinement (in probe for the edges that it serves),
+// slowest side states, static data
 CellTables characterise_cell(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                             const LibertyHeader &header);
+                             const LibertyHeader &header, const GridProbe &probe);
 
 // the netlist that characterisation and sign-off both simulate
 fs::path netlist_file(const Config &config, const std::string &corner, const std::string &cell);

@@ -1,8 +1,10 @@
 #include "characterise/refine.h"
 #include "core/error.h"
+#include "spice/runner.h"
 
 #include <algorithm>
 #include <cmath>
+#include <memory>
 
 namespace haste {
 
@@ -185,6 +187,143 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
         fill(crossings());
     }
     return grids;
+}
+
+namespace {
+
+std::string edge_label(const CellSpec &spec, const ArcSpec &arc, const EdgeSpec &edge)
+{
+    return spec.name + " " + arc.related_pin + "-" + arc.pin + " " + arc.timing_type + " " + edge.output;
+}
+
+std::string point_label(const ArcPoint &point)
+{
+    return "slew " + spice_number(point.slew) + " ns, load " + spice_number(point.load) + " pF";
+}
+
+std::vector<ArcPoint> crossings_of(const RefinedGrid &grid)
+{
+    std::vector<ArcPoint> points;
+    for (double slew : grid.slews)
+        for (double load : grid.loads)
+            points.push_back({slew, load});
+    return points;
+}
+
+// every side state of every asked point in the probe, the slowest kept per point
+GridSimulate probe_states(const CellSpec &spec, const std::vector<EdgeGrid> &edges, const std::vector<size_t> &served,
+                          const GridProbe &probe)
+{
+    auto call = std::make_shared<int>(0);
+    return [&spec, &edges, served, &probe, call](const std::vector<std::vector<ArcPoint>> &wanted) {
+        std::vector<EdgeRequest> requests;
+        std::vector<size_t> owner;
+        for (size_t k = 0; k < served.size(); ++k) {
+            const EdgeGrid &entry = edges[served[k]];
+            if (wanted[k].empty())
+                continue;
+            if (entry.edge->states.empty())
+                throw InputError(edge_label(spec, *entry.arc, *entry.edge) + " has no side state");
+            for (size_t state = 0; state < entry.edge->states.size(); ++state) {
+                requests.push_back({entry.arc, entry.edge, wanted[k], static_cast<int>(state), ""});
+                owner.push_back(k);
+            }
+        }
+        std::string stage = spec.name + " " + probe.method + (*call == 0 ? " grid" : " refine " + std::to_string(*call));
+        ++*call;
+
+        std::vector<std::vector<PointResult>> results;
+        try {
+            results = probe.simulate(requests, stage);
+        } catch (const RunError &error) {
+            throw RunError(spec.name + " grid probe in " + probe.method + ": " + error.what());
+        }
+        if (results.size() != requests.size())
+            throw RunError(spec.name + " grid probe in " + probe.method + " returned " + std::to_string(results.size())
+                           + " requests for " + std::to_string(requests.size()));
+
+        std::vector<std::vector<std::vector<PointResult>>> candidates(served.size());
+        for (size_t r = 0; r < requests.size(); ++r) {
+            size_t k = owner[r];
+            const EdgeGrid &entry = edges[served[k]];
+            std::string label = edge_label(spec, *entry.arc, *entry.edge) + " state " + std::to_string(requests[r].state);
+            if (results[r].size() != wanted[k].size())
+                throw RunError(label + ": " + probe.method + " returned " + std::to_string(results[r].size())
+                               + " points for " + std::to_string(wanted[k].size()));
+            candidates[k].resize(wanted[k].size());
+            for (size_t p = 0; p < wanted[k].size(); ++p) {
+                const PointResult &value = results[r][p];
+                if (!std::isfinite(value.delay) || !std::isfinite(value.transition))
+                    throw RunError(label + " at " + point_label(wanted[k][p]) + ": " + probe.method
+                                   + " gave no delay or transition for the grid probe");
+                candidates[k][p].push_back(value);
+            }
+        }
+        std::vector<std::vector<PointResult>> kept(served.size());
+        for (size_t k = 0; k < served.size(); ++k)
+            for (auto &states : candidates[k])
+                kept[k].push_back(states[slowest(states)]);
+        return kept;
+    };
+}
+
+}
+
+std::vector<EdgeGrid> edge_grids(const CellSpec &spec, const std::vector<double> &slews,
+                                 const std::vector<double> &loads, const EdgeBatch &fill, const GridProbe &probe)
+{
+    std::vector<EdgeGrid> edges;
+    std::vector<size_t> served, unserved;
+    for (auto &arc : spec.arcs)
+        for (auto &edge : arc.edges) {
+            bool by_probe = probe.active() && probe.serves(arc, edge);
+            (by_probe ? served : unserved).push_back(edges.size());
+            edges.push_back({&arc, &edge, {}, by_probe ? probe.method : "ngspice"});
+        }
+
+    // the served edges' grids, chosen on the probe's values alone
+    std::vector<RefinedGrid> chosen;
+    if (!served.empty())
+        chosen = refine_grids(slews, loads, served.size(), probe_states(spec, edges, served, probe));
+
+    // ngspice: the chosen grids ride with the first batch of the unserved edges' refinement
+    int call = 0;
+    auto spice = [&](const std::vector<std::vector<ArcPoint>> &wanted) {
+        std::vector<EdgeRequest> requests;
+        for (size_t k = 0; k < unserved.size(); ++k)
+            requests.push_back({edges[unserved[k]].arc, edges[unserved[k]].edge, wanted[k], -1, ""});
+        if (call == 0)
+            for (size_t k = 0; k < served.size(); ++k)
+                requests.push_back({edges[served[k]].arc, edges[served[k]].edge, crossings_of(chosen[k]), -1, ""});
+        std::string stage = spec.name + (call == 0 ? " grid" : " refine " + std::to_string(call));
+        auto results = fill(requests, stage);
+        if (results.size() != requests.size())
+            throw RunError(stage + ": ngspice returned " + std::to_string(results.size()) + " requests for "
+                           + std::to_string(requests.size()));
+        for (size_t r = 0; r < requests.size(); ++r)
+            if (results[r].size() != requests[r].points.size())
+                throw RunError(stage + ": ngspice returned " + std::to_string(results[r].size()) + " points for "
+                               + std::to_string(requests[r].points.size()) + " of "
+                               + edge_label(spec, *requests[r].arc, *requests[r].edge));
+        if (call == 0)
+            for (size_t k = 0; k < served.size(); ++k) {
+                RefinedGrid &grid = edges[served[k]].grid;
+                grid.slews = chosen[k].slews;
+                grid.loads = chosen[k].loads;
+                const EdgeRequest &request = requests[unserved.size() + k];
+                for (size_t p = 0; p < request.points.size(); ++p)
+                    grid.values[{request.points[p].slew, request.points[p].load}] = results[unserved.size() + k][p];
+            }
+        ++call;
+        results.resize(unserved.size());
+        return results;
+    };
+    std::vector<RefinedGrid> probed = refine_grids(slews, loads, unserved.size(), spice);
+    if (call == 0 && !served.empty())
+        spice(std::vector<std::vector<ArcPoint>>(unserved.size()));
+    for (size_t k = 0; k < unserved.size(); ++k)
+        edges[unserved[k]].grid = probed[k];
+    return edges;
 }
 
 }

@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <string>
 #include <utility>
 #include <vector>
 
@@ -30,5 +31,33 @@ using GridSimulate = std::function<std::vector<std::vector<PointResult>>(const s
 // refines count grids in step, all starting from the same axes, so that each call simulates every grid's points at once
 std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const std::vector<double> &loads, size_t count,
                                       const GridSimulate &simulate, int levels = 2);
+
+// results per request and point of one batch, named by stage in progress lines
+using EdgeBatch = std::function<std::vector<std::vector<PointResult>>(const std::vector<EdgeRequest> &requests,
+                                                                     const std::string &stage)>;
+
+// a simulator besides ngspice that refines the grids of the arc edges it serves. It is asked for one side state a
+// request, and the slowest state is kept per point by the same rule as ngspice's.
+struct GridProbe {
+    std::string method;               // how a served edge's grid was chosen, as the tables record it
+    std::function<bool(const ArcSpec &arc, const EdgeSpec &edge)> serves;
+    EdgeBatch simulate;
+
+    bool active() const { return serves && simulate; }
+};
+
+struct EdgeGrid {
+    const ArcSpec *arc = nullptr;
+    const EdgeSpec *edge = nullptr;
+    // fill's values at every crossing, with the midpoints that fill probed on an unserved edge
+    RefinedGrid grid;
+    std::string chosen_by;            // "ngspice" or the probe's method
+};
+
+// every arc edge of the cell refined from the given axes: in probe where it serves the edge, else in fill, whose
+// requests take every side state (state -1). fill gives every value kept. Its first batch carries each served edge's
+// whole chosen grid with the others' first points, and later batches the unserved edges' probes.
+std::vector<EdgeGrid> edge_grids(const CellSpec &spec, const std::vector<double> &slews,
+                                 const std::vector<double> &loads, const EdgeBatch &fill, const GridProbe &probe = {});
 
 }

@@ -78,7 +78,7 @@ void to_json(nlohmann::json &json, const CellTables &tables)
         json["arcs"].push_back({{"pin", arc.pin}, {"related_pin", arc.related_pin},
                                 {"timing_type", arc.timing_type}, {"timing_sense", arc.timing_sense},
                                 {"when", arc.when}, {"tables", arc.tables}, {"energy", arc.energy},
-                                {"side_state", arc.side_state}});
+                                {"side_state", arc.side_state}, {"grid_chosen_by", arc.grid_chosen_by}});
     json["input_energy"] = nlohmann::json::array();
     for (auto &entry : tables.input_energy)
         json["input_energy"].push_back({{"pin", entry.pin}, {"when", entry.when}, {"index", entry.index},
@@ -122,6 +122,9 @@ void from_json(const nlohmann::json &json, CellTables &tables)
             data.tables = arc.at("tables").get<std::map<std::string, Table2>>();
             data.energy = arc.at("energy").get<std::map<std::string, Table2>>();
             data.side_state = arc.at("side_state").get<std::map<std::string, std::vector<std::vector<int>>>>();
+            // files written before the solver chose grids say nothing of it
+            if (arc.contains("grid_chosen_by"))
+                data.grid_chosen_by = arc.at("grid_chosen_by").get<std::map<std::string, std::string>>();
             tables.arcs.push_back(data);
         }
         for (auto &entry : json.at("input_energy"))

@@ -33,6 +33,8 @@ struct ArcData {
     std::map<std::string, Table2> energy;
     // per output edge ("rise", "fall"), the index of the side state that gives each point's value
     std::map<std::string, std::vector<std::vector<int>>> side_state;
+    // per output edge, the simulator whose probes chose the grid: "ngspice", or "solver" with ngspice's values
+    std::map<std::string, std::string> grid_chosen_by;
 };
 
 // internal energy of an input toggle that leaves the outputs still, over input slew
