@@ -67,11 +67,13 @@ static RegisterCommand characterise_command([](CLI::App &app, Options &options) 
         solver::Statistics statistics;
         SolverWork work;
         long swept = 0, swept_cached = 0;
+        double sweep_seconds = 0;
         if (served > 0) {
             DeckFrame frame = make_frame(config, corner, spec, subckt, kit.header);
             factory = solver::tabulated_factory(solver::cell_tables(runner, corner, frame.netlist));
             swept = runner.transients_run() + runner.transients_cached();
             swept_cached = runner.transients_cached();
+            sweep_seconds = runner.seconds();
             probe.method = "solver";
             probe.serves = serves;
             probe.simulate = [&](const std::vector<EdgeRequest> &requests, const std::string &) {
@@ -93,7 +95,8 @@ static RegisterCommand characterise_command([](CLI::App &app, Options &options) 
         std::cout << "haste characterise: " << cell << " at " << corner.name << ", " << tables.transients
                   << " ngspice transients (" << runner.transients_cached() - swept_cached << " cached), ";
         if (swept > 0)
-            std::cout << "device tables from " << swept << " sweeps (" << swept_cached << " cached), ";
+            std::cout << "device tables from " << swept << " sweeps (" << swept_cached << " cached) in "
+                      << one_decimal(sweep_seconds) << " s, ";
         std::cout << work.transients << " solver transients in " << one_decimal(work.seconds) << " s on "
                   << config.jobs << " workers choosing " << served << " of " << edges << " edge grids, "
                   << one_decimal(seconds) << " s in all, written to " << tables_file(config, corner.name, cell).string()
