@@ -6,6 +6,7 @@
 #include <set>
 
 #include "characterise/refine.h"
+#include "characterise/tables.h"
 #include "core/error.h"
 
 using namespace haste;
@@ -294,4 +295,38 @@ TEST(GridChoice, FillThatDropsAPointFails)
         return results;
     };
     EXPECT_THROW(edge_grids(spec, slews, loads, short_fill, served_rise(probe)), RunError);
+}
+
+namespace {
+
+nlohmann::json one_arc_tables()
+{
+    CellTables tables;
+    tables.cell = "cell";
+    tables.corner = "typ_1p20V_125C";
+    tables.method = "ngspice";
+    ArcData arc;
+    arc.pin = "Y";
+    arc.related_pin = "A";
+    arc.timing_type = "combinational";
+    arc.grid_chosen_by = {{"rise", "solver"}, {"fall", "ngspice"}};
+    tables.arcs.push_back(arc);
+    return tables;
+}
+
+}
+
+TEST(GridChoice, TablesKeepWhoChoseEachGrid)
+{
+    CellTables read = one_arc_tables().get<CellTables>();
+    EXPECT_EQ(read.arcs.at(0).grid_chosen_by.at("rise"), "solver");
+    EXPECT_EQ(read.arcs.at(0).grid_chosen_by.at("fall"), "ngspice");
+
+    nlohmann::json older = one_arc_tables();
+    older["arcs"][0].erase("grid_chosen_by");
+    EXPECT_TRUE(older.get<CellTables>().arcs.at(0).grid_chosen_by.empty());
+
+    nlohmann::json garbled = one_arc_tables();
+    garbled["arcs"][0]["grid_chosen_by"]["rise"] = 3;
+    EXPECT_THROW(garbled.get<CellTables>(), InputError);
 }
