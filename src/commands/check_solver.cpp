@@ -28,27 +28,20 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
                                        "a served arc edge or constraint check");
     static std::vector<std::string> cells;
     static std::vector<std::string> corner_names;
+    static std::vector<std::string> pairs;
     static std::string out = "reports/solver.md";
     command->add_option("--cells", cells, "cells to check (default: the configured cells)");
     command->add_option("--corner", corner_names,
-                        "corners to check (default: every aged corner and its base); an aged corner is checked "
-                        "against direct ngspice runs of its netlist");
+                        "corners to check (default: every corner where the solver chooses grids and brackets); an "
+                        "aged corner is checked against direct ngspice runs of its netlist");
+    command->add_option("--pair", pairs,
+                        "a cell at one corner, as CELL@CORNER, instead of every cell at every corner; repeatable");
     command->add_option("--out", out, "report to write")->capture_default_str();
     command->callback([&options] {
         auto start = std::chrono::steady_clock::now();
         Config config = options.load();
-        std::vector<std::string> checked = cells.empty() ? config.cells : cells;
-        std::vector<const Corner *> corners;
-        for (auto &name : corner_names)
-            corners.push_back(&config.corner(name));
-        if (corners.empty())
-            for (auto &corner : config.corners)
-                if (corner.aged) {
-                    corners.push_back(&config.corner(corner.base));
-                    corners.push_back(&corner);
-                }
-        if (corners.empty())
-            throw InputError("no corner to check: give --corner or configure an aged corner");
+        std::vector<solver::GateTarget> targets = solver::gate_targets(config, cells, corner_names, pairs);
+        solver::require_gate_inputs(config, targets);
         Kit kit = load_kit(config);
 
         // every unserved name must be an arc edge or a constraint check of a configured cell
@@ -76,73 +69,82 @@ static RegisterCommand check_solver_command([](CLI::App &app, Options &options) 
 
         solver::GateRun run;
         solver::ConstraintGateRun constraints;
-        for (const Corner *corner : corners) {
-            for (auto &cell : checked) {
-                Runner runner(config);
-                solver::GateCell gate;
-                gate.corner = corner;
-                gate.spec = load_cell_spec(config, cell);
-                gate.subckt = read_text(netlist_file(config, corner->name, cell));
-                gate.tables = load_tables(config, corner->aged ? corner->base : corner->name, cell);
-                gate.direct = corner->aged;
-                size_t first = run.points.size();
-                solver::check_cell(runner, kit.header, gate, unserved, config.jobs, run);
-                for (size_t k = first; k < run.points.size(); ++k)
-                    std::cout << solver::describe(run.points[k]) << "\n";
+        for (auto &target : targets) {
+            const Corner *corner = target.corner;
+            const std::string &cell = target.cell;
+            Runner runner(config);
+            long solved_before = run.solver_transients + constraints.cost->transients;
+            double wall_before = run.solver_wall_seconds;
+            solver::GateCell gate;
+            gate.corner = corner;
+            gate.spec = load_cell_spec(config, cell);
+            gate.subckt = read_text(netlist_file(config, corner->name, cell));
+            gate.tables = load_tables(config, corner->aged ? corner->base : corner->name, cell);
+            gate.direct = corner->aged;
+            size_t first = run.points.size();
+            solver::check_cell(runner, kit.header, gate, unserved, config.jobs, run);
+            for (size_t k = first; k < run.points.size(); ++k)
+                std::cout << solver::describe(run.points[k]) << "\n";
+            double solving = run.solver_wall_seconds - wall_before;
 
-                // constraints against the corner's own written tables
-                if (!gate.spec.constraints.empty()) {
-                    CellTables written = load_tables(config, corner->name, cell);
-                    DeckFrame frame = make_frame(config, *corner, gate.spec, gate.subckt, kit.header);
-                    solver::DeviceFactory factory
-                        = solver::tabulated_factory(solver::cell_tables(runner, *corner, frame.netlist));
-                    size_t from = constraints.points.size();
-                    solver::check_constraints(config, *corner, kit.header, gate.spec, gate.subckt, written, factory,
-                                              unserved_checks, config.jobs, constraints);
-                    for (size_t k = from; k < constraints.points.size(); ++k)
-                        std::cout << solver::describe(constraints.points[k]) << "\n";
-                }
-                record_runtime(config, "check-solver", cell, corner->name, runner);
+            // constraints against the corner's own written tables
+            if (!gate.spec.constraints.empty()) {
+                CellTables written = load_tables(config, corner->name, cell);
+                DeckFrame frame = make_frame(config, *corner, gate.spec, gate.subckt, kit.header);
+                solver::DeviceFactory factory
+                    = solver::tabulated_factory(solver::cell_tables(runner, *corner, frame.netlist));
+                size_t from = constraints.points.size();
+                auto bisecting = std::chrono::steady_clock::now();
+                solver::check_constraints(config, *corner, kit.header, gate.spec, gate.subckt, written, factory,
+                                          unserved_checks, config.jobs, constraints);
+                solving += std::chrono::duration<double>(std::chrono::steady_clock::now() - bisecting).count();
+                for (size_t k = from; k < constraints.points.size(); ++k)
+                    std::cout << solver::describe(constraints.points[k]) << "\n";
             }
+            long solved = run.solver_transients + constraints.cost->transients - solved_before;
+            record_runtime(config, "check-solver", cell, corner->name, runner, std::nullopt,
+                           SolverWork{solved, solving});
         }
 
         // sensitivities of every checked cell at each aged corner, against ngspice's reference files
         solver::SensitivityGateRun sensitivities;
         StressStates held_out = read_held_out(config.root / "tests/cases/held_out.toml",
                                               read_stress_states(config.stress_states));
-        for (const Corner *corner : corners) {
+        for (auto &target : targets) {
+            const Corner *corner = target.corner;
+            const std::string &cell = target.cell;
             if (!corner->aged)
                 continue;
             const Corner &base = config.corner(corner->base);
-            for (auto &cell : checked) {
-                Runner runner(config);
-                solver::SensitivityGateCell gate;
-                gate.base = &base;
-                gate.spec = load_cell_spec(config, cell);
-                gate.cell = kit.cell(cell);
-                gate.base_tables = load_tables(config, base.name, cell);
-                auto deck_hash = [&](double time_step) {
-                    return sensitivity_deck_hash(config, base, gate.spec, gate.cell, gate.base_tables, kit.header,
-                                                 time_step);
-                };
-                gate.reference = solver::read_reference(config.root / solver::reference_folder / (cell + ".json"), cell,
-                                                        *corner, deck_hash);
-                gate.largest_shift = solver::largest_shifts(read_shift_file(config, corner->name, gate.cell),
-                                                            held_out_shifts(config, gate.cell, *corner, held_out));
-                size_t first = sensitivities.points.size();
-                solver::check_sensitivity(runner, kit.header, gate, unserved, config.jobs, sensitivities);
-                for (size_t k = first; k < sensitivities.points.size(); ++k)
-                    std::cout << solver::describe(sensitivities.points[k]) << "\n";
-                record_runtime(config, "check-solver sensitivity", cell, corner->name, runner);
-            }
+            Runner runner(config);
+            solver::SensitivityGateCell gate;
+            gate.base = &base;
+            gate.spec = load_cell_spec(config, cell);
+            gate.cell = kit.cell(cell);
+            gate.base_tables = load_tables(config, base.name, cell);
+            auto deck_hash = [&](double time_step) {
+                return sensitivity_deck_hash(config, base, gate.spec, gate.cell, gate.base_tables, kit.header,
+                                             time_step);
+            };
+            gate.reference = solver::read_reference(config.root / solver::reference_folder / (cell + ".json"), cell,
+                                                    *corner, deck_hash);
+            gate.largest_shift = solver::largest_shifts(read_shift_file(config, corner->name, gate.cell),
+                                                        held_out_shifts(config, gate.cell, *corner, held_out));
+            size_t first = sensitivities.points.size();
+            long solved_before = sensitivities.transients[cell];
+            double wall_before = sensitivities.wall_seconds[cell];
+            solver::check_sensitivity(runner, kit.header, gate, unserved, config.jobs, sensitivities);
+            for (size_t k = first; k < sensitivities.points.size(); ++k)
+                std::cout << solver::describe(sensitivities.points[k]) << "\n";
+            record_runtime(config, "check-solver sensitivity", cell, corner->name, runner, std::nullopt,
+                           SolverWork{sensitivities.transients[cell] - solved_before,
+                                      sensitivities.wall_seconds[cell] - wall_before});
         }
 
         solver::GateReport about;
-        about.command = "haste -j " + std::to_string(config.jobs) + " check-solver --cells";
-        for (auto &cell : checked)
-            about.command += " " + cell;
-        for (auto *corner : corners)
-            about.command += " --corner " + corner->name;
+        about.command = "haste -j " + std::to_string(config.jobs) + " check-solver";
+        for (auto &target : targets)
+            about.command += " --pair " + target.cell + "@" + target.corner->name;
         about.command += " --out " + out;
         about.commit = source_commit(config);
         about.jobs = config.jobs;

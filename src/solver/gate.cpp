@@ -44,6 +44,60 @@ double GatePoint::limit() const { return timing_bound.limit(reference); }
 
 bool GatePoint::passes() const { return failure.empty() && std::isfinite(error()) && std::fabs(error()) <= limit(); }
 
+std::vector<GateTarget> gate_targets(const Config &config, const std::vector<std::string> &cells,
+                                     const std::vector<std::string> &corners, const std::vector<std::string> &pairs)
+{
+    std::vector<GateTarget> targets;
+    if (!pairs.empty()) {
+        if (!cells.empty() || !corners.empty())
+            throw InputError("check-solver takes either cell and corner pairs or cells and corners, not both");
+        for (auto &pair : pairs) {
+            size_t at = pair.find('@');
+            if (at == std::string::npos || at == 0 || at + 1 == pair.size() || pair.find('@', at + 1) != std::string::npos)
+                throw InputError("'" + pair + "' is not a pair CELL@CORNER");
+            GateTarget target{pair.substr(0, at), &config.corner(pair.substr(at + 1))};
+            for (auto &kept : targets)
+                if (kept.cell == target.cell && kept.corner == target.corner)
+                    throw InputError(pair + " is named twice");
+            targets.push_back(target);
+        }
+        return targets;
+    }
+
+    const std::vector<std::string> &names = corners.empty() ? config.solver_corners : corners;
+    const std::vector<std::string> &checked = cells.empty() ? config.cells : cells;
+    if (names.empty())
+        throw InputError("no corner to check: give --corner or name the solver's corners in config/haste.toml");
+    if (checked.empty())
+        throw InputError("no cell to check");
+    for (auto &name : names)
+        for (auto &cell : checked)
+            targets.push_back({cell, &config.corner(name)});
+    return targets;
+}
+
+void require_gate_inputs(const Config &config, const std::vector<GateTarget> &targets)
+{
+    std::vector<fs::path> missing;
+    auto need = [&](const fs::path &file) {
+        if (!fs::exists(file) && std::find(missing.begin(), missing.end(), file) == missing.end())
+            missing.push_back(file);
+    };
+    for (auto &target : targets) {
+        need(netlist_file(config, target.corner->name, target.cell));
+        need(tables_file(config, target.corner->name, target.cell));
+        if (target.corner->aged)
+            need(tables_file(config, target.corner->base, target.cell));
+    }
+    if (missing.empty())
+        return;
+    std::string names;
+    for (auto &file : missing)
+        names += (names.empty() ? "" : ", ") + file.string();
+    throw InputError("the solver gate lacks " + std::to_string(missing.size())
+                     + (missing.size() == 1 ? " file: " : " files: ") + names);
+}
+
 void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cell, const std::set<std::string> &unserved,
                 int jobs, GateRun &run)
 {
@@ -116,6 +170,7 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
     // every point on its own circuit, shared tables
     std::vector<EdgeSolution> solutions(targets.size());
     std::vector<std::string> failures(targets.size());
+    auto solving = std::chrono::steady_clock::now();
     in_parallel(targets.size(), jobs, [&](size_t k) {
         const Target &target = targets[k];
         try {
@@ -125,6 +180,7 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
             failures[k] = error.what();
         }
     });
+    run.solver_wall_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - solving).count();
 
     for (size_t k = 0; k < targets.size(); ++k) {
         const Target &target = targets[k];
@@ -161,6 +217,23 @@ void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cel
     }
 }
 
+std::map<std::string, CornerSummary> corner_summaries(const std::vector<GatePoint> &points)
+{
+    std::map<std::string, CornerSummary> summaries;
+    for (auto &point : points) {
+        CornerSummary &summary = summaries[point.corner];
+        summary.cells.insert(point.cell);
+        summary.values += 1;
+        if (!point.passes() && point.served)
+            summary.missed_served += 1;
+        if (!point.failure.empty() || !std::isfinite(point.error()))
+            summary.failed = true;
+        else
+            summary.worst = std::max(summary.worst, point.used());
+    }
+    return summaries;
+}
+
 std::string describe(const GatePoint &point)
 {
     std::ostringstream out;
@@ -184,9 +257,11 @@ std::string gate_report(const GateRun &run, const GateReport &about)
     out << "# Transient solver against ngspice\n\n";
     out << "The solver's delay and transition are compared with ngspice at the nine points of the 3 by 3 sub-grid "
            "(first, middle and last slew and load of the kit's delay grid) for every arc edge, in the side state that "
-           "the base tables chose there. At the fresh corner the reference is the characterised table. On the aged "
-           "netlist it is a direct ngspice run of that netlist at each point, because the aged tables come from "
-           "equation (4). Both simulate the same testbench, and both are measured by the same code.\n\n";
+           "the corner's tables chose there (the base corner's tables on the aged netlist). The gate runs at every "
+           "corner where the solver chooses grids and brackets bisections. At a fresh corner the reference is that "
+           "corner's characterised table. On the aged netlist it is a direct ngspice run of that netlist at each "
+           "point, because the aged tables come from equation (4). Both simulate the same testbench, and both are "
+           "measured by the same code.\n\n";
     out << "A point passes when the solver is within 5% of ngspice or 2 ps, whichever is larger. An arc edge with a "
            "point outside the bound is not served by the solver and is listed in config/haste.toml and signoff/pending "
            "with its error. A miss on a served arc edge fails the check.\n\n";
@@ -246,6 +321,18 @@ std::string gate_report(const GateRun &run, const GateReport &about)
     const char *header = " | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | "
                          "error (ps) | error (%) | of bound |\n";
     const char *rule = "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+
+    out << "## Per corner\n\n";
+    out << "| corner | cells | points | misses of served edges | largest error, of bound |\n";
+    out << "| --- | --- | ---: | ---: | ---: |\n";
+    for (auto &[corner, summary] : corner_summaries(run.points)) {
+        std::string cells;
+        for (auto &cell : summary.cells)
+            cells += (cells.empty() ? "" : ", ") + cell;
+        out << "| " << corner << " | " << cells << " | " << summary.values / 2 << " | " << summary.missed_served
+            << " | " << (summary.failed ? std::string("solver failed") : format("%.2f", summary.worst)) << " |\n";
+    }
+    out << "\n";
 
     out << "## Worst per arc class\n\n";
     out << "| class" << header << rule;

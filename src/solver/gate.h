@@ -94,7 +94,23 @@ struct GateRun {
     std::map<std::string, long> table_geometries;        // per cell
     long spice_transients = 0;
     long spice_cached = 0;
+    double solver_wall_seconds = 0;   // wall time of the solver's runs, all cells
 };
+
+// one cell at one corner of the gate
+struct GateTarget {
+    std::string cell;
+    const Corner *corner = nullptr;
+};
+
+// pairs named as CELL@CORNER, or else each of cells (default: the configured cells) at each of corners (default: the
+// corners where the solver chooses grids and brackets); given pairs exclude cells and corners
+std::vector<GateTarget> gate_targets(const Config &config, const std::vector<std::string> &cells,
+                                     const std::vector<std::string> &corners, const std::vector<std::string> &pairs);
+
+// the netlist and tables of each target's corner, and the base tables of an aged one; a missing file fails, naming
+// every missing file, before any run
+void require_gate_inputs(const Config &config, const std::vector<GateTarget> &targets);
 
 // every arc edge at the 3 by 3 sub-grid of the kit's delay grid, solved on jobs threads and compared
 void check_cell(Runner &runner, const LibertyHeader &header, const GateCell &cell, const std::set<std::string> &unserved,
@@ -106,6 +122,16 @@ struct GateReport {
     int jobs = 0;
     double seconds = 0;
 };
+
+// points, misses and the largest fraction of the bound at one corner; a failed solver run is worse than any error
+struct CornerSummary {
+    std::set<std::string> cells;
+    size_t values = 0;
+    size_t missed_served = 0;
+    double worst = 0;
+    bool failed = false;
+};
+std::map<std::string, CornerSummary> corner_summaries(const std::vector<GatePoint> &points);
 
 std::string gate_report(const GateRun &run, const GateReport &about);
 constexpr const char *gate_edge_heading = "## Worst per arc edge";

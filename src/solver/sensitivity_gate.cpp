@@ -6,6 +6,7 @@
 #include "solver/gate.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
@@ -201,7 +202,9 @@ void check_sensitivity(Runner &runner, const LibertyHeader &header, const Sensit
                                  requests[r].points[p].load, failed[r][p]);
         return results;
     };
+    auto start = std::chrono::steady_clock::now();
     measure_every_point(solve, spec, cell.cell, edges, spec.name + " sensitivity gate");
+    run.wall_seconds[spec.name] += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     run.seconds[spec.name] += statistics.seconds;
 
     judge_sensitivity(spec, cell.base_tables, edges, cell.reference, cell.largest_shift, unserved, failures,

@@ -52,6 +52,7 @@ struct SensitivityGateRun {
     std::vector<SensitivityPoint> points;
     std::map<std::string, long> transients;              // solver, per cell
     std::map<std::string, double> seconds;               // solver, summed over workers, per cell
+    std::map<std::string, double> wall_seconds;          // solver, per cell
 };
 
 struct SensitivityGateCell {

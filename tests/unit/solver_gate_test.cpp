@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <unistd.h>
+
+#include "core/error.h"
 #include "solver/gate.h"
 
 using namespace haste;
@@ -90,4 +93,136 @@ TEST(SolverGate, ReportKeepsTheWorstShareOfTheBound)
 
     run.points[1].solver = 0.0225;
     EXPECT_NE(gate_report(run, about).find("| result | fail, 1 value of served arc edges miss"), std::string::npos);
+}
+
+namespace {
+
+// three corners, the aged one on the hot base, with its files under a scratch build folder
+Config gate_config(const std::string &name)
+{
+    Config config;
+    config.root = fs::temp_directory_path() / ("haste_gate_" + name + "_" + std::to_string(::getpid()));
+    config.build = config.root / "build";
+    config.cells = {"sg13g2_inv_1", "sg13g2_dlhrq_1"};
+    config.corners = {{"typ_1p20V_25C", "tt", 1.2, 25, false, "", 0},
+                      {"typ_1p20V_125C", "tt", 1.2, 125, false, "", 0},
+                      {"aged_10y_125C", "tt", 1.2, 125, true, "typ_1p20V_125C", 10}};
+    config.solver_corners = {"typ_1p20V_25C", "typ_1p20V_125C", "aged_10y_125C"};
+    fs::remove_all(config.root);
+    return config;
+}
+
+void build_files(const Config &config, const std::string &cell, const std::string &corner)
+{
+    write_text(config.build / "netlists" / corner / (cell + ".sp"), "* " + cell + "\n");
+    write_text(config.build / "tables" / corner / (cell + ".json"), "{}\n");
+}
+
+std::string targets_text(const std::vector<GateTarget> &targets)
+{
+    std::string text;
+    for (auto &target : targets)
+        text += (text.empty() ? "" : " ") + target.cell + "@" + target.corner->name;
+    return text;
+}
+
+std::string missing_inputs(const Config &config, const std::vector<GateTarget> &targets)
+{
+    try {
+        require_gate_inputs(config, targets);
+    } catch (const InputError &error) {
+        return error.what();
+    }
+    return "";
+}
+
+}
+
+TEST(SolverGateTargets, DefaultIsEveryCellAtEverySolverCorner)
+{
+    Config config = gate_config("default");
+    EXPECT_EQ(targets_text(gate_targets(config, {}, {}, {})),
+              "sg13g2_inv_1@typ_1p20V_25C sg13g2_dlhrq_1@typ_1p20V_25C sg13g2_inv_1@typ_1p20V_125C "
+              "sg13g2_dlhrq_1@typ_1p20V_125C sg13g2_inv_1@aged_10y_125C sg13g2_dlhrq_1@aged_10y_125C");
+
+    config.solver_corners = {"typ_1p20V_125C"};
+    EXPECT_EQ(targets_text(gate_targets(config, {}, {}, {})),
+              "sg13g2_inv_1@typ_1p20V_125C sg13g2_dlhrq_1@typ_1p20V_125C");
+    EXPECT_EQ(targets_text(gate_targets(config, {"sg13g2_dlhrq_1"}, {"aged_10y_125C"}, {})),
+              "sg13g2_dlhrq_1@aged_10y_125C");
+
+    config.solver_corners.clear();
+    EXPECT_THROW(gate_targets(config, {}, {}, {}), InputError);
+}
+
+TEST(SolverGateTargets, PairsNameExactlyTheirCellsAndCorners)
+{
+    Config config = gate_config("pairs");
+    std::vector<std::string> sample = {"sg13g2_inv_1@typ_1p20V_25C", "sg13g2_inv_1@typ_1p20V_125C",
+                                       "sg13g2_inv_1@aged_10y_125C", "sg13g2_dlhrq_1@typ_1p20V_125C",
+                                       "sg13g2_dlhrq_1@aged_10y_125C"};
+    EXPECT_EQ(targets_text(gate_targets(config, {}, {}, sample)),
+              "sg13g2_inv_1@typ_1p20V_25C sg13g2_inv_1@typ_1p20V_125C sg13g2_inv_1@aged_10y_125C "
+              "sg13g2_dlhrq_1@typ_1p20V_125C sg13g2_dlhrq_1@aged_10y_125C");
+
+    for (const char *garbled : {"sg13g2_inv_1", "@typ_1p20V_25C", "sg13g2_inv_1@", "sg13g2_inv_1@typ@typ_1p20V_25C",
+                                "sg13g2_inv_1@nokit_corner"})
+        EXPECT_THROW(gate_targets(config, {}, {}, {garbled}), InputError) << garbled;
+    EXPECT_THROW(gate_targets(config, {}, {}, {"sg13g2_inv_1@typ_1p20V_25C", "sg13g2_inv_1@typ_1p20V_25C"}),
+                 InputError);
+    EXPECT_THROW(gate_targets(config, {"sg13g2_inv_1"}, {}, {"sg13g2_inv_1@typ_1p20V_25C"}), InputError);
+    EXPECT_THROW(gate_targets(config, {}, {"typ_1p20V_25C"}, {"sg13g2_inv_1@typ_1p20V_25C"}), InputError);
+}
+
+TEST(SolverGateTargets, MissingTablesFailNamingEveryFile)
+{
+    Config config = gate_config("missing");
+    std::vector<GateTarget> targets = gate_targets(config, {}, {}, {"sg13g2_inv_1@typ_1p20V_25C",
+                                                                    "sg13g2_dlhrq_1@aged_10y_125C"});
+    build_files(config, "sg13g2_inv_1", "typ_1p20V_25C");
+    build_files(config, "sg13g2_dlhrq_1", "typ_1p20V_125C");
+    build_files(config, "sg13g2_dlhrq_1", "aged_10y_125C");
+    EXPECT_EQ(missing_inputs(config, targets), "");
+
+    // the 25 C tables of the inverter, then the aged corner's base tables of the latch
+    fs::remove(config.build / "tables/typ_1p20V_25C/sg13g2_inv_1.json");
+    std::string message = missing_inputs(config, targets);
+    EXPECT_NE(message.find("1 file: "), std::string::npos) << message;
+    EXPECT_NE(message.find("tables/typ_1p20V_25C/sg13g2_inv_1.json"), std::string::npos) << message;
+
+    fs::remove(config.build / "tables/typ_1p20V_125C/sg13g2_dlhrq_1.json");
+    message = missing_inputs(config, targets);
+    EXPECT_NE(message.find("2 files: "), std::string::npos) << message;
+    EXPECT_NE(message.find("tables/typ_1p20V_125C/sg13g2_dlhrq_1.json"), std::string::npos) << message;
+
+    // a cell that no rule builds at a corner fails the same way
+    build_files(config, "sg13g2_inv_1", "typ_1p20V_25C");
+    build_files(config, "sg13g2_dlhrq_1", "typ_1p20V_125C");
+    message = missing_inputs(config, gate_targets(config, {}, {}, {"sg13g2_dlhrq_1@typ_1p20V_25C"}));
+    EXPECT_NE(message.find("netlists/typ_1p20V_25C/sg13g2_dlhrq_1.sp"), std::string::npos) << message;
+    EXPECT_NE(message.find("tables/typ_1p20V_25C/sg13g2_dlhrq_1.json"), std::string::npos) << message;
+    fs::remove_all(config.root);
+}
+
+TEST(SolverGateTargets, CornerSummaryKeepsTheLargestShareInEitherOrder)
+{
+    GatePoint small = point("rising_edge", 0.100, 0.1005);
+    GatePoint large = point("rising_edge", 0.100, 0.1040);
+    GatePoint cold = point("clear", 0.100, 0.1010);
+    cold.corner = "typ_1p20V_25C";
+    for (auto points : {std::vector<GatePoint>{small, large, cold}, std::vector<GatePoint>{large, small, cold}}) {
+        auto summaries = corner_summaries(points);
+        ASSERT_EQ(summaries.size(), 2u);
+        EXPECT_NEAR(summaries.at("typ_1p20V_125C").worst, 0.8, 1e-9);
+        EXPECT_EQ(summaries.at("typ_1p20V_125C").values, 2u);
+        EXPECT_EQ(summaries.at("typ_1p20V_125C").missed_served, 0u);
+        EXPECT_NEAR(summaries.at("typ_1p20V_25C").worst, 0.2, 1e-9);
+    }
+
+    GatePoint missed = point("rising_edge", 0.100, 0.1060);
+    GatePoint failed = point("rising_edge", 0.100, 0.100);
+    failed.failure = "no convergence";
+    auto summaries = corner_summaries({small, missed, failed});
+    EXPECT_EQ(summaries.at("typ_1p20V_125C").missed_served, 2u);
+    EXPECT_TRUE(summaries.at("typ_1p20V_125C").failed);
 }
