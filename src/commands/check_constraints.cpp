@@ -3,6 +3,7 @@
 
 #include "commands/command.h"
 #include "core/error.h"
+#include "report/runtime.h"
 #include "spice/runner.h"
 #include "verify/constraint_check.h"
 #include "verify/liberty_reader.h"
@@ -31,9 +32,9 @@ static RegisterCommand check_constraints_command([](CLI::App &app, Options &opti
         if (std::sscanf(point.c_str(), "%u,%u%c", &row, &column, &extra) != 2)
             throw InputError("--point must be two positions such as 0,0, not '" + point + "'");
 
-        Runner runner(config);
         size_t checked = 0, wrong = 0;
         for (auto &cell : names) {
+            Runner runner(config);
             fs::path file = lib.empty() ? config.build / "liberty" / corner.name / "cells" / (cell + ".lib") : fs::path(lib);
             fs::path netlist = config.build / "netlists" / corner.name / (cell + ".sp");
             verify::LibertyGroup library = verify::read_liberty(file);
@@ -56,6 +57,7 @@ static RegisterCommand check_constraints_command([](CLI::App &app, Options &opti
                 ++checked;
                 wrong += result.ok() ? 0 : 1;
             }
+            record_runtime(config, "check-constraints", cell, corner.name, runner);
         }
         if (wrong > 0)
             throw RunError(std::to_string(wrong) + " of " + std::to_string(checked) + " constraint points at "

@@ -2,15 +2,113 @@
 #include "core/error.h"
 #include "spice/runner.h"
 
+#include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
 #include <sstream>
-#include <vector>
 
 #include <nlohmann/json.hpp>
 
 namespace haste {
+
+namespace {
+
+const std::chrono::steady_clock::time_point process_start = std::chrono::steady_clock::now();
+
+// seconds since the process started or since its previous record
+double since_last_record()
+{
+    static std::chrono::steady_clock::time_point last = process_start;
+    auto now = std::chrono::steady_clock::now();
+    double seconds = std::chrono::duration<double>(now - last).count();
+    last = now;
+    return seconds;
+}
+
+void append(const Config &config, const nlohmann::json &line)
+{
+    fs::create_directories(config.build);
+    std::ofstream out(runtime_records(config), std::ios::app);
+    if (!out)
+        throw InputError(runtime_records(config).string() + ": cannot be written");
+    out << line.dump() << "\n";
+}
+
+// record fields, each failing with the line's number
+class Fields {
+public:
+    Fields(const nlohmann::json &line, const std::string &file, int number) : line_(line), file_(file), number_(number) {}
+
+    std::string text(const char *key) const
+    {
+        const nlohmann::json &value = field(key);
+        if (!value.is_string())
+            fail(std::string(key) + " is not a string");
+        return value.get<std::string>();
+    }
+
+    long count(const char *key) const
+    {
+        const nlohmann::json &value = field(key);
+        if (!value.is_number_integer() || value.get<long>() < 0)
+            fail(std::string(key) + " is not a count");
+        return value.get<long>();
+    }
+
+    double seconds(const char *key) const
+    {
+        const nlohmann::json &value = field(key);
+        if (!value.is_number() || !std::isfinite(value.get<double>()) || value.get<double>() < 0)
+            fail(std::string(key) + " is not a time in seconds");
+        return value.get<double>();
+    }
+
+    bool has(const char *key) const { return line_.contains(key); }
+
+    [[noreturn]] void fail(const std::string &message) const { throw InputError(file_, number_, message); }
+
+private:
+    const nlohmann::json &field(const char *key) const
+    {
+        if (!line_.contains(key))
+            fail(std::string("the record has no ") + key);
+        return line_.at(key);
+    }
+
+    const nlohmann::json &line_;
+    std::string file_;
+    int number_;
+};
+
+std::string fixed(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.1f", value);
+    return text;
+}
+
+struct Sum {
+    long run = 0;
+    long cached = 0;
+    double seconds = 0;
+    long solver_transients = 0;
+    double solver_seconds = 0;
+    double wall_seconds = 0;
+
+    void add(const RuntimeRecord &record)
+    {
+        run += record.run;
+        cached += record.cached;
+        seconds += record.seconds;
+        solver_transients += record.solver_transients;
+        solver_seconds += record.solver_seconds;
+        wall_seconds += record.wall_seconds;
+    }
+};
+
+}
 
 fs::path runtime_records(const Config &config) { return config.build / "runtime.jsonl"; }
 
@@ -18,17 +116,14 @@ void record_runtime(const Config &config, const std::string &stage, const std::s
                     const std::string &corner, const Runner &runner, const std::optional<BracketCount> &brackets,
                     const std::optional<SolverWork> &solver)
 {
-    fs::create_directories(config.build);
-    std::ofstream out(runtime_records(config), std::ios::app);
-    if (!out)
-        throw InputError(runtime_records(config).string() + ": cannot be written");
     nlohmann::json line = {{"stage", stage},
                            {"cell", cell},
                            {"corner", corner},
                            {"run", runner.transients_run()},
                            {"cached", runner.transients_cached()},
                            {"seconds", runner.seconds()},
-                           {"workers", config.jobs}};
+                           {"workers", config.jobs},
+                           {"wall_seconds", since_last_record()}};
     if (brackets) {
         line["predicted_brackets"] = brackets->predicted;
         line["held_brackets"] = brackets->held;
@@ -38,75 +133,177 @@ void record_runtime(const Config &config, const std::string &stage, const std::s
         line["solver_transients"] = solver->transients;
         line["solver_seconds"] = solver->seconds;
     }
-    out << line.dump() << "\n";
+    append(config, line);
 }
 
-std::string runtime_report(const fs::path &records, const std::string &run)
+void record_stage(const Config &config, const std::string &stage, double wall_seconds)
+{
+    if (budget_part(stage) != other_part)
+        throw InputError("'" + stage + "' is no stage that make check times outside the tool; those are install and "
+                         "build, unit tests and signoff");
+    if (!std::isfinite(wall_seconds) || wall_seconds < 0)
+        throw InputError("the wall time of " + stage + " must be a time in seconds");
+    append(config, {{"stage", stage},
+                    {"cell", ""},
+                    {"corner", ""},
+                    {"run", 0},
+                    {"cached", 0},
+                    {"seconds", 0.0},
+                    {"workers", 0},
+                    {"wall_seconds", wall_seconds}});
+}
+
+std::string budget_part(const std::string &stage)
+{
+    static const std::map<std::string, std::string> parts = {
+        {"stress", sample_budget.part},          {"characterise", sample_budget.part},
+        {"constrain", sample_budget.part},       {"sensitivity", sample_budget.part},
+        {"age", sample_budget.part},             {"compare", gate_budget.part},
+        {"compare constraints", gate_budget.part}, {"check-constraints", gate_budget.part},
+        {"check-solver", gate_budget.part},      {"check-solver sensitivity", gate_budget.part},
+        {"install and build", other_part},       {"unit tests", other_part},
+        {"signoff", other_part}};
+    auto found = parts.find(stage);
+    return found == parts.end() ? "" : found->second;
+}
+
+std::string against_budget(long transients, long budget)
+{
+    if (transients > budget)
+        return "over by " + std::to_string(transients - budget);
+    return "within, " + std::to_string(budget - transients) + " to spare";
+}
+
+std::vector<RuntimeRecord> read_runtime_records(const fs::path &records)
 {
     std::ifstream in(records);
     if (!in)
-        throw InputError(records.string() + ": no runtime records; run the sample first");
-    std::vector<nlohmann::json> lines;
+        throw InputError(records.string() + ": no runtime records; run make check first");
+    std::vector<RuntimeRecord> read;
     std::string text;
     int number = 0;
     while (std::getline(in, text)) {
         ++number;
         if (text.empty())
             continue;
+        nlohmann::json line;
         try {
-            nlohmann::json line = nlohmann::json::parse(text);
-            line.at("stage").get<std::string>();
-            line.at("run").get<long>();
-            line.at("cached").get<long>();
-            line.at("seconds").get<double>();
-            if (line.contains("predicted_brackets") != line.contains("held_brackets"))
-                throw InputError(records.string(), number, "a record gives only one of its bracket counts");
-            if (line.contains("predicted_brackets")) {
-                long predicted = line.at("predicted_brackets").get<long>();
-                long held = line.at("held_brackets").get<long>();
-                if (predicted < 0 || held < 0 || held > predicted)
-                    throw InputError(records.string(), number, "bracket counts out of order");
-            }
-            lines.push_back(line);
+            line = nlohmann::json::parse(text);
         } catch (const nlohmann::json::exception &error) {
             throw InputError(records.string(), number, std::string("unreadable record: ") + error.what());
         }
+        if (!line.is_object())
+            throw InputError(records.string(), number, "a record is one JSON object");
+        Fields fields(line, records.string(), number);
+
+        RuntimeRecord record;
+        record.line = number;
+        record.stage = fields.text("stage");
+        if (budget_part(record.stage).empty())
+            fields.fail("'" + record.stage + "' is no stage of make check");
+        record.cell = fields.text("cell");
+        record.corner = fields.text("corner");
+        record.run = fields.count("run");
+        record.cached = fields.count("cached");
+        record.seconds = fields.seconds("seconds");
+        record.workers = static_cast<int>(fields.count("workers"));
+        record.wall_seconds = fields.seconds("wall_seconds");
+
+        if (fields.has("solver_transients") != fields.has("solver_seconds"))
+            fields.fail("a record gives only one of solver_transients and solver_seconds");
+        if (fields.has("solver_transients")) {
+            record.solver_transients = fields.count("solver_transients");
+            record.solver_seconds = fields.seconds("solver_seconds");
+        }
+
+        if (fields.has("predicted_brackets") != fields.has("held_brackets"))
+            fields.fail("a record gives only one of its bracket counts");
+        if (fields.has("predicted_brackets")) {
+            BracketCount brackets;
+            brackets.predicted = fields.count("predicted_brackets");
+            brackets.held = fields.count("held_brackets");
+            if (brackets.held > brackets.predicted)
+                fields.fail("bracket counts out of order");
+            if (fields.has("solver_failures"))
+                brackets.solver_failures = fields.count("solver_failures");
+            record.brackets = brackets;
+        } else if (fields.has("solver_failures")) {
+            fields.fail("a record gives solver_failures without its bracket counts");
+        }
+        read.push_back(record);
     }
-    if (lines.empty())
+    if (read.empty())
         throw InputError(records.string() + ": no runtime records");
+    return read;
+}
+
+std::string runtime_report(const fs::path &records, const std::string &run, const std::optional<double> &check_seconds)
+{
+    std::vector<RuntimeRecord> lines = read_runtime_records(records);
 
     std::ostringstream out;
-    long run_total = 0, cached_total = 0;
-    double seconds_total = 0;
-    out << "# Runtime of the CI sample\n\n";
-    out << "Generated by `haste report runtime` from " << run << ".\n"
-        << "Each row is one stage of one cell. Seconds are the ngspice pool's wall time. A constraint stage gives "
-        << "how many of its predicted start brackets held the boundary at the first try.\n\n";
-    out << "| stage | cell | corner | transients run | cached | seconds | workers | brackets held |\n";
-    out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
-    long predicted_total = 0, held_total = 0;
+    out << "# Runtime of make check\n\n";
+    out << "Generated by `haste report runtime` from " << run << ".\n\n";
+    out << "Each row is one stage, of one cell and corner where it has them. The stages that are haste commands record "
+           "themselves, and the Makefile times the install and build, the unit tests and signoff. Ngspice seconds are "
+           "the wall time of the ngspice pool, solver seconds that of the stage's solver runs, and wall seconds the "
+           "whole stage. A bisecting stage gives how many of its predicted start brackets held the boundary at the "
+           "first try, and how many checks fell back to the prediction because the solver failed.\n\n";
+    out << "| stage | cell | corner | ngspice transients | cached | ngspice seconds | solver transients | "
+           "solver seconds | wall seconds | workers | brackets held |\n";
+    out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+
+    Sum total;
+    std::map<std::string, Sum> parts;
+    BracketCount brackets;
+    bool bisected = false;
     for (auto &line : lines) {
-        char seconds[32];
-        std::snprintf(seconds, sizeof seconds, "%.1f", line["seconds"].get<double>());
-        out << "| " << line["stage"].get<std::string>() << " | " << line.value("cell", "") << " | "
-            << line.value("corner", "") << " | " << line["run"].get<long>() << " | " << line["cached"].get<long>()
-            << " | " << seconds << " | " << line.value("workers", 0) << " | ";
-        if (line.contains("predicted_brackets")) {
-            out << line["held_brackets"].get<long>() << " of " << line["predicted_brackets"].get<long>();
-            predicted_total += line["predicted_brackets"].get<long>();
-            held_total += line["held_brackets"].get<long>();
+        out << "| " << line.stage << " | " << line.cell << " | " << line.corner << " | " << line.run << " | "
+            << line.cached << " | " << fixed(line.seconds) << " | " << line.solver_transients << " | "
+            << fixed(line.solver_seconds) << " | " << fixed(line.wall_seconds) << " | "
+            << (line.workers ? std::to_string(line.workers) : "") << " | ";
+        if (line.brackets) {
+            out << line.brackets->held << " of " << line.brackets->predicted;
+            if (line.brackets->solver_failures)
+                out << ", " << line.brackets->solver_failures << " solver failures";
+            brackets.predicted += line.brackets->predicted;
+            brackets.held += line.brackets->held;
+            brackets.solver_failures += line.brackets->solver_failures;
+            bisected = true;
         }
         out << " |\n";
-        run_total += line["run"].get<long>();
-        cached_total += line["cached"].get<long>();
-        seconds_total += line["seconds"].get<double>();
+        total.add(line);
+        parts[budget_part(line.stage)].add(line);
     }
-    char seconds[32];
-    std::snprintf(seconds, sizeof seconds, "%.1f", seconds_total);
-    out << "| total | | | " << run_total << " | " << cached_total << " | " << seconds << " | | ";
-    if (predicted_total > 0)
-        out << held_total << " of " << predicted_total;
+    out << "| total | | | " << total.run << " | " << total.cached << " | " << fixed(total.seconds) << " | "
+        << total.solver_transients << " | " << fixed(total.solver_seconds) << " | " << fixed(total.wall_seconds)
+        << " | | ";
+    if (bisected) {
+        out << brackets.held << " of " << brackets.predicted;
+        if (brackets.solver_failures)
+            out << ", " << brackets.solver_failures << " solver failures";
+    }
     out << " |\n";
+    if (check_seconds)
+        out << "\nmake check took " << fixed(*check_seconds) << " s of wall time, of which the rows hold "
+            << fixed(total.wall_seconds) << " s and " << fixed(*check_seconds - total.wall_seconds)
+            << " s (the Makefile's own steps, netlists and Liberty files) is in no row.\n";
+
+    out << "\n## Budget\n\n";
+    out << "The architecture's budget for make check with today's two cells is at most " << check_budget.ngspice
+        << " ngspice transients, " << sample_budget.ngspice << " for the CI sample and " << gate_budget.ngspice
+        << " for its gates. Signoff's own simulations are outside it. The figures are reported, not gated.\n\n";
+    out << "| part | ngspice transients | budget | against the budget | solver transients | wall seconds |\n";
+    out << "| --- | ---: | ---: | --- | ---: | ---: |\n";
+    auto row = [&](const std::string &part, const Sum &sum, std::optional<long> budget) {
+        out << "| " << part << " | " << sum.run << " | " << (budget ? std::to_string(*budget) : "") << " | "
+            << (budget ? against_budget(sum.run, *budget) : "") << " | " << sum.solver_transients << " | "
+            << fixed(sum.wall_seconds) << " |\n";
+    };
+    row(sample_budget.part, parts[sample_budget.part], sample_budget.ngspice);
+    row(gate_budget.part, parts[gate_budget.part], gate_budget.ngspice);
+    row(other_part, parts[other_part], std::nullopt);
+    row(check_budget.part, total, check_budget.ngspice);
     return out.str();
 }
 

@@ -2,6 +2,7 @@
 
 #include <optional>
 #include <string>
+#include <vector>
 
 #include "core/config.h"
 
@@ -23,14 +24,55 @@ struct SolverWork {
     double seconds = 0;               // wall time of the stage's solver runs
 };
 
-// appends one line to build/runtime.jsonl for the runtime report
+// appends one line to build/runtime.jsonl for the runtime report; its wall time runs from the start of the process,
+// or from the process's previous record, so that one command's records add up to its own run
 void record_runtime(const Config &config, const std::string &stage, const std::string &cell,
                     const std::string &corner, const Runner &runner,
                     const std::optional<BracketCount> &brackets = std::nullopt,
                     const std::optional<SolverWork> &solver = std::nullopt);
 
-// reports/runtime.md from the recorded lines
-std::string runtime_report(const fs::path &records, const std::string &run);
+// one line for a stage of make check that is no haste command (the build, the unit tests, signoff), timed by its
+// caller
+void record_stage(const Config &config, const std::string &stage, double wall_seconds);
+
+struct RuntimeRecord {
+    int line = 0;
+    std::string stage;
+    std::string cell;
+    std::string corner;
+    long run = 0;
+    long cached = 0;
+    double seconds = 0;               // the ngspice pool's wall time
+    int workers = 0;
+    double wall_seconds = 0;
+    long solver_transients = 0;
+    double solver_seconds = 0;
+    std::optional<BracketCount> brackets;
+};
+
+// every line of the file; a missing or garbled field, or a stage that make check does not run, fails naming the line
+std::vector<RuntimeRecord> read_runtime_records(const fs::path &records);
+
+// the part of make check's budget that a stage belongs to, or empty for a stage that make check does not run
+std::string budget_part(const std::string &stage);
+
+// ngspice transients of make check with today's two cells, from the architecture's budget table
+struct BudgetLine {
+    const char *part;
+    long ngspice;
+};
+constexpr BudgetLine sample_budget{"CI sample", 3500};
+constexpr BudgetLine gate_budget{"gates", 1000};
+constexpr BudgetLine check_budget{"make check", 4500};
+constexpr const char *other_part = "install, build, unit tests and signoff";
+
+// "within, 12 to spare" or "over by 3"
+std::string against_budget(long transients, long budget);
+
+// reports/runtime.md from the recorded lines; with check_seconds, make check's own wall time, it also gives the time
+// that no row holds
+std::string runtime_report(const fs::path &records, const std::string &run,
+                           const std::optional<double> &check_seconds = std::nullopt);
 
 fs::path runtime_records(const Config &config);
 
