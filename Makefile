@@ -11,12 +11,12 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver bench-solver reports unit check signoff clean FORCE
+.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver check-solver-full bench-solver reports unit check runtime-report signoff clean FORCE
 .DEFAULT_GOAL := all
 
 all: deps tool
 	$(MAKE) --no-print-directory library constraint-sensitivity sensitivity-reference
-	$(MAKE) --no-print-directory reports compare-full
+	$(MAKE) --no-print-directory reports compare-full check-solver-full
 
 deps:
 	scripts/install-deps
@@ -43,11 +43,27 @@ CELLS ?= $(shell $(HASTE) list cells)
 FRESH ?= $(shell $(HASTE) list fresh-corners)
 AGED ?= $(shell $(HASTE) list aged-corners)
 CONSTRAINED ?= $(shell $(HASTE) list constrained-cells)
+SOLVER_CORNERS ?= $(shell $(HASTE) list solver-corners)
 endif
 BASE := typ_1p20V_125C
+
+# CI subset, named here alone: the sample, as CELL@CORNER, and the held-out states of the comparison; a configured
+# cell outside the sample is a further cell, compared in fewer states and at two pairs of slews
+SAMPLE_PAIRS := $(foreach corner,$(FRESH) $(AGED),sg13g2_inv_1@$(corner)) sg13g2_dlhrq_1@$(BASE) \
+	$(foreach corner,$(AGED),sg13g2_dlhrq_1@$(corner))
+HELD_OUT_PAIR := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
+COMPARE_CONSTRAINT_STATES := $(HELD_OUT_PAIR)
+FURTHER_DELAY_STATES := $(HELD_OUT_PAIR)
+FURTHER_CONSTRAINT_STATES := stored_0p75_clock_0p6_data_0p8
+
+pair_cell = $(word 1,$(subst @, ,$(1)))
+pair_corner = $(word 2,$(subst @, ,$(1)))
+SAMPLE_CELLS := $(sort $(foreach pair,$(SAMPLE_PAIRS),$(call pair_cell,$(pair))))
+FURTHER_CELLS := $(filter-out $(SAMPLE_CELLS),$(CELLS))
+# the sample's cells get build rules even when config/haste.toml leaves them out
+UNCONFIGURED_SAMPLE := $(filter-out $(CELLS),$(SAMPLE_CELLS))
 # the independent constraint check's deck and the solver's device tables make no characterised table
 DECKS := $(filter-out decks/constraint_check.sp decks/device_table.sp,$(wildcard decks/*.sp))
-SAMPLE_CELLS := $(filter-out $(CELLS),sg13g2_inv_1 sg13g2_dlhrq_1)
 
 build/kit.json: config/haste.toml signoff/haste.limits.toml | $(HASTE)
 	$(HASTE) kit
@@ -60,14 +76,14 @@ define cell_rules
 build/netlists/$(2)/$(1).sp: build/kit.json $(if $(filter $(2),$(AGED)),build/stress/$(1).json config/bti_coefficients.toml)
 	$(HASTE) shift $(1) --corner $(2)
 endef
-$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call cell_rules,$(cell),$(corner)))))
+$(foreach cell,$(CELLS) $(UNCONFIGURED_SAMPLE),$(foreach corner,$(FRESH) $(AGED),$(eval $(call cell_rules,$(cell),$(corner)))))
 
 define fresh_rules
 build/tables/$(2)/$(1).json: build/netlists/$(2)/$(1).sp config/cells.toml $(DECKS) $(HASTE)
 	$(HASTE_RUN) characterise $(1) --corner $(2)
 	$(HASTE_RUN) constrain $(1) --corner $(2)
 endef
-$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
+$(foreach cell,$(CELLS) $(UNCONFIGURED_SAMPLE),$(foreach corner,$(FRESH),$(eval $(call fresh_rules,$(cell),$(corner)))))
 
 # the sensitivity backend of config/haste.toml, rewritten only when it changes, so that a change rebuilds every
 # sensitivity table and aged file
@@ -86,7 +102,7 @@ build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json 
 	$(HASTE_RUN) constrain $(1) --corner $(2)
 endef
 SENSITIVITY_DIR ?= sensitivity
-$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
+$(foreach cell,$(CELLS) $(UNCONFIGURED_SAMPLE),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
 
 # constraint sensitivities of the aged corner, committed and never rebuilt in CI
 define constraint_sensitivity_rules
@@ -99,7 +115,7 @@ define liberty_rules
 build/liberty/$(2)/cells/$(1).lib: build/tables/$(2)/$(1).json config/cells.toml $(HASTE)
 	$(HASTE) liberty $(1) --corner $(2)
 endef
-$(foreach cell,$(CELLS) $(SAMPLE_CELLS),$(foreach corner,$(FRESH) $(AGED),$(eval $(call liberty_rules,$(cell),$(corner)))))
+$(foreach cell,$(CELLS) $(UNCONFIGURED_SAMPLE),$(foreach corner,$(FRESH) $(AGED),$(eval $(call liberty_rules,$(cell),$(corner)))))
 
 # committed library: per-cell files and the merged file of each corner
 LIBRARY_CELLS = $(foreach corner,$(FRESH) $(AGED),$(foreach cell,$(CELLS),liberty/$(corner)/cells/$(cell).lib))
@@ -126,9 +142,7 @@ sensitivity-reference: $(foreach cell,$(CELLS),build/tables/$(BASE)/$(cell).json
 
 netlists: $(foreach cell,$(CELLS),$(foreach corner,$(FRESH) $(AGED),build/netlists/$(corner)/$(cell).sp))
 
-# CI sample: sg13g2_inv_1 at every corner, sg13g2_dlhrq_1 at the aged corner and its base
-SAMPLE := $(foreach corner,$(FRESH) $(AGED),build/liberty/$(corner)/cells/sg13g2_inv_1.lib) \
-	build/liberty/$(BASE)/cells/sg13g2_dlhrq_1.lib $(foreach corner,$(AGED),build/liberty/$(corner)/cells/sg13g2_dlhrq_1.lib)
+SAMPLE := $(foreach pair,$(SAMPLE_PAIRS),build/liberty/$(call pair_corner,$(pair))/cells/$(call pair_cell,$(pair)).lib)
 
 # the sub-make lists the cells and corners once the tool exists
 sample: deps tool
@@ -136,13 +150,16 @@ sample: deps tool
 
 sample-build: netlists $(SAMPLE)
 
-# held-out comparison of the aged corner's sensitivity model, a gate
+# held-out comparison of the aged corner's sensitivity model, a gate; each held-out state adds a bisection per
+# constraint point, so CI compares the sample's constraints in two of the eight states, and a further cell's delays
+# in two and its constraints in one, with each slew on both pins
 COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9
-# each held-out state adds a bisection per constraint point, so CI compares constraints in two of the eight
-COMPARE_CONSTRAINT_STATES := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
 compare:
-	$(HASTE_RUN) compare $(COMPARE_ARGS) --constraint-states $(COMPARE_CONSTRAINT_STATES) \
+	$(HASTE_RUN) compare $(COMPARE_ARGS) --cells $(SAMPLE_CELLS) --constraint-states $(COMPARE_CONSTRAINT_STATES) \
 	  --out build/reports/method_comparison.md
+	$(if $(FURTHER_CELLS),$(HASTE_RUN) compare $(COMPARE_ARGS) --cells $(FURTHER_CELLS) \
+	  --delay-states $(FURTHER_DELAY_STATES) --constraint-states $(FURTHER_CONSTRAINT_STATES) --paired-slews \
+	  --out build/reports/method_comparison_further.md)
 
 # constraints in every held-out state, into the committed report
 compare-full:
@@ -154,9 +171,15 @@ check-constraints:
 	  $(HASTE_RUN) check-constraints --corner $$corner --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS); \
 	done
 
-# the transient solver against the base tables and direct runs of the aged netlists, on the 3 by 3 sub-grid; a gate
+# the transient solver against the fresh tables and direct runs of the aged netlists, on the 3 by 3 sub-grid, at the
+# solver's corners; a gate, in CI on the sample pairs at those corners
+CHECK_SOLVER_PAIRS = $(foreach pair,$(SAMPLE_PAIRS),$(if $(filter $(call pair_corner,$(pair)),$(SOLVER_CORNERS)),$(pair)))
 check-solver:
-	$(HASTE_RUN) check-solver --out build/reports/solver.md
+	$(HASTE_RUN) check-solver $(addprefix --pair ,$(CHECK_SOLVER_PAIRS)) --out build/reports/solver.md
+
+# every configured cell at every solver corner, into the committed report, whose speed section it keeps
+check-solver-full: $(foreach cell,$(CELLS),$(foreach corner,$(SOLVER_CORNERS),build/tables/$(corner)/$(cell).json))
+	$(HASTE_RUN) check-solver --out reports/solver.md
 
 # the solver's speed against ngspice on sg13g2_dlhrq_1's sensitivity sweep, into the speed section of the solver
 # report; about 15 minutes, so make check leaves it out; BENCH_CPU pins both timed halves to one core
@@ -175,12 +198,30 @@ unit: tool
 signoff:
 	signoff run signoff/haste.toml
 
-check: deps tool
+# runtime records of make check, started afresh by each run; the tool records its own stages, and the Makefile times
+# the rest
+RUNTIME_RECORDS := build/runtime.jsonl
+RUNTIME_REPORT ?= build/reports/runtime.md
+RUN_NAME ?= make check
+# wall seconds since $$start, which the same recipe line sets from date +%s%N
+since_start = $$(ms=$$(( ($$(date +%s%N) - start) / 1000000 )); printf '%d.%03d' $$((ms / 1000)) $$((ms % 1000)))
+
+check:
+	@mkdir -p build && rm -f $(RUNTIME_RECORDS)
+	start=$$(date +%s%N); $(MAKE) --no-print-directory deps tool; \
+	  $(HASTE) report record --stage "install and build" --seconds $(since_start)
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	$(MAKE) --no-print-directory unit
+	start=$$(date +%s%N); $(MAKE) --no-print-directory unit; \
+	  $(HASTE) report record --stage "unit tests" --seconds $(since_start)
 	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
 	$(MAKE) --no-print-directory compare check-constraints check-solver
-	signoff run signoff/haste.toml
+	start=$$(date +%s%N); status=0; signoff run signoff/haste.toml || status=$$?; \
+	  $(HASTE) report record --stage signoff --seconds $(since_start); exit $$status
+
+# CHECK_SECONDS, make check's own wall time, shows what no row holds
+runtime-report:
+	$(HASTE) report runtime --run "$(RUN_NAME)" $(if $(CHECK_SECONDS),--check-seconds $(CHECK_SECONDS)) \
+	  --out $(RUNTIME_REPORT)
 
 clean:
 	rm -rf build

@@ -60,6 +60,8 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     static std::vector<double> slews = {0.5, 1.9};
     static std::vector<std::string> cells;
     static std::vector<std::string> constraint_state_names;
+    static std::vector<std::string> delay_state_names;
+    static bool paired_slews = false;
     static std::string corner_name;
     static std::string sensitivity_dir = "sensitivity";
     static std::string out = "reports/method_comparison.md";
@@ -69,6 +71,12 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     command->add_option("--constraint-states", constraint_state_names,
                         "held-out states in which constraints are compared, comma separated (default: every one)")
         ->delimiter(',');
+    command->add_option("--delay-states", delay_state_names,
+                        "held-out states in which delays and transitions are compared, comma separated (default: "
+                        "every one)")
+        ->delimiter(',');
+    command->add_flag("--paired-slews", paired_slews,
+                      "compare constraints with each slew on both pins, instead of at every pair of slews");
     command->add_option("--cells", cells, "cells to compare (default: the configured cells)");
     command->add_option("--corner", corner_name, "aged corner (default: the configured one)");
     command->add_option("--sensitivity-dir", sensitivity_dir, "folder of committed sensitivity files")->capture_default_str();
@@ -84,6 +92,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             throw InputError("no cells to compare");
         StressStates states = read_held_out(states_path, read_stress_states(config.stress_states));
         StressStates constraint_states = select_states(states, constraint_state_names);
+        StressStates delay_states = select_states(states, delay_state_names);
         Kit kit = load_kit(config);
 
         std::vector<ArcPoint> points;
@@ -96,17 +105,29 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
                       + joined(loads) + " --slews " + joined(slews) + " --cells";
         for (auto &cell : compared)
             run.command += " " + cell;
+        if (!delay_state_names.empty()) {
+            run.command += " --delay-states ";
+            for (size_t i = 0; i < delay_state_names.size(); ++i)
+                run.command += (i ? "," : "") + delay_state_names[i];
+        }
         if (!constraint_state_names.empty()) {
             run.command += " --constraint-states ";
             for (size_t i = 0; i < constraint_state_names.size(); ++i)
                 run.command += (i ? "," : "") + constraint_state_names[i];
         }
+        if (paired_slews)
+            run.command += " --paired-slews";
         if (sensitivity_dir != "sensitivity")
             run.command += " --sensitivity-dir " + sensitivity_dir;
         run.command += " --out " + out;
         run.commit = source_commit(config);
         run.jobs = config.jobs;
         run.states = states_path + " (" + std::to_string(states.states.size()) + " states)";
+        if (!delay_state_names.empty()) {
+            run.states += ", delays and transitions in ";
+            for (size_t i = 0; i < delay_states.states.size(); ++i)
+                run.states += (i ? ", " : "") + delay_states.states[i].name;
+        }
         for (auto &state : constraint_states.states)
             run.constraint_states += (run.constraint_states.empty() ? "" : ", ") + state.name;
 
@@ -131,16 +152,26 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         };
         for (size_t c = 0; c < compared.size(); ++c) {
             Runner runner(config);
-            add(compare_cell(runner, config, kit, corner, compared[c], states, points, sensitivities[c]));
+            add(compare_cell(runner, config, kit, corner, compared[c], delay_states, points, sensitivities[c]));
             record_runtime(config, "compare", compared[c], corner.name, runner);
             if (!constraint_sensitivities[c])
                 continue;
             Runner constraint_runner(config);
-            CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
-                                                        constraint_states, slews, *constraint_sensitivities[c]);
-            add(result);
-            record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner,
-                           BracketCount{result.predicted_brackets, result.held_brackets});
+            std::vector<std::vector<double>> slew_sets = {slews};
+            if (paired_slews) {
+                slew_sets.clear();
+                for (double slew : slews)
+                    slew_sets.push_back({slew});
+            }
+            BracketCount brackets;
+            for (auto &slew_set : slew_sets) {
+                CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
+                                                            constraint_states, slew_set, *constraint_sensitivities[c]);
+                add(result);
+                brackets.predicted += result.predicted_brackets;
+                brackets.held += result.held_brackets;
+            }
+            record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner, brackets);
         }
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 

@@ -21,7 +21,8 @@ static RegisterCommand kit_command([](CLI::App &app, Options &options) {
 static RegisterCommand list_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("list", "print the configured cells, corners or sensitivity backend, one a line");
     static std::string what;
-    command->add_option("what", what, "cells, constrained-cells, corners, fresh-corners, aged-corners or backend")
+    command->add_option("what", what,
+                        "cells, constrained-cells, corners, fresh-corners, aged-corners, solver-corners or backend")
         ->required();
     command->callback([&options] {
         Config config = options.load();
@@ -36,11 +37,14 @@ static RegisterCommand list_command([](CLI::App &app, Options &options) {
             for (auto &corner : config.corners)
                 if (what == "corners" || (what == "aged-corners") == corner.aged)
                     std::cout << corner.name << "\n";
+        } else if (what == "solver-corners") {
+            for (auto &corner : config.solver_corners)
+                std::cout << corner << "\n";
         } else if (what == "backend") {
             std::cout << config.backend << "\n";
         } else {
-            throw InputError("haste list takes cells, constrained-cells, corners, fresh-corners, aged-corners or backend, "
-                             "not '" + what + "'");
+            throw InputError("haste list takes cells, constrained-cells, corners, fresh-corners, aged-corners, "
+                             "solver-corners or backend, not '" + what + "'");
         }
     });
 });
