@@ -98,6 +98,7 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
         solver::DeviceFactory factory;
         solver::Statistics statistics;
         long solved = 0;
+        double solving = 0;
         long swept = 0;
         if (config.backend == "solver") {
             factory = solver::tabulated_factory(solver::cell_tables(runner, base, cell));
@@ -105,8 +106,11 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
             solve = [&](const std::vector<EdgeRequest> &requests, const std::string &) {
                 for (auto &request : requests)
                     solved += static_cast<long>(request.points.size());
-                return solver::solve_edges(config, base, spec, "", kit.header, requests, factory, &statistics,
-                                           config.jobs);
+                auto begin = std::chrono::steady_clock::now();
+                auto results = solver::solve_edges(config, base, spec, "", kit.header, requests, factory, &statistics,
+                                                   config.jobs);
+                solving += std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+                return results;
             };
         }
         std::set<std::string> unserved(config.solver_unserved.begin(), config.solver_unserved.end());
@@ -123,7 +127,7 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
         sensitivity.command = "haste sensitivity " + cell_name + " --corner " + corner.name
                               + (backend.empty() ? "" : " --backend " + backend) + time_step_option + " --out " + out;
         write_json(out, sensitivity);
-        record_runtime(config, "sensitivity", cell_name, corner.name, runner);
+        record_runtime(config, "sensitivity", cell_name, corner.name, runner, std::nullopt, SolverWork{solved, solving});
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         std::cout << "haste sensitivity: " << cell_name << " " << corner.name << " (" << config.backend << "): "
                   << sensitivity.transients << " ngspice transients from " << time_step * 1e12 << " ps steps ("

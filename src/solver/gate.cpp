@@ -323,7 +323,7 @@ std::string gate_report(const GateRun &run, const GateReport &about)
     const char *rule = "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
 
     out << "## Per corner\n\n";
-    out << "| corner | cells | points | misses of served edges | largest error, of bound |\n";
+    out << "| corner | cells | points | served values that miss | largest error, of bound |\n";
     out << "| --- | --- | ---: | ---: | ---: |\n";
     for (auto &[corner, summary] : corner_summaries(run.points)) {
         std::string cells;
