@@ -19,7 +19,7 @@ struct Search {
     bool to_full = false;             // the next batch tries both ends of the full bracket
     bool downward = false;            // two passes: the boundary lies below the kept end
     double kept = 0;
-    double distance = widening_step;
+    double distance = 0;
     double limit = 0;                 // the full bracket's end on the widening side
 
     bool open() const { return widening || to_full || !bracket.resolved(resolution); }
@@ -89,7 +89,10 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
             throw InputError(start.what + ": the start bracket is empty");
         if (start.prediction && !std::isfinite(*start.prediction))
             throw InputError(start.what + ": the predicted offset is not a number");
-        auto [low, high] = start.prediction ? predicted_bracket(*start.prediction, start.low, start.high, rule.margin)
+        if (start.margin && !(std::isfinite(*start.margin) && *start.margin > 0))
+            throw InputError(start.what + ": the bracket margin is not a positive number");
+        double margin = start.margin.value_or(rule.margin);
+        auto [low, high] = start.prediction ? predicted_bracket(*start.prediction, start.low, start.high, margin)
                                             : std::make_pair(start.low, start.high);
         trials.push_back({k, low});
         trials.push_back({k, high});
@@ -120,6 +123,7 @@ std::vector<BisectionResult> bisect_all(const std::vector<BisectionStart> &start
         search.downward = low_passes;
         search.kept = search.downward ? low : high;
         search.limit = search.downward ? start.low : start.high;
+        search.distance = 2 * start.margin.value_or(rule.margin);
         search.bracket.record(search.kept, low_passes);
         if (search.kept == search.limit)
             throw beyond_full_bracket(start.what, search.limit, low_passes);

@@ -12,9 +12,11 @@ namespace haste {
 constexpr double bisection_span = 6.5536e-9;
 constexpr double bisection_resolution = 0.1e-12;
 
-// a predicted bracket runs 50 ps either side of the prediction, and a miss widens by 100 ps, 200 ps, ...
+// a predicted bracket runs 50 ps either side of the prediction; a miss widens by twice the margin, then doubles
 constexpr double prediction_margin = 50e-12;
-constexpr double widening_step = 100e-12;
+
+// a bracket around the solver's own bisection of the same check; its gate's worst constraint error is 1.5 ps
+constexpr double solver_margin = 3e-12;
 
 struct Bracket {
     double pass = 0;
@@ -39,7 +41,7 @@ struct BisectionRule {
     double margin = prediction_margin;          // half width of a predicted start bracket, s
     double resolution = bisection_resolution;   // s
     // a predicted bracket that does not hold one pass and one fail gives way to the full bracket at once, which
-    // must; otherwise it widens from its nearer end by 100 ps, 200 ps, ...
+    // must; otherwise it widens from its nearer end by twice its margin, then four times, eight times, ...
     bool widen_to_full = false;
 };
 
@@ -51,6 +53,7 @@ struct BisectionStart {
     double high = 0;
     std::optional<double> prediction; // s; without one the full bracket is bisected
     std::string what;                 // names the table point in errors
+    std::optional<double> margin = std::nullopt; // s; without one the rule's
 };
 
 // one offset to judge for the start of the given index
