@@ -11,6 +11,7 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/runtime.h"
+#include "solver/bracket.h"
 
 namespace haste {
 
@@ -135,12 +136,29 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             record_runtime(config, "compare", compared[c], corner.name, runner);
             if (!constraint_sensitivities[c])
                 continue;
+            CellSpec spec = load_cell_spec(config, compared[c]);
+            Runner table_runner(config);
+            auto work = std::make_shared<solver::BracketWork>();
+            SolverBisector solver
+                = solver::solver_bisector(config, spec, kit.cell(compared[c]), kit.header, table_runner, work);
             Runner constraint_runner(config);
             CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
-                                                        constraint_states, slews, *constraint_sensitivities[c]);
+                                                        constraint_states, slews, *constraint_sensitivities[c], solver);
             add(result);
+            if (table_runner.transients_run() > 0)
+                record_runtime(config, "compare device tables", compared[c], corner.name, table_runner);
             record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner,
-                           BracketCount{result.predicted_brackets, result.held_brackets});
+                           BracketCount{result.predicted_brackets, result.held_brackets, result.solver.failures},
+                           SolverWork{work->cost->transients, work->seconds});
+            for (auto &failure : result.solver.failed)
+                std::cerr << "haste compare: the solver failed, so the bisection starts from the prediction: "
+                          << failure << "\n";
+            std::cout << "haste compare: " << compared[c] << " constraints, " << result.transients
+                      << " ngspice transients (" << result.cached << " cached), " << result.held_brackets << " of "
+                      << result.predicted_brackets << " predicted brackets held the boundary, " << result.solver.held
+                      << " of " << result.solver.centred << " solver brackets held, " << result.solver.failures
+                      << " solver failures, " << work->cost->transients << " solver transients in "
+                      << static_cast<long>(work->seconds) << " s\n";
         }
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 

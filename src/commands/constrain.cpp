@@ -14,6 +14,8 @@
 #include "kit/kit.h"
 #include "report/runtime.h"
 #include "solver/arc.h"
+#include "solver/bracket.h"
+#include "solver/gate.h"
 #include "solver/trial.h"
 #include "spice/runner.h"
 
@@ -45,29 +47,43 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
             throw InputError(tables_file(config, corner.name, cell).string() + ": holds " + tables.cell + " at "
                              + tables.corner);
 
-        // an aged corner starts every bisection from its base corner's value in the same state
+        // an aged corner's bisections that the solver does not centre start from the base corner's value
         std::optional<CellTables> base;
         if (corner.aged)
             base = load_tables(config, corner.base, cell);
 
+        // the solver's own bisections centre ngspice's where it serves the check; its device tables are swept apart
+        // so that the stage's count holds the bisections alone
+        Runner table_runner(config);
+        auto work = std::make_shared<solver::BracketWork>();
+        SolverBisector solver
+            = solver::solver_bisector(config, spec, kit.cell(cell), kit.header, table_runner, work);
+
         Runner runner(config);
         ConstraintRun run = characterise_constraints(runner, corner, spec, read_text(netlist), kit.header,
-                                                     base ? &*base : nullptr);
+                                                     base ? &*base : nullptr, solver);
         tables.constraints = run.constraints;
         tables.predicted_brackets = run.predicted_brackets;
         tables.held_brackets = run.held_brackets;
         tables.constraint_transients = runner.transients_run() + runner.transients_cached();
         save_tables(config, tables);
+        if (table_runner.transients_run() > 0)
+            record_runtime(config, "constrain device tables", cell, corner.name, table_runner);
         record_runtime(config, "constrain", cell, corner.name, runner,
-                       BracketCount{tables.predicted_brackets, tables.held_brackets});
+                       BracketCount{tables.predicted_brackets, tables.held_brackets, run.solver.failures},
+                       SolverWork{work->cost->transients, work->seconds});
 
+        for (auto &failure : run.solver.failed)
+            std::cerr << "haste constrain: the solver failed, so the bisection starts from the prediction: " << failure
+                      << "\n";
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        char wall[32];
-        std::snprintf(wall, sizeof wall, "%.1f", seconds);
         std::cout << "haste constrain: " << cell << " at " << corner.name << ", " << tables.constraint_transients
                   << " transients (" << runner.transients_cached() << " cached), " << tables.held_brackets << " of "
-                  << tables.predicted_brackets << " predicted brackets held the boundary, in " << wall
-                  << " s, written to " << tables_file(config, corner.name, cell).string() << "\n";
+                  << tables.predicted_brackets << " predicted brackets held the boundary, " << run.solver.held
+                  << " of " << run.solver.centred << " solver brackets held, " << run.solver.failures
+                  << " solver failures, " << work->cost->transients << " solver transients in "
+                  << solver::format("%.1f", work->seconds) << " s, in " << solver::format("%.1f", seconds) << " s, written to "
+                  << tables_file(config, corner.name, cell).string() << "\n";
     });
 });
 

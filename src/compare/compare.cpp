@@ -147,6 +147,16 @@ struct ConstraintTarget {
     double related_slew;
 };
 
+// each entry with a solver centre starts solver_margin either side of it
+void centre_on(std::vector<PlacedBisection> &entries, const std::vector<std::optional<double>> &centres)
+{
+    for (size_t k = 0; k < entries.size(); ++k)
+        if (centres.at(k)) {
+            entries[k].start.prediction = centres[k];
+            entries[k].start.margin = solver_margin;
+        }
+}
+
 // the base value of one stimulus state at a point, bilinear in the state's own table, ns
 double base_state_value(const CellTables &base, const ConstraintTarget &target, size_t state)
 {
@@ -467,7 +477,8 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
 
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell_name, const StressStates &states,
-                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity)
+                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
+                                   const SolverBisector &solver)
 {
     if (states.states.empty())
         throw InputError("no held-out states for the constraints of " + cell_name);
@@ -519,8 +530,15 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
         }
     }
     first_entry.push_back(fresh_entries.size());
-    auto fresh = bisect_placed(runner, base, spec, shifted_subckt(cell, {}), kit.header, fresh_entries, BisectionRule{},
+    CellComparison result;
+    std::string unshifted = shifted_subckt(cell, {});
+    std::vector<PlacedBisection> fresh_starts = fresh_entries;
+    std::vector<std::optional<double>> fresh_centres
+        = solver_centres(solver, base, unshifted, fresh_entries, result.solver);
+    centre_on(fresh_starts, fresh_centres);
+    auto fresh = bisect_placed(runner, base, spec, unshifted, kit.header, fresh_starts, BisectionRule{},
                                cell_name + " compare constraints fresh");
+    count_held(fresh_centres, fresh, result.solver);
 
     // aged: each held-out state's netlist, each stimulus state predicted from its own fresh value and the shift sum
     std::vector<PlacedBisection> aged_entries;
@@ -535,10 +553,12 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
                 aged_entries.push_back(entry);
             }
     }
+    std::vector<std::optional<double>> aged_centres = solver_centres(solver, corner, "", aged_entries, result.solver);
+    centre_on(aged_entries, aged_centres);
     auto aged = bisect_placed(runner, corner, spec, "", kit.header, aged_entries, BisectionRule{},
                               cell_name + " compare constraints aged");
+    count_held(aged_centres, aged, result.solver);
 
-    CellComparison result;
     for (auto *results : {&fresh, &aged})
         for (auto &bisection : *results) {
             result.predicted_brackets += bisection.predicted;
@@ -598,12 +618,16 @@ std::string comparison_report(const std::vector<ComparedPoint> &points, const Co
         out << "Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn "
                "from the comparison slews. The fresh value is a bisection of the offset at the base corner on the "
                "unshifted netlist, started "
+            << number(solver_margin * 1e12)
+            << " ps either side of the transient solver's own bisection of the same check, stimulus state, point and "
+               "netlist where the solver serves the check at the corner, and otherwise "
             << number(prediction_margin * 1e12)
-            << " ps either side of the base tables' bilinear value at the point, widened in doubling steps where that "
-               "bracket misses, and halved to "
+            << " ps either side of the base tables' bilinear value at the point. A bracket that misses is widened from "
+               "its nearer end by twice its half width and then in doubling steps, and the bracket is halved to "
             << number(bisection_resolution * 1e12)
             << " ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged "
-               "corner, started from the fresh value plus the model's shift. Both are bisected in every stimulus state "
+               "corner, started from the solver's bisection of that netlist, or where the solver has none from the "
+               "fresh value plus the model's shift. Both are bisected in every stimulus state "
                "of the table's edge and the largest is kept, as in the written tables. The model value is the fresh "
                "value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the "
                "table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed "

@@ -8,6 +8,7 @@
 
 #include "aging/sensitivity.h"
 #include "characterise/arc_sim.h"
+#include "constraints/constrain.h"
 #include "constraints/sensitivity.h"
 #include "core/cell_spec.h"
 #include "core/config.h"
@@ -91,6 +92,7 @@ struct CellComparison {
     long cached = 0;
     long predicted_brackets = 0;
     long held_brackets = 0;
+    SolverTally solver;
 };
 
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
@@ -109,9 +111,11 @@ std::vector<const ConstraintSpec *> compared_constraints(const CellSpec &spec);
 ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const CellSpec &spec, const Corner &corner);
 
 // every compared table at each pair of slews, fresh and in each state bisected directly in every stimulus state
+// with a solver, each bisection that it serves starts from the solver's own on the same netlist
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell, const StressStates &states,
-                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity);
+                                   const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
+                                   const SolverBisector &solver = {});
 
 struct ComparisonRun {
     std::string command;

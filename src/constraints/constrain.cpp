@@ -225,45 +225,76 @@ std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, con
 
 std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
                                          const std::vector<BisectionStart> &starts, const CellTables *base,
-                                         const BatchJudge &judge)
+                                         const BatchJudge &judge, const std::vector<std::optional<double>> &centres)
 {
     if (starts.size() != jobs.size())
         throw std::logic_error(std::to_string(starts.size()) + " bisection starts for " + std::to_string(jobs.size())
                                + " jobs");
+    if (!centres.empty() && centres.size() != jobs.size())
+        throw std::logic_error(std::to_string(centres.size()) + " solver centres for " + std::to_string(jobs.size())
+                               + " jobs");
+    auto centre = [&](size_t k) { return centres.empty() ? std::nullopt : centres[k]; };
+    auto centred = [&](BisectionStart start, double value) {
+        start.prediction = value;
+        start.margin = solver_margin;
+        return start;
+    };
 
     // aged corners in a single wave
     if (base) {
         std::vector<double> predictions = base_predictions(jobs, *base);
         std::vector<BisectionStart> predicted = starts;
-        for (size_t k = 0; k < jobs.size(); ++k)
+        for (size_t k = 0; k < jobs.size(); ++k) {
             predicted[k].prediction = predictions[k];
+            if (auto value = centre(k))
+                predicted[k] = centred(starts[k], *value);
+        }
         return bisect_all(predicted, judge);
     }
 
     // bisected points of every table
     std::map<TableKey, std::vector<std::vector<std::optional<double>>>> done;
-    size_t waves = 0;
     for (auto &job : jobs) {
         auto &grid = done[table_of(job)];
         if (grid.size() <= job.row)
             grid.resize(job.row + 1);
         if (grid[job.row].size() <= job.column)
             grid[job.row].resize(job.column + 1);
-        waves = std::max(waves, job.row + job.column + 1);
     }
+    auto ready = [&](const ConstraintJob &job) {
+        const auto &grid = done.at(table_of(job));
+        auto finished = [&](size_t i, size_t j) { return j < grid[i].size() && grid[i][j].has_value(); };
+        if (job.row == 0 && job.column == 0)
+            return true;
+        if (job.row == 0)
+            return finished(0, job.column - 1);
+        if (job.column == 0)
+            return finished(job.row - 1, 0);
+        return finished(job.row, job.column - 1) && finished(job.row - 1, job.column)
+            && finished(job.row - 1, job.column - 1);
+    };
 
+    // each wave takes every centred job left and every point whose prediction is known
     std::vector<BisectionResult> results(jobs.size());
-    for (size_t wave = 0; wave < waves; ++wave) {
+    std::vector<bool> bisected(jobs.size(), false);
+    size_t left = jobs.size();
+    while (left > 0) {
         std::vector<size_t> members;
         std::vector<BisectionStart> wave_starts;
         for (size_t k = 0; k < jobs.size(); ++k) {
-            const ConstraintJob &job = jobs[k];
-            if (job.row + job.column != wave)
+            if (bisected[k])
                 continue;
-            members.push_back(k);
-            wave_starts.push_back(starts[k]);
-            wave_starts.back().prediction = grid_prediction(done.at(table_of(job)), job.row, job.column);
+            if (auto value = centre(k)) {
+                members.push_back(k);
+                wave_starts.push_back(centred(starts[k], *value));
+            } else if (ready(jobs[k])) {
+                members.push_back(k);
+                wave_starts.push_back(starts[k]);
+                wave_starts.back().prediction = grid_prediction(done.at(table_of(jobs[k])), jobs[k].row, jobs[k].column);
+            }
         }
+        if (members.empty())
+            throw std::logic_error(std::to_string(left) + " constraint points have no neighbours to be predicted from");
         BatchJudge wave_judge = [&](const std::vector<Trial> &trials) {
             std::vector<Trial> named = trials;
             for (auto &trial : named)
@@ -274,10 +305,51 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
         for (size_t m = 0; m < members.size(); ++m) {
             const ConstraintJob &job = jobs[members[m]];
             results[members[m]] = finished[m];
+            bisected[members[m]] = true;
             done.at(table_of(job))[job.row][job.column] = finished[m].bracket.pass;
         }
+        left -= members.size();
     }
     return results;
+}
+
+std::vector<std::optional<double>> solver_centres(const SolverBisector &solver, const Corner &corner,
+                                                  const std::string &subckt,
+                                                  const std::vector<PlacedBisection> &entries, SolverTally &tally)
+{
+    std::vector<std::optional<double>> centres(entries.size());
+    if (!solver || entries.empty())
+        return centres;
+    std::vector<SolverBracket> brackets = solver(corner, subckt, entries);
+    if (brackets.size() != entries.size())
+        throw RunError(corner.name + ": the solver gave " + std::to_string(brackets.size()) + " brackets for "
+                       + std::to_string(entries.size()) + " bisections");
+    for (size_t k = 0; k < entries.size(); ++k) {
+        const SolverBracket &bracket = brackets[k];
+        if (!bracket.served)
+            continue;
+        if (bracket.centre) {
+            // a centre that is not a number fails where the bisection starts
+            centres[k] = bracket.centre;
+            ++tally.centred;
+            continue;
+        }
+        if (bracket.failure.empty())
+            throw RunError(entries[k].start.what + ": the solver gave neither a value nor a reason");
+        ++tally.failures;
+        tally.failed.push_back(entries[k].start.what + ": " + bracket.failure);
+    }
+    return centres;
+}
+
+void count_held(const std::vector<std::optional<double>> &centres, const std::vector<BisectionResult> &results,
+                SolverTally &tally)
+{
+    if (centres.size() != results.size())
+        throw std::logic_error(std::to_string(centres.size()) + " solver centres for " + std::to_string(results.size())
+                               + " bisections");
+    for (size_t k = 0; k < results.size(); ++k)
+        tally.held += centres[k] && results[k].held;
 }
 
 namespace {
@@ -344,7 +416,8 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
 }
 
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base)
+                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base,
+                                       const SolverBisector &solver)
 {
     if (corner.aged && !base)
         throw InputError(corner.name + " is aged, so its constraints need the tables of " + corner.base);
@@ -358,18 +431,25 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
     std::vector<ConstraintJob> jobs = constraint_jobs(spec, header);
     if (jobs.empty())
         return run;
-    TrialSimulator simulate = spice_trials(runner, corner, spec, subckt, header);
-    std::vector<double> references
-        = reference_delays(simulate, corner, spec, header, jobs, spec.name + " constraint references");
-
     std::vector<BisectionStart> starts;
     for (auto &job : jobs) {
         auto [low, high] = start_offsets(check_of(job.constraint->timing_type));
         starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
     }
+
+    // the solver's own bisections first, each from the full bracket
+    std::vector<PlacedBisection> entries;
+    for (size_t k = 0; k < jobs.size(); ++k)
+        entries.push_back({jobs[k], "", starts[k]});
+    std::vector<std::optional<double>> centres = solver_centres(solver, corner, subckt, entries, run.solver);
+
+    TrialSimulator simulate = spice_trials(runner, corner, spec, subckt, header);
+    std::vector<double> references
+        = reference_delays(simulate, corner, spec, header, jobs, spec.name + " constraint references");
     BatchJudge judge
         = trial_judge(simulate, corner, spec, jobs, std::vector<std::string>(jobs.size()), references, spec.name);
-    std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge);
+    std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge, centres);
+    count_held(centres, results, run.solver);
 
     // empty tables on the kit's grids
     const LibertyTemplate &grid = header.find_template(constraint_template);

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <optional>
 #include <string>
 #include <vector>
@@ -65,11 +66,13 @@ const ConstraintTable &base_table(const CellTables &base, const ConstraintSpec &
 std::vector<double> base_predictions(const std::vector<ConstraintJob> &jobs, const CellTables &base);
 
 // bisects every job, the judge's trials naming jobs by index
-// without base tables each table goes in waves of row + column, all tables together, predicted from the waves before
-// with them every point is predicted from the base, all in one wave
+// a job with a solver centre starts solver_margin either side of it, and the others from a prediction
+// without base tables a point is predicted from its table's points already bisected, so that the tables go in waves
+// of row + column, all tables together; with them every point is predicted from the base, all in one wave
 std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
                                          const std::vector<BisectionStart> &starts, const CellTables *base,
-                                         const BatchJudge &judge);
+                                         const BatchJudge &judge,
+                                         const std::vector<std::optional<double>> &centres = {});
 
 // one bisection of a job on a subcircuit of its own ("" takes the call's), from its own start
 struct PlacedBisection {
@@ -77,6 +80,35 @@ struct PlacedBisection {
     std::string subckt;
     BisectionStart start;
 };
+
+// the solver's own bisection of one entry from the full bracket: its passing end, or why it has none
+// an entry whose check or corner the solver does not serve is not bisected
+struct SolverBracket {
+    bool served = false;
+    std::optional<double> centre;     // s
+    std::string failure;
+};
+
+// the solver's bracket of each entry at the corner, in order; entries without a subcircuit of their own take subckt
+using SolverBisector = std::function<std::vector<SolverBracket>(
+    const Corner &corner, const std::string &subckt, const std::vector<PlacedBisection> &entries)>;
+
+// how the solver started a stage's bisections
+struct SolverTally {
+    long centred = 0;                 // brackets around the solver's own value
+    long held = 0;                    // of those, the brackets that held the boundary at the first try
+    long failures = 0;                // served entries started from today's prediction instead
+    std::vector<std::string> failed;  // each failed entry and its reason
+};
+
+// the solver's centre of each entry, none where it does not serve the entry or failed on it; without a solver none
+std::vector<std::optional<double>> solver_centres(const SolverBisector &solver, const Corner &corner,
+                                                  const std::string &subckt,
+                                                  const std::vector<PlacedBisection> &entries, SolverTally &tally);
+
+// counts the centred brackets that held
+void count_held(const std::vector<std::optional<double>> &centres, const std::vector<BisectionResult> &results,
+                SolverTally &tally);
 
 // bisects every entry together under the rule, each capture or pulse judged against a reference delay measured on
 // its own subcircuit
@@ -94,12 +126,15 @@ struct ConstraintRun {
     std::vector<ConstraintData> constraints;
     long predicted_brackets = 0;
     long held_brackets = 0;
+    SolverTally solver;
 };
 
 // bisected constraints of every table on the given subcircuit; the largest value over the states is kept
 // an aged corner needs its base corner's tables, and a fresh corner takes none
+// with a solver, each job that it serves starts from the solver's own bisection
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
-                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base);
+                                       const std::string &subckt, const LibertyHeader &header, const CellTables *base,
+                                       const SolverBisector &solver = {});
 
 // the largest of the candidates and its index; ties keep the first
 std::pair<double, size_t> largest(const std::vector<double> &candidates);
