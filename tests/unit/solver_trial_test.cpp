@@ -1,7 +1,9 @@
 #include <gtest/gtest.h>
 
+#include <atomic>
 #include <cmath>
 #include <iostream>
+#include <map>
 
 #include "constraints/bisect.h"
 #include "constraints/constrain.h"
@@ -10,6 +12,7 @@
 #include "core/error.h"
 #include "kit/kit.h"
 #include "solver/arc.h"
+#include "solver/bracket.h"
 #include "solver/constraint_gate.h"
 #include "solver/trial.h"
 
@@ -112,6 +115,123 @@ TEST(SolverBisection, SyntheticBoundaryWithinOneStep)
             EXPECT_LT(bracket.fail, boundary) << timing_type;
             EXPECT_GE(bracket.fail, boundary - step) << timing_type;
         }
+    }
+}
+
+// one failure in the solver, one full bracket without a pass and fail pair and one reference that does not switch
+// each leave their own entry without a value, and the others finish
+TEST(SolverBisection, EachEntryFailsAlone)
+{
+    Latch latch;
+    const Corner &corner = latch.config.corner("typ_1p20V_125C");
+    double vdd = corner.vdd;
+
+    // boundaries by constrained slew, in s
+    std::map<double, double> boundaries = {{0.0186, 37.1234e-12}, {0.51636, -12.345e-12}, {1.263, 3.0e-9},
+                                           {2.5074, 0.1e-9}};
+    std::vector<PlacedBisection> entries;
+    auto add = [&](const std::string &timing_type, double slew) {
+        ConstraintJob job = latch.job(timing_type, "rise", slew, 0.0186);
+        auto [low, high] = start_offsets(check_of(timing_type));
+        BisectionStart start{low, high, 1e-9, timing_type + " " + std::to_string(slew)};
+        start.margin = solver_margin;
+        entries.push_back({job, "", start});
+    };
+    add("setup_falling", 0.0186);     // finishes
+    add("hold_falling", 0.51636);     // finishes
+    add("setup_falling", 1.263);      // the reference at 2 ns does not switch
+    add("hold_falling", 1.263);       // no pass in the full bracket
+    add("setup_falling", 2.5074);     // the solver cannot finish
+    add("hold_falling", 2.5074);      // not served
+    std::vector<bool> served = {true, true, true, true, true, false};
+
+    std::atomic<int> simulators{0};
+    solver::OneWorker one_worker = [&](const Corner &, const std::string &) -> TrialSimulator {
+        ++simulators;
+        return [&](const std::vector<TrialRequest> &requests, const std::string &) {
+            std::vector<TrialValues> values;
+            for (auto &request : requests) {
+                bool keep = check_of(request.constraint->timing_type) == Check::keep;
+                if (!keep && request.constrained_slew == 2.5074)
+                    throw RunError("XP3: a bias outside the table");
+                double boundary = keep && request.constrained_slew == 1.263 ? 4.0e-9
+                                                                            : boundaries.at(request.constrained_slew);
+                bool passes = request.offset >= boundary;
+                TrialValues trial;
+                if (keep) {
+                    trial.high = trial.end = passes ? 0.01 * vdd : vdd;
+                } else {
+                    trial.high = trial.low = trial.end = passes ? vdd : 0;
+                    if (passes)
+                        trial.delay = 100e-12;
+                }
+                values.push_back(trial);
+            }
+            return values;
+        };
+    };
+    std::vector<SolverBracket> brackets
+        = solver::bisect_each(one_worker, corner, latch.spec, "", latch.kit.header, entries, served, 2);
+    ASSERT_EQ(brackets.size(), entries.size());
+    EXPECT_EQ(simulators.load(), 5);
+
+    for (size_t k : {0u, 1u}) {
+        ASSERT_TRUE(brackets[k].served);
+        ASSERT_TRUE(brackets[k].centre.has_value()) << brackets[k].failure;
+        double boundary = boundaries.at(entries[k].job.constrained_slew);
+        EXPECT_GE(*brackets[k].centre, boundary);
+        EXPECT_LE(*brackets[k].centre, boundary + bisection_resolution * (1 + 1e-6));
+        EXPECT_TRUE(brackets[k].failure.empty());
+    }
+    std::vector<std::pair<size_t, std::string>> failures
+        = {{2, "does not switch"}, {3, "neither end"}, {4, "outside the table"}};
+    for (auto &[k, reason] : failures) {
+        EXPECT_TRUE(brackets[k].served) << k;
+        EXPECT_FALSE(brackets[k].centre.has_value()) << k;
+        EXPECT_NE(brackets[k].failure.find(reason), std::string::npos) << k << ": " << brackets[k].failure;
+    }
+    EXPECT_FALSE(brackets[5].served);
+    EXPECT_FALSE(brackets[5].centre.has_value());
+    EXPECT_TRUE(brackets[5].failure.empty());
+
+    served.pop_back();
+    EXPECT_THROW(solver::bisect_each(one_worker, corner, latch.spec, "", latch.kit.header, entries, served, 2),
+                 std::logic_error);
+}
+
+// a corner outside solver.corners, or checks that the solver does not serve, run nothing in the solver
+TEST(SolverBisection, UncoveredCornerOrUnservedCheckRunsNothing)
+{
+    Latch latch;
+    const Corner &corner = latch.config.corner("typ_1p20V_125C");
+    std::vector<PlacedBisection> entries;
+    for (auto &constraint : latch.spec.constraints)
+        for (size_t e = 0; e < constraint.edges.size(); ++e) {
+            ConstraintJob job = latch.job(constraint.timing_type, constraint.edges[e].edge, 0.0186, 0.0186);
+            auto [low, high] = start_offsets(check_of(constraint.timing_type));
+            entries.push_back({job, "", {low, high, std::nullopt, solver::check_name(latch.spec.name, constraint,
+                                                                                     constraint.edges[e])}});
+        }
+    ASSERT_GT(entries.size(), 2u);
+
+    Config uncovered = latch.config;
+    uncovered.solver_corners = {"typ_1p20V_25C"};
+    Config unserved = latch.config;
+    for (auto &entry : entries)
+        unserved.solver_unserved_constraints.push_back(entry.start.what);
+    for (const Config *config : {&uncovered, &unserved}) {
+        Runner tables(*config);
+        auto work = std::make_shared<solver::BracketWork>();
+        SolverBisector bisector = solver::solver_bisector(*config, latch.spec, latch.kit.cell(latch.spec.name),
+                                                          latch.kit.header, tables, work);
+        std::vector<SolverBracket> brackets = bisector(corner, "", entries);
+        ASSERT_EQ(brackets.size(), entries.size());
+        for (auto &bracket : brackets) {
+            EXPECT_FALSE(bracket.served);
+            EXPECT_FALSE(bracket.centre.has_value());
+        }
+        EXPECT_EQ(tables.transients_run() + tables.transients_cached(), 0);
+        EXPECT_EQ(work->cost->transients, 0);
     }
 }
 
