@@ -82,8 +82,8 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
                   << tables.predicted_brackets << " predicted brackets held the boundary, " << run.solver.held
                   << " of " << run.solver.centred << " solver brackets held, " << run.solver.failures
                   << " solver failures, " << work->cost->transients << " solver transients in "
-                  << solver::format("%.1f", work->seconds) << " s, in " << solver::format("%.1f", seconds) << " s, written to "
-                  << tables_file(config, corner.name, cell).string() << "\n";
+                  << solver::format("%.1f", work->seconds) << " s, in " << solver::format("%.1f", seconds)
+                  << " s, written to " << tables_file(config, corner.name, cell).string() << "\n";
     });
 });
 

@@ -288,9 +288,10 @@ std::vector<BisectionResult> bisect_jobs(const std::vector<ConstraintJob> &jobs,
                 members.push_back(k);
                 wave_starts.push_back(centred(starts[k], *value));
             } else if (ready(jobs[k])) {
+                const ConstraintJob &job = jobs[k];
                 members.push_back(k);
                 wave_starts.push_back(starts[k]);
-                wave_starts.back().prediction = grid_prediction(done.at(table_of(jobs[k])), jobs[k].row, jobs[k].column);
+                wave_starts.back().prediction = grid_prediction(done.at(table_of(job)), job.row, job.column);
             }
         }
         if (members.empty())

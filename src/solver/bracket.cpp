@@ -51,7 +51,8 @@ SolverBisector solver_bisector(const Config &config, const CellSpec &spec, const
         if (config.solver_covers(corner.name))
             for (size_t k = 0; k < entries.size(); ++k) {
                 const ConstraintJob &job = entries[k].job;
-                served[k] = config.serves_check(check_name(spec.name, *job.constraint, job.constraint->edges[job.edge]));
+                const ConstraintEdgeSpec &edge = job.constraint->edges.at(job.edge);
+                served[k] = config.serves_check(check_name(spec.name, *job.constraint, edge));
                 any = any || served[k];
             }
         if (!any)

@@ -140,7 +140,8 @@ CellTables base_of(const CellSpec &spec, const std::vector<ConstraintJob> &jobs)
     for (size_t k = 0; k < jobs.size(); ++k) {
         const ConstraintJob &job = jobs[k];
         size_t index = static_cast<size_t>(job.constraint - spec.constraints.data());
-        ConstraintTable &table = base.constraints.at(index).tables.at(constraint_table_name(job.constraint->edges[job.edge]));
+        ConstraintTable &table
+            = base.constraints.at(index).tables.at(constraint_table_name(job.constraint->edges[job.edge]));
         table.state_values.at(job.state).at(job.row).at(job.column) = boundary_ns(job, k);
     }
     take_largest_states(base.constraints);
