@@ -12,6 +12,7 @@
 #include "liberty/liberty.h"
 #include "report/runtime.h"
 #include "solver/bracket.h"
+#include "solver/gate.h"
 
 namespace haste {
 
@@ -156,7 +157,9 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             std::cout << "haste compare: " << compared[c] << " constraints, " << result.transients
                       << " ngspice transients (" << result.cached << " cached), " << result.held_brackets << " of "
                       << result.predicted_brackets << " predicted brackets held the boundary, " << result.solver.held
-                      << " of " << result.solver.centred << " solver brackets held, " << result.solver.failures
+                      << " of " << result.solver.centred << " solver brackets held (ngspice at most "
+                      << solver::format("%.2f", result.solver.farthest * 1e12) << " ps from the solver), "
+                      << result.solver.failures
                       << " solver failures, " << work->cost->transients << " solver transients in "
                       << static_cast<long>(work->seconds) << " s\n";
         }

@@ -80,8 +80,9 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
         std::cout << "haste constrain: " << cell << " at " << corner.name << ", " << tables.constraint_transients
                   << " transients (" << runner.transients_cached() << " cached), " << tables.held_brackets << " of "
                   << tables.predicted_brackets << " predicted brackets held the boundary, " << run.solver.held
-                  << " of " << run.solver.centred << " solver brackets held, " << run.solver.failures
-                  << " solver failures, " << work->cost->transients << " solver transients in "
+                  << " of " << run.solver.centred << " solver brackets held (ngspice at most "
+                  << solver::format("%.2f", run.solver.farthest * 1e12) << " ps from the solver), "
+                  << run.solver.failures << " solver failures, " << work->cost->transients << " solver transients in "
                   << solver::format("%.1f", work->seconds) << " s, in " << solver::format("%.1f", seconds)
                   << " s, written to " << tables_file(config, corner.name, cell).string() << "\n";
     });

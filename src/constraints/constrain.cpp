@@ -349,8 +349,12 @@ void count_held(const std::vector<std::optional<double>> &centres, const std::ve
     if (centres.size() != results.size())
         throw std::logic_error(std::to_string(centres.size()) + " solver centres for " + std::to_string(results.size())
                                + " bisections");
-    for (size_t k = 0; k < results.size(); ++k)
-        tally.held += centres[k] && results[k].held;
+    for (size_t k = 0; k < results.size(); ++k) {
+        if (!centres[k])
+            continue;
+        tally.held += results[k].held;
+        tally.farthest = std::max(tally.farthest, std::fabs(results[k].bracket.pass - *centres[k]));
+    }
 }
 
 namespace {

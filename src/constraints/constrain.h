@@ -99,6 +99,7 @@ struct SolverTally {
     long held = 0;                    // of those, the brackets that held the boundary at the first try
     long failures = 0;                // served entries started from today's prediction instead
     std::vector<std::string> failed;  // each failed entry and its reason
+    double farthest = 0;              // s, ngspice's passing end from the solver's centre, the largest of any entry
 };
 
 // the solver's centre of each entry, none where it does not serve the entry or failed on it; without a solver none
@@ -106,7 +107,7 @@ std::vector<std::optional<double>> solver_centres(const SolverBisector &solver, 
                                                   const std::string &subckt,
                                                   const std::vector<PlacedBisection> &entries, SolverTally &tally);
 
-// counts the centred brackets that held
+// counts the centred brackets that held, and keeps the largest distance of ngspice's value from the solver's
 void count_held(const std::vector<std::optional<double>> &centres, const std::vector<BisectionResult> &results,
                 SolverTally &tally);
 

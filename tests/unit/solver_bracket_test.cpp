@@ -443,6 +443,36 @@ TEST(SolverCentres, AgedFailureFallsBackToTheBaseValue)
     EXPECT_EQ(tally.held, static_cast<long>(jobs.size()) - 1);
 }
 
+TEST(SolverCentres, HeldCountAndFarthestValueInBothOrders)
+{
+    BisectionResult near, far, missed, uncentred;
+    near.bracket = {1.0e-9 + 0.4e-12, 1.0e-9 + 0.35e-12};
+    near.held = true;
+    far.bracket = {2.0e-9 - 2.9e-12, 2.0e-9 - 2.95e-12};
+    far.held = true;
+    missed.bracket = {3.0e-9 + 3.05e-12, 3.0e-9 + 3.0e-12};
+    uncentred.bracket = {0.5e-9, 0.4999e-9};
+    uncentred.held = true;
+    std::vector<std::optional<double>> centres = {1.0e-9, 2.0e-9, std::nullopt};
+    for (bool reversed : {false, true}) {
+        SolverTally tally;
+        std::vector<BisectionResult> results = {near, far, uncentred};
+        std::vector<std::optional<double>> order = centres;
+        if (reversed) {
+            std::swap(results[0], results[1]);
+            std::swap(order[0], order[1]);
+        }
+        count_held(order, results, tally);
+        EXPECT_EQ(tally.held, 2);
+        EXPECT_NEAR(tally.farthest, 2.9e-12, 1e-21) << reversed;
+    }
+    SolverTally tally;
+    count_held({3.0e-9}, {missed}, tally);
+    EXPECT_EQ(tally.held, 0);
+    EXPECT_NEAR(tally.farthest, 3.05e-12, 1e-21);
+    EXPECT_THROW(count_held({3.0e-9}, {missed, near}, tally), std::logic_error);
+}
+
 TEST(SolverCentres, CentreThatIsNoNumberFails)
 {
     CellSpec spec = latch();
