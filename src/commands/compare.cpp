@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -11,6 +12,8 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/runtime.h"
+#include "solver/bracket.h"
+#include "solver/gate.h"
 
 namespace haste {
 
@@ -156,6 +159,11 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             record_runtime(config, "compare", compared[c], corner.name, runner);
             if (!constraint_sensitivities[c])
                 continue;
+            CellSpec spec = load_cell_spec(config, compared[c]);
+            Runner table_runner(config);
+            auto work = std::make_shared<solver::BracketWork>();
+            SolverBisector solver
+                = solver::solver_bisector(config, spec, kit.cell(compared[c]), kit.header, table_runner, work);
             Runner constraint_runner(config);
             std::vector<std::vector<double>> slew_sets = {slews};
             if (paired_slews) {
@@ -164,14 +172,36 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
                     slew_sets.push_back({slew});
             }
             BracketCount brackets;
+            long transients = 0, cached = 0, centred = 0, solver_held = 0;
+            double farthest = 0;
             for (auto &slew_set : slew_sets) {
                 CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
-                                                            constraint_states, slew_set, *constraint_sensitivities[c]);
+                                                            constraint_states, slew_set, *constraint_sensitivities[c],
+                                                            solver);
                 add(result);
                 brackets.predicted += result.predicted_brackets;
                 brackets.held += result.held_brackets;
+                brackets.solver_failures += result.solver.failures;
+                transients += result.transients;
+                cached += result.cached;
+                centred += result.solver.centred;
+                solver_held += result.solver.held;
+                farthest = std::max(farthest, result.solver.farthest);
+                for (auto &failure : result.solver.failed)
+                    std::cerr << "haste compare: the solver failed, so the bisection starts from the prediction: "
+                              << failure << "\n";
             }
-            record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner, brackets);
+            if (table_runner.transients_run() > 0)
+                record_runtime(config, "compare device tables", compared[c], corner.name, table_runner);
+            record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner, brackets,
+                           SolverWork{work->cost->transients, work->seconds});
+            std::cout << "haste compare: " << compared[c] << " constraints, " << transients << " ngspice transients ("
+                      << cached << " cached), " << brackets.held << " of " << brackets.predicted
+                      << " predicted brackets held the boundary, " << solver_held << " of " << centred
+                      << " solver brackets held (ngspice at most " << solver::format("%.2f", farthest * 1e12)
+                      << " ps from the solver), " << brackets.solver_failures << " solver failures, "
+                      << work->cost->transients << " solver transients in " << static_cast<long>(work->seconds)
+                      << " s\n";
         }
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
