@@ -34,6 +34,8 @@ The internal energy of an edge is the energy drawn from VDD from the start of th
 
 Grids start from the kit's 7 by 7 grid (slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF). An interval gains its midpoint when bilinear interpolation at that midpoint misses the simulated delay or transition by more than 2% or 1 ps, whichever is larger. Slew intervals are checked at every load and load intervals at every slew. Refinement stops after two levels. All tables of one edge share its grid.
 
+At a corner named in ``[solver] corners`` of ``config/haste.toml``, the transient solver (below) chooses the grid of every arc edge that it serves, and ngspice fills it. The whole refinement of such an edge runs in the solver, the kit's points, every midpoint and centre probe and the points that it adds, each in every side state with the slowest kept. ngspice then simulates the points of the chosen grid alone, in every side state, and its values and side states are the ones written. A probe is judged against the interpolation of its neighbours from the same simulator, so the solver's small uniform offset (its transitions run about 0.6 ps short at 1 fF) moves no decision. An edge listed under ``[solver] unserved``, and every edge at a corner outside the list, is probed in ngspice. The tables file records for each edge which simulator chose its grid (``grid_chosen_by``). In runs of ``haste -j 2 characterise`` on the branch that built this (at commit 0574b3e), the solver chose the same grid as ngspice's own probes on every edge of sg13g2_dlhrq_1 at typ_1p20V_125C and of sg13g2_inv_1 at both fresh corners, and every written value was the same. ngspice ran 1266 transients of sg13g2_dlhrq_1 instead of 2690, beside 2640 solver transients in 32 s.
+
 The time step is 5 ps, with one retry at 1.25 ps. A run that ends in an ngspice error or leaves a required measurement missing after the retry fails the command. It is never given a value.
 
 State by operating point
@@ -89,7 +91,11 @@ Checks of the aged model
 
 ``haste compare`` judges the sensitivity model at stress states that the build never used (``tests/cases/held_out.toml``) and at slews and loads off every table grid, one of each in its axis's last interval. Each device's shift for a held-out state follows from its alpha, weighed from the enumerated logic states. The shifted netlist is simulated directly, and the model value is a direct fresh simulation at the same point plus the sum of each device's interpolated sensitivity times its shift. A point passes within 5% or 2 ps, whichever is larger, for delay and transition, and within 5 ps for setup and hold. ``make check`` runs it as a gate.
 
-Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
+Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at both corners, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
+
+The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid. Nothing in the subset depends on the commit.
+
+``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. ``.ci/run`` prints the report at the end of every run.
 
 ``haste states`` evaluates equation (4) at each build state's own shifts and reports, per arc, the worst state and its margin over the aged corner, and every aged entry below its fresh value. A single state that exceeds the aged corner by more than 5% or 2 ps puts the arc on the pending list.
 
@@ -99,6 +105,8 @@ Constraints
 -----------
 
 ``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
+
+At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the tables and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
 
 Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 
@@ -222,7 +230,9 @@ Delay and transition of a solver run are measured by ``edge_timing`` in ``src/ch
 The gate
 ~~~~~~~~
 
-``haste check-solver`` runs every arc edge of sg13g2_inv_1 and sg13g2_dlhrq_1 at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid), in the side state that the base tables chose at each point, at typ_1p20V_125C and on the aged netlist of aged_10y_125C. At typ_1p20V_125C the reference is the characterised table. The aged tables come from equation (4), so the aged reference is a direct ngspice run of the aged netlist at each point, nine transients per arc edge, cached by deck hash. A delay or transition passes within 5% of ngspice or 2 ps, whichever is larger. ``make check`` runs the gate.
+``haste check-solver`` runs every arc edge at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid), in the side state that the fresh tables chose at each point, at every corner of ``[solver] corners``: typ_1p20V_25C, typ_1p20V_125C and the aged netlist of aged_10y_125C. These are the corners where the solver chooses grids and brackets bisections, so every such choice is made by a solver that the gate holds to ngspice at that corner. A corner taken out of the list keeps the ngspice path for both. At a fresh corner the reference is that corner's characterised table. The aged tables come from equation (4), so the aged reference is a direct ngspice run of the aged netlist at each point, nine transients per arc edge, cached by deck hash. A delay or transition passes within 5% of ngspice or 2 ps, whichever is larger. A cell or corner whose netlist or tables are missing fails the gate before any run.
+
+``make check`` runs the gate on the pairs of cell and corner that the CI sample builds (``SAMPLE_PAIRS`` in the Makefile: sg13g2_inv_1 at every corner, sg13g2_dlhrq_1 at typ_1p20V_125C and aged_10y_125C), through ``--pair CELL@CORNER``. ``make`` runs it on every configured cell at every solver corner and writes the committed ``reports/solver.md``.
 
 An arc edge that the solver cannot meet is listed under ``[solver] unserved`` in ``config/haste.toml`` and stands in ``signoff/pending`` with its measured error. The check still runs it and prints its error, and nothing that the solver makes is used for it. A miss on any other arc edge makes the check exit non-zero. The list is empty, so every arc edge of both cells is served.
 
