@@ -111,3 +111,19 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - The solver backend differences every device at every point of each table's own refined grid, and each edge of a sensitivity file names its backend.
      - ``make compare`` and ``make compare-full`` (``reports/method_comparison.md``), ``Sensitivity.EachEdgeKeepsItsOwnBackendBothOrders``, ``Sensitivity.EdgeBackendMissingOrUnknownFails``, ``Config.UnknownBackendFailsNamingIt``
+   * - About 55% of sg13g2_dlhrq_1's 2690 characterisation transients at typ_1p20V_125C were ngspice probes that never reached a table
+     - medium
+     - At a corner of ``[solver] corners`` the solver runs the whole refinement of every arc edge that it serves, and ngspice simulates only the points of the chosen grid, whose values are written. A probe is judged against its neighbours from the same simulator.
+     - ``GridChoice.ServedEdgeTakesTheProbesGridAndTheFillsValues``, ``GridChoice.FillIsAskedOnlyForTheChosenGridOfAServedEdge``, ``GridChoice.UnservedEdgeBesideItIsProbedByTheFill``, ``GridChoice.ProbeWithoutAValueFailsNamingTheEdgeAndPoint`` and the other ``GridChoice.*`` cases, ``SpiceGridChoice.InverterSlowCornerChosenInTheSolverFilledByNgspice``, and ``make check-solver``
+   * - A bracket of plus and minus 50 ps around a prediction costs 12 trials a bisection, where the solver's own bisection of the same check lies within 1.5 ps of ngspice's
+     - medium
+     - Where the solver serves a check at a corner of ``[solver] corners``, each ngspice bisection (``haste constrain`` at every corner and the comparison's direct bisections) starts 3 ps either side of the solver's bisection of the same check, state, point and netlist. A miss widens by twice the margin and then doubles. A solver failure falls back to the prediction and is counted.
+     - ``SolverBracket.HoldsInEightTrials``, ``SolverBracket.MissJustAboveOrBelowWidensSixPicosecondsFromTheKeptEnd``, ``SolverBracket.FurtherMissDoublesSixTwelveTwentyFour``, ``SolverBracket.FiftyPicosecondRuleUnchanged``, ``SolverCentres.FailureOfOneEntryIsCountedAndLeavesTheOthers``, ``SolverCentres.FreshFailureFallsBackToTheGridPrediction``, ``SolverCentres.AgedFailureFallsBackToTheBaseValue``, ``SolverCentres.HeldCountAndFarthestValueInBothOrders``, ``SolverBisection.EachEntryFailsAlone``, and the brackets held in ``reports/runtime.md``
+   * - The CI budget's own counts and rates exceed its target (at the 2-core run's rates 7,000 ngspice and 80,000 solver transients take 44 minutes), and about 432 s of that run stood in no row of the runtime report
+     - high
+     - The budget is a table of transients per stage at measured rates. The CI subset is named once in the Makefile. ``make check`` records every stage, the build, the unit tests, the gates and signoff included, with ngspice and solver transients and seconds, and ``.ci/run`` prints the report.
+     - ``RuntimeReport.RowsAndTotals``, ``RuntimeReport.RecordWithoutSolverFieldsIsNoSolverWork``, ``RuntimeReport.BudgetLinesJustUnderAndJustOver``, ``RuntimeReport.GarbledOrMissingFieldFailsNamingTheLine``, ``RuntimeRecords.StagesOutsideTheToolAreTheBuildTestsAndSignoff``, and ``reports/runtime.md`` from ``.ci/run``
+   * - The solver would choose sg13g2_inv_1's grid and seed every bisection at typ_1p20V_25C, from device tables swept at 25 C that no gate compared with ngspice
+     - medium
+     - ``[solver] corners`` names the corners where the solver chooses grids and brackets, and ``haste check-solver`` covers each of them against that corner's characterised tables. A corner left out keeps the ngspice path.
+     - ``SolverGateTargets.DefaultIsEveryCellAtEverySolverCorner``, ``SolverGateTargets.PairsNameExactlyTheirCellsAndCorners``, ``SolverGateTargets.MissingTablesFailNamingEveryFile``, ``Config.SolverCornersAreConfiguredCorners``, ``Config.UnknownSolverCornerFailsNamingIt``, ``Config.AgedSolverCornerNeedsItsBase``, ``SolverBisection.UncoveredCornerOrUnservedCheckRunsNothing``, and the typ_1p20V_25C points of ``make check-solver``

@@ -91,7 +91,7 @@ Checks of the aged model
 
 ``haste compare`` judges the sensitivity model at stress states that the build never used (``tests/cases/held_out.toml``) and at slews and loads off every table grid, one of each in its axis's last interval. Each device's shift for a held-out state follows from its alpha, weighed from the enumerated logic states. The shifted netlist is simulated directly, and the model value is a direct fresh simulation at the same point plus the sum of each device's interpolated sensitivity times its shift. A point passes within 5% or 2 ps, whichever is larger, for delay and transition, and within 5 ps for setup and hold. ``make check`` runs it as a gate.
 
-Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at both corners, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
+Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
 The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid. Nothing in the subset depends on the commit.
 
@@ -106,7 +106,7 @@ Constraints
 
 ``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
 
-At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the tables and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
+At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
 
 Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 

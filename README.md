@@ -8,10 +8,10 @@ On a fresh machine two commands do all the set-up and work:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), and runs the held-out comparison in every held-out state into `reports/method_comparison.md` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates (`make compare check-constraints check-solver`) and runs `signoff run signoff/haste.toml` whole |
+| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), runs the held-out comparison in every held-out state into `reports/method_comparison.md`, and the solver gate on every cell at every solver corner into `reports/solver.md` |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`) and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
 
-`.ci/run` runs `make check`. Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
+`.ci/run` runs `make check` and then prints the runtime report of every stage (`build/reports/runtime.md`). Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
 ## Tools
 
@@ -33,8 +33,8 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste kit` | configured cells, kit cell list, SPICE, LEF, typical Liberty header | `build/kit.json` |
 | `haste stress CELL` | cell netlist, `config/stress_states.toml` | `build/stress/CELL.json` |
 | `haste shift CELL --corner C` | stress file, `config/bti_coefficients.toml` | `build/shift/C/CELL.json`, `build/netlists/C/CELL.sp` |
-| `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates | `build/tables/C/CELL.json` |
-| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each bisection started from a predicted bracket |
+| `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates, and device tables at a corner of `[solver] corners` | `build/tables/C/CELL.json`; at a solver corner the solver chooses each served edge's grid and ngspice simulates its points |
+| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each ngspice bisection started 3 ps either side of the solver's own bisection at a corner of `[solver] corners`, else from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
 | `haste sensitivity CELL --corner C --out FILE [--backend B] [--time-step PS] [--unless-current]` | fresh netlist of the aged corner's base, device tables for the solver | sensitivity table; the solver backend measures every point of each table's grid, ngspice the 3 by 3 sub-grid |
 | `haste constraint-sensitivity CELL --corner C --out FILE [--backend B]` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table at each point of the table's grid, differenced in the solver, or implicit or differenced in ngspice |
@@ -43,11 +43,12 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
-| `haste compare --states FILE --loads LIST [--slews LIST] [--constraint-states LIST]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
-| `haste check-solver [--cells CELL...] [--corner C...] --out FILE` | netlists, base tables, device tables swept in ngspice (`build/device_tables`) | the transient solver's delays, transitions and sensitivities on the 3 by 3 sub-grid and its constraints at the corners of each constraint grid, against the base tables, direct runs of the aged netlist and `tests/cases/sensitivity_reference`, into `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge or check that the solver serves |
+| `haste compare --states FILE --loads LIST [--slews LIST] [--cells CELL...] [--delay-states LIST] [--constraint-states LIST] [--paired-slews]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`) | `reports/method_comparison.md`; exits non-zero on a miss |
+| `haste check-solver [--cells CELL...] [--corner C...] [--pair CELL@CORNER...] --out FILE` | netlists, each corner's fresh tables, device tables swept in ngspice (`build/device_tables`) | the transient solver's delays, transitions and sensitivities on the 3 by 3 sub-grid and its constraints at the corners of each constraint grid, at every corner of `[solver] corners` by default, against the fresh tables, direct runs of the aged netlist and `tests/cases/sensitivity_reference`, into `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge or check that the solver serves |
 | `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner and one constraint bisection of each kind, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
-| `haste report runtime --out FILE --run TEXT` | `build/runtime.jsonl` | the runtime report |
-| `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`) | configuration | |
+| `haste report runtime --out FILE --run TEXT [--check-seconds S]` | `build/runtime.jsonl` | the runtime report, every stage's ngspice and solver transients and seconds against the budget |
+| `haste report record --stage NAME --seconds S` | | a row for a stage of `make check` that is no haste command (install and build, unit tests, signoff) |
+| `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`, `solver-corners`, `backend`) | configuration | |
 
 Each verb has its own `--help`.
 
