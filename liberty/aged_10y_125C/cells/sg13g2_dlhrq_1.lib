@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 2a22123, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 6f2d3e6, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -148,18 +148,18 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.105345, 0.0905016, 0.12683, 0.19724", \
-            "0.200365, 0.168822, 0.178783, 0.208861", \
-            "0.258373, 0.215892, 0.212474, 0.2239", \
-            "0.31433, 0.262279, 0.247533, 0.244213" );
+          values ( "0.105281, 0.0905125, 0.126844, 0.1972", \
+            "0.200369, 0.1688, 0.178819, 0.208856", \
+            "0.258369, 0.2158, 0.212419, 0.223837", \
+            "0.314269, 0.262294, 0.247513, 0.244231" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0594602, -0.0638797, -0.144837, -0.236341", \
-            "0.162292, 0.0357297, -0.0493289, -0.146009", \
-            "0.232507, 0.101257, 0.0125852, -0.0880008", \
-            "0.3078, 0.171765, 0.0792844, -0.0252078" );
+          values ( "0.0594875, -0.0639, -0.144894, -0.236381", \
+            "0.162275, 0.0356875, -0.0493063, -0.146", \
+            "0.232469, 0.101288, 0.0125875, -0.0880063", \
+            "0.307763, 0.171781, 0.0792875, -0.0252062" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0986617, -0.0591109, -0.0277633, 0.0181352", \
-            "-0.195244, -0.150908, -0.120537, -0.0750289", \
-            "-0.25374, -0.202861, -0.171513, -0.126494", \
-            "-0.309892, -0.252275, -0.218193, -0.172978" );
+          values ( "-0.098675, -0.0591063, -0.0277188, 0.018175", \
+            "-0.195269, -0.150894, -0.120506, -0.0751125", \
+            "-0.253769, -0.202894, -0.1715, -0.126513", \
+            "-0.309869, -0.252294, -0.2182, -0.172912" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0493813, 0.0706383, 0.153353, 0.250228", \
-            "-0.155338, -0.0308266, 0.0547203, 0.153646", \
-            "-0.226334, -0.0969398, -0.00807266, 0.0935875", \
-            "-0.302116, -0.167838, -0.0754555, 0.029525" );
+          values ( "-0.0493813, 0.0706, 0.153294, 0.250287", \
+            "-0.155375, -0.0307875, 0.0548, 0.1536", \
+            "-0.226369, -0.0969813, -0.00809375, 0.0936", \
+            "-0.302069, -0.167781, -0.0754875, 0.0295125" );
         }
       }
     }
@@ -208,7 +208,7 @@ library (sg13g2_haste_aged_10y_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0834969, 0.216407, 0.284083, 0.316309" );
+          values ( "0.0834813, 0.216381, 0.284075, 0.316369" );
         }
       }
     }
@@ -237,10 +237,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0106789, -0.114195, -0.184898, -0.265855", \
-            "0.0517234, -0.0653664, -0.153941, -0.259605", \
-            "0.0926414, -0.0250344, -0.115855, -0.225523", \
-            "0.140786, 0.0239891, -0.0678078, -0.179136" );
+          values ( "-0.0106125, -0.114187, -0.184875, -0.265863", \
+            "0.051775, -0.0654062, -0.154, -0.259594", \
+            "0.0926687, -0.0250125, -0.115806, -0.2256", \
+            "0.140769, 0.0239812, -0.0678125, -0.179106" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0243461, 0.143291, 0.234893, 0.348077", \
-            "-0.0343453, 0.0884086, 0.183428, 0.298858", \
-            "-0.0757516, 0.0460258, 0.141338, 0.257549", \
-            "-0.121357, -0.00123984, 0.0938773, 0.209991" );
+          values ( "0.0243125, 0.143294, 0.234894, 0.348087", \
+            "-0.034375, 0.0884063, 0.183406, 0.2989", \
+            "-0.075675, 0.0460125, 0.141306, 0.2576", \
+            "-0.121369, -0.00128125, 0.0939063, 0.210006" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_aged_10y_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0808273, 0.252116, 0.350652, 0.458464" );
+          values ( "0.0808062, 0.252088, 0.350675, 0.458469" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 2a22123, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 6f2d3e6, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -148,18 +148,18 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0989, 0.0933336, 0.140502, 0.228783", \
-            "0.19431, 0.171361, 0.191185, 0.237767", \
-            "0.259642, 0.22556, 0.23142, 0.258275", \
-            "0.331224, 0.288158, 0.282201, 0.293724" );
+          values ( "0.0989687, 0.0934063, 0.140537, 0.228788", \
+            "0.194363, 0.171294, 0.191206, 0.237731", \
+            "0.259663, 0.225494, 0.231406, 0.258319", \
+            "0.331263, 0.288188, 0.2822, 0.293713" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0578, -0.0505984, -0.114856, -0.181555", \
-            "0.144226, 0.032507, -0.035657, -0.107532", \
-            "0.195202, 0.0792844, 0.00750703, -0.0680789", \
-            "0.241784, 0.121472, 0.0462766, -0.0330203" );
+          values ( "0.0577875, -0.0506, -0.114794, -0.181581", \
+            "0.144269, 0.0324875, -0.0356062, -0.107506", \
+            "0.195169, 0.0792813, 0.0075875, -0.0681063", \
+            "0.241863, 0.121481, 0.0462875, -0.0330125" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0929, -0.0634078, -0.0450484, -0.0203414", \
-            "-0.189677, -0.155107, -0.137627, -0.113213", \
-            "-0.255498, -0.214482, -0.19583, -0.171709", \
-            "-0.327275, -0.280107, -0.258623, -0.234013" );
+          values ( "-0.092875, -0.0634, -0.0451063, -0.0203188", \
+            "-0.189669, -0.155188, -0.1376, -0.1132", \
+            "-0.255463, -0.214487, -0.195794, -0.1717", \
+            "-0.327256, -0.280088, -0.258688, -0.234" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0486, 0.0567711, 0.122689, 0.194564", \
-            "-0.137663, -0.0278969, 0.0408531, 0.114877", \
-            "-0.189225, -0.0749672, -0.00309219, 0.073568", \
-            "-0.236002, -0.11735, -0.0422523, 0.0376305" );
+          values ( "-0.0485875, 0.0568, 0.122694, 0.194588", \
+            "-0.137675, -0.0278875, 0.0408063, 0.1148", \
+            "-0.189269, -0.0748875, -0.00309375, 0.0736063", \
+            "-0.235963, -0.117281, -0.0422813, 0.0376063" );
         }
       }
     }
@@ -208,7 +208,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0792, 0.214454, 0.293263, 0.349805" );
+          values ( "0.079175, 0.214388, 0.293275, 0.349869" );
         }
       }
     }
@@ -237,10 +237,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0098, -0.0992531, -0.153941, -0.210777", \
-            "0.0510398, -0.0516945, -0.123863, -0.20521", \
-            "0.0946922, -0.00853047, -0.0830422, -0.168296", \
-            "0.146743, 0.0442039, -0.0314797, -0.118491" );
+          values ( "-0.00980625, -0.0992875, -0.153881, -0.210763", \
+            "0.051075, -0.0516125, -0.1239, -0.2052", \
+            "0.094675, -0.0085125, -0.0830063, -0.1683", \
+            "0.146769, 0.0441875, -0.0315063, -0.118506" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0221, 0.126006, 0.200811, 0.289287", \
-            "-0.0351266, 0.0725883, 0.150811, 0.241631", \
-            "-0.0783883, 0.0284477, 0.106866, 0.198174", \
-            "-0.126923, -0.0214547, 0.0568656, 0.148174" );
+          values ( "0.0221063, 0.126, 0.2007, 0.289287", \
+            "-0.0350813, 0.0726063, 0.1508, 0.2416", \
+            "-0.078375, 0.0284125, 0.106806, 0.1982", \
+            "-0.126963, -0.0214813, 0.0568125, 0.1482" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_typ_1p20V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0778, 0.234538, 0.326335, 0.41823" );
+          values ( "0.0778, 0.234588, 0.326281, 0.418175" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 2a22123, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 6f2d3e6, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -148,18 +148,18 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0962, 0.0935633, 0.144247, 0.23663", \
-            "0.208212, 0.185751, 0.207333, 0.255477", \
-            "0.285848, 0.250887, 0.258993, 0.287899", \
-            "0.370516, 0.324911, 0.321688, 0.336337" );
+          values ( "0.0962688, 0.0936062, 0.144331, 0.236681", \
+            "0.208163, 0.185781, 0.207306, 0.255431", \
+            "0.285756, 0.250881, 0.258994, 0.287819", \
+            "0.37055, 0.324881, 0.321694, 0.336306" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0532, -0.0679914, -0.138011, -0.207933", \
-            "0.158083, 0.0331805, -0.040843, -0.115843", \
-            "0.222536, 0.0925555, 0.0148211, -0.0636945", \
-            "0.28445, 0.148903, 0.0672625, -0.0151594" );
+          values ( "0.0531812, -0.0680063, -0.138094, -0.207981", \
+            "0.158069, 0.0331813, -0.0408125, -0.1159", \
+            "0.222563, 0.0925813, 0.0147875, -0.0637063", \
+            "0.284363, 0.148875, 0.0672813, -0.0151125" );
         }
       }
       timing () {
@@ -168,18 +168,18 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0899, -0.0578687, -0.0377516, -0.014607", \
-            "-0.20367, -0.167146, -0.148884, -0.126033", \
-            "-0.28199, -0.23863, -0.220369, -0.198494", \
-            "-0.367048, -0.316365, -0.296443, -0.275252" );
+          values ( "-0.0898688, -0.0578938, -0.0377, -0.0146125", \
+            "-0.203656, -0.167181, -0.148888, -0.125994", \
+            "-0.281956, -0.238581, -0.220388, -0.198494", \
+            "-0.36705, -0.316375, -0.296481, -0.275187" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0435, 0.0745664, 0.146832, 0.222906", \
-            "-0.15141, -0.0284609, 0.0462461, 0.123688", \
-            "-0.216449, -0.0883242, -0.0103945, 0.0694883", \
-            "-0.278559, -0.144867, -0.0634219, 0.0196836" );
+          values ( "-0.0434812, 0.0746063, 0.146894, 0.222887", \
+            "-0.151369, -0.0283875, 0.0463063, 0.1237", \
+            "-0.216469, -0.0882813, -0.0103875, 0.0695063", \
+            "-0.278556, -0.144875, -0.0633813, 0.0197125" );
         }
       }
     }
@@ -208,7 +208,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0762, 0.247587, 0.356864, 0.451981" );
+          values ( "0.0761813, 0.247581, 0.356875, 0.451969" );
         }
       }
     }
@@ -237,10 +237,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0094, -0.11067, -0.170142, -0.22942", \
-            "0.0686273, -0.0477789, -0.125318, -0.208716", \
-            "0.114037, -0.00285703, -0.0826422, -0.170435", \
-            "0.171166, 0.0553461, -0.0255133, -0.114478" );
+          values ( "-0.0094125, -0.110688, -0.170169, -0.22945", \
+            "0.0685813, -0.0477125, -0.1254, -0.2087", \
+            "0.113975, -0.0028125, -0.0827063, -0.1705", \
+            "0.171169, 0.0553813, -0.0255063, -0.114506" );
         }
       }
       timing () {
@@ -249,10 +249,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0222, 0.140071, 0.219954, 0.309016", \
-            "-0.0526047, 0.069368, 0.152473, 0.243489", \
-            "-0.099675, 0.0212234, 0.105305, 0.198372", \
-            "-0.156218, -0.037175, 0.0468094, 0.139876" );
+          values ( "0.0222063, 0.14, 0.219894, 0.308994", \
+            "-0.052575, 0.0693188, 0.152406, 0.243494", \
+            "-0.099675, 0.0212125, 0.105312, 0.1984", \
+            "-0.156269, -0.0371875, 0.0468125, 0.139806" );
         }
       }
       timing () {
@@ -260,7 +260,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0775, 0.267637, 0.376523, 0.485312" );
+          values ( "0.0775, 0.267594, 0.376581, 0.485269" );
         }
       }
     }
@@ -275,34 +275,26 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.179781, 0.218227, 0.250271, 0.293728, 0.365037, 0.484104, 0.68236, 1.01267", \
-            "0.196499, 0.234941, 0.26698, 0.310435, 0.381746, 0.500814, 0.699072, 1.02938", \
-            "0.211054, 0.249525, 0.281555, 0.325018, 0.396322, 0.515391, 0.713646, 1.04396", \
-            "0.222885, 0.261349, 0.293383, 0.336844, 0.408149, 0.527218, 0.725473, 1.05579", \
-            "0.233089, 0.271533, 0.303566, 0.347025, 0.418333, 0.537401, 0.735661, 1.06597", \
-            "0.264832, 0.303288, 0.335321, 0.378784, 0.45009, 0.56916, 0.767415, 1.09773", \
-            "0.309515, 0.347962, 0.38, 0.423455, 0.494769, 0.613842, 0.812099, 1.14241", \
-            "0.343409, 0.381891, 0.41391, 0.457383, 0.528689, 0.647765, 0.846024, 1.17634", \
-            "0.371773, 0.410244, 0.442288, 0.485749, 0.557065, 0.676139, 0.8744, 1.20472", \
-            "0.418764, 0.457287, 0.48933, 0.532798, 0.604117, 0.723198, 0.921461, 1.25178", \
-            "0.457777, 0.496352, 0.52839, 0.571872, 0.643193, 0.762281, 0.960551, 1.29087" );
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.179781, 0.250271, 0.293728, 0.365037, 0.484104, 0.68236, 1.01267", \
+            "0.211054, 0.281555, 0.325018, 0.396322, 0.515391, 0.713646, 1.04396", \
+            "0.233089, 0.303566, 0.347025, 0.418333, 0.537401, 0.735661, 1.06597", \
+            "0.264832, 0.335321, 0.378784, 0.45009, 0.56916, 0.767415, 1.09773", \
+            "0.309515, 0.38, 0.423455, 0.494769, 0.613842, 0.812099, 1.14241", \
+            "0.371773, 0.442288, 0.485749, 0.557065, 0.676139, 0.8744, 1.20472", \
+            "0.457777, 0.52839, 0.571872, 0.643193, 0.762281, 0.960551, 1.29087" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.021071, 0.0615388, 0.104587, 0.166018, 0.268691, 0.441182, 0.728868, 1.20841", \
-            "0.0209849, 0.0615564, 0.104565, 0.166026, 0.268691, 0.441183, 0.728865, 1.20841", \
-            "0.0210607, 0.0615052, 0.104599, 0.166037, 0.268701, 0.441177, 0.72887, 1.20841", \
-            "0.0210843, 0.0614968, 0.104598, 0.166032, 0.268699, 0.441179, 0.72887, 1.20841", \
-            "0.0209104, 0.0615584, 0.10455, 0.166032, 0.268696, 0.441183, 0.728866, 1.20841", \
-            "0.0208331, 0.061474, 0.104606, 0.166037, 0.268701, 0.441178, 0.72887, 1.20841", \
-            "0.0210145, 0.061569, 0.104573, 0.166029, 0.268703, 0.441178, 0.728871, 1.20841", \
-            "0.020979, 0.0615495, 0.104601, 0.166048, 0.268706, 0.441181, 0.728871, 1.20841", \
-            "0.0211685, 0.0615843, 0.104612, 0.166031, 0.268696, 0.441184, 0.728868, 1.20841", \
-            "0.0213013, 0.061615, 0.10465, 0.166056, 0.268708, 0.441184, 0.72887, 1.20841", \
-            "0.0212461, 0.0617136, 0.10466, 0.166087, 0.268721, 0.441188, 0.72887, 1.20841" );
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.021071, 0.104587, 0.166018, 0.268691, 0.441182, 0.728868, 1.20841", \
+            "0.0210607, 0.104599, 0.166037, 0.268701, 0.441177, 0.72887, 1.20841", \
+            "0.0209104, 0.10455, 0.166032, 0.268696, 0.441183, 0.728866, 1.20841", \
+            "0.0208331, 0.104606, 0.166037, 0.268701, 0.441178, 0.72887, 1.20841", \
+            "0.0210145, 0.104573, 0.166029, 0.268703, 0.441178, 0.728871, 1.20841", \
+            "0.0211685, 0.104612, 0.166031, 0.268696, 0.441184, 0.728868, 1.20841", \
+            "0.0212461, 0.10466, 0.166087, 0.268721, 0.441188, 0.72887, 1.20841" );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -332,35 +324,27 @@ library (sg13g2_haste_typ_1p20V_25C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( "0.158374, 0.197239, 0.229298, 0.272755, 0.34406, 0.463121, 0.661375, 0.991684", \
             "0.174804, 0.213692, 0.245734, 0.289205, 0.360501, 0.479568, 0.67782, 1.00813", \
             "0.189406, 0.22827, 0.260335, 0.303793, 0.375096, 0.494158, 0.692409, 1.02272", \
-            "0.20175, 0.240616, 0.272678, 0.316136, 0.38744, 0.506503, 0.704754, 1.03506", \
             "0.212505, 0.251375, 0.283426, 0.326888, 0.398191, 0.517256, 0.715512, 1.04582", \
-            "0.230869, 0.269772, 0.301811, 0.345282, 0.416583, 0.535651, 0.733906, 1.06422", \
             "0.246478, 0.285369, 0.317413, 0.360884, 0.432187, 0.551259, 0.749516, 1.07983", \
-            "0.272473, 0.311373, 0.343409, 0.386884, 0.458194, 0.577265, 0.775526, 1.10584", \
             "0.293874, 0.332762, 0.364813, 0.408276, 0.479596, 0.598674, 0.796935, 1.12725", \
-            "0.328118, 0.367078, 0.399115, 0.442598, 0.513916, 0.633005, 0.831272, 1.16159", \
             "0.355221, 0.39422, 0.42628, 0.469754, 0.541087, 0.660178, 0.858455, 1.18878", \
             "0.396745, 0.435898, 0.467982, 0.511465, 0.582812, 0.701914, 0.900201, 1.23053", \
             "0.428104, 0.467391, 0.499496, 0.542995, 0.614353, 0.733465, 0.93176, 1.2621" );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( "0.0212966, 0.0617392, 0.104615, 0.166044, 0.268696, 0.441183, 0.728865, 1.20841", \
             "0.0212507, 0.0617225, 0.104629, 0.166054, 0.268704, 0.441181, 0.728869, 1.20841", \
             "0.0214063, 0.0617226, 0.104646, 0.166035, 0.268694, 0.441182, 0.728868, 1.20841", \
-            "0.021418, 0.0617212, 0.104649, 0.166037, 0.268695, 0.441182, 0.728868, 1.20841", \
             "0.0213027, 0.0617449, 0.104612, 0.16605, 0.2687, 0.441183, 0.728867, 1.20841", \
-            "0.0213884, 0.0617292, 0.104656, 0.16606, 0.268707, 0.441177, 0.72887, 1.20841", \
             "0.021422, 0.0617506, 0.104642, 0.166061, 0.268706, 0.441182, 0.728869, 1.20841", \
-            "0.0213644, 0.0617644, 0.104654, 0.166046, 0.268695, 0.441185, 0.728866, 1.20841", \
             "0.0214777, 0.0618102, 0.104651, 0.166058, 0.268707, 0.441179, 0.72887, 1.20841", \
-            "0.0216395, 0.0618512, 0.104708, 0.166085, 0.268714, 0.441181, 0.728872, 1.20841", \
             "0.0218706, 0.0619611, 0.104727, 0.166094, 0.268712, 0.441188, 0.728867, 1.20841", \
             "0.0223029, 0.0621451, 0.10484, 0.166146, 0.268732, 0.441195, 0.728871, 1.20841", \
             "0.0226911, 0.0623107, 0.104945, 0.166207, 0.268762, 0.441205, 0.728876, 1.20842" );
@@ -494,19 +478,15 @@ library (sg13g2_haste_typ_1p20V_25C) {
       internal_power () {
         related_pin : "D";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
-          index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
-          values ( "0.0154168, 0.0157201, 0.0158487, 0.0159338, 0.0159977, 0.016045, 0.0160782, 0.0160962", \
-            "0.015182, 0.0154856, 0.0156143, 0.015699, 0.0157633, 0.0158095, 0.0158428, 0.0158599", \
-            "0.0151513, 0.0154531, 0.0155816, 0.015667, 0.0157308, 0.0157768, 0.0158102, 0.0158276", \
-            "0.0151589, 0.0154584, 0.0155868, 0.0156722, 0.0157361, 0.0157825, 0.0158161, 0.0158338", \
-            "0.0151834, 0.0154868, 0.0156154, 0.0157006, 0.0157644, 0.015811, 0.0158436, 0.0158628", \
-            "0.015419, 0.0157181, 0.0158464, 0.0159315, 0.0159955, 0.0160416, 0.016076, 0.0160954", \
-            "0.0160956, 0.0163924, 0.0165202, 0.0166053, 0.0166693, 0.0167167, 0.0167506, 0.0167727", \
-            "0.0168787, 0.0171752, 0.0173019, 0.0173871, 0.0174518, 0.0174987, 0.0175344, 0.0175585", \
-            "0.0177218, 0.018013, 0.0181394, 0.0182245, 0.0182896, 0.0183372, 0.0183734, 0.018399", \
-            "0.0195018, 0.0197872, 0.0199123, 0.019998, 0.020064, 0.0201131, 0.0201485, 0.0201774", \
-            "0.0213611, 0.0216414, 0.0217655, 0.0218515, 0.0219187, 0.0219686, 0.0220055, 0.0220341" );
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( "0.0154168, 0.0158487, 0.0159338, 0.0159977, 0.016045, 0.0160782, 0.0160962", \
+            "0.0151513, 0.0155816, 0.015667, 0.0157308, 0.0157768, 0.0158102, 0.0158276", \
+            "0.0151834, 0.0156154, 0.0157006, 0.0157644, 0.015811, 0.0158436, 0.0158628", \
+            "0.015419, 0.0158464, 0.0159315, 0.0159955, 0.0160416, 0.016076, 0.0160954", \
+            "0.0160956, 0.0165202, 0.0166053, 0.0166693, 0.0167167, 0.0167506, 0.0167727", \
+            "0.0177218, 0.0181394, 0.0182245, 0.0182896, 0.0183372, 0.0183734, 0.018399", \
+            "0.0213611, 0.0217655, 0.0218515, 0.0219187, 0.0219686, 0.0220055, 0.0220341" );
         }
         fall_power (POWER_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
@@ -523,18 +503,14 @@ library (sg13g2_haste_typ_1p20V_25C) {
       internal_power () {
         related_pin : "GATE";
         rise_power (POWER_7x7ds1) {
-          index_1 ("0.0186, 0.0576, 0.0966, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074");
+          index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 1.8852, 2.5074");
           index_2 ("0.001, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( "0.0174241, 0.0177282, 0.0178594, 0.0179445, 0.0180076, 0.0180514, 0.0180835, 0.0181005", \
             "0.0170872, 0.0173911, 0.0175222, 0.0176081, 0.0176704, 0.0177151, 0.0177461, 0.0177634", \
             "0.0169685, 0.0172722, 0.0174037, 0.0174889, 0.0175512, 0.0175972, 0.0176283, 0.017646", \
-            "0.016946, 0.0172516, 0.0173818, 0.0174672, 0.0175301, 0.0175754, 0.0176066, 0.0176245", \
             "0.0169459, 0.0172481, 0.0173783, 0.0174639, 0.0175271, 0.0175727, 0.0176053, 0.0176223", \
-            "0.0170341, 0.0173379, 0.017468, 0.0175538, 0.0176178, 0.0176633, 0.0176973, 0.0177162", \
             "0.0171817, 0.0174776, 0.0176069, 0.0176928, 0.0177572, 0.0178032, 0.0178375, 0.0178571", \
-            "0.0175665, 0.0178601, 0.0179875, 0.0180736, 0.0181393, 0.0181874, 0.0182221, 0.0182431", \
             "0.0180218, 0.0183097, 0.0184369, 0.0185239, 0.0185907, 0.01864, 0.0186763, 0.0186997", \
-            "0.0190526, 0.0193313, 0.0194565, 0.0195445, 0.019614, 0.0196651, 0.0197033, 0.0197311", \
             "0.0201797, 0.0204479, 0.0205718, 0.0206607, 0.0207322, 0.020786, 0.0208271, 0.0208566", \
             "0.0225872, 0.0228396, 0.0229611, 0.0230516, 0.0231267, 0.0231849, 0.0232291, 0.0232646", \
             "0.0251104, 0.0253508, 0.0254704, 0.0255619, 0.0256399, 0.0257011, 0.0257495, 0.0257863" );

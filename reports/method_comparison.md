@@ -2,18 +2,18 @@
 
 The aged tables are built by equation (4) of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Section II-B) from sensitivities measured on a 3 by 3 sub-grid. This comparison checks that model at stress states that the build never used and at slews and loads that lie off every table grid. At each point the shifted netlist is simulated directly in ngspice on the side state that is slowest at the nearest grid point of the base tables. The model value is the fresh value at the same point and side state, also simulated directly at the base corner, plus the sum of each device's interpolated sensitivity times its shift, so the comparison judges the sensitivities alone.
 
-Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection of the offset at the base corner on the unshifted netlist, started 50 ps either side of the base tables' bilinear value at the point, widened in doubling steps where that bracket misses, and halved to 0.1 ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Both are bisected in every stimulus state of the table's edge and the largest is kept, as in the written tables. The model value is the fresh value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed as constraint states below.
+Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection of the offset at the base corner on the unshifted netlist, started 3 ps either side of the transient solver's own bisection of the same check, stimulus state, point and netlist where the solver serves the check at the corner, and otherwise 50 ps either side of the base tables' bilinear value at the point. A bracket that misses is widened from its nearer end by twice its half width and then in doubling steps, and the bracket is halved to 0.1 ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged corner, started from the solver's bisection of that netlist, or where the solver has none from the fresh value plus the model's shift. Both are bisected in every stimulus state of the table's edge and the largest is kept, as in the written tables. The model value is the fresh value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed as constraint states below.
 
 Each device's shift for a held-out state follows from its alpha, weighed from the logic states that haste stress enumerated, through the envelope equation at the aged corner's stress conditions and lifetime.
 
 | item | value |
 | --- | --- |
-| command | `haste -j 7 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
-| commit | 2a22123 |
+| command | `haste -j 8 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
+| commit | 6f2d3e6 |
 | held-out states | tests/cases/held_out.toml (8 states) |
 | constraint states | stored_0p3_clock_0p4_data_0p2, stored_0p3_clock_0p4_data_0p8, stored_0p3_clock_0p6_data_0p2, stored_0p3_clock_0p6_data_0p8, stored_0p75_clock_0p4_data_0p2, stored_0p75_clock_0p4_data_0p8, stored_0p75_clock_0p6_data_0p2, stored_0p75_clock_0p6_data_0p8 |
-| transients | 2304 run, 828 cached |
-| wall time | 153 s with 7 workers |
+| transients | 2268 run, 0 cached |
+| wall time | 166 s with 8 workers |
 | points | 960 |
 | result | pass |
 
@@ -28,8 +28,8 @@ A delay or transition passes when the model is within 5% of the direct value or 
 | combinational | stored_0p3_clock_0p4_data_0p2 | sg13g2_inv_1 A-Y combinational | fall | delay | 1.9 | - | 0.004 | 0 | 173.23 | 147.43 | 145.81 | -1.62 | -1.10 | 0.22 |
 | clock to output | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | - | 0.004 | 0 | 347.02 | 342.63 | 340.56 | -2.07 | -0.60 | 0.12 |
 | clear | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | - | 0.004 | 0 | 301.82 | 324.65 | 323.54 | -1.11 | -0.34 | 0.07 |
-| setup | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.66 | 229.09 | 227.13 | -1.95 | - | 0.39 |
-| hold | stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 128.99 | 179.09 | 177.33 | -1.76 | - | 0.35 |
+| setup | stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.61 | 229.12 | 227.09 | -2.03 | - | 0.41 |
+| hold | stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 129.00 | 180.21 | 178.53 | -1.68 | - | 0.34 |
 
 ## Worst per arc
 
@@ -40,10 +40,10 @@ A delay or transition passes when the model is within 5% of the direct value or 
 | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 1.9 | - | 0.004 | 0 | 347.02 | 342.63 | 340.56 | -2.07 | -0.60 | 0.12 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 1.9 | - | 0.004 | 0 | 301.82 | 324.65 | 323.54 | -1.11 | -0.34 | 0.07 |
 | stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 1.9 | - | 0.27 | 0 | 1145.42 | 1229.99 | 1223.30 | -6.69 | -0.54 | 0.11 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.66 | 229.09 | 227.13 | -1.95 | - | 0.39 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | constraint | 1.9 | 0.5 | - | 0 | -251.48 | -226.11 | -224.64 | 1.46 | - | 0.29 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | constraint | 1.9 | 1.9 | - | 0 | -102.31 | -152.34 | -151.07 | 1.27 | - | 0.25 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 128.99 | 179.09 | 177.33 | -1.76 | - | 0.35 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 266.61 | 229.12 | 227.09 | -2.03 | - | 0.41 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | constraint | 1.9 | 0.5 | - | 0 | -251.49 | -226.19 | -224.65 | 1.53 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | constraint | 1.9 | 1.9 | - | 0 | -102.31 | -151.31 | -149.96 | 1.35 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | constraint | 1.9 | 1.9 | - | 0 | 129.00 | 180.21 | 178.53 | -1.68 | - | 0.34 |
 
 ## Delay and transition points
 
@@ -824,195 +824,195 @@ The stimulus state is the one that gave the direct value. The column "direct - f
 
 | held-out state | arc | constrained edge | constrained slew (ns) | related slew (ns) | stimulus state | direct - fresh (ps) | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -5.00 | 169.53 | 164.54 | 163.76 | -0.78 | - | 0.16 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -25.02 | 213.38 | 188.36 | 187.68 | -0.68 | - | 0.14 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -25.21 | 260.34 | 235.13 | 233.47 | -1.66 | - | 0.33 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -43.16 | 266.66 | 223.50 | 221.64 | -1.86 | - | 0.37 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.35 | 33.15 | 37.50 | 37.41 | -0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.75 | -77.11 | -104.86 | -103.98 | 0.88 | - | 0.18 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.54 | 106.23 | 149.77 | 148.50 | -1.27 | - | 0.25 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.92 | -13.19 | -2.27 | -2.47 | -0.20 | - | 0.04 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 7.02 | -153.91 | -146.89 | -146.30 | 0.59 | - | 0.12 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 33.08 | -122.96 | -89.88 | -89.78 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 27.29 | -251.48 | -224.19 | -222.72 | 1.46 | - | 0.29 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.96 | -217.84 | -164.88 | -163.91 | 0.98 | - | 0.20 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.24 | -28.42 | -32.67 | -32.57 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.96 | 83.35 | 111.31 | 110.33 | -0.98 | - | 0.20 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.73 | -101.96 | -145.69 | -144.52 | 1.17 | - | 0.23 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -11.15 | 17.73 | 6.58 | 6.68 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.72 | -50.68 | -65.40 | -65.21 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -46.03 | -169.79 | -215.82 | -214.75 | 1.07 | - | 0.21 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -19.77 | 22.72 | 2.96 | 3.25 | 0.29 | - | 0.06 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -51.07 | -102.31 | -153.38 | -152.11 | 1.27 | - | 0.25 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.61 | 71.59 | 88.20 | 87.81 | -0.39 | - | 0.08 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.82 | 201.74 | 250.56 | 249.00 | -1.56 | - | 0.31 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 20.27 | -1.76 | 18.51 | 17.93 | -0.59 | - | 0.12 |
-| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 52.51 | 128.99 | 181.50 | 179.84 | -1.66 | - | 0.33 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.40 | 169.53 | 168.13 | 167.55 | -0.59 | - | 0.12 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.20 | 213.38 | 191.19 | 190.70 | -0.49 | - | 0.10 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -11.02 | 260.34 | 249.32 | 247.96 | -1.37 | - | 0.27 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.78 | 266.66 | 235.87 | 234.60 | -1.27 | - | 0.25 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.09 | 33.15 | 32.06 | 32.16 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -33.04 | -77.11 | -110.15 | -109.08 | 1.07 | - | 0.21 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 25.89 | 106.23 | 132.12 | 131.34 | -0.78 | - | 0.16 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.50 | -13.19 | -19.70 | -19.50 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 2.92 | -153.91 | -150.98 | -150.49 | 0.49 | - | 0.10 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.71 | -122.96 | -94.25 | -94.25 | 0.00 | - | 0.00 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.60 | -251.48 | -238.88 | -237.71 | 1.17 | - | 0.23 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.88 | -217.84 | -179.96 | -179.18 | 0.78 | - | 0.16 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.31 | -28.42 | -27.11 | -27.21 | -0.10 | - | 0.02 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.34 | 83.35 | 116.69 | 115.61 | -1.07 | - | 0.21 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.96 | -101.96 | -127.91 | -127.13 | 0.78 | - | 0.16 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.45 | 17.73 | 24.18 | 23.99 | -0.20 | - | 0.04 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.23 | -50.68 | -64.90 | -64.71 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.41 | -169.79 | -215.20 | -214.13 | 1.07 | - | 0.21 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.87 | 22.72 | 3.85 | 4.15 | 0.29 | - | 0.06 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -50.03 | -102.31 | -152.34 | -151.07 | 1.27 | - | 0.25 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.06 | 71.59 | 87.64 | 87.25 | -0.39 | - | 0.08 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.08 | 201.74 | 249.82 | 248.25 | -1.56 | - | 0.31 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.25 | -1.76 | 17.50 | 16.91 | -0.59 | - | 0.12 |
-| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.32 | 128.99 | 180.30 | 178.64 | -1.66 | - | 0.33 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.28 | 169.53 | 166.25 | 165.47 | -0.78 | - | 0.16 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.34 | 213.38 | 194.04 | 193.26 | -0.78 | - | 0.16 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.37 | 260.34 | 236.96 | 235.21 | -1.76 | - | 0.35 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.57 | 266.66 | 229.09 | 227.13 | -1.95 | - | 0.39 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.18 | 33.15 | 39.33 | 39.14 | -0.20 | - | 0.04 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.14 | -77.11 | -99.25 | -98.57 | 0.68 | - | 0.14 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.26 | 106.23 | 151.49 | 150.22 | -1.27 | - | 0.25 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.41 | -13.19 | 3.22 | 2.93 | -0.29 | - | 0.06 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.30 | -153.91 | -148.61 | -148.03 | 0.59 | - | 0.12 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.42 | -122.96 | -95.55 | -95.25 | 0.29 | - | 0.06 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.57 | -251.48 | -225.91 | -224.45 | 1.46 | - | 0.29 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.37 | -217.84 | -170.47 | -169.30 | 1.17 | - | 0.23 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -6.07 | -28.42 | -34.50 | -34.30 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.35 | 83.35 | 105.70 | 104.92 | -0.78 | - | 0.16 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.56 | -101.96 | -147.51 | -146.24 | 1.27 | - | 0.25 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.74 | 17.73 | 0.99 | 1.28 | 0.29 | - | 0.06 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.98 | -50.68 | -63.65 | -63.56 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.60 | -169.79 | -210.39 | -209.41 | 0.98 | - | 0.20 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.04 | 22.72 | 4.68 | 4.88 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -45.52 | -102.31 | -147.83 | -146.75 | 1.07 | - | 0.21 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.97 | 71.59 | 86.56 | 86.16 | -0.39 | - | 0.08 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 43.26 | 201.74 | 245.00 | 243.63 | -1.37 | - | 0.27 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.57 | -1.76 | 16.81 | 16.32 | -0.49 | - | 0.10 |
-| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 46.98 | 128.99 | 175.97 | 174.50 | -1.46 | - | 0.29 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.47 | 169.53 | 170.00 | 169.32 | -0.68 | - | 0.14 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.47 | 213.38 | 196.91 | 196.33 | -0.59 | - | 0.12 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.19 | 260.34 | 251.15 | 249.79 | -1.37 | - | 0.27 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -25.11 | 266.66 | 241.55 | 240.18 | -1.37 | - | 0.27 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.65 | 33.15 | 33.80 | 33.80 | 0.00 | - | 0.00 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.48 | -77.11 | -104.59 | -103.71 | 0.88 | - | 0.18 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.59 | 106.23 | 133.82 | 132.94 | -0.88 | - | 0.18 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.09 | -13.19 | -14.28 | -14.18 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 1.10 | -153.91 | -152.81 | -152.32 | 0.49 | - | 0.10 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.88 | -122.96 | -100.08 | -99.88 | 0.20 | - | 0.04 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.66 | -251.48 | -240.82 | -239.55 | 1.27 | - | 0.25 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 32.22 | -217.84 | -185.63 | -184.75 | 0.88 | - | 0.18 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.43 | -28.42 | -28.85 | -28.85 | 0.00 | - | 0.00 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.89 | 83.35 | 111.24 | 110.27 | -0.98 | - | 0.20 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.65 | -101.96 | -129.61 | -128.73 | 0.88 | - | 0.18 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.05 | 17.73 | 18.78 | 18.68 | -0.10 | - | 0.02 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.24 | -50.68 | -62.92 | -62.82 | 0.10 | - | 0.02 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.69 | -169.79 | -209.48 | -208.51 | 0.98 | - | 0.20 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.80 | 22.72 | 5.92 | 6.22 | 0.29 | - | 0.06 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.08 | -102.31 | -146.40 | -145.22 | 1.17 | - | 0.23 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.13 | 71.59 | 85.72 | 85.33 | -0.39 | - | 0.08 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.16 | 201.74 | 243.90 | 242.53 | -1.37 | - | 0.27 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.15 | -1.76 | 15.39 | 14.80 | -0.59 | - | 0.12 |
-| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 45.31 | 128.99 | 174.30 | 172.73 | -1.56 | - | 0.31 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -4.86 | 169.53 | 164.67 | 163.89 | -0.78 | - | 0.16 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -24.93 | 213.38 | 188.45 | 187.77 | -0.68 | - | 0.14 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -24.98 | 260.34 | 235.35 | 233.69 | -1.66 | - | 0.33 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -42.96 | 266.66 | 223.69 | 221.84 | -1.86 | - | 0.37 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.19 | 33.15 | 37.34 | 37.24 | -0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.83 | -77.11 | -104.95 | -104.07 | 0.88 | - | 0.18 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.30 | 106.23 | 149.52 | 148.25 | -1.27 | - | 0.25 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.75 | -13.19 | -2.44 | -2.64 | -0.20 | - | 0.04 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 6.78 | -153.91 | -147.13 | -146.54 | 0.59 | - | 0.12 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 32.71 | -122.96 | -90.25 | -90.15 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 27.01 | -251.48 | -224.47 | -223.00 | 1.46 | - | 0.29 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.48 | -217.84 | -165.36 | -164.29 | 1.07 | - | 0.21 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.06 | -28.42 | -32.48 | -32.38 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 28.09 | 83.35 | 111.44 | 110.47 | -0.98 | - | 0.20 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.47 | -101.96 | -145.43 | -144.26 | 1.17 | - | 0.23 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -10.95 | 17.73 | 6.78 | 6.88 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.16 | -50.68 | -64.84 | -64.64 | 0.20 | - | 0.04 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.36 | -169.79 | -215.15 | -214.08 | 1.07 | - | 0.21 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.75 | 22.72 | 3.97 | 4.26 | 0.29 | - | 0.06 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -49.93 | -102.31 | -152.24 | -150.97 | 1.27 | - | 0.25 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 15.98 | 71.59 | 87.57 | 87.18 | -0.39 | - | 0.08 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.02 | 201.74 | 249.75 | 248.19 | -1.56 | - | 0.31 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.13 | -1.76 | 17.37 | 16.78 | -0.59 | - | 0.12 |
-| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.20 | 128.99 | 180.19 | 178.53 | -1.66 | - | 0.33 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.28 | 169.53 | 168.25 | 167.67 | -0.59 | - | 0.12 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.07 | 213.38 | 191.31 | 190.82 | -0.49 | - | 0.10 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -10.81 | 260.34 | 249.53 | 248.16 | -1.37 | - | 0.27 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.58 | 266.66 | 236.07 | 234.80 | -1.27 | - | 0.25 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.31 | 33.15 | 31.84 | 31.93 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -33.16 | -77.11 | -110.27 | -109.20 | 1.07 | - | 0.21 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 25.58 | 106.23 | 131.80 | 131.02 | -0.78 | - | 0.16 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.72 | -13.19 | -19.91 | -19.72 | 0.20 | - | 0.04 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 2.69 | -153.91 | -151.22 | -150.73 | 0.49 | - | 0.10 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.32 | -122.96 | -94.64 | -94.64 | 0.00 | - | 0.00 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.32 | -251.48 | -239.16 | -237.99 | 1.17 | - | 0.23 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.47 | -217.84 | -180.37 | -179.59 | 0.78 | - | 0.16 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.54 | -28.42 | -26.88 | -26.98 | -0.10 | - | 0.02 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.50 | 83.35 | 116.85 | 115.78 | -1.07 | - | 0.21 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.64 | -101.96 | -127.59 | -126.81 | 0.78 | - | 0.16 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.79 | 17.73 | 24.52 | 24.23 | -0.29 | - | 0.06 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -13.71 | -50.68 | -64.39 | -64.19 | 0.20 | - | 0.04 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -44.90 | -169.79 | -214.70 | -213.52 | 1.17 | - | 0.23 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -17.87 | 22.72 | 4.85 | 5.14 | 0.29 | - | 0.06 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -48.93 | -102.31 | -151.25 | -149.98 | 1.27 | - | 0.25 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 15.40 | 71.59 | 86.99 | 86.60 | -0.39 | - | 0.08 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 47.24 | 201.74 | 248.98 | 247.42 | -1.56 | - | 0.31 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.12 | -1.76 | 16.36 | 15.77 | -0.59 | - | 0.12 |
-| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 50.10 | 128.99 | 179.09 | 177.33 | -1.76 | - | 0.35 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.18 | 169.53 | 166.35 | 165.57 | -0.78 | - | 0.16 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.28 | 213.38 | 194.10 | 193.32 | -0.78 | - | 0.16 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.21 | 260.34 | 237.13 | 235.37 | -1.76 | - | 0.35 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.43 | 266.66 | 229.22 | 227.27 | -1.95 | - | 0.39 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.07 | 33.15 | 39.23 | 39.03 | -0.20 | - | 0.04 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.20 | -77.11 | -99.31 | -98.63 | 0.68 | - | 0.14 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.10 | 106.23 | 151.33 | 150.06 | -1.27 | - | 0.25 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.31 | -13.19 | 3.11 | 2.82 | -0.29 | - | 0.06 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.13 | -153.91 | -148.78 | -148.19 | 0.59 | - | 0.12 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.16 | -122.96 | -95.80 | -95.51 | 0.29 | - | 0.06 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.37 | -251.48 | -226.11 | -224.64 | 1.46 | - | 0.29 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.10 | -217.84 | -170.74 | -169.56 | 1.17 | - | 0.23 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -5.85 | -28.42 | -34.27 | -34.18 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.44 | 83.35 | 105.79 | 105.01 | -0.78 | - | 0.16 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.38 | -101.96 | -147.34 | -146.07 | 1.27 | - | 0.25 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.61 | 17.73 | 1.12 | 1.41 | 0.29 | - | 0.06 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.57 | -50.68 | -63.25 | -63.15 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.11 | -169.79 | -209.90 | -208.93 | 0.98 | - | 0.20 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -17.32 | 22.72 | 5.40 | 5.60 | 0.20 | - | 0.04 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.71 | -102.31 | -147.02 | -145.95 | 1.07 | - | 0.21 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.53 | 71.59 | 86.12 | 85.73 | -0.39 | - | 0.08 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.70 | 201.74 | 244.44 | 243.07 | -1.37 | - | 0.27 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.76 | -1.76 | 16.00 | 15.51 | -0.49 | - | 0.10 |
-| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 46.15 | 128.99 | 175.14 | 173.58 | -1.56 | - | 0.31 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.55 | 169.53 | 170.08 | 169.40 | -0.68 | - | 0.14 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.38 | 213.38 | 197.00 | 196.42 | -0.59 | - | 0.12 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.04 | 260.34 | 251.30 | 249.93 | -1.37 | - | 0.27 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -24.97 | 266.66 | 241.69 | 240.32 | -1.37 | - | 0.27 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.49 | 33.15 | 33.64 | 33.64 | 0.00 | - | 0.00 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.57 | -77.11 | -104.68 | -103.80 | 0.88 | - | 0.18 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.36 | 106.23 | 133.59 | 132.71 | -0.88 | - | 0.18 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.25 | -13.19 | -14.44 | -14.34 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 0.93 | -153.91 | -152.97 | -152.49 | 0.49 | - | 0.10 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.60 | -122.96 | -100.36 | -100.17 | 0.20 | - | 0.04 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.46 | -251.48 | -241.02 | -239.75 | 1.27 | - | 0.25 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 31.92 | -217.84 | -185.92 | -185.04 | 0.88 | - | 0.18 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.26 | -28.42 | -28.68 | -28.68 | 0.00 | - | 0.00 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 28.01 | 83.35 | 111.36 | 110.39 | -0.98 | - | 0.20 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.32 | -101.96 | -129.28 | -128.50 | 0.78 | - | 0.16 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.22 | 17.73 | 18.95 | 18.86 | -0.10 | - | 0.02 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -11.89 | -50.68 | -62.57 | -62.47 | 0.10 | - | 0.02 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.28 | -169.79 | -209.07 | -208.10 | 0.98 | - | 0.20 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.11 | 22.72 | 6.62 | 6.91 | 0.29 | - | 0.06 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -43.33 | -102.31 | -145.64 | -144.47 | 1.17 | - | 0.23 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 13.67 | 71.59 | 85.26 | 84.87 | -0.39 | - | 0.08 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 41.67 | 201.74 | 243.41 | 241.94 | -1.46 | - | 0.29 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 16.36 | -1.76 | 14.60 | 14.01 | -0.59 | - | 0.12 |
-| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 44.40 | 128.99 | 173.38 | 171.82 | -1.56 | - | 0.31 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -5.09 | 169.59 | 164.50 | 163.82 | -0.68 | - | 0.14 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -24.99 | 213.42 | 188.43 | 187.72 | -0.71 | - | 0.14 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -25.19 | 260.39 | 235.19 | 233.52 | -1.67 | - | 0.33 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -43.09 | 266.61 | 223.52 | 221.60 | -1.92 | - | 0.38 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.40 | 33.09 | 37.49 | 37.34 | -0.14 | - | 0.03 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.70 | -77.20 | -104.90 | -104.08 | 0.82 | - | 0.16 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.60 | 106.18 | 149.78 | 148.46 | -1.32 | - | 0.26 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.90 | -13.21 | -2.31 | -2.50 | -0.19 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 6.99 | -153.89 | -146.89 | -146.28 | 0.61 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 33.09 | -123.00 | -89.91 | -89.82 | 0.09 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 27.30 | -251.49 | -224.19 | -222.74 | 1.45 | - | 0.29 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.99 | -217.89 | -164.91 | -163.97 | 0.94 | - | 0.19 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.30 | -28.39 | -32.69 | -32.53 | 0.16 | - | 0.03 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.90 | 83.40 | 111.30 | 110.37 | -0.93 | - | 0.19 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.70 | -101.98 | -145.68 | -144.53 | 1.15 | - | 0.23 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -11.20 | 17.71 | 6.51 | 6.67 | 0.16 | - | 0.03 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.70 | -50.71 | -65.41 | -65.22 | 0.19 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -46.00 | -169.80 | -215.80 | -214.76 | 1.04 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -19.80 | 22.79 | 2.99 | 3.31 | 0.33 | - | 0.07 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -51.00 | -102.31 | -153.31 | -152.09 | 1.22 | - | 0.24 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.70 | 71.51 | 88.21 | 87.74 | -0.48 | - | 0.10 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.71 | 201.80 | 250.51 | 249.05 | -1.45 | - | 0.29 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 20.30 | -1.79 | 18.51 | 17.90 | -0.61 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 52.51 | 129.00 | 181.51 | 179.84 | -1.66 | - | 0.33 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.40 | 169.59 | 168.19 | 167.61 | -0.59 | - | 0.12 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.18 | 213.42 | 191.24 | 190.74 | -0.50 | - | 0.10 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -11.09 | 260.39 | 249.30 | 248.01 | -1.29 | - | 0.26 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.69 | 266.61 | 235.93 | 234.56 | -1.36 | - | 0.27 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.00 | 33.09 | 32.09 | 32.09 | 0.00 | - | 0.00 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -32.91 | -77.20 | -110.11 | -109.18 | 0.93 | - | 0.19 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 26.00 | 106.18 | 132.18 | 131.30 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.51 | -13.21 | -19.71 | -19.53 | 0.19 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 2.99 | -153.89 | -150.89 | -150.47 | 0.42 | - | 0.08 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.79 | -123.00 | -94.21 | -94.29 | -0.07 | - | 0.01 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.59 | -251.49 | -238.89 | -237.72 | 1.17 | - | 0.23 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.98 | -217.89 | -179.91 | -179.24 | 0.67 | - | 0.13 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.30 | -28.39 | -27.09 | -27.17 | -0.08 | - | 0.02 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.30 | 83.40 | 116.70 | 115.65 | -1.05 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.90 | -101.98 | -127.88 | -127.14 | 0.74 | - | 0.15 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.50 | 17.71 | 24.21 | 23.98 | -0.24 | - | 0.05 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.20 | -50.71 | -64.91 | -64.72 | 0.19 | - | 0.04 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.40 | -169.80 | -215.20 | -214.14 | 1.06 | - | 0.21 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.91 | 22.79 | 3.88 | 4.21 | 0.33 | - | 0.07 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -50.00 | -102.31 | -152.31 | -151.05 | 1.25 | - | 0.25 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.19 | 71.51 | 87.71 | 87.18 | -0.53 | - | 0.11 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 48.00 | 201.80 | 249.80 | 248.31 | -1.49 | - | 0.30 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.30 | -1.79 | 17.51 | 16.88 | -0.63 | - | 0.13 |
+| stored_0p3_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.31 | 129.00 | 180.31 | 178.64 | -1.66 | - | 0.33 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.30 | 169.59 | 166.29 | 165.53 | -0.76 | - | 0.15 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.38 | 213.42 | 194.04 | 193.30 | -0.73 | - | 0.15 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.39 | 260.39 | 236.99 | 235.26 | -1.74 | - | 0.35 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.49 | 266.61 | 229.12 | 227.09 | -2.03 | - | 0.41 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.20 | 33.09 | 39.29 | 39.07 | -0.21 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.10 | -77.20 | -99.30 | -98.67 | 0.63 | - | 0.13 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.30 | 106.18 | 151.48 | 150.18 | -1.30 | - | 0.26 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.49 | -13.21 | 3.29 | 2.90 | -0.38 | - | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.20 | -153.89 | -148.69 | -148.00 | 0.69 | - | 0.14 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.49 | -123.00 | -95.51 | -95.29 | 0.21 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.50 | -251.49 | -225.99 | -224.46 | 1.53 | - | 0.31 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.39 | -217.89 | -170.50 | -169.36 | 1.14 | - | 0.23 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -6.10 | -28.39 | -34.49 | -34.26 | 0.23 | - | 0.05 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.30 | 83.40 | 105.70 | 104.96 | -0.74 | - | 0.15 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.50 | -101.98 | -147.48 | -146.26 | 1.23 | - | 0.25 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.71 | 17.71 | 1.01 | 1.27 | 0.26 | - | 0.05 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -13.00 | -50.71 | -63.71 | -63.57 | 0.14 | - | 0.03 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.59 | -169.80 | -210.39 | -209.43 | 0.97 | - | 0.19 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.11 | 22.79 | 4.68 | 4.94 | 0.26 | - | 0.05 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -45.50 | -102.31 | -147.81 | -146.73 | 1.07 | - | 0.21 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 15.00 | 71.51 | 86.51 | 86.09 | -0.42 | - | 0.08 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 43.20 | 201.80 | 245.00 | 243.69 | -1.31 | - | 0.26 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.60 | -1.79 | 16.81 | 16.29 | -0.52 | - | 0.10 |
+| stored_0p3_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 47.01 | 129.00 | 176.01 | 174.51 | -1.50 | - | 0.30 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.41 | 169.59 | 170.00 | 169.38 | -0.62 | - | 0.12 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.48 | 213.42 | 196.94 | 196.37 | -0.57 | - | 0.11 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.19 | 260.39 | 251.19 | 249.84 | -1.36 | - | 0.27 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -24.99 | 266.61 | 241.63 | 240.14 | -1.48 | - | 0.30 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.70 | 33.09 | 33.79 | 33.74 | -0.05 | - | 0.01 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.40 | -77.20 | -104.60 | -103.81 | 0.79 | - | 0.16 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.60 | 106.18 | 133.78 | 132.90 | -0.88 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.10 | -13.21 | -14.31 | -14.21 | 0.10 | - | 0.02 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 1.09 | -153.89 | -152.79 | -152.30 | 0.50 | - | 0.10 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.99 | -123.00 | -100.01 | -99.92 | 0.09 | - | 0.02 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.69 | -251.49 | -240.79 | -239.56 | 1.23 | - | 0.25 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 32.28 | -217.89 | -185.61 | -184.81 | 0.81 | - | 0.16 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.40 | -28.39 | -28.79 | -28.81 | -0.02 | - | 0.00 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.80 | 83.40 | 111.20 | 110.31 | -0.89 | - | 0.18 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.60 | -101.98 | -129.58 | -128.74 | 0.84 | - | 0.17 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.09 | 17.71 | 18.81 | 18.67 | -0.14 | - | 0.03 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.30 | -50.71 | -63.01 | -62.83 | 0.18 | - | 0.04 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.69 | -169.80 | -209.49 | -208.52 | 0.98 | - | 0.20 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.81 | 22.79 | 5.98 | 6.28 | 0.30 | - | 0.06 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.09 | -102.31 | -146.40 | -145.21 | 1.19 | - | 0.24 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.20 | 71.51 | 85.71 | 85.25 | -0.46 | - | 0.09 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.11 | 201.80 | 243.91 | 242.59 | -1.32 | - | 0.26 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.11 | -1.79 | 15.32 | 14.78 | -0.54 | - | 0.11 |
+| stored_0p3_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 45.30 | 129.00 | 174.30 | 172.73 | -1.57 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -4.99 | 169.59 | 164.60 | 163.95 | -0.65 | - | 0.13 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -24.89 | 213.42 | 188.53 | 187.81 | -0.72 | - | 0.14 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -24.99 | 260.39 | 235.39 | 233.74 | -1.65 | - | 0.33 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -42.99 | 266.61 | 223.62 | 221.80 | -1.83 | - | 0.37 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 4.21 | 33.09 | 37.29 | 37.18 | -0.12 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.71 | -77.20 | -104.91 | -104.17 | 0.74 | - | 0.15 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 43.30 | 106.18 | 149.48 | 148.22 | -1.27 | - | 0.25 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 10.70 | -13.21 | -2.51 | -2.66 | -0.16 | - | 0.03 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 6.79 | -153.89 | -147.09 | -146.52 | 0.57 | - | 0.11 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 32.69 | -123.00 | -90.31 | -90.19 | 0.12 | - | 0.02 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 27.00 | -251.49 | -224.49 | -223.01 | 1.47 | - | 0.29 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 52.59 | -217.89 | -165.31 | -164.35 | 0.96 | - | 0.19 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -4.10 | -28.39 | -32.49 | -32.35 | 0.14 | - | 0.03 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 28.00 | 83.40 | 111.40 | 110.51 | -0.89 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -43.50 | -101.98 | -145.48 | -144.27 | 1.21 | - | 0.24 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -11.00 | 17.71 | 6.71 | 6.87 | 0.16 | - | 0.03 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -14.10 | -50.71 | -64.81 | -64.65 | 0.15 | - | 0.03 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -45.39 | -169.80 | -215.19 | -214.09 | 1.11 | - | 0.22 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.80 | 22.79 | 3.99 | 4.33 | 0.34 | - | 0.07 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -49.90 | -102.31 | -152.21 | -150.95 | 1.25 | - | 0.25 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 16.10 | 71.51 | 87.61 | 87.11 | -0.51 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 47.91 | 201.80 | 249.71 | 248.25 | -1.46 | - | 0.29 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 19.20 | -1.79 | 17.41 | 16.76 | -0.66 | - | 0.13 |
+| stored_0p75_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 51.21 | 129.00 | 180.21 | 178.53 | -1.68 | - | 0.34 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -1.29 | 169.59 | 168.30 | 167.73 | -0.57 | - | 0.11 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -22.08 | 213.42 | 191.34 | 190.86 | -0.47 | - | 0.09 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -10.89 | 260.39 | 249.49 | 248.21 | -1.28 | - | 0.26 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -30.49 | 266.61 | 236.13 | 234.76 | -1.36 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | -1.20 | 33.09 | 31.89 | 31.87 | -0.02 | - | 0.00 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -33.01 | -77.20 | -110.21 | -109.30 | 0.91 | - | 0.18 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 25.60 | 106.18 | 131.78 | 130.98 | -0.80 | - | 0.16 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -6.80 | -13.21 | -20.01 | -19.74 | 0.26 | - | 0.05 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 2.69 | -153.89 | -151.19 | -150.71 | 0.48 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 28.39 | -123.00 | -94.61 | -94.68 | -0.07 | - | 0.01 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 12.29 | -251.49 | -239.19 | -238.00 | 1.19 | - | 0.24 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 37.49 | -217.89 | -180.41 | -179.65 | 0.76 | - | 0.15 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | 1.50 | -28.39 | -26.89 | -26.94 | -0.06 | - | 0.01 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 33.50 | 83.40 | 116.90 | 115.82 | -1.08 | - | 0.22 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -25.60 | -101.98 | -127.58 | -126.83 | 0.76 | - | 0.15 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 6.79 | 17.71 | 24.51 | 24.22 | -0.29 | - | 0.06 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -13.70 | -50.71 | -64.41 | -64.20 | 0.20 | - | 0.04 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -44.89 | -169.80 | -214.69 | -213.53 | 1.16 | - | 0.23 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -18.00 | 22.79 | 4.79 | 5.21 | 0.42 | - | 0.08 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -49.00 | -102.31 | -151.31 | -149.96 | 1.35 | - | 0.27 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 15.50 | 71.51 | 87.01 | 86.52 | -0.49 | - | 0.10 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 47.20 | 201.80 | 249.00 | 247.47 | -1.53 | - | 0.31 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 18.20 | -1.79 | 16.41 | 15.75 | -0.67 | - | 0.13 |
+| stored_0p75_clock_0p4_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 50.01 | 129.00 | 179.01 | 177.34 | -1.67 | - | 0.33 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | -3.20 | 169.59 | 166.39 | 165.63 | -0.77 | - | 0.15 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -19.29 | 213.42 | 194.13 | 193.36 | -0.77 | - | 0.15 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -23.29 | 260.39 | 237.09 | 235.42 | -1.68 | - | 0.34 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -37.39 | 266.61 | 229.22 | 227.23 | -1.99 | - | 0.40 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 6.10 | 33.09 | 39.19 | 38.97 | -0.22 | - | 0.04 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -22.11 | -77.20 | -99.31 | -98.72 | 0.58 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 45.20 | 106.18 | 151.38 | 150.02 | -1.36 | - | 0.27 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | 16.39 | -13.21 | 3.19 | 2.80 | -0.39 | - | 0.08 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 5.09 | -153.89 | -148.79 | -148.17 | 0.62 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 27.19 | -123.00 | -95.81 | -95.55 | 0.26 | - | 0.05 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 25.30 | -251.49 | -226.19 | -224.65 | 1.53 | - | 0.31 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 47.19 | -217.89 | -170.71 | -169.63 | 1.08 | - | 0.22 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -5.90 | -28.39 | -34.29 | -34.14 | 0.15 | - | 0.03 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 22.40 | 83.40 | 105.80 | 105.05 | -0.75 | - | 0.15 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -45.30 | -101.98 | -147.28 | -146.08 | 1.20 | - | 0.24 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | -16.60 | 17.71 | 1.11 | 1.40 | 0.29 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -12.60 | -50.71 | -63.31 | -63.16 | 0.15 | - | 0.03 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -40.09 | -169.80 | -209.89 | -208.94 | 0.96 | - | 0.19 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -17.41 | 22.79 | 5.38 | 5.66 | 0.28 | - | 0.06 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -44.70 | -102.31 | -147.01 | -145.92 | 1.08 | - | 0.22 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 14.60 | 71.51 | 86.11 | 85.65 | -0.46 | - | 0.09 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 42.70 | 201.80 | 244.50 | 243.13 | -1.37 | - | 0.27 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 17.80 | -1.79 | 16.01 | 15.49 | -0.53 | - | 0.11 |
+| stored_0p75_clock_0p6_data_0p2 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 46.11 | 129.00 | 175.11 | 173.58 | -1.53 | - | 0.31 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 0.5 | 0 | 0.50 | 169.59 | 170.09 | 169.46 | -0.63 | - | 0.13 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 0.5 | 1.9 | 0 | -16.38 | 213.42 | 197.04 | 196.46 | -0.58 | - | 0.12 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 0.5 | 0 | -9.09 | 260.39 | 251.30 | 249.98 | -1.32 | - | 0.26 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | 1.9 | 1.9 | 0 | -24.89 | 266.61 | 241.73 | 240.28 | -1.45 | - | 0.29 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 0.5 | 0 | 0.50 | 33.09 | 33.59 | 33.58 | -0.01 | - | 0.00 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 0.5 | 1.9 | 0 | -27.50 | -77.20 | -104.70 | -103.90 | 0.80 | - | 0.16 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 0.5 | 0 | 27.40 | 106.18 | 133.58 | 132.67 | -0.91 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D setup_falling | fall | 1.9 | 1.9 | 0 | -1.21 | -13.21 | -14.41 | -14.37 | 0.04 | - | 0.01 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 0.5 | 0 | 0.89 | -153.89 | -152.99 | -152.46 | 0.53 | - | 0.11 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 0.5 | 1.9 | 0 | 22.69 | -123.00 | -100.31 | -100.21 | 0.11 | - | 0.02 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 0.5 | 0 | 10.49 | -251.49 | -240.99 | -239.76 | 1.23 | - | 0.25 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | rise | 1.9 | 1.9 | 0 | 31.98 | -217.89 | -185.91 | -185.10 | 0.81 | - | 0.16 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 0.5 | 0 | -0.30 | -28.39 | -28.69 | -28.65 | 0.04 | - | 0.01 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 0.5 | 1.9 | 0 | 27.91 | 83.40 | 111.31 | 110.43 | -0.88 | - | 0.18 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 0.5 | 0 | -27.39 | -101.98 | -129.38 | -128.51 | 0.86 | - | 0.17 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-D hold_falling | fall | 1.9 | 1.9 | 0 | 1.20 | 17.71 | 18.91 | 18.85 | -0.07 | - | 0.01 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 0.5 | 0 | -11.90 | -50.71 | -62.61 | -62.48 | 0.13 | - | 0.03 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 0.5 | 1.9 | 0 | -39.30 | -169.80 | -209.10 | -208.11 | 0.99 | - | 0.20 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 0.5 | 0 | -16.20 | 22.79 | 6.59 | 6.97 | 0.39 | - | 0.08 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | rise | 1.9 | 1.9 | 0 | -43.30 | -102.31 | -145.61 | -144.45 | 1.16 | - | 0.23 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 0.5 | 0 | 13.79 | 71.51 | 85.31 | 84.79 | -0.52 | - | 0.10 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 0.5 | 1.9 | 0 | 41.60 | 201.80 | 243.40 | 242.00 | -1.40 | - | 0.28 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 0.5 | 0 | 16.40 | -1.79 | 14.61 | 13.98 | -0.63 | - | 0.13 |
+| stored_0p75_clock_0p6_data_0p8 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | rise | 1.9 | 1.9 | 0 | 44.40 | 129.00 | 173.40 | 171.82 | -1.58 | - | 0.32 |

@@ -1,6 +1,6 @@
 # Transient solver against ngspice
 
-The solver's delay and transition are compared with ngspice at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid) for every arc edge, in the side state that the base tables chose there. At the fresh corner the reference is the characterised table. On the aged netlist it is a direct ngspice run of that netlist at each point, because the aged tables come from equation (4). Both simulate the same testbench, and both are measured by the same code.
+The solver's delay and transition are compared with ngspice at the nine points of the 3 by 3 sub-grid (first, middle and last slew and load of the kit's delay grid) for every arc edge, in the side state that the corner's tables chose there (the base corner's tables on the aged netlist). The gate runs at every corner where the solver chooses grids and brackets bisections. At a fresh corner the reference is that corner's characterised table. On the aged netlist it is a direct ngspice run of that netlist at each point, because the aged tables come from equation (4). Both simulate the same testbench, and both are measured by the same code.
 
 A point passes when the solver is within 5% of ngspice or 2 ps, whichever is larger. An arc edge with a point outside the bound is not served by the solver and is listed in config/haste.toml and signoff/pending with its error. A miss on a served arc edge fails the check.
 
@@ -8,17 +8,25 @@ This file is written by `haste check-solver`, whose command is in the table belo
 
 | item | value |
 | --- | --- |
-| command | `haste -j 5 check-solver --cells sg13g2_inv_1 sg13g2_dlhrq_1 --corner typ_1p20V_125C --corner aged_10y_125C --out reports/solver.md` |
-| commit | 959b708 |
-| points | 144 (288 values) |
-| solver transients | 144 in 2.6 s, 18 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 23.9 ms, 179 time points, 23109 device evaluations (mean of 108) |
-| solver transient of sg13g2_inv_1 | 1.1 ms, 101 time points, 1042 device evaluations (mean of 36) |
-| ngspice transients | 0 run, 72 cached |
-| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 5.1 s |
-| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 1.6 s |
-| wall time | 38 s with 5 workers |
+| command | `haste -j 8 check-solver --pair sg13g2_inv_1@typ_1p20V_25C --pair sg13g2_dlhrq_1@typ_1p20V_25C --pair sg13g2_inv_1@typ_1p20V_125C --pair sg13g2_dlhrq_1@typ_1p20V_125C --pair sg13g2_inv_1@aged_10y_125C --pair sg13g2_dlhrq_1@aged_10y_125C --out reports/solver.md` |
+| commit | 6f2d3e6 |
+| points | 216 (432 values) |
+| solver transients | 216 in 4.3 s, 20 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 25.9 ms, 181 time points, 23427 device evaluations (mean of 162) |
+| solver transient of sg13g2_inv_1 | 1.3 ms, 102 time points, 1048 device evaluations (mean of 54) |
+| ngspice transients | 72 run, 0 cached |
+| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 7.9 s |
+| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 2.1 s |
+| wall time | 53 s with 8 workers |
 | result | pass |
+
+## Per corner
+
+| corner | cells | points | served values that miss | largest error, of bound |
+| --- | --- | ---: | ---: | ---: |
+| aged_10y_125C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.31 |
+| typ_1p20V_125C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.31 |
+| typ_1p20V_25C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.32 |
 
 ## Worst per arc class
 
@@ -28,14 +36,20 @@ This file is written by `haste check-solver`, whose command is in the table belo
 | clear | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 18.23 | 17.65 | -0.58 | -3.19 | 0.29 |
 | clear | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 63.22 | 63.08 | -0.14 | -0.23 | 0.05 |
 | clear | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 17.84 | 17.34 | -0.50 | -2.78 | 0.25 |
+| clear | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 62.71 | 62.58 | -0.13 | -0.21 | 0.04 |
+| clear | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 16.17 | 15.54 | -0.64 | -3.94 | 0.32 |
 | clock to output | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 172.31 | 171.63 | -0.68 | -0.40 | 0.08 |
 | clock to output | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.51 | 18.92 | -0.59 | -3.00 | 0.29 |
 | clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 163.45 | -0.70 | -0.43 | 0.09 |
 | clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
+| clock to output | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 158.06 | 157.32 | -0.75 | -0.47 | 0.09 |
+| clock to output | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 0.0186 | 0.001 | 16.92 | 16.37 | -0.54 | -3.22 | 0.27 |
 | combinational | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 56.05 | 55.79 | -0.25 | -0.45 | 0.09 |
 | combinational | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
 | combinational | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 57.57 | 57.30 | -0.27 | -0.47 | 0.09 |
 | combinational | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
+| combinational | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.0186 | 0.001 | 79.27 | 78.90 | -0.36 | -0.46 | 0.09 |
+| combinational | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 11.54 | 10.91 | -0.63 | -5.46 | 0.32 |
 
 ## Speed against ngspice
 
@@ -76,20 +90,28 @@ One bisection of each kind of check is timed after the sweep, at the second slew
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.0186 | 0.001 | 16.44 | 15.82 | -0.62 | -3.77 | 0.31 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 2.5074 | 0.001 | 24.62 | 24.17 | -0.45 | -1.81 | 0.22 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 2.5074 | 0.001 | 23.87 | 23.40 | -0.46 | -1.95 | 0.23 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 D-Q combinational | rise | transition | 0.0186 | 0.001 | 21.07 | 20.54 | -0.53 | -2.53 | 0.27 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.51 | 18.92 | -0.59 | -3.00 | 0.29 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 0.0186 | 0.001 | 16.92 | 16.37 | -0.54 | -3.22 | 0.27 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | rise | transition | 0.3294 | 0.001 | 24.70 | 24.21 | -0.49 | -1.97 | 0.24 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | rise | transition | 0.0186 | 0.001 | 23.76 | 23.27 | -0.49 | -2.07 | 0.25 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | rise | transition | 2.5074 | 0.001 | 22.69 | 22.21 | -0.48 | -2.11 | 0.24 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 18.23 | 17.65 | -0.58 | -3.19 | 0.29 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 17.84 | 17.34 | -0.50 | -2.78 | 0.25 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 16.17 | 15.54 | -0.64 | -3.94 | 0.32 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.3294 | 0.001 | 29.84 | 29.43 | -0.41 | -1.37 | 0.20 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 22.40 | 22.02 | -0.38 | -1.69 | 0.19 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 20.41 | 19.91 | -0.50 | -2.47 | 0.25 |
 | yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.82 | 9.24 | -0.58 | -5.89 | 0.29 |
 | yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.62 | 9.19 | -0.43 | -4.47 | 0.21 |
+| yes | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 8.64 | 8.11 | -0.52 | -6.06 | 0.26 |
 | yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.41 | 12.12 | -0.29 | -2.36 | 0.15 |
 | yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.29 | 11.69 | -0.59 | -4.84 | 0.30 |
+| yes | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 11.54 | 10.91 | -0.63 | -5.46 | 0.32 |
 
 ## Largest excursion past the rails
 
@@ -101,6 +123,8 @@ The device tables run 0.5 V past each rail in vgs and vds and to 0.4 V of forwar
 | aged_10y_125C | sg13g2_inv_1 | Y | 1.319 | 0.119 | A-Y combinational fall | 0.0186 | 0.001 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 | qint | 1.445 | 0.245 | RESET_B-Q clear fall | 0.0186 | 0.3 |
 | typ_1p20V_125C | sg13g2_inv_1 | Y | 1.311 | 0.111 | A-Y combinational fall | 0.0186 | 0.001 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 | qint | 1.468 | 0.268 | RESET_B-Q clear fall | 0.0186 | 0.3 |
+| typ_1p20V_25C | sg13g2_inv_1 | Y | 1.329 | 0.129 | A-Y combinational fall | 0.0186 | 0.001 |
 
 ## Sensitivities against ngspice
 
@@ -110,7 +134,7 @@ At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted 
 | --- | --- |
 | points | 72 (144 values) |
 | solver failures | 0 values |
-| solver transients of sg13g2_dlhrq_1 | 2160 in 48.8 s |
+| solver transients of sg13g2_dlhrq_1 | 2160 in 55.0 s |
 | solver transients of sg13g2_inv_1 | 72 in 0.1 s |
 | result | pass |
 
@@ -144,27 +168,35 @@ Every constraint table is bisected in the solver at the four corners of its grid
 
 | item | value |
 | --- | --- |
-| points | 56 |
-| solver transients | 1192 in 39.2 s, summed over workers |
+| points | 84 |
+| solver transients | 1788 in 62.6 s, summed over workers |
 | result | pass |
 
 ### Worst per check
 
 | corner | check | served | slews (ns) | ngspice (ps) | solver (ps) | error (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
-| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -302.12 | -301.60 | 0.52 |
-| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -309.89 | -309.40 | 0.49 |
-| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 307.80 | 307.20 | -0.60 |
-| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 197.24 | 198.70 | 1.46 |
-| aged_10y_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 316.31 | 315.90 | -0.41 |
-| aged_10y_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 458.46 | 458.00 | -0.46 |
-| aged_10y_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -265.85 | -265.30 | 0.55 |
-| aged_10y_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -121.36 | -120.90 | 0.46 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -236.00 | -235.40 | 0.60 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -327.27 | -326.60 | 0.67 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 241.78 | 241.30 | -0.48 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 228.78 | 230.10 | 1.32 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 349.81 | 349.40 | -0.41 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 418.23 | 417.80 | -0.43 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -210.78 | -210.20 | 0.58 |
-| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -126.92 | -126.40 | 0.52 |
+| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -302.07 | -301.60 | 0.47 |
+| aged_10y_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -309.87 | -309.40 | 0.47 |
+| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 307.76 | 307.20 | -0.56 |
+| aged_10y_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 197.20 | 198.70 | 1.50 |
+| aged_10y_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 316.37 | 315.90 | -0.47 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 458.47 | 458.00 | -0.47 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -265.86 | -265.30 | 0.56 |
+| aged_10y_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -121.37 | -120.90 | 0.47 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -235.96 | -235.40 | 0.56 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -327.26 | -326.60 | 0.66 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 241.86 | 241.30 | -0.56 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 228.79 | 230.10 | 1.31 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 349.87 | 349.40 | -0.47 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 418.17 | 417.80 | -0.37 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -210.76 | -210.20 | 0.56 |
+| typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -126.96 | -126.40 | 0.56 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -278.56 | -277.90 | 0.66 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -367.05 | -366.30 | 0.75 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 284.36 | 283.80 | -0.56 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 D setup_falling rise_constraint | yes | 0.0186/2.5074 | 236.68 | 237.90 | 1.22 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | yes | 2.5074 | 451.97 | 451.50 | -0.47 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 485.27 | 484.80 | -0.47 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -229.45 | -228.70 | 0.75 |
+| typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -156.27 | -155.80 | 0.47 |
