@@ -1,7 +1,7 @@
 #include "aging/sensitivity.h"
 #include "aging/netlist.h"
+#include "characterise/state.h"
 #include "core/error.h"
-#include "solver/circuit.h"
 
 #include <algorithm>
 #include <cmath>
@@ -374,7 +374,7 @@ std::string sensitivity_deck_hash(const Config &config, const Corner &base, cons
         std::vector<std::vector<PointResult>> results;
         for (auto &request : requests) {
             double moved = 0;
-            for (auto &[device, volts] : solver::gate_shifts(request.subckt, cell.name))
+            for (auto &[device, volts] : gate_shifts(request.subckt, cell.name))
                 moved += volts;
             results.emplace_back(request.points.size(), PointResult{moved, moved, moved, request.state});
         }

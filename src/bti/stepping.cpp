@@ -1,5 +1,6 @@
 #include "bti/stepping.h"
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -9,13 +10,6 @@
 namespace haste {
 
 namespace {
-
-std::string format(const char *pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string decade(long cycles) { return "10^" + std::to_string(static_cast<int>(std::lround(std::log10(cycles)))); }
 

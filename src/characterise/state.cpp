@@ -338,6 +338,13 @@ CellNetlist netlist_of(const std::string &subckt, const std::string &cell, std::
     return netlist;
 }
 
+std::map<std::string, double> gate_shifts(const std::string &subckt, const std::string &cell)
+{
+    std::map<std::string, double> shifts;
+    netlist_of(subckt, cell, &shifts);
+    return shifts;
+}
+
 std::string probe_of(const CellNetlist &cell, const std::string &net)
 {
     return contains(cell.ports, net) ? "v(" + lower(net) + ")" : "v(x1." + lower(net) + ")";

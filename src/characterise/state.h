@@ -44,6 +44,9 @@ OperatingState operating_state(const CellNetlist &cell, const std::vector<std::s
 CellNetlist netlist_of(const std::string &subckt, const std::string &cell,
                        std::map<std::string, double> *shifts = nullptr);
 
+// every VBTI_ source of a subcircuit as the dv that its device sees (positive weakens), by device name
+std::map<std::string, double> gate_shifts(const std::string &subckt, const std::string &cell);
+
 // ngspice's name of a net of instance X1
 std::string probe_of(const CellNetlist &cell, const std::string &net);
 

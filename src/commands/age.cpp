@@ -15,7 +15,7 @@
 #include "kit/kit.h"
 #include "report/runtime.h"
 #include "solver/arc.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 
 namespace haste {
 

@@ -8,8 +8,8 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/sections.h"
-#include "solver/gate.h"
-#include "solver/speed.h"
+#include "verify/gate.h"
+#include "report/speed.h"
 
 namespace haste {
 

@@ -12,7 +12,7 @@
 #include "kit/kit.h"
 #include "report/runtime.h"
 #include "solver/arc.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 #include "spice/runner.h"
 
 namespace haste {

@@ -4,7 +4,7 @@
 
 #include "characterise/arc_sim.h"
 #include "commands/command.h"
-#include "compare/compare.h"
+#include "verify/compare.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
 #include "kit/kit.h"
@@ -13,10 +13,10 @@
 #include "report/sections.h"
 #include "aging/sensitivity.h"
 #include "aging/shift.h"
-#include "solver/constraint_gate.h"
-#include "solver/gate.h"
-#include "solver/sensitivity_gate.h"
-#include "solver/speed.h"
+#include "verify/constraint_gate.h"
+#include "verify/gate.h"
+#include "verify/sensitivity_gate.h"
+#include "report/speed.h"
 
 namespace haste {
 

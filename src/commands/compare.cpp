@@ -6,14 +6,15 @@
 #include <optional>
 
 #include "commands/command.h"
-#include "compare/compare.h"
+#include "verify/compare.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/runtime.h"
 #include "solver/bracket.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 
 namespace haste {
 
@@ -198,7 +199,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             std::cout << "haste compare: " << compared[c] << " constraints, " << transients << " ngspice transients ("
                       << cached << " cached), " << brackets.held << " of " << brackets.predicted
                       << " predicted brackets held the boundary, " << solver_held << " of " << centred
-                      << " solver brackets held (ngspice at most " << solver::format("%.2f", farthest * 1e12)
+                      << " solver brackets held (ngspice at most " << format("%.2f", farthest * 1e12)
                       << " ps from the solver), " << brackets.solver_failures << " solver failures, "
                       << work->cost->transients << " solver transients in " << static_cast<long>(work->seconds)
                       << " s\n";

@@ -10,12 +10,13 @@
 #include "constraints/sensitivity.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "core/json_file.h"
 #include "kit/kit.h"
 #include "report/runtime.h"
 #include "solver/arc.h"
 #include "solver/bracket.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 #include "solver/trial.h"
 #include "spice/runner.h"
 
@@ -81,9 +82,9 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
                   << " transients (" << runner.transients_cached() << " cached), " << tables.held_brackets << " of "
                   << tables.predicted_brackets << " predicted brackets held the boundary, " << run.solver.held
                   << " of " << run.solver.centred << " solver brackets held (ngspice at most "
-                  << solver::format("%.2f", run.solver.farthest * 1e12) << " ps from the solver), "
+                  << format("%.2f", run.solver.farthest * 1e12) << " ps from the solver), "
                   << run.solver.failures << " solver failures, " << work->cost->transients << " solver transients in "
-                  << solver::format("%.1f", work->seconds) << " s, in " << solver::format("%.1f", seconds)
+                  << format("%.1f", work->seconds) << " s, in " << format("%.1f", seconds)
                   << " s, written to " << tables_file(config, corner.name, cell).string() << "\n";
     });
 });

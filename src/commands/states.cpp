@@ -9,6 +9,7 @@
 #include "aging/worst.h"
 #include "commands/command.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "core/json_file.h"
 #include "liberty/liberty.h"
 #include "stress/states.h"
@@ -22,13 +23,6 @@ constexpr double stale_limit = 1e-9; // ns
 
 // few enough below-fresh entries to list one by one
 constexpr size_t listed_entries = 8;
-
-std::string format(const char *pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string relative(const Config &config, const fs::path &file)
 {

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <sstream>
 
@@ -71,5 +72,14 @@ double spice_value(const std::string &text)
         throw InputError("'" + text + "' is not a number");
     return value * scale;
 }
+
+std::string format(const char *pattern, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
+std::string ps(double ns) { return format("%.2f", ns * 1e3); }
 
 }

@@ -1,4 +1,5 @@
 #include "solver/arc.h"
+#include "constraints/constrain.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "solver/bench.h"
@@ -11,6 +12,16 @@
 #include <thread>
 
 namespace haste::solver {
+
+std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge)
+{
+    return cell + " " + arc.related_pin + "-" + arc.pin + " " + arc.timing_type + " " + edge.output;
+}
+
+std::string check_name(const std::string &cell, const ConstraintSpec &constraint, const ConstraintEdgeSpec &edge)
+{
+    return cell + " " + constraint.pin + " " + constraint.timing_type + " " + constraint_table_name(edge);
+}
 
 const Corner &table_corner(const Config &config, const Corner &corner)
 {

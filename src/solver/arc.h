@@ -12,6 +12,13 @@
 
 namespace haste::solver {
 
+// "sg13g2_dlhrq_1 RESET_B-Q clear fall": how config/haste.toml names an arc edge that the solver does not serve
+std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge);
+
+// "sg13g2_dlhrq_1 D setup_falling rise_constraint": how config/haste.toml names a constraint check that the solver
+// does not serve
+std::string check_name(const std::string &cell, const ConstraintSpec &constraint, const ConstraintEdgeSpec &edge);
+
 // an aged corner's netlist carries its shifts as VBTI_ sources on the base corner's devices, so it takes the base's
 // tables
 const Corner &table_corner(const Config &config, const Corner &corner);

@@ -1,7 +1,6 @@
 #include "solver/bench.h"
 #include "core/error.h"
 #include "core/text.h"
-#include "verify/constraint_check.h"
 
 #include <algorithm>
 #include <sstream>

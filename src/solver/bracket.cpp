@@ -1,6 +1,5 @@
 #include "solver/bracket.h"
 #include "solver/arc.h"
-#include "solver/constraint_gate.h"
 
 #include <chrono>
 #include <map>

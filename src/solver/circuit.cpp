@@ -76,13 +76,6 @@ void Circuit::add_capacitor(const std::string &a, const std::string &b, double f
 
 void Circuit::set_nodeset(const std::string &name, double volts) { nodeset[node(name)] = volts; }
 
-std::map<std::string, double> gate_shifts(const std::string &subckt, const std::string &cell)
-{
-    std::map<std::string, double> shifts;
-    netlist_of(subckt, cell, &shifts);
-    return shifts;
-}
-
 CellNetlist add_cell(Circuit &circuit, const std::string &subckt, const std::string &cell,
                      const DeviceFactory &factory)
 {

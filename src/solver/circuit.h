@@ -58,9 +58,6 @@ struct Circuit {
 // makes the device of one kit instance; shift is the dv of its VBTI_ source, 0 without one
 using DeviceFactory = std::function<std::unique_ptr<Device>(const haste::Device &instance, double shift)>;
 
-// every VBTI_ source of a subcircuit as the dv that its device sees (positive weakens), by device name
-std::map<std::string, double> gate_shifts(const std::string &subckt, const std::string &cell);
-
 // adds the devices of a cell's subcircuit text under the cell's own net names; returns the folded netlist
 CellNetlist add_cell(Circuit &circuit, const std::string &subckt, const std::string &cell,
                      const DeviceFactory &factory);

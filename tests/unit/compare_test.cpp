@@ -2,7 +2,7 @@
 
 #include <fstream>
 
-#include "compare/compare.h"
+#include "verify/compare.h"
 #include "core/error.h"
 #include "core/json_file.h"
 #include "stress/enumerate.h"

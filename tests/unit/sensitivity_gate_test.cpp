@@ -2,7 +2,7 @@
 
 #include "core/error.h"
 #include "core/json_file.h"
-#include "solver/sensitivity_gate.h"
+#include "verify/sensitivity_gate.h"
 
 using namespace haste;
 using namespace haste::solver;

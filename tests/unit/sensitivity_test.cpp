@@ -122,7 +122,7 @@ TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
         batches.push_back(requests);
         std::vector<std::vector<PointResult>> results;
         for (auto &request : requests) {
-            double shift = solver::gate_shifts(request.subckt, cell.name).at("XP0");
+            double shift = gate_shifts(request.subckt, cell.name).at("XP0");
             double slope = request.edge->output == "rise" ? 2.0 : 0.0;
             std::vector<PointResult> points;
             for (auto &point : request.points)
@@ -187,7 +187,7 @@ struct TwoBackends {
         return [this, slope](const std::vector<EdgeRequest> &requests, const std::string &) {
             std::vector<std::vector<PointResult>> results;
             for (auto &request : requests) {
-                double shift = solver::gate_shifts(request.subckt, cell.name).at("XP0");
+                double shift = gate_shifts(request.subckt, cell.name).at("XP0");
                 std::vector<PointResult> points;
                 for (auto &point : request.points)
                     points.push_back({point.slew + slope * shift, 0.01, 0.0, request.state});

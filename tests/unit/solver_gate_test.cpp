@@ -3,7 +3,7 @@
 #include <unistd.h>
 
 #include "core/error.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 
 using namespace haste;
 using namespace haste::solver;

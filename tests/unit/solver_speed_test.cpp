@@ -4,7 +4,7 @@
 
 #include "core/text.h"
 #include "report/sections.h"
-#include "solver/speed.h"
+#include "report/speed.h"
 
 using namespace haste;
 using namespace haste::solver;

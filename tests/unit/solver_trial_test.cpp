@@ -13,7 +13,7 @@
 #include "kit/kit.h"
 #include "solver/arc.h"
 #include "solver/bracket.h"
-#include "solver/constraint_gate.h"
+#include "verify/constraint_gate.h"
 #include "solver/trial.h"
 
 using namespace haste;

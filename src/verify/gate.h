@@ -13,13 +13,6 @@
 
 namespace haste::solver {
 
-// one number printed by a printf pattern, and ns printed as ps with two decimals, for the reports
-std::string format(const char *pattern, double value);
-std::string ps(double ns);
-
-// "sg13g2_dlhrq_1 RESET_B-Q clear fall": how config/haste.toml names an arc edge that the solver does not serve
-std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge);
-
 // one quantity at one point of one arc edge
 struct EdgePoint {
     std::string cell;

@@ -16,10 +16,6 @@ namespace haste::solver {
 // setup, hold, recovery, removal and pulse widths alike, ns
 constexpr double constraint_bound = 5e-3;
 
-// "sg13g2_dlhrq_1 D setup_falling rise_constraint": how config/haste.toml names a constraint check that the solver
-// does not serve
-std::string check_name(const std::string &cell, const ConstraintSpec &constraint, const ConstraintEdgeSpec &edge);
-
 // one grid corner of one constraint table, the largest over its stimulus states
 struct ConstraintGatePoint {
     std::string corner;

@@ -1,4 +1,4 @@
-#include "compare/compare.h"
+#include "verify/compare.h"
 #include "aging/netlist.h"
 #include "aging/shift.h"
 #include "bti/bti.h"
@@ -6,6 +6,7 @@
 #include "core/cell_spec.h"
 #include "core/error.h"
 #include "core/json_file.h"
+#include "core/text.h"
 #include "stress/enumerate.h"
 #include "stress/record.h"
 
@@ -20,15 +21,7 @@ namespace {
 
 const char *const class_order[] = {"combinational", "clock to output", "clear", "preset", "setup", "hold"};
 
-std::string format(const char *pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 std::string number(double value) { return format("%g", value); }
-std::string picoseconds(double ns) { return format("%.2f", ns * 1e3); }
 
 // a constraint's bound is flat, and its value may be near zero or negative, so it has no percentage
 std::string percent(const ComparedPoint &point)
@@ -79,8 +72,8 @@ std::string table_rule(size_t columns)
 
 std::string result_cells(const ComparedPoint &point)
 {
-    return picoseconds(point.fresh) + " | " + picoseconds(point.direct) + " | " + picoseconds(point.model) + " | "
-         + picoseconds(point.error()) + " | " + percent(point) + " | " + format("%.2f", point.used()) + " |\n";
+    return ps(point.fresh) + " | " + ps(point.direct) + " | " + ps(point.model) + " | "
+         + ps(point.error()) + " | " + percent(point) + " | " + format("%.2f", point.used()) + " |\n";
 }
 
 // delay, transition and constraint points side by side, for the worst points and the misses
@@ -126,7 +119,7 @@ std::string constraint_row(const ComparedPoint &point)
 {
     std::ostringstream row;
     row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << number(point.slew) << " | "
-        << number(point.related_slew) << " | " << point.side_state << " | " << picoseconds(point.direct - point.fresh)
+        << number(point.related_slew) << " | " << point.side_state << " | " << ps(point.direct - point.fresh)
         << " | " << result_cells(point);
     return row.str();
 }

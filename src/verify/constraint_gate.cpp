@@ -1,8 +1,9 @@
-#include "solver/constraint_gate.h"
+#include "verify/constraint_gate.h"
 #include "constraints/bisect.h"
 #include "constraints/constrain.h"
 #include "core/error.h"
-#include "solver/gate.h"
+#include "core/text.h"
+#include "verify/gate.h"
 
 #include <cmath>
 #include <cstdio>
@@ -20,11 +21,6 @@ double magnitude(const ConstraintGatePoint &point)
     return point.failure.empty() && std::isfinite(point.error()) ? std::fabs(point.error()) : INFINITY;
 }
 
-}
-
-std::string check_name(const std::string &cell, const ConstraintSpec &constraint, const ConstraintEdgeSpec &edge)
-{
-    return cell + " " + constraint.pin + " " + constraint.timing_type + " " + constraint_table_name(edge);
 }
 
 bool ConstraintGatePoint::passes() const

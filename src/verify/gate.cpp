@@ -1,7 +1,8 @@
-#include "solver/gate.h"
+#include "verify/gate.h"
 #include "aging/sensitivity.h"
-#include "compare/compare.h"
 #include "core/error.h"
+#include "core/text.h"
+#include "verify/compare.h"
 
 #include <algorithm>
 #include <chrono>
@@ -24,20 +25,6 @@ struct Target {
 
 std::string values(size_t count) { return std::to_string(count) + (count == 1 ? " value" : " values"); }
 
-}
-
-std::string format(const char *pattern, double value)
-{
-    char text[40];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string ps(double ns) { return format("%.2f", ns * 1e3); }
-
-std::string edge_name(const std::string &cell, const ArcSpec &arc, const EdgeSpec &edge)
-{
-    return cell + " " + arc.related_pin + "-" + arc.pin + " " + arc.timing_type + " " + edge.output;
 }
 
 double GatePoint::limit() const { return timing_bound.limit(reference); }

@@ -1,9 +1,10 @@
-#include "solver/sensitivity_gate.h"
-#include "compare/compare.h"
+#include "verify/sensitivity_gate.h"
 #include "core/error.h"
 #include "core/json_file.h"
+#include "core/text.h"
 #include "solver/arc.h"
-#include "solver/gate.h"
+#include "verify/compare.h"
+#include "verify/gate.h"
 
 #include <algorithm>
 #include <chrono>

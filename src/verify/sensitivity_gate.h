@@ -11,7 +11,7 @@
 #include "characterise/tables.h"
 #include "core/cell_spec.h"
 #include "kit/kit.h"
-#include "solver/gate.h"
+#include "verify/gate.h"
 #include "spice/runner.h"
 
 namespace haste::solver {

@@ -1,14 +1,15 @@
-#include "solver/speed.h"
+#include "report/speed.h"
 #include "aging/sensitivity.h"
 #include "characterise/arc_sim.h"
-#include "compare/compare.h"
 #include "constraints/constrain.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "solver/arc.h"
 #include "solver/circuit.h"
-#include "solver/constraint_gate.h"
-#include "solver/gate.h"
 #include "solver/trial.h"
+#include "verify/compare.h"
+#include "verify/constraint_gate.h"
+#include "verify/gate.h"
 
 #include <sched.h>
 #include <sys/resource.h>
