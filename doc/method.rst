@@ -141,7 +141,9 @@ A latch's push-out limit lies close to the point where it stops capturing at all
 Transient solver
 ----------------
 
-``src/solver`` is a transient simulator for one cell on the testbench of one deck point. It reads the netlist that the decks simulate, with its ``VBTI_`` sources, and takes its transistors from tables swept in ngspice. It measures the sensitivities of the aged corner, and ``haste check-solver`` compares it with ngspice on every sampled point. Fresh tables, D0 and the aged constraints stay ngspice values.
+``src/solver`` is a transient simulator for one cell on the testbench of one deck point. It reads the netlist that the decks simulate, with its ``VBTI_`` sources, and takes its transistors from tables swept in ngspice. It measures the sensitivities of the aged corner, chooses grids and brackets bisections, and ``haste check-solver`` compares it with ngspice on every sampled point. Fresh tables, D0 and the aged constraints stay ngspice values.
+
+``src/solver`` holds the solver alone: the device tables, the circuit and its testbench, the transient, the trials and arc edges, and the solver's brackets for ngspice bisections. Its gates live with the held-out comparison and the project's other checks in ``src/verify``, and its benchmark (``haste bench-solver``) in ``src/report``. No stage below the solver includes it. ``gate_shifts``, which reads each device's shift from its ``VBTI_`` source, sits beside that source's parser ``netlist_of`` in ``src/characterise/state.h``.
 
 Device tables
 ~~~~~~~~~~~~~
