@@ -1,6 +1,6 @@
 # HASTE
 
-HASTE characterises SG13G2 sequential cells at an end-of-life corner aged by bias temperature instability (BTI) and writes Liberty that OpenSTA and Yosys read. Every number in the written files comes from the project's own ngspice runs of the kit's transistor netlists, except the aged corner's sensitivities, which come from the project's own transient solver on device tables swept in ngspice and are gated against ngspice. The threshold shift of each transistor follows its stress probability through the model of Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Gupta and Sapatnekar), and the aged delay tables follow the sensitivity model of its Section II-B, equation (4).
+HASTE characterises SG13G2 sequential cells at an end-of-life corner aged by bias temperature instability (BTI) and writes Liberty that OpenSTA and Yosys read. Every number in the written files comes from the project's own ngspice runs of the kit's transistor netlists, except the aged corner's sensitivities, which come from the project's own transient solver on device tables swept in ngspice and are gated against ngspice. The solver also chooses each table's grid and brackets each bisection, and ngspice then simulates the chosen points and bisects to the written value. The threshold shift of each transistor follows its stress probability through the model of Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation" (Gupta and Sapatnekar), and the aged delay tables follow the sensitivity model of its Section II-B, equation (4).
 
 ## Set-up
 
