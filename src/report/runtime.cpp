@@ -158,7 +158,8 @@ std::string budget_part(const std::string &stage)
     static const std::map<std::string, std::string> parts = {
         {"stress", sample_budget.part},          {"characterise", sample_budget.part},
         {"constrain", sample_budget.part},       {"sensitivity", sample_budget.part},
-        {"age", sample_budget.part},             {"compare", gate_budget.part},
+        {"age", sample_budget.part},             {"constrain device tables", sample_budget.part},
+        {"compare", gate_budget.part},           {"compare device tables", gate_budget.part},
         {"compare constraints", gate_budget.part}, {"check-constraints", gate_budget.part},
         {"check-solver", gate_budget.part},      {"check-solver sensitivity", gate_budget.part},
         {"install and build", other_part},       {"unit tests", other_part},

@@ -183,3 +183,13 @@ TEST(RuntimeRecords, StagesOutsideTheToolAreTheBuildTestsAndSignoff)
     EXPECT_EQ(records[1].stage, "signoff");
     EXPECT_EQ(records[1].line, 2);
 }
+
+// a constrain or compare that sweeps device tables records them apart, in the same part of the budget
+TEST(RuntimeReport, DeviceTableSweepsCountInTheirStagesPart)
+{
+    fs::path file = records_with(record("constrain device tables", 8) + record("compare device tables", 2));
+    std::string report = runtime_report(file, "a test");
+    fs::remove(file);
+    EXPECT_NE(report.find("| CI sample | 8 | 3500 | within, 3492 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates | 2 | 1000 | within, 998 to spare |"), std::string::npos) << report;
+}
