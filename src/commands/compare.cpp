@@ -13,6 +13,7 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/runtime.h"
+#include "solver/arc.h"
 #include "solver/bracket.h"
 #include "verify/gate.h"
 
@@ -58,7 +59,8 @@ void check_axis(const std::vector<double> &values, const std::string &name)
 
 static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand(
-        "compare", "compare the aged corner's sensitivity model with direct ngspice runs at held-out states and points");
+        "compare", "compare the aged corner's sensitivity model and the transient solver with direct ngspice runs at "
+                   "held-out states and points");
     static std::string states_path = "tests/cases/held_out.toml";
     static std::vector<double> loads;
     static std::vector<double> slews = {0.5, 1.9};
@@ -69,6 +71,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     static std::string corner_name;
     static std::string sensitivity_dir = "sensitivity";
     static std::string out = "reports/method_comparison.md";
+    static std::string points_out;
     command->add_option("--states", states_path, "held-out stress states")->capture_default_str();
     command->add_option("--loads", loads, "comparison loads in pF, comma separated")->delimiter(',')->required();
     command->add_option("--slews", slews, "comparison slews in ns, comma separated")->delimiter(',')->capture_default_str();
@@ -84,7 +87,9 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     command->add_option("--cells", cells, "cells to compare (default: the configured cells)");
     command->add_option("--corner", corner_name, "aged corner (default: the configured one)");
     command->add_option("--sensitivity-dir", sensitivity_dir, "folder of committed sensitivity files")->capture_default_str();
-    command->add_option("--out", out, "report to write")->capture_default_str();
+    command->add_option("--out", out, "summary to write")->capture_default_str();
+    command->add_option("--points-out", points_out,
+                        "table of every point to write (default: build/reports/STEM_points.md for --out STEM.md)");
     command->callback([&options] {
         auto start = std::chrono::steady_clock::now();
         Config config = options.load();
@@ -124,6 +129,15 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         if (sensitivity_dir != "sensitivity")
             run.command += " --sensitivity-dir " + sensitivity_dir;
         run.command += " --out " + out;
+        fs::path points_file = points_out.empty()
+                                   ? config.build / "reports" / (fs::path(out).stem().string() + "_points.md")
+                                   : fs::path(points_out);
+        if (!points_out.empty())
+            run.command += " --points-out " + points_out;
+        if (fs::absolute(points_file).lexically_normal() == fs::absolute(out).lexically_normal())
+            throw InputError("--points-out and --out name the same file, " + out);
+        run.points_file = points_file.string();
+        run.backend = config.backend;
         run.commit = source_commit(config);
         run.jobs = config.jobs;
         run.states = states_path + " (" + std::to_string(states.states.size()) + " states)";
@@ -156,15 +170,35 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         };
         for (size_t c = 0; c < compared.size(); ++c) {
             Runner runner(config);
-            add(compare_cell(runner, config, kit, corner, compared[c], delay_states, points, sensitivities[c]));
-            record_runtime(config, "compare", compared[c], corner.name, runner);
+            CellSpec spec = load_cell_spec(config, compared[c]);
+            const CellNetlist &netlist = kit.cell(compared[c]);
+
+            // the solver on the aged ngspice requests, its device tables swept once at the table corner
+            Runner table_runner(config);
+            solver::DeviceFactory factory;
+            EdgeSolver edge_solver = [&](const Corner &at, const std::vector<EdgeRequest> &requests,
+                                         std::vector<std::vector<std::string>> &failed) {
+                if (!factory)
+                    factory = solver::tabulated_factory(solver::cell_tables(table_runner, at, netlist));
+                return solver::solve_edges(config, at, spec, "", kit.header, requests, factory, nullptr, config.jobs,
+                                           &failed);
+            };
+            CellComparison delays
+                = compare_cell(runner, config, kit, corner, compared[c], delay_states, points, sensitivities[c],
+                               edge_solver);
+            add(delays);
+            record_runtime(config, "compare", compared[c], corner.name, runner, std::nullopt,
+                           SolverWork{delays.solver_transients, delays.solver_seconds});
+            std::cout << "haste compare: " << compared[c] << " delays and transitions, "
+                      << runner.transients_run() << " ngspice transients (" << runner.transients_cached()
+                      << " cached), " << delays.solver_transients << " solver transients in "
+                      << static_cast<long>(delays.solver_seconds) << " s\n";
             if (!constraint_sensitivities[c])
                 continue;
-            CellSpec spec = load_cell_spec(config, compared[c]);
-            Runner table_runner(config);
             auto work = std::make_shared<solver::BracketWork>();
-            SolverBisector solver
-                = solver::solver_bisector(config, spec, kit.cell(compared[c]), kit.header, table_runner, work);
+            SolverBisector solver = solver::solver_bisector(config, spec, netlist, kit.header, table_runner, work);
+            SolverBisector every_entry
+                = solver::solver_bisector(config, spec, netlist, kit.header, table_runner, work, true);
             Runner constraint_runner(config);
             std::vector<std::vector<double>> slew_sets = {slews};
             if (paired_slews) {
@@ -178,7 +212,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             for (auto &slew_set : slew_sets) {
                 CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
                                                             constraint_states, slew_set, *constraint_sensitivities[c],
-                                                            solver);
+                                                            solver, every_entry);
                 add(result);
                 brackets.predicted += result.predicted_brackets;
                 brackets.held += result.held_brackets;
@@ -196,6 +230,8 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
                 record_runtime(config, "compare device tables", compared[c], corner.name, table_runner);
             record_runtime(config, "compare constraints", compared[c], corner.name, constraint_runner, brackets,
                            SolverWork{work->cost->transients, work->seconds});
+            run.solver_transients += work->cost->transients;
+            run.solver_seconds += work->seconds;
             std::cout << "haste compare: " << compared[c] << " constraints, " << transients << " ngspice transients ("
                       << cached << " cached), " << brackets.held << " of " << brackets.predicted
                       << " predicted brackets held the boundary, " << solver_held << " of " << centred
@@ -206,27 +242,32 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         }
         run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
-        write_text(out, comparison_report(all, run));
-        std::vector<size_t> missed = misses(all);
-        for (size_t i : missed) {
-            const ComparedPoint &point = all[i];
-            char where[96];
-            if (point.constraint())
-                std::snprintf(where, sizeof where, "slews %g/%g ns", point.slew, point.related_slew);
-            else
-                std::snprintf(where, sizeof where, "slew %g ns, load %g pF", point.slew, point.load);
-            char line[256];
-            std::snprintf(line, sizeof line, " %s %s, %s: direct %.2f ps, model %.2f ps, error %.2f ps, bound %.2f ps",
-                          point.output.c_str(), point.quantity.c_str(), where, point.direct * 1e3, point.model * 1e3,
-                          point.error() * 1e3, point.limit() * 1e3);
-            std::cerr << "haste compare: miss: " << point.arc() << " " << point.state << line << "\n";
-        }
-        std::cout << "haste compare: " << all.size() << " points, " << run.transients << " transients ("
-                  << run.cached << " cached) in " << static_cast<long>(run.seconds) << " s, report " << out << "\n";
-        if (!missed.empty())
-            throw GateMiss(std::to_string(missed.size()) + " of " + std::to_string(all.size())
-                           + " points miss the bound of the sensitivity model");
-        std::cout << "haste compare: every point within the bound\n";
+        ComparisonReport report = comparison_report(all, run);
+        write_text(out, report.summary);
+        write_text(points_file, report.points);
+        std::vector<size_t> model_missed = misses(all, Method::model);
+        std::vector<size_t> solver_missed = misses(all, Method::solver);
+        std::vector<size_t> unserved_missed = unserved_misses(all);
+        for (size_t i : model_missed)
+            std::cerr << "haste compare: miss: " << miss_line(all[i], Method::model) << "\n";
+        for (size_t i : solver_missed)
+            std::cerr << "haste compare: miss: " << miss_line(all[i], Method::solver) << "\n";
+        for (size_t i : unserved_missed)
+            std::cerr << "haste compare: miss, not failing: " << miss_line(all[i], Method::solver) << "\n";
+        long served = std::count_if(all.begin(), all.end(), [](const ComparedPoint &point) { return point.served; });
+        std::cout << "haste compare: " << all.size() << " points (" << served << " served by the solver), "
+                  << run.transients << " ngspice transients (" << run.cached << " cached), " << run.solver_transients
+                  << " solver transients in " << static_cast<long>(run.solver_seconds) << " s, "
+                  << static_cast<long>(run.seconds) << " s in all, report " << out << ", points " << points_file.string()
+                  << "\n";
+        if (!unserved_missed.empty())
+            std::cout << "haste compare: " << unserved_missed.size()
+                      << " misses of the solver where it does not serve the edge or check, listed and not failing\n";
+        if (!model_missed.empty() || !solver_missed.empty())
+            throw GateMiss(std::to_string(model_missed.size()) + " of " + std::to_string(all.size())
+                           + " points miss the bound of the sensitivity model, " + std::to_string(solver_missed.size())
+                           + " of " + std::to_string(served) + " served points that of the solver");
+        std::cout << "haste compare: every point within the bound for both methods\n";
     });
 });
 

@@ -318,13 +318,22 @@ std::vector<std::optional<double>> solver_centres(const SolverBisector &solver, 
                                                   const std::string &subckt,
                                                   const std::vector<PlacedBisection> &entries, SolverTally &tally)
 {
-    std::vector<std::optional<double>> centres(entries.size());
     if (!solver || entries.empty())
-        return centres;
+        return std::vector<std::optional<double>>(entries.size());
     std::vector<SolverBracket> brackets = solver(corner, subckt, entries);
     if (brackets.size() != entries.size())
         throw RunError(corner.name + ": the solver gave " + std::to_string(brackets.size()) + " brackets for "
                        + std::to_string(entries.size()) + " bisections");
+    return bracket_centres(brackets, entries, tally);
+}
+
+std::vector<std::optional<double>> bracket_centres(const std::vector<SolverBracket> &brackets,
+                                                   const std::vector<PlacedBisection> &entries, SolverTally &tally)
+{
+    if (brackets.size() != entries.size())
+        throw std::logic_error(std::to_string(brackets.size()) + " solver brackets for " + std::to_string(entries.size())
+                               + " bisections");
+    std::vector<std::optional<double>> centres(entries.size());
     for (size_t k = 0; k < entries.size(); ++k) {
         const SolverBracket &bracket = brackets[k];
         if (!bracket.served)

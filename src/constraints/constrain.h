@@ -107,6 +107,10 @@ std::vector<std::optional<double>> solver_centres(const SolverBisector &solver, 
                                                   const std::string &subckt,
                                                   const std::vector<PlacedBisection> &entries, SolverTally &tally);
 
+// the same from brackets that the solver already gave, one per entry
+std::vector<std::optional<double>> bracket_centres(const std::vector<SolverBracket> &brackets,
+                                                   const std::vector<PlacedBisection> &entries, SolverTally &tally);
+
 // counts the centred brackets that held, and keeps the largest distance of ngspice's value from the solver's
 void count_held(const std::vector<std::optional<double>> &centres, const std::vector<BisectionResult> &results,
                 SolverTally &tally);

@@ -40,10 +40,11 @@ std::vector<SolverBracket> bisect_each(const OneWorker &simulators, const Corner
 }
 
 SolverBisector solver_bisector(const Config &config, const CellSpec &spec, const CellNetlist &cell,
-                               const LibertyHeader &header, Runner &tables, std::shared_ptr<BracketWork> work)
+                               const LibertyHeader &header, Runner &tables, std::shared_ptr<BracketWork> work,
+                               bool every_entry)
 {
     auto factories = std::make_shared<std::map<std::string, DeviceFactory>>();
-    return [&config, &spec, &cell, &header, &tables, work, factories](
+    return [&config, &spec, &cell, &header, &tables, work, factories, every_entry](
                const Corner &corner, const std::string &subckt, const std::vector<PlacedBisection> &entries) {
         std::vector<bool> served(entries.size(), false);
         bool any = false;
@@ -54,7 +55,8 @@ SolverBisector solver_bisector(const Config &config, const CellSpec &spec, const
                 served[k] = config.serves_check(check_name(spec.name, *job.constraint, edge));
                 any = any || served[k];
             }
-        if (!any)
+        std::vector<bool> bisected = every_entry ? std::vector<bool>(entries.size(), true) : served;
+        if (!any && !every_entry)
             return std::vector<SolverBracket>(entries.size());
 
         const Corner &swept = table_corner(config, corner);
@@ -69,7 +71,9 @@ SolverBisector solver_bisector(const Config &config, const CellSpec &spec, const
             return solver_trials(config, at, spec, text, header, factory, 1, cost);
         };
         std::vector<SolverBracket> brackets
-            = bisect_each(simulators, corner, spec, subckt, header, entries, served, config.jobs);
+            = bisect_each(simulators, corner, spec, subckt, header, entries, bisected, config.jobs);
+        for (size_t k = 0; k < entries.size(); ++k)
+            brackets[k].served = served[k];
         work->seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         return brackets;
     };

@@ -30,7 +30,10 @@ struct BracketWork {
 
 // brackets of the checks that config serves at the corners of solver.corners, on the cell's device tables swept by
 // tables at each table corner once; jobs threads come from config
+// with every_entry the other entries are bisected too and stay marked unserved, so that no ngspice bisection starts
+// from them
 SolverBisector solver_bisector(const Config &config, const CellSpec &spec, const CellNetlist &cell,
-                               const LibertyHeader &header, Runner &tables, std::shared_ptr<BracketWork> work);
+                               const LibertyHeader &header, Runner &tables, std::shared_ptr<BracketWork> work,
+                               bool every_entry = false);
 
 }

@@ -7,11 +7,14 @@
 #include "core/error.h"
 #include "core/json_file.h"
 #include "core/text.h"
+#include "solver/arc.h"
 #include "stress/enumerate.h"
 #include "stress/record.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
+#include <limits>
 #include <cstdio>
 #include <sstream>
 
@@ -24,13 +27,23 @@ const char *const class_order[] = {"combinational", "clock to output", "clear", 
 std::string number(double value) { return format("%g", value); }
 
 // a constraint's bound is flat, and its value may be near zero or negative, so it has no percentage
-std::string percent(const ComparedPoint &point)
+std::string percent(const ComparedPoint &point, Method method)
 {
     if (point.constraint())
         return "-";
-    if (point.direct == 0)
+    if (point.direct == 0 || !std::isfinite(point.error(method)))
         return "n/a";
-    return format("%.2f", 100 * point.error() / point.direct);
+    return format("%.2f", 100 * point.error(method) / point.direct);
+}
+
+std::string ps_or(double ns, const std::string &otherwise) { return std::isfinite(ns) ? ps(ns) : otherwise; }
+
+// a solver's reason kept on one table row
+std::string table_text(std::string text)
+{
+    std::replace(text.begin(), text.end(), '|', '/');
+    std::replace(text.begin(), text.end(), '\n', ' ');
+    return text;
 }
 
 const EdgeSensitivity &find_edge(const CellSensitivity &sensitivity, const ArcSpec &arc, const EdgeSpec &edge)
@@ -61,75 +74,6 @@ struct Target {
     const EdgeSensitivity *sensitivity;
     std::vector<int> state;            // per comparison point
 };
-
-std::string table_rule(size_t columns)
-{
-    std::string rule = "|";
-    for (size_t i = 0; i < columns; ++i)
-        rule += " --- |";
-    return rule + "\n";
-}
-
-std::string result_cells(const ComparedPoint &point)
-{
-    return ps(point.fresh) + " | " + ps(point.direct) + " | " + ps(point.model) + " | "
-         + ps(point.error()) + " | " + percent(point) + " | " + format("%.2f", point.used()) + " |\n";
-}
-
-// delay, transition and constraint points side by side, for the worst points and the misses
-std::string point_row(const ComparedPoint &point)
-{
-    std::ostringstream row;
-    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity << " | "
-        << number(point.slew) << " | " << (point.constraint() ? number(point.related_slew) : "-") << " | "
-        << (point.constraint() ? "-" : number(point.load)) << " | " << point.side_state << " | "
-        << result_cells(point);
-    return row.str();
-}
-
-std::string point_header(const std::string &first)
-{
-    std::string columns = "held-out state | arc | edge | quantity | slew (ns) | related slew (ns) | load (pF) | side "
-                          "state | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound";
-    size_t count = 14;
-    if (!first.empty()) {
-        columns = first + " | " + columns;
-        ++count;
-    }
-    return "| " + columns + " |\n" + table_rule(count);
-}
-
-std::string timing_row(const ComparedPoint &point)
-{
-    std::ostringstream row;
-    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity << " | "
-        << number(point.slew) << " | " << number(point.load) << " | " << point.side_state << " | "
-        << result_cells(point);
-    return row.str();
-}
-
-std::string timing_header()
-{
-    return "| held-out state | arc | edge | quantity | slew (ns) | load (pF) | side state | fresh (ps) | direct (ps) "
-           "| model (ps) | error (ps) | error (%) | of bound |\n"
-         + table_rule(13);
-}
-
-std::string constraint_row(const ComparedPoint &point)
-{
-    std::ostringstream row;
-    row << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << number(point.slew) << " | "
-        << number(point.related_slew) << " | " << point.side_state << " | " << ps(point.direct - point.fresh)
-        << " | " << result_cells(point);
-    return row.str();
-}
-
-std::string constraint_header()
-{
-    return "| held-out state | arc | constrained edge | constrained slew (ns) | related slew (ns) | stimulus state "
-           "| direct - fresh (ps) | fresh (ps) | direct (ps) | model (ps) | error (ps) | error (%) | of bound |\n"
-         + table_rule(13);
-}
 
 // one table of a compared constraint at one pair of slews
 struct ConstraintTarget {
@@ -182,35 +126,97 @@ bool constraint_class(const std::string &name) { return name == "setup" || name 
 
 Bound bound_for(const std::string &name) { return constraint_class(name) ? constraint_bound : timing_bound; }
 
-double ComparedPoint::used() const { return std::fabs(error()) / limit(); }
+const char *method_name(Method method) { return method == Method::model ? "model" : "solver"; }
 
-bool ComparedPoint::passes() const { return std::isfinite(error()) && std::fabs(error()) <= limit(); }
+double ComparedPoint::used(Method method) const
+{
+    double error_now = error(method);
+    if (!std::isfinite(error_now))
+        return std::numeric_limits<double>::infinity();
+    return std::fabs(error_now) / limit();
+}
+
+bool ComparedPoint::passes(Method method) const
+{
+    return std::isfinite(error(method)) && std::fabs(error(method)) <= limit();
+}
 
 std::string ComparedPoint::arc() const { return cell + " " + related_pin + "-" + pin + " " + timing_type; }
 
 std::map<std::string, size_t> worst_by(const std::vector<ComparedPoint> &points,
-                                       const std::function<std::string(const ComparedPoint &)> &group)
+                                       const std::function<std::string(const ComparedPoint &)> &group, Method method)
 {
     std::map<std::string, size_t> worst;
     for (size_t i = 0; i < points.size(); ++i) {
+        if (method == Method::solver && !points[i].served)
+            continue;
         auto found = worst.find(group(points[i]));
         if (found == worst.end())
             worst[group(points[i])] = i;
-        else if (points[i].used() > points[found->second].used())
+        else if (points[i].used(method) > points[found->second].used(method))
             found->second = i;
     }
     return worst;
 }
 
-std::vector<size_t> misses(const std::vector<ComparedPoint> &points)
+std::vector<size_t> misses(const std::vector<ComparedPoint> &points, Method method)
 {
     if (points.empty())
         throw InputError("no comparison points, so the held-out comparison cannot pass");
     std::vector<size_t> missed;
     for (size_t i = 0; i < points.size(); ++i)
-        if (!points[i].passes())
+        if ((method == Method::model || points[i].served) && !points[i].passes(method))
             missed.push_back(i);
     return missed;
+}
+
+std::vector<size_t> unserved_misses(const std::vector<ComparedPoint> &points)
+{
+    std::vector<size_t> missed;
+    for (size_t i = 0; i < points.size(); ++i)
+        if (!points[i].served && !points[i].passes(Method::solver))
+            missed.push_back(i);
+    return missed;
+}
+
+std::string miss_line(const ComparedPoint &point, Method method)
+{
+    std::string where = point.constraint()
+                            ? format("slews %g", point.slew) + format("/%g ns", point.related_slew)
+                            : format("slew %g ns, ", point.slew) + format("load %g pF", point.load);
+    std::string line = std::string(method_name(method)) + (method == Method::solver && !point.served ? " (not served)" : "")
+                     + ": " + point.arc() + " " + point.state + " " + point.output + " " + point.quantity + ", " + where
+                     + ": direct " + ps(point.direct) + " ps, ";
+    if (method == Method::solver && !point.solver_failure.empty())
+        return line + "the solver failed: " + point.solver_failure;
+    return line + method_name(method) + " " + ps_or(point.value(method), "none") + " ps, error "
+         + ps_or(point.error(method), "none") + " ps, bound " + ps(point.limit()) + " ps";
+}
+
+SolverValue largest_bracket(const std::vector<SolverBracket> &brackets, const std::vector<PlacedBisection> &entries,
+                            size_t begin, size_t end)
+{
+    if (begin >= end || end > brackets.size() || end > entries.size())
+        throw std::logic_error("solver brackets " + std::to_string(begin) + " to " + std::to_string(end) + " of "
+                               + std::to_string(brackets.size()));
+    SolverValue result;
+    std::vector<double> values;
+    for (size_t e = begin; e < end; ++e) {
+        const SolverBracket &bracket = brackets[e];
+        if (bracket.centre && std::isfinite(*bracket.centre)) {
+            values.push_back(*bracket.centre * 1e9);
+            continue;
+        }
+        std::string reason = bracket.centre ? "a value that is not a number"
+                           : bracket.failure.empty() ? "no bisection of the solver"
+                                                     : bracket.failure;
+        result.failure = entries[e].start.what + ": " + reason;
+        return result;
+    }
+    auto [value, state] = largest(values);
+    result.value = value;
+    result.state = state;
+    return result;
 }
 
 double equation_four(double fresh, const EdgeSensitivity &edge, const std::string &quantity,
@@ -365,7 +371,8 @@ ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const Ce
 
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                             const std::string &cell_name, const StressStates &states,
-                            const std::vector<ArcPoint> &points, const CellSensitivity &sensitivity)
+                            const std::vector<ArcPoint> &points, const CellSensitivity &sensitivity,
+                            const EdgeSolver &solver)
 {
     if (points.empty())
         throw InputError("no comparison points for " + cell_name);
@@ -428,7 +435,29 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
     }
     auto aged = simulate_edges(runner, corner, spec, "", kit.header, aged_requests, cell_name + " compare aged");
 
+    // the solver on exactly the aged requests
     CellComparison result;
+    std::vector<std::vector<PointResult>> solved;
+    std::vector<std::vector<std::string>> solver_failed;
+    if (solver) {
+        auto begin = std::chrono::steady_clock::now();
+        solved = solver(corner, aged_requests, solver_failed);
+        result.solver_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+        bool shaped = solved.size() == aged_requests.size() && solver_failed.size() == aged_requests.size();
+        for (size_t r = 0; shaped && r < aged_requests.size(); ++r)
+            shaped = solved[r].size() == aged_requests[r].points.size()
+                  && solver_failed[r].size() == aged_requests[r].points.size();
+        if (!shaped)
+            throw RunError(cell_name + ": the solver's results do not match its " + std::to_string(aged_requests.size())
+                           + " requests");
+        for (auto &entry : aged_requests)
+            result.solver_transients += static_cast<long>(entry.points.size());
+    }
+    auto serves = [&](const Target &target) {
+        return config.solver_covers(corner.name)
+            && config.serves_edge(solver::edge_name(cell_name, *target.arc, *target.edge));
+    };
+
     for (size_t s = 0; s < states.states.size(); ++s) {
         const std::string &state = states.states[s].name;
         for (size_t t = 0; t < targets.size(); ++t)
@@ -460,6 +489,17 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
                     point.direct = quantity_of(direct, quantity);
                     point.model = equation_four(point.fresh, *targets[t].sensitivity, quantity, shifts.at(state),
                                                 point.slew, point.load);
+                    point.served = serves(targets[t]);
+                    size_t request = s * groups.size() + g;
+                    if (!solver)
+                        point.solver_failure = "no solver ran";
+                    else if (!solver_failed[request][position].empty())
+                        point.solver_failure = solver_failed[request][position];
+                    else {
+                        point.solver = quantity_of(solved[request][position], quantity);
+                        if (!std::isfinite(point.solver))
+                            point.solver_failure = std::string("the solver gave no ") + quantity;
+                    }
                     result.points.push_back(point);
                 }
     }
@@ -471,7 +511,7 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell_name, const StressStates &states,
                                    const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
-                                   const SolverBisector &solver)
+                                   const SolverBisector &solver, const SolverBisector &every_entry)
 {
     if (states.states.empty())
         throw InputError("no held-out states for the constraints of " + cell_name);
@@ -546,7 +586,32 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
                 aged_entries.push_back(entry);
             }
     }
-    std::vector<std::optional<double>> aged_centres = solver_centres(solver, corner, "", aged_entries, result.solver);
+    std::vector<SolverBracket> aged_brackets(aged_entries.size());
+    if (solver)
+        aged_brackets = solver(corner, "", aged_entries);
+    if (aged_brackets.size() != aged_entries.size())
+        throw RunError(corner.name + ": the solver gave " + std::to_string(aged_brackets.size()) + " brackets for "
+                       + std::to_string(aged_entries.size()) + " bisections");
+
+    // the entries that the solver does not serve are bisected for their judged value alone
+    std::vector<PlacedBisection> unserved;
+    std::vector<size_t> unserved_at;
+    for (size_t k = 0; k < aged_entries.size(); ++k)
+        if (!aged_brackets[k].served) {
+            unserved.push_back(aged_entries[k]);
+            unserved_at.push_back(k);
+        }
+    if (every_entry && !unserved.empty()) {
+        std::vector<SolverBracket> more = every_entry(corner, "", unserved);
+        if (more.size() != unserved.size())
+            throw RunError(corner.name + ": the solver gave " + std::to_string(more.size()) + " brackets for "
+                           + std::to_string(unserved.size()) + " unserved bisections");
+        for (size_t i = 0; i < unserved.size(); ++i) {
+            aged_brackets[unserved_at[i]].centre = more[i].centre;
+            aged_brackets[unserved_at[i]].failure = more[i].failure;
+        }
+    }
+    std::vector<std::optional<double>> aged_centres = bracket_centres(aged_brackets, aged_entries, result.solver);
     centre_on(aged_entries, aged_centres);
     auto aged = bisect_placed(runner, corner, spec, "", kit.header, aged_entries, BisectionRule{},
                               cell_name + " compare constraints aged");
@@ -585,6 +650,16 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
             point.fresh = fresh_value.first;
             point.direct = direct_value.first;
             point.model = point.fresh + moved[s][t];
+            size_t begin = block + first_entry[t], end = block + first_entry[t + 1];
+            point.served = std::all_of(aged_brackets.begin() + begin, aged_brackets.begin() + end,
+                                       [](const SolverBracket &bracket) { return bracket.served; });
+            if (!solver && !every_entry)
+                point.solver_failure = "no solver ran";
+            else {
+                SolverValue value = largest_bracket(aged_brackets, aged_entries, begin, end);
+                point.solver = value.value;
+                point.solver_failure = value.failure;
+            }
             result.points.push_back(point);
         }
     result.transients = runner.transients_run() - run_before;
@@ -592,109 +667,217 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
     return result;
 }
 
-std::string comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run)
+ComparisonReport comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run)
 {
-    std::vector<size_t> missed = misses(points);
+    std::vector<size_t> model_missed = misses(points, Method::model);
+    std::vector<size_t> solver_missed = misses(points, Method::solver);
+    std::vector<size_t> unserved_missed = unserved_misses(points);
     auto is_constraint = [](const ComparedPoint &point) { return point.constraint(); };
     bool constraints = std::any_of(points.begin(), points.end(), is_constraint);
-    bool timing = !std::all_of(points.begin(), points.end(), is_constraint);
+    long served = std::count_if(points.begin(), points.end(), [](const ComparedPoint &point) { return point.served; });
+    long failures = std::count_if(points.begin(), points.end(),
+                                  [](const ComparedPoint &point) { return !point.solver_failure.empty(); });
     std::ostringstream out;
     out << "# Held-out comparison of the aged corner\n\n";
-    out << "The aged tables are built by equation (4) of \"GNOMO: Greater-than-NOMinal Vdd Operation for BTI "
-           "Mitigation\" (Section II-B) from sensitivities measured on a 3 by 3 sub-grid. This comparison checks that "
-           "model at stress states that the build never used and at slews and loads that lie off every table grid. "
-           "At each point the shifted netlist is simulated directly in ngspice on the side state that is slowest at "
-           "the nearest grid point of the base tables. The model value is the fresh value at the same point and side "
-           "state, also simulated directly at the base corner, plus the sum of each device's interpolated sensitivity "
-           "times its shift, so the comparison judges the sensitivities alone.\n\n";
+    out << "The aged delay and transition tables are built by equation (4) of \"GNOMO: Greater-than-NOMinal Vdd "
+           "Operation for BTI Mitigation\" (Section II-B), the fresh value plus the sum of each device's sensitivity "
+           "times its shift. ";
+    if (run.backend == "solver")
+        out << "The sensitivities are measured in the transient solver at every point of each table's own refined "
+               "grid, as a central difference of plus and minus 20 mV on each device. ";
+    else
+        out << "The sensitivities are measured in ngspice on the 3 by 3 sub-grid of each table and interpolated. ";
+    out << "This comparison judges the methods of the aged corner at stress states that the build never used and at "
+           "slews and loads that lie off every table grid, each against one direct ngspice run of the held-out "
+           "state's shifted netlist at the point.\n\n";
+    out << "| method | value at a point |\n| --- | --- |\n";
+    out << "| sensitivity model | the fresh value at the same point and side state, simulated directly at the base "
+           "corner, plus each device's interpolated sensitivity times its shift |\n";
+    out << "| transient solver | the project's own solver on the same shifted netlist, stimulus, side state and load "
+           "as the direct run |\n";
+    out << "| logical effort | g and p of the arc from their sensitivities, not built yet |\n\n";
+    out << "Delay and transition are simulated on the side state that is slowest at the nearest grid point of the base "
+           "tables.";
     if (constraints)
-        out << "Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn "
-               "from the comparison slews. The fresh value is a bisection of the offset at the base corner on the "
-               "unshifted netlist, started "
+        out << " Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn "
+               "from the comparison slews, in the held-out states listed as constraint states below. The direct value "
+               "is a bisection of the offset on the held-out state's shifted netlist at the aged corner, started "
             << number(solver_margin * 1e12)
-            << " ps either side of the transient solver's own bisection of the same check, stimulus state, point and "
-               "netlist where the solver serves the check at the corner, and otherwise "
-            << number(prediction_margin * 1e12)
-            << " ps either side of the base tables' bilinear value at the point. A bracket that misses is widened from "
-               "its nearer end by twice its half width and then in doubling steps, and the bracket is halved to "
+            << " ps either side of the solver's own bisection of the same check, stimulus state, point and netlist "
+               "where the solver serves the check, and otherwise from the fresh value plus the model's shift, widened "
+               "in doubling steps where the bracket misses and halved to "
             << number(bisection_resolution * 1e12)
-            << " ps. The direct value is the same bisection on the held-out state's shifted netlist at the aged "
-               "corner, started from the solver's bisection of that netlist, or where the solver has none from the "
-               "fresh value plus the model's shift. Both are bisected in every stimulus state "
-               "of the table's edge and the largest is kept, as in the written tables. The model value is the fresh "
-               "value plus the sum of each device's constraint sensitivity (dT/dVth, measured at every point of the "
-               "table's grid and interpolated bilinearly) times its shift. Constraints are compared only in the held-out states listed "
-               "as constraint states below.\n\n";
-    out << "Each device's shift for a held-out state follows from its alpha, weighed from the logic states that "
+            << " ps. The fresh value is the same bisection at the base corner on the unshifted netlist. The solver's "
+               "value is its own bisection from the full bracket to the same resolution. Each is taken in every "
+               "stimulus state of the table's edge and the largest is kept, as in the written tables. The model's "
+               "constraint sensitivities (dT/dVth) are measured at every point of the table's grid and interpolated "
+               "bilinearly.";
+    out << " Each device's shift for a held-out state follows from its alpha, weighed from the logic states that "
            "haste stress enumerated, through the envelope equation at the aged corner's stress conditions and "
            "lifetime.\n\n";
 
+    auto verdict = [](const std::vector<size_t> &missed) {
+        return missed.empty() ? std::string("pass") : std::to_string(missed.size()) + " points miss";
+    };
     out << "| item | value |\n| --- | --- |\n";
     out << "| command | `" << run.command << "` |\n";
     out << "| commit | " << run.commit << " |\n";
     out << "| held-out states | " << run.states << " |\n";
     out << "| constraint states | " << (constraints ? run.constraint_states : "none compared") << " |\n";
-    out << "| transients | " << run.transients << " run, " << run.cached << " cached |\n";
+    out << "| ngspice transients | " << run.transients << " run, " << run.cached << " cached |\n";
+    out << "| solver transients | " << run.solver_transients << " in " << format("%.0f", run.solver_seconds)
+        << " s |\n";
     out << "| wall time | " << format("%.0f", run.seconds) << " s with " << run.jobs << " workers |\n";
-    out << "| points | " << points.size() << " |\n";
-    out << "| result | " << (missed.empty() ? "pass" : std::to_string(missed.size()) + " points miss") << " |\n\n";
+    out << "| points | " << points.size() << ", every point in " << run.points_file << " |\n";
+    out << "| result | model " << verdict(model_missed) << ", solver " << verdict(solver_missed) << " |\n\n";
 
     out << "## Bound\n\n";
-    out << "A delay or transition passes when the model is within " << format("%.0f", timing_bound.relative * 100)
+    out << "A delay or transition passes when a method is within " << format("%.0f", timing_bound.relative * 100)
         << "% of the direct value or " << number(timing_bound.absolute * 1e3)
-        << " ps, whichever is larger. A constraint passes when the model is within "
-        << number(constraint_bound.absolute * 1e3)
+        << " ps, whichever is larger. A constraint passes when it is within " << number(constraint_bound.absolute * 1e3)
         << " ps of the direct value, with no relative term. Recovery is judged with setup and removal with hold. "
-           "The column \"of bound\" is the error divided by the point's bound, and the worst point of a group is the "
-           "one with the largest such fraction.\n\n";
+           "Each method is judged on its own. \"Of bound\" is the error divided by the point's bound, and the worst "
+           "point of a group is the one with the largest such fraction. A miss of the solver fails the comparison "
+           "where the solver serves the arc edge or check at the aged corner, and a point that it does not serve is "
+           "listed and never fails. A solver run that gives no value is a miss.\n\n";
 
-    auto worst_table = [&](const std::map<std::string, size_t> &worst, const std::vector<std::string> &order,
-                           const std::string &first) {
-        out << point_header(first);
-        for (auto &key : order) {
-            auto found = worst.find(key);
-            if (found == worst.end())
+    auto worst_error = [&](Method method, bool constraint) {
+        double worst = 0;
+        bool any = false, failed = false;
+        for (auto &point : points) {
+            if (point.constraint() != constraint || (method == Method::solver && !point.served))
                 continue;
-            out << (first.empty() ? "" : "| " + key + " ") << point_row(points[found->second]);
+            if (!std::isfinite(point.error(method))) {
+                failed = true;
+                continue;
+            }
+            any = true;
+            worst = std::max(worst, std::fabs(point.error(method)));
+        }
+        if (failed)
+            return std::string("failed");
+        return any ? ps(worst) : std::string("-");
+    };
+    auto worst_used = [&](Method method) {
+        auto all = worst_by(points, [](const ComparedPoint &) { return std::string("all"); }, method);
+        if (all.empty())
+            return std::string("-");
+        double used = points[all.at("all")].used(method);
+        return std::isfinite(used) ? format("%.2f", used) : std::string("failed");
+    };
+    out << "## Methods\n\n";
+    out << "| | sensitivity model | transient solver | logical effort |\n| --- | --- | --- | --- |\n";
+    out << "| points judged | " << points.size() << " | " << served << " served of " << points.size()
+        << " | not built yet |\n";
+    out << "| misses | " << model_missed.size() << " | " << solver_missed.size() << ", and "
+        << unserved_missed.size() << " where not served | - |\n";
+    out << "| runs without a value | - | " << failures << " | - |\n";
+    out << "| worst delay or transition error (ps) | " << worst_error(Method::model, false) << " | "
+        << worst_error(Method::solver, false) << " | - |\n";
+    if (constraints)
+        out << "| worst constraint error (ps) | " << worst_error(Method::model, true) << " | "
+            << worst_error(Method::solver, true) << " | - |\n";
+    out << "| worst of bound | " << worst_used(Method::model) << " | " << worst_used(Method::solver) << " | - |\n";
+    out << "| result | " << verdict(model_missed) << " | " << verdict(solver_missed) << " | - |\n\n";
+
+    // one worst point per method and group
+    auto where = [](const ComparedPoint &point, bool arc, bool state) {
+        std::string text;
+        if (state)
+            text += point.state + ", ";
+        if (arc)
+            text += point.arc() + " ";
+        text += point.output + " " + point.quantity + " at ";
+        if (point.constraint())
+            text += number(point.slew) + "/" + number(point.related_slew) + " ns";
+        else
+            text += number(point.slew) + " ns, " + number(point.load) + " pF";
+        return text + ", direct " + ps(point.direct) + " ps";
+    };
+    auto cells = [&](const std::map<std::string, size_t> &worst, const std::string &key, Method method, bool arc,
+                     bool state) {
+        auto found = worst.find(key);
+        if (found == worst.end())
+            return std::string(method == Method::solver ? " none served | | |" : " none | | |");
+        const ComparedPoint &point = points[found->second];
+        std::string error = method == Method::solver && !point.solver_failure.empty()
+                                ? "failed"
+                                : ps_or(point.error(method), "none");
+        std::string used = std::isfinite(point.used(method)) ? format("%.2f", point.used(method)) : "-";
+        return " " + error + " | " + used + " | " + where(point, arc, state) + " |";
+    };
+    auto worst_table = [&](const std::string &title, const std::string &first,
+                           const std::function<std::string(const ComparedPoint &)> &group,
+                           const std::vector<std::string> &order, bool arc, bool state) {
+        auto model = worst_by(points, group, Method::model);
+        auto solver = worst_by(points, group, Method::solver);
+        out << "## " << title << "\n\n";
+        out << "| " << first << " | points | model error (ps) | model of bound | model's worst point | solver error (ps) "
+               "| solver of bound | solver's worst point | logical effort |\n";
+        out << "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+        for (auto &key : order) {
+            long count = std::count_if(points.begin(), points.end(),
+                                       [&](const ComparedPoint &point) { return group(point) == key; });
+            if (count == 0)
+                continue;
+            out << "| " << key << " | " << count << " |" << cells(model, key, Method::model, arc, state)
+                << cells(solver, key, Method::solver, arc, state) << " not built yet |\n";
         }
         out << "\n";
     };
+    auto first_seen = [&](const std::function<std::string(const ComparedPoint &)> &group) {
+        std::vector<std::string> keys;
+        for (auto &point : points)
+            if (std::find(keys.begin(), keys.end(), group(point)) == keys.end())
+                keys.push_back(group(point));
+        return keys;
+    };
+    auto by_class = [](const ComparedPoint &point) { return arc_class(point.timing_type); };
+    auto by_arc = [](const ComparedPoint &point) { return point.arc(); };
+    auto by_state = [](const ComparedPoint &point) { return point.state; };
+    worst_table("Worst per arc class", "class", by_class,
+                std::vector<std::string>(std::begin(class_order), std::end(class_order)), true, true);
+    worst_table("Worst per arc", "arc", by_arc, first_seen(by_arc), false, true);
+    worst_table("Worst per held-out state", "held-out state", by_state, first_seen(by_state), true, false);
 
-    out << "## Worst per arc class\n\n";
-    auto by_class = worst_by(points, [](const ComparedPoint &point) { return arc_class(point.timing_type); });
-    worst_table(by_class, std::vector<std::string>(std::begin(class_order), std::end(class_order)), "class");
-
-    out << "## Worst per arc\n\n";
-    auto by_arc = worst_by(points, [](const ComparedPoint &point) { return point.arc(); });
-    std::vector<std::string> arcs;
-    for (auto &point : points)
-        if (std::find(arcs.begin(), arcs.end(), point.arc()) == arcs.end())
-            arcs.push_back(point.arc());
-    worst_table(by_arc, arcs, "");
-
-    if (!missed.empty()) {
-        out << "## Misses\n\n" << point_header("");
-        for (size_t i : missed)
-            out << point_row(points[i]);
+    if (!model_missed.empty() || !solver_missed.empty() || !unserved_missed.empty()) {
+        out << "## Misses\n\n";
+        for (size_t i : model_missed)
+            out << "- " << miss_line(points[i], Method::model) << "\n";
+        for (size_t i : solver_missed)
+            out << "- " << miss_line(points[i], Method::solver) << "\n";
+        for (size_t i : unserved_missed)
+            out << "- " << miss_line(points[i], Method::solver) << "\n";
         out << "\n";
     }
 
-    if (timing) {
-        out << "## Delay and transition points\n\n" << timing_header();
-        for (auto &point : points)
-            if (!point.constraint())
-                out << timing_row(point);
+    // every point, one row each
+    std::ostringstream table;
+    table << "# Held-out comparison points of the aged corner\n\n";
+    table << "Every point of `" << run.command << "` at " << run.commit
+          << ". The side state of a constraint is the stimulus state that gave the direct value. A solver value of "
+             "\"failed\" gives its reason in the note.\n\n";
+    table << "| held-out state | arc | edge | quantity | slew (ns) | related slew (ns) | load (pF) | side state | solver "
+             "serves | fresh (ps) | direct (ps) | model (ps) | model error (ps) | model error (%) | model of bound | "
+             "solver (ps) | solver error (ps) | solver error (%) | solver of bound | logical effort | note |\n";
+    table << "|";
+    for (int i = 0; i < 21; ++i)
+        table << " --- |";
+    table << "\n";
+    for (auto &point : points) {
+        table << "| " << point.state << " | " << point.arc() << " | " << point.output << " | " << point.quantity
+              << " | " << number(point.slew) << " | " << (point.constraint() ? number(point.related_slew) : "-")
+              << " | " << (point.constraint() ? "-" : number(point.load)) << " | " << point.side_state << " | "
+              << (point.served ? "yes" : "no") << " | " << ps(point.fresh) << " | " << ps(point.direct) << " | ";
+        for (Method method : {Method::model, Method::solver}) {
+            bool failed = method == Method::solver && !point.solver_failure.empty();
+            table << (failed ? std::string("failed") : ps_or(point.value(method), "none")) << " | "
+                  << ps_or(point.error(method), "-") << " | " << percent(point, method) << " | "
+                  << (std::isfinite(point.used(method)) ? format("%.2f", point.used(method)) : "-") << " | ";
+        }
+        table << "not built yet | " << table_text(point.solver_failure) << " |\n";
     }
-    if (constraints) {
-        out << (timing ? "\n" : "") << "## Constraint points\n\n";
-        out << "The stimulus state is the one that gave the direct value. The column \"direct - fresh\" is the aging "
-               "shift of the constraint itself.\n\n"
-            << constraint_header();
-        for (auto &point : points)
-            if (point.constraint())
-                out << constraint_row(point);
-    }
-    return out.str();
+    return {out.str(), table.str()};
 }
 
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <cmath>
 #include <functional>
 #include <map>
 #include <stdexcept>
@@ -40,6 +41,11 @@ std::string arc_class(const std::string &timing_type);
 bool constraint_class(const std::string &name);
 Bound bound_for(const std::string &name);
 
+// the methods judged against the direct runs; logical effort is not built yet
+enum class Method { model, solver };
+
+const char *method_name(Method method);
+
 struct ComparedPoint {
     std::string cell;
     std::string state;
@@ -55,22 +61,35 @@ struct ComparedPoint {
     double fresh = 0;                 // direct at the base corner, ns
     double direct = 0;                // direct on the shifted netlist, ns
     double model = 0;                 // equation (4), ns
+    double solver = NAN;              // the transient solver on the same netlist and stimulus, ns
+    std::string solver_failure;       // why the solver gave no value
+    bool served = false;              // the solver serves the edge or check at the corner
 
     bool constraint() const { return quantity == "constraint"; }
-    double error() const { return model - direct; }
+    double value(Method method = Method::model) const { return method == Method::model ? model : solver; }
+    double error(Method method = Method::model) const { return value(method) - direct; }
     double limit() const { return bound_for(arc_class(timing_type)).limit(direct); }
-    // fraction of the bound taken by the error
-    double used() const;
-    bool passes() const;
+    // fraction of the bound taken by the error; a method without a value takes infinity
+    double used(Method method = Method::model) const;
+    bool passes(Method method = Method::model) const;
     std::string arc() const;
 };
 
-// per group, the point that takes the largest fraction of its bound; ties keep the first
+// per group, the point where the method takes the largest fraction of its bound; ties keep the first, and the solver
+// is ranked on the points that it serves alone
 std::map<std::string, size_t> worst_by(const std::vector<ComparedPoint> &points,
-                                       const std::function<std::string(const ComparedPoint &)> &group);
+                                       const std::function<std::string(const ComparedPoint &)> &group,
+                                       Method method = Method::model);
 
-// indices of the points that miss; an empty list cannot pass and throws
-std::vector<size_t> misses(const std::vector<ComparedPoint> &points);
+// indices of the points where the method misses, the solver's on the points it serves; an empty list cannot pass and
+// throws
+std::vector<size_t> misses(const std::vector<ComparedPoint> &points, Method method = Method::model);
+
+// indices of the points that the solver does not serve and misses; they are listed and never fail
+std::vector<size_t> unserved_misses(const std::vector<ComparedPoint> &points);
+
+// one line naming a point and the method's value, error and bound, or the solver's reason where it failed
+std::string miss_line(const ComparedPoint &point, Method method);
 
 // equation (4) at one point: the base value plus each kept device's interpolated sensitivity times its shift
 double equation_four(double fresh, const EdgeSensitivity &edge, const std::string &quantity,
@@ -86,18 +105,27 @@ StressStates read_held_out(const fs::path &file, const StressStates &build);
 std::map<std::string, std::map<std::string, double>> held_out_shifts(const Config &config, const CellNetlist &cell,
                                                                      const Corner &corner, const StressStates &states);
 
+// the solver's values of edge requests at a corner, each request on its own subcircuit; a point that the solver cannot
+// finish takes NaN values and its reason in failed, per request and point
+using EdgeSolver = std::function<std::vector<std::vector<PointResult>>(
+    const Corner &corner, const std::vector<EdgeRequest> &requests, std::vector<std::vector<std::string>> &failed)>;
+
 struct CellComparison {
     std::vector<ComparedPoint> points;
     long transients = 0;
     long cached = 0;
+    long solver_transients = 0;
+    double solver_seconds = 0;        // wall time of the solver's edge runs
     long predicted_brackets = 0;
     long held_brackets = 0;
     SolverTally solver;
 };
 
+// delay and transition at each point, fresh and in each held-out state in ngspice; in each state the solver runs the
+// aged requests too, and without a solver every point is a solver failure
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                             const std::string &cell, const StressStates &states, const std::vector<ArcPoint> &points,
-                            const CellSensitivity &sensitivity);
+                            const CellSensitivity &sensitivity, const EdgeSolver &solver = {});
 
 CellSensitivity read_sensitivity(const fs::path &file, const std::string &cell, const Corner &corner);
 
@@ -111,11 +139,23 @@ std::vector<const ConstraintSpec *> compared_constraints(const CellSpec &spec);
 ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const CellSpec &spec, const Corner &corner);
 
 // every compared table at each pair of slews, fresh and in each state bisected directly in every stimulus state
-// with a solver, each bisection that it serves starts from the solver's own on the same netlist
+// with a solver, each bisection that it serves starts from the solver's own on the same netlist, and the solver's
+// aged value is the largest of its own bisections over the stimulus states; every_entry bisects the aged entries that
+// solver leaves out, for a value that is judged and never used
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell, const StressStates &states,
                                    const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
-                                   const SolverBisector &solver = {});
+                                   const SolverBisector &solver = {}, const SolverBisector &every_entry = {});
+
+// the solver's value of one constraint point from its brackets of the point's stimulus states: the largest centre in
+// s, or the first failure's reason; a bracket with neither fails with the entry's label
+struct SolverValue {
+    double value = NAN;               // ns
+    size_t state = 0;
+    std::string failure;
+};
+SolverValue largest_bracket(const std::vector<SolverBracket> &brackets, const std::vector<PlacedBisection> &entries,
+                            size_t begin, size_t end);
 
 struct ComparisonRun {
     std::string command;
@@ -124,10 +164,20 @@ struct ComparisonRun {
     std::string constraint_states;
     long transients = 0;
     long cached = 0;
+    long solver_transients = 0;
+    double solver_seconds = 0;
+    std::string backend;              // of the sensitivities, as config/haste.toml names it
+    std::string points_file;
     int jobs = 0;
     double seconds = 0;
 };
 
-std::string comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run);
+// the summary, with the worst points of each method per class, arc and state, and the table of every point
+struct ComparisonReport {
+    std::string summary;
+    std::string points;
+};
+
+ComparisonReport comparison_report(const std::vector<ComparedPoint> &points, const ComparisonRun &run);
 
 }

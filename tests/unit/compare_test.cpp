@@ -108,6 +108,7 @@ TEST(Compare, WorstPerArcBothOrders)
 TEST(Compare, EmptyPointListFails)
 {
     EXPECT_THROW(misses({}), InputError);
+    EXPECT_THROW(misses({}, Method::solver), InputError);
     EXPECT_THROW(comparison_report({}, ComparisonRun{}), InputError);
 }
 
@@ -271,27 +272,279 @@ TEST(CompareConstraints, WorstAmongTimingPointsBothOrders)
     EXPECT_EQ(classes.at("combinational"), 0u);
 }
 
-TEST(CompareConstraints, ReportListsConstraintPointsApart)
+TEST(CompareConstraints, ReportListsConstraintPoints)
 {
     ComparedPoint delay = point(0.100, 0.101);
     delay.state = "stored_0p3_clock_0p4_data_0p2";
+    delay.solver = 0.1005;
+    delay.served = true;
     ComparedPoint setup = constraint_point(0.0611, 0.0598, "setup_falling");
     setup.state = delay.state;
     setup.fresh = 0.0577;
+    setup.solver = 0.0641;
+    setup.served = true;
     ComparisonRun run;
     run.constraint_states = delay.state;
-    std::string report = comparison_report({delay, setup}, run);
-    EXPECT_NE(report.find("| setup | stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | "
-                          "constraint | 0.5 | 1.9 | - |"),
+    ComparisonReport report = comparison_report({delay, setup}, run);
+    EXPECT_NE(report.summary.find("| constraint states | stored_0p3_clock_0p4_data_0p2 |"), std::string::npos);
+    EXPECT_NE(report.summary.find("| setup | 1 | -1.30 | 0.26 | stored_0p3_clock_0p4_data_0p2, sg13g2_dlhrq_1 "
+                                  "GATE-D setup_falling rise constraint at 0.5/1.9 ns, direct 61.10 ps | 3.00 | 0.60 |"),
               std::string::npos)
-        << report;
-    EXPECT_NE(report.find("## Constraint points"), std::string::npos);
-    EXPECT_NE(report.find("| constraint states | stored_0p3_clock_0p4_data_0p2 |"), std::string::npos);
-    // direct - fresh 3.40 ps, error -1.30 ps
-    EXPECT_NE(report.find("| rise | 0.5 | 1.9 | 0 | 3.40 | 57.70 | 61.10 | 59.80 | -1.30 | - | 0.26 |"),
+        << report.summary;
+    // model error -1.30 ps, solver error 3.00 ps, no percentage for a flat bound
+    EXPECT_NE(report.points.find("| stored_0p3_clock_0p4_data_0p2 | sg13g2_dlhrq_1 GATE-D setup_falling | rise | "
+                                 "constraint | 0.5 | 1.9 | - | 0 | yes | 57.70 | 61.10 | 59.80 | -1.30 | - | 0.26 | "
+                                 "64.10 | 3.00 | - | 0.60 | not built yet |  |"),
               std::string::npos)
-        << report;
-    EXPECT_EQ(report.find("once built"), std::string::npos);
+        << report.points;
+}
+
+// a point whose model passes and whose solver misses
+ComparedPoint solved(double direct, double model, double solver, const std::string &timing_type = "combinational")
+{
+    ComparedPoint made = point(direct, model, timing_type);
+    made.solver = solver;
+    made.served = true;
+    made.state = "stored_0p3_clock_0p4_data_0p2";
+    return made;
+}
+
+// the solver against the same 5%, 2 ps and 5 ps as the model, whichever of the two passes
+TEST(CompareSolver, JudgedOnItsOwnWithTheSameBound)
+{
+    struct Case {
+        double direct;
+        double inside;
+        double outside;
+        std::string timing_type;
+    };
+    for (const Case &bound : {Case{0.100, 0.10499, 0.10501, "combinational"}, Case{0.100, 0.09501, 0.09499, "rising_edge"},
+                              Case{0.020, 0.02199, 0.02201, "clear"}, Case{0.020, 0.01801, 0.01799, "combinational"},
+                              Case{0.120, 0.12499, 0.12501, "setup_falling"},
+                              Case{-0.080, -0.08499, -0.08501, "hold_falling"},
+                              Case{0.200, 0.20499, 0.20501, "recovery_falling"},
+                              Case{0.030, 0.02501, 0.02499, "removal_falling"}}) {
+        SCOPED_TRACE(bound.timing_type + " at " + std::to_string(bound.direct));
+        ComparedPoint solver_inside = solved(bound.direct, bound.direct, bound.inside, bound.timing_type);
+        ComparedPoint solver_outside = solved(bound.direct, bound.direct, bound.outside, bound.timing_type);
+        ComparedPoint model_outside = solved(bound.direct, bound.outside, bound.inside, bound.timing_type);
+        EXPECT_TRUE(solver_inside.passes(Method::solver));
+        EXPECT_TRUE(solver_outside.passes(Method::model));
+        EXPECT_FALSE(solver_outside.passes(Method::solver));
+        EXPECT_FALSE(model_outside.passes(Method::model));
+        EXPECT_TRUE(model_outside.passes(Method::solver));
+
+        std::vector<ComparedPoint> points = {solver_inside, solver_outside, model_outside};
+        EXPECT_EQ(misses(points, Method::solver), (std::vector<size_t>{1}));
+        EXPECT_EQ(misses(points, Method::model), (std::vector<size_t>{2}));
+        EXPECT_EQ(misses(points), (std::vector<size_t>{2}));
+    }
+}
+
+// unequal fractions of the bound for each method, in both orders, per class and per state
+TEST(CompareSolver, WorstPerClassAndStateBothOrders)
+{
+    // model 0.2 and 0.8 of 5 ps, solver 0.9 and 0.4
+    ComparedPoint first = solved(0.100, 0.101, 0.1045);
+    ComparedPoint second = solved(0.100, 0.104, 0.098);
+    second.state = "stored_0p75_clock_0p6_data_0p8";
+    ComparedPoint third = solved(0.100, 0.1005, 0.1001);
+    third.state = second.state;
+    auto by_class = [](const ComparedPoint &entry) { return arc_class(entry.timing_type); };
+    auto everything = [](const ComparedPoint &) { return std::string("all"); };
+    auto by_state = [](const ComparedPoint &entry) { return entry.state; };
+
+    EXPECT_EQ(worst_by({first, second}, by_class, Method::model).at("combinational"), 1u);
+    EXPECT_EQ(worst_by({second, first}, by_class, Method::model).at("combinational"), 0u);
+    EXPECT_EQ(worst_by({first, second}, by_class, Method::solver).at("combinational"), 0u);
+    EXPECT_EQ(worst_by({second, first}, by_class, Method::solver).at("combinational"), 1u);
+
+    EXPECT_EQ(worst_by({first, second, third}, everything, Method::model).at("all"), 1u);
+    EXPECT_EQ(worst_by({third, second, first}, everything, Method::solver).at("all"), 2u);
+
+    // second and third share a state: the model takes second (0.8 to 0.1), the solver third once it is 1.02 off
+    auto model_states = worst_by({first, second, third}, by_state, Method::model);
+    EXPECT_EQ(model_states.at(second.state), 1u);
+    EXPECT_EQ(worst_by({first, third, second}, by_state, Method::model).at(second.state), 2u);
+    third.solver = 0.0949;
+    EXPECT_EQ(worst_by({first, second, third}, by_state, Method::solver).at(second.state), 2u);
+    EXPECT_EQ(worst_by({first, third, second}, by_state, Method::solver).at(second.state), 1u);
+    EXPECT_EQ(worst_by({first, second, third}, by_state, Method::solver).at(first.state), 0u);
+}
+
+TEST(CompareSolver, FailureOnServedPointFailsAndNamesIt)
+{
+    ComparedPoint failed = solved(0.100, 0.101, NAN);
+    failed.solver_failure = "XP0 at vgs -1.82 V is outside its table";
+    ComparedPoint fine = solved(0.100, 0.101, 0.1045);
+    EXPECT_FALSE(failed.passes(Method::solver));
+    EXPECT_TRUE(failed.passes(Method::model));
+    EXPECT_EQ(misses({fine, failed}, Method::solver), (std::vector<size_t>{1}));
+    EXPECT_TRUE(misses({fine, failed}, Method::model).empty());
+
+    // a failure is the worst of its group, in both orders
+    auto by_class = [](const ComparedPoint &entry) { return arc_class(entry.timing_type); };
+    EXPECT_EQ(worst_by({fine, failed}, by_class, Method::solver).at("combinational"), 1u);
+    EXPECT_EQ(worst_by({failed, fine}, by_class, Method::solver).at("combinational"), 0u);
+
+    std::string line = miss_line(failed, Method::solver);
+    EXPECT_NE(line.find("sg13g2_dlhrq_1 GATE-Q combinational stored_0p3_clock_0p4_data_0p2 rise delay"),
+              std::string::npos)
+        << line;
+    EXPECT_NE(line.find("the solver failed: XP0 at vgs -1.82 V is outside its table"), std::string::npos) << line;
+
+    ComparisonReport report = comparison_report({fine, failed}, ComparisonRun{});
+    EXPECT_NE(report.summary.find("| result | model pass, solver 1 points miss |"), std::string::npos)
+        << report.summary;
+    EXPECT_NE(report.summary.find("- solver: sg13g2_dlhrq_1 GATE-Q combinational"), std::string::npos);
+    EXPECT_NE(report.points.find("| failed | - | n/a | - | not built yet | XP0 at vgs -1.82 V is outside its table |"),
+              std::string::npos)
+        << report.points;
+
+    // a value that is not a number without a reason is still a miss
+    ComparedPoint silent = solved(0.100, 0.101, NAN);
+    EXPECT_EQ(misses({silent}, Method::solver), (std::vector<size_t>{0}));
+}
+
+TEST(CompareSolver, UnservedMissIsListedAndDoesNotFail)
+{
+    ComparedPoint served = solved(0.100, 0.101, 0.1045);
+    ComparedPoint unserved = solved(0.100, 0.101, 0.110);
+    unserved.related_pin = "RESET_B";
+    unserved.timing_type = "clear";
+    unserved.served = false;
+    std::vector<ComparedPoint> points = {served, unserved};
+    EXPECT_TRUE(misses(points, Method::solver).empty());
+    EXPECT_EQ(unserved_misses(points), (std::vector<size_t>{1}));
+    EXPECT_TRUE(unserved_misses({served}).empty());
+
+    // never the worst of the solver, even where its fraction is the largest
+    auto everything = [](const ComparedPoint &) { return std::string("all"); };
+    EXPECT_EQ(worst_by(points, everything, Method::solver).at("all"), 0u);
+    EXPECT_EQ(worst_by({unserved, served}, everything, Method::solver).at("all"), 1u);
+
+    ComparisonReport report = comparison_report(points, ComparisonRun{});
+    EXPECT_NE(report.summary.find("| result | model pass, solver pass |"), std::string::npos) << report.summary;
+    EXPECT_NE(report.summary.find("| misses | 0 | 0, and 1 where not served | - |"), std::string::npos)
+        << report.summary;
+    EXPECT_NE(report.summary.find("- solver (not served): sg13g2_dlhrq_1 RESET_B-Q clear"), std::string::npos)
+        << report.summary;
+    EXPECT_NE(report.summary.find("| clear | 1 | 1.00 | 0.20 |"), std::string::npos) << report.summary;
+    EXPECT_NE(report.summary.find("| none served | | |"), std::string::npos) << report.summary;
+}
+
+TEST(CompareSolver, ReportKeepsSummariesAndPointsApart)
+{
+    std::vector<ComparedPoint> points;
+    for (double load : {0.004, 0.05, 0.27})
+        for (const char *state : {"stored_0p3_clock_0p4_data_0p2", "stored_0p75_clock_0p6_data_0p8"}) {
+            ComparedPoint entry = solved(0.100, 0.101, 0.1012);
+            entry.state = state;
+            entry.load = load;
+            entry.slew = 1.9;
+            points.push_back(entry);
+        }
+    ComparisonRun run;
+    run.command = "haste -j 2 compare --out build/reports/method_comparison.md";
+    run.points_file = "build/reports/method_comparison_points.md";
+    run.backend = "solver";
+    ComparisonReport report = comparison_report(points, run);
+
+    for (const char *section : {"## Bound", "## Methods", "## Worst per arc class", "## Worst per arc\n",
+                                "## Worst per held-out state"})
+        EXPECT_NE(report.summary.find(section), std::string::npos) << section;
+    EXPECT_NE(report.summary.find("| | sensitivity model | transient solver | logical effort |"), std::string::npos);
+    EXPECT_NE(report.summary.find("| points judged | 6 | 6 served of 6 | not built yet |"), std::string::npos)
+        << report.summary;
+    EXPECT_NE(report.summary.find("every point in build/reports/method_comparison_points.md"), std::string::npos);
+    EXPECT_NE(report.summary.find("at every point of each table's own refined grid"), std::string::npos);
+    EXPECT_EQ(report.summary.find("3 by 3 sub-grid"), std::string::npos);
+    EXPECT_EQ(report.summary.find("## Misses"), std::string::npos);
+    EXPECT_EQ(report.summary.find("| held-out state | arc | edge | quantity |"), std::string::npos);
+    EXPECT_EQ(report.summary.find("| 0.05 |"), std::string::npos);
+
+    EXPECT_NE(report.points.find("| held-out state | arc | edge | quantity |"), std::string::npos);
+    size_t rows = 0;
+    for (size_t at = report.points.find("| stored_0p"); at != std::string::npos;
+         at = report.points.find("| stored_0p", at + 1))
+        ++rows;
+    EXPECT_EQ(rows, points.size());
+
+    run.backend = "ngspice";
+    EXPECT_NE(comparison_report(points, run).summary.find("3 by 3 sub-grid"), std::string::npos);
+}
+
+namespace {
+
+PlacedBisection labelled(const std::string &what)
+{
+    PlacedBisection entry;
+    entry.start.what = what;
+    return entry;
+}
+
+SolverBracket bracket(std::optional<double> centre, const std::string &failure = "", bool served = true)
+{
+    SolverBracket made;
+    made.served = served;
+    made.centre = centre;
+    made.failure = failure;
+    return made;
+}
+
+}
+
+// the largest over the stimulus states, as the direct value keeps it, in both orders
+TEST(CompareSolver, LargestBracketOverStimulusStates)
+{
+    std::vector<PlacedBisection> entries = {labelled("state 0"), labelled("state 1"), labelled("state 2")};
+    SolverValue value = largest_bracket({bracket(61e-12), bracket(64e-12), bracket(60e-12)}, entries, 0, 3);
+    EXPECT_NEAR(value.value, 0.064, 1e-12);
+    EXPECT_EQ(value.state, 1u);
+    EXPECT_TRUE(value.failure.empty());
+    value = largest_bracket({bracket(64e-12), bracket(61e-12), bracket(60e-12)}, entries, 0, 3);
+    EXPECT_NEAR(value.value, 0.064, 1e-12);
+    EXPECT_EQ(value.state, 0u);
+    value = largest_bracket({bracket(-64e-12), bracket(-61e-12), bracket(60e-12)}, entries, 0, 2);
+    EXPECT_NEAR(value.value, -0.061, 1e-12);
+    EXPECT_EQ(value.state, 1u);
+}
+
+TEST(CompareSolver, BracketWithoutValueFails)
+{
+    std::vector<PlacedBisection> entries = {labelled("D setup state 0"), labelled("D setup state 1")};
+    SolverValue failed = largest_bracket({bracket(61e-12), bracket(std::nullopt, "Newton failed at 1.2 ns")}, entries,
+                                         0, 2);
+    EXPECT_TRUE(std::isnan(failed.value));
+    EXPECT_EQ(failed.failure, "D setup state 1: Newton failed at 1.2 ns");
+
+    SolverValue silent = largest_bracket({bracket(std::nullopt), bracket(61e-12)}, entries, 0, 2);
+    EXPECT_TRUE(std::isnan(silent.value));
+    EXPECT_EQ(silent.failure, "D setup state 0: no bisection of the solver");
+
+    SolverValue garbled = largest_bracket({bracket(61e-12), bracket(NAN)}, entries, 0, 2);
+    EXPECT_TRUE(std::isnan(garbled.value));
+    EXPECT_EQ(garbled.failure, "D setup state 1: a value that is not a number");
+
+    EXPECT_THROW(largest_bracket({bracket(61e-12)}, entries, 0, 2), std::logic_error);
+    EXPECT_THROW(largest_bracket({bracket(61e-12), bracket(62e-12)}, entries, 1, 1), std::logic_error);
+}
+
+// an unserved bracket's value is judged and never centres an ngspice bisection
+TEST(CompareSolver, UnservedBracketStartsNoBisection)
+{
+    std::vector<PlacedBisection> entries = {labelled("served"), labelled("unserved"), labelled("failed")};
+    SolverTally tally;
+    auto centres = bracket_centres({bracket(61e-12), bracket(62e-12, "", false), bracket(std::nullopt, "no start")},
+                                   entries, tally);
+    ASSERT_EQ(centres.size(), 3u);
+    EXPECT_TRUE(centres[0]);
+    EXPECT_FALSE(centres[1]);
+    EXPECT_FALSE(centres[2]);
+    EXPECT_EQ(tally.centred, 1);
+    EXPECT_EQ(tally.failures, 1);
+    EXPECT_THROW(bracket_centres({bracket(61e-12)}, entries, tally), std::logic_error);
+    EXPECT_THROW(bracket_centres({bracket(61e-12), bracket(std::nullopt), bracket(62e-12)}, entries, tally), RunError);
 }
 
 namespace {
