@@ -3,6 +3,8 @@
 #include <fstream>
 
 #include "verify/compare.h"
+#include "core/cell_spec.h"
+#include "solver/arc.h"
 #include "core/error.h"
 #include "core/json_file.h"
 #include "stress/enumerate.h"
@@ -709,12 +711,27 @@ TEST(SpiceCompare, InverterHeldOutPoint)
     held_out.states.resize(1);
     CellSensitivity sensitivity
         = read_sensitivity(root() / "sensitivity/aged_10y_125C/sg13g2_inv_1.json", cell.name, corner);
-    CellComparison result = compare_cell(runner, config, kit, corner, cell.name, held_out, {{1.9, 0.27}}, sensitivity);
+    CellSpec spec = load_cell_spec(config, cell.name);
+    solver::DeviceFactory factory = solver::tabulated_factory(solver::cell_tables(runner, corner, cell));
+    long requested = 0;
+    EdgeSolver edge_solver = [&](const Corner &at, const std::vector<EdgeRequest> &requests,
+                                 std::vector<std::vector<std::string>> &failed) {
+        for (auto &request : requests)
+            requested += static_cast<long>(request.points.size());
+        return solver::solve_edges(config, at, spec, "", kit.header, requests, factory, nullptr, config.jobs, &failed);
+    };
+    CellComparison result
+        = compare_cell(runner, config, kit, corner, cell.name, held_out, {{1.9, 0.27}}, sensitivity, edge_solver);
 
     ASSERT_EQ(result.points.size(), 4u);
+    EXPECT_EQ(requested, 2);
+    EXPECT_EQ(result.solver_transients, 2);
     for (auto &entry : result.points) {
         EXPECT_TRUE(entry.passes()) << entry.output << " " << entry.quantity << ": direct " << entry.direct << " ns, model "
                                     << entry.model << " ns";
+        EXPECT_TRUE(entry.served);
+        EXPECT_TRUE(entry.passes(Method::solver)) << entry.output << " " << entry.quantity << ": direct " << entry.direct
+                                                  << " ns, solver " << entry.solver << " ns, " << entry.solver_failure;
         if (entry.quantity == "delay") {
             EXPECT_GT(entry.direct, entry.fresh) << entry.output;
         }
