@@ -150,9 +150,10 @@ sample: deps tool
 
 sample-build: netlists $(SAMPLE)
 
-# held-out comparison of the aged corner's sensitivity model, a gate; each held-out state adds a bisection per
-# constraint point, so CI compares the sample's constraints in two of the eight states, and a further cell's delays
-# in two and its constraints in one, with each slew on both pins
+# held-out comparison of the aged corner's sensitivity model and of the transient solver, a gate for each; every
+# point goes to build/reports/STEM_points.md beside the summary; each held-out state adds a bisection per constraint
+# point, so CI compares the sample's constraints in two of the eight states, and a further cell's delays in two and
+# its constraints in one, with each slew on both pins
 COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9
 compare:
 	$(HASTE_RUN) compare $(COMPARE_ARGS) --cells $(SAMPLE_CELLS) --constraint-states $(COMPARE_CONSTRAINT_STATES) \

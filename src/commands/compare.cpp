@@ -130,7 +130,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             run.command += " --sensitivity-dir " + sensitivity_dir;
         run.command += " --out " + out;
         fs::path points_file = points_out.empty()
-                                   ? config.build / "reports" / (fs::path(out).stem().string() + "_points.md")
+                                   ? fs::proximate(config.build / "reports" / (fs::path(out).stem().string() + "_points.md"))
                                    : fs::path(points_out);
         if (!points_out.empty())
             run.command += " --points-out " + points_out;
@@ -167,6 +167,8 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             all.insert(all.end(), result.points.begin(), result.points.end());
             run.transients += result.transients;
             run.cached += result.cached;
+            run.solver_transients += result.solver_transients;
+            run.solver_seconds += result.solver_seconds;
         };
         for (size_t c = 0; c < compared.size(); ++c) {
             Runner runner(config);
