@@ -91,6 +91,8 @@ Checks of the aged model
 
 ``haste compare`` judges the sensitivity model at stress states that the build never used (``tests/cases/held_out.toml``) and at slews and loads off every table grid, one of each in its axis's last interval. Each device's shift for a held-out state follows from its alpha, weighed from the enumerated logic states. The shifted netlist is simulated directly, and the model value is a direct fresh simulation at the same point plus the sum of each device's interpolated sensitivity times its shift. A point passes within 5% or 2 ps, whichever is larger, for delay and transition, and within 5 ps for setup and hold. ``make check`` runs it as a gate.
 
+The transient solver is judged at the same points as the second method. At every point where the comparison runs ngspice on a held-out state's netlist, the solver runs the same netlist, stimulus, side state and load, and its value is held to the same direct value with the same bound. A constraint's solver value is its own bisection from the full bracket to 0.1 ps in every stimulus state, the largest kept, which is the bisection that already centres the ngspice bracket. Each method is judged on its own. A miss or a failure of the solver on an arc edge or check that it serves fails the command, and one on an unserved edge or check is listed and counted. Logical effort, the third method, has its column in the report and is not built yet. The committed report keeps the summary (the methods, and the worst point of each method per arc class, per arc and per held-out state), and the point table goes to ``build/reports``.
+
 Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
 The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid. Nothing in the subset depends on the commit.
