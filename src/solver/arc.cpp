@@ -70,6 +70,7 @@ void add_statistics(Statistics &total, const Statistics &one)
     total.iterations += one.iterations;
     total.clamped += one.clamped;
     total.evaluations += one.evaluations;
+    total.bypassed += one.bypassed;
     total.located += one.located;
     total.seconds += one.seconds;
 }

@@ -30,7 +30,7 @@ class Engine {
 public:
     Engine(const Circuit &circuit, const Options &options)
         : circuit_(circuit), options_(options), size_(circuit.size()), current_(size_), charge_(size_), total_(size_),
-          capacitive_(size_)
+          capacitive_(size_), kept_(2 * circuit.devices.size())
     {
         std::vector<bool> driven(size_, false);
         driven[0] = true;
@@ -55,8 +55,15 @@ public:
     Eigen::VectorXd operating_point();
 
 private:
+    // the last evaluation of a device, for currents or for capacitances
+    struct Kept {
+        bool valid = false;
+        Bias bias;
+        DeviceState state;
+    };
+
     void assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale);
-    DeviceState evaluate(const Placed &placed, const Bias &bias, bool charge, bool middle);
+    DeviceState evaluate(size_t index, const Bias &bias, bool charge, bool middle);
 
     const Circuit &circuit_;
     Options options_;
@@ -67,16 +74,43 @@ private:
     Eigen::VectorXd residual_, update_;
     Eigen::MatrixXd jacobian_;
     Eigen::PartialPivLU<Eigen::MatrixXd> lu_;
+    std::vector<Kept> kept_;          // currents of device k at 2k, capacitances at 2k + 1
 };
 
-DeviceState Engine::evaluate(const Placed &placed, const Bias &bias, bool charge, bool middle)
+DeviceState Engine::evaluate(size_t index, const Bias &bias, bool charge, bool middle)
 {
+    // bypass: the kept currents move along the kept conductances, which leaves an error of second order in the
+    // change, and the kept capacitances stand as they are
+    Kept &kept = kept_[2 * index + (middle ? 1 : 0)];
+    if (kept.valid && options_.bypass > 0) {
+        std::array<double, 4> moved;
+        bool still = true;
+        for (size_t k = 0; k < 4; ++k) {
+            moved[k] = bias.voltage[k] - kept.bias.voltage[k];
+            still = still && std::fabs(moved[k]) < options_.bypass;
+        }
+        if (still) {
+            ++statistics.bypassed;
+            DeviceState state = kept.state;
+            if (!middle)
+                for (size_t i = 0; i < 4; ++i)
+                    for (size_t j = 0; j < 4; ++j)
+                        state.current[i] += state.conductance[i][j] * moved[j];
+            return state;
+        }
+    }
+
     ++statistics.evaluations;
+    const Placed &placed = circuit_.devices[index];
     try {
-        return middle ? placed.device->capacitances(bias) : placed.device->currents(bias);
+        kept.state = middle ? placed.device->capacitances(bias) : placed.device->currents(bias);
     } catch (const std::exception &error) {
+        kept.valid = false;
         throw RunError(std::string(error.what()) + (charge ? ", at " + time_text(time) : ", at the operating point"));
     }
+    kept.bias = bias;
+    kept.valid = true;
+    return kept.state;
 }
 
 void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale)
@@ -84,15 +118,15 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
     current_.setZero();
     charge_.setZero();
     jacobian_.setZero();
-    for (auto &placed : circuit_.devices) {
-        const auto &nodes = placed.nodes;
+    for (size_t index = 0; index < circuit_.devices.size(); ++index) {
+        const auto &nodes = circuit_.devices[index].nodes;
         std::array<int, 4> rows;
         Bias bias;
         for (size_t k = 0; k < 4; ++k) {
             rows[k] = row_[nodes[k]];
             bias.voltage[k] = x[nodes[k]];
         }
-        DeviceState state = evaluate(placed, bias, charge, false);
+        DeviceState state = evaluate(index, bias, charge, false);
         for (size_t i = 0; i < 4; ++i) {
             current_[nodes[i]] += state.current[i];
             if (rows[i] < 0)
@@ -108,7 +142,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
         Bias middle;
         for (size_t k = 0; k < 4; ++k)
             middle.voltage[k] = (x[nodes[k]] + previous[nodes[k]]) / 2;
-        DeviceState at_middle = evaluate(placed, middle, charge, true);
+        DeviceState at_middle = evaluate(index, middle, charge, true);
         for (size_t i = 0; i < 4; ++i)
             for (size_t j = 0; j < 4; ++j) {
                 double c = at_middle.capacitance[i][j];

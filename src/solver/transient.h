@@ -17,6 +17,9 @@ constexpr int iteration_limit = 20;
 // a time point is placed within this of every pass through a watched level
 constexpr double crossing_tolerance = 1e-3;   // V
 
+// a device whose terminals all moved less than this since its last evaluation is not evaluated again
+constexpr double bypass_tolerance = 1e-6;     // V
+
 struct Level {
     std::string node;
     double volts = 0;
@@ -30,6 +33,7 @@ struct Options {
     double lte_tolerance = 1e-4;      // V, truncation error allowed in one step at any node
     double gmin = 1e-12;              // S from every solved node to ground
     bool operating_point = true;      // false starts from the nodeset and 0 V elsewhere, as ngspice's uic
+    double bypass = bypass_tolerance; // V; 0 evaluates every device at every iteration
     // measured thresholds; a crossing measured by linear interpolation then loses nothing to a long step
     std::vector<Level> levels;
 };
@@ -41,6 +45,7 @@ struct Statistics {
     long iterations = 0;
     long clamped = 0;                 // node updates clamped to 0.2 V
     long evaluations = 0;             // device calls, for currents or for capacitances
+    long bypassed = 0;                // device calls saved by the bypass
     long located = 0;                 // steps shortened onto a watched level
     double seconds = 0;
 };

@@ -660,3 +660,60 @@ TEST(SolverCost, KitLatchTimePerEvaluationAndPoint)
               << " us per time point, " << per_evaluation * 1e9 << " ns per evaluation, of which the device "
               << device * 1e9 << " ns\n";
 }
+
+namespace {
+
+// delay of the latch's opening edge with square-law devices, sg13g2_dlhrq_1's device shifted by volts where named
+double latch_delay(const std::string &device, double volts, double bypass, Statistics *statistics = nullptr)
+{
+    CellNetlist cell = kit_cell("sg13g2_dlhrq_1");
+    CellSpec spec = read_cell_specs(project / "config/cells.toml").at(cell.name);
+    Drive drive = settled_drive(spec, cell, spec.arcs[1].edges[0].states[0], "GATE", true, vdd);
+    std::string subckt = device.empty() ? cell.subckt : shifted_subckt(cell, {{device, volts}});
+    Circuit circuit = testbench(bench_of(frame_of(cell, vdd), drive, "Q", 0.1e-9, 5e-15), subckt, cell.name, sized);
+    Options options;
+    options.stop = 2e-9;
+    options.levels = {{"Q", 0.2 * vdd}, {"Q", 0.5 * vdd}, {"Q", 0.8 * vdd}};
+    options.bypass = bypass;
+    Result result = transient(circuit, options);
+    if (statistics)
+        *statistics = result.statistics;
+    EdgeTiming timing = edge_timing(result.waveform("GATE"), result.waveform("Q"), Thresholds(), vdd, true, true,
+                                    drive.edge);
+    if (!timing.delay)
+        throw RunError("the latch's output never passes its thresholds");
+    return *timing.delay;
+}
+
+}
+
+// the bypass saves evaluations and moves the delay by under 0.01 ps; every device's sensitivity, times a shift of
+// 100 mV and summed, moves by under 0.05 ps, a twentieth of the least half bound of the sensitivity gate
+TEST(Solver, BypassKeepsDelayAndSensitivities)
+{
+    Statistics with, without;
+    double bypassed = latch_delay("", 0, bypass_tolerance, &with);
+    double evaluated = latch_delay("", 0, 0, &without);
+    std::cout << "dlhrq_1 opening edge: " << with.evaluations << " evaluations and " << with.bypassed
+              << " bypassed, against " << without.evaluations << "; delay moved by "
+              << (bypassed - evaluated) * 1e15 << " fs\n";
+    EXPECT_EQ(without.bypassed, 0);
+    EXPECT_GT(with.bypassed, without.evaluations / 10);
+    EXPECT_EQ(with.evaluations + with.bypassed, without.evaluations);
+    EXPECT_NEAR(bypassed, evaluated, 0.01e-12);
+
+    double moved = 0, largest = 0;
+    for (auto &device : kit_cell("sg13g2_dlhrq_1").devices) {
+        double slopes[2];
+        for (int pass = 0; pass < 2; ++pass) {
+            double bypass = pass == 0 ? bypass_tolerance : 0;
+            slopes[pass] = (latch_delay(device.name, 0.02, bypass) - latch_delay(device.name, -0.02, bypass)) / 0.04;
+        }
+        moved += std::fabs(slopes[0] - slopes[1]) * 0.1;
+        largest = std::max(largest, std::fabs(slopes[1]));
+    }
+    std::cout << "sum of sensitivity changes times 100 mV " << moved * 1e15 << " fs; largest sensitivity "
+              << largest * 1e12 << " ps/V\n";
+    EXPECT_GT(largest, 10e-12);
+    EXPECT_LT(moved, 0.05e-12);
+}
