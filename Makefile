@@ -93,9 +93,11 @@ $(BACKEND_STAMP): FORCE | $(HASTE)
 	  if [ "$$(cat $@ 2>/dev/null)" != "$$key" ]; then echo "$$key" > $@; fi
 FORCE:
 
-# aged tables: sensitivities into OUT (committed sensitivity/ for make, build/sensitivity/ for the sample)
+# aged tables: sensitivities into OUT (committed sensitivity/ for make, build/sensitivity/ for the sample); the solver
+# backend screens by each device's largest shift over the aged netlist and the held-out states
 define aged_rules
-$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp $(HASTE) $(BACKEND_STAMP)
+$(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).sp build/netlists/$(2)/$(1).sp $(HASTE) $(BACKEND_STAMP) \
+  build/stress/$(1).json config/stress_states.toml config/bti_coefficients.toml tests/cases/held_out.toml
 	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
 build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json

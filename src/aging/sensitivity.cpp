@@ -260,74 +260,170 @@ std::vector<EdgeSensitivity> sub_grid_edges(const CellSpec &spec, const CellTabl
     return edges;
 }
 
-void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
-                         std::vector<EdgeSensitivity> &edges, const std::string &stage)
+namespace {
+
+// the arc and output edge of a sensitivity entry
+std::pair<const ArcSpec *, const EdgeSpec *> spec_edge(const CellSpec &spec, const EdgeSensitivity &entry)
+{
+    for (auto &arc : spec.arcs)
+        if (arc.pin == entry.pin && arc.related_pin == entry.related_pin && arc.timing_type == entry.timing_type)
+            for (auto &edge : arc.edges)
+                if (edge.output == entry.output)
+                    return {&arc, &edge};
+    throw InputError(spec.name + " has no arc edge " + entry.related_pin + " to " + entry.pin + " "
+                     + entry.timing_type + " " + entry.output);
+}
+
+using Cells = std::vector<std::pair<size_t, size_t>>;
+
+// plus and minus one step on each device that kept[e] names, at the grid cells points[e] of each edge e, in one
+// batch; the slopes go into the edge's tables, which are made on first use
+void difference_points(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                       std::vector<EdgeSensitivity> &edges, const std::vector<Cells> &points,
+                       const std::vector<std::set<std::string>> &kept, const std::string &stage)
 {
     // one group per edge and side state
     std::vector<Job> groups;
     for (size_t e = 0; e < edges.size(); ++e) {
-        const EdgeSensitivity &entry = edges[e];
-        const ArcSpec *arc = nullptr;
-        const EdgeSpec *edge = nullptr;
-        for (auto &candidate : spec.arcs)
-            if (candidate.pin == entry.pin && candidate.related_pin == entry.related_pin
-                && candidate.timing_type == entry.timing_type)
-                for (auto &output : candidate.edges)
-                    if (output.output == entry.output) {
-                        arc = &candidate;
-                        edge = &output;
-                    }
-        if (!arc)
-            throw InputError(spec.name + " has no arc edge " + entry.related_pin + " to " + entry.pin + " "
-                             + entry.timing_type + " " + entry.output);
+        auto [arc, edge] = spec_edge(spec, edges[e]);
         std::map<int, Job> by_state;
-        for (size_t i = 0; i < entry.index1.size(); ++i)
-            for (size_t j = 0; j < entry.index2.size(); ++j) {
-                int state = entry.state.at(i).at(j);
-                Job &job = by_state[state];
-                job.arc = arc;
-                job.edge = edge;
-                job.edge_index = e;
-                job.state = state;
-                job.cells.push_back({i, j});
-            }
+        for (auto &[i, j] : points[e]) {
+            int state = edges[e].state.at(i).at(j);
+            Job &job = by_state[state];
+            job.arc = arc;
+            job.edge = edge;
+            job.edge_index = e;
+            job.state = state;
+            job.cells.push_back({i, j});
+        }
         for (auto &[state, job] : by_state)
             groups.push_back(job);
     }
 
+    // requests in pairs, plus then minus, each with its device and group
     std::vector<EdgeRequest> requests;
-    for (auto &device : cell.devices)
-        for (double sign : {1.0, -1.0}) {
-            std::string subckt = shifted_subckt(cell, {{device.name, sign * sensitivity_step}});
-            for (auto &job : groups) {
+    std::vector<std::pair<const std::string *, size_t>> asked;
+    for (auto &device : cell.devices) {
+        std::string subckts[2] = {shifted_subckt(cell, {{device.name, sensitivity_step}}),
+                                  shifted_subckt(cell, {{device.name, -sensitivity_step}})};
+        for (size_t g = 0; g < groups.size(); ++g) {
+            const Job &job = groups[g];
+            if (!kept[job.edge_index].count(device.name))
+                continue;
+            for (auto &subckt : subckts) {
                 EdgeRequest request{job.arc, job.edge, {}, job.state, subckt};
                 for (auto &[i, j] : job.cells)
                     request.points.push_back({edges[job.edge_index].index1[i], edges[job.edge_index].index2[j]});
                 requests.push_back(request);
             }
+            asked.emplace_back(&device.name, g);
         }
+    }
+    if (requests.empty())
+        return;
     auto results = simulate(requests, stage);
 
-    for (size_t d = 0; d < cell.devices.size(); ++d) {
-        const std::string &device = cell.devices[d].name;
-        for (auto &entry : edges)
-            for (auto *quantity : quantities)
-                entry.devices[device][quantity] = Table2(entry.index1, entry.index2);
-        for (size_t g = 0; g < groups.size(); ++g) {
-            const auto &upper = results.at((2 * d) * groups.size() + g);
-            const auto &lower = results.at((2 * d + 1) * groups.size() + g);
-            auto &entry = edges[groups[g].edge_index];
-            for (size_t p = 0; p < groups[g].cells.size(); ++p)
-                for (auto *quantity : quantities)
-                    entry.devices[device][quantity].at(groups[g].cells[p].first, groups[g].cells[p].second)
-                        = (value(upper.at(p), quantity) - value(lower.at(p), quantity)) / (2 * sensitivity_step);
+    for (size_t k = 0; k < asked.size(); ++k) {
+        const std::string &device = *asked[k].first;
+        const Job &job = groups[asked[k].second];
+        const auto &upper = results.at(2 * k);
+        const auto &lower = results.at(2 * k + 1);
+        EdgeSensitivity &entry = edges[job.edge_index];
+        for (auto *quantity : quantities) {
+            auto &tables = entry.devices[device];
+            if (!tables.count(quantity))
+                tables[quantity] = Table2(entry.index1, entry.index2);
+            for (size_t p = 0; p < job.cells.size(); ++p)
+                tables[quantity].at(job.cells[p].first, job.cells[p].second)
+                    = (value(upper.at(p), quantity) - value(lower.at(p), quantity)) / (2 * sensitivity_step);
         }
     }
 }
 
+}
+
+bool screened_by_shift(const std::vector<double> &sensitivities, double largest_shift)
+{
+    for (double sensitivity : sensitivities)
+        if (!(std::fabs(sensitivity) * std::fabs(largest_shift) < solver_screening_floor))
+            return false;
+    return true;
+}
+
+void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                         std::vector<EdgeSensitivity> &edges, const std::string &stage)
+{
+    std::vector<Cells> points(edges.size());
+    std::set<std::string> every;
+    for (auto &device : cell.devices)
+        every.insert(device.name);
+    for (size_t e = 0; e < edges.size(); ++e)
+        for (size_t i = 0; i < edges[e].index1.size(); ++i)
+            for (size_t j = 0; j < edges[e].index2.size(); ++j)
+                points[e].push_back({i, j});
+    difference_points(simulate, spec, cell, edges, points, std::vector<std::set<std::string>>(edges.size(), every),
+                      stage);
+}
+
+long measure_screened(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                      const LibertyHeader &header, const std::map<std::string, double> &largest_shift,
+                      std::vector<EdgeSensitivity> &edges, const std::string &stage)
+{
+    for (auto &device : cell.devices)
+        if (!largest_shift.count(device.name))
+            throw InputError("no largest shift for device " + device.name + " of " + cell.name
+                             + ", which screening needs");
+    const LibertyTemplate &grid = header.find_template("TIMING_DELAY_7x7ds1");
+    if (grid.indices.size() != 2)
+        throw InputError("template TIMING_DELAY_7x7ds1 needs two indices");
+    std::vector<double> slews = sub_grid(grid.indices[0]);
+    std::vector<double> loads = sub_grid(grid.indices[1]);
+
+    // the sub-grid of every edge for every device, then the other points for the kept devices
+    std::vector<Cells> sub(edges.size()), rest(edges.size());
+    for (size_t e = 0; e < edges.size(); ++e) {
+        std::set<std::pair<size_t, size_t>> on_sub;
+        for (double slew : slews)
+            for (double load : loads)
+                on_sub.insert({find_index(edges[e].index1, slew), find_index(edges[e].index2, load)});
+        for (size_t i = 0; i < edges[e].index1.size(); ++i)
+            for (size_t j = 0; j < edges[e].index2.size(); ++j)
+                (on_sub.count({i, j}) ? sub : rest)[e].push_back({i, j});
+    }
+    std::set<std::string> every;
+    for (auto &device : cell.devices)
+        every.insert(device.name);
+    difference_points(simulate, spec, cell, edges, sub, std::vector<std::set<std::string>>(edges.size(), every),
+                      stage + " sub-grid");
+
+    long saved = 0;
+    std::vector<std::set<std::string>> kept(edges.size());
+    for (size_t e = 0; e < edges.size(); ++e) {
+        EdgeSensitivity &entry = edges[e];
+        auto centre = sub[e][sub[e].size() / 2];
+        for (auto &device : cell.devices) {
+            auto &tables = entry.devices.at(device.name);
+            entry.centre[device.name] = tables.at("delay").at(centre.first, centre.second);
+            std::vector<double> timing;
+            for (auto &[i, j] : sub[e])
+                for (const char *quantity : {"delay", "transition"})
+                    timing.push_back(tables.at(quantity).at(i, j));
+            if (screened_by_shift(timing, largest_shift.at(device.name))) {
+                entry.screened.push_back(device.name);
+                entry.devices.erase(device.name);
+                saved += 2 * static_cast<long>(rest[e].size());
+            } else {
+                kept[e].insert(device.name);
+            }
+        }
+    }
+    difference_points(simulate, spec, cell, edges, rest, kept, stage);
+    return saved;
+}
+
 CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimulator &solver, const EdgeFilter &by_spice,
                                     const CellSpec &spec, const CellNetlist &cell, const CellTables &base_tables,
-                                    const LibertyHeader &header)
+                                    const LibertyHeader &header, const std::map<std::string, double> *largest_shift)
 {
     if (!solver)
         return measure_sensitivity(spice, spec, cell, base_tables, header);
@@ -345,7 +441,11 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimula
     result.cell = cell.name;
     result.base = base_tables.corner;
     std::vector<EdgeSensitivity> solved = table_grid_edges(spec, base_tables, by_solver);
-    measure_every_point(solver, spec, cell, solved, cell.name + " solver sensitivity");
+    if (largest_shift)
+        result.screened_transients = measure_screened(solver, spec, cell, header, *largest_shift, solved,
+                                                      cell.name + " solver sensitivity");
+    else
+        measure_every_point(solver, spec, cell, solved, cell.name + " solver sensitivity");
 
     // spec order, each edge from its own backend
     std::vector<EdgeSensitivity> merged;
@@ -448,6 +548,7 @@ void to_json(nlohmann::json &json, const CellSensitivity &sensitivity)
     json["time_step_s"] = sensitivity.time_step;
     json["transients"] = sensitivity.transients;
     json["solver_transients"] = sensitivity.solver_transients;
+    json["screened_transients"] = sensitivity.screened_transients;
     if (!sensitivity.deck_hash.empty())
         json["deck_hash"] = sensitivity.deck_hash;
     json["units"] = "ns/V for delay and transition, pJ/V for energy";
@@ -478,6 +579,7 @@ void from_json(const nlohmann::json &json, CellSensitivity &sensitivity)
         sensitivity.time_step = json.at("time_step_s");
         sensitivity.transients = json.at("transients");
         sensitivity.solver_transients = json.value("solver_transients", 0L);
+        sensitivity.screened_transients = json.value("screened_transients", 0L);
         sensitivity.deck_hash = json.value("deck_hash", std::string());
         for (auto &entry : json.at("edges")) {
             EdgeSensitivity edge;

@@ -20,6 +20,9 @@ constexpr double sensitivity_step = 0.020;
 // a device is measured beyond the centre only if its sensitivity times this shift reaches the floor
 constexpr double screening_shift = 0.100;
 constexpr double screening_floor = 0.05e-3;
+// ns: the solver backend screens a device out of an edge where every sub-grid sensitivity times its largest shift
+// stays below this
+constexpr double solver_screening_floor = 0.01e-3;
 
 // sensitivities of one output edge of one arc, on a sub-grid, per device, in ns/V and pJ/V
 struct EdgeSensitivity {
@@ -27,14 +30,16 @@ struct EdgeSensitivity {
     std::string related_pin;
     std::string timing_type;
     std::string output;
-    // "ngspice" on the 3 by 3 sub-grid with screening, "solver" at every point of the base table's own grid
+    // "ngspice" on the 3 by 3 sub-grid with screening, "solver" at every point of the base table's own grid, screened
+    // on the sub-grid
     std::string backend;
     std::vector<double> index1;
     std::vector<double> index2;
     std::vector<std::vector<int>> state;
     // device -> "delay", "transition", "energy"
     std::map<std::string, std::map<std::string, Table2>> devices;
-    // device -> delay sensitivity at the sub-grid centre, for every device including screened ones
+    // device -> delay sensitivity at the sub-grid centre, for every device including screened ones; empty for an
+    // unscreened solver edge
     std::map<std::string, double> centre;
     std::vector<std::string> screened;
 };
@@ -50,6 +55,8 @@ struct CellSensitivity {
     std::vector<EdgeSensitivity> edges;
     long transients = 0;
     long solver_transients = 0;
+    // solver transients that screening saved, which neither the solver nor ngspice ran
+    long screened_transients = 0;
     // SHA-256 of every deck that the ngspice sweep can run for the cell at its time step, with no device screened out
     std::string deck_hash;
 };
@@ -57,6 +64,9 @@ struct CellSensitivity {
 const std::vector<std::string> &sensitivity_backends();
 
 bool screened_out(double delay_sensitivity, double transition_sensitivity);
+
+// true when every |sensitivity| (ns/V) times |largest_shift| (V) stays below solver_screening_floor
+bool screened_by_shift(const std::vector<double> &sensitivities, double largest_shift);
 
 // first, middle and last entries of an axis
 std::vector<double> sub_grid(const std::vector<double> &axis);
@@ -92,10 +102,19 @@ std::vector<EdgeSensitivity> sub_grid_edges(const CellSpec &spec, const CellTabl
 void measure_every_point(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
                          std::vector<EdgeSensitivity> &edges, const std::string &stage);
 
-// the solver's edges at every table point, and the edges that by_spice takes on the sub-grid in ngspice
+// every device plus and minus one step at the 3 by 3 sub-grid of each edge, then at the edge's other points for the
+// devices that screened_by_shift keeps on its delay and transition sensitivities there; a screened device is named in
+// the edge's screened list and carries no tables. Returns the transients saved.
+long measure_screened(const EdgeSimulator &simulate, const CellSpec &spec, const CellNetlist &cell,
+                      const LibertyHeader &header, const std::map<std::string, double> &largest_shift,
+                      std::vector<EdgeSensitivity> &edges, const std::string &stage);
+
+// the solver's edges at every table point, screened when largest_shift is given, and the edges that by_spice takes on
+// the sub-grid in ngspice
 CellSensitivity measure_sensitivity(const EdgeSimulator &spice, const EdgeSimulator &solver, const EdgeFilter &by_spice,
                                     const CellSpec &spec, const CellNetlist &cell, const CellTables &base_tables,
-                                    const LibertyHeader &header);
+                                    const LibertyHeader &header,
+                                    const std::map<std::string, double> *largest_shift = nullptr);
 
 std::string sensitivity_deck_hash(const Config &config, const Corner &base, const CellSpec &spec,
                                   const CellNetlist &cell, const CellTables &base_tables, const LibertyHeader &header,

@@ -5,6 +5,7 @@
 #include "core/error.h"
 #include "kit/kit.h"
 #include "solver/circuit.h"
+#include "verify/sensitivity_gate.h"
 
 using namespace haste;
 
@@ -344,4 +345,112 @@ TEST(Sensitivity, TimeStepLeavesTheDeckTextAlone)
         EXPECT_EQ(coarse[k].text, fine[k].text);
         EXPECT_NE(coarse[k].text.find("tran {tstep} "), std::string::npos);
     }
+}
+
+// 0.01 ps over a largest shift of 50 mV is 0.2 ps/V, for either sign of either value
+TEST(Sensitivity, SolverScreeningJustUnderAndOverTheFloor)
+{
+    EXPECT_TRUE(screened_by_shift({0.198e-3, -0.198e-3, 0.0}, 0.050));
+    EXPECT_TRUE(screened_by_shift({-0.198e-3}, -0.050));
+    EXPECT_FALSE(screened_by_shift({0.0, 0.202e-3, 0.0}, 0.050));
+    EXPECT_FALSE(screened_by_shift({-0.202e-3}, -0.050));
+    EXPECT_FALSE(screened_by_shift({0.0, NAN}, 0.050));
+}
+
+// 0.198 ps/V keeps a device under a 50 mV shift and screens it under 49 mV, whichever of the build and a held-out state
+// gives the larger
+TEST(Sensitivity, SolverScreeningTakesTheLargestShiftBothOrders)
+{
+    for (auto [build, held_out] : {std::pair{0.049, -0.051}, std::pair{-0.051, 0.049}}) {
+        auto largest = solver::largest_shifts({{"XN0", build}}, {{"a", {{"XN0", held_out}}}});
+        EXPECT_FALSE(screened_by_shift({0.198e-3}, largest.at("XN0"))) << build;
+    }
+    for (auto [build, held_out] : {std::pair{0.049, -0.045}, std::pair{-0.045, 0.049}}) {
+        auto largest = solver::largest_shifts({{"XN0", build}}, {{"a", {{"XN0", held_out}}}});
+        EXPECT_TRUE(screened_by_shift({0.198e-3}, largest.at("XN0"))) << build;
+    }
+}
+
+namespace {
+
+// delay moves by 2 ns/V with XP0 everywhere, and with XN0 by xn0 ns/V at the sub-grid's last slew and load alone
+EdgeSimulator two_devices(const CellNetlist &cell, double xn0, std::vector<std::vector<EdgeRequest>> &batches)
+{
+    return [&cell, xn0, &batches](const std::vector<EdgeRequest> &requests, const std::string &) {
+        batches.push_back(requests);
+        std::vector<std::vector<PointResult>> results;
+        for (auto &request : requests) {
+            auto shifts = gate_shifts(request.subckt, cell.name);
+            std::vector<PointResult> points;
+            for (auto &point : request.points) {
+                bool corner = point.slew == 0.4 && point.load == 0.04;
+                double delay = point.slew + 2.0 * shifts.at("XP0") + (corner ? xn0 : 0.0) * shifts.at("XN0");
+                points.push_back({delay, 0.01, 0.0, request.state});
+            }
+            results.push_back(points);
+        }
+        return results;
+    };
+}
+
+}
+
+// XN0 at 0.19 ps/V at one sub-grid point under a 50 mV shift is screened out of both edges, named in the file with no
+// tables, and left out at the three points off the sub-grid; at 0.21 ps/V it is kept and measured there
+TEST(Sensitivity, SolverScreenedDeviceIsNamedAndCarriesNoSensitivity)
+{
+    TwoBackends setting;
+    std::map<std::string, double> largest = {{"XP0", 0.030}, {"XN0", 0.050}};
+    for (double xn0 : {0.19e-3, 0.21e-3}) {
+        bool screened = xn0 < 0.2e-3;
+        std::vector<std::vector<EdgeRequest>> batches;
+        CellSensitivity measured = measure_sensitivity({}, two_devices(setting.cell, xn0, batches), {}, setting.spec,
+                                                       setting.cell, setting.base, setting.header, &largest);
+        EXPECT_EQ(measured.screened_transients, screened ? 2 * 2 * 3 : 0) << xn0;
+
+        // the sub-grid for both devices, then the row of the second slew, off the sub-grid, for the kept ones
+        ASSERT_EQ(batches.size(), 2u);
+        EXPECT_EQ(batches[0].size(), 2u * 2 * 2);
+        for (auto &request : batches[0])
+            EXPECT_EQ(request.points.size(), 9u);
+        ASSERT_EQ(batches[1].size(), screened ? 4u : 8u);
+        for (auto &request : batches[1]) {
+            EXPECT_EQ(request.points.size(), 3u);
+            if (screened)
+                EXPECT_EQ(gate_shifts(request.subckt, setting.cell.name).at("XN0"), 0.0);
+        }
+
+        nlohmann::json file = measured;
+        CellSensitivity read = file.get<CellSensitivity>();
+        EXPECT_EQ(read.screened_transients, measured.screened_transients);
+        for (const char *output : {"rise", "fall"}) {
+            const EdgeSensitivity &edge = edge_of(read, output);
+            EXPECT_EQ(edge.backend, "solver");
+            EXPECT_EQ(edge.screened, screened ? std::vector<std::string>{"XN0"} : std::vector<std::string>{})
+                << output;
+            EXPECT_EQ(edge.devices.count("XN0"), screened ? 0u : 1u) << output;
+            EXPECT_NEAR(edge.centre.at("XN0"), 0.0, 1e-9) << output;
+            const Table2 &delay = edge.devices.at("XP0").at("delay");
+            for (auto &row : delay.values)
+                for (double value : row)
+                    EXPECT_NEAR(value, 2.0, 1e-9) << output;
+            if (!screened)
+                EXPECT_NEAR(edge.devices.at("XN0").at("delay").at(3, 2), xn0, 1e-9) << output;
+        }
+    }
+}
+
+TEST(Sensitivity, SolverScreeningWithoutADeviceShiftFailsNamingIt)
+{
+    TwoBackends setting;
+    std::vector<std::vector<EdgeRequest>> batches;
+    std::map<std::string, double> largest = {{"XP0", 0.030}};
+    try {
+        measure_sensitivity({}, two_devices(setting.cell, 0.0, batches), {}, setting.spec, setting.cell, setting.base,
+                            setting.header, &largest);
+        FAIL() << "no shift for XN0, and screening went on";
+    } catch (const InputError &error) {
+        EXPECT_NE(std::string(error.what()).find("XN0"), std::string::npos) << error.what();
+    }
+    EXPECT_TRUE(batches.empty());
 }
