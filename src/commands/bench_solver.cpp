@@ -34,7 +34,11 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
     static std::string scratch;
     static int cpu = -1;
     static std::string out = "reports/solver.md";
+    static std::string sensitivity;
     command->add_option("cell", cell_name, "cell name")->required();
+    command->add_option("--sensitivity", sensitivity,
+                        "the cell's sensitivity file from the solver backend, whose screening is reported apart from "
+                        "the ratio (default: sensitivity/CORNER/CELL.json)");
     command->add_option("--corner", corner_name, "aged corner; the sweep runs at its base")->required();
     command->add_option("--cpu", cpu, "core for both timed halves (default: not pinned)");
     command->add_option("--scratch", scratch,
@@ -50,6 +54,10 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
         Kit kit = load_kit(config);
         CellSpec spec = load_cell_spec(config, cell_name);
         CellTables base_tables = load_tables(config, base.name, cell_name);
+        fs::path stage_file = sensitivity.empty() ? config.root / "sensitivity" / corner.name / (cell_name + ".json")
+                                                  : fs::path(sensitivity);
+        solver::SpeedRun screening;
+        solver::read_screening(stage_file, screening);
 
         // a build folder that no cache entry can be in
         fs::path folder = scratch;
@@ -70,10 +78,14 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
                                                  config.jobs, cpu);
         if (scratch.empty())
             fs::remove_all(folder);
+        run.stage_file = sensitivity.empty() ? fs::relative(stage_file, config.root).string() : sensitivity;
+        run.stage_transients = screening.stage_transients;
+        run.screened_transients = screening.screened_transients;
 
         solver::SpeedAbout about;
         about.command = "haste -j " + std::to_string(config.jobs) + " bench-solver " + cell_name + " --corner "
-                      + corner.name + (cpu >= 0 ? " --cpu " + std::to_string(cpu) : "") + " --out " + out;
+                      + corner.name + (cpu >= 0 ? " --cpu " + std::to_string(cpu) : "")
+                      + (sensitivity.empty() ? "" : " --sensitivity " + sensitivity) + " --out " + out;
         about.commit = source_commit(config);
         about.machine = solver::machine_text();
         std::string section = solver::speed_section(run, about);
@@ -102,6 +114,9 @@ static RegisterCommand bench_solver_command([](CLI::App &app, Options &options) 
                       << speed.failure << "\n";
         if (!run.constraints.empty())
             std::cout << "haste bench-solver: constraint bisections ratio " << run.constraint_ratio() << "\n";
+        std::cout << "haste bench-solver: screening saved " << run.screened_transients << " solver transients of "
+                  << run.stage_transients + run.screened_transients << " in " << run.stage_file
+                  << ", not in the ratio\n";
         std::cout << "haste bench-solver: " << run.failures() << " solver failures, report " << out << "\n";
     });
 });

@@ -3,6 +3,7 @@
 #include "characterise/arc_sim.h"
 #include "constraints/constrain.h"
 #include "core/error.h"
+#include "core/json_file.h"
 #include "core/text.h"
 #include "solver/arc.h"
 #include "solver/circuit.h"
@@ -284,12 +285,25 @@ SpeedRun speed_run(const Config &config, const Corner &base, const CellSpec &spe
     return run;
 }
 
+void read_screening(const fs::path &file, SpeedRun &run)
+{
+    if (!fs::exists(file))
+        throw InputError(file.string() + ": no sensitivity file, whose screening the benchmark reports");
+    nlohmann::json json = read_json(file);
+    for (const char *key : {"solver_transients", "screened_transients"})
+        if (!json.is_object() || !json.contains(key) || !json.at(key).is_number_integer() || json.at(key).get<long>() < 0)
+            throw InputError(file.string() + ": no count of " + key + "; run haste sensitivity with the solver backend");
+    run.stage_file = file.string();
+    run.stage_transients = json.at("solver_transients").get<long>();
+    run.screened_transients = json.at("screened_transients").get<long>();
+}
+
 std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
 {
     std::ostringstream out;
     out << speed_heading << "\n\n";
     out << "This section is written by `haste bench-solver` alone, and `haste check-solver` carries it over unchanged. "
-           "It times the list of transients that `haste sensitivity` runs for "
+           "It times the list of transients that the ngspice backend of `haste sensitivity` runs for "
         << run.cell << " at " << run.corner
         << ": every device at plus and minus 20 mV at the centre of the 3 by 3 sub-grid of every arc edge, then every "
            "device kept by the screening at the other eight points, each in the side state of the base tables. The "
@@ -297,8 +311,10 @@ std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
            "each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables "
            "are swept before the clock starts. The goal is a ratio of wall times of "
         << format("%.0f", speed_goal)
-        << ". Other work on the machine slows either half by its time slices, which the processor times leave out, "
-           "so both are given with the load average over each half.\n\n";
+        << ", per transient on this identical list. Screening removes transients from both simulators' lists alike, "
+           "so the transients that it saves in the solver backend of `haste sensitivity` are given as a count from "
+           "its sensitivity file and never enter the ratio. Other work on the machine slows either half by its time "
+           "slices, which the processor times leave out, so both are given with the load average over each half.\n\n";
 
     auto per_transient = [](const SpeedHalf &half) {
         std::string text = format("%.1f", half.seconds) + " s, "
@@ -342,6 +358,10 @@ std::string speed_section(const SpeedRun &run, const SpeedAbout &about)
     out << "| outside the gate's bound | " << run.outside_bound() << " of " << run.points.size()
         << " transients (not a gate) |\n";
     out << "| solver failures | " << run.failures() << " |\n";
+    if (run.stage_transients >= 0 && run.screened_transients >= 0)
+        out << "| screening in the solver backend (not in the ratio) | " << run.screened_transients << " of "
+            << run.stage_transients + run.screened_transients << " transients saved, " << run.stage_transients
+            << " run, by " << run.stage_file << " |\n";
     if (run.constraints.empty())
         return out.str();
 

@@ -63,6 +63,11 @@ struct SpeedRun {
     SpeedHalf spice;
     SpeedHalf solver;
     Statistics statistics;            // of the solver half
+    // screening in the solver backend of haste sensitivity, from its file: transients run and saved, -1 when unread.
+    // Neither half runs these lists, so they stay out of the ratio.
+    std::string stage_file;
+    long stage_transients = -1;
+    long screened_transients = -1;
     std::vector<SpeedPoint> points;
     std::vector<ConstraintSpeed> constraints;
 
@@ -97,7 +102,10 @@ struct SpeedAbout {
 
 constexpr const char *speed_heading = "## Speed against ngspice";
 // the goal for the ratio of ngspice's wall time to the solver's
-constexpr double speed_goal = 20;
+constexpr double speed_goal = 40;
+
+// the solver transients that a sensitivity file records as run and as saved by screening; a file without them fails
+void read_screening(const fs::path &file, SpeedRun &run);
 
 // the report section, from its heading to its last line
 std::string speed_section(const SpeedRun &run, const SpeedAbout &about);

@@ -2,6 +2,8 @@
 
 #include <cmath>
 
+#include "core/error.h"
+#include "core/json_file.h"
 #include "core/text.h"
 #include "report/sections.h"
 #include "report/speed.h"
@@ -41,6 +43,9 @@ SpeedRun speed_run_by_hand()
     run.points = {point(0.200, 0.2040, 0.020, 0.0203), point(0.100, 0.0985, 0.020, 0.0215),
                   point(0.300, 0.3000, 0.030, 0.0300)};
     run.points[2].failure = "XP3: vbs = 0.45 V is outside its table";
+    run.stage_file = "sensitivity/aged_10y_125C/sg13g2_dlhrq_1.json";
+    run.stage_transients = 21000;
+    run.screened_transients = 7480;
     return run;
 }
 
@@ -74,11 +79,13 @@ TEST(SolverSpeed, SectionNamesItsRunAndGoal)
                      "a7293da", "8 cores, AMD EPYC"};
     std::string section = speed_section(speed_run_by_hand(), about);
     EXPECT_EQ(section.rfind(speed_heading, 0), 0u);
-    for (const char *expected : {"| ratio of wall times | 24.0 (goal 20) |", "| ratio of processor times | 22.0 |", "| commit | a7293da |", "timed halves on core 7",
+    for (const char *expected : {"| ratio of wall times | 24.0 (goal 40) |", "| ratio of processor times | 22.0 |", "| commit | a7293da |", "timed halves on core 7",
                                  "| load average (1 min) | ngspice half 2.00 to 2.50, solver half 2.50 to 2.50 |",
                                  "8 of 8 geometries swept in 61.2 s with 6 workers, before the clock",
                                  "| ngspice | 1.2 s, 400.0 ms a transient, 1.1 s of processor time |", "| solver failures | 1 |",
-                                 "bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7"})
+                                 "bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7",
+                                 "| screening in the solver backend (not in the ratio) | 7480 of 28480 transients saved, "
+                                 "21000 run, by sensitivity/aged_10y_125C/sg13g2_dlhrq_1.json |"})
         EXPECT_NE(section.find(expected), std::string::npos) << expected;
 }
 
@@ -102,4 +109,29 @@ TEST(ReportSections, ReplacedInPlaceOrPutBeforeTheNextPart)
               "# Solver\n\n" + speed);
     EXPECT_EQ(markdown_section(gate, "## Speed against ngspice"), "");
     EXPECT_EQ(markdown_section("## Speed against ngspice sometimes\n", "## Speed against ngspice"), "");
+}
+
+// the counts of screening come from a sensitivity file of the solver backend; a missing file, a file without them and
+// a garbled file fail
+TEST(SolverSpeed, ScreeningCountsFromTheSensitivityFile)
+{
+    fs::path folder = fs::temp_directory_path() / "haste_speed_screening";
+    fs::create_directories(folder);
+    auto written = [&](const std::string &name, const std::string &text) {
+        fs::path file = folder / name;
+        write_text(file, text);
+        return file;
+    };
+
+    SpeedRun run;
+    read_screening(written("counted.json", R"({"solver_transients": 21000, "screened_transients": 7480})"), run);
+    EXPECT_EQ(run.stage_transients, 21000);
+    EXPECT_EQ(run.screened_transients, 7480);
+
+    EXPECT_THROW(read_screening(folder / "missing.json", run), InputError);
+    EXPECT_THROW(read_screening(written("older.json", R"({"solver_transients": 28480})"), run), InputError);
+    EXPECT_THROW(read_screening(written("negative.json", R"({"solver_transients": 1, "screened_transients": -2})"), run),
+                 InputError);
+    EXPECT_THROW(read_screening(written("garbled.json", "{\"solver_transients\": "), run), InputError);
+    fs::remove_all(folder);
 }
