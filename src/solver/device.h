@@ -35,6 +35,9 @@ public:
     // only those parts; both default to the whole evaluation
     virtual DeviceState currents(const Bias &bias) const { return evaluate(bias); }
     virtual DeviceState capacitances(const Bias &bias) const { return evaluate(bias); }
+    // true when the currents have continuous first derivatives everywhere, so that the solver's bypass may carry them
+    // along the conductances; a jump inside the bypass tolerance would pass unseen otherwise
+    virtual bool smooth() const { return false; }
 };
 
 }

@@ -23,6 +23,8 @@ public:
     DeviceState evaluate(const Bias &bias) const override;
     DeviceState currents(const Bias &bias) const override;
     DeviceState capacitances(const Bias &bias) const override;
+    // monotone cubic Hermite pieces in every axis, continuous with their first derivatives
+    bool smooth() const override { return true; }
     double shift() const { return shift_; }
 
 private:

@@ -82,6 +82,7 @@ class SquareLaw : public solver::Device {
 public:
     SquareLaw(std::string name, bool pmos, double shift = 0) : name_(std::move(name)), pmos_(pmos), shift_(shift) {}
     const std::string &name() const override { return name_; }
+    bool smooth() const override { return true; }
 
     double beta = 100e-6;             // A/V^2
     double threshold = 0.35;          // V
