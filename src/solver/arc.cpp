@@ -91,7 +91,8 @@ void in_parallel(size_t count, int jobs, const std::function<void(size_t)> &work
 }
 
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
-                        const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory)
+                        const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory,
+                        bool bypass)
 {
     check_edge(spec, arc, edge, state);
     bool input_rises = edge.input == "rise";
@@ -114,6 +115,8 @@ EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const 
     double middle = (output_rises ? levels.output_rise : levels.output_fall) * vdd;
     double second = (output_rises ? levels.upper_rise : levels.lower_fall) * vdd;
     options.levels = {{arc.pin, first}, {arc.pin, middle}, {arc.pin, second}};
+    if (!bypass)
+        options.bypass = options.charge_bypass = 0;
     Result result;
     try {
         result = transient(circuit, options);

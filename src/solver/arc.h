@@ -48,9 +48,11 @@ struct EdgeSolution {
     Statistics statistics;
 };
 
-// one point of an arc edge in one side state, on the testbench that decks/transient.sp builds for it
+// one point of an arc edge in one side state, on the testbench that decks/transient.sp builds for it; without bypass
+// every device is evaluated at every iteration
 EdgeSolution solve_edge(const DeckFrame &frame, const Thresholds &levels, const CellSpec &spec, const ArcSpec &arc,
-                        const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory);
+                        const EdgeSpec &edge, size_t state, const ArcPoint &point, const DeviceFactory &factory,
+                        bool bypass = true);
 
 // simulate_edges in the solver, for requests of one side state each, on jobs threads; a request without a subcircuit of
 // its own takes subckt. With failed, a point that the solver cannot finish gets NaN values and its reason there, per

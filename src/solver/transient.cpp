@@ -82,12 +82,13 @@ DeviceState Engine::evaluate(size_t index, const Bias &bias, bool charge, bool m
     // bypass: the kept currents move along the kept conductances, which leaves an error of second order in the
     // change, and the kept capacitances stand as they are
     Kept &kept = kept_[2 * index + (middle ? 1 : 0)];
-    if (kept.valid && options_.bypass > 0 && circuit_.devices[index].device->smooth()) {
+    double tolerance = middle ? options_.charge_bypass : options_.bypass;
+    if (kept.valid && tolerance > 0 && circuit_.devices[index].device->smooth()) {
         std::array<double, 4> moved;
         bool still = true;
         for (size_t k = 0; k < 4; ++k) {
             moved[k] = bias.voltage[k] - kept.bias.voltage[k];
-            still = still && std::fabs(moved[k]) < options_.bypass;
+            still = still && std::fabs(moved[k]) < tolerance;
         }
         if (still) {
             ++statistics.bypassed;

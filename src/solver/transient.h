@@ -17,8 +17,12 @@ constexpr int iteration_limit = 20;
 // a time point is placed within this of every pass through a watched level
 constexpr double crossing_tolerance = 1e-3;   // V
 
-// a device whose terminals all moved less than this since its last evaluation is not evaluated again
-constexpr double bypass_tolerance = 1e-6;     // V
+// a device whose terminals all moved less than these since its last evaluation is not evaluated again. Its currents
+// are carried along its conductances, so the error is of second order in the move, and its capacitances stand. On
+// sg13g2_dlhrq_1 the capacitances at 100 uV move a delay by about 0.02 fs and the sum of a point's sensitivities
+// times 100 mV by under 1 fs.
+constexpr double bypass_tolerance = 10e-6;    // V, currents
+constexpr double charge_bypass_tolerance = 100e-6;   // V, capacitances at the step's midpoint
 
 struct Level {
     std::string node;
@@ -33,7 +37,8 @@ struct Options {
     double lte_tolerance = 1e-4;      // V, truncation error allowed in one step at any node
     double gmin = 1e-12;              // S from every solved node to ground
     bool operating_point = true;      // false starts from the nodeset and 0 V elsewhere, as ngspice's uic
-    double bypass = bypass_tolerance; // V; 0 evaluates every device at every iteration
+    double bypass = bypass_tolerance; // V; 0 evaluates every device's currents at every iteration
+    double charge_bypass = charge_bypass_tolerance;   // V; 0 the same for capacitances
     // measured thresholds; a crossing measured by linear interpolation then loses nothing to a long step
     std::vector<Level> levels;
 };

@@ -195,6 +195,59 @@ TEST(SpiceSolver, LatchDataFallRunsToCompletion)
     EXPECT_NEAR(solution.delay, delay, std::max(0.05 * delay, 0.002));
 }
 
+// the bypass on the latch's full tables, at the D fall with GATE high in the middle of the sub-grid: delay and
+// transition move by under 0.01 ps, and every device's sensitivities, times 100 mV and summed, by under 0.05 ps, a
+// twentieth of the least half bound of the sensitivity gate
+TEST(SpiceSolver, LatchBypassKeepsDelayAndSensitivities)
+{
+    Setting setting("");
+    const Corner &corner = setting.config.corner("typ_1p20V_125C");
+    const CellNetlist &cell = setting.kit.cell("sg13g2_dlhrq_1");
+    CellSpec spec = load_cell_spec(setting.config, cell.name);
+    Runner runner(setting.config);
+    DeviceFactory factory = tabulated_factory(cell_tables(runner, corner, cell));
+    const ArcSpec &arc = spec.arcs.at(0);
+    const EdgeSpec &edge = arc.edges.at(1);
+    Thresholds levels = read_thresholds(setting.kit.header);
+    ArcPoint point{0.3294, 0.0648};
+    auto solve = [&](const std::string &device, double volts, bool bypass) {
+        std::string subckt = device.empty() ? shifted_subckt(cell, {}) : shifted_subckt(cell, {{device, volts}});
+        DeckFrame frame = make_frame(setting.config, corner, spec, subckt, setting.kit.header);
+        return solve_edge(frame, levels, spec, arc, edge, 0, point, factory, bypass);
+    };
+
+    EdgeSolution with = solve("", 0, true), without = solve("", 0, false);
+    std::cout << "sg13g2_dlhrq_1 D fall at 0.3294 ns and 0.0648 pF: " << with.statistics.evaluations
+              << " evaluations and " << with.statistics.bypassed << " bypassed, against "
+              << without.statistics.evaluations << "; delay moved by " << (with.delay - without.delay) * 1e6
+              << " fs, transition by " << (with.transition - without.transition) * 1e6 << " fs\n";
+    EXPECT_EQ(without.statistics.bypassed, 0);
+    EXPECT_GT(with.statistics.bypassed, without.statistics.evaluations / 10);
+    EXPECT_NEAR(with.delay, without.delay, 0.01e-3);
+    EXPECT_NEAR(with.transition, without.transition, 0.01e-3);
+
+    double moved = 0, largest = 0;
+    for (auto &device : cell.devices) {
+        EdgeSolution upper[2], lower[2];
+        for (int pass = 0; pass < 2; ++pass) {
+            upper[pass] = solve(device.name, 0.02, pass == 0);
+            lower[pass] = solve(device.name, -0.02, pass == 0);
+        }
+        for (bool delay : {true, false}) {
+            auto slope = [&](int pass) {
+                return delay ? (upper[pass].delay - lower[pass].delay) / 0.04
+                             : (upper[pass].transition - lower[pass].transition) / 0.04;
+            };
+            moved += std::fabs(slope(0) - slope(1)) * 0.1;
+            largest = std::max(largest, std::fabs(slope(1)));
+        }
+    }
+    std::cout << "sum of sensitivity changes times 100 mV " << moved * 1e6 << " fs; largest sensitivity " << largest * 1e3
+              << " ps/V\n";
+    EXPECT_GT(largest, 0.01);
+    EXPECT_LT(moved, 0.05e-3);
+}
+
 // the aged inverter's rise, led by its PMOS shift, against ngspice on the same netlist at the slowest slew and the
 // smallest load, where the shifts take the delay from 80 ps fresh to about 147 ps
 TEST(SpiceSolver, AgedInverterRiseDelayMatchesNgspice)

@@ -676,6 +676,7 @@ double latch_delay(const std::string &device, double volts, double bypass, Stati
     options.stop = 2e-9;
     options.levels = {{"Q", 0.2 * vdd}, {"Q", 0.5 * vdd}, {"Q", 0.8 * vdd}};
     options.bypass = bypass;
+    options.charge_bypass = bypass > 0 ? charge_bypass_tolerance : 0.0;
     Result result = transient(circuit, options);
     if (statistics)
         *statistics = result.statistics;
@@ -688,8 +689,9 @@ double latch_delay(const std::string &device, double volts, double bypass, Stati
 
 }
 
-// the bypass saves evaluations and moves the delay by under 0.01 ps; every device's sensitivity, times a shift of
-// 100 mV and summed, moves by under 0.05 ps, a twentieth of the least half bound of the sensitivity gate
+// the bypass saves evaluations and moves the delay of square-law devices by under 0.01 ps; every device's
+// sensitivity, times a shift of 100 mV and summed, moves by under 0.05 ps, a twentieth of the least half bound of the
+// sensitivity gate
 TEST(Solver, BypassKeepsDelayAndSensitivities)
 {
     Statistics with, without;
