@@ -39,6 +39,8 @@ public:
         for (size_t node = 0; node < size_; ++node)
             if (!driven[node])
                 unknowns_.push_back(node);
+        for (auto &placed : circuit.devices)
+            smooth_.push_back(placed.device->smooth());
     }
 
     Statistics statistics;
@@ -63,7 +65,7 @@ private:
     };
 
     void assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous, bool charge, double scale);
-    DeviceState evaluate(size_t index, const Bias &bias, bool charge, bool middle);
+    const DeviceState &evaluate(size_t index, const Bias &bias, bool charge, bool middle);
 
     const Circuit &circuit_;
     Options options_;
@@ -75,15 +77,17 @@ private:
     Eigen::MatrixXd jacobian_;
     Eigen::PartialPivLU<Eigen::MatrixXd> lu_;
     std::vector<Kept> kept_;          // currents of device k at 2k, capacitances at 2k + 1
+    std::vector<bool> smooth_;
+    DeviceState carried_;             // kept currents carried to a new bias
 };
 
-DeviceState Engine::evaluate(size_t index, const Bias &bias, bool charge, bool middle)
+const DeviceState &Engine::evaluate(size_t index, const Bias &bias, bool charge, bool middle)
 {
     // bypass: the kept currents move along the kept conductances, which leaves an error of second order in the
     // change, and the kept capacitances stand as they are
     Kept &kept = kept_[2 * index + (middle ? 1 : 0)];
     double tolerance = middle ? options_.charge_bypass : options_.bypass;
-    if (kept.valid && tolerance > 0 && circuit_.devices[index].device->smooth()) {
+    if (kept.valid && tolerance > 0 && smooth_[index]) {
         std::array<double, 4> moved;
         bool still = true;
         for (size_t k = 0; k < 4; ++k) {
@@ -92,12 +96,16 @@ DeviceState Engine::evaluate(size_t index, const Bias &bias, bool charge, bool m
         }
         if (still) {
             ++statistics.bypassed;
-            DeviceState state = kept.state;
-            if (!middle)
-                for (size_t i = 0; i < 4; ++i)
-                    for (size_t j = 0; j < 4; ++j)
-                        state.current[i] += state.conductance[i][j] * moved[j];
-            return state;
+            if (middle)
+                return kept.state;
+            carried_.conductance = kept.state.conductance;
+            for (size_t i = 0; i < 4; ++i) {
+                double current = kept.state.current[i];
+                for (size_t j = 0; j < 4; ++j)
+                    current += kept.state.conductance[i][j] * moved[j];
+                carried_.current[i] = current;
+            }
+            return carried_;
         }
     }
 
@@ -127,7 +135,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
             rows[k] = row_[nodes[k]];
             bias.voltage[k] = x[nodes[k]];
         }
-        DeviceState state = evaluate(index, bias, charge, false);
+        const DeviceState &state = evaluate(index, bias, charge, false);
         for (size_t i = 0; i < 4; ++i) {
             current_[nodes[i]] += state.current[i];
             if (rows[i] < 0)
@@ -143,7 +151,7 @@ void Engine::assemble(const Eigen::VectorXd &x, const Eigen::VectorXd &previous,
         Bias middle;
         for (size_t k = 0; k < 4; ++k)
             middle.voltage[k] = (x[nodes[k]] + previous[nodes[k]]) / 2;
-        DeviceState at_middle = evaluate(index, middle, charge, true);
+        const DeviceState &at_middle = evaluate(index, middle, charge, true);
         for (size_t i = 0; i < 4; ++i)
             for (size_t j = 0; j < 4; ++j) {
                 double c = at_middle.capacitance[i][j];
