@@ -127,3 +127,15 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - ``[solver] corners`` names the corners where the solver chooses grids and brackets, and ``haste check-solver`` covers each of them against that corner's characterised tables. A corner left out keeps the ngspice path.
      - ``SolverGateTargets.DefaultIsEveryCellAtEverySolverCorner``, ``SolverGateTargets.PairsNameExactlyTheirCellsAndCorners``, ``SolverGateTargets.MissingTablesFailNamingEveryFile``, ``Config.SolverCornersAreConfiguredCorners``, ``Config.UnknownSolverCornerFailsNamingIt``, ``Config.AgedSolverCornerNeedsItsBase``, ``SolverBisection.UncoveredCornerOrUnservedCheckRunsNothing``, and the typ_1p20V_25C points of ``make check-solver``
+   * - Screening counted in the speed ratio credits the same saving twice (with half the devices screened, the ratio reads 38 at an unchanged 22.2 ms a transient)
+     - medium
+     - The ratio is measured per transient on an identical list in both simulators. The solver backend screens at the 3 by 3 sub-grid (0.01 ps times each device's largest shift), and the transients that screening saves are read from the sensitivity file and reported apart.
+     - ``SolverSpeed.ScreeningCountsFromTheSensitivityFile``, ``Sensitivity.SolverScreeningJustUnderAndOverTheFloor``, ``Sensitivity.SolverScreeningTakesTheLargestShiftBothOrders``, ``Sensitivity.SolverScreenedDeviceIsNamedAndCarriesNoSensitivity``, ``Sensitivity.SolverScreeningWithoutADeviceShiftFailsNamingIt``, and the speed section of ``reports/solver.md``
+   * - The held-out comparison judged only the sensitivity model, and the solver was checked only on the build's aged netlist, which no held-out state reaches
+     - medium
+     - At every held-out point the solver runs the held-out state's netlist with the stimulus, side state and load of the direct ngspice run, and is judged on its own against the same value and bound. A miss on a served edge or check fails ``haste compare``.
+     - ``CompareSolver.JudgedOnItsOwnWithTheSameBound``, ``CompareSolver.WorstPerClassAndStateBothOrders``, ``CompareSolver.FailureOnServedPointFailsAndNamesIt``, ``CompareSolver.UnservedMissIsListedAndDoesNotFail``, ``CompareSolver.LargestBracketOverStimulusStates``, ``SpiceCompare.InverterHeldOutPoint``, and ``make compare`` and ``make compare-full``
+   * - A bypass of quiet devices could hide a jump in a current or move a 20 mV difference
+     - medium
+     - The bypass applies only to devices with smooth currents, at 10 uV for currents and 100 uV for capacitances.
+     - ``Solver.DiscontinuousCurrentFailsNamingNodeAndTime``, ``Solver.BypassKeepsDelayAndSensitivities``, ``SpiceSolver.LatchBypassKeepsDelayAndSensitivities``, and the sensitivity part of ``make check-solver``

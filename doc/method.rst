@@ -82,7 +82,7 @@ The shift of each device follows Section II-A of "GNOMO: Greater-than-NOMinal Vd
 Aged tables
 -----------
 
-The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. The ``backend`` key of ``config/haste.toml`` says where the differences run, and it is ``solver``. The solver runs every device at every point of each table's own refined grid, and equation (4) interpolates the result bilinearly between those points only. The ``ngspice`` backend measures on the first, middle and last slew by the first, middle and last load of the kit's grid and interpolates to every other point. Under it a device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. An arc edge listed under ``[solver] unserved`` is measured by ngspice on the sub-grid under either key. Each edge of a sensitivity file names its backend, and a file whose edge has no backend or an unknown one is refused. A change of the key rebuilds every sensitivity table and every aged file, through a stamp of the key that the Makefile's sensitivity rules depend on. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
+The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. The ``backend`` key of ``config/haste.toml`` says where the differences run, and it is ``solver``. The solver first runs every device at the nine points of the 3 by 3 sub-grid of each edge. A device whose delay and transition sensitivities times its largest shift, over the aged netlist and the held-out states, stay below 0.01 ps at all nine points is screened out of that edge. It is named in the edge's ``screened`` list and carries no sensitivity there. Every kept device is then run at every other point of the table's own refined grid, and equation (4) interpolates the result bilinearly between those points only. The file records how many transients the screening saved (6972 of 28,480 for sg13g2_dlhrq_1 in ``haste -j 2 sensitivity sg13g2_dlhrq_1 --corner aged_10y_125C`` at commit f655b34). The screening is judged at the sub-grid alone, so between its points a screened device can reach a little more than 0.01 ps (XN0 of sg13g2_dlhrq_1 reaches 1.6 ps/V times 10 mV, 0.016 ps, at one point), and a device near the floor can fall on either side of it from one build to the next. The ``ngspice`` backend measures on the first, middle and last slew by the first, middle and last load of the kit's grid and interpolates to every other point. Under it a device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. An arc edge listed under ``[solver] unserved`` is measured by ngspice on the sub-grid under either key. Each edge of a sensitivity file names its backend, and a file whose edge has no backend or an unknown one is refused. A change of the key rebuilds every sensitivity table and every aged file, through a stamp of the key that the Makefile's sensitivity rules depend on. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
 
 Pin capacitance, leakage and input energy of the aged corner are simulated directly on the aged netlist.
 
@@ -386,11 +386,13 @@ At sg13g2_inv_1's fall at 1.9 ns and 4 fF the PMOS sensitivity is now -966 ps/V 
 Speed
 ~~~~~
 
-``haste bench-solver`` (``make bench-solver``) times the list of transients that ``haste sensitivity`` runs under the ngspice backend for a cell at the aged corner's base, once in ngspice decks and once in the solver. The list comes from the sensitivity sweep itself. The ngspice half runs the sweep and records every batch of requests that it makes, screening every device at the centre of the sub-grid and then measuring each kept device at the other eight points, at plus and minus 20 mV. The solver half runs the same requests in the same order. Each half has one worker, and ``--cpu`` pins both to the same core. The ngspice half runs in a new build folder, removed afterwards, so that no deck comes from the cache, and the command stops if one does. The device tables are swept into that folder before the clock starts and are read again only for the solver half. The command writes its own section of ``reports/solver.md``, which ``haste check-solver`` keeps. That section also gives the solver's largest difference from ngspice over the list, which is not a gate. The goal is a ratio of wall times of at least 20.
+``haste bench-solver`` (``make bench-solver``) times the list of transients that ``haste sensitivity`` runs under the ngspice backend for a cell at the aged corner's base, once in ngspice decks and once in the solver. The list comes from the sensitivity sweep itself. The ngspice half runs the sweep and records every batch of requests that it makes, screening every device at the centre of the sub-grid and then measuring each kept device at the other eight points, at plus and minus 20 mV. The solver half runs the same requests in the same order. Each half has one worker, and ``--cpu`` pins both to the same core. The ngspice half runs in a new build folder, removed afterwards, so that no deck comes from the cache, and the command stops if one does. The device tables are swept into that folder before the clock starts and are read again only for the solver half. The command writes its own section of ``reports/solver.md``, which ``haste check-solver`` keeps. That section also gives the solver's largest difference from ngspice over the list, which is not a gate. The goal is a ratio of wall times of at least 40, per transient on this identical list. Screening removes transients from both lists alike, so the transients that it saves in the solver backend are read from the sensitivity file (``--sensitivity``) and reported apart, and never enter the ratio.
 
 After the sweep the command times one bisection of each kind of check (setup, hold, recovery, removal and pulse width) at the second slew of each axis of its grid, in its first stimulus state, from the full bracket to 0.1 ps with its reference trial, once in ngspice decks of one trial each and once in the solver. The ngspice runs that the gate still needs, the device tables and the direct runs of the aged netlists, are shown apart.
 
-The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=5 BENCH_CPU=7`` at commit 959b708, which ran ``haste -j 5 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md`` while CI ran on cores 0 and 1.
+Most of a solver transient is spent in table lookups and in Newton iterations over devices that barely move. A device whose terminal voltages have moved less than 10 uV since its last evaluation keeps its currents, carried forward along its conductances, as ngspice's bypass does, and its capacitances are kept while its voltages stay within 100 uV. The bypass applies only to devices whose currents are smooth, the tabulated transistors, so that a jump in a current still fails its time point. On the latch's full tables (D fall at 0.3294 ns and 0.0648 pF) the bypass saves 52% of the device evaluations, moves the delay by 0.021 fs and the sum of the sensitivity changes times 100 mV by 0.61 fs (``SpiceSolver.LatchBypassKeepsDelayAndSensitivities``). A tolerance of 1 mV on the capacitances moved them by 1.5 fs and 13.7 fs, about as much as the Newton tolerance itself, and was not taken.
+
+The committed section comes from ``haste -j 1 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7`` at commit f655b34, run on core 7 while other work ran on the machine (load average 2.3 to 3.4).
 
 .. list-table::
    :header-rows: 1
@@ -399,27 +401,19 @@ The committed section comes from ``taskset -c 2-7 make bench-solver JOBS=5 BENCH
      - Value
    * - transients
      - 1584 in each half
-   * - device tables
-     - 8 geometries swept in 24.7 s with 5 workers, before the clock
    * - ngspice half
-     - 670.5 s, 423 ms a transient
+     - 528.2 s, 333.5 ms a transient
    * - solver half
-     - 35.1 s, 22.2 ms a transient (181 time points and 23,464 device evaluations on average)
+     - 16.1 s, 10.1 ms a transient (181 time points and 11,507 device evaluations on average)
    * - ratio of wall times, sensitivity sweep
-     - 19.1, against the goal of 20
-   * - ratio of processor times
-     - 19.1
-   * - load average over each half
-     - 3.63 to 3.02 (ngspice), 3.01 (solver)
+     - 32.9, against the goal of 40
    * - constraint bisections
-     - 93 trials in 41.1 s in ngspice and 93 in 2.5 s in the solver, a ratio of 16.3 (12.9 for setup, 13.4 hold, 18.8 recovery, 21.7 removal, 19.1 pulse width), every value within 0.2 ps of ngspice's
+     - a ratio of 29.7 (27.7 for removal to 34.5 for recovery), every value within 0.2 ps of ngspice's
+   * - screening in the solver backend, apart from the ratio
+     - 6972 of 28,480 transients saved, 21,508 run
    * - worst delay difference
      - -0.72 ps of 163.00 ps (0.09 of the gate's bound), GATE to Q fall at 0.0186 ns and 1 fF, XP1 at -20 mV
    * - worst transition difference
      - -0.64 ps of 19.21 ps (0.32 of the gate's bound), D to Q fall at 2.5074 ns and 1 fF, XP7 at +20 mV
 
-The ratio is below the goal and stands in ``signoff/pending`` as ``spec:solver:speed_ratio``. Both halves vary from run to run on this machine. Earlier runs of the same command, whose sections were not committed, gave a ratio of 22.7 at commit 3c77594 (886.5 s against 39.1 s, with load averages between 1.0 and 2.1), 16.0 at 30b551a (785.3 s against 49.1 s, with load averages of 6.2 to 6.8 over the solver half) and 19.5 at 5cd5516 (833.4 s against 42.8 s). A scratch run on core 3 while the constraint part was built gave 21.8 for the sweep and 16.7 for the bisections.
-
-The solver backend does not run this list. It differences every device at every point of each table's grid, 28,480 transients for sg13g2_dlhrq_1 against the list's 1584, so the stage buys accuracy with the speed and costs about as much wall time as the ngspice sub-grid did.
-
-Most of a solver transient is spent in table lookups. Storing the node slopes along vgs with each table, building the stencils in place and reading ids from a compact copy changed no value of the gate, and a solver transient of sg13g2_dlhrq_1 in the gate's cold runs on 2 cores went from 40.8 ms at commit 59238e4 to 26.9 ms at 3fefa4d.
+The ratio is below the goal and stands in ``signoff/pending`` as ``spec:solver:speed_ratio``. It was 19.1 at commit 959b708, with 22.2 ms and about 23,000 device evaluations a transient. Table lookups are still about 58% of a solver transient's instructions, and precomputed cubic coefficients per table cell are the next lever.

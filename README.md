@@ -36,7 +36,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates, and device tables at a corner of `[solver] corners` | `build/tables/C/CELL.json`; at a solver corner the solver chooses each served edge's grid and ngspice simulates its points |
 | `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each ngspice bisection started 3 ps either side of the solver's own bisection at a corner of `[solver] corners`, else from a predicted bracket |
 | `haste check-constraints --corner C [--lib FILE] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value; exits non-zero on a miss |
-| `haste sensitivity CELL --corner C --out FILE [--backend B] [--time-step PS] [--unless-current]` | fresh netlist of the aged corner's base, device tables for the solver | sensitivity table; the solver backend measures every point of each table's grid, ngspice the 3 by 3 sub-grid |
+| `haste sensitivity CELL --corner C --out FILE [--backend B] [--time-step PS] [--unless-current]` | fresh netlist of the aged corner's base, device tables for the solver, the shifts of the aged netlist and the held-out states for the solver's screening | sensitivity table; the solver backend measures every device at the 3 by 3 sub-grid, screens those below 0.01 ps there, and measures the rest at every point of each table's grid; ngspice measures the 3 by 3 sub-grid |
 | `haste constraint-sensitivity CELL --corner C --out FILE [--backend B]` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table at each point of the table's grid, differenced in the solver, or implicit or differenced in ngspice |
 | `haste age CELL --corner C --sensitivity FILE` | base tables, sensitivities, shifts, aged netlist | `build/tables/C/CELL.json` |
 | `haste liberty CELL --corner C` | tables, header, cell function | `build/liberty/C/cells/CELL.lib` |
@@ -45,7 +45,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
 | `haste compare --states FILE --loads LIST [--slews LIST] [--cells CELL...] [--delay-states LIST] [--constraint-states LIST] [--paired-slews] [--points-out FILE]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`), device tables for the solver | the sensitivity model and the transient solver, each against direct ngspice runs of the held-out states' netlists: a summary in `reports/method_comparison.md` and the point table in `build/reports`; exits non-zero on a miss of either method (of the solver, on an edge or check that it serves) |
 | `haste check-solver [--cells CELL...] [--corner C...] [--pair CELL@CORNER...] --out FILE` | netlists, each corner's fresh tables, device tables swept in ngspice (`build/device_tables`) | the transient solver's delays, transitions and sensitivities on the 3 by 3 sub-grid and its constraints at the corners of each constraint grid, at every corner of `[solver] corners` by default, against the fresh tables, direct runs of the aged netlist and `tests/cases/sensitivity_reference`, into `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge or check that the solver serves |
-| `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner and one constraint bisection of each kind, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
+| `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] [--sensitivity FILE] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner and one constraint bisection of each kind, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
 | `haste report runtime --out FILE --run TEXT [--check-seconds S]` | `build/runtime.jsonl` | the runtime report, every stage's ngspice and solver transients and seconds against the budget |
 | `haste report record --stage NAME --seconds S` | | a row for a stage of `make check` that is no haste command (install and build, unit tests, signoff) |
 | `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`, `solver-corners`, `backend`) | configuration | |
