@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 6f2d3e6, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit ac0e38a, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -250,7 +250,7 @@ library (sg13g2_haste_typ_1p20V_25C) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
           values ( "0.0222063, 0.14, 0.219894, 0.308994", \
-            "-0.052575, 0.0693188, 0.152406, 0.243494", \
+            "-0.052575, 0.0693188, 0.152406, 0.2435", \
             "-0.099675, 0.0212125, 0.105312, 0.1984", \
             "-0.156269, -0.0371875, 0.0468125, 0.139806" );
         }

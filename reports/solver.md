@@ -9,15 +9,15 @@ This file is written by `haste check-solver`, whose command is in the table belo
 | item | value |
 | --- | --- |
 | command | `haste -j 8 check-solver --pair sg13g2_inv_1@typ_1p20V_25C --pair sg13g2_dlhrq_1@typ_1p20V_25C --pair sg13g2_inv_1@typ_1p20V_125C --pair sg13g2_dlhrq_1@typ_1p20V_125C --pair sg13g2_inv_1@aged_10y_125C --pair sg13g2_dlhrq_1@aged_10y_125C --out reports/solver.md` |
-| commit | 6f2d3e6 |
+| commit | ac0e38a |
 | points | 216 (432 values) |
-| solver transients | 216 in 4.3 s, 20 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 25.9 ms, 181 time points, 23427 device evaluations (mean of 162) |
-| solver transient of sg13g2_inv_1 | 1.3 ms, 102 time points, 1048 device evaluations (mean of 54) |
-| ngspice transients | 72 run, 0 cached |
-| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 7.9 s |
-| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 2.1 s |
-| wall time | 53 s with 8 workers |
+| solver transients | 216 in 2.3 s, 11 ms each on average |
+| solver transient of sg13g2_dlhrq_1 | 14.2 ms, 181 time points, 11307 device evaluations (mean of 162) |
+| solver transient of sg13g2_inv_1 | 1.0 ms, 102 time points, 657 device evaluations (mean of 54) |
+| ngspice transients | 0 run, 72 cached |
+| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 7.0 s |
+| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 2.2 s |
+| wall time | 35 s with 8 workers |
 | result | pass |
 
 ## Per corner
@@ -53,36 +53,37 @@ This file is written by `haste check-solver`, whose command is in the table belo
 
 ## Speed against ngspice
 
-This section is written by `haste bench-solver` alone, and `haste check-solver` carries it over unchanged. It times the list of transients that `haste sensitivity` runs for sg13g2_dlhrq_1 at typ_1p20V_125C: every device at plus and minus 20 mV at the centre of the 3 by 3 sub-grid of every arc edge, then every device kept by the screening at the other eight points, each in the side state of the base tables. The list runs once in ngspice decks and once in the solver, one after the other on one core with one worker each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables are swept before the clock starts. The goal is a ratio of wall times of 20. Other work on the machine slows either half by its time slices, which the processor times leave out, so both are given with the load average over each half.
+This section is written by `haste bench-solver` alone, and `haste check-solver` carries it over unchanged. It times the list of transients that the ngspice backend of `haste sensitivity` runs for sg13g2_dlhrq_1 at typ_1p20V_125C: every device at plus and minus 20 mV at the centre of the 3 by 3 sub-grid of every arc edge, then every device kept by the screening at the other eight points, each in the side state of the base tables. The list runs once in ngspice decks and once in the solver, one after the other on one core with one worker each. The ngspice half runs in a fresh build folder, so that no deck comes from the cache. Device tables are swept before the clock starts. The goal is a ratio of wall times of 40, per transient on this identical list. Screening removes transients from both simulators' lists alike, so the transients that it saves in the solver backend of `haste sensitivity` are given as a count from its sensitivity file and never enter the ratio. Other work on the machine slows either half by its time slices, which the processor times leave out, so both are given with the load average over each half.
 
 | item | value |
 | --- | --- |
-| command | `haste -j 5 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --out reports/solver.md` |
-| commit | 959b708 |
+| command | `haste -j 1 bench-solver sg13g2_dlhrq_1 --corner aged_10y_125C --cpu 7 --sensitivity build/sensitivity/aged_10y_125C/sg13g2_dlhrq_1.json --out build/reports/solver_bench.md` |
+| commit | f655b34 |
 | machine | 8 cores, AMD EPYC, timed halves on core 7 |
-| load average (1 min) | ngspice half 3.63 to 3.02, solver half 3.01 to 3.01 |
-| device tables | 8 of 8 geometries swept in 24.7 s with 5 workers, before the clock |
+| load average (1 min) | ngspice half 2.33 to 3.37, solver half 3.34 to 3.10 |
+| device tables | 8 of 8 geometries swept in 75.3 s with 1 workers, before the clock |
 | transients | 1584 in ngspice, 1584 in the solver |
-| ngspice | 670.5 s, 423.3 ms a transient, 669.8 s of processor time |
-| solver | 35.1 s, 22.2 ms a transient, 35.1 s of processor time, 181 time points and 23464 device evaluations each |
-| ratio of wall times | 19.1 (goal 20) |
-| ratio of processor times | 19.1 |
+| ngspice | 528.2 s, 333.5 ms a transient, 527.8 s of processor time |
+| solver | 16.1 s, 10.1 ms a transient, 16.1 s of processor time, 181 time points and 11507 device evaluations each |
+| ratio of wall times | 32.9 (goal 40) |
+| ratio of processor times | 32.9 |
 | worst delay difference | -0.72 ps (-0.44% of 163.00 ps, 0.09 of the gate's bound), sg13g2_dlhrq_1 GATE-Q rising_edge fall at 0.0186 ns and 0.001 pF, XP1 at -20 mV |
 | worst transition difference | -0.64 ps (-3.34% of 19.21 ps, 0.32 of the gate's bound), sg13g2_dlhrq_1 D-Q combinational fall at 2.5074 ns and 0.001 pF, XP7 at +20 mV |
 | outside the gate's bound | 0 of 1584 transients (not a gate) |
 | solver failures | 0 |
-| ratio of wall times, constraint bisections | 16.3 (sensitivity sweep 19.1) |
-| ngspice runs that the gate still needs | device tables, 8 of 8 geometries in 24.7 s above, and the direct runs of each aged netlist that the gate's table lists |
+| screening in the solver backend (not in the ratio) | 6972 of 28480 transients saved, 21508 run, by build/sensitivity/aged_10y_125C/sg13g2_dlhrq_1.json |
+| ratio of wall times, constraint bisections | 29.7 (sensitivity sweep 32.9) |
+| ngspice runs that the gate still needs | device tables, 8 of 8 geometries in 75.3 s above, and the direct runs of each aged netlist that the gate's table lists |
 
 One bisection of each kind of check is timed after the sweep, at the second slew of each axis of its grid in its first stimulus state, from the full bracket to 0.1 ps with its reference trial. Each runs in ngspice decks of one trial each, as the bisection asks for them, and then in the solver, one worker each.
 
 | kind | check | slews (ns) | ngspice trials | ngspice (s) | solver trials | solver (s) | ratio | ngspice (ps) | solver (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| setup | sg13g2_dlhrq_1 D setup_falling rise_constraint | 0.51636/0.51636 | 19 | 9.21 | 19 | 0.71 | 12.9 | 171.30 | 171.20 |
-| hold | sg13g2_dlhrq_1 D hold_falling rise_constraint | 0.51636/0.51636 | 18 | 8.00 | 18 | 0.60 | 13.4 | -155.10 | -155.00 |
-| recovery | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | 0.51636/0.51636 | 19 | 7.85 | 19 | 0.42 | 18.8 | -51.70 | -51.80 |
-| removal | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | 0.51636/0.51636 | 18 | 7.18 | 18 | 0.33 | 21.7 | 72.60 | 72.70 |
-| pulse width | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | 0.51636 | 19 | 8.86 | 19 | 0.46 | 19.1 | 214.40 | 214.20 |
+| setup | sg13g2_dlhrq_1 D setup_falling rise_constraint | 0.51636/0.51636 | 19 | 6.44 | 19 | 0.21 | 30.3 | 171.30 | 171.20 |
+| hold | sg13g2_dlhrq_1 D hold_falling rise_constraint | 0.51636/0.51636 | 18 | 6.08 | 18 | 0.22 | 28.1 | -155.10 | -155.00 |
+| recovery | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | 0.51636/0.51636 | 19 | 6.38 | 19 | 0.19 | 34.5 | -51.70 | -51.80 |
+| removal | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | 0.51636/0.51636 | 18 | 6.47 | 18 | 0.23 | 27.7 | 72.60 | 72.70 |
+| pulse width | sg13g2_dlhrq_1 GATE min_pulse_width rise_constraint | 0.51636 | 19 | 7.53 | 19 | 0.26 | 29.0 | 214.40 | 214.20 |
 
 ## Worst per arc edge
 
@@ -105,12 +106,12 @@ One bisection of each kind of check is timed after the sweep, at the second slew
 | yes | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 16.17 | 15.54 | -0.64 | -3.94 | 0.32 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.3294 | 0.001 | 29.84 | 29.43 | -0.41 | -1.37 | 0.20 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 22.40 | 22.02 | -0.38 | -1.69 | 0.19 |
-| yes | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 20.41 | 19.91 | -0.50 | -2.47 | 0.25 |
+| yes | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.001 | 20.41 | 19.91 | -0.51 | -2.48 | 0.25 |
 | yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.82 | 9.24 | -0.58 | -5.89 | 0.29 |
 | yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 9.62 | 9.19 | -0.43 | -4.47 | 0.21 |
 | yes | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | fall | transition | 0.0186 | 0.001 | 8.64 | 8.11 | -0.52 | -6.06 | 0.26 |
 | yes | aged_10y_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.41 | 12.12 | -0.29 | -2.36 | 0.15 |
-| yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.29 | 11.69 | -0.59 | -4.84 | 0.30 |
+| yes | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 12.29 | 11.69 | -0.60 | -4.84 | 0.30 |
 | yes | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 11.54 | 10.91 | -0.63 | -5.46 | 0.32 |
 
 ## Largest excursion past the rails
@@ -134,7 +135,7 @@ At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted 
 | --- | --- |
 | points | 72 (144 values) |
 | solver failures | 0 values |
-| solver transients of sg13g2_dlhrq_1 | 2160 in 55.0 s |
+| solver transients of sg13g2_dlhrq_1 | 2160 in 22.4 s |
 | solver transients of sg13g2_inv_1 | 72 in 0.1 s |
 | result | pass |
 
@@ -147,18 +148,18 @@ At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted 
 | clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 0.05 | XP3 | 4.10 | 0.01 |
 | clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
 | combinational | sg13g2_inv_1 | A-Y combinational | rise | delay | 0.3294 | 0.001 | 53.38 | 0.02 | XP0 | 1.33 | 0.01 |
-| combinational | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.37 | XP7 | 7.04 | 0.05 |
+| combinational | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.29 | XP4 | 7.04 | 0.04 |
 
 ### Worst per arc edge
 
 | served | cell | arc | edge | quantity | slew (ns) | load (pF) | entry (ps) | error (ps) | largest term | half bound (ps) | of half bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | yes | sg13g2_dlhrq_1 | D-Q combinational | fall | transition | 2.5074 | 0.0648 | 223.76 | 0.21 | XP4 | 5.59 | 0.04 |
-| yes | sg13g2_dlhrq_1 | D-Q combinational | rise | transition | 0.0186 | 0.3 | 1266.26 | 0.62 | XP9 | 31.66 | 0.02 |
+| yes | sg13g2_dlhrq_1 | D-Q combinational | rise | transition | 2.5074 | 0.001 | 23.87 | 0.02 | XP9 | 1.00 | 0.02 |
 | yes | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
 | yes | sg13g2_dlhrq_1 | GATE-Q rising_edge | rise | transition | 2.5074 | 0.0648 | 281.93 | 0.14 | XP3 | 7.05 | 0.02 |
 | yes | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | transition | 0.3294 | 0.3 | 1003.03 | 0.62 | XP6 | 25.08 | 0.02 |
-| yes | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.37 | XP7 | 7.04 | 0.05 |
+| yes | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.29 | XP4 | 7.04 | 0.04 |
 | yes | sg13g2_inv_1 | A-Y combinational | fall | transition | 0.3294 | 0.0648 | 237.50 | 0.03 | XP0 | 5.94 | 0.01 |
 | yes | sg13g2_inv_1 | A-Y combinational | rise | delay | 0.3294 | 0.001 | 53.38 | 0.02 | XP0 | 1.33 | 0.01 |
 
@@ -169,7 +170,7 @@ Every constraint table is bisected in the solver at the four corners of its grid
 | item | value |
 | --- | --- |
 | points | 84 |
-| solver transients | 1788 in 62.6 s, summed over workers |
+| solver transients | 1788 in 36.4 s, summed over workers |
 | result | pass |
 
 ### Worst per check
