@@ -78,7 +78,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - A 35 minute CI target leaves no margin under the 60 minute ceiling on a machine 1.8 times slower
      - medium
      - The target is 30 minutes on 2 cores of the developers' machine.
-     - ``.ci/run`` under ``taskset -c 0,1`` on a fresh clone: ``make check`` took 1562 s (26.0 min) at commit 6954758, 1577 s (26.3 min) at 8d3703f and 1819 s (30.3 min) at bed90e6, with the sample's ngspice time in ``reports/runtime.md``. With the solver choosing grids and brackets it took 1878 s (31.3 min) at b6b411b, which still misses the target and stands in ``signoff/pending`` (``spec:budget:ci_wall_time``).
+     - ``.ci/run`` under ``taskset -c 0,1`` on a fresh clone: ``make check`` took 1562 s (26.0 min) at commit 6954758, 1577 s (26.3 min) at 8d3703f and 1819 s (30.3 min) at bed90e6, with the sample's ngspice time in ``reports/runtime.md``. With the solver choosing grids and brackets it took 1878 s (31.3 min) at b6b411b, and with the solver's screening and bypass 1343 s (22.4 min) at a1ae1da, which meets the target.
    * - Longer holds cannot decide which set-up had not settled (in the design review's runs, CLK to Q of sg13g2_dfrbp_2 is 219.02 ps from the operating point, 219.48 ps after 3 ns holds and 219.31 ps after 10 ns holds)
      - low
      - The two set-ups must agree within 1% or 0.5 ps for delays and transitions and within one bracket step for constraints, with the flip-flop's CLK to Q and CLK to Q_N among the points.

@@ -66,7 +66,7 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit b6b411b, the first run in which the solver chose the grids and bracketed the bisections, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit a1ae1da, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
@@ -77,15 +77,15 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 | worst delay or slew error against ngspice, typ_1p20V_25C | 2.69% (0.44 ps), dlhrq_1 GATE to Q fall transition |
 | worst, typ_1p20V_125C | 1.18% (2.70 ps), dlhrq_1 D to Q rise delay between grid points |
 | worst, aged_10y_125C | 2.12% (6.10 ps), dlhrq_1 GATE to Q fall delay between grid points (2.44%, 7.05 ps with the ngspice sub-grid sensitivities at 36cfd94) |
-| held-out comparison (`make compare`, 816 points: delay and transition in 8 held-out states, constraints in 2) | pass; worst -1.62 ps (1.10%, 0.22 of its bound), inv_1 fall delay at 1.9 ns and 4 fF; worst constraint -1.92 ps of 5 ps (setup) |
-| held-out comparison of every state (`make compare-full` at 6f2d3e6, 960 points, `reports/method_comparison.md`) | pass; worst combinational -1.62 ps (sg13g2_inv_1 fall at 1.9 ns and 4 fF, -5.35 ps with the ngspice sub-grid at 4fb62f5), setup -2.03 ps, hold 1.53 ps, recovery 1.35 ps, removal -1.68 ps |
+| held-out comparison (`make compare`, 816 points: delay and transition in 8 held-out states, constraints in 2) | pass for both methods. Sensitivity model: worst -1.62 ps (0.22 of its bound), inv_1 fall delay at 1.9 ns and 4 fF, constraints -1.92 ps of 5 ps (setup). Solver: worst 0.22 of its bound (dlhrq_1 GATE to Q fall transition, -0.44 ps), constraints +0.56 ps of 5 ps |
+| held-out comparison of every state (`make compare-full` at ac0e38a, 960 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, setup -2.03 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.44 ps, clear -0.30 ps, setup +0.56 ps, hold and removal +0.37 ps |
 | grids chosen by the solver (`make` at 6f2d3e6) | every edge of both cells at every fresh corner; the same grids as ngspice's own probes chose, and the same written delays, transitions, energies and side states |
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
-| constraint sensitivities of sg13g2_dlhrq_1 (`make` at 6f2d3e6, solver backend) | 104 table points, every one differenced in the solver, 54,640 solver transients in 218.4 s with 8 workers |
-| sensitivities of the aged corner (`make` at 6f2d3e6, solver backend) | every point of each table's grid: 2700 solver transients for sg13g2_inv_1, 28,480 for sg13g2_dlhrq_1 (73 s with 8 workers) |
-| solver gate (`haste check-solver` at 6f2d3e6, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C, inv_1 rise transition -0.63 ps), 0.31 at typ_1p20V_125C and aged_10y_125C; sensitivities worst 0.05 of half the bound; constraints worst +1.50 ps of 5 ps (aged), +1.22 ps at typ_1p20V_25C |
-| solver speed (`make bench-solver` at 959b708) | 19.1 times ngspice on sg13g2_dlhrq_1's sensitivity sweep (goal 20, `signoff/pending`), 16.3 on one bisection of each kind of check |
+| constraint sensitivities of sg13g2_dlhrq_1 (`make` at ac0e38a, solver backend) | 104 table points, every one differenced in the solver, 54,640 solver transients in 102.4 s with 8 workers |
+| sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
+| solver gate (`haste check-solver` at ac0e38a, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C, inv_1 rise transition -0.63 ps), 0.31 at typ_1p20V_125C and aged_10y_125C; sensitivities worst 0.05 of half the bound; constraints worst +1.50 ps of 5 ps (aged), +1.22 ps at typ_1p20V_25C |
+| solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
 | constraint check (`make check-constraints`, 24 points) | pass at every corner |
-| transients of `make check` (`reports/runtime.md`) | 5834 ngspice transients in 851.8 s of pool time and 45,348 solver transients in 422.1 s: the CI sample 4637 ngspice (budget 3500) and 40,430 solver, its gates 1197 ngspice (budget 1000) and 4918 solver; at 959b708 the sample alone ran 9548 ngspice transients in 1483.5 s |
+| transients of `make check` (`reports/runtime.md`) | 5834 ngspice transients in 685.5 s of pool time and 38,760 solver transients in 171.7 s: the CI sample 4637 ngspice (budget 3500) and 33,458 solver, its gates 1197 ngspice (budget 1000) and 5302 solver; at 959b708 the sample alone ran 9548 ngspice transients in 1483.5 s |
 | solver brackets that held the boundary | 296 of 296 (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the comparison), no solver failure; ngspice's value at most 1.50 ps from the solver's |
-| CI wall time on 2 cores | 31.3 min (`make check` 1878 s) at b6b411b, 41.4 min at e7ee2cd before the solver chose grids and brackets, 42.6 min at 959b708 |
+| CI wall time on 2 cores | 22.4 min (`make check` 1343 s) at a1ae1da; 31.3 min at b6b411b (the grids and brackets alone, while a compile ran at low priority on two other cores), 41.4 min at e7ee2cd and 42.6 min at 959b708 before them |
