@@ -83,7 +83,7 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
 | constraint sensitivities of sg13g2_dlhrq_1 (`make` at ac0e38a, solver backend) | 104 table points, every one differenced in the solver, 54,640 solver transients in 102.4 s with 8 workers |
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
-| solver gate (`haste check-solver` at ac0e38a, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C, inv_1 rise transition -0.63 ps), 0.31 at typ_1p20V_125C and aged_10y_125C; sensitivities worst 0.05 of half the bound; constraints worst +1.50 ps of 5 ps (aged), +1.22 ps at typ_1p20V_25C |
+| solver gate (`haste check-solver` at ac0e38a, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C, inv_1 rise transition -0.63 ps), 0.31 at typ_1p20V_125C and aged_10y_125C; sensitivities worst 0.04 of half the bound (0.05 before the bypass and screening); constraints worst +1.50 ps of 5 ps (aged), +1.22 ps at typ_1p20V_25C |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
 | constraint check (`make check-constraints`, 24 points) | pass at every corner |
 | transients of `make check` (`reports/runtime.md`) | 5834 ngspice transients in 685.5 s of pool time and 38,760 solver transients in 171.7 s: the CI sample 4637 ngspice (budget 3500) and 33,458 solver, its gates 1197 ngspice (budget 1000) and 5302 solver; at 959b708 the sample alone ran 9548 ngspice transients in 1483.5 s |
