@@ -120,6 +120,35 @@ std::vector<bool> judge_trials(const std::vector<ConstraintJob> &jobs, const std
     return verdicts;
 }
 
+std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const std::string &corner,
+                                                    const std::vector<double> &rows,
+                                                    const std::vector<double> &columns,
+                                                    const std::vector<double> &pulse_rows)
+{
+    std::vector<ConstraintData> constraints;
+    for (auto &constraint : spec.constraints) {
+        ConstraintData data;
+        data.pin = constraint.pin;
+        data.related_pin = constraint.related_pin;
+        data.timing_type = constraint.timing_type;
+        data.corner = corner;
+        bool pulse = check_of(constraint.timing_type) == Check::pulse;
+        for (auto &edge : constraint.edges) {
+            ConstraintTable table;
+            table.index1 = pulse ? pulse_rows : rows;
+            if (!pulse)
+                table.index2 = columns;
+            size_t width = pulse ? 1 : table.index2.size();
+            table.values.assign(table.index1.size(), std::vector<double>(width));
+            table.state.assign(table.index1.size(), std::vector<int>(width));
+            table.state_values.assign(edge.states.size(), table.values);
+            data.tables[constraint_table_name(edge)] = table;
+        }
+        constraints.push_back(data);
+    }
+    return constraints;
+}
+
 std::pair<double, size_t> largest(const std::vector<double> &candidates)
 {
     if (candidates.empty())
@@ -468,26 +497,8 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
     // empty tables on the kit's grids
     const LibertyTemplate &grid = header.find_template(constraint_template);
     const LibertyTemplate &pulse_grid = header.find_template(pulse_template);
-    for (auto &constraint : spec.constraints) {
-        ConstraintData data;
-        data.pin = constraint.pin;
-        data.related_pin = constraint.related_pin;
-        data.timing_type = constraint.timing_type;
-        data.corner = corner.name;
-        bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        for (auto &edge : constraint.edges) {
-            ConstraintTable table;
-            table.index1 = pulse ? pulse_grid.indices[0] : grid.indices[0];
-            if (!pulse)
-                table.index2 = grid.indices[1];
-            size_t columns = pulse ? 1 : table.index2.size();
-            table.values.assign(table.index1.size(), std::vector<double>(columns));
-            table.state.assign(table.index1.size(), std::vector<int>(columns));
-            table.state_values.assign(edge.states.size(), table.values);
-            data.tables[constraint_table_name(edge)] = table;
-        }
-        run.constraints.push_back(data);
-    }
+    run.constraints
+        = empty_constraint_tables(spec, corner.name, grid.indices[0], grid.indices[1], pulse_grid.indices[0]);
 
     // every state's value, then the largest over the states
     for (size_t k = 0; k < jobs.size(); ++k) {

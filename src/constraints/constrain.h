@@ -141,6 +141,12 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
                                        const std::string &subckt, const LibertyHeader &header, const CellTables *base,
                                        const SolverBisector &solver = {});
 
+// a zeroed table for every edge and stimulus state of every check, on the given grid (pulse widths on rows alone)
+std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const std::string &corner,
+                                                    const std::vector<double> &rows,
+                                                    const std::vector<double> &columns,
+                                                    const std::vector<double> &pulse_rows);
+
 // the largest of the candidates and its index; ties keep the first
 std::pair<double, size_t> largest(const std::vector<double> &candidates);
 

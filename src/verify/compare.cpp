@@ -369,6 +369,28 @@ ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const Ce
     return sensitivity;
 }
 
+namespace {
+
+// what both comparisons of a cell read first: its base corner, netlist, spec, base tables and held-out shifts
+struct HeldOutCell {
+    const Corner &base;
+    const CellNetlist &cell;
+    CellSpec spec;
+    CellTables base_tables;
+    std::map<std::string, std::map<std::string, double>> shifts;
+};
+
+HeldOutCell held_out_cell(const Config &config, const Kit &kit, const Corner &corner, const std::string &cell_name,
+                          const StressStates &states)
+{
+    const Corner &base = config.corner(corner.base);
+    const CellNetlist &cell = kit.cell(cell_name);
+    return {base, cell, load_cell_spec(config, cell_name), load_tables(config, base.name, cell_name),
+            held_out_shifts(config, cell, corner, states)};
+}
+
+}
+
 CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                             const std::string &cell_name, const StressStates &states,
                             const std::vector<ArcPoint> &points, const CellSensitivity &sensitivity,
@@ -378,11 +400,7 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
         throw InputError("no comparison points for " + cell_name);
     if (states.states.empty())
         throw InputError("no held-out states for " + cell_name);
-    const Corner &base = config.corner(corner.base);
-    const CellNetlist &cell = kit.cell(cell_name);
-    CellSpec spec = load_cell_spec(config, cell_name);
-    CellTables base_tables = load_tables(config, base.name, cell_name);
-    auto shifts = held_out_shifts(config, cell, corner, states);
+    auto [base, cell, spec, base_tables, shifts] = held_out_cell(config, kit, corner, cell_name, states);
     long run_before = runner.transients_run();
     long cached_before = runner.transients_cached();
 
@@ -517,11 +535,7 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
         throw InputError("no held-out states for the constraints of " + cell_name);
     if (slews.empty())
         throw InputError("no comparison slews for the constraints of " + cell_name);
-    const Corner &base = config.corner(corner.base);
-    const CellNetlist &cell = kit.cell(cell_name);
-    CellSpec spec = load_cell_spec(config, cell_name);
-    CellTables base_tables = load_tables(config, base.name, cell_name);
-    auto shifts = held_out_shifts(config, cell, corner, states);
+    auto [base, cell, spec, base_tables, shifts] = held_out_cell(config, kit, corner, cell_name, states);
     long run_before = runner.transients_run();
     long cached_before = runner.transients_cached();
 

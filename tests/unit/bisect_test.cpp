@@ -372,22 +372,7 @@ CellTables base_tables(const CellSpec &spec, const std::vector<ConstraintJob> &j
     CellTables base;
     base.cell = spec.name;
     base.corner = corner;
-    for (auto &constraint : spec.constraints) {
-        ConstraintData data{constraint.pin, constraint.related_pin, constraint.timing_type, {}, corner};
-        bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        for (auto &edge : constraint.edges) {
-            ConstraintTable table;
-            table.index1 = slews;
-            if (!pulse)
-                table.index2 = slews;
-            size_t columns = pulse ? 1 : slews.size();
-            table.values.assign(slews.size(), std::vector<double>(columns));
-            table.state.assign(slews.size(), std::vector<int>(columns));
-            table.state_values.assign(edge.states.size(), table.values);
-            data.tables[constraint_table_name(edge)] = table;
-        }
-        base.constraints.push_back(data);
-    }
+    base.constraints = empty_constraint_tables(spec, base.corner, slews, slews, slews);
     for (auto &job : jobs) {
         ConstraintTable &table = base.constraints.at(constraint_index(spec, job))
                                      .tables.at(constraint_table_name(job.constraint->edges[job.edge]));

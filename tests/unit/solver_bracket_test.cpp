@@ -121,22 +121,7 @@ CellTables base_of(const CellSpec &spec, const std::vector<ConstraintJob> &jobs)
     CellTables base;
     base.cell = spec.name;
     base.corner = "typ_1p20V_125C";
-    for (auto &constraint : spec.constraints) {
-        ConstraintData data{constraint.pin, constraint.related_pin, constraint.timing_type, {}, base.corner};
-        bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        for (auto &edge : constraint.edges) {
-            ConstraintTable table;
-            table.index1 = slews;
-            if (!pulse)
-                table.index2 = slews;
-            size_t columns = pulse ? 1 : slews.size();
-            table.values.assign(slews.size(), std::vector<double>(columns));
-            table.state.assign(slews.size(), std::vector<int>(columns));
-            table.state_values.assign(edge.states.size(), table.values);
-            data.tables[constraint_table_name(edge)] = table;
-        }
-        base.constraints.push_back(data);
-    }
+    base.constraints = empty_constraint_tables(spec, base.corner, slews, slews, slews);
     for (size_t k = 0; k < jobs.size(); ++k) {
         const ConstraintJob &job = jobs[k];
         size_t index = static_cast<size_t>(job.constraint - spec.constraints.data());
