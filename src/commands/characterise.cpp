@@ -9,24 +9,13 @@
 #include "commands/command.h"
 #include "core/cell_spec.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "kit/kit.h"
 #include "report/runtime.h"
 #include "solver/arc.h"
-#include "verify/gate.h"
 #include "spice/runner.h"
 
 namespace haste {
-
-namespace {
-
-std::string one_decimal(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.1f", value);
-    return text;
-}
-
-}
 
 static RegisterCommand characterise_command([](CLI::App &app, Options &options) {
     auto *command = app.add_subcommand("characterise", "simulate one cell's fresh tables at one corner");
@@ -96,10 +85,10 @@ static RegisterCommand characterise_command([](CLI::App &app, Options &options) 
                   << " ngspice transients (" << runner.transients_cached() - swept_cached << " cached), ";
         if (swept > 0)
             std::cout << "device tables from " << swept << " sweeps (" << swept_cached << " cached) in "
-                      << one_decimal(sweep_seconds) << " s, ";
-        std::cout << work.transients << " solver transients in " << one_decimal(work.seconds) << " s on "
+                      << format("%.1f", sweep_seconds) << " s, ";
+        std::cout << work.transients << " solver transients in " << format("%.1f", work.seconds) << " s on "
                   << config.jobs << " workers choosing " << served << " of " << edges << " edge grids, "
-                  << one_decimal(seconds) << " s in all, written to " << tables_file(config, corner.name, cell).string()
+                  << format("%.1f", seconds) << " s in all, written to " << tables_file(config, corner.name, cell).string()
                   << "\n";
     });
 });

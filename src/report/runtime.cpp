@@ -1,5 +1,6 @@
 #include "report/runtime.h"
 #include "core/error.h"
+#include "core/text.h"
 #include "spice/runner.h"
 
 #include <chrono>
@@ -81,13 +82,6 @@ private:
     std::string file_;
     int number_;
 };
-
-std::string fixed(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.1f", value);
-    return text;
-}
 
 struct Sum {
     long run = 0;
@@ -260,8 +254,8 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
     bool bisected = false;
     for (auto &line : lines) {
         out << "| " << line.stage << " | " << line.cell << " | " << line.corner << " | " << line.run << " | "
-            << line.cached << " | " << fixed(line.seconds) << " | " << line.solver_transients << " | "
-            << fixed(line.solver_seconds) << " | " << fixed(line.wall_seconds) << " | "
+            << line.cached << " | " << format("%.1f", line.seconds) << " | " << line.solver_transients << " | "
+            << format("%.1f", line.solver_seconds) << " | " << format("%.1f", line.wall_seconds) << " | "
             << (line.workers ? std::to_string(line.workers) : "") << " | ";
         if (line.brackets) {
             out << line.brackets->held << " of " << line.brackets->predicted;
@@ -276,8 +270,9 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
         total.add(line);
         parts[budget_part(line.stage)].add(line);
     }
-    out << "| total | | | " << total.run << " | " << total.cached << " | " << fixed(total.seconds) << " | "
-        << total.solver_transients << " | " << fixed(total.solver_seconds) << " | " << fixed(total.wall_seconds)
+    out << "| total | | | " << total.run << " | " << total.cached << " | " << format("%.1f", total.seconds) << " | "
+        << total.solver_transients << " | " << format("%.1f", total.solver_seconds) << " | "
+        << format("%.1f", total.wall_seconds)
         << " | | ";
     if (bisected) {
         out << brackets.held << " of " << brackets.predicted;
@@ -286,8 +281,8 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
     }
     out << " |\n";
     if (check_seconds)
-        out << "\nmake check took " << fixed(*check_seconds) << " s of wall time, of which the rows hold "
-            << fixed(total.wall_seconds) << " s and " << fixed(*check_seconds - total.wall_seconds)
+        out << "\nmake check took " << format("%.1f", *check_seconds) << " s of wall time, of which the rows hold "
+            << format("%.1f", total.wall_seconds) << " s and " << format("%.1f", *check_seconds - total.wall_seconds)
             << " s (the Makefile's own steps, netlists and Liberty files) is in no row.\n";
 
     out << "\n## Budget\n\n";
@@ -299,7 +294,7 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
     auto row = [&](const std::string &part, const Sum &sum, std::optional<long> budget) {
         out << "| " << part << " | " << sum.run << " | " << (budget ? std::to_string(*budget) : "") << " | "
             << (budget ? against_budget(sum.run, *budget) : "") << " | " << sum.solver_transients << " | "
-            << fixed(sum.wall_seconds) << " |\n";
+            << format("%.1f", sum.wall_seconds) << " |\n";
     };
     row(sample_budget.part, parts[sample_budget.part], sample_budget.ngspice);
     row(gate_budget.part, parts[gate_budget.part], gate_budget.ngspice);
