@@ -18,6 +18,8 @@ Config Options::load() const
         loaded.jobs = jobs;
     if (!launcher.empty())
         loaded.launcher = launcher;
+    if (!tables.empty())
+        loaded.tables = fs::absolute(tables);
     return loaded;
 }
 
@@ -30,6 +32,7 @@ int main(int argc, char **argv)
     app.add_option("--config", options.config, "configuration file")->capture_default_str();
     app.add_option("-j,--jobs", options.jobs, "ngspice workers (default: the configuration's, else every core)");
     app.add_option("--launcher", options.launcher, "command prefix for each ngspice run, such as 'srun -n1 -c1'");
+    app.add_option("--tables", options.tables, "folder of the characterised tables, CORNER/CELL.json (default: build/tables)");
     app.require_subcommand(1);
     for (auto &setup : haste::commands())
         setup(app, options);

@@ -165,7 +165,7 @@ void from_json(const nlohmann::json &json, CellTables &tables)
 
 fs::path tables_file(const Config &config, const std::string &corner, const std::string &cell)
 {
-    return config.build / "tables" / corner / (cell + ".json");
+    return (config.tables.empty() ? config.build / "tables" : config.tables) / corner / (cell + ".json");
 }
 
 CellTables load_tables(const Config &config, const std::string &corner, const std::string &cell)

@@ -14,6 +14,7 @@ struct Options {
     std::string config = "config/haste.toml";
     int jobs = 0;
     std::string launcher;
+    std::string tables;
 
     // the configuration with the command line's overrides applied
     Config load() const;

@@ -35,8 +35,8 @@ void check_roles(const CellSpec &spec, const CellStress &stress, const fs::path 
         if (std::find(spec.inputs.begin(), spec.inputs.end(), pin) == spec.inputs.end())
             throw InputError(file.string() + ": " + pin + " is not an input of " + spec.name);
     }
-    if (spec.has_latch != stress.has_state())
-        throw InputError(file.string() + ": " + spec.name + (spec.has_latch ? " stores a value but has no write steps" : " stores nothing but has write steps"));
+    if (spec.stores() != stress.has_state())
+        throw InputError(file.string() + ": " + spec.name + (spec.stores() ? " stores a value but has no write steps" : " stores nothing but has write steps"));
 }
 
 }

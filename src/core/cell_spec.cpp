@@ -148,6 +148,20 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
             cell.latch.clear = (*latch)["clear"].value_or(std::string());
             cell.latch.preset = (*latch)["preset"].value_or(std::string());
         }
+        if (auto *ff = t["ff"].as_table()) {
+            if (cell.has_latch)
+                throw InputError(where(file, *ff) + ": cell " + cell.name + " has both a latch and a flip-flop");
+            cell.has_ff = true;
+            auto state = strings((*ff)["state"], "state", *ff, file, true);
+            if (state.size() != 2)
+                throw InputError(where(file, *ff) + ": flip-flop state must name two variables");
+            cell.ff.state = state[0];
+            cell.ff.state_n = state[1];
+            cell.ff.next_state = need(*ff, "next_state", file);
+            cell.ff.clocked_on = need(*ff, "clocked_on", file);
+            cell.ff.clear = (*ff)["clear"].value_or(std::string());
+            cell.ff.preset = (*ff)["preset"].value_or(std::string());
+        }
         if (auto *arcs = t["arc"].as_array()) {
             for (auto &item : *arcs) {
                 auto *arc_table = item.as_table();

@@ -63,6 +63,15 @@ struct LatchSpec {
     std::string preset;
 };
 
+struct FlipFlopSpec {
+    std::string state;
+    std::string state_n;
+    std::string next_state;
+    std::string clocked_on;
+    std::string clear;
+    std::string preset;
+};
+
 struct CellSpec {
     std::string name;
     std::vector<std::string> inputs;
@@ -71,10 +80,14 @@ struct CellSpec {
     std::vector<std::string> clock_pins;
     bool has_latch = false;
     LatchSpec latch;
+    bool has_ff = false;
+    FlipFlopSpec ff;
     std::vector<ArcSpec> arcs;
     std::vector<InputEnergySpec> input_energy;
     std::vector<LeakageSpec> leakage;
     std::vector<ConstraintSpec> constraints;
+
+    bool stores() const { return has_latch || has_ff; }
 };
 
 // the related pin's edge that a timing type names: rise, fall, or empty for a pulse width

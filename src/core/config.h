@@ -24,6 +24,8 @@ struct Corner {
 struct Config {
     fs::path root;
     fs::path build;
+    // characterised tables, CORNER/CELL.json, where they are not under build
+    fs::path tables;
     fs::path pdk_root;
     std::string kit;
     std::vector<std::string> cells;

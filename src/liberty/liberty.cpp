@@ -448,6 +448,18 @@ std::string cell_group(const LibertyHeader &kit, const CellSpec &spec, const Cel
         out << "    }\n";
     }
 
+    if (spec.has_ff) {
+        const FlipFlopSpec &ff = spec.ff;
+        out << "    ff (" << ff.state << ", " << ff.state_n << ") {\n";
+        out << "      next_state : \"" << ff.next_state << "\";\n";
+        out << "      clocked_on : \"" << ff.clocked_on << "\";\n";
+        if (!ff.clear.empty())
+            out << "      clear : \"" << ff.clear << "\";\n";
+        if (!ff.preset.empty())
+            out << "      preset : \"" << ff.preset << "\";\n";
+        out << "    }\n";
+    }
+
     // input pins
     std::string max_transition = liberty_number(largest_index(kit, delay_template, 0));
     for (auto &input : spec.inputs) {

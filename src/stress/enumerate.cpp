@@ -104,8 +104,18 @@ Deck state_deck(const std::string &deck_template, const CellNetlist &cell, const
         for (auto &text : stress.write)
             phases.push_back(write_step(text, combination.stored));
     size_t applied = phases.size();
+
+    // a stored value meets its combination clock first, so that data moving with the clock edge is not captured
+    Step clocks;
+    for (auto &[pin, level] : combination.pins) {
+        auto role = stress.roles.find(pin);
+        if (role != stress.roles.end() && role->second == "clock")
+            clocks.emplace_back(pin, level);
+    }
+    if (combination.stored >= 0 && !clocks.empty() && clocks.size() < combination.pins.size())
+        phases.push_back(clocks);
     phases.push_back(combination.pins);
-    double stop = applied * step_time + hold_time;
+    double stop = static_cast<double>(phases.size() - 1) * step_time + hold_time;
 
     std::ostringstream sources;
     for (auto &[pin, final_level] : combination.pins) {

@@ -3,6 +3,8 @@
 #include "core/cell_spec.h"
 #include "core/error.h"
 
+#include <fstream>
+
 using namespace haste;
 
 TEST(CellSpec, ReadsTheProjectCells)
@@ -30,4 +32,54 @@ TEST(CellSpec, GarbledStepFails)
     EXPECT_THROW(parse_step("A"), InputError);
     EXPECT_THROW(parse_step(""), InputError);
     EXPECT_EQ(parse_step("A=1 B=0"), (Step{{"A", 1}, {"B", 0}}));
+}
+
+TEST(CellSpec, ReadsTheFlipFlop)
+{
+    auto specs = read_cell_specs(fs::path(HASTE_SOURCE_DIR) / "config/cells.toml");
+    const CellSpec &flop = specs.at("sg13g2_dfrbp_2");
+    ASSERT_TRUE(flop.has_ff);
+    EXPECT_FALSE(flop.has_latch);
+    EXPECT_TRUE(flop.stores());
+    EXPECT_EQ(flop.ff.state, "IQ");
+    EXPECT_EQ(flop.ff.state_n, "IQN");
+    EXPECT_EQ(flop.ff.next_state, "D");
+    EXPECT_EQ(flop.ff.clocked_on, "CLK");
+    EXPECT_EQ(flop.ff.clear, "!RESET_B");
+    EXPECT_TRUE(flop.ff.preset.empty());
+    EXPECT_EQ(flop.functions.at("Q_N"), "IQN");
+    ASSERT_EQ(flop.arcs.size(), 4u);
+    EXPECT_EQ(flop.arcs[3].timing_type, "preset");
+    EXPECT_EQ(flop.arcs[3].edges.at(0).states.size(), 4u);
+    EXPECT_EQ(flop.leakage.size(), 12u);
+    EXPECT_FALSE(specs.at("sg13g2_inv_1").stores());
+}
+
+namespace {
+
+fs::path written(const std::string &name, const std::string &text)
+{
+    fs::path file = fs::path(::testing::TempDir()) / name;
+    std::ofstream(file) << text;
+    return file;
+}
+
+const char *const flop_head = "[flop]\ninputs = [\"CLK\", \"D\"]\noutputs = [\"Q\"]\nfunctions = { Q = \"IQ\" }\n";
+
+}
+
+TEST(CellSpec, GarbledFlipFlopFails)
+{
+    auto read = [](const std::string &name, const std::string &ff) {
+        return read_cell_specs(written(name, std::string(flop_head) + ff));
+    };
+    EXPECT_NO_THROW(read("ff_good.toml", "ff = { state = [\"IQ\", \"IQN\"], next_state = \"D\", clocked_on = \"CLK\" }\n"));
+    EXPECT_THROW(read("ff_one_state.toml", "ff = { state = [\"IQ\"], next_state = \"D\", clocked_on = \"CLK\" }\n"),
+                 InputError);
+    EXPECT_THROW(read("ff_no_clock.toml", "ff = { state = [\"IQ\", \"IQN\"], next_state = \"D\" }\n"), InputError);
+    EXPECT_THROW(read("ff_no_next.toml", "ff = { state = [\"IQ\", \"IQN\"], clocked_on = \"CLK\" }\n"), InputError);
+    EXPECT_THROW(read("ff_and_latch.toml",
+                      "latch = { state = [\"IQ\", \"IQN\"], enable = \"CLK\", data_in = \"D\" }\n"
+                      "ff = { state = [\"IQ\", \"IQN\"], next_state = \"D\", clocked_on = \"CLK\" }\n"),
+                 InputError);
 }

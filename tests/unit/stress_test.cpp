@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include "core/error.h"
@@ -119,6 +120,40 @@ TEST(Stress, WriteStepTakesTheStoredValue)
     EXPECT_EQ(write_step("RESET_B=1 GATE=1 D=v", 0), (Step{{"RESET_B", 1}, {"GATE", 1}, {"D", 0}}));
 }
 
+// a stored value meets the combination's clock level first and its data level one step later
+TEST(Stress, ClockMovesBeforeDataAfterTheWrite)
+{
+    CellNetlist cell;
+    cell.name = "flop";
+    cell.ports = {"Q", "CLK", "D", "VDD", "VSS"};
+    cell.subckt = ".subckt flop Q CLK D VDD VSS\n.ends\n";
+    CellStress stress;
+    stress.cell = "flop";
+    stress.roles = {{"CLK", "clock"}, {"D", "data"}};
+    stress.write = {"CLK=0 D=v", "CLK=1", "CLK=0"};
+    stress.stored = "Q";
+    Combination combination;
+    combination.stored = 0;
+    combination.pins = {{"CLK", 1}, {"D", 1}};
+    Corner corner;
+    corner.name = "typ";
+    corner.vdd = 1.2;
+
+    std::string text = "{{cell}} {{combination}} {{corner}} {{subckt}} {{ports}} {{vdd}} {{measures}}\n{{sources}}\n{{stop}}\n";
+    Deck deck = state_deck(text, cell, stress, combination, corner);
+    EXPECT_NE(deck.text.find("VCLK CLK 0 PWL(0 0 2e-09 0 2.05e-09 1.2 4e-09 1.2 4.05e-09 0 6.0000000000000008e-09 0 6.05e-09 1.2)"), std::string::npos)
+        << deck.text;
+    EXPECT_NE(deck.text.find("VD D 0 PWL(0 0 8e-09 0 8.0500000000000009e-09 1.2)"), std::string::npos) << deck.text;
+    EXPECT_NE(deck.text.find("\n2.8e-08\n"), std::string::npos) << deck.text;
+
+    // without a stored value the combination is one step
+    stress.write.clear();
+    combination.stored = -1;
+    deck = state_deck(text, cell, stress, combination, corner);
+    EXPECT_NE(deck.text.find("VCLK CLK 0 PWL(0 1.2)"), std::string::npos) << deck.text;
+    EXPECT_NE(deck.text.find("VD D 0 PWL(0 1.2)"), std::string::npos) << deck.text;
+}
+
 TEST(Stress, ProjectStatesAreRead)
 {
     fs::path file = fs::path(HASTE_SOURCE_DIR) / "config/stress_states.toml";
@@ -197,6 +232,31 @@ TEST(SpiceStress, LatchDeviceAlphaByHand)
         ++seen;
         EXPECT_GT(entry.voltages.at("net60"), 0.1 * 1.2) << entry.combination.describe();
         EXPECT_LT(entry.voltages.at("net60"), 0.3) << entry.combination.describe();
+    }
+    EXPECT_EQ(seen, 2);
+}
+
+// the flip-flop keeps its stored value through every combination with RESET_B high, clock high and data apart
+TEST(SpiceStress, FlipFlopKeepsItsStoredValue)
+{
+    Config config = spice_config("SpiceStress.FlipFlopKeepsItsStoredValue");
+    Kit kit = read_kit(config);
+    const CellNetlist &cell = kit.cell("sg13g2_dfrbp_2");
+    CellStress stress = read_cell_stress(config.stress_states).at("sg13g2_dfrbp_2");
+    Runner runner(config);
+
+    auto found = enumerate_states(config, runner, cell, stress, config.corner("typ_1p20V_25C"));
+    ASSERT_EQ(found.size(), 16u);
+    int seen = 0;
+    for (auto &entry : found) {
+        std::map<std::string, int> pins(entry.combination.pins.begin(), entry.combination.pins.end());
+        if (!pins.at("RESET_B"))
+            EXPECT_LT(entry.voltages.at("Q"), 0.1 * 1.2) << entry.combination.describe();
+        else if (pins.at("CLK") && pins.at("D") != entry.combination.stored) {
+            ++seen;
+            EXPECT_NEAR(entry.voltages.at("Q"), 1.2 * entry.combination.stored, 0.1 * 1.2)
+                << entry.combination.describe();
+        }
     }
     EXPECT_EQ(seen, 2);
 }
