@@ -11,11 +11,11 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver check-solver-full bench-solver reports unit check runtime-report signoff clean FORCE
+.PHONY: all deps tool fault-tests fault-check kit library further-tables further-liberty constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver check-solver-full bench-solver reports unit check runtime-report signoff clean FORCE
 .DEFAULT_GOAL := all
 
 all: deps tool
-	$(MAKE) --no-print-directory library constraint-sensitivity sensitivity-reference
+	$(MAKE) --no-print-directory library further-tables constraint-sensitivity sensitivity-reference
 	$(MAKE) --no-print-directory reports compare-full check-solver-full
 
 deps:
@@ -131,6 +131,20 @@ library: $(LIBRARY_CELLS)
 	    $(foreach cell,$(CELLS),liberty/$$corner/cells/$(cell).lib); \
 	done
 
+# a further cell's tables at every corner, committed so that CI judges the cell without characterising it again
+FURTHER_TABLES := tests/cases/tables
+$(FURTHER_TABLES)/%.json: build/tables/%.json
+	mkdir -p $(dir $@)
+	cp $< $@
+
+further-tables: $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(FRESH) $(AGED),$(FURTHER_TABLES)/$(corner)/$(cell).json))
+
+# a further cell's Liberty written again from its committed tables, with no simulation, for signoff's [[rebuilt]]
+further-liberty:
+	for cell in $(FURTHER_CELLS); do for corner in $(FRESH) $(AGED); do \
+	  $(HASTE) --tables $(FURTHER_TABLES) liberty $$cell --corner $$corner; \
+	done; done
+
 constraint-sensitivity: $(foreach cell,$(CONSTRAINED),$(foreach corner,$(AGED),sensitivity/$(corner)/$(cell).constraints.json))
 
 # ngspice sensitivities that check-solver compares the solver's with, measured again only when their decks change;
@@ -160,7 +174,7 @@ COMPARE_ARGS := --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --sle
 compare:
 	$(HASTE_RUN) compare $(COMPARE_ARGS) --cells $(SAMPLE_CELLS) --constraint-states $(COMPARE_CONSTRAINT_STATES) \
 	  --out build/reports/method_comparison.md
-	$(if $(FURTHER_CELLS),$(HASTE_RUN) compare $(COMPARE_ARGS) --cells $(FURTHER_CELLS) \
+	$(if $(FURTHER_CELLS),$(HASTE_RUN) --tables $(FURTHER_TABLES) compare $(COMPARE_ARGS) --cells $(FURTHER_CELLS) \
 	  --delay-states $(FURTHER_DELAY_STATES) --constraint-states $(FURTHER_CONSTRAINT_STATES) --paired-slews \
 	  --out build/reports/method_comparison_further.md)
 
@@ -175,10 +189,13 @@ check-constraints:
 	done
 
 # the transient solver against the fresh tables and direct runs of the aged netlists, on the 3 by 3 sub-grid, at the
-# solver's corners; a gate, in CI on the sample pairs at those corners
+# solver's corners; a gate, in CI on the sample pairs at those corners and on every further cell at each of them
 CHECK_SOLVER_PAIRS = $(foreach pair,$(SAMPLE_PAIRS),$(if $(filter $(call pair_corner,$(pair)),$(SOLVER_CORNERS)),$(pair)))
+FURTHER_SOLVER_PAIRS = $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(SOLVER_CORNERS),$(cell)@$(corner)))
 check-solver:
 	$(HASTE_RUN) check-solver $(addprefix --pair ,$(CHECK_SOLVER_PAIRS)) --out build/reports/solver.md
+	$(if $(FURTHER_CELLS),$(HASTE_RUN) --tables $(FURTHER_TABLES) check-solver $(addprefix --pair ,$(FURTHER_SOLVER_PAIRS)) \
+	  --out build/reports/solver_further.md)
 
 # every configured cell at every solver corner, into the committed report, whose speed section it keeps
 check-solver-full: $(foreach cell,$(CELLS),$(foreach corner,$(SOLVER_CORNERS),build/tables/$(corner)/$(cell).json))
@@ -217,7 +234,7 @@ check:
 	start=$$(date +%s%N); $(MAKE) --no-print-directory unit; \
 	  $(HASTE) report record --stage "unit tests" --seconds $(since_start)
 	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
-	$(MAKE) --no-print-directory compare check-constraints check-solver
+	$(MAKE) --no-print-directory compare check-constraints check-solver further-liberty
 	start=$$(date +%s%N); status=0; signoff run signoff/haste.toml || status=$$?; \
 	  $(HASTE) report record --stage signoff --seconds $(since_start); exit $$status
 
