@@ -241,7 +241,7 @@ check:
 # CHECK_SECONDS, make check's own wall time, shows what no row holds
 runtime-report:
 	$(HASTE) report runtime --run "$(RUN_NAME)" $(if $(CHECK_SECONDS),--check-seconds $(CHECK_SECONDS)) \
-	  --out $(RUNTIME_REPORT)
+	  $(if $(FURTHER_CELLS),--further $(FURTHER_CELLS)) --out $(RUNTIME_REPORT)
 
 clean:
 	rm -rf build

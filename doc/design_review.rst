@@ -122,7 +122,7 @@ The findings of the design review of the plan, and the cases filed later against
    * - The CI budget's own counts and rates exceed its target (at the 2-core run's rates 7,000 ngspice and 80,000 solver transients take 44 minutes), and about 432 s of that run stood in no row of the runtime report
      - high
      - The budget is a table of transients per stage at measured rates. The CI subset is named once in the Makefile. ``make check`` records every stage, the build, the unit tests, the gates and signoff included, with ngspice and solver transients and seconds, and ``.ci/run`` prints the report.
-     - ``RuntimeReport.RowsAndTotals``, ``RuntimeReport.RecordWithoutSolverFieldsIsNoSolverWork``, ``RuntimeReport.BudgetLinesJustUnderAndJustOver``, ``RuntimeReport.GarbledOrMissingFieldFailsNamingTheLine``, ``RuntimeRecords.StagesOutsideTheToolAreTheBuildTestsAndSignoff``, and ``reports/runtime.md`` from ``.ci/run``
+     - ``RuntimeReport.RowsAndTotals``, ``RuntimeReport.RecordWithoutSolverFieldsIsNoSolverWork``, ``RuntimeReport.BudgetLinesJustUnderAndJustOver``, ``RuntimeReport.GarbledOrMissingFieldFailsNamingTheLine``, ``RuntimeRecords.StagesOutsideTheToolAreTheBuildTestsAndSignoff``, ``RuntimeRecords.RowOfNoCellOrOfSeveralFails``, ``RuntimeReport.FurtherCellsGatesJustUnderAndJustOver``, ``RuntimeReport.TwoFurtherCellsInBothOrders``, ``RuntimeReport.FurtherCellWithoutBudgetFailsNamingIt``, ``RuntimeReport.SampleStageOfAFurtherCellFailsNamingTheLine``, and ``reports/runtime.md`` from ``.ci/run``
    * - The solver would choose sg13g2_inv_1's grid and seed every bisection at typ_1p20V_25C, from device tables swept at 25 C that no gate compared with ngspice
      - medium
      - ``[solver] corners`` names the corners where the solver chooses grids and brackets, and ``haste check-solver`` covers each of them against that corner's characterised tables. A corner left out keeps the ngspice path.

@@ -97,7 +97,7 @@ Setup, hold, recovery and removal are compared at every pair of constrained and 
 
 The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid. Nothing in the subset depends on the commit.
 
-``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. ``.ci/run`` prints the report at the end of every run.
+``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. The Makefile names the further cells with ``--further``, and each further cell's rows go into a part of their own with the budget of its gates from the architecture's table (350 ngspice transients for sg13g2_dfrbp_2), which is added to the make check line. Its ``haste stress`` row counts there too, because the aged netlist that its gates simulate needs it. Every other stage of the sample fails the report for a further cell, naming the record's line, because CI judges such a cell on its committed tables. A further cell without a budget fails the report as well. Each haste stage records one row per cell and corner. ``.ci/run`` prints the report at the end of every run.
 
 ``haste states`` evaluates equation (4) at each build state's own shifts and reports, per arc, the worst state and its margin over the aged corner, and every aged entry below its fresh value. A single state that exceeds the aged corner by more than 5% or 2 ps puts the arc on the pending list.
 

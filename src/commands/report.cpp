@@ -1,5 +1,7 @@
 #include <iostream>
 #include <optional>
+#include <string>
+#include <vector>
 
 #include "commands/command.h"
 #include "core/error.h"
@@ -18,9 +20,12 @@ static RegisterCommand report_command([](CLI::App &app, Options &options) {
     runtime->add_option("--out", out, "report file")->required();
     runtime->add_option("--run", run, "the run that made the records, as it should be named")->required();
     runtime->add_option("--check-seconds", check_seconds, "make check's own wall time, to show what no row holds");
+    static std::vector<std::string> further;
+    runtime->add_option("--further", further,
+                        "configured cells outside the CI sample, whose gates have budgets of their own");
     runtime->callback([&options] {
         Config config = options.load();
-        write_text(out, runtime_report(runtime_records(config), run, check_seconds));
+        write_text(out, runtime_report(runtime_records(config), run, check_seconds, further));
         std::cout << "haste report runtime: " << out << "\n";
     });
 

@@ -3,6 +3,7 @@
 #include "core/text.h"
 #include "spice/runner.h"
 
+#include <cctype>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -162,6 +163,16 @@ std::string budget_part(const std::string &stage)
     return found == parts.end() ? "" : found->second;
 }
 
+long further_budget(const std::string &cell)
+{
+    for (auto &budget : further_budgets)
+        if (cell == budget.cell)
+            return budget.ngspice;
+    throw InputError("further cell '" + cell + "' has no budget in the architecture's budget table");
+}
+
+std::string further_part(const std::string &cell) { return "gates of " + cell; }
+
 std::string against_budget(long transients, long budget)
 {
     if (transients > budget)
@@ -197,6 +208,14 @@ std::vector<RuntimeRecord> read_runtime_records(const fs::path &records)
         if (budget_part(record.stage).empty())
             fields.fail("'" + record.stage + "' is no stage of make check");
         record.cell = fields.text("cell");
+        bool tool_stage = budget_part(record.stage) != other_part;
+        if (tool_stage && record.cell.empty())
+            fields.fail("a " + record.stage + " record names no cell");
+        if (!tool_stage && !record.cell.empty())
+            fields.fail("a " + record.stage + " record names a cell");
+        for (char c : record.cell)
+            if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+                fields.fail("cell '" + record.cell + "' is not one cell name");
         record.corner = fields.text("corner");
         record.run = fields.count("run");
         record.cached = fields.count("cached");
@@ -232,9 +251,32 @@ std::vector<RuntimeRecord> read_runtime_records(const fs::path &records)
     return read;
 }
 
-std::string runtime_report(const fs::path &records, const std::string &run, const std::optional<double> &check_seconds)
+std::string runtime_report(const fs::path &records, const std::string &run, const std::optional<double> &check_seconds,
+                           const std::vector<std::string> &further)
 {
+    std::map<std::string, long> further_budgets_named;
+    long check_ngspice = check_budget.ngspice;
+    for (auto &cell : further) {
+        if (further_budgets_named.count(cell))
+            throw InputError("further cell '" + cell + "' is named twice");
+        further_budgets_named[cell] = further_budget(cell);
+        check_ngspice += further_budgets_named[cell];
+    }
+
     std::vector<RuntimeRecord> lines = read_runtime_records(records);
+
+    // a further cell's aged netlist, which its gates simulate, needs its stress enumeration, so that stage counts
+    // with the gates
+    auto part_of = [&](const RuntimeRecord &line) {
+        std::string part = budget_part(line.stage);
+        if (!further_budgets_named.count(line.cell))
+            return part;
+        if (part == sample_budget.part && line.stage != "stress")
+            throw InputError(records.string(), line.line,
+                             line.cell + " is a further cell, judged on its committed tables, so make check must not "
+                                         "run its " + line.stage);
+        return further_part(line.cell);
+    };
 
     std::ostringstream out;
     out << "# Runtime of make check\n\n";
@@ -268,7 +310,7 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
         }
         out << " |\n";
         total.add(line);
-        parts[budget_part(line.stage)].add(line);
+        parts[part_of(line)].add(line);
     }
     out << "| total | | | " << total.run << " | " << total.cached << " | " << format("%.1f", total.seconds) << " | "
         << total.solver_transients << " | " << format("%.1f", total.solver_seconds) << " | "
@@ -286,9 +328,19 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
             << " s (the Makefile's own steps, netlists and Liberty files) is in no row.\n";
 
     out << "\n## Budget\n\n";
-    out << "The architecture's budget for make check with today's two cells is at most " << check_budget.ngspice
-        << " ngspice transients, " << sample_budget.ngspice << " for the CI sample and " << gate_budget.ngspice
-        << " for its gates. Signoff's own simulations are outside it. The figures are reported, not gated.\n\n";
+    std::vector<std::string> shares = {std::to_string(sample_budget.ngspice) + " for the CI sample",
+                                       std::to_string(gate_budget.ngspice) + " for its gates"};
+    for (size_t i = 0; i < further.size(); ++i)
+        shares.push_back(std::to_string(further_budgets_named[further[i]]) + (i ? " for those of " : " for the gates of ")
+                         + further[i]);
+    out << "The architecture's budget for make check is at most " << check_ngspice << " ngspice transients, ";
+    for (size_t i = 0; i < shares.size(); ++i)
+        out << (i == 0 ? "" : i + 1 == shares.size() ? " and " : ", ") << shares[i];
+    out << ".";
+    if (!further.empty())
+        out << " A further cell is judged on its committed tables, and the stress enumeration that its aged netlist "
+               "needs counts with its gates.";
+    out << " Signoff's own simulations are outside the budget. The figures are reported, not gated.\n\n";
     out << "| part | ngspice transients | budget | against the budget | solver transients | wall seconds |\n";
     out << "| --- | ---: | ---: | --- | ---: | ---: |\n";
     auto row = [&](const std::string &part, const Sum &sum, std::optional<long> budget) {
@@ -298,8 +350,10 @@ std::string runtime_report(const fs::path &records, const std::string &run, cons
     };
     row(sample_budget.part, parts[sample_budget.part], sample_budget.ngspice);
     row(gate_budget.part, parts[gate_budget.part], gate_budget.ngspice);
+    for (auto &cell : further)
+        row(further_part(cell), parts[further_part(cell)], further_budgets_named[cell]);
     row(other_part, parts[other_part], std::nullopt);
-    row(check_budget.part, total, check_budget.ngspice);
+    row(check_budget.part, total, check_ngspice);
     return out.str();
 }
 

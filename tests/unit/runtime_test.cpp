@@ -24,14 +24,20 @@ std::string record(const std::string &stage, long run, const std::string &extra 
            + R"(,"cached":0,"seconds":2.5,"workers":2,"wall_seconds":4)" + extra + "}\n";
 }
 
+std::string cell_record(const std::string &stage, const std::string &cell, long run)
+{
+    return R"({"stage":")" + stage + R"(","cell":")" + cell + R"(","corner":"k","run":)" + std::to_string(run)
+           + R"(,"cached":0,"seconds":2.5,"workers":2,"wall_seconds":4})" + "\n";
+}
+
 const char *characterise_line = R"({"stage":"characterise","cell":"c","corner":"k","run":100,"cached":0,)"
                                 R"("seconds":12.5,"workers":2,"wall_seconds":20.25})";
 
-std::string failure(const std::string &text)
+std::string failure(const std::string &text, const std::vector<std::string> &further = {})
 {
     fs::path file = records_with(text);
     try {
-        runtime_report(file, "t");
+        runtime_report(file, "t", std::nullopt, further);
     } catch (const InputError &error) {
         fs::remove(file);
         return error.what();
@@ -70,7 +76,7 @@ TEST(RuntimeReport, RowsAndTotals)
     // per part of the budget
     EXPECT_NE(report.find("| CI sample | 160 | 3500 | within, 3340 to spare | 300 | 29.2 |\n"), std::string::npos)
         << report;
-    EXPECT_NE(report.find("| gates | 30 | 1000 | within, 970 to spare | 45 | 6.5 |\n"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 30 | 1000 | within, 970 to spare | 45 | 6.5 |\n"), std::string::npos) << report;
     EXPECT_NE(report.find("| install, build, unit tests and signoff | 0 |  |  | 0 | 248.5 |\n"), std::string::npos)
         << report;
     EXPECT_NE(report.find("| make check | 190 | 4500 | within, 4310 to spare | 345 | 284.2 |\n"), std::string::npos)
@@ -99,14 +105,14 @@ TEST(RuntimeReport, BudgetLinesJustUnderAndJustOver)
     fs::path file = records_with(under);
     std::string report = runtime_report(file, "t");
     EXPECT_NE(report.find("| CI sample | 3500 | 3500 | within, 0 to spare |"), std::string::npos) << report;
-    EXPECT_NE(report.find("| gates | 1000 | 1000 | within, 0 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 1000 | 1000 | within, 0 to spare |"), std::string::npos) << report;
     EXPECT_NE(report.find("| make check | 4500 | 4500 | within, 0 to spare |"), std::string::npos) << report;
 
     write_text(file, under + record("age", 1) + record("check-constraints", 1));
     report = runtime_report(file, "t");
     fs::remove(file);
     EXPECT_NE(report.find("| CI sample | 3501 | 3500 | over by 1 |"), std::string::npos) << report;
-    EXPECT_NE(report.find("| gates | 1001 | 1000 | over by 1 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 1001 | 1000 | over by 1 |"), std::string::npos) << report;
     EXPECT_NE(report.find("| make check | 4502 | 4500 | over by 2 |"), std::string::npos) << report;
 }
 
@@ -191,5 +197,103 @@ TEST(RuntimeReport, DeviceTableSweepsCountInTheirStagesPart)
     std::string report = runtime_report(file, "a test");
     fs::remove(file);
     EXPECT_NE(report.find("| CI sample | 8 | 3500 | within, 3492 to spare |"), std::string::npos) << report;
-    EXPECT_NE(report.find("| gates | 2 | 1000 | within, 998 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 2 | 1000 | within, 998 to spare |"), std::string::npos) << report;
+}
+
+TEST(RuntimeReport, FurtherCellsGatesJustUnderAndJustOver)
+{
+    std::string within = record("characterise", 10) + record("compare", 20)
+                       + cell_record("compare", "sg13g2_dfrbp_2", 200)
+                       + cell_record("compare constraints", "sg13g2_dfrbp_2", 90)
+                       + cell_record("check-constraints", "sg13g2_dfrbp_2", 40)
+                       + cell_record("check-solver", "sg13g2_dfrbp_2", 3)
+                       + cell_record("stress", "sg13g2_dfrbp_2", 17);
+    fs::path file = records_with(within);
+    std::string report = runtime_report(file, "t", std::nullopt, {"sg13g2_dfrbp_2"});
+    EXPECT_NE(report.find("| CI sample | 10 | 3500 | within, 3490 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 20 | 1000 | within, 980 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of sg13g2_dfrbp_2 | 350 | 350 | within, 0 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| make check | 380 | 4850 | within, 4470 to spare |"), std::string::npos) << report;
+    EXPECT_NE(report.find("at most 4850 ngspice transients, 3500 for the CI sample, 1000 for its gates and 350 for "
+                          "the gates of sg13g2_dfrbp_2."),
+              std::string::npos)
+        << report;
+
+    write_text(file, within + cell_record("check-solver sensitivity", "sg13g2_dfrbp_2", 1));
+    report = runtime_report(file, "t", std::nullopt, {"sg13g2_dfrbp_2"});
+    EXPECT_NE(report.find("| gates of sg13g2_dfrbp_2 | 351 | 350 | over by 1 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 20 | 1000 | within, 980 to spare |"), std::string::npos) << report;
+
+    // not named as further, its rows are the sample's, and its stress counts in the sample
+    report = runtime_report(file, "t");
+    fs::remove(file);
+    EXPECT_NE(report.find("| CI sample | 27 | 3500 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 354 | 1000 |"), std::string::npos) << report;
+    EXPECT_EQ(report.find("gates of sg13g2_dfrbp_2"), std::string::npos) << report;
+    EXPECT_NE(report.find("| make check | 381 | 4500 |"), std::string::npos) << report;
+}
+
+TEST(RuntimeReport, TwoFurtherCellsInBothOrders)
+{
+    std::string dfrbp = cell_record("compare", "sg13g2_dfrbp_2", 300) + cell_record("check-solver", "sg13g2_dfrbp_2", 51);
+    std::string lgcp = cell_record("compare", "sg13g2_lgcp_1", 100) + cell_record("check-solver", "sg13g2_lgcp_1", 49);
+    for (const std::string &text : {dfrbp + lgcp, lgcp + dfrbp})
+        for (const std::vector<std::string> &further : std::vector<std::vector<std::string>>{
+                 {"sg13g2_dfrbp_2", "sg13g2_lgcp_1"}, {"sg13g2_lgcp_1", "sg13g2_dfrbp_2"}}) {
+            fs::path file = records_with(record("compare", 5) + text);
+            std::string report = runtime_report(file, "t", std::nullopt, further);
+            fs::remove(file);
+            EXPECT_NE(report.find("| gates of sg13g2_dfrbp_2 | 351 | 350 | over by 1 |"), std::string::npos) << report;
+            EXPECT_NE(report.find("| gates of sg13g2_lgcp_1 | 149 | 150 | within, 1 to spare |"), std::string::npos)
+                << report;
+            EXPECT_NE(report.find("| gates of the CI sample | 5 | 1000 |"), std::string::npos) << report;
+            EXPECT_NE(report.find("| make check | 505 | 5000 | within, 4495 to spare |"), std::string::npos) << report;
+            // rows in the order named
+            size_t first = report.find("| gates of " + further[0] + " |");
+            size_t second = report.find("| gates of " + further[1] + " |");
+            EXPECT_LT(first, second) << report;
+            auto budget = [](const std::string &cell) { return cell == "sg13g2_dfrbp_2" ? "350" : "150"; };
+            EXPECT_NE(report.find(std::string(budget(further[0])) + " for the gates of " + further[0] + " and "
+                                  + budget(further[1]) + " for those of " + further[1] + "."),
+                      std::string::npos)
+                << report;
+        }
+}
+
+TEST(RuntimeReport, FurtherCellWithoutBudgetFailsNamingIt)
+{
+    std::string text = record("compare", 5) + cell_record("compare", "sg13g2_dfrbp_2", 300);
+    EXPECT_EQ(failure(text, {"sg13g2_dfrbp_2"}), "");
+    for (const char *cell : {"nokit_cell", "sg13g2_inv_1", ""}) {
+        std::string message = failure(text, {"sg13g2_dfrbp_2", cell});
+        EXPECT_NE(message.find(std::string("'") + cell + "'"), std::string::npos) << cell << ": " << message;
+        EXPECT_NE(message.find("no budget"), std::string::npos) << cell << ": " << message;
+    }
+    EXPECT_NE(failure(text, {"sg13g2_dfrbp_2", "sg13g2_dfrbp_2"}).find("named twice"), std::string::npos);
+}
+
+TEST(RuntimeReport, SampleStageOfAFurtherCellFailsNamingTheLine)
+{
+    std::string gates = record("compare", 5) + cell_record("compare", "sg13g2_dfrbp_2", 300);
+    for (const char *stage : {"characterise", "constrain", "constrain device tables", "sensitivity", "age"}) {
+        std::string message = failure(gates + cell_record(stage, "sg13g2_dfrbp_2", 1), {"sg13g2_dfrbp_2"});
+        EXPECT_NE(message.find(":3: "), std::string::npos) << stage << ": " << message;
+        EXPECT_NE(message.find("sg13g2_dfrbp_2"), std::string::npos) << stage << ": " << message;
+        EXPECT_NE(message.find(stage), std::string::npos) << stage << ": " << message;
+        EXPECT_EQ(failure(gates + cell_record(stage, "sg13g2_dfrbp_2", 1)), "") << stage;
+    }
+    EXPECT_EQ(failure(gates + cell_record("stress", "sg13g2_dfrbp_2", 1), {"sg13g2_dfrbp_2"}), "");
+}
+
+// every haste stage writes one row per cell, and a stage outside the tool none
+TEST(RuntimeRecords, RowOfNoCellOrOfSeveralFails)
+{
+    EXPECT_NE(failure(record("compare", 5) + cell_record("check-solver", "", 3)).find(":2: "), std::string::npos);
+    EXPECT_NE(failure(record("compare", 5) + cell_record("check-solver", "sg13g2_dfrbp_2,sg13g2_inv_1", 3)).find(":2: "),
+              std::string::npos);
+    EXPECT_NE(failure(record("compare", 5) + cell_record("check-solver", "sg13g2_dfrbp_2 sg13g2_inv_1", 3)).find(":2: "),
+              std::string::npos);
+    EXPECT_NE(failure(record("compare", 5) + cell_record("signoff", "sg13g2_dfrbp_2", 0)).find(":2: "),
+              std::string::npos);
+    EXPECT_EQ(failure(record("compare", 5) + cell_record("signoff", "", 0)), "");
 }
