@@ -168,11 +168,11 @@ Each distinct device geometry of a cell (model, w, l, ng and the junction areas 
      - 25
      - 69
    * - vbs
-     - -1.7 to 0.4
+     - -1.7 to 0.7
      - 75
-     - 29
+     - 33
 
-A PMOS table has the same grid with every voltage negated. A device is turned round when the circuit reverses its vds, so that its table always sees vds of its own sign. Each geometry thus has 274,017 points, and the grid reaches 0.5 V past each rail and 0.4 V of forward body bias, because internal nodes leave the rails during edges. In the design review's runs net89 of sg13g2_dlhrq_1 dipped to -0.17 V during a D fall with GATE high, and ``reports/solver.md`` gives the largest excursion that the gate's own runs reach.
+A PMOS table has the same grid with every voltage negated. A device is turned round when the circuit reverses its vds, so that its table always sees vds of its own sign. Each geometry thus has 311,949 points, and the grid reaches 0.5 V past each rail and 0.7 V of forward body bias, because internal nodes leave the rails during edges. In the design review's runs net89 of sg13g2_dlhrq_1 dipped to -0.17 V during a D fall with GATE high. The grid first stopped at 0.4 V, and the solver's grid probe of sg13g2_dfrbp_2 left it on RESET_B falling at 0.0186 ns and 1 fF, where XN5 reached a vbs of 0.4035 V at 352.6 ps. ``reports/solver.md`` gives the largest excursion that the gate's own runs reach.
 
 Every point holds the quantities that the kit's PSP model reports at that bias.
 
@@ -192,7 +192,7 @@ Every point holds the quantities that the kit's PSP model reports at that bias.
 
 The overlap terms are not part of ``cgg`` and make up most of the gate capacitance of a device that is off (the PMOS of sg13g2_inv_1 off has ``cgg`` 0.14 fF and ``cgsol`` plus ``cgdol`` 1.06 fF in the design review's runs). The overlap and junction terms are applied as two-terminal capacitances, which swap with source and drain when a device is turned round.
 
-Values between points come from a monotone piecewise cubic in each axis, along vgs, then vds, then vbs. Node slopes are the harmonic mean of the two neighbouring secants (Fritsch and Butland), zero at an extremum, with a limited three-point slope at each end of an axis. The interpolant has a continuous first derivative, so Newton's method sees no step in a conductance, and it never overshoots between points. The node slopes along vgs are worked out once when a table is read and stored beside its values, which takes the divisions out of 16 of the 21 cubics of a lookup and does not change its result. A table then takes about 100 MB of memory.
+Values between points come from a monotone piecewise cubic in each axis, along vgs, then vds, then vbs. Node slopes are the harmonic mean of the two neighbouring secants (Fritsch and Butland), zero at an extremum, with a limited three-point slope at each end of an axis. The interpolant has a continuous first derivative, so Newton's method sees no step in a conductance, and it never overshoots between points. The node slopes along vgs are worked out once when a table is read and stored beside its values, which takes the divisions out of 16 of the 21 cubics of a lookup and does not change its result. A table then takes about 115 MB of memory.
 
 A bias outside the table stops the run with an error that names the device, the bias (vgs, vds or vbs, or vgd, vsd or vbd for a device turned round), its value with any gate shift included, and the table's range. A table is never clamped, because a clamped value would hide a wrong bias.
 

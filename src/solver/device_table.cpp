@@ -212,7 +212,7 @@ TableGrid full_grid()
     TableGrid grid;
     grid.gate = {-1.7, 0.025, 137};
     grid.drain = {0.0, 0.025, 69};
-    grid.bulk = {-1.7, 0.075, 29};
+    grid.bulk = {-1.7, 0.075, 33};
     return grid;
 }
 
