@@ -134,7 +134,31 @@ Each kind of check has its own pass criterion. The judged window ends 2 ns after
 
 The second rule for a flip-flop's hold does not apply to a transparent latch, whose output follows its data until the close.
 
-``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
+``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion in every state of the check and the value minus 0.5 ps must fail it in at least one. Each state carries its own criterion, and each check names the pin and edge that start its delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check of sg13g2_dfrbp_2
+     - Stimulus states
+     - Delay from
+   * - setup of D
+     - the old D stored, judged as a capture
+     - rising CLK
+   * - hold of D
+     - the old D stored, judged as a keep, and its opposite stored, judged as a capture against D changing 2 ns after CLK
+     - rising CLK
+   * - recovery and removal of RESET_B
+     - cleared with D high, judged as a capture for recovery and as a keep for removal
+     - rising CLK
+   * - CLK high and low pulses
+     - 0 and 1 stored with the opposite D, each judged as a pulse
+     - rising CLK, the leading edge of a high pulse and the trailing edge of a low one
+   * - RESET_B low pulse
+     - 1 stored, with D high and with D low
+     - falling RESET_B
+
+The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The flip-flop's Liberty is not built yet, so its checks have run only on ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib``, whose one-point tables were bisected by the check itself at typ_1p20V_25C. ``make check`` runs the check on every corner's library as a gate.
 
 Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 

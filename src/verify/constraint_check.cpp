@@ -40,7 +40,18 @@ CheckDefinition define(const std::string &pin, const std::string &related, const
     check.name = {"", pin, related, type, table};
     check.output = "Q";
     check.pin_rises = table == "rise_constraint";
+    check.trigger = pin;
+    check.trigger_rises = check.pin_rises;
+    for (auto &state : states)
+        state.criterion = criterion_of(type);
     check.states = std::move(states);
+    return check;
+}
+
+CheckDefinition clocked(CheckDefinition check)
+{
+    check.trigger = "CLK";
+    check.trigger_rises = true;
     return check;
 }
 
@@ -69,6 +80,41 @@ std::vector<CheckDefinition> latch_checks()
     };
 }
 
+std::vector<CheckDefinition> flip_flop_checks()
+{
+    // D is written by a whole clock pulse with RESET_B high, then the later steps move the inputs
+    auto written = [](int value, std::vector<Levels> after = {}) -> CheckState {
+        std::vector<Levels> steps = {{{"RESET_B", 1}, {"CLK", 0}, {"D", value}}, {{"CLK", 1}}, {{"CLK", 0}}};
+        steps.insert(steps.end(), after.begin(), after.end());
+        return {steps, value};
+    };
+    CheckState cleared{{{{"RESET_B", 0}, {"CLK", 0}, {"D", 1}}}, 0};
+
+    // hold keeps the stored value that equals D at the edge, and with the opposite value stored the edge must
+    // still capture D in time
+    CheckDefinition hold_rise = clocked(
+        define("D", "CLK", "hold_rising", "rise_constraint", {written(0), written(1, {{{"D", 0}}})}));
+    CheckDefinition hold_fall = clocked(
+        define("D", "CLK", "hold_rising", "fall_constraint", {written(1), written(0, {{{"D", 1}}})}));
+    hold_rise.states[1].criterion = Criterion::capture;
+    hold_fall.states[1].criterion = Criterion::capture;
+
+    return {
+        clocked(define("D", "CLK", "setup_rising", "rise_constraint", {written(0)})),
+        clocked(define("D", "CLK", "setup_rising", "fall_constraint", {written(1)})),
+        hold_rise,
+        hold_fall,
+        clocked(define("RESET_B", "CLK", "recovery_rising", "rise_constraint", {cleared})),
+        clocked(define("RESET_B", "CLK", "removal_rising", "rise_constraint", {cleared})),
+        clocked(define("CLK", "CLK", "min_pulse_width", "rise_constraint",
+                       {written(0, {{{"D", 1}}}), written(1, {{{"D", 0}}})})),
+        // a low CLK pulse opens the master and writes on its trailing, rising edge
+        clocked(define("CLK", "CLK", "min_pulse_width", "fall_constraint",
+                       {written(0, {{{"CLK", 1}}, {{"D", 1}}}), written(1, {{{"CLK", 1}}, {{"D", 0}}})})),
+        define("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", {written(1), written(1, {{{"D", 0}}})}),
+    };
+}
+
 std::vector<std::string> subckt_ports(const std::string &subckt, const std::string &cell)
 {
     std::istringstream in(subckt);
@@ -79,6 +125,24 @@ std::vector<std::string> subckt_ports(const std::string &subckt, const std::stri
             return std::vector<std::string>(words.begin() + 2, words.end());
     }
     throw InputError("no subcircuit " + cell + " in the netlist");
+}
+
+// every signal port that no source drives is an output and takes the deck's load; an input left undriven fails
+std::vector<std::string> outputs_of(const CheckFrame &frame, const CheckDefinition &check,
+                                    const std::set<std::string> &driven)
+{
+    std::vector<std::string> gates = frame.netlist.gate_nets();
+    std::vector<std::string> outputs;
+    for (auto &port : frame.ports) {
+        if (port == "VDD" || port == "VSS" || driven.count(port))
+            continue;
+        if (std::find(gates.begin(), gates.end(), port) != gates.end())
+            throw InputError(check.name.text() + ": port " + port + " is not driven");
+        outputs.push_back(port);
+    }
+    if (std::find(outputs.begin(), outputs.end(), check.output) == outputs.end())
+        throw InputError(check.name.text() + ": " + check.output + " is not an undriven output of the subcircuit");
+    return outputs;
 }
 
 std::string pwl(const std::vector<std::pair<double, double>> &points, double vdd)
@@ -100,6 +164,13 @@ std::string fill(std::string text, const std::map<std::string, std::string> &val
 }
 
 double ramp_of(double slew_ns) { return slew_ns * 1e-9 / slew_share; }
+
+struct StateTrials {
+    std::string label;
+    std::optional<TrialWave> above;
+    std::optional<TrialWave> below;
+    std::optional<TrialWave> reference;
+};
 
 struct Planned {
     size_t check = 0;
@@ -172,6 +243,8 @@ std::vector<CheckDefinition> check_definitions(const std::string &cell)
         return {};
     if (cell == "sg13g2_dlhrq_1")
         return latch_checks();
+    if (cell == "sg13g2_dfrbp_2")
+        return flip_flop_checks();
     throw InputError("no constraint checks are defined for cell " + cell);
 }
 
@@ -213,6 +286,11 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
     if (!(pin_ramp > 0) || !(related_ramp > 0))
         throw InputError(check.name.text() + ": ramps must be positive");
     const std::vector<Levels> &steps = check.states[state].steps;
+    Criterion order = criterion_of(check.name.timing_type);
+    Criterion judged = check.states[state].criterion;
+    if (judged != order && !(order == Criterion::keep && judged == Criterion::capture))
+        throw InputError(check.name.text() + ": state " + std::to_string(state)
+                         + " takes a criterion that does not fit its timing type");
 
     // every input at its level after the steps, from time zero
     TrialLayout layout;
@@ -245,8 +323,7 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
         throw InputError(check.name.text() + ": " + pin + " is not at " + std::to_string(int(from)) + " before its edge");
 
     double last = 0;
-    Criterion criterion = criterion_of(check.name.timing_type);
-    if (criterion == Criterion::pulse) {
+    if (order == Criterion::pulse) {
         double lead = start + pin_ramp / 2;
         double trail = lead + offset;
         if (offset <= 0) {
@@ -274,7 +351,7 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
                              + " before its edge");
 
         // setup and recovery put the constrained edge first, hold and removal the related edge
-        bool first = criterion == Criterion::capture;
+        bool first = order == Criterion::capture;
         double related_mid = start + std::max(related_ramp / 2, first ? offset + pin_ramp / 2 : pin_ramp / 2 - offset);
         double pin_mid = first ? related_mid - offset : related_mid + offset;
         pin_wave.insert(pin_wave.end(), {{pin_mid - pin_ramp / 2, from}, {pin_mid + pin_ramp / 2, to}});
@@ -282,7 +359,7 @@ TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check
                             {{related_mid - related_ramp / 2, related_from}, {related_mid + related_ramp / 2, 1 - related_from}});
         last = std::max(pin_mid + pin_ramp / 2, related_mid + related_ramp / 2);
         layout.window_end = last + timing.half_period;
-        layout.window_start = first ? layout.window_end - timing.settle : start;
+        layout.window_start = judged == Criterion::keep ? start : layout.window_end - timing.settle;
     }
     layout.stop = layout.window_end + timing.tail;
 
@@ -339,9 +416,13 @@ OperatingState operating_state_of(const CheckFrame &frame, const CheckDefinition
     if (state >= check.states.size())
         throw InputError(check.name.text() + ": no state " + std::to_string(state));
     Stimulus steps;
-    for (auto &levels : check.states[state].steps)
+    std::set<std::string> driven;
+    for (auto &levels : check.states[state].steps) {
         steps.push_back(Step(levels.begin(), levels.end()));
-    return operating_state(frame.netlist, {check.output}, steps);
+        for (auto &entry : levels)
+            driven.insert(entry.first);
+    }
+    return operating_state(frame.netlist, outputs_of(frame, check, driven), steps);
 }
 
 Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const OperatingState &state,
@@ -356,9 +437,11 @@ Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const Ope
         driven.insert(pin);
         sources += "V" + pin + " " + pin + " 0 " + pwl(wave, vdd) + "\n";
     }
-    for (auto &port : frame.ports)
-        if (port != "VDD" && port != "VSS" && port != check.output && !driven.count(port))
-            throw InputError(check.name.text() + ": port " + port + " is not driven");
+    std::string loads;
+    for (auto &output : outputs_of(frame, check, driven))
+        loads += "CLOAD_" + output + " " + output + " 0 {check_load}\n";
+    if (!driven.count(check.trigger))
+        throw InputError(check.name.text() + ": the delay trigger '" + check.trigger + "' is not a driven input");
     std::string port_list;
     for (auto &port : frame.ports)
         port_list += (port_list.empty() ? "" : " ") + port;
@@ -385,19 +468,46 @@ Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const Ope
         {"vdd", spice_number(vdd)},
         {"sources", sources},
         {"output", lower(check.output)},
+        {"loads", loads},
         {"state", nodeset_line(frame.netlist, state, vdd)},
         {"stop", spice_number(layout.stop)},
         {"sample", spice_number(layout.trial_start - frame.timing.sample)},
         {"window_start", spice_number(layout.window_start)},
         {"window_end", spice_number(layout.window_end)},
-        {"pin", lower(check.name.pin)},
-        {"pin_level", spice_number(0.5 * vdd)},
-        {"pin_edge", check.pin_rises ? "rise" : "fall"},
+        {"trigger", lower(check.trigger)},
+        {"trigger_level", spice_number(0.5 * vdd)},
+        {"trigger_edge", check.trigger_rises ? "rise" : "fall"},
         {"trial_start", spice_number(layout.trial_start)},
         {"output_level", spice_number(0.5 * vdd)},
         {"state_measures", measures},
     });
     return deck;
+}
+
+StateVerdict judge_state(const CheckState &state, const TrialWave &above, const TrialWave &below,
+                         const std::optional<TrialWave> &reference, double vdd, const std::string &label)
+{
+    StateVerdict verdict;
+    verdict.criterion = state.criterion;
+    double reference_delay = 0;
+    if (state.criterion == Criterion::keep) {
+        if (reference)
+            throw InputError(label + ": a hold or removal state has no reference trial");
+    } else {
+        if (!reference)
+            throw InputError(label + ": a capture or pulse state needs its reference trial");
+        if (!reference->delay || !(*reference->delay > 0))
+            throw RunError(label + ": the output does not switch at the reference offset");
+        if (!passes(state.criterion, *reference, state.stored, vdd, *reference->delay))
+            throw RunError(label + ": the output does not settle at the other rail at the reference offset");
+        reference_delay = *reference->delay;
+        verdict.reference = reference_delay;
+    }
+    verdict.above = passes(state.criterion, above, state.stored, vdd, reference_delay);
+    verdict.below = passes(state.criterion, below, state.stored, vdd, reference_delay);
+    verdict.delay_above = above.delay;
+    verdict.delay_below = below.delay;
+    return verdict;
 }
 
 std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
@@ -415,13 +525,13 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
 
     std::vector<PointResult> points;
     std::vector<std::vector<OperatingState>> operating(checks.size());
+    std::vector<std::vector<StateTrials>> trials(checks.size());
     std::vector<Deck> decks;
     std::vector<Planned> plan;
     for (size_t c = 0; c < checks.size(); ++c) {
         const CheckDefinition &check = checks[c];
         ConstraintTableRead table = find_constraint_table(library, check.name);
-        Criterion criterion = criterion_of(check.name.timing_type);
-        bool pulse = criterion == Criterion::pulse;
+        bool pulse = criterion_of(check.name.timing_type) == Criterion::pulse;
         if (pulse != table.index2.empty())
             throw InputError(library.source + ": " + check.name.text() + " has "
                              + (pulse ? "two indices" : "one index"));
@@ -442,28 +552,29 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
 
         double pin_ramp = ramp_of(point.pin_slew), related_ramp = ramp_of(point.related_slew);
         for (size_t s = 0; s < check.states.size(); ++s) {
+            Criterion judged = check.states[s].criterion;
+            std::string label = request.cell + " " + check.name.pin + " " + check.name.timing_type + " "
+                                + check.name.table + " state " + std::to_string(s);
+            trials[c].push_back({"check " + label + " " + corner.name, {}, {}, {}});
             operating[c].push_back(operating_state_of(frame, check, s));
-            std::vector<std::pair<Planned::Kind, double>> trials = {
+            std::vector<std::pair<Planned::Kind, double>> offsets = {
                 {Planned::above, point.written * 1e-9 + check_margin},
                 {Planned::below, point.written * 1e-9 - check_margin},
             };
-            if (criterion != Criterion::keep)
-                trials.push_back({Planned::reference, reference_offset(timing, criterion, pin_ramp, related_ramp)});
+            if (judged != Criterion::keep)
+                offsets.push_back({Planned::reference, reference_offset(timing, judged, pin_ramp, related_ramp)});
 
-            for (auto &[kind, offset] : trials) {
+            for (auto &[kind, offset] : offsets) {
                 TrialLayout layout = lay_out_trial(timing, check, s, pin_ramp, related_ramp, offset);
                 const char *kind_name = kind == Planned::above ? "above" : kind == Planned::below ? "below" : "reference";
-                std::string label = request.cell + " " + check.name.pin + " " + check.name.timing_type + " "
-                                    + check.name.table + " state " + std::to_string(s) + " " + kind_name + " "
-                                    + corner.name;
-                decks.push_back(trial_deck(frame, check, operating[c][s], layout, label, offset));
+                decks.push_back(trial_deck(frame, check, operating[c][s], layout,
+                                           label + " " + kind_name + " " + corner.name, offset));
                 plan.push_back({c, s, kind});
             }
         }
     }
 
     std::vector<Measurement> measured = runner.run(decks, request.cell + " constraint check " + corner.name);
-    std::vector<TrialWave> waves;
     for (size_t k = 0; k < measured.size(); ++k) {
         TrialWave wave;
         wave.start = measured[k].at("check_start");
@@ -475,38 +586,20 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
         const CheckDefinition &check = checks[plan[k].check];
         check_state(operating[plan[k].check][plan[k].state], measured[k], 0, vdd, decks[k].label);
         check_start(wave, check.states[plan[k].state].stored, vdd, decks[k].label);
-        waves.push_back(wave);
+
+        StateTrials &state = trials[plan[k].check][plan[k].state];
+        (plan[k].kind == Planned::above ? state.above : plan[k].kind == Planned::below ? state.below : state.reference)
+            = wave;
     }
 
-    // reference delays first; a reference trial that does not switch fails the run
-    for (size_t k = 0; k < plan.size(); ++k) {
-        if (plan[k].kind != Planned::reference)
-            continue;
-        const CheckDefinition &check = checks[plan[k].check];
-        int stored = check.states[plan[k].state].stored;
-        TrialWave wave = waves[k];
-        if (!wave.delay || !(*wave.delay > 0))
-            throw RunError(decks[k].label + ": the output does not switch at the reference offset");
-        if (!passes(criterion_of(check.name.timing_type), wave, stored, vdd, *wave.delay))
-            throw RunError(decks[k].label + ": the output does not settle at the other rail at the reference offset");
-        points[plan[k].check].states[plan[k].state].reference = *wave.delay;
-    }
-    for (size_t k = 0; k < plan.size(); ++k) {
-        if (plan[k].kind == Planned::reference)
-            continue;
-        const CheckDefinition &check = checks[plan[k].check];
-        StateVerdict &verdict = points[plan[k].check].states[plan[k].state];
-        Criterion criterion = criterion_of(check.name.timing_type);
-        double reference = verdict.reference.value_or(0.0);
-        bool pass = passes(criterion, waves[k], check.states[plan[k].state].stored, vdd, reference);
-        if (plan[k].kind == Planned::above) {
-            verdict.above = pass;
-            verdict.delay_above = waves[k].delay;
-        } else {
-            verdict.below = pass;
-            verdict.delay_below = waves[k].delay;
+    for (size_t c = 0; c < checks.size(); ++c)
+        for (size_t s = 0; s < checks[c].states.size(); ++s) {
+            const StateTrials &state = trials[c][s];
+            if (!state.above || !state.below)
+                throw RunError(state.label + ": a trial is missing from the run");
+            points[c].states[s] = judge_state(checks[c].states[s], *state.above, *state.below, state.reference, vdd,
+                                              state.label);
         }
-    }
     return points;
 }
 
@@ -529,8 +622,11 @@ std::string describe(const PointResult &point)
         << ", -0.5 ps " << (point.fails_below() ? "fails" : "PASSES") << (point.ok() ? "" : ", WRONG");
     for (size_t s = 0; s < point.states.size(); ++s) {
         const StateVerdict &state = point.states[s];
-        out << "\n    state " << s << ": +0.5 ps " << (state.above ? "pass" : "fail") << ", -0.5 ps "
-            << (state.below ? "pass" : "fail");
+        const char *criterion = state.criterion == Criterion::keep      ? "keep"
+                                : state.criterion == Criterion::capture ? "capture"
+                                                                        : "pulse";
+        out << "\n    state " << s << " (" << criterion << "): +0.5 ps " << (state.above ? "pass" : "fail")
+            << ", -0.5 ps " << (state.below ? "pass" : "fail");
         if (state.reference)
             out << ", delay " << ps(state.delay_above) << " / " << ps(state.delay_below) << " ps against "
                 << ps(state.reference) << " ps reference";

@@ -47,12 +47,17 @@ using Levels = std::vector<std::pair<std::string, int>>;
 struct CheckState {
     std::vector<Levels> steps;
     int stored = 0;                   // output level that the steps leave
+    Criterion criterion = Criterion::keep;
 };
 
+// a flip-flop's hold also judges a state with the opposite value stored as a capture, so the criterion is per state;
+// a capture or pulse delay runs from the trigger's first edge after the trial starts
 struct CheckDefinition {
     TableName name;                   // cell left empty
     std::string output;
     bool pin_rises = false;           // constrained edge, or the leading edge of a pulse
+    std::string trigger;
+    bool trigger_rises = false;
     std::vector<CheckState> states;   // the written value is the largest over these
 };
 
@@ -82,20 +87,27 @@ struct TrialLayout {
     double stop = 0;
 };
 
-// offset is constrained minus related 50% point for setup and recovery, its reverse for hold and removal,
-// and the 50% to 50% width for a pulse; ramps are whole 0 to vdd times
+// offset is related minus constrained 50% point for setup and recovery, its reverse for hold and removal,
+// and the 50% to 50% width for a pulse; ramps are whole 0 to vdd times. The timing type sets the order of the
+// edges and the state's criterion the judged window.
 TrialLayout lay_out_trial(const DeckTiming &timing, const CheckDefinition &check, size_t state, double pin_ramp,
                           double related_ramp, double offset);
 
 double reference_offset(const DeckTiming &timing, Criterion criterion, double pin_ramp, double related_ramp);
 
 struct StateVerdict {
+    Criterion criterion = Criterion::keep;
     bool above = false;               // passes at written + margin
     bool below = false;               // passes at written - margin
     std::optional<double> reference;  // s
     std::optional<double> delay_above;
     std::optional<double> delay_below;
 };
+
+// one state's trials at written + margin and - margin; a capture or pulse also needs its reference trial, which must
+// switch and settle, else the run fails
+StateVerdict judge_state(const CheckState &state, const TrialWave &above, const TrialWave &below,
+                         const std::optional<TrialWave> &reference, double vdd, const std::string &label);
 
 struct PointResult {
     TableName name;

@@ -1,6 +1,9 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <iostream>
+#include <regex>
+#include <tuple>
 
 #include <unistd.h>
 
@@ -55,12 +58,48 @@ const std::vector<std::pair<double, double>> &wave_of(const TrialLayout &layout,
     throw std::runtime_error("no wave for " + pin);
 }
 
-CheckDefinition definition(const std::string &pin, const std::string &type, const std::string &table)
+CheckDefinition definition(const std::string &pin, const std::string &type, const std::string &table,
+                           const std::string &cell = "sg13g2_dlhrq_1")
 {
-    for (auto &check : check_definitions("sg13g2_dlhrq_1"))
+    for (auto &check : check_definitions(cell))
         if (check.name.pin == pin && check.name.timing_type == type && check.name.table == table)
             return check;
     throw std::runtime_error("no definition");
+}
+
+const std::string flip_flop = "sg13g2_dfrbp_2";
+
+CheckFrame flip_flop_frame()
+{
+    Config config = load_config(source / "config/haste.toml");
+    CheckRequest request;
+    request.corner = config.corner("typ_1p20V_25C");
+    request.cell = flip_flop;
+    request.subckt = read_subckts(config.cell_spice(), {flip_flop}).at(flip_flop).subckt;
+    request.deck = source / "decks/constraint_check.sp";
+    return check_frame(request);
+}
+
+// the first time after from at which a piecewise-linear wave crosses half of vdd in one direction
+double half_crossing_after(const std::vector<std::pair<double, double>> &wave, double from, bool rising)
+{
+    for (size_t k = 1; k < wave.size(); ++k) {
+        double a = wave[k - 1].second - 0.5, b = wave[k].second - 0.5;
+        if ((rising ? a < 0 && b >= 0 : a > 0 && b <= 0)) {
+            double time = wave[k - 1].first + (wave[k].first - wave[k - 1].first) * a / (a - b);
+            if (time >= from)
+                return time;
+        }
+    }
+    return -1;
+}
+
+std::string delay_line(const std::string &deck)
+{
+    size_t at = deck.find("meas tran check_delay ");
+    if (at == std::string::npos)
+        return "";
+    return deck.substr(at, deck.find('\n', at) - at);
 }
 
 }
@@ -222,7 +261,282 @@ TEST(ConstraintCheck, CriterionOfEachTimingType)
     EXPECT_THROW(criterion_of("skew_falling"), InputError);
     EXPECT_TRUE(check_definitions("sg13g2_inv_1").empty());
     EXPECT_EQ(check_definitions("sg13g2_dlhrq_1").size(), 8u);
+    EXPECT_EQ(check_definitions("sg13g2_dfrbp_2").size(), 9u);
     EXPECT_THROW(check_definitions("sg13g2_dfrbp_1"), InputError);
+}
+
+// the latch's delays run from the constrained edge, or from a pulse's leading edge
+TEST(ConstraintCheck, LatchDelayFromItsOwnPin)
+{
+    for (auto &check : check_definitions("sg13g2_dlhrq_1")) {
+        EXPECT_EQ(check.trigger, check.name.pin) << check.name.text();
+        EXPECT_EQ(check.trigger_rises, check.pin_rises) << check.name.text();
+        for (auto &state : check.states)
+            EXPECT_EQ(state.criterion, criterion_of(check.name.timing_type)) << check.name.text();
+    }
+}
+
+TEST(ConstraintCheck, FlipFlopDefinitions)
+{
+    struct Expected {
+        std::string pin, related, type, table;
+        std::string trigger;
+        bool trigger_rises;
+        std::vector<Criterion> criteria;
+    };
+    std::vector<Expected> expected = {
+        {"D", "CLK", "setup_rising", "rise_constraint", "CLK", true, {Criterion::capture}},
+        {"D", "CLK", "setup_rising", "fall_constraint", "CLK", true, {Criterion::capture}},
+        {"D", "CLK", "hold_rising", "rise_constraint", "CLK", true, {Criterion::keep, Criterion::capture}},
+        {"D", "CLK", "hold_rising", "fall_constraint", "CLK", true, {Criterion::keep, Criterion::capture}},
+        {"RESET_B", "CLK", "recovery_rising", "rise_constraint", "CLK", true, {Criterion::capture}},
+        {"RESET_B", "CLK", "removal_rising", "rise_constraint", "CLK", true, {Criterion::keep}},
+        {"CLK", "CLK", "min_pulse_width", "rise_constraint", "CLK", true, {Criterion::pulse, Criterion::pulse}},
+        {"CLK", "CLK", "min_pulse_width", "fall_constraint", "CLK", true, {Criterion::pulse, Criterion::pulse}},
+        {"RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", "RESET_B", false,
+         {Criterion::pulse, Criterion::pulse}},
+    };
+    std::vector<CheckDefinition> checks = check_definitions(flip_flop);
+    ASSERT_EQ(checks.size(), expected.size());
+
+    CheckFrame frame = flip_flop_frame();
+    for (auto &want : expected) {
+        auto found = std::find_if(checks.begin(), checks.end(), [&](const CheckDefinition &check) {
+            return check.name.pin == want.pin && check.name.related_pin == want.related
+                   && check.name.timing_type == want.type && check.name.table == want.table;
+        });
+        ASSERT_NE(found, checks.end()) << want.pin << " " << want.type << " " << want.table;
+        const CheckDefinition &check = *found;
+        std::string what = check.name.text();
+        EXPECT_EQ(check.output, "Q") << what;
+        EXPECT_EQ(check.pin_rises, want.table == "rise_constraint") << what;
+        EXPECT_EQ(check.trigger, want.trigger) << what;
+        EXPECT_EQ(check.trigger_rises, want.trigger_rises) << what;
+        ASSERT_EQ(check.states.size(), want.criteria.size()) << what;
+
+        for (size_t s = 0; s < check.states.size(); ++s) {
+            const CheckState &state = check.states[s];
+            EXPECT_EQ(state.criterion, want.criteria[s]) << what << " state " << s;
+
+            // the netlist stores what the state claims, and the constrained pin stands before its edge
+            OperatingState operating = operating_state_of(frame, check, s);
+            EXPECT_EQ(operating.expected.at("Q"), state.stored) << what << " state " << s;
+            EXPECT_EQ(operating.expected.at("Q_N"), 1 - state.stored) << what << " state " << s;
+            EXPECT_EQ(operating.inputs.at(check.name.pin), check.pin_rises ? 0 : 1) << what << " state " << s;
+            if (check.name.timing_type != "min_pulse_width") {
+                EXPECT_EQ(operating.inputs.at("CLK"), 0) << what << " state " << s;
+            }
+        }
+    }
+
+    // a hold keeps a stored value equal to D at the edge, and captures D over the opposite one
+    for (auto table : {"rise_constraint", "fall_constraint"}) {
+        CheckDefinition hold = definition("D", "hold_rising", table, flip_flop);
+        EXPECT_EQ(operating_state_of(frame, hold, 0).inputs.at("D"), hold.states[0].stored) << table;
+        EXPECT_EQ(operating_state_of(frame, hold, 1).inputs.at("D"), 1 - hold.states[1].stored) << table;
+    }
+
+    // every pulse writes the opposite of what is stored
+    for (auto [pin, table] : {std::pair{"CLK", "rise_constraint"}, {"CLK", "fall_constraint"}}) {
+        CheckDefinition pulse = definition(pin, "min_pulse_width", table, flip_flop);
+        for (size_t s = 0; s < pulse.states.size(); ++s)
+            EXPECT_EQ(operating_state_of(frame, pulse, s).inputs.at("D"), 1 - pulse.states[s].stored) << table;
+        EXPECT_NE(pulse.states[0].stored, pulse.states[1].stored) << table;
+    }
+    CheckDefinition clear = definition("RESET_B", "min_pulse_width", "fall_constraint", flip_flop);
+    for (auto &state : clear.states)
+        EXPECT_EQ(state.stored, 1);
+    CheckDefinition removal = definition("RESET_B", "removal_rising", "rise_constraint", flip_flop);
+    EXPECT_EQ(operating_state_of(frame, removal, 0).inputs.at("D"), 1);
+    EXPECT_EQ(removal.states[0].stored, 0);
+}
+
+// CLK rises first and D moves the offset later; the capture is judged over the last settle time, from CLK's edge
+TEST(ConstraintCheck, FlipFlopHoldSwitchingStateLayout)
+{
+    CheckFrame frame = flip_flop_frame();
+    const DeckTiming &timing = frame.timing;
+    double ramp = 0.0186e-9 / 0.6;
+    CheckDefinition hold = definition("D", "hold_rising", "rise_constraint", flip_flop);
+    ASSERT_EQ(hold.states.size(), 2u);
+
+    for (double offset : {0.03e-9, -0.02e-9}) {
+        TrialLayout layout = lay_out_trial(timing, hold, 1, ramp, ramp, offset);
+        double clk = half_crossing(wave_of(layout, "CLK")), d = half_crossing(wave_of(layout, "D"));
+        EXPECT_NEAR(d - clk, offset, 1e-15);
+        EXPECT_EQ(wave_of(layout, "D").front().second, 0.0);
+        EXPECT_EQ(wave_of(layout, "D").back().second, 1.0);
+        EXPECT_EQ(wave_of(layout, "CLK").back().second, 1.0);
+        EXPECT_NEAR(layout.window_end - layout.window_start, timing.settle, 1e-15);
+
+        // the keep state of the same check is judged from the trial's start
+        TrialLayout keep = lay_out_trial(timing, hold, 0, ramp, ramp, offset);
+        EXPECT_NEAR(keep.window_start, keep.trial_start, 1e-15);
+        EXPECT_NEAR(keep.window_end, layout.window_end, 1e-15);
+    }
+
+    // its reference moves D 2 ns after CLK
+    double reference = reference_offset(timing, hold.states[1].criterion, ramp, ramp);
+    EXPECT_DOUBLE_EQ(reference, 2e-9);
+    TrialLayout far = lay_out_trial(timing, hold, 1, ramp, ramp, reference);
+    EXPECT_NEAR(half_crossing(wave_of(far, "D")) - half_crossing(wave_of(far, "CLK")), 2e-9, 1e-15);
+    EXPECT_THROW(reference_offset(timing, hold.states[0].criterion, ramp, ramp), InputError);
+
+    Deck deck = trial_deck(frame, hold, operating_state_of(frame, hold, 1), far, "hold layout", reference);
+    EXPECT_EQ(delay_line(deck.text), "meas tran check_delay trig v(clk) val=0.6 td=" + spice_number(far.trial_start)
+                                         + " rise=1 targ v(q) val=0.6 td=" + spice_number(far.trial_start)
+                                         + " cross=1");
+}
+
+// a low CLK pulse starts from CLK high, and its delay runs from the trailing, rising edge
+TEST(ConstraintCheck, FlipFlopClockLowPulseLayout)
+{
+    CheckFrame frame = flip_flop_frame();
+    const DeckTiming &timing = frame.timing;
+    double ramp = 0.0186e-9 / 0.6;
+    CheckDefinition low = definition("CLK", "min_pulse_width", "fall_constraint", flip_flop);
+    CheckDefinition high = definition("CLK", "min_pulse_width", "rise_constraint", flip_flop);
+
+    for (size_t s = 0; s < low.states.size(); ++s)
+        for (double width : {0.12e-9, 0.4 * ramp}) {
+            TrialLayout layout = lay_out_trial(timing, low, s, ramp, ramp, width);
+            const auto &clk = wave_of(layout, "CLK");
+            EXPECT_EQ(clk.front(), (std::pair<double, double>{0.0, 1.0}));
+            double lead = half_crossing_after(clk, layout.trial_start, false);
+            double trail = half_crossing_after(clk, layout.trial_start, true);
+            EXPECT_NEAR(lead, layout.trial_start + ramp / 2, 1e-15);
+            EXPECT_NEAR(trail - lead, width, 1e-15);
+            EXPECT_EQ(clk.back().second, 1.0);
+
+            Deck deck = trial_deck(frame, low, operating_state_of(frame, low, s), layout, "low pulse", width);
+            EXPECT_NE(delay_line(deck.text).find("trig v(clk) val=0.6 td=" + spice_number(layout.trial_start)
+                                                 + " rise=1 "),
+                      std::string::npos)
+                << delay_line(deck.text);
+        }
+
+    // a high pulse is timed from its leading edge, the same rising CLK
+    TrialLayout layout = lay_out_trial(timing, high, 0, ramp, ramp, 0.12e-9);
+    const auto &clk = wave_of(layout, "CLK");
+    EXPECT_EQ(clk.front(), (std::pair<double, double>{0.0, 0.0}));
+    EXPECT_NEAR(half_crossing_after(clk, layout.trial_start, true), layout.trial_start + ramp / 2, 1e-15);
+    Deck deck = trial_deck(frame, high, operating_state_of(frame, high, 0), layout, "high pulse", 0.12e-9);
+    EXPECT_NE(delay_line(deck.text).find("trig v(clk) val=0.6 td=" + spice_number(layout.trial_start) + " rise=1 "),
+              std::string::npos);
+
+    // the reset pulse runs from its own falling edge
+    CheckDefinition clear = definition("RESET_B", "min_pulse_width", "fall_constraint", flip_flop);
+    TrialLayout cleared = lay_out_trial(timing, clear, 0, ramp, ramp, 0.12e-9);
+    Deck reset_deck = trial_deck(frame, clear, operating_state_of(frame, clear, 0), cleared, "reset pulse", 0.12e-9);
+    EXPECT_NE(delay_line(reset_deck.text).find("trig v(reset_b) val=0.6 td=" + spice_number(cleared.trial_start)
+                                               + " fall=1 "),
+              std::string::npos)
+        << delay_line(reset_deck.text);
+}
+
+// a trigger that no source drives, or a state judged by a criterion foreign to its check, fails before any run
+TEST(ConstraintCheck, FlipFlopGarbledDefinitionFails)
+{
+    CheckFrame frame = flip_flop_frame();
+    const DeckTiming &timing = frame.timing;
+    double ramp = 0.0186e-9 / 0.6;
+    CheckDefinition setup = definition("D", "setup_rising", "rise_constraint", flip_flop);
+    OperatingState state = operating_state_of(frame, setup, 0);
+    TrialLayout layout = lay_out_trial(timing, setup, 0, ramp, ramp, 0.05e-9);
+    EXPECT_NO_THROW(trial_deck(frame, setup, state, layout, "setup", 0.05e-9));
+
+    // both outputs take the load, and an input that no step sets is not driven
+    EXPECT_NE(trial_deck(frame, setup, state, layout, "setup", 0.05e-9).text.find("CLOAD_Q_N Q_N 0 {check_load}\n"),
+              std::string::npos);
+    EXPECT_EQ(state.expected.count("Q_N"), 1u);
+    CheckDefinition undriven = setup;
+    undriven.states[0].steps = {{{"RESET_B", 1}, {"CLK", 0}}};
+    EXPECT_THROW(operating_state_of(frame, undriven, 0), InputError);
+    CheckDefinition inner = setup;
+    inner.output = "net5";
+    EXPECT_THROW(operating_state_of(frame, inner, 0), InputError);
+    EXPECT_THROW(trial_deck(frame, inner, state, layout, "inner", 0.05e-9), InputError);
+
+    for (auto trigger : {"", "Q", "clk", "SCE"}) {
+        CheckDefinition wrong = setup;
+        wrong.trigger = trigger;
+        EXPECT_THROW(trial_deck(frame, wrong, state, layout, "trigger", 0.05e-9), InputError) << trigger;
+    }
+
+    std::vector<std::tuple<std::string, std::string, std::string, Criterion>> foreign = {
+        {"D", "setup_rising", "rise_constraint", Criterion::keep},
+        {"D", "setup_rising", "rise_constraint", Criterion::pulse},
+        {"D", "hold_rising", "rise_constraint", Criterion::pulse},
+        {"CLK", "min_pulse_width", "fall_constraint", Criterion::capture},
+        {"CLK", "min_pulse_width", "fall_constraint", Criterion::keep},
+    };
+    for (auto &[pin, type, table, criterion] : foreign) {
+        CheckDefinition wrong = definition(pin, type, table, flip_flop);
+        wrong.states[0].criterion = criterion;
+        EXPECT_THROW(lay_out_trial(timing, wrong, 0, ramp, ramp, 0.1e-9), InputError) << type << " " << table;
+    }
+}
+
+// the switching state of a hold is judged as a capture against its reference delay
+TEST(ConstraintCheck, SwitchingHoldStateJustPastTheDelayLimit)
+{
+    CheckDefinition hold = definition("D", "hold_rising", "rise_constraint", flip_flop);
+    const CheckState &keep = hold.states[0];
+    const CheckState &switching = hold.states[1];
+    ASSERT_EQ(switching.stored, 1);
+    double reference = 100e-12;
+    TrialWave far = settled(0, reference);
+    far.start = vdd;
+    auto captured = [&](double delay) {
+        TrialWave wave = settled(0, delay);
+        wave.start = vdd;
+        return wave;
+    };
+    TrialWave within = captured(1.1 * reference - 1e-18), past = captured(1.1 * reference + 1e-18);
+
+    StateVerdict edge = judge_state(switching, within, past, far, vdd, "switching");
+    EXPECT_EQ(edge.criterion, Criterion::capture);
+    EXPECT_TRUE(edge.above);
+    EXPECT_FALSE(edge.below);
+    ASSERT_TRUE(edge.reference);
+    EXPECT_DOUBLE_EQ(*edge.reference, reference);
+    StateVerdict swapped = judge_state(switching, past, within, far, vdd, "switching");
+    EXPECT_FALSE(swapped.above);
+    EXPECT_TRUE(swapped.below);
+
+    // the keep state passes on both sides, so the switching state alone decides
+    StateVerdict kept = judge_state(keep, settled(0), settled(0), std::nullopt, vdd, "keep");
+    EXPECT_TRUE(kept.above);
+    EXPECT_TRUE(kept.below);
+    StateVerdict lost = judge_state(keep, settled(0), settled(vdd), std::nullopt, vdd, "keep");
+    EXPECT_FALSE(lost.below);
+
+    PointResult point;
+    point.states = {kept, edge};
+    EXPECT_TRUE(point.ok());
+    point.states = {edge, kept};
+    EXPECT_TRUE(point.ok());
+    point.states = {kept, swapped};
+    EXPECT_FALSE(point.passes_above());
+    EXPECT_FALSE(point.fails_below());
+    point.states = {swapped, kept};
+    EXPECT_FALSE(point.passes_above());
+    EXPECT_FALSE(point.fails_below());
+
+    // a keep that fails below with a switching state that passes both sides, in both orders
+    StateVerdict loose = judge_state(switching, within, within, far, vdd, "switching");
+    point.states = {lost, loose};
+    EXPECT_TRUE(point.ok());
+    point.states = {loose, lost};
+    EXPECT_TRUE(point.ok());
+    point.states = {kept, loose};
+    EXPECT_FALSE(point.fails_below());
+
+    // a reference that is missing, does not switch or does not settle cannot judge the state
+    EXPECT_THROW(judge_state(switching, within, past, std::nullopt, vdd, "no reference"), InputError);
+    EXPECT_THROW(judge_state(switching, within, past, settled(0), vdd, "no delay"), RunError);
+    EXPECT_THROW(judge_state(switching, within, past, settled(0.5 * vdd, reference), vdd, "unsettled"), RunError);
+    EXPECT_THROW(judge_state(keep, settled(0), settled(0), far, vdd, "keep with reference"), InputError);
 }
 
 TEST(ConstraintCheck, CaptureJustPastEachLimit)
@@ -407,4 +721,50 @@ TEST(SpiceConstraintCheck, DoubledOrNegatedSetupIsCaught)
     EXPECT_DOUBLE_EQ(negated.written, -0.0989);
     EXPECT_FALSE(negated.passes_above()) << describe(negated);
     EXPECT_FALSE(negated.ok());
+}
+
+// the flip-flop's every check on a fragment bisected by the check itself, and each value moved 2 ps either way
+TEST(SpiceConstraintCheck, FlipFlopFragmentPassesAndMovedValuesAreCaught)
+{
+    Config config = load_config(source / "config/haste.toml");
+    config.build = fs::temp_directory_path() / ("haste_spice_flip_flop_check_" + std::to_string(::getpid()));
+    config.jobs = 2;
+    Runner runner(config);
+
+    CheckRequest request;
+    request.corner = config.corner("typ_1p20V_25C");
+    request.cell = flip_flop;
+    request.subckt = read_subckts(config.cell_spice(), {flip_flop}).at(flip_flop).subckt;
+    request.deck = source / "decks/constraint_check.sp";
+
+    std::string text = read_text(cases() / "dfrbp_2_typ_1p20V_25C.lib");
+    auto moved = [&](double shift) {
+        std::regex value(R"re(values \( "([-0-9.]+)" \))re");
+        std::string result;
+        auto last = text.cbegin();
+        for (std::sregex_iterator it(text.begin(), text.end(), value), end; it != end; ++it) {
+            result.append(last, (*it)[0].first);
+            result += "values ( \"" + std::to_string(std::stod((*it)[1].str()) + shift) + "\" )";
+            last = (*it)[0].second;
+        }
+        result.append(last, text.cend());
+        EXPECT_NE(result, text);
+        return parse_liberty(result, "moved");
+    };
+
+    auto written = check_cell(runner, parse_liberty(text, "written"), request);
+    auto larger = check_cell(runner, moved(0.002), request);
+    auto smaller = check_cell(runner, moved(-0.002), request);
+    fs::remove_all(config.build);
+
+    ASSERT_EQ(written.size(), 9u);
+    ASSERT_EQ(larger.size(), 9u);
+    ASSERT_EQ(smaller.size(), 9u);
+    for (size_t k = 0; k < written.size(); ++k) {
+        EXPECT_TRUE(written[k].ok()) << describe(written[k]);
+        EXPECT_TRUE(larger[k].passes_above()) << describe(larger[k]);
+        EXPECT_FALSE(larger[k].fails_below()) << describe(larger[k]);
+        EXPECT_FALSE(smaller[k].passes_above()) << describe(smaller[k]);
+        std::cout << describe(written[k]) << "\n";
+    }
 }
