@@ -75,7 +75,7 @@ Input energy is the internal energy of an input edge that leaves the outputs sti
 Stress and threshold shift
 --------------------------
 
-``haste stress`` enumerates every combination of input levels and stored value in ngspice at the aged corner's conditions. A net that drives a gate and settles between 10% and 90% of vdd fails the run. Nets inside series stacks are recorded and not judged. The probability that a net is high is the weighted sum over the combinations. Input pins are taken as independent of one another and of the stored value. An NMOS is stressed while its gate is high and a PMOS while its gate is low.
+``haste stress`` enumerates every combination of input levels and stored value in ngspice at the aged corner's conditions. Each transient writes the stored value through the cell's own pins (the write steps of ``config/stress_states.toml``) and then applies the combination. The combination's clock levels are applied one step before its other pins, because data that moves with a clock edge could otherwise be captured and replace the stored value (``Stress.ClockMovesBeforeDataAfterTheWrite``, ``SpiceStress.FlipFlopKeepsItsStoredValue``). A net that drives a gate and settles between 10% and 90% of vdd fails the run. Nets inside series stacks are recorded and not judged. The probability that a net is high is the weighted sum over the combinations. Input pins are taken as independent of one another and of the stored value. An NMOS is stressed while its gate is high and a PMOS while its gate is low.
 
 The shift of each device follows Section II-A of "GNOMO: Greater-than-NOMinal Vdd Operation for BTI Mitigation", with the envelope equation at the lifetime, n = 1/6, and Kv after Bhardwaj et al., "Predictive modeling of the NBTI effect for reliable design", Section 2. The coefficients in ``config/bti_coefficients.toml`` are assumed and not fitted to silicon. The aged netlist takes each device's largest envelope shift over the build states of ``config/stress_states.toml``.
 
@@ -96,6 +96,8 @@ The transient solver is judged at the same points as the second method. At every
 Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
 The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid. Nothing in the subset depends on the commit.
+
+CI does not characterise a further cell. ``make`` copies its tables of every corner to ``tests/cases/tables/CORNER/CELL.json``, and CI's comparison and solver gate read them through ``haste --tables tests/cases/tables``. They take from them what they take from the built tables of a sample cell: the side state of each point, the start of each bisection where the solver does not bracket it, and the fresh values that the solver is held to. Every aged value that they judge is simulated again on the aged netlist. ``make further-liberty`` writes the cell's Liberty again from the committed tables, with no simulation, and signoff's ``[[rebuilt]]`` check compares it with the committed library, which ties the tables to the Liberty that signoff simulates.
 
 ``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. The Makefile names the further cells with ``--further``, and each further cell's rows go into a part of their own with the budget of its gates from the architecture's table (350 ngspice transients for sg13g2_dfrbp_2), which is added to the make check line. Its ``haste stress`` row counts there too, because the aged netlist that its gates simulate needs it. Every other stage of the sample fails the report for a further cell, naming the record's line, because CI judges such a cell on its committed tables. A further cell without a budget fails the report as well. Each haste stage records one row per cell and corner. ``.ci/run`` prints the report at the end of every run.
 
