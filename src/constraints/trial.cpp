@@ -187,20 +187,20 @@ std::string trial_sources(const TrialPlan &plan, const ConstraintSpec &constrain
     return sources;
 }
 
-std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
-                                    const LibertyHeader &header, const std::vector<TrialRequest> &requests,
-                                    const std::string &stage)
+std::vector<PlannedDeck> trial_decks(const Config &config, const Corner &corner, const CellSpec &spec,
+                                     const std::string &subckt, const LibertyHeader &header,
+                                     const std::vector<TrialRequest> &requests, std::vector<TrialValues> &results)
 {
     Thresholds levels = trial_thresholds(header);
     double vdd = corner.vdd;
     double load = trial_load(header);
-    std::string template_text = read_text(runner.config().root / "decks" / "constraint.sp");
+    std::string template_text = read_text(config.root / "decks" / "constraint.sp");
 
     std::map<std::string, DeckFrame> frames;
     auto frame_of = [&](const std::string &text) -> const DeckFrame & {
         auto found = frames.find(text);
         if (found == frames.end()) {
-            found = frames.emplace(text, make_frame(runner.config(), corner, spec, text, header)).first;
+            found = frames.emplace(text, make_frame(config, corner, spec, text, header)).first;
             found->second.template_text = template_text;
         }
         return found->second;
@@ -220,7 +220,7 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
         groups[key.str()].push_back(r);
     }
 
-    std::vector<TrialValues> results(requests.size());
+    results.assign(requests.size(), TrialValues());
     std::vector<PlannedDeck> planned;
     for (auto &[key, members] : groups) {
         (void)key;
@@ -309,6 +309,15 @@ std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const 
                                }});
         }
     }
+    return planned;
+}
+
+std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
+                                    const LibertyHeader &header, const std::vector<TrialRequest> &requests,
+                                    const std::string &stage)
+{
+    std::vector<TrialValues> results;
+    std::vector<PlannedDeck> planned = trial_decks(runner.config(), corner, spec, subckt, header, requests, results);
     run_planned(runner, planned, stage);
     return results;
 }

@@ -77,6 +77,11 @@ TrialPlan plan_trial(const DeckFrame &frame, const CellSpec &spec, const TrialRe
 // the drive's sources with the trial's points written as the numbers that the deck's parameters take
 std::string trial_sources(const TrialPlan &plan, const ConstraintSpec &constraint, double vdd);
 
+// the decks of every trial, packed by shared stimulus; each deck's values go to results, one per request
+std::vector<PlannedDeck> trial_decks(const Config &config, const Corner &corner, const CellSpec &spec,
+                                     const std::string &subckt, const LibertyHeader &header,
+                                     const std::vector<TrialRequest> &requests, std::vector<TrialValues> &results);
+
 // runs every trial in one batch, packed into decks of trials that share their stimulus
 std::vector<TrialValues> run_trials(Runner &runner, const Corner &corner, const CellSpec &spec, const std::string &subckt,
                                     const LibertyHeader &header, const std::vector<TrialRequest> &requests,
