@@ -125,18 +125,24 @@ Each kind of check has its own pass criterion. The judged window ends 2 ns after
      - the output stays within 10% of its rail from the start of the first ramp to the end of the window
    * - min pulse width
      - the output reaches the value that the pulse writes and holds it over the last 1 ns of the window, within 10% of the rail, with its delay at most 10% over that of the reference pulse
-   * - setup and recovery of a flip-flop, setup of a clock gate's enable (not built yet)
-     - the output reaches the new value (the gated clock pulses), with clock-to-output delay at most 10% over its value at an offset of 2 ns
-   * - hold and removal of a flip-flop (not built yet)
-     - as above, and also, with the opposite value stored, the output switches with its delay at most 10% over its value at a long offset
+   * - setup and recovery of a flip-flop
+     - the output reaches the new value and holds it over the last 1 ns of the window, within 10% of the rail, with clock-to-output delay at most 10% over its value at an offset of 2 ns
+   * - hold of a flip-flop
+     - in its still states as a hold above, and in its switching states, which store the opposite value, the output reaches the new value and holds it over the last 1 ns of the window, with clock-to-output delay at most 10% over its value with the data changing 2 ns after the clock edge
+   * - setup of a clock gate's enable (not built yet)
+     - the gated clock pulses, with clock-to-output delay at most 10% over its value at an offset of 2 ns
    * - hold of a clock gate's enable (not built yet)
      - a whole GCLK pulse is passed
 
-The second rule for a flip-flop's hold does not apply to a transparent latch, whose output follows its data until the close.
+The switching rule for a flip-flop's hold does not apply to a transparent latch, whose output follows its data until the close. A flip-flop's removal keeps the hold rule alone.
+
+A timed trial's delay starts at the constrained pin's own edge, which for a pulse is its leading edge. A check in ``config/cells.toml`` can name another start with ``delay_from = "PIN rise"`` or ``"PIN fall"``, where PIN must be the constrained or the related pin. The delay then runs from the first crossing of PIN in that direction after the trial starts to the output's first crossing. The flip-flop's setup, recovery, switching hold and clock pulses are timed from the CLK rise, so a low CLK pulse is timed from its trailing edge. The decks and the solver take this trigger from the same trial plan.
+
+An edge of a hold check can list ``switching`` states beside its ``states``. They are ordinary stimulus states in every other way: each is bisected, its index follows the still states in the table's state record, and the largest value over all states is written. The parser refuses them on any check other than a hold and on a check without ``delay_from``. In the review case of sg13g2_dfrbp_2 (hold of D falling on the CLK rise, both slews 0.0186 ns, 1 fF, typ_1p20V_25C) the still state alone bisects to -95.8 ps, where the flip-flop with 0 stored does not capture the 1 at all, and the switching state sets the hold at -25.0 ps (``SpiceHold.FlipFlopHoldNeedsSwitchingTrial``). The review's standalone decks, which write the stored value through the pins 2 ns before the edge, gave -99.84 and -23.05 ps. Single trials of the same two states with 3 ns set-up steps, run once in a scratch build, put the still boundary between -100.5 and -99.9 ps and the switching boundary between -23.5 and -23.1 ps, which points to the operating point's set-up of the stored value as the cause of the 4 ps against the review (``listed_miss.SpiceHold.FlipFlopHoldNearReviewDecks``).
 
 ``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion and the value minus 0.5 ps must fail it. ``make check`` runs it on every corner's library as a gate.
 
-Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture or pulse is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a hold or removal is the output's largest distance from its rail less 10% of the supply. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
+Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture, pulse or switching hold state is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a still hold or removal state is the output's largest distance from its rail less 10% of the supply. A table whose edge has both kinds of state names its margin ``by state`` in the file. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 
 A latch's push-out limit lies close to the point where it stops capturing at all, so a shift of 20 mV or a step of 2 ps often takes a trial across that cliff. At the setup of D falling with both slews at 2.5074 ns on typ_1p20V_125C, for example, 20 mV on XN4 stops the capture at the bisected offset. The implicit form refuses a point when any of its trials crosses a cliff: a capture or pulse whose output no longer settles within 10% of the new rail, or a hold or removal whose output passes half the supply. It also refuses a point where a device's slope times 20 mV moves the offset by more than the 2 ps over which dg/dT was measured, because the margin is then linearised far outside the range it was sampled in. At 2.5074 ns slews the input stage's devices reach about 2 ns/V. In runs at commit ea596b6, before this rule, the implicit slopes there were 15 to 30% larger than the differenced ones (XP0 at the setup of D rising, both slews 2.5074 ns: -2107 against -1753 ps/V), and ``haste compare --slews 0.0186,2.5074`` in the state stored_0p3_clock_0p4_data_0p2 missed by 12.3 ps at that point and by 19.7 ps at the recovery point (0.0186, 2.5074 ns), both of them implicit points. At such a point every device takes the differenced form instead, two direct bisections at plus and minus 20 mV on its source, each started from 5 ps either side of the base value and halved to 0.01 ps. A start bracket that does not hold one pass and one fail gives way to the full bracket, which must. The slope's resolution is 0.01 ps over 40 mV, 0.25 ps/V. The file names the form of each point and the reason for each refusal. Under the ``solver`` backend every point takes the differenced form, with both bisections run in the solver from 5 ps either side of the ngspice base value, so a capture cliff is an ordinary bracket there. The solver judges its trials with the same criteria code as the decks. The file records its backend, and a file without one or with an unknown one is refused. The files are committed as ``sensitivity/C/CELL.constraints.json`` and are rebuilt by ``make``, never by ``make check``.
 

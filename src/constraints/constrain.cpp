@@ -25,6 +25,8 @@ TrialRequest ConstraintJob::at(double offset, const std::string &subckt) const
     return request;
 }
 
+Check ConstraintJob::check() const { return check_of(*constraint, edge, state); }
+
 std::string constraint_table_name(const ConstraintEdgeSpec &edge) { return edge.edge + "_constraint"; }
 
 std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header)
@@ -60,7 +62,7 @@ std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHe
 std::optional<TrialRequest> reference_request(const ConstraintJob &job, const Thresholds &levels,
                                               const std::string &subckt)
 {
-    Check check = check_of(job.constraint->timing_type);
+    Check check = job.check();
     if (check == Check::keep)
         return std::nullopt;
     bool rises = job.constraint->edges[job.edge].edge == "rise";
@@ -112,7 +114,7 @@ std::vector<bool> judge_trials(const std::vector<ConstraintJob> &jobs, const std
     for (size_t t = 0; t < values.size(); ++t) {
         const ConstraintJob &job = jobs.at(job_of[t]);
         std::string what = trial_label(spec, job.at(0));
-        if (check_of(job.constraint->timing_type) == Check::keep)
+        if (job.check() == Check::keep)
             verdicts.push_back(keeps(values[t], vdd, what));
         else
             verdicts.push_back(captures(values[t], vdd, references.at(job_of[t]), what));
@@ -476,7 +478,7 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
         return run;
     std::vector<BisectionStart> starts;
     for (auto &job : jobs) {
-        auto [low, high] = start_offsets(check_of(job.constraint->timing_type));
+        auto [low, high] = start_offsets(job.check());
         starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
     }
 

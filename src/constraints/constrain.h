@@ -28,6 +28,8 @@ struct ConstraintJob {
     double related_slew = 0;
 
     TrialRequest at(double offset, const std::string &subckt = "") const;
+    // how the job's trials are judged, from its stimulus state
+    Check check() const;
 };
 
 // "rise_constraint" or "fall_constraint"
@@ -36,7 +38,7 @@ std::string constraint_table_name(const ConstraintEdgeSpec &edge);
 // every point of every table in every state, on the kit's constraint grids
 std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header);
 
-// reference delay of every capture and pulse job; keep jobs get none
+// reference delay of every timed job; keep jobs get none
 std::vector<double> reference_delays(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
                                      const LibertyHeader &header, const std::vector<ConstraintJob> &jobs,
                                      const std::string &stage);

@@ -18,6 +18,19 @@ Check check_of(const std::string &timing_type)
     throw InputError("no pass criterion for timing type '" + timing_type + "'");
 }
 
+Check check_of(const ConstraintSpec &constraint, size_t edge, size_t state)
+{
+    if (edge >= constraint.edges.size() || state >= constraint.edges[edge].states.size())
+        throw InputError(constraint.pin + " " + constraint.timing_type + " has no edge " + std::to_string(edge)
+                         + " state " + std::to_string(state));
+    Check check = check_of(constraint.timing_type);
+    if (!constraint.edges[edge].switches(state))
+        return check;
+    if (constraint.timing_type.rfind("hold_", 0) != 0)
+        throw InputError(constraint.pin + " " + constraint.timing_type + ": only a hold has switching states");
+    return Check::switching;
+}
+
 int start_rail(const TrialValues &values, double vdd, const std::string &what)
 {
     if (!std::isfinite(values.before))

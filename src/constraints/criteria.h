@@ -3,6 +3,8 @@
 #include <optional>
 #include <string>
 
+#include "core/cell_spec.h"
+
 namespace haste {
 
 // how a check judges its trials
@@ -10,9 +12,14 @@ enum class Check {
     capture,                          // setup and recovery: the output takes the new value in time
     keep,                             // hold and removal: the output stays at its rail
     pulse,                            // pulse width: the output takes the value the pulse writes, in time
+    switching,                        // hold with the opposite value stored: the output takes the new value in time
 };
 
+// the check of a timing type, which also sets the trial's orientation
 Check check_of(const std::string &timing_type);
+
+// the check that judges one stimulus state of an edge
+Check check_of(const ConstraintSpec &constraint, size_t edge, size_t state);
 
 constexpr double push_out_limit = 1.1;
 constexpr double rail_fraction = 0.1;

@@ -35,6 +35,16 @@ size_t edge_index(const ConstraintSpec &constraint, const std::string &table)
     throw InputError(constraint.pin + " " + constraint.timing_type + " has no " + table);
 }
 
+// the margin of a table: the output's distance from its rail where every state keeps, the delay where every state
+// is timed, and "by state" for a hold with switching states, whose point takes the margin of its state
+std::string margin_name(const ConstraintSpec &constraint, size_t edge)
+{
+    bool keeps = false, timed = false;
+    for (size_t k = 0; k < constraint.edges.at(edge).states.size(); ++k)
+        (check_of(constraint, edge, k) == Check::keep ? keeps : timed) = true;
+    return keeps && timed ? "by state" : keeps ? "output" : "delay";
+}
+
 // why a trial leaves the margin without a derivative, or nothing when it has one
 std::string cliff(Check check, const TrialValues &trial, double vdd, const std::string &what)
 {
@@ -136,7 +146,7 @@ std::vector<PointSlopes> implicit_slopes(Runner &runner, const Corner &base, con
     for (size_t p = 0; p < points.size(); ++p) {
         const SlopePoint &point = points[p];
         PointSlopes &entry = slopes[p];
-        Check check = check_of(point.job.constraint->timing_type);
+        Check check = point.job.check();
         bool timed = check != Check::keep;
         std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name;
         auto note = [&](const std::string &reason) {
@@ -198,7 +208,7 @@ std::vector<std::map<std::string, double>> differenced_slopes(const TrialSimulat
 {
     std::vector<PlacedBisection> entries;
     for (auto &point : points) {
-        auto [low, high] = start_offsets(check_of(point.job.constraint->timing_type));
+        auto [low, high] = start_offsets(point.job.check());
         std::string what = trial_label(spec, point.job.at(point.offset)) + " " + base.name;
         for (auto &name : point.devices) {
             find_device(cell, name);
@@ -298,7 +308,8 @@ ConstraintSensitivity measure_constraint_sensitivity(const SlopeMeasure &measure
             slopes.related_pin = data.related_pin;
             slopes.timing_type = data.timing_type;
             slopes.table = name;
-            slopes.margin = check_of(data.timing_type) == Check::keep ? "output" : "delay";
+            size_t e = edge_index(constraint, name);
+            slopes.margin = margin_name(constraint, e);
             slopes.index1 = table.index1;
             slopes.index2 = table.index2;
             size_t rows = table.index1.size();
@@ -308,7 +319,6 @@ ConstraintSensitivity measure_constraint_sensitivity(const SlopeMeasure &measure
             slopes.margin_slope.assign(rows, std::vector<double>(columns));
             slopes.form.assign(rows, std::vector<std::string>(columns));
             slopes.refusal.assign(rows, std::vector<std::string>(columns));
-            size_t e = edge_index(constraint, name);
             for (size_t i = 0; i < rows; ++i)
                 for (size_t j = 0; j < columns; ++j) {
                     Point point{result.tables.size(), i, j, {}};

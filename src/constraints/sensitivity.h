@@ -28,7 +28,9 @@ struct ConstraintSlopes {
     std::string related_pin;
     std::string timing_type;
     std::string table;                // rise_constraint or fall_constraint
-    std::string margin;               // "delay" (tau - 1.1 tau_ref, s) or "output" (distance from the rail less 10%, V)
+    // "delay" (tau - 1.1 tau_ref, s), "output" (distance from the rail less 10%, V), or "by state" where the state
+    // at each point decides
+    std::string margin;
     std::vector<double> index1;
     std::vector<double> index2;       // empty for a pulse width
     std::vector<std::vector<double>> offset;      // the base value, ns

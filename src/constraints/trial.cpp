@@ -91,7 +91,7 @@ Layout lay_out(Check check, bool constrained_rises, bool related_rises, double c
         layout.constrained = {{constrained_mid - constrained_ramp / 2, from}, {constrained_mid + constrained_ramp / 2, to}};
         layout.related = {{related_mid - related_ramp / 2, related_from}, {related_mid + related_ramp / 2, related_to}};
         end = std::max(related_mid + related_ramp / 2, constrained_mid + constrained_ramp / 2) + TrialTiming::half_period;
-        layout.window_start = before ? end - TrialTiming::settled : start;
+        layout.window_start = check == Check::keep ? start : end - TrialTiming::settled;
     }
     for (auto *points : {&layout.constrained, &layout.related})
         for (auto &point : *points)
@@ -106,6 +106,7 @@ double reference_offset(Check check, double constrained_ramp, double related_ram
 {
     switch (check) {
     case Check::capture:
+    case Check::switching:
         return tidy(std::max(TrialTiming::reference, (constrained_ramp + related_ramp) / 2 + TrialTiming::clearance));
     case Check::pulse:
         return tidy(std::max(TrialTiming::reference, constrained_ramp + TrialTiming::clearance));
@@ -157,7 +158,7 @@ TrialPlan plan_trial(const DeckFrame &frame, const CellSpec &spec, const TrialRe
                          + " state " + std::to_string(request.state));
     const ConstraintEdgeSpec &edge = constraint.edges[request.edge];
     TrialPlan plan;
-    plan.check = check_of(constraint.timing_type);
+    plan.check = check_of(constraint, request.edge, request.state);
     plan.constrained_rises = edge.edge == "rise";
     plan.related_rises = related_edge(constraint.timing_type) == "rise";
     plan.drive = frame.drive(request.setup, spec, edge.states[request.state], "", true, load * 1e12);
@@ -167,7 +168,9 @@ TrialPlan plan_trial(const DeckFrame &frame, const CellSpec &spec, const TrialRe
                                                      : levels.ramp(request.related_slew, plan.related_rises);
     plan.layout = lay_out(plan.check, plan.constrained_rises, plan.related_rises, constrained_ramp, related_ramp,
                           request.offset, plan.drive.edge);
-    plan.in_level = (plan.constrained_rises ? levels.input_rise : levels.input_fall) * frame.vdd;
+    plan.trigger.pin = constraint.delay_from ? constraint.delay_from->pin : constraint.pin;
+    plan.trigger.rises = constraint.delay_from ? constraint.delay_from->edge == "rise" : plan.constrained_rises;
+    plan.trigger.level = (plan.trigger.rises ? levels.input_rise : levels.input_fall) * frame.vdd;
     plan.out_level = levels.output_rise * frame.vdd;
     plan.before = tidy(plan.drive.edge - TrialTiming::before);
 
@@ -236,7 +239,7 @@ std::vector<PlannedDeck> trial_decks(const Config &config, const Corner &corner,
             if (plan.check != Check::pulse)
                 append_points(drive.sources, constraint.related_pin, point_params('r', plan.layout.related.size()));
 
-            std::string out = lower(constraint.output), in = lower(constraint.pin);
+            std::string out = lower(constraint.output), in = lower(plan.trigger.pin);
             std::ostringstream block, params;
             Deck deck;
             for (size_t m = begin; m < end; ++m) {
@@ -271,9 +274,9 @@ std::vector<PlannedDeck> trial_decks(const Config &config, const Corner &corner,
                 if (plan.check != Check::keep) {
                     std::string d = name_of("d", i);
                     std::string td = spice_number(drive.edge);
-                    block << "meas tran " << d << " trig v(" << in << ") val=" << spice_number(plan.in_level)
+                    block << "meas tran " << d << " trig v(" << in << ") val=" << spice_number(plan.trigger.level)
                           << " td=" << td
-                          << " " << (plan.constrained_rises ? "rise" : "fall") << "=1 targ v(" << out
+                          << " " << (plan.trigger.rises ? "rise" : "fall") << "=1 targ v(" << out
                           << ") val=" << spice_number(plan.out_level) << " td=" << td << " cross=1\n";
                     deck.optional.push_back(d);
                     printed.push_back(d);

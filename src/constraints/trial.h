@@ -36,6 +36,8 @@ struct Layout {
 };
 
 // the trial's edges, the first ramp starting at start; ramps are full 0 to vdd times in s
+// a capture puts the constrained edge before the related one and the others after it, and a keep is judged from
+// the start while the others are judged over the window's last nanosecond
 Layout lay_out(Check check, bool constrained_rises, bool related_rises, double constrained_ramp, double related_ramp,
                double offset, double start);
 
@@ -59,6 +61,13 @@ struct TrialRequest {
 double trial_load(const LibertyHeader &header);
 Thresholds trial_thresholds(const LibertyHeader &header);
 
+// the input crossing that starts a timed trial's delay, the first after the trial starts
+struct Trigger {
+    std::string pin;
+    bool rises = false;
+    double level = 0;                 // V
+};
+
 // one trial on a frame: the drive before the trial's own points are added, its layout and its measure levels
 struct TrialPlan {
     Check check = Check::capture;
@@ -66,7 +75,7 @@ struct TrialPlan {
     bool related_rises = false;
     Drive drive;
     Layout layout;
-    double in_level = 0;              // V, the constrained pin's threshold that starts the delay
+    Trigger trigger;
     double out_level = 0;             // V
     double before = 0;                // s, where the output's level before the trial is taken
 };

@@ -82,6 +82,22 @@ void check_stimulus(const CellSpec &cell, const Stimulus &steps, const fs::path 
 
 const char *const constraint_kinds[] = {"setup", "hold", "recovery", "removal"};
 
+// "PIN rise" or "PIN fall", PIN the constrained or the related pin
+DelayStart delay_start(const std::string &text, const ConstraintSpec &constraint, const std::string &place)
+{
+    std::istringstream in(text);
+    DelayStart start;
+    std::string extra;
+    if (!(in >> start.pin >> start.edge) || (in >> extra))
+        throw InputError(place + ": delay_from '" + text + "' is not 'PIN rise' or 'PIN fall'");
+    if (start.pin != constraint.pin && start.pin != constraint.related_pin)
+        throw InputError(place + ": delay_from names " + start.pin + ", which is neither " + constraint.pin
+                         + (constraint.related_pin == constraint.pin ? "" : " nor " + constraint.related_pin));
+    if (start.edge != "rise" && start.edge != "fall")
+        throw InputError(place + ": delay_from edge '" + start.edge + "' is not rise or fall");
+    return start;
+}
+
 }
 
 std::string related_edge(const std::string &timing_type)
@@ -232,6 +248,12 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
                         throw InputError(where(file, *constraint_table) + ": '" + *pin + "' is not an input");
                 if (std::find(cell.outputs.begin(), cell.outputs.end(), constraint.output) == cell.outputs.end())
                     throw InputError(where(file, *constraint_table) + ": '" + constraint.output + "' is not an output");
+                if (auto node = (*constraint_table)["delay_from"]) {
+                    auto text = node.value<std::string>();
+                    if (!text)
+                        throw InputError(where(file, *node.node()) + ": 'delay_from' is not a string");
+                    constraint.delay_from = delay_start(*text, constraint, where(file, *node.node()));
+                }
                 auto *edges = (*constraint_table)["edges"].as_array();
                 if (!edges || edges->empty())
                     throw InputError(where(file, *constraint_table) + ": constraint has no edges");
@@ -249,13 +271,31 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
                     auto *states = (*edge_table)["states"].as_array();
                     if (!states || states->empty())
                         throw InputError(where(file, *edge_table) + ": edge has no states");
-                    for (auto &state : *states) {
-                        if (!state.as_array())
-                            throw InputError(where(file, state) + ": a state is not a list of steps");
-                        toml::table holder;
-                        holder.insert("s", *state.as_array());
-                        edge.states.push_back(
-                            stimulus(toml::node_view<const toml::node>(holder["s"].node()), "states", *edge_table, file));
+                    auto read_states = [&](const toml::array &list, const char *key) {
+                        for (auto &state : list) {
+                            if (!state.as_array())
+                                throw InputError(where(file, state) + ": a state is not a list of steps");
+                            toml::table holder;
+                            holder.insert("s", *state.as_array());
+                            edge.states.push_back(
+                                stimulus(toml::node_view<const toml::node>(holder["s"].node()), key, *edge_table, file));
+                        }
+                    };
+                    read_states(*states, "states");
+
+                    // switching states follow the still ones, so a still state keeps its index
+                    if (auto node = (*edge_table)["switching"]) {
+                        auto *switching = node.as_array();
+                        if (!switching || switching->empty())
+                            throw InputError(where(file, *edge_table) + ": 'switching' must be a list of states");
+                        if (constraint.timing_type.rfind("hold_", 0) != 0)
+                            throw InputError(where(file, *edge_table) + ": switching states belong to a hold check, not "
+                                             + constraint.timing_type);
+                        if (!constraint.delay_from)
+                            throw InputError(where(file, *edge_table)
+                                             + ": switching states need the constraint's 'delay_from'");
+                        read_states(*switching, "switching");
+                        edge.switching = switching->size();
                     }
                     constraint.edges.push_back(edge);
                 }

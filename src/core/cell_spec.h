@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -44,6 +45,16 @@ struct LeakageSpec {
 struct ConstraintEdgeSpec {
     std::string edge;                 // rise or fall of the constrained pin; for a pulse, its leading edge
     std::vector<Stimulus> states;     // steps before the trial; the largest value is kept per point
+    // the last this many states are a hold's switching states, read from the edge's own switching list
+    size_t switching = 0;
+
+    bool switches(size_t state) const { return state < states.size() && state + switching >= states.size(); }
+};
+
+// the edge of a pin that starts a timed trial's delay
+struct DelayStart {
+    std::string pin;
+    std::string edge;                 // rise or fall
 };
 
 struct ConstraintSpec {
@@ -51,6 +62,7 @@ struct ConstraintSpec {
     std::string related_pin;          // the pin itself for min_pulse_width
     std::string timing_type;          // setup_falling, hold_falling, recovery_falling, removal_falling, ...
     std::string output;               // the output that judges each trial
+    std::optional<DelayStart> delay_from;   // without it the constrained pin's own edge
     std::vector<ConstraintEdgeSpec> edges;
 };
 

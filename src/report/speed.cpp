@@ -139,7 +139,7 @@ std::vector<ConstraintSpeed> constraint_speed(const Config &config, const Corner
     std::vector<ConstraintSpeed> timed;
     std::set<std::string> kinds;
     for (auto &job : constraint_jobs(spec, header)) {
-        Check check = check_of(job.constraint->timing_type);
+        Check check = job.check();
         if (job.edge != 0 || job.state != 0 || job.row != 1 || job.column != (check == Check::pulse ? 0u : 1u))
             continue;
         ConstraintSpeed speed;

@@ -21,7 +21,7 @@ TrialSolution solve_trial(const DeckFrame &frame, const Thresholds &levels, cons
 
     Options options;
     options.stop = plan.layout.stop;
-    options.levels = {{constraint.output, plan.out_level}, {constraint.pin, plan.in_level}};
+    options.levels = {{constraint.output, plan.out_level}, {plan.trigger.pin, plan.trigger.level}};
     Result result;
     try {
         result = transient(circuit, options);
@@ -39,8 +39,8 @@ TrialSolution solve_trial(const DeckFrame &frame, const Thresholds &levels, cons
     values.low = minimum(output, plan.layout.window_start, plan.layout.window_end);
     values.end = output.at(plan.layout.window_end);
     if (plan.check != Check::keep) {
-        auto trigger = crossing(result.waveform(constraint.pin), plan.in_level,
-                                plan.constrained_rises ? Direction::rise : Direction::fall, plan.drive.edge);
+        auto trigger = crossing(result.waveform(plan.trigger.pin), plan.trigger.level,
+                                plan.trigger.rises ? Direction::rise : Direction::fall, plan.drive.edge);
         auto target = crossing(output, plan.out_level, Direction::cross, plan.drive.edge);
         if (trigger && target)
             values.delay = *target - *trigger;

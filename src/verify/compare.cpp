@@ -563,7 +563,6 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
     for (size_t t = 0; t < targets.size(); ++t) {
         const ConstraintTarget &target = targets[t];
         first_entry.push_back(fresh_entries.size());
-        auto [low, high] = start_offsets(check_of(target.constraint->timing_type));
         for (size_t k = 0; k < target.constraint->edges[target.edge].states.size(); ++k) {
             ConstraintJob job;
             job.constraint = target.constraint;
@@ -572,6 +571,7 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
             job.row = t;
             job.constrained_slew = target.constrained_slew;
             job.related_slew = target.related_slew;
+            auto [low, high] = start_offsets(job.check());
             double prediction = base_state_value(base_tables, target, k) * 1e-9;
             fresh_entries.push_back({job, "", {low, high, prediction, trial_label(spec, job.at(0)) + " " + base.name}});
         }

@@ -62,7 +62,7 @@ void check_constraints(const Config &config, const Corner &corner, const Liberty
                                     && std::fabs(reference.index2[job.column] - job.related_slew) <= 1e-9));
                 if (!on_grid)
                     throw InputError(name + " at " + corner.name + ": the written table is not on the kit's grid");
-                auto [low, high] = start_offsets(check_of(constraint.timing_type));
+                auto [low, high] = start_offsets(job.check());
                 entries.push_back({job, "", {low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name}});
             }
             std::string failure;
