@@ -111,7 +111,9 @@ std::vector<CheckDefinition> flip_flop_checks()
         // a low CLK pulse opens the master and writes on its trailing, rising edge
         clocked(define("CLK", "CLK", "min_pulse_width", "fall_constraint",
                        {written(0, {{{"CLK", 1}}, {{"D", 1}}}), written(1, {{{"CLK", 1}}, {{"D", 0}}})})),
-        define("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", {written(1), written(1, {{{"D", 0}}})}),
+        // a low RESET_B pulse with CLK high must also clear the closed master, or it writes the 1 back
+        define("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint",
+               {written(1), written(1, {{{"D", 0}}}), written(1, {{{"CLK", 1}}}), written(1, {{{"CLK", 1}}, {{"D", 0}}})}),
     };
 }
 

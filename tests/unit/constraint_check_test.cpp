@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <set>
+
 #include <algorithm>
 #include <iostream>
 #include <regex>
@@ -294,7 +296,7 @@ TEST(ConstraintCheck, FlipFlopDefinitions)
         {"CLK", "CLK", "min_pulse_width", "rise_constraint", "CLK", true, {Criterion::pulse, Criterion::pulse}},
         {"CLK", "CLK", "min_pulse_width", "fall_constraint", "CLK", true, {Criterion::pulse, Criterion::pulse}},
         {"RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", "RESET_B", false,
-         {Criterion::pulse, Criterion::pulse}},
+         {Criterion::pulse, Criterion::pulse, Criterion::pulse, Criterion::pulse}},
     };
     std::vector<CheckDefinition> checks = check_definitions(flip_flop);
     ASSERT_EQ(checks.size(), expected.size());
@@ -346,6 +348,12 @@ TEST(ConstraintCheck, FlipFlopDefinitions)
     CheckDefinition clear = definition("RESET_B", "min_pulse_width", "fall_constraint", flip_flop);
     for (auto &state : clear.states)
         EXPECT_EQ(state.stored, 1);
+    std::set<std::pair<int, int>> clock_and_data;
+    for (size_t s = 0; s < clear.states.size(); ++s) {
+        OperatingState state = operating_state_of(frame, clear, s);
+        clock_and_data.insert({state.inputs.at("CLK"), state.inputs.at("D")});
+    }
+    EXPECT_EQ(clock_and_data.size(), 4u);
     CheckDefinition removal = definition("RESET_B", "removal_rising", "rise_constraint", flip_flop);
     EXPECT_EQ(operating_state_of(frame, removal, 0).inputs.at("D"), 1);
     EXPECT_EQ(removal.states[0].stored, 0);

@@ -86,7 +86,7 @@ library (constraint_check_dfrbp_2) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_1) {
           index_1 ("0.0186");
-          values ( "0.1097" );
+          values ( "0.1164" );
         }
       }
     }
