@@ -58,11 +58,11 @@ The findings of the design review of the plan, and the cases filed later against
    * - Hold and pulse width are tested only where the output stays still, so a late output after a disturbed capture passes
      - high
      - Hold and pulse-width trials also run with the output switching, limited to 10% over the relaxed delay. The clock gate's hold needs a whole GCLK pulse.
-     - Held for the plan: on sg13g2_dfrbp_2 at typ_1p20V_25C a stored 0 is not replaced at the plan's hold value (``reports/review_cases.md``). The constraint part is not built yet (``spec:constraints:hold_switching_output``).
+     - ``SpiceHold.FlipFlopHoldNeedsSwitchingTrial``: on sg13g2_dfrbp_2 at typ_1p20V_25C (D falling, both slews 0.0186 ns, 1 fF), the still trial alone gives -95.8 ps, which fails the switching trial, and the written -25.0 ps passes both. The values of ``reports/review_cases.md`` (-99.84 and -23.05 ps, stepped set-up) are missed by 4.0 and 2.0 ps and are a listed miss (``listed_miss.SpiceHold.FlipFlopHoldNearReviewDecks``, ``spec:setup:stepped_hold``). ``SwitchingHold.*``, and ``make check-constraints`` with a switching state in each hold. The clock gate's whole GCLK pulse is not built yet (``spec:constraints:hold_switching_output``).
    * - The implicit setup sensitivity holds the 10% delay limit fixed while the 2 ns reference also ages
      - high
      - The derivative is taken of the margin tau(T) - 1.1 tau(2 ns), with the reference under the same shifts.
-     - Held for the plan: on sg13g2_dfrbp_2 the plan's form gives +2.09 ps for 40 mV on XP16 against -0.16 ps by direct bisection, and the margin form -0.18 ps (``reports/review_cases.md``). The constraint part is not built yet (``spec:constraints:aged_margin_sensitivity``).
+     - Held for the plan: on sg13g2_dfrbp_2 the plan's form gives +2.09 ps for 40 mV on XP16 against -0.16 ps by direct bisection, and the margin form -0.18 ps (``reports/review_cases.md``). The flip-flop's constraint sensitivities take the margin form (``sensitivity/aged_10y_125C/sg13g2_dfrbp_2.constraints.json``).
    * - A storage loop left halfway by its node set still shows a clean output through two inverting stages (in the design review's runs of sg13g2_dfrbp_2, net5 at 0.592 V, Q at 4.7 mV, CLK to Q 44% fast)
      - high
      - Storage loops are found in the netlist and every net of each loop gets a ``.nodeset`` from the switch-level levels of the steps. At the operating point every net that drives a gate and every output must lie within 10% of its rail, and a miss names the nets and the state.
@@ -139,3 +139,19 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - The bypass applies only to devices with smooth currents, at 10 uV for currents and 100 uV for capacitances.
      - ``Solver.DiscontinuousCurrentFailsNamingNodeAndTime``, ``Solver.BypassKeepsDelayAndSensitivities``, ``SpiceSolver.LatchBypassKeepsDelayAndSensitivities``, and the sensitivity part of ``make check-solver``
+   * - The device tables stopped at 0.4 V of forward body bias, and XN5 of sg13g2_dfrbp_2 reached 0.4035 V on a RESET_B fall at 0.0186 ns and 1 fF, which stopped the solver's grid probe
+     - high
+     - The vbs axis runs to 0.7 V (33 points). A bias outside the table still stops the run, naming the device and the bias.
+     - ``haste characterise sg13g2_dfrbp_2`` at both fresh corners, and ``haste check-solver`` on the cell at every solver corner
+   * - A combination that moves the clock and the data of a flip-flop at once could capture the data and replace the value just written, so the stress enumeration would weigh the wrong stored value
+     - medium
+     - The combination's clock levels are applied one step before its other pins.
+     - ``Stress.ClockMovesBeforeDataAfterTheWrite``, ``SpiceStress.FlipFlopKeepsItsStoredValue``
+   * - A flip-flop's RESET_B pulse with CLK high must clear the closed master as well, so a check that tries the pulse with CLK low alone would pass a pulse that is too short (116.4 ps against 109.7 ps at typ_1p20V_25C and 0.0186 ns)
+     - medium
+     - The cell description and the independent check both try the pulse at both clock levels and both data levels.
+     - ``ConstraintCheck.FlipFlopDefinitions``, ``SpiceConstraintCheck.FlipFlopFragmentPassesAndMovedValuesAreCaught``
+   * - CI cannot characterise a further cell within its budget, yet its comparison and solver gate read the built tables
+     - high
+     - ``make`` commits the further cell's tables under ``tests/cases/tables``, the gates read them through ``haste --tables``, and ``make further-liberty`` writes the cell's Liberty again from them for signoff's ``[[rebuilt]]`` check.
+     - ``make check`` (``make compare``, ``make check-solver`` and signoff's ``rebuilt`` on sg13g2_dfrbp_2)
