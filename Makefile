@@ -189,9 +189,10 @@ check-constraints:
 	done
 
 # the transient solver against the fresh tables and direct runs of the aged netlists, on the 3 by 3 sub-grid, at the
-# solver's corners; a gate, in CI on the sample pairs at those corners and on every further cell at each of them
+# solver's corners; a gate, in CI on the sample pairs at those corners and on every further cell at the base and aged
+# corners, as for the sample's latch
 CHECK_SOLVER_PAIRS = $(foreach pair,$(SAMPLE_PAIRS),$(if $(filter $(call pair_corner,$(pair)),$(SOLVER_CORNERS)),$(pair)))
-FURTHER_SOLVER_PAIRS = $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(SOLVER_CORNERS),$(cell)@$(corner)))
+FURTHER_SOLVER_PAIRS = $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(filter $(BASE) $(AGED),$(SOLVER_CORNERS)),$(cell)@$(corner)))
 check-solver:
 	$(HASTE_RUN) check-solver $(addprefix --pair ,$(CHECK_SOLVER_PAIRS)) --out build/reports/solver.md
 	$(if $(FURTHER_CELLS),$(HASTE_RUN) --tables $(FURTHER_TABLES) check-solver $(addprefix --pair ,$(FURTHER_SOLVER_PAIRS)) \

@@ -155,3 +155,7 @@ The findings of the design review of the plan, and the cases filed later against
      - high
      - ``make`` commits the further cell's tables under ``tests/cases/tables``, the gates read them through ``haste --tables``, and ``make further-liberty`` writes the cell's Liberty again from them for signoff's ``[[rebuilt]]`` check.
      - ``make check`` (``make compare``, ``make check-solver`` and signoff's ``rebuilt`` on sg13g2_dfrbp_2)
+   * - A table point keeps the side state of its slowest delay and writes that state's transition, which another side state can exceed (sg13g2_dfrbp_2 RESET_B to Q_N rise at 0.3294 ns and 1 fF on typ_1p20V_125C: 26.42 ps written, 39.48 ps in another state)
+     - medium
+     - Open. Signoff accepts any side state's slew, and the sensitivities and gates follow the delay's state, so taking each table's own worst state touches the sensitivity sweep and both gates.
+     - ``signoff run signoff/haste.toml`` (the ngspice range of each slew item in ``build/signoff/haste/report.json``), ``spec:side_state_transition``
