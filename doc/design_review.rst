@@ -159,3 +159,7 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - Open. Signoff accepts any side state's slew, and the sensitivities and gates follow the delay's state, so taking each table's own worst state touches the sensitivity sweep and both gates.
      - ``signoff run signoff/haste.toml`` (the ngspice range of each slew item in ``build/signoff/haste/report.json``), ``spec:side_state_transition``
+   * - The flip-flop's delays are characterised with 1 fF on the other output, while Q_N's load speeds CLK to Q (344.3 ps with 1 fF on Q_N, 327.3 ps with 51.9 fF, at 0.1353 ns and 51.9 fF on typ_1p20V_125C), so signoff, which loads both outputs alike, finds the tables up to 4.9% slow between grid points
+     - medium
+     - Open. The light load is the slower case and is kept, so the written delays are pessimistic. Characterising with the other output loaded alike would follow signoff's convention and take the margin back.
+     - ``signoff run signoff/haste.toml`` (``delay/CLK-Q/rise/between`` at each corner), ``spec:other_output_load``

@@ -24,7 +24,9 @@ Fresh corners set every source to 0 V. The aged corner sets each device's envelo
 Delay, transition and energy
 ----------------------------
 
-Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. The steps of ``config/cells.toml`` give the state in which the edge is measured, and the deck sets that state by its DC operating point (below). The measured edge starts 0.25 ns after time zero.
+Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground, and every other output carries the grid's first load, 1 fF. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. The steps of ``config/cells.toml`` give the state in which the edge is measured, and the deck sets that state by its DC operating point (below). The measured edge starts 0.25 ns after time zero.
+
+The other output's load moves a delay of sg13g2_dfrbp_2, whose Q and Q_N both follow the slave's net5. CLK to Q rising at 0.1353 ns and 51.9 fF on typ_1p20V_125C is 344.3 ps with 1 fF on Q_N and 327.3 ps with 51.9 fF there (a standalone ngspice run of signoff's own deck, with and without its Q_N load). The light load gives the slower edge, so the written delays are the pessimistic ones. Signoff loads both outputs alike and finds the tables 4.2% to 4.9% slow at such points between grid points, against its 5% bound (``spec:other_output_load``).
 
 An arc that holds only in some states carries its ``when`` condition into Liberty. The latch's reset release, RESET_B rising with GATE and D high so that Q rises, is written as a ``combinational_rise`` timing group, ``positive_unate``, with ``when : "GATE&D"``, beside the ``clear`` group of the same pin.
 
@@ -82,7 +84,7 @@ The shift of each device follows Section II-A of "GNOMO: Greater-than-NOMinal Vd
 Aged tables
 -----------
 
-The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. The ``backend`` key of ``config/haste.toml`` says where the differences run, and it is ``solver``. The solver first runs every device at the nine points of the 3 by 3 sub-grid of each edge. A device whose delay and transition sensitivities times its largest shift, over the aged netlist and the held-out states, stay below 0.01 ps at all nine points is screened out of that edge. It is named in the edge's ``screened`` list and carries no sensitivity there. Every kept device is then run at every other point of the table's own refined grid, and equation (4) interpolates the result bilinearly between those points only. The file records how many transients the screening saved (6972 of 28,480 for sg13g2_dlhrq_1 in ``haste -j 2 sensitivity sg13g2_dlhrq_1 --corner aged_10y_125C`` at commit f655b34). The screening is judged at the sub-grid alone, so between its points a screened device can reach a little more than 0.01 ps (XN0 of sg13g2_dlhrq_1 reaches 1.6 ps/V times 10 mV, 0.016 ps, at one point), and a device near the floor can fall on either side of it from one build to the next. The ``ngspice`` backend measures on the first, middle and last slew by the first, middle and last load of the kit's grid and interpolates to every other point. Under it a device whose delay and transition sensitivities at the centre both stay under 0.05 ps for 100 mV is measured nowhere else and carries no sensitivity for that edge. An arc edge listed under ``[solver] unserved`` is measured by ngspice on the sub-grid under either key. Each edge of a sensitivity file names its backend, and a file whose edge has no backend or an unknown one is refused. A change of the key rebuilds every sensitivity table and every aged file, through a stamp of the key that the Makefile's sensitivity rules depend on. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
+The aged delay, transition and energy tables follow equation (4) of the GNOMO paper, D = D0 + sum of (dD/dVth_i) dVth_i, with D0 from ``typ_1p20V_125C``. Each sensitivity is a central difference of plus and minus 20 mV on the device's source, on the side state that is slowest at that point. The ``backend`` key of ``config/haste.toml`` says where the differences run, and it is ``solver``. The solver first runs every device at the nine points of the 3 by 3 sub-grid of each edge. A device whose delay and transition sensitivities times its largest shift, over the aged netlist and the held-out states, stay below 0.01 ps at all nine points is screened out of that edge. It is named in the edge's ``screened`` list and carries no sensitivity there. Every kept device is then run at every other point of the table's own refined grid, and equation (4) interpolates the result bilinearly between those points only. The file records how many transients the screening saved (6972 of 28,480 for sg13g2_dlhrq_1 in ``haste -j 2 sensitivity sg13g2_dlhrq_1 --corner aged_10y_125C`` at commit f655b34). The screening is judged at the sub-grid alone, so between its points a screened device can reach a little more than 0.01 ps (XN0 of sg13g2_dlhrq_1 reaches 1.6 ps/V times 10 mV, 0.016 ps, at one point), and a device near the floor can fall on either side of it from one build to the next. The ``ngspice`` backend measures on the first, middle and last slew by the first, middle and last load of the kit's grid and interpolates to every other point. Under it every device is measured at all nine points. It first screened a device whose sensitivities at the centre stayed under 0.05 ps for 100 mV, and on sg13g2_dfrbp_2 that dropped XN7 from RESET_B to Q and Q_N, although at 2.5074 ns and CLK high (the slowest side state there) XN7 leads the delay, because it holds the master's keeper against XP7 while RESET_B falls. An arc edge listed under ``[solver] unserved`` is measured by ngspice on the sub-grid under either key. Each edge of a sensitivity file names its backend, and a file whose edge has no backend or an unknown one is refused. A change of the key rebuilds every sensitivity table and every aged file, through a stamp of the key that the Makefile's sensitivity rules depend on. The sensitivity tables are committed under ``sensitivity/`` with the command that made them.
 
 Pin capacitance, leakage and input energy of the aged corner are simulated directly on the aged netlist.
 
@@ -327,7 +329,7 @@ The largest excursion in that run was qint of sg13g2_dlhrq_1 at 1.451 V, 0.251 V
 Sensitivities and constraints in the solver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gate has two more parts, run by the same command. The first compares the solver's sensitivities with ngspice's. At every point of the 3 by 3 sub-grid of every arc edge the solver differences every device by plus and minus 20 mV, and the error of the point is the sum over devices of the difference from the ngspice sensitivity times the device's largest shift over the aged corner's netlist and the held-out states. It must stay within half of the entry's bound, max(5% of the base table's entry, 2 ps), for delay and transition. The other half is left for the curvature of equation (4). A uniform bound per sensitivity is not used, because 10% on each of the inverter's two devices moves its slowest fall entry by 8.7 ps against a bound of 4 ps. A device screened out of the reference counts as 0 there.
+The gate has two more parts, run by the same command. The first compares the solver's sensitivities with ngspice's. At every point of the 3 by 3 sub-grid of every arc edge the solver differences every device by plus and minus 20 mV, and the error of the point is the sum over devices of the difference from the ngspice sensitivity times the device's largest shift over the aged corner's netlist and the held-out states. It must stay within half of the entry's bound, max(5% of the base table's entry, 2 ps), for delay and transition. The other half is left for the curvature of equation (4). A uniform bound per sensitivity is not used, because 10% on each of the inverter's two devices moves its slowest fall entry by 8.7 ps against a bound of 4 ps. The reference screens no device. When it still screened at the centre, the gate held the solver's XN7 of sg13g2_dfrbp_2 against a reference of 0 and counted 1.31 and 1.39 of half the bound at the clear and preset delays at 2.5074 ns and 1 fF (``make`` at 9e4a4f0). A reference file with a screened device is made again by ``make sensitivity-reference``.
 
 The ngspice sensitivities are committed under ``tests/cases/sensitivity_reference``. They are written by ``make sensitivity-reference`` (part of ``make``, not of ``make check``), which runs ``haste sensitivity --backend ngspice --time-step 0.5`` and skips a cell whose file is current. Each file records a hash of every deck that its sweep can run, and the gate fails, naming that target, when the hash of today's decks differs. The reference decks start from a 0.5 ps step instead of the characterisation decks' 5 ps. With 5 ps, a short transition carries about 0.2 ps of step noise, which a 40 mV difference turns into about 5 ps/V. At sg13g2_dlhrq_1's D to Q rise at 2.5074 ns and 1 fF the transition sensitivities of XN2, XP3 and XP9 were 5.15, -4.54 and 5.21 ps/V from 5 ps steps, 0.19, 0.22 and 10.68 ps/V from 0.5 ps steps and 0.24, 0.26 and 10.65 ps/V from 0.1 ps steps, against the solver's 0.2, 0.2 and 10.5 ps/V. Against the 5 ps reference the gate missed three short transitions of sg13g2_dlhrq_1 by 1.13 to 1.17 of the half bound.
 

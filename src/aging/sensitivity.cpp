@@ -160,7 +160,8 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
     std::vector<Job> centre_jobs = build_jobs(centre);
     std::vector<Job> rest_jobs = build_jobs(rest);
 
-    // screening at the centre of every edge
+    // every device at every point: a device that does nothing at the centre can lead at a corner of the sub-grid in
+    // another side state (XN7 of sg13g2_dfrbp_2 on RESET_B falling over 2.5074 ns with CLK high)
     std::vector<std::pair<const Device *, std::vector<Job>>> centre_work;
     for (auto &device : cell.devices)
         centre_work.push_back({&device, centre_jobs});
@@ -174,10 +175,6 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
             auto &entry = result.edges[centre_jobs[k].edge_index];
             const auto &slope = centre_slopes[d][k][0];
             entry.centre[device.name] = slope.at("delay");
-            if (screened_out(slope.at("delay"), slope.at("transition"))) {
-                entry.screened.push_back(device.name);
-                continue;
-            }
             kept.insert(centre_jobs[k].edge_index);
             for (auto *quantity : quantities) {
                 Table2 table(entry.index1, entry.index2);
@@ -193,7 +190,7 @@ CellSensitivity measure_sensitivity(const EdgeSimulator &simulate, const CellSpe
             rest_work.push_back({&device, batch});
     }
 
-    // the other eight sub-grid points of every edge a device was kept for
+    // the other eight sub-grid points
     auto rest_slopes = difference(rest_work, cell.name + " sensitivity");
     for (size_t w = 0; w < rest_work.size(); ++w) {
         const auto &[device, batch] = rest_work[w];

@@ -80,8 +80,10 @@ static RegisterCommand sensitivity_command([](CLI::App &app, Options &options) {
                 throw InputError("--unless-current keeps ngspice files only");
             if (fs::exists(out)) {
                 CellSensitivity kept = read_json(out).get<CellSensitivity>();
-                bool spice = std::all_of(kept.edges.begin(), kept.edges.end(),
-                                         [](const EdgeSensitivity &edge) { return edge.backend == "ngspice"; });
+                // a file from the time when the ngspice sweep screened devices at the centre is made again
+                bool spice = std::all_of(kept.edges.begin(), kept.edges.end(), [](const EdgeSensitivity &edge) {
+                    return edge.backend == "ngspice" && edge.screened.empty();
+                });
                 if (spice && kept.deck_hash == deck_hash) {
                     std::cout << "haste sensitivity: " << out << " is current (deck hash " << deck_hash.substr(0, 12)
                               << ")\n";

@@ -102,9 +102,9 @@ TEST(Sensitivity, GarbledFileFails)
     EXPECT_THROW(json.get<CellSensitivity>(), InputError);
 }
 
-// a simulator whose delay moves by 2 ns/V with XP0 on the rise and by nothing with XN0 on either edge: XN0 is screened
-// out at both centres and XP0 on the fall, and only XP0's rise is measured at the eight other points
-TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
+// a simulator whose delay moves by 2 ns/V with XP0 on the rise, by nothing with XN0 and by 3 ns/V with XN0 on the fall
+// at the slowest slew alone: no device is screened, so XN0's corner slope that the centre cannot see is measured
+TEST(Sensitivity, SweepMeasuresEveryDeviceAtEveryPoint)
 {
     const fs::path project = HASTE_SOURCE_DIR;
     Config config = load_config(project / "config/haste.toml");
@@ -123,11 +123,13 @@ TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
         batches.push_back(requests);
         std::vector<std::vector<PointResult>> results;
         for (auto &request : requests) {
-            double shift = gate_shifts(request.subckt, cell.name).at("XP0");
-            double slope = request.edge->output == "rise" ? 2.0 : 0.0;
+            auto shifts = gate_shifts(request.subckt, cell.name);
+            bool rise = request.edge->output == "rise";
             std::vector<PointResult> points;
-            for (auto &point : request.points)
-                points.push_back({point.slew + slope * shift, 0.01, 0.0, request.state});
+            for (auto &point : request.points) {
+                double corner = !rise && point.slew == 0.4 ? 3.0 * shifts.at("XN0") : 0.0;
+                points.push_back({point.slew + (rise ? 2.0 : 0.0) * shifts.at("XP0") + corner, 0.01, 0.0, request.state});
+            }
             results.push_back(points);
         }
         return results;
@@ -138,18 +140,17 @@ TEST(Sensitivity, SweepScreensAtTheCentreThenMeasuresKeptDevices)
     EXPECT_EQ(batches[0].size(), 8u);
     for (auto &request : batches[0])
         EXPECT_EQ(request.points.size(), 1u);
-    ASSERT_EQ(batches[1].size(), 2u);
-    for (auto &request : batches[1]) {
-        EXPECT_EQ(request.edge->output, "rise");
+    ASSERT_EQ(batches[1].size(), 8u);
+    for (auto &request : batches[1])
         EXPECT_EQ(request.points.size(), 8u);
-    }
     for (auto &edge : measured.edges) {
         bool rise = edge.output == "rise";
-        EXPECT_EQ(edge.devices.count("XP0"), rise ? 1u : 0u) << edge.output;
-        EXPECT_EQ(edge.devices.count("XN0"), 0u) << edge.output;
-        if (rise) {
-            EXPECT_NEAR(edge.devices.at("XP0").at("delay").at(2, 0), 2.0, 1e-9);
-        }
+        EXPECT_TRUE(edge.screened.empty()) << edge.output;
+        ASSERT_EQ(edge.devices.count("XP0"), 1u) << edge.output;
+        ASSERT_EQ(edge.devices.count("XN0"), 1u) << edge.output;
+        EXPECT_NEAR(edge.devices.at("XP0").at("delay").at(2, 0), rise ? 2.0 : 0.0, 1e-9) << edge.output;
+        EXPECT_NEAR(edge.devices.at("XN0").at("delay").at(1, 1), 0.0, 1e-9) << edge.output;
+        EXPECT_NEAR(edge.devices.at("XN0").at("delay").at(2, 0), rise ? 0.0 : 3.0, 1e-9) << edge.output;
     }
     EXPECT_EQ(measured.base, "typ_1p20V_125C");
 }
@@ -234,8 +235,8 @@ TEST(Sensitivity, EachEdgeKeepsItsOwnBackendBothOrders)
                 for (auto &row : delay.values)
                     for (double value : row)
                         EXPECT_NEAR(value, spice ? spice_slope : solver_slope, 1e-9) << output;
-                // the solver measures every device at every point, screening none
-                EXPECT_EQ(edge.devices.count("XN0"), spice ? 0u : 1u) << output;
+                // neither backend screens a device that a corner point needs
+                EXPECT_EQ(edge.devices.count("XN0"), 1u) << output;
             }
 
             // equation (4) reads each edge on its own grid
