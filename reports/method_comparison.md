@@ -12,14 +12,14 @@ Delay and transition are simulated on the side state that is slowest at the near
 
 | item | value |
 | --- | --- |
-| command | `haste -j 8 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 --out reports/method_comparison.md` |
-| commit | ac0e38a |
+| command | `haste -j 6 compare --states tests/cases/held_out.toml --loads 0.004,0.05,0.27 --slews 0.5,1.9 --cells sg13g2_inv_1 sg13g2_dlhrq_1 sg13g2_dfrbp_2 --out reports/method_comparison.md` |
+| commit | 9e4a4f0 |
 | held-out states | tests/cases/held_out.toml (8 states) |
 | constraint states | stored_0p3_clock_0p4_data_0p2, stored_0p3_clock_0p4_data_0p8, stored_0p3_clock_0p6_data_0p2, stored_0p3_clock_0p6_data_0p8, stored_0p75_clock_0p4_data_0p2, stored_0p75_clock_0p4_data_0p8, stored_0p75_clock_0p6_data_0p2, stored_0p75_clock_0p6_data_0p8 |
-| ngspice transients | 0 run, 2268 cached |
-| solver transients | 4380 in 14 s |
-| wall time | 18 s with 8 workers |
-| points | 960, every point in build/reports/method_comparison_points.md |
+| ngspice transients | 4968 run, 108 cached |
+| solver transients | 10032 in 47 s |
+| wall time | 528 s with 6 workers |
+| points | 1728, every point in build/reports/method_comparison_points.md |
 | result | model pass, solver pass |
 
 ## Bound
@@ -30,12 +30,12 @@ A delay or transition passes when a method is within 5% of the direct value or 2
 
 | | sensitivity model | transient solver | logical effort |
 | --- | --- | --- | --- |
-| points judged | 960 | 960 served of 960 | not built yet |
+| points judged | 1728 | 1728 served of 1728 | not built yet |
 | misses | 0 | 0, and 0 where not served | - |
 | runs without a value | - | 0 | - |
 | worst delay or transition error (ps) | 6.92 | 1.95 | - |
-| worst constraint error (ps) | 2.03 | 0.56 | - |
-| worst of bound | 0.41 | 0.22 | - |
+| worst constraint error (ps) | 2.40 | 0.56 | - |
+| worst of bound | 0.48 | 0.24 | - |
 | result | pass | pass | - |
 
 ## Worst per arc class
@@ -43,10 +43,11 @@ A delay or transition passes when a method is within 5% of the direct value or 2
 | class | points | model error (ps) | model of bound | model's worst point | solver error (ps) | solver of bound | solver's worst point | logical effort |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | combinational | 480 | -1.62 | 0.22 | stored_0p3_clock_0p4_data_0p2, sg13g2_inv_1 A-Y combinational fall delay at 1.9 ns, 0.004 pF, direct 147.43 ps | -0.42 | 0.21 | stored_0p3_clock_0p4_data_0p2, sg13g2_dlhrq_1 D-Q combinational fall transition at 0.5 ns, 0.004 pF, direct 28.26 ps | not built yet |
-| clock to output | 192 | -2.07 | 0.12 | stored_0p3_clock_0p4_data_0p2, sg13g2_dlhrq_1 GATE-Q rising_edge fall delay at 1.9 ns, 0.004 pF, direct 342.63 ps | -0.44 | 0.22 | stored_0p3_clock_0p6_data_0p2, sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.71 ps | not built yet |
-| clear | 96 | -1.11 | 0.07 | stored_0p75_clock_0p6_data_0p8, sg13g2_dlhrq_1 RESET_B-Q clear fall delay at 1.9 ns, 0.004 pF, direct 324.65 ps | -0.30 | 0.13 | stored_0p75_clock_0p6_data_0p8, sg13g2_dlhrq_1 RESET_B-Q clear fall transition at 0.5 ns, 0.004 pF, direct 44.74 ps | not built yet |
-| setup | 96 | -2.03 | 0.41 | stored_0p3_clock_0p6_data_0p2, sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 1.9/1.9 ns, direct 229.12 ps | 0.56 | 0.11 | stored_0p3_clock_0p4_data_0p8, sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 0.5/1.9 ns, direct 191.24 ps | not built yet |
-| hold | 96 | -1.68 | 0.34 | stored_0p75_clock_0p4_data_0p2, sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 180.21 ps | 0.37 | 0.07 | stored_0p75_clock_0p6_data_0p8, sg13g2_dlhrq_1 GATE-D hold_falling fall constraint at 1.9/0.5 ns, direct -129.38 ps | not built yet |
+| clock to output | 576 | 0.26 | 0.13 | stored_0p3_clock_0p4_data_0p8, sg13g2_dfrbp_2 CLK-Q rising_edge rise transition at 0.5 ns, 0.004 pF, direct 29.09 ps | -0.46 | 0.23 | stored_0p75_clock_0p4_data_0p8, sg13g2_dfrbp_2 CLK-Q rising_edge fall transition at 0.5 ns, 0.004 pF, direct 24.86 ps | not built yet |
+| clear | 192 | -0.21 | 0.11 | stored_0p3_clock_0p6_data_0p2, sg13g2_dfrbp_2 RESET_B-Q clear fall transition at 0.5 ns, 0.004 pF, direct 24.66 ps | -0.48 | 0.24 | stored_0p75_clock_0p6_data_0p8, sg13g2_dfrbp_2 RESET_B-Q clear fall transition at 1.9 ns, 0.004 pF, direct 24.79 ps | not built yet |
+| preset | 96 | -3.10 | 0.10 | stored_0p3_clock_0p4_data_0p8, sg13g2_dfrbp_2 RESET_B-Q_N preset rise transition at 1.9 ns, 0.27 pF, direct 618.58 ps | -0.28 | 0.14 | stored_0p3_clock_0p6_data_0p2, sg13g2_dfrbp_2 RESET_B-Q_N preset rise transition at 0.5 ns, 0.004 pF, direct 35.46 ps | not built yet |
+| setup | 192 | -2.40 | 0.48 | stored_0p75_clock_0p6_data_0p2, sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 456.91 ps | 0.56 | 0.11 | stored_0p3_clock_0p4_data_0p8, sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 0.5/1.9 ns, direct 191.24 ps | not built yet |
+| hold | 192 | -1.68 | 0.34 | stored_0p75_clock_0p4_data_0p2, sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 180.21 ps | -0.47 | 0.09 | stored_0p3_clock_0p4_data_0p2, sg13g2_dfrbp_2 CLK-D hold_rising fall constraint at 0.5/1.9 ns, direct -32.53 ps | not built yet |
 
 ## Worst per arc
 
@@ -61,17 +62,25 @@ A delay or transition passes when a method is within 5% of the direct value or 2
 | sg13g2_dlhrq_1 GATE-D hold_falling | 64 | 1.53 | 0.31 | stored_0p75_clock_0p6_data_0p2, rise constraint at 1.9/0.5 ns, direct -226.19 ps | 0.37 | 0.07 | stored_0p75_clock_0p6_data_0p8, fall constraint at 1.9/0.5 ns, direct -129.38 ps | not built yet |
 | sg13g2_dlhrq_1 GATE-RESET_B recovery_falling | 32 | 1.35 | 0.27 | stored_0p75_clock_0p4_data_0p8, rise constraint at 1.9/1.9 ns, direct -151.31 ps | -0.28 | 0.06 | stored_0p3_clock_0p6_data_0p2, rise constraint at 1.9/0.5 ns, direct 4.68 ps | not built yet |
 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling | 32 | -1.68 | 0.34 | stored_0p75_clock_0p4_data_0p2, rise constraint at 1.9/1.9 ns, direct 180.21 ps | 0.28 | 0.06 | stored_0p3_clock_0p6_data_0p8, rise constraint at 1.9/0.5 ns, direct 15.32 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-Q rising_edge | 192 | 0.26 | 0.13 | stored_0p3_clock_0p4_data_0p8, rise transition at 0.5 ns, 0.004 pF, direct 29.09 ps | -0.46 | 0.23 | stored_0p75_clock_0p4_data_0p8, fall transition at 0.5 ns, 0.004 pF, direct 24.86 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-Q_N rising_edge | 192 | -0.32 | 0.13 | stored_0p3_clock_0p4_data_0p8, fall transition at 1.9 ns, 0.004 pF, direct 49.33 ps | -0.27 | 0.13 | stored_0p3_clock_0p6_data_0p2, rise transition at 0.5 ns, 0.004 pF, direct 35.05 ps | not built yet |
+| sg13g2_dfrbp_2 RESET_B-Q clear | 96 | -0.21 | 0.11 | stored_0p3_clock_0p6_data_0p2, fall transition at 0.5 ns, 0.004 pF, direct 24.66 ps | -0.48 | 0.24 | stored_0p75_clock_0p6_data_0p8, fall transition at 1.9 ns, 0.004 pF, direct 24.79 ps | not built yet |
+| sg13g2_dfrbp_2 RESET_B-Q_N preset | 96 | -3.10 | 0.10 | stored_0p3_clock_0p4_data_0p8, rise transition at 1.9 ns, 0.27 pF, direct 618.58 ps | -0.28 | 0.14 | stored_0p3_clock_0p6_data_0p2, rise transition at 0.5 ns, 0.004 pF, direct 35.46 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-D setup_rising | 64 | -2.40 | 0.48 | stored_0p75_clock_0p6_data_0p2, fall constraint at 1.9/0.5 ns, direct 456.91 ps | 0.47 | 0.09 | stored_0p75_clock_0p4_data_0p2, fall constraint at 0.5/1.9 ns, direct 101.53 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-D hold_rising | 64 | 1.43 | 0.29 | stored_0p3_clock_0p4_data_0p2, fall constraint at 1.9/0.5 ns, direct -317.21 ps | -0.47 | 0.09 | stored_0p3_clock_0p4_data_0p2, fall constraint at 0.5/1.9 ns, direct -32.53 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-RESET_B recovery_rising | 32 | -0.69 | 0.14 | stored_0p3_clock_0p6_data_0p8, rise constraint at 1.9/0.5 ns, direct 427.80 ps | -0.09 | 0.02 | stored_0p3_clock_0p4_data_0p8, rise constraint at 0.5/0.5 ns, direct 207.79 ps | not built yet |
+| sg13g2_dfrbp_2 CLK-RESET_B removal_rising | 32 | 0.68 | 0.14 | stored_0p3_clock_0p6_data_0p2, rise constraint at 1.9/0.5 ns, direct -395.50 ps | -0.09 | 0.02 | stored_0p3_clock_0p6_data_0p8, rise constraint at 1.9/0.5 ns, direct -396.61 ps | not built yet |
 
 ## Worst per held-out state
 
 | held-out state | points | model error (ps) | model of bound | model's worst point | solver error (ps) | solver of bound | solver's worst point | logical effort |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| stored_0p3_clock_0p4_data_0p2 | 120 | -1.92 | 0.38 | sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 1.9/1.9 ns, direct 223.52 ps | -0.42 | 0.21 | sg13g2_dlhrq_1 D-Q combinational fall transition at 0.5 ns, 0.004 pF, direct 28.26 ps | not built yet |
-| stored_0p3_clock_0p4_data_0p8 | 120 | -1.66 | 0.33 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 180.31 ps | -0.44 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.63 ps | not built yet |
-| stored_0p3_clock_0p6_data_0p2 | 120 | -2.03 | 0.41 | sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 1.9/1.9 ns, direct 229.12 ps | -0.44 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.71 ps | not built yet |
-| stored_0p3_clock_0p6_data_0p8 | 120 | -1.57 | 0.31 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 174.30 ps | -0.41 | 0.20 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.56 ps | not built yet |
-| stored_0p75_clock_0p4_data_0p2 | 120 | -1.83 | 0.37 | sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 1.9/1.9 ns, direct 223.62 ps | -0.44 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.62 ps | not built yet |
-| stored_0p75_clock_0p4_data_0p8 | 120 | -1.67 | 0.33 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 179.01 ps | -0.43 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.51 ps | not built yet |
-| stored_0p75_clock_0p6_data_0p2 | 120 | -1.99 | 0.40 | sg13g2_dlhrq_1 GATE-D setup_falling rise constraint at 1.9/1.9 ns, direct 229.22 ps | -0.43 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.65 ps | not built yet |
-| stored_0p75_clock_0p6_data_0p8 | 120 | -1.58 | 0.32 | sg13g2_dlhrq_1 GATE-RESET_B removal_falling rise constraint at 1.9/1.9 ns, direct 173.40 ps | -0.35 | 0.18 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.43 ps | not built yet |
+| stored_0p3_clock_0p4_data_0p2 | 216 | -2.34 | 0.47 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 459.11 ps | -0.42 | 0.21 | sg13g2_dlhrq_1 D-Q combinational fall transition at 0.5 ns, 0.004 pF, direct 28.26 ps | not built yet |
+| stored_0p3_clock_0p4_data_0p8 | 216 | -1.77 | 0.35 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 439.41 ps | -0.44 | 0.22 | sg13g2_dlhrq_1 GATE-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 28.63 ps | not built yet |
+| stored_0p3_clock_0p6_data_0p2 | 216 | -2.38 | 0.48 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 457.71 ps | -0.45 | 0.22 | sg13g2_dfrbp_2 CLK-Q rising_edge rise transition at 1.9 ns, 0.004 pF, direct 29.70 ps | not built yet |
+| stored_0p3_clock_0p6_data_0p8 | 216 | -1.73 | 0.35 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 438.31 ps | -0.44 | 0.22 | sg13g2_dfrbp_2 CLK-Q rising_edge rise transition at 1.9 ns, 0.004 pF, direct 29.72 ps | not built yet |
+| stored_0p75_clock_0p4_data_0p2 | 216 | -2.40 | 0.48 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 458.61 ps | -0.46 | 0.23 | sg13g2_dfrbp_2 CLK-Q rising_edge fall transition at 0.5 ns, 0.004 pF, direct 24.86 ps | not built yet |
+| stored_0p75_clock_0p4_data_0p8 | 216 | -1.72 | 0.34 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 438.71 ps | -0.47 | 0.24 | sg13g2_dfrbp_2 RESET_B-Q clear fall transition at 1.9 ns, 0.004 pF, direct 24.78 ps | not built yet |
+| stored_0p75_clock_0p6_data_0p2 | 216 | -2.40 | 0.48 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 456.91 ps | -0.45 | 0.23 | sg13g2_dfrbp_2 CLK-Q rising_edge fall transition at 1.9 ns, 0.004 pF, direct 24.84 ps | not built yet |
+| stored_0p75_clock_0p6_data_0p8 | 216 | -1.75 | 0.35 | sg13g2_dfrbp_2 CLK-D setup_rising fall constraint at 1.9/0.5 ns, direct 437.41 ps | -0.48 | 0.24 | sg13g2_dfrbp_2 RESET_B-Q clear fall transition at 1.9 ns, 0.004 pF, direct 24.79 ps | not built yet |
 
