@@ -8,25 +8,27 @@ This file is written by `haste check-solver`, whose command is in the table belo
 
 | item | value |
 | --- | --- |
-| command | `haste -j 8 check-solver --pair sg13g2_inv_1@typ_1p20V_25C --pair sg13g2_dlhrq_1@typ_1p20V_25C --pair sg13g2_inv_1@typ_1p20V_125C --pair sg13g2_dlhrq_1@typ_1p20V_125C --pair sg13g2_inv_1@aged_10y_125C --pair sg13g2_dlhrq_1@aged_10y_125C --out reports/solver.md` |
-| commit | ac0e38a |
-| points | 216 (432 values) |
-| solver transients | 216 in 2.3 s, 11 ms each on average |
-| solver transient of sg13g2_dlhrq_1 | 14.2 ms, 181 time points, 11307 device evaluations (mean of 162) |
+| command | `haste -j 8 check-solver --pair sg13g2_inv_1@typ_1p20V_25C --pair sg13g2_dlhrq_1@typ_1p20V_25C --pair sg13g2_dfrbp_2@typ_1p20V_25C --pair sg13g2_inv_1@typ_1p20V_125C --pair sg13g2_dlhrq_1@typ_1p20V_125C --pair sg13g2_dfrbp_2@typ_1p20V_125C --pair sg13g2_inv_1@aged_10y_125C --pair sg13g2_dlhrq_1@aged_10y_125C --pair sg13g2_dfrbp_2@aged_10y_125C --out reports/solver.md` |
+| commit | 9c13243 |
+| points | 378 (756 values) |
+| solver transients | 378 in 7.5 s, 20 ms each on average |
+| solver transient of sg13g2_dfrbp_2 | 32.4 ms, 217 time points, 24312 device evaluations (mean of 162) |
+| solver transient of sg13g2_dlhrq_1 | 13.5 ms, 181 time points, 11307 device evaluations (mean of 162) |
 | solver transient of sg13g2_inv_1 | 1.0 ms, 102 time points, 657 device evaluations (mean of 54) |
-| ngspice transients | 0 run, 72 cached |
-| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 7.0 s |
-| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 2.2 s |
-| wall time | 35 s with 8 workers |
+| ngspice transients | 0 run, 126 cached |
+| device tables of sg13g2_dfrbp_2 | 0 of 10 geometries swept, the rest cached, in 9.7 s |
+| device tables of sg13g2_dlhrq_1 | 0 of 8 geometries swept, the rest cached, in 7.8 s |
+| device tables of sg13g2_inv_1 | 0 of 2 geometries swept, the rest cached, in 2.3 s |
+| wall time | 97 s with 8 workers |
 | result | pass |
 
 ## Per corner
 
 | corner | cells | points | served values that miss | largest error, of bound |
 | --- | --- | ---: | ---: | ---: |
-| aged_10y_125C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.31 |
-| typ_1p20V_125C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.31 |
-| typ_1p20V_25C | sg13g2_dlhrq_1, sg13g2_inv_1 | 72 | 0 | 0.32 |
+| aged_10y_125C | sg13g2_dfrbp_2, sg13g2_dlhrq_1, sg13g2_inv_1 | 126 | 0 | 0.31 |
+| typ_1p20V_125C | sg13g2_dfrbp_2, sg13g2_dlhrq_1, sg13g2_inv_1 | 126 | 0 | 0.31 |
+| typ_1p20V_25C | sg13g2_dfrbp_2, sg13g2_dlhrq_1, sg13g2_inv_1 | 126 | 0 | 0.32 |
 
 ## Worst per arc class
 
@@ -43,13 +45,19 @@ This file is written by `haste check-solver`, whose command is in the table belo
 | clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 163.45 | -0.70 | -0.43 | 0.09 |
 | clock to output | typ_1p20V_125C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 2.5074 | 0.001 | 18.90 | 18.29 | -0.61 | -3.23 | 0.31 |
 | clock to output | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 158.06 | 157.32 | -0.75 | -0.47 | 0.09 |
-| clock to output | typ_1p20V_25C | sg13g2_dlhrq_1 GATE-Q rising_edge | fall | transition | 0.0186 | 0.001 | 16.92 | 16.37 | -0.54 | -3.22 | 0.27 |
+| clock to output | typ_1p20V_25C | sg13g2_dfrbp_2 CLK-Q rising_edge | rise | transition | 0.3294 | 0.001 | 21.08 | 20.53 | -0.55 | -2.59 | 0.27 |
 | combinational | aged_10y_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 56.05 | 55.79 | -0.25 | -0.45 | 0.09 |
 | combinational | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
 | combinational | typ_1p20V_125C | sg13g2_inv_1 A-Y combinational | fall | delay | 0.3294 | 0.001 | 57.57 | 57.30 | -0.27 | -0.47 | 0.09 |
 | combinational | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
 | combinational | typ_1p20V_25C | sg13g2_dlhrq_1 RESET_B-Q combinational_rise | rise | delay | 0.0186 | 0.001 | 79.27 | 78.90 | -0.36 | -0.46 | 0.09 |
 | combinational | typ_1p20V_25C | sg13g2_inv_1 A-Y combinational | rise | transition | 0.0186 | 0.001 | 11.54 | 10.91 | -0.63 | -5.46 | 0.32 |
+| preset | aged_10y_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | delay | 0.0186 | 0.001 | 222.48 | 222.07 | -0.41 | -0.19 | 0.04 |
+| preset | aged_10y_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 2.5074 | 0.001 | 30.67 | 30.29 | -0.38 | -1.24 | 0.19 |
+| preset | typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | delay | 0.0186 | 0.001 | 213.09 | 212.67 | -0.42 | -0.20 | 0.04 |
+| preset | typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 0.3294 | 0.001 | 26.42 | 26.10 | -0.31 | -1.18 | 0.16 |
+| preset | typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | delay | 0.0186 | 0.001 | 204.10 | 203.67 | -0.42 | -0.21 | 0.04 |
+| preset | typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 2.5074 | 0.001 | 27.35 | 26.99 | -0.36 | -1.31 | 0.18 |
 
 ## Speed against ngspice
 
@@ -89,6 +97,24 @@ One bisection of each kind of check is timed after the sweep, at the second slew
 
 | served | corner | arc | edge | quantity | slew (ns) | load (pF) | ngspice (ps) | solver (ps) | error (ps) | error (%) | of bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 CLK-Q rising_edge | fall | transition | 2.5074 | 0.001 | 20.18 | 19.68 | -0.50 | -2.47 | 0.25 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 CLK-Q rising_edge | fall | transition | 2.5074 | 0.001 | 19.53 | 18.95 | -0.58 | -2.99 | 0.29 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 CLK-Q rising_edge | fall | transition | 0.0186 | 0.001 | 17.42 | 16.92 | -0.49 | -2.82 | 0.25 |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 CLK-Q rising_edge | rise | transition | 2.5074 | 0.001 | 24.62 | 24.14 | -0.48 | -1.94 | 0.24 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 CLK-Q rising_edge | rise | transition | 0.0186 | 0.001 | 23.07 | 22.56 | -0.51 | -2.23 | 0.26 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 CLK-Q rising_edge | rise | transition | 0.3294 | 0.001 | 21.08 | 20.53 | -0.55 | -2.59 | 0.27 |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | fall | transition | 0.0186 | 0.001 | 35.30 | 34.99 | -0.31 | -0.88 | 0.16 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | fall | transition | 0.3294 | 0.001 | 33.89 | 33.62 | -0.27 | -0.80 | 0.14 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | fall | transition | 0.0186 | 0.001 | 31.40 | 31.12 | -0.27 | -0.87 | 0.14 |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | rise | transition | 2.5074 | 0.001 | 26.57 | 26.22 | -0.36 | -1.35 | 0.18 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | rise | transition | 0.3294 | 0.001 | 25.91 | 25.47 | -0.44 | -1.68 | 0.22 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 CLK-Q_N rising_edge | rise | transition | 0.0186 | 0.001 | 23.46 | 23.01 | -0.45 | -1.93 | 0.23 |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 24.10 | 23.66 | -0.44 | -1.83 | 0.22 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B-Q clear | fall | transition | 2.5074 | 0.001 | 19.53 | 19.04 | -0.49 | -2.50 | 0.24 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B-Q clear | fall | transition | 0.0186 | 0.001 | 20.55 | 20.07 | -0.48 | -2.34 | 0.24 |
+| yes | aged_10y_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 2.5074 | 0.001 | 30.67 | 30.29 | -0.38 | -1.24 | 0.19 |
+| yes | typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 0.3294 | 0.001 | 26.42 | 26.10 | -0.31 | -1.18 | 0.16 |
+| yes | typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B-Q_N preset | rise | transition | 2.5074 | 0.001 | 27.35 | 26.99 | -0.36 | -1.31 | 0.18 |
 | yes | aged_10y_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.99 | 18.37 | -0.62 | -3.25 | 0.31 |
 | yes | typ_1p20V_125C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.3294 | 0.001 | 18.41 | 17.78 | -0.63 | -3.40 | 0.31 |
 | yes | typ_1p20V_25C | sg13g2_dlhrq_1 D-Q combinational | fall | transition | 0.0186 | 0.001 | 16.44 | 15.82 | -0.62 | -3.77 | 0.31 |
@@ -120,10 +146,13 @@ The device tables run 0.5 V past each rail in vgs and vds and to 0.4 V of forwar
 
 | corner | cell | node | voltage (V) | outside the rails (V) | arc edge | slew (ns) | load (pF) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
+| aged_10y_125C | sg13g2_dfrbp_2 | net8 | -0.430 | 0.430 | RESET_B-Q clear fall | 0.0186 | 0.001 |
 | aged_10y_125C | sg13g2_dlhrq_1 | qint | 1.451 | 0.251 | RESET_B-Q clear fall | 0.0186 | 0.3 |
 | aged_10y_125C | sg13g2_inv_1 | Y | 1.319 | 0.119 | A-Y combinational fall | 0.0186 | 0.001 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 | net8 | -0.426 | 0.426 | RESET_B-Q_N preset rise | 0.0186 | 0.0648 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 | qint | 1.445 | 0.245 | RESET_B-Q clear fall | 0.0186 | 0.3 |
 | typ_1p20V_125C | sg13g2_inv_1 | Y | 1.311 | 0.111 | A-Y combinational fall | 0.0186 | 0.001 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | net8 | -0.481 | 0.481 | RESET_B-Q clear fall | 0.0186 | 0.001 |
 | typ_1p20V_25C | sg13g2_dlhrq_1 | qint | 1.468 | 0.268 | RESET_B-Q clear fall | 0.0186 | 0.3 |
 | typ_1p20V_25C | sg13g2_inv_1 | Y | 1.329 | 0.129 | A-Y combinational fall | 0.0186 | 0.001 |
 
@@ -133,27 +162,36 @@ At every point of the 3 by 3 sub-grid of every arc edge, each device is shifted 
 
 | item | value |
 | --- | --- |
-| points | 72 (144 values) |
+| points | 126 (252 values) |
 | solver failures | 0 values |
-| solver transients of sg13g2_dlhrq_1 | 2160 in 22.4 s |
-| solver transients of sg13g2_inv_1 | 72 in 0.1 s |
+| solver transients of sg13g2_dfrbp_2 | 3672 in 78.7 s |
+| solver transients of sg13g2_dlhrq_1 | 2160 in 19.4 s |
+| solver transients of sg13g2_inv_1 | 72 in 0.0 s |
 | result | pass |
 
 ### Worst per arc class
 
 | class | cell | arc | edge | quantity | slew (ns) | load (pF) | entry (ps) | error (ps) | largest term | half bound (ps) | of half bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| clear | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | delay | 0.0186 | 0.001 | 63.22 | 0.02 | XP3 | 1.58 | 0.01 |
-| clear | sg13g2_dlhrq_1 | RESET_B-Q clear | fall | transition | 0.3294 | 0.3 | 1003.03 | 0.62 | XP6 | 25.08 | 0.02 |
-| clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | delay | 0.0186 | 0.001 | 164.15 | 0.05 | XP3 | 4.10 | 0.01 |
-| clock to output | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
+| clear | sg13g2_dfrbp_2 | RESET_B-Q clear | fall | delay | 2.5074 | 0.001 | 709.70 | 0.17 | XP5 | 17.74 | 0.01 |
+| clear | sg13g2_dfrbp_2 | RESET_B-Q clear | fall | transition | 2.5074 | 0.001 | 19.53 | 0.03 | XP6 | 1.00 | 0.03 |
+| clock to output | sg13g2_dfrbp_2 | CLK-Q_N rising_edge | fall | delay | 0.0186 | 0.001 | 142.26 | 0.03 | XP9 | 3.56 | 0.01 |
+| clock to output | sg13g2_dfrbp_2 | CLK-Q rising_edge | rise | transition | 0.0186 | 0.3 | 636.56 | 1.04 | XP8 | 15.91 | 0.07 |
 | combinational | sg13g2_inv_1 | A-Y combinational | rise | delay | 0.3294 | 0.001 | 53.38 | 0.02 | XP0 | 1.33 | 0.01 |
 | combinational | sg13g2_dlhrq_1 | RESET_B-Q combinational_rise | rise | transition | 0.0186 | 0.0648 | 281.76 | 0.29 | XP4 | 7.04 | 0.04 |
+| preset | sg13g2_dfrbp_2 | RESET_B-Q_N preset | rise | delay | 2.5074 | 0.001 | 644.13 | 0.16 | XP5 | 16.10 | 0.01 |
+| preset | sg13g2_dfrbp_2 | RESET_B-Q_N preset | rise | transition | 0.0186 | 0.001 | 39.44 | 0.03 | XP8 | 1.00 | 0.03 |
 
 ### Worst per arc edge
 
 | served | cell | arc | edge | quantity | slew (ns) | load (pF) | entry (ps) | error (ps) | largest term | half bound (ps) | of half bound |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| yes | sg13g2_dfrbp_2 | CLK-Q rising_edge | fall | transition | 0.0186 | 0.3 | 507.15 | 0.45 | XP10 | 12.68 | 0.04 |
+| yes | sg13g2_dfrbp_2 | CLK-Q rising_edge | rise | transition | 0.0186 | 0.3 | 636.56 | 1.04 | XP8 | 15.91 | 0.07 |
+| yes | sg13g2_dfrbp_2 | CLK-Q_N rising_edge | fall | transition | 0.3294 | 0.3 | 514.74 | 0.40 | XP10 | 12.87 | 0.03 |
+| yes | sg13g2_dfrbp_2 | CLK-Q_N rising_edge | rise | transition | 0.3294 | 0.001 | 25.91 | 0.02 | XP9 | 1.00 | 0.02 |
+| yes | sg13g2_dfrbp_2 | RESET_B-Q clear | fall | transition | 2.5074 | 0.001 | 19.53 | 0.03 | XP6 | 1.00 | 0.03 |
+| yes | sg13g2_dfrbp_2 | RESET_B-Q_N preset | rise | transition | 0.0186 | 0.001 | 39.44 | 0.03 | XP8 | 1.00 | 0.03 |
 | yes | sg13g2_dlhrq_1 | D-Q combinational | fall | transition | 2.5074 | 0.0648 | 223.76 | 0.21 | XP4 | 5.59 | 0.04 |
 | yes | sg13g2_dlhrq_1 | D-Q combinational | rise | transition | 2.5074 | 0.001 | 23.87 | 0.02 | XP9 | 1.00 | 0.02 |
 | yes | sg13g2_dlhrq_1 | GATE-Q rising_edge | fall | transition | 0.3294 | 0.0648 | 223.73 | 0.18 | XP1 | 5.59 | 0.03 |
@@ -169,14 +207,23 @@ Every constraint table is bisected in the solver at the four corners of its grid
 
 | item | value |
 | --- | --- |
-| points | 84 |
-| solver transients | 1788 in 36.4 s, summed over workers |
+| points | 174 |
+| solver transients | 4488 in 124.5 s, summed over workers |
 | result | pass |
 
 ### Worst per check
 
 | corner | check | served | slews (ns) | ngspice (ps) | solver (ps) | error (ps) |
 | --- | --- | --- | --- | --- | --- | --- |
+| aged_10y_125C | sg13g2_dfrbp_2 CLK min_pulse_width fall_constraint | yes | 2.5074 | 505.97 | 505.50 | -0.47 |
+| aged_10y_125C | sg13g2_dfrbp_2 CLK min_pulse_width rise_constraint | yes | 2.5074 | 521.26 | 520.70 | -0.56 |
+| aged_10y_125C | sg13g2_dfrbp_2 D hold_rising fall_constraint | yes | 0.0186/2.5074 | 143.45 | 142.70 | -0.75 |
+| aged_10y_125C | sg13g2_dfrbp_2 D hold_rising rise_constraint | yes | 2.5074/0.0186 | -222.20 | -220.70 | 1.50 |
+| aged_10y_125C | sg13g2_dfrbp_2 D setup_rising fall_constraint | yes | 0.0186/2.5074 | -89.85 | -89.10 | 0.75 |
+| aged_10y_125C | sg13g2_dfrbp_2 D setup_rising rise_constraint | yes | 0.0186/2.5074 | 34.61 | 34.80 | 0.19 |
+| aged_10y_125C | sg13g2_dfrbp_2 RESET_B min_pulse_width fall_constraint | yes | 0.0186 | 121.29 | 121.20 | -0.09 |
+| aged_10y_125C | sg13g2_dfrbp_2 RESET_B recovery_rising rise_constraint | yes | 0.0186/0.0186 | 141.39 | 141.20 | -0.19 |
+| aged_10y_125C | sg13g2_dfrbp_2 RESET_B removal_rising rise_constraint | yes | 0.0186/0.0186 | -114.58 | -114.30 | 0.28 |
 | aged_10y_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -302.07 | -301.60 | 0.47 |
 | aged_10y_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -309.87 | -309.40 | 0.47 |
 | aged_10y_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 307.76 | 307.20 | -0.56 |
@@ -185,6 +232,15 @@ Every constraint table is bisected in the solver at the four corners of its grid
 | aged_10y_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 458.47 | 458.00 | -0.47 |
 | aged_10y_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -265.86 | -265.30 | 0.56 |
 | aged_10y_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -121.37 | -120.90 | 0.47 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 CLK min_pulse_width fall_constraint | yes | 2.5074 | 381.67 | 381.20 | -0.47 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 CLK min_pulse_width rise_constraint | yes | 0.0186 | 140.56 | 140.00 | -0.56 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 D hold_rising fall_constraint | yes | 2.5074/0.0186 | -299.05 | -298.30 | 0.75 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 D hold_rising rise_constraint | yes | 2.5074/0.0186 | -238.61 | -237.20 | 1.41 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 D setup_rising fall_constraint | yes | 0.0186/2.5074 | -123.86 | -123.20 | 0.66 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 D setup_rising rise_constraint | yes | 0.0186/2.5074 | -5.79 | -5.60 | 0.19 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 775.38 | 775.10 | -0.28 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B recovery_rising rise_constraint | yes | 0.0186/0.0186 | 134.69 | 134.60 | -0.09 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 RESET_B removal_rising rise_constraint | yes | 0.0186/0.0186 | -109.68 | -109.40 | 0.28 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -235.96 | -235.40 | 0.56 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -327.26 | -326.60 | 0.66 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 241.86 | 241.30 | -0.56 |
@@ -193,6 +249,15 @@ Every constraint table is bisected in the solver at the four corners of its grid
 | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 418.17 | 417.80 | -0.37 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B recovery_falling rise_constraint | yes | 0.0186/2.5074 | -210.76 | -210.20 | 0.56 |
 | typ_1p20V_125C | sg13g2_dlhrq_1 RESET_B removal_falling rise_constraint | yes | 2.5074/0.0186 | -126.96 | -126.40 | 0.56 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 CLK min_pulse_width fall_constraint | yes | 2.5074 | 443.27 | 442.80 | -0.47 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 CLK min_pulse_width rise_constraint | yes | 2.5074 | 642.06 | 641.50 | -0.56 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 D hold_rising fall_constraint | yes | 0.0186/2.5074 | 211.05 | 210.30 | -0.75 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 D hold_rising rise_constraint | yes | 2.5074/0.0186 | -280.38 | -278.60 | 1.78 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 D setup_rising fall_constraint | yes | 0.0186/2.5074 | -168.84 | -168.00 | 0.84 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 D setup_rising rise_constraint | yes | 0.0186/2.5074 | -35.98 | -35.70 | 0.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B min_pulse_width fall_constraint | yes | 2.5074 | 885.17 | 884.80 | -0.37 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B recovery_rising rise_constraint | yes | 0.0186/0.0186 | 125.88 | 125.60 | -0.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 RESET_B removal_rising rise_constraint | yes | 0.0186/0.0186 | -102.88 | -102.50 | 0.38 |
 | typ_1p20V_25C | sg13g2_dlhrq_1 D hold_falling fall_constraint | yes | 2.5074/0.0186 | -278.56 | -277.90 | 0.66 |
 | typ_1p20V_25C | sg13g2_dlhrq_1 D hold_falling rise_constraint | yes | 2.5074/0.0186 | -367.05 | -366.30 | 0.75 |
 | typ_1p20V_25C | sg13g2_dlhrq_1 D setup_falling fall_constraint | yes | 2.5074/0.0186 | 284.36 | 283.80 | -0.56 |
