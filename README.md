@@ -8,8 +8,8 @@ On a fresh machine two commands do all the set-up and work:
 
 | command | what it does |
 | --- | --- |
-| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), runs the held-out comparison in every held-out state into `reports/method_comparison.md`, and the solver gate on every cell at every solver corner into `reports/solver.md` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`) and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
+| `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, copies the tables of a cell outside the CI sample to `tests/cases/tables` (`make further-tables`), measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), runs the held-out comparison in every held-out state into `reports/method_comparison.md`, and the solver gate on every cell at every solver corner into `reports/solver.md` |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`), with a further cell such as sg13g2_dfrbp_2 judged on its committed tables under `tests/cases/tables` and its Liberty written again from them (`make further-liberty`), and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
 
 `.ci/run` runs `make check` and then prints the runtime report of every stage (`build/reports/runtime.md`). Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
@@ -50,7 +50,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste report record --stage NAME --seconds S` | | a row for a stage of `make check` that is no haste command (install and build, unit tests, signoff) |
 | `haste list cells` (or `constrained-cells`, `corners`, `fresh-corners`, `aged-corners`, `solver-corners`, `backend`) | configuration | |
 
-Each verb has its own `--help`.
+Each verb has its own `--help`. The global option `--tables DIR` reads and writes the characterised tables in DIR instead of `build/tables`, and CI reads a further cell's committed tables this way.
 
 ## Corners and cells
 
@@ -66,26 +66,28 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit a1ae1da, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit d1a3aa3, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
-| signoff arcs items | 168 of 168 pass; rebuilt 5 of 5; faults 4 of 4 |
-| median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.39% (limit 25%) |
-| median error of constraints against the kit (not judged) | 10.4% |
-| worst delay or slew error against ngspice, typ_1p20V_25C | 2.69% (0.44 ps), dlhrq_1 GATE to Q fall transition |
-| worst, typ_1p20V_125C | 1.18% (2.70 ps), dlhrq_1 D to Q rise delay between grid points |
-| worst, aged_10y_125C | 2.12% (6.10 ps), dlhrq_1 GATE to Q fall delay between grid points (2.44%, 7.05 ps with the ngspice sub-grid sensitivities at 36cfd94) |
-| held-out comparison (`make compare`, 816 points: delay and transition in 8 held-out states, constraints in 2) | pass for both methods. Sensitivity model: worst -1.62 ps (0.22 of its bound), inv_1 fall delay at 1.9 ns and 4 fF, constraints -1.92 ps of 5 ps (setup). Solver: worst 0.22 of its bound (dlhrq_1 GATE to Q fall transition, -0.44 ps), constraints +0.56 ps of 5 ps |
-| held-out comparison of every state (`make compare-full` at ac0e38a, 960 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, setup -2.03 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.44 ps, clear -0.30 ps, setup +0.56 ps, hold and removal +0.37 ps |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
+| signoff arcs items | 301 of 301 pass (133 of them sg13g2_dfrbp_2's); rebuilt 8 of 8 (the sample's five, and sg13g2_dfrbp_2's three written again from its committed tables); faults 4 of 4 |
+| median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86%, sg13g2_inv_1 5.79% |
+| median error of constraints against the kit (not judged) | 6.2%; sg13g2_dfrbp_2 4.7% over 108 entries, sg13g2_dlhrq_1 10.4% |
+| worst delay or slew error against ngspice, typ_1p20V_25C | 4.18% (18.69 ps), dfrbp_2 CLK to Q rise delay between grid points (the other output's load, `spec:other_output_load`); 2.71% (0.44 ps) for dlhrq_1, GATE to Q fall transition |
+| worst, typ_1p20V_125C | 4.80% (15.72 ps), dfrbp_2 CLK to Q rise delay between grid points; 1.20% (2.74 ps) for dlhrq_1, D to Q rise delay between grid points |
+| worst, aged_10y_125C | 4.91% (14.16 ps), dfrbp_2 CLK to Q rise delay between grid points; 2.12% (6.12 ps) for dlhrq_1, GATE to Q fall delay between grid points |
+| held-out comparison (`make compare`) | pass for both methods. The sample, 816 points (delay and transition in 8 held-out states, constraints in 2): model worst -1.62 ps (0.22 of its bound), solver 0.22 of its bound. sg13g2_dfrbp_2 on its committed tables, 156 points (delay and transition in 2 states, constraints in 1, two pairs of slews): model worst 0.27 of its bound (CLK to D setup, -1.37 ps of 5 ps), solver 0.24 (RESET_B to Q fall transition, -0.48 ps) |
+| held-out comparison of every state (`make compare-full` at 9e4a4f0, 1728 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, preset -3.10 ps (0.10 of its bound), setup -2.40 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.46 ps, clear -0.48 ps, preset -0.28 ps, setup +0.56 ps, hold and removal -0.47 ps |
 | grids chosen by the solver (`make` at 6f2d3e6) | every edge of both cells at every fresh corner; the same grids as ngspice's own probes chose, and the same written delays, transitions, energies and side states |
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
 | constraint sensitivities of sg13g2_dlhrq_1 (`make` at ac0e38a, solver backend) | 104 table points, every one differenced in the solver, 54,640 solver transients in 102.4 s with 8 workers |
+| sg13g2_dfrbp_2 built (`make` at 9e4a4f0, JOBS=6) | grids of all six arc edges chosen by the solver at both fresh corners (2444 and 2389 ngspice transients at typ_1p20V_25C and typ_1p20V_125C), constraints bisected at every corner in 1392 ngspice transients each from the solver's brackets (160 of 160 held, ngspice at most 1.78 ps from the solver), sensitivities from 48,136 solver transients with 12,860 saved by screening, constraint sensitivities at 108 points from 83,588 solver transients |
+| hold of D falling at 0.0186 ns, typ_1p20V_25C | -95.82 ps from the still trial alone and -25.01 ps from the switching trial, which is written; the independent check's own states give the same value (`reports/review_cases.md` gives -99.84 and -23.05 ps from stepped decks, `spec:setup:stepped_hold`) |
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
-| solver gate (`haste check-solver` at ac0e38a, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C, inv_1 rise transition -0.63 ps), 0.31 at typ_1p20V_125C and aged_10y_125C; sensitivities worst 0.04 of half the bound (0.05 before the bypass and screening); constraints worst +1.50 ps of 5 ps (aged), +1.22 ps at typ_1p20V_25C |
+| solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
-| constraint check (`make check-constraints`, 24 points) | pass at every corner |
-| transients of `make check` (`reports/runtime.md`) | 5834 ngspice transients in 685.5 s of pool time and 38,760 solver transients in 171.7 s: the CI sample 4637 ngspice (budget 3500) and 33,458 solver, its gates 1197 ngspice (budget 1000) and 5302 solver; at 959b708 the sample alone ran 9548 ngspice transients in 1483.5 s |
-| solver brackets that held the boundary | 296 of 296 (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the comparison), no solver failure; ngspice's value at most 1.50 ps from the solver's |
-| CI wall time on 2 cores | 22.4 min (`make check` 1343 s) at a1ae1da; 31.3 min at b6b411b (the grids and brackets alone, while a compile ran at low priority on two other cores), 41.4 min at e7ee2cd and 42.6 min at 959b708 before them |
+| constraint check (`make check-constraints`, 51 points) | pass at every corner, sg13g2_dfrbp_2's nine checks included |
+| transients of `make check` (`reports/runtime.md`) | 6423 ngspice and 45,008 solver transients: the CI sample 4637 ngspice (budget 3500) and 33,458 solver, its gates 1197 ngspice (budget 1000) and 5302 solver, the gates of sg13g2_dfrbp_2 589 ngspice (budget 350) and 6248 solver (`signoff/pending`) |
+| solver brackets that held the boundary | 328 of 328 in CI (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the sample's comparison and 32 in sg13g2_dfrbp_2's), no solver failure; ngspice's value at most 1.50 ps from the solver's |
+| CI wall time on 2 cores | 33.7 min (`make check` 2019 s) at d1a3aa3 with sg13g2_dfrbp_2 (goal 40 min); 22.4 min at a1ae1da with the first two cells |
