@@ -80,6 +80,36 @@ void check_stimulus(const CellSpec &cell, const Stimulus &steps, const fs::path 
         }
 }
 
+// Liberty's values of nextstate_type and of a test_cell pin's signal_type
+const std::vector<std::string> nextstate_types = {"data", "preset", "clear", "load", "scan_in", "scan_enable"};
+const std::vector<std::string> signal_types = {"test_scan_in", "test_scan_in_inverted", "test_scan_out",
+                                               "test_scan_out_inverted", "test_scan_enable",
+                                               "test_scan_enable_inverted", "test_scan_clock", "test_scan_clock_a",
+                                               "test_scan_clock_b", "test_clock"};
+
+// a table of PIN = "word", each pin one of pins and each word one of words
+std::map<std::string, std::string> pin_words(const toml::table &table, const char *key,
+                                             const std::vector<std::string> &words,
+                                             const std::vector<std::string> &pins, const CellSpec &cell,
+                                             const fs::path &file)
+{
+    std::map<std::string, std::string> found;
+    for (auto &[pin, node] : table) {
+        std::string name(pin.str());
+        auto text = node.value<std::string>();
+        if (!text)
+            throw InputError(where(file, node) + ": " + key + " of " + name + " is not a string");
+        if (std::find(pins.begin(), pins.end(), name) == pins.end())
+            throw InputError(where(file, node) + ": " + key + " names " + name + ", which is not a pin of "
+                             + cell.name + " that takes one");
+        if (std::find(words.begin(), words.end(), *text) == words.end())
+            throw InputError(where(file, node) + ": " + key + " '" + *text + "' of " + name
+                             + " is not one of Liberty's values");
+        found[name] = *text;
+    }
+    return found;
+}
+
 const char *const constraint_kinds[] = {"setup", "hold", "recovery", "removal"};
 
 // "PIN rise" or "PIN fall", PIN the constrained or the related pin
@@ -177,6 +207,20 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
             cell.ff.clocked_on = need(*ff, "clocked_on", file);
             cell.ff.clear = (*ff)["clear"].value_or(std::string());
             cell.ff.preset = (*ff)["preset"].value_or(std::string());
+        }
+        if (auto *types = t["nextstate_type"].as_table())
+            cell.nextstate_type = pin_words(*types, "nextstate_type", nextstate_types, cell.inputs, cell, file);
+        if (auto *test = t["test_cell"].as_table()) {
+            if (!cell.has_ff)
+                throw InputError(where(file, *test) + ": cell " + cell.name + " has a test_cell but no flip-flop");
+            cell.has_test_cell = true;
+            cell.test_cell.next_state = need(*test, "next_state", file);
+            auto *types = (*test)["signal_type"].as_table();
+            if (!types || types->empty())
+                throw InputError(where(file, *test) + ": test_cell of " + cell.name + " names no signal_type");
+            std::vector<std::string> pins = cell.inputs;
+            pins.insert(pins.end(), cell.outputs.begin(), cell.outputs.end());
+            cell.test_cell.signal_type = pin_words(*types, "signal_type", signal_types, pins, cell, file);
         }
         if (auto *arcs = t["arc"].as_array()) {
             for (auto &item : *arcs) {

@@ -84,6 +84,12 @@ struct FlipFlopSpec {
     std::string preset;
 };
 
+// Liberty's test_cell: the cell's function with scan off, and each scan pin's signal_type
+struct TestCellSpec {
+    std::string next_state;
+    std::map<std::string, std::string> signal_type;
+};
+
 struct CellSpec {
     std::string name;
     std::vector<std::string> inputs;
@@ -94,6 +100,9 @@ struct CellSpec {
     LatchSpec latch;
     bool has_ff = false;
     FlipFlopSpec ff;
+    std::map<std::string, std::string> nextstate_type;   // input pin to Liberty's nextstate_type
+    bool has_test_cell = false;
+    TestCellSpec test_cell;
     std::vector<ArcSpec> arcs;
     std::vector<InputEnergySpec> input_energy;
     std::vector<LeakageSpec> leakage;

@@ -149,6 +149,39 @@ int brace_balance(const std::string &line, bool &in_comment)
     return balance;
 }
 
+// the cell with scan off, for tools that tell scan cells from plain flip-flops: every pin with its direction, each
+// scan pin's signal_type, and the flip-flop with the test_cell's next_state
+std::string test_cell_group(const CellSpec &spec)
+{
+    auto signal = [&](const std::string &pin) {
+        auto type = spec.test_cell.signal_type.find(pin);
+        return type == spec.test_cell.signal_type.end() ? std::string()
+                                                        : "        signal_type : " + type->second + ";\n";
+    };
+    std::ostringstream out;
+    out << "    test_cell () {\n";
+    for (auto &input : spec.inputs)
+        out << "      pin (" << input << ") {\n        direction : input;\n" << signal(input) << "      }\n";
+    const FlipFlopSpec &ff = spec.ff;
+    out << "      ff (" << ff.state << ", " << ff.state_n << ") {\n";
+    out << "        next_state : \"" << spec.test_cell.next_state << "\";\n";
+    out << "        clocked_on : \"" << ff.clocked_on << "\";\n";
+    if (!ff.clear.empty())
+        out << "        clear : \"" << ff.clear << "\";\n";
+    if (!ff.preset.empty())
+        out << "        preset : \"" << ff.preset << "\";\n";
+    out << "      }\n";
+    for (auto &output : spec.outputs) {
+        auto function = spec.functions.find(output);
+        out << "      pin (" << output << ") {\n        direction : output;\n";
+        if (function != spec.functions.end())
+            out << "        function : \"" << function->second << "\";\n";
+        out << signal(output) << "      }\n";
+    }
+    out << "    }\n";
+    return out.str();
+}
+
 // the name in "keyword (name) {", or empty where the line is not such a group
 std::string group_name(const std::string &line, const std::string &keyword)
 {
@@ -459,6 +492,8 @@ std::string cell_group(const LibertyHeader &kit, const CellSpec &spec, const Cel
             out << "      preset : \"" << ff.preset << "\";\n";
         out << "    }\n";
     }
+    if (spec.has_test_cell)
+        out << test_cell_group(spec);
 
     // input pins
     std::string max_transition = liberty_number(largest_index(kit, delay_template, 0));
@@ -474,6 +509,9 @@ std::string cell_group(const LibertyHeader &kit, const CellSpec &spec, const Cel
         out << "      fall_capacitance : " << liberty_number(pin.fall_capacitance) << ";\n";
         if (contains(spec.clock_pins, input))
             out << "      clock : true;\n";
+        auto type = spec.nextstate_type.find(input);
+        if (type != spec.nextstate_type.end())
+            out << "      nextstate_type : " << type->second << ";\n";
         out << "      max_transition : " << max_transition << ";\n";
         for (auto &entry : tables.input_energy) {
             if (entry.pin != input)

@@ -83,3 +83,45 @@ TEST(CellSpec, GarbledFlipFlopFails)
                       "ff = { state = [\"IQ\", \"IQN\"], next_state = \"D\", clocked_on = \"CLK\" }\n"),
                  InputError);
 }
+
+TEST(CellSpec, ReadsTheScanFlipFlop)
+{
+    auto specs = read_cell_specs(fs::path(HASTE_SOURCE_DIR) / "config/cells.toml");
+    const CellSpec &scan = specs.at("sg13g2_sdfrbpq_1");
+    ASSERT_TRUE(scan.has_ff);
+    EXPECT_EQ(scan.ff.next_state, "(SCE*SCD)+(!SCE*D)");
+    EXPECT_EQ(scan.nextstate_type.at("SCE"), "scan_enable");
+    EXPECT_EQ(scan.nextstate_type.at("SCD"), "scan_in");
+    ASSERT_TRUE(scan.has_test_cell);
+    EXPECT_EQ(scan.test_cell.next_state, "D");
+    EXPECT_EQ(scan.test_cell.signal_type.at("Q"), "test_scan_out");
+    EXPECT_EQ(scan.test_cell.signal_type.at("SCD"), "test_scan_in");
+    EXPECT_FALSE(specs.at("sg13g2_dfrbp_2").has_test_cell);
+    EXPECT_TRUE(specs.at("sg13g2_dfrbp_2").nextstate_type.empty());
+}
+
+TEST(CellSpec, GarbledScanDescriptionFails)
+{
+    auto read = [](const std::string &name, const std::string &rest) {
+        return read_cell_specs(written(name, std::string(flop_head)
+                                                 + "ff = { state = [\"IQ\", \"IQN\"], next_state = \"D\", "
+                                                   "clocked_on = \"CLK\" }\n" + rest));
+    };
+    EXPECT_NO_THROW(read("scan_good.toml", "nextstate_type = { D = \"data\" }\n"
+                                           "test_cell = { next_state = \"D\", signal_type = { Q = \"test_scan_out\" } }\n"));
+    EXPECT_THROW(read("scan_bad_type.toml", "nextstate_type = { D = \"scan\" }\n"), InputError);
+    EXPECT_THROW(read("scan_output_type.toml", "nextstate_type = { Q = \"data\" }\n"), InputError);
+    EXPECT_THROW(read("scan_unknown_pin.toml", "nextstate_type = { E = \"data\" }\n"), InputError);
+    EXPECT_THROW(read("scan_number.toml", "nextstate_type = { D = 1 }\n"), InputError);
+    EXPECT_THROW(read("scan_no_next.toml", "test_cell = { signal_type = { Q = \"test_scan_out\" } }\n"), InputError);
+    EXPECT_THROW(read("scan_no_signal.toml", "test_cell = { next_state = \"D\" }\n"), InputError);
+    EXPECT_THROW(read("scan_bad_signal.toml",
+                      "test_cell = { next_state = \"D\", signal_type = { Q = \"scan_out\" } }\n"), InputError);
+    EXPECT_THROW(read("scan_signal_pin.toml",
+                      "test_cell = { next_state = \"D\", signal_type = { E = \"test_scan_in\" } }\n"), InputError);
+
+    // a test_cell needs a flip-flop
+    EXPECT_THROW(read_cell_specs(written("scan_no_ff.toml", std::string(flop_head)
+                                             + "test_cell = { next_state = \"D\", signal_type = { Q = \"test_scan_out\" } }\n")),
+                 InputError);
+}

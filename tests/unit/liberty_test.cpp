@@ -220,6 +220,39 @@ TEST(Liberty, CellGroupHoldsPinsLatchAndPower)
     EXPECT_FALSE(contains(group, "rise_power"));
 }
 
+// the latch's tables under a scan flip-flop's description, for the groups that only a scan cell writes
+TEST(Liberty, ScanCellWritesNextStateTypesAndTestCell)
+{
+    Kit kit = test_kit();
+    CellSpec scan = spec("sg13g2_dlhrq_1");
+    scan.has_latch = false;
+    scan.has_ff = true;
+    scan.ff = {"IQ", "IQN", "(GATE*RESET_B)+(!GATE*D)", "CLK", "!RESET_B", ""};
+    scan.nextstate_type = {{"D", "data"}, {"GATE", "scan_enable"}};
+    scan.has_test_cell = true;
+    scan.test_cell = {"D", {{"GATE", "test_scan_enable"}, {"Q", "test_scan_out"}}};
+    std::string text = cell_group(kit.header, scan, tables("sg13g2_dlhrq_1"), kit.cell("sg13g2_dlhrq_1").area);
+
+    EXPECT_TRUE(contains(text, "      nextstate_type : scan_enable;\n")) << text;
+    EXPECT_TRUE(contains(text, "      nextstate_type : data;\n")) << text;
+    size_t test = text.find("    test_cell () {\n");
+    ASSERT_NE(test, std::string::npos) << text;
+    std::string group = text.substr(test, text.find("\n    }\n", test) - test);
+    EXPECT_TRUE(contains(group, "      pin (GATE) {\n        direction : input;\n"
+                                "        signal_type : test_scan_enable;\n      }\n")) << group;
+    EXPECT_TRUE(contains(group, "      pin (RESET_B) {\n        direction : input;\n      }\n")) << group;
+    EXPECT_TRUE(contains(group, "      ff (IQ, IQN) {\n        next_state : \"D\";\n        clocked_on : \"CLK\";\n"
+                                "        clear : \"!RESET_B\";\n      }\n")) << group;
+    EXPECT_TRUE(contains(group, "      pin (Q) {\n        direction : output;\n        function : \"IQ\";\n"
+                                "        signal_type : test_scan_out;\n      }")) << group;
+    EXPECT_FALSE(contains(group, "max_transition")) << group;
+
+    // the cell's own flip-flop keeps the scan mux
+    EXPECT_TRUE(contains(text.substr(0, test), "      next_state : \"(GATE*RESET_B)+(!GATE*D)\";\n")) << text;
+    EXPECT_FALSE(contains(cell_text("sg13g2_dlhrq_1"), "test_cell"));
+    EXPECT_FALSE(contains(cell_text("sg13g2_dlhrq_1"), "nextstate_type"));
+}
+
 TEST(Liberty, TableNotMatchingItsIndexFails)
 {
     Kit kit = test_kit();
