@@ -139,6 +139,8 @@ DeckFrame make_frame(const Config &config, const Corner &corner, const CellSpec 
     frame.cell = spec.name;
     frame.subckt = subckt;
     frame.corner_lines = corner_header(corner);
+    if (spec.dc_iterations > 0)
+        frame.corner_lines += ".option itl1=" + std::to_string(spec.dc_iterations) + "\n";
     frame.vdd = corner.vdd;
     frame.other_load = header.find_template("TIMING_DELAY_7x7ds1").indices.at(1).at(0);
 

@@ -173,6 +173,12 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
         cell.inputs = strings(t["inputs"], "inputs", t, file, true);
         cell.outputs = strings(t["outputs"], "outputs", t, file, true);
         cell.clock_pins = strings(t["clock_pins"], "clock_pins", t, file, false);
+        if (auto node = t["dc_iterations"]) {
+            auto count = node.value<int64_t>();
+            if (!count || *count < 1 || *count > 100000 || !node.is_integer())
+                throw InputError(where(file, t) + ": dc_iterations of " + cell.name + " is not a count of 1 to 100000");
+            cell.dc_iterations = static_cast<int>(*count);
+        }
         auto *functions = t["functions"].as_table();
         if (!functions)
             throw InputError(where(file, t) + ": cell " + cell.name + " has no 'functions' table");

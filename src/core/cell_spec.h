@@ -96,6 +96,7 @@ struct CellSpec {
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;
     std::vector<std::string> clock_pins;
+    int dc_iterations = 0;            // ngspice's itl1 for the operating point, where its default is too few
     bool has_latch = false;
     LatchSpec latch;
     bool has_ff = false;

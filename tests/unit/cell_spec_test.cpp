@@ -98,6 +98,8 @@ TEST(CellSpec, ReadsTheScanFlipFlop)
     EXPECT_EQ(scan.test_cell.signal_type.at("SCD"), "test_scan_in");
     EXPECT_FALSE(specs.at("sg13g2_dfrbp_2").has_test_cell);
     EXPECT_TRUE(specs.at("sg13g2_dfrbp_2").nextstate_type.empty());
+    EXPECT_EQ(scan.dc_iterations, 1000);
+    EXPECT_EQ(specs.at("sg13g2_dfrbp_2").dc_iterations, 0);
 }
 
 TEST(CellSpec, GarbledScanDescriptionFails)
@@ -119,6 +121,10 @@ TEST(CellSpec, GarbledScanDescriptionFails)
                       "test_cell = { next_state = \"D\", signal_type = { Q = \"scan_out\" } }\n"), InputError);
     EXPECT_THROW(read("scan_signal_pin.toml",
                       "test_cell = { next_state = \"D\", signal_type = { E = \"test_scan_in\" } }\n"), InputError);
+
+    for (const char *count : {"0", "-5", "1.5", "\"1000\"", "100001"})
+        EXPECT_THROW(read("scan_iterations.toml", std::string("dc_iterations = ") + count + "\n"), InputError) << count;
+    EXPECT_EQ(read("scan_iterations.toml", "dc_iterations = 500\n").at("flop").dc_iterations, 500);
 
     // a test_cell needs a flip-flop
     EXPECT_THROW(read_cell_specs(written("scan_no_ff.toml", std::string(flop_head)

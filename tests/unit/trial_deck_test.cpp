@@ -61,3 +61,20 @@ TEST(TrialDecks, LatchDecksAsBefore)
     EXPECT_TRUE(fs::exists(fixture)) << fixture;
     EXPECT_TRUE(text == expected) << "the decks differ from " << fixture << "; today's are in " << written;
 }
+
+// a cell that asks for more operating-point iterations has them in every deck, and the others' decks keep none
+TEST(TrialDecks, OperatingPointIterationsOnlyWhereAsked)
+{
+    Config config = load_config(source / "config/haste.toml");
+    Kit kit = read_kit(config);
+    auto specs = read_cell_specs(source / "config/cells.toml");
+    for (const char *cell : {"sg13g2_sdfrbpq_1", "sg13g2_dfrbp_2"}) {
+        const CellSpec &spec = specs.at(cell);
+        ConstraintJob job = constraint_jobs(spec, kit.header).at(0);
+        std::string text = deck_texts(config, spec, kit.cell(cell).subckt, kit.header, {job.at(50e-12)});
+        bool asked = spec.dc_iterations > 0;
+        EXPECT_EQ(asked, std::string(cell) == "sg13g2_sdfrbpq_1");
+        EXPECT_EQ(text.find(".option itl1=1000\n") != std::string::npos, asked) << cell;
+        EXPECT_EQ(text.find("itl1") != std::string::npos, asked) << cell;
+    }
+}
