@@ -144,6 +144,10 @@ A timed trial's delay starts at the constrained pin's own edge, which for a puls
 
 An edge of a hold check can list ``switching`` states beside its ``states``. They are ordinary stimulus states in every other way: each is bisected, its index follows the still states in the table's state record, and the largest value over all states is written. The parser refuses them on any check other than a hold and on a check without ``delay_from``. In the review case of sg13g2_dfrbp_2 (hold of D falling on the CLK rise, both slews 0.0186 ns, 1 fF, typ_1p20V_25C) the still state alone bisects to -95.8 ps, where the flip-flop with 0 stored does not capture the 1 at all, and the switching state sets the hold at -25.0 ps (``SpiceHold.FlipFlopHoldNeedsSwitchingTrial``). The review's standalone decks, which write the stored value through the pins 2 ns before the edge, gave -99.84 and -23.05 ps. Single trials of the same two states with 3 ns set-up steps, run once in a scratch build, put the still boundary between -100.5 and -99.9 ps and the switching boundary between -23.5 and -23.1 ps, which points to the operating point's set-up of the stored value as the cause of the 4 ps against the review (``listed_miss.SpiceHold.FlipFlopHoldNearReviewDecks``).
 
+The scan flip-flop sg13g2_sdfrbpq_1 captures D with SCE low and SCD with SCE high. The setup and hold of D are bisected with SCE low and those of SCD with SCE high, each like the plain flip-flop's. A switch of SCE changes the captured value only when D and SCD differ, so each SCE table has two directions, D low with SCD high and the other way round. The stored value is the one that the old selection captures, and the setup trial must capture the new selection's value. The SCE hold has both directions as still states, which keep the stored value, and as switching states, which store the opposite value and must capture the old selection in time. The largest value over the states is written, and the two directions of the SCE setup differ by up to 48 ps at the smallest slews (``SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds``). CLK to Q is characterised through both paths, the data path with SCE low and the scan path with SCE high, the other data pin at the opposite level, and the slower is written. The cell's Liberty carries the scan multiplexer in its ``ff`` group, ``nextstate_type`` on D, SCD and SCE, and a ``test_cell`` group whose flip-flop captures D, with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``.
+
+ngspice sets a stored value by the operating point with ``.nodeset`` on both nets of every storage loop. For sg13g2_sdfrbpq_1 the operating point with a 1 stored needs more than ngspice's default of 100 Newton iterations, and when the direct solution fails, gmin stepping settles the slave latch in its other state. The cell's description in ``config/cells.toml`` therefore sets ``dc_iterations = 1000``, which every deck of the cell carries as ``.option itl1=1000``. The other cells' decks are unchanged, so their cached runs stand. Every deck measures each net that drives a gate at time zero and fails when one is not at its rail.
+
 ``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion in every state of the check and the value minus 0.5 ps must fail it in at least one. Each state carries its own criterion, and each check names the pin and edge that start its delay.
 
 .. list-table::
