@@ -168,7 +168,24 @@ An edge of a hold check can list ``switching`` states beside its ``states``. The
      - 1 stored, with D high and with D low
      - falling RESET_B
 
-The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The flip-flop's Liberty is not built yet, so its checks have run only on ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib``, whose one-point tables were bisected by the check itself at typ_1p20V_25C. ``make check`` runs the check on every corner's library as a gate.
+The scan flip-flop sg13g2_sdfrbpq_1 takes the checks of sg13g2_dfrbp_2 for D with SCE low and again for SCD with SCE high. The other data pin is held at the stored value, so only the checked pin can move Q. Recovery, removal and the pulses are those of sg13g2_dfrbp_2, written through D with SCE low. An edge of SCE changes the captured value only where D and SCD differ, so each SCE table is checked in two directions (D=0 with SCD=1, and D=1 with SCD=0) as states of one check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check of sg13g2_sdfrbpq_1
+     - Stimulus states
+     - Delay from
+   * - setup of SCE
+     - in each direction, the value of the pin that SCE selects before its edge stored, judged as a capture of the other pin
+     - rising CLK
+   * - hold of SCE
+     - in each direction, the value of the pin that SCE selects before the edge stored, judged as a keep, and its opposite stored with D and SCD set afterwards, judged as a capture
+     - rising CLK
+
+The check's decks take the cell's ``dc_iterations`` from ``config/cells.toml`` as ``.option itl1``, as the characterisation decks do. With ngspice's default of 100 the operating point of the scan flip-flop lands in the other slave state for some stored values, and the check's test of every expected net at time zero then fails the run (``SpiceConstraintCheck.ScanFlipFlopWithoutItsIterationsFails``). One check of the cell at one corner runs 93 transients.
+
+The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The one-point tables of ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib`` and ``tests/cases/constraint_check/sdfrbpq_1_typ_1p20V_25C.lib`` were bisected by the check's own decks at typ_1p20V_25C, and the unit tests run the check on them and on their values moved 2 ps either way. The scan flip-flop's Liberty is not built yet, so its checks have run only on that fragment. ``make check`` runs the check on every corner's library as a gate.
 
 Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture, pulse or switching hold state is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a still hold or removal state is the output's largest distance from its rail less 10% of the supply. A table whose edge has both kinds of state names its margin ``by state`` in the file. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 

@@ -2,6 +2,7 @@
 #include <iostream>
 
 #include "commands/command.h"
+#include "core/cell_spec.h"
 #include "core/error.h"
 #include "report/runtime.h"
 #include "spice/runner.h"
@@ -49,6 +50,7 @@ static RegisterCommand check_constraints_command([](CLI::App &app, Options &opti
             request.deck = config.root / "decks" / "constraint_check.sp";
             request.row = row;
             request.column = column;
+            request.dc_iterations = load_cell_spec(config, cell).dc_iterations;
             auto results = verify::check_cell(runner, library, request);
             if (results.empty())
                 std::cout << corner.name << " " << cell << ": no constraint groups, none expected\n";

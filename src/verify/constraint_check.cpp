@@ -6,6 +6,7 @@
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
@@ -80,41 +81,105 @@ std::vector<CheckDefinition> latch_checks()
     };
 }
 
-std::vector<CheckDefinition> flip_flop_checks()
+// a whole clock pulse with RESET_B high writes the value that the levels select, and the later steps follow
+CheckState clocked_in(const Levels &levels, int value, const std::vector<Levels> &after = {})
 {
-    // D is written by a whole clock pulse with RESET_B high, then the later steps move the inputs
-    auto written = [](int value, std::vector<Levels> after = {}) -> CheckState {
-        std::vector<Levels> steps = {{{"RESET_B", 1}, {"CLK", 0}, {"D", value}}, {{"CLK", 1}}, {{"CLK", 0}}};
-        steps.insert(steps.end(), after.begin(), after.end());
-        return {steps, value};
-    };
-    CheckState cleared{{{{"RESET_B", 0}, {"CLK", 0}, {"D", 1}}}, 0};
+    Levels first = {{"RESET_B", 1}, {"CLK", 0}};
+    first.insert(first.end(), levels.begin(), levels.end());
+    std::vector<Levels> steps = {first, {{"CLK", 1}}, {{"CLK", 0}}};
+    steps.insert(steps.end(), after.begin(), after.end());
+    return {steps, value};
+}
 
-    // hold keeps the stored value that equals D at the edge, and with the opposite value stored the edge must
-    // still capture D in time
+// stores a value through one data pin, then takes the later steps
+using Writer = std::function<CheckState(int value, const std::vector<Levels> &after)>;
+
+std::vector<CheckDefinition> data_pin_checks(const std::string &pin, const Writer &written)
+{
+    // hold keeps the stored value that equals the pin at the edge, and with the opposite value stored the edge must
+    // still capture the pin in time
     CheckDefinition hold_rise = clocked(
-        define("D", "CLK", "hold_rising", "rise_constraint", {written(0), written(1, {{{"D", 0}}})}));
+        define(pin, "CLK", "hold_rising", "rise_constraint", {written(0, {}), written(1, {{{pin, 0}}})}));
     CheckDefinition hold_fall = clocked(
-        define("D", "CLK", "hold_rising", "fall_constraint", {written(1), written(0, {{{"D", 1}}})}));
+        define(pin, "CLK", "hold_rising", "fall_constraint", {written(1, {}), written(0, {{{pin, 1}}})}));
     hold_rise.states[1].criterion = Criterion::capture;
     hold_fall.states[1].criterion = Criterion::capture;
 
     return {
-        clocked(define("D", "CLK", "setup_rising", "rise_constraint", {written(0)})),
-        clocked(define("D", "CLK", "setup_rising", "fall_constraint", {written(1)})),
+        clocked(define(pin, "CLK", "setup_rising", "rise_constraint", {written(0, {})})),
+        clocked(define(pin, "CLK", "setup_rising", "fall_constraint", {written(1, {})})),
         hold_rise,
         hold_fall,
+    };
+}
+
+// recovery, removal and the pulses of a flip-flop whose writer stores through data
+std::vector<CheckDefinition> clear_and_pulse_checks(const std::string &data, const Writer &written,
+                                                    const Levels &cleared_levels)
+{
+    CheckState cleared{{cleared_levels}, 0};
+    return {
         clocked(define("RESET_B", "CLK", "recovery_rising", "rise_constraint", {cleared})),
         clocked(define("RESET_B", "CLK", "removal_rising", "rise_constraint", {cleared})),
         clocked(define("CLK", "CLK", "min_pulse_width", "rise_constraint",
-                       {written(0, {{{"D", 1}}}), written(1, {{{"D", 0}}})})),
+                       {written(0, {{{data, 1}}}), written(1, {{{data, 0}}})})),
         // a low CLK pulse opens the master and writes on its trailing, rising edge
         clocked(define("CLK", "CLK", "min_pulse_width", "fall_constraint",
-                       {written(0, {{{"CLK", 1}}, {{"D", 1}}}), written(1, {{{"CLK", 1}}, {{"D", 0}}})})),
+                       {written(0, {{{"CLK", 1}}, {{data, 1}}}), written(1, {{{"CLK", 1}}, {{data, 0}}})})),
         // a low RESET_B pulse with CLK high must also clear the closed master, or it writes the 1 back
         define("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint",
-               {written(1), written(1, {{{"D", 0}}}), written(1, {{{"CLK", 1}}}), written(1, {{{"CLK", 1}}, {{"D", 0}}})}),
+               {written(1, {}), written(1, {{{data, 0}}}), written(1, {{{"CLK", 1}}}),
+                written(1, {{{"CLK", 1}}, {{data, 0}}})}),
     };
+}
+
+std::vector<CheckDefinition> flip_flop_checks()
+{
+    Writer written = [](int value, const std::vector<Levels> &after) {
+        return clocked_in({{"D", value}}, value, after);
+    };
+    std::vector<CheckDefinition> checks = data_pin_checks("D", written);
+    for (auto &check : clear_and_pulse_checks("D", written, {{"RESET_B", 0}, {"CLK", 0}, {"D", 1}}))
+        checks.push_back(check);
+    return checks;
+}
+
+std::vector<CheckDefinition> scan_flip_flop_checks()
+{
+    // SCE selects SCD over D; the stored value is the selected pin's
+    auto selected = [](int d, int scd, int sce, const std::vector<Levels> &after = {}) {
+        return clocked_in({{"D", d}, {"SCD", scd}, {"SCE", sce}}, sce ? scd : d, after);
+    };
+
+    // a data check keeps the other data pin at the stored value, so that only the checked pin can move Q
+    Writer through_d = [&](int value, const std::vector<Levels> &after) { return selected(value, value, 0, after); };
+    Writer through_scd = [&](int value, const std::vector<Levels> &after) { return selected(value, value, 1, after); };
+    std::vector<CheckDefinition> checks = data_pin_checks("D", through_d);
+    for (auto &check : data_pin_checks("SCD", through_scd))
+        checks.push_back(check);
+
+    // SCE moves the captured value only where D and SCD differ, so each table takes D=0 SCD=1 and D=1 SCD=0; the
+    // level of SCE before its edge selects the stored value
+    auto directions = [&](int sce) { return std::vector<CheckState>{selected(0, 1, sce), selected(1, 0, sce)}; };
+    auto scan_hold = [&](const std::string &table, int sce) {
+        // the switching states store the opposite of the pin selected at the edge, then set D and SCD
+        std::vector<CheckState> states = directions(sce);
+        for (int d : {0, 1})
+            states.push_back(selected(1 - d, d, sce, {{{"D", d}, {"SCD", 1 - d}}}));
+        CheckDefinition hold = clocked(define("SCE", "CLK", "hold_rising", table, states));
+        hold.states[2].criterion = Criterion::capture;
+        hold.states[3].criterion = Criterion::capture;
+        return hold;
+    };
+    checks.push_back(clocked(define("SCE", "CLK", "setup_rising", "rise_constraint", directions(0))));
+    checks.push_back(clocked(define("SCE", "CLK", "setup_rising", "fall_constraint", directions(1))));
+    checks.push_back(scan_hold("rise_constraint", 0));
+    checks.push_back(scan_hold("fall_constraint", 1));
+
+    for (auto &check : clear_and_pulse_checks("D", through_d,
+                                              {{"RESET_B", 0}, {"CLK", 0}, {"D", 1}, {"SCD", 0}, {"SCE", 0}}))
+        checks.push_back(check);
+    return checks;
 }
 
 std::vector<std::string> subckt_ports(const std::string &subckt, const std::string &cell)
@@ -247,6 +312,8 @@ std::vector<CheckDefinition> check_definitions(const std::string &cell)
         return latch_checks();
     if (cell == "sg13g2_dfrbp_2")
         return flip_flop_checks();
+    if (cell == "sg13g2_sdfrbpq_1")
+        return scan_flip_flop_checks();
     throw InputError("no constraint checks are defined for cell " + cell);
 }
 
@@ -410,6 +477,9 @@ CheckFrame check_frame(const CheckRequest &request)
     frame.subckt = request.subckt;
     frame.ports = subckt_ports(request.subckt, request.cell);
     frame.netlist = netlist_of(request.subckt, request.cell);
+    if (request.dc_iterations < 0)
+        throw InputError(request.cell + ": a negative count of operating-point iterations");
+    frame.dc_iterations = request.dc_iterations;
     return frame;
 }
 
@@ -448,6 +518,10 @@ Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const Ope
     for (auto &port : frame.ports)
         port_list += (port_list.empty() ? "" : " ") + port;
 
+    std::string corner_lines = corner_header(frame.corner);
+    if (frame.dc_iterations > 0)
+        corner_lines += ".option itl1=" + std::to_string(frame.dc_iterations) + "\n";
+
     Deck deck;
     deck.label = "check " + label;
     deck.tstep = time_step;
@@ -463,7 +537,7 @@ Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const Ope
 
     deck.text = fill(frame.template_text, {
         {"title", "* haste check-constraints " + label + ", offset " + spice_number(offset)},
-        {"corner", corner_header(frame.corner)},
+        {"corner", corner_lines},
         {"subckt", frame.subckt},
         {"ports", port_list},
         {"cell", frame.cell},

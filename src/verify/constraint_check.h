@@ -130,6 +130,7 @@ struct CheckRequest {
     fs::path deck;                    // decks/constraint_check.sp
     size_t row = 0;
     size_t column = 0;
+    int dc_iterations = 0;            // the cell's itl1 from its description, 0 for ngspice's default
 };
 
 // the parts of every trial deck of one cell and corner
@@ -141,6 +142,7 @@ struct CheckFrame {
     std::string subckt;
     std::vector<std::string> ports;
     CellNetlist netlist;              // as its devices see it
+    int dc_iterations = 0;
 };
 
 CheckFrame check_frame(const CheckRequest &request);

@@ -9,6 +9,7 @@
 
 #include <unistd.h>
 
+#include "core/cell_spec.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "kit/kit.h"
@@ -80,6 +81,24 @@ CheckFrame flip_flop_frame()
     request.subckt = read_subckts(config.cell_spice(), {flip_flop}).at(flip_flop).subckt;
     request.deck = source / "decks/constraint_check.sp";
     return check_frame(request);
+}
+
+const std::string scan_flip_flop = "sg13g2_sdfrbpq_1";
+
+CheckRequest scan_request(const Config &config, const std::string &corner = "typ_1p20V_25C")
+{
+    CheckRequest request;
+    request.corner = config.corner(corner);
+    request.cell = scan_flip_flop;
+    request.subckt = read_subckts(config.cell_spice(), {scan_flip_flop}).at(scan_flip_flop).subckt;
+    request.deck = source / "decks/constraint_check.sp";
+    request.dc_iterations = load_cell_spec(config, scan_flip_flop).dc_iterations;
+    return request;
+}
+
+CheckFrame scan_frame()
+{
+    return check_frame(scan_request(load_config(source / "config/haste.toml")));
 }
 
 // the first time after from at which a piecewise-linear wave crosses half of vdd in one direction
@@ -695,6 +714,273 @@ TEST(ConstraintCheck, DeckSetsTheLatchLoopByNodeset)
     }
 }
 
+TEST(ConstraintCheck, ScanFlipFlopDefinitions)
+{
+    // input levels after the steps, as CLK D SCD SCE RESET_B
+    struct Stored {
+        Criterion criterion;
+        int stored;
+        std::vector<int> levels;
+    };
+    struct Expected {
+        std::string pin, related, type, table;
+        std::vector<Stored> states;
+    };
+    const Criterion capture = Criterion::capture, keep = Criterion::keep, pulse = Criterion::pulse;
+    std::vector<Expected> expected = {
+        {"D", "CLK", "setup_rising", "rise_constraint", {{capture, 0, {0, 0, 0, 0, 1}}}},
+        {"D", "CLK", "setup_rising", "fall_constraint", {{capture, 1, {0, 1, 1, 0, 1}}}},
+        {"D", "CLK", "hold_rising", "rise_constraint", {{keep, 0, {0, 0, 0, 0, 1}}, {capture, 1, {0, 0, 1, 0, 1}}}},
+        {"D", "CLK", "hold_rising", "fall_constraint", {{keep, 1, {0, 1, 1, 0, 1}}, {capture, 0, {0, 1, 0, 0, 1}}}},
+        {"SCD", "CLK", "setup_rising", "rise_constraint", {{capture, 0, {0, 0, 0, 1, 1}}}},
+        {"SCD", "CLK", "setup_rising", "fall_constraint", {{capture, 1, {0, 1, 1, 1, 1}}}},
+        {"SCD", "CLK", "hold_rising", "rise_constraint", {{keep, 0, {0, 0, 0, 1, 1}}, {capture, 1, {0, 1, 0, 1, 1}}}},
+        {"SCD", "CLK", "hold_rising", "fall_constraint", {{keep, 1, {0, 1, 1, 1, 1}}, {capture, 0, {0, 0, 1, 1, 1}}}},
+        {"SCE", "CLK", "setup_rising", "rise_constraint",
+         {{capture, 0, {0, 0, 1, 0, 1}}, {capture, 1, {0, 1, 0, 0, 1}}}},
+        {"SCE", "CLK", "setup_rising", "fall_constraint",
+         {{capture, 1, {0, 0, 1, 1, 1}}, {capture, 0, {0, 1, 0, 1, 1}}}},
+        {"SCE", "CLK", "hold_rising", "rise_constraint",
+         {{keep, 0, {0, 0, 1, 0, 1}}, {keep, 1, {0, 1, 0, 0, 1}},
+          {capture, 1, {0, 0, 1, 0, 1}}, {capture, 0, {0, 1, 0, 0, 1}}}},
+        {"SCE", "CLK", "hold_rising", "fall_constraint",
+         {{keep, 1, {0, 0, 1, 1, 1}}, {keep, 0, {0, 1, 0, 1, 1}},
+          {capture, 0, {0, 0, 1, 1, 1}}, {capture, 1, {0, 1, 0, 1, 1}}}},
+        {"RESET_B", "CLK", "recovery_rising", "rise_constraint", {{capture, 0, {0, 1, 0, 0, 0}}}},
+        {"RESET_B", "CLK", "removal_rising", "rise_constraint", {{keep, 0, {0, 1, 0, 0, 0}}}},
+        {"CLK", "CLK", "min_pulse_width", "rise_constraint",
+         {{pulse, 0, {0, 1, 0, 0, 1}}, {pulse, 1, {0, 0, 1, 0, 1}}}},
+        {"CLK", "CLK", "min_pulse_width", "fall_constraint",
+         {{pulse, 0, {1, 1, 0, 0, 1}}, {pulse, 1, {1, 0, 1, 0, 1}}}},
+        {"RESET_B", "RESET_B", "min_pulse_width", "fall_constraint",
+         {{pulse, 1, {0, 1, 1, 0, 1}}, {pulse, 1, {0, 0, 1, 0, 1}},
+          {pulse, 1, {1, 1, 1, 0, 1}}, {pulse, 1, {1, 0, 1, 0, 1}}}},
+    };
+    std::vector<CheckDefinition> checks = check_definitions(scan_flip_flop);
+    ASSERT_EQ(checks.size(), 17u);
+    ASSERT_EQ(checks.size(), expected.size());
+
+    CheckFrame frame = scan_frame();
+    EXPECT_EQ(frame.dc_iterations, 1000);
+    const std::vector<std::string> pins = {"CLK", "D", "SCD", "SCE", "RESET_B"};
+    for (auto &want : expected) {
+        auto found = std::find_if(checks.begin(), checks.end(), [&](const CheckDefinition &check) {
+            return check.name.pin == want.pin && check.name.related_pin == want.related
+                   && check.name.timing_type == want.type && check.name.table == want.table;
+        });
+        ASSERT_NE(found, checks.end()) << want.pin << " " << want.type << " " << want.table;
+        const CheckDefinition &check = *found;
+        std::string what = check.name.text();
+        EXPECT_EQ(check.output, "Q") << what;
+        EXPECT_EQ(check.pin_rises, want.table == "rise_constraint") << what;
+        bool reset_pulse = want.pin == "RESET_B" && want.type == "min_pulse_width";
+        EXPECT_EQ(check.trigger, reset_pulse ? "RESET_B" : "CLK") << what;
+        EXPECT_EQ(check.trigger_rises, !reset_pulse) << what;
+        ASSERT_EQ(check.states.size(), want.states.size()) << what;
+
+        for (size_t s = 0; s < check.states.size(); ++s) {
+            const CheckState &state = check.states[s];
+            std::string label = what + " state " + std::to_string(s);
+            EXPECT_EQ(state.criterion, want.states[s].criterion) << label;
+            EXPECT_EQ(state.stored, want.states[s].stored) << label;
+
+            // the netlist stores what the state claims, and the inputs stand at the listed levels
+            OperatingState operating = operating_state_of(frame, check, s);
+            EXPECT_EQ(operating.expected.at("Q"), state.stored) << label;
+            EXPECT_EQ(operating.inputs.size(), pins.size()) << label;
+            for (size_t p = 0; p < pins.size(); ++p)
+                EXPECT_EQ(operating.inputs.at(pins[p]), want.states[s].levels[p]) << label << " " << pins[p];
+            EXPECT_EQ(operating.inputs.at(check.name.pin), check.pin_rises ? 0 : 1) << label;
+        }
+    }
+
+    // an SCE edge changes the captured value: the stored value is the pin that SCE selects before its edge in every
+    // setup and still hold state, and the other pin's in a switching hold state
+    for (auto type : {"setup_rising", "hold_rising"})
+        for (auto table : {"rise_constraint", "fall_constraint"}) {
+            CheckDefinition check = definition("SCE", type, table, scan_flip_flop);
+            for (size_t s = 0; s < check.states.size(); ++s) {
+                OperatingState operating = operating_state_of(frame, check, s);
+                int d = operating.inputs.at("D"), scd = operating.inputs.at("SCD");
+                EXPECT_NE(d, scd) << type << " " << table << " state " << s;
+                int selected = operating.inputs.at("SCE") ? scd : d;
+                bool switching = check.states[s].criterion == Criterion::capture && std::string(type) == "hold_rising";
+                EXPECT_EQ(check.states[s].stored, switching ? 1 - selected : selected)
+                    << type << " " << table << " state " << s;
+            }
+        }
+
+    // the next cell of the family has no checks of its own
+    EXPECT_THROW(check_definitions("sg13g2_sdfrbpq_2"), InputError);
+}
+
+// SCE moves the offset before CLK; D and SCD stand still from time zero and the capture is judged over the last settle
+TEST(ConstraintCheck, ScanEnableSetupLayout)
+{
+    CheckFrame frame = scan_frame();
+    const DeckTiming &timing = frame.timing;
+    double ramp = 0.0186e-9 / 0.6;
+    for (auto table : {"rise_constraint", "fall_constraint"}) {
+        CheckDefinition setup = definition("SCE", "setup_rising", table, scan_flip_flop);
+        bool rises = std::string(table) == "rise_constraint";
+        ASSERT_EQ(setup.states.size(), 2u);
+        for (double offset : {0.25e-9, -0.03e-9}) {
+            TrialLayout layout = lay_out_trial(timing, setup, 1, ramp, ramp, offset);
+            const auto &sce = wave_of(layout, "SCE");
+            const auto &clk = wave_of(layout, "CLK");
+            EXPECT_EQ(sce.front().second, rises ? 0.0 : 1.0) << table;
+            EXPECT_EQ(sce.back().second, rises ? 1.0 : 0.0) << table;
+            EXPECT_NEAR(half_crossing(clk) - half_crossing(sce), offset, 1e-15) << table;
+            EXPECT_EQ(wave_of(layout, "D"), (std::vector<std::pair<double, double>>{{0.0, 1.0}})) << table;
+            EXPECT_EQ(wave_of(layout, "SCD"), (std::vector<std::pair<double, double>>{{0.0, 0.0}})) << table;
+            EXPECT_EQ(wave_of(layout, "RESET_B"), (std::vector<std::pair<double, double>>{{0.0, 1.0}})) << table;
+            EXPECT_EQ(clk.front().second, 0.0) << table;
+            EXPECT_EQ(clk.back().second, 1.0) << table;
+            EXPECT_NEAR(layout.window_end - layout.window_start, timing.settle, 1e-15) << table;
+        }
+
+        // with SCE low before the edge D=1 is stored and SCD's 0 is captured; with SCE high the reverse
+        EXPECT_EQ(setup.states[1].stored, rises ? 1 : 0) << table;
+
+        double reference = reference_offset(timing, Criterion::capture, ramp, ramp);
+        TrialLayout far = lay_out_trial(timing, setup, 1, ramp, ramp, reference);
+        Deck deck = trial_deck(frame, setup, operating_state_of(frame, setup, 1), far, "scan setup", reference);
+        EXPECT_EQ(delay_line(deck.text), "meas tran check_delay trig v(clk) val=0.6 td=" + spice_number(far.trial_start)
+                                             + " rise=1 targ v(q) val=0.6 td=" + spice_number(far.trial_start)
+                                             + " cross=1");
+        EXPECT_NE(deck.text.find("VSCE SCE 0 pwl(0 "), std::string::npos);
+    }
+}
+
+// CLK rises first and SCE falls the offset later; D and SCD were set after the opposite of SCD was stored
+TEST(ConstraintCheck, ScanEnableSwitchingHoldLayout)
+{
+    CheckFrame frame = scan_frame();
+    const DeckTiming &timing = frame.timing;
+    double ramp = 0.0186e-9 / 0.6;
+    CheckDefinition hold = definition("SCE", "hold_rising", "fall_constraint", scan_flip_flop);
+    ASSERT_EQ(hold.states.size(), 4u);
+    const size_t switching = 2;
+    ASSERT_EQ(hold.states[switching].criterion, Criterion::capture);
+    EXPECT_EQ(hold.states[switching].stored, 0);
+    ASSERT_GE(hold.states[switching].steps.size(), 4u);
+    Levels after = hold.states[switching].steps.back();
+    std::sort(after.begin(), after.end());
+    EXPECT_EQ(after, (Levels{{"D", 0}, {"SCD", 1}}));
+
+    for (double offset : {0.03e-9, -0.14e-9}) {
+        TrialLayout layout = lay_out_trial(timing, hold, switching, ramp, ramp, offset);
+        const auto &sce = wave_of(layout, "SCE");
+        double clk = half_crossing(wave_of(layout, "CLK")), edge = half_crossing(sce);
+        EXPECT_NEAR(edge - clk, offset, 1e-15);
+        EXPECT_EQ(sce.front().second, 1.0);
+        EXPECT_EQ(sce.back().second, 0.0);
+        EXPECT_EQ(wave_of(layout, "D"), (std::vector<std::pair<double, double>>{{0.0, 0.0}}));
+        EXPECT_EQ(wave_of(layout, "SCD"), (std::vector<std::pair<double, double>>{{0.0, 1.0}}));
+        EXPECT_NEAR(layout.window_end - layout.window_start, timing.settle, 1e-15);
+
+        // the still state of the same direction is judged from the trial's start
+        TrialLayout still = lay_out_trial(timing, hold, 0, ramp, ramp, offset);
+        EXPECT_NEAR(still.window_start, still.trial_start, 1e-15);
+        EXPECT_NEAR(still.window_end, layout.window_end, 1e-15);
+        EXPECT_EQ(wave_of(still, "D"), wave_of(layout, "D"));
+        EXPECT_EQ(wave_of(still, "SCD"), wave_of(layout, "SCD"));
+    }
+
+    // its reference moves SCE 2 ns after CLK, and its delay runs from the CLK rise
+    double reference = reference_offset(timing, hold.states[switching].criterion, ramp, ramp);
+    EXPECT_DOUBLE_EQ(reference, 2e-9);
+    TrialLayout far = lay_out_trial(timing, hold, switching, ramp, ramp, reference);
+    EXPECT_NEAR(half_crossing(wave_of(far, "SCE")) - half_crossing(wave_of(far, "CLK")), 2e-9, 1e-15);
+    OperatingState state = operating_state_of(frame, hold, switching);
+    EXPECT_EQ(state.expected.at("Q"), 0);
+    Deck deck = trial_deck(frame, hold, state, far, "scan hold", reference);
+    EXPECT_EQ(delay_line(deck.text), "meas tran check_delay trig v(clk) val=0.6 td=" + spice_number(far.trial_start)
+                                         + " rise=1 targ v(q) val=0.6 td=" + spice_number(far.trial_start)
+                                         + " cross=1");
+    EXPECT_THROW(reference_offset(timing, hold.states[0].criterion, ramp, ramp), InputError);
+}
+
+// every state of an SCE hold must pass above, and any one of them failing below is enough; failures are just past
+// the rail or delay limit
+TEST(ConstraintCheck, ScanEnableHoldJudgesEveryState)
+{
+    CheckDefinition hold = definition("SCE", "hold_rising", "rise_constraint", scan_flip_flop);
+    ASSERT_EQ(hold.states.size(), 4u);
+    double reference = 160e-12;
+    auto wave = [&](const CheckState &state, bool pass) {
+        double kept = state.stored * vdd, switched = (1 - state.stored) * vdd;
+        TrialWave result;
+        if (state.criterion == Criterion::keep) {
+            result = settled(kept);
+            double past = pass ? -tiny : tiny;
+            if (state.stored)
+                result.low = 0.9 * vdd - past;
+            else
+                result.high = 0.1 * vdd + past;
+        } else {
+            result = settled(switched, delay_limit * reference + (pass ? -1e-18 : 1e-18));
+        }
+        result.start = kept;
+        return result;
+    };
+    auto point = [&](size_t failing, bool above) {
+        PointResult result;
+        for (size_t s = 0; s < hold.states.size(); ++s) {
+            const CheckState &state = hold.states[s];
+            std::optional<TrialWave> far;
+            if (state.criterion == Criterion::capture) {
+                far = settled((1 - state.stored) * vdd, reference);
+                far->start = state.stored * vdd;
+            }
+            bool fails = s == failing;
+            result.states.push_back(judge_state(state, wave(state, !(fails && above)), wave(state, !(fails && !above)),
+                                                far, vdd, "state " + std::to_string(s)));
+        }
+        return result;
+    };
+
+    for (size_t s = 0; s < hold.states.size(); ++s) {
+        PointResult below = point(s, false);
+        EXPECT_TRUE(below.ok()) << s;
+        PointResult above = point(s, true);
+        EXPECT_FALSE(above.passes_above()) << s;
+        EXPECT_FALSE(above.fails_below()) << s;
+    }
+    PointResult none = point(hold.states.size(), false);
+    EXPECT_TRUE(none.passes_above());
+    EXPECT_FALSE(none.fails_below());
+}
+
+// the cell's own count of operating-point iterations goes into every deck; a cell without one keeps ngspice's default
+TEST(ConstraintCheck, DeckTakesTheCellsOperatingPointIterations)
+{
+    Config config = load_config(source / "config/haste.toml");
+    double ramp = 0.0186e-9 / 0.6;
+    CheckRequest scan = scan_request(config);
+    EXPECT_EQ(scan.dc_iterations, 1000);
+    CheckFrame frame = check_frame(scan);
+    for (auto &check : check_definitions(scan_flip_flop)) {
+        check.name.cell = scan_flip_flop;
+        TrialLayout layout = lay_out_trial(frame.timing, check, 0, ramp, ramp, 0.1e-9);
+        Deck deck = trial_deck(frame, check, operating_state_of(frame, check, 0), layout, "iterations", 0.1e-9);
+        size_t at = deck.text.find(".option itl1=1000\n");
+        EXPECT_NE(at, std::string::npos) << check.name.text();
+        EXPECT_LT(at, deck.text.find(".control")) << check.name.text();
+    }
+
+    CheckFrame plain = flip_flop_frame();
+    EXPECT_EQ(plain.dc_iterations, 0);
+    CheckDefinition setup = definition("D", "setup_rising", "rise_constraint", flip_flop);
+    TrialLayout layout = lay_out_trial(plain.timing, setup, 0, ramp, ramp, 0.1e-9);
+    Deck deck = trial_deck(plain, setup, operating_state_of(plain, setup, 0), layout, "default", 0.1e-9);
+    EXPECT_EQ(deck.text.find("itl1"), std::string::npos);
+
+    CheckRequest negative = scan;
+    negative.dc_iterations = -1;
+    EXPECT_THROW(check_frame(negative), InputError);
+}
+
 // the real setup value at the smallest slews passes, and its double and its negative are caught
 TEST(SpiceConstraintCheck, DoubledOrNegatedSetupIsCaught)
 {
@@ -775,4 +1061,71 @@ TEST(SpiceConstraintCheck, FlipFlopFragmentPassesAndMovedValuesAreCaught)
         EXPECT_FALSE(smaller[k].passes_above()) << describe(smaller[k]);
         std::cout << describe(written[k]) << "\n";
     }
+}
+
+// the scan flip-flop's every check on a fragment bisected by the check's own decks, and each value moved 2 ps
+// either way
+TEST(SpiceConstraintCheck, ScanFlipFlopFragmentPassesAndMovedValuesAreCaught)
+{
+    Config config = load_config(source / "config/haste.toml");
+    config.build = fs::temp_directory_path() / ("haste_spice_scan_check_" + std::to_string(::getpid()));
+    config.jobs = 2;
+    Runner runner(config);
+    CheckRequest request = scan_request(config);
+
+    std::string text = read_text(cases() / "sdfrbpq_1_typ_1p20V_25C.lib");
+    auto moved = [&](double shift) {
+        std::regex value(R"re(values \( "([-0-9.]+)" \))re");
+        std::string result;
+        auto last = text.cbegin();
+        size_t count = 0;
+        for (std::sregex_iterator it(text.begin(), text.end(), value), end; it != end; ++it) {
+            result.append(last, (*it)[0].first);
+            result += "values ( \"" + std::to_string(std::stod((*it)[1].str()) + shift) + "\" )";
+            last = (*it)[0].second;
+            ++count;
+        }
+        result.append(last, text.cend());
+        EXPECT_EQ(count, 17u);
+        return parse_liberty(result, "moved");
+    };
+
+    auto written = check_cell(runner, parse_liberty(text, "written"), request);
+    auto larger = check_cell(runner, moved(0.002), request);
+    auto smaller = check_cell(runner, moved(-0.002), request);
+    fs::remove_all(config.build);
+
+    ASSERT_EQ(written.size(), 17u);
+    ASSERT_EQ(larger.size(), 17u);
+    ASSERT_EQ(smaller.size(), 17u);
+    for (size_t k = 0; k < written.size(); ++k) {
+        EXPECT_TRUE(written[k].ok()) << describe(written[k]);
+        EXPECT_TRUE(larger[k].passes_above()) << describe(larger[k]);
+        EXPECT_FALSE(larger[k].fails_below()) << describe(larger[k]);
+        EXPECT_FALSE(smaller[k].passes_above()) << describe(smaller[k]);
+        std::cout << describe(written[k]) << "\n";
+    }
+}
+
+// with ngspice's default operating-point iterations a stored value lands in the slave's other state, and the run
+// fails instead of judging the wrong state
+TEST(SpiceConstraintCheck, ScanFlipFlopWithoutItsIterationsFails)
+{
+    Config config = load_config(source / "config/haste.toml");
+    config.build = fs::temp_directory_path() / ("haste_spice_scan_iterations_" + std::to_string(::getpid()));
+    config.jobs = 2;
+    Runner runner(config);
+    CheckRequest request = scan_request(config);
+    request.dc_iterations = 0;
+    CheckDefinition setup = definition("SCE", "setup_rising", "fall_constraint", scan_flip_flop);
+
+    LibertyGroup library = read_liberty(cases() / "sdfrbpq_1_typ_1p20V_25C.lib");
+    std::string message;
+    try {
+        check_tables(runner, library, request, {setup});
+    } catch (const RunError &error) {
+        message = error.what();
+    }
+    fs::remove_all(config.build);
+    EXPECT_NE(message.find("at the operating point, not within 10% of the rail"), std::string::npos) << message;
 }
