@@ -118,6 +118,9 @@ Drive settled_drive(const CellSpec &spec, const CellNetlist &cell, const Stimulu
     Drive drive = make_drive(spec, steps, edge_pin, rising, vdd, 0.0);
     drive.edge = Timing::quiet;
     drive.state = operating_state(cell, spec.outputs, steps);
+    if (spec.nodeset_every_net)
+        for (auto &[net, level] : drive.state->expected)
+            drive.state->nodeset[net] = level;
     std::ostringstream sources;
     for (auto &pin : spec.inputs) {
         int level = drive.levels.at(pin);

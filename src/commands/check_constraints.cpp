@@ -50,7 +50,9 @@ static RegisterCommand check_constraints_command([](CLI::App &app, Options &opti
             request.deck = config.root / "decks" / "constraint_check.sp";
             request.row = row;
             request.column = column;
-            request.dc_iterations = load_cell_spec(config, cell).dc_iterations;
+            CellSpec spec = load_cell_spec(config, cell);
+            request.dc_iterations = spec.dc_iterations;
+            request.nodeset_every_net = spec.nodeset_every_net;
             auto results = verify::check_cell(runner, library, request);
             if (results.empty())
                 std::cout << corner.name << " " << cell << ": no constraint groups, none expected\n";

@@ -179,6 +179,11 @@ std::map<std::string, CellSpec> read_cell_specs(const fs::path &file)
                 throw InputError(where(file, t) + ": dc_iterations of " + cell.name + " is not a count of 1 to 100000");
             cell.dc_iterations = static_cast<int>(*count);
         }
+        if (auto node = t["nodeset_every_net"]) {
+            if (!node.is_boolean())
+                throw InputError(where(file, t) + ": nodeset_every_net of " + cell.name + " is not true or false");
+            cell.nodeset_every_net = *node.value<bool>();
+        }
         auto *functions = t["functions"].as_table();
         if (!functions)
             throw InputError(where(file, t) + ": cell " + cell.name + " has no 'functions' table");

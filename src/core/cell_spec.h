@@ -97,6 +97,7 @@ struct CellSpec {
     std::map<std::string, std::string> functions;
     std::vector<std::string> clock_pins;
     int dc_iterations = 0;            // ngspice's itl1 for the operating point, where its default is too few
+    bool nodeset_every_net = false;   // every known net in the .nodeset, not the storage loops alone
     bool has_latch = false;
     LatchSpec latch;
     bool has_ff = false;

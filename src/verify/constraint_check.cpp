@@ -480,6 +480,7 @@ CheckFrame check_frame(const CheckRequest &request)
     if (request.dc_iterations < 0)
         throw InputError(request.cell + ": a negative count of operating-point iterations");
     frame.dc_iterations = request.dc_iterations;
+    frame.nodeset_every_net = request.nodeset_every_net;
     return frame;
 }
 
@@ -494,7 +495,11 @@ OperatingState operating_state_of(const CheckFrame &frame, const CheckDefinition
         for (auto &entry : levels)
             driven.insert(entry.first);
     }
-    return operating_state(frame.netlist, outputs_of(frame, check, driven), steps);
+    OperatingState operating = operating_state(frame.netlist, outputs_of(frame, check, driven), steps);
+    if (frame.nodeset_every_net)
+        for (auto &[net, level] : operating.expected)
+            operating.nodeset[net] = level;
+    return operating;
 }
 
 Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const OperatingState &state,

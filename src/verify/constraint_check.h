@@ -131,6 +131,7 @@ struct CheckRequest {
     size_t row = 0;
     size_t column = 0;
     int dc_iterations = 0;            // the cell's itl1 from its description, 0 for ngspice's default
+    bool nodeset_every_net = false;   // the cell's description asks for every known net in the .nodeset
 };
 
 // the parts of every trial deck of one cell and corner
@@ -143,6 +144,7 @@ struct CheckFrame {
     std::vector<std::string> ports;
     CellNetlist netlist;              // as its devices see it
     int dc_iterations = 0;
+    bool nodeset_every_net = false;
 };
 
 CheckFrame check_frame(const CheckRequest &request);

@@ -100,6 +100,8 @@ TEST(CellSpec, ReadsTheScanFlipFlop)
     EXPECT_TRUE(specs.at("sg13g2_dfrbp_2").nextstate_type.empty());
     EXPECT_EQ(scan.dc_iterations, 1000);
     EXPECT_EQ(specs.at("sg13g2_dfrbp_2").dc_iterations, 0);
+    EXPECT_TRUE(scan.nodeset_every_net);
+    EXPECT_FALSE(specs.at("sg13g2_dfrbp_2").nodeset_every_net);
 }
 
 TEST(CellSpec, GarbledScanDescriptionFails)
@@ -125,6 +127,9 @@ TEST(CellSpec, GarbledScanDescriptionFails)
     for (const char *count : {"0", "-5", "1.5", "\"1000\"", "100001"})
         EXPECT_THROW(read("scan_iterations.toml", std::string("dc_iterations = ") + count + "\n"), InputError) << count;
     EXPECT_EQ(read("scan_iterations.toml", "dc_iterations = 500\n").at("flop").dc_iterations, 500);
+    EXPECT_THROW(read("scan_nodeset.toml", "nodeset_every_net = 1\n"), InputError);
+    EXPECT_THROW(read("scan_nodeset.toml", "nodeset_every_net = \"yes\"\n"), InputError);
+    EXPECT_TRUE(read("scan_nodeset.toml", "nodeset_every_net = true\n").at("flop").nodeset_every_net);
 
     // a test_cell needs a flip-flop
     EXPECT_THROW(read_cell_specs(written("scan_no_ff.toml", std::string(flop_head)

@@ -92,7 +92,9 @@ CheckRequest scan_request(const Config &config, const std::string &corner = "typ
     request.cell = scan_flip_flop;
     request.subckt = read_subckts(config.cell_spice(), {scan_flip_flop}).at(scan_flip_flop).subckt;
     request.deck = source / "decks/constraint_check.sp";
-    request.dc_iterations = load_cell_spec(config, scan_flip_flop).dc_iterations;
+    CellSpec spec = load_cell_spec(config, scan_flip_flop);
+    request.dc_iterations = spec.dc_iterations;
+    request.nodeset_every_net = spec.nodeset_every_net;
     return request;
 }
 
@@ -981,6 +983,29 @@ TEST(ConstraintCheck, DeckTakesTheCellsOperatingPointIterations)
     EXPECT_THROW(check_frame(negative), InputError);
 }
 
+// the scan cell's description puts every known net in the nodeset, and the other cells keep their storage loops alone
+TEST(ConstraintCheck, ScanCellNodesetsEveryKnownNet)
+{
+    Config config = load_config(source / "config/haste.toml");
+    CheckRequest scan = scan_request(config);
+    EXPECT_TRUE(scan.nodeset_every_net);
+    CheckFrame frame = check_frame(scan);
+    CheckDefinition setup = definition("SCE", "setup_rising", "rise_constraint", scan_flip_flop);
+    OperatingState state = operating_state_of(frame, setup, 0);
+    for (auto &[net, level] : state.expected) {
+        ASSERT_TRUE(state.nodeset.count(net)) << net;
+        EXPECT_EQ(state.nodeset.at(net), level) << net;
+    }
+    EXPECT_TRUE(state.nodeset.count("Q"));
+
+    scan.nodeset_every_net = false;
+    OperatingState loops = operating_state_of(check_frame(scan), setup, 0);
+    EXPECT_LT(loops.nodeset.size(), state.nodeset.size());
+    EXPECT_FALSE(loops.nodeset.count("Q"));
+    CheckFrame plain = flip_flop_frame();
+    EXPECT_FALSE(plain.nodeset_every_net);
+}
+
 // the real setup value at the smallest slews passes, and its double and its negative are caught
 TEST(SpiceConstraintCheck, DoubledOrNegatedSetupIsCaught)
 {
@@ -1107,9 +1132,9 @@ TEST(SpiceConstraintCheck, ScanFlipFlopFragmentPassesAndMovedValuesAreCaught)
     }
 }
 
-// with ngspice's default operating-point iterations a stored value lands in the slave's other state, and the run
-// fails instead of judging the wrong state
-TEST(SpiceConstraintCheck, ScanFlipFlopWithoutItsIterationsFails)
+// with ngspice's default operating-point iterations and the storage loops alone in the nodeset, a stored value lands
+// in the slave's other state, and the run fails instead of judging the wrong state
+TEST(SpiceConstraintCheck, ScanFlipFlopWithNgspiceDefaultsFails)
 {
     Config config = load_config(source / "config/haste.toml");
     config.build = fs::temp_directory_path() / ("haste_spice_scan_iterations_" + std::to_string(::getpid()));
@@ -1117,6 +1142,7 @@ TEST(SpiceConstraintCheck, ScanFlipFlopWithoutItsIterationsFails)
     Runner runner(config);
     CheckRequest request = scan_request(config);
     request.dc_iterations = 0;
+    request.nodeset_every_net = false;
     CheckDefinition setup = definition("SCE", "setup_rising", "fall_constraint", scan_flip_flop);
 
     LibertyGroup library = read_liberty(cases() / "sdfrbpq_1_typ_1p20V_25C.lib");

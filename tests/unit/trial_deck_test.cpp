@@ -76,5 +76,13 @@ TEST(TrialDecks, OperatingPointIterationsOnlyWhereAsked)
         EXPECT_EQ(asked, std::string(cell) == "sg13g2_sdfrbpq_1");
         EXPECT_EQ(text.find(".option itl1=1000\n") != std::string::npos, asked) << cell;
         EXPECT_EQ(text.find("itl1") != std::string::npos, asked) << cell;
+
+        // the scan cell sets its clock buffers and its output in the nodeset as well as its storage loops
+        EXPECT_EQ(spec.nodeset_every_net, asked) << cell;
+        size_t nodeset = text.find(".nodeset ");
+        ASSERT_NE(nodeset, std::string::npos) << cell;
+        std::string line = text.substr(nodeset, text.find('\n', nodeset) - nodeset);
+        EXPECT_EQ(line.find(" v(q)=") != std::string::npos, asked) << line;
+        EXPECT_EQ(line.find("clkneg") != std::string::npos, asked) << line;
     }
 }
