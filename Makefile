@@ -55,7 +55,13 @@ HELD_OUT_PAIR := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
 COMPARE_CONSTRAINT_STATES := $(HELD_OUT_PAIR)
 FURTHER_DELAY_STATES := $(HELD_OUT_PAIR)
 FURTHER_CONSTRAINT_STATES := stored_0p75_clock_0p6_data_0p8
+# the scan flip-flop's 26 stimulus states would take some 900 transients, so CI compares each of its constraint points
+# in the stimulus state that sets the written value there, and make compare-full in every state
+FURTHER_LARGEST_STATE := sg13g2_sdfrbpq_1
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
 pair_cell = $(word 1,$(subst @, ,$(1)))
 pair_corner = $(word 2,$(subst @, ,$(1)))
 SAMPLE_CELLS := $(sort $(foreach pair,$(SAMPLE_PAIRS),$(call pair_cell,$(pair))))
@@ -176,7 +182,8 @@ compare:
 	  --out build/reports/method_comparison.md
 	$(if $(FURTHER_CELLS),$(HASTE_RUN) --tables $(FURTHER_TABLES) compare $(COMPARE_ARGS) --cells $(FURTHER_CELLS) \
 	  --delay-states $(FURTHER_DELAY_STATES) --constraint-states $(FURTHER_CONSTRAINT_STATES) --paired-slews \
-	  --out build/reports/method_comparison_further.md)
+	  $(if $(filter $(FURTHER_LARGEST_STATE),$(FURTHER_CELLS)),--largest-state-cells $(subst $(space),$(comma),$(strip \
+	  $(filter $(FURTHER_LARGEST_STATE),$(FURTHER_CELLS))))) --out build/reports/method_comparison_further.md)
 
 # constraints in every held-out state, into the committed report
 compare-full:

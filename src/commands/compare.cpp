@@ -68,6 +68,7 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
     static std::vector<std::string> constraint_state_names;
     static std::vector<std::string> delay_state_names;
     static bool paired_slews = false;
+    static std::vector<std::string> largest_state_cells;
     static std::string corner_name;
     static std::string sensitivity_dir = "sensitivity";
     static std::string out = "reports/method_comparison.md";
@@ -84,6 +85,10 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         ->delimiter(',');
     command->add_flag("--paired-slews", paired_slews,
                       "compare constraints with each slew on both pins, instead of at every pair of slews");
+    command->add_option("--largest-state-cells", largest_state_cells,
+                        "cells whose constraints are compared only in the stimulus state of the largest base value at "
+                        "each point, comma separated")
+        ->delimiter(',');
     command->add_option("--cells", cells, "cells to compare (default: the configured cells)");
     command->add_option("--corner", corner_name, "aged corner (default: the configured one)");
     command->add_option("--sensitivity-dir", sensitivity_dir, "folder of committed sensitivity files")->capture_default_str();
@@ -126,6 +131,15 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
         }
         if (paired_slews)
             run.command += " --paired-slews";
+        for (auto &cell : largest_state_cells)
+            if (std::find(compared.begin(), compared.end(), cell) == compared.end())
+                throw InputError("--largest-state-cells names " + cell + ", which is not compared");
+        if (!largest_state_cells.empty()) {
+            run.command += " --largest-state-cells ";
+            for (size_t i = 0; i < largest_state_cells.size(); ++i)
+                run.command += (i ? "," : "") + largest_state_cells[i];
+        }
+        run.largest_state_cells = largest_state_cells;
         if (sensitivity_dir != "sensitivity")
             run.command += " --sensitivity-dir " + sensitivity_dir;
         run.command += " --out " + out;
@@ -214,7 +228,10 @@ static RegisterCommand compare_command([](CLI::App &app, Options &options) {
             for (auto &slew_set : slew_sets) {
                 CellComparison result = compare_constraints(constraint_runner, config, kit, corner, compared[c],
                                                             constraint_states, slew_set, *constraint_sensitivities[c],
-                                                            solver, every_entry);
+                                                            solver, every_entry,
+                                                            std::find(largest_state_cells.begin(),
+                                                                      largest_state_cells.end(), compared[c])
+                                                                != largest_state_cells.end());
                 add(result);
                 brackets.predicted += result.predicted_brackets;
                 brackets.held += result.held_brackets;

@@ -526,10 +526,26 @@ CellComparison compare_cell(Runner &runner, const Config &config, const Kit &kit
     return result;
 }
 
+std::vector<size_t> compared_states(const std::vector<double> &base_values, bool largest_state_only)
+{
+    if (base_values.empty())
+        throw InputError("a constraint point without stimulus states");
+    for (double value : base_values)
+        if (!std::isfinite(value))
+            throw InputError("a constraint point with a base value that is not finite");
+    if (largest_state_only)
+        return {largest(base_values).second};
+    std::vector<size_t> every(base_values.size());
+    for (size_t k = 0; k < every.size(); ++k)
+        every[k] = k;
+    return every;
+}
+
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell_name, const StressStates &states,
                                    const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
-                                   const SolverBisector &solver, const SolverBisector &every_entry)
+                                   const SolverBisector &solver, const SolverBisector &every_entry,
+                                   bool largest_state_only)
 {
     if (states.states.empty())
         throw InputError("no held-out states for the constraints of " + cell_name);
@@ -563,7 +579,10 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
     for (size_t t = 0; t < targets.size(); ++t) {
         const ConstraintTarget &target = targets[t];
         first_entry.push_back(fresh_entries.size());
-        for (size_t k = 0; k < target.constraint->edges[target.edge].states.size(); ++k) {
+        std::vector<double> base_values;
+        for (size_t k = 0; k < target.constraint->edges[target.edge].states.size(); ++k)
+            base_values.push_back(base_state_value(base_tables, target, k));
+        for (size_t k : compared_states(base_values, largest_state_only)) {
             ConstraintJob job;
             job.constraint = target.constraint;
             job.edge = target.edge;
@@ -572,7 +591,7 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
             job.constrained_slew = target.constrained_slew;
             job.related_slew = target.related_slew;
             auto [low, high] = start_offsets(job.check());
-            double prediction = base_state_value(base_tables, target, k) * 1e-9;
+            double prediction = base_values[k] * 1e-9;
             fresh_entries.push_back({job, "", {low, high, prediction, trial_label(spec, job.at(0)) + " " + base.name}});
         }
     }
@@ -660,7 +679,7 @@ CellComparison compare_constraints(Runner &runner, const Config &config, const K
             point.quantity = "constraint";
             point.slew = target.constrained_slew;
             point.related_slew = target.related_slew;
-            point.side_state = static_cast<int>(direct_value.second);
+            point.side_state = static_cast<int>(aged_entries[block + first_entry[t] + direct_value.second].job.state);
             point.fresh = fresh_value.first;
             point.direct = direct_value.first;
             point.model = point.fresh + moved[s][t];
@@ -738,6 +757,12 @@ ComparisonReport comparison_report(const std::vector<ComparedPoint> &points, con
     out << "| commit | " << run.commit << " |\n";
     out << "| held-out states | " << run.states << " |\n";
     out << "| constraint states | " << (constraints ? run.constraint_states : "none compared") << " |\n";
+    if (constraints && !run.largest_state_cells.empty()) {
+        out << "| stimulus states | every one, except for ";
+        for (size_t i = 0; i < run.largest_state_cells.size(); ++i)
+            out << (i ? ", " : "") << run.largest_state_cells[i];
+        out << ", compared in the stimulus state of the largest base value at each point |\n";
+    }
     out << "| ngspice transients | " << run.transients << " run, " << run.cached << " cached |\n";
     out << "| solver transients | " << run.solver_transients << " in " << format("%.0f", run.solver_seconds)
         << " s |\n";

@@ -142,10 +142,16 @@ ConstraintSensitivity read_constraint_sensitivity(const fs::path &file, const Ce
 // with a solver, each bisection that it serves starts from the solver's own on the same netlist, and the solver's
 // aged value is the largest of its own bisections over the stimulus states; every_entry bisects the aged entries that
 // solver leaves out, for a value that is judged and never used
+// with largest_state_only each point is bisected in the one stimulus state whose base value is the largest there,
+// the state that its written value and its constraint sensitivity follow
 CellComparison compare_constraints(Runner &runner, const Config &config, const Kit &kit, const Corner &corner,
                                    const std::string &cell, const StressStates &states,
                                    const std::vector<double> &slews, const ConstraintSensitivity &sensitivity,
-                                   const SolverBisector &solver = {}, const SolverBisector &every_entry = {});
+                                   const SolverBisector &solver = {}, const SolverBisector &every_entry = {},
+                                   bool largest_state_only = false);
+
+// the stimulus states of a point that are bisected: every one, or the one of the largest base value
+std::vector<size_t> compared_states(const std::vector<double> &base_values, bool largest_state_only);
 
 // the solver's value of one constraint point from its brackets of the point's stimulus states: the largest centre in
 // s, or the first failure's reason; a bracket with neither fails with the entry's label
@@ -162,6 +168,7 @@ struct ComparisonRun {
     std::string commit;
     std::string states;
     std::string constraint_states;
+    std::vector<std::string> largest_state_cells;   // constraints compared in the largest stimulus state alone
     long transients = 0;
     long cached = 0;
     long solver_transients = 0;

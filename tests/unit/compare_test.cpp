@@ -737,3 +737,18 @@ TEST(SpiceCompare, InverterHeldOutPoint)
         }
     }
 }
+
+// every stimulus state of a point, or the one of the largest base value in either order; a tie keeps the first
+TEST(CompareConstraints, LargestStateOnlyKeepsTheLargestBaseValue)
+{
+    EXPECT_EQ(compared_states({0.20, 0.25}, false), (std::vector<size_t>{0, 1}));
+    EXPECT_EQ(compared_states({0.20, 0.25}, true), (std::vector<size_t>{1}));
+    EXPECT_EQ(compared_states({0.25, 0.20}, true), (std::vector<size_t>{0}));
+    EXPECT_EQ(compared_states({-0.19, -0.13, -0.17, -0.14}, true), (std::vector<size_t>{1}));
+    EXPECT_EQ(compared_states({0.1, 0.1}, true), (std::vector<size_t>{0}));
+    EXPECT_EQ(compared_states({0.3}, true), (std::vector<size_t>{0}));
+    EXPECT_THROW(compared_states({}, true), InputError);
+    EXPECT_THROW(compared_states({}, false), InputError);
+    EXPECT_THROW(compared_states({0.2, NAN}, true), InputError);
+    EXPECT_THROW(compared_states({0.2, INFINITY}, false), InputError);
+}
