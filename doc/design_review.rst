@@ -163,10 +163,10 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - Open. The light load is the slower case and is kept, so the written delays are pessimistic. Characterising with the other output loaded alike would follow signoff's convention and take the margin back.
      - ``signoff run signoff/haste.toml`` (``delay/CLK-Q/rise/between`` at each corner), ``spec:other_output_load``
-   * - With ngspice's default of 100 Newton iterations the operating point of sg13g2_sdfrbpq_1 with a 1 stored does not converge directly, and gmin stepping puts the slave latch in its other state (Q at 54 nV where 1.2 V was set), so every RESET_B to Q trial found no edge
+   * - With ngspice's default of 100 Newton iterations the operating point of sg13g2_sdfrbpq_1 with a 1 stored does not converge directly, and gmin stepping puts the slave latch in its other state (Q at 54 nV where 1.2 V was set), so every RESET_B to Q trial found no edge; 1000 iterations still failed at typ_1p20V_125C with a 20 mV shift
      - high
-     - A cell's description can raise the operating point's iterations (``dc_iterations``, written as ``.option itl1``). The scan flip-flop takes 1000, with which the operating point converges directly in the state set. The other cells' decks are unchanged. The state check of every deck still fails a net that is not at its rail.
-     - ``TrialDecks.OperatingPointIterationsOnlyWhereAsked``, ``CellSpec.GarbledScanDescriptionFails``, and ``haste characterise sg13g2_sdfrbpq_1`` at both fresh corners
+     - A cell's description can put every net of known level in the ``.nodeset`` (``nodeset_every_net``) and raise the iterations (``dc_iterations``, written as ``.option itl1``). The scan flip-flop takes both, in the characterisation decks and in the independent check's. The other cells' decks are unchanged. The state check of every deck still fails a net that is not at its rail.
+     - ``TrialDecks.OperatingPointIterationsOnlyWhereAsked``, ``ConstraintCheck.ScanCellNodesetsEveryKnownNet``, ``SpiceConstraintCheck.ScanFlipFlopWithNgspiceDefaultsFails``, ``CellSpec.GarbledScanDescriptionFails``, and ``make`` on sg13g2_sdfrbpq_1
    * - A switch of SCE changes what a scan flip-flop captures only when D and SCD differ, and the two directions of the switch need different times (SCE rise at 0.0186 ns on typ_1p20V_25C: 201.9 ps with D low and SCD high, 250.1 ps the other way round)
      - high
      - Each SCE setup and hold table is bisected in both directions, the holds with still and switching states, and the larger value is written.

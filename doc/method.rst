@@ -97,11 +97,11 @@ The transient solver is judged at the same points as the second method. At every
 
 Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
-The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
+The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). sg13g2_sdfrbpq_1 has 26 stimulus states over its compared tables, which would take some 900 ngspice transients in CI, so its constraint points (``FURTHER_LARGEST_STATE``) are compared in the one stimulus state whose base value is the largest at the point, the state that the written value and the constraint sensitivity follow. A change of the largest state under aging is then caught only by ``make compare-full``, which compares every state of every cell. The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
 
 CI does not characterise a further cell. ``make`` copies its tables of every corner to ``tests/cases/tables/CORNER/CELL.json``, and CI's comparison and solver gate read them through ``haste --tables tests/cases/tables``. They take from them what they take from the built tables of a sample cell: the side state of each point, the start of each bisection where the solver does not bracket it, and the fresh values that the solver is held to. Every aged value that they judge is simulated again on the aged netlist. ``make further-liberty`` writes the cell's Liberty again from the committed tables, with no simulation, and signoff's ``[[rebuilt]]`` check compares it with the committed library, which ties the tables to the Liberty that signoff simulates.
 
-``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. The Makefile names the further cells with ``--further``, and each further cell's rows go into a part of their own with the budget of its gates from the architecture's table (350 ngspice transients for sg13g2_dfrbp_2), which is added to the make check line. Its ``haste stress`` row counts there too, because the aged netlist that its gates simulate needs it. Every other stage of the sample fails the report for a further cell, naming the record's line, because CI judges such a cell on its committed tables. A further cell without a budget fails the report as well. Each haste stage records one row per cell and corner. ``.ci/run`` prints the report at the end of every run.
+``make check`` empties ``build/runtime.jsonl`` and records every stage in it: the install and build, the unit tests, each stage of the sample, each gate and signoff. Each haste command adds a row with its ngspice transients and pool seconds, its solver transients and seconds, and its wall time, and the Makefile times the stages that are not haste commands with ``haste report record``. ``haste report runtime`` sums the rows and sets the sums beside the budget of at most 3,500 ngspice transients for the sample and 1,000 for its gates, as figures and not as a gate. The Makefile names the further cells with ``--further``, and each further cell's rows go into a part of their own with the budget of its gates from the architecture's table (350 ngspice transients each for sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1), which is added to the make check line. Its ``haste stress`` row counts there too, because the aged netlist that its gates simulate needs it. Every other stage of the sample fails the report for a further cell, naming the record's line, because CI judges such a cell on its committed tables. A further cell without a budget fails the report as well. Each haste stage records one row per cell and corner. ``.ci/run`` prints the report at the end of every run.
 
 ``haste states`` evaluates equation (4) at each build state's own shifts and reports, per arc, the worst state and its margin over the aged corner, and every aged entry below its fresh value. A single state that exceeds the aged corner by more than 5% or 2 ps puts the arc on the pending list.
 
@@ -146,7 +146,7 @@ An edge of a hold check can list ``switching`` states beside its ``states``. The
 
 The scan flip-flop sg13g2_sdfrbpq_1 captures D with SCE low and SCD with SCE high. The setup and hold of D are bisected with SCE low and those of SCD with SCE high, each like the plain flip-flop's. A switch of SCE changes the captured value only when D and SCD differ, so each SCE table has two directions, D low with SCD high and the other way round. The stored value is the one that the old selection captures, and the setup trial must capture the new selection's value. The SCE hold has both directions as still states, which keep the stored value, and as switching states, which store the opposite value and must capture the old selection in time. The largest value over the states is written, and the two directions of the SCE setup differ by up to 48 ps at the smallest slews (``SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds``). CLK to Q is characterised through both paths, the data path with SCE low and the scan path with SCE high, the other data pin at the opposite level, and the slower is written. The cell's Liberty carries the scan multiplexer in its ``ff`` group, ``nextstate_type`` on D, SCD and SCE, and a ``test_cell`` group whose flip-flop captures D, with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``.
 
-ngspice sets a stored value by the operating point with ``.nodeset`` on both nets of every storage loop. For sg13g2_sdfrbpq_1 the operating point with a 1 stored needs more than ngspice's default of 100 Newton iterations, and when the direct solution fails, gmin stepping settles the slave latch in its other state. The cell's description in ``config/cells.toml`` therefore sets ``dc_iterations = 1000``, which every deck of the cell carries as ``.option itl1=1000``. The other cells' decks are unchanged, so their cached runs stand. Every deck measures each net that drives a gate at time zero and fails when one is not at its rail.
+ngspice sets a stored value by the operating point with ``.nodeset`` on both nets of every storage loop. For sg13g2_sdfrbpq_1 with a 1 stored that is not enough: the direct solution fails within ngspice's default of 100 Newton iterations, and gmin stepping then settles the slave latch in its other state (Q at 54 nV at typ_1p20V_25C). 1000 iterations were enough at typ_1p20V_25C but not at typ_1p20V_125C with a 20 mV shift on XN1, in the sensitivity reference. The cell's description in ``config/cells.toml`` therefore sets ``nodeset_every_net = true``, which puts every net of known level (each net that drives a gate, and the outputs) in the ``.nodeset``, and ``dc_iterations = 1000``, written as ``.option itl1=1000``. With both, every deck of the cell converged directly. The other cells' decks are unchanged, so their cached runs stand. Every deck measures each net that drives a gate at time zero and fails when one is not at its rail.
 
 ``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion in every state of the check and the value minus 0.5 ps must fail it in at least one. Each state carries its own criterion, and each check names the pin and edge that start its delay.
 
@@ -187,7 +187,7 @@ The scan flip-flop sg13g2_sdfrbpq_1 takes the checks of sg13g2_dfrbp_2 for D wit
      - in each direction, the value of the pin that SCE selects before the edge stored, judged as a keep, and its opposite stored with D and SCD set afterwards, judged as a capture
      - rising CLK
 
-The check's decks take the cell's ``dc_iterations`` from ``config/cells.toml`` as ``.option itl1``, as the characterisation decks do. With ngspice's default of 100 the operating point of the scan flip-flop lands in the other slave state for some stored values, and the check's test of every expected net at time zero then fails the run (``SpiceConstraintCheck.ScanFlipFlopWithoutItsIterationsFails``). One check of the cell at one corner runs 93 transients.
+The check's decks take the cell's ``dc_iterations`` and ``nodeset_every_net`` from ``config/cells.toml``, as the characterisation decks do. With ngspice's defaults and the storage loops alone in the nodeset, the operating point of the scan flip-flop lands in the other slave state for some stored values, and the check's test of every expected net at time zero then fails the run (``SpiceConstraintCheck.ScanFlipFlopWithNgspiceDefaultsFails``). One check of the cell at one corner runs 93 transients.
 
 The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The one-point tables of ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib`` and ``tests/cases/constraint_check/sdfrbpq_1_typ_1p20V_25C.lib`` were bisected by the check's own decks at typ_1p20V_25C, and the unit tests run the check on them and on their values moved 2 ps either way. The scan flip-flop's Liberty is not built yet, so its checks have run only on that fragment. ``make check`` runs the check on every corner's library as a gate.
 

@@ -43,7 +43,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste merge --corner C --out FILE CELL.lib...` | per-cell files | one library per corner |
 | `haste bti --out FILE` | `config/bti_coefficients.toml` | the stepping study, `reports/bti_stepping.md` |
 | `haste states CELL --corner C` | base and aged tables, shifts, sensitivities | the worst build state and entries below fresh, `reports/stress_states.md` |
-| `haste compare --states FILE --loads LIST [--slews LIST] [--cells CELL...] [--delay-states LIST] [--constraint-states LIST] [--paired-slews] [--points-out FILE]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`), device tables for the solver | the sensitivity model and the transient solver, each against direct ngspice runs of the held-out states' netlists: a summary in `reports/method_comparison.md` and the point table in `build/reports`; exits non-zero on a miss of either method (of the solver, on an edge or check that it serves) |
+| `haste compare --states FILE --loads LIST [--slews LIST] [--cells CELL...] [--delay-states LIST] [--constraint-states LIST] [--paired-slews] [--largest-state-cells LIST] [--points-out FILE]` | held-out states, committed sensitivities and constraint sensitivities (`CELL.constraints.json`), device tables for the solver | the sensitivity model and the transient solver, each against direct ngspice runs of the held-out states' netlists, every constraint point in each stimulus state or, for the cells of `--largest-state-cells`, in the state of the largest base value: a summary in `reports/method_comparison.md` and the point table in `build/reports`; exits non-zero on a miss of either method (of the solver, on an edge or check that it serves) |
 | `haste check-solver [--cells CELL...] [--corner C...] [--pair CELL@CORNER...] --out FILE` | netlists, each corner's fresh tables, device tables swept in ngspice (`build/device_tables`) | the transient solver's delays, transitions and sensitivities on the 3 by 3 sub-grid and its constraints at the corners of each constraint grid, at every corner of `[solver] corners` by default, against the fresh tables, direct runs of the aged netlist and `tests/cases/sensitivity_reference`, into `reports/solver.md` but for its speed section, which is kept; exits non-zero on a miss of an arc edge or check that the solver serves |
 | `haste bench-solver CELL --corner C [--cpu N] [--scratch DIR] [--sensitivity FILE] --out FILE` | base tables, kit netlist, device tables swept into a fresh build folder | the cell's sensitivity sweep at the base corner and one constraint bisection of each kind, timed once in ngspice and once in the solver with one worker each (`--cpu` pins both to one core), into the speed section of `reports/solver.md`; `make bench-solver` runs it on sg13g2_dlhrq_1 |
 | `haste report runtime --out FILE --run TEXT [--check-seconds S] [--further CELL...]` | `build/runtime.jsonl` | the runtime report, every stage's ngspice and solver transients and seconds against the budget, each further cell's gates against their own |
