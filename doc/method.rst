@@ -189,7 +189,7 @@ The scan flip-flop sg13g2_sdfrbpq_1 takes the checks of sg13g2_dfrbp_2 for D wit
 
 The check's decks take the cell's ``dc_iterations`` and ``nodeset_every_net`` from ``config/cells.toml``, as the characterisation decks do. With ngspice's defaults and the storage loops alone in the nodeset, the operating point of the scan flip-flop lands in the other slave state for some stored values, and the check's test of every expected net at time zero then fails the run (``SpiceConstraintCheck.ScanFlipFlopWithNgspiceDefaultsFails``). One check of the cell at one corner runs 93 transients.
 
-The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The one-point tables of ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib`` and ``tests/cases/constraint_check/sdfrbpq_1_typ_1p20V_25C.lib`` were bisected by the check's own decks at typ_1p20V_25C, and the unit tests run the check on them and on their values moved 2 ps either way. The scan flip-flop's Liberty is not built yet, so its checks have run only on that fragment. ``make check`` runs the check on every corner's library as a gate.
+The latch's delays run from the constrained edge, or from the leading edge of a pulse. Every output of the cell takes the deck's load of 1 fF. The one-point tables of ``tests/cases/constraint_check/dfrbp_2_typ_1p20V_25C.lib`` and ``tests/cases/constraint_check/sdfrbpq_1_typ_1p20V_25C.lib`` were bisected by the check's own decks at typ_1p20V_25C, and the unit tests run the check on them and on their values moved 2 ps either way. ``make check`` runs the check on every corner's library as a gate.
 
 Constraint sensitivities serve the held-out comparison, not the aged Liberty, whose constraints are bisected directly on the aged netlist. ``haste constraint-sensitivity`` measures them at every point of each table's own grid, in the stimulus state that sets the base value there. A device is measured only where its sensitivity at the first or the last point (the smallest and the largest slews) reaches the screening floor of the delay sensitivities. The first build measured them on the 2 by 2 sub-grid of first and last slews only. Against direct runs (``haste compare`` in all eight held-out states at commit 5c04891) that sub-grid missed at the setup of D rising with slews of 0.5 and 1.9 ns by 5.1 to 5.8 ps, and every such miss came from interpolation. At that point XP2's sensitivity, measured directly, is -125 ps/V against -222 ps/V interpolated, while at the sub-grid's own slews every constraint was within 2 ps (state stored_0p3_clock_0p4_data_0p2, same commit). Where the margin has a derivative, the sensitivity is its implicit derivative at the bisected offset T. The margin of a capture, pulse or switching hold state is g = tau(T) - 1.1 tau(2 ns), where the 2 ns reference is measured under the same shift, and that of a still hold or removal state is the output's largest distance from its rail less 10% of the supply. A table whose edge has both kinds of state names its margin ``by state`` in the file. Then dT/dVth_i = -(dg/dVth_i) / (dg/dT), from central differences of 20 mV on the device's source and 2 ps on the offset.
 

@@ -132,17 +132,18 @@ TEST(SpiceScan, SceSetupLargerDirectionIsWrittenAndHolds)
                       << results[2 * e + s].bracket.pass * 1e12 << " ps\n";
         std::cout << "SCE setup " << edge.edge << " written: " << value * 1e12 << " ps\n";
 
-        // the committed tables hold the same value, from the other direction where that one is larger
+        // the committed tables, in ns, hold the same value and take it from the same direction
         bool found = false;
         for (auto &constraint : written_tables.constraints) {
             if (constraint.pin != "SCE" || constraint.timing_type != "setup_rising")
                 continue;
             const ConstraintTable &table = constraint.tables.at(constraint_table_name(edge));
             found = true;
-            EXPECT_NEAR(table.values.at(0).at(0), value, 2 * bisection_resolution) << edge.edge;
+            double tolerance = 2 * bisection_resolution * 1e9;
+            EXPECT_NEAR(table.values.at(0).at(0), value * 1e9, tolerance) << edge.edge;
             EXPECT_EQ(table.state.at(0).at(0), static_cast<int>(state)) << edge.edge;
-            EXPECT_NEAR(table.state_values.at(0).at(0).at(0), first, 2 * bisection_resolution) << edge.edge;
-            EXPECT_NEAR(table.state_values.at(1).at(0).at(0), second, 2 * bisection_resolution) << edge.edge;
+            EXPECT_NEAR(table.state_values.at(0).at(0).at(0), first * 1e9, tolerance) << edge.edge;
+            EXPECT_NEAR(table.state_values.at(1).at(0).at(0), second * 1e9, tolerance) << edge.edge;
         }
         EXPECT_TRUE(found) << "no SCE setup_rising in the committed tables";
 

@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_dfrbp_2 --corner aged_10y_125C at commit 9e4a4f0, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_dfrbp_2 --corner aged_10y_125C at commit 887ca93, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

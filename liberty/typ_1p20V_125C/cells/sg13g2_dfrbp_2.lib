@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dfrbp_2 --corner typ_1p20V_125C at commit 9e4a4f0, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dfrbp_2 --corner typ_1p20V_125C at commit 3fa7edc, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

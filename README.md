@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up and work:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, copies the tables of a cell outside the CI sample to `tests/cases/tables` (`make further-tables`), measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), runs the held-out comparison in every held-out state into `reports/method_comparison.md`, and the solver gate on every cell at every solver corner into `reports/solver.md` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`), with a further cell such as sg13g2_dfrbp_2 judged on its committed tables under `tests/cases/tables` and its Liberty written again from them (`make further-liberty`), and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`), with a further cell such as sg13g2_dfrbp_2 or sg13g2_sdfrbpq_1 judged on its committed tables under `tests/cases/tables` and its Liberty written again from them (`make further-liberty`), and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
 
 `.ci/run` runs `make check` and then prints the runtime report of every stage (`build/reports/runtime.md`). Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
@@ -70,7 +70,7 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc), sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) and sg13g2_sdfrbpq_1 (CLK to Q through the data and the scan path, clear, setup and hold of D, SCD and SCE, SCE in both directions, recovery, removal and the same pulse widths, with its `test_cell`) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
 | signoff arcs items | 301 of 301 pass (133 of them sg13g2_dfrbp_2's); rebuilt 8 of 8 (the sample's five, and sg13g2_dfrbp_2's three written again from its committed tables); faults 4 of 4 |
 | median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86%, sg13g2_inv_1 5.79% |
 | median error of constraints against the kit (not judged) | 6.2%; sg13g2_dfrbp_2 4.7% over 108 entries, sg13g2_dlhrq_1 10.4% |
