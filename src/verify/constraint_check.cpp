@@ -94,20 +94,34 @@ CheckState clocked_in(const Levels &levels, int value, const std::vector<Levels>
 // stores a value through one data pin, then takes the later steps
 using Writer = std::function<CheckState(int value, const std::vector<Levels> &after)>;
 
-std::vector<CheckDefinition> data_pin_checks(const std::string &pin, const Writer &written)
+// each writer is one side state of the other inputs; the hold's still states come first, then its switching states
+std::vector<CheckDefinition> data_pin_checks(const std::string &pin, const std::vector<Writer> &writers)
 {
+    auto states = [&](int value, const std::vector<Levels> &after) {
+        std::vector<CheckState> found;
+        for (auto &written : writers)
+            found.push_back(written(value, after));
+        return found;
+    };
+    auto joined = [](std::vector<CheckState> first, const std::vector<CheckState> &second) {
+        first.insert(first.end(), second.begin(), second.end());
+        return first;
+    };
+
     // hold keeps the stored value that equals the pin at the edge, and with the opposite value stored the edge must
     // still capture the pin in time
     CheckDefinition hold_rise = clocked(
-        define(pin, "CLK", "hold_rising", "rise_constraint", {written(0, {}), written(1, {{{pin, 0}}})}));
+        define(pin, "CLK", "hold_rising", "rise_constraint", joined(states(0, {}), states(1, {{{pin, 0}}}))));
     CheckDefinition hold_fall = clocked(
-        define(pin, "CLK", "hold_rising", "fall_constraint", {written(1, {}), written(0, {{{pin, 1}}})}));
-    hold_rise.states[1].criterion = Criterion::capture;
-    hold_fall.states[1].criterion = Criterion::capture;
+        define(pin, "CLK", "hold_rising", "fall_constraint", joined(states(1, {}), states(0, {{{pin, 1}}}))));
+    for (size_t k = writers.size(); k < hold_rise.states.size(); ++k) {
+        hold_rise.states[k].criterion = Criterion::capture;
+        hold_fall.states[k].criterion = Criterion::capture;
+    }
 
     return {
-        clocked(define(pin, "CLK", "setup_rising", "rise_constraint", {written(0, {})})),
-        clocked(define(pin, "CLK", "setup_rising", "fall_constraint", {written(1, {})})),
+        clocked(define(pin, "CLK", "setup_rising", "rise_constraint", states(0, {}))),
+        clocked(define(pin, "CLK", "setup_rising", "fall_constraint", states(1, {}))),
         hold_rise,
         hold_fall,
     };
@@ -138,7 +152,7 @@ std::vector<CheckDefinition> flip_flop_checks()
     Writer written = [](int value, const std::vector<Levels> &after) {
         return clocked_in({{"D", value}}, value, after);
     };
-    std::vector<CheckDefinition> checks = data_pin_checks("D", written);
+    std::vector<CheckDefinition> checks = data_pin_checks("D", {written});
     for (auto &check : clear_and_pulse_checks("D", written, {{"RESET_B", 0}, {"CLK", 0}, {"D", 1}}))
         checks.push_back(check);
     return checks;
@@ -151,11 +165,16 @@ std::vector<CheckDefinition> scan_flip_flop_checks()
         return clocked_in({{"D", d}, {"SCD", scd}, {"SCE", sce}}, sce ? scd : d, after);
     };
 
-    // a data check keeps the other data pin at the stored value, so that only the checked pin can move Q
+    // a data check takes the other data pin at both levels, because its stack node loads the mux output and moves the
+    // setup by up to 18 ps
     Writer through_d = [&](int value, const std::vector<Levels> &after) { return selected(value, value, 0, after); };
-    Writer through_scd = [&](int value, const std::vector<Levels> &after) { return selected(value, value, 1, after); };
-    std::vector<CheckDefinition> checks = data_pin_checks("D", through_d);
-    for (auto &check : data_pin_checks("SCD", through_scd))
+    auto side = [&](int sce, int other) -> Writer {
+        return [&selected, sce, other](int value, const std::vector<Levels> &after) {
+            return sce ? selected(other, value, 1, after) : selected(value, other, 0, after);
+        };
+    };
+    std::vector<CheckDefinition> checks = data_pin_checks("D", {side(0, 0), side(0, 1)});
+    for (auto &check : data_pin_checks("SCD", {side(1, 0), side(1, 1)}))
         checks.push_back(check);
 
     // SCE moves the captured value only where D and SCD differ, so each table takes D=0 SCD=1 and D=1 SCD=0; the
