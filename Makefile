@@ -55,7 +55,7 @@ HELD_OUT_PAIR := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
 COMPARE_CONSTRAINT_STATES := $(HELD_OUT_PAIR)
 FURTHER_DELAY_STATES := $(HELD_OUT_PAIR)
 FURTHER_CONSTRAINT_STATES := stored_0p75_clock_0p6_data_0p8
-# the scan flip-flop's 26 stimulus states would take some 900 transients, so CI compares each of its constraint points
+# the scan flip-flop's 38 stimulus states would take some 1300 transients, so CI compares each of its constraint points
 # in the stimulus state that sets the written value there, and make compare-full in every state
 FURTHER_LARGEST_STATE := sg13g2_sdfrbpq_1
 

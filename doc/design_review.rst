@@ -171,3 +171,11 @@ The findings of the design review of the plan, and the cases filed later against
      - high
      - Each SCE setup and hold table is bisected in both directions, the holds with still and switching states, and the larger value is written.
      - ``ScanFlipFlop.SceSetupStatesAreBothDirections``, ``SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds``
+   * - The level of the scan flip-flop's other data pin moves the setup and hold of D and SCD: its stack node loads the mux output. With D and SCD bisected with the other pin low only, ``haste check-constraints`` in CI (5754a9f) found the written setup of D falling (213.99 ps at typ_1p20V_25C and 0.0186 ns) failing 0.5 ps above it with SCD high, and likewise the hold of D rising and SCD's two tables
+     - high
+     - D and SCD are bisected with the other data pin at both levels, in the setups and in the still and switching states of the holds, and the largest value is written. The independent check takes both levels too.
+     - ``ConstraintCheck.ScanFlipFlopDefinitions``, ``make check-constraints`` at every corner, and signoff's setup and hold items
+   * - The held-out comparison of sg13g2_sdfrbpq_1's constraints in all 38 stimulus states would take some 1300 ngspice transients in CI, past the cell's budget of 350 and the 40 minutes of CI
+     - medium
+     - CI compares each of its constraint points in the stimulus state of the largest base value there, which the written value and the constraint sensitivity follow (``--largest-state-cells``). A change of the largest state under aging is caught only by ``make compare-full``, which compares every state.
+     - ``CompareConstraints.LargestStateOnlyKeepsTheLargestBaseValue``, ``make compare`` and ``make compare-full``

@@ -97,7 +97,7 @@ The transient solver is judged at the same points as the second method. At every
 
 Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
-The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). sg13g2_sdfrbpq_1 has 26 stimulus states over its compared tables, which would take some 900 ngspice transients in CI, so its constraint points (``FURTHER_LARGEST_STATE``) are compared in the one stimulus state whose base value is the largest at the point, the state that the written value and the constraint sensitivity follow. A change of the largest state under aging is then caught only by ``make compare-full``, which compares every state of every cell. The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
+The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). sg13g2_sdfrbpq_1 has 38 stimulus states over its compared tables, which would take some 1300 ngspice transients in CI, so its constraint points (``FURTHER_LARGEST_STATE``) are compared in the one stimulus state whose base value is the largest at the point, the state that the written value and the constraint sensitivity follow. A change of the largest state under aging is then caught only by ``make compare-full``, which compares every state of every cell. The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
 
 CI does not characterise a further cell. ``make`` copies its tables of every corner to ``tests/cases/tables/CORNER/CELL.json``, and CI's comparison and solver gate read them through ``haste --tables tests/cases/tables``. They take from them what they take from the built tables of a sample cell: the side state of each point, the start of each bisection where the solver does not bracket it, and the fresh values that the solver is held to. Every aged value that they judge is simulated again on the aged netlist. ``make further-liberty`` writes the cell's Liberty again from the committed tables, with no simulation, and signoff's ``[[rebuilt]]`` check compares it with the committed library, which ties the tables to the Liberty that signoff simulates.
 
@@ -144,7 +144,7 @@ A timed trial's delay starts at the constrained pin's own edge, which for a puls
 
 An edge of a hold check can list ``switching`` states beside its ``states``. They are ordinary stimulus states in every other way: each is bisected, its index follows the still states in the table's state record, and the largest value over all states is written. The parser refuses them on any check other than a hold and on a check without ``delay_from``. In the review case of sg13g2_dfrbp_2 (hold of D falling on the CLK rise, both slews 0.0186 ns, 1 fF, typ_1p20V_25C) the still state alone bisects to -95.8 ps, where the flip-flop with 0 stored does not capture the 1 at all, and the switching state sets the hold at -25.0 ps (``SpiceHold.FlipFlopHoldNeedsSwitchingTrial``). The review's standalone decks, which write the stored value through the pins 2 ns before the edge, gave -99.84 and -23.05 ps. Single trials of the same two states with 3 ns set-up steps, run once in a scratch build, put the still boundary between -100.5 and -99.9 ps and the switching boundary between -23.5 and -23.1 ps, which points to the operating point's set-up of the stored value as the cause of the 4 ps against the review (``listed_miss.SpiceHold.FlipFlopHoldNearReviewDecks``).
 
-The scan flip-flop sg13g2_sdfrbpq_1 captures D with SCE low and SCD with SCE high. The setup and hold of D are bisected with SCE low and those of SCD with SCE high, each like the plain flip-flop's. A switch of SCE changes the captured value only when D and SCD differ, so each SCE table has two directions, D low with SCD high and the other way round. The stored value is the one that the old selection captures, and the setup trial must capture the new selection's value. The SCE hold has both directions as still states, which keep the stored value, and as switching states, which store the opposite value and must capture the old selection in time. The largest value over the states is written, and the two directions of the SCE setup differ by up to 48 ps at the smallest slews (``SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds``). CLK to Q is characterised through both paths, the data path with SCE low and the scan path with SCE high, the other data pin at the opposite level, and the slower is written. The cell's Liberty carries the scan multiplexer in its ``ff`` group, ``nextstate_type`` on D, SCD and SCE, and a ``test_cell`` group whose flip-flop captures D, with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``.
+The scan flip-flop sg13g2_sdfrbpq_1 captures D with SCE low and SCD with SCE high. The setup and hold of D are bisected with SCE low and those of SCD with SCE high, each like the plain flip-flop's and with the other data pin at both levels. That pin's stack node loads the mux output. At typ_1p20V_25C it moves the setup of D falling by 3.9 ps at the smallest slews (213.99 ps with SCD low, 217.90 ps with SCD high) and the setups and holds of D and SCD by up to 18.6 ps over the grid (``haste constrain`` at 275eb93). A switch of SCE changes the captured value only when D and SCD differ, so each SCE table has two directions, D low with SCD high and the other way round. The stored value is the one that the old selection captures, and the setup trial must capture the new selection's value. The SCE hold has both directions as still states, which keep the stored value, and as switching states, which store the opposite value and must capture the old selection in time. The largest value over the states is written, and the two directions of the SCE setup differ by up to 48 ps at the smallest slews (``SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds``). CLK to Q is characterised through both paths, the data path with SCE low and the scan path with SCE high, the other data pin at the opposite level, and the slower is written. The cell's Liberty carries the scan multiplexer in its ``ff`` group, ``nextstate_type`` on D, SCD and SCE, and a ``test_cell`` group whose flip-flop captures D, with SCD as ``test_scan_in``, SCE as ``test_scan_enable`` and Q as ``test_scan_out``.
 
 ngspice sets a stored value by the operating point with ``.nodeset`` on both nets of every storage loop. For sg13g2_sdfrbpq_1 with a 1 stored that is not enough: the direct solution fails within ngspice's default of 100 Newton iterations, and gmin stepping then settles the slave latch in its other state (Q at 54 nV at typ_1p20V_25C). 1000 iterations were enough at typ_1p20V_25C but not at typ_1p20V_125C with a 20 mV shift on XN1, in the sensitivity reference. The cell's description in ``config/cells.toml`` therefore sets ``nodeset_every_net = true``, which puts every net of known level (each net that drives a gate, and the outputs) in the ``.nodeset``, and ``dc_iterations = 1000``, written as ``.option itl1=1000``. With both, every deck of the cell converged directly. The other cells' decks are unchanged, so their cached runs stand. Every deck measures each net that drives a gate at time zero and fails when one is not at its rail.
 
@@ -172,7 +172,7 @@ ngspice sets a stored value by the operating point with ``.nodeset`` on both net
      - 1 stored, with D high and with D low
      - falling RESET_B
 
-The scan flip-flop sg13g2_sdfrbpq_1 takes the checks of sg13g2_dfrbp_2 for D with SCE low and again for SCD with SCE high. The other data pin is held at the stored value, so only the checked pin can move Q. Recovery, removal and the pulses are those of sg13g2_dfrbp_2, written through D with SCE low. An edge of SCE changes the captured value only where D and SCD differ, so each SCE table is checked in two directions (D=0 with SCD=1, and D=1 with SCD=0) as states of one check.
+The scan flip-flop sg13g2_sdfrbpq_1 takes the checks of sg13g2_dfrbp_2 for D with SCE low and again for SCD with SCE high, each with the other data pin at both levels as states of one check. Recovery, removal and the pulses are those of sg13g2_dfrbp_2, written through D with SCE low. An edge of SCE changes the captured value only where D and SCD differ, so each SCE table is checked in two directions (D=0 with SCD=1, and D=1 with SCD=0) as states of one check.
 
 .. list-table::
    :header-rows: 1
