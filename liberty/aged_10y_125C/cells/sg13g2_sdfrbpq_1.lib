@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner aged_10y_125C at commit 887ca93, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner aged_10y_125C at commit 4314aa9, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -257,10 +257,10 @@ library (sg13g2_haste_aged_10y_125C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.2257, 0.121213, 0.0642188, 0.0150313", \
-            "0.358088, 0.253606, 0.196606, 0.147419", \
-            "0.468488, 0.364106, 0.306912, 0.257625", \
-            "0.598594, 0.494213, 0.436819, 0.387525" );
+          values ( "0.232088, 0.127513, 0.0705187, 0.021425", \
+            "0.367781, 0.263294, 0.206206, 0.157113", \
+            "0.478881, 0.374494, 0.317394, 0.268113", \
+            "0.606875, 0.502494, 0.445294, 0.396" );
         }
       }
       timing () {
@@ -269,10 +269,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.151463, -0.118981, -0.104681, -0.0959938", \
-            "-0.267856, -0.235269, -0.220969, -0.212275", \
-            "-0.337344, -0.304563, -0.290169, -0.281469", \
-            "-0.393838, -0.360663, -0.346263, -0.337469" );
+          values ( "-0.147163, -0.114681, -0.100288, -0.0916875", \
+            "-0.258456, -0.225775, -0.211381, -0.202681", \
+            "-0.32525, -0.292369, -0.277969, -0.269275", \
+            "-0.381144, -0.347763, -0.333363, -0.324569" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -381,10 +381,10 @@ library (sg13g2_haste_aged_10y_125C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.2248, 0.120313, 0.0633188, 0.0141313", \
-            "0.357488, 0.253006, 0.196006, 0.146819", \
-            "0.467694, 0.363313, 0.306119, 0.256925", \
-            "0.5976, 0.493219, 0.435825, 0.386531" );
+          values ( "0.231094, 0.126606, 0.0696188, 0.020525", \
+            "0.366887, 0.262494, 0.205406, 0.156219", \
+            "0.477775, 0.373294, 0.3162, 0.267006", \
+            "0.605275, 0.500888, 0.443594, 0.394306" );
         }
       }
       timing () {
@@ -393,10 +393,10 @@ library (sg13g2_haste_aged_10y_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.151063, -0.118581, -0.104281, -0.0955938", \
-            "-0.26765, -0.235069, -0.220675, -0.211975", \
-            "-0.337144, -0.304363, -0.289969, -0.281269", \
-            "-0.393744, -0.360663, -0.346263, -0.337469" );
+          values ( "-0.147163, -0.114681, -0.100288, -0.0916875", \
+            "-0.258356, -0.225675, -0.211281, -0.202675", \
+            "-0.32525, -0.292369, -0.277975, -0.269275", \
+            "-0.381444, -0.348062, -0.333663, -0.324869" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");

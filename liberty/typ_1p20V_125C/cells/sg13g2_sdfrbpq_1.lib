@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner typ_1p20V_125C at commit 887ca93, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner typ_1p20V_125C at commit 4314aa9, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -257,10 +257,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.210388, 0.105806, 0.0410188, -0.025075", \
-            "0.329988, 0.2255, 0.160612, 0.0945125", \
-            "0.423987, 0.3195, 0.254606, 0.188412", \
-            "0.528488, 0.424006, 0.358913, 0.292619" );
+          values ( "0.215094, 0.110506, 0.0458125, -0.020275", \
+            "0.336081, 0.231494, 0.1668, 0.100612", \
+            "0.428681, 0.324194, 0.2593, 0.193206", \
+            "0.529875, 0.425388, 0.360294, 0.2941" );
         }
       }
       timing () {
@@ -269,10 +269,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.144763, -0.107681, -0.0823813, -0.0540937", \
-            "-0.26045, -0.223262, -0.197875, -0.169581", \
-            "-0.335244, -0.297769, -0.272469, -0.244169", \
-            "-0.404944, -0.367162, -0.341763, -0.313469" );
+          values ( "-0.139669, -0.102581, -0.0772875, -0.0489937", \
+            "-0.250056, -0.212769, -0.187381, -0.159175", \
+            "-0.322456, -0.284969, -0.259575, -0.231275", \
+            "-0.392144, -0.354263, -0.328863, -0.300469" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -381,10 +381,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.210294, 0.105706, 0.0410125, -0.0250812", \
-            "0.329988, 0.2255, 0.160706, 0.0945187", \
-            "0.424087, 0.3196, 0.254606, 0.188419", \
-            "0.528494, 0.4241, 0.358913, 0.292713" );
+          values ( "0.215194, 0.110606, 0.0459125, -0.020175", \
+            "0.336081, 0.231594, 0.166806, 0.100712", \
+            "0.428775, 0.324294, 0.2594, 0.193206", \
+            "0.529969, 0.425394, 0.360394, 0.294106" );
         }
       }
       timing () {
@@ -393,10 +393,10 @@ library (sg13g2_haste_typ_1p20V_125C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.144563, -0.107481, -0.0821813, -0.0539875", \
-            "-0.26035, -0.223163, -0.197775, -0.169575", \
-            "-0.335144, -0.297669, -0.272369, -0.244069", \
-            "-0.404844, -0.367063, -0.341663, -0.313362" );
+          values ( "-0.139769, -0.102781, -0.0773875, -0.0491875", \
+            "-0.250056, -0.212769, -0.187375, -0.159081", \
+            "-0.32245, -0.284963, -0.259569, -0.231275", \
+            "-0.392144, -0.354263, -0.328769, -0.300469" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner typ_1p20V_25C at commit 887ca93, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_sdfrbpq_1 --corner typ_1p20V_25C at commit 4314aa9, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -257,10 +257,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.213994, 0.0889125, 0.0102125, -0.070175", \
-            "0.347681, 0.2226, 0.143813, 0.0635063", \
-            "0.446981, 0.3219, 0.2431, 0.162706", \
-            "0.554475, 0.429394, 0.3505, 0.270106" );
+          values ( "0.2179, 0.0928125, 0.0141125, -0.066275", \
+            "0.355181, 0.2301, 0.151306, 0.0709188", \
+            "0.455781, 0.3307, 0.251906, 0.171513", \
+            "0.561875, 0.436794, 0.358, 0.277606" );
         }
       }
       timing () {
@@ -269,10 +269,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.136063, -0.0892813, -0.0573812, -0.0215938", \
-            "-0.26965, -0.222763, -0.190769, -0.154981", \
-            "-0.360038, -0.312963, -0.280969, -0.245169", \
-            "-0.448531, -0.401156, -0.369162, -0.333263" );
+          values ( "-0.132556, -0.0856813, -0.0536875, -0.018", \
+            "-0.25955, -0.212569, -0.180575, -0.144781", \
+            "-0.344744, -0.297469, -0.265469, -0.229575", \
+            "-0.430237, -0.382656, -0.350656, -0.314663" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -381,10 +381,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.213894, 0.0889063, 0.0101125, -0.070275", \
-            "0.347687, 0.2226, 0.143906, 0.0635125", \
-            "0.446981, 0.321994, 0.243106, 0.162713", \
-            "0.554475, 0.429394, 0.3505, 0.270106" );
+          values ( "0.218, 0.0930062, 0.0142188, -0.066175", \
+            "0.355188, 0.2301, 0.151406, 0.0710125", \
+            "0.455881, 0.330794, 0.252006, 0.171613", \
+            "0.561975, 0.436894, 0.358, 0.277606" );
         }
       }
       timing () {
@@ -393,10 +393,10 @@ library (sg13g2_haste_typ_1p20V_25C) {
         rise_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
           index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.135856, -0.089075, -0.0570875, -0.0213937", \
-            "-0.269644, -0.222669, -0.190669, -0.154881", \
-            "-0.359944, -0.312956, -0.280869, -0.245069", \
-            "-0.448431, -0.401156, -0.369063, -0.333169" );
+          values ( "-0.132663, -0.0858813, -0.0538875, -0.0181938", \
+            "-0.25955, -0.212569, -0.180575, -0.144781", \
+            "-0.344738, -0.297463, -0.265469, -0.229575", \
+            "-0.430237, -0.382656, -0.350563, -0.314663" );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.51636, 1.263, 2.5074");
