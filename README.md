@@ -66,7 +66,7 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit d1a3aa3, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 6ae3458, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
@@ -89,7 +89,7 @@ The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mkte
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
 | solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
-| constraint check (`make check-constraints`, 51 points) | pass at every corner, sg13g2_dfrbp_2's nine checks included |
-| transients of `make check` (`reports/runtime.md`) | 6423 ngspice and 45,008 solver transients: the CI sample 4637 ngspice (budget 3500) and 33,458 solver, its gates 1197 ngspice (budget 1000) and 5302 solver, the gates of sg13g2_dfrbp_2 589 ngspice (budget 350) and 6248 solver (`signoff/pending`) |
+| constraint check (`make check-constraints`, 34 points a corner) | pass at every corner, sg13g2_dfrbp_2's nine checks and sg13g2_sdfrbpq_1's seventeen included (CI at 6ae3458) |
+| transients of `make check` (`reports/runtime.md`, CI at 6ae3458) | 7443 ngspice and 54,706 solver transients: the gates of the CI sample 1197 ngspice (budget 1000), of sg13g2_dfrbp_2 589 (budget 350) and of sg13g2_sdfrbpq_1 1020 (budget 350) (`signoff/pending`) |
 | solver brackets that held the boundary | 328 of 328 in CI (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the sample's comparison and 32 in sg13g2_dfrbp_2's), no solver failure; ngspice's value at most 1.50 ps from the solver's |
-| CI wall time on 2 cores | 33.7 min (`make check` 2019 s) at d1a3aa3 with sg13g2_dfrbp_2 (goal 40 min); 22.4 min at a1ae1da with the first two cells |
+| CI wall time on 2 cores | 39.4 min (`make check` 2363 s) at 6ae3458 with sg13g2_sdfrbpq_1 (goal 40 min); 33.7 min at d1a3aa3 with sg13g2_dfrbp_2 |
