@@ -11,7 +11,7 @@ HASTE := $(CMAKE_DIR)/haste
 JOBS ?= $(shell nproc)
 HASTE_RUN = $(HASTE) -j $(JOBS)
 
-.PHONY: all deps tool fault-tests fault-check kit library further-tables further-liberty constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-solver check-solver-full bench-solver reports unit check runtime-report signoff clean FORCE
+.PHONY: all deps tool fault-tests fault-check kit library further-tables further-liberty constraint-sensitivity sensitivity-reference netlists sample sample-build compare compare-full check-constraints check-constraints-between-full check-solver check-solver-full bench-solver reports unit check runtime-report signoff clean FORCE
 .DEFAULT_GOAL := all
 
 all: deps tool
@@ -189,11 +189,25 @@ compare:
 compare-full:
 	$(HASTE_RUN) compare $(COMPARE_ARGS) --out reports/method_comparison.md
 
-# every written constraint simulated 0.5 ps either side of its value, by decks of its own; a gate
+# every written constraint simulated 0.5 ps either side of its value at a grid point, and read between grid points and
+# simulated its bound either side, by decks of its own; a gate. Every run goes ahead when one misses, so that one
+# pass reports each corner.
+BETWEEN_POINTS := 0.3,0.9
+BETWEEN_POINTS_FULL := $(BETWEEN_POINTS) 0.1,0.1 0.3,2.2 last
+check_inputs = --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS)
 check-constraints:
-	for corner in $(FRESH) $(AGED); do \
-	  $(HASTE_RUN) check-constraints --corner $$corner --lib liberty/$$corner/sg13g2_haste_$$corner.lib $(CELLS); \
-	done
+	status=0; for corner in $(FRESH) $(AGED); do \
+	  $(HASTE_RUN) check-constraints --corner $$corner $(check_inputs) || status=1; \
+	  for point in $(BETWEEN_POINTS); do \
+	    $(HASTE_RUN) check-constraints --corner $$corner --at $$point $(check_inputs) || status=1; \
+	  done; \
+	done; exit $$status
+
+# every between-point at every corner, for the full run
+check-constraints-between-full:
+	status=0; for corner in $(FRESH) $(AGED); do for point in $(BETWEEN_POINTS_FULL); do \
+	  $(HASTE_RUN) check-constraints --corner $$corner --at $$point $(check_inputs) || status=1; \
+	done; done; exit $$status
 
 # the transient solver against the fresh tables and direct runs of the aged netlists, on the 3 by 3 sub-grid, at the
 # solver's corners; a gate, in CI on the sample pairs at those corners and on every further cell at the base and aged

@@ -156,6 +156,7 @@ std::string budget_part(const std::string &stage)
         {"age", sample_budget.part},             {"constrain device tables", sample_budget.part},
         {"compare", gate_budget.part},           {"compare device tables", gate_budget.part},
         {"compare constraints", gate_budget.part}, {"check-constraints", gate_budget.part},
+        {"check-constraints between", gate_budget.part},
         {"check-solver", gate_budget.part},      {"check-solver sensitivity", gate_budget.part},
         {"install and build", other_part},       {"unit tests", other_part},
         {"signoff", other_part}};

@@ -1,5 +1,6 @@
 #include "verify/constraint_check.h"
 #include "core/error.h"
+#include "core/table.h"
 #include "core/text.h"
 
 #include <algorithm>
@@ -251,6 +252,12 @@ std::string fill(std::string text, const std::map<std::string, std::string> &val
 
 double ramp_of(double slew_ns) { return slew_ns * 1e-9 / slew_share; }
 
+std::string state_label(const std::string &cell, const CheckDefinition &check, size_t state)
+{
+    return cell + " " + check.name.pin + " " + check.name.timing_type + " " + check.name.table + " state "
+           + std::to_string(state);
+}
+
 struct StateTrials {
     std::string label;
     std::optional<TrialWave> above;
@@ -258,11 +265,28 @@ struct StateTrials {
     std::optional<TrialWave> reference;
 };
 
-struct Planned {
-    size_t check = 0;
-    size_t state = 0;
-    enum Kind { above, below, reference } kind = above;
-};
+// the cell's checks, named for the cell; every table that the library holds for it must have one
+std::vector<CheckDefinition> written_checks(const LibertyGroup &library, const std::string &cell)
+{
+    std::vector<CheckDefinition> checks = check_definitions(cell);
+    std::set<std::string> expected;
+    for (auto &check : checks) {
+        check.name.cell = cell;
+        expected.insert(check.name.text());
+    }
+    for (auto &name : constraint_tables_of(library, cell))
+        if (!expected.count(name.text()))
+            throw InputError(library.source + ": " + name.text() + " is written but has no check");
+    return checks;
+}
+
+std::string picoseconds(double seconds)
+{
+    std::ostringstream out;
+    out.precision(3);
+    out << seconds * 1e12;
+    return out.str();
+}
 
 }
 
@@ -470,17 +494,7 @@ bool PointResult::fails_below() const
 
 std::vector<PointResult> check_cell(Runner &runner, const LibertyGroup &library, const CheckRequest &request)
 {
-    std::vector<CheckDefinition> checks = check_definitions(request.cell);
-
-    // the library must hold exactly the tables that are checked
-    std::set<std::string> expected;
-    for (auto &check : checks) {
-        check.name.cell = request.cell;
-        expected.insert(check.name.text());
-    }
-    for (auto &name : constraint_tables_of(library, request.cell))
-        if (!expected.count(name.text()))
-            throw InputError(library.source + ": " + name.text() + " is written but has no check");
+    std::vector<CheckDefinition> checks = written_checks(library, request.cell);
     if (checks.empty())
         return {};
     return check_tables(runner, library, request, checks);
@@ -584,50 +598,97 @@ Deck trial_deck(const CheckFrame &frame, const CheckDefinition &check, const Ope
     return deck;
 }
 
+double reference_delay(const CheckState &state, const std::optional<TrialWave> &reference, double vdd,
+                       const std::string &label)
+{
+    if (state.criterion == Criterion::keep) {
+        if (reference)
+            throw InputError(label + ": a hold or removal state has no reference trial");
+        return 0;
+    }
+    if (!reference)
+        throw InputError(label + ": a capture or pulse state needs its reference trial");
+    if (!reference->delay || !(*reference->delay > 0))
+        throw RunError(label + ": the output does not switch at the reference offset");
+    if (!passes(state.criterion, *reference, state.stored, vdd, *reference->delay))
+        throw RunError(label + ": the output does not settle at the other rail at the reference offset");
+    return *reference->delay;
+}
+
 StateVerdict judge_state(const CheckState &state, const TrialWave &above, const TrialWave &below,
                          const std::optional<TrialWave> &reference, double vdd, const std::string &label)
 {
     StateVerdict verdict;
     verdict.criterion = state.criterion;
-    double reference_delay = 0;
-    if (state.criterion == Criterion::keep) {
-        if (reference)
-            throw InputError(label + ": a hold or removal state has no reference trial");
-    } else {
-        if (!reference)
-            throw InputError(label + ": a capture or pulse state needs its reference trial");
-        if (!reference->delay || !(*reference->delay > 0))
-            throw RunError(label + ": the output does not switch at the reference offset");
-        if (!passes(state.criterion, *reference, state.stored, vdd, *reference->delay))
-            throw RunError(label + ": the output does not settle at the other rail at the reference offset");
-        reference_delay = *reference->delay;
-        verdict.reference = reference_delay;
-    }
-    verdict.above = passes(state.criterion, above, state.stored, vdd, reference_delay);
-    verdict.below = passes(state.criterion, below, state.stored, vdd, reference_delay);
+    double judged_against = reference_delay(state, reference, vdd, label);
+    if (state.criterion != Criterion::keep)
+        verdict.reference = judged_against;
+    verdict.above = passes(state.criterion, above, state.stored, vdd, judged_against);
+    verdict.below = passes(state.criterion, below, state.stored, vdd, judged_against);
     verdict.delay_above = above.delay;
     verdict.delay_below = below.delay;
     return verdict;
+}
+
+std::vector<TrialWave> run_trials(Runner &runner, const CheckFrame &frame, const std::vector<CheckDefinition> &checks,
+                                  const std::vector<TrialSpec> &trials, const std::string &stage)
+{
+    double vdd = frame.corner.vdd;
+    std::map<std::pair<size_t, size_t>, OperatingState> operating;
+    std::vector<Deck> decks;
+    for (auto &trial : trials) {
+        if (trial.check >= checks.size())
+            throw InputError(frame.cell + ": a trial names check " + std::to_string(trial.check) + " of "
+                             + std::to_string(checks.size()));
+        const CheckDefinition &check = checks[trial.check];
+        auto key = std::make_pair(trial.check, trial.state);
+        if (!operating.count(key))
+            operating.emplace(key, operating_state_of(frame, check, trial.state));
+        TrialLayout layout = lay_out_trial(frame.timing, check, trial.state, ramp_of(trial.pin_slew),
+                                           ramp_of(trial.related_slew), trial.offset);
+        decks.push_back(trial_deck(frame, check, operating.at(key), layout,
+                                   state_label(frame.cell, check, trial.state) + " " + trial.kind + " "
+                                       + frame.corner.name,
+                                   trial.offset));
+    }
+
+    std::vector<Measurement> measured = runner.run(decks, stage);
+    if (measured.size() != decks.size())
+        throw RunError(stage + ": " + std::to_string(measured.size()) + " measurements for "
+                       + std::to_string(decks.size()) + " trials");
+    std::vector<TrialWave> waves;
+    for (size_t k = 0; k < measured.size(); ++k) {
+        TrialWave wave;
+        wave.start = measured[k].at("check_start");
+        wave.high = measured[k].at("check_high");
+        wave.low = measured[k].at("check_low");
+        wave.final = measured[k].at("check_final");
+        if (measured[k].has("check_delay"))
+            wave.delay = measured[k].at("check_delay");
+        const TrialSpec &trial = trials[k];
+        check_state(operating.at({trial.check, trial.state}), measured[k], 0, vdd, decks[k].label);
+        check_start(wave, checks[trial.check].states[trial.state].stored, vdd, decks[k].label);
+        waves.push_back(wave);
+    }
+    return waves;
 }
 
 std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
                                       std::vector<CheckDefinition> checks)
 {
     const Corner &corner = request.corner;
-    double vdd = corner.vdd;
     if (checks.empty())
         throw InputError(request.cell + ": no constraint tables to check");
     for (auto &check : checks)
         check.name.cell = request.cell;
 
     CheckFrame frame = check_frame(request);
-    const DeckTiming &timing = frame.timing;
 
+    enum Kind { above, below, reference };
     std::vector<PointResult> points;
-    std::vector<std::vector<OperatingState>> operating(checks.size());
     std::vector<std::vector<StateTrials>> trials(checks.size());
-    std::vector<Deck> decks;
-    std::vector<Planned> plan;
+    std::vector<TrialSpec> specs;
+    std::vector<Kind> kinds;
     for (size_t c = 0; c < checks.size(); ++c) {
         const CheckDefinition &check = checks[c];
         ConstraintTableRead table = find_constraint_table(library, check.name);
@@ -653,43 +714,26 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
         double pin_ramp = ramp_of(point.pin_slew), related_ramp = ramp_of(point.related_slew);
         for (size_t s = 0; s < check.states.size(); ++s) {
             Criterion judged = check.states[s].criterion;
-            std::string label = request.cell + " " + check.name.pin + " " + check.name.timing_type + " "
-                                + check.name.table + " state " + std::to_string(s);
-            trials[c].push_back({"check " + label + " " + corner.name, {}, {}, {}});
-            operating[c].push_back(operating_state_of(frame, check, s));
-            std::vector<std::pair<Planned::Kind, double>> offsets = {
-                {Planned::above, point.written * 1e-9 + check_margin},
-                {Planned::below, point.written * 1e-9 - check_margin},
+            trials[c].push_back({"check " + state_label(request.cell, check, s) + " " + corner.name, {}, {}, {}});
+            std::vector<std::pair<Kind, double>> offsets = {
+                {above, point.written * 1e-9 + check_margin},
+                {below, point.written * 1e-9 - check_margin},
             };
             if (judged != Criterion::keep)
-                offsets.push_back({Planned::reference, reference_offset(timing, judged, pin_ramp, related_ramp)});
-
+                offsets.push_back({reference, reference_offset(frame.timing, judged, pin_ramp, related_ramp)});
             for (auto &[kind, offset] : offsets) {
-                TrialLayout layout = lay_out_trial(timing, check, s, pin_ramp, related_ramp, offset);
-                const char *kind_name = kind == Planned::above ? "above" : kind == Planned::below ? "below" : "reference";
-                decks.push_back(trial_deck(frame, check, operating[c][s], layout,
-                                           label + " " + kind_name + " " + corner.name, offset));
-                plan.push_back({c, s, kind});
+                const char *kind_name = kind == above ? "above" : kind == below ? "below" : "reference";
+                specs.push_back({c, s, point.pin_slew, point.related_slew, offset, kind_name});
+                kinds.push_back(kind);
             }
         }
     }
 
-    std::vector<Measurement> measured = runner.run(decks, request.cell + " constraint check " + corner.name);
-    for (size_t k = 0; k < measured.size(); ++k) {
-        TrialWave wave;
-        wave.start = measured[k].at("check_start");
-        wave.high = measured[k].at("check_high");
-        wave.low = measured[k].at("check_low");
-        wave.final = measured[k].at("check_final");
-        if (measured[k].has("check_delay"))
-            wave.delay = measured[k].at("check_delay");
-        const CheckDefinition &check = checks[plan[k].check];
-        check_state(operating[plan[k].check][plan[k].state], measured[k], 0, vdd, decks[k].label);
-        check_start(wave, check.states[plan[k].state].stored, vdd, decks[k].label);
-
-        StateTrials &state = trials[plan[k].check][plan[k].state];
-        (plan[k].kind == Planned::above ? state.above : plan[k].kind == Planned::below ? state.below : state.reference)
-            = wave;
+    std::vector<TrialWave> waves = run_trials(runner, frame, checks, specs,
+                                              request.cell + " constraint check " + corner.name);
+    for (size_t k = 0; k < waves.size(); ++k) {
+        StateTrials &state = trials[specs[k].check][specs[k].state];
+        (kinds[k] == above ? state.above : kinds[k] == below ? state.below : state.reference) = waves[k];
     }
 
     for (size_t c = 0; c < checks.size(); ++c)
@@ -697,8 +741,8 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
             const StateTrials &state = trials[c][s];
             if (!state.above || !state.below)
                 throw RunError(state.label + ": a trial is missing from the run");
-            points[c].states[s] = judge_state(checks[c].states[s], *state.above, *state.below, state.reference, vdd,
-                                              state.label);
+            points[c].states[s] = judge_state(checks[c].states[s], *state.above, *state.below, state.reference,
+                                              corner.vdd, state.label);
         }
     return points;
 }
@@ -718,20 +762,329 @@ std::string describe(const PointResult &point)
         << " at " << point.pin_slew;
     if (point.name.timing_type != "min_pulse_width")
         out << "/" << point.related_slew;
-    out << " ns: written " << point.written << " ns, +0.5 ps " << (point.passes_above() ? "passes" : "FAILS")
-        << ", -0.5 ps " << (point.fails_below() ? "fails" : "PASSES") << (point.ok() ? "" : ", WRONG");
+    std::string margin = picoseconds(point.margin);
+    out << " ns: written " << point.written << " ns, +" << margin << " ps "
+        << (point.passes_above() ? "passes" : "FAILS") << ", -" << margin << " ps "
+        << (point.fails_below() ? "fails" : "PASSES") << (point.ok() ? "" : ", WRONG");
     for (size_t s = 0; s < point.states.size(); ++s) {
         const StateVerdict &state = point.states[s];
         const char *criterion = state.criterion == Criterion::keep      ? "keep"
                                 : state.criterion == Criterion::capture ? "capture"
                                                                         : "pulse";
-        out << "\n    state " << s << " (" << criterion << "): +0.5 ps " << (state.above ? "pass" : "fail")
-            << ", -0.5 ps " << (state.below ? "pass" : "fail");
+        out << "\n    state " << s << " (" << criterion << "): +" << margin << " ps " << (state.above ? "pass" : "fail")
+            << ", -" << margin << " ps " << (state.below ? "pass" : "fail");
         if (state.reference)
             out << ", delay " << ps(state.delay_above) << " / " << ps(state.delay_below) << " ps against "
                 << ps(state.reference) << " ps reference";
     }
     return out.str();
+}
+
+double bound_of(const std::string &timing_type, double value)
+{
+    if (criterion_of(timing_type) == Criterion::pulse)
+        return std::max(pulse_bound_share * std::fabs(value) * 1e-9, pulse_bound_floor);
+    return constraint_bound;
+}
+
+BetweenPoint parse_between_point(const std::string &text)
+{
+    BetweenPoint point;
+    if (text == "last") {
+        point.last = true;
+        return point;
+    }
+    auto garbled = [&]() {
+        return InputError("--at must be two slews in ns such as 0.3,0.9, or last, not '" + text + "'");
+    };
+    size_t comma = text.find(',');
+    if (comma == std::string::npos || text.find(',', comma + 1) != std::string::npos)
+        throw garbled();
+    auto number = [&](const std::string &part) {
+        std::string word = trim(part);
+        char *end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end != '\0' || !std::isfinite(value))
+            throw garbled();
+        return value;
+    };
+    point.constrained = number(text.substr(0, comma));
+    point.related = number(text.substr(comma + 1));
+    return point;
+}
+
+PointResult read_between(const ConstraintTableRead &table, const TableName &name, const BetweenPoint &point,
+                         const std::string &source)
+{
+    bool pulse = criterion_of(name.timing_type) == Criterion::pulse;
+    if (pulse != table.index2.empty())
+        throw InputError(source + ": " + name.text() + " has " + (pulse ? "two indices" : "one index"));
+    if (table.index1.size() < 2 || (!pulse && table.index2.size() < 2))
+        throw InputError(source + ": " + name.text() + " has no interval to read between its points");
+    auto centre = [](const std::vector<double> &axis) { return (axis[axis.size() - 2] + axis.back()) / 2; };
+    auto inside = [](const std::vector<double> &axis, double x) { return x >= axis.front() && x <= axis.back(); };
+
+    PointResult result;
+    result.name = name;
+    result.pin_slew = point.last ? centre(table.index1) : point.constrained;
+    result.related_slew = pulse ? result.pin_slew : point.last ? centre(table.index2) : point.related;
+    if (!inside(table.index1, result.pin_slew) || (!pulse && !inside(table.index2, result.related_slew)))
+        throw InputError(source + ": " + name.text() + " has no point at " + format("%g", result.pin_slew)
+                         + (pulse ? "" : "/" + format("%g", result.related_slew)) + " ns inside its indices");
+
+    if (pulse) {
+        std::vector<double> column;
+        for (auto &row : table.values)
+            column.push_back(row.at(0));
+        result.written = interpolate_linear(table.index1, column, result.pin_slew);
+    } else {
+        Table2 grid(table.index1, table.index2);
+        grid.values = table.values;
+        result.written = grid.interpolate(result.pin_slew, result.related_slew);
+    }
+    result.margin = bound_of(name.timing_type, result.written);
+    return result;
+}
+
+std::vector<double> find_boundaries(std::vector<BoundarySearch> searches, const BatchTrial &trial, double resolution)
+{
+    // 8 doublings reach 255 start widths from the first bracket
+    const int widenings = 8;
+    enum Move { up, down, middle };
+    std::vector<double> step;
+    std::vector<int> widened(searches.size(), 0);
+    for (auto &search : searches) {
+        if (!(search.high > search.low))
+            throw InputError(search.name + ": a bisection bracket must be wider than nothing");
+        step.push_back(search.high - search.low);
+    }
+
+    while (true) {
+        std::vector<Probe> probes;
+        std::vector<Move> moves;
+        for (size_t i = 0; i < searches.size(); ++i) {
+            BoundarySearch &search = searches[i];
+            bool holds = search.low_fails && search.high_passes;
+            if (holds && search.high - search.low <= resolution)
+                continue;
+            if (!holds && ++widened[i] > widenings)
+                throw RunError(search.name + ": no boundary within " + picoseconds(search.high - search.low)
+                               + " ps after " + std::to_string(widenings) + " widenings of the start bracket");
+            if (!search.high_passes) {
+                search.low = search.high;
+                search.low_fails = true;
+                search.high += step[i];
+                step[i] *= 2;
+                probes.push_back({i, search.high});
+                moves.push_back(up);
+            } else if (!search.low_fails) {
+                search.high = search.low;
+                search.high_passes = true;
+                search.low -= step[i];
+                step[i] *= 2;
+                probes.push_back({i, search.low});
+                moves.push_back(down);
+            } else {
+                probes.push_back({i, (search.low + search.high) / 2});
+                moves.push_back(middle);
+            }
+        }
+        if (probes.empty())
+            break;
+
+        std::vector<bool> passed = trial(probes);
+        if (passed.size() != probes.size())
+            throw RunError("a bisection step gave " + std::to_string(passed.size()) + " verdicts for "
+                           + std::to_string(probes.size()) + " trials");
+        for (size_t k = 0; k < probes.size(); ++k) {
+            BoundarySearch &search = searches[probes[k].check];
+            if (moves[k] == up)
+                search.high_passes = passed[k];
+            else if (moves[k] == down)
+                search.low_fails = !passed[k];
+            else if (passed[k])
+                search.high = probes[k].offset;
+            else
+                search.low = probes[k].offset;
+        }
+    }
+
+    std::vector<double> boundaries;
+    for (auto &search : searches)
+        boundaries.push_back((search.low + search.high) / 2);
+    return boundaries;
+}
+
+double BetweenResult::error() const
+{
+    if (!boundary)
+        throw InputError(point.name.text() + ": no ngspice value to compare, because the point was not bisected");
+    return (point.written - *boundary) * 1e3;
+}
+
+std::vector<BetweenResult> judge_between(const std::vector<PointResult> &points, const TrialRun &run)
+{
+    // every state of every check at the value plus and minus its bound
+    std::vector<Probe> probes;
+    for (size_t c = 0; c < points.size(); ++c) {
+        if (points[c].states.empty())
+            throw InputError(points[c].name.text() + ": a check without states");
+        probes.push_back({c, points[c].written * 1e-9 + points[c].margin});
+        probes.push_back({c, points[c].written * 1e-9 - points[c].margin});
+    }
+    auto verdicts_of = [&](const std::vector<Probe> &asked) {
+        std::vector<std::vector<TrialVerdict>> verdicts = run(asked);
+        if (verdicts.size() != asked.size())
+            throw RunError("a batch of trials gave " + std::to_string(verdicts.size()) + " verdicts for "
+                           + std::to_string(asked.size()) + " probes");
+        for (size_t k = 0; k < asked.size(); ++k)
+            if (verdicts[k].size() != points[asked[k].check].states.size())
+                throw RunError(points[asked[k].check].name.text() + ": a trial lost a state's verdict");
+        return verdicts;
+    };
+    std::vector<std::vector<TrialVerdict>> verdicts = verdicts_of(probes);
+
+    std::vector<BetweenResult> results;
+    for (size_t c = 0; c < points.size(); ++c) {
+        BetweenResult result;
+        result.point = points[c];
+        for (size_t s = 0; s < result.point.states.size(); ++s) {
+            StateVerdict &state = result.point.states[s];
+            const TrialVerdict &above = verdicts[2 * c][s], &below = verdicts[2 * c + 1][s];
+            state.above = above.pass;
+            state.below = below.pass;
+            state.delay_above = above.delay;
+            state.delay_below = below.delay;
+            state.reference = above.reference;
+        }
+        results.push_back(result);
+    }
+
+    // the misses, bisected together
+    std::vector<size_t> missed;
+    std::vector<BoundarySearch> searches;
+    for (size_t c = 0; c < results.size(); ++c) {
+        const PointResult &point = results[c].point;
+        if (point.ok())
+            continue;
+        missed.push_back(c);
+        searches.push_back({point.written * 1e-9 - point.margin, point.written * 1e-9 + point.margin,
+                            point.fails_below(), point.passes_above(), point.name.text()});
+    }
+    if (missed.empty())
+        return results;
+
+    BatchTrial every_state = [&](const std::vector<Probe> &asked) {
+        std::vector<Probe> mapped;
+        for (auto &probe : asked)
+            mapped.push_back({missed.at(probe.check), probe.offset});
+        std::vector<bool> passed;
+        for (auto &states : verdicts_of(mapped))
+            passed.push_back(std::all_of(states.begin(), states.end(), [](auto &state) { return state.pass; }));
+        return passed;
+    };
+    std::vector<double> boundaries = find_boundaries(searches, every_state);
+    for (size_t k = 0; k < missed.size(); ++k)
+        results[missed[k]].boundary = boundaries[k] * 1e9;
+    return results;
+}
+
+std::vector<BetweenResult> check_between(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
+                                         const BetweenPoint &point)
+{
+    std::vector<CheckDefinition> checks = written_checks(library, request.cell);
+    if (checks.empty())
+        return {};
+    return check_between_tables(runner, library, request, point, checks);
+}
+
+std::vector<BetweenResult> check_between_tables(Runner &runner, const LibertyGroup &library,
+                                                const CheckRequest &request, const BetweenPoint &point,
+                                                std::vector<CheckDefinition> checks)
+{
+    if (checks.empty())
+        throw InputError(request.cell + ": no constraint tables to check");
+    std::vector<PointResult> points;
+    for (auto &check : checks) {
+        check.name.cell = request.cell;
+        PointResult read = read_between(find_constraint_table(library, check.name), check.name, point, library.source);
+        for (auto &state : check.states) {
+            StateVerdict verdict;
+            verdict.criterion = state.criterion;
+            read.states.push_back(verdict);
+        }
+        points.push_back(read);
+    }
+    CheckFrame frame = check_frame(request);
+    const Corner &corner = request.corner;
+
+    // each capture and pulse state's reference runs with its first trials
+    std::map<std::pair<size_t, size_t>, double> references;
+    int batch = 0;
+    TrialRun run = [&](const std::vector<Probe> &probes) {
+        std::vector<TrialSpec> specs;
+        std::set<std::pair<size_t, size_t>> wanted;
+        for (auto &probe : probes) {
+            const PointResult &read = points.at(probe.check);
+            const CheckDefinition &check = checks[probe.check];
+            for (size_t s = 0; s < check.states.size(); ++s) {
+                Criterion judged = check.states[s].criterion;
+                if (judged == Criterion::keep || references.count({probe.check, s})
+                    || !wanted.insert({probe.check, s}).second)
+                    continue;
+                double offset = reference_offset(frame.timing, judged, ramp_of(read.pin_slew),
+                                                 ramp_of(read.related_slew));
+                specs.push_back({probe.check, s, read.pin_slew, read.related_slew, offset, "reference"});
+            }
+        }
+        size_t first_trial = specs.size();
+        std::string kind = "between " + std::to_string(batch++);
+        for (auto &probe : probes)
+            for (size_t s = 0; s < checks[probe.check].states.size(); ++s)
+                specs.push_back({probe.check, s, points[probe.check].pin_slew, points[probe.check].related_slew,
+                                 probe.offset, kind});
+
+        std::vector<TrialWave> waves = run_trials(runner, frame, checks, specs,
+                                                  request.cell + " constraint check between " + corner.name);
+        for (size_t k = 0; k < first_trial; ++k) {
+            const CheckState &state = checks[specs[k].check].states[specs[k].state];
+            references[{specs[k].check, specs[k].state}]
+                = reference_delay(state, waves[k], corner.vdd,
+                                  state_label(request.cell, checks[specs[k].check], specs[k].state));
+        }
+
+        std::vector<std::vector<TrialVerdict>> verdicts;
+        size_t k = first_trial;
+        for (auto &probe : probes) {
+            std::vector<TrialVerdict> states;
+            for (const CheckState &state : checks[probe.check].states) {
+                TrialVerdict verdict;
+                double against = 0;
+                if (state.criterion != Criterion::keep) {
+                    against = references.at({probe.check, specs[k].state});
+                    verdict.reference = against;
+                }
+                verdict.pass = passes(state.criterion, waves[k], state.stored, corner.vdd, against);
+                verdict.delay = waves[k].delay;
+                states.push_back(verdict);
+                ++k;
+            }
+            verdicts.push_back(states);
+        }
+        return verdicts;
+    };
+    return judge_between(points, run);
+}
+
+std::string describe(const BetweenResult &result)
+{
+    std::string text = describe(result.point);
+    if (!result.boundary)
+        return text;
+    size_t line_end = std::min(text.find('\n'), text.size());
+    std::ostringstream numbers;
+    numbers << ", ngspice " << *result.boundary << " ns, error " << format("%+.2f", result.error()) << " ps";
+    return text.insert(line_end, numbers.str());
 }
 
 }

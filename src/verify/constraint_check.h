@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <optional>
 #include <string>
 #include <utility>
@@ -14,6 +15,12 @@ namespace haste::verify {
 
 // written value plus and minus this must pass and fail
 constexpr double check_margin = 0.5e-12;
+
+// between grid points the table must hold the specification's bound, and a miss is bisected to the resolution
+constexpr double constraint_bound = 5e-12;
+constexpr double pulse_bound_share = 0.05;
+constexpr double pulse_bound_floor = 2e-12;
+constexpr double bisection_resolution = 0.1e-12;
 
 // the pass criteria of doc/method.rst
 constexpr double rail_limit = 0.1;    // of vdd
@@ -104,8 +111,12 @@ struct StateVerdict {
     std::optional<double> delay_below;
 };
 
-// one state's trials at written + margin and - margin; a capture or pulse also needs its reference trial, which must
-// switch and settle, else the run fails
+// the delay that a capture or pulse state is judged against, 0 for a keep state; the reference trial must switch and
+// settle, else the run fails
+double reference_delay(const CheckState &state, const std::optional<TrialWave> &reference, double vdd,
+                       const std::string &label);
+
+// one state's trials at written + margin and - margin
 StateVerdict judge_state(const CheckState &state, const TrialWave &above, const TrialWave &below,
                          const std::optional<TrialWave> &reference, double vdd, const std::string &label);
 
@@ -116,6 +127,7 @@ struct PointResult {
     double pin_slew = 0;              // ns
     double related_slew = 0;          // ns; the pin's own for a pulse
     double written = 0;               // ns
+    double margin = check_margin;     // s
     std::vector<StateVerdict> states;
 
     bool passes_above() const;        // every state passes
@@ -164,5 +176,91 @@ std::vector<PointResult> check_tables(Runner &runner, const LibertyGroup &librar
                                       std::vector<CheckDefinition> checks);
 
 std::string describe(const PointResult &point);
+
+// one trial of one state of a check at a pair of slews in ns and an offset in s
+struct TrialSpec {
+    size_t check = 0;
+    size_t state = 0;
+    double pin_slew = 0;
+    double related_slew = 0;
+    double offset = 0;
+    std::string kind;                 // names the trial in its label
+};
+
+// every trial in one run; each output must start at its state's stored level and each operating point must hold
+std::vector<TrialWave> run_trials(Runner &runner, const CheckFrame &frame, const std::vector<CheckDefinition> &checks,
+                                  const std::vector<TrialSpec> &trials, const std::string &stage);
+
+// the bound in s of a table value in ns
+double bound_of(const std::string &timing_type, double value);
+
+// the --at point in ns, or the centre of each table's last interval in both axes
+struct BetweenPoint {
+    bool last = false;
+    double constrained = 0;
+    double related = 0;
+};
+
+BetweenPoint parse_between_point(const std::string &text);
+
+// a point of the table read as OpenSTA reads it: bilinear over both slews, or linear over the pin's own slew for a
+// pulse; a point outside the table's indices fails
+PointResult read_between(const ConstraintTableRead &table, const TableName &name, const BetweenPoint &point,
+                         const std::string &source);
+
+// one check's trial at one offset in s
+struct Probe {
+    size_t check = 0;
+    double offset = 0;
+};
+
+struct TrialVerdict {
+    bool pass = false;
+    std::optional<double> delay;      // s
+    std::optional<double> reference;  // s
+};
+
+// the verdict of every state of the probed check at each probe, from one batch of runs; throws when a run fails
+using TrialRun = std::function<std::vector<std::vector<TrialVerdict>>(const std::vector<Probe> &)>;
+
+// whether each probe passes in every state; a probe's check indexes the searches
+using BatchTrial = std::function<std::vector<bool>(const std::vector<Probe> &)>;
+
+// a bracket in s whose end results are known; a bracket that does not hold a fail below a pass widens in doubling
+// steps
+struct BoundarySearch {
+    double low = 0;
+    double high = 0;
+    bool low_fails = false;
+    bool high_passes = false;
+    std::string name;                 // for errors
+};
+
+// the smallest offset in s that passes, to the resolution, one batch per step over every search
+std::vector<double> find_boundaries(std::vector<BoundarySearch> searches, const BatchTrial &trial,
+                                    double resolution = bisection_resolution);
+
+struct BetweenResult {
+    PointResult point;                // the margin is the bound
+    std::optional<double> boundary;   // ns; ngspice's, bisected after a miss
+
+    bool within() const { return point.ok(); }
+    double error() const;             // ps, table minus ngspice
+};
+
+// trials at each point's value plus and minus its margin, then the misses bisected together
+std::vector<BetweenResult> judge_between(const std::vector<PointResult> &points, const TrialRun &run);
+
+// every constraint table of the cell read at the point and set against ngspice; the library must hold exactly the
+// tables that the cell's checks name
+std::vector<BetweenResult> check_between(Runner &runner, const LibertyGroup &library, const CheckRequest &request,
+                                         const BetweenPoint &point);
+
+// the given checks only
+std::vector<BetweenResult> check_between_tables(Runner &runner, const LibertyGroup &library,
+                                                const CheckRequest &request, const BetweenPoint &point,
+                                                std::vector<CheckDefinition> checks);
+
+std::string describe(const BetweenResult &result);
 
 }

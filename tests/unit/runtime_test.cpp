@@ -110,10 +110,16 @@ TEST(RuntimeReport, BudgetLinesJustUnderAndJustOver)
 
     write_text(file, under + record("age", 1) + record("check-constraints", 1));
     report = runtime_report(file, "t");
-    fs::remove(file);
     EXPECT_NE(report.find("| CI sample | 3501 | 3500 | over by 1 |"), std::string::npos) << report;
     EXPECT_NE(report.find("| gates of the CI sample | 1001 | 1000 | over by 1 |"), std::string::npos) << report;
     EXPECT_NE(report.find("| make check | 4502 | 4500 | over by 2 |"), std::string::npos) << report;
+
+    // the between-point run of the constraint check is one of the sample's gates
+    write_text(file, under + record("check-constraints between", 2));
+    report = runtime_report(file, "t");
+    fs::remove(file);
+    EXPECT_NE(report.find("| check-constraints between | c | k | 2 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| gates of the CI sample | 1002 | 1000 | over by 2 |"), std::string::npos) << report;
 }
 
 TEST(RuntimeReport, GarbledOrMissingFieldFailsNamingTheLine)
