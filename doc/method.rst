@@ -110,9 +110,13 @@ CI does not characterise a further cell. ``make`` copies its tables of every cor
 Constraints
 -----------
 
-``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables, on the kit's 4 by 4 constraint grid (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and the one-index pulse-width grid. The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
+``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables. Each table starts from the kit's grid, 4 by 4 for two-index tables (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and 4 points for a pulse width, and gains points where interpolation between the kit's points misses, as the delay grids do (below). The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
 
-At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
+A fresh corner chooses each table's grid before ngspice bisects it. Every stimulus state is bisected at every point of the kit's grid, at the midpoint of each interval along every line of the other axis, and at the centre of each cell, and the largest value over the states is set against the interpolation of its neighbours. An interval of a setup, hold, recovery or removal table gains its midpoint where the miss exceeds 2.5 ps, half of the 5 ps bound, and an interval of a pulse-width table where it exceeds the delay rule of 2% or 1 ps. A centre that misses is also set against the two lines through it, and only the axis whose line misses gains a point, because a surface bent along one slew would otherwise split the other axis too. The new intervals are probed again, for two levels on every interval and a third on those that still miss, and a probe of the third level's intervals that still misses is printed by the command with its size. The aged corner keeps the grids of its base corner, so that the aged table and its constraint sensitivities share them. The kit's own points stay in every grid. The Liberty tables carry their own ``index_1`` and ``index_2`` under the kit's templates.
+
+A threshold of 1 ps was tried first on sg13g2_dlhrq_1 at typ_1p20V_125C. It split almost every interval to the third level, which would have bisected about 16 times as many points as the kit's grid in ngspice, so the threshold follows the delay grids' ratio of about half the bound. At 2.5 ps the latch's tables came to 7 to 9 points on each axis, 436 points over its states against 104 on the kit's grid, and no probe missed after the third level.
+
+At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). At a fresh corner these are the bisections that choose the grid, so the whole refinement runs in the solver and ngspice bisects only the points of the chosen grid. A check that the solver does not serve is probed by ngspice bisections from the full bracket. The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
 
 Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 
@@ -149,6 +153,8 @@ The scan flip-flop sg13g2_sdfrbpq_1 captures D with SCE low and SCD with SCE hig
 ngspice sets a stored value by the operating point with ``.nodeset`` on both nets of every storage loop. For sg13g2_sdfrbpq_1 with a 1 stored that is not enough: the direct solution fails within ngspice's default of 100 Newton iterations, and gmin stepping then settles the slave latch in its other state (Q at 54 nV at typ_1p20V_25C). 1000 iterations were enough at typ_1p20V_25C but not at typ_1p20V_125C with a 20 mV shift on XN1, in the sensitivity reference. The cell's description in ``config/cells.toml`` therefore sets ``nodeset_every_net = true``, which puts every net of known level (each net that drives a gate, and the outputs) in the ``.nodeset``, and ``dc_iterations = 1000``, written as ``.option itl1=1000``. With both, every deck of the cell converged directly. The other cells' decks are unchanged, so their cached runs stand. Every deck measures each net that drives a gate at time zero and fails when one is not at its rail.
 
 ``haste check-constraints`` reads the written Liberty and simulates each kind of check once per corner, at the smallest slews, from a deck (``decks/constraint_check.sp``) and state definitions of its own, written apart from the bisection's. It sets each state by the same operating point as the bisection, with the storage loops found in the netlist and set to the switch-level levels of the steps, and ``SpiceSetup.*`` in ``tests/unit/setup_test.cpp`` compares that set-up with the old stepped one. The written value plus 0.5 ps must pass the criterion in every state of the check and the value minus 0.5 ps must fail it in at least one. Each state carries its own criterion, and each check names the pin and edge that start its delay.
+
+With ``--at`` the check reads each table between grid points, by bilinear interpolation of the written Liberty as OpenSTA reads it (linear for a pulse width), and runs the same trials at the bound either side of the value: 5 ps for setup, hold, recovery and removal and the larger of 5% and 2 ps for a pulse width. A point that misses either trial is bisected to 0.1 ps, the largest boundary over the states, so that the command names the table's error (table minus ngspice, negative where the table asks for less than the cell needs). ``make check-constraints`` reads every table at a constrained slew of 0.3 ns and a related slew of 0.9 ns at every corner, aged_10y_125C on the aged netlist included, as a gate. ``make check-constraints-between-full`` also reads (0.1, 0.1) ns, (0.3, 2.2) ns and the centre of each table's last interval in both axes.
 
 .. list-table::
    :header-rows: 1

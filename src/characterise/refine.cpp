@@ -23,19 +23,6 @@ std::vector<Interval> intervals_of(const std::vector<double> &axis)
     return intervals;
 }
 
-bool point_misses(const PointResult &low, const PointResult &high, const PointResult &middle)
-{
-    return misses(middle.delay, (low.delay + high.delay) / 2) || misses(middle.transition, (low.transition + high.transition) / 2);
-}
-
-// bilinear interpolation at a cell's centre is the mean of its corners
-bool centre_misses(const PointResult &a, const PointResult &b, const PointResult &c, const PointResult &d,
-                   const PointResult &centre)
-{
-    return misses(centre.delay, (a.delay + b.delay + c.delay + d.delay) / 4)
-        || misses(centre.transition, (a.transition + b.transition + c.transition + d.transition) / 4);
-}
-
 void add_once(std::vector<Interval> &intervals, const Interval &interval)
 {
     if (std::find(intervals.begin(), intervals.end(), interval) == intervals.end())
@@ -67,8 +54,10 @@ const PointResult &RefinedGrid::at(double slew, double load) const
 }
 
 std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const std::vector<double> &loads, size_t count,
-                                      const GridSimulate &simulate, int levels)
+                                      const GridSimulate &simulate, const RefineRule &rule)
 {
+    if (!rule.misses)
+        throw std::logic_error("refinement needs a rule for a miss");
     std::vector<RefinedGrid> grids(count);
     for (auto &grid : grids) {
         grid.slews = slews;
@@ -116,7 +105,11 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
         return std::find(slew_intervals[g].begin(), slew_intervals[g].end(), slew) != slew_intervals[g].end()
             || std::find(load_intervals[g].begin(), load_intervals[g].end(), load) != load_intervals[g].end();
     };
-    for (int level = 0; level < levels; ++level) {
+    // the residual pass probes the last level's new intervals once more and splits nothing
+    int passes = rule.levels + (rule.residual ? 1 : 0);
+    for (int level = 0; level < passes; ++level) {
+        bool last = level == rule.levels;
+
         // midpoints of the intervals under test, along every line of the other axis
         std::vector<std::vector<ArcPoint>> checks(count);
         for (size_t g = 0; g < count; ++g) {
@@ -127,29 +120,51 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
                 for (double slew : grids[g].slews)
                     checks[g].push_back({slew, (low + high) / 2});
             for (auto &[slew_low, slew_high] : intervals_of(grids[g].slews))
-                for (auto &[load_low, load_high] : intervals_of(grids[g].loads))
-                    if (under_test(g, {slew_low, slew_high}, {load_low, load_high}))
-                        checks[g].push_back({(slew_low + slew_high) / 2, (load_low + load_high) / 2});
+                for (auto &[load_low, load_high] : intervals_of(grids[g].loads)) {
+                    if (!under_test(g, {slew_low, slew_high}, {load_low, load_high}))
+                        continue;
+                    double slew_middle = (slew_low + slew_high) / 2, load_middle = (load_low + load_high) / 2;
+                    checks[g].push_back({slew_middle, load_middle});
+                    if (rule.centre_splits_both)
+                        continue;
+                    checks[g].push_back({slew_middle, load_low});
+                    checks[g].push_back({slew_middle, load_high});
+                    checks[g].push_back({slew_low, load_middle});
+                    checks[g].push_back({slew_high, load_middle});
+                }
         }
         fill(checks);
 
         bool added = false;
         for (size_t g = 0; g < count; ++g) {
             RefinedGrid &grid = grids[g];
+            auto judge = [&](const ArcPoint &point, const PointResult &simulated, double interpolated_delay,
+                             double interpolated_transition) {
+                bool miss = rule.misses(simulated.delay, interpolated_delay)
+                         || rule.misses(simulated.transition, interpolated_transition);
+                if (miss && last)
+                    grid.residual.push_back({point.slew, point.load, simulated.delay, interpolated_delay});
+                return miss;
+            };
+            auto along = [&](const ArcPoint &low, const ArcPoint &high) {
+                ArcPoint middle{(low.slew + high.slew) / 2, (low.load + high.load) / 2};
+                const PointResult &a = grid.at(low.slew, low.load), &b = grid.at(high.slew, high.load);
+                return judge(middle, grid.at(middle.slew, middle.load), (a.delay + b.delay) / 2,
+                             (a.transition + b.transition) / 2);
+            };
+
             std::vector<Interval> split_slews, split_loads;
             for (auto &[low, high] : slew_intervals[g]) {
-                double middle = (low + high) / 2;
-                bool miss = std::any_of(grid.loads.begin(), grid.loads.end(), [&](double load) {
-                    return point_misses(grid.at(low, load), grid.at(high, load), grid.at(middle, load));
-                });
+                bool miss = false;
+                for (double load : grid.loads)
+                    miss = along({low, load}, {high, load}) || miss;
                 if (miss)
                     split_slews.push_back({low, high});
             }
             for (auto &[low, high] : load_intervals[g]) {
-                double middle = (low + high) / 2;
-                bool miss = std::any_of(grid.slews.begin(), grid.slews.end(), [&](double slew) {
-                    return point_misses(grid.at(slew, low), grid.at(slew, high), grid.at(slew, middle));
-                });
+                bool miss = false;
+                for (double slew : grid.slews)
+                    miss = along({slew, low}, {slew, high}) || miss;
                 if (miss)
                     split_loads.push_back({low, high});
             }
@@ -157,13 +172,33 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
                 for (auto &load : intervals_of(grid.loads)) {
                     if (!under_test(g, slew, load))
                         continue;
-                    const PointResult &centre = grid.at((slew.first + slew.second) / 2, (load.first + load.second) / 2);
-                    if (centre_misses(grid.at(slew.first, load.first), grid.at(slew.first, load.second),
-                                      grid.at(slew.second, load.first), grid.at(slew.second, load.second), centre)) {
+                    ArcPoint middle{(slew.first + slew.second) / 2, (load.first + load.second) / 2};
+                    const PointResult &a = grid.at(slew.first, load.first), &b = grid.at(slew.first, load.second),
+                                      &c = grid.at(slew.second, load.first), &d = grid.at(slew.second, load.second);
+                    const PointResult &centre = grid.at(middle.slew, middle.load);
+                    if (!judge(middle, centre, (a.delay + b.delay + c.delay + d.delay) / 4,
+                               (a.transition + b.transition + c.transition + d.transition) / 4))
+                        continue;
+                    if (rule.centre_splits_both) {
                         add_once(split_slews, slew);
                         add_once(split_loads, load);
+                        continue;
                     }
+
+                    // the centre against each line through it names the bent axis; a bend shared by both splits both
+                    auto line_misses = [&](const PointResult &one, const PointResult &other) {
+                        return rule.misses(centre.delay, (one.delay + other.delay) / 2)
+                            || rule.misses(centre.transition, (one.transition + other.transition) / 2);
+                    };
+                    bool along_slew = line_misses(grid.at(slew.first, middle.load), grid.at(slew.second, middle.load));
+                    bool along_load = line_misses(grid.at(middle.slew, load.first), grid.at(middle.slew, load.second));
+                    if (along_slew || !along_load)
+                        add_once(split_slews, slew);
+                    if (along_load || !along_slew)
+                        add_once(split_loads, load);
                 }
+            if (last)
+                continue;
 
             slew_intervals[g].clear();
             for (auto &[low, high] : split_slews) {

@@ -13,13 +13,34 @@ namespace haste {
 // the interpolated value is off by more than 2% of the simulated one or 1 ps, whichever is larger (ns)
 bool misses(double simulated, double interpolated);
 
+// a probe left missing after the last level, ns
+struct ResidualMiss {
+    double slew = 0;
+    double load = 0;
+    double simulated = 0;
+    double interpolated = 0;
+};
+
 struct RefinedGrid {
     std::vector<double> slews;
     std::vector<double> loads;
     // every simulated point, the grid's crossings and the midpoints that were checked
     std::map<std::pair<double, double>, PointResult> values;
+    // with RefineRule::residual, the probes of the last level's new intervals that still miss
+    std::vector<ResidualMiss> residual;
 
     const PointResult &at(double slew, double load) const;
+};
+
+// when an interval gains its midpoint, and how often
+struct RefineRule {
+    std::function<bool(double simulated, double interpolated)> misses = haste::misses;
+    int levels = 2;
+    // probe the intervals that the last level made once more, without splitting them, into RefinedGrid::residual
+    bool residual = false;
+    // a cell whose centre misses splits both of its intervals; otherwise the centre is also set against the two lines
+    // through it, and only the axis whose line misses is split
+    bool centre_splits_both = true;
 };
 
 // index of the side state with the largest delay; the first such on a tie
@@ -30,7 +51,7 @@ using GridSimulate = std::function<std::vector<std::vector<PointResult>>(const s
 
 // refines count grids in step, all starting from the same axes, so that each call simulates every grid's points at once
 std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const std::vector<double> &loads, size_t count,
-                                      const GridSimulate &simulate, int levels = 2);
+                                      const GridSimulate &simulate, const RefineRule &rule = {});
 
 // results per request and point of one batch, named by stage in progress lines
 using EdgeBatch = std::function<std::vector<std::vector<PointResult>>(const std::vector<EdgeRequest> &requests,

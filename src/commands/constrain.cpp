@@ -74,13 +74,25 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
                        BracketCount{tables.predicted_brackets, tables.held_brackets, run.solver.failures},
                        SolverWork{work->cost->transients, work->seconds});
 
+        for (auto &[key, grid] : run.grids) {
+            const ConstraintSpec &constraint = spec.constraints.at(key.first);
+            std::cout << "haste constrain: " << cell << " at " << corner.name << ": "
+                      << constraint_table_name(constraint.edges.at(key.second)) << " of " << constraint.timing_type
+                      << " on " << constraint.pin << " on " << grid.rows.size();
+            if (!grid.columns.empty())
+                std::cout << " by " << grid.columns.size();
+            std::cout << " points\n";
+        }
+        for (auto &miss : run.residual)
+            std::cout << "haste constrain: " << miss << "\n";
         for (auto &failure : run.solver.failed)
             std::cerr << "haste constrain: the solver failed, so the bisection starts from the prediction: " << failure
                       << "\n";
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
         std::cout << "haste constrain: " << cell << " at " << corner.name << ", " << tables.constraint_transients
                   << " transients (" << runner.transients_cached() << " cached), " << tables.held_brackets << " of "
-                  << tables.predicted_brackets << " predicted brackets held the boundary, " << run.solver.held
+                  << tables.predicted_brackets << " predicted brackets held the boundary, " << run.probes
+                  << " grid probes bisected, " << run.solver.held
                   << " of " << run.solver.centred << " solver brackets held (ngspice at most "
                   << format("%.2f", run.solver.farthest * 1e12) << " ps from the solver), "
                   << run.solver.failures << " solver failures, " << work->cost->transients << " solver transients in "

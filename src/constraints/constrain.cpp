@@ -1,7 +1,9 @@
 #include "constraints/constrain.h"
 #include "characterise/deck.h"
+#include "characterise/refine.h"
 #include "constraints/bisect.h"
 #include "core/error.h"
+#include "core/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -29,19 +31,54 @@ Check ConstraintJob::check() const { return check_of(*constraint, edge, state); 
 
 std::string constraint_table_name(const ConstraintEdgeSpec &edge) { return edge.edge + "_constraint"; }
 
-std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header)
+ConstraintGrids kit_grids(const CellSpec &spec, const LibertyHeader &header)
 {
     const LibertyTemplate &grid = header.find_template(constraint_template);
     const LibertyTemplate &pulse_grid = header.find_template(pulse_template);
     if (grid.indices.size() != 2 || pulse_grid.indices.size() != 1)
         throw InputError(std::string("the kit's ") + constraint_template + " must have two indices and "
                          + pulse_template + " one");
+    ConstraintGrids grids;
+    for (size_t c = 0; c < spec.constraints.size(); ++c) {
+        bool pulse = check_of(spec.constraints[c].timing_type) == Check::pulse;
+        for (size_t e = 0; e < spec.constraints[c].edges.size(); ++e)
+            grids[{c, e}] = pulse ? ConstraintGrid{pulse_grid.indices[0], {}} : ConstraintGrid{grid.indices[0], grid.indices[1]};
+    }
+    return grids;
+}
+
+ConstraintGrids written_grids(const CellSpec &spec, const CellTables &tables)
+{
+    ConstraintGrids grids;
+    for (size_t c = 0; c < spec.constraints.size(); ++c)
+        for (size_t e = 0; e < spec.constraints[c].edges.size(); ++e) {
+            const ConstraintTable &table = base_table(tables, spec.constraints[c], e);
+            grids[{c, e}] = {table.index1, table.index2};
+        }
+    return grids;
+}
+
+std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header)
+{
+    return constraint_jobs(spec, kit_grids(spec, header));
+}
+
+std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const ConstraintGrids &grids)
+{
     std::vector<ConstraintJob> jobs;
-    for (auto &constraint : spec.constraints) {
+    for (size_t c = 0; c < spec.constraints.size(); ++c) {
+        const ConstraintSpec &constraint = spec.constraints[c];
         bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        const std::vector<double> &rows = pulse ? pulse_grid.indices[0] : grid.indices[0];
-        std::vector<double> columns = pulse ? std::vector<double>{0.0} : grid.indices[1];
-        for (size_t e = 0; e < constraint.edges.size(); ++e)
+        for (size_t e = 0; e < constraint.edges.size(); ++e) {
+            auto found = grids.find({c, e});
+            if (found == grids.end())
+                throw InputError(spec.name + ": no grid for " + constraint_table_name(constraint.edges[e]) + " of "
+                                 + constraint.timing_type + " on " + constraint.pin);
+            const std::vector<double> &rows = found->second.rows;
+            std::vector<double> columns = pulse ? std::vector<double>{0.0} : found->second.columns;
+            if (rows.empty() || columns.empty() || pulse != found->second.columns.empty())
+                throw InputError(spec.name + ": the grid of " + constraint_table_name(constraint.edges[e]) + " of "
+                                 + constraint.timing_type + " on " + constraint.pin + " has the wrong shape");
             for (size_t s = 0; s < constraint.edges[e].states.size(); ++s)
                 for (size_t i = 0; i < rows.size(); ++i)
                     for (size_t j = 0; j < columns.size(); ++j) {
@@ -55,6 +92,7 @@ std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHe
                         job.related_slew = pulse ? rows[i] : columns[j];
                         jobs.push_back(job);
                     }
+        }
     }
     return jobs;
 }
@@ -127,24 +165,38 @@ std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const 
                                                     const std::vector<double> &columns,
                                                     const std::vector<double> &pulse_rows)
 {
+    ConstraintGrids grids;
+    for (size_t c = 0; c < spec.constraints.size(); ++c) {
+        bool pulse = check_of(spec.constraints[c].timing_type) == Check::pulse;
+        for (size_t e = 0; e < spec.constraints[c].edges.size(); ++e)
+            grids[{c, e}] = pulse ? ConstraintGrid{pulse_rows, {}} : ConstraintGrid{rows, columns};
+    }
+    return empty_constraint_tables(spec, corner, grids);
+}
+
+std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const std::string &corner,
+                                                    const ConstraintGrids &grids)
+{
     std::vector<ConstraintData> constraints;
-    for (auto &constraint : spec.constraints) {
+    for (size_t c = 0; c < spec.constraints.size(); ++c) {
+        const ConstraintSpec &constraint = spec.constraints[c];
         ConstraintData data;
         data.pin = constraint.pin;
         data.related_pin = constraint.related_pin;
         data.timing_type = constraint.timing_type;
         data.corner = corner;
         bool pulse = check_of(constraint.timing_type) == Check::pulse;
-        for (auto &edge : constraint.edges) {
+        for (size_t e = 0; e < constraint.edges.size(); ++e) {
+            const ConstraintGrid &grid = grids.at({c, e});
             ConstraintTable table;
-            table.index1 = pulse ? pulse_rows : rows;
+            table.index1 = grid.rows;
             if (!pulse)
-                table.index2 = columns;
+                table.index2 = grid.columns;
             size_t width = pulse ? 1 : table.index2.size();
             table.values.assign(table.index1.size(), std::vector<double>(width));
             table.state.assign(table.index1.size(), std::vector<int>(width));
-            table.state_values.assign(edge.states.size(), table.values);
-            data.tables[constraint_table_name(edge)] = table;
+            table.state_values.assign(constraint.edges[e].states.size(), table.values);
+            data.tables[constraint_table_name(constraint.edges[e])] = table;
         }
         constraints.push_back(data);
     }
@@ -460,6 +512,101 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
     return bisect_placed(spice_trials(runner, corner, spec, subckt, header), corner, spec, header, entries, rule, stage);
 }
 
+bool constraint_misses(double probed, double interpolated)
+{
+    if (!std::isfinite(probed) || !std::isfinite(interpolated))
+        throw RunError("constraint refinement was given a value that is not a number");
+    return std::fabs(probed - interpolated) > constraint_refine_limit;
+}
+
+JobKey key_of(const CellSpec &spec, const ConstraintJob &job)
+{
+    size_t index = static_cast<size_t>(job.constraint - spec.constraints.data());
+    if (index >= spec.constraints.size())
+        throw std::logic_error("a constraint job of another cell than " + spec.name);
+    return {index, job.edge, job.state, job.constrained_slew, job.related_slew};
+}
+
+ChosenGrids choose_constraint_grids(const CellSpec &spec, const LibertyHeader &header, const ConstraintProbe &probe)
+{
+    ChosenGrids chosen;
+    ConstraintGrids kit = kit_grids(spec, header);
+
+    // two-index tables and pulse widths each start from their own kit axes
+    for (bool pulse : {false, true}) {
+        RefineRule rule;
+        rule.misses = pulse ? RefineRule{}.misses : constraint_misses;
+        rule.levels = constraint_refine_levels;
+        rule.residual = true;
+        rule.centre_splits_both = false;
+        std::vector<std::pair<size_t, size_t>> tables;
+        for (auto &[key, grid] : kit)
+            if (grid.columns.empty() == pulse)
+                tables.push_back(key);
+        if (tables.empty())
+            continue;
+        const ConstraintGrid &start = kit.at(tables.front());
+        std::vector<double> columns = pulse ? std::vector<double>{0.0} : start.columns;
+
+        // every state of every asked point, the largest kept per point
+        GridSimulate simulate = [&](const std::vector<std::vector<ArcPoint>> &wanted) {
+            std::vector<ConstraintJob> jobs;
+            for (size_t g = 0; g < tables.size(); ++g) {
+                auto [c, e] = tables[g];
+                for (auto &point : wanted[g])
+                    for (size_t s = 0; s < spec.constraints[c].edges[e].states.size(); ++s) {
+                        ConstraintJob job;
+                        job.constraint = &spec.constraints[c];
+                        job.edge = e;
+                        job.state = s;
+                        job.constrained_slew = point.slew;
+                        job.related_slew = pulse ? point.slew : point.load;
+                        jobs.push_back(job);
+                    }
+            }
+            std::vector<ProbedValue> values = probe(jobs);
+            if (values.size() != jobs.size())
+                throw RunError(spec.name + ": the grid probe gave " + std::to_string(values.size()) + " values for "
+                               + std::to_string(jobs.size()) + " bisections");
+            chosen.probes += static_cast<long>(jobs.size());
+
+            std::vector<std::vector<PointResult>> results(tables.size());
+            size_t k = 0;
+            for (size_t g = 0; g < tables.size(); ++g)
+                for (size_t p = 0; p < wanted[g].size(); ++p) {
+                    std::vector<double> states;
+                    for (size_t s = 0; s < spec.constraints[tables[g].first].edges[tables[g].second].states.size();
+                         ++s, ++k) {
+                        if (!std::isfinite(values[k].value))
+                            throw RunError(trial_label(spec, jobs[k].at(0)) + ": the grid probe gave no value");
+                        states.push_back(values[k].value * 1e9);
+                        chosen.probed[key_of(spec, jobs[k])] = values[k].solver;
+                    }
+                    double value = largest(states).first;
+                    PointResult result;
+                    result.delay = value;
+                    result.transition = value;
+                    results[g].push_back(result);
+                }
+            return results;
+        };
+        std::vector<RefinedGrid> refined = refine_grids(start.rows, columns, tables.size(), simulate, rule);
+
+        for (size_t g = 0; g < tables.size(); ++g) {
+            auto [c, e] = tables[g];
+            const ConstraintSpec &constraint = spec.constraints[c];
+            chosen.grids[tables[g]] = {refined[g].slews, pulse ? std::vector<double>{} : refined[g].loads};
+            for (auto &miss : refined[g].residual)
+                chosen.residual.push_back(
+                    "still misses after " + std::to_string(rule.levels) + " levels: " + spec.name + " " + constraint_table_name(constraint.edges[e]) + " of " + constraint.timing_type
+                    + " on " + constraint.pin + " at " + spice_number(miss.slew)
+                    + (pulse ? "" : "/" + spice_number(miss.load)) + " ns: probe " + format("%.2f", miss.simulated * 1e3)
+                    + " ps, interpolation " + format("%.2f", miss.interpolated * 1e3) + " ps");
+        }
+    }
+    return chosen;
+}
+
 ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, const CellSpec &spec,
                                        const std::string &subckt, const LibertyHeader &header, const CellTables *base,
                                        const SolverBisector &solver)
@@ -473,21 +620,74 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
                          + base->corner);
 
     ConstraintRun run;
-    std::vector<ConstraintJob> jobs = constraint_jobs(spec, header);
-    if (jobs.empty())
+    if (spec.constraints.empty())
         return run;
-    std::vector<BisectionStart> starts;
-    for (auto &job : jobs) {
-        auto [low, high] = start_offsets(job.check());
-        starts.push_back({low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name});
+    auto placed = [&](const std::vector<ConstraintJob> &jobs) {
+        std::vector<PlacedBisection> entries;
+        for (auto &job : jobs) {
+            auto [low, high] = start_offsets(job.check());
+            entries.push_back({job, "", {low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name}});
+        }
+        return entries;
+    };
+
+    // an aged corner keeps the base corner's grids, so that its constraint sensitivities share them
+    std::vector<ConstraintJob> jobs;
+    std::vector<PlacedBisection> entries;
+    std::vector<std::optional<double>> centres;
+    if (base) {
+        run.grids = written_grids(spec, *base);
+        jobs = constraint_jobs(spec, run.grids);
+        entries = placed(jobs);
+        centres = solver_centres(solver, corner, subckt, entries, run.solver);
+    } else {
+        // a fresh corner's grids are refined in the solver where it serves the check, else in ngspice from the full
+        // bracket, and the solver's values then centre ngspice's bisections of the chosen points
+        ConstraintProbe probe = [&](const std::vector<ConstraintJob> &probed) {
+            std::vector<PlacedBisection> asked = placed(probed);
+            std::vector<SolverBracket> brackets
+                = solver ? solver(corner, subckt, asked) : std::vector<SolverBracket>(asked.size());
+            if (brackets.size() != asked.size())
+                throw RunError(corner.name + ": the solver gave " + std::to_string(brackets.size())
+                               + " brackets for " + std::to_string(asked.size()) + " grid probes");
+            std::vector<ProbedValue> values(asked.size());
+            std::vector<PlacedBisection> left;
+            std::vector<size_t> where;
+            for (size_t k = 0; k < asked.size(); ++k) {
+                values[k].solver = brackets[k];
+                if (brackets[k].served && brackets[k].centre) {
+                    values[k].value = *brackets[k].centre;
+                } else {
+                    left.push_back(asked[k]);
+                    where.push_back(k);
+                }
+            }
+            if (!left.empty()) {
+                std::vector<BisectionResult> results = bisect_placed(runner, corner, spec, subckt, header, left,
+                                                                     BisectionRule{}, spec.name + " grid probe");
+                for (size_t m = 0; m < where.size(); ++m)
+                    values[where[m]].value = results.at(m).bracket.pass;
+            }
+            return values;
+        };
+        ChosenGrids chosen = choose_constraint_grids(spec, header, probe);
+        run.grids = chosen.grids;
+        run.residual = chosen.residual;
+        run.probes = chosen.probes;
+
+        jobs = constraint_jobs(spec, run.grids);
+        entries = placed(jobs);
+        std::vector<SolverBracket> brackets;
+        for (auto &job : jobs) {
+            auto found = chosen.probed.find(key_of(spec, job));
+            brackets.push_back(found == chosen.probed.end() ? SolverBracket{} : found->second);
+        }
+        centres = bracket_centres(brackets, entries, run.solver);
     }
 
-    // the solver's own bisections first, each from the full bracket
-    std::vector<PlacedBisection> entries;
-    for (size_t k = 0; k < jobs.size(); ++k)
-        entries.push_back({jobs[k], "", starts[k]});
-    std::vector<std::optional<double>> centres = solver_centres(solver, corner, subckt, entries, run.solver);
-
+    std::vector<BisectionStart> starts;
+    for (auto &entry : entries)
+        starts.push_back(entry.start);
     TrialSimulator simulate = spice_trials(runner, corner, spec, subckt, header);
     std::vector<double> references
         = reference_delays(simulate, corner, spec, header, jobs, spec.name + " constraint references");
@@ -496,13 +696,8 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
     std::vector<BisectionResult> results = bisect_jobs(jobs, starts, base, judge, centres);
     count_held(centres, results, run.solver);
 
-    // empty tables on the kit's grids
-    const LibertyTemplate &grid = header.find_template(constraint_template);
-    const LibertyTemplate &pulse_grid = header.find_template(pulse_template);
-    run.constraints
-        = empty_constraint_tables(spec, corner.name, grid.indices[0], grid.indices[1], pulse_grid.indices[0]);
-
     // every state's value, then the largest over the states
+    run.constraints = empty_constraint_tables(spec, corner.name, run.grids);
     for (size_t k = 0; k < jobs.size(); ++k) {
         const ConstraintJob &job = jobs[k];
         size_t index = static_cast<size_t>(job.constraint - spec.constraints.data());

@@ -1,8 +1,10 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <optional>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "characterise/tables.h"
@@ -35,8 +37,26 @@ struct ConstraintJob {
 // "rise_constraint" or "fall_constraint"
 std::string constraint_table_name(const ConstraintEdgeSpec &edge);
 
+// index grid of one constraint table, ns
+struct ConstraintGrid {
+    std::vector<double> rows;         // constrained pin slew
+    std::vector<double> columns;      // related pin slew; empty for a pulse width
+};
+
+// every table's grid by the index of its constraint in the cell and of its edge
+using ConstraintGrids = std::map<std::pair<size_t, size_t>, ConstraintGrid>;
+
+// the kit's constraint grids for every table of the cell
+ConstraintGrids kit_grids(const CellSpec &spec, const LibertyHeader &header);
+
+// the grids of written tables, every table of the cell present
+ConstraintGrids written_grids(const CellSpec &spec, const CellTables &tables);
+
 // every point of every table in every state, on the kit's constraint grids
 std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header);
+
+// the same on the given grids
+std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const ConstraintGrids &grids);
 
 // reference delay of every timed job; keep jobs get none
 std::vector<double> reference_delays(const TrialSimulator &simulate, const Corner &corner, const CellSpec &spec,
@@ -129,11 +149,49 @@ std::vector<BisectionResult> bisect_placed(Runner &runner, const Corner &corner,
                                            const std::vector<PlacedBisection> &entries, const BisectionRule &rule,
                                            const std::string &stage);
 
+// a setup, hold, recovery or removal interval gains its midpoint where the probe's largest value over the states
+// misses the interpolation of its neighbours by more than half of the 5 ps bound, as a delay interval does at 2% or
+// 1 ps against 5% or 2 ps; a pulse-width interval takes the delay rule itself, ns
+constexpr double constraint_refine_limit = 0.0025;
+
+// two levels on every interval that misses, and a third on those that still miss
+constexpr int constraint_refine_levels = 3;
+
+bool constraint_misses(double probed, double interpolated);
+
+// a job by its table, state and slews
+using JobKey = std::tuple<size_t, size_t, size_t, double, double>;
+JobKey key_of(const CellSpec &spec, const ConstraintJob &job);
+
+// a probe's value, s, from the solver or, where it does not serve the check or failed, from ngspice; with the
+// solver's own bracket, which later centres the ngspice bisection of a chosen point
+struct ProbedValue {
+    double value = 0;
+    SolverBracket solver;
+};
+
+// every job's probe, in order
+using ConstraintProbe = std::function<std::vector<ProbedValue>(const std::vector<ConstraintJob> &jobs)>;
+
+struct ChosenGrids {
+    ConstraintGrids grids;
+    std::map<JobKey, SolverBracket> probed;
+    // a probe of the last level's new intervals that still misses, with its size
+    std::vector<std::string> residual;
+    long probes = 0;                  // bisections
+};
+
+// every table refined from the kit's grids on the largest value over its states
+ChosenGrids choose_constraint_grids(const CellSpec &spec, const LibertyHeader &header, const ConstraintProbe &probe);
+
 struct ConstraintRun {
     std::vector<ConstraintData> constraints;
     long predicted_brackets = 0;
     long held_brackets = 0;
     SolverTally solver;
+    ConstraintGrids grids;
+    std::vector<std::string> residual;
+    long probes = 0;
 };
 
 // bisected constraints of every table on the given subcircuit; the largest value over the states is kept
@@ -148,6 +206,10 @@ std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const 
                                                     const std::vector<double> &rows,
                                                     const std::vector<double> &columns,
                                                     const std::vector<double> &pulse_rows);
+
+// the same, each table on its own grid
+std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const std::string &corner,
+                                                    const ConstraintGrids &grids);
 
 // the largest of the candidates and its index; ties keep the first
 std::pair<double, size_t> largest(const std::vector<double> &candidates);

@@ -35,7 +35,7 @@ void check_constraints(const Config &config, const Corner &corner, const Liberty
     if (written.cell != spec.name || written.corner != corner.name)
         throw InputError("the written tables of " + spec.name + " at " + corner.name + " hold " + written.cell + " at "
                          + written.corner);
-    std::vector<ConstraintJob> jobs_all = constraint_jobs(spec, header);
+    std::vector<ConstraintJob> jobs_all = constraint_jobs(spec, written_grids(spec, written));
     TrialSimulator simulate = solver_trials(config, corner, spec, subckt, header, factory, jobs, run.cost);
 
     for (auto &constraint : spec.constraints)
@@ -61,7 +61,7 @@ void check_constraints(const Config &config, const Corner &corner, const Liberty
                                 || (job.column < reference.index2.size()
                                     && std::fabs(reference.index2[job.column] - job.related_slew) <= 1e-9));
                 if (!on_grid)
-                    throw InputError(name + " at " + corner.name + ": the written table is not on the kit's grid");
+                    throw InputError(name + " at " + corner.name + ": the written table is not on its own grid");
                 auto [low, high] = start_offsets(job.check());
                 entries.push_back({job, "", {low, high, std::nullopt, trial_label(spec, job.at(0)) + " " + corner.name}});
             }

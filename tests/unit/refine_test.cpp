@@ -226,11 +226,18 @@ GridSimulate centre_bump(double bump, std::vector<ArcPoint> &asked)
 
 }
 
+static RefineRule one_level()
+{
+    RefineRule rule;
+    rule.levels = 1;
+    return rule;
+}
+
 TEST(RefineGrid, CellCentreMissSplitsBothIntervals)
 {
     std::vector<ArcPoint> asked;
     // corners around the centre give 0.205 ns: 2% is 4.1 ps
-    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0042, asked), 1);
+    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0042, asked), one_level());
     EXPECT_TRUE(contains(grids[0].slews, 1.5));
     EXPECT_TRUE(contains(grids[0].loads, 15.0));
     EXPECT_FALSE(contains(grids[0].slews, 0.5));
@@ -240,7 +247,7 @@ TEST(RefineGrid, CellCentreMissSplitsBothIntervals)
 TEST(RefineGrid, CellCentreJustInsideAddsNothing)
 {
     std::vector<ArcPoint> asked;
-    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0040, asked), 1);
+    auto grids = refine_grids({0.0, 1.0, 2.0}, {0.0, 10.0, 20.0}, 1, centre_bump(0.0040, asked), one_level());
     EXPECT_EQ(grids[0].slews.size(), 3u);
     EXPECT_EQ(grids[0].loads.size(), 3u);
     bool centre_checked = std::any_of(asked.begin(), asked.end(),
