@@ -55,6 +55,12 @@ HELD_OUT_PAIR := stored_0p3_clock_0p4_data_0p2,stored_0p75_clock_0p6_data_0p8
 COMPARE_CONSTRAINT_STATES := $(HELD_OUT_PAIR)
 FURTHER_DELAY_STATES := $(HELD_OUT_PAIR)
 FURTHER_CONSTRAINT_STATES := stored_0p75_clock_0p6_data_0p8
+# the latch's aged constraints on its refined grids leave the sample: make bisects them into the committed tables, and
+# the sample takes them from there as it judges a further cell's, while the latch's aged delays and its fresh
+# constraints are rebuilt
+SAMPLE_COMMITTED = $(foreach corner,$(AGED),sg13g2_dlhrq_1@$(corner))
+COMMITTED_CONSTRAINTS ?=
+FURTHER_TABLES := tests/cases/tables
 # the scan flip-flop's 38 stimulus states would take some 1300 transients, so CI compares each of its constraint points
 # in the stimulus state that sets the written value there, and make compare-full in every state
 FURTHER_LARGEST_STATE := sg13g2_sdfrbpq_1
@@ -107,7 +113,7 @@ $(3)/$(2)/$(1).json: build/tables/$(BASE)/$(1).json build/netlists/$(BASE)/$(1).
 	$(HASTE_RUN) sensitivity $(1) --corner $(2) --out $$@
 build/tables/$(2)/$(1).json: $(3)/$(2)/$(1).json build/tables/$(BASE)/$(1).json build/netlists/$(2)/$(1).sp $(HASTE)
 	$(HASTE_RUN) age $(1) --corner $(2) --sensitivity $(3)/$(2)/$(1).json
-	$(HASTE_RUN) constrain $(1) --corner $(2)
+	$(HASTE_RUN) constrain $(1) --corner $(2) $(if $(and $(COMMITTED_CONSTRAINTS),$(filter $(1)@$(2),$(SAMPLE_COMMITTED))),--from $(FURTHER_TABLES)/$(2)/$(1).json)
 endef
 SENSITIVITY_DIR ?= sensitivity
 $(foreach cell,$(CELLS) $(UNCONFIGURED_SAMPLE),$(foreach corner,$(AGED),$(eval $(call aged_rules,$(cell),$(corner),$(SENSITIVITY_DIR)))))
@@ -137,13 +143,14 @@ library: $(LIBRARY_CELLS)
 	    $(foreach cell,$(CELLS),liberty/$$corner/cells/$(cell).lib); \
 	done
 
-# a further cell's tables at every corner, committed so that CI judges the cell without characterising it again
-FURTHER_TABLES := tests/cases/tables
+# a further cell's tables at every corner, and the sample's committed aged constraints, so that CI judges them without
+# bisecting them again
 $(FURTHER_TABLES)/%.json: build/tables/%.json
 	mkdir -p $(dir $@)
 	cp $< $@
 
-further-tables: $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(FRESH) $(AGED),$(FURTHER_TABLES)/$(corner)/$(cell).json))
+further-tables: $(foreach cell,$(FURTHER_CELLS),$(foreach corner,$(FRESH) $(AGED),$(FURTHER_TABLES)/$(corner)/$(cell).json)) \
+  $(foreach pair,$(SAMPLE_COMMITTED),$(FURTHER_TABLES)/$(call pair_corner,$(pair))/$(call pair_cell,$(pair)).json)
 
 # a further cell's Liberty written again from its committed tables, with no simulation, for signoff's [[rebuilt]]
 further-liberty:
@@ -168,7 +175,7 @@ SAMPLE := $(foreach pair,$(SAMPLE_PAIRS),build/liberty/$(call pair_corner,$(pair
 
 # the sub-make lists the cells and corners once the tool exists
 sample: deps tool
-	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity COMMITTED_CONSTRAINTS=sample sample-build
 
 sample-build: netlists $(SAMPLE)
 
@@ -255,7 +262,7 @@ check:
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	start=$$(date +%s%N); $(MAKE) --no-print-directory unit; \
 	  $(HASTE) report record --stage "unit tests" --seconds $(since_start)
-	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity sample-build
+	$(MAKE) --no-print-directory SENSITIVITY_DIR=build/sensitivity COMMITTED_CONSTRAINTS=sample sample-build
 	$(MAKE) --no-print-directory compare check-constraints check-solver further-liberty
 	start=$$(date +%s%N); status=0; signoff run signoff/haste.toml || status=$$?; \
 	  $(HASTE) report record --stage signoff --seconds $(since_start); exit $$status

@@ -97,7 +97,7 @@ The transient solver is judged at the same points as the second method. At every
 
 Setup, hold, recovery and removal are compared at every pair of constrained and related slew drawn from the comparison slews. The fresh value is a bisection at the base corner on the unshifted netlist, started from the base tables' bilinear value at the point, and the direct value is a bisection on the held-out state's shifted netlist at the aged corner, started from the fresh value plus the model's shift. Where the solver serves the check at the bisection's corner, each of these ngspice bisections starts instead 3 ps either side of the solver's own bisection of the same point, stimulus state and netlist, as in ``haste constrain``. Both are halved to 0.1 ps in every stimulus state of the edge, and the largest is kept. The model value is the fresh value plus the sum of each device's constraint sensitivity, interpolated bilinearly on the table's grid, times its shift. The sensitivities are read from ``sensitivity/C/CELL.constraints.json``, and a cell with setup, hold, recovery or removal fails before any run when its file is missing or was made for another cell or corner. Pulse widths are not compared. Each held-out state costs two bisections per point, so ``make compare`` compares constraints only in the states named by ``COMPARE_CONSTRAINT_STATES`` in the Makefile and writes ``build/reports/method_comparison.md``. ``make compare-full`` compares them in every held-out state and writes the committed ``reports/method_comparison.md``.
 
-The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). sg13g2_sdfrbpq_1 has 38 stimulus states over its compared tables, which would take some 1300 ngspice transients in CI, so its constraint points (``FURTHER_LARGEST_STATE``) are compared in the one stimulus state whose base value is the largest at the point, the state that the written value and the constraint sensitivity follow. A change of the largest state under aging is then caught only by ``make compare-full``, which compares every state of every cell. The constraint check runs one point per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
+The CI subset is named once, in the Makefile. The sample cells (``SAMPLE_PAIRS``) are compared in delay and transition in every held-out state and in constraints in the two states of ``COMPARE_CONSTRAINT_STATES``. A configured cell outside the sample is a further cell, compared in delay and transition in the two states of ``FURTHER_DELAY_STATES`` and in constraints in the one of ``FURTHER_CONSTRAINT_STATES``, with each comparison slew on both pins (two pairs of slews). sg13g2_sdfrbpq_1 has 38 stimulus states over its compared tables, which would take some 1300 ngspice transients in CI, so its constraint points (``FURTHER_LARGEST_STATE``) are compared in the one stimulus state whose base value is the largest at the point, the state that the written value and the constraint sensitivity follow. A change of the largest state under aging is then caught only by ``make compare-full``, which compares every state of every cell. The latch's aged constraints on its refined grids would take about 3700 ngspice transients in CI, so they leave the sample (``SAMPLE_COMMITTED``): ``make`` bisects them and copies the latch's aged tables to ``tests/cases/tables``, and the sample's ``haste constrain --from`` takes them from there, refusing any table that is not on the grid of the base corner just rebuilt. The latch's aged delays and its fresh constraints stay in the sample, and its committed aged constraints are judged by the constraint check and by signoff as a further cell's are. The constraint check runs one grid point and one point between grid points per kind of check and corner, and the solver's gate the 3 by 3 sub-grid, on the sample's pairs at the solver's corners and on a further cell at the base and aged corners, as for the latch. Nothing in the subset depends on the commit.
 
 CI does not characterise a further cell. ``make`` copies its tables of every corner to ``tests/cases/tables/CORNER/CELL.json``, and CI's comparison and solver gate read them through ``haste --tables tests/cases/tables``. They take from them what they take from the built tables of a sample cell: the side state of each point, the start of each bisection where the solver does not bracket it, and the fresh values that the solver is held to. Every aged value that they judge is simulated again on the aged netlist. ``make further-liberty`` writes the cell's Liberty again from the committed tables, with no simulation, and signoff's ``[[rebuilt]]`` check compares it with the committed library, which ties the tables to the Liberty that signoff simulates.
 

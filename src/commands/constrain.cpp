@@ -29,6 +29,9 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
     static std::string corner_name;
     command->add_option("cell", cell, "cell name")->required();
     command->add_option("--corner", corner_name, "corner name")->required();
+    static std::string committed;
+    command->add_option("--from", committed,
+                        "at an aged corner, take the constraints from these committed tables instead of bisecting");
     command->callback([&options] {
         auto start = std::chrono::steady_clock::now();
         Config config = options.load();
@@ -52,6 +55,27 @@ static RegisterCommand constrain_command([](CLI::App &app, Options &options) {
         std::optional<CellTables> base;
         if (corner.aged)
             base = load_tables(config, corner.base, cell);
+
+        if (!committed.empty()) {
+            if (!base)
+                throw InputError("--from takes the constraints of an aged corner, and " + corner.name + " is fresh");
+            CellTables taken;
+            try {
+                taken = read_json(committed).get<CellTables>();
+            } catch (const InputError &error) {
+                throw InputError(committed + ": " + error.what());
+            }
+            tables.constraints = committed_constraints(spec, corner.name, taken, *base);
+            tables.predicted_brackets = 0;
+            tables.held_brackets = 0;
+            tables.constraint_transients = 0;
+            save_tables(config, tables);
+            Runner idle(config);
+            record_runtime(config, "constrain", cell, corner.name, idle);
+            std::cout << "haste constrain: " << cell << " at " << corner.name << ", constraints taken from " << committed
+                      << " without bisection, written to " << tables_file(config, corner.name, cell).string() << "\n";
+            return;
+        }
 
         // the solver's own bisections centre ngspice's where it serves the check; its device tables are swept apart
         // so that the stage's count holds the bisections alone

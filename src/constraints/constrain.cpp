@@ -58,6 +58,29 @@ ConstraintGrids written_grids(const CellSpec &spec, const CellTables &tables)
     return grids;
 }
 
+std::vector<ConstraintData> committed_constraints(const CellSpec &spec, const std::string &corner,
+                                                  const CellTables &committed, const CellTables &base)
+{
+    std::string what = "the committed tables of " + spec.name + " at " + corner;
+    if (committed.cell != spec.name || committed.corner != corner)
+        throw InputError(what + " hold " + committed.cell + " at " + committed.corner);
+    for (auto &data : committed.constraints)
+        if (data.corner != corner)
+            throw InputError(what + ": " + data.timing_type + " on " + data.pin + " was bisected at " + data.corner);
+    ConstraintGrids taken = written_grids(spec, committed);
+    ConstraintGrids wanted = written_grids(spec, base);
+    for (auto &[key, grid] : wanted) {
+        const ConstraintGrid &found = taken.at(key);
+        if (found.rows != grid.rows || found.columns != grid.columns) {
+            const ConstraintSpec &constraint = spec.constraints.at(key.first);
+            throw InputError(what + ": " + constraint_table_name(constraint.edges.at(key.second)) + " of "
+                             + constraint.timing_type + " on " + constraint.pin + " is not on the grid of "
+                             + base.corner + "; run make to bisect it again");
+        }
+    }
+    return committed.constraints;
+}
+
 std::vector<ConstraintJob> constraint_jobs(const CellSpec &spec, const LibertyHeader &header)
 {
     return constraint_jobs(spec, kit_grids(spec, header));

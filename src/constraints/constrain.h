@@ -201,6 +201,11 @@ ConstraintRun characterise_constraints(Runner &runner, const Corner &corner, con
                                        const std::string &subckt, const LibertyHeader &header, const CellTables *base,
                                        const SolverBisector &solver = {});
 
+// an aged corner's constraints from committed tables of the same cell and corner, in place of its bisections; every
+// table must lie on the grid of the base corner's tables, which a fresh bisection would take
+std::vector<ConstraintData> committed_constraints(const CellSpec &spec, const std::string &corner,
+                                                  const CellTables &committed, const CellTables &base);
+
 // a zeroed table for every edge and stimulus state of every check, on the given grid (pulse widths on rows alone)
 std::vector<ConstraintData> empty_constraint_tables(const CellSpec &spec, const std::string &corner,
                                                     const std::vector<double> &rows,

@@ -305,3 +305,36 @@ TEST(ConstraintRefine, BendSharedByBothAxesSplitsBoth)
     EXPECT_EQ(setup.rows.size(), 5u);
     EXPECT_EQ(setup.columns.size(), 5u);
 }
+
+TEST(CommittedConstraints, TakenOnlyOnTheBaseGridOfTheSameCellAndCorner)
+{
+    CellSpec spec = latch();
+    ConstraintGrids grids = kit_grids(spec, grid_header());
+    grids.at({0, 0}).rows = {0.0186, 0.2675, 0.51636, 1.263, 2.5074};
+    CellTables base;
+    base.cell = spec.name;
+    base.corner = "typ_1p20V_125C";
+    base.constraints = empty_constraint_tables(spec, base.corner, grids);
+    CellTables committed = base;
+    committed.corner = "aged_10y_125C";
+    committed.constraints = empty_constraint_tables(spec, committed.corner, grids);
+    committed.constraints.at(0).tables.at("rise_constraint").values.at(1).at(2) = 0.123;
+
+    std::vector<ConstraintData> taken = committed_constraints(spec, "aged_10y_125C", committed, base);
+    EXPECT_DOUBLE_EQ(taken.at(0).tables.at("rise_constraint").values.at(1).at(2), 0.123);
+
+    // another corner, another cell, a table bisected elsewhere, a missing table or another grid fails
+    EXPECT_THROW(committed_constraints(spec, "typ_1p20V_25C", committed, base), InputError);
+    CellTables other_cell = committed;
+    other_cell.cell = "sg13g2_dfrbp_2";
+    EXPECT_THROW(committed_constraints(spec, "aged_10y_125C", other_cell, base), InputError);
+    CellTables elsewhere = committed;
+    elsewhere.constraints.at(2).corner = "typ_1p20V_125C";
+    EXPECT_THROW(committed_constraints(spec, "aged_10y_125C", elsewhere, base), InputError);
+    CellTables partial = committed;
+    partial.constraints.pop_back();
+    EXPECT_THROW(committed_constraints(spec, "aged_10y_125C", partial, base), InputError);
+    CellTables kit_grid = committed;
+    kit_grid.constraints = empty_constraint_tables(spec, kit_grid.corner, kit_grids(spec, grid_header()));
+    EXPECT_THROW(committed_constraints(spec, "aged_10y_125C", kit_grid, base), InputError);
+}

@@ -34,7 +34,7 @@ The project uses the machine's own tools, which `scripts/install-deps` checks fo
 | `haste stress CELL` | cell netlist, `config/stress_states.toml` | `build/stress/CELL.json` |
 | `haste shift CELL --corner C` | stress file, `config/bti_coefficients.toml` | `build/shift/C/CELL.json`, `build/netlists/C/CELL.sp` |
 | `haste characterise CELL --corner C` | netlist, `config/cells.toml`, deck templates, and device tables at a corner of `[solver] corners` | `build/tables/C/CELL.json`; at a solver corner the solver chooses each served edge's grid and ngspice simulates its points |
-| `haste constrain CELL --corner C` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables, each ngspice bisection started 3 ps either side of the solver's own bisection at a corner of `[solver] corners`, else from a predicted bracket |
+| `haste constrain CELL --corner C [--from FILE]` | tables, netlist, `config/cells.toml`, and for an aged corner the base corner's tables | setup, hold, recovery, removal and pulse widths added to the tables; at a fresh corner each table's grid is refined from the kit's where interpolation misses by more than 2.5 ps (a pulse width 2% or 1 ps), in the solver where it serves the check, and an aged corner keeps its base corner's grids; each ngspice bisection started 3 ps either side of the solver's own bisection at a corner of `[solver] corners`, else from a predicted bracket; `--from FILE` takes an aged corner's constraints from committed tables on the base corner's grids instead, as the CI sample does for sg13g2_dlhrq_1 |
 | `haste check-constraints --corner C [--lib FILE] [--point ROW,COLUMN \| --at CONSTRAINED,RELATED] [CELL...]` | written Liberty | each constraint kind simulated 0.5 ps either side of its value at a grid point; with `--at` each table is read between grid points at the two slews in ns (`last` takes the centre of its last interval) and simulated its bound either side, 5 ps for setup, hold, recovery and removal and the larger of 5% and 2 ps for a pulse width, and a point that misses is bisected to 0.1 ps to give its error; exits non-zero on a miss. `make check-constraints` reads at 0.3,0.9 ns and `make check-constraints-between-full` also at 0.1,0.1, 0.3,2.2 and `last`, at every corner |
 | `haste sensitivity CELL --corner C --out FILE [--backend B] [--time-step PS] [--unless-current]` | fresh netlist of the aged corner's base, device tables for the solver, the shifts of the aged netlist and the held-out states for the solver's screening | sensitivity table; the solver backend measures every device at the 3 by 3 sub-grid, screens those below 0.01 ps there, and measures the rest at every point of each table's grid; ngspice measures the 3 by 3 sub-grid |
 | `haste constraint-sensitivity CELL --corner C --out FILE [--backend B]` | base tables and fresh netlist of the aged corner's base | constraint sensitivity table at each point of the table's grid, differenced in the solver, or implicit or differenced in ngspice |
