@@ -112,7 +112,7 @@ Constraints
 
 ``haste constrain`` bisects every setup, hold, recovery, removal and pulse width of a cell into its tables. Each table starts from the kit's grid, 4 by 4 for two-index tables (constrained pin slew by related pin slew, 0.0186 to 2.5074 ns) and 4 points for a pulse width, and gains points where interpolation between the kit's points misses, as the delay grids do (below). The offset runs between the 50% points of the two edges, positive where the check needs more time. A pulse width runs between the 50% points of its two edges, and a pulse narrower than its ramp turns back on the same slope. Points are bisected in waves along the anti-diagonals of each table, every table of the cell advancing together. A point's start bracket runs 50 ps either side of a prediction: the bilinear value v(i, j-1) + v(i-1, j) - v(i-1, j-1) from the three points already done, the neighbour's value on the first row and column, and the previous point's value in a pulse-width table. The first point of each table starts from the full bracket of 6.5536 ns. The aged corner predicts every point from the base corner's value of the same point and stimulus state, so its points form one wave. When a start bracket holds two passes or two fails, the nearest known pass and fail are kept and the open end widens by 100 ps, 200 ps, 400 ps and so on, up to the ends of the full bracket. Halving stops once the bracket is at most 0.1 ps wide, and the passing end is written. Each trial is one transient with 1 fF on the output, judged on output voltages at fixed times, so a trial that fails to capture is an ordinary result. The aged corner is bisected directly on the aged netlist. Where a check has several stimulus states, the largest value is written.
 
-A fresh corner chooses each table's grid before ngspice bisects it. Every stimulus state is bisected at every point of the kit's grid, at the midpoint of each interval along every line of the other axis, and at the centre of each cell, and the largest value over the states is set against the interpolation of its neighbours. An interval of a setup, hold, recovery or removal table gains its midpoint where the miss exceeds 2.5 ps, half of the 5 ps bound, and an interval of a pulse-width table where it exceeds the delay rule of 2% or 1 ps. A centre that misses is also set against the two lines through it, and only the axis whose line misses gains a point, because a surface bent along one slew would otherwise split the other axis too. The new intervals are probed again, for two levels on every interval and a third on those that still miss, and a probe of the third level's intervals that still misses is printed by the command with its size. The aged corner keeps the grids of its base corner, so that the aged table and its constraint sensitivities share them. The kit's own points stay in every grid. The Liberty tables carry their own ``index_1`` and ``index_2`` under the kit's templates.
+A fresh corner chooses each table's grid before ngspice bisects it. Every stimulus state is bisected at every point of the kit's grid, at the midpoint of each interval along every line of the other axis, and at the centre of each cell, and the largest value over the states is set against the interpolation of its neighbours. An interval of a setup, hold, recovery or removal table gains its midpoint where the miss exceeds 2.5 ps, half of the 5 ps bound, and an interval of a pulse-width table where it exceeds the delay rule of 2% or 1 ps. A pulse-width interval is also probed at its quarter points, because the largest of its states bends where two states cross and can leave the midpoint on the line: with the midpoint alone, the low CLK pulse of sg13g2_dfrbp_2 at 0.1 ns read 161.11 ps from the table against 147.93 ps from ngspice on typ_1p20V_125C (``haste check-constraints --at 0.1,0.1``). A centre that misses is also set against the two lines through it, and only the axis whose line misses gains a point, because a surface bent along one slew would otherwise split the other axis too. The new intervals are probed again, for two levels on every interval and a third on those that still miss, and a probe of the third level's intervals that still misses is printed by the command with its size. The aged corner keeps the grids of its base corner, so that the aged table and its constraint sensitivities share them. The kit's own points stay in every grid. The Liberty tables carry their own ``index_1`` and ``index_2`` under the kit's templates.
 
 A threshold of 1 ps was tried first on sg13g2_dlhrq_1 at typ_1p20V_125C. It split almost every interval to the third level, which would have bisected about 16 times as many points as the kit's grid in ngspice, so the threshold follows the delay grids' ratio of about half the bound. At 2.5 ps the latch's tables came to 7 to 9 points on each axis, 436 points over its states against 104 on the kit's grid, and no probe missed after the third level.
 

@@ -105,6 +105,9 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
         return std::find(slew_intervals[g].begin(), slew_intervals[g].end(), slew) != slew_intervals[g].end()
             || std::find(load_intervals[g].begin(), load_intervals[g].end(), load) != load_intervals[g].end();
     };
+    // an interval of the first axis is probed at its midpoint, and with quarter points at its quarters too
+    std::vector<double> shares = rule.quarter_points ? std::vector<double>{0.25, 0.5, 0.75} : std::vector<double>{0.5};
+
     // the residual pass probes the last level's new intervals once more and splits nothing
     int passes = rule.levels + (rule.residual ? 1 : 0);
     for (int level = 0; level < passes; ++level) {
@@ -115,7 +118,8 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
         for (size_t g = 0; g < count; ++g) {
             for (auto &[low, high] : slew_intervals[g])
                 for (double load : grids[g].loads)
-                    checks[g].push_back({(low + high) / 2, load});
+                    for (double share : shares)
+                        checks[g].push_back({low + share * (high - low), load});
             for (auto &[low, high] : load_intervals[g])
                 for (double slew : grids[g].slews)
                     checks[g].push_back({slew, (low + high) / 2});
@@ -146,25 +150,26 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
                     grid.residual.push_back({point.slew, point.load, simulated.delay, interpolated_delay});
                 return miss;
             };
-            auto along = [&](const ArcPoint &low, const ArcPoint &high) {
-                ArcPoint middle{(low.slew + high.slew) / 2, (low.load + high.load) / 2};
+            auto along = [&](const ArcPoint &low, const ArcPoint &high, double share) {
+                ArcPoint inside{low.slew + share * (high.slew - low.slew), low.load + share * (high.load - low.load)};
                 const PointResult &a = grid.at(low.slew, low.load), &b = grid.at(high.slew, high.load);
-                return judge(middle, grid.at(middle.slew, middle.load), (a.delay + b.delay) / 2,
-                             (a.transition + b.transition) / 2);
+                return judge(inside, grid.at(inside.slew, inside.load), a.delay + share * (b.delay - a.delay),
+                             a.transition + share * (b.transition - a.transition));
             };
 
             std::vector<Interval> split_slews, split_loads;
             for (auto &[low, high] : slew_intervals[g]) {
                 bool miss = false;
                 for (double load : grid.loads)
-                    miss = along({low, load}, {high, load}) || miss;
+                    for (double share : shares)
+                        miss = along({low, load}, {high, load}, share) || miss;
                 if (miss)
                     split_slews.push_back({low, high});
             }
             for (auto &[low, high] : load_intervals[g]) {
                 bool miss = false;
                 for (double slew : grid.slews)
-                    miss = along({slew, low}, {slew, high}) || miss;
+                    miss = along({slew, low}, {slew, high}, 0.5) || miss;
                 if (miss)
                     split_loads.push_back({low, high});
             }

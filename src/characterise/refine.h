@@ -41,6 +41,8 @@ struct RefineRule {
     // a cell whose centre misses splits both of its intervals; otherwise the centre is also set against the two lines
     // through it, and only the axis whose line misses is split
     bool centre_splits_both = true;
+    // a first-axis interval is also probed at its quarter points, and split at its midpoint where any probe misses
+    bool quarter_points = false;
 };
 
 // index of the side state with the largest delay; the first such on a tie

@@ -562,6 +562,8 @@ ChosenGrids choose_constraint_grids(const CellSpec &spec, const LibertyHeader &h
         rule.levels = constraint_refine_levels;
         rule.residual = true;
         rule.centre_splits_both = false;
+        // the largest of a pulse width's states bends where they cross, which can leave the midpoint on the line
+        rule.quarter_points = pulse;
         std::vector<std::pair<size_t, size_t>> tables;
         for (auto &[key, grid] : kit)
             if (grid.columns.empty() == pulse)
@@ -621,9 +623,9 @@ ChosenGrids choose_constraint_grids(const CellSpec &spec, const LibertyHeader &h
             chosen.grids[tables[g]] = {refined[g].slews, pulse ? std::vector<double>{} : refined[g].loads};
             for (auto &miss : refined[g].residual)
                 chosen.residual.push_back(
-                    "still misses after " + std::to_string(rule.levels) + " levels: " + spec.name + " " + constraint_table_name(constraint.edges[e]) + " of " + constraint.timing_type
-                    + " on " + constraint.pin + " at " + spice_number(miss.slew)
-                    + (pulse ? "" : "/" + spice_number(miss.load)) + " ns: probe " + format("%.2f", miss.simulated * 1e3)
+                    "still misses after " + std::to_string(rule.levels) + " levels: " + spec.name + " "
+                    + constraint_table_name(constraint.edges[e]) + " of " + constraint.timing_type + " on " + constraint.pin + " at " + format("%.4f", miss.slew)
+                    + (pulse ? "" : "/" + format("%.4f", miss.load)) + " ns: probe " + format("%.2f", miss.simulated * 1e3)
                     + " ps, interpolation " + format("%.2f", miss.interpolated * 1e3) + " ps");
         }
     }

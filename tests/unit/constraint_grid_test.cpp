@@ -338,3 +338,21 @@ TEST(CommittedConstraints, TakenOnlyOnTheBaseGridOfTheSameCellAndCorner)
     kit_grid.constraints = empty_constraint_tables(spec, kit_grid.corner, kit_grids(spec, grid_header()));
     EXPECT_THROW(committed_constraints(spec, "aged_10y_125C", kit_grid, base), InputError);
 }
+
+// a pulse width's largest state can bend near one end of an interval and leave its midpoint on the line: a 5 ps bump
+// at the first quarter point splits the interval, while the midpoint alone would not
+TEST(ConstraintRefine, PulseWidthQuarterPointCatchesABendNearTheEnd)
+{
+    CellSpec spec = latch();
+    double quarter = slews[0] + (slews[1] - slews[0]) / 4;
+    Surface surface{[quarter](const ConstraintJob &job) {
+        double bump = std::max(0.0, 0.005 * (1 - std::fabs(job.constrained_slew - quarter) / 0.06));
+        return 0.2 + bump;
+    }};
+    ChosenGrids chosen = choose_constraint_grids(spec, grid_header(), surface.probe());
+    double middle = (slews[0] + slews[1]) / 2;
+    for (auto &[key, grid] : chosen.grids) {
+        bool pulse = grid.columns.empty();
+        EXPECT_EQ(contains(grid.rows, middle), pulse) << spec.constraints.at(key.first).timing_type;
+    }
+}
