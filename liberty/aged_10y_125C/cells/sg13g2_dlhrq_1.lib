@@ -1,5 +1,5 @@
 library (sg13g2_haste_aged_10y_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit 887ca93, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner aged_10y_125C at commit f75da34, with BTI coefficients from config/bti_coefficients.toml. End of life after 10 years of BTI stress, from assumed BTI coefficients that are not fitted to silicon.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -146,40 +146,60 @@ library (sg13g2_haste_aged_10y_125C) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.105281, 0.0905125, 0.126844, 0.1972", \
-            "0.200369, 0.1688, 0.178819, 0.208856", \
-            "0.258369, 0.2158, 0.212419, 0.223837", \
-            "0.314269, 0.262294, 0.247513, 0.244231" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          values ( "0.105281, 0.0903875, 0.0855938, 0.084, 0.0905125, 0.107325, 0.126844, 0.1972", \
+            "0.128369, 0.113388, 0.108287, 0.105894, 0.110206, 0.123525, 0.139738, 0.199575", \
+            "0.145069, 0.130081, 0.124681, 0.121294, 0.1239, 0.134719, 0.148437, 0.200475", \
+            "0.168569, 0.153381, 0.147388, 0.142794, 0.143094, 0.150613, 0.161225, 0.20355", \
+            "0.200369, 0.184981, 0.178187, 0.171788, 0.1688, 0.172113, 0.178819, 0.208856", \
+            "0.233469, 0.217781, 0.210081, 0.201887, 0.1956, 0.194806, 0.197719, 0.216644", \
+            "0.258369, 0.242188, 0.233888, 0.224488, 0.2158, 0.212106, 0.212419, 0.223837", \
+            "0.289969, 0.273181, 0.264087, 0.253388, 0.2419, 0.234606, 0.231913, 0.234638", \
+            "0.314269, 0.296975, 0.287281, 0.275594, 0.262294, 0.2524, 0.247513, 0.244231" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0594875, -0.0639, -0.144894, -0.236381", \
-            "0.162275, 0.0356875, -0.0493063, -0.146", \
-            "0.232469, 0.101288, 0.0125875, -0.0880063", \
-            "0.307763, 0.171781, 0.0792875, -0.0252062" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0594875, 0.0114875, -0.0208063, -0.0639, -0.1091, -0.144894, -0.194287, -0.236381", \
+            "0.082775, 0.0347813, 0.00268125, -0.0403125, -0.0858063, -0.1218, -0.1716, -0.214194", \
+            "0.100775, 0.0525812, 0.0203813, -0.0229063, -0.0687063, -0.105006, -0.1553, -0.198494", \
+            "0.126281, 0.0777813, 0.0452875, 0.0015875, -0.0448125, -0.0816063, -0.1326, -0.1764", \
+            "0.162275, 0.113081, 0.0801875, 0.0356875, -0.0118062, -0.0493063, -0.1014, -0.146", \
+            "0.201575, 0.151481, 0.117988, 0.0724875, 0.0238875, -0.0146063, -0.0678063, -0.1135", \
+            "0.232469, 0.181675, 0.147581, 0.101288, 0.0517875, 0.0125875, -0.0416063, -0.0880063", \
+            "0.273863, 0.222175, 0.187375, 0.139981, 0.0892813, 0.0490875, -0.00630625, -0.0536125", \
+            "0.307763, 0.255475, 0.220075, 0.171781, 0.120088, 0.0792875, 0.0229875, -0.0252062" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.098675, -0.0591063, -0.0277188, 0.018175", \
-            "-0.195269, -0.150894, -0.120506, -0.0751125", \
-            "-0.253769, -0.202894, -0.1715, -0.126513", \
-            "-0.309869, -0.252294, -0.2182, -0.172912" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "-0.098675, -0.0840875, -0.0779938, -0.0707938, -0.0591063, -0.0277188, 0.018175", \
+            "-0.122169, -0.107488, -0.101381, -0.0940938, -0.0825, -0.0512063, -0.00511875", \
+            "-0.139263, -0.124481, -0.118081, -0.110488, -0.0988938, -0.0679063, -0.0218188", \
+            "-0.163069, -0.148081, -0.141188, -0.133188, -0.121394, -0.0907063, -0.0449125", \
+            "-0.195269, -0.180081, -0.172388, -0.163388, -0.150894, -0.120506, -0.0751125", \
+            "-0.228769, -0.213081, -0.204588, -0.194388, -0.180794, -0.1501, -0.104919", \
+            "-0.253769, -0.237681, -0.228681, -0.217488, -0.202894, -0.1715, -0.126513", \
+            "-0.285569, -0.268775, -0.259088, -0.246887, -0.230794, -0.1981, -0.153113", \
+            "-0.309869, -0.292481, -0.282287, -0.269388, -0.252294, -0.2182, -0.172912" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0493813, 0.0706, 0.153294, 0.250287", \
-            "-0.155375, -0.0307875, 0.0548, 0.1536", \
-            "-0.226369, -0.0969813, -0.00809375, 0.0936", \
-            "-0.302069, -0.167781, -0.0754875, 0.0295125" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.0493813, -0.00309375, 0.0281062, 0.0706, 0.116494, 0.153294, 0.205188, 0.250287", \
+            "-0.073675, -0.0271812, 0.0040125, 0.0465062, 0.0924063, 0.1294, 0.181294, 0.226494", \
+            "-0.092375, -0.0454813, -0.0140875, 0.0286125, 0.0749063, 0.112006, 0.1641, 0.2093", \
+            "-0.118575, -0.0711813, -0.0394875, 0.0037125, 0.0504063, 0.0878063, 0.1403, 0.1857", \
+            "-0.155375, -0.107081, -0.0748813, -0.0307875, 0.0167125, 0.0548, 0.1078, 0.1536", \
+            "-0.195175, -0.145975, -0.112987, -0.0678875, -0.0192938, 0.0194063, 0.0733063, 0.1198", \
+            "-0.226369, -0.176275, -0.142781, -0.0969813, -0.0474875, -0.00809375, 0.0465125, 0.0936", \
+            "-0.268063, -0.217075, -0.182781, -0.135881, -0.0852813, -0.0450875, 0.0106125, 0.0584125", \
+            "-0.302069, -0.250569, -0.215575, -0.167781, -0.116381, -0.0754875, -0.0188938, 0.0295125" );
         }
       }
     }
@@ -207,8 +227,8 @@ library (sg13g2_haste_aged_10y_125C) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0834813, 0.216381, 0.284075, 0.316369" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0834813, 0.104281, 0.129688, 0.167781, 0.216381, 0.258775, 0.284075, 0.307269, 0.316369" );
         }
       }
     }
@@ -235,32 +255,39 @@ library (sg13g2_haste_aged_10y_125C) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0106125, -0.114187, -0.184875, -0.265863", \
-            "0.051775, -0.0654062, -0.154, -0.259594", \
-            "0.0926687, -0.0250125, -0.115806, -0.2256", \
-            "0.140769, 0.0239812, -0.0678125, -0.179106" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.0106125, -0.0337, -0.0519937, -0.0780875, -0.114187, -0.153381, -0.184875, -0.228469, -0.265863", \
+            "0.0065875, -0.0170063, -0.0360063, -0.0633063, -0.1014, -0.143094, -0.176494, -0.223188, -0.263381", \
+            "0.0185875, -0.00530625, -0.0250063, -0.0533, -0.0931063, -0.137, -0.172294, -0.221687, -0.264281", \
+            "0.0331813, 0.00919375, -0.0110062, -0.0404062, -0.0822, -0.1289, -0.1668, -0.219794, -0.265394", \
+            "0.051775, 0.0279875, 0.0075875, -0.0223125, -0.0654062, -0.114006, -0.154, -0.210494, -0.259594", \
+            "0.0926687, 0.0691875, 0.0490875, 0.0188813, -0.0250125, -0.0747125, -0.115806, -0.174306, -0.2256", \
+            "0.140769, 0.117775, 0.0980812, 0.0679813, 0.0239812, -0.0262125, -0.0678125, -0.127106, -0.179106" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : removal_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0243125, 0.143294, 0.234894, 0.348087", \
-            "-0.034375, 0.0884063, 0.183406, 0.2989", \
-            "-0.075675, 0.0460125, 0.141306, 0.2576", \
-            "-0.121369, -0.00128125, 0.0939063, 0.210006" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0243125, 0.0692, 0.0995, 0.143294, 0.193294, 0.234894, 0.294894, 0.348087", \
+            "0.00851875, 0.0536125, 0.0842125, 0.128213, 0.178306, 0.22, 0.2799, 0.3331", \
+            "-0.001675, 0.0437125, 0.0746125, 0.119013, 0.1694, 0.2111, 0.271, 0.3241", \
+            "-0.015375, 0.0301125, 0.0616125, 0.106813, 0.157906, 0.200006, 0.2603, 0.3135", \
+            "-0.034375, 0.0108188, 0.0425125, 0.0884063, 0.140406, 0.183406, 0.2448, 0.2989", \
+            "-0.075675, -0.0311875, 0.0002125, 0.0460125, 0.0981125, 0.141306, 0.203106, 0.2576", \
+            "-0.100975, -0.0569812, -0.0257813, 0.0198125, 0.0719125, 0.115013, 0.176806, 0.2313", \
+            "-0.121369, -0.0776875, -0.0466813, -0.00128125, 0.0507125, 0.0939063, 0.155606, 0.210006" );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0808062, 0.252088, 0.350675, 0.458469" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "0.0808062, 0.1184, 0.1506, 0.194694, 0.252088, 0.350675, 0.458469" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_125C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit 3fa7edc, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_125C at commit f75da34, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -146,40 +146,60 @@ library (sg13g2_haste_typ_1p20V_125C) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0989687, 0.0934063, 0.140537, 0.228788", \
-            "0.194363, 0.171294, 0.191206, 0.237731", \
-            "0.259663, 0.225494, 0.231406, 0.258319", \
-            "0.331263, 0.288188, 0.2822, 0.293713" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          values ( "0.0989687, 0.0858813, 0.0824875, 0.0830937, 0.0934063, 0.115625, 0.140537, 0.228788", \
+            "0.121475, 0.108381, 0.104781, 0.104387, 0.112306, 0.131019, 0.152431, 0.229569", \
+            "0.137869, 0.124581, 0.120581, 0.119287, 0.1255, 0.141613, 0.160525, 0.229863", \
+            "0.161169, 0.147781, 0.143181, 0.140681, 0.1444, 0.157106, 0.172819, 0.23205", \
+            "0.194363, 0.180581, 0.175181, 0.170881, 0.171294, 0.1796, 0.191206, 0.237731", \
+            "0.230769, 0.216581, 0.210281, 0.204188, 0.201288, 0.2052, 0.212906, 0.247631", \
+            "0.259663, 0.244975, 0.238081, 0.230788, 0.225494, 0.2264, 0.231406, 0.258319", \
+            "0.298762, 0.283375, 0.275781, 0.267288, 0.259288, 0.256494, 0.2583, 0.276125", \
+            "0.331263, 0.315275, 0.307081, 0.297881, 0.288188, 0.282694, 0.2822, 0.293713" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0577875, -0.0506, -0.114794, -0.181581", \
-            "0.144269, 0.0324875, -0.0356062, -0.107506", \
-            "0.195169, 0.0792813, 0.0075875, -0.0681063", \
-            "0.241863, 0.121481, 0.0462875, -0.0330125" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0577875, 0.0131875, -0.0145125, -0.0506, -0.0871, -0.114794, -0.151594, -0.181581", \
+            "0.079275, 0.0346813, 0.00708125, -0.0290063, -0.0658, -0.0937, -0.130994, -0.161488", \
+            "0.094675, 0.0498812, 0.0220875, -0.0142125, -0.0513062, -0.0796063, -0.1173, -0.1483", \
+            "0.115675, 0.0705813, 0.0425875, 0.00579375, -0.0319063, -0.0606063, -0.099, -0.130694", \
+            "0.144269, 0.0985813, 0.0700813, 0.0324875, -0.0061125, -0.0356062, -0.0750062, -0.107506", \
+            "0.173575, 0.127081, 0.0980812, 0.0595813, 0.0197875, -0.0106062, -0.0511062, -0.0846062", \
+            "0.195169, 0.148075, 0.118481, 0.0792813, 0.0385875, 0.0075875, -0.0339063, -0.0681063", \
+            "0.221963, 0.174075, 0.143781, 0.103481, 0.0617875, 0.0298875, -0.0127125, -0.0479062", \
+            "0.241863, 0.193475, 0.162581, 0.121481, 0.0788812, 0.0462875, 0.00279375, -0.0330125" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.092875, -0.0634, -0.0451063, -0.0203188", \
-            "-0.189669, -0.155188, -0.1376, -0.1132", \
-            "-0.255463, -0.214487, -0.195794, -0.1717", \
-            "-0.327256, -0.280088, -0.258688, -0.234" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "-0.092875, -0.0799875, -0.0754875, -0.0706937, -0.0634, -0.0451063, -0.0203188", \
+            "-0.115869, -0.102981, -0.0982875, -0.0933875, -0.0861938, -0.068, -0.0431062", \
+            "-0.132469, -0.119475, -0.114481, -0.109287, -0.102094, -0.0841937, -0.0593", \
+            "-0.156163, -0.142881, -0.137481, -0.131788, -0.124388, -0.106794, -0.0821", \
+            "-0.189669, -0.176075, -0.169975, -0.163281, -0.155188, -0.1376, -0.1132", \
+            "-0.226462, -0.212275, -0.205381, -0.197487, -0.188287, -0.1703, -0.1462", \
+            "-0.255463, -0.240775, -0.233381, -0.224688, -0.214487, -0.195794, -0.1717", \
+            "-0.294762, -0.279275, -0.271275, -0.261681, -0.250088, -0.230094, -0.2058", \
+            "-0.327256, -0.311269, -0.302681, -0.292481, -0.280088, -0.258688, -0.234" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0485875, 0.0568, 0.122694, 0.194588", \
-            "-0.137675, -0.0278875, 0.0408063, 0.1148", \
-            "-0.189269, -0.0748875, -0.00309375, 0.0736063", \
-            "-0.235963, -0.117281, -0.0422813, 0.0376063" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.0485875, -0.0057875, 0.0212062, 0.0568, 0.0938937, 0.122694, 0.161694, 0.194588", \
+            "-0.0709813, -0.0278875, -0.0009875, 0.0346125, 0.0719063, 0.1008, 0.139994, 0.172894", \
+            "-0.0868812, -0.0434812, -0.0163875, 0.0195125, 0.0570125, 0.0861063, 0.1255, 0.1585", \
+            "-0.108575, -0.0645813, -0.0371875, -0.00079375, 0.0371063, 0.0665063, 0.1062, 0.1394", \
+            "-0.137675, -0.0929813, -0.0650813, -0.0278875, 0.0109063, 0.0408063, 0.0812, 0.1148", \
+            "-0.167469, -0.121781, -0.0932812, -0.0550875, -0.0153875, 0.0153063, 0.0565063, 0.0908", \
+            "-0.189269, -0.142875, -0.113781, -0.0748875, -0.0343875, -0.00309375, 0.0388063, 0.0736063", \
+            "-0.216069, -0.168975, -0.139175, -0.0992813, -0.0576875, -0.0256875, 0.0172125, 0.0528063", \
+            "-0.235963, -0.188369, -0.157975, -0.117281, -0.0748813, -0.0422813, 0.0014125, 0.0376063" );
         }
       }
     }
@@ -207,8 +227,8 @@ library (sg13g2_haste_typ_1p20V_125C) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.079175, 0.214388, 0.293275, 0.349869" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.079175, 0.101281, 0.126481, 0.164381, 0.214388, 0.261581, 0.293275, 0.328175, 0.349869" );
         }
       }
     }
@@ -235,32 +255,39 @@ library (sg13g2_haste_typ_1p20V_125C) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.00980625, -0.0992875, -0.153881, -0.210763", \
-            "0.051075, -0.0516125, -0.1239, -0.2052", \
-            "0.094675, -0.0085125, -0.0830063, -0.1683", \
-            "0.146769, 0.0441875, -0.0315063, -0.118506" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.00980625, -0.0312938, -0.0472, -0.0694938, -0.0992875, -0.130188, -0.153881, -0.185269, -0.210763", \
+            "0.00698125, -0.0152063, -0.0320063, -0.0554, -0.0872938, -0.120694, -0.146488, -0.180987, -0.209481", \
+            "0.0181875, -0.00430625, -0.0216125, -0.0460062, -0.0796, -0.115294, -0.142894, -0.179994, -0.210888", \
+            "0.0319875, 0.00949375, -0.00840625, -0.0338, -0.0691063, -0.1075, -0.137794, -0.1786, -0.212688", \
+            "0.051075, 0.0286875, 0.0105938, -0.0152125, -0.0516125, -0.0918063, -0.1239, -0.168, -0.2052", \
+            "0.094675, 0.0727813, 0.0548875, 0.0286875, -0.0085125, -0.0498063, -0.0830063, -0.129106, -0.1683", \
+            "0.146769, 0.125281, 0.107781, 0.0816875, 0.0441875, 0.0023875, -0.0315063, -0.0785063, -0.118506" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : removal_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0221063, 0.126, 0.2007, 0.289287", \
-            "-0.0350813, 0.0726063, 0.1508, 0.2416", \
-            "-0.078375, 0.0284125, 0.106806, 0.1982", \
-            "-0.126963, -0.0214813, 0.0568125, 0.1482" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0221063, 0.0631, 0.0891, 0.126, 0.167294, 0.2007, 0.248188, 0.289287", \
+            "0.006925, 0.0482125, 0.0746125, 0.111906, 0.153206, 0.186806, 0.234106, 0.2752", \
+            "-0.00268125, 0.0389125, 0.0656125, 0.103212, 0.144906, 0.178606, 0.226, 0.267", \
+            "-0.0157813, 0.0259125, 0.0531125, 0.0915125, 0.133906, 0.1682, 0.215906, 0.2571", \
+            "-0.0350813, 0.0064125, 0.0337125, 0.0726063, 0.115806, 0.1508, 0.1996, 0.2416", \
+            "-0.078375, -0.0375875, -0.0103875, 0.0284125, 0.0717063, 0.106806, 0.155906, 0.1982", \
+            "-0.105069, -0.0646875, -0.0376875, 0.0010125, 0.0443063, 0.0794063, 0.1285, 0.1707", \
+            "-0.126963, -0.0868875, -0.0600813, -0.0214813, 0.0218063, 0.0568125, 0.105906, 0.1482" );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0778, 0.234588, 0.326281, 0.418175" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "0.0778, 0.114094, 0.143794, 0.183694, 0.234588, 0.326281, 0.418175" );
         }
       }
     }

@@ -1,5 +1,5 @@
 library (sg13g2_haste_typ_1p20V_25C) {
-  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit 9e4a4f0, with BTI coefficients from config/bti_coefficients.toml.";
+  comment : "Written by haste liberty sg13g2_dlhrq_1 --corner typ_1p20V_25C at commit f75da34, with BTI coefficients from config/bti_coefficients.toml.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";
@@ -146,40 +146,60 @@ library (sg13g2_haste_typ_1p20V_25C) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0962688, 0.0936062, 0.144331, 0.236681", \
-            "0.208163, 0.185781, 0.207306, 0.255431", \
-            "0.285756, 0.250881, 0.258994, 0.287819", \
-            "0.37055, 0.324881, 0.321694, 0.336306" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "0.0962688, 0.0822875, 0.0792813, 0.0812875, 0.0936062, 0.144331, 0.236681", \
+            "0.121469, 0.107575, 0.104175, 0.104987, 0.114706, 0.157831, 0.238175", \
+            "0.140663, 0.126575, 0.122675, 0.122581, 0.130394, 0.168012, 0.240044", \
+            "0.168656, 0.154275, 0.149675, 0.147981, 0.153188, 0.183606, 0.244644", \
+            "0.208163, 0.193569, 0.187775, 0.183981, 0.185781, 0.207306, 0.255431", \
+            "0.251463, 0.236369, 0.229569, 0.223575, 0.221881, 0.235394, 0.271919", \
+            "0.285756, 0.270069, 0.262575, 0.255081, 0.250881, 0.258994, 0.287819", \
+            "0.33225, 0.315769, 0.307369, 0.298375, 0.291075, 0.292594, 0.313106", \
+            "0.37055, 0.353463, 0.344469, 0.334375, 0.324881, 0.321694, 0.336306" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0531812, -0.0680063, -0.138094, -0.207981", \
-            "0.158069, 0.0331813, -0.0408125, -0.1159", \
-            "0.222563, 0.0925813, 0.0147875, -0.0637063", \
-            "0.284363, 0.148875, 0.0672813, -0.0151125" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.39192, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0531812, 0.0047875, -0.0272125, -0.0500062, -0.0680063, -0.1081, -0.138094, -0.176987, -0.207981", \
+            "0.0774688, 0.029175, -0.00271875, -0.0254188, -0.0434125, -0.0837125, -0.1139, -0.1533, -0.184894", \
+            "0.0961688, 0.0475813, 0.0156813, -0.00721875, -0.0253188, -0.0660125, -0.0965063, -0.1364, -0.1685", \
+            "0.122375, 0.0733813, 0.0412812, 0.0180875, -0.0003125, -0.0416125, -0.0725063, -0.1131, -0.1458", \
+            "0.158069, 0.108275, 0.0755813, 0.0519812, 0.0331813, -0.0092125, -0.0408125, -0.0823, -0.1159", \
+            "0.194969, 0.144075, 0.110781, 0.086675, 0.0672813, 0.0237813, -0.0088125, -0.0513062, -0.0858", \
+            "0.222563, 0.170675, 0.136881, 0.112281, 0.0925813, 0.0480875, 0.0147875, -0.0286063, -0.0637063", \
+            "0.257563, 0.204469, 0.169875, 0.144775, 0.124475, 0.0787813, 0.0445813, -0.00010625, -0.0361062", \
+            "0.284363, 0.230469, 0.195169, 0.169569, 0.148875, 0.102181, 0.0672813, 0.0216813, -0.0151125" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0898688, -0.0578938, -0.0377, -0.0146125", \
-            "-0.203656, -0.167181, -0.148888, -0.125994", \
-            "-0.281956, -0.238581, -0.220388, -0.198494", \
-            "-0.36705, -0.316375, -0.296481, -0.275187" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          values ( "-0.0898688, -0.0762813, -0.0715875, -0.0663875, -0.0578938, -0.0377, -0.0146125", \
+            "-0.115663, -0.101975, -0.097275, -0.0919875, -0.0836875, -0.0635938, -0.0402", \
+            "-0.135156, -0.121275, -0.116275, -0.110875, -0.102681, -0.0829875, -0.0594937", \
+            "-0.163556, -0.149375, -0.143775, -0.137881, -0.129781, -0.110787, -0.0874938", \
+            "-0.203656, -0.189069, -0.182475, -0.175581, -0.167181, -0.148888, -0.125994", \
+            "-0.24745, -0.232169, -0.224669, -0.216475, -0.207181, -0.189188, -0.166894", \
+            "-0.281956, -0.266169, -0.257975, -0.248775, -0.238581, -0.220388, -0.198494", \
+            "-0.328556, -0.312063, -0.303169, -0.292675, -0.281075, -0.262181, -0.240694", \
+            "-0.36705, -0.349869, -0.340463, -0.329169, -0.316375, -0.296481, -0.275187" );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0434812, 0.0746063, 0.146894, 0.222887", \
-            "-0.151369, -0.0283875, 0.0463063, 0.1237", \
-            "-0.216469, -0.0882813, -0.0103875, 0.0695063", \
-            "-0.278556, -0.144875, -0.0633813, 0.0197125" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.0434812, 0.0033125, 0.0343125, 0.0746063, 0.1156, 0.146894, 0.188587, 0.222887", \
+            "-0.068775, -0.0217813, 0.00911875, 0.0494125, 0.0905062, 0.1218, 0.1635, 0.197894", \
+            "-0.088075, -0.0406813, -0.00958125, 0.0309188, 0.0722125, 0.103706, 0.145506, 0.18", \
+            "-0.115075, -0.067075, -0.0355813, 0.0055125, 0.0471125, 0.0788063, 0.120906, 0.1555", \
+            "-0.151369, -0.102475, -0.0703813, -0.0283875, 0.0141125, 0.0463063, 0.0889, 0.1237", \
+            "-0.188669, -0.138675, -0.105881, -0.0628812, -0.0192875, 0.0136125, 0.0569125, 0.0923", \
+            "-0.216469, -0.165475, -0.132275, -0.0882813, -0.0438875, -0.0103875, 0.0337063, 0.0695063", \
+            "-0.251663, -0.199469, -0.165375, -0.120381, -0.0747813, -0.0404812, 0.0046125, 0.0411125", \
+            "-0.278556, -0.225469, -0.190769, -0.144875, -0.0983813, -0.0633813, -0.0174813, 0.0197125" );
         }
       }
     }
@@ -207,8 +227,8 @@ library (sg13g2_haste_typ_1p20V_25C) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0761813, 0.247581, 0.356875, 0.451969" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          values ( "0.0761813, 0.103188, 0.134488, 0.182581, 0.247581, 0.311381, 0.356875, 0.451969" );
         }
       }
     }
@@ -235,32 +255,38 @@ library (sg13g2_haste_typ_1p20V_25C) {
         related_pin : "GATE";
         timing_type : recovery_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "-0.0094125, -0.110688, -0.170169, -0.22945", \
-            "0.0685813, -0.0477125, -0.1254, -0.2087", \
-            "0.113975, -0.0028125, -0.0827063, -0.1705", \
-            "0.171169, 0.0553813, -0.0255063, -0.114506" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "-0.0094125, -0.0331, -0.0515, -0.0771938, -0.110688, -0.144675, -0.170169, -0.203163, -0.22945", \
+            "0.0104875, -0.0138062, -0.0330063, -0.0600063, -0.0957, -0.132094, -0.159594, -0.195688, -0.224781", \
+            "0.0253813, 0.00069375, -0.0192063, -0.0473062, -0.0850062, -0.1236, -0.1529, -0.191594, -0.222988", \
+            "0.0449813, 0.0201875, -0.00040625, -0.0297063, -0.0695063, -0.111106, -0.142906, -0.185, -0.219294", \
+            "0.0685813, 0.0440813, 0.0233875, -0.0066125, -0.0477125, -0.0914062, -0.1254, -0.171006, -0.2087", \
+            "0.113975, 0.0897875, 0.0693875, 0.0391813, -0.0028125, -0.0476125, -0.0827063, -0.130406, -0.1705", \
+            "0.171169, 0.147475, 0.127481, 0.0974813, 0.0553813, 0.0100875, -0.0255063, -0.0739063, -0.114506" );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : removal_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0222063, 0.14, 0.219894, 0.308994", \
-            "-0.052575, 0.0693188, 0.152406, 0.2435", \
-            "-0.099675, 0.0212125, 0.105312, 0.1984", \
-            "-0.156269, -0.0371875, 0.0468125, 0.139806" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 1.8852, 2.5074");
+          values ( "0.0222063, 0.0682, 0.0983, 0.14, 0.184694, 0.219894, 0.268194, 0.308994", \
+            "0.003325, 0.0495125, 0.0799125, 0.121706, 0.166306, 0.201506, 0.2497, 0.290406", \
+            "-0.00958125, 0.0368125, 0.0675125, 0.109612, 0.154406, 0.189606, 0.2377, 0.2783", \
+            "-0.028175, 0.0185125, 0.0498125, 0.0927125, 0.138206, 0.173706, 0.222106, 0.2628", \
+            "-0.052575, -0.00618125, 0.0255125, 0.0693188, 0.116006, 0.152406, 0.202, 0.2435", \
+            "-0.099675, -0.0540875, -0.0226875, 0.0212125, 0.0683125, 0.105312, 0.155806, 0.1984", \
+            "-0.156269, -0.111588, -0.0806875, -0.0371875, 0.0098125, 0.0468125, 0.0973063, 0.139806" );
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : min_pulse_width;
         fall_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ( "0.0775, 0.267594, 0.376581, 0.485269" );
+          index_1 ("0.0186, 0.08082, 0.14304, 0.26748, 0.51636, 0.88968, 1.263, 2.5074");
+          values ( "0.0775, 0.1188, 0.1543, 0.203594, 0.267594, 0.330981, 0.376581, 0.485269" );
         }
       }
     }
