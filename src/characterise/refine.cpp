@@ -105,8 +105,12 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
         return std::find(slew_intervals[g].begin(), slew_intervals[g].end(), slew) != slew_intervals[g].end()
             || std::find(load_intervals[g].begin(), load_intervals[g].end(), load) != load_intervals[g].end();
     };
-    // an interval of the first axis is probed at its midpoint, and with quarter points at its quarters too
+    // an interval of the first axis is probed at its midpoint, and with quarter points at its quarters too; the
+    // midpoint is formed as a split forms it, so that both name the same point
     std::vector<double> shares = rule.quarter_points ? std::vector<double>{0.25, 0.5, 0.75} : std::vector<double>{0.5};
+    auto inside = [](double low, double high, double share) {
+        return share == 0.5 ? (low + high) / 2 : low + share * (high - low);
+    };
 
     // the residual pass probes the last level's new intervals once more and splits nothing
     int passes = rule.levels + (rule.residual ? 1 : 0);
@@ -119,7 +123,7 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
             for (auto &[low, high] : slew_intervals[g])
                 for (double load : grids[g].loads)
                     for (double share : shares)
-                        checks[g].push_back({low + share * (high - low), load});
+                        checks[g].push_back({inside(low, high, share), load});
             for (auto &[low, high] : load_intervals[g])
                 for (double slew : grids[g].slews)
                     checks[g].push_back({slew, (low + high) / 2});
@@ -151,10 +155,10 @@ std::vector<RefinedGrid> refine_grids(const std::vector<double> &slews, const st
                 return miss;
             };
             auto along = [&](const ArcPoint &low, const ArcPoint &high, double share) {
-                ArcPoint inside{low.slew + share * (high.slew - low.slew), low.load + share * (high.load - low.load)};
+                ArcPoint point{inside(low.slew, high.slew, share), inside(low.load, high.load, share)};
                 const PointResult &a = grid.at(low.slew, low.load), &b = grid.at(high.slew, high.load);
-                return judge(inside, grid.at(inside.slew, inside.load), a.delay + share * (b.delay - a.delay),
-                             a.transition + share * (b.transition - a.transition));
+                return judge(point, grid.at(point.slew, point.load), inside(a.delay, b.delay, share),
+                             inside(a.transition, b.transition, share));
             };
 
             std::vector<Interval> split_slews, split_loads;
