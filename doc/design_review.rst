@@ -179,7 +179,11 @@ The findings of the design review of the plan, and the cases filed later against
      - medium
      - CI compares each of its constraint points in the stimulus state of the largest base value there, which the written value and the constraint sensitivity follow (``--largest-state-cells``). A change of the largest state under aging is caught only by ``make compare-full``, which compares every state.
      - ``CompareConstraints.LargestStateOnlyKeepsTheLargestBaseValue``, ``make compare`` and ``make compare-full``
-   * - Constraint tables on the kit's 4 by 4 grid missed ngspice between grid points by up to 15 ps and 38 ps of pulse width at 0.3/0.9 ns
+   * - Constraint tables on the kit's grid missed ngspice between grid points by up to 15 ps (38 ps for pulse widths)
      - high
-     - Each table's grid gains midpoints where interpolation misses half the bound
-     - ``make check-constraints`` (``--at 0.3,0.9``) at every corner, ``ConstraintRefine.*``
+     - Grids gain midpoints where interpolation misses half the bound
+     - ``make check-constraints`` (``--at``), ``ConstraintRefine.*``
+   * - The README called 4.18% to 4.91% the worst error under the other output's load, though its own runs give 5.2%
+     - low
+     - Figures name their points, and the bound's excess is stated
+     - ``spec:other_output_load`` in ``signoff/pending``

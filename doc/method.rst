@@ -26,7 +26,7 @@ Delay, transition and energy
 
 Each arc edge is simulated in ``decks/transient.sp``. The related pin makes a straight ramp whose 20% to 80% time is the slew index, so the whole ramp lasts slew / 0.6. The load is a capacitor to ground, and every other output carries the grid's first load, 1 fF. Delay runs from 50% of the input to 50% of the output, and transition from 20% to 80% (or 80% to 20%) of the output, with the thresholds and slew derate of the kit's typical Liberty header. The steps of ``config/cells.toml`` give the state in which the edge is measured, and the deck sets that state by its DC operating point (below). The measured edge starts 0.25 ns after time zero.
 
-The other output's load moves a delay of sg13g2_dfrbp_2, whose Q and Q_N both follow the slave's net5. CLK to Q rising at 0.1353 ns and 51.9 fF on typ_1p20V_125C is 344.3 ps with 1 fF on Q_N and 327.3 ps with 51.9 fF there (a standalone ngspice run of signoff's own deck, with and without its Q_N load). The light load gives the slower edge, so the written delays are the pessimistic ones. Signoff loads both outputs alike and finds the tables 4.2% to 4.9% slow at such points between grid points, against its 5% bound (``spec:other_output_load``).
+The other output's load moves a delay of sg13g2_dfrbp_2, whose Q and Q_N both follow the slave's net5. CLK to Q rising at 0.1353 ns and 51.9 fF on typ_1p20V_125C is 344.3 ps with 1 fF on Q_N and 327.3 ps with 51.9 fF there (a standalone ngspice run of signoff's own deck, with and without its Q_N load). The light load gives the slower edge, so the written delays are the pessimistic ones. Signoff loads both outputs alike, so between grid points the written delay can lie past its 5% bound, as the 5.2% above shows (``spec:other_output_load``).
 
 An arc that holds only in some states carries its ``when`` condition into Liberty. The latch's reset release, RESET_B rising with GATE and D high so that Q rises, is written as a ``combinational_rise`` timing group, ``positive_unate``, with ``when : "GATE&D"``, beside the ``clear`` group of the same pin.
 
@@ -114,7 +114,7 @@ Constraints
 
 A fresh corner chooses each table's grid before ngspice bisects it. Every stimulus state is bisected at every point of the kit's grid, at the midpoint of each interval along every line of the other axis, and at the centre of each cell, and the largest value over the states is set against the interpolation of its neighbours. An interval of a setup, hold, recovery or removal table gains its midpoint where the miss exceeds 2.5 ps, half of the 5 ps bound, and an interval of a pulse-width table where it exceeds the delay rule of 2% or 1 ps. A pulse-width interval is also probed at its quarter points, because the largest of its states bends where two states cross and can leave the midpoint on the line: with the midpoint alone, the low CLK pulse of sg13g2_dfrbp_2 at 0.1 ns read 161.11 ps from the table against 147.93 ps from ngspice on typ_1p20V_125C (``haste check-constraints --at 0.1,0.1``). A centre that misses is also set against the two lines through it, and only the axis whose line misses gains a point, because a surface bent along one slew would otherwise split the other axis too. The new intervals are probed again, for two levels on every interval and a third on those that still miss, and a probe of the third level's intervals that still misses is printed by the command with its size. The aged corner keeps the grids of its base corner, so that the aged table and its constraint sensitivities share them. The kit's own points stay in every grid. The Liberty tables carry their own ``index_1`` and ``index_2`` under the kit's templates.
 
-A threshold of 1 ps was tried first on sg13g2_dlhrq_1 at typ_1p20V_125C. It split almost every interval to the third level, which would have bisected about 16 times as many points as the kit's grid in ngspice, so the threshold follows the delay grids' ratio of about half the bound. At 2.5 ps the latch's tables came to 7 to 9 points on each axis, 436 points over its states against 104 on the kit's grid, and no probe missed after the third level.
+A threshold of 1 ps was tried first on sg13g2_dlhrq_1 at typ_1p20V_125C. It split almost every interval to the third level, which would have bisected about 16 times as many points as the kit's grid in ngspice, so the threshold follows the delay grids' ratio of about half the bound. At 2.5 ps the latch's tables came to 7 to 9 points on each axis at typ_1p20V_125C, 438 points over its states against 104 on the kit's grid, and sg13g2_dfrbp_2's to 7 to 13. The scan flip-flop sg13g2_sdfrbpq_1, with 38 stimulus states over its tables, took about 2 hours of solver CPU time for the refinement at typ_1p20V_125C, and its chosen grids would take some 28,000 ngspice transients a corner, so it is left out of the library until they are bisected.
 
 At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). At a fresh corner these are the bisections that choose the grid, so the whole refinement runs in the solver and ngspice bisects only the points of the chosen grid. A check that the solver does not serve is probed by ngspice bisections from the full bracket. The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate. A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
 

@@ -66,30 +66,31 @@ What is not built yet, and every figure not yet met, stands in `signoff/pending`
 
 ## Results
 
-The figures below come from `signoff run signoff/haste.toml` inside `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on a fresh clone at commit 6ae3458, with the solver choosing the grids, bracketing the bisections and judged at the held-out states, unless a row names another run. The verdict was SIGNOFF OPEN, with only the rows of `signoff/pending` open. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
+The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,reference` on the library of commit 274e4fd (the constraint tables bisected on refined grids by `haste constrain` at commit 0ed8859), unless a row names another run. The verdict of that partial run was SIGNOFF PARTIAL, with only the rows of `signoff/pending` open in the checks it ran. An error against ngspice is the distance of the table's value from ngspice's, or from the range of ngspice's values over the side states that signoff simulates.
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc), sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) and sg13g2_sdfrbpq_1 (CLK to Q through the data and the scan path, clear, setup and hold of D, SCD and SCE, SCE in both directions, recovery, removal and the same pulse widths, with its `test_cell`) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
-| signoff arcs items | 431 of 431 pass (133 of them sg13g2_dfrbp_2's and 130 sg13g2_sdfrbpq_1's); rebuilt 11 of 11 (the sample's five, and the three of each further cell written again from its committed tables); faults 4 of 4 |
-| median error against the kit's typ_1p20V_25C tables (plain netlists) | 2.88% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_sdfrbpq_1 1.89% over 794 delay and slew entries, sg13g2_dfrbp_2 3.02% over 1904, sg13g2_dlhrq_1 1.86%, sg13g2_inv_1 5.79% |
-| median error of constraints against the kit (not judged) | 5.05%; sg13g2_sdfrbpq_1 4.38% over 236 entries, sg13g2_dfrbp_2 4.65% over 108, sg13g2_dlhrq_1 10.4% |
-| worst delay or slew error against ngspice, typ_1p20V_25C | 4.18% (18.69 ps), dfrbp_2 CLK to Q rise delay between grid points (the other output's load, `spec:other_output_load`); 2.96% (2.56 ps) for sdfrbpq_1, RESET_B to Q fall transition; 2.71% (0.44 ps) for dlhrq_1, GATE to Q fall transition |
-| worst, typ_1p20V_125C | 4.80% (15.72 ps), dfrbp_2 CLK to Q rise delay between grid points; 2.58% (2.46 ps) for sdfrbpq_1, RESET_B to Q fall transition; 1.20% (2.74 ps) for dlhrq_1, D to Q rise delay between grid points |
-| worst, aged_10y_125C | 4.91% (14.16 ps), dfrbp_2 CLK to Q rise delay between grid points; 2.33% (2.47 ps) for sdfrbpq_1, RESET_B to Q fall transition; 2.12% (6.12 ps) for dlhrq_1, GATE to Q fall delay between grid points |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C. sg13g2_sdfrbpq_1 is described and tested but left out of the library until its constraint tables are bisected on refined grids (`signoff/pending`) |
+| signoff arcs items | 301 of 301 pass (133 of them sg13g2_dfrbp_2's) |
+| median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86% over 780, sg13g2_inv_1 5.79% over 1400 |
+| median error of constraints against the kit (not judged) | 7.53%; sg13g2_dfrbp_2 5.38% over 577 entries, sg13g2_dlhrq_1 11.49% over 414 |
+| delay and slew error against ngspice in signoff's arcs items, typ_1p20V_25C | 4.18% (18.69 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.116 ns and 144 fF between grid points, with both outputs loaded alike; at other points between grid points that load puts the error past the 5% bound (5.2% at 0.1353 ns and 51.9 fF on typ_1p20V_125C, `spec:other_output_load`). 2.71% (0.44 ps) for sg13g2_dlhrq_1's GATE to Q fall transition at 0.6408 ns and 1 fF |
+| the same, typ_1p20V_125C | 4.80% (15.72 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.1353 ns and 51.9 fF between grid points, where the same row's own runs put the delay with 1 fF on Q_N 5.2% above that with 51.9 fF on Q_N; 1.20% (2.74 ps) for sg13g2_dlhrq_1's D to Q rise delay at 0.0771 ns and 6.6 fF between grid points |
+| the same, aged_10y_125C | 4.91% (14.16 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.0576 ns and 31.2 fF between grid points, with both outputs loaded alike (`spec:other_output_load`); 2.12% (6.12 ps) for sg13g2_dlhrq_1's GATE to Q fall delay at 0.4851 ns and 6.6 fF between grid points |
 | held-out comparison (`make compare`) | pass for both methods. The sample, 816 points (delay and transition in 8 held-out states, constraints in 2): model worst -1.62 ps (0.22 of its bound), solver 0.22 of its bound. sg13g2_dfrbp_2 on its committed tables, 156 points (delay and transition in 2 states, constraints in 1, two pairs of slews): model worst 0.27 of its bound (CLK to D setup, -1.37 ps of 5 ps), solver 0.24 (RESET_B to Q fall transition, -0.48 ps) |
 | held-out comparison of every state (`make compare-full` at 9e4a4f0, 1728 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, preset -3.10 ps (0.10 of its bound), setup -2.40 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.46 ps, clear -0.48 ps, preset -0.28 ps, setup +0.56 ps, hold and removal -0.47 ps |
 | grids chosen by the solver (`make` at 6f2d3e6) | every edge of both cells at every fresh corner; the same grids as ngspice's own probes chose, and the same written delays, transitions, energies and side states |
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
-| constraint sensitivities of sg13g2_dlhrq_1 (`make` at ac0e38a, solver backend) | 104 table points, every one differenced in the solver, 54,640 solver transients in 102.4 s with 8 workers |
-| sg13g2_dfrbp_2 built (`make` at 9e4a4f0, JOBS=6) | grids of all six arc edges chosen by the solver at both fresh corners (2444 and 2389 ngspice transients at typ_1p20V_25C and typ_1p20V_125C), constraints bisected at every corner in 1392 ngspice transients each from the solver's brackets (160 of 160 held, ngspice at most 1.78 ps from the solver), sensitivities from 48,136 solver transients with 12,860 saved by screening, constraint sensitivities at 108 points from 83,588 solver transients |
-| sg13g2_sdfrbpq_1 built (`make` at 92712fd, constraints again at 275eb93) | grids of its three arc edges chosen by the solver at both fresh corners (1292 and 1328 ngspice transients), constraints bisected at every corner in 5552 ngspice transients each from the solver's brackets (640 of 640 held, ngspice at most 2.53 ps from the solver), sensitivities from 14,782 solver transients with 19,322 saved by screening; the ngspice reference sensitivities took 2268 transients |
-| SCE setup at 0.0186 ns, typ_1p20V_25C (`SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds`) | rising SCE: 201.9 ps with D low and SCD high, 250.1 ps the other way round, which is written; falling SCE: 234.2 ps with D high and SCD low, which is written, and 224.2 ps the other way round; the written value plus 0.5 ps passes in both directions and minus 0.5 ps fails in the direction that gave it |
+| constraint tables between grid points (`haste check-constraints --at`, at commit 0ed8859 on the written library) | every setup, hold, recovery, removal and pulse width of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 within its bound at (0.3, 0.9), (0.1, 0.1), (0.3, 2.2) ns and the centre of each table's last interval, at every corner, aged_10y_125C on the aged netlist included (204 points); on the kit's 4 by 4 grid 86 of 102 checks of the three cells missed at (0.3, 0.9) ns, by up to +15.43 ps for a hold and -37.95 ps for a pulse width |
+| refined constraint grids (`haste constrain` at 0ed8859) | sg13g2_dlhrq_1: 7 to 9 points an axis, 438 points over the stimulus states at typ_1p20V_125C against 104 on the kit's grid, 3743 ngspice transients a corner. sg13g2_dfrbp_2: 7 to 10 points an axis at typ_1p20V_125C (727 points over the states, 6304 transients) and 7 to 13 at typ_1p20V_25C (843 points, 7294 transients). Every ngspice bisection started from the solver's bracket and held it (ngspice at most 1.78 ps from the solver). Probes of the third level that still miss the refinement's rule: two for the latch's GATE high pulse at 0.034 and 0.050 ns on typ_1p20V_125C (2.75 and 3.20 ps, within its bound of 4.1 ps), five for its pulses on typ_1p20V_25C (at most 3.85 ps), and one for sg13g2_dfrbp_2's hold of D rising at 0.3919/0.1119 ns on typ_1p20V_25C (2.53 ps) |
+| constraint sensitivities (`haste constraint-sensitivity` at 0ed8859, solver backend) | every point of each refined table differenced in the solver: sg13g2_dlhrq_1 422 points in 214,724 solver transients (976 s on 4 workers), sg13g2_dfrbp_2 497 points in 372,512 solver transients (2419 s on 5 workers) |
+| sg13g2_dfrbp_2 built (`make` at 9e4a4f0, JOBS=6) | grids of all six arc edges chosen by the solver at both fresh corners (2444 and 2389 ngspice transients at typ_1p20V_25C and typ_1p20V_125C), sensitivities from 48,136 solver transients with 12,860 saved by screening; its constraints were bisected again on refined grids at 0ed8859 (row above) |
+| sg13g2_sdfrbpq_1's SCE setup at 0.0186 ns, typ_1p20V_25C, against its committed test tables of 450ca9e (`SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds`) | rising SCE: 201.9 ps with D low and SCD high, 250.1 ps the other way round, which is written; falling SCE: 234.2 ps with D high and SCD low, which is written, and 224.2 ps the other way round; the written value plus 0.5 ps passes in both directions and minus 0.5 ps fails in the direction that gave it |
 | hold of D falling at 0.0186 ns, typ_1p20V_25C | -95.82 ps from the still trial alone and -25.01 ps from the switching trial, which is written; the independent check's own states give the same value (`reports/review_cases.md` gives -99.84 and -23.05 ps from stepped decks, `spec:setup:stepped_hold`) |
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
 | solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
-| constraint check (`make check-constraints`, 34 points a corner) | pass at every corner, sg13g2_dfrbp_2's nine checks and sg13g2_sdfrbpq_1's seventeen included (CI at 6ae3458) |
+| constraint check (`make check-constraints` on the written library, at 0ed8859) | pass at every corner: the 17 checks of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 0.5 ps either side of the written value at the first grid point, and within their bound between grid points at (0.3, 0.9) ns |
 | transients of `make check` (`reports/runtime.md`, CI at 6ae3458) | 7443 ngspice and 54,706 solver transients: the gates of the CI sample 1197 ngspice (budget 1000), of sg13g2_dfrbp_2 589 (budget 350) and of sg13g2_sdfrbpq_1 1020 (budget 350) (`signoff/pending`) |
 | solver brackets that held the boundary | 328 of 328 in CI (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the sample's comparison and 32 in sg13g2_dfrbp_2's), no solver failure; ngspice's value at most 1.50 ps from the solver's |
 | CI wall time on 2 cores | 39.4 min (`make check` 2363 s) at 6ae3458 with sg13g2_sdfrbpq_1 (goal 40 min); 33.7 min at d1a3aa3 with sg13g2_dfrbp_2 |
