@@ -71,13 +71,13 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 | figure | value |
 | --- | --- |
 | cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C. sg13g2_sdfrbpq_1 is described and tested but left out of the library until its constraint tables are bisected on refined grids (`signoff/pending`) |
-| signoff arcs items | 301 of 301 pass (133 of them sg13g2_dfrbp_2's) |
+| signoff items | arcs 301 of 301 pass (133 of them sg13g2_dfrbp_2's); rebuilt 8 of 8 and faults 4 of 4 in CI at a6362ba, whose verdict was SIGNOFF OPEN with only `signoff/pending` open |
 | median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86% over 780, sg13g2_inv_1 5.79% over 1400 |
 | median error of constraints against the kit (not judged) | 7.53%; sg13g2_dfrbp_2 5.38% over 577 entries, sg13g2_dlhrq_1 11.49% over 414 |
 | delay and slew error against ngspice in signoff's arcs items, typ_1p20V_25C | 4.18% (18.69 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.116 ns and 144 fF between grid points, with both outputs loaded alike; at other points between grid points that load puts the error past the 5% bound (5.2% at 0.1353 ns and 51.9 fF on typ_1p20V_125C, `spec:other_output_load`). 2.71% (0.44 ps) for sg13g2_dlhrq_1's GATE to Q fall transition at 0.6408 ns and 1 fF |
 | the same, typ_1p20V_125C | 4.80% (15.72 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.1353 ns and 51.9 fF between grid points, where the same row's own runs put the delay with 1 fF on Q_N 5.2% above that with 51.9 fF on Q_N; 1.20% (2.74 ps) for sg13g2_dlhrq_1's D to Q rise delay at 0.0771 ns and 6.6 fF between grid points |
 | the same, aged_10y_125C | 4.91% (14.16 ps) for sg13g2_dfrbp_2's CLK to Q rise delay at 0.0576 ns and 31.2 fF between grid points, with both outputs loaded alike (`spec:other_output_load`); 2.12% (6.12 ps) for sg13g2_dlhrq_1's GATE to Q fall delay at 0.4851 ns and 6.6 fF between grid points |
-| held-out comparison (`make compare`) | pass for both methods. The sample, 816 points (delay and transition in 8 held-out states, constraints in 2): model worst -1.62 ps (0.22 of its bound), solver 0.22 of its bound. sg13g2_dfrbp_2 on its committed tables, 156 points (delay and transition in 2 states, constraints in 1, two pairs of slews): model worst 0.27 of its bound (CLK to D setup, -1.37 ps of 5 ps), solver 0.24 (RESET_B to Q fall transition, -0.48 ps) |
+| held-out comparison (`make compare`, CI at a6362ba) | pass for both methods. The sample, 816 points (delay and transition in 8 held-out states, constraints in 2): model worst 0.31 of its bound (constraints 1.55 ps at most), solver 0.22. sg13g2_dfrbp_2 on its committed tables, 156 points (delay and transition in 2 states, constraints in 1, two pairs of slews): model worst 0.26 of its bound (constraints 1.31 ps at most), solver 0.24 |
 | held-out comparison of every state (`make compare-full` at 9e4a4f0, 1728 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, preset -3.10 ps (0.10 of its bound), setup -2.40 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.46 ps, clear -0.48 ps, preset -0.28 ps, setup +0.56 ps, hold and removal -0.47 ps |
 | grids chosen by the solver (`make` at 6f2d3e6) | every edge of both cells at every fresh corner; the same grids as ngspice's own probes chose, and the same written delays, transitions, energies and side states |
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
@@ -90,7 +90,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
 | solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
-| constraint check (`make check-constraints` on the written library, at 0ed8859) | pass at every corner: the 17 checks of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 0.5 ps either side of the written value at the first grid point, and within their bound between grid points at (0.3, 0.9) ns |
-| transients of `make check` (`reports/runtime.md`, CI at 6ae3458) | 7443 ngspice and 54,706 solver transients: the gates of the CI sample 1197 ngspice (budget 1000), of sg13g2_dfrbp_2 589 (budget 350) and of sg13g2_sdfrbpq_1 1020 (budget 350) (`signoff/pending`) |
-| solver brackets that held the boundary | 328 of 328 in CI (112 at typ_1p20V_125C, 112 at aged_10y_125C, 72 in the sample's comparison and 32 in sg13g2_dfrbp_2's), no solver failure; ngspice's value at most 1.50 ps from the solver's |
-| CI wall time on 2 cores | 39.4 min (`make check` 2363 s) at 6ae3458 with sg13g2_sdfrbpq_1 (goal 40 min); 33.7 min at d1a3aa3 with sg13g2_dfrbp_2 |
+| constraint check (`make check-constraints` on the written library, at 0ed8859) | pass at every corner: the 17 checks of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 0.5 ps either side of the written value at the first grid point, and within their bound between grid points at (0.3, 0.9) ns; the same in CI at a6362ba |
+| transients of `make check` (`reports/runtime.md`, CI at a6362ba) | 8462 ngspice and 69,635 solver transients: the CI sample 6460 ngspice (the report's budget 3500), its gates 1278 (1000) and sg13g2_dfrbp_2's gates 724 (350) (`signoff/pending`) |
+| solver brackets that held the boundary | 542 of 542 in CI at a6362ba, no solver failure |
+| CI wall time on 2 cores | 46 min (`make check` 2748 s) at a6362ba with the refined constraint grids and sg13g2_sdfrbpq_1 out of the library (goal 40 min); 39.4 min at 6ae3458 with sg13g2_sdfrbpq_1 on the kit's grids |
