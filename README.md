@@ -70,7 +70,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C. sg13g2_sdfrbpq_1 is described and tested but left out of the library until its constraint tables are bisected on refined grids (`signoff/pending`) |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C. sg13g2_sdfrbpq_1 is described and tested, and its constraint tables are bisected on refined grids at every corner under `tests/cases/tables`, but it stays out of the library until its constraint sensitivities on those grids are measured (`signoff/pending`) |
 | signoff items | arcs 301 of 301 pass (133 of them sg13g2_dfrbp_2's); rebuilt 8 of 8 and faults 4 of 4 in CI at a6362ba, whose verdict was SIGNOFF OPEN with only `signoff/pending` open |
 | median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86% over 780, sg13g2_inv_1 5.79% over 1400 |
 | median error of constraints against the kit (not judged) | 7.53%; sg13g2_dfrbp_2 5.38% over 577 entries, sg13g2_dlhrq_1 11.49% over 414 |
@@ -85,7 +85,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 | refined constraint grids (`haste constrain` at 0ed8859) | sg13g2_dlhrq_1: 7 to 9 points an axis, 438 points over the stimulus states at typ_1p20V_125C against 104 on the kit's grid, 3743 ngspice transients a corner. sg13g2_dfrbp_2: 7 to 10 points an axis at typ_1p20V_125C (727 points over the states, 6304 transients) and 7 to 13 at typ_1p20V_25C (843 points, 7294 transients). Every ngspice bisection started from the solver's bracket and held it (ngspice at most 1.78 ps from the solver). Probes of the third level that still miss the refinement's rule: two for the latch's GATE high pulse at 0.034 and 0.050 ns on typ_1p20V_125C (2.75 and 3.20 ps, within its bound of 4.1 ps), five for its pulses on typ_1p20V_25C (at most 3.85 ps), and one for sg13g2_dfrbp_2's hold of D rising at 0.3919/0.1119 ns on typ_1p20V_25C (2.53 ps) |
 | constraint sensitivities (`haste constraint-sensitivity` at 0ed8859, solver backend) | every point of each refined table differenced in the solver: sg13g2_dlhrq_1 422 points in 214,724 solver transients (976 s on 4 workers), sg13g2_dfrbp_2 497 points in 372,512 solver transients (2419 s on 5 workers) |
 | sg13g2_dfrbp_2 built (`make` at 9e4a4f0, JOBS=6) | grids of all six arc edges chosen by the solver at both fresh corners (2444 and 2389 ngspice transients at typ_1p20V_25C and typ_1p20V_125C), sensitivities from 48,136 solver transients with 12,860 saved by screening; its constraints were bisected again on refined grids at 0ed8859 (row above) |
-| sg13g2_sdfrbpq_1's SCE setup at 0.0186 ns, typ_1p20V_25C, against its committed test tables of 450ca9e (`SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds`) | rising SCE: 201.9 ps with D low and SCD high, 250.1 ps the other way round, which is written; falling SCE: 234.2 ps with D high and SCD low, which is written, and 224.2 ps the other way round; the written value plus 0.5 ps passes in both directions and minus 0.5 ps fails in the direction that gave it |
+| sg13g2_sdfrbpq_1's SCE setup at 0.0186 ns, typ_1p20V_25C, against its committed tables on refined grids (`SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds`, run at 7c13608) | rising SCE: 201.9 ps with D low and SCD high, 250.1 ps the other way round, which is written; falling SCE: 234.2 ps with D high and SCD low, which is written, and 224.2 ps the other way round; the written value plus 0.5 ps passes in both directions and minus 0.5 ps fails in the direction that gave it |
 | hold of D falling at 0.0186 ns, typ_1p20V_25C | -95.82 ps from the still trial alone and -25.01 ps from the switching trial, which is written; the independent check's own states give the same value (`reports/review_cases.md` gives -99.84 and -23.05 ps from stepped decks, `spec:setup:stepped_hold`) |
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
 | solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
