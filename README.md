@@ -9,7 +9,7 @@ On a fresh machine two commands do all the set-up and work:
 | command | what it does |
 | --- | --- |
 | `make` | installs the Debian packages (`scripts/install-deps`), builds `haste`, characterises every configured cell at every corner into `liberty/` and `sensitivity/`, copies the tables of a cell outside the CI sample to `tests/cases/tables` (`make further-tables`), measures the solver gate's ngspice reference sensitivities again when their decks have changed (`make sensitivity-reference`), runs the held-out comparison in every held-out state into `reports/method_comparison.md`, and the solver gate on every cell at every solver corner into `reports/solver.md` |
-| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`), with a further cell such as sg13g2_dfrbp_2 or sg13g2_sdfrbpq_1 judged on its committed tables under `tests/cases/tables` and its Liberty written again from them (`make further-liberty`), and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
+| `make check` | installs and builds as above, runs the unit tests (`ctest`), rebuilds the CI sample, runs the held-out comparison, constraint and solver gates on the CI subset named in the Makefile (`make compare check-constraints check-solver`), with each further cell, now sg13g2_dfrbp_2, judged on its committed tables under `tests/cases/tables` and its Liberty written again from them (`make further-liberty`), and runs `signoff run signoff/haste.toml` whole, recording every stage in `build/runtime.jsonl` |
 
 `.ci/run` runs `make check` and then prints the runtime report of every stage (`build/reports/runtime.md`). Set `JOBS` to limit the ngspice workers (`make JOBS=2`).
 
