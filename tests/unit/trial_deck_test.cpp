@@ -65,10 +65,7 @@ TEST(TrialDecks, LatchDecksAsBefore)
 // a cell that asks for more operating-point iterations has them in every deck, and the others' decks keep none
 TEST(TrialDecks, OperatingPointIterationsOnlyWhereAsked)
 {
-    // the scan cell is described while it stays out of the configured library
     Config config = load_config(source / "config/haste.toml");
-    if (!config.has_cell("sg13g2_sdfrbpq_1"))
-        config.cells.push_back("sg13g2_sdfrbpq_1");
     Kit kit = read_kit(config);
     auto specs = read_cell_specs(source / "config/cells.toml");
     for (const char *cell : {"sg13g2_sdfrbpq_1", "sg13g2_dfrbp_2"}) {
