@@ -70,7 +70,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 
 | figure | value |
 | --- | --- |
-| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc) and sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) and sg13g2_sdfrbpq_1 (CLK to Q, clear, setup and hold of D and SCD, each with the other data pin at both levels, setup and hold of SCE in both directions, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low, on the refined grids bisected by `haste constrain` at 7c13608) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
+| cells written | sg13g2_inv_1, sg13g2_dlhrq_1 (with the reset-release arc), sg13g2_dfrbp_2 (CLK to Q and Q_N, clear and preset, setup and hold of D with the switching hold trial, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low) and sg13g2_sdfrbpq_1 (CLK to Q, clear, setup and hold of D and SCD, each with the other data pin at both levels, setup and hold of SCE in both directions, recovery and removal of RESET_B, pulse widths of CLK high and low and RESET_B low, on the refined grids bisected by `haste constrain` at 7c13608) at typ_1p20V_25C, typ_1p20V_125C and aged_10y_125C |
 | signoff items | arcs 301 of 301 pass (133 of them sg13g2_dfrbp_2's); in CI at 9f94774, with sg13g2_sdfrbpq_1 in the library, arcs 431 of 431, rebuilt 11 of 11, logic 15 of 15 and faults 4 of 4, and the verdict SIGNOFF OPEN with only `signoff/pending` open |
 | median error against the kit's typ_1p20V_25C tables (plain netlists) | 3.15% (limit 25%); by cell, from signoff's `models/reference.typ_1p20V_25C.csv`: sg13g2_dfrbp_2 3.02% over 1904 delay and slew entries, sg13g2_dlhrq_1 1.86% over 780, sg13g2_inv_1 5.79% over 1400 |
 | median error of constraints against the kit (not judged) | 7.53%; sg13g2_dfrbp_2 5.38% over 577 entries, sg13g2_dlhrq_1 11.49% over 414 |
@@ -81,7 +81,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 | held-out comparison of every state (`make compare-full` at 9e4a4f0, 1728 points, `reports/method_comparison.md`) | pass for both methods. Model worst per class: combinational -1.62 ps, clock to output -2.07 ps, clear -1.11 ps, preset -3.10 ps (0.10 of its bound), setup -2.40 ps, hold and removal -1.68 ps. Solver: combinational -0.42 ps, clock to output -0.46 ps, clear -0.48 ps, preset -0.28 ps, setup +0.56 ps, hold and removal -0.47 ps |
 | grids chosen by the solver (`make` at 6f2d3e6) | every edge of both cells at every fresh corner; the same grids as ngspice's own probes chose, and the same written delays, transitions, energies and side states |
 | largest change of a written value when the solver brackets the bisections (`make` at 6f2d3e6 against 2a22123) | 0.111 ps, the removal of RESET_B at typ_1p20V_125C (0.0186 and 1.263 ns); no delay, transition or grid changed |
-| constraint tables between grid points (`haste check-constraints --at`, at commit 0ed8859 on the written library) | every setup, hold, recovery, removal and pulse width of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 within its bound at (0.3, 0.9), (0.1, 0.1), (0.3, 2.2) ns and the centre of each table's last interval, at every corner, aged_10y_125C on the aged netlist included (204 points). sg13g2_sdfrbpq_1's tables on the refined grids of 2723ae9, read from Liberty written from them, passed all 17 of its checks at the first grid point and at each of the four points at every corner (`haste check-constraints` at 7c13608; at (0.3, 0.9) ns on typ_1p20V_25C the setup of D rising is written 197.72 ps against ngspice's 196.21 ps, and the RESET_B low pulse 293.51 against 296.30 ps). On the kit's 4 by 4 grid 86 of 102 checks of the three cells missed at (0.3, 0.9) ns, by up to +15.43 ps for a hold and -37.95 ps for a pulse width |
+| constraint tables between grid points (`haste check-constraints --at`, at commit 0ed8859 on the written library) | every setup, hold, recovery, removal and pulse width of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 within its bound at (0.3, 0.9), (0.1, 0.1), (0.3, 2.2) ns and the centre of each table's last interval, at every corner, aged_10y_125C on the aged netlist included (204 points). sg13g2_sdfrbpq_1's tables on the refined grids of 2723ae9, read from Liberty written from them, passed all 17 of its checks at the first grid point and at each of those four points at every corner (`haste check-constraints` at 7c13608; at (0.3, 0.9) ns on typ_1p20V_25C the setup of D rising is written 197.72 ps against ngspice's 196.21 ps, and the RESET_B low pulse 293.51 against 296.30 ps). On the kit's 4 by 4 grid 86 of 102 checks of the three cells missed at (0.3, 0.9) ns, by up to +15.43 ps for a hold and -37.95 ps for a pulse width |
 | refined constraint grids (`haste constrain` at 0ed8859) | sg13g2_dlhrq_1: 7 to 9 points an axis, 438 points over the stimulus states at typ_1p20V_125C against 104 on the kit's grid, 3743 ngspice transients a corner. sg13g2_dfrbp_2: 7 to 10 points an axis at typ_1p20V_125C (727 points over the states, 6304 transients) and 7 to 13 at typ_1p20V_25C (843 points, 7294 transients). Every ngspice bisection started from the solver's bracket and held it (ngspice at most 1.78 ps from the solver). Probes of the third level that still miss the refinement's rule: two for the latch's GATE high pulse at 0.034 and 0.050 ns on typ_1p20V_125C (2.75 and 3.20 ps, within its bound of 4.1 ps), five for its pulses on typ_1p20V_25C (at most 3.85 ps), and one for sg13g2_dfrbp_2's hold of D rising at 0.3919/0.1119 ns on typ_1p20V_25C (2.53 ps). sg13g2_sdfrbpq_1 (`haste constrain` at 7c13608): 7 to 23 points an axis at typ_1p20V_25C, where the recovery of RESET_B is the largest table at 18 by 23 and the corner has 3610 points over the states (31,382 ngspice transients), and 7 to 19 at typ_1p20V_125C, 3227 points against 640 on the kit's grid (28,026 transients, and 28,026 again at aged_10y_125C on the same grids). 3608 of 3610 of its solver brackets held at typ_1p20V_25C, the other two widening, and every one at the other corners, with ngspice at most 3.00 ps from the solver; its largest probe still missing the rule after three levels is 3.98 ps, the recovery of RESET_B at 1.1697/0.1119 ns on typ_1p20V_125C (bound 5 ps) |
 | constraint sensitivities (`haste constraint-sensitivity` at 0ed8859, solver backend) | every point of each refined table differenced in the solver: sg13g2_dlhrq_1 422 points in 214,724 solver transients (976 s on 4 workers), sg13g2_dfrbp_2 497 points in 372,512 solver transients (2419 s on 5 workers); sg13g2_sdfrbpq_1 1299 points on its refined grids in 1,210,256 solver transients (4846 s on 8 workers, `haste --tables tests/cases/tables constraint-sensitivity` built at 61da14a, with the cell configured as in 1b72699) |
 | sg13g2_dfrbp_2 built (`make` at 9e4a4f0, JOBS=6) | grids of all six arc edges chosen by the solver at both fresh corners (2444 and 2389 ngspice transients at typ_1p20V_25C and typ_1p20V_125C), sensitivities from 48,136 solver transients with 12,860 saved by screening; its constraints were bisected again on refined grids at 0ed8859 (row above) |
