@@ -116,7 +116,7 @@ A fresh corner chooses each table's grid before ngspice bisects it. Every stimul
 
 A threshold of 1 ps was tried first on sg13g2_dlhrq_1 at typ_1p20V_125C. It split almost every interval to the third level, which would have bisected about 16 times as many points as the kit's grid in ngspice, so the threshold follows the delay grids' ratio of about half the bound. At 2.5 ps the latch's tables came to 7 to 9 points on each axis at typ_1p20V_125C, 438 points over its states against 104 on the kit's grid, and sg13g2_dfrbp_2's to 7 to 13. The scan flip-flop sg13g2_sdfrbpq_1, with 38 stimulus states over its tables, came to 7 to 19 points on each axis at typ_1p20V_125C, 3227 points over its states against 640 on the kit's grid, and 7 to 23 at typ_1p20V_25C (3610 points); ngspice bisected them in 28,026 and 31,382 transients, and the aged corner's 3227 in 28,026. Its tables are committed under ``tests/cases/tables``, from which CI writes its Liberty again, as it does for sg13g2_dfrbp_2.
 
-At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). At a fresh corner these are the bisections that choose the grid, so the whole refinement runs in the solver and ngspice bisects only the points of the chosen grid. A check that the solver does not serve is probed by ngspice bisections from the full bracket. The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. The solver's constraints lie within 1.5 ps of ngspice's in its gate, which reads the corners of each table. Over every point of the refined grids ngspice came at most 1.78 ps from the solver for sg13g2_dlhrq_1 and sg13g2_dfrbp_2 (``haste constrain`` at 0ed8859) and 3.00 ps for sg13g2_sdfrbpq_1, whose bracket widened at two of its 3610 points at typ_1p20V_25C (``haste constrain`` at 7c13608). A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
+At a corner named in ``[solver] corners``, every point of a check that the solver serves is first bisected in the solver, from the full bracket to 0.1 ps, in the same stimulus state and on the same netlist (the aged netlist at the aged corner). At a fresh corner these are the bisections that choose the grid, so the whole refinement runs in the solver and ngspice bisects only the points of the chosen grid. A check that the solver does not serve is probed by ngspice bisections from the full bracket. The ngspice bisection of that point then starts 3 ps either side of the solver's value, every point in one wave. In its gate, which reads the corners of each table, the solver's constraints came within 1.78 ps of ngspice's (``make check-solver-full`` at 5a6855e, on the kit's grids) and, on the refined grids, within 1.50 ps for the CI sample and 2.34 ps for the further cells, the largest being the recovery of RESET_B of sg13g2_sdfrbpq_1 at 2.5074/0.0186 ns on typ_1p20V_125C (``make check-solver`` in CI at 33d56ab). Over every point of the refined grids ngspice came at most 1.78 ps from the solver for sg13g2_dlhrq_1 and sg13g2_dfrbp_2 (``haste constrain`` at 0ed8859) and 3.00 ps for sg13g2_sdfrbpq_1, whose bracket widened at two of its 3610 points at typ_1p20V_25C (``haste constrain`` at 7c13608). A miss keeps the known end and widens the other by twice the start's margin and then in doubling steps (6 ps, 12 ps and so on here, and 100 ps, 200 ps and so on around a 50 ps prediction). A point whose solver bisection fails, because its full bracket holds two passes or two fails, its reference output does not switch or the solver cannot finish, falls back to the prediction above, and the failure is counted in the command's summary and in the runtime report. The final bracket is at most 0.1 ps either way, and the written value is ngspice's passing end. A check listed under ``[solver] unserved_constraints`` keeps the prediction.
 
 Each kind of check has its own pass criterion. The judged window ends 2 ns after the later ramp finishes. The reference is the same trial at an offset (or pulse) of 2 ns, lengthened to clear the ramps at large slews.
 

@@ -88,7 +88,7 @@ The figures below come from `signoff run signoff/haste.toml --only liberty,arcs,
 | sg13g2_sdfrbpq_1's SCE setup at 0.0186 ns, typ_1p20V_25C, against its committed tables on refined grids (`SpiceScan.SceSetupLargerDirectionIsWrittenAndHolds`, run at 7c13608) | rising SCE: 201.9 ps with D low and SCD high, 250.1 ps the other way round, which is written; falling SCE: 234.2 ps with D high and SCD low, which is written, and 224.2 ps the other way round; the written value plus 0.5 ps passes in both directions and minus 0.5 ps fails in the direction that gave it |
 | hold of D falling at 0.0186 ns, typ_1p20V_25C | -95.82 ps from the still trial alone and -25.01 ps from the switching trial, which is written; the independent check's own states give the same value (`reports/review_cases.md` gives -99.84 and -23.05 ps from stepped decks, `spec:setup:stepped_hold`) |
 | sensitivities of the aged corner (solver backend) | sg13g2_dlhrq_1: every device at the 3 by 3 sub-grid, the kept devices at every other point of each table's grid, 21,508 solver transients with 6972 saved by screening, 98.0 s on 2 workers in CI (287.5 s for 28,480 transients at b6b411b); sg13g2_inv_1: 2700 |
-| solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C |
+| solver gate (`make check-solver-full` at 5a6855e, every cell at every solver corner, `reports/solver.md`) | pass: delay and transition worst 0.32 of the bound (typ_1p20V_25C), 0.31 at typ_1p20V_125C and aged_10y_125C, sg13g2_dfrbp_2 at most 0.27 (CLK to Q rise transition, -0.55 ps); sensitivities worst 0.07 of half the bound against a reference that now screens no device (1.39 with the reference that screened XN7 of sg13g2_dfrbp_2 at the centre, `make` at 9e4a4f0); constraints worst 1.78 ps of 5 ps (sg13g2_dfrbp_2 hold of D rising at typ_1p20V_25C), 1.50 ps at aged_10y_125C. In CI at 33d56ab on the refined grids (`make check-solver`): the sample's constraints at most 1.50 ps, the further cells' 2.34 ps (sg13g2_sdfrbpq_1's recovery of RESET_B at 2.5074/0.0186 ns on typ_1p20V_125C) |
 | solver speed (`haste bench-solver` at f655b34) | 32.9 times ngspice per transient on sg13g2_dlhrq_1's sensitivity sweep (goal 40, `signoff/pending`), 29.7 on one bisection of each kind of check; 19.1 at 959b708 |
 | constraint check (`make check-constraints` on the written library, at 0ed8859) | pass at every corner: the 17 checks of sg13g2_dlhrq_1 and sg13g2_dfrbp_2 0.5 ps either side of the written value at the first grid point, and within their bound between grid points at (0.3, 0.9) ns; the same in CI at a6362ba, and in CI at 9f94774 for sg13g2_dfrbp_2 and sg13g2_sdfrbpq_1 on the Liberty written from their committed tables (34 of 34 checks at each corner) |
 | transients of `make check` (`reports/runtime.md`, CI at 9f94774) | 9857 ngspice and 79,333 solver transients: the CI sample 6460 ngspice (the report's budget 3500), its gates 1278 (1000), sg13g2_dfrbp_2's gates 724 (350) and sg13g2_sdfrbpq_1's gates 1395 (350) (`signoff/pending`) |
